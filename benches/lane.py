@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+"""Transistor lane: framed PRBS7 from the bench driver through the channel to the beat."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.lib import framing, spice, waves  # noqa: E402
+from benches.lib.eye import eye, flight_delay  # noqa: E402
+from benches.lib.energy import energy_per_bit  # noqa: E402
+from benches.lib.pi_code import wires as code_wires  # noqa: E402
+
+ROOT = spice.ROOT
+UI = framing.UI
+PERIOD = 2 * UI
+BEAT = 8 * UI
+CHANNEL = ROOT / "benches" / "parts" / "channel_rlgc.sp"
+STANDIN = ROOT / "tests" / "cases" / "standin"
+NAMES = ["d0", "e90", "d180", "e270"]
+
+# Bench timeline in UI
+IDLE_UI = 40
+LANE_FRAMES = 27
+FLUSH_UI = 32
+SEARCH_IDLE_UI = 8
+SEARCH_FRAMES = 6
+
+# Bench sources
+DRIVER_OPEN_SWING = 0.9        # Vppd open circuit, 0.45 Vppd into the matched channel
+DRIVER_EDGE = 15e-12           # 20-80%
+DRIVER_OHMS = 50
+COUPLING = "10n"
+CLOCK_EDGE = 20e-12            # 20-80%
+CLOCK_OHMS = 100
+CONTROL_OHMS = 1000
+TRIM_MID = 0b100000
+TIME_STEP = 0.5e-12
+
+
+def symbols_for(idle_ui, frame_count, flush_ui):
+    """Driver symbols: idle, then frames running on through the flush."""
+    total_ui = idle_ui + frame_count * framing.FRAME_BITS + flush_ui
+    sent_frames = -(-(total_ui - idle_ui) // framing.FRAME_BITS)
+    serial, payload = framing.frames(sent_frames)
+    symbols = [0] * idle_ui + [1 if bit else -1 for bit in serial]
+    return symbols[:total_ui], serial, payload, total_ui
+
+
+def control_lines(code, trims, cal_en=0):
+    lines = ["* CODE, TRIM AND CALIBRATION WIRES"]
+    wires = code_wires(code)
+    for name, level in wires.items():
+        lines.append(f"Vcode_{name} code_{name}_src 0 {{{level}*vdd}}")
+        lines.append(f"Rcode_{name} code_{name}_src pi_{name} {CONTROL_OHMS}")
+    for name in NAMES:
+        for bit in range(6):
+            level = (trims[name] >> bit) & 1
+            lines.append(f"Vtrim_{name}_{bit} trim_{name}_{bit}_src 0 {{{level}*vdd}}")
+            lines.append(f"Rtrim_{name}_{bit} trim_{name}_{bit}_src trim_{name}_{bit} {CONTROL_OHMS}")
+    lines.append(f"Vcal cal_src 0 {{{cal_en}*vdd}}")
+    lines.append(f"Rcal cal_src cal_en {CONTROL_OHMS}")
+    return lines
+
+
+def clock_lines():
+    rise = CLOCK_EDGE / 0.6
+    width = UI - rise
+    lines = ["* BENCH CLOCK PHASES, 8 GHZ"]
+    for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = index * PERIOD / 4
+        lines.append(f"V{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.4e} {rise:.4e} {rise:.4e} "
+                     f"{width:.4e} {PERIOD:.4e})")
+        lines.append(f"R{name} {name}_src {name} {CLOCK_OHMS}")
+    return lines
+
+
+def driver_lines(symbols):
+    points = framing.driver_pwl(symbols, DRIVER_EDGE)
+    half = DRIVER_OPEN_SWING / 4
+    return ["* BENCH DRIVER, AC-COUPLED",
+            f"Vdrv_p drv_p 0 PWL({framing.pwl_text(points, half)})",
+            f"Vdrv_n drv_n 0 PWL({framing.pwl_text(points, -half)})",
+            f"Rdrv_p drv_p tx_p {DRIVER_OHMS}",
+            f"Rdrv_n drv_n tx_n {DRIVER_OHMS}",
+            f"Ccouple_p tx_p line_p {COUPLING}",
+            f"Ccouple_n tx_n line_n {COUPLING}",
+            "xchannel line_p line_n pad_p pad_n rx_channel"]
+
+
+def lane_instance():
+    code = " ".join(f"pi_t{i}" for i in range(16))
+    trims = " ".join(f"trim_{name}_{bit}" for name in NAMES for bit in range(5, -1, -1))
+    data = " ".join(f"data{i}" for i in range(8))
+    edge = " ".join(f"edge{i}" for i in range(8))
+    return ["* SLICE, ON ITS OWN SUPPLY",
+            "Vslice vdd_slice 0 {vdd}",
+            f"xlane pad_p pad_n ck0 ck90 ck180 ck270 pi_sel_e pi_sel_o {code}",
+            f"+ {trims}",
+            f"+ cal_en {data} {edge} clk_beat vdd_slice 0 rx_lane"]
+
+
+def logic_lines():
+    """The logic's input register, on the bench supply, as the slice's load."""
+    lines = ["* LOGIC INPUT REGISTER", "Vlogic vdd_logic 0 {vdd}"]
+    for index in range(8):
+        for kind in ("data", "edge"):
+            lines.append(f"xlogic_{kind}{index} {kind}{index} clk_beat reg_{kind}{index} "
+                         "vdd_logic 0 rx_dff")
+    return lines
+
+
+def saved_vectors(retiming_nodes):
+    vectors = ["v(pad_p)", "v(pad_n)", "v(xlane.samp_p)", "v(xlane.samp_n)",
+               "v(clk_beat)", "v(xlane.demux_clk_beat)", "i(vslice)"]
+    vectors += [f"v(xlane.ck_{name})" for name in NAMES]
+    vectors += [f"v(reg_{kind}{index})" for kind in ("data", "edge") for index in range(8)]
+    vectors += [f"v({node})" for node in retiming_nodes]
+    return vectors
+
+
+def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, extra=()):
+    parents = spice.parent_text()
+    lines = ["* rx lane, framed PRBS7 through the channel", header.rstrip(),
+             spice.wire_params().rstrip(), netlist.rstrip(), parents.rstrip(),
+             f'.include "{CHANNEL}"', ".option num_threads=1 method=gear"]
+    lines += driver_lines(symbols) + clock_lines() + control_lines(code, trims)
+    lines += lane_instance() + logic_lines() + list(extra)
+    lines += [f".tran {TIME_STEP:.3e} {stop_time:.4e} 0 {TIME_STEP:.3e}",
+              ".save " + " ".join(vectors),
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"linearize {' '.join(vectors)}",
+              "wrdata lane.dat " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retiming_nodes,
+             header, netlist, extra=()):
+    symbols, serial, payload, total_ui = symbols_for(idle_ui, frame_count, flush_ui)
+    vectors = saved_vectors(retiming_nodes)
+    deck = build_deck(header, netlist, code, trims, symbols, total_ui * UI, vectors, extra)
+    run_dir = Path(workdir) / name
+    spice.run(deck, run_dir, "lane")
+    time, table = waves.read_table(run_dir / "lane.dat", vectors)
+    return {"time": time, "wave": table, "symbols": symbols, "serial": serial,
+            "payload": payload, "idle_ui": idle_ui, "frames": frame_count}
+
+
+def data_slots(record):
+    """Slot start times at the driver of every bit of the frames that are compared."""
+    first = record["idle_ui"]
+    count = record["frames"] * framing.FRAME_BITS
+    return first + np.arange(count), [record["serial"][k] for k in range(count)]
+
+
+def sampler_eye(record):
+    time, table = record["time"], record["wave"]
+    diff = table["v(xlane.samp_p)"] - table["v(xlane.samp_n)"]
+    delay = flight_delay(time, diff, record["symbols"], UI, longest=40 * UI)
+    index, bits = data_slots(record)
+    slots = index * UI + delay
+    height, width, phase = eye(time, diff, bits, slots, UI)
+    return height, width, delay + phase
+
+
+def clock_edges(record, name):
+    time, table = record["time"], record["wave"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
+    edges = waves.crossings(time, table[f"v(xlane.ck_{name})"], vdd / 2, rising=True)
+    start = record["idle_ui"] * UI
+    return edges[edges > start]
+
+
+def centre_offset(record):
+    """Sampling-point error of D0 in UI (eye centre minus clock edge, wrapped to +-0.5)."""
+    _, _, centre_phase = sampler_eye(record)
+    edges = clock_edges(record, "d0")
+    offsets = ((centre_phase - edges) / UI + 0.5) % 1.0 - 0.5
+    return float(np.median(offsets))
+
+
+def search_code(workdir, header, netlist, trims):
+    """Place the D0 clock at the eye centre: one short run at code 0, a prediction from
+    the nominal step, and one short run at the predicted code to correct it."""
+    step_ui = 1.0 / 32
+    code = 0
+    history = []
+    for attempt in range(2):
+        record = simulate(workdir, f"search{attempt}", code, trims, SEARCH_IDLE_UI,
+                          SEARCH_FRAMES, 8, [], header, netlist)
+        offset = centre_offset(record)
+        history.append((code, offset))
+        code = int(round(code + offset / step_ui)) % 32
+    return code, history
+
+
+def beat_bits(record):
+    """Data and edge bits read from the logic's input register, one beat at a time."""
+    time, table = record["time"], record["wave"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
+    captures = waves.crossings(time, table["v(clk_beat)"], vdd / 2, rising=True)
+    reads = captures + BEAT / 4
+    reads = reads[reads < time[-1]]
+    data, edge, launch = [], [], []
+    launches = waves.crossings(time, table["v(xlane.demux_clk_beat)"], vdd / 2, rising=False)
+    for capture, read in zip(captures, reads):
+        earlier = launches[launches < capture]
+        if earlier.size == 0:
+            continue
+        for index in range(8):
+            data.append(waves.logic_levels(waves.sample(time, table[f"v(reg_data{index})"], [read]), vdd)[0])
+            edge.append(waves.logic_levels(waves.sample(time, table[f"v(reg_edge{index})"], [read]), vdd)[0])
+            launch.append(earlier[-1])
+    return np.array(data), np.array(edge), np.array(launch)
+
+
+def compare(record):
+    """Payload errors, edge-pairing errors and bits compared, with the frame offset."""
+    data, edge, launch = beat_bits(record)
+    offset = framing.find_frame_offset(data)
+    received = framing.split_frames(data, offset)
+    errors, bits, shift = framing.compare_payload(received, record["payload"], record["frames"])
+    first = offset + max(0, -shift) * framing.FRAME_BITS
+    compared = slice(first, first + bits // framing.PAYLOAD_BITS * framing.FRAME_BITS)
+    window = data[compared]
+    pairs = edge[compared][:-1]
+    same = window[:-1] == window[1:]
+    edge_errors = int(np.sum(same & (pairs != window[:-1])))
+    return errors, bits, edge_errors, data, launch, first, shift
+
+
+def latency(record, data, launch, first, shift):
+    """Worst time from a bit's centre at the pad to the beat edge that launches it."""
+    time, table = record["time"], record["wave"]
+    pad = table["v(pad_p)"] - table["v(pad_n)"]
+    delay = flight_delay(time, pad, record["symbols"], UI, longest=40 * UI)
+    count = record["frames"] * framing.FRAME_BITS
+    sent_first = record["idle_ui"] + max(shift, 0) * framing.FRAME_BITS
+    worst = -np.inf
+    for k in range(min(count, data.size - first)):
+        centre = (sent_first + k + 0.5) * UI + delay
+        worst = max(worst, launch[first + k] - centre)
+    return worst
+
+
+def skew(record):
+    """D180 against D0 at the sampler clock pins, less half a period."""
+    d0 = clock_edges(record, "d0")
+    d180 = clock_edges(record, "d180")
+    values = []
+    for edge in d0:
+        later = d180[(d180 > edge) & (d180 < edge + PERIOD)]
+        if later.size:
+            values.append(later[0] - edge - PERIOD / 2)
+    if not values:
+        raise ValueError("no D0 and D180 edges to compare")
+    return float(np.mean(values))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--standin", action="store_true",
+                        help="behavioural stand-ins in place of the transistor leaves")
+    parser.add_argument("--code", type=int, help="skip the search and use this code")
+    args = parser.parse_args()
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner))
+    header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
+    if args.standin:
+        netlist = "".join(f'.include "{path}"\n' for path in sorted(STANDIN.glob("rx_*.sp"))
+                          if path.stem not in ("rx_demux",))
+        spice_parents = [spice.CIRCUITS / "rx_lane.sp", STANDIN / "rx_demux.sp"]
+        spice.parent_text = lambda names=None: "".join(f'.include "{p}"\n' for p in spice_parents)
+        netlist += f'.include "{spice.CIRCUITS / "rx_route.sp"}"\n'
+    else:
+        netlist = spice.netlist_text()
+    os.environ.setdefault("SIGNOFF_VDD", str(spice.corners()[args.corner]["vdd"]))
+    trims = {name: TRIM_MID for name in NAMES}
+
+    # INTERPOLATOR CODE
+    if args.code is None:
+        code, history = search_code(workdir, header, netlist, trims)
+        for attempt, (tried, offset) in enumerate(history):
+            print(f"search{attempt}_code = {tried}")
+            print(f"search{attempt}_offset_ui = {offset:.4f}")
+    else:
+        code = args.code
+    print(f"pi_code = {code}")
+
+    # WHOLE LANE
+    record = simulate(workdir, "lane", code, trims, IDLE_UI, LANE_FRAMES, FLUSH_UI, [],
+                      header, netlist)
+    errors, bits, edge_errors, data, launch, first, shift = compare(record)
+    height, width, _ = sampler_eye(record)
+    start = (IDLE_UI + 2 * framing.FRAME_BITS) * UI
+    energy = energy_per_bit(record["time"], record["wave"]["i(vslice)"],
+                            float(os.environ["SIGNOFF_VDD"]), start, record["time"][-1], 1 / UI)
+
+    print(f"payload_errors = {errors}")
+    print(f"edge_errors = {edge_errors}")
+    print(f"errors = {errors + edge_errors}")
+    print(f"bits = {bits}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.4f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"latency_analog_ns = {latency(record, data, launch, first, shift) * 1e9:.4f}")
+    print(f"skew_d0_d180_ps = {skew(record) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,83 @@
+"""Eye opening at zero threshold from a transient record and the bits that were sent."""
+
+import numpy as np
+
+
+def nrz(time, symbols, ui, start=0.0):
+    """Ideal NRZ of +1/-1/0 symbols, for aligning a record with what was sent."""
+    index = np.floor((np.asarray(time) - start) / ui).astype(int)
+    valid = (index >= 0) & (index < len(symbols))
+    wave = np.zeros(len(index))
+    wave[valid] = np.asarray(symbols, dtype=float)[index[valid]]
+    return wave
+
+
+def flight_delay(time, wave, symbols, ui, start=0.0, longest=None, step=None):
+    """Delay of a record behind the sent symbols, from the peak of their cross-correlation.
+
+    Only lags in [0, longest) are searched, on a grid of step (default ui/50).
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size != wave.size or time.size < 2:
+        raise ValueError("time and wave must have equal lengths")
+    step = step or ui / 50
+    longest = longest if longest is not None else 20 * ui
+    grid = np.arange(time[0], time[-1], step)
+    received = np.interp(grid, time, wave)
+    received = received - received.mean()
+    best_lag, best_score = None, -np.inf
+    for lag in np.arange(0.0, longest, step):
+        score = float(np.dot(received, nrz(grid - lag, symbols, ui, start)))
+        if score > best_score:
+            best_lag, best_score = lag, score
+    if best_score <= 0:
+        raise ValueError("the record does not correlate with the symbols sent")
+    return best_lag
+
+
+def inner_levels(time, wave, bits, slots, phases):
+    """Lowest one and highest zero at each phase after the slot starts."""
+    ones = np.asarray(slots)[np.asarray(bits) == 1]
+    zeros = np.asarray(slots)[np.asarray(bits) == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise ValueError("the eye needs both ones and zeros")
+    high = np.array([np.interp(ones + phase, time, wave).min() for phase in phases])
+    low = np.array([np.interp(zeros + phase, time, wave).max() for phase in phases])
+    return high, low
+
+
+def eye(time, wave, bits, slots, ui, resolution=None):
+    """Eye height (inner opening at the best phase) and width (in UI, the run of
+    phases around the best one where every one is above zero and every zero below)
+    over bits whose slots start at the given times.
+
+    A closed eye gives a height of zero or less and a width of zero.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    slots = np.asarray(slots, dtype=float)
+    if time.size != wave.size or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("the record is empty or garbled")
+    if len(bits) != len(slots):
+        raise ValueError("one slot time is needed for each bit")
+    if slots.min() - ui < time[0] or slots.max() + 2 * ui > time[-1]:
+        raise ValueError("the slots run outside the record")
+    resolution = resolution or ui / 200
+    phases = np.arange(-ui, 2 * ui, resolution)
+    high, low = inner_levels(time, wave, bits, slots, phases)
+    open_at = high - low
+    centre = (phases >= 0) & (phases < ui)
+    best = np.nonzero(centre)[0][np.argmax(open_at[centre])]
+    height = float(open_at[best])
+    clear = (high > 0) & (low < 0)
+    if height <= 0 or not clear[best]:
+        return height, 0.0, float(phases[best])
+    left = best
+    while left > 0 and clear[left - 1]:
+        left -= 1
+    right = best
+    while right < len(phases) - 1 and clear[right + 1]:
+        right += 1
+    width = (phases[right] - phases[left] + resolution) / ui
+    return height, float(width), float(phases[best])

@@ -1,0 +1,131 @@
+"""Corner headers and batch ngspice runs for the project's benches."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+CIRCUITS = ROOT / "circuits"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Leaves in the order the netlist includes them; parents come from the benches
+LEAVES = ["rx_route", "rx_term", "rx_buffer", "rx_pi", "rx_clkbuf",
+          "rx_sampler", "rx_dff", "rx_div2"]
+PARENTS = ["rx_demux", "rx_lane"]
+
+
+NGSPICE_STATS = {"stack"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name):
+    """The lines that signoff's own header would give for this corner."""
+    corner = corners()[name]
+    lines = [f"* {name}",
+             f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILES[corner['process']]}",
+             ".option seed=1",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def header_text(corner=None):
+    """Header from signoff when it runs the bench, else built for the corner."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path and corner is None:
+        return Path(path).read_text()
+    return corner_header(corner or "tt")
+
+
+def netlist_text(cells=None):
+    """Leaf subcircuits, from signoff's netlist when it runs the bench."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    names = cells or [leaf for leaf in LEAVES if (CIRCUITS / f"{leaf}.sp").exists()]
+    return "".join(f'.include "{CIRCUITS / leaf}.sp"\n' for leaf in names)
+
+
+def parent_text(names=PARENTS):
+    return "".join(f'.include "{CIRCUITS / name}.sp"\n' for name in names)
+
+
+def wire_params(wire_scale=1.0, wire_scale_pi=1.0, wire_scale_clk=1.0):
+    return (f".param wire_scale={wire_scale} wire_scale_pi={wire_scale_pi} "
+            f"wire_scale_clk={wire_scale_clk}\n")
+
+
+def run(deck, workdir, name="deck", timeout_steps=None):
+    """Run one deck in batch mode in its own folder and return the log text.
+
+    Raises SimulationError on any ngspice error or an analysis that did not finish,
+    because an aborted ASAP7 run can still exit with code 0.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", deck_path.name],
+                            cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*(error|Error|ERROR)\b|Timestep too small|"
+                             r"simulation\(s\) aborted|doAnalyses: TRAN|"
+                             r"singular matrix|no such vector|"
+                             r"measure .* failed|could not find", line)]
+    if result.returncode != 0 or problems:
+        raise SimulationError(f"{deck_path}: ngspice failed (code {result.returncode}): "
+                              + "; ".join(problems[:5]))
+    return log
+
+
+def measures(log):
+    """Values of '.meas' and 'print' lines of the form 'name = number'."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match and match.group(1).lower() not in NGSPICE_STATS:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def main(argv):
+    """Run DECK at a corner: python3 -m benches.lib.spice DECK [CORNER] [RUN_FOLDER]."""
+    deck_path = Path(argv[1])
+    corner = argv[2] if len(argv) > 2 else "tt"
+    workdir = Path(argv[3]) if len(argv) > 3 else ROOT / "build" / "runs" / f"{deck_path.stem}_{corner}"
+    deck = deck_path.read_text()
+    title, _, body = deck.partition("\n")
+    full = (title + "\n" + corner_header(corner) + wire_params()
+            + netlist_text() + parent_text([p for p in PARENTS if (CIRCUITS / f"{p}.sp").exists()])
+            + body)
+    log = run(full, workdir, deck_path.stem)
+    for key, value in measures(log).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,76 @@
+import unittest
+
+import numpy as np
+
+from benches.lib.eye import eye, flight_delay
+
+UI = 62.5e-12
+
+
+def waveform(bits, high, low, ramp, jitter=0.0, delay=0.0, step=0.25e-12):
+    """Linear-ramp NRZ; every other transition moves early and late by jitter."""
+    time = np.arange(-2 * UI, (len(bits) + 3) * UI, step)
+    points_t, points_v = [time[0]], [high if bits[0] else low]
+    level = points_v[0]
+    count = 0
+    for k, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            shift = jitter if count % 2 == 0 else -jitter
+            start = k * UI + delay + shift
+            points_t += [start, start + ramp]
+            points_v += [level, target]
+            level = target
+            count += 1
+    points_t.append(time[-1])
+    points_v.append(level)
+    return time, np.interp(time, points_t, points_v)
+
+
+class Eye(unittest.TestCase):
+    bits = list(np.random.default_rng(7).integers(0, 2, 200))
+
+    def test_open_eye_height_and_width(self):
+        time, wave = waveform(self.bits, 0.1, -0.1, ramp=20e-12, jitter=5e-12)
+        slots = np.arange(len(self.bits)) * UI
+        height, width, _ = eye(time, wave, self.bits, slots, UI)
+        self.assertAlmostEqual(height, 0.2, places=3)
+        self.assertAlmostEqual(width, (UI - 10e-12) / UI, delta=0.01)
+
+    def test_unequal_levels_both_ways(self):
+        slots = np.arange(len(self.bits)) * UI
+        time, wave = waveform(self.bits, 0.15, -0.05, ramp=20e-12)
+        first = eye(time, wave, self.bits, slots, UI)[0]
+        time, wave = waveform(self.bits, 0.05, -0.15, ramp=20e-12)
+        second = eye(time, wave, self.bits, slots, UI)[0]
+        self.assertAlmostEqual(first, 0.2, places=3)
+        self.assertAlmostEqual(second, 0.2, places=3)
+
+    def test_swapped_sign_closes_the_eye(self):
+        time, wave = waveform(self.bits, 0.1, -0.1, ramp=20e-12)
+        slots = np.arange(len(self.bits)) * UI
+        height, width, _ = eye(time, -wave, self.bits, slots, UI)
+        self.assertLess(height, 0)
+        self.assertEqual(width, 0.0)
+
+    def test_delay_found(self):
+        symbols = [1 if b else -1 for b in self.bits]
+        time, wave = waveform(self.bits, 0.1, -0.1, ramp=20e-12, delay=131e-12)
+        delay = flight_delay(time, wave, symbols, UI, longest=10 * UI, step=0.5e-12)
+        self.assertAlmostEqual(delay, 131e-12 + 10e-12, delta=1.5e-12)
+
+    def test_garbled_input_refused(self):
+        time, wave = waveform(self.bits, 0.1, -0.1, ramp=20e-12)
+        slots = np.arange(len(self.bits)) * UI
+        bad = wave.copy()
+        bad[100] = np.nan
+        with self.assertRaises(ValueError):
+            eye(time, bad, self.bits, slots, UI)
+        with self.assertRaises(ValueError):
+            eye(time, wave, self.bits[:-1], slots, UI)
+        with self.assertRaises(ValueError):
+            eye(time[:10], wave[:10], self.bits, slots, UI)
+
+
+if __name__ == "__main__":
+    unittest.main()
