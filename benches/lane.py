@@ -30,6 +30,9 @@ NAMES = ["d0", "e90", "d180", "e270"]
 IDLE_UI = 40
 LANE_FRAMES = 27
 FLUSH_UI = 32
+# The channel's flight time (1.14 ns group delay) is added to the run, so the flush
+# is counted from the last frame's arrival at the pads.
+FLIGHT_UI = 19
 SEARCH_IDLE_UI = 8
 SEARCH_FRAMES = 6
 
@@ -47,7 +50,7 @@ TIME_STEP = 0.5e-12
 
 def symbols_for(idle_ui, frame_count, flush_ui):
     """Driver symbols: idle, then frames running on through the flush."""
-    total_ui = idle_ui + frame_count * framing.FRAME_BITS + flush_ui
+    total_ui = idle_ui + frame_count * framing.FRAME_BITS + flush_ui + FLIGHT_UI
     sent_frames = -(-(total_ui - idle_ui) // framing.FRAME_BITS)
     serial, payload = framing.frames(sent_frames)
     symbols = [0] * idle_ui + [1 if bit else -1 for bit in serial]

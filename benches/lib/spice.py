@@ -84,7 +84,8 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path.name],
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", deck_path.name], env=environment,
                             cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
