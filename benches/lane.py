@@ -21,7 +21,6 @@ from benches.lib.pi_code import wires as code_wires  # noqa: E402
 ROOT = spice.ROOT
 UI = framing.UI
 PERIOD = 2 * UI
-BEAT = 8 * UI
 CHANNEL = ROOT / "benches" / "parts" / "channel_rlgc.sp"
 STANDIN = ROOT / "tests" / "cases" / "standin"
 NAMES = ["d0", "e90", "d180", "e270"]
@@ -111,12 +110,11 @@ def lane_instance():
 
 
 def logic_lines():
-    """The logic's input register, on the bench supply, as the slice's load."""
-    lines = ["* LOGIC INPUT REGISTER", "Vlogic vdd_logic 0 {vdd}"]
-    for index in range(8):
-        for kind in ("data", "edge"):
-            lines.append(f"xlogic_{kind}{index} {kind}{index} clk_beat reg_{kind}{index} "
-                         "vdd_logic 0 rx_dff")
+    """The logic's input pins as the slice's load: one 2-fin gate each, on the bench supply."""
+    lines = ["* LOGIC INPUT PINS", "Vlogic vdd_logic 0 {vdd}"]
+    for name in [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk_beat"]:
+        lines.append(f"Nlogic_n_{name} pin_{name} {name} 0 0 nmos_lvt l=21n nfin=2")
+        lines.append(f"Nlogic_p_{name} pin_{name} {name} vdd_logic vdd_logic pmos_lvt l=21n nfin=2")
     return lines
 
 
@@ -124,7 +122,7 @@ def saved_vectors(retiming_nodes):
     vectors = ["v(pad_p)", "v(pad_n)", "v(xlane.samp_p)", "v(xlane.samp_n)",
                "v(clk_beat)", "v(xlane.demux_clk_beat)", "i(vslice)"]
     vectors += [f"v(xlane.ck_{name})" for name in NAMES]
-    vectors += [f"v(reg_{kind}{index})" for kind in ("data", "edge") for index in range(8)]
+    vectors += [f"v({kind}{index})" for kind in ("data", "edge") for index in range(8)]
     vectors += [f"v({node})" for node in retiming_nodes]
     return vectors
 
@@ -206,21 +204,22 @@ def search_code(workdir, header, netlist, trims):
 
 
 def beat_bits(record):
-    """Data and edge bits read from the logic's input register, one beat at a time."""
+    """Data and edge bits at the logic's pins, read at each rising edge of clk_beat there,
+    with the falling edge of clk_beat at rx_demux that launched each beat."""
     time, table = record["time"], record["wave"]
     vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
     captures = waves.crossings(time, table["v(clk_beat)"], vdd / 2, rising=True)
-    reads = captures + BEAT / 4
-    reads = reads[reads < time[-1]]
-    data, edge, launch = [], [], []
     launches = waves.crossings(time, table["v(xlane.demux_clk_beat)"], vdd / 2, rising=False)
-    for capture, read in zip(captures, reads):
+    data, edge, launch = [], [], []
+    for capture in captures:
         earlier = launches[launches < capture]
         if earlier.size == 0:
             continue
         for index in range(8):
-            data.append(waves.logic_levels(waves.sample(time, table[f"v(reg_data{index})"], [read]), vdd)[0])
-            edge.append(waves.logic_levels(waves.sample(time, table[f"v(reg_edge{index})"], [read]), vdd)[0])
+            level = waves.sample(time, table[f"v(data{index})"], [capture])
+            data.append(waves.logic_levels(level, vdd)[0])
+            level = waves.sample(time, table[f"v(edge{index})"], [capture])
+            edge.append(waves.logic_levels(level, vdd)[0])
             launch.append(earlier[-1])
     return np.array(data), np.array(edge), np.array(launch)
 

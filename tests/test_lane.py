@@ -1,0 +1,79 @@
+import unittest
+
+import numpy as np
+
+from benches import lane
+from benches.lib import framing
+
+VDD = 0.7
+BEAT = 500e-12
+
+
+def record_from(data_bits, edge_bits, payload, frames):
+    """Waveforms as the logic's pins would show them: beat m launched at m*BEAT on the
+    falling edge of clk_beat at the demux and captured half a beat later."""
+    beats = len(data_bits) // 8
+    time = np.arange(0, (beats + 1) * BEAT, 1e-12)
+    wave = {}
+    phase = (time % BEAT) / BEAT
+    wave["v(xlane.demux_clk_beat)"] = np.where(phase < 0.5, 0.0, VDD)
+    wave["v(clk_beat)"] = np.interp(time - 10e-12, time, wave["v(xlane.demux_clk_beat)"])
+    beat_index = np.clip(((time - 20e-12) // BEAT).astype(int), 0, beats - 1)
+    for kind, bits in (("data", data_bits), ("edge", edge_bits)):
+        bits = np.asarray(bits).reshape(beats, 8)
+        for index in range(8):
+            wave[f"v({kind}{index})"] = bits[beat_index, index] * VDD
+    return {"time": time, "wave": wave, "payload": payload, "frames": frames}
+
+
+def stream(frames=27, lead=13, errors=(), edge_late=False):
+    serial, payload = framing.frames(frames + 3)
+    rng = np.random.default_rng(3)
+    data = list(rng.integers(0, 2, lead)) + serial
+    data += [0] * (-len(data) % 8)
+    for position in errors:
+        data[lead + position] ^= 1
+    edge = []
+    for index, bit in enumerate(data):
+        following = data[index + 1] if index + 1 < len(data) else bit
+        edge.append(bit if bit == following else int(rng.integers(0, 2)))
+    if edge_late:
+        edge = [edge[0]] + edge[:-1]
+    return data, edge, payload
+
+
+class LaneCompare(unittest.TestCase):
+    def test_clean_stream(self):
+        data, edge, payload = stream()
+        errors, bits, edge_errors, *_ = lane.compare(record_from(data, edge, payload, 27))
+        self.assertEqual((errors, bits, edge_errors), (0, 270, 0))
+
+    def test_each_error_counted_once(self):
+        data, edge, payload = stream(errors=(12 * 3 + 4, 12 * 17 + 9))
+        edge = list(edge)
+        errors, bits, edge_errors, *_ = lane.compare(record_from(data, edge, payload, 27))
+        self.assertEqual((errors, bits), (2, 270))
+
+    def test_edge_a_bit_late_is_caught(self):
+        data, edge, payload = stream(edge_late=True)
+        _, _, edge_errors, *_ = lane.compare(record_from(data, edge, payload, 27))
+        self.assertGreater(edge_errors, 20)
+
+    def test_missing_vector_fails(self):
+        data, edge, payload = stream()
+        record = record_from(data, edge, payload, 27)
+        del record["wave"]["v(data3)"]
+        with self.assertRaises(KeyError):
+            lane.compare(record)
+
+    def test_mid_rail_bit_is_an_error(self):
+        data, edge, payload = stream()
+        record = record_from(data, edge, payload, 27)
+        wave = record["wave"]["v(data5)"]
+        wave[(record["time"] > 8 * BEAT) & (record["time"] < 9 * BEAT)] = VDD / 2
+        errors, *_ = lane.compare(record)
+        self.assertGreaterEqual(errors, 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
