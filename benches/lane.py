@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib import framing, spice, waves  # noqa: E402
+from benches.lib import framing, retiming, spice, waves  # noqa: E402
 from benches.lib.eye import eye, flight_delay  # noqa: E402
 from benches.lib.energy import energy_per_bit  # noqa: E402
 from benches.lib.pi_code import wires as code_wires  # noqa: E402
@@ -33,7 +33,7 @@ FLUSH_UI = 32
 # is counted from the last frame's arrival at the pads.
 FLIGHT_UI = 19
 SEARCH_IDLE_UI = 8
-SEARCH_FRAMES = 6
+SEARCH_FRAMES = 4
 
 # Bench sources
 DRIVER_OPEN_SWING = 0.9        # Vppd open circuit, 0.45 Vppd into the matched channel
@@ -45,6 +45,9 @@ CLOCK_OHMS = 100
 CONTROL_OHMS = 1000
 TRIM_MID = 0b100000
 TIME_STEP = 0.5e-12
+# Largest internal step; the edges set the step below it. At ff_cold a 3 ps limit let
+# the gear integrator run into a time-step collapse at the pads.
+MAX_STEP = 2e-12
 
 
 def symbols_for(idle_ui, frame_count, flush_ui):
@@ -124,19 +127,22 @@ def saved_vectors(retiming_nodes):
     vectors += [f"v(xlane.ck_{name})" for name in NAMES]
     vectors += [f"v({kind}{index})" for kind in ("data", "edge") for index in range(8)]
     vectors += [f"v({node})" for node in retiming_nodes]
-    return vectors
+    return list(dict.fromkeys(vectors))
 
 
 def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, extra=()):
     parents = spice.parent_text()
     lines = ["* rx lane, framed PRBS7 through the channel", header.rstrip(),
              spice.wire_params().rstrip(), netlist.rstrip(), parents.rstrip(),
-             f'.include "{CHANNEL}"', ".option num_threads=1 method=gear"]
+             f'.include "{CHANNEL}"',
+             # rshunt gives the clocked-inverter flops' dynamic nodes a DC path, without
+             # which the operating point fails; 1 Gohm draws under a nanoampere a node.
+             ".option num_threads=1 method=gear rshunt=1e9"]
     lines += driver_lines(symbols) + clock_lines() + control_lines(code, trims)
     lines += lane_instance() + logic_lines() + list(extra)
-    lines += [f".tran {TIME_STEP:.3e} {stop_time:.4e} 0 {TIME_STEP:.3e}",
+    lines += [f".tran {TIME_STEP:.3e} {stop_time:.4e} 0 {MAX_STEP:.3e}",
               ".save " + " ".join(vectors),
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"linearize {' '.join(vectors)}",
               "wrdata lane.dat " + " ".join(vectors),
               ".endc", ".end"]
@@ -149,6 +155,7 @@ def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retimin
     vectors = saved_vectors(retiming_nodes)
     deck = build_deck(header, netlist, code, trims, symbols, total_ui * UI, vectors, extra)
     run_dir = Path(workdir) / name
+    (run_dir / "lane.dat").unlink(missing_ok=True)
     spice.run(deck, run_dir, "lane")
     time, table = waves.read_table(run_dir / "lane.dat", vectors)
     return {"time": time, "wave": table, "symbols": symbols, "serial": serial,
@@ -189,18 +196,20 @@ def centre_offset(record):
 
 
 def search_code(workdir, header, netlist, trims):
-    """Place the D0 clock at the eye centre: one short run at code 0, a prediction from
-    the nominal step, and one short run at the predicted code to correct it."""
+    """Place the D0 clock at the eye centre of the sampler input.
+
+    One short run at code 0 gives the distance from the D0 clock edge to the eye centre.
+    The 64 codes span exactly one clock period at every corner, so the mean step is 1/32
+    UI and the code is that distance over the mean step; the interpolator's INL (under
+    3 ps at tt) is the error left. D0 and D180 sample alternate bits, so codes c and c+32
+    are equivalent and the search returns 0 to 31.
+    """
     step_ui = 1.0 / 32
-    code = 0
-    history = []
-    for attempt in range(2):
-        record = simulate(workdir, f"search{attempt}", code, trims, SEARCH_IDLE_UI,
-                          SEARCH_FRAMES, 8, [], header, netlist)
-        offset = centre_offset(record)
-        history.append((code, offset))
-        code = int(round(code + offset / step_ui)) % 32
-    return code, history
+    record = simulate(workdir, "search", 0, trims, SEARCH_IDLE_UI, SEARCH_FRAMES, 8, [],
+                      header, netlist)
+    offset = centre_offset(record)
+    code = int(round(offset / step_ui)) % 32
+    return code, [(0, offset)]
 
 
 def beat_bits(record):
@@ -253,6 +262,36 @@ def latency(record, data, launch, first, shift):
     return worst
 
 
+def retiming_vectors():
+    """Data and clock vectors of every retiming flop in the lane's rx_demux."""
+    names = {}
+    for flop in retiming.transfers():
+        for role in ("data", "clock"):
+            node = flop[role]
+            if node.startswith(("q_", "ck_")):
+                names[(flop["name"], role)] = f"v(xlane.{node})"
+            else:
+                names[(flop["name"], role)] = f"v(xlane.xdemux.{node})"
+    return names
+
+
+def retiming_slack(record, setup, hold, vdd, table_path):
+    """Worst setup and hold slack over every transfer, with the table written out."""
+    names = retiming_vectors()
+    time = list(record["time"])
+    rows = []
+    for flop in retiming.transfers():
+        data = list(record["wave"][names[(flop["name"], "data")]])
+        clock = list(record["wave"][names[(flop["name"], "clock")]])
+        worst_setup, worst_hold = retiming.slacks(time, data, clock, vdd, setup, hold)
+        rows.append((flop["name"], flop["launch"], flop["capture"], worst_setup, worst_hold))
+    with open(table_path, "w") as handle:
+        handle.write("flop,launch,capture,setup_slack_ps,hold_slack_ps\n")
+        for name, launch, capture, worst_setup, worst_hold in rows:
+            handle.write(f"{name},{launch},{capture},{worst_setup * 1e12:.2f},{worst_hold * 1e12:.2f}\n")
+    return min(row[3] for row in rows), min(row[4] for row in rows)
+
+
 def skew(record):
     """D180 against D0 at the sampler clock pins, less half a period."""
     d0 = clock_edges(record, "d0")
@@ -291,15 +330,16 @@ def main():
     # INTERPOLATOR CODE
     if args.code is None:
         code, history = search_code(workdir, header, netlist, trims)
-        for attempt, (tried, offset) in enumerate(history):
-            print(f"search{attempt}_code = {tried}")
-            print(f"search{attempt}_offset_ui = {offset:.4f}")
+        for tried, offset in history:
+            print(f"search_code = {tried}")
+            print(f"search_offset_ui = {offset:.4f}")
     else:
         code = args.code
     print(f"pi_code = {code}")
 
     # WHOLE LANE
-    record = simulate(workdir, "lane", code, trims, IDLE_UI, LANE_FRAMES, FLUSH_UI, [],
+    nodes = sorted(set(name[2:-1] for name in retiming_vectors().values()))
+    record = simulate(workdir, "lane", code, trims, IDLE_UI, LANE_FRAMES, FLUSH_UI, nodes,
                       header, netlist)
     errors, bits, edge_errors, data, launch, first, shift = compare(record)
     height, width, _ = sampler_eye(record)
@@ -313,9 +353,21 @@ def main():
     print(f"bits = {bits}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.4f}")
+    print(f"sampling_offset_ui = {centre_offset(record):.4f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"latency_analog_ns = {latency(record, data, launch, first, shift) * 1e9:.4f}")
     print(f"skew_d0_d180_ps = {skew(record) * 1e12:.3f}")
+
+    # RETIMING IN RX_DEMUX
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    flop = retiming.characterise(header, workdir / "dff")
+    worst_setup, worst_hold = retiming_slack(record, flop["setup"], flop["hold"], vdd,
+                                             workdir / "retiming.csv")
+    print(f"dff_setup_ps = {flop['setup'] * 1e12:.2f}")
+    print(f"dff_hold_ps = {flop['hold'] * 1e12:.2f}")
+    print(f"retiming_setup_slack_ps = {worst_setup * 1e12:.2f}")
+    print(f"retiming_hold_slack_ps = {worst_hold * 1e12:.2f}")
+    print(f"retiming_slack_ps = {min(worst_setup, worst_hold) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -57,7 +57,8 @@ Xcapture_edge7 e270_1 quarter edge7 vdd vss rx_dff
 
 * DUMMY CLOCK LOADS
 * Every clock input carries nine flop clock pins, a 30 um route and one divider
-* clock pin, so the four sampler clocks see equal loads.
+* clock pin, so the four sampler clocks see equal loads. rx_div2 has the same
+* clock pin as rx_dff, so a dummy divider is an idle flop too.
 Xdummy_e90_1 vss ck_e90 dummy_e90_1 vdd vss rx_dff
 Xdummy_e90_2 vss ck_e90 dummy_e90_2 vdd vss rx_dff
 Xdummy_e90_3 vss ck_e90 dummy_e90_3 vdd vss rx_dff
@@ -77,15 +78,15 @@ Xdummy_d180_8 vss ck_d180 dummy_d180_8 vdd vss rx_dff
 Xroute_e90_1 ck_e90 route_e90_1 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_e90_2 route_e90_1 route_e90_2 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_e90_3 route_e90_2 route_e90_3 rx_route scale={wire_scale*wire_scale_clk}
-Xdummy_div_e90 route_e90_3 dummy_half_e90 dummy_half_b_e90 vdd vss rx_div2
+Xdummy_div_e90 vss route_e90_3 dummy_div_e90 vdd vss rx_dff
 Xroute_d180_1 ck_d180 route_d180_1 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_d180_2 route_d180_1 route_d180_2 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_d180_3 route_d180_2 route_d180_3 rx_route scale={wire_scale*wire_scale_clk}
-Xdummy_div_d180 route_d180_3 dummy_half_d180 dummy_half_b_d180 vdd vss rx_div2
+Xdummy_div_d180 vss route_d180_3 dummy_div_d180 vdd vss rx_dff
 Xroute_e270_1 ck_e270 route_e270_1 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_e270_2 route_e270_1 route_e270_2 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_e270_3 route_e270_2 route_e270_3 rx_route scale={wire_scale*wire_scale_clk}
-Xdummy_div_e270 route_e270_3 dummy_half_e270 dummy_half_b_e270 vdd vss rx_div2
+Xdummy_div_e270 vss route_e270_3 dummy_div_e270 vdd vss rx_dff
 
 * LOCAL NETS
 Cd0_1 d0_1 vss {0.15f*cap_spread}
@@ -114,6 +115,15 @@ Croute_d0_3 route_d0_3 vss {0.15f*cap_spread}
 Chalf half vss {0.15f*cap_spread}
 Chalf_b half_b vss {0.15f*cap_spread}
 Cquarter quarter vss {0.15f*cap_spread}
+Croute_e90_1 route_e90_1 vss {0.15f*cap_spread}
+Croute_e90_2 route_e90_2 vss {0.15f*cap_spread}
+Croute_e90_3 route_e90_3 vss {0.15f*cap_spread}
+Croute_d180_1 route_d180_1 vss {0.15f*cap_spread}
+Croute_d180_2 route_d180_2 vss {0.15f*cap_spread}
+Croute_d180_3 route_d180_3 vss {0.15f*cap_spread}
+Croute_e270_1 route_e270_1 vss {0.15f*cap_spread}
+Croute_e270_2 route_e270_2 vss {0.15f*cap_spread}
+Croute_e270_3 route_e270_3 vss {0.15f*cap_spread}
 Cdummy_e90_1 dummy_e90_1 vss {0.15f*cap_spread}
 Cdummy_e90_2 dummy_e90_2 vss {0.15f*cap_spread}
 Cdummy_e90_3 dummy_e90_3 vss {0.15f*cap_spread}
@@ -130,19 +140,7 @@ Cdummy_d180_5 dummy_d180_5 vss {0.15f*cap_spread}
 Cdummy_d180_6 dummy_d180_6 vss {0.15f*cap_spread}
 Cdummy_d180_7 dummy_d180_7 vss {0.15f*cap_spread}
 Cdummy_d180_8 dummy_d180_8 vss {0.15f*cap_spread}
-Croute_e90_1 route_e90_1 vss {0.15f*cap_spread}
-Croute_e90_2 route_e90_2 vss {0.15f*cap_spread}
-Croute_e90_3 route_e90_3 vss {0.15f*cap_spread}
-Cdummy_half_e90 dummy_half_e90 vss {0.15f*cap_spread}
-Cdummy_half_b_e90 dummy_half_b_e90 vss {0.15f*cap_spread}
-Croute_d180_1 route_d180_1 vss {0.15f*cap_spread}
-Croute_d180_2 route_d180_2 vss {0.15f*cap_spread}
-Croute_d180_3 route_d180_3 vss {0.15f*cap_spread}
-Cdummy_half_d180 dummy_half_d180 vss {0.15f*cap_spread}
-Cdummy_half_b_d180 dummy_half_b_d180 vss {0.15f*cap_spread}
-Croute_e270_1 route_e270_1 vss {0.15f*cap_spread}
-Croute_e270_2 route_e270_2 vss {0.15f*cap_spread}
-Croute_e270_3 route_e270_3 vss {0.15f*cap_spread}
-Cdummy_half_e270 dummy_half_e270 vss {0.15f*cap_spread}
-Cdummy_half_b_e270 dummy_half_b_e270 vss {0.15f*cap_spread}
+Cdummy_div_e90 dummy_div_e90 vss {0.15f*cap_spread}
+Cdummy_div_d180 dummy_div_d180 vss {0.15f*cap_spread}
+Cdummy_div_e270 dummy_div_e270 vss {0.15f*cap_spread}
 .ends rx_demux

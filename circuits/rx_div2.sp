@@ -1,46 +1,35 @@
 .subckt rx_div2 clk q qb vdd vss
 
-* CLOCK PHASES
-Nclkb_p clkb clk vdd vdd pmos_lvt l=21n nfin=2 $ same clock pin as the retiming flop, so dummies match it
-Nclkb_n clkb clk vss vss nmos_lvt l=21n nfin=2 $ matches the pull-up
-Nclki_p clki clkb vdd vdd pmos_lvt l=21n nfin=2 $ drives three gates with a fast edge
-Nclki_n clki clkb vss vss nmos_lvt l=21n nfin=2 $ matches the pull-up
+* CLOCK PIN
+Nclkb_p clkb clk vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: same pin as rx_dff
+Nclkb_n clkb clk vss vss nmos_lvt l=21n nfin=2 $ 2 fins: matches the pull-up
 
 * MASTER, OPEN WHILE CLK IS LOW
-Ntm_n q clkb m vss nmos_lvt l=21n nfin=2 $ takes the driven output back, so the master never loads the slave node
-Ntm_p q clki m vdd pmos_lvt l=21n nfin=2 $ passes the high level
-Nm_p mb m vdd vdd pmos_lvt l=21n nfin=2 $ drives the slave gate and the keeper
-Nm_n mb m vss vss nmos_lvt l=21n nfin=2 $ matches the pull-up
-Nkm_p1 km_p mb vdd vdd pmos_lvt l=21n nfin=1 $ keeper, one fin so the input gate overrides it
-Nkm_p2 m clkb km_p vdd pmos_lvt l=21n nfin=1 $ keeper enable, on while clk is high
-Nkm_n2 m clki km_n vss nmos_lvt l=21n nfin=1 $ keeper enable, on while clk is high
-Nkm_n1 km_n mb vss vss nmos_lvt l=21n nfin=1 $ keeper, one fin so the input gate overrides it
+Nm_pd mp q vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: same stage as rx_dff
+Nm_pc m clk mp vdd pmos_lvt l=21n nfin=3 $ 3 fins: in series with the data device
+Nm_nc m clkb mn vss nmos_lvt l=21n nfin=3 $ 3 fins: in series with the data device
+Nm_nd mn q vss vss nmos_lvt l=21n nfin=3 $ 3 fins: same stage as rx_dff
 
 * SLAVE, OPEN WHILE CLK IS HIGH
-Nts_n mb clki s vss nmos_lvt l=21n nfin=2 $ two fins for a short clock to q
-Nts_p mb clkb s vdd pmos_lvt l=21n nfin=2 $ passes the high level
-Ns_p sb s vdd vdd pmos_lvt l=21n nfin=2 $ drives the q stage and the keeper
-Ns_n sb s vss vss nmos_lvt l=21n nfin=2 $ matches the pull-up
-Nks_p1 ks_p sb vdd vdd pmos_lvt l=21n nfin=1 $ keeper, one fin so the master overrides it
-Nks_p2 s clki ks_p vdd pmos_lvt l=21n nfin=1 $ keeper enable, on while clk is low
-Nks_n2 s clkb ks_n vss nmos_lvt l=21n nfin=1 $ keeper enable, on while clk is low
-Nks_n1 ks_n sb vss vss nmos_lvt l=21n nfin=1 $ keeper, one fin so the master overrides it
+Ns_pd sp m vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: short clock to q
+Ns_pc s clkb sp vdd pmos_lvt l=21n nfin=2 $ 2 fins: in series with the data device
+Ns_nc s clk sn vss nmos_lvt l=21n nfin=2 $ 2 fins: in series with the data device
+Ns_nd sn m vss vss nmos_lvt l=21n nfin=2 $ 2 fins: short clock to q
 
 * OUTPUTS
-Nq_p q sb vdd vdd pmos_lvt l=21n nfin=4 $ four fins drive sixteen capture clock pins or the next divider
-Nq_n q sb vss vss nmos_lvt l=21n nfin=4 $ matches the pull-up
-Nqb_p qb s vdd vdd pmos_lvt l=21n nfin=4 $ complement from the other slave node, drives the 50 um clk_beat route
-Nqb_n qb s vss vss nmos_lvt l=21n nfin=4 $ matches the pull-up
+* q closes the loop (three inversions, so the state toggles each rising edge) and clocks
+* sixteen capture flops; qb drives the beat clock route.
+Nq_p q s vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: 16 flop clock pins with a sharp edge
+Nq_n q s vss vss nmos_lvt l=21n nfin=8 $ 8 fins: matches the pull-up
+Nqb_p qb q vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the 50 um beat clock route
+Nqb_n qb q vss vss nmos_lvt l=21n nfin=4 $ 4 fins: matches the pull-up
 
 * LOCAL NETS
 Cclkb clkb vss {0.15f*cap_spread}
-Cclki clki vss {0.15f*cap_spread}
+Cmp mp vss {0.15f*cap_spread}
+Cmn mn vss {0.15f*cap_spread}
 Cm m vss {0.15f*cap_spread}
-Cmb mb vss {0.15f*cap_spread}
-Ckm_p km_p vss {0.15f*cap_spread}
-Ckm_n km_n vss {0.15f*cap_spread}
+Csp sp vss {0.15f*cap_spread}
+Csn sn vss {0.15f*cap_spread}
 Cs s vss {0.15f*cap_spread}
-Csb sb vss {0.15f*cap_spread}
-Cks_p ks_p vss {0.15f*cap_spread}
-Cks_n ks_n vss {0.15f*cap_spread}
 .ends rx_div2

@@ -3,9 +3,20 @@ Demultiplexer
 
 rx_demux brings the four sampler streams onto two clock phases, shifts each
 stream through a short register, and captures all sixteen taps at once on D0/4.
-Every flop is rx_dff, a static transmission-gate master-slave flop with its own
-clock inverters, so its clock pin is one inverter of two fins each side. The
-dividers are two rx_div2 cells in ripple from the D0 clock.
+Every flop is rx_dff, a clocked-inverter master-slave flop with an input
+inverter, a local clock inverter and an output inverter (14 devices). Its nodes
+are held dynamically for half a clock period, at most 250 ps at the beat
+capture, so it has no keepers. The dividers are two rx_div2 cells of the same
+structure in ripple from the D0 clock.
+
+The first cut used a static transmission-gate flop with keepers (24 devices).
+With 55 flops in the demux that made the lane about 2,400 devices, and a
+25 ns lane run would have taken well over an hour a corner, so the flop was
+cut to the clocked-inverter form. The retiming table below was measured with
+that first flop in the demux benches. The lane bench prints the worst slack
+with the present flop at every corner (retiming_setup_slack_ps and
+retiming_hold_slack_ps) and writes the whole table to retiming.csv in its run
+folder.
 
 Each sampler output is first captured 270 degrees after its own clock. That
 capture has 93.75 ps minus d_sa of setup and 31.25 ps plus d_sa of hold,
@@ -46,15 +57,17 @@ Every clock input carries exactly the same load: nine rx_dff clock pins, a
 rx_div2 clock pin at its far end. On D0 these are five E90-stream and four
 E270-stream stages and the D0/2 divider, and on E270 five D0-stream and four
 D180-stream stages. E90 and D180 carry one real stage and
-eight dummy flops each, and the routes of E90, D180 and E270 end on dummy
-dividers.
+eight dummy flops each, and the routes of E90, D180 and E270 end on an idle
+rx_dff, whose clock pin is the same as the divider's.
 
 The load of one clock input is 7.8 fF at tt with wire_scale 1, from the charge
 drawn on a rising edge by a probe of the route and the ten pins (5.4 fF of
 route and 0.24 fF for each pin). In the demux bench the four inputs drew the
 same charge to within 0.01 fF, but a lower figure (6.8 fF at tt, 5.9 fF at
 ss_cold and 9.8 fF at ff_cold with doubled wires), which we have not explained
-yet. We take 7.8 fF for sizing rx_clkbuf.
+yet. We take 7.8 fF for sizing rx_clkbuf. These charges were measured with the
+first flop, whose clock pin was one inverter; the present pin also drives the
+master's clocked pull-up and the slave's clocked pull-down.
 
 Retiming
 --------
@@ -117,13 +130,19 @@ ff_cold, where it rests on clock to q alone, so clock skew inside a shift
 register must stay well under 15 ps in layout. The tightest setup is the
 180 degree hops (E90 to E270 and D180 to D0) at ss_cold.
 
-============  =========  =========  =========
-Flop figure   tt         ss_cold    ff_cold
-============  =========  =========  =========
-setup         6.0 ps     7.5 ps     4.3 ps
-hold          2.2 ps     2.5 ps     1.5 ps
-clock to q    22.8 ps
-============  =========  =========  =========
+The flop's own figures, by a ten-step bisection at each corner, are these.
+
+============  ==============  ==============  ==============
+Flop figure   first flop, tt  first, ss_cold  first, ff_cold
+============  ==============  ==============  ==============
+setup         6.0 ps          7.5 ps          4.3 ps
+hold          2.2 ps          2.5 ps          1.5 ps
+============  ==============  ==============  ==============
+
+The clocked-inverter flop has a setup of 22.6 ps and a hold of -6.0 ps at
+ss_cold (benches/lib/retiming.py characterise, run folder
+build/integrate/dff2_ss_cold). The longer setup comes from its input inverter,
+and it costs the 180 degree hops about 15 ps of setup slack.
 
 Power
 -----

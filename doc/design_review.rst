@@ -89,3 +89,71 @@ First review
      - minor
      - Buffer pair of 32 fins or more, trim range 40 mV, buffer in the sampler bench.
      - circuits/rx_buffer.sp sizes; sampler bench not built yet
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave five more cases. Each was worked
+against the design as built, with the shortest simulation that shows it where the part
+exists. The case is kept in the design review only where it held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A binary interpolator code passing 31 to 32 changes all six wires. With 30 ps of skew
+       between them the slice briefly sees code 63, half a period away, and a runt edge makes
+       the dividers miscount, so the word slips by 2 UI.
+     - serious
+     - rx_pi takes a thermometer weight (t0 to t15) and two quadrant selects instead of a
+       binary code. Each code step changes one weight wire, and at a quadrant boundary also
+       one select, so skewed wires pass only through neighbouring codes. The logic must
+       drive these wires from flops.
+     - benches/blocks/rx_pi_glitch.sp: 146 code changes across every boundary with 30 ps
+       of skew in both orders, no lost edge and no pulse under 41% of the period at tt;
+       the logic's side stands on the pending list
+   * - S2
+     - The order of edge and data bits in a beat was not defined. An edge byte one sample
+       early or late, or E90 and E270 swapped, makes the early/late vote constant and the
+       loop runs away, while a lane bench that compares only payload still passes.
+     - serious
+     - data0 is the oldest bit and edge[i] is the sample half a UI after data[i]
+       (doc/demux.rst). The lane bench counts, wherever data[i] equals data[i+1], an edge[i]
+       that differs, and adds it to lane.errors.
+     - lane bench (edge_errors within errors); tests/test_lane.py shows an edge byte one bit
+       late is caught; demux benches check the bit order at ss_cold and ff_cold
+   * - S3
+     - data and edge left rx_demux on the clk_beat edge that also clocks the logic, so with
+       the logic's clock tree and the 50 um routes some flops would take the old beat and
+       some the new one.
+     - serious
+     - rx_demux launches data and edge on the falling edge of clk_beat (the capture flops
+       run on the divider's other output), so the logic captures half a beat later.
+     - demux bench: 207 ps of setup and 290 ps of hold at the logic pins at ss_cold; the
+       flow's input delays from the demux simulation stand on the pending list
+   * - S4
+     - With a repeated idle payload such as 0000011111, every frame shows a second 0 to 1
+       edge at a fixed offset, and an aligner that takes the first offset holding the marker
+       for 8 words can lock there for good.
+     - serious
+     - Frame lock only when exactly one of the 12 offsets holds the marker for 8 words, with
+       a repeated two-edge payload in the logic bench.
+     - not built yet: rx_aligner and its bench stand on the pending list
+   * - S5
+     - A capacitive trim's input-referred step scales with the input pair's I/gm, so codes
+       found at -40 C over- or under-correct at 125 C, while the sampler bench trims afresh
+       at each corner.
+     - serious
+     - Not fixed yet. The trim bench shows the case: magnitude 20 moves the threshold by
+       29.2 mV at ss_cold and 19.6 mV at ss_hot, a ratio of 1.49, so codes found cold leave
+       about 10 mV uncorrected when hot. The sampler bench must measure the residual at
+       ss_hot with the ss_cold codes and the reverse, and report the worst as
+       offset_residual_mv.
+     - benches/blocks/rx_sampler_trim.sp at ss_cold and ss_hot; the sampler bench and a
+       trim that holds over temperature stand on the pending list

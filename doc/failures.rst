@@ -33,7 +33,8 @@ Front end
   share and large ones compress. Binary capacitors of 0.035 to 0.56 fF gave only 16 mV of
   range. Fix so far: capacitors set from the trim bench (0.2 to 1.45 fF), giving +-36 mV at
   tt (benches/blocks/rx_sampler_trim.sp). The range and the largest step are still short of
-  the plan's +-40 mV and 1.5 mV and stand on the pending list.
+  the plan's +-40 mV and 1.5 mV, the range is only 28 mV at ss_cold, and at ss_hot full
+  scale (code 63) gives no correction at all. These stand on the pending list.
 
 Clock path
 ----------
@@ -48,9 +49,29 @@ Clock path
 - **Duty cycle of 46% mid-quadrant.** The units pull down harder than they pull up. Fix:
   restoring inverter at 3 n-fins and 2 p-fins.
 
+Demultiplexer
+-------------
+
+- **Lane too slow to simulate.** The first demux used a static transmission-gate flop with
+  keepers (24 devices) for 52 flops and 5 dividers, and the lane came to about 2,400
+  devices. ngspice spends about 5 to 10 us on each BSIM-CMG device at each iteration, so a
+  25 ns lane would have taken over an hour a corner. Fix: rx_dff became a clocked-inverter
+  flop of 14 devices, which brought the lane to about 1,800 devices.
+- **Dummy clock pins as bare devices.** A dummy pin made of the flop's clock devices with
+  source and drain tied to one rail left internal model nodes with no conductance, and the
+  operating point failed with a singular matrix. Fix: the dummies are idle rx_dff cells.
+- **No DC path through dynamic nodes.** The clocked-inverter flop leaves its storage node
+  floating when its stage is off, so the lane's operating point failed at tt. Fix: the lane
+  deck sets rshunt to 1 Gohm, which draws under a nanoampere a node.
+
 Lane
 ----
 
+- **Time-step collapse at ff_cold.** With a 3 ps limit on the internal step, the gear
+  integrator collapsed to 4e-24 s at the pads 208 ps into the ff_cold run. Fix: a 2 ps
+  limit, which costs about the same because the edges already set smaller steps.
+- **Operating point at -40 C.** Several block decks found no operating point at ss_cold and
+  ff_cold. Fix: rshunt of 1 Gohm in the lane and the sampler decks.
 - **Last frame lost in the flush.** The channel is 1.14 ns long, so 32 UI of flush after the
   last frame left it inside the channel and the run compared 260 bits. Fix: the run adds 19
   UI for the channel's flight, so the flush counts from the last frame's arrival at the pads.

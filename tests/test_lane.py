@@ -77,3 +77,34 @@ class LaneCompare(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LaneLatencyAndSkew(unittest.TestCase):
+    def latency_record(self, late_index):
+        """Pad record of a known delay and launches with one bit later than the rest."""
+        ui = framing.UI
+        symbols = [0] * 8 + [1 if b else -1 for b in framing.frames(6)[0]]
+        time = np.arange(0, (len(symbols) + 30) * ui, 0.5e-12)
+        wave = np.interp(time - 700e-12, np.arange(len(symbols)) * ui,
+                         np.asarray(symbols, dtype=float))
+        launch = np.array([(8 + k + 0.5) * ui + 700e-12 + 1e-9 for k in range(48)])
+        launch[late_index] += 200e-12
+        record = {"time": time, "wave": {"v(pad_p)": wave / 2, "v(pad_n)": -wave / 2},
+                  "symbols": symbols, "idle_ui": 8, "frames": 4}
+        return record, launch
+
+    def test_latency_picks_the_worst_bit_in_either_order(self):
+        for late in (3, 40):
+            record, launch = self.latency_record(late)
+            worst = lane.latency(record, np.zeros(48), launch, 0, 0)
+            self.assertAlmostEqual(worst, 1.2e-9 + framing.UI / 2, delta=3e-12)
+
+    def test_skew_sign_and_size(self):
+        time = np.arange(0, 3e-9, 0.25e-12)
+        period = 125e-12
+        for offset in (3e-12, -4e-12):
+            d0 = np.where((time % period) < period / 2, 0.7, 0.0)
+            d180 = np.where(((time - period / 2 - offset) % period) < period / 2, 0.7, 0.0)
+            record = {"time": time, "idle_ui": 0,
+                      "wave": {"v(xlane.ck_d0)": d0, "v(xlane.ck_d180)": d180}}
+            self.assertAlmostEqual(lane.skew(record), offset, delta=0.5e-12)

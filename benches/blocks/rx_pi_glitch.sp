@@ -1,4 +1,7 @@
 rx_pi code changes across the quadrant boundaries with skewed wires
+.param wire_scale=1 wire_scale_pi=1 wire_scale_clk=1
+* A 1 Gohm shunt on every node lets the operating point converge at -40 C.
+.option rshunt=1e9
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

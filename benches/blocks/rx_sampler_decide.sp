@@ -1,4 +1,6 @@
 rx_sampler decisions at +-6 mV after large inputs, clock-to-q, power
+* A 1 Gohm shunt on every node lets the operating point converge at -40 C.
+.option rshunt=1e9
 .param period=125p first=100p common=0.515
 
 * SUPPLIES

@@ -75,7 +75,9 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     """Run one deck in batch mode in its own folder and return the log text.
 
     Raises SimulationError on any ngspice error or an analysis that did not finish,
-    because an aborted ASAP7 run can still exit with code 0.
+    because an aborted ASAP7 run can still exit with code 0. A singular-matrix warning
+    on the way to the operating point is not a failure where gmin stepping recovers;
+    an operating point that is never found aborts the analysis, which is caught.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -92,7 +94,7 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     problems = [line for line in log.splitlines()
                 if re.search(r"^\s*(error|Error|ERROR)\b|Timestep too small|"
                              r"simulation\(s\) aborted|doAnalyses: TRAN|"
-                             r"singular matrix|no such vector|"
+                             r"no such vector|"
                              r"measure .* failed|could not find", line)]
     if result.returncode != 0 or problems:
         raise SimulationError(f"{deck_path}: ngspice failed (code {result.returncode}): "
