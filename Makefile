@@ -29,6 +29,10 @@ test: unit signoff
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_channel.py
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  if [ -f build/lane/$$corner/lane/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner; \
+	  else echo "no lane run at $$corner (make lane CORNER=$$corner), so no eye plot"; fi; \
+	done
 
 clean:
 	rm -rf build

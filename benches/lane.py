@@ -130,7 +130,7 @@ def saved_vectors(retiming_nodes):
     return list(dict.fromkeys(vectors))
 
 
-def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, extra=()):
+def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_step=MAX_STEP):
     parents = spice.parent_text()
     lines = ["* rx lane, framed PRBS7 through the channel", header.rstrip(),
              spice.wire_params().rstrip(), netlist.rstrip(), parents.rstrip(),
@@ -139,8 +139,8 @@ def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, extra=
              # which the operating point fails; 1 Gohm draws under a nanoampere a node.
              ".option num_threads=1 method=gear rshunt=1e9"]
     lines += driver_lines(symbols) + clock_lines() + control_lines(code, trims)
-    lines += lane_instance() + logic_lines() + list(extra)
-    lines += [f".tran {TIME_STEP:.3e} {stop_time:.4e} 0 {MAX_STEP:.3e}",
+    lines += lane_instance() + logic_lines()
+    lines += [f".tran {TIME_STEP:.3e} {stop_time:.4e} 0 {max_step:.3e}",
               ".save " + " ".join(vectors),
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"linearize {' '.join(vectors)}",
@@ -150,10 +150,11 @@ def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, extra=
 
 
 def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retiming_nodes,
-             header, netlist, extra=()):
+             header, netlist, max_step=MAX_STEP):
     symbols, serial, payload, total_ui = symbols_for(idle_ui, frame_count, flush_ui)
     vectors = saved_vectors(retiming_nodes)
-    deck = build_deck(header, netlist, code, trims, symbols, total_ui * UI, vectors, extra)
+    deck = build_deck(header, netlist, code, trims, symbols, total_ui * UI, vectors,
+                      max_step=max_step)
     run_dir = Path(workdir) / name
     (run_dir / "lane.dat").unlink(missing_ok=True)
     spice.run(deck, run_dir, "lane")
@@ -338,9 +339,11 @@ def main():
     print(f"pi_code = {code}")
 
     # WHOLE LANE
-    nodes = sorted(set(name[2:-1] for name in retiming_vectors().values()))
+    nodes = [] if args.standin else sorted(set(name[2:-1] for name in retiming_vectors().values()))
+    # The stand-ins' XSPICE bridges switch in 10 ps and need the fine step
+    max_step = TIME_STEP if args.standin else MAX_STEP
     record = simulate(workdir, "lane", code, trims, IDLE_UI, LANE_FRAMES, FLUSH_UI, nodes,
-                      header, netlist)
+                      header, netlist, max_step)
     errors, bits, edge_errors, data, launch, first, shift = compare(record)
     height, width, _ = sampler_eye(record)
     start = (IDLE_UI + 2 * framing.FRAME_BITS) * UI
@@ -359,6 +362,10 @@ def main():
     print(f"skew_d0_d180_ps = {skew(record) * 1e12:.3f}")
 
     # RETIMING IN RX_DEMUX
+    if args.standin:
+        print("retiming slack not measured: the stand-in demux has no transistor flops",
+              file=sys.stderr)
+        return
     vdd = float(os.environ["SIGNOFF_VDD"])
     flop = retiming.characterise(header, workdir / "dff")
     worst_setup, worst_hold = retiming_slack(record, flop["setup"], flop["hold"], vdd,

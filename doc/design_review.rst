@@ -23,22 +23,22 @@ First review
      - A 20 um route ahead of the termination put 240 ohm in series with each 50 ohm leg, so the buffer saw 0.29 of the incident wave and the slow-corner eye fell to about 30 mVppd.
      - serious
      - rx_term sits at the pads and the route runs from the termination to the buffer gates (circuits/rx_lane.sp).
-     - lane bench: eye_height_mv and eye_width_ui at the sampler input, every corner
+     - lane bench: eye at the sampler input of 219 mVppd and 0.73 UI at ss_hot, 288 mVppd and 0.725 UI at ss_cold
    * - R2
      - Retiming each sampler stream half a period after its own phase left about 9 ps for the StrongARM at the slow corner.
      - serious
      - rx_demux is designed from a table of every transfer (doc/demux.rst); a sampler output is first taken 270 degrees after its own clock.
-     - lane bench: retiming_slack_ps, every corner; demux block bench at ss_cold and ff_cold
+     - lane bench: worst setup slack 11.4 ps and hold slack 22.3 ps at tt; 8.1 ps at ss_cold and 5.9 ps at ss_hot are short of the 10 ps target and stand on the pending list
    * - R3
      - The D180 stream changed on the D0 edge that also clocked the D0/2 capture flops, so bits landed in the wrong group by corner.
      - serious
      - Same table as R2. The beat capture runs on the divided clock taken from the other edge of D0, in the middle of the shift register's window.
-     - lane bench: retiming_slack_ps and errors, every corner
+     - lane bench: no errors and the capture flops' slack of 11.4 ps or more at tt
    * - R4
      - Only the D0 buffer drove the divider route, so D0 fired about 3.9 ps late and sat off centre by the whole skew.
      - serious
      - The other three clock inputs of rx_demux carry a dummy route and dummy clock pins, so all four loads are equal.
-     - lane bench: skew_d0_d180_ps, every corner
+     - lane bench: D0 to D180 skew of -0.55 ps at tt and -0.42 ps at ss_cold
    * - R5
      - A 12 mV residual offset with noise narrows a 100 mVppd eye by about 0.16 UI, not the 0.05 UI allotted.
      - serious
@@ -58,7 +58,7 @@ First review
      - The lane run held exactly 254 payload bits and the last were still in flight when it ended.
      - serious
      - 27 frames and 32 UI of flush.
-     - prbs_bits_tt (lane.bits, 270 at tt)
+     - prbs_bits_tt (lane.bits, 270 at tt and at ss_hot and ss_cold)
    * - R9
      - Latency was counted at slip 0, not at the worst slip.
      - minor

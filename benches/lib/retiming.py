@@ -290,7 +290,7 @@ def _characterisation_deck(setup_delays, hold_delays):
                   f"C{name}_q {name}_q vss {{0.15f*cap_spread}}",
                   f"C{name}_next {name}_next vss {{0.15f*cap_spread}}"]
     names = ["ck"] + [f"{name}_{node}" for name, _, _ in cases for node in ("d", "q")]
-    lines += [".option rshunt=1e9",
+    lines += [".option rshunt=1e10",
               ".tran 0.5p 700p",
               ".control", "run",
               "wrdata table.txt " + " ".join(f"v({name})" for name in names),

@@ -6,5 +6,5 @@ Bodds odd vss V = v(sel_o) > v(vdd)/2 ? v(ph_d) : v(ph_b)
 Bmix mixs vss V = v(count)*v(odd) + (1-v(count))*v(even)
 Rmix mixs mix 1k
 Cmix mix vss 20f
-Bout clk_out vss V = v(vdd)/2*(1+tanh(30*(v(mix)-v(vdd)/2)))
+Bout clk_out vss V = v(vdd)/2*(1+tanh(12*(v(mix)-v(vdd)/2)))
 .ends rx_pi

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Eye at the sampler input from a lane run, folded over two UI."""
+
+import os
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import lane  # noqa: E402
+from benches.lib import framing, waves  # noqa: E402
+
+
+def main():
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    run = ROOT / "build" / "lane" / corner / "lane"
+    vectors = lane.saved_vectors([])
+    time, table = waves.read_table(run / "lane.dat", vectors)
+    os.environ.setdefault("SIGNOFF_VDD", "0.7")
+    symbols, serial, payload, _ = lane.symbols_for(lane.IDLE_UI, lane.LANE_FRAMES, lane.FLUSH_UI)
+    record = {"time": time, "wave": table, "symbols": symbols, "serial": serial,
+              "payload": payload, "idle_ui": lane.IDLE_UI, "frames": lane.LANE_FRAMES}
+    height, width, centre = lane.sampler_eye(record)
+    ui = framing.UI
+    diff = table["v(xlane.samp_p)"] - table["v(xlane.samp_n)"]
+    start = lane.IDLE_UI * ui + centre - ui
+    stop = (lane.IDLE_UI + lane.LANE_FRAMES * framing.FRAME_BITS) * ui + centre
+    inside = (time >= start) & (time < stop)
+    phase = ((time[inside] - start) % (2 * ui)) / ui - 1.0
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=80)
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    for piece_t, piece_v in zip(np.split(phase, breaks), np.split(diff[inside] * 1e3, breaks)):
+        axis.plot(piece_t, piece_v, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axis.axvline(0.0, color="gray", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("time from the eye centre (UI)")
+    axis.set_ylabel("sampler input (mV differential)")
+    axis.set_title(f"{corner}: {height * 1e3:.0f} mVppd, {width:.2f} UI, framed PRBS7",
+                   fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    out = ROOT / "doc" / "plots" / f"eye_{corner}.png"
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
