@@ -115,9 +115,10 @@ exists. The case is kept in the design review only where it held for the plan.
        binary code. Each code step changes one weight wire, and at a quadrant boundary also
        one select, so skewed wires pass only through neighbouring codes. The logic must
        drive these wires from flops.
-     - benches/blocks/rx_pi_glitch.sp: 146 code changes across every boundary with 30 ps
-       of skew in both orders, no lost edge and no pulse under 41% of the period at tt;
-       the logic's side stands on the pending list
+     - project row pi_glitch_lost_edges (benches/blocks/rx_pi_glitch.sp): 146 code changes
+       across every boundary with 30 ps of skew in both orders, no lost edge at any corner,
+       shortest high pulse 41% of the period at tt and 32% at ss_hot; the logic's side
+       stands on the pending list
    * - S2
      - The order of edge and data bits in a beat was not defined. An edge byte one sample
        early or late, or E90 and E270 swapped, makes the early/late vote constant and the

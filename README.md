@@ -53,21 +53,22 @@ The lane figures come from `python3 benches/lane.py --corner CORNER` (the lane b
 build/lane/CORNER) with a 3 ps limit on the internal step at tt, ss_hot and ss_cold and 2 ps at
 ff_cold; the bench now uses 2 ps at every corner, which is what `signoff run` runs in CI.
 The retiming slack at ss_hot was computed from that run's waveforms after it, because the run
-stopped in the flop characterisation (since fixed).
+stopped in the flop characterisation (since fixed), and so was the sampling point at tt and
+ss_hot, which the bench did not print yet when those runs started.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | FF_ERR |
-| Payload bits compared | 254 or more | 270 | 270 | 270 | FF_BITS |
-| Eye height at the sampler input (mVppd) | 50 or more at ss | 272 | 219 | 288 | FF_H |
-| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.730 | 0.730 | 0.725 | FF_W |
-| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.118 | 0.094 | 0.092 | FF_E |
-| Pad to beat launch, analog part of the latency (ns) | 7.5 ns with the logic | 0.717 | 0.749 | 0.732 | FF_L |
-| Worst retiming setup slack in rx_demux (ps) | 10 or more (design target) | 11.4 | 5.9 | 8.1 | FF_S |
-| Worst retiming hold slack in rx_demux (ps) | 10 or more (design target) | 22.3 | 27.7 | 26.7 | FF_HO |
-| D0 to D180 clock skew (ps) | | -0.55 | -0.52 | -0.42 | FF_SK |
-| Interpolator code from the search | | 22 | 9 | 12 | FF_C |
-| D0 sampling point from the eye centre (UI) | | -0.059 | -0.093 | -0.034 | FF_O |
+| PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | 0 |
+| Payload bits compared | 254 or more | 270 | 270 | 270 | 270 |
+| Eye height at the sampler input (mVppd) | 50 or more at ss | 272 | 219 | 288 | 305 |
+| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.730 | 0.730 | 0.725 | 0.730 |
+| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.118 | 0.094 | 0.092 | 0.144 |
+| Pad to beat launch, analog part of the latency (ns) | 7.5 ns with the logic | 0.717 | 0.749 | 0.732 | 0.691 |
+| Worst retiming setup slack in rx_demux (ps) | 10 or more (design target) | 11.4 | 5.9 | 8.1 | 10.3 |
+| Worst retiming hold slack in rx_demux (ps) | 10 or more (design target) | 22.3 | 27.7 | 26.7 | 17.5 |
+| D0 to D180 clock skew (ps) | | -0.55 | -0.52 | -0.42 | -0.50 |
+| Interpolator code from the search | | 22 | 9 | 12 | 31 |
+| D0 sampling point from the eye centre (UI) | | -0.059 | -0.093 | -0.034 | -0.023 |
 
 Until the logic drives them, the lane runs with every trim code at mid-scale (100000, no
 correction) and with an interpolator code found by a search in the lane bench. A short run
@@ -90,7 +91,7 @@ Block figures, each from its block bench in benches/blocks (run with
 | Channel loss at 8 GHz, pads excluded | 7.9 to 8.1 dB | 8.006 dB | channel deck (`signoff sim`), tt |
 | Interpolator largest step | 4 ps or less | 2.73 ps; 5.04 ps at ss_hot | rx_pi_sweep.sp, tt and ss_hot |
 | Interpolator INL | 15 deg or less | 8.06 deg; 6.55 deg at ss_hot | rx_pi_sweep.sp, tt and ss_hot |
-| Interpolator edges lost under skewed code changes | 0 | 0 at tt and ss_cold | rx_pi_glitch.sp |
+| Interpolator edges lost under skewed code changes | 0 (project row) | 0 at every corner; shortest high pulse 41% of the period at tt, 32% at ss_hot | rx_pi_glitch.sp (`signoff sim ... pi_glitch`) |
 | Buffer gain and bandwidth with its real load | 1.5 to 2.5, 20 GHz at ss_hot | 2.25 and 35.1 GHz at tt; 1.75 and 27.9 GHz at ss_hot; 2.74 at ff_cold | rx_buffer_ac.sp |
 | Sampler decisions at +-6 mV after +-150 mV | all right | 12 of 12, clock to q 47 ps | rx_sampler_decide.sp, ss_cold |
 | Sampler trim range | +-40 mV (design target) | +-36 mV at tt, +-28 mV at ss_cold | rx_sampler_trim.sp |
@@ -101,6 +102,9 @@ signoff/pending with the reason.
 ![Channel loss](doc/plots/channel_loss.png)
 
 ![Eye at the sampler input, tt](doc/plots/eye_tt.png)
+
+Eyes at the other corners are in doc/plots (eye_ss_hot.png, eye_ss_cold.png, eye_ff_cold.png),
+made by `make plots` from the same lane runs.
 
 ## Commands
 
