@@ -75,3 +75,7 @@ Lane
 - **Last frame lost in the flush.** The channel is 1.14 ns long, so 32 UI of flush after the
   last frame left it inside the channel and the run compared 260 bits. Fix: the run adds 19
   UI for the channel's flight, so the flush counts from the last frame's arrival at the pads.
+- **Flop characterisation with no supply.** signoff's netlist file ends without a newline,
+  so the first line of the characterisation deck joined the last .include and the flop ran
+  with no supply; the lane stopped in its retiming step at every corner. Fix: the bench
+  library ends the header and the netlist with a newline.

@@ -49,7 +49,7 @@ def header_text(corner=None):
     """Header from signoff when it runs the bench, else built for the corner."""
     path = os.environ.get("SIGNOFF_HEADER")
     if path and corner is None:
-        return Path(path).read_text()
+        return Path(path).read_text().rstrip("\n") + "\n"
     return corner_header(corner or "tt")
 
 
@@ -57,7 +57,8 @@ def netlist_text(cells=None):
     """Leaf subcircuits, from signoff's netlist when it runs the bench."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
-        return Path(path).read_text()
+        # signoff's netlist ends without a newline, and the next deck line must not join it
+        return Path(path).read_text().rstrip("\n") + "\n"
     names = cells or [leaf for leaf in LEAVES if (CIRCUITS / f"{leaf}.sp").exists()]
     return "".join(f'.include "{CIRCUITS / leaf}.sp"\n' for leaf in names)
 

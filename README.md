@@ -1,6 +1,6 @@
-# rx16: 16 Gb/s NRZ receive slice on ASAP7
+# 16 Gb/s NRZ receive slice on ASAP7
 
-rx16 is the receive half of a 16 Gb/s NRZ chip-to-chip port, for a retimer die that sits beside a
+This IP is the receive half of a 16 Gb/s NRZ chip-to-chip port, for a retimer die that sits beside a
 network switch on a line card. It takes the line from the pads to 8 data and 8 edge bits a beat
 at 2 GHz, and (once the logic is built) to a 24-bit word of two 12-bit frames at 666.7 MHz. It is
 built in the style of the embedded-clock Bus LVDS deserialiser: every frame is a start 1, ten
