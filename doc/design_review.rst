@@ -28,7 +28,7 @@ First review
      - Retiming each sampler stream half a period after its own phase left about 9 ps for the StrongARM at the slow corner.
      - serious
      - rx_demux is designed from a table of every transfer (doc/demux.rst); a sampler output is first taken 270 degrees after its own clock.
-     - lane bench: worst setup slack 11.4 ps and hold slack 22.3 ps at tt; 8.1 ps at ss_cold and 5.9 ps at ss_hot are short of the 10 ps target and stand on the pending list
+     - lane bench: worst setup slack 11.4 ps and hold slack 22.3 ps at tt; 8.1 ps at ss_cold and 1.5 to 5.9 ps at ss_hot (CI's run and ours) are short of the 10 ps target and stand on the pending list
    * - R3
      - The D180 stream changed on the D0 edge that also clocked the D0/2 capture flops, so bits landed in the wrong group by corner.
      - serious

@@ -64,7 +64,7 @@ ss_hot, which the bench did not print yet when those runs started.
 | Eye width at the sampler input (UI) | 0.45 or more at ss | 0.730 | 0.730 | 0.725 | 0.730 |
 | Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.118 | 0.094 | 0.092 | 0.144 |
 | Pad to beat launch, analog part of the latency (ns) | 7.5 ns with the logic | 0.717 | 0.749 | 0.732 | 0.691 |
-| Worst retiming setup slack in rx_demux (ps) | 10 or more (design target) | 11.4 | 5.9 | 8.1 | 10.3 |
+| Worst retiming setup slack in rx_demux (ps) | 10 or more (design target) | 11.4 | 5.9 (1.5 in CI's run) | 8.1 | 10.3 |
 | Worst retiming hold slack in rx_demux (ps) | 10 or more (design target) | 22.3 | 27.7 | 26.7 | 17.5 |
 | D0 to D180 clock skew (ps) | | -0.55 | -0.52 | -0.42 | -0.50 |
 | Interpolator code from the search | | 22 | 9 | 12 | 31 |
