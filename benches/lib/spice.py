@@ -21,6 +21,21 @@ PARENTS = ["rx_demux", "rx_lane"]
 
 NGSPICE_STATS = {"stack"}
 
+# Crossed corners, run outside CI: the ranges of process, supply, temperature and
+# passives allow these too, though the locked corners don't name them.
+CROSSINGS = {
+    "x_ss_cold_fast_rc": {"process": "ss", "vdd": 0.665, "temp": -40,
+                          "params": {"res_spread": 0.85, "cap_spread": 0.90}},
+    "x_ss_hot_fast_rc": {"process": "ss", "vdd": 0.665, "temp": 125,
+                         "params": {"res_spread": 0.85, "cap_spread": 0.90}},
+    "x_ff_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125,
+                     "params": {"res_spread": 0.85, "cap_spread": 0.90}},
+    "x_ff_hot_low_slow_rc": {"process": "ff", "vdd": 0.665, "temp": 125,
+                             "params": {"res_spread": 1.15, "cap_spread": 1.10}},
+    "x_ff_cold_slow_rc": {"process": "ff", "vdd": 0.735, "temp": -40,
+                          "params": {"res_spread": 1.15, "cap_spread": 1.10}},
+}
+
 
 class SimulationError(RuntimeError):
     pass
@@ -29,7 +44,10 @@ class SimulationError(RuntimeError):
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    named = {corner["name"]: corner for corner in table["corner"]}
+    for name, corner in CROSSINGS.items():
+        named.setdefault(name, dict(corner, name=name))
+    return named
 
 
 def corner_header(name):
