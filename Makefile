@@ -1,36 +1,47 @@
 PYTHON ?= python3
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export OMP_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots clean
+.PHONY: lane test setup unit signoff plots blocks crossed clean
 
 # SET-UP
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
-	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "Python 3.11 or later is needed"; exit 1; }
 	@test -f $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi || { echo "ASAP7 models not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # MAIN JOB
 lane: setup
+	@echo "lane at $(CORNER): started $$(date -u +%H:%M:%S); two runs side by side take about 20 minutes"
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+	@echo "lane at $(CORNER): ended $$(date -u +%H:%M:%S)"
 
 # CHECKS
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 signoff: setup
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	signoff run signoff/rx.toml
 
 test: unit signoff
 	@cat signoff/pending
 
+# BLOCK BENCHES AT ONE CORNER
+blocks: setup
+	for bench in pi sampler retiming model; do \
+	  echo "$$bench at $(CORNER): started $$(date -u +%H:%M:%S)"; \
+	  $(PYTHON) benches/$$bench.py --corner $(CORNER) || exit 1; \
+	done
+
 # PLOTS
 plots: setup
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_channel.py
 	for corner in tt ss_hot ss_cold ff_cold; do \
-	  if [ -f build/lane/$$corner/lane/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner; \
+	  if [ -f build/lane/$$corner/lane0/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner; \
 	  else echo "no lane run at $$corner (make lane CORNER=$$corner), so no eye plot"; fi; \
 	done
 

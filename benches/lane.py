@@ -2,8 +2,11 @@
 """Transistor lane: framed PRBS7 from the bench driver through the channel to the beat."""
 
 import argparse
+import math
 import os
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -27,13 +30,16 @@ NAMES = ["d0", "e90", "d180", "e270"]
 
 # Bench timeline in UI
 IDLE_UI = 40
-LANE_FRAMES = 27
 FLUSH_UI = 32
-# The channel's flight time (1.14 ns group delay) is added to the run, so the flush
-# is counted from the last frame's arrival at the pads.
-FLIGHT_UI = 19
+# The lane runs as two runs side by side, each with its own idle and flush, and the
+# second carries on the PRBS7 where the first stops: (first frame, frame count).
+LANE_PARTS = ((0, 14), (14, 14))
+LANE_FRAMES = sum(count for _, count in LANE_PARTS)
 SEARCH_IDLE_UI = 8
 SEARCH_FRAMES = 4
+# The flush counts from the last frame's arrival: the channel's pulse response at the
+# pads must have fallen under this share of its peak.
+FLIGHT_SETTLED = 0.05
 
 # Bench sources
 DRIVER_OPEN_SWING = 0.9        # Vppd open circuit, 0.45 Vppd into the matched channel
@@ -50,13 +56,63 @@ TIME_STEP = 0.5e-12
 MAX_STEP = 2e-12
 
 
-def symbols_for(idle_ui, frame_count, flush_ui):
-    """Driver symbols: idle, then frames running on through the flush."""
-    total_ui = idle_ui + frame_count * framing.FRAME_BITS + flush_ui + FLIGHT_UI
+def symbols_for(idle_ui, frame_count, flush_ui, flight_ui, first_frame=0):
+    """Driver symbols: idle, then frames running on through the flight and the flush.
+
+    The frames are those from first_frame on of the one PRBS7 sequence, so runs of
+    successive parts compare different payload bits.
+    """
+    total_ui = idle_ui + frame_count * framing.FRAME_BITS + flush_ui + flight_ui
     sent_frames = -(-(total_ui - idle_ui) // framing.FRAME_BITS)
-    serial, payload = framing.frames(sent_frames)
+    serial, payload = framing.frames(first_frame + sent_frames)
+    serial = serial[first_frame * framing.FRAME_BITS:]
+    payload = payload[first_frame * framing.PAYLOAD_BITS:]
     symbols = [0] * idle_ui + [1 if bit else -1 for bit in serial]
     return symbols[:total_ui], serial, payload, total_ui
+
+
+def channel_flight_ui(header, netlist, workdir, settled=FLIGHT_SETTLED):
+    """UI from a pulse launched at the driver until the pads have settled after it.
+
+    A one-UI pulse after idle goes through the driver, the coupling capacitors, the
+    channel and rx_term; the flight ends where the differential at the pads last
+    exceeds settled times its peak.
+    """
+    start = 20 * UI
+    rise = DRIVER_EDGE / 0.6
+    half = DRIVER_OPEN_SWING / 4
+    pulse = (f"0 0 {start:.4e} 0 {start + rise:.4e} {{sign}} {start + UI:.4e} {{sign}} "
+             f"{start + UI + rise:.4e} 0")
+    lines = ["* channel flight", header.rstrip(), netlist.rstrip(), f'.include "{CHANNEL}"',
+             "Vsupply vdd 0 {vdd}",
+             f"Vdrv_p drv_p 0 PWL({pulse.format(sign=half)})",
+             f"Vdrv_n drv_n 0 PWL({pulse.format(sign=-half)})",
+             f"Rdrv_p drv_p tx_p {DRIVER_OHMS}", f"Rdrv_n drv_n tx_n {DRIVER_OHMS}",
+             f"Ccouple_p tx_p line_p {COUPLING}", f"Ccouple_n tx_n line_n {COUPLING}",
+             "xchannel line_p line_n pad_p pad_n rx_channel",
+             "xterm pad_p pad_n vcm vdd 0 rx_term",
+             f".tran 1p {start + 120 * UI:.4e} 0 2p",
+             ".control", "run", "wrdata flight.dat v(pad_p)-v(pad_n)", ".endc", ".end"]
+    folder = Path(workdir) / "flight"
+    spice.run("\n".join(lines) + "\n", folder, "flight")
+    table = np.loadtxt(folder / "flight.dat")
+    return flight_from_response(table[:, 0] - start, table[:, 1], settled)
+
+
+def flight_from_response(time, response, settled=FLIGHT_SETTLED):
+    """Whole UI until a pulse response last exceeds settled times its peak."""
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.size != response.size or time.size < 2 or not np.all(np.isfinite(response)):
+        raise ValueError("the pulse response is empty or garbled")
+    response = response - np.interp(0.0, time, response)
+    peak = response.max()
+    if peak <= 0 or np.argmax(response) == response.size - 1:
+        raise ValueError("the pulse response has no peak inside the record")
+    above = np.nonzero(np.abs(response) > settled * peak)[0]
+    if above[-1] == response.size - 1:
+        raise ValueError("the pulse response has not settled inside the record")
+    return math.ceil(time[above[-1]] / UI)
 
 
 def control_lines(code, trims, cal_en=0):
@@ -150,17 +206,34 @@ def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_st
 
 
 def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retiming_nodes,
-             header, netlist, max_step=MAX_STEP):
-    symbols, serial, payload, total_ui = symbols_for(idle_ui, frame_count, flush_ui)
+             header, netlist, flight_ui, max_step=MAX_STEP, first_frame=0):
+    symbols, serial, payload, total_ui = symbols_for(idle_ui, frame_count, flush_ui,
+                                                     flight_ui, first_frame)
     vectors = saved_vectors(retiming_nodes)
     deck = build_deck(header, netlist, code, trims, symbols, total_ui * UI, vectors,
                       max_step=max_step)
     run_dir = Path(workdir) / name
     (run_dir / "lane.dat").unlink(missing_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    started = clock.monotonic()
+    print(f"{name} run at {corner}: {total_ui} UI, started", file=sys.stderr, flush=True)
     spice.run(deck, run_dir, "lane")
+    print(f"{name} run at {corner}: ended after {clock.monotonic() - started:.0f} s",
+          file=sys.stderr, flush=True)
     time, table = waves.read_table(run_dir / "lane.dat", vectors)
     return {"time": time, "wave": table, "symbols": symbols, "serial": serial,
             "payload": payload, "idle_ui": idle_ui, "frames": frame_count}
+
+
+def simulate_parts(workdir, code, trims, retiming_nodes, header, netlist, flight_ui,
+                   max_step=MAX_STEP, parts=LANE_PARTS):
+    """The lane's parts side by side, one ngspice process each."""
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        futures = [pool.submit(simulate, workdir, f"lane{index}", code, trims, IDLE_UI, count,
+                               FLUSH_UI, retiming_nodes, header, netlist, flight_ui,
+                               max_step, first)
+                   for index, (first, count) in enumerate(parts)]
+        return [future.result() for future in futures]
 
 
 def data_slots(record):
@@ -170,14 +243,31 @@ def data_slots(record):
     return first + np.arange(count), [record["serial"][k] for k in range(count)]
 
 
-def sampler_eye(record):
-    time, table = record["time"], record["wave"]
-    diff = table["v(xlane.samp_p)"] - table["v(xlane.samp_n)"]
-    delay = flight_delay(time, diff, record["symbols"], UI, longest=40 * UI)
-    index, bits = data_slots(record)
-    slots = index * UI + delay
-    height, width, phase = eye(time, diff, bits, slots, UI)
-    return height, width, delay + phase
+def sampler_eye(records):
+    """Eye at the sampler input over the compared frames of one run or of several.
+
+    Several runs are laid end to end with a gap, each with its own flight delay, so
+    the eye holds every compared bit of every run. The third figure is the eye centre
+    from the start of a bit slot at the driver.
+    """
+    if isinstance(records, dict):
+        records = [records]
+    times, diffs, slots, bits, delays = [], [], [], [], []
+    offset = 0.0
+    for record in records:
+        time, table = record["time"], record["wave"]
+        diff = table["v(xlane.samp_p)"] - table["v(xlane.samp_n)"]
+        delay = flight_delay(time, diff, record["symbols"], UI, longest=40 * UI)
+        index, sent = data_slots(record)
+        times.append(np.asarray(time) + offset)
+        diffs.append(np.asarray(diff))
+        slots.append(index * UI + delay + offset)
+        bits += sent
+        delays.append(delay)
+        offset += time[-1] + 10 * UI
+    height, width, phase = eye(np.concatenate(times), np.concatenate(diffs), bits,
+                               np.concatenate(slots), UI)
+    return height, width, float(np.mean(delays)) + phase
 
 
 def clock_edges(record, name):
@@ -196,7 +286,7 @@ def centre_offset(record):
     return float(np.median(offsets))
 
 
-def search_code(workdir, header, netlist, trims):
+def search_code(workdir, header, netlist, trims, flight_ui):
     """Place the D0 clock at the eye centre of the sampler input.
 
     One short run at code 0 gives the distance from the D0 clock edge to the eye centre.
@@ -207,7 +297,7 @@ def search_code(workdir, header, netlist, trims):
     """
     step_ui = 1.0 / 32
     record = simulate(workdir, "search", 0, trims, SEARCH_IDLE_UI, SEARCH_FRAMES, 8, [],
-                      header, netlist)
+                      header, netlist, flight_ui)
     offset = centre_offset(record)
     code = int(round(offset / step_ui)) % 32
     return code, [(0, offset)]
@@ -328,9 +418,13 @@ def main():
     os.environ.setdefault("SIGNOFF_VDD", str(spice.corners()[args.corner]["vdd"]))
     trims = {name: TRIM_MID for name in NAMES}
 
+    # CHANNEL FLIGHT
+    flight_ui = channel_flight_ui(header, netlist, workdir)
+    print(f"flight_ui = {flight_ui}")
+
     # INTERPOLATOR CODE
     if args.code is None:
-        code, history = search_code(workdir, header, netlist, trims)
+        code, history = search_code(workdir, header, netlist, trims, flight_ui)
         for tried, offset in history:
             print(f"search_code = {tried}")
             print(f"search_offset_ui = {offset:.4f}")
@@ -342,13 +436,24 @@ def main():
     nodes = [] if args.standin else sorted(set(name[2:-1] for name in retiming_vectors().values()))
     # The stand-ins' XSPICE bridges switch in 10 ps and need the fine step
     max_step = TIME_STEP if args.standin else MAX_STEP
-    record = simulate(workdir, "lane", code, trims, IDLE_UI, LANE_FRAMES, FLUSH_UI, nodes,
-                      header, netlist, max_step)
-    errors, bits, edge_errors, data, launch, first, shift = compare(record)
-    height, width, _ = sampler_eye(record)
-    start = (IDLE_UI + 2 * framing.FRAME_BITS) * UI
-    energy = energy_per_bit(record["time"], record["wave"]["i(vslice)"],
-                            float(os.environ["SIGNOFF_VDD"]), start, record["time"][-1], 1 / UI)
+    records = simulate_parts(workdir, code, trims, nodes, header, netlist, flight_ui, max_step)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    errors = bits = edge_errors = 0
+    worst_latency = -np.inf
+    charge = span = 0.0
+    for record in records:
+        part_errors, part_bits, part_edge_errors, data, launch, first, shift = compare(record)
+        errors += part_errors
+        bits += part_bits
+        edge_errors += part_edge_errors
+        worst_latency = max(worst_latency, latency(record, data, launch, first, shift))
+        start = (IDLE_UI + 2 * framing.FRAME_BITS) * UI
+        stop = record["time"][-1]
+        charge += energy_per_bit(record["time"], record["wave"]["i(vslice)"], vdd, start,
+                                 stop, 1 / UI) * (stop - start)
+        span += stop - start
+    height, width, _ = sampler_eye(records)
+    energy = charge / span
 
     print(f"payload_errors = {errors}")
     print(f"edge_errors = {edge_errors}")
@@ -356,20 +461,22 @@ def main():
     print(f"bits = {bits}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.4f}")
-    print(f"sampling_offset_ui = {centre_offset(record):.4f}")
+    print(f"sampling_offset_ui = {np.mean([centre_offset(r) for r in records]):.4f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"latency_analog_ns = {latency(record, data, launch, first, shift) * 1e9:.4f}")
-    print(f"skew_d0_d180_ps = {skew(record) * 1e12:.3f}")
+    print(f"latency_analog_ns = {worst_latency * 1e9:.4f}")
+    print(f"skew_d0_d180_ps = {np.mean([skew(r) for r in records]) * 1e12:.3f}")
 
     # RETIMING IN RX_DEMUX
     if args.standin:
         print("retiming slack not measured: the stand-in demux has no transistor flops",
               file=sys.stderr)
         return
-    vdd = float(os.environ["SIGNOFF_VDD"])
     flop = retiming.characterise(header, workdir / "dff")
-    worst_setup, worst_hold = retiming_slack(record, flop["setup"], flop["hold"], vdd,
-                                             workdir / "retiming.csv")
+    slacks = [retiming_slack(record, flop["setup"], flop["hold"], vdd,
+                             workdir / f"retiming{index}.csv")
+              for index, record in enumerate(records)]
+    worst_setup = min(setup for setup, _ in slacks)
+    worst_hold = min(hold for _, hold in slacks)
     print(f"dff_setup_ps = {flop['setup'] * 1e12:.2f}")
     print(f"dff_hold_ps = {flop['hold'] * 1e12:.2f}")
     print(f"retiming_setup_slack_ps = {worst_setup * 1e12:.2f}")

@@ -20,25 +20,31 @@ from benches.lib import framing, waves  # noqa: E402
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    run = ROOT / "build" / "lane" / corner / "lane"
+    folder = ROOT / "build" / "lane" / corner
+    flight_ui = lane.flight_from_response(*np.loadtxt(folder / "flight" / "flight.dat").T[:2])
     vectors = lane.saved_vectors([])
-    time, table = waves.read_table(run / "lane.dat", vectors)
     os.environ.setdefault("SIGNOFF_VDD", "0.7")
-    symbols, serial, payload, _ = lane.symbols_for(lane.IDLE_UI, lane.LANE_FRAMES, lane.FLUSH_UI)
-    record = {"time": time, "wave": table, "symbols": symbols, "serial": serial,
-              "payload": payload, "idle_ui": lane.IDLE_UI, "frames": lane.LANE_FRAMES}
-    height, width, centre = lane.sampler_eye(record)
+    records = []
+    for index, (first, count) in enumerate(lane.LANE_PARTS):
+        time, table = waves.read_table(folder / f"lane{index}" / "lane.dat", vectors)
+        symbols, serial, payload, _ = lane.symbols_for(lane.IDLE_UI, count, lane.FLUSH_UI,
+                                                       flight_ui, first)
+        records.append({"time": time, "wave": table, "symbols": symbols, "serial": serial,
+                        "payload": payload, "idle_ui": lane.IDLE_UI, "frames": count})
+    height, width, centre = lane.sampler_eye(records)
     ui = framing.UI
-    diff = table["v(xlane.samp_p)"] - table["v(xlane.samp_n)"]
-    start = lane.IDLE_UI * ui + centre - ui
-    stop = (lane.IDLE_UI + lane.LANE_FRAMES * framing.FRAME_BITS) * ui + centre
-    inside = (time >= start) & (time < stop)
-    phase = ((time[inside] - start) % (2 * ui)) / ui - 1.0
 
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=80)
-    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
-    for piece_t, piece_v in zip(np.split(phase, breaks), np.split(diff[inside] * 1e3, breaks)):
-        axis.plot(piece_t, piece_v, color="tab:blue", linewidth=0.4, alpha=0.5)
+    for record in records:
+        time, table = record["time"], record["wave"]
+        diff = table["v(xlane.samp_p)"] - table["v(xlane.samp_n)"]
+        start = lane.IDLE_UI * ui + centre - ui
+        stop = (lane.IDLE_UI + record["frames"] * framing.FRAME_BITS) * ui + centre
+        inside = (time >= start) & (time < stop)
+        phase = ((time[inside] - start) % (2 * ui)) / ui - 1.0
+        breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+        for piece_t, piece_v in zip(np.split(phase, breaks), np.split(diff[inside] * 1e3, breaks)):
+            axis.plot(piece_t, piece_v, color="tab:blue", linewidth=0.4, alpha=0.5)
     axis.axvline(0.0, color="gray", linewidth=0.8, linestyle=":")
     axis.set_xlabel("time from the eye centre (UI)")
     axis.set_ylabel("sampler input (mV differential)")

@@ -108,3 +108,53 @@ class LaneLatencyAndSkew(unittest.TestCase):
             record = {"time": time, "idle_ui": 0,
                       "wave": {"v(xlane.ck_d0)": d0, "v(xlane.ck_d180)": d180}}
             self.assertAlmostEqual(lane.skew(record), offset, delta=0.5e-12)
+
+
+class LaneParts(unittest.TestCase):
+    def test_second_part_carries_on_the_sequence(self):
+        _, serial, payload, _ = lane.symbols_for(40, 14, 32, 23, first_frame=0)
+        _, later_serial, later_payload, total = lane.symbols_for(40, 14, 32, 23, first_frame=14)
+        whole_serial, whole_payload = framing.frames(40)
+        self.assertEqual(later_payload[:140], whole_payload[140:280])
+        self.assertEqual(later_serial[:168], whole_serial[168:336])
+        self.assertEqual(payload[:140], whole_payload[:140])
+        self.assertEqual(total, 40 + 14 * 12 + 32 + 23)
+
+    def test_flight_ends_where_the_response_settles(self):
+        ui = framing.UI
+        time = np.arange(-100e-12, 4e-9, 1e-12)
+        for peak_at in (1.2e-9, 0.6e-9):
+            # a peak of 1 with a tail falling by e every 40 ps after it
+            response = np.where(time < peak_at, np.exp((time - peak_at) / 20e-12),
+                                np.exp(-(time - peak_at) / 40e-12))
+            expected = peak_at + 40e-12 * np.log(1 / 0.05)
+            self.assertEqual(lane.flight_from_response(time, response),
+                             int(np.ceil(expected / ui)))
+
+    def test_flight_refuses_garbled_or_unsettled_records(self):
+        time = np.arange(0, 1e-9, 1e-12)
+        with self.assertRaises(ValueError):
+            lane.flight_from_response(time, np.full(time.size, np.nan))
+        with self.assertRaises(ValueError):
+            lane.flight_from_response(time, time / time[-1])
+        with self.assertRaises(ValueError):
+            lane.flight_from_response(time[:5], np.ones(4))
+
+    def eye_record(self, amplitude, delay):
+        ui = framing.UI
+        symbols = [0] * 8 + [1 if b else -1 for b in framing.frames(12)[0]]
+        time = np.arange(0, (len(symbols) + 4) * ui, 0.5e-12)
+        wave = amplitude * np.interp(time - delay, np.arange(len(symbols)) * ui + ui / 2,
+                                     np.asarray(symbols, dtype=float))
+        return {"time": time, "symbols": symbols, "serial": framing.frames(12)[0],
+                "idle_ui": 8, "frames": 10,
+                "wave": {"v(xlane.samp_p)": wave / 2, "v(xlane.samp_n)": -wave / 2}}
+
+    def test_joined_eye_is_the_smaller_in_either_order(self):
+        wide = self.eye_record(0.3, 200e-12)
+        narrow = self.eye_record(0.1, 200e-12)
+        alone, _, _ = lane.sampler_eye(narrow)
+        for records in ([wide, narrow], [narrow, wide]):
+            height, width, _ = lane.sampler_eye(records)
+            self.assertAlmostEqual(height, alone, delta=2e-3)
+            self.assertAlmostEqual(height, 0.2, delta=0.02)

@@ -23,7 +23,7 @@ class StandinLane(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr[-2000:])
         figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
         self.assertEqual(figures["errors"], "0")
-        self.assertEqual(figures["bits"], "270")
+        self.assertEqual(figures["bits"], "280")
         self.assertGreater(float(figures["eye_height_mv"]), 100)
 
 
