@@ -193,7 +193,9 @@ def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_st
              f'.include "{CHANNEL}"',
              # rshunt gives the clocked-inverter flops' dynamic nodes a DC path, without
              # which the operating point fails; 1 Gohm draws under a nanoampere a node.
-             ".option num_threads=1 method=gear rshunt=1e9"]
+             # KLU gave the same eye and sampling point as the default solver on the
+             # search deck at tt (87 UI) in 335 s against 437 s.
+             ".option num_threads=1 method=gear rshunt=1e9 klu"]
     lines += driver_lines(symbols) + clock_lines() + control_lines(code, trims)
     lines += lane_instance() + logic_lines()
     lines += [f".tran {TIME_STEP:.3e} {stop_time:.4e} 0 {max_step:.3e}",
