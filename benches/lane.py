@@ -16,10 +16,12 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches import model as model_bench  # noqa: E402
 from benches.lib import framing, retiming, spice, waves  # noqa: E402
 from benches.lib.eye import eye, flight_delay  # noqa: E402
 from benches.lib.energy import energy_per_bit  # noqa: E402
 from benches.lib.pi_code import wires as code_wires  # noqa: E402
+from model import lane as model_lane  # noqa: E402
 
 ROOT = spice.ROOT
 UI = framing.UI
@@ -272,6 +274,31 @@ def sampler_eye(records):
     return height, width, float(np.mean(delays)) + phase
 
 
+def model_eye(parameters, records):
+    """The model's eye at the sampler input for the symbols of the lane's runs, over the
+    same compared frames and joined as sampler_eye joins the transistor runs."""
+    times, waves_, slots, bits = [], [], [], []
+    offset = 0.0
+    for record in records:
+        time, wave, sent, slot = model_lane.pattern_record(parameters, record["symbols"],
+                                                           record["idle_ui"], record["frames"])
+        times.append(np.asarray(time) + offset)
+        waves_.append(np.asarray(wave))
+        slots.append(np.asarray(slot) + offset)
+        bits += list(sent)
+        offset += time[-1] + 10 * UI
+    height, width, _ = eye(np.concatenate(times), np.concatenate(waves_), bits,
+                           np.concatenate(slots), UI)
+    return height, width
+
+
+def error_pct(model_value, transistor_value):
+    """Model against transistors, in percent of the transistor figure."""
+    if not transistor_value > 0:
+        raise ValueError(f"no transistor eye to compare with ({transistor_value})")
+    return abs(model_value - transistor_value) / transistor_value * 100
+
+
 def clock_edges(record, name):
     time, table = record["time"], record["wave"]
     vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
@@ -404,7 +431,9 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--standin", action="store_true",
                         help="behavioural stand-ins in place of the transistor leaves")
-    parser.add_argument("--code", type=int, help="skip the search and use this code")
+    parser.add_argument("--code", type=int, help="run this interpolator code")
+    parser.add_argument("--search", action="store_true",
+                        help="find the code by a short transistor run instead of the model")
     args = parser.parse_args()
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner))
@@ -424,14 +453,23 @@ def main():
     flight_ui = channel_flight_ui(header, netlist, workdir)
     print(f"flight_ui = {flight_ui}")
 
+    # MODEL FROM THE BLOCK SIMULATIONS
+    parameters = None
+    if not args.standin:
+        parameters = model_bench.characterise(header, netlist, workdir / "model", jobs=2)
+        print(f"model_block_cpu_s = {parameters['block_cpu_s']:.0f}")
+
     # INTERPOLATOR CODE
-    if args.code is None:
+    if args.code is not None:
+        code = args.code
+    elif args.search or parameters is None:
         code, history = search_code(workdir, header, netlist, trims, flight_ui)
         for tried, offset in history:
             print(f"search_code = {tried}")
             print(f"search_offset_ui = {offset:.4f}")
     else:
-        code = args.code
+        code = model_lane.centre_code(parameters)
+        print(f"model_code = {code}")
     print(f"pi_code = {code}")
 
     # WHOLE LANE
@@ -467,6 +505,14 @@ def main():
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"latency_analog_ns = {worst_latency * 1e9:.4f}")
     print(f"skew_d0_d180_ps = {np.mean([skew(r) for r in records]) * 1e12:.3f}")
+
+    # MODEL AGAINST TRANSISTORS
+    if parameters is not None:
+        model_height, model_width = model_eye(parameters, records)
+        print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
+        print(f"model_eye_width_ui = {model_width:.4f}")
+        print(f"model_height_error_pct = {error_pct(model_height, height):.2f}")
+        print(f"model_width_error_pct = {error_pct(model_width, width):.2f}")
 
     # RETIMING IN RX_DEMUX
     if args.standin:

@@ -158,3 +158,93 @@ exists. The case is kept in the design review only where it held for the plan.
        offset_residual_mv.
      - benches/blocks/rx_sampler_trim.sp at ss_cold and ss_hot; the sampler bench and a
        trim that holds over temperature stand on the pending list
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read with three short block simulations (a keeperless flop at
+ff, 125 C and 0.665 V, the interpolator sweep at ss_cold, the buffer at ss_cold). The
+keeperless flops held their nodes for 250 ps at that crossing, the buffer's tail and pair
+stayed saturated at ss_cold, sampler kickback settled in about 5 ps, and the energy figure
+left out only the drive of the bench phases (about 0.001 pJ/bit). Three cases failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The interpolator's largest step was 5.04 ps at ss_hot against the 4 ps row, and the
+       sweep found no operating point at ss_cold, because that deck had no shunt
+       conductance on the dynamic nodes.
+     - serious
+     - {L1_FIX}
+     - {L1_COVER}
+   * - L2
+     - The four slices take a new code on different edges, so for one period a capture
+       clock moves a whole step before its launch clock. With 1.5 ps of static setup slack
+       at ss_hot a cross-phase transfer in rx_demux fails while the code steps.
+     - serious
+     - {L2_FIX}
+     - {L2_COVER}
+   * - L3
+     - The interpolator benches loaded the sampler clock pin with a 6 fF stand-in, while the
+       real net carries about 12.6 fF, and their phase sources had 20 ps 0 to 100% edges.
+     - moderate
+     - The pi bench loads each slice with its clock buffer, routes, a real sampler clock pin
+       and the demux clock pins, and drives the phases as the lane does (100 ohm, 20 ps 20
+       to 80% edges).
+     - pi bench at every corner
+
+Review of the plan for the logic and the model
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A trim convergence check two codes from the final code fails a healthy sampler up
+       to 70% of the time at ss_hot.
+     - serious
+     - Check distance of at least 4 mV at the smallest step, 256 decisions or more each
+       side, both check codes inside full scale.
+     - not built yet: rx_offset_cal and the logic bench stand on the pending list
+   * - T2
+     - The lane costs 4.6 CPU-seconds a UI with every core busy, so one 415 UI run is about
+       32 CPU-minutes, and CI with block simulations in series misses its 30-minute aim.
+     - serious
+     - {T2_FIX}
+     - {T2_COVER}
+   * - T3
+     - A StrongARM has no operating point that represents a decision, so .noise gives only
+       the buffer's noise and the sampler's own noise was left out.
+     - serious
+     - {T3_FIX}
+     - {T3_COVER}
+   * - T4
+     - A code override or restart loads a code that differs in many wires at once.
+     - minor
+     - The code register walks to any new code one step a word.
+     - not built yet: rx_regs and the logic bench stand on the pending list
+   * - T5
+     - The data to edge clock skew with mismatch had no bench behind its 1.5 ps line.
+     - minor
+     - {T5_FIX}
+     - {T5_COVER}
+   * - T6
+     - The model's threshold was its own calibration's, while the residual across
+       temperature can reach about 10 mV, so the margin could not see that loss.
+     - minor
+     - The model takes its margin with the threshold at the residual row's limit, 12 mV of
+       either sign.
+     - model bench (timing_margin at every corner)

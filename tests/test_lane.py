@@ -158,3 +158,15 @@ class LaneParts(unittest.TestCase):
             height, width, _ = lane.sampler_eye(records)
             self.assertAlmostEqual(height, alone, delta=2e-3)
             self.assertAlmostEqual(height, 0.2, delta=0.02)
+
+
+class ModelAgreement(unittest.TestCase):
+    def test_error_is_relative_to_the_transistors(self):
+        self.assertAlmostEqual(lane.error_pct(0.24, 0.20), 20.0)
+        self.assertAlmostEqual(lane.error_pct(0.20, 0.24), 16.6667, places=3)
+        self.assertAlmostEqual(lane.error_pct(0.10, 0.20), 50.0)
+
+    def test_closed_or_missing_transistor_eye_fails(self):
+        for value in (0.0, -0.01, float("nan")):
+            with self.assertRaises(ValueError):
+                lane.error_pct(0.2, value)
