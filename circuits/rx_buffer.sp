@@ -1,8 +1,8 @@
 .subckt rx_buffer in_p in_n out_p out_n cal_en vdd vss
 
 * LOADS AND PAIR
-Rload_p vdd out_p {360*res_spread} $ 360 ohm: 28 GHz at ss_hot with the sampler load
-Rload_n vdd out_n {360*res_spread} $ 360 ohm: 28 GHz at ss_hot with the sampler load
+Rload_p vdd out_p {360*res_spread} $ 360 ohm: 25 GHz at ss_hot with the 16-fin sampler load
+Rload_n vdd out_n {360*res_spread} $ 360 ohm: 25 GHz at ss_hot with the 16-fin sampler load
 Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=96 $ 96 fins: gain 1.75 at ss_hot, offset sigma 1.5 mV
 Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=96 $ 96 fins: gain 1.75 at ss_hot, offset sigma 1.5 mV
 Ntail tail bias vss vss nmos_lvt l=21n nfin=96 $ 96 fins: 8 to 1 mirror, saturated at ss_cold

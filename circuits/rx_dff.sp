@@ -11,8 +11,8 @@ Nclkb_n clkb clk vss vss nmos_lvt l=21n nfin=2 $ 2 fins: matches the pull-up
 * MASTER, OPEN WHILE CLK IS LOW
 * Clocked inverters hold their nodes dynamically for half a period, which is at most 250 ps
 * here (the beat capture), so the stages need no keepers.
-Nm_pd mp dn vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: short setup at ss_cold
-Nm_pc m clk mp vdd pmos_lvt l=21n nfin=3 $ 3 fins: in series with the data device
+Nm_pd mp dn vdd vdd pmos_lvt l=21n nfin=5 $ 5 fins: the rising master node sets the setup at ss_hot
+Nm_pc m clk mp vdd pmos_lvt l=21n nfin=5 $ 5 fins: in series with the data device
 Nm_nc m clkb mn vss nmos_lvt l=21n nfin=3 $ 3 fins: in series with the data device
 Nm_nd mn dn vss vss nmos_lvt l=21n nfin=3 $ 3 fins: short setup at ss_cold
 

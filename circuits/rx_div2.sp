@@ -5,8 +5,8 @@ Nclkb_p clkb clk vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: same pin as rx_dff
 Nclkb_n clkb clk vss vss nmos_lvt l=21n nfin=2 $ 2 fins: matches the pull-up
 
 * MASTER, OPEN WHILE CLK IS LOW
-Nm_pd mp q vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: same stage as rx_dff
-Nm_pc m clk mp vdd pmos_lvt l=21n nfin=3 $ 3 fins: in series with the data device
+Nm_pd mp q vdd vdd pmos_lvt l=21n nfin=5 $ 5 fins: same stage as rx_dff
+Nm_pc m clk mp vdd pmos_lvt l=21n nfin=5 $ 5 fins: same clock pin as rx_dff
 Nm_nc m clkb mn vss nmos_lvt l=21n nfin=3 $ 3 fins: in series with the data device
 Nm_nd mn q vss vss nmos_lvt l=21n nfin=3 $ 3 fins: same stage as rx_dff
 

@@ -1,83 +1,119 @@
 .subckt rx_sampler in_p in_n clk trim5 trim4 trim3 trim2 trim1 trim0 q vdd vss
 
 * STRONGARM
-Ntail tail clk vss vss nmos_lvt l=21n nfin=16 $ 16 fins: pair current set by the clock edge
-Nin_p int_p in_p tail vss nmos_lvt l=21n nfin=12 $ 12 fins: pair offset sigma 4.3 mV
-Nin_n int_n in_n tail vss nmos_lvt l=21n nfin=12 $ 12 fins: pair offset sigma 4.3 mV
+Ntail tail clk vss vss nmos_lvt l=21n nfin=24 $ 24 fins: integration fast enough to carry the trim load
+Nin_p int_p in_p tail vss nmos_lvt l=21n nfin=16 $ 16 fins: pair offset sigma 3.8 mV
+Nin_n int_n in_n tail vss nmos_lvt l=21n nfin=16 $ 16 fins: pair offset sigma 3.8 mV
 Nlatch_p out_n out_p int_p vss nmos_lvt l=21n nfin=6 $ 6 fins: regeneration gm
 Nlatch_n out_p out_n int_n vss nmos_lvt l=21n nfin=6 $ 6 fins: regeneration gm
 Nplatch_p out_n out_p vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: restores the winning side
 Nplatch_n out_p out_n vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: restores the winning side
 
 * PRECHARGE
+* The integrating nodes fall to vss in every decision and carry the trim capacitors, so their
+* reset must finish within the 60 ps low phase at ss_hot. With 2 fins int_p reached only 0.53 V,
+* and the loaded side started each decision low, which cancelled the trim at full scale.
 Nppre_out_n out_n clk vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: reset within 40 ps at ss_cold
 Nppre_out_p out_p clk vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: reset within 40 ps at ss_cold
-Nppre_int_n int_n clk vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: reset of the integrating node
-Nppre_int_p int_p clk vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: reset of the integrating node
+Nppre_int_n int_n clk vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: full reset of the node and its trim load at ss_hot
+Nppre_int_p int_p clk vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: full reset of the node and its trim load at ss_hot
 
 * OUTPUT BUFFERS
 * Two inverters keep the SR latch's Miller charge off out_p and out_n. Driven directly, the
 * side that must flip the latch regenerated slower, which gave the comparator a hysteresis of
 * more than 6 mV at ss_cold.
-Nbuf1n_p mid_p out_p vss vss nmos_lvt l=21n nfin=1 $ 1 fin: light, equal load on each output
-Nbuf1p_p mid_p out_p vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: light, equal load on each output
-Nbuf2n_p reset_b mid_p vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives one NAND input
-Nbuf2p_p reset_b mid_p vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives one NAND input
-Nbuf1n_n mid_n out_n vss vss nmos_lvt l=21n nfin=1 $ 1 fin: light, equal load on each output
-Nbuf1p_n mid_n out_n vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: light, equal load on each output
-Nbuf2n_n set_b mid_n vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives one NAND input
-Nbuf2p_n set_b mid_n vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives one NAND input
+Nbuf1n_p mid_p out_p vss vss nmos_lvt l=21n nfin=2 $ 2 fins: light, equal load on each output
+Nbuf1p_p mid_p out_p vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: light, equal load on each output
+Nbuf2n_p reset_b mid_p vss vss nmos_lvt l=21n nfin=4 $ 4 fins: drives one NAND input
+Nbuf2p_p reset_b mid_p vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives one NAND input
+Nbuf1n_n mid_n out_n vss vss nmos_lvt l=21n nfin=2 $ 2 fins: light, equal load on each output
+Nbuf1p_n mid_n out_n vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: light, equal load on each output
+Nbuf2n_n set_b mid_n vss vss nmos_lvt l=21n nfin=4 $ 4 fins: drives one NAND input
+Nbuf2p_n set_b mid_n vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives one NAND input
 
 * NAND SR LATCH
 * out_n falls when in_p wins, and its buffered copy set_b sets q.
-Npnand_q_a q set_b vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the retiming flop
-Npnand_q_b q qb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the retiming flop
-Nnand_q_a q set_b q_mid vss nmos_lvt l=21n nfin=3 $ 3 fins: series pair matches the pull-up
-Nnand_q_b q_mid qb vss vss nmos_lvt l=21n nfin=3 $ 3 fins: series pair matches the pull-up
-Npnand_qb_a qb reset_b vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: mirror of the q side
-Npnand_qb_b qb q vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: mirror of the q side
-Nnand_qb_a qb reset_b qb_mid vss nmos_lvt l=21n nfin=3 $ 3 fins: mirror of the q side
-Nnand_qb_b qb_mid q vss vss nmos_lvt l=21n nfin=3 $ 3 fins: mirror of the q side
+Npnand_q_a q set_b vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: drives the retiming flop
+Npnand_q_b q qb vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: drives the retiming flop
+Nnand_q_a q set_b q_mid vss nmos_lvt l=21n nfin=4 $ 4 fins: series pair matches the pull-up
+Nnand_q_b q_mid qb vss vss nmos_lvt l=21n nfin=4 $ 4 fins: series pair matches the pull-up
+Npnand_qb_a qb reset_b vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: mirror of the q side
+Npnand_qb_b qb q vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: mirror of the q side
+Nnand_qb_a qb reset_b qb_mid vss nmos_lvt l=21n nfin=4 $ 4 fins: mirror of the q side
+Nnand_qb_b qb_mid q vss vss nmos_lvt l=21n nfin=4 $ 4 fins: mirror of the q side
 
 * TRIM CAPACITORS
-* Sign 1 loads int_p, the node that in_p discharges, which slows that side and raises the
-* threshold. Each capacitor reaches vss through two series switches, one for its magnitude bit
-* and one for the sign, so no decoding gates are needed. An off capacitor still reaches vss
-* through the switch's drain capacitance and the local net, so the small ones move the
-* threshold by less than their share; the values are set from the trim bench, not in a
-* binary ratio.
+* Every bit has a cap of w on each integrating node, grounded while the bit is off, and a cap of
+* 2w on each node, grounded when the bit and the sign select that side. An asserted bit drops
+* both w caps and grounds one 2w cap, so each node sees 2w in total in every state and the
+* threshold moves by the same step at every code. A single-sided trim moves the total with the
+* code and its steps fell to half at full scale. Sign 1 loads int_p, the node that in_p
+* discharges, which raises the threshold. The caps are sized from the trim bench, not in a
+* binary ratio, because a floating plate still couples through its switch and local net. The
+* switches keep the plate RC near 1.5 ps at ss_hot, so a bit's weight changes by under 10%
+* from -40 to 125 C.
 Nup_sign_b sign_b trim5 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static level
 Ndown_sign_b sign_b trim5 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static level
-Ctrim_p4 int_p plate_p4 {1.45f*cap_spread}
-Nbit_p4 plate_p4 trim4 mid_p4 vss nmos_lvt l=21n nfin=6 $ 6 fins: about 6 kohm.fF, settled well within the integration
-Nsign_p4 mid_p4 trim5 vss vss nmos_lvt l=21n nfin=6 $ 6 fins: in series with the bit switch
-Ctrim_n4 int_n plate_n4 {1.45f*cap_spread}
-Nbit_n4 plate_n4 trim4 mid_n4 vss nmos_lvt l=21n nfin=6 $ 6 fins: about 6 kohm.fF, settled well within the integration
-Nsign_n4 mid_n4 sign_b vss vss nmos_lvt l=21n nfin=6 $ 6 fins: in series with the bit switch
-Ctrim_p3 int_p plate_p3 {0.78f*cap_spread}
-Nbit_p3 plate_p3 trim3 mid_p3 vss nmos_lvt l=21n nfin=3 $ 3 fins: about 6 kohm.fF, settled well within the integration
-Nsign_p3 mid_p3 trim5 vss vss nmos_lvt l=21n nfin=3 $ 3 fins: in series with the bit switch
-Ctrim_n3 int_n plate_n3 {0.78f*cap_spread}
-Nbit_n3 plate_n3 trim3 mid_n3 vss nmos_lvt l=21n nfin=3 $ 3 fins: about 6 kohm.fF, settled well within the integration
-Nsign_n3 mid_n3 sign_b vss vss nmos_lvt l=21n nfin=3 $ 3 fins: in series with the bit switch
-Ctrim_p2 int_p plate_p2 {0.47f*cap_spread}
-Nbit_p2 plate_p2 trim2 mid_p2 vss nmos_lvt l=21n nfin=2 $ 2 fins: about 6 kohm.fF, settled well within the integration
-Nsign_p2 mid_p2 trim5 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: in series with the bit switch
-Ctrim_n2 int_n plate_n2 {0.47f*cap_spread}
-Nbit_n2 plate_n2 trim2 mid_n2 vss nmos_lvt l=21n nfin=2 $ 2 fins: about 6 kohm.fF, settled well within the integration
-Nsign_n2 mid_n2 sign_b vss vss nmos_lvt l=21n nfin=2 $ 2 fins: in series with the bit switch
-Ctrim_p1 int_p plate_p1 {0.31f*cap_spread}
-Nbit_p1 plate_p1 trim1 mid_p1 vss nmos_lvt l=21n nfin=1 $ 1 fin: about 6 kohm.fF, settled well within the integration
-Nsign_p1 mid_p1 trim5 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: in series with the bit switch
-Ctrim_n1 int_n plate_n1 {0.31f*cap_spread}
-Nbit_n1 plate_n1 trim1 mid_n1 vss nmos_lvt l=21n nfin=1 $ 1 fin: about 6 kohm.fF, settled well within the integration
-Nsign_n1 mid_n1 sign_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: in series with the bit switch
-Ctrim_p0 int_p plate_p0 {0.2f*cap_spread}
-Nbit_p0 plate_p0 trim0 mid_p0 vss nmos_lvt l=21n nfin=1 $ 1 fin: about 6 kohm.fF, settled well within the integration
-Nsign_p0 mid_p0 trim5 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: in series with the bit switch
-Ctrim_n0 int_n plate_n0 {0.2f*cap_spread}
-Nbit_n0 plate_n0 trim0 mid_n0 vss nmos_lvt l=21n nfin=1 $ 1 fin: about 6 kohm.fF, settled well within the integration
-Nsign_n0 mid_n0 sign_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: in series with the bit switch
+Nup_bit_b0 bit_b0 trim0 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ndown_bit_b0 bit_b0 trim0 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ctrim_pa0 int_p plate_pa0 {0.1f*cap_spread}
+Nkeep_pa0 plate_pa0 bit_b0 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: plate RC near 1.5 ps
+Ctrim_pb0 int_p plate_pb0 {0.2f*cap_spread}
+Nbit_pb0 plate_pb0 trim0 mid_pb0 vss nmos_lvt l=21n nfin=2 $ 2 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_pb0 mid_pb0 trim5 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: in series with the bit switch
+Ctrim_na0 int_n plate_na0 {0.1f*cap_spread}
+Nkeep_na0 plate_na0 bit_b0 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: plate RC near 1.5 ps
+Ctrim_nb0 int_n plate_nb0 {0.2f*cap_spread}
+Nbit_nb0 plate_nb0 trim0 mid_nb0 vss nmos_lvt l=21n nfin=2 $ 2 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_nb0 mid_nb0 sign_b vss vss nmos_lvt l=21n nfin=2 $ 2 fins: in series with the bit switch
+Nup_bit_b1 bit_b1 trim1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ndown_bit_b1 bit_b1 trim1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ctrim_pa1 int_p plate_pa1 {0.152f*cap_spread}
+Nkeep_pa1 plate_pa1 bit_b1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: plate RC near 1.5 ps
+Ctrim_pb1 int_p plate_pb1 {0.304f*cap_spread}
+Nbit_pb1 plate_pb1 trim1 mid_pb1 vss nmos_lvt l=21n nfin=4 $ 4 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_pb1 mid_pb1 trim5 vss vss nmos_lvt l=21n nfin=4 $ 4 fins: in series with the bit switch
+Ctrim_na1 int_n plate_na1 {0.152f*cap_spread}
+Nkeep_na1 plate_na1 bit_b1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: plate RC near 1.5 ps
+Ctrim_nb1 int_n plate_nb1 {0.304f*cap_spread}
+Nbit_nb1 plate_nb1 trim1 mid_nb1 vss nmos_lvt l=21n nfin=4 $ 4 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_nb1 mid_nb1 sign_b vss vss nmos_lvt l=21n nfin=4 $ 4 fins: in series with the bit switch
+Nup_bit_b2 bit_b2 trim2 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ndown_bit_b2 bit_b2 trim2 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ctrim_pa2 int_p plate_pa2 {0.247f*cap_spread}
+Nkeep_pa2 plate_pa2 bit_b2 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: plate RC near 1.5 ps
+Ctrim_pb2 int_p plate_pb2 {0.494f*cap_spread}
+Nbit_pb2 plate_pb2 trim2 mid_pb2 vss nmos_lvt l=21n nfin=5 $ 5 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_pb2 mid_pb2 trim5 vss vss nmos_lvt l=21n nfin=5 $ 5 fins: in series with the bit switch
+Ctrim_na2 int_n plate_na2 {0.247f*cap_spread}
+Nkeep_na2 plate_na2 bit_b2 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: plate RC near 1.5 ps
+Ctrim_nb2 int_n plate_nb2 {0.494f*cap_spread}
+Nbit_nb2 plate_nb2 trim2 mid_nb2 vss nmos_lvt l=21n nfin=5 $ 5 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_nb2 mid_nb2 sign_b vss vss nmos_lvt l=21n nfin=5 $ 5 fins: in series with the bit switch
+Nup_bit_b3 bit_b3 trim3 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ndown_bit_b3 bit_b3 trim3 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ctrim_pa3 int_p plate_pa3 {0.422f*cap_spread}
+Nkeep_pa3 plate_pa3 bit_b3 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: plate RC near 1.5 ps
+Ctrim_pb3 int_p plate_pb3 {0.844f*cap_spread}
+Nbit_pb3 plate_pb3 trim3 mid_pb3 vss nmos_lvt l=21n nfin=9 $ 9 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_pb3 mid_pb3 trim5 vss vss nmos_lvt l=21n nfin=9 $ 9 fins: in series with the bit switch
+Ctrim_na3 int_n plate_na3 {0.422f*cap_spread}
+Nkeep_na3 plate_na3 bit_b3 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: plate RC near 1.5 ps
+Ctrim_nb3 int_n plate_nb3 {0.844f*cap_spread}
+Nbit_nb3 plate_nb3 trim3 mid_nb3 vss nmos_lvt l=21n nfin=9 $ 9 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_nb3 mid_nb3 sign_b vss vss nmos_lvt l=21n nfin=9 $ 9 fins: in series with the bit switch
+Nup_bit_b4 bit_b4 trim4 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ndown_bit_b4 bit_b4 trim4 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static level
+Ctrim_pa4 int_p plate_pa4 {0.744f*cap_spread}
+Nkeep_pa4 plate_pa4 bit_b4 vss vss nmos_lvt l=21n nfin=4 $ 4 fins: plate RC near 1.5 ps
+Ctrim_pb4 int_p plate_pb4 {1.488f*cap_spread}
+Nbit_pb4 plate_pb4 trim4 mid_pb4 vss nmos_lvt l=21n nfin=15 $ 15 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_pb4 mid_pb4 trim5 vss vss nmos_lvt l=21n nfin=15 $ 15 fins: in series with the bit switch
+Ctrim_na4 int_n plate_na4 {0.744f*cap_spread}
+Nkeep_na4 plate_na4 bit_b4 vss vss nmos_lvt l=21n nfin=4 $ 4 fins: plate RC near 1.5 ps
+Ctrim_nb4 int_n plate_nb4 {1.488f*cap_spread}
+Nbit_nb4 plate_nb4 trim4 mid_nb4 vss nmos_lvt l=21n nfin=15 $ 15 fins: plate RC near 1.5 ps in series with the sign switch
+Nsign_nb4 mid_nb4 sign_b vss vss nmos_lvt l=21n nfin=15 $ 15 fins: in series with the bit switch
 
 * LOCAL NETS
 Ctail tail vss {0.15f*cap_spread}
@@ -93,24 +129,39 @@ Cset_b set_b vss {0.15f*cap_spread}
 Cq_mid q_mid vss {0.15f*cap_spread}
 Cqb_mid qb_mid vss {0.15f*cap_spread}
 Csign_b sign_b vss {0.15f*cap_spread}
-Cplate_p0 plate_p0 vss {0.15f*cap_spread}
-Cmid_p0 mid_p0 vss {0.15f*cap_spread}
-Cplate_n0 plate_n0 vss {0.15f*cap_spread}
-Cmid_n0 mid_n0 vss {0.15f*cap_spread}
-Cplate_p1 plate_p1 vss {0.15f*cap_spread}
-Cmid_p1 mid_p1 vss {0.15f*cap_spread}
-Cplate_n1 plate_n1 vss {0.15f*cap_spread}
-Cmid_n1 mid_n1 vss {0.15f*cap_spread}
-Cplate_p2 plate_p2 vss {0.15f*cap_spread}
-Cmid_p2 mid_p2 vss {0.15f*cap_spread}
-Cplate_n2 plate_n2 vss {0.15f*cap_spread}
-Cmid_n2 mid_n2 vss {0.15f*cap_spread}
-Cplate_p3 plate_p3 vss {0.15f*cap_spread}
-Cmid_p3 mid_p3 vss {0.15f*cap_spread}
-Cplate_n3 plate_n3 vss {0.15f*cap_spread}
-Cmid_n3 mid_n3 vss {0.15f*cap_spread}
-Cplate_p4 plate_p4 vss {0.15f*cap_spread}
-Cmid_p4 mid_p4 vss {0.15f*cap_spread}
-Cplate_n4 plate_n4 vss {0.15f*cap_spread}
-Cmid_n4 mid_n4 vss {0.15f*cap_spread}
+Cbit_b0 bit_b0 vss {0.15f*cap_spread}
+Cplate_pa0 plate_pa0 vss {0.15f*cap_spread}
+Cplate_pb0 plate_pb0 vss {0.15f*cap_spread}
+Cmid_pb0 mid_pb0 vss {0.15f*cap_spread}
+Cplate_na0 plate_na0 vss {0.15f*cap_spread}
+Cplate_nb0 plate_nb0 vss {0.15f*cap_spread}
+Cmid_nb0 mid_nb0 vss {0.15f*cap_spread}
+Cbit_b1 bit_b1 vss {0.15f*cap_spread}
+Cplate_pa1 plate_pa1 vss {0.15f*cap_spread}
+Cplate_pb1 plate_pb1 vss {0.15f*cap_spread}
+Cmid_pb1 mid_pb1 vss {0.15f*cap_spread}
+Cplate_na1 plate_na1 vss {0.15f*cap_spread}
+Cplate_nb1 plate_nb1 vss {0.15f*cap_spread}
+Cmid_nb1 mid_nb1 vss {0.15f*cap_spread}
+Cbit_b2 bit_b2 vss {0.15f*cap_spread}
+Cplate_pa2 plate_pa2 vss {0.15f*cap_spread}
+Cplate_pb2 plate_pb2 vss {0.15f*cap_spread}
+Cmid_pb2 mid_pb2 vss {0.15f*cap_spread}
+Cplate_na2 plate_na2 vss {0.15f*cap_spread}
+Cplate_nb2 plate_nb2 vss {0.15f*cap_spread}
+Cmid_nb2 mid_nb2 vss {0.15f*cap_spread}
+Cbit_b3 bit_b3 vss {0.15f*cap_spread}
+Cplate_pa3 plate_pa3 vss {0.15f*cap_spread}
+Cplate_pb3 plate_pb3 vss {0.15f*cap_spread}
+Cmid_pb3 mid_pb3 vss {0.15f*cap_spread}
+Cplate_na3 plate_na3 vss {0.15f*cap_spread}
+Cplate_nb3 plate_nb3 vss {0.15f*cap_spread}
+Cmid_nb3 mid_nb3 vss {0.15f*cap_spread}
+Cbit_b4 bit_b4 vss {0.15f*cap_spread}
+Cplate_pa4 plate_pa4 vss {0.15f*cap_spread}
+Cplate_pb4 plate_pb4 vss {0.15f*cap_spread}
+Cmid_pb4 mid_pb4 vss {0.15f*cap_spread}
+Cplate_na4 plate_na4 vss {0.15f*cap_spread}
+Cplate_nb4 plate_nb4 vss {0.15f*cap_spread}
+Cmid_nb4 mid_nb4 vss {0.15f*cap_spread}
 .ends rx_sampler

@@ -2,154 +2,232 @@ Demultiplexer
 =============
 
 rx_demux brings the four sampler streams onto two clock phases, shifts each
-stream through a short register, and captures all sixteen taps at once on D0/4.
-Every flop is rx_dff, a clocked-inverter master-slave flop with an input
-inverter, a local clock inverter and an output inverter (14 devices). Its nodes
-are held dynamically for half a clock period, at most 250 ps at the beat
-capture, so it has no keepers. The dividers are two rx_div2 cells of the same
-structure in ripple from the D0 clock.
+stream through a short register, and captures all sixteen taps at once on a
+quarter-rate clock divided from E90. Every flop is rx_dff, a clocked-inverter
+master-slave flop with an input inverter, a local clock inverter and an output
+inverter (14 devices). Its nodes are held dynamically for half a clock period,
+at most 250 ps at the beat capture, so it has no keepers. The dividers are two
+rx_div2 cells of the same structure in ripple from the E90 clock. The demux
+holds 59 flops (22 in the streams, 16 at the capture and 21 idle clock loads)
+and two dividers, 854 devices.
 
 The first cut used a static transmission-gate flop with keepers (24 devices).
 With 55 flops in the demux that made the lane about 2,400 devices, and a
 25 ns lane run would have taken well over an hour a corner, so the flop was
-cut to the clocked-inverter form. The retiming table below was measured with
-that first flop in the demux benches. The lane bench prints the worst slack
-with the present flop at every corner (retiming_setup_slack_ps and
-retiming_hold_slack_ps) and writes the whole table to retiming.csv in its run
-folder.
+cut to the clocked-inverter form.
 
-Each sampler output is first captured 270 degrees after its own clock. That
-capture has 93.75 ps minus d_sa of setup and 31.25 ps plus d_sa of hold,
-which suits the whole d_sa range from 12 to 45 ps. After it, every hop between
-phases is 180 or 270 degrees, and every shift is a whole period on one clock.
-There is no 90 degree hop anywhere.
+Every hop between two clocks is 270 degrees (93.75 ps), and every shift is a
+whole period on one clock. A sampler output is first captured 270 degrees
+after its own clock, which leaves 93.75 ps minus d_sa for setup and 31.25 ps
+plus d_sa for hold. The D180 and E270 streams then take a second 270 degree
+hop (D180 to E90 to D0, and E270 to D180 to E90) before their shift registers,
+because a direct hop onto the shift clock would be 180 degrees.
 
 The shift registers run on E270 (D0 and D180 streams) and D0 (E90 and E270
-streams). The D0/4 edge comes from D0 through the 30 um route and two divider
-delays, so it lands 40 to 70 ps after D0 depending on the corner. That instant
-is inside the data window of both D0 and E270 stages, and no tap changes near
-it. The capture flops are clocked by the divider's q, while clk_beat is its qb.
-data and edge therefore change on the falling edge of clk_beat, half a beat
-away from the logic's capture edge.
+streams). The capture clock (node quarter, E90/4 in the tables) comes from E90
+through the 30 um route and two divider delays, so it lands 43 to 71 ps after
+E90, that is 74 to 104 ps after D0, depending on the corner. That instant is
+inside the data window of both the D0 and the E270 stages, which change
+at their clock plus the flop's clock to q. The capture flops are clocked by the
+divider's q, while clk_beat is its qb. data and edge therefore change on the
+falling edge of clk_beat, half a beat away from the logic's capture edge.
 
 Streams
 -------
 
-======  =============  ===========  ================  ==============
-Stream  First capture  Next stages  Taps              Outputs
-======  =============  ===========  ================  ==============
-D0      E270           E270 x4      d0_5 to d0_2      data0, 2, 4, 6
-E90     D0             D0 x4        e90_5 to e90_2    edge0, 2, 4, 6
-D180    E90            E270 x4      d180_4 to d180_1  data1, 3, 5, 7
-E270    D180           D0 x4        e270_4 to e270_1  edge1, 3, 5, 7
-======  =============  ===========  ================  ==============
+======  =============  =================  ================  ==============
+Stream  First capture  Next stages        Taps              Outputs
+======  =============  =================  ================  ==============
+D0      E270           E270 x4            d0_5 to d0_2      data1, 3, 5, 7
+E90     D0             D0 x4              e90_5 to e90_2    edge1, 3, 5, 7
+D180    E90            D0, then E270 x4   d180_4 to d180_1  data0, 2, 4, 6
+E270    D180           E90, then D0 x4    e270_4 to e270_1  edge0, 2, 4, 6
+======  =============  =================  ================  ==============
 
-At the capture instant the taps hold four consecutive D0 periods, oldest first,
-so data0 is the oldest D0 decision of the beat and edge[i] is the edge sample
-taken half a UI after data[i]. Which D0 period starts a beat depends only on
-the divider state at start-up, which the logic's aligner absorbs.
+The second stage of the D180 and E270 streams puts them one period behind the
+D0 and E90 streams. At the capture instant in D0 period n, the D0 and E90 taps
+hold periods n-5 to n-2 and the D180 and E270 taps hold periods n-6 to n-3.
+A beat therefore starts on a D180 decision. data0 is the D180 decision of
+period n-6 and the oldest bit, data7 is the D0 decision of period n-2, and
+edge[i] is the edge sample taken half a UI after data[i]. Which decision starts
+a beat depends only on the divider state at start-up, which the logic's
+aligner absorbs.
 
 Clock loads
 -----------
 
-Every clock input carries exactly the same load: nine rx_dff clock pins, a
-30 um route of three rx_route sections (scale wire_scale*wire_scale_clk) and one
-rx_div2 clock pin at its far end. On D0 these are five E90-stream and four
-E270-stream stages and the D0/2 divider, and on E270 five D0-stream and four
-D180-stream stages. E90 and D180 carry one real stage and
-eight dummy flops each, and the routes of E90, D180 and E270 end on an idle
-rx_dff, whose clock pin is the same as the divider's.
+Every clock input carries exactly the same load: ten rx_dff clock pins and a
+30 um route of three rx_route sections (scale wire_scale*wire_scale_clk) with
+one rx_div2 clock pin or an idle rx_dff at its far end. rx_div2 has the same
+clock pin as rx_dff.
 
-The load of one clock input is 7.8 fF at tt with wire_scale 1, from the charge
-drawn on a rising edge by a probe of the route and the ten pins (5.4 fF of
-route and 0.24 fF for each pin). In the demux bench the four inputs drew the
-same charge to within 0.01 fF, but a lower figure (6.8 fF at tt, 5.9 fF at
-ss_cold and 9.8 fF at ff_cold with doubled wires), which we have not explained
-yet. We take 7.8 fF for sizing rx_clkbuf. These charges were measured with the
-first flop, whose clock pin was one inverter; the present pin also drives the
-master's clocked pull-up and the slave's clocked pull-down.
+=====  ====================================================  ==================
+Clock  Flop clock pins                                       End of the route
+=====  ====================================================  ==================
+D0     five E90-stream and four E270-stream shift stages,    idle rx_dff
+       the second D180 stage
+E90    the first D180 and second E270 stages, eight dummies  xdiv_half
+D180   the first E270 stage, nine dummies                    idle rx_dff
+E270   five D0-stream and four D180-stream stages, a dummy   idle rx_dff
+=====  ====================================================  ==================
+
+A probe of the first flop's clock pins gave 7.8 fF at tt for one clock input
+with wire_scale 1 (5.4 fF of route and 0.24 fF for each pin). The present pin
+also drives the master's clocked pull-up of 5 fins and the slave's clocked
+pull-down, and each input now carries ten pins, so the load is higher. It has
+not been measured again.
 
 Retiming
 --------
 
-The table lists every transfer in rx_demux. Slack is taken at the flop pins
-over the whole run, at each rising clock crossing of vdd/2. Setup slack is the
-time since the last data crossing minus the flop's setup, and hold slack is the
-time to the next data crossing minus its hold. Setup and hold of rx_dff come
-from a bisection at the same corner, with ten steps, where a case fails when
-the flop captures the wrong value or its clock to q grows by more than 10%.
-The slow column ran with d_sa of 45 ps (measured 45.0 to 45.7 ps), the fast
-column with d_sa of 9 ps (measured 8.6 to 9.4 ps, a little below the 12 ps
-design value, which only tightens hold) and wire_scale_clk of 2.
+The retiming bench (``python3 benches/retiming.py --corner CORNER``, bench
+``retiming`` in signoff/rx.toml) checks every transfer while the interpolator
+code moves. The four rx_pi slices run from the four bench phases with the
+lane's sources, through the 15 um routes, the four rx_clkbuf and the 25 um
+routes to the sampler clock pins. Each rx_sampler has its own input pair,
+driven through the buffer's 360 ohm load resistance and the 30 um route at the
+buffer's idle common mode, with 6 mV differential and 15 ps edges. Each input
+changes half a period ahead of its sampler's clock edge, found in a short run
+at a static code, so the sampler always decides on a settled 6 mV, which is
+where it is slowest. The four patterns change in about three periods of four,
+with holds at random from named seeds. rx_demux drives its 50 um routes into
+the logic's input pins.
 
-==================  =======  ========  ========  ========  ========  ========
-Flop                Launch   Capture   Setup     Hold      Setup     Hold
-                                       ss_cold   ss_cold   ff_cold   ff_cold
-==================  =======  ========  ========  ========  ========  ========
-xshift_d0_1         D0       E270      40.6      73.6      80.1      38.3
-xshift_d0_2         E270     E270      86.8      26.9      101.3     17.5
-xshift_d0_3         E270     E270      86.2      27.6      100.7     18.1
-xshift_d0_4         E270     E270      86.2      27.6      100.7     18.1
-xshift_d0_5         E270     E270      86.2      27.6      100.7     18.1
-xshift_e90_1        E90      D0        40.6      73.7      80.1      38.4
-xshift_e90_2        D0       D0        86.8      26.9      101.3     17.5
-xshift_e90_3        D0       D0        86.2      27.6      100.7     18.1
-xshift_e90_4        D0       D0        86.2      27.6      100.7     18.1
-xshift_e90_5        D0       D0        86.2      27.6      100.7     18.1
-xsync_d180_a        D180     E90       40.6      73.7      80.1      38.4
-xshift_d180_1       E90      E270      24.3      89.4      38.7      80.0
-xshift_d180_2       E270     E270      86.1      27.6      100.7     18.1
-xshift_d180_3       E270     E270      86.2      27.6      100.7     18.1
-xshift_d180_4       E270     E270      86.2      27.6      100.7     18.1
-xsync_e270_a        E270     D180      40.6      73.7      80.1      38.4
-xshift_e270_1       D180     D0        24.3      89.4      38.7      80.0
-xshift_e270_2       D0       D0        86.1      27.6      100.7     18.1
-xshift_e270_3       D0       D0        86.2      27.6      100.7     18.1
-xshift_e270_4       D0       D0        86.2      27.6      100.7     18.1
-xcapture_data0      E270     D0/4      69.3      44.4      60.7      58.1
-xcapture_data1      E270     D0/4      69.3      44.4      60.7      58.1
-xcapture_edge0      D0       D0/4      38.1      75.7      29.4      89.3
-xcapture_edge1      D0       D0/4      38.1      75.6      29.4      89.3
-xcapture_data2      E270     D0/4      68.7      45.1      60.1      58.7
-xcapture_data3      E270     D0/4      68.7      45.1      60.1      58.6
-xcapture_edge2      D0       D0/4      37.4      76.3      28.9      89.9
-xcapture_edge3      D0       D0/4      37.4      76.3      28.9      89.9
-xcapture_data4      E270     D0/4      68.7      45.1      60.1      58.6
-xcapture_data5      E270     D0/4      68.7      45.1      60.1      58.7
-xcapture_edge4      D0       D0/4      37.4      76.3      28.9      89.9
-xcapture_edge5      D0       D0/4      37.4      76.4      28.9      89.9
-xcapture_data6      E270     D0/4      68.7      45.1      60.1      58.6
-xcapture_data7      E270     D0/4      68.7      45.1      60.1      58.6
-xcapture_edge6      D0       D0/4      37.4      76.3      28.9      89.9
-xcapture_edge7      D0       D0/4      38.6      76.3      29.3      89.9
-==================  =======  ========  ========  ========  ========  ========
+The code wires are driven through 1 kohm with 15 ps edges. The code runs
+15, 16, 15, 14 and round again, twelve changes two periods and 1/12 of a
+period apart, so a step inside a quadrant and a step across a quadrant boundary
+each land at three timings in the period in each direction. The four slices
+then take the new code on different edges, so a capture clock can move by a
+whole step before its launch clock does. The shortest sampler clock period
+seen in the run is printed as clock_period_min_ps.
 
-The capture rows use the D0/4 clock at the capture flops (node quarter). Every
-slack is 17 ps or more. The tightest hold is a shift within one clock at
-ff_cold, where it rests on clock to q alone, so clock skew inside a shift
-register must stay well under 15 ps in layout. The tightest setup is the
-180 degree hops (E90 to E270 and D180 to D0) at ss_cold.
+Slack is taken at the flop pins at each rising clock crossing of vdd/2 from
+the fourth period on, static periods included. In the first three periods the
+interpolators settle from the operating point, and at ss_hot an edge comes up
+to 13 ps early, which no running slice does. Setup slack is the time since the
+last data crossing minus the flop's setup, and hold slack is the time to the
+next data crossing minus its hold. Setup and hold of rx_dff come from a bisection at
+the same corner, with ten steps, where a case fails when the flop captures the
+wrong value or its clock to q grows by more than 10%. The bench also checks
+the bit order against each sampler's own decisions and fails on any bit out
+of place, and it fails when a sampler decides against its input pattern.
+Every slack must be 10 ps or more at every corner (rows retiming_moving_setup
+and retiming_moving_hold). The bench costs 7 to 14 CPU-minutes a corner on a
+loaded machine, most of it in the moving run.
 
-The flop's own figures, by a ten-step bisection at each corner, are these.
+==========================  ===============  ===============  ===============  ===============
+Figure                      tt               ss_hot           ss_cold          ff_cold
+==========================  ===============  ===============  ===============  ===============
+Worst setup slack (ps)      38.6             15.8             25.1             45.4
+Worst hold slack (ps)       24.4             18.0             29.0             19.6
+Sampler d_sa at 6 mV (ps)   30.3 to 36.3     42.5 to 50.2     38.0 to 44.8     22.1 to 26.5
+Sampler clock period (ps)   122.0 to 127.1   120.7 to 129.1   121.1 to 128.5   123.2 to 126.3
+==========================  ===============  ===============  ===============  ===============
 
-============  ==============  ==============  ==============
-Flop figure   first flop, tt  first, ss_cold  first, ff_cold
-============  ==============  ==============  ==============
-setup         6.0 ps          7.5 ps          4.3 ps
-hold          2.2 ps          2.5 ps          1.5 ps
-============  ==============  ==============  ==============
+The next table gives the worst slack of every transfer in ps, from the same
+runs (retiming.csv in each run folder, build/retiming/CORNER, where the tt
+folder is a copy of the run that ``signoff sim`` made). The runs used
+rx_sampler with its 24-fin tail and 16-fin input pair.
 
-The clocked-inverter flop has a setup of 22.6 ps and a hold of -6.0 ps at
-ss_cold (benches/lib/retiming.py characterise, run folder
-build/integrate/dff2_ss_cold). The longer setup comes from its input inverter,
-and it costs the 180 degree hops about 15 ps of setup slack.
+================  =======  ========  =======  =======  =======  =======  =======  =======  =======  =======
+Flop              Launch   Capture   Setup    Hold     Setup    Hold     Setup    Hold     Setup    Hold
+                                     tt       tt       ss_hot   ss_hot   ss_cold  ss_cold  ff_cold  ff_cold
+================  =======  ========  =======  =======  =======  =======  =======  =======  =======  =======
+xshift_d0_1       D0       E270      38.6     69.2     18.0     82.4     25.1     76.7     53.7     59.4
+xshift_d0_2       E270     E270      87.6     24.4     72.3     31.9     78.7     29.0     96.3     19.6
+xshift_d0_3       E270     E270      86.3     25.9     72.2     33.9     77.1     30.8     95.8     20.3
+xshift_d0_4       E270     E270      86.4     26.0     70.2     33.9     77.7     30.8     96.2     20.3
+xshift_d0_5       E270     E270      86.9     26.0     73.1     34.0     78.9     30.8     95.7     20.3
+xshift_e90_1      E90      D0        40.5     66.0     20.1     76.5     27.9     71.2     54.1     57.4
+xshift_e90_2      D0       D0        87.7     24.4     71.3     31.9     78.3     29.1     96.7     19.7
+xshift_e90_3      D0       D0        87.5     26.0     73.8     33.9     79.3     30.7     96.5     20.3
+xshift_e90_4      D0       D0        85.5     26.0     71.2     33.9     76.3     30.8     95.3     20.3
+xshift_e90_5      D0       D0        87.5     26.0     73.0     33.8     78.3     30.7     96.3     20.3
+xsync_d180_a      D180     E90       41.4     69.2     15.8     82.2     28.5     76.2     54.5     59.5
+xsync_d180_b      E90      D0        55.3     52.2     39.9     55.8     45.8     54.7     65.2     48.5
+xshift_d180_1     D0       E270      54.9     56.5     40.5     63.8     45.5     61.2     64.5     50.9
+xshift_d180_2     E270     E270      86.3     26.0     70.3     33.0     77.1     30.5     95.7     20.3
+xshift_d180_3     E270     E270      86.9     26.0     72.7     33.8     78.9     30.8     96.1     20.3
+xshift_d180_4     E270     E270      86.3     26.1     70.2     33.8     77.1     30.8     95.7     20.3
+xsync_e270_a      E270     D180      39.1     69.5     18.1     82.6     25.6     75.9     52.8     59.8
+xsync_e270_b      D180     E90       56.0     55.3     41.6     58.0     45.8     59.6     66.0     50.7
+xshift_e270_1     E90      D0        58.0     52.9     41.0     60.3     49.3     55.5     66.8     48.5
+xshift_e270_2     D0       D0        85.5     26.1     73.1     33.1     76.3     30.6     95.3     20.3
+xshift_e270_3     D0       D0        86.8     26.0     71.2     33.8     77.3     30.7     96.1     20.3
+xshift_e270_4     D0       D0        87.1     26.1     70.1     33.9     78.6     30.8     96.0     20.3
+xcapture_data0    E270     E90/4     80.6     34.1     78.9     22.9     80.8     30.2     77.9     39.4
+xcapture_data1    E270     E90/4     80.3     33.6     86.1     18.0     80.5     30.2     78.3     40.0
+xcapture_edge0    D0       E90/4     48.7     65.4     52.1     56.8     49.3     61.9     46.5     70.4
+xcapture_edge1    D0       E90/4     48.4     66.2     44.5     52.0     48.8     62.9     46.0     70.5
+xcapture_data2    E270     E90/4     79.5     34.5     76.4     19.1     79.7     31.1     77.1     39.9
+xcapture_data3    E270     E90/4     80.2     33.9     83.5     23.9     80.1     30.3     77.1     39.9
+xcapture_edge2    D0       E90/4     47.5     65.1     48.2     56.7     47.9     61.5     45.4     70.2
+xcapture_edge3    D0       E90/4     47.9     65.1     48.3     57.8     48.5     61.8     45.9     70.2
+xcapture_data4    E270     E90/4     79.8     33.9     77.9     23.9     80.0     30.3     77.2     38.9
+xcapture_data5    E270     E90/4     79.7     34.5     81.2     28.0     79.7     31.1     78.1     38.9
+xcapture_edge4    D0       E90/4     48.8     65.9     43.5     58.1     48.7     62.3     46.2     71.1
+xcapture_edge5    D0       E90/4     49.8     64.0     43.5     53.1     50.3     59.5     47.0     70.3
+xcapture_data6    E270     E90/4     79.5     35.0     76.5     18.9     79.8     30.9     77.1     40.0
+xcapture_data7    E270     E90/4     79.8     35.0     76.5     19.2     80.2     31.1     77.6     39.9
+xcapture_edge6    D0       E90/4     49.1     64.0     48.6     56.3     49.0     59.4     47.0     70.3
+xcapture_edge7    D0       E90/4     47.5     65.1     51.1     57.8     47.9     61.5     45.4     70.2
+================  =======  ========  =======  =======  =======  =======  =======  =======  =======  =======
+
+The tightest setup is now the first capture of a sampler stream, which carries
+the sampler's clock to q at 6 mV and the step of the moving code. The tightest
+hold is a shift within one clock at ff_cold, where it rests on clock to q
+alone, and the E270 taps at the capture at ss_hot, where the capture instant
+lands just after the E270 edge. Clock skew inside a shift register must stay
+well under 15 ps in layout.
+
+The crossed corners (benches/lib/spice.py CROSSINGS), run once each with the
+same command, gave these figures (run folders build/retiming/CORNER).
+
+====================  ==========  ==========  ==============  ==========  ==========
+Corner                Setup       Hold        d_sa            rx_dff      Shortest
+                      slack       slack                       setup       period
+====================  ==========  ==========  ==============  ==========  ==========
+x_ss_cold_fast_rc     30.5 ps     26.7 ps     34.9 to 41.4    18.7 ps     121.4 ps
+x_ss_hot_fast_rc      23.1 ps     20.7 ps     38.8 to 46.3    20.7 ps     121.3 ps
+x_ff_hot_low          41.5 ps     23.3 ps     28.2 to 33.9    15.8 ps     122.2 ps
+x_ff_hot_low_slow_rc  38.8 ps     24.6 ps     29.9 to 36.2    16.4 ps     122.1 ps
+x_ff_cold_slow_rc     46.4 ps     21.1 ps     24.2 to 28.9    13.5 ps     123.2 ps
+====================  ==========  ==========  ==============  ==========  ==========
+
+At x_ff_hot_low and x_ff_hot_low_slow_rc no operating point is found (gmin
+stepping, source stepping and the transient operating point all fail inside
+rx_pi), so the bench runs those decks again from zero with ``uic``. The idle
+buffer's common mode then has not settled by the end of the short run at a
+static code (0.66 V against about 0.52 V at the other corners), and the
+samplers decide at a common mode near vdd. The first-capture figures at those
+two crossings are therefore not those of the real input.
+
+The flop's own figures, by the ten-step bisection in the same runs, are these.
+The setup is the worse of a rising and a falling d, and a rising d is the slower.
+
+====================  =========  =========  =========  =========
+rx_dff                tt         ss_hot     ss_cold    ff_cold
+====================  =========  =========  =========  =========
+setup                 16.4 ps    21.9 ps    19.8 ps    13.0 ps
+hold                  -7.7 ps    -9.9 ps    -7.5 ps    -6.3 ps
+clock to q, slowest   19.1 ps    26.9 ps    23.3 ps    14.2 ps
+====================  =========  =========  =========  =========
+
+With the dividers on D0 and a single stage before the D180 and E270 shift
+registers, the capture instant came only 40 to 70 ps after D0 and two hops
+were 180 degrees. The moving-code bench then gave 11.8 ps of setup at tt on
+the D0-stage taps and 21 to 23 ps on the 180 degree hops, and the lane had
+measured 1.5 ps at ss_hot. The master's clocked pull-up stack was 3 fins,
+which gave 25.7 ps of setup for a rising d at ss_hot.
 
 Power
 -----
 
-rx_demux draws 0.38 mW at tt (0.32 mW at ss_cold, 0.44 mW at ff_cold) from its
-own supply, with random data on all four streams. The clock input charge is
-drawn from the clock buffers and is not counted here.
+rx_demux drew 0.38 mW at tt (0.32 mW at ss_cold, 0.44 mW at ff_cold) from its
+own supply in the demux benches, with random data on all four streams and the
+arrangement before the 270 degree hops, which had four flops fewer. The clock
+input charge is drawn from the clock buffers and is not counted here. The
+power has not been measured again.
 
 Latency
 -------
@@ -157,47 +235,79 @@ Latency
 Latency runs from a sampler's decision edge to the rising clk_beat edge at
 which the logic first sees the bit, at the far end of the 50 um route.
 
-===========  ===================  ===================
-Stream       ss_cold (d_sa 45)    ff_cold (d_sa 9)
-===========  ===================  ===================
-D0           595 to 970 ps        559 to 934 ps
-E90          564 to 939 ps        527 to 902 ps
-D180         533 to 908 ps        496 to 871 ps
-E270         501 to 876 ps        465 to 840 ps
-===========  ===================  ===================
+======  ================  ================  ================  ================
+Stream  tt                ss_hot            ss_cold           ff_cold
+======  ================  ================  ================  ================
+D0      623 to 999 ps     661 to 1035 ps    642 to 1019 ps    600 to 974 ps
+E90     593 to 968 ps     633 to 1005 ps    612 to 988 ps     569 to 944 ps
+D180    687 to 1062 ps    725 to 1100 ps    707 to 1081 ps    663 to 1038 ps
+E270    655 to 1030 ps    692 to 1066 ps    675 to 1049 ps    631 to 1006 ps
+======  ================  ================  ================  ================
 
-The longest figure belongs to data0, the oldest bit of a beat.
+The longest figure belongs to data0, the oldest bit of a beat. It is about
+110 ps longer than with the dividers on D0 (970 ps at ss_cold in the demux
+bench), because the capture instant is later and a beat now starts half a UI
+earlier.
 
 Start-up
 --------
 
-The dividers have no reset. At every corner the transient operating point
-settles with each divider's slave node at ground, not at the metastable point,
-and both dividers toggle from the first D0 edges. The lane can add a
+The dividers have no reset. At 25 C and -40 C the transient operating point of
+the start-up deck settles with the first divider's slave node near ground and
+the second's near vdd. At 125 C (ss_hot and the hot crossings) both slave nodes
+sit at mid-rail, on the metastable point, and they resolve at the first E90
+edge. The divider as it was before the 5-fin pull-up sat at the same point at
+ss_hot. At every corner and crossing in the table both dividers toggle from
+the first edges with the right period, so start-up only sets which decision
+begins a beat, which the aligner absorbs. The lane and the retiming bench add a
 ``.nodeset`` guess on the two slave nodes (xdiv_half.s and xdiv_quarter.s)
 through ``startup_lines`` in the retiming module. An ``.ic`` on those nodes
 stopped the transient operating point from converging at ss_cold, so it is not
 used. At ss_cold the operating point of these decks also needs
 ``.option rshunt=1e9``.
 
+The figures below come from
+``python3 -m benches.lib.spice benches/blocks/rx_div2_startup.sp CORNER FOLDER``
+(run folders build/retiming/startup/CORNER). Edges are the first vdd/2
+crossings of half and quarter.
+
+====================  ===========  ===========  ===========  ===========  ===========
+Corner                half.s       quarter.s    half edge    quarter      half period
+                      at op (V)    at op (V)    (ps)         edge (ps)    (ps)
+====================  ===========  ===========  ===========  ===========  ===========
+tt                    0.074        0.699        143          292          250.4
+ss_hot                0.330        0.322        134          151          249.7
+ss_cold               0.002        0.665        156          306          250.4
+ff_cold               0.003        0.735        132          276          250.4
+x_ss_cold_fast_rc     0.002        0.665        150          299          250.4
+x_ss_hot_fast_rc      0.330        0.322        130          146          249.6
+x_ff_hot_low          0.326        0.318        120          132          249.6
+x_ff_hot_low_slow_rc  0.326        0.318        123          135          249.6
+x_ff_cold_slow_rc     0.003        0.735        136          280          250.4
+====================  ===========  ===========  ===========  ===========  ===========
+
 Benches
 -------
 
-We run these, each from the repository root with a corner and a run folder:
+We run these, each from the repository root:
 
+- ``python3 benches/retiming.py --corner CORNER`` prints the worst setup and
+  hold slack with the code moving, the flop's figures, d_sa, the clock period
+  extremes, the bit order and sampler checks, and writes every transfer's slack
+  to retiming.csv in its run folder (build/retiming/CORNER).
 - ``python3 -m benches.lib.retiming benches/blocks/rx_demux_slow.sp ss_cold FOLDER``
   prints bit_order_errors, the slack of every transfer, latency, d_sa, power and
-  the charge of each clock input.
+  the charge of each clock input, from stand-in sampler outputs with d_sa of
+  45 ps and static clocks.
 - ``python3 -m benches.lib.retiming benches/blocks/rx_demux_fast.sp ff_cold FOLDER``
   prints the same with d_sa near 12 ps and wire_scale_clk of 2.
-- ``python3 -m benches.lib.retiming dff tt FOLDER`` prints rx_dff setup, hold and
-  clock to q.
+- ``python3 -m benches.lib.retiming dff CORNER FOLDER`` prints rx_dff setup, hold
+  and clock to q.
 - ``python3 -m benches.lib.spice benches/blocks/rx_div2_startup.sp CORNER FOLDER``
   prints the divider state at the operating point, its first edges and periods.
 
 The demux decks drive the four clocks and four stand-in sampler outputs from
 inverters fed by PWL sources through 100 ohm, with fixed random patterns, and
-load every output with a 50 um route and one flop input. The bit order check
-reads each stand-in's decision from its own waveform and compares it with the
-words at clk_beat, with one offset found on the data bits and applied to the
-edge bits too. A demux run of 5.2 ns costs 12 to 13 CPU-minutes at a corner.
+load every output with a 50 um route and one flop input. A demux run of 5.2 ns
+costs 12 to 13 CPU-minutes at a corner. They have not been run with the
+present arrangement.

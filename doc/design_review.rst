@@ -28,7 +28,7 @@ First review
      - Retiming each sampler stream half a period after its own phase left about 9 ps for the StrongARM at the slow corner.
      - serious
      - rx_demux is designed from a table of every transfer (doc/demux.rst); a sampler output is first taken 270 degrees after its own clock.
-     - lane bench: worst setup slack 11.4 ps and hold slack 22.3 ps at tt; 8.1 ps at ss_cold and 1.5 to 5.9 ps at ss_hot (CI's run and ours) are short of the 10 ps target and stand on the pending list
+     - retiming bench at every corner with the code moving (rows retiming_moving_setup and retiming_moving_hold); the lane bench prints the static slack of every transfer
    * - R3
      - The D180 stream changed on the D0 edge that also clocked the D0/2 capture flops, so bits landed in the wrong group by corner.
      - serious
@@ -43,7 +43,7 @@ First review
      - A 12 mV residual offset with noise narrows a 100 mVppd eye by about 0.16 UI, not the 0.05 UI allotted.
      - serious
      - Residual offset design target 4 mV, design eye 150 mVppd at the slow corners, buffer noise counted.
-     - not built yet: model bench (timing_margin) and sampler bench
+     - model bench (timing_margin at every corner, threshold offset at the row's 12 mV) and sampler bench (offset_residual)
    * - R6
      - The offset-trim stage could not fail, so a trim out of range, a far end that was not idle or a stuck sampler ended with trim done.
      - serious
@@ -78,7 +78,7 @@ First review
      - The eye width line came from the transistor PRBS7 eye, which reads wider than the 1e-12 eye.
      - minor
      - The line comes from the model's 1e-12 eye, and the buffer's floor is 20 GHz at ss_hot.
-     - not built yet: model bench
+     - model bench: the eye width at 1e-12 comes from the model (eye_width_ui); buffer bandwidth 24.6 GHz at ss_hot (benches/blocks/rx_buffer_ac.sp)
    * - R13
      - A proportional gain of a whole code a word dithers 0.35 UI.
      - minor
@@ -88,7 +88,7 @@ First review
      - An 8-fin buffer pair at a gain of 2.5 put 13 mV sigma at the samplers, beyond a 30 mV trim.
      - minor
      - Buffer pair of 32 fins or more, trim range 40 mV, buffer in the sampler bench.
-     - circuits/rx_buffer.sp sizes; sampler bench not built yet
+     - sampler bench: buffer and four samplers with mismatch on every device, 16 seeds
 
 Second review
 -------------
@@ -151,13 +151,13 @@ exists. The case is kept in the design review only where it held for the plan.
        found at -40 C over- or under-correct at 125 C, while the sampler bench trims afresh
        at each corner.
      - serious
-     - Not fixed yet. The trim bench shows the case: magnitude 20 moves the threshold by
-       29.2 mV at ss_cold and 19.6 mV at ss_hot, a ratio of 1.49, so codes found cold leave
-       about 10 mV uncorrected when hot. The sampler bench must measure the residual at
-       ss_hot with the ss_cold codes and the reverse, and report the worst as
-       offset_residual_mv.
-     - benches/blocks/rx_sampler_trim.sp at ss_cold and ss_hot; the sampler bench and a
-       trim that holds over temperature stand on the pending list
+     - The 1.49 ratio came from an incomplete reset of the trimmed node and from slow trim
+       switches, not from the pair. With 8-fin precharge devices, a DAC of constant total
+       capacitance and switches of about 1.5 ps RC, magnitude 20 gives 36.1 mV at ss_hot and
+       35.8 mV at ss_cold. Each seed of the sampler bench is trimmed at one extreme and
+       measured at both.
+     - sampler bench (offset_residual): 3.1 mV worst at ss_hot over 16 seeds, four samplers
+       and both temperatures
 
 Review of the first lane
 ------------------------
@@ -182,15 +182,15 @@ left out only the drive of the bench phases (about 0.001 pJ/bit). Three cases fa
        sweep found no operating point at ss_cold, because that deck had no shunt
        conductance on the dynamic nodes.
      - serious
-     - {L1_FIX}
-     - {L1_COVER}
+     - The slice needed no repair. The 5.04 ps came from the old sweep deck's 6 fF stand-in and slow edges; the pi bench, with the real load and the lane's sources and a 1 Gohm shunt, finds the operating point at -40 C and gives 2.57 ps at ss_hot and 3.69 ps at ff_cold. Three repairs were tried and each made one end worse.
+     - pi bench at every corner (rows pi_step and pi_inl), and at five crossed corners (doc/corners.rst)
    * - L2
      - The four slices take a new code on different edges, so for one period a capture
        clock moves a whole step before its launch clock. With 1.5 ps of static setup slack
        at ss_hot a cross-phase transfer in rx_demux fails while the code steps.
      - serious
-     - {L2_FIX}
-     - {L2_COVER}
+     - Every hop between sampler clocks in rx_demux is now 270 degrees (a second synchronising stage on the D180 and E270 streams), the dividers run from E90, and the flop's master pull-up is 5 fins (doc/demux.rst).
+     - retiming bench with the code stepping by one in each direction across the retiming window, project rows retiming_moving_setup and retiming_moving_hold (10 ps); 15.8 ps of setup and 18.0 ps of hold at ss_hot
    * - L3
      - The interpolator benches loaded the sampler clock pin with a 6 fF stand-in, while the
        real net carries about 12.6 fF, and their phase sources had 20 ps 0 to 100% edges.
@@ -223,14 +223,14 @@ Review of the plan for the logic and the model
      - The lane costs 4.6 CPU-seconds a UI with every core busy, so one 415 UI run is about
        32 CPU-minutes, and CI with block simulations in series misses its 30-minute aim.
      - serious
-     - {T2_FIX}
-     - {T2_COVER}
+     - The lane runs as two runs of 14 frames side by side, each with its own idle and flush, with the KLU solver (335 s against 437 s on the 87 UI search deck at tt, same eye and sampling point), and takes its code from the model instead of a search run.
+     - README, minutes of each bench from CI's run
    * - T3
      - A StrongARM has no operating point that represents a decision, so .noise gives only
        the buffer's noise and the sampler's own noise was left out.
      - serious
-     - {T3_FIX}
-     - {T3_COVER}
+     - The model bench takes the buffer's noise from .noise and the sampler's from a decision S-curve in a transient with seeded noise sources sized from .noise of its devices at their integration bias (doc/model.rst).
+     - model bench (noise_rms_mv, sampler_noise_mv) at every corner
    * - T4
      - A code override or restart loads a code that differs in many wires at once.
      - minor
@@ -239,8 +239,8 @@ Review of the plan for the logic and the model
    * - T5
      - The data to edge clock skew with mismatch had no bench behind its 1.5 ps line.
      - minor
-     - {T5_FIX}
-     - {T5_COVER}
+     - The pi bench draws threshold mismatch on every device of the four slices and clock buffers from four named seeds and measures the data to edge skew at a mid-quadrant code and at a quadrant boundary; the model takes three of the seeds.
+     - pi bench (skew_sigma_ps): 1.06 ps at tt and 2.22 ps at ss_hot, where the 1.5 ps line of the budget is not met (pending list); model bench takes the worst seed into the margin
    * - T6
      - The model's threshold was its own calibration's, while the residual across
        temperature can reach about 10 mV, so the margin could not see that loss.

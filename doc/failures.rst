@@ -31,13 +31,45 @@ Front end
 - **Trim weights not binary.** An off capacitor still reaches vss through its switch's drain
   capacitance and the local net, so small capacitors move the threshold by less than their
   share and large ones compress. Binary capacitors of 0.035 to 0.56 fF gave only 16 mV of
-  range. Fix so far: capacitors set from the trim bench (0.2 to 1.45 fF), giving +-36 mV at
-  tt (benches/blocks/rx_sampler_trim.sp). The range and the largest step are still short of
-  the plan's +-40 mV and 1.5 mV, the range is only 28 mV at ss_cold, and at ss_hot full
-  scale (code 63) gives no correction at all. These stand on the pending list.
+  range. Fix: capacitors set from the trim bench (0.2 to 1.45 fF), and later the DAC with a
+  constant total capacitance below.
+- **Trim cancelled by an incomplete reset.** The 2-fin precharge left the trimmed
+  integrating node at 0.53 V at ss_hot, so code 63 gave no correction there, and the 1.49
+  ratio of the correction from ss_cold to ss_hot came from this and not from the pair's
+  I/gm. Fix: 8-fin precharge devices.
+- **Trim steps halved at full scale.** A capacitor switched in on one side only changes the
+  node's total capacitance, so the steps shrank toward full scale. Fix: each bit keeps a
+  capacitor w on each side that is grounded while the bit is off, and switches a 2w
+  capacitor through bit and sign switches, so the total is the same at every code.
+- **Trim weights moved with temperature.** Series trim switches of 5 to 6 ps RC gave bit
+  weights hot of 0.69 to 0.95 of their cold value. Fix: switches sized for about 1.5 ps, so
+  every bit's ratio from hot to cold is 1.05 to 1.08. PMOS switches to vdd were tried first
+  and gave twice the correction cold and a trim that was not monotonic.
+- **Sampler bench drove the neighbour's level.** The drive moved to the next sampler's level
+  40 ps after a clock edge at the source, before the edge had reached the sampler through
+  rx_clkbuf, so samplers decided on their neighbour's level. Fix: the drive moves 75 ps
+  after the edge.
+- **Floating drive in the sampler bench.** A drive source floating between the two 50 ohm
+  legs made the operating point fail at -40 C. Fix: each side is a grounded source at the
+  termination's centre tap. A transient operating point at ff and 125 C still fails for one
+  seed (basalt); it stands on the pending list.
 
 Clock path
 ----------
+
+- **Old sweep understated the interpolator's load.** The design-time sweep loaded the slice
+  with a 6 fF stand-in and drove it with 20 ps 0 to 100% edges and no shunt, which gave a
+  5.04 ps step at ss_hot and no operating point at ss_cold. Fix: the pi bench loads each
+  slice as the lane does and drives the lane's phase sources; the unchanged slice gives
+  2.57 ps at ss_hot.
+- **Interpolator output still moving after a code step.** At ss_hot the mixing node swings
+  only 0.17 to 0.46 V, so each edge starts where the last one left it and a delay taken on
+  the first edge after a step is 0.5 to 1.3 ps off. Fix: the pi bench measures each code a
+  whole cycle after it changes and checks the settling on every eighth pair.
+- **Little drive margin at ss_hot.** Two-fin quadrant muxes, tried to improve the steps at
+  ff_cold, stopped the clock at ss_hot. Fix: none, the 3-fin muxes are kept, and with them
+  the skew with mismatch at ss_hot is 2.2 ps sigma against the plan's 1.5 ps (on the pending
+  list).
 
 - **Mux could not drive the units.** A 1-fin quadrant mux never reached vdd into 32 unit
   gates within a half period, and the duty cycle was 64%. Fix: 3-fin muxes.
@@ -63,6 +95,35 @@ Demultiplexer
 - **No DC path through dynamic nodes.** The clocked-inverter flop leaves its storage node
   floating when its stage is off, so the lane's operating point failed at tt. Fix: the lane
   deck sets rshunt to 1 Gohm, which draws under a nanoampere a node.
+
+- **Half-period hops in the demux.** With the clocked-inverter flop, the E90 to E270 and
+  D180 to D0 hops left 1.5 ps of setup slack at ss_hot and no room for a code step. Fix: a
+  second 270 degree synchronising stage on the D180 and E270 streams, with the taps swapped
+  so that data0 stays the oldest bit.
+- **Beat capture too early.** The D0/4 edge landed 40 to 70 ps after D0, which left 12 ps of
+  setup at tt for the taps on D0 stages. Fix: the dividers run from E90.
+- **Slow master pull-up.** Two 3-fin PMOS in series gave 25.7 ps of setup for a rising input
+  at ss_hot. Fix: 5 fins, in rx_div2 too so that the clock pins stay equal.
+- **Repeating pattern in the retiming bench.** A pattern that repeated every ten periods let
+  the bit-order fit take the wrong beat offset. Fix: holds at random from a named seed, and
+  the check fails when more than one offset fits.
+
+Model
+-----
+
+- **Model eye 24% low.** Linear superposition of a pulse whose peak is already compressed by
+  the buffer understated the eye. Fix: a DC transfer run of the front end; the pulse is
+  linearised through its inverse and the sum is compressed again.
+- **Echo cut from the pulse.** A 48 UI window lost the echo that returns after three
+  flights, 55 UI after the pulse. Fix: 64 UI windows.
+- **Time-step collapse at the pads.** With the 16-fin sampler pair, the front-end runs
+  collapsed at pad_p under gear with a 2 ps limit at tt. Fix: a 1 ps limit in those runs.
+- **Bathtub tails wrong at 1e-12.** A sampled Gaussian of 0.5 ps on a 0.5 ps grid gave wrong
+  tails. Fix: the Gaussian's exact mass over each grid cell.
+- **Block simulations over budget.** The full interpolator sweep, four skew seeds and the
+  full trim curve took 25 to 35 CPU-minutes a corner in the model bench, which the lane
+  repeats. Fix: the model takes every fourth interpolator code (the rest on straight lines),
+  three skew seeds and eight trim codes; the pi and sampler benches still run every code.
 
 Lane
 ----

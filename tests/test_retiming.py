@@ -4,6 +4,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from benches import retiming as bench
 from benches.lib import retiming
 
 
@@ -132,33 +133,64 @@ class BitOrderTest(unittest.TestCase):
     def words(self, groups, first, count=8, swap=None, edge_slip=0):
         words = []
         for beat in range(count):
-            data, edges, _ = retiming.expected_word(groups, first + 4 * beat)
-            _, slipped, _ = retiming.expected_word(groups, first + 4 * beat + edge_slip)
+            data, edges, _, _ = retiming.expected_word(groups, first + 8 * beat)
+            _, slipped, _, _ = retiming.expected_word(groups, first + 8 * beat + edge_slip)
             if swap:
                 data[swap[0]], data[swap[1]] = data[swap[1]], data[swap[0]]
-            time = 125e-12 * (first + 4 * beat + 10)
+            time = 62.5e-12 * (first + 8 * beat) + 1250e-12
             words.append((time, data, slipped if edge_slip else edges))
         return words
 
+    def test_expected_word_order(self):
+        groups = [{phase: (index % 2, 125e-12 * index + retiming.CLOCK_OFFSET_PS[phase] * 1e-12)
+                   for phase in retiming.PHASES} for index in range(8)]
+        groups[2]["d180"] = (1, groups[2]["d180"][1])
+        data, edges, data_times, edge_times = retiming.expected_word(groups, 3)
+        # data samples 3 to 10: D180 of group 1, D0 and D180 of groups 2 to 4, D0 of group 5
+        self.assertEqual(data, [1, 0, 1, 1, 1, 0, 0, 1])
+        self.assertEqual(edges, [1, 0, 0, 1, 1, 0, 0, 1])
+        self.assertAlmostEqual(data_times[0], 187.5e-12)
+        self.assertAlmostEqual(edge_times[0] - data_times[0], 31.25e-12)
+        self.assertAlmostEqual(data_times[7], 625e-12)
+        with self.assertRaises(retiming.WaveformError):
+            retiming.expected_word(groups, 9)
+
     def test_contract_order_passes(self):
         groups = self.groups()
-        errors, beats, first, latency = retiming.bit_order(groups, self.words(groups, 5))
-        self.assertEqual(errors, 0)
-        self.assertEqual(first, 5)
-        self.assertEqual(beats, 5)
-        # data0 is decided ten periods before its beat edge, edge7 three quarters later
-        self.assertAlmostEqual(latency["data0"], 10 * 125e-12)
-        self.assertAlmostEqual(latency["edge7"], 10 * 125e-12 - (3 * 125e-12 + 93.75e-12))
+        for first in (10, 11):
+            errors, beats, found, latency = retiming.bit_order(groups, self.words(groups, first))
+            self.assertEqual(errors, 0)
+            self.assertEqual(found, first)
+            self.assertEqual(beats, 5)
+            # data0 is decided 1250 ps before its beat edge, edge7 seven and a half UI later
+            self.assertAlmostEqual(latency["data0"], 1250e-12)
+            self.assertAlmostEqual(latency["edge7"], 1250e-12 - (7 * 62.5e-12 + 31.25e-12))
+
+    def test_output_phases(self):
+        self.assertEqual(retiming.output_phases(10)["data0"], "d0")
+        self.assertEqual(retiming.output_phases(10)["edge7"], "e270")
+        self.assertEqual(retiming.output_phases(11)["data0"], "d180")
+        self.assertEqual(retiming.output_phases(11)["edge1"], "e90")
 
     def test_swapped_bits_fail(self):
         groups = self.groups()
-        errors, _, _, _ = retiming.bit_order(groups, self.words(groups, 5, swap=(0, 1)))
-        self.assertGreater(errors, 0)
+        for first in (10, 11):
+            errors, _, _, _ = retiming.bit_order(groups, self.words(groups, first, swap=(0, 1)))
+            self.assertGreater(errors, 0)
+            errors, _, _, _ = retiming.bit_order(groups, self.words(groups, first, swap=(7, 6)))
+            self.assertGreater(errors, 0)
 
     def test_edge_slip_fails(self):
         groups = self.groups()
-        errors, _, _, _ = retiming.bit_order(groups, self.words(groups, 5, edge_slip=1))
-        self.assertGreater(errors, 0)
+        for slip in (1, -1):
+            errors, _, _, _ = retiming.bit_order(groups, self.words(groups, 11, edge_slip=slip))
+            self.assertGreater(errors, 0)
+
+    def test_repeating_pattern_raises(self):
+        groups = [{phase: ((index // 2) % 2, 125e-12 * index + retiming.CLOCK_OFFSET_PS[phase] * 1e-12)
+                   for phase in retiming.PHASES} for index in range(40)]
+        with self.assertRaises(retiming.WaveformError):
+            retiming.bit_order(groups, self.words(groups, 10))
 
     def test_short_run_raises(self):
         groups = self.groups(4)
@@ -170,12 +202,54 @@ class TransferTest(unittest.TestCase):
 
     def test_every_hop_is_safe(self):
         for flop in retiming.transfers():
-            if flop["capture"] == "d0/4":
+            if flop["capture"] == "e90/4":
                 continue
             hop = (retiming.CLOCK_OFFSET_PS[flop["capture"]]
                    - retiming.CLOCK_OFFSET_PS[flop["launch"]]) % retiming.PERIOD_PS
             first = flop["data"].startswith("q_")
-            self.assertIn(hop, (93.75,) if first else (0.0, 62.5, 93.75), flop["name"])
+            self.assertIn(hop, (93.75,) if first else (0.0, 93.75), flop["name"])
+
+    def test_taps_on_d0_and_e270(self):
+        launches = {flop["output"]: flop["capture"] for flop in retiming.transfers()}
+        for name, tap in retiming.capture_taps().items():
+            self.assertIn(launches[tap], ("d0", "e270"), name)
+
+    def test_taps_hold_consecutive_decisions(self):
+        # periods of delay from decision to the tap at the capture instant, per stream
+        delay = {}
+        for phase, (syncs, _, count) in retiming.STREAMS.items():
+            for index in range(1, count + 1):
+                delay[f"{phase}_{index}"] = index + len(syncs)
+        order = []
+        for position in range(8):
+            for kind in ("data", "edge"):
+                tap = retiming.capture_taps()[f"{kind}{position}"]
+                phase = tap.split("_")[0]
+                # decision time in quarter periods, newest at zero
+                order.append(-4 * delay[tap] + retiming.PHASES.index(phase))
+        self.assertEqual(order, sorted(order))
+        self.assertEqual([b - a for a, b in zip(order, order[1:])], [1] * 15)
+
+    def test_clock_inputs_carry_equal_pins(self):
+        text = (Path(__file__).resolve().parents[1] / "circuits" / "rx_demux.sp").read_text()
+        clock_pins, routes = [], {}
+        for line in text.splitlines():
+            fields = line.split()
+            if fields and fields[0].lower().startswith("x"):
+                if fields[-1] == "rx_dff":
+                    clock_pins.append(fields[2])
+                elif fields[-1] == "rx_div2":
+                    clock_pins.append(fields[1])
+                elif fields[3] == "rx_route":
+                    routes[fields[1]] = fields[2]
+        for phase in retiming.PHASES:
+            net, sections = f"ck_{phase}", 0
+            while net in routes:
+                net, sections = routes[net], sections + 1
+            self.assertEqual(sections, 3, phase)
+            self.assertEqual(clock_pins.count(net), 1, phase)
+        counts = {phase: clock_pins.count(f"ck_{phase}") for phase in retiming.PHASES}
+        self.assertEqual(set(counts.values()), {10}, counts)
 
     def test_taps_feed_capture_flops(self):
         outputs = {flop["output"] for flop in retiming.transfers()}
@@ -187,6 +261,85 @@ class TransferTest(unittest.TestCase):
         lines = retiming.startup_lines("xlane.xdemux")
         self.assertTrue(all(line.startswith(".nodeset ") for line in lines))
         self.assertIn("v(xlane.xdemux.xdiv_half.s)", lines[0])
+
+
+class MovingBenchTest(unittest.TestCase):
+
+    def test_schedule_steps_by_one(self):
+        start, events = bench.code_schedule(changes=8, first=500e-12, spacing=260e-12,
+                                            cycle=(15, 16, 15, 14))
+        codes = [start] + [code for _, code in events]
+        self.assertEqual(codes, [15, 16, 15, 14, 15, 16, 15, 14, 15])
+        self.assertAlmostEqual(events[3][0], 500e-12 + 3 * 260e-12)
+        self.assertGreater(bench.CHANGE_SPACING % bench.PERIOD, 0)
+
+    def test_wire_pwl_follows_the_code(self):
+        start, events = bench.code_schedule(changes=4, first=500e-12, spacing=260e-12,
+                                            cycle=(15, 16, 15, 14))
+        points = bench.wire_pwl(start, events, edge=10e-12)
+        # the boundary step moves t15 and sel_e, the step inside the quadrant t14 alone
+        moved = sorted(name for name, wire in points.items() if len(wire) > 1)
+        self.assertEqual(moved, ["sel_e", "t14", "t15"])
+        self.assertEqual(points["sel_e"][1:3], [(500e-12, 0), (510e-12, 1)])
+        self.assertEqual(points["t14"][1:3], [(1020e-12, 1), (1030e-12, 0)])
+        for name, wire in points.items():
+            self.assertEqual(wire[-1][1], bench.code_wires(events[-1][1])[name], name)
+
+    def test_stream_pattern(self):
+        bits = bench.stream_pattern("d0", 40)
+        self.assertEqual(bits, bench.stream_pattern("d0", 40))
+        self.assertEqual(bits[0], 1)
+        changes = [b for a, b in zip(bits, bits[1:]) if a != b]
+        self.assertGreater(len(changes), 0.6 * 39)
+        self.assertIn(0, changes)
+        self.assertIn(1, changes)
+        self.assertEqual(len({tuple(bench.stream_pattern(phase, 40)) for phase in retiming.PHASES}), 4)
+        for shift in range(1, 20):
+            self.assertNotEqual(bits[shift:], bits[:-shift], shift)
+
+    def test_input_changes_half_a_period_ahead(self):
+        points = bench.input_pwl([1, 0, 0, 1], 30e-12, edge=10e-12, period=125e-12)
+        self.assertEqual(points[0], (0.0, 1))
+        self.assertAlmostEqual(points[1][0], 30e-12 + 62.5e-12)
+        self.assertEqual((points[1][1], points[2][1]), (1, -1))
+        self.assertAlmostEqual(points[3][0], 30e-12 + 2.5 * 125e-12)
+        self.assertEqual(points[-1][1], 1)
+        with self.assertRaises(ValueError):
+            bench.input_pwl([1, 0, 1], -80e-12, edge=10e-12, period=125e-12)
+
+    def test_clock_phases_and_periods(self):
+        time, fast = square([20e-12, 80e-12, 145e-12, 205e-12, 265e-12, 330e-12], 400e-12)
+        _, slow = square([50e-12, 110e-12, 180e-12, 240e-12, 305e-12, 365e-12], 400e-12)
+        phases = bench.clock_phases(time, {"a": fast, "b": slow}, 0.7)
+        self.assertAlmostEqual(phases["a"] * 1e12, 265 - 250, delta=0.2)
+        self.assertAlmostEqual(phases["b"] * 1e12, 305 - 250, delta=0.2)
+        for clocks in ({"a": fast, "b": slow}, {"b": slow, "a": fast}):
+            shortest, longest = bench.period_extremes(time, clocks, 0.7)
+            self.assertAlmostEqual(shortest * 1e12, 120, delta=0.2)
+            self.assertAlmostEqual(longest * 1e12, 130, delta=0.2)
+        with self.assertRaises(retiming.WaveformError):
+            bench.clock_phases(time, {"a": [0.0] * len(time)}, 0.7)
+
+    def test_decision_errors(self):
+        # clock rises at 25 ps and every 125 ps after; q follows 40 ps later
+        clock_edges = [edge for k in range(5) for edge in (25e-12 + 125e-12 * k, 87.5e-12 + 125e-12 * k)]
+        bits = [1, 0, 0, 1, 0]
+        q_edges = []
+        level = 0
+        for k, bit in enumerate(bits):
+            if bit != level:
+                q_edges.append(65e-12 + 125e-12 * k)
+                level = bit
+        time, clock = square(clock_edges, 700e-12)
+        _, q = square(q_edges, 700e-12)
+        errors, count = bench.decision_errors(time, clock, q, bits, 25e-12, 0.7)
+        self.assertEqual((errors, count), (0, 5))
+        errors, _ = bench.decision_errors(time, clock, q, [0, 1, 1, 0, 1], 25e-12, 0.7)
+        self.assertEqual(errors, 5)
+        with self.assertRaises(retiming.WaveformError):
+            bench.decision_errors(time, clock, q, bits, 25e-12 + 62.5e-12, 0.7)
+        with self.assertRaises(retiming.WaveformError):
+            bench.decision_errors(time, [0.0] * len(time), q, bits, 25e-12, 0.7)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ Xgate_n2 gate_n1 gate_n rx_route scale={wire_scale}
 Xbuffer gate_p gate_n out_p out_n cal_en vdd_buffer 0 rx_buffer
 
 * ROUTE TO FOUR SAMPLER GATES
-* The samplers stand in as their 12-fin gate capacitance of 0.7 fF each, because the operating
+* The samplers stand in as their 16-fin gate capacitance of 0.93 fF each, because the operating
 * point of their trim network starts singular.
 Xout_p1 out_p out_p1 rx_route scale={wire_scale}
 Xout_p2 out_p1 out_p2 rx_route scale={wire_scale}
@@ -28,8 +28,8 @@ Xout_p3 out_p2 far_p rx_route scale={wire_scale}
 Xout_n1 out_n out_n1 rx_route scale={wire_scale}
 Xout_n2 out_n1 out_n2 rx_route scale={wire_scale}
 Xout_n3 out_n2 far_n rx_route scale={wire_scale}
-Csamplers_p far_p 0 {2.8f*cap_spread}
-Csamplers_n far_n 0 {2.8f*cap_spread}
+Csamplers_p far_p 0 {3.7f*cap_spread}
+Csamplers_n far_n 0 {3.7f*cap_spread}
 
 .control
 * OPERATING POINT AND HEADROOM

@@ -186,6 +186,6 @@ Nclk_beat_load_n clk_beat_load clk_beat_far vss vss nmos_lvt l=21n nfin=2
 .meas tran ck_e270_charge integ i(vload_e270) from=3153.75p to=3243.75p
 .control
 run
-wrdata waves.txt v(ck_d0) v(ck_e90) v(ck_d180) v(ck_e270) v(q_d0) v(q_e90) v(q_d180) v(q_e270) v(xdemux.quarter) v(clk_beat) v(clk_beat_far) v(xdemux.d0_1) v(xdemux.d0_2) v(xdemux.d0_3) v(xdemux.d0_4) v(xdemux.d0_5) v(xdemux.e90_1) v(xdemux.e90_2) v(xdemux.e90_3) v(xdemux.e90_4) v(xdemux.e90_5) v(xdemux.d180_a) v(xdemux.d180_1) v(xdemux.d180_2) v(xdemux.d180_3) v(xdemux.d180_4) v(xdemux.e270_a) v(xdemux.e270_1) v(xdemux.e270_2) v(xdemux.e270_3) v(xdemux.e270_4) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5) v(edge6) v(edge7) v(data0_far) v(data1_far) v(data2_far) v(data3_far) v(data4_far) v(data5_far) v(data6_far) v(data7_far) v(edge0_far) v(edge1_far) v(edge2_far) v(edge3_far) v(edge4_far) v(edge5_far) v(edge6_far) v(edge7_far)
+wrdata waves.txt v(ck_d0) v(ck_e90) v(ck_d180) v(ck_e270) v(q_d0) v(q_e90) v(q_d180) v(q_e270) v(xdemux.quarter) v(clk_beat) v(clk_beat_far) v(xdemux.d0_1) v(xdemux.d0_2) v(xdemux.d0_3) v(xdemux.d0_4) v(xdemux.d0_5) v(xdemux.e90_1) v(xdemux.e90_2) v(xdemux.e90_3) v(xdemux.e90_4) v(xdemux.e90_5) v(xdemux.d180_a) v(xdemux.d180_b) v(xdemux.d180_1) v(xdemux.d180_2) v(xdemux.d180_3) v(xdemux.d180_4) v(xdemux.e270_a) v(xdemux.e270_b) v(xdemux.e270_1) v(xdemux.e270_2) v(xdemux.e270_3) v(xdemux.e270_4) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5) v(edge6) v(edge7) v(data0_far) v(data1_far) v(data2_far) v(data3_far) v(data4_far) v(data5_far) v(data6_far) v(data7_far) v(edge0_far) v(edge1_far) v(edge2_far) v(edge3_far) v(edge4_far) v(edge5_far) v(edge6_far) v(edge7_far)
 .endc
 .end

@@ -5,15 +5,15 @@ Vdiv vdd_div 0 {vdd}
 Vbench vdd 0 {vdd}
 Vss vss 0 0
 
-* D0 CLOCK
+* E90 CLOCK
 Vck ck_src 0 pulse({vdd} 0 92.5p 15p 15p 47.5p 125p)
 Rck ck_src ck_gate {100*res_spread}
-Nck_p ck_d0 ck_gate vdd vdd pmos_lvt l=21n nfin=8
-Nck_n ck_d0 ck_gate vss vss nmos_lvt l=21n nfin=8
-Cck ck_d0 vss {6f*cap_spread}
+Nck_p ck_e90 ck_gate vdd vdd pmos_lvt l=21n nfin=8
+Nck_n ck_e90 ck_gate vss vss nmos_lvt l=21n nfin=8
+Cck ck_e90 vss {6f*cap_spread}
 
 * DIVIDERS AS IN RX_DEMUX
-Xroute_1 ck_d0 route_1 rx_route scale={wire_scale*wire_scale_clk}
+Xroute_1 ck_e90 route_1 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_2 route_1 route_2 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_3 route_2 ck_div rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_half ck_div half half_b vdd_div vss rx_div2

@@ -1,4 +1,6 @@
 rx_pi code sweep through rx_clkbuf to the sampler pins
+* A 1 Gohm shunt on every node lets the operating point converge at -40 C.
+.option rshunt=1e9
 
 * CODE MAPPING
 .param code=0

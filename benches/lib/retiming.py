@@ -30,18 +30,20 @@ def _stream(phase, sync_clocks, shift_clock, shift_count):
     return flops
 
 
+# Every hop between clocks is 270 degrees, so the D180 and E270 streams take two
+# synchronising stages and run one period behind the D0 and E90 streams.
 STREAMS = {"d0": ([], "e270", 5), "e90": ([], "d0", 5),
-           "d180": (["e90"], "e270", 4), "e270": (["d180"], "d0", 4)}
+           "d180": (["e90", "d0"], "e270", 4), "e270": (["d180", "e90"], "d0", 4)}
 
 
 def capture_taps():
     """Shift register stage behind each output bit, oldest bit first."""
     taps = {}
     for group in range(4):
-        taps[f"data{2 * group}"] = f"d0_{5 - group}"
-        taps[f"data{2 * group + 1}"] = f"d180_{4 - group}"
-        taps[f"edge{2 * group}"] = f"e90_{5 - group}"
-        taps[f"edge{2 * group + 1}"] = f"e270_{4 - group}"
+        taps[f"data{2 * group}"] = f"d180_{4 - group}"
+        taps[f"data{2 * group + 1}"] = f"d0_{5 - group}"
+        taps[f"edge{2 * group}"] = f"e270_{4 - group}"
+        taps[f"edge{2 * group + 1}"] = f"e90_{5 - group}"
     return taps
 
 
@@ -57,7 +59,7 @@ def transfers():
     launches = {flop["output"]: flop["capture"] for flop in flops}
     for output, tap in capture_taps().items():
         flops.append(dict(name=f"xcapture_{output}", data=tap, clock="quarter",
-                          output=output, launch=launches[tap], capture="d0/4"))
+                          output=output, launch=launches[tap], capture="e90/4"))
     return flops
 
 
@@ -200,55 +202,80 @@ def beat_words(time, outputs, beat_clock, vdd):
     return words
 
 
-def expected_word(groups, first_group):
-    data, edges, times = [], [], []
-    for group in groups[first_group:first_group + 4]:
-        data += [group["d0"][0], group["d180"][0]]
-        edges += [group["e90"][0], group["e270"][0]]
-        times += [group["d0"][1], group["e90"][1], group["d180"][1], group["e270"][1]]
-    return data, edges, times
+def samples(groups):
+    """Every sampler decision in time order, as (phase, bit, time)."""
+    return [(phase,) + group[phase] for group in groups for phase in PHASES]
+
+
+def expected_word(groups, first):
+    """Data and edge bits of a beat whose data0 is data sample first.
+
+    Data samples (D0 and D180) and edge samples (E90 and E270) alternate in time, so data
+    sample j is decision 2 j and the edge sample half a UI after it is decision 2 j + 1.
+    Returns the bits with the decision time of each.
+    """
+    ordered = samples(groups)
+    if first < 0 or 2 * (first + 8) > len(ordered):
+        raise WaveformError(f"beat from data sample {first} runs outside the sampler groups")
+    chosen = ordered[2 * first:2 * (first + 8)]
+    data = [bit for _, bit, _ in chosen[0::2]]
+    edges = [bit for _, bit, _ in chosen[1::2]]
+    return data, edges, [time for _, _, time in chosen[0::2]], [time for _, _, time in chosen[1::2]]
+
+
+def output_phases(first):
+    """Sampler behind each output bit for a beat that starts at data sample first."""
+    return {**{f"data{i}": ("d0", "d180")[(first + i) % 2] for i in range(8)},
+            **{f"edge{i}": ("e90", "e270")[(first + i) % 2] for i in range(8)}}
 
 
 def bit_order(groups, words, skip=3):
-    """Errors against the contract, the group offset found, and latencies.
+    """Errors against the contract, the data sample that starts beat 0, and latencies.
 
-    The offset of beat j is first + 4 j groups, with first chosen on the data bits
-    alone, so a data to edge slip also counts. Latency is from each sampler's
-    decision edge to the clk_beat edge that presents it, per output bit.
+    Beat j starts at data sample first + 8 j, with first chosen on the data bits alone,
+    so a data to edge slip also counts. Latency is from each sampler's decision edge to
+    the clk_beat edge that presents it, per output bit.
     """
     checked = [(index, word) for index, word in enumerate(words) if index >= skip]
     if len(groups) < 8 or len(checked) < 2:
         raise WaveformError("run too short to check the bit order")
-    best = None
-    for first in range(-4 * len(words), len(groups)):
+    limit = 2 * len(groups)
+
+    def inside(start):
+        return 0 <= start and start + 8 <= limit
+
+    fits = []
+    for first in range(-8 * len(words), limit):
         errors = count = 0
         for index, (_, data, _) in checked:
-            start = first + 4 * index
-            if start < 0 or start + 4 > len(groups):
+            start = first + 8 * index
+            if not inside(start):
                 continue
-            expected, _, _ = expected_word(groups, start)
+            expected, _, _, _ = expected_word(groups, start)
             errors += sum(a != b for a, b in zip(expected, data))
             count += 1
-        if count >= 2 and (best is None or errors < best[0]):
-            best = (errors, first)
-    if best is None:
+        if count >= 2:
+            fits.append((errors, first))
+    if not fits:
         raise WaveformError("no beat lines up with the sampler groups")
+    best = min(fits)
+    # a pattern that repeats within the run lets two offsets fit, and then the latency is unknown
+    if best[0] == 0 and [errors for errors, _ in fits].count(0) > 1:
+        raise WaveformError("more than one beat offset fits the data bits")
     first = best[1]
     errors = beats = 0
     latency = {}
     for index, (edge_time, data, edge_bits) in checked:
-        start = first + 4 * index
-        if start < 0 or start + 4 > len(groups):
+        start = first + 8 * index
+        if not inside(start):
             continue
-        expected_data, expected_edges, times = expected_word(groups, start)
+        expected_data, expected_edges, data_times, edge_times = expected_word(groups, start)
         errors += sum(a != b for a, b in zip(expected_data + expected_edges, data + edge_bits))
         beats += 1
         for position in range(8):
-            for kind, offset in (("data", 0), ("edge", 1)):
-                stream = (("d0", "d180"), ("e90", "e270"))[offset][position % 2]
-                decision = times[4 * (position // 2) + PHASES.index(stream)]
-                name = f"{kind}{position}"
-                latency[name] = max(latency.get(name, 0.0), edge_time - decision)
+            for name, decided in ((f"data{position}", data_times[position]),
+                                  (f"edge{position}", edge_times[position])):
+                latency[name] = max(latency.get(name, 0.0), edge_time - decided)
     return errors, beats, first, latency
 
 
@@ -445,12 +472,12 @@ def analyse(columns, vdd, setup, hold, instance="xdemux"):
     groups = stream_bits(time, waves, clocks, vdd)
     outputs = {name: columns[f"{name}_far"] for name in capture_taps()}
     words = beat_words(time, outputs, columns["clk_beat_far"], vdd)
-    errors, beats, _, latency = bit_order(groups, words)
+    errors, beats, first, latency = bit_order(groups, words)
     figures["bit_order_errors"] = errors
     figures["beats_checked"] = beats
-    for phase, (kind, parity) in {"d0": ("data", 0), "e90": ("edge", 0),
-                                  "d180": ("data", 1), "e270": ("edge", 1)}.items():
-        values = [latency[f"{kind}{position}"] for position in range(parity, 8, 2)]
+    sources = output_phases(first)
+    for phase in PHASES:
+        values = [latency[name] for name, source in sources.items() if source == phase]
         figures[f"latency_{phase}_min_ps"] = min(values) * 1e12
         figures[f"latency_{phase}_max_ps"] = max(values) * 1e12
     return figures, rows

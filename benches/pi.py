@@ -1,0 +1,587 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.lib import mismatch, pi_code, spice, waves  # noqa: E402
+
+ROOT = spice.ROOT
+PERIOD = pi_code.PERIOD_PS * 1e-12
+SLICES = ["d0", "e90", "d180", "e270"]
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+
+# Bench sources, as in the lane bench
+CLOCK_EDGE = 20e-12            # 20-80%
+CLOCK_OHMS = 100
+CONTROL_OHMS = 1000
+CONTROL_RAMP = 15e-12          # 0-100%
+TRIM_MID = 0b100000
+SAMPLER_INPUT = 0.05           # V differential, static, about the buffer's output level
+
+# Timeline
+LEAD_PERIODS = 4
+SWEEP_SLOT_PERIODS = 2
+LEAD_GAP = 0.2 * PERIOD        # code change ahead of the ck0 edge that starts a code's first cycle
+SETTLE_EVERY = 8               # a pair of codes in every 8 runs a period longer, to check settling
+SETTLE_LIMIT = 0.3e-12         # change of a step between the measured edge and the next
+EDGE_REACH = PERIOD / 4
+PATH_FLOOR = 30e-12
+TIME_STEP = 0.5e-12
+MAX_STEP = 2e-12
+
+DEMUX = spice.CIRCUITS / "rx_demux.sp"
+
+SKEW_SEEDS = ["amber", "basalt", "cedar", "dune"]
+SKEW_CODES = (8, 16)           # mid-quadrant and a quadrant boundary
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+
+def demux_load(text, clock="ck_d0"):
+    """Flop clock pins on one sampler clock in rx_demux, and the route sections to the
+    divider or dummy clock pin at its end."""
+    pins = len(re.findall(rf"^X\S+\s+\S+\s+{clock}\s+\S+\s+vdd\s+vss\s+rx_dff\s*$", text,
+                          re.MULTILINE | re.IGNORECASE))
+    node, sections = clock, 0
+    while True:
+        match = re.search(rf"^X\S+\s+{node}\s+(\S+)\s+rx_route\b", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            break
+        node, sections = match.group(1), sections + 1
+    end = re.search(rf"^X\S+\s+(\S+\s+{node}\s+\S+\s+vdd\s+vss\s+rx_dff|"
+                    rf"{node}\s+\S+\s+\S+\s+vdd\s+vss\s+rx_div2)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if pins == 0 or sections == 0 or not end:
+        raise BenchError(f"no flop pins or divider route on {clock} in rx_demux")
+    return pins, sections
+
+
+def header_vdd(header):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError("the corner header sets no vdd")
+    return float(match.group(1))
+
+
+def clock_lines():
+    rise = CLOCK_EDGE / 0.6
+    width = PERIOD / 2 - rise
+    lines = ["* BENCH CLOCK PHASES, 8 GHZ"]
+    for index, name in enumerate(PHASES):
+        delay = index * PERIOD / 4
+        lines.append(f"V{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.4e} {rise:.4e} {rise:.4e} "
+                     f"{width:.4e} {PERIOD:.4e})")
+        lines.append(f"R{name} {name}_src {name} {CLOCK_OHMS}")
+    return lines
+
+
+def code_pwl(schedule, wire):
+    """PWL points of one code wire for a list of (time, code), the first at time 0."""
+    if not schedule or schedule[0][0] != 0:
+        raise BenchError("the code schedule must start at time 0")
+    level = pi_code.wires(schedule[0][1])[wire]
+    points = [f"0 {{{level}*vdd}}"]
+    for (start, code), (later, _) in zip(schedule[1:], schedule[2:] + [(math.inf, None)]):
+        new = pi_code.wires(code)[wire]
+        if later - start < CONTROL_RAMP:
+            raise BenchError("code changes closer than one ramp")
+        if new != level:
+            points.append(f"{start:.5e} {{{level}*vdd}}")
+            points.append(f"{start + CONTROL_RAMP:.5e} {{{new}*vdd}}")
+            level = new
+    return " ".join(points)
+
+
+def control_lines(schedule):
+    lines = ["* CODE AND TRIM WIRES"]
+    for wire in pi_code.wires(0):
+        lines.append(f"Vcode_{wire} code_{wire}_src 0 PWL({code_pwl(schedule, wire)})")
+        lines.append(f"Rcode_{wire} code_{wire}_src pi_{wire} {CONTROL_OHMS}")
+    for bit in range(6):
+        level = (TRIM_MID >> bit) & 1
+        lines.append(f"Vtrim_{bit} trim_{bit}_src 0 {{{level}*vdd}}")
+        lines.append(f"Rtrim_{bit} trim_{bit}_src trim_{bit} {CONTROL_OHMS}")
+    return lines
+
+
+def slice_lines(slot, index, pi_cell, clkbuf_cell, loaded=True, demux=(10, 3)):
+    phases = " ".join(PHASES[index:] + PHASES[:index])
+    code = " ".join(f"pi_t{unit}" for unit in range(pi_code.UNITS))
+    pi_route = "{0.75*wire_scale*wire_scale_pi}"
+    clk_route = "{wire_scale*wire_scale_clk*25/30}"
+    divider_route = "{wire_scale*wire_scale_clk}"
+    trims = " ".join(f"trim_{bit}" for bit in range(5, -1, -1))
+    lines = [f"* {slot.upper()} SLICE AND ITS CLOCK PATH",
+             f"xpi_{slot} {phases} pi_sel_e pi_sel_o {code} pi_out_{slot} vdd_pi 0 {pi_cell}",
+             f"xroute_pi_{slot}_1 pi_out_{slot} pi_mid_{slot} rx_route scale={pi_route}",
+             f"xroute_pi_{slot}_2 pi_mid_{slot} clkbuf_in_{slot} rx_route scale={pi_route}",
+             f"xclkbuf_{slot} clkbuf_in_{slot} clkbuf_out_{slot} vdd_clkbuf 0 {clkbuf_cell}",
+             f"xroute_clk_{slot}_1 clkbuf_out_{slot} clk_{slot}_1 rx_route scale={clk_route}",
+             f"xroute_clk_{slot}_2 clk_{slot}_1 clk_{slot}_2 rx_route scale={clk_route}",
+             f"xroute_clk_{slot}_3 clk_{slot}_2 ck_{slot} rx_route scale={clk_route}"]
+    if not loaded:
+        return lines
+    lines += [f"xsampler_{slot} samp_p samp_n ck_{slot} {trims} q_{slot} vdd_load 0 rx_sampler",
+             f"Cq_{slot} q_{slot} 0 {{0.15f*cap_spread}}"]
+    pins, sections = demux
+    for pin in range(1, pins + 1):
+        lines.append(f"xpin_{slot}_{pin} 0 ck_{slot} pin_q_{slot}_{pin} vdd_load 0 rx_dff")
+        lines.append(f"Cpin_q_{slot}_{pin} pin_q_{slot}_{pin} 0 {{0.15f*cap_spread}}")
+    node = f"ck_{slot}"
+    for section in range(1, sections + 1):
+        lines.append(f"xroute_div_{slot}_{section} {node} div_{slot}_{section} rx_route scale={divider_route}")
+        node = f"div_{slot}_{section}"
+        lines.append(f"Cdiv_{slot}_{section} {node} 0 {{0.15f*cap_spread}}")
+    lines.append(f"xdiv_{slot} 0 {node} div_q_{slot} vdd_load 0 rx_dff")
+    lines.append(f"Cdiv_q_{slot} div_q_{slot} 0 {{0.15f*cap_spread}}")
+    return lines
+
+
+def build_deck(header, netlist, schedule, stop_time, table, cells=None, variants="",
+               loaded=SLICES, max_step=MAX_STEP):
+    """Four slices and clock buffers on one code schedule, the loaded ones with their
+    sampler and demux clock pins."""
+    cells = cells or {slot: ("rx_pi", "rx_clkbuf") for slot in SLICES}
+    vectors = ["v(ck0)"] + [f"v(ck_{slot})" for slot in SLICES] + ["i(vpi)", "i(vclkbuf)"]
+    lines = ["* rx_pi four slices through their clock paths", header.rstrip(),
+             spice.wire_params().rstrip(), netlist.rstrip()]
+    if variants:
+        lines.append(variants.rstrip())
+    # rshunt gives the flops' and samplers' dynamic nodes a DC path at -40 C
+    lines += [".option num_threads=1 method=gear rshunt=1e9",
+              "* SUPPLIES",
+              "Vpi vdd_pi 0 {vdd}",
+              "Vclkbuf vdd_clkbuf 0 {vdd}",
+              "Vload vdd_load 0 {vdd}",
+              "* SAMPLER INPUTS",
+              f"Vsamp_p samp_p 0 {{vdd-0.18+{SAMPLER_INPUT / 2}}}",
+              f"Vsamp_n samp_n 0 {{vdd-0.18-{SAMPLER_INPUT / 2}}}"]
+    lines += clock_lines() + control_lines(schedule)
+    demux = demux_load(DEMUX.read_text())
+    for index, slot in enumerate(SLICES):
+        lines += slice_lines(slot, index, *cells[slot], loaded=slot in loaded, demux=demux)
+    lines += [f".tran {TIME_STEP:.3e} {stop_time:.5e} 0 {max_step:.3e}",
+              ".save " + " ".join(vectors),
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+              f"wrdata {table} " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def simulate(header, netlist, workdir, name, schedule, stop_time, cells=None, variants="",
+             loaded=SLICES, max_step=MAX_STEP):
+    run_dir = Path(workdir) / name
+    table = f"{name}.dat"
+    deck, vectors = build_deck(header, netlist, schedule, stop_time, table, cells, variants,
+                               loaded, max_step)
+    (run_dir / table).unlink(missing_ok=True)
+    spice.run(deck, run_dir, name)
+    return waves.read_table(run_dir / table, vectors)
+
+
+# MEASUREMENT
+
+def rising_near(time, wave, level, expected, reach):
+    """The rising crossing nearest to an expected time, within reach of it."""
+    rises = waves.crossings(time, wave, level, rising=True)
+    if rises.size == 0:
+        raise BenchError("no rising edge in the record")
+    edge = rises[np.argmin(np.abs(rises - expected))]
+    if abs(edge - expected) > reach:
+        raise BenchError(f"no rising edge within {reach * 1e12:.1f} ps of {expected:.4e}")
+    return edge
+
+
+def falling_after(time, wave, level, edge, before):
+    falls = waves.crossings(time, wave, level, rising=False)
+    falls = falls[(falls > edge) & (falls < before)]
+    if falls.size == 0:
+        raise BenchError(f"no falling edge between {edge:.4e} and {before:.4e}")
+    return falls[0]
+
+
+def clock_reference(time, clock, level, edge):
+    """The last ck0 crossing at or before an edge."""
+    references = waves.crossings(time, clock, level, rising=True)
+    references = references[references <= edge]
+    if references.size == 0:
+        raise BenchError(f"no ck0 edge before {edge:.4e}")
+    return references[-1]
+
+
+def edge_times(time, wave, vdd, edge, period=PERIOD):
+    """20-80% rise time into a rising crossing and fall time of the falling edge after it."""
+    window = (time > edge - period / 2) & (time < edge + period)
+    t, v = time[window], wave[window]
+    low, high = 0.2 * vdd, 0.8 * vdd
+    rise_low = waves.crossings(t, v, low, rising=True)
+    rise_high = waves.crossings(t, v, high, rising=True)
+    rise_low = rise_low[rise_low <= edge]
+    rise_high = rise_high[rise_high >= edge]
+    fall_high = waves.crossings(t, v, high, rising=False)
+    fall_high = fall_high[fall_high > edge]
+    if not (rise_low.size and rise_high.size and fall_high.size):
+        raise BenchError(f"incomplete clock edge at {edge:.4e}")
+    fall_low = waves.crossings(t, v, low, rising=False)
+    fall_low = fall_low[fall_low > fall_high[0]]
+    if not fall_low.size:
+        raise BenchError(f"incomplete falling edge after {edge:.4e}")
+    return rise_high[0] - rise_low[-1], fall_low[0] - fall_high[0]
+
+
+def unwrap_delays(raw_ps, period_ps=pi_code.PERIOD_PS):
+    """Delays brought onto one turn of the code line, starting from code 0's delay."""
+    spread = pi_code.residuals(raw_ps, period_ps)
+    shift = raw_ps[0] - spread[0]
+    return [value + shift + code * period_ps / pi_code.CODES for code, value in enumerate(spread)]
+
+
+def average_power(time, current, vdd, start, end):
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise BenchError("no samples to average the supply current over")
+    span = time[window][-1] - time[window][0]
+    return -float(np.trapezoid(current[window], time[window])) / span * vdd
+
+
+# SWEEP
+
+def ck0_time(index):
+    """Mid-rail time of ck0's rising edge number index at its source."""
+    return index * PERIOD + CLOCK_EDGE / 0.6 / 2
+
+
+def sweep_schedule(codes, path, settle_every=SETTLE_EVERY, slot_periods=SWEEP_SLOT_PERIODS):
+    """Code changes placed so that each code's measured D0 edge has a whole clock cycle
+    on its code ahead of it.
+
+    The mix node keeps a little of its last swing, most at ss_hot, so each change is
+    placed a period, a clock path and LEAD_GAP ahead of the measured edge, and the
+    edge a period earlier serves for the high time. Returns the (time, code) schedule,
+    the expected edge of each code, the time at which the next code can first reach the
+    pin, and the stop time.
+    """
+    schedule, expected, ends = [(0.0, codes[0])], [], []
+    checked = [bool(settle_every) and schedule_checked(code, settle_every) for code in codes]
+    periods = LEAD_PERIODS
+    for index, code in enumerate(codes):
+        edge = ck0_time(periods) + path + code * PERIOD / pi_code.CODES
+        if index:
+            schedule.append((edge - PERIOD - path - LEAD_GAP, code))
+        expected.append(edge)
+        periods += slot_periods + checked[index]
+    for index in range(len(codes)):
+        if index + 1 < len(codes):
+            # the next code reaches the pin a clock path after its change
+            ends.append(schedule[index + 1][0] + path)
+        else:
+            ends.append(expected[index] + PERIOD * checked[index] + 0.75 * PERIOD)
+    return schedule, expected, ends, ends[-1]
+
+
+def sweep_part(header, netlist, workdir, name, codes, path, max_step=MAX_STEP):
+    """One run over a list of codes, entered like every other code from the code before
+    the first, so that the step into the first code is measured on equal terms."""
+    warm = [(codes[0] - 1) % pi_code.CODES]
+    schedule, expected, ends, stop = sweep_schedule(warm + codes, path)
+    time, table = simulate(header, netlist, workdir, name, schedule, stop, loaded=["d0"],
+                           max_step=max_step)
+    vdd = header_vdd(header)
+    level = vdd / 2
+    clock, output = table["v(ck0)"], table["v(ck_d0)"]
+    results = {}
+    for index, code in enumerate(warm + codes):
+        if index == 0:
+            continue
+        edge = rising_near(time, output, level, expected[index], EDGE_REACH)
+        first = rising_near(time, output, level, edge - PERIOD, EDGE_REACH)
+        fall = falling_after(time, output, level, first, ends[index])
+        figures = {"delay": edge - clock_reference(time, clock, level, edge),
+                   "high": fall - first, "late": None}
+        figures["rise"], figures["fall"] = edge_times(time, output, vdd, first)
+        if schedule_checked(code):
+            later = rising_near(time, output, level, edge + PERIOD, EDGE_REACH)
+            figures["late"] = later - clock_reference(time, clock, level, later)
+        results[code] = figures
+    start = ck0_time(LEAD_PERIODS)
+    power_pi = average_power(time, table["i(vpi)"], vdd, start, stop)
+    power_clkbuf = average_power(time, table["i(vclkbuf)"], vdd, start, stop)
+    return results, power_pi, power_clkbuf
+
+
+def schedule_checked(code, settle_every=SETTLE_EVERY):
+    return code % settle_every in (0, 1)
+
+
+def settling(figures, codes, period=PERIOD):
+    """Largest change of a delay, and of a step between paired codes, one edge later."""
+    delay, step = [], []
+    for code in codes:
+        late = figures[code]["late"]
+        if late is None:
+            continue
+        delay.append(abs((late - figures[code]["delay"] + period / 2) % period - period / 2))
+        after = (code + 1) % pi_code.CODES
+        if code % SETTLE_EVERY == 0 and after in figures and figures[after]["late"] is not None:
+            measured = figures[after]["delay"] - figures[code]["delay"]
+            settled = figures[after]["late"] - figures[code]["late"]
+            step.append(abs((settled - measured + period / 2) % period - period / 2))
+    return (max(delay) if delay else math.nan), (max(step) if step else math.nan)
+
+
+def clock_path(header, netlist, workdir, max_step=MAX_STEP):
+    """Delay from the ck0 edge to the D0 sampler clock pin at code 0, from a short run."""
+    stop = ck0_time(LEAD_PERIODS + 1) + PERIOD / 2
+    time, table = simulate(header, netlist, workdir, "path", [(0.0, 0)], stop, loaded=["d0"],
+                           max_step=max_step)
+    level = header_vdd(header) / 2
+    rises = waves.crossings(time, table["v(ck_d0)"], level, rising=True)
+    rises = rises[rises > ck0_time(LEAD_PERIODS)]
+    if rises.size == 0:
+        raise BenchError("no D0 clock edge in the clock path run")
+    delay = rises[0] - clock_reference(time, table["v(ck0)"], level, rises[0])
+    # The run gives the path modulo a period, and four gates and two routes take more
+    # than PATH_FLOOR, so a shorter figure means a path longer than a period.
+    return delay + PERIOD if delay < PATH_FLOOR else delay
+
+
+def summarise(figures, codes, path, powers=()):
+    """Sweep figures from each code's delay, high time, settling and edge times (seconds).
+
+    The delays of a whole turn are unwrapped onto one code line and shifted by whole
+    periods to lie nearest the clock path of the short run.
+    """
+    period_ps = pi_code.PERIOD_PS
+    missing = [code for code in codes if code not in figures]
+    if missing:
+        raise BenchError(f"no figures for codes {missing[:8]}")
+    duty = [figures[code]["high"] / PERIOD for code in codes]
+    settle_delay, settle_step = settling(figures, codes)
+    result = {
+        "codes": list(codes),
+        "period_ps": period_ps,
+        "duty": duty,
+        "duty_min": min(duty),
+        "duty_max": max(duty),
+        "settle_delay_ps": settle_delay * 1e12,
+        "settle_step_ps": settle_step * 1e12,
+        "edge_rise_ps": max(figures[code]["rise"] for code in codes) * 1e12,
+        "edge_fall_ps": max(figures[code]["fall"] for code in codes) * 1e12,
+    }
+    if powers:
+        weights = [count for count, _, _ in powers]
+        result["slices_power_uw"] = sum(w * p for w, p, _ in powers) / sum(weights) * 1e6
+        result["clkbuf_power_uw"] = sum(w * p for w, _, p in powers) / sum(weights) * 1e6
+    raw = [figures[code]["delay"] * 1e12 for code in codes]
+    if list(codes) != list(range(pi_code.CODES)):
+        result["raw_delays_ps"] = raw
+        return result
+    delays = unwrap_delays(raw, period_ps)
+    turns = round((path * 1e12 - delays[0]) / period_ps)
+    delays = [delay + turns * period_ps for delay in delays]
+    result.update({"delays_ps": delays, "step_max_ps": pi_code.step_max_ps(delays, period_ps),
+                   "inl_deg": pi_code.inl_deg(delays, period_ps), "clock_path_ps": delays[0]})
+    return result
+
+
+def sweep(header, netlist, workdir, jobs=1, codes=None):
+    """Every code at the corner: delay from the ck0 edge to the D0 sampler clock pin."""
+    if jobs < 1:
+        raise BenchError("jobs must be 1 or more")
+    codes = list(range(pi_code.CODES)) if codes is None else list(codes)
+    path = clock_path(header, netlist, workdir)
+    size = -(-len(codes) // jobs)
+    parts = [codes[first:first + size] for first in range(0, len(codes), size)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(sweep_part, header, netlist, workdir, f"sweep_{index}", part, path)
+                   for index, part in enumerate(parts)]
+        outcomes = [future.result() for future in futures]
+    figures = {}
+    for results, _, _ in outcomes:
+        figures.update(results)
+    powers = [(len(part), power_pi, power_clkbuf)
+              for part, (_, power_pi, power_clkbuf) in zip(parts, outcomes)]
+    return summarise(figures, codes, path, powers)
+
+
+def fill_curve(codes, raw_ps, path_ps, period_ps=pi_code.PERIOD_PS):
+    """Delays of all 64 codes from the delays of a few, on straight lines between them.
+
+    The measured delays are unwrapped onto one rising turn (each next one nearest the
+    nominal advance), the turn is placed nearest the clock path, and the codes between
+    are filled in, with code 64 standing for code 0 a period later.
+    """
+    codes = list(codes)
+    if len(codes) < 4 or len(codes) != len(raw_ps) or codes[0] != 0:
+        raise BenchError("a curve needs code 0 and three or more codes after it, one delay each")
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])) or codes[-1] >= pi_code.CODES:
+        raise BenchError("curve codes must rise inside one turn")
+    if not np.all(np.isfinite(raw_ps)):
+        raise BenchError("curve delays that are not finite")
+    measured = [float(raw_ps[0])]
+    for code, previous_code, value in zip(codes[1:], codes, raw_ps[1:]):
+        expected = measured[-1] + (code - previous_code) * period_ps / pi_code.CODES
+        measured.append(value + round((expected - value) / period_ps) * period_ps)
+    turns = round((path_ps - measured[0]) / period_ps)
+    measured = [value + turns * period_ps for value in measured]
+    grid = np.arange(pi_code.CODES)
+    return list(np.interp(grid, codes + [pi_code.CODES], measured + [measured[0] + period_ps]))
+
+
+def code_curve(header, netlist, workdir, every=4):
+    """Code to delay curve from every few codes, for the model.
+
+    The model needs the curve's place and its shape over each quadrant, not each step,
+    so a quarter of the codes are run and the rest filled in; the pi bench itself runs
+    every code.
+    """
+    codes = list(range(0, pi_code.CODES, every))
+    path = clock_path(header, netlist, workdir)
+    figures, _, _ = sweep_part(header, netlist, workdir, "curve", codes, path)
+    raw = [figures[code]["delay"] * 1e12 for code in codes]
+    delays = fill_curve(codes, raw, path * 1e12)
+    period_ps = pi_code.PERIOD_PS
+    return {"codes_run": codes, "delays_ps": delays, "period_ps": period_ps,
+            "step_max_ps": pi_code.step_max_ps(delays, period_ps),
+            "inl_deg": pi_code.inl_deg(delays, period_ps), "clock_path_ps": delays[0]}
+
+
+# SKEW WITH MISMATCH
+
+def expanded(netlist):
+    """Netlist text with its .include lines replaced by the files they name."""
+    lines = []
+    for line in netlist.splitlines():
+        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
+        lines.append(Path(match.group(1)).read_text() if match else line)
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_variants(netlist, seed):
+    """Own copies of rx_pi and rx_clkbuf for every slice, each device with its draw."""
+    rng = np.random.default_rng(mismatch.seed_number(seed))
+    source = expanded(netlist)
+    cells, texts = {}, []
+    for slot in SLICES:
+        names = []
+        for cell in ("rx_pi", "rx_clkbuf"):
+            name = f"{cell}_{slot}_{seed}"
+            text, _ = mismatch.variant(source, cell, name, rng)
+            texts.append(text)
+            names.append(name)
+        cells[slot] = tuple(names)
+    return cells, "\n".join(texts) + "\n"
+
+
+def skew_figures(time, table, level, expected, period=PERIOD):
+    """E90 against D0 less a quarter period and D180 against D0 less half a period."""
+    d0 = rising_near(time, table["v(ck_d0)"], level, expected, EDGE_REACH)
+    e90 = rising_near(time, table["v(ck_e90)"], level, d0 + period / 4, period / 8)
+    d180 = rising_near(time, table["v(ck_d180)"], level, d0 + period / 2, period / 8)
+    return e90 - d0 - period / 4, d180 - d0 - period / 2
+
+
+def skew_seed(header, netlist, workdir, seed, path):
+    cells, variants = mismatch_variants(netlist, seed)
+    # a third period in each slot keeps the E90 and D180 edges after D0 on their code
+    schedule, expected, _, stop = sweep_schedule(list(SKEW_CODES), path, settle_every=None,
+                                                 slot_periods=SWEEP_SLOT_PERIODS + 1)
+    time, table = simulate(header, netlist, workdir, f"skew_{seed}", schedule, stop, cells, variants)
+    level = header_vdd(header) / 2
+    return [skew_figures(time, table, level, edge) for edge in expected]
+
+
+def spread(values):
+    if len(values) < 2:
+        raise BenchError("a spread needs two values or more")
+    array = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise BenchError("skew values that are not finite")
+    return float(np.mean(array)), float(np.std(array, ddof=1)), float(array[np.argmax(np.abs(array))])
+
+
+def skew_spread(header, netlist, workdir, jobs=1, seeds=SKEW_SEEDS, path=None):
+    """Data to edge clock skew over the named mismatch seeds, in ps."""
+    if jobs < 1:
+        raise BenchError("jobs must be 1 or more")
+    if path is None:
+        path = clock_path(header, netlist, workdir)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(skew_seed, header, netlist, workdir, seed, path) for seed in seeds]
+        outcomes = [future.result() for future in futures]
+    edge = [value * 1e12 for pairs in outcomes for value, _ in pairs]
+    half = [value * 1e12 for pairs in outcomes for _, value in pairs]
+    mean, sigma, worst = spread(edge)
+    half_mean, half_sigma, half_worst = spread(half)
+    return {"values_ps": edge, "mean_ps": mean, "sigma_ps": sigma, "worst_ps": worst,
+            "d180_values_ps": half, "d180_mean_ps": half_mean, "d180_sigma_ps": half_sigma,
+            "d180_worst_ps": half_worst, "seeds": list(seeds), "codes": list(SKEW_CODES)}
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes side by side")
+    parser.add_argument("--no-skew", action="store_true", help="sweep only")
+    args = parser.parse_args()
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pi" / args.corner))
+    header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
+    netlist = spice.netlist_text()
+
+    try:
+        result = sweep(header, netlist, workdir, args.jobs)
+        with open(workdir / "delays.csv", "w") as handle:
+            handle.write("code,delay_ps,duty\n")
+            for code, (delay, duty) in enumerate(zip(result["delays_ps"], result["duty"])):
+                handle.write(f"{code},{delay:.4f},{duty:.5f}\n")
+        if not result["settle_step_ps"] <= SETTLE_LIMIT * 1e12:
+            raise BenchError(f"steps still moving {result['settle_step_ps']:.3f} ps one edge later")
+        print(f"step_max_ps = {result['step_max_ps']:.4f}")
+        print(f"inl_deg = {result['inl_deg']:.4f}")
+        print(f"duty_min = {result['duty_min']:.4f}")
+        print(f"duty_max = {result['duty_max']:.4f}")
+        print(f"clock_path_ps = {result['clock_path_ps']:.3f}")
+        print(f"settle_delay_ps = {result['settle_delay_ps']:.4f}")
+        print(f"settle_step_ps = {result['settle_step_ps']:.4f}")
+        print(f"edge_rise_ps = {result['edge_rise_ps']:.3f}")
+        print(f"edge_fall_ps = {result['edge_fall_ps']:.3f}")
+        print(f"slices_power_uw = {result['slices_power_uw']:.1f}")
+        print(f"clkbuf_power_uw = {result['clkbuf_power_uw']:.1f}")
+        sys.stdout.flush()
+        if not args.no_skew:
+            skew = skew_spread(header, netlist, workdir, args.jobs,
+                               path=result["clock_path_ps"] * 1e-12)
+            print(f"skew_seeds = {len(skew['seeds'])}")
+            print(f"skew_mean_ps = {skew['mean_ps']:.3f}")
+            print(f"skew_sigma_ps = {skew['sigma_ps']:.3f}")
+            print(f"skew_worst_ps = {skew['worst_ps']:.3f}")
+            print(f"skew_d180_mean_ps = {skew['d180_mean_ps']:.3f}")
+            print(f"skew_d180_sigma_ps = {skew['d180_sigma_ps']:.3f}")
+            print(f"skew_d180_worst_ps = {skew['d180_worst_ps']:.3f}")
+    except (spice.SimulationError, BenchError, mismatch.MismatchError, ValueError, KeyError,
+            FileNotFoundError) as error:
+        print(f"pi bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import random
+import resource
+import sys
+from pathlib import Path
+
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.lane import clock_lines, logic_lines  # noqa: E402
+from benches.lib import retiming, spice  # noqa: E402
+from benches.lib.pi_code import wires as code_wires  # noqa: E402
+
+ROOT = spice.ROOT
+PERIOD = 125e-12
+PHASES = retiming.PHASES
+SLICE_PHASES = {"d0": "ck0 ck90 ck180 ck270", "e90": "ck90 ck180 ck270 ck0",
+                "d180": "ck180 ck270 ck0 ck90", "e270": "ck270 ck0 ck90 ck180"}
+
+# Sampler input
+INPUT_MV = 6.0                 # differential, the slowest decisions
+BUFFER_OHMS = 360              # rx_buffer load resistor, its output resistance
+INPUT_EDGE = 15e-12            # 0-100%
+TRIM_MID = 0b100000
+PATTERN_SEED = "retiming_stream"
+
+# Code wires
+CONTROL_OHMS = 1000
+CODE_EDGE = 15e-12             # 0-100%, from the logic's flops
+# Each pass steps across a quadrant boundary and inside a quadrant, in both directions.
+CODE_CYCLE = (15, 16, 15, 14)
+CHANGES = 12
+FIRST_CHANGE = 4 * PERIOD
+# Two periods apart, so every slice has taken one change before the next, and 1/12 period
+# later on the clocks each time, so each kind of step lands at three timings in the period.
+CHANGE_SPACING = 2 * PERIOD + PERIOD / 12
+TAIL = 2.5 * PERIOD
+# The interpolators settle from the operating point in the first periods, whose edges
+# come up to 13 ps early at ss_hot, so every figure is taken after this time.
+SETTLE = FIRST_CHANGE - PERIOD
+
+# Simulation
+TIME_STEP = 0.5e-12
+MAX_STEP = 2e-12
+PRE_RUN = 3.5 * PERIOD
+READ_DELAY = 100e-12           # after a sampler clock edge, where its q holds the decision
+
+
+# STIMULUS
+
+def code_schedule(changes=CHANGES, first=FIRST_CHANGE, spacing=CHANGE_SPACING, cycle=CODE_CYCLE):
+    """Start code and the (time, code) of every change."""
+    start = cycle[0]
+    events = [(first + index * spacing, cycle[(index + 1) % len(cycle)]) for index in range(changes)]
+    return start, events
+
+
+def wire_pwl(start, events, edge=CODE_EDGE):
+    """PWL points (time, level 0 or 1) of every code wire for a code schedule."""
+    levels = code_wires(start)
+    points = {name: [(0.0, level)] for name, level in levels.items()}
+    for time, code in events:
+        for name, level in code_wires(code).items():
+            if level != levels[name]:
+                points[name] += [(time, levels[name]), (time + edge, level)]
+                levels[name] = level
+    return points
+
+
+def stream_pattern(phase, count, seed=PATTERN_SEED):
+    """Decisions of one sampler, one a period: a change in three periods of four.
+
+    Holds fall at random from a seed named for the stream, so the four streams differ,
+    both directions of change reach every flop, and no stretch of the run repeats.
+    """
+    generator = random.Random(f"{seed}_{phase}")
+    bits = [1]
+    for _ in range(1, count):
+        bits.append(bits[-1] if generator.random() < 0.25 else 1 - bits[-1])
+    return bits
+
+
+def input_pwl(bits, clock_phase, edge=INPUT_EDGE, period=PERIOD):
+    """Differential sign (+1 or -1) of a sampler input as PWL points.
+
+    Decision m is taken at clock_phase + m periods, and the input changes half a period
+    ahead of it, so it has settled whatever the code does to the clock.
+    """
+    points = [(0.0, 1 if bits[0] else -1)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            change = clock_phase + (index - 0.5) * period
+            if change <= points[-1][0]:
+                raise ValueError("input change lands before the previous one")
+            points += [(change, 1 if bits[index - 1] else -1), (change + edge, 1 if bits[index] else -1)]
+    return points
+
+
+def source_text(points, level):
+    """PWL, or a DC level when nothing changes, of points given as (time, value)."""
+    if len(points) == 1:
+        return level(points[0][1])
+    return "pwl(" + " ".join(f"{time * 1e12:.4f}p {level(value)}" for time, value in points) + ")"
+
+
+# DECK
+
+def clock_path_lines():
+    lines = ["* INTERPOLATORS, ROUTES AND CLOCK BUFFERS"]
+    code = " ".join(f"pi_t{index}" for index in range(16))
+    for phase in PHASES:
+        lines += [f"Xpi_{phase} {SLICE_PHASES[phase]} pi_sel_e pi_sel_o {code} pi_out_{phase} vdd vss rx_pi",
+                  f"Xroute_pi_{phase}_1 pi_out_{phase} pi_mid_{phase} rx_route scale={{0.75*wire_scale*wire_scale_pi}}",
+                  f"Xroute_pi_{phase}_2 pi_mid_{phase} clkbuf_in_{phase} rx_route scale={{0.75*wire_scale*wire_scale_pi}}",
+                  f"Xclkbuf_{phase} clkbuf_in_{phase} clkbuf_out_{phase} vdd vss rx_clkbuf",
+                  f"Xroute_clk_{phase}_1 clkbuf_out_{phase} clk_{phase}_1 rx_route scale={{wire_scale*wire_scale_clk*25/30}}",
+                  f"Xroute_clk_{phase}_2 clk_{phase}_1 clk_{phase}_2 rx_route scale={{wire_scale*wire_scale_clk*25/30}}",
+                  f"Xroute_clk_{phase}_3 clk_{phase}_2 ck_{phase} rx_route scale={{wire_scale*wire_scale_clk*25/30}}"]
+    return lines
+
+
+def code_lines(start, events):
+    lines = ["* CODE WIRES, FROM FLOPS THROUGH 1 KOHM"]
+    for name, points in wire_pwl(start, events).items():
+        text = source_text(points, lambda level: f"{{{level}*vdd}}")
+        lines += [f"Vcode_{name} code_{name}_src 0 {text}",
+                  f"Rcode_{name} code_{name}_src pi_{name} {{{CONTROL_OHMS}*res_spread}}"]
+    return lines
+
+
+def sampler_lines(inputs, common):
+    """Four samplers, each on its own input pair driven through the buffer's load resistance."""
+    lines = ["* SAMPLER INPUTS AND SAMPLERS, TRIM AT MID-SCALE"]
+    half = INPUT_MV / 2e3
+    for phase in PHASES:
+        for side, sign in (("p", 1), ("n", -1)):
+            text = source_text(inputs[phase], lambda value: f"{{{common}{value * sign * half:+g}}}")
+            lines += [f"Vin_{phase}_{side} in_{phase}_{side}_src 0 {text}",
+                      f"Rin_{phase}_{side} in_{phase}_{side}_src drive_{phase}_{side} {{{BUFFER_OHMS}*res_spread}}",
+                      f"Xroute_in_{phase}_{side}1 drive_{phase}_{side} in_{phase}_{side}1 rx_route scale={{wire_scale}}",
+                      f"Xroute_in_{phase}_{side}2 in_{phase}_{side}1 in_{phase}_{side}2 rx_route scale={{wire_scale}}",
+                      f"Xroute_in_{phase}_{side}3 in_{phase}_{side}2 in_{phase}_{side} rx_route scale={{wire_scale}}"]
+        trims = []
+        for bit in range(5, -1, -1):
+            level = (TRIM_MID >> bit) & 1
+            lines += [f"Vtrim_{phase}_{bit} trim_{phase}_{bit}_src 0 {{{level}*vdd}}",
+                      f"Rtrim_{phase}_{bit} trim_{phase}_{bit}_src trim_{phase}_{bit} {{{CONTROL_OHMS}*res_spread}}"]
+            trims.append(f"trim_{phase}_{bit}")
+        lines.append(f"Xsampler_{phase} in_{phase}_p in_{phase}_n ck_{phase} {' '.join(trims)} q_{phase} vdd vss rx_sampler")
+    return lines
+
+
+def demux_lines():
+    outputs = [f"data{index}" for index in range(8)] + [f"edge{index}" for index in range(8)]
+    lines = ["* DEMULTIPLEXER AND ITS 50 UM ROUTES",
+             "Xdemux q_d0 q_e90 q_d180 q_e270 ck_d0 ck_e90 ck_d180 ck_e270 "
+             + " ".join(f"demux_{name}" for name in outputs) + " demux_clk_beat vdd vss rx_demux"]
+    for name in outputs + ["clk_beat"]:
+        nets = [f"demux_{name}"] + [f"{name}_route{index}" for index in range(1, 5)] + [name]
+        for index in range(5):
+            lines.append(f"Xroute_{name}_{index + 1} {nets[index]} {nets[index + 1]} rx_route scale={{wire_scale}}")
+    return lines
+
+
+def buffer_lines():
+    """An idle rx_term and rx_buffer, whose output common mode the sampler inputs take."""
+    return ["* BUFFER AT IDLE, FOR ITS COMMON MODE",
+            "Xterm_idle idle_p idle_n idle_vcm vdd vss rx_term",
+            "Xbuffer_idle idle_p idle_n idle_out_p idle_out_n idle_cal vdd vss rx_buffer",
+            "Vcal_idle idle_cal 0 0"]
+
+
+def deck_text(header, netlist, title, inputs, common, start, events, stop, vectors, extra=()):
+    lines = [title, header.rstrip(), spice.wire_params().rstrip(), netlist.rstrip(),
+             spice.parent_text(["rx_demux"]).rstrip(),
+             # rshunt gives the clocked-inverter flops' dynamic nodes a DC path
+             ".option num_threads=1 method=gear rshunt=1e9",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += clock_lines() + code_lines(start, events) + clock_path_lines()
+    lines += sampler_lines(inputs, common) + demux_lines() + logic_lines() + list(extra)
+    lines += retiming.startup_lines("xdemux")
+    lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+              ".save " + " ".join(f"v({name})" for name in vectors),
+              ".control", "run",
+              "wrdata waves.txt " + " ".join(f"v({name})" for name in vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transfer_vectors():
+    names = []
+    for flop in retiming.transfers():
+        for role in ("data", "clock"):
+            names.append(retiming.vector_name(flop[role]))
+    names += list(retiming.capture_taps()) + ["clk_beat"]
+    return list(dict.fromkeys(names))
+
+
+# MEASUREMENTS
+
+def clock_phases(time, clocks, vdd, period=PERIOD):
+    """Rising edge of each sampler clock within the period, from the last edge of a run."""
+    phases = {}
+    for phase, wave in clocks.items():
+        edges = retiming.crossings(time, wave, vdd / 2, +1)
+        if len(edges) < 2:
+            raise retiming.WaveformError(f"clock {phase} has fewer than two rising edges")
+        phases[phase] = edges[-1] % period
+    return phases
+
+
+def period_extremes(time, clocks, vdd, after=0.0):
+    """Shortest and longest period between rising edges of any sampler clock after a time."""
+    shortest, longest = math.inf, -math.inf
+    for phase, wave in clocks.items():
+        edges = [edge for edge in retiming.crossings(time, wave, vdd / 2, +1) if edge >= after]
+        if len(edges) < 2:
+            raise retiming.WaveformError(f"clock {phase} has fewer than two rising edges")
+        for earlier, later in zip(edges, edges[1:]):
+            shortest = min(shortest, later - earlier)
+            longest = max(longest, later - earlier)
+    return shortest, longest
+
+
+def decision_errors(time, clock, q, bits, clock_phase, vdd, delay=READ_DELAY, period=PERIOD):
+    """Decisions of one sampler that differ from its pattern, and how many were read."""
+    errors = count = 0
+    for edge in retiming.crossings(time, clock, vdd / 2, +1):
+        index = round((edge - clock_phase) / period)
+        if edge + delay > time[-1] or not 0 <= index < len(bits):
+            continue
+        if abs(edge - clock_phase - index * period) > period / 4:
+            raise retiming.WaveformError(f"clock edge at {edge:.4e} s is off the expected phase")
+        decided = int(retiming.value_at(time, q, edge + delay) > vdd / 2)
+        errors += decided != bits[index]
+        count += 1
+    if count == 0:
+        raise retiming.WaveformError("no sampler decision was read")
+    return errors, count
+
+
+# RUN
+
+def run_deck(deck, folder, name):
+    """Run a deck; when no operating point is found, run it again from zero with uic.
+
+    At ff, 0.665 V and 125 C gmin stepping, source stepping and the transient operating
+    point all fail inside rx_pi. The first periods are outside the figures (SETTLE), so a
+    start from zero costs nothing but those periods.
+    """
+    try:
+        spice.run(deck, folder, name)
+        return False
+    except spice.SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+    lines = deck.splitlines()
+    lines = [line + " uic" if line.startswith(".tran ") else line for line in lines]
+    print(f"{name}: no operating point, run again from zero with uic", file=sys.stderr)
+    spice.run("\n".join(lines) + "\n", folder, name)
+    return True
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    args = parser.parse_args()
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "retiming" / args.corner))
+    header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
+    netlist = spice.netlist_text()
+    vdd = retiming.corner_vdd(header)
+    start, events = code_schedule()
+    stop = events[-1][0] + TAIL
+    count = int(stop / PERIOD) + 2
+    patterns = {phase: stream_pattern(phase, count) for phase in PHASES}
+
+    # CLOCK PHASES AND BUFFER COMMON MODE, STATIC CODE
+    steady = {phase: [(0.0, 1)] for phase in PHASES}
+    vectors = [f"ck_{phase}" for phase in PHASES] + ["idle_out_p", "idle_out_n"]
+    deck = deck_text(header, netlist, "* retiming bench, clock phases at a static code", steady,
+                     "0.515", start, [], PRE_RUN, vectors, buffer_lines())
+    from_zero = run_deck(deck, workdir / "phases", "phases")
+    columns = retiming.read_table(workdir / "phases" / "waves.txt", vectors)
+    phases = clock_phases(columns["time"], {phase: columns[f"ck_{phase}"] for phase in PHASES}, vdd)
+    common = (columns["idle_out_p"][-1] + columns["idle_out_n"][-1]) / 2
+    for phase in PHASES:
+        print(f"clock_phase_{phase}_ps = {phases[phase] * 1e12:.2f}")
+    print(f"input_common_v = {common:.4f}")
+
+    # MOVING CODE
+    inputs = {phase: input_pwl(patterns[phase], phases[phase]) for phase in PHASES}
+    vectors = transfer_vectors()
+    deck = deck_text(header, netlist, "* retiming bench, code steps across the retiming window",
+                     inputs, f"{common:.5f}", start, events, stop, vectors)
+    from_zero = run_deck(deck, workdir / "moving", "moving") or from_zero
+    columns = retiming.read_table(workdir / "moving" / "waves.txt", vectors)
+    first = next(index for index, instant in enumerate(columns["time"]) if instant >= SETTLE)
+    columns = {name: wave[first:] for name, wave in columns.items()}
+    # the logic's pins sit at the far end of the 50 um routes
+    for name in list(retiming.capture_taps()) + ["clk_beat"]:
+        columns[f"{name}_far"] = columns[name]
+    time = columns["time"]
+    clocks = {phase: columns[f"ck_{phase}"] for phase in PHASES}
+
+    # FLOP AT THE CORNER
+    flop = retiming.characterise(header, workdir / "dff")
+    figures, rows = retiming.analyse(columns, vdd, flop["setup"], flop["hold"])
+
+    with open(workdir / "retiming.csv", "w") as handle:
+        handle.write("flop,launch,capture,setup_slack_ps,hold_slack_ps\n")
+        for row in rows:
+            handle.write(f"{row['name']},{row['launch']},{row['capture']},"
+                         f"{row['setup_slack'] * 1e12:.2f},{row['hold_slack'] * 1e12:.2f}\n")
+    worst_setup = min(rows, key=lambda row: row["setup_slack"])
+    worst_hold = min(rows, key=lambda row: row["hold_slack"])
+    print(f"worst setup: {worst_setup['name']} ({worst_setup['launch']} -> {worst_setup['capture']})",
+          file=sys.stderr)
+    print(f"worst hold: {worst_hold['name']} ({worst_hold['launch']} -> {worst_hold['capture']})",
+          file=sys.stderr)
+
+    errors = reads = 0
+    for phase in PHASES:
+        wrong, read = decision_errors(time, clocks[phase], columns[f"q_{phase}"], patterns[phase],
+                                      phases[phase], vdd)
+        errors += wrong
+        reads += read
+    shortest, longest = period_extremes(time, clocks, vdd)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"dff_setup_ps = {flop['setup'] * 1e12:.2f}")
+    print(f"dff_hold_ps = {flop['hold'] * 1e12:.2f}")
+    print(f"dff_tcq_ps = {max(flop[key] for key in flop if key.startswith('tcq_')) * 1e12:.2f}")
+    print(f"d_sa_min_ps = {figures['d_sa_min_ps']:.2f}")
+    print(f"d_sa_max_ps = {figures['d_sa_max_ps']:.2f}")
+    print(f"clock_period_min_ps = {shortest * 1e12:.2f}")
+    print(f"clock_period_max_ps = {longest * 1e12:.2f}")
+    print(f"sampler_errors = {errors}")
+    print(f"sampler_decisions = {reads}")
+    print(f"bit_order_errors = {figures['bit_order_errors']}")
+    print(f"beats_checked = {figures['beats_checked']}")
+    for phase in PHASES:
+        print(f"latency of {phase}: {figures[f'latency_{phase}_min_ps']:.1f} "
+              f"to {figures[f'latency_{phase}_max_ps']:.1f} ps", file=sys.stderr)
+    latency = max(figures[f"latency_{phase}_max_ps"] for phase in PHASES)
+    print(f"latency_max_ps = {latency:.1f}")
+    print(f"output_setup_ps = {figures['output_setup_min_ps']:.2f}")
+    print(f"output_hold_ps = {figures['output_hold_min_ps']:.2f}")
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"started_from_zero = {int(from_zero)}")
+    print(f"setup_slack_ps = {figures['setup_slack_min_ps']:.2f}")
+    print(f"hold_slack_ps = {figures['hold_slack_min_ps']:.2f}")
+
+    failures = []
+    if figures["bit_order_errors"]:
+        failures.append(f"{figures['bit_order_errors']} bits leave rx_demux out of order")
+    if errors:
+        failures.append(f"{errors} sampler decisions differ from the input pattern")
+    if failures:
+        print("; ".join(failures), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

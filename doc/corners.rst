@@ -1,0 +1,85 @@
+Crossed corners
+===============
+
+The locked corners hold the slow process at 0.665 V at both ends of the temperature range
+and the fast process at 0.735 V and -40 C, with the passives moving with the process. The
+ranges of the specification allow more crossings than these, so each block's shortest
+bench was run once at the crossings below, outside CI. They are defined in the bench
+library (benches/lib/spice.py, CROSSINGS) and any bench takes them by name
+(``--corner x_ff_hot_low``).
+
+=====================  =======  =======  ======  ==========  ==========
+Crossing               Process  vdd (V)  Temp    res_spread  cap_spread
+=====================  =======  =======  ======  ==========  ==========
+x_ss_cold_fast_rc      ss       0.665    -40 C   0.85        0.90
+x_ss_hot_fast_rc       ss       0.665    125 C   0.85        0.90
+x_ff_hot_low           ff       0.665    125 C   0.85        0.90
+x_ff_hot_low_slow_rc   ff       0.665    125 C   1.15        1.10
+x_ff_cold_slow_rc      ff       0.735    -40 C   1.15        1.10
+=====================  =======  =======  ======  ==========  ==========
+
+Interpolator
+------------
+
+``python3 benches/pi.py --corner NAME --jobs 1 --no-skew``, run folders build/pi/NAME.
+Every crossing meets the step and INL rows.
+
+=====================  ==============  =========  ==============
+Crossing               Largest step    INL        Duty
+=====================  ==============  =========  ==============
+x_ss_cold_fast_rc      2.681 ps        7.46 deg   47.5 to 51.3%
+x_ss_hot_fast_rc       2.618 ps        8.63 deg   46.5 to 52.4%
+x_ff_hot_low           2.890 ps        9.17 deg   49.2 to 52.7%
+x_ff_hot_low_slow_rc   2.810 ps        8.07 deg   48.4 to 52.0%
+x_ff_cold_slow_rc      3.193 ps        9.09 deg   49.9 to 52.2%
+=====================  ==============  =========  ==============
+
+Sampler trim
+------------
+
+Trim threshold at 14 codes (23 at x_ss_cold_fast_rc) that include both carries of the
+magnitude, by the sampler helper script of the trim runs (build/sampler/crossed_NAME).
+The trim stays monotonic over the codes run, and no crossing reaches the +-40 mV design
+target, which stands on the pending list with the locked corners' figures.
+
+=====================  ===========  =============
+Crossing               Range        Largest step
+=====================  ===========  =============
+x_ss_cold_fast_rc      +-33.0 mV    1.31 mV
+x_ss_hot_fast_rc       +-35.1 mV    1.50 mV
+x_ff_hot_low           +-28.6 mV    1.22 mV
+x_ff_hot_low_slow_rc   +-30.9 mV    1.41 mV
+x_ff_cold_slow_rc      +-30.5 mV    1.41 mV
+=====================  ===========  =============
+
+Demultiplexer retiming
+----------------------
+
+``python3 benches/retiming.py --corner NAME``, run folders build/retiming/NAME, with the code
+stepping by one across the retiming window. Every crossing holds 10 ps of setup and hold.
+The two dividers toggle from the first edges at every crossing
+(benches/blocks/rx_div2_startup.sp).
+
+=====================  =============  ============
+Crossing               Setup slack    Hold slack
+=====================  =============  ============
+x_ss_cold_fast_rc      30.48 ps       26.67 ps
+x_ss_hot_fast_rc       23.13 ps       20.71 ps
+x_ff_hot_low           41.47 ps       23.28 ps
+x_ff_hot_low_slow_rc   38.76 ps       24.58 ps
+x_ff_cold_slow_rc      46.39 ps       21.06 ps
+=====================  =============  ============
+
+What failed
+-----------
+
+- At both ff, 125 C, 0.665 V crossings the retiming bench finds no operating point, and
+  ngspice's gmin and source stepping both fail inside rx_pi (node xpi_d0.mux_a_ns). The
+  bench then starts from zero (it prints started_from_zero = 1), and in the short run the
+  idle buffer's common mode has not settled (0.66 V against about 0.52 V elsewhere), so the
+  first captures there were made at a common mode near vdd. The slacks above at those two
+  crossings are therefore not those of the real input. This is listed on the pending list.
+- The sampler bench's transient operating point fails at ff and 125 C for one mismatch seed
+  (basalt) in its measurement at the other temperature, so the sampler bench does not run
+  at ff_cold; listed on the pending list.
+- The model was not run at the crossings.

@@ -1,0 +1,393 @@
+Lane model
+==========
+
+The lane model is a Python peak-distortion and statistical model of the data path from the
+bench driver to the data sampler, with a word-by-word model of the clock recovery loop. It
+lives in model/ and takes every parameter from block simulations that the model bench
+(benches/model.py, bench ``model``) runs at the corner of its header. Nothing is carried
+from one corner or one bench to another. The lane bench calls the same block simulations
+through ``characterise()`` and compares the model's eye with its transistor eye.
+
+Every rate that the model gives is an estimate. It assumes random data, 0.5 ps rms of
+Gaussian random jitter on the bench phases, Gaussian noise of the rms that the block
+simulations give, and a sampler threshold 12 mV off centre, the limit of the residual offset
+row. ngspice's devices are silent in transient, so no transistor run can check a rate.
+
+Front end
+---------
+
+The front end is the bench driver (50 ohm per side, 15 ps edges, 0.45 Vppd launched,
+AC-coupled through 10 nF), the channel, rx_term at the pads, the 20 um routes, rx_buffer and
+the 30 um routes to four rx_sampler instances clocked at the four bench phases through
+rx_clkbuf, as in the lane. Its response to a symbol sequence s_k (+1, -1, or 0 for idle) is
+modelled as a linear filter followed by the buffer's static compression f:
+
+.. math::
+
+   v(t) = f\Big(\sum_k s_k \, p_{lin}(t - kT)\Big), \qquad p_{lin}(t) = f^{-1}\big(p(t)\big)
+
+Here T is the UI of 62.5 ps and p(t) is the transistor response at the sampler input
+(v(samp_p) - v(samp_n)) to an isolated one-UI pulse after idle. The run sends a +1 pulse and,
+64 UI later, a -1 pulse, and p is half their difference, which removes the sampler kickback
+and any response that does not change sign with the data. The 64 UI window holds the 19 UI of
+flight, the tail and the echo that returns after three flights (about 2% of the main cursor,
+55 UI after the pulse).
+
+f is the DC transfer from the pads' differential level to the sampler input, from a sweep of
+a floating differential drive at the pads, scaled to unit slope at the origin. It saturates
+near the buffer's tail current times its load, about 0.35 Vppd at tt. Plain superposition of
+p, without f, put the eye of the lane's pattern 25% below a transistor transient of the same
+pattern through the same front end, because the pulse's own peak is already compressed and
+long runs cannot reach the linear sum of the cursors. With f the two agree within 7%
+(see Agreement with the transistors).
+
+Cursors are p_lin sampled at the phase t and every UI from it. The peak-distortion eye puts
+every other cursor at its worst sign:
+
+.. math::
+
+   h(t) = f\Big(h_0 - \sum_{k \ne 0} |h_k|\Big) - f\Big(-h_0 + \sum_{k \ne 0} |h_k|\Big)
+
+and its width is the run of phases around the best one where h is positive.
+
+Sampler
+-------
+
+The sampler weighs its input over a short window around its sampling instant. Steps from
+-sA to (1-s)A (A = 20 mV) are moved across the clock edge in 1 ps steps, and the decision
+turns over where the sampler's weight before the step reaches 1-s. s = 0.5 gives the
+sampling instant, and s = 0.9 and 0.1 give the 10% and 90% points of the window. The model
+replaces the window by a uniform one 1.25 times as wide as its 10 to 90% span and averages
+p_lin over it before the statistical eye is taken. The sampling instant itself drops out,
+because the edge samplers carry it too and the loop centres them.
+
+The sampler's input-referred noise comes from its decision S-curve. .noise of one input pair
+at its integration bias (clock high, integrating nodes held at 0.75 vdd, gates at the front
+end's output common mode) gives the drain current noise density, which over the pair's gm
+and for both devices is a differential input density e_n. A seeded PWL source of that
+density (2 ps samples of sigma e_n / sqrt(2 * 2 ps), from the named seed scurve-granite) in
+series with the sampler's input then drives 160 decisions on a shuffled staircase of ten
+levels, and a maximum-likelihood fit of a Gaussian S-curve gives the rms. The noise runs only
+from 10 ps before to 60 ps after each clock edge at the source, which covers the clock path
+and the integration.
+
+The buffer's noise is .noise of the whole front end at the sampler input (without KLU, which
+breaks .noise), with the samplers in precharge. Its density falls slowly above the buffer's
+pole, so it is weighed by the sampler's window, sinc^2(f W), before it is integrated from
+100 kHz to 1 THz. Both noises are Gaussian and add in power.
+
+Statistical eye and bathtub
+---------------------------
+
+At each phase t on the 0.5 ps grid, the interference I of the other cursors is built as a
+density on a 0.1 mV grid over independent, equally likely bits. With noise n of rms sigma
+and a threshold offset theta,
+
+.. math::
+
+   BER(t) = \tfrac{1}{2} E_I\Big[Q\Big(\frac{f(h_0 + I) - \theta}{\sigma}\Big)
+            + Q\Big(\frac{\theta - f(-h_0 + I)}{\sigma}\Big)\Big]
+
+The random jitter J (0.5 ps rms) then smears BER(t) over phase: each grid value holds over
+its own 0.5 ps cell, and its weight is the Gaussian's exact mass over that cell, which keeps
+the 1e-12 tail right though the jitter is no wider than a cell. The bathtub walls are the
+phases where the smeared rate rises through 1e-12, by log-linear interpolation. A bathtub
+that never reaches 1e-12 is closed and has no width. The eye height at 1e-12 is the largest
+opening at that rate with the threshold at zero over the open phases.
+
+The threshold offset is held at 12 mV, the residual offset row's limit, so the margin holds
+for any trim that meets that row. With random data the interference is symmetric, so both
+signs of the offset give the same rate.
+
+Clock recovery and timing margin
+--------------------------------
+
+The loop is modelled one 24-bit word at a time on the framed PRBS7 pattern (seed
+MODEL_SEED, two turns of the payload). Each transition's zero crossing is taken from the
+model waveform, so the data-dependent jitter of the channel is in the votes, and each edge
+sample carries its own 0.5 ps rms jitter (named seed loop-heath). An edge sample that
+reads the new bit is a late vote. The sign of the word's vote sum reaches the code three words
+later through a proportional path of 1/16 code a word and an integral path of 1/512 code a
+word each word, with at most one code step a word. The code reaches a phase through the
+interpolator's measured code to delay curve, so its steps and INL are in the wander. The
+loop runs 3,000 words at +300 ppm and again at -300 ppm, and the smallest and largest phase
+errors over the last 1,500 words of both runs are the wander's extremes. The plan gives only
+the proportional gain, and the integral gain of 1/512 is the model's choice until the logic
+closes the loop.
+
+The loop balances early and late votes, so the edge clock settles on the median crossing
+and the data clock sits half a UI from it. The data to edge clock error is the E90 clock
+edge less the D0 edge less a quarter period, from the pi bench's mismatch seeds (amber,
+basalt, cedar, dune) at codes 8 and 16; a late edge clock puts the data clock early by the
+same amount. The extremes of the recovered data phase are
+
+.. math::
+
+   t_{early} = t_{lock} + w_{min} - e_{max}, \qquad t_{late} = t_{lock} + w_{max} - e_{min}
+
+with w the wander and e the worst values over the seeds, and the timing margin is
+
+.. math::
+
+   M = 2 \min(t_{early} - t_L,\; t_R - t_{late})
+
+where t_L and t_R are the bathtub walls at 1e-12.
+
+Centre code for the lane
+------------------------
+
+``centre_code(parameters)`` gives the interpolator code (0 to 31) that puts the D0 clock
+edge at the sampler pin nearest the centre of the model's eye for the lane's pattern, in the
+lane's time base. The eye centre is the best phase of the lane's own eye() on the model
+waveform, plus the flight delay that the lane finds by correlation. The D0 edge of code c is
+the ck0 source's mid-rail time (16.7 ps) plus the interpolator sweep's delay of code c,
+which runs from the ck0 node to the D0 sampler pin; the few tenths of a picosecond of RC
+between the ck0 source and its node are left out. The distance is taken modulo one UI,
+because D0 and D180 sample alternate bits.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+     - Run folder (under the bench's folder)
+   * - Pulse response p(t)
+     - Transient of a +1 and a -1 one-UI pulse after idle through driver, channel and front end, four clocked samplers as load
+     - pulse
+   * - Compression f
+     - DC sweep of a floating differential drive at the pads to the sampler input
+     - transfer
+   * - Buffer noise
+     - .noise of the front end at the sampler input, weighed by the sampler's window
+     - noise
+   * - Sampler noise
+     - .noise of an input pair at its integration bias, then a transient S-curve with seeded noise
+     - noise, scurve
+   * - Aperture window and sampling instant
+     - Transient of steps moved across the clock edge, three splits
+     - aperture
+   * - Interpolator code to delay curve, clock path delay
+     - ``pi.sweep()`` of the pi bench
+     - pi_sweep
+   * - Data to edge clock error
+     - ``pi.skew_spread()`` of the pi bench, four mismatch seeds, codes 8 and 16
+     - pi_skew
+   * - Trim step and range (printed, not used in the margin)
+     - ``sampler.trim_curve()`` of the sampler bench
+     - trim
+
+Figures
+-------
+
+Each column comes from one run of ``python3 benches/model.py --corner CORNER`` by hand
+(run folder build/model/CORNER). The tt, ss_cold and ff_cold runs used the sampler with
+its 16-fin input pair. The ss_hot column is from an earlier run with the 12-fin pair, whose
+trim curve (``sampler.trim_curve()``) stopped with "trim not monotonic between codes 31 and
+30", so that run exited 1 after printing the figures that do not need the trim; its eye for
+the lane's pattern was computed afterwards from that run's parameters. The tt and ss_cold
+runs took the sampler pair's noise density from a 12-fin pair, the size of the first
+sampler, and later runs read the fin counts from the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Timing margin at 1e-12, 300 ppm (UI, row 0.15 or more)
+     - 0.3498
+     - 0.2423
+     - 0.3092
+     - 0.3222
+   * - Bathtub width at 1e-12, 12 mV offset (UI)
+     - 0.5357
+     - 0.5138
+     - 0.5051
+     - 0.5331
+   * - Bathtub width at 1e-12, no offset (UI)
+     - 0.5703
+     - 0.5578
+     - 0.5430
+     - 0.5662
+   * - Eye height at 1e-12 (mVppd)
+     - 190.79
+     - 137.35
+     - 202.96
+     - 246.30
+   * - Peak-distortion eye height (mVppd)
+     - 211.57
+     - 154.03
+     - 235.12
+     - 273.61
+   * - Peak-distortion eye width (UI)
+     - 0.6240
+     - 0.6160
+     - 0.5920
+     - 0.6240
+   * - Eye for the lane's pattern (mVppd)
+     - 266.99
+     - 215.41
+     - 294.24
+     - 334.62
+   * - Eye for the lane's pattern (UI)
+     - 0.7250
+     - 0.7200
+     - 0.7100
+     - 0.7250
+   * - Loop wander at +-300 ppm, peak to peak (UI)
+     - 0.1231
+     - 0.1132
+     - 0.1137
+     - 0.1633
+   * - Noise at the sampler input, buffer (mV rms)
+     - 1.487
+     - 1.488
+     - 1.284
+     - 1.516
+   * - Noise, sampler, input-referred (mV rms)
+     - 0.555
+     - 0.986
+     - 0.687
+     - 0.808
+   * - Noise, total (mV rms)
+     - 1.587
+     - 1.785
+     - 1.456
+     - 1.718
+   * - Aperture window, 10 to 90% (UI)
+     - 0.1646
+     - 0.1955
+     - 0.2127
+     - 0.1333
+   * - Sampling instant after the clock pin edge (ps)
+     - 4.96
+     - 3.61
+     - 6.48
+     - 2.99
+   * - Data to edge clock error, sigma over seeds (ps)
+     - 1.053
+     - 2.139
+     - 1.670
+     - 0.750
+   * - Data to edge clock error, worst seed (ps)
+     - 1.786
+     - 5.535
+     - 3.395
+     - 1.151
+   * - Clock path, ck0 to the D0 pin at code 0 (ps)
+     - 86.06
+     - 113.61
+     - 105.13
+     - 63.53
+   * - Pulse response peak (mV)
+     - 262.21
+     - 222.31
+     - 271.91
+     - 291.42
+   * - Front end small-signal gain, pads to sampler
+     - 2.231
+     - 1.731
+     - 2.318
+     - 2.717
+   * - Centre code for the lane
+     - 19
+     - 8
+     - 12
+     - 1
+   * - CPU time of the block simulations (s)
+     - 1970.3
+     - 1527.8
+     - 1960.0
+     - 1983.8
+
+The bathtub at ss_hot is in doc/plots/bathtub_ss_hot.png, made by
+``python3 scripts/plot_bathtub.py ss_hot`` from that run's parameters.
+
+.. image:: plots/bathtub_ss_hot.png
+
+The block simulations take 25 to 33 CPU-minutes a corner against the 10 that the plan
+allows. About 3.5 of them are the model bench's own runs (pulse about 100 s, S-curve 75 s,
+aperture 60 s, noise and transfer a few seconds). The rest are the interpolator sweep (about
+9 minutes, all 64 codes in one run), the skew seeds (about 6) and the trim curve (about 7).
+
+Agreement with the transistors
+------------------------------
+
+The lane pattern (40 UI of idle, 27 frames of framed PRBS7 from LANE_SEED, flush and flight)
+was run through the transistor front end alone at tt, with the same driver, channel,
+termination, buffer, routes and four clocked samplers as the pulse run (run folder
+build/model/check_tt/prbs, 12-fin sampler pair). Its eye at the sampler input, by the lane's
+eye(), is 278 mV and 0.725 UI. The model with the same corner's parameters gave 297 mV and
+0.730 UI (+7% and +1%), and plain superposition without the compression gave 208 mV and
+0.665 UI (-25% and -8%).
+
+Against the lane runs in the README, which were made before the interpolator and sampler
+repairs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lane eye (mVppd, UI)
+     - Model eye for the lane's pattern (mVppd, UI)
+     - Lane search code
+     - Model centre code
+   * - tt
+     - 272, 0.730
+     - 267, 0.725
+     - 22
+     - 19
+   * - ss_hot
+     - 219, 0.730
+     - 215, 0.720 (12-fin sampler pair)
+     - 9
+     - 8
+   * - ss_cold
+     - 288, 0.725
+     - 294, 0.710
+     - 12
+     - 12
+   * - ff_cold
+     - 305, 0.730
+     - 335, 0.725
+     - 31
+     - 1
+
+The heights agree within 3% at tt, ss_hot and ss_cold and the model is 10% high at ff_cold;
+the widths agree within 2.1%. These lane runs used the 12-fin sampler pair and the
+interpolator before its repair, while the model runs at tt, ss_cold and ff_cold had the
+16-fin pair. The codes differ by up to three (31 and 1 are two apart, since codes run round
+the period), which is about 0.1 UI. The search ran on the interpolator before its repair,
+and it turns an offset measured at code 0 into a code with the mean step, while the model
+uses the repaired interpolator's measured curve. At tt the model puts code 22 0.108 UI late
+of the eye centre and code 19 within 0.01 UI. The comparison is to be repeated with a lane
+run on the repaired blocks.
+
+Limits of the model
+-------------------
+
+- The data are random and independent bit by bit at 1e-12. The frames' fixed start and
+  stop bits only add transitions, so the assumption errs on the safe side.
+- The compression is static. The buffer's output pole (28 GHz or more) comes after it in the
+  circuit and before it in the model, which matters only near transitions.
+- The aperture window is applied to the linearised pulse, ahead of the compression.
+- The threshold offset of the edge samplers, which widens the crossing distribution for
+  rising and falling edges in opposite directions, is left out of the loop's votes.
+- The trim curve is printed but does not enter the margin, which is taken at the residual
+  row's limit instead.
+- The loop runs on the model's waveform with an integral gain of the model's choosing, until
+  the logic's own loop filter replaces it.
+
+Planted fault
+-------------
+
+tests/faults/model_pad_capacitance.patch puts 1.5 pF of pad capacitance on each pin of
+rx_term instead of 150 fF. With it the model bench at ss_hot (run folder
+build/model/fault_ss_hot, tree patched in a copy) exits 0 and prints a timing margin of
+-0.379 UI with a closed bathtub, so the row fails by its value. The other corners were not
+run with the fault.

@@ -1,0 +1,321 @@
+import math
+import unittest
+
+import numpy as np
+
+from benches import pi
+
+PERIOD = pi.PERIOD
+VDD = 0.7
+STEP = 0.25e-12
+
+
+def clock_wave(time, rise_at, period=PERIOD, high=PERIOD / 2, ramp=30e-12):
+    """Trapezoid clock with linear 0-100% ramps whose mid-rail crossings are at rise_at + k*period
+    (rising) and rise_at + high + k*period (falling)."""
+    phase = (time - rise_at + ramp / 2) % period
+    wave = np.clip(phase / ramp, 0, 1)
+    falling = np.clip((phase - high) / ramp, 0, 1)
+    return VDD * (wave - falling)
+
+
+DEMUX = """.subckt rx_demux q_d0 ck_d0 ck_e90 vdd vss
+Xshift_1 q_d0 ck_e90 s1 vdd vss rx_dff
+Xshift_2 s1 ck_e90 s2 vdd vss rx_dff
+Xshift_3 s2 ck_d0 s3 vdd vss rx_dff
+Xroute_d0_1 ck_d0 r1 rx_route scale={wire_scale}
+Xroute_d0_2 r1 r2 rx_route scale={wire_scale}
+Xdiv_half r2 half half_b vdd vss rx_div2
+Xroute_e90_1 ck_e90 e1 rx_route scale={wire_scale}
+Xdummy_e90 vss e1 dummy vdd vss rx_dff
+.ends rx_demux
+"""
+
+
+class DemuxLoadTest(unittest.TestCase):
+
+    def test_pins_and_route_of_each_clock(self):
+        self.assertEqual(pi.demux_load(DEMUX, "ck_d0"), (1, 2))
+        self.assertEqual(pi.demux_load(DEMUX, "ck_e90"), (2, 1))
+
+    def test_the_project_demux_is_read(self):
+        pins, sections = pi.demux_load(pi.DEMUX.read_text())
+        self.assertGreaterEqual(pins, 9)
+        self.assertEqual(sections, 3)
+
+    def test_a_clock_with_no_load_fails(self):
+        with self.assertRaises(pi.BenchError):
+            pi.demux_load(DEMUX, "ck_d180")
+        with self.assertRaises(pi.BenchError):
+            pi.demux_load(DEMUX.replace("Xdiv_half r2 half half_b vdd vss rx_div2\n", ""), "ck_d0")
+
+
+class HeaderTest(unittest.TestCase):
+
+    def test_vdd_is_read(self):
+        self.assertEqual(pi.header_vdd("* tt\n.temp 25\n.param vdd=0.665\n"), 0.665)
+
+    def test_missing_vdd_fails(self):
+        with self.assertRaises(pi.BenchError):
+            pi.header_vdd("* tt\n.temp 25\n")
+
+
+class CodeWireTest(unittest.TestCase):
+
+    def test_one_step_moves_one_wire(self):
+        schedule = [(0.0, 3), (100e-12, 4)]
+        self.assertEqual(pi.code_pwl(schedule, "t3"), "0 {0*vdd} 1.00000e-10 {0*vdd} 1.15000e-10 {1*vdd}")
+        self.assertEqual(pi.code_pwl(schedule, "t2"), "0 {1*vdd}")
+
+    def test_boundary_moves_select(self):
+        schedule = [(0.0, 15), (50e-12, 16), (90e-12, 15)]
+        self.assertEqual(pi.code_pwl(schedule, "sel_e"),
+                         "0 {0*vdd} 5.00000e-11 {0*vdd} 6.50000e-11 {1*vdd} "
+                         "9.00000e-11 {1*vdd} 1.05000e-10 {0*vdd}")
+
+    def test_schedule_must_start_at_zero(self):
+        with self.assertRaises(pi.BenchError):
+            pi.code_pwl([(10e-12, 0)], "t0")
+
+    def test_changes_closer_than_a_ramp_fail(self):
+        with self.assertRaises(pi.BenchError):
+            pi.code_pwl([(0.0, 0), (100e-12, 1), (105e-12, 2)], "t0")
+
+
+class ScheduleTest(unittest.TestCase):
+
+    def test_changes_lead_each_edge(self):
+        path = 90e-12
+        schedule, expected, ends, stop = pi.sweep_schedule([0, 1, 2, 8, 9], path)
+        self.assertEqual([code for _, code in schedule], [0, 1, 2, 8, 9])
+        self.assertEqual(schedule[0][0], 0.0)
+        for (change, code), edge in zip(schedule[1:], expected[1:]):
+            self.assertAlmostEqual(edge - change, path + PERIOD + pi.LEAD_GAP, delta=1e-15)
+        self.assertAlmostEqual(expected[0], pi.ck0_time(pi.LEAD_PERIODS) + path, delta=1e-15)
+        # codes 0, 1, 8 and 9 get a third period for the settling check
+        self.assertAlmostEqual(expected[1] - expected[0], 3 * PERIOD + PERIOD / 64, delta=1e-15)
+        self.assertAlmostEqual(expected[2] - expected[1], 3 * PERIOD + PERIOD / 64, delta=1e-15)
+        self.assertAlmostEqual(expected[3] - expected[2], 2 * PERIOD + 6 * PERIOD / 64, delta=1e-15)
+        self.assertEqual(stop, ends[-1])
+
+    def test_each_high_pulse_ends_before_the_next_code_arrives(self):
+        for path in (60e-12, 90e-12, 120e-12):
+            schedule, expected, ends, _ = pi.sweep_schedule(list(range(64)), path)
+            for edge, end in zip(expected, ends):
+                self.assertGreater(end - (edge - PERIOD), PERIOD / 2 + 10e-12)
+            for (change, _), end in zip(schedule[1:], ends):
+                self.assertAlmostEqual(end - change, path, delta=1e-15)
+
+
+class EdgeTest(unittest.TestCase):
+
+    def setUp(self):
+        self.time = np.arange(0, 8 * PERIOD, STEP)
+
+    def test_rising_and_falling_edges(self):
+        wave = clock_wave(self.time, 40e-12)
+        edge = pi.rising_near(self.time, wave, VDD / 2, 3 * PERIOD + 38e-12, 10e-12)
+        self.assertAlmostEqual(edge, 3 * PERIOD + 40e-12, delta=0.01e-12)
+        fall = pi.falling_after(self.time, wave, VDD / 2, edge, edge + PERIOD)
+        self.assertAlmostEqual(fall - edge, PERIOD / 2, delta=0.01e-12)
+
+    def test_edge_out_of_reach_fails(self):
+        wave = clock_wave(self.time, 40e-12)
+        with self.assertRaises(pi.BenchError):
+            pi.rising_near(self.time, wave, VDD / 2, 3 * PERIOD + 80e-12, 10e-12)
+        with self.assertRaises(pi.BenchError):
+            pi.falling_after(self.time, wave, VDD / 2, 3 * PERIOD + 40e-12, 3 * PERIOD + 60e-12)
+
+    def test_flat_wave_fails(self):
+        with self.assertRaises(pi.BenchError):
+            pi.rising_near(self.time, np.zeros_like(self.time), VDD / 2, PERIOD, PERIOD)
+
+    def test_clock_reference_is_the_last_before(self):
+        clock = clock_wave(self.time, 16e-12)
+        reference = pi.clock_reference(self.time, clock, VDD / 2, 2 * PERIOD + 100e-12)
+        self.assertAlmostEqual(reference, 2 * PERIOD + 16e-12, delta=0.01e-12)
+        with self.assertRaises(pi.BenchError):
+            pi.clock_reference(self.time, clock, VDD / 2, 10e-12)
+
+    def test_edge_times_tell_rise_from_fall(self):
+        # 30 ps rising ramp and 15 ps falling ramp, 0-100%, so 18 ps and 9 ps at 20-80%
+        rising = clock_wave(self.time, 40e-12, ramp=30e-12)
+        falling = clock_wave(self.time, 40e-12, ramp=15e-12)
+        half = np.where((self.time + 30e-12 - 40e-12) % PERIOD < PERIOD / 2, rising, falling)
+        rise, fall = pi.edge_times(self.time, half, VDD, 3 * PERIOD + 40e-12)
+        self.assertAlmostEqual(rise, 18e-12, delta=0.05e-12)
+        self.assertAlmostEqual(fall, 9e-12, delta=0.05e-12)
+
+
+class DelayTest(unittest.TestCase):
+
+    def test_unwrap_keeps_a_whole_turn(self):
+        raw = [(100.0 + code * 125.0 / 64) % 125.0 for code in range(64)]
+        delays = pi.unwrap_delays(raw)
+        self.assertAlmostEqual(delays[0], 100.0)
+        self.assertAlmostEqual(delays[63], 100.0 + 63 * 125.0 / 64)
+        self.assertTrue(all(b > a for a, b in zip(delays, delays[1:])))
+
+    def test_summary_of_a_known_sweep(self):
+        # ideal line with one late code: the step into it and out of it differ by 2 x 1.5 ps
+        figures = {}
+        for code in range(64):
+            delay = (130.0 + code * 125.0 / 64 + (1.5 if code == 40 else 0.0)) % 125.0
+            figures[code] = {"delay": delay * 1e-12, "high": (60.0 + code % 5) * 1e-12,
+                             "late": None,
+                             "rise": 20e-12, "fall": 15e-12 + code * 1e-14}
+        result = pi.summarise(figures, list(range(64)), 128e-12, [(32, 400e-6, 150e-6),
+                                                                   (32, 420e-6, 160e-6)])
+        self.assertAlmostEqual(result["clock_path_ps"], 130.0)
+        self.assertAlmostEqual(result["delays_ps"][63], 130.0 + 63 * 125.0 / 64)
+        self.assertAlmostEqual(result["step_max_ps"], 125.0 / 64 + 1.5)
+        self.assertAlmostEqual(result["inl_deg"], (1.5 - 1.5 / 64) * 360 / 125.0, places=6)
+        self.assertAlmostEqual(result["duty_min"], 60.0 / 125.0)
+        self.assertAlmostEqual(result["duty_max"], 64.0 / 125.0)
+        self.assertTrue(math.isnan(result["settle_step_ps"]))
+        self.assertAlmostEqual(result["edge_fall_ps"], 15.63)
+        self.assertAlmostEqual(result["slices_power_uw"], 410.0)
+        self.assertAlmostEqual(result["clkbuf_power_uw"], 155.0)
+
+    def test_summary_needs_every_code(self):
+        figures = {code: {"delay": 1e-12, "high": 6e-11, "late": None, "rise": 2e-11,
+                          "fall": 2e-11} for code in range(63)}
+        with self.assertRaises(pi.BenchError):
+            pi.summarise(figures, list(range(64)), 100e-12)
+
+    def test_garbled_delay_fails(self):
+        figures = {code: {"delay": 1e-12, "high": 6e-11, "late": None, "rise": 2e-11,
+                          "fall": 2e-11} for code in range(64)}
+        figures[7]["delay"] = math.nan
+        with self.assertRaises(ValueError):
+            pi.summarise(figures, list(range(64)), 100e-12)
+
+    def test_power_from_a_known_current(self):
+        time = np.linspace(0, 1e-9, 101)
+        current = np.full_like(time, -2e-3)
+        self.assertAlmostEqual(pi.average_power(time, current, VDD, 0, 1e-9), 1.4e-3)
+        with self.assertRaises(pi.BenchError):
+            pi.average_power(time, current, VDD, 2e-9, 3e-9)
+
+
+class SettlingTest(unittest.TestCase):
+
+    def figures(self, late_shift):
+        figures = {}
+        for code in range(64):
+            delay = (100.0 + code * 2.0) * 1e-12
+            figures[code] = {"delay": delay, "late": None}
+        for code, shift in late_shift.items():
+            figures[code]["late"] = figures[code]["delay"] + shift
+        return figures
+
+    def test_delay_and_step_changes(self):
+        # code 8 moves 0.4 ps and code 9 0.1 ps one edge later, so their step moves 0.3 ps
+        figures = self.figures({8: -0.4e-12, 9: -0.1e-12, 16: 0.05e-12, 17: 0.05e-12})
+        delay, step = pi.settling(figures, list(range(64)))
+        self.assertAlmostEqual(delay, 0.4e-12, delta=1e-16)
+        self.assertAlmostEqual(step, 0.3e-12, delta=1e-16)
+        figures = self.figures({8: -0.1e-12, 9: -0.4e-12})
+        self.assertAlmostEqual(pi.settling(figures, list(range(64)))[1], 0.3e-12, delta=1e-16)
+
+    def test_a_late_edge_across_the_wrap(self):
+        figures = self.figures({56: 0.0, 57: 0.0})
+        figures[57]["late"] = figures[57]["delay"] - PERIOD + 0.2e-12
+        self.assertAlmostEqual(pi.settling(figures, list(range(64)))[1], 0.2e-12, delta=1e-16)
+
+    def test_no_pair_is_undecided(self):
+        delay, step = pi.settling(self.figures({}), list(range(64)))
+        self.assertTrue(math.isnan(delay) and math.isnan(step))
+
+
+class SkewTest(unittest.TestCase):
+
+    def setUp(self):
+        self.time = np.arange(0, 6 * PERIOD, STEP)
+
+    def table(self, e90_late, d180_late):
+        return {"v(ck_d0)": clock_wave(self.time, 50e-12),
+                "v(ck_e90)": clock_wave(self.time, 50e-12 + PERIOD / 4 + e90_late),
+                "v(ck_d180)": clock_wave(self.time, 50e-12 + PERIOD / 2 + d180_late)}
+
+    def test_known_skews_and_their_signs(self):
+        table = self.table(2e-12, -1e-12)
+        edge, half = pi.skew_figures(self.time, table, VDD / 2, 3 * PERIOD + 50e-12)
+        self.assertAlmostEqual(edge, 2e-12, delta=0.01e-12)
+        self.assertAlmostEqual(half, -1e-12, delta=0.01e-12)
+        table = self.table(-3e-12, 4e-12)
+        edge, half = pi.skew_figures(self.time, table, VDD / 2, 3 * PERIOD + 50e-12)
+        self.assertAlmostEqual(edge, -3e-12, delta=0.01e-12)
+        self.assertAlmostEqual(half, 4e-12, delta=0.01e-12)
+
+    def test_missing_partner_fails(self):
+        table = self.table(0.0, 0.0)
+        table["v(ck_e90)"] = np.zeros_like(self.time)
+        with self.assertRaises(pi.BenchError):
+            pi.skew_figures(self.time, table, VDD / 2, 3 * PERIOD + 50e-12)
+
+    def test_spread_worst_in_either_order(self):
+        mean, sigma, worst = pi.spread([1.0, -3.0, 0.5])
+        self.assertAlmostEqual(mean, -0.5)
+        self.assertAlmostEqual(sigma, float(np.std([1.0, -3.0, 0.5], ddof=1)))
+        self.assertEqual(worst, -3.0)
+        self.assertEqual(pi.spread([-3.0, 1.0, 0.5])[2], -3.0)
+        self.assertEqual(pi.spread([3.0, -1.0])[2], 3.0)
+        self.assertEqual(pi.spread([-1.0, 3.0])[2], 3.0)
+
+    def test_spread_of_too_few_or_garbled_values_fails(self):
+        with self.assertRaises(pi.BenchError):
+            pi.spread([1.0])
+        with self.assertRaises(pi.BenchError):
+            pi.spread([1.0, math.nan])
+
+
+class MismatchTest(unittest.TestCase):
+
+    def test_every_slice_gets_its_own_cells(self):
+        text = pi.spice.netlist_text(["rx_pi", "rx_clkbuf"])
+        cells, variants = pi.mismatch_variants(text, "amber")
+        self.assertEqual(cells["e90"], ("rx_pi_e90_amber", "rx_clkbuf_e90_amber"))
+        self.assertEqual(variants.count(".subckt rx_pi_"), 4)
+        self.assertEqual(variants.count(".subckt rx_clkbuf_"), 4)
+        again, _ = pi.mismatch_variants(text, "amber")
+        self.assertEqual(again, cells)
+        other = pi.mismatch_variants(text, "basalt")[1]
+        self.assertNotEqual(other.replace("basalt", "amber"), variants)
+
+    def test_includes_are_read_and_a_missing_file_fails(self):
+        text = pi.expanded('* cells\n.include "' + str(pi.spice.CIRCUITS / "rx_clkbuf.sp") + '"\n')
+        self.assertIn(".subckt rx_clkbuf", text)
+        with self.assertRaises(FileNotFoundError):
+            pi.expanded('.include "/nonexistent/rx_nokit.sp"\n')
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class FilledCurve(unittest.TestCase):
+    def test_straight_line_with_a_wrap_comes_back_whole(self):
+        period = 125.0
+        true = [90.0 + code * period / 64 + 2.0 * np.sin(2 * np.pi * code / 16) for code in range(64)]
+        codes = list(range(0, 64, 4))
+        raw = [true[code] % period for code in codes]
+        filled = pi.fill_curve(codes, raw, 90.0, period)
+        self.assertEqual(len(filled), 64)
+        for code in codes:
+            self.assertAlmostEqual(filled[code], true[code], places=9)
+        self.assertAlmostEqual(filled[2], (true[0] + true[4]) / 2, places=9)
+
+    def test_turn_is_placed_by_the_clock_path(self):
+        codes = list(range(0, 64, 8))
+        raw = [10.0 + code * 125.0 / 64 for code in codes]
+        self.assertAlmostEqual(pi.fill_curve(codes, raw, 130.0)[0], 135.0)
+        self.assertAlmostEqual(pi.fill_curve(codes, raw, 20.0)[0], 10.0)
+
+    def test_garbled_codes_or_delays_fail(self):
+        with self.assertRaises(pi.BenchError):
+            pi.fill_curve([0, 4, 8], [1.0, 2.0, 3.0], 0.0)
+        with self.assertRaises(pi.BenchError):
+            pi.fill_curve([0, 8, 4, 12], [1.0, 2.0, 3.0, 4.0], 0.0)
+        with self.assertRaises(pi.BenchError):
+            pi.fill_curve([0, 4, 8, 12], [1.0, float("nan"), 3.0, 4.0], 0.0)
