@@ -38,8 +38,9 @@ Sampler trim
 ------------
 
 Trim threshold at 14 codes (23 at x_ss_cold_fast_rc) that include both carries of the
-magnitude, by the sampler helper script of the trim runs (build/sampler/crossed_NAME).
-The trim stays monotonic over the codes run, and no crossing reaches the +-40 mV design
+magnitude, from short trim curves through the sampler bench's curve deck, run by a script
+that is not part of the project (run folders build/sampler/crossed_NAME). The trim stays
+monotonic over the codes run, and no crossing reaches the +-40 mV design
 target, which stands on the pending list with the locked corners' figures.
 
 =====================  ===========  =============

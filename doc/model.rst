@@ -117,8 +117,8 @@ closes the loop.
 
 The loop balances early and late votes, so the edge clock settles on the median crossing
 and the data clock sits half a UI from it. The data to edge clock error is the E90 clock
-edge less the D0 edge less a quarter period, from the pi bench's mismatch seeds (amber,
-basalt, cedar, dune) at codes 8 and 16; a late edge clock puts the data clock early by the
+edge less the D0 edge less a quarter period, from three of the pi bench's mismatch seeds
+(amber, basalt, cedar) at codes 8 and 16; a late edge clock puts the data clock early by the
 same amount. The extremes of the recovered data phase are
 
 .. math::
@@ -170,13 +170,15 @@ Parameters
      - Transient of steps moved across the clock edge, three splits
      - aperture
    * - Interpolator code to delay curve, clock path delay
-     - ``pi.sweep()`` of the pi bench
+     - ``pi.code_curve()``: every fourth code through the pi bench's deck, the codes
+       between on straight lines (the pi bench runs every code)
      - pi_sweep
    * - Data to edge clock error
-     - ``pi.skew_spread()`` of the pi bench, four mismatch seeds, codes 8 and 16
+     - ``pi.skew_spread()`` of the pi bench, three mismatch seeds, codes 8 and 16
      - pi_skew
-   * - Trim step and range (printed, not used in the margin)
-     - ``sampler.trim_curve()`` of the sampler bench
+   * - Trim mean step and range (printed, not used in the margin)
+     - ``sampler.trim_points()``: eight codes across the range (the sampler bench runs
+       every code)
      - trim
 
 Figures
@@ -310,10 +312,15 @@ The bathtub at ss_hot is in doc/plots/bathtub_ss_hot.png, made by
 
 .. image:: plots/bathtub_ss_hot.png
 
-The block simulations take 25 to 33 CPU-minutes a corner against the 10 that the plan
-allows. About 3.5 of them are the model bench's own runs (pulse about 100 s, S-curve 75 s,
-aperture 60 s, noise and transfer a few seconds). The rest are the interpolator sweep (about
-9 minutes, all 64 codes in one run), the skew seeds (about 6) and the trim curve (about 7).
+With the full interpolator sweep, four skew seeds and the full trim curve, the block
+simulations took 25 to 33 CPU-minutes a corner (the runs of the table above) against the
+10 that the plan allows. About 3.5 of them are the model bench's own runs (pulse about
+100 s, S-curve 75 s, aperture 60 s, noise and transfer a few seconds). The rest were the
+interpolator sweep (about 9 minutes), the skew seeds (about 6) and the trim curve (about 7).
+The model now takes every fourth code of the interpolator, three seeds and eight trim codes.
+At ss_hot the coarse curve gave an INL of 9.36 deg and a clock path of 114.66 ps against
+9.24 deg and 114.7 ps from every code (a one-off run of ``pi.code_curve()`` beside the pi
+bench's run in build/pi/ss_hot).
 
 Agreement with the transistors
 ------------------------------
@@ -326,47 +333,47 @@ eye(), is 278 mV and 0.725 UI. The model with the same corner's parameters gave 
 0.730 UI (+7% and +1%), and plain superposition without the compression gave 208 mV and
 0.665 UI (-25% and -8%).
 
-Against the lane runs in the README, which were made before the interpolator and sampler
-repairs:
+In CI's signoff run of the present design (lane bench, two runs of 14 frames at each
+corner on the model's centre code, the same run that the README's results name), the lane
+compared its transistor eye at the sampler input with the model's eye for the same symbols:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Lane eye (mVppd, UI)
-     - Model eye for the lane's pattern (mVppd, UI)
-     - Lane search code
-     - Model centre code
+     - Transistor eye (mVppd, UI)
+     - Model eye (mVppd, UI)
+     - Height error
+     - Width error
+     - Model code, sampling point from the transistor eye centre
    * - tt
-     - 272, 0.730
+     - 261, 0.725
      - 267, 0.725
-     - 22
-     - 19
+     - 2.3%
+     - 0.0%
+     - 19, +0.011 UI
    * - ss_hot
-     - 219, 0.730
-     - 215, 0.720 (12-fin sampler pair)
-     - 9
-     - 8
+     - 215, 0.705
+     - 221, 0.720
+     - 2.6%
+     - 2.1%
+     - 7, -0.051 UI
    * - ss_cold
-     - 288, 0.725
-     - 294, 0.710
-     - 12
-     - 12
+     - 286, 0.710
+     - 293, 0.700
+     - 2.5%
+     - 1.4%
+     - 11, -0.026 UI
    * - ff_cold
-     - 305, 0.730
-     - 335, 0.725
-     - 31
-     - 1
+     - 307, 0.720
+     - 335, 0.715
+     - 9.1%
+     - 0.7%
+     - 0, -0.034 UI
 
-The heights agree within 3% at tt, ss_hot and ss_cold and the model is 10% high at ff_cold;
-the widths agree within 2.1%. These lane runs used the 12-fin sampler pair and the
-interpolator before its repair, while the model runs at tt, ss_cold and ff_cold had the
-16-fin pair. The codes differ by up to three (31 and 1 are two apart, since codes run round
-the period), which is about 0.1 UI. The search ran on the interpolator before its repair,
-and it turns an offset measured at code 0 into a code with the mean step, while the model
-uses the repaired interpolator's measured curve. At tt the model puts code 22 0.108 UI late
-of the eye centre and code 19 within 0.01 UI. The comparison is to be repeated with a lane
-run on the repaired blocks.
+The model's code put the D0 clock within 0.051 UI of the transistor eye's centre at every
+corner, and the lane ran error-free on it. The model bench's timing margin in the same run
+is 0.352 UI at tt, 0.200 UI at ss_hot, 0.304 UI at ss_cold and 0.346 UI at ff_cold.
 
 Limits of the model
 -------------------
