@@ -42,8 +42,10 @@ through neighbouring phases whatever the skew of its wires.
 
 ## Results
 
-Every figure below comes from CI's signoff run of this commit (`signoff run signoff/rx.toml`
-through `.ci/run` on a clean clone, x), unless a row names another run. The
+Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
+`.ci/run` on a clean clone, 2026-12-21) of commit 313670c, whose circuits, benches and model
+are unchanged since (later commits touch only documents and the reasons on the pending list),
+unless a row names another run. The
 source of each is the schematic (transistor netlists with estimated wire loads, in ngspice) or
 the model (model/, with parameters from block simulations at the same corner); nothing comes
 from an extracted layout.
@@ -89,7 +91,7 @@ and none of the bench's.
 |---|---|---|---|---|---|---|
 | Interpolator largest step (ps) | 4 or less | 2.84 | 2.57 | 2.51 | 3.69 | pi, schematic |
 | Interpolator INL (deg) | 15 or less | 7.97 | 9.24 | 7.48 | 9.46 | pi, schematic |
-| Interpolator duty cycle, lowest | 45% (design target) | 0.480 | 0.445 | 0.454 | 0.499 | pi, schematic |
+| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.480 | 0.445 | 0.454 | 0.499 | pi, schematic |
 | Data to edge clock skew with mismatch, sigma (ps) | 1.5 (budget line) | 1.06 | 2.22 | 1.67 | 0.75 | pi, schematic, 4 seeds |
 | Interpolator edges lost under skewed code changes | 0 (project row) | 0 | 0 | 0 | 0 | pi_glitch deck, schematic |
 | Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | stopped | 3.12 | 3.12 | stopped | sampler, schematic |
@@ -106,6 +108,11 @@ and none of the bench's.
 | Noise, buffer and sampler (mV rms) |  | 1.56 | 1.69 | 1.42 | 1.72 | model from .noise and S-curve |
 | Block simulations of the model (CPU-s) | 600 (plan) | 764 | 840 | 848 | 863 | model bench |
 
+A cell that reads "stopped" is a bench that exited before it printed the figure: the sampler
+bench stops at tt, where one seed's residual next to the crossing lies outside the +-3 mV
+window of its bisection, and at ff_cold, where the transient operating point at ff and
+125 C fails for one seed; both stand on the pending list.
+
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
 (15 mV/sqrt(2)/sqrt(nfin) a device) from 16 named seeds, trims each seed with the buffer's gates
 shorted at one temperature extreme of the corner's process and supply (even seeds at -40 C, odd
@@ -114,17 +121,16 @@ referred to the sampler input. The retiming bench runs the real interpolators, c
 samplers and rx_demux with the code stepping by one in each direction across the retiming
 window.
 
-Figures from block benches run by hand (`python3 benches/NAME.py --corner CORNER`, run folder
-build/NAME/CORNER, or `python3 -m benches.lib.spice DECK CORNER FOLDER` for a deck):
+Other block figures, each with the run that made it (by hand, `python3 benches/NAME.py
+--corner CORNER` or `python3 -m benches.lib.spice DECK CORNER FOLDER`, unless it names CI's run):
 
 | Figure | Target | Value | Bench, corner |
 |---|---|---|---|
 | Channel loss at 8 GHz, pads excluded | 7.9 to 8.1 dB | 8.006 dB | channel deck in CI's run, tt |
-| Sampler trim range | +-40 mV (design target) | +-36.7 mV at ss_hot (64 codes); +-33.6 at tt, +-34.8 at ss_cold, +-28.4 at ff_cold (14 codes) | sampler bench `--curve`, trim curves by hand |
-| Sampler trim largest step | 1.5 mV (design target) | 1.69 mV at ss_hot | same runs |
+| Sampler trim range | +-40 mV (design target) | +-33.6 mV at tt, +-36.7 at ss_hot, +-34.8 at ss_cold, +-28.4 at ff_cold | the model bench's trim points (full scale of both signs) in CI's run |
+| Sampler trim largest step | 1.5 mV (design target) | 1.69 mV at ss_hot, at the carry between codes 47 and 48 | `python3 benches/sampler.py --corner ss_hot --curve`, every code |
 | Sampler clock to q at 6 mV after 150 mV | | 55.2 ps at ss_hot (52.6 ps before the trim repair) | benches/blocks/rx_sampler_decide.sp, ss_hot |
 | Buffer gain and bandwidth with its real load | 1.5 to 2.5, 20 GHz at ss_hot | 1.75 and 24.6 GHz at ss_hot | benches/blocks/rx_buffer_ac.sp, ss_hot |
-| Interpolator duty cycle | 45 to 55% | 48.0 to 51.4% at tt, 44.5 to 52.3% at ss_hot (first pulse after a step) | pi bench by hand |
 
 The rows that are not met yet, every part not built yet and the design targets still missed
 are listed in signoff/pending with the reason. Each block's shortest bench was also run at five
@@ -140,7 +146,7 @@ interpolator and sampler repairs; `make plots` remakes them from a lane run in b
 
 ### Time
 
-CI's whole signoff run took 0 minutes on 8 cores (x), against an aim of 30.
+CI's whole signoff run took 87 minutes on 8 cores (the run named above), against an aim of 30; SIGNOFF OPEN, with both planted faults caught.
 Bench minutes in that run, each corner's command from start to end (the corners and benches
 run side by side, so these overlap):
 
