@@ -17,6 +17,8 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import model as model_bench  # noqa: E402
+from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
+                                   DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
 from benches.lib import framing, retiming, spice, waves  # noqa: E402
 from benches.lib.eye import eye, flight_delay  # noqa: E402
 from benches.lib.energy import energy_per_bit  # noqa: E402
@@ -43,15 +45,8 @@ SEARCH_FRAMES = 4
 # pads must have fallen under this share of its peak.
 FLIGHT_SETTLED = 0.05
 
-# Bench sources
-DRIVER_OPEN_SWING = 0.9        # Vppd open circuit, 0.45 Vppd into the matched channel
-DRIVER_EDGE = 15e-12           # 20-80%
-DRIVER_OHMS = 50
-COUPLING = "10n"
-CLOCK_EDGE = 20e-12            # 20-80%
-CLOCK_OHMS = 100
+# Bench controls and steps
 CONTROL_OHMS = 1000
-TRIM_MID = 0b100000
 TIME_STEP = 0.5e-12
 # Largest internal step; the edges set the step below it. At ff_cold a 3 ps limit let
 # the gear integrator run into a time-step collapse at the pads.

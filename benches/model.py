@@ -19,6 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import model  # noqa: E402
 from benches import pi, sampler  # noqa: E402
+from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
+                                   DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
 from benches.lib import framing, mismatch, spice, waves  # noqa: E402
 from model.bathtub import tail  # noqa: E402
 
@@ -28,14 +30,7 @@ PERIOD = 2 * UI
 CHANNEL = ROOT / "benches" / "parts" / "channel_rlgc.sp"
 NAMES = ["d0", "e90", "d180", "e270"]
 
-# Bench sources, as in the lane bench
-DRIVER_OPEN_SWING = 0.9        # Vppd open circuit, 0.45 Vppd into the matched channel
-DRIVER_EDGE = 15e-12           # 20-80%
-DRIVER_OHMS = 50
-COUPLING = "10n"
-CLOCK_EDGE = 20e-12            # 20-80%
-CLOCK_OHMS = 100
-TRIM_MID = 0b100000
+# Bench steps
 TIME_STEP = 0.5e-12
 # Largest internal step of the front end runs. With the sampler's 16-fin pair, 2 ps let the
 # gear integrator collapse its step at the pads at tt during the idle.

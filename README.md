@@ -44,7 +44,9 @@ through neighbouring phases whatever the skew of its wires.
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
 `.ci/run` on a clean clone, 2026-12-21) of commit 313670c, whose circuits, benches and model
-are unchanged since (later commits touch only documents and the reasons on the pending list),
+are unchanged since (later commits touch documents and the reasons on the pending list, and
+move the bench driver's and clocks' settings into one file shared by the lane and the model,
+with the same deck lines),
 unless a row names another run. The
 source of each is the schematic (transistor netlists with estimated wire loads, in ngspice) or
 the model (model/, with parameters from block simulations at the same corner); nothing comes
