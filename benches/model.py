@@ -21,7 +21,7 @@ import model  # noqa: E402
 from benches import pi, sampler  # noqa: E402
 from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
                                    DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
-from benches.lib import framing, mismatch, spice, waves  # noqa: E402
+from benches.lib import framing, mismatch, spice, timeline, waves  # noqa: E402
 from model.bathtub import tail  # noqa: E402
 
 ROOT = spice.ROOT
@@ -58,9 +58,9 @@ NOISE_STEP = 2e-12             # interval of the seeded noise samples, 250 GHz
 NOISE_BEFORE = 10e-12
 NOISE_AFTER = 60e-12
 SCURVE_SEED = "scurve-granite"
-# Three of the pi bench's four mismatch seeds keep the block simulations near 10
-# CPU-minutes a corner; the pi bench runs all four.
-SKEW_SEEDS = pi.SKEW_SEEDS[:3]
+# The interpolators' and clock buffers' mismatch seeds. The model bench is where the skew
+# with mismatch is simulated and printed; the pi bench runs the same seeds only on request.
+SKEW_SEEDS = pi.SKEW_SEEDS
 # Output resistance of rx_buffer (360 ohm load) in front of the sampler route
 BUFFER_OHMS = 360
 
@@ -564,6 +564,7 @@ def characterise(header, netlist, workdir, jobs=2):
         "trim": lambda: sampler.trim_points(header, netlist, workdir / "trim"),
         "sampler": lambda: noise_and_sampler(header, netlist, workdir),
         "pulse": lambda: pulse_response(header, netlist, workdir),
+        "flight": lambda: timeline.channel_flight_ui(header, netlist, workdir),
         "transfer": lambda: transfer(header, netlist, workdir),
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
@@ -584,6 +585,8 @@ def characterise(header, netlist, workdir, jobs=2):
     }
     if "pulse" in results:
         parameters["pulse"] = results["pulse"]
+    if "flight" in results:
+        parameters["flight_ui"] = results["flight"]
     if "transfer" in results:
         parameters["transfer"] = results["transfer"]
     if "sampler" in results:
@@ -593,7 +596,9 @@ def characterise(header, netlist, workdir, jobs=2):
                                       ("delays_ps", "period_ps", "step_max_ps", "inl_deg",
                                        "clock_path_ps")}
     if "skew" in results:
-        parameters["skew"] = {key: results["skew"][key] for key in ("values_ps", "mean_ps", "sigma_ps")}
+        parameters["skew"] = {key: results["skew"][key] for key in
+                              ("values_ps", "mean_ps", "sigma_ps", "seeds", "d180_values_ps",
+                               "d180_mean_ps", "d180_sigma_ps", "d180_worst_ps")}
     if "trim" in results:
         parameters["trim"] = {key: results["trim"][key] for key in
                               ("codes", "offset_mv", "mean_step_mv", "range_mv")}
@@ -613,8 +618,8 @@ def figures(parameters):
     """The bench's printed figures from the parameters of one corner."""
     results = model.analyse(parameters)
     noise = parameters["noise"]
-    height, width = model.pattern_eye(parameters, model.lane.lane_symbols(),
-                                      model.lane.LANE_IDLE_UI, model.lane.LANE_FRAMES)
+    runs = timeline.lane_parts(parameters["flight_ui"])
+    height, width, _ = model.lane.joined_eye(parameters, runs)
     lines = [
         ("timing_margin_ui", results["timing_margin_ui"], 4),
         ("eye_width_ui", results["eye_width_ui"], 4),
@@ -633,8 +638,13 @@ def figures(parameters):
         ("sampler_noise_mv", noise["sampler_rms_v"] * 1e3, 3),
         ("aperture_ui", results["aperture_ui"], 4),
         ("sampling_instant_ps", parameters["aperture"]["instant_s"] * 1e12, 2),
+        ("skew_seeds", len(parameters["skew"]["seeds"]), 0),
+        ("skew_mean_ps", parameters["skew"]["mean_ps"], 3),
         ("skew_sigma_ps", results["skew_sigma_ps"], 3),
         ("skew_worst_ps", results["skew_worst_ps"], 3),
+        ("skew_d180_mean_ps", parameters["skew"]["d180_mean_ps"], 3),
+        ("skew_d180_sigma_ps", parameters["skew"]["d180_sigma_ps"], 3),
+        ("skew_d180_worst_ps", parameters["skew"]["d180_worst_ps"], 3),
         ("clock_path_ps", parameters["interpolator"]["clock_path_ps"], 2),
         ("pulse_main_mv", max(parameters["pulse"]["volts"]) * 1e3, 2),
         ("pulse_asymmetry", parameters["pulse"]["asymmetry"], 4),
@@ -643,7 +653,8 @@ def figures(parameters):
         ("random_jitter_ps", model.margin.RANDOM_JITTER * 1e12, 2),
         ("threshold_offset_mv", model.margin.THRESHOLD_OFFSET * 1e3, 1),
         ("frequency_offset_ppm", model.margin.FREQUENCY_PPM, 0),
-        ("centre_code", model.centre_code(parameters), 0),
+        ("flight_ui", parameters["flight_ui"], 0),
+        ("centre_code", model.centre_code(parameters, runs), 0),
         ("block_cpu_s", parameters["block_cpu_s"], 1),
     ]
     if "trim" in parameters:

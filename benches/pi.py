@@ -152,12 +152,46 @@ def slice_lines(slot, index, pi_cell, clkbuf_cell, loaded=True, demux=(10, 3)):
     return lines
 
 
+PHASE_LOAD = "rx_pi_phase_load"
+# Devices and wire loads of rx_pi that the bench phases see: the select inverters and the
+# phase multiplexers, with the wire loads of their nodes
+PHASE_LOAD_LINES = re.compile(r"^(Nsel_|Nmux_|Cl_sel_|Cl_mux_|Cl_even_b|Cl_odd_b)", re.IGNORECASE)
+
+
+def phase_load_cell(netlist):
+    """The input stage of rx_pi, taken from its own netlist, as the load that a slice not
+    built puts on the bench phases."""
+    text = mismatch.subckt(expanded(netlist), "rx_pi")
+    lines = text.splitlines()
+    head = re.sub(r"^\.subckt\s+rx_pi\b", f".subckt {PHASE_LOAD}", lines[0], flags=re.IGNORECASE)
+    body = [line for line in lines[1:-1] if PHASE_LOAD_LINES.match(line)]
+    if sum(1 for line in body if line.upper().startswith("NMUX_")) != 16:
+        raise BenchError("rx_pi has not the 16 phase multiplexer devices that its load copies")
+    return "\n".join([head] + body + [lines[-1]]) + "\n"
+
+
+def phase_load_lines(slot, index):
+    phases = " ".join(PHASES[index:] + PHASES[:index])
+    code = " ".join(f"pi_t{unit}" for unit in range(pi_code.UNITS))
+    return [f"* {slot.upper()} SLICE'S INPUT STAGE, LOADING THE BENCH PHASES",
+            f"xpi_{slot} {phases} pi_sel_e pi_sel_o {code} pi_out_{slot} vdd_pi 0 {PHASE_LOAD}"]
+
+
 def build_deck(header, netlist, schedule, stop_time, table, cells=None, variants="",
-               loaded=SLICES, max_step=MAX_STEP):
-    """Four slices and clock buffers on one code schedule, the loaded ones with their
-    sampler and demux clock pins."""
+               loaded=SLICES, max_step=MAX_STEP, slices=SLICES):
+    """Slices and clock buffers on one code schedule, the loaded ones with their sampler
+    and demux clock pins.
+
+    A sweep that measures one slice builds that slice whole and, for each of the other
+    three, only the input stage that loads the bench phases (rx_pi's own select inverters
+    and phase multiplexers): the mixers and units of those slices are two thirds of the
+    run's devices and load nothing that the measured slice sees.
+    """
+    if not slices or any(slot not in SLICES for slot in slices) or any(
+            slot not in slices for slot in loaded):
+        raise BenchError("slices must be named, and every loaded slice built")
     cells = cells or {slot: ("rx_pi", "rx_clkbuf") for slot in SLICES}
-    vectors = ["v(ck0)"] + [f"v(ck_{slot})" for slot in SLICES] + ["i(vpi)", "i(vclkbuf)"]
+    vectors = ["v(ck0)"] + [f"v(ck_{slot})" for slot in slices] + ["i(vpi)", "i(vclkbuf)"]
     lines = ["* rx_pi four slices through their clock paths", header.rstrip(),
              spice.wire_params().rstrip(), netlist.rstrip()]
     if variants:
@@ -173,8 +207,13 @@ def build_deck(header, netlist, schedule, stop_time, table, cells=None, variants
               f"Vsamp_n samp_n 0 {{vdd-0.18-{SAMPLER_INPUT / 2}}}"]
     lines += clock_lines() + control_lines(schedule)
     demux = demux_load(DEMUX.read_text())
+    if any(slot not in slices for slot in SLICES):
+        lines.append(phase_load_cell(netlist).rstrip())
     for index, slot in enumerate(SLICES):
-        lines += slice_lines(slot, index, *cells[slot], loaded=slot in loaded, demux=demux)
+        if slot in slices:
+            lines += slice_lines(slot, index, *cells[slot], loaded=slot in loaded, demux=demux)
+        else:
+            lines += phase_load_lines(slot, index)
     lines += [f".tran {TIME_STEP:.3e} {stop_time:.5e} 0 {max_step:.3e}",
               ".save " + " ".join(vectors),
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
@@ -184,11 +223,11 @@ def build_deck(header, netlist, schedule, stop_time, table, cells=None, variants
 
 
 def simulate(header, netlist, workdir, name, schedule, stop_time, cells=None, variants="",
-             loaded=SLICES, max_step=MAX_STEP):
+             loaded=SLICES, max_step=MAX_STEP, slices=SLICES):
     run_dir = Path(workdir) / name
     table = f"{name}.dat"
     deck, vectors = build_deck(header, netlist, schedule, stop_time, table, cells, variants,
-                               loaded, max_step)
+                               loaded, max_step, slices)
     (run_dir / table).unlink(missing_ok=True)
     spice.run(deck, run_dir, name)
     return waves.read_table(run_dir / table, vectors)
@@ -300,7 +339,7 @@ def sweep_part(header, netlist, workdir, name, codes, path, max_step=MAX_STEP):
     warm = [(codes[0] - 1) % pi_code.CODES]
     schedule, expected, ends, stop = sweep_schedule(warm + codes, path)
     time, table = simulate(header, netlist, workdir, name, schedule, stop, loaded=["d0"],
-                           max_step=max_step)
+                           max_step=max_step, slices=["d0"])
     vdd = header_vdd(header)
     level = vdd / 2
     clock, output = table["v(ck0)"], table["v(ck_d0)"]
@@ -348,7 +387,7 @@ def clock_path(header, netlist, workdir, max_step=MAX_STEP):
     """Delay from the ck0 edge to the D0 sampler clock pin at code 0, from a short run."""
     stop = ck0_time(LEAD_PERIODS + 1) + PERIOD / 2
     time, table = simulate(header, netlist, workdir, "path", [(0.0, 0)], stop, loaded=["d0"],
-                           max_step=max_step)
+                           max_step=max_step, slices=["d0"])
     level = header_vdd(header) / 2
     rises = waves.crossings(time, table["v(ck_d0)"], level, rising=True)
     rises = rises[rises > ck0_time(LEAD_PERIODS)]
@@ -385,7 +424,7 @@ def summarise(figures, codes, path, powers=()):
     }
     if powers:
         weights = [count for count, _, _ in powers]
-        result["slices_power_uw"] = sum(w * p for w, p, _ in powers) / sum(weights) * 1e6
+        result["slice_power_uw"] = sum(w * p for w, p, _ in powers) / sum(weights) * 1e6
         result["clkbuf_power_uw"] = sum(w * p for w, _, p in powers) / sum(weights) * 1e6
     raw = [figures[code]["delay"] * 1e12 for code in codes]
     if list(codes) != list(range(pi_code.CODES)):
@@ -539,7 +578,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes side by side")
-    parser.add_argument("--no-skew", action="store_true", help="sweep only")
+    parser.add_argument("--skew", action="store_true",
+                        help="also the data to edge skew with mismatch, which the model bench "
+                             "simulates and prints at every corner")
     args = parser.parse_args()
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pi" / args.corner))
@@ -563,10 +604,10 @@ def main():
         print(f"settle_step_ps = {result['settle_step_ps']:.4f}")
         print(f"edge_rise_ps = {result['edge_rise_ps']:.3f}")
         print(f"edge_fall_ps = {result['edge_fall_ps']:.3f}")
-        print(f"slices_power_uw = {result['slices_power_uw']:.1f}")
+        print(f"slice_power_uw = {result['slice_power_uw']:.1f}")
         print(f"clkbuf_power_uw = {result['clkbuf_power_uw']:.1f}")
         sys.stdout.flush()
-        if not args.no_skew:
+        if args.skew:
             skew = skew_spread(header, netlist, workdir, args.jobs,
                                path=result["clock_path_ps"] * 1e-12)
             print(f"skew_seeds = {len(skew['seeds'])}")

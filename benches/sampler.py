@@ -43,8 +43,11 @@ DEVICE_SIGMA_MV_ONE_FIN = mismatch.PAIR_SIGMA_ONE_FIN / math.sqrt(2) * 1e3
 SEARCH_BITS = 6
 RAW_WINDOW_MV = 32.0
 RAW_STEPS = 4
-TRIM_WINDOW_MV = 3.0
-TRIM_STEPS = 3
+# The two codes either side of the search's crossing are bisected in a window wider than
+# twice the largest trim step: at tt one seed's search ended a code early (a decision at the
+# threshold's edge), and the code after it lay 2.3 mV or more off, beyond a 3 mV window.
+TRIM_WINDOW_MV = 6.0
+TRIM_STEPS = 4
 OTHER_WINDOW_MV = 20.0
 OTHER_STEPS = 5
 GAIN_PROBE_MV = 20.0           # drive used to measure the drive to sampler input gain
@@ -446,8 +449,10 @@ def seed_deck(header, netlist, seed, temps):
         draws += sampler_draws
     lines = [f"* rx sampler offset trim, mismatch seed {seed}", header.rstrip(),
              spice.wire_params().rstrip(), netlist.rstrip()] + cells
-    # rshunt gives the StrongARM and latch nodes a DC path at -40 C
-    lines.append(".option rshunt=1e9 method=gear klu")
+    # rshunt gives the StrongARM and latch nodes a DC path at -40 C. With KLU the
+    # transient's operating point failed at ff and 125 C (seed basalt, node buf_p); the
+    # default sparse solver finds it, and ran that seed in 131 s against 167 s.
+    lines.append(".option rshunt=1e9 method=gear")
     lines += ["* SUPPLY", "Vdd vdd 0 {vdd}"]
     lines += front_lines(f"rx_buffer_{seed}")
     lines.append("* SAMPLER CLOCKS")
@@ -507,16 +512,26 @@ def run_seed(header, netlist, seed, temps, workdir):
     return seed_result(log, vdd), draws
 
 
-def trim_temperatures(position):
-    """Seeds alternate their trim temperature: even positions cold, odd positions hot."""
+def trim_temperatures(position, corner_temp):
+    """Trim temperature and the other extreme for the seed at a position.
+
+    At a hot or a cold corner every seed is trimmed at that corner's temperature, so the
+    hot and the cold corner of one process and supply trim the same draws at opposite
+    extremes; at a corner in between, the seeds alternate, even positions cold.
+    """
+    if corner_temp >= HOT:
+        return (HOT, COLD)
+    if corner_temp <= COLD:
+        return (COLD, HOT)
     return (COLD, HOT) if position % 2 == 0 else (HOT, COLD)
 
 
 def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2):
     netlist = expand(netlist)
+    _, corner_temp = corner_values(header)
     results, draws = {}, []
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
-    futures = {pool.submit(run_seed, header, netlist, seed, trim_temperatures(position), workdir): seed
+    futures = {pool.submit(run_seed, header, netlist, seed, trim_temperatures(position, corner_temp), workdir): seed
                for position, seed in enumerate(seeds)}
     finished = {}
     try:
@@ -539,7 +554,7 @@ def curve_deck(header, netlist, codes):
     """One sampler a code, each from its own DC input at the buffer's output common mode."""
     vdd, _ = corner_values(header)
     lines = ["* rx sampler trim curve, no mismatch", header.rstrip(), spice.wire_params().rstrip(),
-             netlist.rstrip(), ".option rshunt=1e9 method=gear klu", "* SUPPLY", "Vdd vdd 0 {vdd}"]
+             netlist.rstrip(), ".option rshunt=1e9 method=gear", "* SUPPLY", "Vdd vdd 0 {vdd}"]
     lines += front_lines("rx_buffer")
     lines += ["* BUFFER LOAD", "Cload_p samp_p 0 {3.7f*cap_spread}", "Cload_n samp_n 0 {3.7f*cap_spread}"]
     for index, code in enumerate(codes):

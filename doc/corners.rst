@@ -21,7 +21,10 @@ x_ff_cold_slow_rc      ff       0.735    -40 C   1.15        1.10
 Interpolator
 ------------
 
-``python3 benches/pi.py --corner NAME --jobs 1 --no-skew``, run folders build/pi/NAME.
+``python3 benches/pi.py --corner NAME --jobs 1 --no-skew``, run folders build/pi/NAME. These
+runs predate two changes to the bench: its sweep then built all four slices (it now builds
+the measured slice and the other three slices' input stages), and the skew with mismatch now
+runs in the model bench, so the pi bench sweeps alone unless given ``--skew``.
 Every crossing meets the step and INL rows.
 
 =====================  ==============  =========  ==============

@@ -51,8 +51,16 @@ Front end
   after the edge.
 - **Floating drive in the sampler bench.** A drive source floating between the two 50 ohm
   legs made the operating point fail at -40 C. Fix: each side is a grounded source at the
-  termination's centre tap. A transient operating point at ff and 125 C still fails for one
-  seed (basalt); it stands on the pending list.
+  termination's centre tap.
+- **Operating point lost under KLU at ff and 125 C.** The sampler bench stopped at ff_cold:
+  seed basalt's transient found no operating point at 125 C (trouble at buf_p) with KLU.
+  The same deck run with ngspice's default sparse solver finds it at every step, and took
+  131 s against 167 s. Fix: the sampler decks use the default solver.
+- **Residual window narrower than a trim step.** The sampler bench stopped at tt: seed
+  heath's search decided 1 at code 1 with no drive, one bisection later the same code
+  decided 0, so the search ended a code early and the code above it lay 2.3 mV or more off,
+  outside the +-3 mV window in which the two codes beside the crossing are bisected. Fix: a
+  +-6 mV window in four steps, the same 0.75 mV bracket.
 
 Clock path
 ----------
@@ -124,6 +132,18 @@ Model
   full trim curve took 25 to 35 CPU-minutes a corner in the model bench, which the lane
   repeats. Fix: the model takes every fourth interpolator code (the rest on straight lines),
   three skew seeds and eight trim codes; the pi and sampler benches still run every code.
+- **Skew seeds run twice and three slices built for nothing.** The pi bench and the model
+  ran the same interpolator skew seeds at every corner, and each sweep built all four
+  slices to measure one, so a sweep cost 1136 s at tt. Fix: the skew with mismatch runs in
+  the model bench alone (all four seeds), and a sweep builds the measured slice whole and
+  only the input stages of the other three, which load the bench phases as before: five
+  codes at ss_hot moved by 0.06 ps at most in delay and 0.15 ps in high time, and the run
+  took a third of the time.
+- **Model's lane timeline out of date.** The model kept its own copy of the lane's
+  timeline (27 frames in one run, 19 UI of flight) after the lane went to two runs of 14
+  frames and a flight taken from the channel; the code it chose was still within 0.051 UI
+  of the transistor eye centre. Fix: one timeline module for both, the model's flight from
+  the same channel run.
 
 Lane
 ----
@@ -136,6 +156,9 @@ Lane
 - **Last frame lost in the flush.** The channel is 1.14 ns long, so 32 UI of flush after the
   last frame left it inside the channel and the run compared 260 bits. Fix: the run adds 19
   UI for the channel's flight, so the flush counts from the last frame's arrival at the pads.
+- **Eye plot read the flight 20 UI long.** The eye plot took the flight from the flight
+  run's record without taking off the 20 UI of idle before its pulse. Fix: the launch time
+  is a named constant of the timeline that both use.
 - **Flop characterisation with no supply.** signoff's netlist file ends without a newline,
   so the first line of the characterisation deck joined the last .include and the flop ran
   with no supply; the lane stopped in its retiming step at every corner. Fix: the bench

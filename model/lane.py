@@ -6,21 +6,6 @@ from model.pulse import ModelError, compressed, linearised, transfer_of, wavefor
 
 FRAME_BITS = framing.FRAME_BITS
 
-# Lane timeline, as the lane bench sends it
-LANE_IDLE_UI = 40
-LANE_FRAMES = 27
-LANE_FLUSH_UI = 32
-LANE_FLIGHT_UI = 19
-
-
-def lane_symbols(idle_ui=LANE_IDLE_UI, frame_count=LANE_FRAMES, flush_ui=LANE_FLUSH_UI):
-    """Idle, then framed PRBS7 from LANE_SEED running on through the flush and flight."""
-    total_ui = idle_ui + frame_count * FRAME_BITS + flush_ui + LANE_FLIGHT_UI
-    sent_frames = -(-(total_ui - idle_ui) // FRAME_BITS)
-    serial, _ = framing.frames(sent_frames)
-    symbols = [0] * idle_ui + [1 if bit else -1 for bit in serial]
-    return symbols[:total_ui]
-
 
 def pattern_record(parameters, symbols, idle_ui, frame_count):
     """Model waveform at the sampler input with the lane's slots and bits."""
@@ -50,22 +35,41 @@ def pattern_eye(parameters, symbols, idle_ui, frame_count):
     return height, width
 
 
-def eye_centre(parameters, symbols, idle_ui, frame_count):
-    """Time of the eye's best phase after the start of the first compared slot's symbol,
-    as the lane measures it (flight delay plus best phase)."""
-    time, wave, bits, slots = pattern_record(parameters, symbols, idle_ui, frame_count)
-    _, _, phase = eye(time, wave, bits, slots, parameters["ui_s"])
-    return slots[0] - idle_ui * parameters["ui_s"] + phase
+def joined_eye(parameters, runs):
+    """(height in V, width in UI, centre in s) of the model's eye over the compared frames
+    of several runs, each a dict of symbols, idle_ui and frames.
+
+    The runs are laid end to end with a gap, as the lane joins its transistor runs, and
+    the centre is the flight delay plus the best phase from the start of a slot at the
+    driver.
+    """
+    if not runs:
+        raise ModelError("no runs to take the eye of")
+    ui = parameters["ui_s"]
+    times, waves_, slots, bits, delays = [], [], [], [], []
+    offset = 0.0
+    for run in runs:
+        time, wave, sent, slot = pattern_record(parameters, run["symbols"], run["idle_ui"],
+                                                run["frames"])
+        times.append(np.asarray(time) + offset)
+        waves_.append(np.asarray(wave))
+        slots.append(np.asarray(slot) + offset)
+        bits += list(sent)
+        delays.append(slot[0] - run["idle_ui"] * ui)
+        offset += time[-1] + 10 * ui
+    height, width, phase = eye(np.concatenate(times), np.concatenate(waves_), bits,
+                               np.concatenate(slots), ui)
+    return height, width, float(np.mean(delays)) + phase
 
 
-def code_offsets(parameters):
+def code_offsets(parameters, runs):
     """Eye centre less the D0 clock edge at the sampler pin, in UI wrapped to +-0.5, for
     each of the 64 codes, through the measured code to delay curve.
 
     D0 and D180 sample alternate bits, so the distance is taken modulo one UI.
     """
     ui = parameters["ui_s"]
-    centre = eye_centre(parameters, lane_symbols(), LANE_IDLE_UI, LANE_FRAMES)
+    _, _, centre = joined_eye(parameters, runs)
     delays = np.asarray(parameters["interpolator"]["delays_ps"], dtype=float) * 1e-12
     if delays.size != 64 or not np.all(np.isfinite(delays)):
         raise ModelError("the interpolator curve needs 64 finite delays")
@@ -73,7 +77,7 @@ def code_offsets(parameters):
     return ((centre - edges) / ui + 0.5) % 1.0 - 0.5
 
 
-def centre_code(parameters):
-    """Interpolator code (0 to 31) that puts the D0 clock edge nearest the eye centre;
-    codes c and c + 32 are the same."""
-    return int(np.argmin(np.abs(code_offsets(parameters)))) % 32
+def centre_code(parameters, runs):
+    """Interpolator code (0 to 31) that puts the D0 clock edge nearest the eye centre of
+    the lane's runs; codes c and c + 32 are the same."""
+    return int(np.argmin(np.abs(code_offsets(parameters, runs)))) % 32

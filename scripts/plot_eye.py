@@ -15,13 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import lane  # noqa: E402
-from benches.lib import framing, waves  # noqa: E402
+from benches.lib import framing, timeline, waves  # noqa: E402
 
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     folder = ROOT / "build" / "lane" / corner
-    flight_ui = lane.flight_from_response(*np.loadtxt(folder / "flight" / "flight.dat").T[:2])
+    flight = np.loadtxt(folder / "flight" / "flight.dat")
+    flight_ui = timeline.flight_from_response(flight[:, 0] - timeline.FLIGHT_LAUNCH_UI * framing.UI,
+                                              flight[:, 1])
     vectors = lane.saved_vectors([])
     os.environ.setdefault("SIGNOFF_VDD", "0.7")
     records = []

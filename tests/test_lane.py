@@ -3,7 +3,7 @@ import unittest
 import numpy as np
 
 from benches import lane
-from benches.lib import framing
+from benches.lib import framing, timeline
 
 VDD = 0.7
 BEAT = 500e-12
@@ -112,8 +112,8 @@ class LaneLatencyAndSkew(unittest.TestCase):
 
 class LaneParts(unittest.TestCase):
     def test_second_part_carries_on_the_sequence(self):
-        _, serial, payload, _ = lane.symbols_for(40, 14, 32, 23, first_frame=0)
-        _, later_serial, later_payload, total = lane.symbols_for(40, 14, 32, 23, first_frame=14)
+        _, serial, payload, _ = timeline.symbols_for(40, 14, 32, 23, first_frame=0)
+        _, later_serial, later_payload, total = timeline.symbols_for(40, 14, 32, 23, first_frame=14)
         whole_serial, whole_payload = framing.frames(40)
         self.assertEqual(later_payload[:140], whole_payload[140:280])
         self.assertEqual(later_serial[:168], whole_serial[168:336])
@@ -128,17 +128,17 @@ class LaneParts(unittest.TestCase):
             response = np.where(time < peak_at, np.exp((time - peak_at) / 20e-12),
                                 np.exp(-(time - peak_at) / 40e-12))
             expected = peak_at + 40e-12 * np.log(1 / 0.05)
-            self.assertEqual(lane.flight_from_response(time, response),
+            self.assertEqual(timeline.flight_from_response(time, response),
                              int(np.ceil(expected / ui)))
 
     def test_flight_refuses_garbled_or_unsettled_records(self):
         time = np.arange(0, 1e-9, 1e-12)
         with self.assertRaises(ValueError):
-            lane.flight_from_response(time, np.full(time.size, np.nan))
+            timeline.flight_from_response(time, np.full(time.size, np.nan))
         with self.assertRaises(ValueError):
-            lane.flight_from_response(time, time / time[-1])
+            timeline.flight_from_response(time, time / time[-1])
         with self.assertRaises(ValueError):
-            lane.flight_from_response(time[:5], np.ones(4))
+            timeline.flight_from_response(time[:5], np.ones(4))
 
     def eye_record(self, amplitude, delay):
         ui = framing.UI

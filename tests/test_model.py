@@ -7,7 +7,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from benches.lib import framing  # noqa: E402
+from benches.lib import framing, timeline  # noqa: E402
 from model import bathtub, cdr, lane, margin, peak  # noqa: E402
 from model.pulse import ModelError, Transfer, cursors, linearised, waveform  # noqa: E402
 
@@ -65,7 +65,7 @@ class SinglePole(unittest.TestCase):
     def test_pattern_eye_of_the_pole(self):
         volts = single_pole_pulse(self.amplitude, self.tau, length_ui=40)
         parameters = {"ui_s": UI, "pulse": {"step_s": STEP, "volts": list(volts)}}
-        symbols = lane.lane_symbols(8, 20, 8)
+        symbols = timeline.symbols_for(8, 20, 8, 19)[0]
         height, width = lane.pattern_eye(parameters, symbols, 8, 20)
         # PRBS7 in frames holds the isolated bit after a long run, the worst case here
         self.assertAlmostEqual(height, 2 * self.amplitude * (1 - 2 * self.decay), delta=0.01)
@@ -87,7 +87,7 @@ class SinglePole(unittest.TestCase):
     def test_idle_in_compared_frames_fails(self):
         volts = single_pole_pulse(self.amplitude, self.tau)
         parameters = {"ui_s": UI, "pulse": {"step_s": STEP, "volts": list(volts)}}
-        symbols = lane.lane_symbols(8, 20, 8)
+        symbols = timeline.symbols_for(8, 20, 8, 19)[0]
         with self.assertRaises(ModelError):
             lane.pattern_eye(parameters, symbols, 4, 20)
 
@@ -230,16 +230,17 @@ class CentreCode(unittest.TestCase):
         volts = single_pole_pulse(0.2, 0.5 * UI, length_ui=40)
         parameters = {"ui_s": UI, "pulse": {"step_s": STEP, "volts": list(volts)},
                       "clock": {"ck0_edge_s": 16.7e-12}}
-        centre = lane.eye_centre(parameters, lane.lane_symbols(), lane.LANE_IDLE_UI, lane.LANE_FRAMES)
+        runs = timeline.lane_parts(23)
+        centre = lane.joined_eye(parameters, runs)[2]
         step = 125e-12 / 64
         for target, turns in ((10, 0), (42, 3), (29, -2)):
             delays = [(centre - 16.7e-12 + (code - target) * step + turns * UI) * 1e12
                       for code in range(64)]
             parameters["interpolator"] = {"delays_ps": delays}
-            offsets = lane.code_offsets(parameters)
+            offsets = lane.code_offsets(parameters, runs)
             self.assertAlmostEqual(offsets[target], 0.0, places=6)
             self.assertAlmostEqual(abs(offsets[(target + 16) % 64]), 0.5, places=6)
-            self.assertEqual(lane.centre_code(parameters), target % 32)
+            self.assertEqual(lane.centre_code(parameters, runs), target % 32)
 
     def test_short_curve_fails(self):
         volts = single_pole_pulse(0.2, 0.5 * UI, length_ui=40)
@@ -247,7 +248,23 @@ class CentreCode(unittest.TestCase):
                       "clock": {"ck0_edge_s": 16.7e-12},
                       "interpolator": {"delays_ps": [100.0] * 32}}
         with self.assertRaises(ModelError):
-            lane.centre_code(parameters)
+            lane.centre_code(parameters, timeline.lane_parts(23))
+
+    def test_joined_runs_give_the_eye_of_each_and_its_centre(self):
+        volts = single_pole_pulse(0.2, 0.5 * UI, length_ui=40)
+        parameters = {"ui_s": UI, "pulse": {"step_s": STEP, "volts": list(volts)}}
+        runs = timeline.lane_parts(23)
+        self.assertEqual([run["frames"] for run in runs], [14, 14])
+        self.assertNotEqual(runs[0]["symbols"], runs[1]["symbols"])
+        height, width, centre = lane.joined_eye(parameters, runs)
+        first = lane.joined_eye(parameters, runs[:1])
+        self.assertLessEqual(height, first[0] + 1e-12)
+        self.assertAlmostEqual(centre, first[2], delta=0.02 * UI)
+        # a single pole's eye opens widest a little after its peak, inside the first UI
+        self.assertGreater(centre, 0.0)
+        self.assertLess(centre, 1.5 * UI)
+        with self.assertRaises(ModelError):
+            lane.joined_eye(parameters, [])
 
 
 class Pattern(unittest.TestCase):

@@ -1,4 +1,5 @@
 import math
+import re
 import unittest
 
 import numpy as np
@@ -174,7 +175,7 @@ class DelayTest(unittest.TestCase):
         self.assertAlmostEqual(result["duty_max"], 64.0 / 125.0)
         self.assertTrue(math.isnan(result["settle_step_ps"]))
         self.assertAlmostEqual(result["edge_fall_ps"], 15.63)
-        self.assertAlmostEqual(result["slices_power_uw"], 410.0)
+        self.assertAlmostEqual(result["slice_power_uw"], 410.0)
         self.assertAlmostEqual(result["clkbuf_power_uw"], 155.0)
 
     def test_summary_needs_every_code(self):
@@ -268,6 +269,59 @@ class SkewTest(unittest.TestCase):
             pi.spread([1.0])
         with self.assertRaises(pi.BenchError):
             pi.spread([1.0, math.nan])
+
+
+def fake_pi():
+    """An rx_pi of the project's shape: select inverters, 16 multiplexer devices, units."""
+    lines = [".subckt rx_pi ph_a ph_b ph_c ph_d sel_e sel_o "
+             + " ".join(f"t{unit}" for unit in range(16)) + " clk_out vdd vss",
+             "Nsel_e_n sel_e_b sel_e vss vss nmos_lvt l=21n nfin=1 $ static select"]
+    for phase in "acbd":
+        for part in ("pi", "pe", "ne", "ni"):
+            lines.append(f"Nmux_{phase}_{part} x y z w nmos_lvt l=21n nfin=3 $ mux")
+    lines += ["Cl_mux_a_ps mux_a_ps vss {0.15f*cap_spread}",
+              "Cl_even_b even_b vss {0.15f*cap_spread}",
+              "Nu0e_pi u0e_ps even_b vdd vdd pmos_lvt l=21n nfin=1 $ unit",
+              "Cmix mix vss {12f*cap_spread}", ".ends rx_pi"]
+    return "\n".join(lines) + "\n"
+
+
+class DeckTest(unittest.TestCase):
+
+    HEADER = "* tt\n.param vdd=0.7\n"
+
+    def test_a_sweep_builds_its_measured_slice_whole_and_the_others_inputs(self):
+        deck, vectors = pi.build_deck(self.HEADER, fake_pi(), [(0.0, 0)], 1e-9, "t.dat",
+                                      loaded=["d0"], slices=["d0"])
+        self.assertIn("xpi_d0 ck0 ck90 ck180 ck270 ", deck)
+        self.assertIn("xsampler_d0 ", deck)
+        self.assertIn("xpi_e90 ck90 ck180 ck270 ck0 ", deck)
+        for slot in ("e90", "d180", "e270"):
+            self.assertRegex(deck, rf"xpi_{slot} .* rx_pi_phase_load\n")
+            self.assertNotIn(f"xclkbuf_{slot} ", deck)
+            self.assertNotIn(f"v(ck_{slot})", vectors)
+        load = pi.phase_load_cell(fake_pi())
+        self.assertEqual(load.count("\nNmux_"), 16)
+        self.assertIn("Nsel_e_n", load)
+        self.assertIn("Cl_even_b", load)
+        self.assertNotIn("Nu0e_pi", load)
+        self.assertNotIn("Cmix", load)
+        whole, _ = pi.build_deck(self.HEADER, fake_pi(), [(0.0, 0)], 1e-9, "t.dat", loaded=["d0"])
+        self.assertEqual(len(re.findall(r"^xpi_\w+ .* rx_pi$", whole, re.MULTILINE)), 4)
+        self.assertNotIn("rx_pi_phase_load", whole)
+        self.assertEqual(whole.count(" rx_sampler\n"), 1)
+
+    def test_an_input_stage_short_of_devices_fails(self):
+        short = fake_pi().replace("Nmux_d_ni x y z w nmos_lvt l=21n nfin=3 $ mux\n", "")
+        with self.assertRaises(pi.BenchError):
+            pi.phase_load_cell(short)
+
+    def test_a_loaded_slice_that_is_not_built_fails(self):
+        with self.assertRaises(pi.BenchError):
+            pi.build_deck(self.HEADER, fake_pi(), [(0.0, 0)], 1e-9, "t.dat", loaded=["e90"],
+                          slices=["d0"])
+        with self.assertRaises(pi.BenchError):
+            pi.build_deck(self.HEADER, fake_pi(), [(0.0, 0)], 1e-9, "t.dat", slices=[])
 
 
 class MismatchTest(unittest.TestCase):

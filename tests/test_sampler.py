@@ -221,6 +221,15 @@ class SeedLog(unittest.TestCase):
             self.assertAlmostEqual(result["other"][name] - result["trim"][name], 2.5, delta=0.75)
             self.assertAlmostEqual(result["raw"][name], raws[index] + 0.7, delta=2.0)
 
+    def test_a_large_step_beside_the_crossing_is_bisected_whole(self):
+        # a 5 mV step leaves the code above the crossing up to 5 mV off
+        raws = [0.3, -2.2, 1.9, 4.6]
+        log, chosen = seed_log(raws, 5.0, drift=0.0)
+        result = sampler.seed_result(log, VDD)
+        for index, name in enumerate(sampler.NAMES):
+            self.assertEqual(result["code"][name], sampler.code_of(chosen[index]))
+            self.assertLessEqual(abs(result["trim"][name]), 2.5 + 0.4)
+
     def test_garbled_or_missing_lines_fail(self):
         log, _ = seed_log([1.0, 2.0, 3.0, 4.0], 1.4, drift=0.0)
         with self.assertRaises(sampler.MeasurementError):
@@ -267,9 +276,14 @@ Nin_n int_n in_n tail vss nmos_lvt l=21n nfin=16 $ 16 fins
         with self.assertRaises(sampler.MeasurementError):
             sampler.seed_deck("* nothing\n", self.NETLIST, "amber", (-40, 125))
 
-    def test_seeds_alternate_their_trim_temperature(self):
-        self.assertEqual(sampler.trim_temperatures(0), (-40, 125))
-        self.assertEqual(sampler.trim_temperatures(1), (125, -40))
+    def test_seeds_alternate_their_trim_temperature_between_extremes(self):
+        self.assertEqual(sampler.trim_temperatures(0, 25), (-40, 125))
+        self.assertEqual(sampler.trim_temperatures(1, 25), (125, -40))
+
+    def test_a_hot_or_cold_corner_trims_every_seed_at_its_own_temperature(self):
+        for position in (0, 1):
+            self.assertEqual(sampler.trim_temperatures(position, 125), (125, -40))
+            self.assertEqual(sampler.trim_temperatures(position, -40), (-40, 125))
 
 
 if __name__ == "__main__":

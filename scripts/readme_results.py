@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""The README's tables of results, written from the logs of one signoff run.
+
+    python3 scripts/readme_results.py [SPEC_FOLDER] [--write README.md]
+
+SPEC_FOLDER is the run's build/signoff/rx/spec (the default). Each table's cells are the
+figures that the benches printed at each corner; a bench folder without a log reads
+"not run", and a log without the figure "stopped" (the bench exited before printing it).
+With --write, the text between each pair of markers
+
+    <!-- generated: NAME -->
+    <!-- end generated -->
+
+in the README is replaced by the table NAME; a marker without its table, or a table without
+its markers, fails.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s+=\s+([-+0-9.eE]+)$")
+
+# (label, limit, bench, figure, format, source)
+LANE = [
+    ("PRBS7 payload and edge errors", "0", "lane", "errors", "{:.0f}", "schematic"),
+    ("Payload bits compared", "254 or more", "lane", "bits", "{:.0f}", "schematic"),
+    ("Eye height at the sampler input (mVppd)", "50 or more at ss", "lane", "eye_height_mv", "{:.0f}", "schematic"),
+    ("Eye width at the sampler input (UI)", "0.45 or more at ss", "lane", "eye_width_ui", "{:.3f}", "schematic"),
+    ("Model eye for the same pattern (mVppd)", "", "lane", "model_eye_height_mv", "{:.0f}", "model"),
+    ("Model eye width for the same pattern (UI)", "", "lane", "model_eye_width_ui", "{:.3f}", "model"),
+    ("Model against transistors, height (%)", "20 or less", "lane", "model_height_error_pct", "{:.1f}", "model and schematic"),
+    ("Model against transistors, width (%)", "20 or less", "lane", "model_width_error_pct", "{:.1f}", "model and schematic"),
+    ("Receive energy (pJ/bit)", "0.8 or less at tt (stretch 0.6)", "lane", "energy_pj_per_bit", "{:.3f}", "schematic"),
+    ("Pad to beat launch, analog part of the latency (ns)", "7.5 with the logic", "lane", "latency_analog_ns", "{:.3f}", "schematic"),
+    ("Worst static retiming setup slack in rx_demux (ps)", "", "lane", "retiming_setup_slack_ps", "{:.1f}", "schematic"),
+    ("Worst static retiming hold slack in rx_demux (ps)", "", "lane", "retiming_hold_slack_ps", "{:.1f}", "schematic"),
+    ("D0 to D180 clock skew (ps)", "", "lane", "skew_d0_d180_ps", "{:.2f}", "schematic"),
+    ("Interpolator code from the model", "", "lane", "pi_code", "{:.0f}", "model"),
+    ("D0 sampling point from the transistor eye centre (UI)", "", "lane", "sampling_offset_ui", "{:.3f}", "schematic"),
+    ("Channel flight to the pads (UI)", "", "lane", "flight_ui", "{:.0f}", "schematic"),
+]
+BLOCKS = [
+    ("Interpolator largest step (ps)", "4 or less", "pi", "step_max_ps", "{:.2f}", "pi, schematic"),
+    ("Interpolator INL (deg)", "15 or less", "pi", "inl_deg", "{:.2f}", "pi, schematic"),
+    ("Interpolator duty cycle, lowest (share of the period)", "0.45 (design target)", "pi", "duty_min", "{:.3f}", "pi, schematic"),
+    ("Data to edge clock skew with mismatch, sigma (ps)", "1.5 (budget line)", "model", "skew_sigma_ps", "{:.2f}", "model's block simulations, schematic, 4 seeds"),
+    ("Data to edge clock skew with mismatch, worst seed (ps)", "", "model", "skew_worst_ps", "{:.2f}", "model's block simulations, schematic, 4 seeds"),
+    ("Interpolator edges lost under skewed code changes", "0 (project row)", "pi_glitch", "lost_edges", "{:.0f}", "pi_glitch deck, schematic"),
+    ("Residual sampler offset, worst of seeds, samplers and temperatures (mV)", "12 or less", "sampler", "offset_residual_mv", "{:.2f}", "sampler, schematic"),
+    ("Residual at the trim temperature alone (mV)", "4 (design target)", "sampler", "offset_residual_trim_temp_mv", "{:.2f}", "sampler, schematic"),
+    ("Seeds", "16 or more", "sampler", "seeds", "{:.0f}", "sampler"),
+    ("One-fin pair sigma from the draws (mV)", "15 or more", "sampler", "pair_sigma_mv", "{:.3f}", "sampler"),
+    ("Raw offset sigma before trim (mV)", "", "sampler", "raw_offset_sigma_mv", "{:.2f}", "sampler, schematic"),
+    ("Retiming setup slack with the code moving (ps)", "10 or more (project row)", "retiming", "setup_slack_ps", "{:.1f}", "retiming, schematic"),
+    ("Retiming hold slack with the code moving (ps)", "10 or more (project row)", "retiming", "hold_slack_ps", "{:.1f}", "retiming, schematic"),
+    ("Timing margin at 1e-12, 300 ppm (UI)", "0.15 or more", "model", "timing_margin_ui", "{:.3f}", "model"),
+    ("Eye width at 1e-12, 12 mV threshold offset (UI)", "", "model", "eye_width_ui", "{:.3f}", "model"),
+    ("Eye height at 1e-12 (mV)", "", "model", "eye_height_mv", "{:.0f}", "model"),
+    ("CDR wander, peak to peak (UI)", "", "model", "wander_pp_ui", "{:.3f}", "model"),
+    ("Noise, buffer and sampler (mV rms)", "", "model", "noise_rms_mv", "{:.2f}", "model from .noise and S-curve"),
+    ("Block simulations of the model (CPU-s)", "600 (plan)", "model", "block_cpu_s", "{:.0f}", "model bench"),
+]
+TIMED = ["lane", "model", "pi", "sampler", "retiming", "pi_glitch"]
+
+
+class ResultsError(RuntimeError):
+    pass
+
+
+def bench_log(spec, bench, corner):
+    folder = Path(spec) / bench / corner
+    for name in ("command.log", "run.log"):
+        if (folder / name).exists():
+            return folder / name
+    return None
+
+
+def figures(spec, bench, corner):
+    """Figures printed as 'name = number' in a bench's log at a corner, or None."""
+    log = bench_log(spec, bench, corner)
+    if log is None:
+        return None
+    values = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def cell(spec, bench, corner, name, fmt):
+    values = figures(spec, bench, corner)
+    if values is None:
+        return "not run"
+    if name not in values:
+        return "stopped"
+    return fmt.format(values[name])
+
+
+def table(spec, rows, head="Source"):
+    lines = [f"| Figure | Limit | {' | '.join(CORNERS)} | {head} |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for label, limit, bench, name, fmt, source in rows:
+        cells = [cell(spec, bench, corner, name, fmt) for corner in CORNERS]
+        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + f" | {source} |")
+    return "\n".join(lines)
+
+
+def minutes(spec, bench, corner):
+    """Minutes from a bench's command line being written to its log's last write."""
+    log = bench_log(spec, bench, corner)
+    if log is None or not Path(f"{log}.cmd").exists():
+        return "not run"
+    return f"{(log.stat().st_mtime - Path(f'{log}.cmd').stat().st_mtime) / 60:.0f}"
+
+
+def time_table(spec):
+    lines = [f"| Bench | {' | '.join(CORNERS)} |", "|---|" + "---|" * len(CORNERS)]
+    for bench in TIMED:
+        lines.append(f"| {bench} | " + " | ".join(minutes(spec, bench, c) for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def tables(spec):
+    if not Path(spec).is_dir():
+        raise ResultsError(f"no signoff run in {spec}")
+    channel = figures(spec, "channel", "tt")
+    if not channel or "loss_db" not in channel:
+        raise ResultsError("the run has no channel loss at tt")
+    return {"lane": table(spec, LANE),
+            "blocks": table(spec, BLOCKS, "Bench, source"),
+            "time": time_table(spec),
+            "channel": "\n".join(["| Figure | Limit | tt | Bench |", "|---|---|---|---|",
+                                   f"| Channel differential loss at 8 GHz, pads excluded (dB) | "
+                                   f"7.9 to 8.1 | {channel['loss_db']:.3f} | channel deck |"])}
+
+
+def replaced(text, generated):
+    """README text with each generated block replaced."""
+    found = re.findall(r"<!-- generated: (\w+) -->", text)
+    if sorted(found) != sorted(generated) or len(set(found)) != len(found):
+        raise ResultsError(f"markers {found} do not match the tables {sorted(generated)}")
+    for name, body in generated.items():
+        pattern = re.compile(rf"(<!-- generated: {name} -->\n).*?(<!-- end generated -->)", re.DOTALL)
+        if not pattern.search(text):
+            raise ResultsError(f"no end marker after the {name} marker")
+        text = pattern.sub(lambda match: match.group(1) + body + "\n" + match.group(2), text, count=1)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("spec", nargs="?", default=str(ROOT / "build" / "signoff" / "rx" / "spec"))
+    parser.add_argument("--write", help="README to rewrite between its markers")
+    args = parser.parse_args(argv)
+    generated = tables(args.spec)
+    if args.write:
+        path = Path(args.write)
+        path.write_text(replaced(path.read_text(), generated))
+    else:
+        for name, body in generated.items():
+            print(f"{name}:\n{body}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ResultsError as error:
+        print(f"readme results: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import readme_results  # noqa: E402
+
+
+def spec_tree(root):
+    (root / "channel" / "tt").mkdir(parents=True)
+    (root / "channel" / "tt" / "run.log").write_text("loss_db = 8.0063\n")
+    (root / "lane" / "tt").mkdir(parents=True)
+    (root / "lane" / "tt" / "command.log").write_text("lane0 run at tt: started\nerrors = 0\nbits = 280\n"
+                                                       "eye_height_mv = 261.11\n")
+    (root / "lane" / "ss_hot").mkdir(parents=True)
+    (root / "lane" / "ss_hot" / "command.log").write_text("Traceback: stopped early\n")
+
+
+class Tables(unittest.TestCase):
+
+    def test_cells_read_not_run_and_stopped(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec_tree(Path(folder))
+            generated = readme_results.tables(folder)
+        row = next(line for line in generated["lane"].splitlines() if line.startswith("| Eye height"))
+        self.assertEqual(row.split(" | ")[2:6], ["261", "stopped", "not run", "not run"])
+        self.assertIn("| Payload bits compared | 254 or more | 280 | stopped |", generated["lane"])
+        self.assertIn("| 7.9 to 8.1 | 8.006 | channel deck |", generated["channel"])
+
+    def test_a_run_without_the_channel_or_a_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(readme_results.ResultsError):
+                readme_results.tables(folder)
+            with self.assertRaises(readme_results.ResultsError):
+                readme_results.tables(str(Path(folder) / "nokit"))
+
+    def test_markers_are_filled_and_a_missing_one_fails(self):
+        text = ("intro\n<!-- generated: lane -->\nold\n<!-- end generated -->\nmiddle\n"
+                "<!-- generated: time -->\n<!-- end generated -->\nend\n")
+        out = readme_results.replaced(text, {"lane": "LANE", "time": "TIME"})
+        self.assertEqual(out, "intro\n<!-- generated: lane -->\nLANE\n<!-- end generated -->\nmiddle\n"
+                              "<!-- generated: time -->\nTIME\n<!-- end generated -->\nend\n")
+        with self.assertRaises(readme_results.ResultsError):
+            readme_results.replaced(text, {"lane": "LANE"})
+        with self.assertRaises(readme_results.ResultsError):
+            readme_results.replaced(text.replace("<!-- end generated -->\nend", "end"),
+                                    {"lane": "LANE", "time": "TIME"})
+
+
+if __name__ == "__main__":
+    unittest.main()
