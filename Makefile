@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots blocks crossed clean
+.PHONY: lane test setup unit signoff plots blocks readme clean
 
 # SET-UP
 setup:
@@ -45,6 +45,10 @@ plots: setup
 	  if [ -f build/lane/$$corner/lane0/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner; \
 	  else echo "no lane run at $$corner (make lane CORNER=$$corner), so no eye plot"; fi; \
 	done
+
+# README TABLES FROM THE LAST SIGNOFF RUN
+readme:
+	$(PYTHON) scripts/readme_results.py build/signoff/rx/spec --write README.md
 
 clean:
 	rm -rf build

@@ -239,8 +239,8 @@ Review of the plan for the logic and the model
    * - T5
      - The data to edge clock skew with mismatch had no bench behind its 1.5 ps line.
      - minor
-     - The pi bench draws threshold mismatch on every device of the four slices and clock buffers from four named seeds and measures the data to edge skew at a mid-quadrant code and at a quadrant boundary; the model takes three of the seeds.
-     - pi bench (skew_sigma_ps): 1.06 ps at tt and 2.22 ps at ss_hot, where the 1.5 ps line of the budget is not met (pending list); model bench takes the worst seed into the margin
+     - The model's block simulations draw threshold mismatch on every device of the four slices and clock buffers from four named seeds and measure the data to edge skew at a mid-quadrant code and at a quadrant boundary.
+     - model bench (skew_sigma_ps, skew_worst_ps) at every corner in CI; the 1.5 ps line of the budget is not met at ss_hot (pending list), and the margin takes the worst seed
    * - T6
      - The model's threshold was its own calibration's, while the residual across
        temperature can reach about 10 mV, so the margin could not see that loss.

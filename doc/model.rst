@@ -117,9 +117,10 @@ closes the loop.
 
 The loop balances early and late votes, so the edge clock settles on the median crossing
 and the data clock sits half a UI from it. The data to edge clock error is the E90 clock
-edge less the D0 edge less a quarter period, from three of the pi bench's mismatch seeds
-(amber, basalt, cedar) at codes 8 and 16; a late edge clock puts the data clock early by the
-same amount. The extremes of the recovered data phase are
+edge less the D0 edge less a quarter period, from four mismatch seeds of the interpolators
+and clock buffers (amber, basalt, cedar, dune) at codes 8 and 16; a late edge clock puts the
+data clock early by the same amount. These runs are the only skew runs with mismatch in the
+project; the model bench prints their spread. The extremes of the recovered data phase are
 
 .. math::
 
@@ -136,10 +137,13 @@ where t_L and t_R are the bathtub walls at 1e-12.
 Centre code for the lane
 ------------------------
 
-``centre_code(parameters)`` gives the interpolator code (0 to 31) that puts the D0 clock
-edge at the sampler pin nearest the centre of the model's eye for the lane's pattern, in the
-lane's time base. The eye centre is the best phase of the lane's own eye() on the model
-waveform, plus the flight delay that the lane finds by correlation. The D0 edge of code c is
+``centre_code(parameters, runs)`` gives the interpolator code (0 to 31) that puts the D0
+clock edge at the sampler pin nearest the centre of the model's eye for the lane's pattern, in
+the lane's time base. The runs are the lane's own (benches/lib/timeline.py: two runs of 40 UI
+of idle, 14 frames, 32 UI of flush and the channel's flight, which the model's block
+simulations take from the same channel run as the lane). Their eyes are joined as the lane
+joins its transistor runs, and the eye centre is the best phase of the lane's own eye() on
+the model waveform, plus the mean flight delay that the lane finds by correlation. The D0 edge of code c is
 the ck0 source's mid-rail time (16.7 ps) plus the interpolator sweep's delay of code c,
 which runs from the ck0 node to the D0 sampler pin; the few tenths of a picosecond of RC
 between the ck0 source and its node are left out. The distance is taken modulo one UI,
@@ -174,7 +178,7 @@ Parameters
        between on straight lines (the pi bench runs every code)
      - pi_sweep
    * - Data to edge clock error
-     - ``pi.skew_spread()`` of the pi bench, three mismatch seeds, codes 8 and 16
+     - ``pi.skew_spread()``, four mismatch seeds, codes 8 and 16
      - pi_skew
    * - Trim mean step and range (printed, not used in the margin)
      - ``sampler.trim_points()``: eight codes across the range (the sampler bench runs
@@ -317,7 +321,10 @@ simulations took 25 to 33 CPU-minutes a corner (the runs of the table above) aga
 10 that the plan allows. About 3.5 of them are the model bench's own runs (pulse about
 100 s, S-curve 75 s, aperture 60 s, noise and transfer a few seconds). The rest were the
 interpolator sweep (about 9 minutes), the skew seeds (about 6) and the trim curve (about 7).
-The model now takes every fourth code of the interpolator, three seeds and eight trim codes.
+The model then took every fourth code of the interpolator, three seeds and eight trim codes.
+Since each interpolator sweep has built the measured slice whole and only the input stages
+of the other three, the model takes all four skew seeds, and the pi bench no longer runs
+them.
 At ss_hot the coarse curve gave an INL of 9.36 deg and a clock path of 114.66 ps against
 9.24 deg and 114.7 ps from every code (a one-off run of ``pi.code_curve()`` beside the pi
 bench's run in build/pi/ss_hot).
@@ -325,8 +332,8 @@ bench's run in build/pi/ss_hot).
 Agreement with the transistors
 ------------------------------
 
-The lane pattern (40 UI of idle, 27 frames of framed PRBS7 from LANE_SEED, flush and flight)
-was run through the transistor front end alone at tt, with the same driver, channel,
+The lane pattern of that time (40 UI of idle, 27 frames of framed PRBS7 from LANE_SEED,
+flush and flight) was run through the transistor front end alone at tt, with the same driver, channel,
 termination, buffer, routes and four clocked samplers as the pulse run (run folder
 build/model/check_tt/prbs, 12-fin sampler pair). Its eye at the sampler input, by the lane's
 eye(), is 278 mV and 0.725 UI. The model with the same corner's parameters gave 297 mV and
