@@ -83,7 +83,17 @@ What failed
   idle buffer's common mode has not settled (0.66 V against about 0.52 V elsewhere), so the
   first captures there were made at a common mode near vdd. The slacks above at those two
   crossings are therefore not those of the real input. This is listed on the pending list.
-- The sampler bench's transient operating point fails at ff and 125 C for one mismatch seed
-  (basalt) in its measurement at the other temperature, so the sampler bench does not run
-  at ff_cold; listed on the pending list.
+- The sampler bench's transient operating point failed at ff and 125 C for one mismatch seed
+  (basalt) in its measurement at the other temperature, so the sampler bench did not run at
+  ff_cold. That failure was KLU's: the sampler decks now use ngspice's default solver, and
+  the bench runs at every locked corner in CI.
+- The retiming bench's failure is not rx_pi's, although ngspice names a node inside it. With
+  every bench clock low at DC, each divider's closed latch has only a mid-rail solution and
+  each sampler's SR latch sits at its metastable point, so at ff, 125 C and 0.665 V neither
+  gmin nor source stepping finds a solution (the last iterates are not finite across rx_pi,
+  the samplers and rx_demux). Holding the dividers and the SR latches at logic states with
+  .ic (without uic) found the operating point at both crossings in a trial outside the bench.
+  The trial is not in the bench yet: it moved the worst hold slack at ss_hot from 18.0 to
+  24.9 ps, which showed that the bench judges only the dividers' start phase that its
+  operating point happens to give. Both stand on the pending list.
 - The model was not run at the crossings.

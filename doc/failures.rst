@@ -112,6 +112,12 @@ Demultiplexer
   setup at tt for the taps on D0 stages. Fix: the dividers run from E90.
 - **Slow master pull-up.** Two 3-fin PMOS in series gave 25.7 ps of setup for a rising input
   at ss_hot. Fix: 5 fins, in rx_div2 too so that the clock pins stay equal.
+- **No operating point at ff, 125 C, 0.665 V.** With every clock low at DC the dividers'
+  closed latches have only a mid-rail solution and the samplers' SR latches sit at their
+  metastable point, so the retiming bench found no operating point at the fast, hot, low
+  supply crossings and started from zero. Fix: not in the bench yet. Holding those nodes
+  with .ic converged in a trial, which also showed that the bench judges one divider phase
+  only; both stand on the pending list.
 - **Repeating pattern in the retiming bench.** A pattern that repeated every ten periods let
   the bit-order fit take the wrong beat offset. Fix: holds at random from a named seed, and
   the check fails when more than one offset fits.

@@ -55,6 +55,8 @@ BLOCKS = [
     ("Seeds", "16 or more", "sampler", "seeds", "{:.0f}", "sampler"),
     ("One-fin pair sigma from the draws (mV)", "15 or more", "sampler", "pair_sigma_mv", "{:.3f}", "sampler"),
     ("Raw offset sigma before trim (mV)", "", "sampler", "raw_offset_sigma_mv", "{:.2f}", "sampler, schematic"),
+    ("Sampler trim range, the smaller of the two full scales (mV)", "40 (design target)", "model", "trim_range_mv", "{:.1f}", "model's block simulations, eight trim codes, schematic"),
+    ("Sampler trim mean step (mV)", "", "model", "trim_mean_step_mv", "{:.2f}", "model's block simulations, schematic"),
     ("Retiming setup slack with the code moving (ps)", "10 or more (project row)", "retiming", "setup_slack_ps", "{:.1f}", "retiming, schematic"),
     ("Retiming hold slack with the code moving (ps)", "10 or more (project row)", "retiming", "hold_slack_ps", "{:.1f}", "retiming, schematic"),
     ("Timing margin at 1e-12, 300 ppm (UI)", "0.15 or more", "model", "timing_margin_ui", "{:.3f}", "model"),

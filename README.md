@@ -43,14 +43,14 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-21) of commit 313670c, whose circuits, benches and model
-are unchanged since (later commits touch documents and the reasons on the pending list, and
-move the bench driver's and clocks' settings into one file shared by the lane and the model,
-with the same deck lines),
-unless a row names another run. The
-source of each is the schematic (transistor netlists with estimated wire loads, in ngspice) or
-the model (model/, with parameters from block simulations at the same corner); nothing comes
-from an extracted layout.
+`.ci/run` on a clean clone, 2026-12-21) of commit d10800a, whose circuits, benches and model are
+unchanged since (later commits touch documents and the generator of these tables only), unless
+a row names another run. The
+tables between the generated markers are written by `make readme`
+(scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
+(transistor netlists with estimated wire loads, in ngspice) or the model (model/, with
+parameters from block simulations at the same corner); nothing comes from an extracted
+layout.
 
 ### Lane on transistors
 
@@ -63,6 +63,7 @@ flush, and compares the payload read at the logic's pins with the bits sent. A s
 no low error rate: each corner compares 280 payload bits, and ngspice's devices are silent in
 transient. Every trim code is at mid-scale (100000) until the logic's calibration drives them.
 
+<!-- generated: lane -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -81,6 +82,7 @@ transient. Every trim code is at mid-scale (100000) until the logic's calibratio
 | Interpolator code from the model |  | 19 | 7 | 11 | 0 | model |
 | D0 sampling point from the transistor eye centre (UI) |  | 0.011 | -0.051 | -0.026 | -0.034 | schematic |
 | Channel flight to the pads (UI) |  | 23 | 23 | 23 | 23 | schematic |
+<!-- end generated -->
 
 The latency row of the specification runs from the pad to the word and adds the logic's beat
 and word cycles, which are not built yet, so only the analog part is given. The energy covers
@@ -89,47 +91,54 @@ and none of the bench's.
 
 ### Blocks at every corner
 
+<!-- generated: blocks -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Interpolator largest step (ps) | 4 or less | 2.84 | 2.57 | 2.51 | 3.69 | pi, schematic |
-| Interpolator INL (deg) | 15 or less | 7.97 | 9.24 | 7.48 | 9.46 | pi, schematic |
-| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.480 | 0.445 | 0.454 | 0.499 | pi, schematic |
-| Data to edge clock skew with mismatch, sigma (ps) | 1.5 (budget line) | 1.06 | 2.22 | 1.67 | 0.75 | pi, schematic, 4 seeds |
+| Interpolator largest step (ps) | 4 or less | 2.85 | 2.59 | 2.52 | 3.70 | pi, schematic |
+| Interpolator INL (deg) | 15 or less | 7.96 | 9.38 | 7.51 | 9.44 | pi, schematic |
+| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.480 | 0.443 | 0.453 | 0.499 | pi, schematic |
+| Data to edge clock skew with mismatch, sigma (ps) | 1.5 (budget line) | 1.06 | 2.22 | 1.67 | 0.75 | model's block simulations, schematic, 4 seeds |
+| Data to edge clock skew with mismatch, worst seed (ps) |  | 1.79 | 5.79 | 3.40 | 1.15 | model's block simulations, schematic, 4 seeds |
 | Interpolator edges lost under skewed code changes | 0 (project row) | 0 | 0 | 0 | 0 | pi_glitch deck, schematic |
-| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | stopped | 3.12 | 3.12 | stopped | sampler, schematic |
-| Residual at the trim temperature alone (mV) | 4 (design target) | stopped | 1.12 | 1.12 | stopped | sampler, schematic |
-| Seeds | 16 or more | stopped | 16 | 16 | stopped | sampler |
-| One-fin pair sigma from the draws (mV) | 15 or more | stopped | 14.913 | 14.913 | stopped | sampler |
-| Raw offset sigma before trim (mV) |  | stopped | 5.72 | 5.72 | stopped | sampler, schematic |
+| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 4.38 | 4.38 | 3.12 | 4.38 | sampler, schematic |
+| Residual at the trim temperature alone (mV) | 4 (design target) | 1.88 | 1.12 | 1.12 | 1.12 | sampler, schematic |
+| Seeds | 16 or more | 16 | 16 | 16 | 16 | sampler |
+| One-fin pair sigma from the draws (mV) | 15 or more | 14.913 | 14.913 | 14.913 | 14.913 | sampler |
+| Raw offset sigma before trim (mV) |  | 5.87 | 5.47 | 5.74 | 5.92 | sampler, schematic |
+| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 33.6 | 36.7 | 34.8 | 28.4 | model's block simulations, eight trim codes, schematic |
+| Sampler trim mean step (mV) |  | 1.07 | 1.17 | 1.11 | 0.91 | model's block simulations, schematic |
 | Retiming setup slack with the code moving (ps) | 10 or more (project row) | 38.6 | 15.8 | 25.1 | 45.4 | retiming, schematic |
 | Retiming hold slack with the code moving (ps) | 10 or more (project row) | 24.4 | 18.0 | 29.0 | 19.6 | retiming, schematic |
-| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.352 | 0.200 | 0.304 | 0.346 | model |
+| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.352 | 0.183 | 0.321 | 0.349 | model |
 | Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.536 | 0.477 | 0.505 | 0.533 | model |
 | Eye height at 1e-12 (mV) |  | 191 | 148 | 203 | 246 | model |
-| CDR wander, peak to peak (UI) |  | 0.118 | 0.121 | 0.119 | 0.146 | model |
+| CDR wander, peak to peak (UI) |  | 0.124 | 0.130 | 0.105 | 0.144 | model |
 | Noise, buffer and sampler (mV rms) |  | 1.56 | 1.69 | 1.42 | 1.72 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) | 600 (plan) | 764 | 840 | 848 | 863 | model bench |
-
-A cell that reads "stopped" is a bench that exited before it printed the figure: the sampler
-bench stops at tt, where one seed's residual next to the crossing lies outside the +-3 mV
-window of its bisection, and at ff_cold, where the transient operating point at ff and
-125 C fails for one seed; both stand on the pending list.
+| Block simulations of the model (CPU-s) | 600 (plan) | 680 | 672 | 656 | 681 | model bench |
+<!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
 (15 mV/sqrt(2)/sqrt(nfin) a device) from 16 named seeds, trims each seed with the buffer's gates
-shorted at one temperature extreme of the corner's process and supply (even seeds at -40 C, odd
-at 125 C) and measures it at both, so ss_hot and ss_cold run the same decks. Offsets are
-referred to the sampler input. The retiming bench runs the real interpolators, clock buffers,
+shorted at one temperature extreme of the corner's process and supply and measures it at both.
+At ss_hot every seed is trimmed at 125 C and at ss_cold at -40 C, so the two corners trim the
+same draws at opposite extremes; at tt the seeds alternate, and at ff_cold they are trimmed
+cold. Offsets are referred to the sampler input. The skew with mismatch comes from the
+model's block simulations, which draw threshold mismatch on every device of the four
+interpolator slices and clock buffers from four named seeds. The retiming bench runs the real interpolators, clock buffers,
 samplers and rx_demux with the code stepping by one in each direction across the retiming
 window.
+
+<!-- generated: channel -->
+| Figure | Limit | tt | Bench |
+|---|---|---|---|
+| Channel differential loss at 8 GHz, pads excluded (dB) | 7.9 to 8.1 | 8.006 | channel deck |
+<!-- end generated -->
 
 Other block figures, each with the run that made it (by hand, `python3 benches/NAME.py
 --corner CORNER` or `python3 -m benches.lib.spice DECK CORNER FOLDER`, unless it names CI's run):
 
 | Figure | Target | Value | Bench, corner |
 |---|---|---|---|
-| Channel loss at 8 GHz, pads excluded | 7.9 to 8.1 dB | 8.006 dB | channel deck in CI's run, tt |
-| Sampler trim range | +-40 mV (design target) | +-33.6 mV at tt, +-36.7 at ss_hot, +-34.8 at ss_cold, +-28.4 at ff_cold | the model bench's trim points (full scale of both signs) in CI's run |
 | Sampler trim largest step | 1.5 mV (design target) | 1.69 mV at ss_hot, at the carry between codes 47 and 48 | `python3 benches/sampler.py --corner ss_hot --curve`, every code |
 | Sampler clock to q at 6 mV after 150 mV | | 55.2 ps at ss_hot (52.6 ps before the trim repair) | benches/blocks/rx_sampler_decide.sp, ss_hot |
 | Buffer gain and bandwidth with its real load | 1.5 to 2.5, 20 GHz at ss_hot | 1.75 and 24.6 GHz at ss_hot | benches/blocks/rx_buffer_ac.sp, ss_hot |
@@ -143,27 +152,43 @@ transistors), outside CI; doc/corners.rst gives the table.
 
 ![Bathtub at ss_hot, from the model](doc/plots/bathtub_ss_hot.png)
 
-The eye plots in doc/plots (eye_tt.png and the other corners) are from the lane runs before the
-interpolator and sampler repairs; `make plots` remakes them from a lane run in build/lane.
+![Eye at the sampler input, ss_hot](doc/plots/eye_ss_hot.png)
+
+The eye plot is from a lane run at ss_hot by hand (`python3 benches/lane.py --corner ss_hot`
+at commit 419e85b, whose lane, model and circuits are those of the CI run above; it gave the
+same code, eye and model agreement as CI's run), drawn by `make plots`, which draws the eye of
+every corner with a lane run in build/lane.
 
 ### Time
 
-CI's whole signoff run took 87 minutes on 8 cores (the run named above), against an aim of 30; SIGNOFF OPEN, with both planted faults caught.
+CI's whole signoff run took 89 minutes on 8 cores (the run named above: spec check 4669 s,
+faults 585 s), against an aim of 30; SIGNOFF OPEN, with both planted faults caught.
 Bench minutes in that run, each corner's command from start to end (the corners and benches
 run side by side, so these overlap):
 
+<!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 50 | 50 | 49 | 51 |
-| model | 11 | 10 | 10 | 10 |
-| pi | 27 | 24 | 23 | 23 |
-| sampler | 22 | 32 | 32 | 11 |
-| retiming | 9 | 12 | 8 | 8 |
-| pi_glitch | 5 | 5 | 5 | 4 |
+| lane | 63 | 62 | 62 | 64 |
+| model | 10 | 10 | 9 | 8 |
+| pi | 9 | 8 | 8 | 8 |
+| sampler | 48 | 49 | 48 | 51 |
+| retiming | 8 | 12 | 7 | 8 |
+| pi_glitch | 4 | 4 | 4 | 4 |
+<!-- end generated -->
 
-The lane's two runs of 263 UI each are the longest item. The lane deck uses ngspice's KLU
+The lane is the longest item: its block simulations, then its two runs of 263 UI side by
+side, then the flop characterisation for the retiming slack. On a machine to itself the lane
+at ss_hot took 30 minutes (55 CPU-minutes), against 62 in CI's run, where the four lanes and
+the four sampler benches started together and shared the 8 cores with each other. The lane deck uses ngspice's KLU
 solver, which gave the same eye and sampling point as the default solver on the 87 UI search
 deck at tt in 335 s against 437 s (a one-off comparison run outside CI).
+
+Other settings were tried on the first 100 UI of the tt lane deck (one run each, outside CI,
+alone on the machine): against 400 CPU-seconds as it stands, reltol of 2e-3 took 409 s, a 3 ps
+step limit 380 s, both 370 s, and bench clocks without breakpoints (a smoothed sine with the
+same mid-rail slope) 367 s. Device evaluation at each Newton iteration sets the cost, about
+45 time points a UI with 3.9 iterations each, so none of them was kept.
 
 ## Commands
 
@@ -173,6 +198,7 @@ deck at tt in 335 s against 437 s (a one-off comparison run outside CI).
 | `make blocks` | the pi, sampler, retiming and model benches at one corner (`make blocks CORNER=ss_hot`) |
 | `make test` | installs what it uses, runs the unit tests, then `signoff run signoff/rx.toml`, whole |
 | `make plots` | the channel loss plot, and the eye plots from lane runs in build/lane |
+| `make readme` | rewrites the README's generated tables from the last signoff run in build/signoff |
 
 The commands need Python 3.11 or later, ngspice and the ASAP7 kit under `$PDK_ROOT` (default
 /opt/pdk); `make test` also needs `signoff`. Python packages come from requirements.txt.
