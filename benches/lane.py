@@ -374,7 +374,10 @@ def main():
     # MODEL FROM THE BLOCK SIMULATIONS
     parameters = None
     if not args.standin:
-        parameters = model_bench.characterise(header, netlist, workdir / "model", jobs=2)
+        # The lane's code and model eye come from the front end and interpolator runs; the
+        # margin's own block simulations run in the model bench
+        parameters = model_bench.characterise(header, netlist, workdir / "model", jobs=2,
+                                              blocks=model_bench.PATTERN_BLOCKS)
         print(f"model_block_cpu_s = {parameters['block_cpu_s']:.0f}")
 
     # INTERPOLATOR CODE

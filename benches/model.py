@@ -548,8 +548,14 @@ def noise_and_sampler(header, netlist, workdir):
     return window, noise
 
 
-def characterise(header, netlist, workdir, jobs=2):
-    """The model's parameters at the corner of this header, from every block simulation.
+# The block simulations that the pattern eye and the centre code come from; the others
+# (noise, S-curve, aperture, skew, trim) feed only the margin and the printed block figures
+PATTERN_BLOCKS = ("pulse", "sweep", "transfer", "flight")
+
+
+def characterise(header, netlist, workdir, jobs=2, blocks=None):
+    """The model's parameters at the corner of this header, from its block simulations:
+    every one, or those named in blocks.
 
     At most `jobs` ngspice processes run side by side. The CPU time of all of them is
     returned as block_cpu_s.
@@ -567,6 +573,11 @@ def characterise(header, netlist, workdir, jobs=2):
         "flight": lambda: timeline.channel_flight_ui(header, netlist, workdir),
         "transfer": lambda: transfer(header, netlist, workdir),
     }
+    if blocks is not None:
+        unknown = [name for name in blocks if name not in tasks]
+        if unknown or not blocks:
+            raise CharacterisationError(f"no block simulations named {unknown or blocks}")
+        tasks = {name: task for name, task in tasks.items() if name in blocks}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
         results, failures = {}, {}

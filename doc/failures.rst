@@ -138,6 +138,11 @@ Model
   full trim curve took 25 to 35 CPU-minutes a corner in the model bench, which the lane
   repeats. Fix: the model takes every fourth interpolator code (the rest on straight lines),
   three skew seeds and eight trim codes; the pi and sampler benches still run every code.
+- **Margin's block simulations run twice.** The lane ran every one of the model's block
+  simulations before its transistor runs, although its code and model eye come from four of
+  them, and it took 62 minutes a corner in CI. Fix: the lane runs the pulse, transfer,
+  interpolator curve and flight runs; noise, S-curve, aperture, skew and trim run in the
+  model bench alone.
 - **Skew seeds run twice and three slices built for nothing.** The pi bench and the model
   ran the same interpolator skew seeds at every corner, and each sweep built all four
   slices to measure one, so a sweep cost 1136 s at tt. Fix: the skew with mismatch runs in

@@ -5,8 +5,11 @@ The lane model is a Python peak-distortion and statistical model of the data pat
 bench driver to the data sampler, with a word-by-word model of the clock recovery loop. It
 lives in model/ and takes every parameter from block simulations that the model bench
 (benches/model.py, bench ``model``) runs at the corner of its header. Nothing is carried
-from one corner or one bench to another. The lane bench calls the same block simulations
-through ``characterise()`` and compares the model's eye with its transistor eye.
+from one corner or one bench to another. The lane bench runs, through ``characterise()``,
+the same block simulations that the model's eye and centre code come from (pulse response,
+front end transfer, interpolator code curve and channel flight), and compares that eye with
+its transistor eye. The noise, S-curve, aperture, skew and trim runs feed only the margin
+and the model bench's printed figures, so the lane leaves them to the model bench.
 
 Every rate that the model gives is an estimate. It assumes random data, 0.5 ps rms of
 Gaussian random jitter on the bench phases, Gaussian noise of the rms that the block

@@ -99,5 +99,17 @@ class Reading(unittest.TestCase):
                 bench.read_pairs(path)
 
 
+class Blocks(unittest.TestCase):
+    def test_pattern_blocks_are_block_simulations(self):
+        self.assertEqual(set(bench.PATTERN_BLOCKS), {"pulse", "sweep", "transfer", "flight"})
+
+    def test_an_unknown_or_empty_choice_fails_before_any_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for blocks in (("pulse", "nokit"), ()):
+                with self.assertRaises(bench.CharacterisationError):
+                    bench.characterise("* nokit\n", "", folder, blocks=blocks)
+            self.assertEqual(sorted(p.name for p in Path(folder).iterdir()), [])
+
+
 if __name__ == "__main__":
     unittest.main()

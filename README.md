@@ -54,8 +54,9 @@ layout.
 
 ### Lane on transistors
 
-The lane bench (`python3 benches/lane.py`) first runs the model's block simulations at the
-corner, takes the interpolator code that puts the D0 clock at the model's eye centre, and then
+The lane bench (`python3 benches/lane.py`) first runs the model's front end and interpolator
+block simulations at the corner (the ones that the model's eye comes from), takes the
+interpolator code that puts the D0 clock at the model's eye centre, and then
 runs the whole slice as two runs side by side. Each run carries 40 UI of electrical idle, 14
 frames of framed PRBS7 (seed LANE_SEED, the second run carrying on where the first stops), the
 channel's flight (taken from the channel's own pulse response at the pads, 23 UI) and 32 UI of
