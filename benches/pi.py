@@ -173,8 +173,9 @@ def phase_load_cell(netlist):
 def phase_load_lines(slot, index):
     phases = " ".join(PHASES[index:] + PHASES[:index])
     code = " ".join(f"pi_t{unit}" for unit in range(pi_code.UNITS))
+    # on the load supply, so that i(vpi) stays the measured slice's own
     return [f"* {slot.upper()} SLICE'S INPUT STAGE, LOADING THE BENCH PHASES",
-            f"xpi_{slot} {phases} pi_sel_e pi_sel_o {code} pi_out_{slot} vdd_pi 0 {PHASE_LOAD}"]
+            f"xpi_{slot} {phases} pi_sel_e pi_sel_o {code} pi_out_{slot} vdd_load 0 {PHASE_LOAD}"]
 
 
 def build_deck(header, netlist, schedule, stop_time, table, cells=None, variants="",

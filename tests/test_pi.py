@@ -297,7 +297,7 @@ class DeckTest(unittest.TestCase):
         self.assertIn("xsampler_d0 ", deck)
         self.assertIn("xpi_e90 ck90 ck180 ck270 ck0 ", deck)
         for slot in ("e90", "d180", "e270"):
-            self.assertRegex(deck, rf"xpi_{slot} .* rx_pi_phase_load\n")
+            self.assertRegex(deck, rf"xpi_{slot} .* vdd_load 0 rx_pi_phase_load\n")
             self.assertNotIn(f"xclkbuf_{slot} ", deck)
             self.assertNotIn(f"v(ck_{slot})", vectors)
         load = pi.phase_load_cell(fake_pi())
