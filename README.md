@@ -43,9 +43,10 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-21) of commit d10800a, whose circuits, benches and model are
-unchanged since (later commits touch documents and the generator of these tables only), unless
-a row names another run. The
+`.ci/run` on a clean clone, 2026-12-21) of commit 3cab3b0, unless a row names another run.
+One later commit touches a bench: the interpolator bench's input-stage loads moved to the
+bench's load supply (the same voltage), so that its printed slice power is the measured
+slice's own; the others touch documents only. The
 tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice) or the model (model/, with
@@ -115,7 +116,7 @@ and none of the bench's.
 | Eye height at 1e-12 (mV) |  | 191 | 148 | 203 | 246 | model |
 | CDR wander, peak to peak (UI) |  | 0.124 | 0.130 | 0.105 | 0.144 | model |
 | Noise, buffer and sampler (mV rms) |  | 1.56 | 1.69 | 1.42 | 1.72 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) | 600 (plan) | 680 | 672 | 656 | 681 | model bench |
+| Block simulations of the model (CPU-s) | 600 (plan) | 651 | 636 | 626 | 633 | model bench |
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
@@ -156,32 +157,34 @@ transistors), outside CI; doc/corners.rst gives the table.
 ![Eye at the sampler input, ss_hot](doc/plots/eye_ss_hot.png)
 
 The eye plot is from a lane run at ss_hot by hand (`python3 benches/lane.py --corner ss_hot`
-at commit 419e85b, whose lane, model and circuits are those of the CI run above; it gave the
-same code, eye and model agreement as CI's run), drawn by `make plots`, which draws the eye of
-every corner with a lane run in build/lane.
+at commit 419e85b, with the circuits of the CI run above; CI's run gave the same code, eye and
+model agreement at ss_hot), drawn by `make plots`, which draws the eye of every corner with a
+lane run in build/lane.
 
 ### Time
 
-CI's whole signoff run took 89 minutes on 8 cores (the run named above: spec check 4669 s,
-faults 585 s), against an aim of 30; SIGNOFF OPEN, with both planted faults caught.
+CI's whole signoff run took 67 minutes on 8 cores (the run named above: spec check 3353 s,
+faults 580 s), against an aim of 30; SIGNOFF OPEN, with both planted faults caught.
 Bench minutes in that run, each corner's command from start to end (the corners and benches
 run side by side, so these overlap):
 
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 63 | 62 | 62 | 64 |
-| model | 10 | 10 | 9 | 8 |
-| pi | 9 | 8 | 8 | 8 |
-| sampler | 48 | 49 | 48 | 51 |
-| retiming | 8 | 12 | 7 | 8 |
+| lane | 39 | 39 | 38 | 41 |
+| model | 8 | 8 | 8 | 8 |
+| pi | 7 | 6 | 6 | 6 |
+| sampler | 33 | 34 | 33 | 35 |
+| retiming | 7 | 12 | 7 | 7 |
 | pi_glitch | 4 | 4 | 4 | 4 |
 <!-- end generated -->
 
-The lane is the longest item: its block simulations, then its two runs of 263 UI side by
-side, then the flop characterisation for the retiming slack. On a machine to itself the lane
-at ss_hot took 30 minutes (55 CPU-minutes), against 62 in CI's run, where the four lanes and
-the four sampler benches started together and shared the 8 cores with each other. The lane deck uses ngspice's KLU
+The lane is the longest item: the model's front end and interpolator runs, then its two runs
+of 263 UI side by side, then the flop characterisation for the retiming slack. In CI's run
+the four lanes and the four sampler benches start together and share the 8 cores, and each
+lane takes 38 to 41 minutes, most of them in its two transistor runs. Before the lane
+left the margin's block simulations to the model bench, it took 62 minutes a corner in CI's
+run of commit d10800a. The lane deck uses ngspice's KLU
 solver, which gave the same eye and sampling point as the default solver on the 87 UI search
 deck at tt in 335 s against 437 s (a one-off comparison run outside CI).
 
