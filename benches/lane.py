@@ -2,7 +2,6 @@
 """Transistor lane: framed PRBS7 from the bench driver through the channel to the beat."""
 
 import argparse
-import math
 import os
 import sys
 import time as clock
@@ -20,9 +19,8 @@ from benches import model as model_bench  # noqa: E402
 from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
                                    DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
 from benches.lib import framing, retiming, spice, waves  # noqa: E402
-from benches.lib.timeline import (FLUSH_UI, IDLE_UI, LANE_FRAMES, LANE_PARTS,  # noqa: E402
-                                  channel_flight_ui, flight_from_response, lane_parts,
-                                  symbols_for)
+from benches.lib.timeline import (FLUSH_UI, IDLE_UI, LANE_PARTS, channel_flight_ui,  # noqa: E402
+                                  lane_parts, symbols_for)
 from benches.lib.eye import eye, flight_delay  # noqa: E402
 from benches.lib.energy import energy_per_bit  # noqa: E402
 from benches.lib.pi_code import wires as code_wires  # noqa: E402
