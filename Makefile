@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots blocks readme clean
+.PHONY: lane test setup unit signoff plots blocks readme clean lint logic reset
 
 # SET-UP
 setup:
@@ -28,7 +28,7 @@ signoff: setup
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	signoff run signoff/rx.toml
 
-test: unit signoff
+test: lint unit signoff
 	@cat signoff/pending
 
 # BLOCK BENCHES AT ONE CORNER
@@ -38,6 +38,19 @@ blocks: setup
 	  $(PYTHON) benches/$$bench.py --corner $(CORNER) || exit 1; \
 	done
 
+# LOGIC
+lint:
+	@command -v verilator >/dev/null || { echo "verilator is not on PATH"; exit 1; }
+	@command -v yosys >/dev/null || { echo "yosys is not on PATH"; exit 1; }
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module rx_logic rtl/*.sv
+	yosys -q -p 'read_slang rtl/*.sv --top rx_logic; hierarchy -top rx_logic; proc; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr'
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+reset: setup
+	$(PYTHON) benches/reset.py
+
 # PLOTS
 plots: setup
 	$(PYTHON) scripts/plot_channel.py
@@ -45,6 +58,8 @@ plots: setup
 	  if [ -f build/lane/$$corner/lane0/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner; \
 	  else echo "no lane run at $$corner (make lane CORNER=$$corner), so no eye plot"; fi; \
 	done
+	if [ -f build/logic/blocks/parameters.json ]; then $(PYTHON) scripts/plot_training.py; \
+	else echo "no logic bench run (make logic), so no training trace"; fi
 
 # README TABLES FROM THE LAST SIGNOFF RUN
 readme:

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import model as model_bench  # noqa: E402
 from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
                                    DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
-from benches.lib import framing, retiming, spice, waves  # noqa: E402
+from benches.lib import framing, logic_loop, retiming, spice, waves  # noqa: E402
 from benches.lib.timeline import (FLUSH_UI, IDLE_UI, LANE_PARTS, channel_flight_ui,  # noqa: E402
                                   lane_parts, symbols_for)
 from benches.lib.eye import eye, flight_delay  # noqa: E402
@@ -33,15 +33,14 @@ CHANNEL = ROOT / "benches" / "parts" / "channel_rlgc.sp"
 STANDIN = ROOT / "tests" / "cases" / "standin"
 NAMES = ["d0", "e90", "d180", "e270"]
 
-SEARCH_IDLE_UI = 8
-SEARCH_FRAMES = 4
-
 # Bench controls and steps
 CONTROL_OHMS = 1000
 TIME_STEP = 0.5e-12
 # Largest internal step; the edges set the step below it. At ff_cold a 3 ps limit let
 # the gear integrator run into a time-step collapse at the pads.
 MAX_STEP = 2e-12
+
+LOGIC_BLOCKS = model_bench.PATTERN_BLOCKS + ("trim", "sampler")
 
 
 def control_lines(code, trims, cal_en=0):
@@ -231,23 +230,6 @@ def centre_offset(record):
     return float(np.median(offsets))
 
 
-def search_code(workdir, header, netlist, trims, flight_ui):
-    """Place the D0 clock at the eye centre of the sampler input.
-
-    One short run at code 0 gives the distance from the D0 clock edge to the eye centre.
-    The 64 codes span exactly one clock period at every corner, so the mean step is 1/32
-    UI and the code is that distance over the mean step; the interpolator's INL (under
-    3 ps at tt) is the error left. D0 and D180 sample alternate bits, so codes c and c+32
-    are equivalent and the search returns 0 to 31.
-    """
-    step_ui = 1.0 / 32
-    record = simulate(workdir, "search", 0, trims, SEARCH_IDLE_UI, SEARCH_FRAMES, 8, [],
-                      header, netlist, flight_ui)
-    offset = centre_offset(record)
-    code = int(round(offset / step_ui)) % 32
-    return code, [(0, offset)]
-
-
 def beat_bits(record):
     """Data and edge bits at the logic's pins, read at each rising edge of clk_beat there,
     with the falling edge of clk_beat at rx_demux that launched each beat."""
@@ -347,10 +329,11 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--standin", action="store_true",
                         help="behavioural stand-ins in place of the transistor leaves")
-    parser.add_argument("--code", type=int, help="run this interpolator code")
-    parser.add_argument("--search", action="store_true",
-                        help="find the code by a short transistor run instead of the model")
+    parser.add_argument("--code", type=int,
+                        help="run this interpolator code, with the trims at mid-scale")
     args = parser.parse_args()
+    if args.standin and args.code is None:
+        parser.error("the stand-ins have no model for the logic to train on: give --code")
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner))
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
@@ -371,24 +354,34 @@ def main():
 
     # MODEL FROM THE BLOCK SIMULATIONS
     parameters = None
+    logic_ns = None
     if not args.standin:
-        # The lane's code and model eye come from the front end and interpolator runs; the
-        # margin's own block simulations run in the model bench
+        # The logic trains on the model's eye, trim curve and noise; the margin's skew
+        # runs only in the model bench
         parameters = model_bench.characterise(header, netlist, workdir / "model", jobs=2,
-                                              blocks=model_bench.PATTERN_BLOCKS)
+                                              blocks=LOGIC_BLOCKS)
         print(f"model_block_cpu_s = {parameters['block_cpu_s']:.0f}")
+        print(f"model_code = {model_lane.centre_code(parameters, lane_parts(flight_ui))}")
 
-    # INTERPOLATOR CODE
+    # CODES FROM THE LOGIC ON THE MODEL
     if args.code is not None:
         code = args.code
-    elif args.search or parameters is None:
-        code, history = search_code(workdir, header, netlist, trims, flight_ui)
-        for tried, offset in history:
-            print(f"search_code = {tried}")
-            print(f"search_offset_ui = {offset:.4f}")
     else:
-        code = model_lane.centre_code(parameters, lane_parts(flight_ui))
-        print(f"model_code = {code}")
+        found = logic_loop.bring_up(parameters, workdir / "logic")
+        if found["frame_lock_word"] is None or found["failed_stage"]:
+            print(f"the logic did not bring the model up: stage {found['stage']}, "
+                  f"failed stage {found['failed_stage']}", file=sys.stderr)
+            return 1
+        code = int(found["code"])
+        trims = {name: int(found["trims"][name]) for name in NAMES}
+        for name in NAMES:
+            print(f"logic_trim_{name} = {trims[name]}")
+        print(f"logic_trim_word = {found['trim_word']}")
+        print(f"logic_cdr_lock_word = {found['cdr_lock_word']}")
+        print(f"logic_frame_lock_word = {found['frame_lock_word']}")
+        print(f"logic_word_errors = {found['word_errors']}")
+        print(f"logic_word_bits = {found['word_bits']}")
+        logic_ns = logic_loop.latency(parameters, workdir / "latency")["latency_ns"]
     print(f"pi_code = {code}")
 
     # WHOLE LANE
@@ -423,6 +416,9 @@ def main():
     print(f"sampling_offset_ui = {np.mean([centre_offset(r) for r in records]):.4f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"latency_analog_ns = {worst_latency * 1e9:.4f}")
+    if logic_ns is not None:
+        print(f"latency_logic_ns = {logic_ns:.4f}")
+        print(f"latency_ns = {worst_latency * 1e9 + logic_ns:.4f}")
     print(f"skew_d0_d180_ps = {np.mean([skew(r) for r in records]) * 1e12:.3f}")
 
     # MODEL AGAINST TRANSISTORS
@@ -452,4 +448,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -21,7 +21,7 @@ import model  # noqa: E402
 from benches import pi, sampler  # noqa: E402
 from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
                                    DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
-from benches.lib import framing, mismatch, spice, timeline, waves  # noqa: E402
+from benches.lib import framing, logic_loop, mismatch, spice, timeline, waves  # noqa: E402
 from model.bathtub import tail  # noqa: E402
 
 ROOT = spice.ROOT
@@ -625,9 +625,18 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
 
 # BENCH
 
-def figures(parameters):
+def logic_errors(parameters, workdir):
+    """The edge clock's phase error at every word with the RTL's loop on the model, at
+    both frequency offsets of the margin."""
+    ppm = model.margin.FREQUENCY_PPM
+    return {sign * ppm: logic_loop.track(parameters, Path(workdir) / "logic", sign * ppm,
+                                         model.margin.LOOP_WORDS)["errors"]
+            for sign in (1, -1)}
+
+
+def figures(parameters, loop_errors=None):
     """The bench's printed figures from the parameters of one corner."""
-    results = model.analyse(parameters)
+    results = model.analyse(parameters, loop_errors=loop_errors)
     noise = parameters["noise"]
     runs = timeline.lane_parts(parameters["flight_ui"])
     height, width, _ = model.lane.joined_eye(parameters, runs)
@@ -641,6 +650,7 @@ def figures(parameters):
         ("pattern_height_mv", height * 1e3, 2),
         ("pattern_width_ui", width, 4),
         ("wander_pp_ui", results["wander_pp_ui"], 4),
+        ("behavioural_wander_pp_ui", results["behavioural_wander_pp_ui"], 4),
         ("lock_from_centre_ui", results["lock_from_centre_ui"], 4),
         ("left_margin_ui", results["left_margin_ui"], 4),
         ("right_margin_ui", results["right_margin_ui"], 4),
@@ -698,7 +708,8 @@ def main():
     if parameters is None:
         return 1
     try:
-        _, lines = figures(parameters)
+        # The margin's CDR wander comes from the RTL's loop on the model
+        _, lines = figures(parameters, logic_errors(parameters, workdir))
     except Exception as error:
         print(f"model figures failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -48,12 +48,12 @@ First review
      - The offset-trim stage could not fail, so a trim out of range, a far end that was not idle or a stuck sampler ended with trim done.
      - serious
      - Far-end idle is the stage's entry condition, and a convergence check around the final code fails the stage.
-     - not built yet: logic bench case and planted logic fault
+     - logic bench cases offset_beyond_range (stops in trim with the convergence flag), far_end_not_idle (stops in trim with the not-idle flag) and random_offsets (64 offsets inside the usable range, none fails); rx_offset_cal is in doc/logic.rst
    * - R7
      - A self-synchronising PRBS7 checker accepted an all-zero payload and counted each error three times.
      - serious
      - The checker seeds, refuses the zero state and seven zeros running, then free-runs.
-     - not built yet: logic bench; the lane bench compares the payload with the bits sent, counting each error once (tests/test_framing.py)
+     - logic bench cases payload_errors (ten single errors, each counted once by rx_prbs_check and seen in the words against the bits sent) and zero_payload (the zero-run flag); tests/test_rtl_prbs.py on the checker alone
    * - R8
      - The lane run held exactly 254 payload bits and the last were still in flight when it ended.
      - serious
@@ -63,7 +63,7 @@ First review
      - Latency was counted at slip 0, not at the worst slip.
      - minor
      - Latency is taken for the first bit of a word at the worst slip.
-     - lane bench prints the worst analog part over every bit position (latency_analog_ns); the logic's cycles are not built yet
+     - lane bench: the worst analog part over every bit position plus the logic's part at the worst of all 12 slips, measured with the RTL on the model (row latency at every corner)
    * - R10
      - A driver that starts on a data level charges the AC-coupling capacitors and offsets the eye by up to 225 mV.
      - minor
@@ -83,7 +83,7 @@ First review
      - A proportional gain of a whole code a word dithers 0.35 UI.
      - minor
      - Default proportional gain 1/16 code a word or less, with fraction bits.
-     - not built yet: logic bench at 300 ppm
+     - rx_cdr's default gains are 1/16 and 1/512 code a word; logic bench cases bring_up_p300ppm and bring_up_m300ppm, and the model bench's CDR wander from the RTL at +-300 ppm
    * - R14
      - An 8-fin buffer pair at a gain of 2.5 put 13 mV sigma at the samplers, beyond a 30 mV trim.
      - minor
@@ -117,8 +117,9 @@ exists. The case is kept in the design review only where it held for the plan.
        drive these wires from flops.
      - project row pi_glitch_lost_edges (benches/blocks/rx_pi_glitch.sp): 146 code changes
        across every boundary with 30 ps of skew in both orders, no lost edge at any corner,
-       shortest high pulse 41% of the period at tt and 32% at ss_hot; the logic's side
-       stands on the pending list
+       shortest high pulse 41% of the period at tt and 32% at ss_hot; rx_regs drives the
+       wires from flops decoded from the next code, and the logic bench case registers
+       counts the wires that change in every word
    * - S2
      - The order of edge and data bits in a beat was not defined. An edge byte one sample
        early or late, or E90 and E270 swapped, makes the early/late vote constant and the
@@ -128,7 +129,9 @@ exists. The case is kept in the design review only where it held for the plan.
        (doc/demux.rst). The lane bench counts, wherever data[i] equals data[i+1], an edge[i]
        that differs, and adds it to lane.errors.
      - lane bench (edge_errors within errors); tests/test_lane.py shows an edge byte one bit
-       late is caught; demux benches check the bit order at ss_cold and ff_cold
+       late is caught; demux benches check the bit order at ss_cold and ff_cold; logic bench
+       case edge_byte_late (an edge byte one sample late never reaches CDR lock, and the
+       stage times out)
    * - S3
      - data and edge left rx_demux on the clk_beat edge that also clocks the logic, so with
        the logic's clock tree and the 50 um routes some flops would take the old beat and
@@ -145,7 +148,7 @@ exists. The case is kept in the design review only where it held for the plan.
      - serious
      - Frame lock only when exactly one of the 12 offsets holds the marker for 8 words, with
        a repeated two-edge payload in the logic bench.
-     - not built yet: rx_aligner and its bench stand on the pending list
+     - logic bench case repeated_payload, run with the far end's frames starting at two offsets so that the false edge lies once before and once after the true marker in the word; the planted fault aligner_first_offset must fail it. rx_aligner also waits until no other offset has a marker run going, so a bit error that restarts the true offset's run cannot let the false one reach 8 words alone
    * - S5
      - A capacitive trim's input-referred step scales with the input pair's I/gm, so codes
        found at -40 C over- or under-correct at 125 C, while the sampler bench trims afresh
@@ -218,7 +221,7 @@ Review of the plan for the logic and the model
      - serious
      - Check distance of at least 4 mV at the smallest step, 256 decisions or more each
        side, both check codes inside full scale.
-     - not built yet: rx_offset_cal and the logic bench stand on the pending list
+     - rx_offset_cal checks at 5 codes (4.5 mV at 0.9 mV a step) with 264 decisions a side; logic bench case random_offsets (64 offsets at 0.9 mV a step with 1.8 mV rms of noise)
    * - T2
      - The lane costs 4.6 CPU-seconds a UI with every core busy, so one 415 UI run is about
        32 CPU-minutes, and CI with block simulations in series misses its 30-minute aim.
@@ -235,7 +238,7 @@ Review of the plan for the logic and the model
      - A code override or restart loads a code that differs in many wires at once.
      - minor
      - The code register walks to any new code one step a word.
-     - not built yet: rx_regs and the logic bench stand on the pending list
+     - logic bench case registers: the code walks to an override one step a word, and at every beat no more than one weight wire and one select (at a quadrant boundary) change in a word
    * - T5
      - The data to edge clock skew with mismatch had no bench behind its 1.5 ps line.
      - minor

@@ -174,3 +174,20 @@ Lane
   so the first line of the characterisation deck joined the last .include and the flop ran
   with no supply; the lane stopped in its retiming step at every corner. Fix: the bench
   library ends the header and the netlist with a newline.
+
+Logic
+-----
+
+- **Trim counted the other sampler's decisions.** The first rx_offset_cal added the D0 and
+  E90 decisions of the word to D180 and E270 and the reverse, so each sampler's search was
+  driven by its neighbour while its own trim moved, and the searches ran to the ends and
+  failed the convergence check (harness run on four offsets of 0, +5, -12 and +20 mV). Fix:
+  the word bits are sorted by the beat bit they came from (odd bits from D0 and E90).
+- **CDR lock declared while pulling in.** With lock judged on transitions and the edge
+  samples' agreement alone, lock came in the first 64-word window at +-300 ppm while the
+  integral path was still acquiring the frequency, and the words after frame lock held 46
+  errors at +300 ppm and 21 at -300 ppm on the model. Fix: a good window also needs as many
+  up as down decisions within 16, and lock needs two good windows running.
+- **Convergence check too close.** With a check distance of 4 codes, 3.6 mV at 0.9 mV a
+  step, one of the logic bench's 64 random offsets failed its trim with 1.8 mV rms of noise.
+  Fix: the distance defaults to 5 codes (4.5 mV), and all 64 pass.

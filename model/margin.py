@@ -100,8 +100,20 @@ def best_height(volts, step, ui, noise, rate, phases, shape=None):
                for at in phases)
 
 
-def analyse(parameters, rate=TARGET_RATE):
-    """Every figure of the model at one corner; times in UI unless named otherwise."""
+def logic_wander(errors, ppm):
+    """Wander of a loop run elsewhere (the RTL on the model), from its per-word errors."""
+    errors = np.asarray(errors, dtype=float)
+    low, high = cdr.wander(errors, SETTLE_WORDS)
+    return {"low": low, "high": high, "errors": errors, "ppm": ppm}
+
+
+def analyse(parameters, rate=TARGET_RATE, loop_errors=None):
+    """Every figure of the model at one corner; times in UI unless named otherwise.
+
+    loop_errors maps +-FREQUENCY_PPM to the edge clock's phase error (UI) at every word of
+    a loop run elsewhere, the RTL on the model; without it the behavioural loop of
+    model/cdr.py stands in.
+    """
     ui = parameters["ui_s"]
     pulse = parameters["pulse"]
     step = pulse["step_s"]
@@ -130,8 +142,14 @@ def analyse(parameters, rate=TARGET_RATE):
     # recovered sampling phase
     offsets, words = crossing_offsets(volts, step, ui, framed_symbols())
     lock = main_time(volts, step) + float(np.median(offsets)) + ui / 2
-    runs = {ppm: loop_wander(parameters, offsets, words, ppm)
-            for ppm in (FREQUENCY_PPM, -FREQUENCY_PPM)}
+    behavioural = {ppm: loop_wander(parameters, offsets, words, ppm)
+                   for ppm in (FREQUENCY_PPM, -FREQUENCY_PPM)}
+    if loop_errors is None:
+        runs = behavioural
+    else:
+        if sorted(loop_errors) != sorted((FREQUENCY_PPM, -FREQUENCY_PPM)):
+            raise ModelError(f"the loop's errors must be given at +-{FREQUENCY_PPM} ppm")
+        runs = {ppm: logic_wander(errors, ppm) for ppm, errors in loop_errors.items()}
     wander_low = min(run["low"] for run in runs.values()) * ui
     wander_high = max(run["high"] for run in runs.values()) * ui
 
@@ -149,6 +167,8 @@ def analyse(parameters, rate=TARGET_RATE):
         "pd_height_mv": pd_height * 1e3,
         "pd_width_ui": pd_width,
         "wander_pp_ui": (wander_high - wander_low) / ui,
+        "behavioural_wander_pp_ui": (max(run["high"] for run in behavioural.values())
+                                     - min(run["low"] for run in behavioural.values())),
         "wander_low_ui": wander_low / ui,
         "wander_high_ui": wander_high / ui,
         "lock_from_centre_ui": (lock - centre) / ui,

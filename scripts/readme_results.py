@@ -35,11 +35,19 @@ LANE = [
     ("Model against transistors, height (%)", "20 or less", "lane", "model_height_error_pct", "{:.1f}", "model and schematic"),
     ("Model against transistors, width (%)", "20 or less", "lane", "model_width_error_pct", "{:.1f}", "model and schematic"),
     ("Receive energy (pJ/bit)", "0.8 or less at tt (stretch 0.6)", "lane", "energy_pj_per_bit", "{:.3f}", "schematic"),
-    ("Pad to beat launch, analog part of the latency (ns)", "7.5 with the logic", "lane", "latency_analog_ns", "{:.3f}", "schematic"),
+    ("Pad to word latency at the worst slip, flight excluded (ns)", "7.5 or less", "lane", "latency_ns", "{:.2f}", "schematic and RTL"),
+    ("Pad to beat launch, analog part of the latency (ns)", "", "lane", "latency_analog_ns", "{:.3f}", "schematic"),
+    ("Beat launch to word, logic part at the worst slip (ns)", "", "lane", "latency_logic_ns", "{:.2f}", "RTL on the model"),
     ("Worst static retiming setup slack in rx_demux (ps)", "", "lane", "retiming_setup_slack_ps", "{:.1f}", "schematic"),
     ("Worst static retiming hold slack in rx_demux (ps)", "", "lane", "retiming_hold_slack_ps", "{:.1f}", "schematic"),
     ("D0 to D180 clock skew (ps)", "", "lane", "skew_d0_d180_ps", "{:.2f}", "schematic"),
-    ("Interpolator code from the model", "", "lane", "pi_code", "{:.0f}", "model"),
+    ("Interpolator code found by the logic", "", "lane", "pi_code", "{:.0f}", "RTL on the model"),
+    ("D0 trim code found by the logic", "", "lane", "logic_trim_d0", "{:.0f}", "RTL on the model"),
+    ("E90 trim code found by the logic", "", "lane", "logic_trim_e90", "{:.0f}", "RTL on the model"),
+    ("D180 trim code found by the logic", "", "lane", "logic_trim_d180", "{:.0f}", "RTL on the model"),
+    ("E270 trim code found by the logic", "", "lane", "logic_trim_e270", "{:.0f}", "RTL on the model"),
+    ("Words from reset to frame lock on the model", "", "lane", "logic_frame_lock_word", "{:.0f}", "RTL on the model"),
+    ("Interpolator code at the model's eye centre", "", "lane", "model_code", "{:.0f}", "model"),
     ("D0 sampling point from the transistor eye centre (UI)", "", "lane", "sampling_offset_ui", "{:.3f}", "schematic"),
     ("Channel flight to the pads (UI)", "", "lane", "flight_ui", "{:.0f}", "schematic"),
 ]
@@ -62,11 +70,24 @@ BLOCKS = [
     ("Timing margin at 1e-12, 300 ppm (UI)", "0.15 or more", "model", "timing_margin_ui", "{:.3f}", "model"),
     ("Eye width at 1e-12, 12 mV threshold offset (UI)", "", "model", "eye_width_ui", "{:.3f}", "model"),
     ("Eye height at 1e-12 (mV)", "", "model", "eye_height_mv", "{:.0f}", "model"),
-    ("CDR wander, peak to peak (UI)", "", "model", "wander_pp_ui", "{:.3f}", "model"),
+    ("CDR wander at +-300 ppm, peak to peak (UI)", "", "model", "wander_pp_ui", "{:.3f}", "RTL on the model"),
+    ("CDR wander of the behavioural loop, for comparison (UI)", "", "model", "behavioural_wander_pp_ui", "{:.3f}", "model"),
     ("Noise, buffer and sampler (mV rms)", "", "model", "noise_rms_mv", "{:.2f}", "model from .noise and S-curve"),
     ("Block simulations of the model (CPU-s)", "600 (plan)", "model", "block_cpu_s", "{:.0f}", "model bench"),
 ]
+LOGIC = [
+    ("Logic bench cases failed", "0", "logic", "failures", "{:.0f}", "RTL in Icarus on the model"),
+    ("Logic bench cases run", "8 or more", "logic", "cases", "{:.0f}", "RTL in Icarus on the model"),
+    ("Output bits unknown after reset", "0", "reset", "unknown_bits", "{:.0f}", "RTL in Icarus"),
+    ("Output bits checked after reset", "24 or more", "reset", "checked_bits", "{:.0f}", "RTL in Icarus"),
+    ("Logic part of the latency at the worst slip (ns)", "", "logic", "latency_logic_ns", "{:.2f}", "RTL in Icarus on the model"),
+    ("Words to frame lock at 0 ppm", "", "logic", "lock_word_0ppm", "{:.0f}", "RTL in Icarus on the model"),
+    ("Words to frame lock at +300 ppm", "", "logic", "lock_word_p300ppm", "{:.0f}", "RTL in Icarus on the model"),
+    ("Words to frame lock at -300 ppm", "", "logic", "lock_word_m300ppm", "{:.0f}", "RTL in Icarus on the model"),
+    ("Largest trim residual of the 64 random offsets (mV)", "", "logic", "offset_residual_max_mv", "{:.2f}", "RTL in Icarus on the model"),
+]
 TIMED = ["lane", "model", "pi", "sampler", "retiming", "pi_glitch"]
+ONE_CORNER = ["logic", "reset"]
 
 
 class ResultsError(RuntimeError):
@@ -120,10 +141,19 @@ def minutes(spec, bench, corner):
     return f"{(log.stat().st_mtime - Path(f'{log}.cmd').stat().st_mtime) / 60:.0f}"
 
 
+def one_corner_table(spec, rows, corner="tt"):
+    lines = ["| Figure | Limit | Value | Source |", "|---|---|---|---|"]
+    for label, limit, bench, name, fmt, source in rows:
+        lines.append(f"| {label} | {limit} | {cell(spec, bench, corner, name, fmt)} | {source} |")
+    return "\n".join(lines)
+
+
 def time_table(spec):
     lines = [f"| Bench | {' | '.join(CORNERS)} |", "|---|" + "---|" * len(CORNERS)]
     for bench in TIMED:
         lines.append(f"| {bench} | " + " | ".join(minutes(spec, bench, c) for c in CORNERS) + " |")
+    for bench in ONE_CORNER:
+        lines.append(f"| {bench} (runs once) | " + " | ".join([minutes(spec, bench, "tt")] + [""] * (len(CORNERS) - 1)) + " |")
     return "\n".join(lines)
 
 
@@ -135,6 +165,7 @@ def tables(spec):
         raise ResultsError("the run has no channel loss at tt")
     return {"lane": table(spec, LANE),
             "blocks": table(spec, BLOCKS, "Bench, source"),
+            "logic": one_corner_table(spec, LOGIC),
             "time": time_table(spec),
             "channel": "\n".join(["| Figure | Limit | tt | Bench |", "|---|---|---|---|",
                                    f"| Channel differential loss at 8 GHz, pads excluded (dB) | "

@@ -29,6 +29,16 @@ class Tables(unittest.TestCase):
         self.assertIn("| Payload bits compared | 254 or more | 280 | stopped |", generated["lane"])
         self.assertIn("| 7.9 to 8.1 | 8.006 | channel deck |", generated["channel"])
 
+    def test_logic_table_reads_the_typical_corner_only(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec_tree(Path(folder))
+            (Path(folder) / "logic" / "tt").mkdir(parents=True)
+            (Path(folder) / "logic" / "tt" / "command.log").write_text("failures = 2\ncases = 14\n")
+            generated = readme_results.tables(folder)
+        self.assertIn("| Logic bench cases failed | 0 | 2 |", generated["logic"])
+        self.assertIn("| Logic bench cases run | 8 or more | 14 |", generated["logic"])
+        self.assertIn("| Output bits unknown after reset | 0 | not run |", generated["logic"])
+
     def test_a_run_without_the_channel_or_a_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(readme_results.ResultsError):

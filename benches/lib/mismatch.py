@@ -71,7 +71,7 @@ def variant(netlist, cell, name, rng):
     text = subckt(netlist, cell)
     head, rest = text.split("\n", 1)
     head = re.sub(rf"^\.subckt\s+{re.escape(cell)}\b", f".subckt {name}", head, flags=re.IGNORECASE)
-    rest = re.sub(rf"^\.ends\b[^\n]*", f".ends {name}", rest, flags=re.IGNORECASE | re.MULTILINE)
+    rest = re.sub(r"^\.ends\b[^\n]*", f".ends {name}", rest, flags=re.IGNORECASE | re.MULTILINE)
     return apply(head + "\n" + rest, rng)
 
 

@@ -1,0 +1,190 @@
+Logic
+=====
+
+rx_logic is synthesisable SystemVerilog in rtl/, one module a file. It takes one beat of
+8 data and 8 edge bits from rx_demux at 2 GHz, makes the 24-bit word at 666.7 MHz, and
+trains the slice: it trims the four samplers, closes the clock recovery loop around the
+interpolator and aligns the frames. The README gives its ports and registers.
+
+Clocks and reset
+----------------
+
+rx_gearbox runs on clk_beat and makes clk_word by three. Everything else runs on clk_word.
+rx_demux launches data and edges on the falling edge of clk_beat, so the gearbox captures
+them on the rising edge, half a beat later. rst_n is asserted asynchronously and released
+through a two-flop synchroniser (rx_reset_sync) in each domain. clk_word does not run
+while rst_n is low, so the word domain needs a falling edge of rst_n to clear, which every
+reset gives.
+
+The port that carries the plan's edge bits is named ``edges``, because ``edge`` is a
+keyword of SystemVerilog.
+
+Data path
+---------
+
+The gearbox keeps the last 40 bits of each stream and loads 24 of them into its word
+register every third beat, starting 5 + slip bits into that history, so a slip of 0 to 11
+reaches every frame offset of a two-frame word. The loop takes the gearbox register
+directly, to keep its latency to one word. The aligner, the trim and the PRBS7 checker take
+the output word register, which is also the ``word`` port.
+
+Bring-up
+--------
+
+rx_sequencer runs three stages, each with a time-out in words: offset trim, CDR lock and
+frame alignment. A failed check or a time-out stops in the failed stage (stage 7), with the
+stage that failed in the status register, until a restart is written. A lost CDR lock
+sends the sequencer back to CDR lock, and a lost frame lock back to alignment. A trim
+override skips the trim.
+
+Offset trim
+-----------
+
+rx_offset_cal trims the four samplers together, counting each sampler's own decisions in
+the word (data[0], data[2] and so on come from D180, the odd bits from D0, and likewise
+E270 and E90 for the edges). A trial counts whole words, so it takes 264 decisions a
+sampler for the default of 256. Three words are dropped after every trim change, because
+a new trim reaches the decisions through rx_demux, the gearbox and the word register up to
+three words later.
+
+- Entry check, with cal_en low: each sampler at trim index 0 and at index 63. An idle
+  line gives a steady decision at both ends of the trim, while data swings across a
+  full-scale threshold. At least 90% of the decisions at each end must agree, or the stage
+  fails with the not-idle flag. An offset beyond the trim range passes this check.
+- Successive approximation with cal_en high (buffer gates shorted), from index 32 down to
+  the last bit. A bit is kept when more than half of the decisions read 1.
+- Convergence check at the final index minus and plus cal_distance. At least 90% of the
+  decisions must read 1 below and 0 above, and both check indices must lie in 0 to 63.
+  Otherwise the stage fails with the convergence flag.
+
+The check distance defaults to 5 codes, 4.5 mV at the smallest mean trim step that the
+model's block simulations gave at any corner (0.91 mV at ff_cold). With 4 codes the random
+offsets case failed one trim in 64 (doc/failures.rst). The check also sets the usable trim
+range: an offset must be trimmed at an index from 5 to 58, about 23 mV either side at
+0.9 mV a step and 29 mV at tt's 1.07 mV.
+
+Clock recovery
+--------------
+
+rx_cdr pairs edge[i] with the transition from data[i] to data[i+1] (the last bit of the
+previous word with data[0]). An edge sample equal to the new bit is a late vote and one
+equal to the old bit an early vote. The word's decision is the sign of early less late.
+
+The filter holds the phase as a 6-bit code with 16 fraction bits. The proportional path
+adds 2^-4 code a word for each decision (register loop_gain) and the integral path adds
+2^-9 code a word each word to a frequency term, which saturates at two codes a word. The
+driven code moves at most one step a word toward the filter's code, along the shorter way
+round the 64 codes. The interpolator wires are decoded from the next code and registered
+with it, so pi_t, pi_sel_e and pi_sel_o come straight from flops. A code override or a
+restart walks the code the same way, one step a word.
+
+CDR lock is judged over windows of 64 words. A window is good when it holds at least 256
+transitions, at least 64 pairs of equal bits, the edge sample agreeing with such a run in
+15 of 16 of them, and as many up as down decisions within 16. Lock needs two good windows
+running. The agreement test tells an open eye from an idle line or noise, which agree about
+half the time. The balance test and the second window keep lock from being declared while
+the integral path is still pulling in at 300 ppm (doc/failures.rst).
+
+Frame alignment
+---------------
+
+rx_aligner looks for the marker (a stop 0 followed by a start 1) at each of the 12 offsets
+in both frames of the word, with the last bit of the previous word in its window. Each
+offset has a run counter of words with the marker. Lock is declared when exactly one
+offset has held the marker for 8 words and no other offset has a run going. The gearbox
+slip then moves so that the start bit lands at word[0]. A repeated payload such as
+0000011111 holds a second 0 to 1 edge six bits after the start bit, in every frame, so two
+offsets count together and neither locks. Lock is lost after 4 bad words running.
+
+PRBS7 checker
+-------------
+
+rx_prbs_check runs on the 20 payload bits of the aligned word (word[1] to word[10], then
+word[13] to word[22]). It shifts received bits into its register until seven have arrived
+and the state is not zero, then runs on its own prediction, so an error is counted once and
+never enters the register. Seven zeros running set a sticky flag, because PRBS7 never holds
+more than six. Errors and bits are counted for the registers.
+
+Latency
+-------
+
+The logic's part of the latency runs from the falling edge of clk_beat that carries a
+word's first bit out of rx_demux to the clk_word edge that presents the word. It depends
+on the slip: the first bit waits for the rest of the word's beats, then the gearbox
+register, the word register and the port. The lane bench measures it on the model at every
+slip (all 12 are reached by moving the far end's frame offset) and adds the worst to the
+transistor part.
+
+The model the logic runs on
+---------------------------
+
+model/slice.py is the slice as the logic sees it. It is built from the same block
+simulations as the lane model at the corner (pulse response, front-end transfer,
+interpolator code curve, trim points and noise), and gives each beat's data and edge bits
+for the code, trims and cal_en that the logic drives:
+
+- The far end launches slot k at k UI / (1 + ppm 1e-6), idle or framed PRBS7 or a test
+  payload.
+- The sampler input is the compressed sum of the linearised pulse response over the
+  symbols, taken only at the sampling instants.
+- D0 samples at ck0 plus the code's delay, E90, D180 and E270 at the codes 16, 32 and 48
+  further on, as the slices share the code wires with the phases rotated. Every instant
+  carries 0.5 ps rms of random jitter.
+- A sampler decides 1 when its input plus normal noise (the buffer's and the sampler's,
+  from the block simulations) exceeds its threshold, the trim curve at its trim index plus
+  any offset a case adds.
+- With cal_en high the line reaches the samplers at 0.3 of its swing, the upper end of the
+  0.13 to 0.30 Vppd that the plan's review found through the shorted gates. With an idle
+  far end this is zero.
+- Decisions reach the logic two beats after they are taken, which rounds the demux's
+  0.7 ns up.
+
+benches/lib/logic_loop.py runs rx_logic in Icarus through cocotb with this model driving
+its inputs, and checks every word against the bits that the far end sent, independently of
+the RTL's own checker.
+
+Logic bench
+-----------
+
+benches/logic.py runs the model's block simulations at tt and then these cases, each from
+reset unless it says otherwise. A case that fails stays in and counts in logic.failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - What must hold
+   * - bring_up_0ppm, bring_up_p300ppm, bring_up_m300ppm
+     - Trim, CDR lock and frame lock, then 1000 words with no error against the bits sent
+       and none counted by the checker, at 0, +300 and -300 ppm.
+   * - offset_beyond_range
+     - A D180 offset 15 mV past the measured end of the trim stops in the failed stage,
+       trim named, never frame lock.
+   * - far_end_not_idle
+     - Frames from the first word stop the trim in the failed stage with the not-idle flag.
+   * - no_data
+     - An idle far end after the trim times out in CDR lock.
+   * - slip_2ui
+     - Two UI dropped from the beat stream 200 words after frame lock lose frame lock, which
+       then comes back with 1000 clean words.
+   * - payload_errors
+     - Ten payload bits inverted on the line, one at a time, are each counted once by the
+       checker (its count read every word steps by one at most) and found in the words.
+   * - zero_payload
+     - An all-zero payload sets the zero-run flag.
+   * - repeated_payload
+     - A payload of 0000011111 in every frame, with the frames starting at two offsets,
+       never locks on a wrong offset.
+   * - edge_byte_late
+     - An edge byte one sample late never gives frame lock with errors unseen; it is
+       caught by a failed stage, or by the checker, or it locks clean.
+   * - registers
+     - Register writes read back, a code override walks one step a word, and at every beat
+       no more than one weight wire and one select change in a word.
+   * - random_offsets
+     - 64 sampler offsets drawn inside the usable range of a uniform trim of 0.9 mV a step,
+       with 1.8 mV rms of noise, all trim and pass the convergence check.
+   * - reset_mid_cdr
+     - Reset asserted for 8 beats 100 words into CDR lock, with the far end idle again for
+       the trim, and the slice comes back up to 1000 clean words.

@@ -1,0 +1,194 @@
+// Early/late phase detector, proportional-integral loop filter and lock detector.
+module rx_cdr (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        run,                 // loop closed
+    input  logic        hold,                // code override: the filter follows the driven code
+    input  logic [23:0] data,                // straight from the gearbox word register
+    input  logic [23:0] edges,
+    input  logic [3:0]  proportional_shift,
+    input  logic [3:0]  integral_shift,
+    input  logic [5:0]  code,                // code now driven
+    output logic [5:0]  target,              // filter code after this word
+    output logic [7:0]  fraction,
+    output logic        lock
+);
+
+  localparam int FRACTION = 16;
+  localparam int PHASE_BITS = 6 + FRACTION;
+  localparam int FREQUENCY_BITS = FRACTION + 2;   // up to 2 codes a word
+  localparam logic [10:0] MIN_TRANSITIONS = 11'd256;
+  localparam logic [10:0] MIN_EQUAL = 11'd64;
+  localparam logic [6:0] MAX_IMBALANCE = 7'd16;   // words, of the 64 in a window
+
+  logic data_last;
+  logic edge_last;
+  logic [24:0] stream;
+  logic [23:0] edge_stream;
+  logic [23:0] early, late, equal, agree;
+  logic [23:0] early_q, late_q, equal_q, agree_q;
+
+  logic [4:0] early_count, late_count, equal_count, agree_count;
+  logic up, down;
+  logic [PHASE_BITS-1:0] phase, phase_next;
+  logic signed [FREQUENCY_BITS-1:0] frequency, frequency_next;
+  logic [PHASE_BITS-1:0] proportional_step;
+  logic [FREQUENCY_BITS:0] integral_step;
+  logic signed [FREQUENCY_BITS:0] frequency_sum;
+
+  logic [5:0] window_count;
+  logic [10:0] transitions, equal_pairs, agreeing_pairs;
+  logic [10:0] transitions_next, equal_next, agree_next;
+  logic [6:0] up_words, down_words, up_next, down_next;
+  logic balanced;
+  logic window_meets, window_good;
+
+  // VOTES
+  // Pair 0 is the last bit of the previous word with the first of this one.
+  assign stream = {data, data_last};
+  assign edge_stream = {edges[22:0], edge_last};
+
+  always_comb begin
+    for (int i = 0; i < 24; i++) begin
+      early[i] = (stream[i] != stream[i + 1]) && (edge_stream[i] == stream[i]);
+      late[i]  = (stream[i] != stream[i + 1]) && (edge_stream[i] == stream[i + 1]);
+      equal[i] = (stream[i] == stream[i + 1]);
+      agree[i] = (stream[i] == stream[i + 1]) && (edge_stream[i] == stream[i]);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      data_last <= 1'b0;
+      edge_last <= 1'b0;
+      early_q <= '0;
+      late_q <= '0;
+      equal_q <= '0;
+      agree_q <= '0;
+    end else begin
+      data_last <= data[23];
+      edge_last <= edges[23];
+      early_q <= early;
+      late_q <= late;
+      equal_q <= equal;
+      agree_q <= agree;
+    end
+  end
+
+  // COUNTS
+  always_comb begin
+    early_count = '0;
+    late_count = '0;
+    equal_count = '0;
+    agree_count = '0;
+    for (int i = 0; i < 24; i++) begin
+      early_count = early_count + 5'(early_q[i]);
+      late_count = late_count + 5'(late_q[i]);
+      equal_count = equal_count + 5'(equal_q[i]);
+      agree_count = agree_count + 5'(agree_q[i]);
+    end
+  end
+
+  assign up = early_count > late_count;
+  assign down = late_count > early_count;
+
+  // LOOP FILTER
+  // Early raises the code. The integral path saturates, and the phase wraps round the
+  // 64 codes like the interpolator.
+  assign proportional_step = PHASE_BITS'(1) << (FRACTION - int'(proportional_shift));
+  assign integral_step = (FREQUENCY_BITS + 1)'(1) << (FRACTION - int'(integral_shift));
+
+  always_comb begin
+    frequency_sum = {frequency[FREQUENCY_BITS-1], frequency};
+    if (up) frequency_sum = frequency_sum + $signed(integral_step);
+    else if (down) frequency_sum = frequency_sum - $signed(integral_step);
+
+    if (frequency_sum > $signed({2'b00, {(FREQUENCY_BITS-1){1'b1}}}))
+      frequency_next = {1'b0, {(FREQUENCY_BITS-1){1'b1}}};
+    else if (frequency_sum < $signed({2'b11, {(FREQUENCY_BITS-2){1'b0}}, 1'b1}))
+      frequency_next = {1'b1, {(FREQUENCY_BITS-2){1'b0}}, 1'b1};
+    else
+      frequency_next = frequency_sum[FREQUENCY_BITS-1:0];
+
+    phase_next = phase + PHASE_BITS'(frequency_next);
+    if (up) phase_next = phase_next + proportional_step;
+    else if (down) phase_next = phase_next - proportional_step;
+
+    if (!run) begin
+      frequency_next = '0;
+      phase_next = {code, {FRACTION{1'b0}}};
+    end else if (hold) begin
+      frequency_next = frequency;
+      phase_next = {code, {FRACTION{1'b0}}};
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= '0;
+      frequency <= '0;
+    end else begin
+      phase <= phase_next;
+      frequency <= frequency_next;
+    end
+  end
+
+  assign target = phase_next[PHASE_BITS-1:FRACTION];
+  assign fraction = phase[FRACTION-1:FRACTION-8];
+
+  // LOCK DETECTOR
+  // A window of 64 words needs 256 transitions, 64 equal pairs and the edge sample
+  // agreeing with the run in 15 of 16 of them. An open eye meets that while the integral
+  // path is still pulling in at 300 ppm, and the slew then costs payload errors after
+  // frame lock. So the window must also hold as many up as down words within 16 (waived
+  // under a code override, where the loop is held) and lock needs two such windows running.
+  assign transitions_next = transitions + 11'(early_count) + 11'(late_count);
+  assign equal_next = equal_pairs + 11'(equal_count);
+  assign agree_next = agreeing_pairs + 11'(agree_count);
+  assign up_next = up_words + 7'(up);
+  assign down_next = down_words + 7'(down);
+  assign window_meets = (transitions_next >= MIN_TRANSITIONS) && (equal_next >= MIN_EQUAL)
+                        && ({agree_next, 4'b0000} >= {4'b0000, equal_next} * 15'd15)
+                        && (balanced || hold);
+  assign balanced = (up_next >= down_next) ? (up_next - down_next <= MAX_IMBALANCE)
+                                           : (down_next - up_next <= MAX_IMBALANCE);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_count <= '0;
+      transitions <= '0;
+      equal_pairs <= '0;
+      agreeing_pairs <= '0;
+      up_words <= '0;
+      down_words <= '0;
+      window_good <= 1'b0;
+      lock <= 1'b0;
+    end else if (!run) begin
+      window_count <= '0;
+      transitions <= '0;
+      equal_pairs <= '0;
+      agreeing_pairs <= '0;
+      up_words <= '0;
+      down_words <= '0;
+      window_good <= 1'b0;
+      lock <= 1'b0;
+    end else if (window_count == 6'd63) begin
+      window_good <= window_meets;
+      lock <= window_meets && window_good;
+      window_count <= '0;
+      transitions <= '0;
+      equal_pairs <= '0;
+      agreeing_pairs <= '0;
+      up_words <= '0;
+      down_words <= '0;
+    end else begin
+      window_count <= window_count + 6'd1;
+      transitions <= transitions_next;
+      equal_pairs <= equal_next;
+      agreeing_pairs <= agree_next;
+      up_words <= up_next;
+      down_words <= down_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,165 @@
+// Register file, and the driven interpolator code with its walk to a new target.
+module rx_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+
+    output logic        restart,
+    output logic        code_override,
+    output logic        trim_override,
+    output logic        counters_clear,
+    output logic [3:0]  proportional_shift,
+    output logic [3:0]  integral_shift,
+    output logic [5:0]  override_d0,
+    output logic [5:0]  override_e90,
+    output logic [5:0]  override_d180,
+    output logic [5:0]  override_e270,
+    output logic [5:0]  cal_distance,
+    output logic [15:0] cal_decisions,
+    output logic [15:0] trim_timeout,
+    output logic [15:0] cdr_timeout,
+    output logic [15:0] align_timeout,
+
+    input  logic [5:0]  loop_target,
+    output logic [5:0]  code,
+    output logic [15:0] pi_t,
+    output logic        pi_sel_e,
+    output logic        pi_sel_o,
+
+    input  logic [3:0]  status,
+    input  logic [2:0]  stage,
+    input  logic [1:0]  failed_stage,
+    input  logic        fail_not_idle,
+    input  logic        fail_convergence,
+    input  logic [7:0]  fraction,
+    input  logic [5:0]  trim_d0,
+    input  logic [5:0]  trim_e90,
+    input  logic [5:0]  trim_d180,
+    input  logic [5:0]  trim_e270,
+    input  logic [3:0]  slip,
+    input  logic [15:0] prbs_errors,
+    input  logic [31:0] prbs_bits,
+    input  logic        prbs_running,
+    input  logic        prbs_zero_run
+);
+
+  localparam logic [15:0] MIN_DECISIONS = 16'd256;
+
+  logic [5:0] code_target;
+  logic [5:0] walk_target;
+  logic [5:0] distance;
+  logic [5:0] code_next;
+  logic [4:0] odd_units;
+
+  // WRITES
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      restart <= 1'b0;
+      code_override <= 1'b0;
+      trim_override <= 1'b0;
+      counters_clear <= 1'b0;
+      code_target <= 6'd0;
+      proportional_shift <= 4'd4;
+      integral_shift <= 4'd9;
+      override_d0 <= 6'd32;
+      override_e90 <= 6'd32;
+      override_d180 <= 6'd32;
+      override_e270 <= 6'd32;
+      cal_distance <= 6'd5;                 // 4.5 mV at the smallest mean trim step, 0.9 mV
+      cal_decisions <= 16'd256;
+      trim_timeout <= 16'd4000;
+      cdr_timeout <= 16'd4000;
+      align_timeout <= 16'd1000;
+    end else begin
+      restart <= 1'b0;
+      counters_clear <= 1'b0;
+      if (reg_we) begin
+        case (reg_addr)
+          6'h00: begin
+            restart <= reg_wdata[0];
+            code_override <= reg_wdata[1];
+            trim_override <= reg_wdata[2];
+            counters_clear <= reg_wdata[3];
+          end
+          6'h03: code_target <= reg_wdata[5:0];
+          6'h04: begin
+            proportional_shift <= reg_wdata[3:0];
+            integral_shift <= reg_wdata[7:4];
+          end
+          6'h05: override_d0 <= reg_wdata[5:0];
+          6'h06: override_e90 <= reg_wdata[5:0];
+          6'h07: override_d180 <= reg_wdata[5:0];
+          6'h08: override_e270 <= reg_wdata[5:0];
+          6'h09: cal_distance <= reg_wdata[5:0];
+          6'h0A: cal_decisions <= (reg_wdata < MIN_DECISIONS) ? MIN_DECISIONS : reg_wdata;
+          6'h0B: trim_timeout <= reg_wdata;
+          6'h0C: cdr_timeout <= reg_wdata;
+          6'h0D: align_timeout <= reg_wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // READS
+  // Combinational from reg_addr. The self-clearing control bits read as 0.
+  always_comb begin
+    case (reg_addr)
+      6'h00: reg_rdata = {13'd0, trim_override, code_override, 1'b0};
+      6'h01: reg_rdata = {4'd0, fail_convergence, fail_not_idle, failed_stage, 1'b0, stage, status};
+      6'h02: reg_rdata = {fraction, 2'd0, code};
+      6'h03: reg_rdata = {10'd0, code_target};
+      6'h04: reg_rdata = {8'd0, integral_shift, proportional_shift};
+      6'h05: reg_rdata = {10'd0, trim_d0};
+      6'h06: reg_rdata = {10'd0, trim_e90};
+      6'h07: reg_rdata = {10'd0, trim_d180};
+      6'h08: reg_rdata = {10'd0, trim_e270};
+      6'h09: reg_rdata = {10'd0, cal_distance};
+      6'h0A: reg_rdata = cal_decisions;
+      6'h0B: reg_rdata = trim_timeout;
+      6'h0C: reg_rdata = cdr_timeout;
+      6'h0D: reg_rdata = align_timeout;
+      6'h0E: reg_rdata = {12'd0, slip};
+      6'h10: reg_rdata = prbs_errors;
+      6'h11: reg_rdata = prbs_bits[15:0];
+      6'h12: reg_rdata = prbs_bits[31:16];
+      6'h13: reg_rdata = {14'd0, prbs_zero_run, prbs_running};
+      default: reg_rdata = 16'd0;
+    endcase
+  end
+
+  // CODE WALK
+  // One step a word along the shorter way round, because only a single step is
+  // glitch-free in the interpolator.
+  assign walk_target = code_override ? code_target : loop_target;
+  assign distance = walk_target - code;
+
+  always_comb begin
+    if (distance == 6'd0) code_next = code;
+    else if (!distance[5]) code_next = code + 6'd1;
+    else code_next = code - 6'd1;
+  end
+
+  // INTERPOLATOR WIRES
+  // Decoded from the next code and registered with it, so the ports come from flops.
+  assign odd_units = code_next[4] ? (5'd16 - {1'b0, code_next[3:0]}) : {1'b0, code_next[3:0]};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code <= 6'd0;
+      pi_t <= '0;
+      pi_sel_e <= 1'b0;
+      pi_sel_o <= 1'b0;
+    end else begin
+      code <= code_next;
+      for (int unit = 0; unit < 16; unit++) pi_t[unit] <= (5'(unit) < odd_units);
+      pi_sel_e <= code_next[5] ^ code_next[4];
+      pi_sel_o <= code_next[5];
+    end
+  end
+
+endmodule

@@ -1,0 +1,124 @@
+// Bring-up sequencer: offset trim, CDR lock, frame alignment, each with a time-out in words.
+module rx_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        restart,
+    input  logic        trim_override,
+    input  logic        cal_done,
+    input  logic        cal_fail,
+    input  logic        cal_fail_not_idle,
+    input  logic        cal_fail_convergence,
+    input  logic        cdr_lock,
+    input  logic        frame_lock,
+    input  logic [15:0] trim_timeout,
+    input  logic [15:0] cdr_timeout,
+    input  logic [15:0] align_timeout,
+    output logic [2:0]  stage,
+    output logic [1:0]  failed_stage,
+    output logic        fail_not_idle,
+    output logic        fail_convergence,
+    output logic        trim_done,
+    output logic        cal_run,
+    output logic        loop_run,
+    output logic        align_enable,
+    output logic        failed
+);
+
+  localparam logic [2:0] RESET = 3'd0;
+  localparam logic [2:0] TRIM = 3'd1;
+  localparam logic [2:0] CDR_LOCK = 3'd2;
+  localparam logic [2:0] ALIGN = 3'd3;
+  localparam logic [2:0] RUNNING = 3'd4;
+  localparam logic [2:0] FAILED = 3'd7;
+
+  logic [15:0] timer;
+  logic [15:0] timeout;
+
+  always_comb begin
+    case (stage)
+      TRIM: timeout = trim_timeout;
+      CDR_LOCK: timeout = cdr_timeout;
+      default: timeout = align_timeout;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage <= RESET;
+      failed_stage <= 2'd0;
+      fail_not_idle <= 1'b0;
+      fail_convergence <= 1'b0;
+      trim_done <= 1'b0;
+      timer <= '0;
+    end else if (restart) begin
+      stage <= RESET;
+      failed_stage <= 2'd0;
+      fail_not_idle <= 1'b0;
+      fail_convergence <= 1'b0;
+      trim_done <= 1'b0;
+      timer <= '0;
+    end else begin
+      timer <= timer + 16'd1;
+      case (stage)
+        RESET: begin
+          timer <= '0;
+          stage <= trim_override ? CDR_LOCK : TRIM;
+          trim_done <= trim_override;
+        end
+
+        TRIM: begin
+          if (trim_override || cal_done) begin
+            trim_done <= 1'b1;
+            timer <= '0;
+            stage <= CDR_LOCK;
+          end else if (cal_fail || timer >= timeout) begin
+            fail_not_idle <= cal_fail && cal_fail_not_idle;
+            fail_convergence <= cal_fail && cal_fail_convergence;
+            failed_stage <= 2'd1;
+            stage <= FAILED;
+          end
+        end
+
+        CDR_LOCK: begin
+          if (cdr_lock) begin
+            timer <= '0;
+            stage <= ALIGN;
+          end else if (timer >= timeout) begin
+            failed_stage <= 2'd2;
+            stage <= FAILED;
+          end
+        end
+
+        ALIGN: begin
+          if (!cdr_lock) begin
+            timer <= '0;
+            stage <= CDR_LOCK;
+          end else if (frame_lock) begin
+            stage <= RUNNING;
+          end else if (timer >= timeout) begin
+            failed_stage <= 2'd3;
+            stage <= FAILED;
+          end
+        end
+
+        RUNNING: begin
+          timer <= '0;
+          if (!cdr_lock) stage <= CDR_LOCK;
+          else if (!frame_lock) stage <= ALIGN;
+        end
+
+        default: begin
+          timer <= '0;
+          stage <= FAILED;
+        end
+      endcase
+    end
+  end
+
+  // The trim stops on the edge where the stage ends, so cal_en never outlasts the stage.
+  assign cal_run = (stage == TRIM) && !restart && !trim_override && (timer < timeout);
+  assign loop_run = (stage == CDR_LOCK) || (stage == ALIGN) || (stage == RUNNING);
+  assign align_enable = (stage == ALIGN) || (stage == RUNNING);
+  assign failed = (stage == FAILED);
+
+endmodule

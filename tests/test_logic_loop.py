@@ -1,0 +1,155 @@
+import json
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from benches.lib import framing, logic_loop
+from model import slice as slice_model
+
+
+def result_text(words=3, runs=1, final=None):
+    columns = {name: [0] * words for name in logic_loop.WORD_COLUMNS if name != "phase_error"}
+    columns["trims"] = [[32, 32, 32, 32]] * words
+    columns["phase_error"] = []
+    final = final if final is not None else [[0x12, 1], [0x11, 5], [0x12, 1], [0x01, 0x40]]
+    run = {"columns": columns, "beats": {"first_slot": [], "time_ps": []}, "flips": [], "events": [],
+           "final": final, "stopped": "rule"}
+    return json.dumps({"complete": True, "runs": [run] * runs})
+
+
+class Parsing(unittest.TestCase):
+    def test_good_result(self):
+        runs = logic_loop.parse_result(result_text(words=5, runs=2), 2)
+        self.assertEqual(len(runs), 2)
+        self.assertEqual(len(runs[1]["columns"]["word"]), 5)
+
+    def test_garbled_results_raise(self):
+        good = json.loads(result_text())
+        cases = ["", "{", json.dumps({"complete": False, "runs": good["runs"]}), result_text(runs=1)]
+        short = json.loads(result_text())
+        short["runs"][0]["columns"]["status"] = [0]
+        cases.append(json.dumps(short))
+        bad = json.loads(result_text())
+        bad["runs"][0]["columns"]["word"] = ["x", 0, 0]
+        cases.append(json.dumps(bad))
+        empty = json.loads(result_text(words=0))
+        cases.append(json.dumps(empty))
+        for index, text in enumerate(cases):
+            expected_runs = 2 if index == 3 else 1
+            with self.subTest(case=index), self.assertRaises(logic_loop.HarnessError):
+                logic_loop.parse_result(text, expected_runs)
+
+    def test_cocotb_results(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "results.xml"
+            path.write_text('<testsuites><testsuite><testcase name="a"/></testsuite></testsuites>')
+            self.assertEqual(logic_loop.test_failures(path), [])
+            path.write_text('<testsuites><testsuite><testcase name="a"><failure message="boom"/>'
+                            '</testcase></testsuite></testsuites>')
+            self.assertEqual(logic_loop.test_failures(path), ["boom"])
+            path.write_text("<testsuites>")
+            with self.assertRaises(logic_loop.HarnessError):
+                logic_loop.test_failures(path)
+            path.write_text("<testsuites/>")
+            with self.assertRaises(logic_loop.HarnessError):
+                logic_loop.test_failures(path)
+            with self.assertRaises(logic_loop.HarnessError):
+                logic_loop.test_failures(Path(folder) / "none.xml")
+
+    def test_bit_count_from_high_low_high(self):
+        run = {"final": [[0x12, 2], [0x11, 0xFFF0], [0x12, 2]]}
+        self.assertEqual(logic_loop.final_registers(run)["prbs_bits"], 2 * 65536 + 0xFFF0)
+        # the low half wrapped between the reads: a small low belongs to the second high
+        run = {"final": [[0x12, 2], [0x11, 0x0004], [0x12, 3]]}
+        self.assertEqual(logic_loop.final_registers(run)["prbs_bits"], 3 * 65536 + 4)
+        run = {"final": [[0x12, 2], [0x11, 0xFFFC], [0x12, 3]]}
+        self.assertEqual(logic_loop.final_registers(run)["prbs_bits"], 2 * 65536 + 0xFFFC)
+        with self.assertRaises(logic_loop.HarnessError):
+            logic_loop.final_registers({"final": [[0x11, 4]]})
+
+
+class Wires(unittest.TestCase):
+    def test_changes_counted_in_each_word(self):
+        # one weight at the second word, then a select and two weights in the third
+        states = [0, 0, 0, 1, 1, 1, 1, 1 | 1 << 16, 1 << 16 | 3 | 4]
+        self.assertEqual(logic_loop.wire_changes(states, [0, 3, 6]), [(0, 0), (1, 0), (2, 1)])
+        self.assertEqual(logic_loop.wire_changes(states, [0, 6]), [(1, 0), (2, 1)])
+        self.assertEqual(logic_loop.split_changes(3 << 16 | 1 << 15), (1, 2))
+        with self.assertRaises(logic_loop.HarnessError):
+            logic_loop.wire_changes(states, [3, 0])
+
+    def test_quadrant_step_is_one_weight_and_one_select(self):
+        columns = {"unwrapped_code": [15, 16, 16, 18, 17], "weight_changes": [0, 1, 0, 2, 1],
+                   "select_changes": [0, 1, 0, 0, 2]}
+        self.assertEqual(logic_loop.step_violations(columns), [3, 4])
+
+
+class WordCheck(unittest.TestCase):
+    def setUp(self):
+        self.far = slice_model.FarEnd("frames", seed="seed-granite", start_slot=30)
+        first = 30 + 12 * 7
+        bits = self.far.reference_bits(np.arange(first, first + 24 * 50))
+        self.first = first
+        self.words = [slice_model.pack(bits[24 * k:24 * k + 24]) for k in range(50)]
+
+    def test_clean_words(self):
+        found = logic_loop.check_words(self.words, self.far.reference_bits, self.first + 10,
+                                         frame_start=30)
+        self.assertEqual((found["errors"], found["bits"], found["first_slot"]), (0, 1200, self.first))
+        self.assertTrue(found["frame_aligned"])
+
+    def test_one_flipped_bit_is_one_error(self):
+        words = list(self.words)
+        words[45] ^= 1 << 13
+        found = logic_loop.check_words(words, self.far.reference_bits, self.first + 10)
+        self.assertEqual(found["errors"], 1)
+        self.assertEqual(found["error_words"], [45])
+
+    def test_wrong_frame_offset_is_seen(self):
+        far = slice_model.FarEnd("frames", seed="seed-granite", start_slot=30)
+        bits = far.reference_bits(np.arange(self.first + 5, self.first + 5 + 24 * 50))
+        words = [slice_model.pack(bits[24 * k:24 * k + 24]) for k in range(50)]
+        found = logic_loop.check_words(words, far.reference_bits, self.first + 20, frame_start=30)
+        self.assertEqual(found["errors"], 0)
+        self.assertFalse(found["frame_aligned"])
+
+    def test_word_bits_oldest_first(self):
+        self.assertEqual(list(logic_loop.word_bits([0b101])[:4]), [1, 0, 1, 0])
+
+    def test_locked_segments(self):
+        statuses = [0] * 5 + [4] * 50 + [0] + [4] * 10 + [4 | 2] * 45
+        self.assertEqual(logic_loop.locked_segments(statuses), [(5, 55), (56, 111)])
+        self.assertEqual(logic_loop.locked_segments([4] * 7 + [0] + [4] * 8), [(8, 16)])
+
+    def test_no_words_raises(self):
+        with self.assertRaises(logic_loop.HarnessError):
+            logic_loop.check_words([], self.far.reference_bits, 100)
+
+
+class Specs(unittest.TestCase):
+    def test_idle_covers_the_trim(self):
+        # ten trials of 256 decisions at 12 a word, each with a word discarded
+        self.assertGreaterEqual(logic_loop.idle_words(), 10 * (22 + 1))
+        spec = logic_loop.bring_up_spec(300)
+        self.assertEqual(spec["far_end"]["start_slot"], logic_loop.idle_words() * 24)
+        self.assertEqual(spec["far_end"]["ppm"], 300)
+
+    def test_unknown_setting_raises(self):
+        with self.assertRaises(logic_loop.HarnessError):
+            logic_loop.bring_up_spec(0, colour="blue")
+
+    def test_offset_cal_needs_every_sampler(self):
+        with self.assertRaises(logic_loop.HarnessError):
+            logic_loop.offset_cal_spec({"d0": [0.0] * 64}, 1e-3, "seed-granite")
+        thresholds = {name: [0.0] * 63 for name in slice_model.SAMPLERS}
+        with self.assertRaises(logic_loop.HarnessError):
+            logic_loop.offset_cal_spec(thresholds, 1e-3, "seed-granite")
+
+    def test_frame_bits(self):
+        self.assertEqual(framing.FRAME_BITS * 2, logic_loop.WORD_BITS)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -2,7 +2,7 @@
 
 This IP is the receive half of a 16 Gb/s NRZ chip-to-chip port, for a retimer die that sits beside a
 network switch on a line card. It takes the line from the pads to 8 data and 8 edge bits a beat
-at 2 GHz, and (once the logic is built) to a 24-bit word of two 12-bit frames at 666.7 MHz. It is
+at 2 GHz, and through its logic to a 24-bit word of two 12-bit frames at 666.7 MHz. It is
 built in the style of the embedded-clock Bus LVDS deserialiser: every frame is a start 1, ten
 payload bits and a stop 0, and the stop-to-start edge gives the clock recovery a transition in
 every frame and the word aligner its marker. The design is pre-layout, on the ASAP7 low-threshold
@@ -26,6 +26,9 @@ through neighbouring phases whatever the skew of its wires.
                                                                               |
                                                                        50 um  v
                                                           data[7:0], edge[7:0], clk_beat 2 GHz
+                                                                              |
+                                                                              v
+               pi_t, pi_sel_e, pi_sel_o, trims, cal_en <--- rx_logic (SystemVerilog) ---> word[23:0], clk_word
 ```
 
 | Block | File | Function |
@@ -39,6 +42,7 @@ through neighbouring phases whatever the skew of its wires.
 | rx_demux | circuits/rx_demux.sp | retiming and 1:8 demultiplexing onto clk_beat, every hop between phases 270 degrees, dividers from E90 (parent) |
 | rx_lane | circuits/rx_lane.sp | the slice top with its routes (parent) |
 | rx_route | circuits/rx_route.sp | 10 um of M6 route, one pi section |
+| rx_logic | rtl/rx_logic.sv and the modules beside it | gearbox, aligner, clock recovery loop, offset trim, bring-up sequencer, PRBS7 checker and registers (doc/logic.rst) |
 
 ## Results
 
@@ -55,15 +59,17 @@ layout.
 
 ### Lane on transistors
 
-The lane bench (`python3 benches/lane.py`) first runs the model's front end and interpolator
-block simulations at the corner (the ones that the model's eye comes from), takes the
-interpolator code that puts the D0 clock at the model's eye centre, and then
-runs the whole slice as two runs side by side. Each run carries 40 UI of electrical idle, 14
+The lane bench (`python3 benches/lane.py`) first runs the model's block simulations at the
+corner that the logic needs (front end, interpolator code curve, trim points, noise), brings
+the model up with the real RTL in Icarus (trim, CDR lock and frame alignment, at 0 ppm), and
+then runs the whole slice on the interpolator and trim codes that the logic found, as two
+runs side by side. Each run carries 40 UI of electrical idle, 14
 frames of framed PRBS7 (seed LANE_SEED, the second run carrying on where the first stops), the
 channel's flight (taken from the channel's own pulse response at the pads, 23 UI) and 32 UI of
 flush, and compares the payload read at the logic's pins with the bits sent. A short run proves
 no low error rate: each corner compares 280 payload bits, and ngspice's devices are silent in
-transient. Every trim code is at mid-scale (100000) until the logic's calibration drives them.
+transient. The interpolator code at the model's eye centre is printed beside the logic's
+for comparison (codes c and c + 32 sample the same points).
 
 <!-- generated: lane -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
@@ -86,8 +92,11 @@ transient. Every trim code is at mid-scale (100000) until the logic's calibratio
 | Channel flight to the pads (UI) |  | 23 | 23 | 23 | 23 | schematic |
 <!-- end generated -->
 
-The latency row of the specification runs from the pad to the word and adds the logic's beat
-and word cycles, which are not built yet, so only the analog part is given. The energy covers
+The latency runs from a bit's centre at the pad to the clk_word edge that presents its word,
+for the first bit of a word at the worst slip, with the channel's flight taken out. The
+transistor run gives the part up to the clk_beat edge that carries the bit out of rx_demux
+(the worst over every bit compared), and the RTL on the model gives the rest at the worst
+of all 12 slips. The energy covers
 the slice's own supply (termination, buffer, interpolators, clock buffers, samplers and demux)
 and none of the bench's.
 
@@ -161,6 +170,59 @@ at commit 419e85b, with the circuits of the CI run above; CI's run gave the same
 model agreement at ss_hot), drawn by `make plots`, which draws the eye of every corner with a
 lane run in build/lane.
 
+### Logic
+
+rx_logic (rtl/, doc/logic.rst) trains the slice from reset: it trims the four samplers
+with the buffer's gates shorted, closes the clock recovery loop around the interpolator,
+aligns the frames and checks the PRBS7 payload. The logic bench (`python3 benches/logic.py`)
+runs the model's block simulations at tt and then 14 cases with the RTL in Icarus through
+cocotb, the model driving its data and edge inputs each beat. Words are checked against the
+bits that the model's far end sent, not only by the RTL's own checker. The reset test
+(`python3 benches/reset.py`) releases reset in Icarus and reads every output bit and every
+register twice, and any X or Z fails it. `make lint` runs Verilator's lint and reads the RTL
+into Yosys with a check for latches.
+
+<!-- generated: logic -->
+<!-- end generated -->
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_beat | in | 1 | 2 GHz beat clock from rx_demux |
+| rst_n | in | 1 | reset, asserted asynchronously, released through a synchroniser in each clock domain |
+| data | in | 8 | one beat, data[0] the oldest bit, launched on the falling edge of clk_beat |
+| edges | in | 8 | the edge bits (the plan's edge; edge is a keyword of SystemVerilog), edges[i] half a UI after data[i] |
+| pi_t, pi_sel_e, pi_sel_o | out | 16, 1, 1 | interpolator weights and quadrant selects, each from a flop |
+| trim_d0, trim_e90, trim_d180, trim_e270 | out | 6 each | sampler trims, bit 5 the sign |
+| cal_en | out | 1 | shorts the buffer's gates during the trim |
+| word | out | 24 | aligned word, word[0] the start bit of the older frame |
+| clk_word | out | 1 | clk_beat divided by three, 666.7 MHz |
+| reg_addr, reg_wdata, reg_we | in | 6, 16, 1 | register write port on clk_word |
+| reg_rdata | out | 16 | register read data, combinational from reg_addr |
+| status | out | 4 | trim done, CDR lock, frame lock, fail (bits 0 to 3) |
+
+| Address | Register | Access | Fields (reset value) |
+|---|---|---|---|
+| 0x00 | control | rw | [0] restart, clears itself; [1] code override; [2] trim override; [3] clear the counters, clears itself |
+| 0x01 | status | r | [3:0] status port; [6:4] stage (0 reset, 1 trim, 2 CDR lock, 3 frame alignment, 4 running, 7 failed); [9:8] failed stage (1 trim, 2 CDR lock, 3 frame alignment); [10] far end not idle at the trim's entry; [11] trim failed its convergence check |
+| 0x02 | code | r | [5:0] interpolator code driven; [15:8] upper fraction bits of the loop |
+| 0x03 | code_target | rw | [5:0] target of a code override (0) |
+| 0x04 | loop_gain | rw | [3:0] proportional shift, 2^-p code a word (4); [7:4] integral shift (9) |
+| 0x05 to 0x08 | trim_d0, trim_e90, trim_d180, trim_e270 | rw | [5:0] read: trim driven; write: trim used under a trim override (32) |
+| 0x09 | cal_distance | rw | [5:0] convergence check distance in trim codes (5) |
+| 0x0A | cal_decisions | rw | decisions a sampler for each trial and check point, 256 at least (256) |
+| 0x0B | trim_timeout | rw | words (4000) |
+| 0x0C | cdr_timeout | rw | words (4000) |
+| 0x0D | align_timeout | rw | words (1000) |
+| 0x0E | slip | r | [3:0] gearbox slip |
+| 0x10 | prbs_errors | r | payload bit errors, saturating |
+| 0x11, 0x12 | prbs_bits | r | payload bits checked, low and high halves |
+| 0x13 | prbs_flags | r | [0] checker seeded and running; [1] seven zeros running or a zero state seen, until the counters are cleared |
+
+A code override or a restart never loads a code at once: the code register walks to the
+new code one step a word, because only single steps are glitch-free in rx_pi.
+
+![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
+
 ### Time
 
 CI's whole signoff run took 67 minutes on 8 cores (the run named above: spec check 3353 s,
@@ -200,12 +262,16 @@ same mid-rail slope) 367 s. Device evaluation at each Newton iteration sets the 
 |---|---|
 | `make lane` | checks the tools, installs the Python packages, runs the transistor lane at tt and prints its figures (`make lane CORNER=ss_cold` for another corner); it prints each run's start and end |
 | `make blocks` | the pi, sampler, retiming and model benches at one corner (`make blocks CORNER=ss_hot`) |
-| `make test` | installs what it uses, runs the unit tests, then `signoff run signoff/rx.toml`, whole |
-| `make plots` | the channel loss plot, and the eye plots from lane runs in build/lane |
+| `make test` | installs what it uses, runs the lint and the unit tests, then `signoff run signoff/rx.toml`, whole |
+| `make lint` | Verilator's lint of rtl/ and a Yosys read with a check for latches |
+| `make logic` | the logic bench: the model's block simulations at tt and the 14 cases around the RTL |
+| `make reset` | the reset test in Icarus |
+| `make plots` | the channel loss plot, the eye plots from lane runs in build/lane, and the training trace from a logic bench run in build/logic |
 | `make readme` | rewrites the README's generated tables from the last signoff run in build/signoff |
 
 The commands need Python 3.11 or later, ngspice and the ASAP7 kit under `$PDK_ROOT` (default
-/opt/pdk); `make test` also needs `signoff`. Python packages come from requirements.txt.
+/opt/pdk), Icarus Verilog (iverilog, vvp), Verilator and Yosys; `make test` also needs
+`signoff`. Python packages come from requirements.txt (cocotb drives the RTL in Icarus).
 
 ## Sign-off
 
@@ -213,10 +279,12 @@ The project needs `signoff`, the sign-off tool installed on this machine, which 
 figure against the locked limits in signoff/rx.limits.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which `make test` prints. That list also holds the cells and faults of the
-specification that are not built yet and the design targets not met yet. Two planted circuit
-faults are judged in every run: a weight unit of rx_pi drawn with two fins (caught by the pi
-bench's step row) and 1.5 pF in place of 150 fF at the pads (caught by the model's timing
-margin).
+specification that are not built yet and the design targets not met yet. Three planted
+faults are judged in every run, each a patch in tests/faults/ applied to a copy: a weight
+unit of rx_pi drawn with two fins (caught by the pi bench's step row), 1.5 pF in place of
+150 fF at the pads (caught by the model's timing margin), and a frame aligner that locks on
+any offset that has held the marker for 8 words (caught by the logic bench's
+repeated-payload case).
 
 ## Documents
 
@@ -224,5 +292,6 @@ margin).
 - doc/channel.rst: the channel model
 - doc/demux.rst: the demultiplexer and its retiming table
 - doc/model.rst: the lane model, its parameters and its figures
+- doc/logic.rst: the logic, its bring-up and the model that it runs on
 - doc/corners.rst: the crossed corners
 - doc/failures.rst: design failures met, with cause and fix
