@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -40,17 +41,34 @@ DEVICE_SIGMA_MV_ONE_FIN = mismatch.PAIR_SIGMA_ONE_FIN / math.sqrt(2) * 1e3
 # Every window and step count is fixed. Levels and offsets are referred to the sampler input
 # (the buffer output, where the eye is measured) in mV, as the differential there less its
 # value at zero drive, so the buffer's own offset is part of every sampler's offset.
-SEARCH_BITS = 6
-RAW_WINDOW_MV = 32.0
-RAW_STEPS = 4
-# The two codes either side of the search's crossing are bisected in a window wider than
-# twice the largest trim step: at tt one seed's search ended a code early (a decision at the
-# threshold's edge), and the code after it lay 2.3 mV or more off, beyond a 3 mV window.
+MID_INDEX = 32
+# Index 31 is measured too, because the step at the sign change is not the nominal one: E270
+# and D180 are read at their first decision after the operating point, where at 125 C the
+# step is 2.2 mV against 0.4 mV at the second decision.
+MODEL_INDICES = (0, 31, MID_INDEX, 63)
+MID_WINDOW_MV = 24.0           # about 4 sigma of the raw offset
+MID_STEPS = 6
+# The other model points are bisected around the mid-scale threshold plus the nominal
+# curve's distance to them, in a window that covers the trim's own spread with mismatch.
+END_WINDOW_MV = 6.0
+END_STEPS = 4
+# Two measured points can lie up to a bracket width out of the order of their truths
+MODEL_RESOLUTION_MV = max(2 * MID_WINDOW_MV / 2 ** MID_STEPS, 2 * END_WINDOW_MV / 2 ** END_STEPS)
+# The residual at the calibrated code is bisected around the seed model's threshold there,
+# and the other temperature around the residual at the trim temperature.
 TRIM_WINDOW_MV = 6.0
 TRIM_STEPS = 4
 OTHER_WINDOW_MV = 20.0
 OTHER_STEPS = 5
 GAIN_PROBE_MV = 20.0           # drive used to measure the drive to sampler input gain
+
+# The curve without mismatch is measured at these indices and interpolated between them.
+# Both sides of the sign change are measured, because its step is a quarter of the others.
+NOMINAL_INDICES = (0, 4, 8, 12, 16, 20, 24, 28, 31, 32, 35, 39, 43, 47, 51, 55, 59, 63)
+NOMINAL_STEPS = 8
+
+# Buffer and sampler noise of the margin budget, which the calibration sees in its decisions
+NOISE_RMS_V = 1.8e-3
 
 # The decision of a sampler is read this long after its clock edge at the source, before
 # its next edge can move q.
@@ -120,27 +138,6 @@ def threshold(levels, decisions, vdd):
     return (low + high) / 2, high - low
 
 
-def search_result(tried, decisions, vdd, bits=SEARCH_BITS):
-    """Index that a successive approximation over the trim index ends on.
-
-    Each trial must add the next bit to the index kept so far. A decision of 1 (the
-    sampler input above the threshold at that index) keeps the bit.
-    """
-    if len(tried) != bits or len(decisions) != bits:
-        raise MeasurementError(f"{len(tried)} search trials for {bits} bits")
-    index = 0
-    for bit, (trial, q) in enumerate(zip(tried, decisions)):
-        expected = index + (1 << (bits - 1 - bit))
-        if int(round(trial)) != expected:
-            raise MeasurementError(f"search tried {trial} where {expected} was due")
-        q = float(q)
-        if not math.isfinite(q) or abs(q - vdd / 2) < 0.3 * vdd:
-            raise MeasurementError(f"undecided sampler output {q:.3f} V in the search")
-        if q > vdd / 2:
-            index = expected
-    return index
-
-
 def worst(values):
     """Largest magnitude of a dict of values, with its key."""
     if not values:
@@ -150,6 +147,42 @@ def worst(values):
             raise MeasurementError(f"value of {key} is not finite")
     key = max(values, key=lambda name: abs(values[name]))
     return key, abs(values[key])
+
+
+def seed_thresholds(points, nominal, resolution=0.0):
+    """A seed's threshold at every trim index, from its thresholds at a few indices.
+
+    points maps trim indices (0 and 63 among them) to the seed's measured thresholds and
+    nominal holds the curve without mismatch, 64 values by index, in the same unit.
+    Between two measured indices the nominal curve is shifted and scaled to pass through
+    both, so the measured points come back exactly and each span keeps the nominal shape.
+    Two neighbouring points that fall by no more than the resolution (a step smaller than
+    the measurement) both take their mean, and the model is flat between them.
+    """
+    nominal = [float(value) for value in nominal]
+    if len(nominal) != 64 or not all(math.isfinite(value) for value in nominal):
+        raise MeasurementError(f"nominal curve of {len(nominal)} values, 64 finite ones needed")
+    if np.any(np.diff(nominal) <= 0):
+        raise MeasurementError("nominal curve not monotonic in index order")
+    indices = sorted(points)
+    if not indices or indices[0] != 0 or indices[-1] != 63:
+        raise MeasurementError(f"seed measured at indices {indices}, both ends needed")
+    measured = [float(points[index]) for index in indices]
+    if not all(math.isfinite(value) for value in measured):
+        raise MeasurementError("seed threshold not finite")
+    for position in range(len(measured) - 1):
+        fall = measured[position] - measured[position + 1]
+        if fall > resolution:
+            raise MeasurementError(f"seed thresholds {measured} not monotonic in index order")
+        if fall > 0:
+            mean = (measured[position] + measured[position + 1]) / 2
+            measured[position] = measured[position + 1] = mean
+    values = [0.0] * 64
+    for (first, last), (low, high) in zip(zip(indices, indices[1:]), zip(measured, measured[1:])):
+        scale = (high - low) / (nominal[last] - nominal[first])
+        for index in range(first, last + 1):
+            values[index] = low + (nominal[index] - nominal[first]) * scale
+    return values
 
 
 def parse_trials(log):
@@ -293,11 +326,6 @@ def alter_code(name, variable, vdd):
     return lines
 
 
-def code_from_index(target, source):
-    return [f"if {source} < 32", f"let {target} = 31 - {source}", "else",
-            f"let {target} = {source}", "end"]
-
-
 def drive_lines(vdd, level):
     """Both driver sides at the centre tap plus and minus half of a differential level."""
     common = vdd * 9.8 / 11.8
@@ -313,12 +341,17 @@ def gain_lines(vdd):
             + ["op", f"let gain = (v(samp_p) - v(samp_n) - idle) / {probe}", "destroy all"])
 
 
-def bisection_lines(phase, steps, window_mv, vdd, code_variables):
-    """Fixed-step bisection of every sampler's threshold, all four in one run a step."""
+def bisection_lines(phase, steps, window_mv, vdd, code_variables, centres=None):
+    """Fixed-step bisection of every sampler's threshold, all four in one run a step,
+    each in a window around zero or around its own centre variable."""
     edges, switches, stop = schedule()
     lines = [f"* {phase.upper()}"]
     for index in range(4):
-        lines += [f"let low{index} = {-window_mv}", f"let high{index} = {window_mv}"]
+        if centres is None:
+            lines += [f"let low{index} = {-window_mv}", f"let high{index} = {window_mv}"]
+        else:
+            lines += [f"let low{index} = {centres[index]} - {window_mv}",
+                      f"let high{index} = {centres[index]} + {window_mv}"]
     lines += ["let step = 0", f"while step < {steps}"]
     order = [sampler for sampler, _ in ORDER]
     for index in range(4):
@@ -375,71 +408,62 @@ def declared(lines):
     return lines[:start] + made + lines[start:]
 
 
-def seed_control(vdd, temps):
-    """Search at the trim temperature, then the residual there and at the other extreme."""
-    trim_temp, other_temp = temps
+def shifted(variable, delta):
+    return f"{variable} - {-delta:.4f}" if delta < 0 else f"{variable} + {delta:.4f}"
+
+
+def model_control(vdd, trim_temp, nominal):
+    """Thresholds at the model indices at the trim temperature, mid-scale first."""
     lines = [".control", "set noaskquit", f"option temp={trim_temp}"]
     lines += gain_lines(vdd)
     lines += ["echo figure gain_trim sampler=0 value=$&gain",
-              "echo figure idle_trim_mv sampler=0 value=$&idle"]
-
-    # raw offset at mid-scale
+              "echo figure idle_trim_v sampler=0 value=$&idle"]
     for index in range(4):
-        lines.append(f"let mid{index} = 32")
-    lines += bisection_lines("raw", RAW_STEPS, RAW_WINDOW_MV, vdd, [f"mid{k}" for k in range(4)])
-
-    # successive approximation over the trim index with the drive at zero
-    _, _, stop = schedule()
-    first_reads = [edge_time(k, 0) + READ_DELAY for k in range(4)]
-    search_stop = max(first_reads) + 5e-12
-    lines += ["* SEARCH"] + drive_lines(vdd, 0)
+        lines.append(f"let point{index} = {code_of(MID_INDEX)}")
+    lines += bisection_lines("model", MID_STEPS, MID_WINDOW_MV, vdd, [f"point{k}" for k in range(4)])
     for index in range(4):
-        lines.append(f"let kept{index} = 0")
-    for bit in range(SEARCH_BITS - 1, -1, -1):
-        for index, name in enumerate(NAMES):
-            lines.append(f"let tried{index} = kept{index} + {2 ** bit}")
-            lines += code_from_index(f"code{index}", f"tried{index}")
-            lines += alter_code(name, f"code{index}", vdd)
-        lines.append(f"tran {TIME_STEP:.1e} {search_stop:.4e} 0 {MAX_STEP:.1e}")
-        for index, name in enumerate(NAMES):
-            lines += [f"meas tran q{index} find v(q_{name}) at={first_reads[index]:.4e}",
-                      f"echo trial phase=search sampler={index} code=$&code{index} level_mv=0 q=$&q{index}",
-                      f"if q{index} > {vdd / 2}", f"let kept{index} = tried{index}", "end"]
-        lines.append("destroy all")
-
-    # the two codes around the zero crossing, each measured at the trim temperature
-    for index in range(4):
-        lines.append(f"let next{index} = kept{index} + 1")
-        lines.append(f"if next{index} > 63")
-        lines.append(f"let next{index} = 63")
-        lines.append("end")
-        lines += code_from_index(f"below{index}", f"kept{index}")
-        lines += code_from_index(f"above{index}", f"next{index}")
-    lines += bisection_lines("below", TRIM_STEPS, TRIM_WINDOW_MV, vdd, [f"below{k}" for k in range(4)])
-    for index in range(4):
-        lines.append(f"let residual_below{index} = result{index}")
-    lines += bisection_lines("above", TRIM_STEPS, TRIM_WINDOW_MV, vdd, [f"above{k}" for k in range(4)])
-    for index in range(4):
-        lines += [f"let residual_above{index} = result{index}",
-                  f"let chosen{index} = below{index}",
-                  f"if abs(residual_above{index}) < abs(residual_below{index})",
-                  f"let chosen{index} = above{index}",
-                  "end",
-                  f"echo figure chosen sampler={index} value=$&chosen{index}"]
-
-    # the other temperature extreme, same codes
-    lines.append(f"option temp={other_temp}")
-    lines += gain_lines(vdd)
-    lines += ["echo figure gain_other sampler=0 value=$&gain",
-              "echo figure idle_other_mv sampler=0 value=$&idle"]
-    lines += bisection_lines("other", OTHER_STEPS, OTHER_WINDOW_MV, vdd, [f"chosen{k}" for k in range(4)])
+        lines.append(f"let mid{index} = result{index}")
+    for position in MODEL_INDICES:
+        if position == MID_INDEX:
+            continue
+        delta = nominal[position] - nominal[MID_INDEX]
+        for index in range(4):
+            lines += [f"let point{index} = {code_of(position)}",
+                      f"let centre{index} = {shifted(f'mid{index}', delta)}"]
+        lines += bisection_lines("model", END_STEPS, END_WINDOW_MV, vdd, [f"point{k}" for k in range(4)],
+                                 [f"centre{k}" for k in range(4)])
     lines += ["rusage totcputime", ".endc", ".end"]
     return declared(lines)
 
 
-def seed_deck(header, netlist, seed, temps):
-    """Deck of one seed: rx_buffer and four samplers, each with its own mismatch draw."""
-    vdd, _ = corner_values(header)
+def residual_control(vdd, temps, codes, expected, gain):
+    """Threshold at the calibrated codes at the trim temperature, then at the other extreme.
+
+    The drive to sampler input gain at the trim temperature is the model deck's, from the
+    same circuit, which saves its two operating points.
+    """
+    trim_temp, other_temp = temps
+    lines = [".control", "set noaskquit", f"option temp={trim_temp}", f"let gain = {gain:.6f}"]
+    for index, name in enumerate(NAMES):
+        lines += [f"let chosen{index} = {codes[name]}", f"let centre{index} = {expected[name]:.4f}"]
+    lines += bisection_lines("trim", TRIM_STEPS, TRIM_WINDOW_MV, vdd, [f"chosen{k}" for k in range(4)],
+                             [f"centre{k}" for k in range(4)])
+    for index in range(4):
+        lines.append(f"let residual{index} = result{index}")
+
+    lines.append(f"option temp={other_temp}")
+    lines += gain_lines(vdd)
+    lines += ["echo figure gain_other sampler=0 value=$&gain"]
+    lines += bisection_lines("other", OTHER_STEPS, OTHER_WINDOW_MV, vdd, [f"chosen{k}" for k in range(4)],
+                             [f"residual{k}" for k in range(4)])
+    lines += ["rusage totcputime", ".endc", ".end"]
+    return declared(lines)
+
+
+def seed_circuit(header, netlist, seed, title):
+    """rx_buffer and four samplers of one seed, each with its own mismatch draw, and the
+    bench around them. Every deck of a seed draws the same values."""
+    corner_values(header)
     rng = np.random.default_rng(mismatch.seed_number(seed))
     buffer_text, draws = mismatch.variant(netlist, "rx_buffer", f"rx_buffer_{seed}", rng)
     cells = [buffer_text]
@@ -447,7 +471,7 @@ def seed_deck(header, netlist, seed, temps):
         text, sampler_draws = mismatch.variant(netlist, "rx_sampler", f"rx_sampler_{seed}_{name}", rng)
         cells.append(text)
         draws += sampler_draws
-    lines = [f"* rx sampler offset trim, mismatch seed {seed}", header.rstrip(),
+    lines = [f"* {title}, mismatch seed {seed}", header.rstrip(),
              spice.wire_params().rstrip(), netlist.rstrip()] + cells
     # rshunt gives the StrongARM and latch nodes a DC path at -40 C. With KLU the
     # transient's operating point failed at ff and 125 C (seed basalt, node buf_p); the
@@ -460,56 +484,106 @@ def seed_deck(header, netlist, seed, temps):
         lines += clock_lines(name, edge_time(index, 0))
     lines.append("* SAMPLERS")
     for name in NAMES:
-        lines += sampler_lines(name, f"rx_sampler_{seed}_{name}", "samp_p", "samp_n", 32)
-    lines += seed_control(vdd, temps)
-    return "\n".join(lines) + "\n", draws
+        lines += sampler_lines(name, f"rx_sampler_{seed}_{name}", "samp_p", "samp_n", code_of(MID_INDEX))
+    return lines, draws
+
+
+def model_deck(header, netlist, seed, trim_temp, nominal):
+    """Deck that measures one seed's thresholds at the model indices; nominal is the
+    curve without mismatch at the trim temperature, 64 values in mV by index."""
+    vdd, _ = corner_values(header)
+    lines, draws = seed_circuit(header, netlist, seed, "rx sampler trim model")
+    return "\n".join(lines + model_control(vdd, trim_temp, nominal)) + "\n", draws
+
+
+def residual_deck(header, netlist, seed, temps, codes, expected, gain):
+    """Deck that measures one seed's residual offsets at its calibrated codes; expected
+    holds the seed model's threshold at each code in mV."""
+    vdd, _ = corner_values(header)
+    lines, draws = seed_circuit(header, netlist, seed, "rx sampler residual offset")
+    return "\n".join(lines + residual_control(vdd, temps, codes, expected, gain)) + "\n", draws
 
 
 # SEED RESULTS
 
-def seed_result(log, vdd):
-    """Raw offset, chosen code and residuals of the four samplers of one seed, from its log."""
+def sampler_trials(trials, index, label):
+    rows = [trial for trial in trials if trial["sampler"] == index and trial["phase"] == label]
+    if not rows:
+        raise MeasurementError(f"sampler {NAMES[index]}: no {label} trials in the log")
+    return rows
+
+
+def model_result(log, vdd, indices=MODEL_INDICES):
+    """Each sampler's threshold in mV at every model index, and the drive to sampler input
+    gain, from the model deck's log."""
     trials, figures = parse_trials(log)
-    result = {"raw": {}, "code": {}, "trim": {}, "other": {}}
+    gain = figures.get(("gain_trim", 0), math.nan)
+    if not math.isfinite(gain) or gain <= 0:
+        raise MeasurementError(f"no positive drive to sampler input gain in the model log ({gain})")
+    points = {}
     for index, name in enumerate(NAMES):
-        mine = [trial for trial in trials if trial["sampler"] == index]
+        rows = sampler_trials(trials, index, "model")
+        found = {}
+        for position in indices:
+            mine = [row for row in rows if int(row["code"]) == code_of(position)]
+            steps = MID_STEPS if position == MID_INDEX else END_STEPS
+            if len(mine) != steps:
+                raise MeasurementError(f"sampler {name}: {len(mine)} trials at index {position}, {steps} due")
+            found[position] = threshold([r["level"] for r in mine], [r["q"] for r in mine], vdd)[0]
+        if len(rows) != sum(MID_STEPS if p == MID_INDEX else END_STEPS for p in indices):
+            raise MeasurementError(f"sampler {name}: model trials at codes off the model indices")
+        points[name] = found
+    return points, gain
 
-        def phase(label):
-            rows = [trial for trial in mine if trial["phase"] == label]
-            if not rows:
-                raise MeasurementError(f"sampler {name}: no {label} trials in the log")
-            return rows
 
-        raw = phase("raw")
-        result["raw"][name] = threshold([r["level"] for r in raw], [r["q"] for r in raw], vdd)[0]
-        search = phase("search")
-        kept = search_result([index_of(int(r["code"])) for r in search], [r["q"] for r in search], vdd)
-        below = phase("below")
-        above = phase("above")
-        residual_below = threshold([r["level"] for r in below], [r["q"] for r in below], vdd)[0]
-        residual_above = threshold([r["level"] for r in above], [r["q"] for r in above], vdd)[0]
-        if int(below[0]["code"]) != code_of(kept) or int(above[0]["code"]) != code_of(min(kept + 1, 63)):
-            raise MeasurementError(f"sampler {name}: codes measured do not follow the search")
-        if abs(residual_above) < abs(residual_below):
-            code, residual = code_of(min(kept + 1, 63)), residual_above
-        else:
-            code, residual = code_of(kept), residual_below
-        if ("chosen", index) not in figures or int(figures[("chosen", index)]) != code:
-            raise MeasurementError(f"sampler {name}: the deck chose another code than its trials give")
-        other = phase("other")
-        if any(int(r["code"]) != code for r in other):
-            raise MeasurementError(f"sampler {name}: other temperature measured at another code")
-        result["code"][name] = code
-        result["trim"][name] = residual
-        result["other"][name] = threshold([r["level"] for r in other], [r["q"] for r in other], vdd)[0]
+def residual_result(log, vdd, codes):
+    """Residual offsets in mV at the trim temperature and the other extreme, from the
+    residual deck's log, which must have measured the calibrated codes."""
+    trials, _ = parse_trials(log)
+    result = {"trim": {}, "other": {}}
+    for index, name in enumerate(NAMES):
+        for label, steps in (("trim", TRIM_STEPS), ("other", OTHER_STEPS)):
+            rows = sampler_trials(trials, index, label)
+            if len(rows) != steps:
+                raise MeasurementError(f"sampler {name}: {len(rows)} {label} trials, {steps} due")
+            if any(int(row["code"]) != codes[name] for row in rows):
+                raise MeasurementError(f"sampler {name}: {label} measured at another code than {codes[name]}")
+            result[label][name] = threshold([r["level"] for r in rows], [r["q"] for r in rows], vdd)[0]
     return result
 
 
-def run_seed(header, netlist, seed, temps, workdir):
-    deck, draws = seed_deck(header, netlist, seed, temps)
-    log = spice.run(deck, Path(workdir) / seed, "seed")
+def calibrate(thresholds_mv, workdir, seed):
+    """Trim codes and pass or fail of rx_offset_cal on a seed's model, in Icarus."""
+    # Imported here because the model, which the harness runs, takes its code order from
+    # this file
+    from benches.lib import logic_loop
+    volts = {name: [value * 1e-3 for value in thresholds_mv[name]] for name in NAMES}
+    outcome = logic_loop.offset_cal(volts, NOISE_RMS_V, workdir, seed=seed)
+    codes = {}
+    for name in NAMES:
+        code = outcome["codes"][name]
+        codes[name] = code_of(index_of(int(code) if isinstance(code, np.integer) else code))
+    return codes, bool(outcome["passed"])
+
+
+def run_seed(header, netlist, seed, temps, nominal, workdir, calibration=calibrate):
+    """Model deck, calibration on the model, then the residual deck of one seed.
+
+    A seed whose calibration fails keeps its raw offsets and codes and has no residuals.
+    """
     vdd, _ = corner_values(header)
-    return seed_result(log, vdd), draws
+    folder = Path(workdir) / seed
+    deck, draws = model_deck(header, netlist, seed, temps[0], nominal)
+    points, gain = model_result(spice.run(deck, folder, "model"), vdd)
+    thresholds = {name: seed_thresholds(points[name], nominal, MODEL_RESOLUTION_MV) for name in NAMES}
+    codes, passed = calibration(thresholds, folder / "logic", seed)
+    result = {"raw": {name: points[name][MID_INDEX] for name in NAMES}, "code": codes,
+              "passed": passed, "trim": {}, "other": {}}
+    if passed:
+        expected = {name: thresholds[name][index_of(codes[name])] for name in NAMES}
+        deck, _ = residual_deck(header, netlist, seed, temps, codes, expected, gain)
+        result.update(residual_result(spice.run(deck, folder, "residual"), vdd, codes))
+    return result, draws
 
 
 def trim_temperatures(position, corner_temp):
@@ -526,13 +600,40 @@ def trim_temperatures(position, corner_temp):
     return (COLD, HOT) if position % 2 == 0 else (HOT, COLD)
 
 
-def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2):
+def interpolated(by_index):
+    """Values at all 64 indices, linear between the given ones, which must hold both ends."""
+    indices = sorted(by_index)
+    if not indices or indices[0] != 0 or indices[-1] != 63:
+        raise MeasurementError(f"curve measured at indices {indices}, both ends needed")
+    values = [float(by_index[index]) for index in indices]
+    if not all(math.isfinite(value) for value in values) or np.any(np.diff(values) <= 0):
+        raise MeasurementError("curve points not finite or not monotonic in index order")
+    return [float(value) for value in np.interp(range(64), indices, values)]
+
+
+def nominal_curves(header, netlist, workdir, temperatures, jobs=2):
+    """Threshold without mismatch at every trim index in mV, at each temperature, one deck
+    a temperature run side by side."""
+    codes = [code_of(index) for index in NOMINAL_INDICES]
+    temperatures = sorted(set(temperatures))
+
+    def one(temp):
+        by_code = curve_points(header, netlist, Path(workdir) / f"nominal_{temp}", codes, temp=temp,
+                               steps=NOMINAL_STEPS)
+        return interpolated({index_of(code): value for code, value in by_code.items()})
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
+        return dict(zip(temperatures, pool.map(one, temperatures)))
+
+
+def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=calibrate):
     netlist = expand(netlist)
     _, corner_temp = corner_values(header)
-    results, draws = {}, []
+    temps = {seed: trim_temperatures(position, corner_temp) for position, seed in enumerate(seeds)}
+    nominal = nominal_curves(header, netlist, workdir, [temps[seed][0] for seed in seeds], jobs)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
-    futures = {pool.submit(run_seed, header, netlist, seed, trim_temperatures(position, corner_temp), workdir): seed
-               for position, seed in enumerate(seeds)}
+    futures = {pool.submit(run_seed, header, netlist, seed, temps[seed], nominal[temps[seed][0]],
+                           workdir, calibration): seed for seed in seeds}
     finished = {}
     try:
         for future in concurrent.futures.as_completed(futures):
@@ -542,6 +643,7 @@ def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2):
         pool.shutdown(wait=True, cancel_futures=True)
         raise
     pool.shutdown()
+    results, draws = {}, []
     for seed in seeds:
         results[seed], seed_draws = finished[seed]
         draws += seed_draws
@@ -550,8 +652,9 @@ def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2):
 
 # TRIM CURVE WITHOUT MISMATCH
 
-def curve_deck(header, netlist, codes):
-    """One sampler a code, each from its own DC input at the buffer's output common mode."""
+def curve_deck(header, netlist, codes, temp=None, steps=CURVE_STEPS):
+    """One sampler a code, each from its own DC input at the buffer's output common mode,
+    at the header's temperature or at temp."""
     vdd, _ = corner_values(header)
     lines = ["* rx sampler trim curve, no mismatch", header.rstrip(), spice.wire_params().rstrip(),
              netlist.rstrip(), ".option rshunt=1e9 method=gear", "* SUPPLY", "Vdd vdd 0 {vdd}"]
@@ -570,13 +673,14 @@ def curve_deck(header, netlist, codes):
     # an incomplete reset of the trim capacitors shows in the curve.
     read = CLOCK_DELAY + PERIOD + READ_DELAY
     count = len(codes)
-    lines += [".control", "set noaskquit", "op",
-              "let common = (v(buf_p) + v(buf_n)) / 2",
-              "echo figure common_mv sampler=0 value=$&common",
-              "destroy all"]
+    lines += [".control", "set noaskquit"]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
+    lines += ["op", "let common = (v(buf_p) + v(buf_n)) / 2",
+              "echo figure common_mv sampler=0 value=$&common", "destroy all"]
     for index in range(count):
         lines += [f"let low{index} = {-CURVE_WINDOW_MV}", f"let high{index} = {CURVE_WINDOW_MV}"]
-    lines += ["let step = 0", f"while step < {CURVE_STEPS}"]
+    lines += ["let step = 0", f"while step < {steps}"]
     for index in range(count):
         lines += [f"let middle{index} = (low{index} + high{index}) / 2",
                   f"let plus = common + middle{index} / 2000",
@@ -603,7 +707,7 @@ def curve_summary(offset_by_code):
     return float(np.max(steps)), float(min(-values[0], values[-1]))
 
 
-def curve_points(header, netlist, workdir, codes, jobs=1):
+def curve_points(header, netlist, workdir, codes, jobs=1, temp=None, steps=CURVE_STEPS):
     """Threshold at the sampler input in mV for each code, no mismatch, in groups of
     CURVE_GROUP samplers a deck."""
     netlist = expand(netlist)
@@ -612,12 +716,12 @@ def curve_points(header, netlist, workdir, codes, jobs=1):
     workdir = Path(workdir)
 
     def one(position, group):
-        log = spice.run(curve_deck(header, netlist, group), workdir / f"curve{position}", "curve")
+        log = spice.run(curve_deck(header, netlist, group, temp, steps), workdir / f"curve{position}", "curve")
         trials, _ = parse_trials(log)
         found = {}
         for index, code in enumerate(group):
             rows = [trial for trial in trials if trial["sampler"] == index]
-            if len(rows) != CURVE_STEPS or any(int(row["code"]) != code for row in rows):
+            if len(rows) != steps or any(int(row["code"]) != code for row in rows):
                 raise MeasurementError(f"code {code}: {len(rows)} curve trials")
             found[code] = threshold([r["level"] for r in rows], [r["q"] for r in rows], vdd)[0]
         return found
@@ -658,6 +762,44 @@ def trim_points(header, netlist, workdir, indices=(0, 9, 18, 27, 36, 45, 54, 63)
 
 # BENCH
 
+def figures(results, draws):
+    """The bench's figures as "name = number" lines, and the key of the worst residual.
+
+    A seed whose calibration failed is printed and counted, and the residual figures and
+    the seed count come from the seeds that passed.
+    """
+    lines, raw, trim, other = [], {}, {}, {}
+    failures = 0
+    for seed, result in results.items():
+        failed = not result["passed"]
+        failures += failed
+        lines.append(f"seed_{seed}_cal_failed = {int(failed)}")
+        for name in NAMES:
+            key = f"{seed}_{name}"
+            raw[key] = result["raw"][name]
+            lines += [f"seed_{key}_code = {result['code'][name]}", f"seed_{key}_raw_mv = {raw[key]:.2f}"]
+            if failed:
+                continue
+            trim[key] = result["trim"][name]
+            other[key] = result["other"][name]
+            lines += [f"seed_{key}_residual_trim_mv = {trim[key]:.2f}",
+                      f"seed_{key}_residual_other_mv = {other[key]:.2f}"]
+    lines += [f"device_sigma_mv_one_fin = {DEVICE_SIGMA_MV_ONE_FIN:.3f}",
+              f"pair_sigma_mv = {mismatch.pair_sigma(draws) * 1e3:.3f}",
+              f"raw_offset_sigma_mv = {float(np.std(list(raw.values()), ddof=1)):.3f}",
+              f"raw_offset_max_mv = {worst(raw)[1]:.3f}",
+              f"cal_failures = {failures}",
+              f"seeds = {len(results) - failures}"]
+    if not trim:
+        raise MeasurementError("no seed passed its calibration, so there is no residual")
+    both = {f"{key}_trim": value for key, value in trim.items()}
+    both.update({f"{key}_other": value for key, value in other.items()})
+    worst_key, worst_value = worst(both)
+    lines += [f"offset_residual_trim_temp_mv = {worst(trim)[1]:.3f}",
+              f"offset_residual_mv = {worst_value:.3f}"]
+    return lines, worst_key
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -669,6 +811,7 @@ def main():
     netlist = spice.netlist_text()
     corner_values(header)
     jobs = min(2, max(1, args.jobs))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     if args.curve:
         curve = trim_curve(header, netlist, workdir / "curve", jobs=jobs)
@@ -678,28 +821,11 @@ def main():
         print(f"trim_range_mv = {curve['range_mv']:.3f}")
 
     results, draws = offsets(header, netlist, workdir, jobs=jobs)
-    raw, trim, other = {}, {}, {}
-    for seed, result in results.items():
-        for name in NAMES:
-            key = f"{seed}_{name}"
-            raw[key] = result["raw"][name]
-            trim[key] = result["trim"][name]
-            other[key] = result["other"][name]
-            print(f"seed_{key}_code = {result['code'][name]}")
-            print(f"seed_{key}_raw_mv = {raw[key]:.2f}")
-            print(f"seed_{key}_residual_trim_mv = {trim[key]:.2f}")
-            print(f"seed_{key}_residual_other_mv = {other[key]:.2f}")
-    both = {f"{key}_trim": value for key, value in trim.items()}
-    both.update({f"{key}_other": value for key, value in other.items()})
-    worst_key, worst_value = worst(both)
-    _, worst_trim = worst(trim)
-    print(f"device_sigma_mv_one_fin = {DEVICE_SIGMA_MV_ONE_FIN:.3f}")
-    print(f"pair_sigma_mv = {mismatch.pair_sigma(draws) * 1e3:.3f}")
-    print(f"raw_offset_sigma_mv = {float(np.std(list(raw.values()), ddof=1)):.3f}")
-    print(f"raw_offset_max_mv = {worst(raw)[1]:.3f}")
-    print(f"offset_residual_trim_temp_mv = {worst_trim:.3f}")
-    print(f"offset_residual_mv = {worst_value:.3f}")
-    print(f"seeds = {len(results)}")
+    lines, worst_key = figures(results, draws)
+    print("\n".join(lines))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"cpu_s = {cpu:.0f}")
     print(f"worst at {worst_key}", file=sys.stderr)
 
 

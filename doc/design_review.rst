@@ -83,7 +83,7 @@ First review
      - A proportional gain of a whole code a word dithers 0.35 UI.
      - minor
      - Default proportional gain 1/16 code a word or less, with fraction bits.
-     - rx_cdr's default gains are 1/16 and 1/512 code a word; logic bench cases bring_up_p300ppm and bring_up_m300ppm, and the model bench's CDR wander from the RTL at +-300 ppm
+     - rx_cdr's default gains are 1/16 and 1/2048 code a word; logic bench cases bring_up_p300ppm and bring_up_m300ppm, and the model bench's CDR wander from the RTL at +-300 ppm
    * - R14
      - An 8-fin buffer pair at a gain of 2.5 put 13 mV sigma at the samplers, beyond a 30 mV trim.
      - minor

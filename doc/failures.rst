@@ -191,3 +191,13 @@ Logic
 - **Convergence check too close.** With a check distance of 4 codes, 3.6 mV at 0.9 mV a
   step, one of the logic bench's 64 random offsets failed its trim with 1.8 mV rms of noise.
   Fix: the distance defaults to 5 codes (4.5 mV), and all 64 pass.
+- **Timing margin lost with the real loop.** With the RTL's loop on the model in place of the
+  behavioural loop, the margin at ss_hot fell from 0.183 to 0.132 UI against 0.15 (model
+  bench at ss_hot), with a wander of 0.156 UI. Sorting the errors by code showed that the
+  interpolator's INL seen as the code turns at 300 ppm made 0.116 UI of it and the loop's
+  own dither 0.058. Integral gains of 2^-5 to 2^-12 were run on the same parameters, some
+  also with a proportional gain of 1/32: 2^-11 with 1/16
+  gave the least wander (0.141 and 0.144 UI with two seeds) and a margin of 0.163 UI, so it
+  is the reset value; larger gains rang and smaller ones could not follow the INL.
+  Removing the register stage ahead of the vote count (one word less of latency) changed
+  the wander by 0.001 UI and was not kept.

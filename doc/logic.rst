@@ -72,7 +72,9 @@ equal to the old bit an early vote. The word's decision is the sign of early les
 
 The filter holds the phase as a 6-bit code with 16 fraction bits. The proportional path
 adds 2^-4 code a word for each decision (register loop_gain) and the integral path adds
-2^-9 code a word each word to a frequency term, which saturates at two codes a word. The
+2^-11 code a word each word to a frequency term, which saturates at two codes a word. The
+integral gain was chosen on the model at ss_hot and 300 ppm, where the interpolator's INL
+dominates the loop's wander as the code turns (doc/failures.rst). The
 driven code moves at most one step a word toward the filter's code, along the shorter way
 round the 64 codes. The interpolator wires are decoded from the next code and registered
 with it, so pi_t, pi_sel_e and pi_sel_o come straight from flops. A code override or a

@@ -105,18 +105,22 @@ signs of the offset give the same rate.
 Clock recovery and timing margin
 --------------------------------
 
-The loop is modelled one 24-bit word at a time on the framed PRBS7 pattern (seed
-MODEL_SEED, two turns of the payload). Each transition's zero crossing is taken from the
-model waveform, so the data-dependent jitter of the channel is in the votes, and each edge
-sample carries its own 0.5 ps rms jitter (named seed loop-heath). An edge sample that
-reads the new bit is a late vote. The sign of the word's vote sum reaches the code three words
-later through a proportional path of 1/16 code a word and an integral path of 1/512 code a
-word each word, with at most one code step a word. The code reaches a phase through the
-interpolator's measured code to delay curve, so its steps and INL are in the wander. The
-loop runs 3,000 words at +300 ppm and again at -300 ppm, and the smallest and largest phase
-errors over the last 1,500 words of both runs are the wander's extremes. The plan gives only
-the proportional gain, and the integral gain of 1/512 is the model's choice until the logic
-closes the loop.
+The wander comes from the real loop: the model bench brings the slice model up with
+rx_logic in Icarus (doc/logic.rst) at +300 ppm and again at -300 ppm, runs 3,000 words after
+frame lock, and takes the E90 clock's phase error against the median zero crossing of the
+data at every word. The smallest and largest errors over the last 1,500 words of both runs
+are the wander's extremes. The code reaches a phase through the interpolator's measured code
+to delay curve, so its steps and INL are in the wander, and at 300 ppm the code turns
+through every code in about 280 words, so the INL shows in full.
+
+A behavioural loop in model/cdr.py, one 24-bit word at a time on the framed PRBS7 pattern
+(seed MODEL_SEED, two turns of the payload) with the RTL's gains (1/16 and 1/2048 code a
+word) and three words of latency, is run beside it and its wander printed for comparison
+(behavioural_wander_pp_ui). Each transition's zero crossing there is taken from the model
+waveform, so the data-dependent jitter of the channel is in the votes, and each edge sample
+carries its own 0.5 ps rms jitter (named seed loop-heath). It has no sampler noise and
+takes its phase from the D0 clock's curve alone, so it reads less wander than the RTL on the
+model (the README's table gives both).
 
 The loop balances early and late votes, so the edge clock settles on the median crossing
 and the data clock sits half a UI from it. The data to edge clock error is the E90 clock

@@ -13,9 +13,9 @@ RANDOM_JITTER = 0.5e-12        # rms, on the bench phases
 THRESHOLD_OFFSET = 12e-3       # residual offset row's limit, either sign
 FREQUENCY_PPM = 300
 
-# Loop at the plan's gains
+# Loop at the RTL's reset gains
 PROPORTIONAL = 1 / 16          # code a word
-INTEGRAL = 1 / 512             # code a word, each word
+INTEGRAL = 1 / 2048            # code a word, each word
 LATENCY_WORDS = 3
 LOOP_WORDS = 3000
 SETTLE_WORDS = 1500

@@ -64,7 +64,7 @@ module rx_regs (
       counters_clear <= 1'b0;
       code_target <= 6'd0;
       proportional_shift <= 4'd4;
-      integral_shift <= 4'd9;
+      integral_shift <= 4'd11;               // 1/2048: least CDR wander at ss_hot and 300 ppm
       override_d0 <= 6'd32;
       override_e90 <= 6'd32;
       override_d180 <= 6'd32;

@@ -7,9 +7,9 @@ VDD = 0.7
 HIGH, LOW = 0.7, 0.0
 
 
-def bisect(truth, window, steps):
+def bisect(truth, window, steps, centre=0.0):
     """Levels and q values that the deck's bisection gives for a sampler of known threshold."""
-    low, high = -window, window
+    low, high = centre - window, centre + window
     levels, outputs = [], []
     for _ in range(steps):
         middle = (low + high) / 2
@@ -23,61 +23,52 @@ def bisect(truth, window, steps):
     return levels, outputs
 
 
-def search(offsets):
-    """Trim indices tried and q values of the deck's search at zero drive.
-
-    offsets[index] is the threshold minus the idle input at that trim index, so q is high
-    where it is negative.
-    """
-    kept, tried, outputs = 0, [], []
-    for bit in range(sampler.SEARCH_BITS - 1, -1, -1):
-        trial = kept + (1 << bit)
-        tried.append(trial)
-        decision = offsets[trial] < 0
-        outputs.append(HIGH if decision else LOW)
-        if decision:
-            kept = trial
-    return tried, outputs, kept
+def bent_curve(shift=0.0, lower=1.0, upper=1.0):
+    """A trim curve in mV by index with a bend and a carry step at 47 to 48, each half
+    scaled about mid-scale on its own."""
+    values = [(index - 31.5) * 1.4 + 0.002 * (index - 31.5) ** 3 / 31.5 + (0.4 if index >= 48 else 0.0)
+              for index in range(64)]
+    middle = values[sampler.MID_INDEX]
+    return [middle + shift + (value - middle) * (lower if index < sampler.MID_INDEX else upper)
+            for index, value in enumerate(values)]
 
 
-def linear_trim(raw, step):
-    """Threshold minus idle input against trim index for a sampler of known raw offset."""
-    return [raw + (index - 31.5) * step for index in range(64)]
-
-
-def seed_log(raws, step, drift):
-    """A log as the seed deck writes it, for four samplers of known raw offsets.
-
-    The trim's step is the same at both temperatures and the other temperature adds drift.
-    """
-    lines = ["figure gain_trim sampler=0 value=0.6"]
-    for index, raw in enumerate(raws):
-        levels, outputs = bisect(linear_trim(raw, step)[32], sampler.RAW_WINDOW_MV, sampler.RAW_STEPS)
-        lines += [f"trial phase=raw sampler={index} code=32 level_mv={level} q={q}"
-                  for level, q in zip(levels, outputs)]
-    chosen = []
-    for index, raw in enumerate(raws):
-        offsets = linear_trim(raw, step)
-        tried, outputs, kept = search(offsets)
-        lines += [f"trial phase=search sampler={index} code={sampler.code_of(trial)} level_mv=0 q={q}"
-                  for trial, q in zip(tried, outputs)]
-        below, above = kept, min(kept + 1, 63)
-        found = {}
-        for label, position in (("below", below), ("above", above)):
-            levels, outputs = bisect(offsets[position], sampler.TRIM_WINDOW_MV, sampler.TRIM_STEPS)
-            lines += [f"trial phase={label} sampler={index} code={sampler.code_of(position)} "
-                      f"level_mv={level} q={q}" for level, q in zip(levels, outputs)]
-            found[label] = sampler.threshold(levels, outputs, VDD)[0]
-        position = above if abs(found["above"]) < abs(found["below"]) else below
-        chosen.append(position)
-        lines.append(f"figure chosen sampler={index} value={sampler.code_of(position)}")
-    for index, raw in enumerate(raws):
-        offsets = linear_trim(raw, step)
-        truth = offsets[chosen[index]] + drift
-        levels, outputs = bisect(truth, sampler.OTHER_WINDOW_MV, sampler.OTHER_STEPS)
-        lines += [f"trial phase=other sampler={index} code={sampler.code_of(chosen[index])} "
+def model_log(curves, nominal):
+    """A log as the model deck writes it, for four samplers of known thresholds by index."""
+    lines = ["figure gain_trim sampler=0 value=0.6", "figure idle_trim_v sampler=0 value=0.0012"]
+    for index, curve in enumerate(curves):
+        levels, outputs = bisect(curve[sampler.MID_INDEX], sampler.MID_WINDOW_MV, sampler.MID_STEPS)
+        lines += [f"trial phase=model sampler={index} code={sampler.code_of(sampler.MID_INDEX)} "
                   f"level_mv={level} q={q}" for level, q in zip(levels, outputs)]
-    return "\n".join(lines) + "\n", chosen
+    for position in sampler.MODEL_INDICES:
+        if position == sampler.MID_INDEX:
+            continue
+        for index, curve in enumerate(curves):
+            mid = sampler.threshold(*bisect(curve[sampler.MID_INDEX], sampler.MID_WINDOW_MV,
+                                            sampler.MID_STEPS), VDD)[0]
+            centre = mid + nominal[position] - nominal[sampler.MID_INDEX]
+            levels, outputs = bisect(curve[position], sampler.END_WINDOW_MV, sampler.END_STEPS, centre)
+            lines += [f"trial phase=model sampler={index} code={sampler.code_of(position)} "
+                      f"level_mv={level} q={q}" for level, q in zip(levels, outputs)]
+    return "\n".join(lines) + "\n"
+
+
+def residual_log(truths, drifts, codes):
+    """A log as the residual deck writes it, for samplers of known residuals at the trim
+    temperature and known drifts to the other extreme."""
+    lines = ["figure gain_trim sampler=0 value=0.6"]
+    for index, name in enumerate(sampler.NAMES):
+        levels, outputs = bisect(truths[index], sampler.TRIM_WINDOW_MV, sampler.TRIM_STEPS)
+        lines += [f"trial phase=trim sampler={index} code={codes[name]} level_mv={level} q={q}"
+                  for level, q in zip(levels, outputs)]
+    lines.append("figure gain_other sampler=0 value=0.55")
+    for index, name in enumerate(sampler.NAMES):
+        centre = sampler.threshold(*bisect(truths[index], sampler.TRIM_WINDOW_MV, sampler.TRIM_STEPS), VDD)[0]
+        levels, outputs = bisect(truths[index] + drifts[index], sampler.OTHER_WINDOW_MV,
+                                 sampler.OTHER_STEPS, centre)
+        lines += [f"trial phase=other sampler={index} code={codes[name]} level_mv={level} q={q}"
+                  for level, q in zip(levels, outputs)]
+    return "\n".join(lines) + "\n"
 
 
 class Codes(unittest.TestCase):
@@ -142,37 +133,6 @@ class Threshold(unittest.TestCase):
             sampler.threshold([1.0, 2.0], [HIGH, LOW], VDD)
 
 
-class Search(unittest.TestCase):
-
-    def test_search_ends_below_the_zero_crossing(self):
-        for raw in (-20.3, -0.4, 0.4, 11.0, 30.0):
-            offsets = linear_trim(raw, 1.4)
-            tried, outputs, kept = search(offsets)
-            self.assertEqual(sampler.search_result(tried, outputs, VDD), kept)
-            self.assertLess(offsets[kept], 0)
-            self.assertGreaterEqual(offsets[kept + 1], 0)
-
-    def test_out_of_range_ends_at_a_full_scale(self):
-        tried, outputs, kept = search(linear_trim(60.0, 1.4))
-        self.assertEqual(sampler.search_result(tried, outputs, VDD), 0)
-        tried, outputs, kept = search(linear_trim(-60.0, 1.4))
-        self.assertEqual(sampler.search_result(tried, outputs, VDD), 63)
-
-    def test_a_trial_off_the_sequence_fails(self):
-        tried, outputs, _ = search(linear_trim(5.0, 1.4))
-        tried[3] += 1
-        with self.assertRaises(sampler.MeasurementError):
-            sampler.search_result(tried, outputs, VDD)
-
-    def test_short_or_undecided_search_fails(self):
-        tried, outputs, _ = search(linear_trim(5.0, 1.4))
-        with self.assertRaises(sampler.MeasurementError):
-            sampler.search_result(tried[:-1], outputs[:-1], VDD)
-        outputs[2] = VDD / 2
-        with self.assertRaises(sampler.MeasurementError):
-            sampler.search_result(tried, outputs, VDD)
-
-
 class Worst(unittest.TestCase):
 
     def test_largest_magnitude_in_both_orders(self):
@@ -209,42 +169,315 @@ class Curve(unittest.TestCase):
             sampler.curve_summary(offsets)
 
 
-class SeedLog(unittest.TestCase):
+class SeedModel(unittest.TestCase):
 
-    def test_known_seed_is_read_back(self):
-        raws = [-12.3, 4.1, 0.0, 25.0]
-        log, chosen = seed_log(raws, 1.4, drift=2.5)
-        result = sampler.seed_result(log, VDD)
+    def test_a_shifted_and_scaled_curve_comes_back_whole(self):
+        nominal = bent_curve()
+        seed = bent_curve(shift=-7.3, lower=1.12, upper=1.12)
+        points = {index: seed[index] for index in sampler.MODEL_INDICES}
+        model = sampler.seed_thresholds(points, nominal)
+        for index in range(64):
+            self.assertAlmostEqual(model[index], seed[index], places=9)
+
+    def test_unequal_ends_in_both_orders(self):
+        nominal = bent_curve()
+        for lower, upper in ((0.8, 1.3), (1.3, 0.8)):
+            seed = bent_curve(shift=4.1, lower=lower, upper=upper)
+            points = {index: seed[index] for index in sampler.MODEL_INDICES}
+            model = sampler.seed_thresholds(points, nominal)
+            for index in range(64):
+                self.assertAlmostEqual(model[index], seed[index], places=9)
+            self.assertAlmostEqual(model[1] - model[0], (nominal[1] - nominal[0]) * lower)
+            self.assertAlmostEqual(model[63] - model[62], (nominal[63] - nominal[62]) * upper)
+
+    def test_a_sign_step_unlike_the_nominal_is_kept(self):
+        nominal = bent_curve()
+        seed = [value - (2.0 if index < 32 else 0.0) for index, value in enumerate(bent_curve(shift=3.0))]
+        points = {index: seed[index] for index in (0, 31, 32, 63)}
+        model = sampler.seed_thresholds(points, nominal)
+        self.assertAlmostEqual(model[31] - model[32], seed[31] - seed[32])
+        self.assertAlmostEqual(model[20], seed[20])
+        self.assertIn(31, sampler.MODEL_INDICES)
+
+    def test_a_step_under_the_resolution_is_flat_in_both_orders(self):
+        nominal = bent_curve()
+        for low, high in ((-1.5, -1.875), (-1.875, -1.5)):
+            points = {0: -37.0, 31: low, 32: high, 63: 33.0}
+            model = sampler.seed_thresholds(points, nominal, resolution=0.75)
+            self.assertEqual(model[0], -37.0)
+            expected = ((low + high) / 2, (low + high) / 2) if low > high else (low, high)
+            self.assertAlmostEqual(model[31], expected[0])
+            self.assertAlmostEqual(model[32], expected[1])
+            self.assertTrue(all(later >= earlier for earlier, later in zip(model, model[1:])))
+        model = sampler.seed_thresholds({0: -37.0, 31: -1.875, 32: -1.875, 63: 33.0}, nominal)
+        self.assertEqual(model[31], model[32])
+
+    def test_a_fall_beyond_the_resolution_fails(self):
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: -37.0, 31: -1.0, 32: -1.875, 63: 33.0}, bent_curve(), resolution=0.75)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: -37.0, 31: -1.5, 32: -1.875, 63: 33.0}, bent_curve())
+
+    def test_measured_points_come_back_on_a_straight_nominal(self):
+        nominal = [(index - 31.5) * 1.5 for index in range(64)]
+        points = {0: -41.0, 32: 2.5, 63: 50.0}
+        model = sampler.seed_thresholds(points, nominal)
+        self.assertEqual([model[index] for index in (0, 32, 63)], [-41.0, 2.5, 50.0])
+        self.assertAlmostEqual(model[16], 2.5 - 43.5 / 2)
+        self.assertAlmostEqual(model[48], 2.5 + 47.5 * 16 / 31)
+
+    def test_missing_end_or_bad_curve_fails(self):
+        nominal = bent_curve()
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: -40.0, 32: 0.0}, nominal)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({32: 0.0, 63: 40.0}, nominal)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: -40.0, 32: 0.0, 63: math.nan}, nominal)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: 40.0, 32: 0.0, 63: -40.0}, nominal)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: -40.0, 32: 0.0, 63: 40.0}, nominal[:63])
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: -40.0, 32: 0.0, 63: 40.0}, nominal[::-1])
+
+
+class Nominal(unittest.TestCase):
+
+    def test_interpolation_between_measured_indices(self):
+        curve = sampler.interpolated({0: -30.0, 31: -0.5, 32: 0.0, 63: 40.0})
+        self.assertEqual(len(curve), 64)
+        self.assertEqual((curve[0], curve[31], curve[32], curve[63]), (-30.0, -0.5, 0.0, 40.0))
+        self.assertAlmostEqual(curve[10], -30.0 + 29.5 * 10 / 31)
+        self.assertAlmostEqual(curve[48], 40.0 * 16 / 31)
+
+    def test_missing_end_or_not_monotonic_fails(self):
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.interpolated({0: -30.0, 32: 0.0})
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.interpolated({0: -30.0, 32: 5.0, 40: 4.0, 63: 30.0})
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.interpolated({})
+
+    def test_model_indices_and_the_sign_change_are_measured(self):
+        for index in sampler.MODEL_INDICES + (31, 32):
+            self.assertIn(index, sampler.NOMINAL_INDICES)
+
+    def test_one_curve_a_trim_temperature(self):
+        original = sampler.curve_points
+        calls = []
+
+        def curve_points(header, netlist, workdir, codes, temp=None, steps=None):
+            calls.append((temp, steps, tuple(codes)))
+            scale = 1.5 if temp > 0 else 1.0
+            return {code: bent_curve(lower=scale, upper=scale)[sampler.index_of(code)] for code in codes}
+
+        sampler.curve_points = curve_points
+        try:
+            curves = sampler.nominal_curves("", "", "unused", [125, -40, 125, -40])
+        finally:
+            sampler.curve_points = original
+        self.assertEqual(sorted(call[0] for call in calls), [-40, 125])
+        self.assertTrue(all(call[1] == sampler.NOMINAL_STEPS for call in calls))
+        for temp, scale in ((-40, 1.0), (125, 1.5)):
+            truth = bent_curve(lower=scale, upper=scale)
+            for index in sampler.NOMINAL_INDICES:
+                self.assertEqual(curves[temp][index], truth[index])
+            self.assertAlmostEqual(curves[temp][2], (truth[0] + truth[4]) / 2)
+
+
+class ModelLog(unittest.TestCase):
+
+    def test_known_thresholds_are_read_back(self):
+        nominal = bent_curve()
+        curves = [bent_curve(-12.3, 1.1, 1.0), bent_curve(4.1, 0.95, 1.05),
+                  bent_curve(0.0), bent_curve(20.0, 1.0, 0.9)]
+        points, gain = sampler.model_result(model_log(curves, nominal), VDD)
+        self.assertEqual(gain, 0.6)
         for index, name in enumerate(sampler.NAMES):
-            self.assertEqual(result["code"][name], sampler.code_of(chosen[index]))
-            self.assertLessEqual(abs(result["trim"][name]), 0.7 + 0.25)
-            self.assertAlmostEqual(result["other"][name] - result["trim"][name], 2.5, delta=0.75)
-            self.assertAlmostEqual(result["raw"][name], raws[index] + 0.7, delta=2.0)
+            self.assertEqual(sorted(points[name]), sorted(sampler.MODEL_INDICES))
+            for position in sampler.MODEL_INDICES:
+                self.assertAlmostEqual(points[name][position], curves[index][position], delta=0.375)
 
-    def test_a_large_step_beside_the_crossing_is_bisected_whole(self):
-        # a 5 mV step leaves the code above the crossing up to 5 mV off
-        raws = [0.3, -2.2, 1.9, 4.6]
-        log, chosen = seed_log(raws, 5.0, drift=0.0)
-        result = sampler.seed_result(log, VDD)
+    def test_a_missing_point_or_phase_fails(self):
+        nominal = bent_curve()
+        log = model_log([bent_curve(1.0)] * 4, nominal)
+        without = "\n".join(line for line in log.splitlines()
+                            if not line.startswith(f"trial phase=model sampler=2 code={sampler.code_of(63)} "))
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.model_result(without, VDD)
+        without = "\n".join(line for line in log.splitlines() if "sampler=3" not in line)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.model_result(without, VDD)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.model_result(log.replace("phase=model", "phase=trim"), VDD)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.model_result(log.replace("figure gain_trim", "figure gain_other"), VDD)
+
+    def test_garbled_or_extra_lines_fail(self):
+        log = model_log([bent_curve(1.0)] * 4, bent_curve())
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.model_result(log.replace("trial phase=model sampler=1", "trial phase=model sampler=x", 1), VDD)
+        extra = log + "trial phase=model sampler=0 code=5 level_mv=1.0 q=0.7\n"
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.model_result(extra, VDD)
+
+
+class ResidualLog(unittest.TestCase):
+
+    CODES = {"d0": 33, "e90": 2, "d180": 32, "e270": 63}
+
+    def test_known_residuals_at_both_temperatures(self):
+        truths, drifts = [0.4, -1.3, 2.2, -0.1], [9.0, -6.5, 0.0, 3.3]
+        result = sampler.residual_result(residual_log(truths, drifts, self.CODES), VDD, self.CODES)
         for index, name in enumerate(sampler.NAMES):
-            self.assertEqual(result["code"][name], sampler.code_of(chosen[index]))
-            self.assertLessEqual(abs(result["trim"][name]), 2.5 + 0.4)
+            self.assertAlmostEqual(result["trim"][name], truths[index], delta=0.375)
+            self.assertAlmostEqual(result["other"][name], truths[index] + drifts[index], delta=0.625 + 0.375)
 
-    def test_garbled_or_missing_lines_fail(self):
-        log, _ = seed_log([1.0, 2.0, 3.0, 4.0], 1.4, drift=0.0)
-        with self.assertRaises(sampler.MeasurementError):
-            sampler.seed_result(log.replace("trial phase=other sampler=2", "trial phase=other sampler=x", 1), VDD)
-        without = "\n".join(line for line in log.splitlines() if "phase=other sampler=3" not in line)
-        with self.assertRaises(sampler.MeasurementError):
-            sampler.seed_result(without, VDD)
+    def test_a_missing_phase_fails(self):
+        log = residual_log([0.0] * 4, [1.0] * 4, self.CODES)
+        for phase in ("trim", "other"):
+            without = "\n".join(line for line in log.splitlines() if f"phase={phase} sampler=1" not in line)
+            with self.assertRaises(sampler.MeasurementError):
+                sampler.residual_result(without, VDD, self.CODES)
 
-    def test_a_chosen_code_that_disagrees_fails(self):
-        log, chosen = seed_log([1.0, 2.0, 3.0, 4.0], 1.4, drift=0.0)
-        wrong = sampler.code_of(min(chosen[0] + 2, 63))
-        log = log.replace(f"figure chosen sampler=0 value={sampler.code_of(chosen[0])}",
-                          f"figure chosen sampler=0 value={wrong}")
+    def test_another_code_than_the_calibration_fails(self):
+        log = residual_log([0.0] * 4, [1.0] * 4, self.CODES)
         with self.assertRaises(sampler.MeasurementError):
-            sampler.seed_result(log, VDD)
+            sampler.residual_result(log, VDD, dict(self.CODES, e90=3))
+
+
+class Calibration(unittest.TestCase):
+
+    def setUp(self):
+        from benches.lib import logic_loop
+        self.logic_loop = logic_loop
+        self.original = logic_loop.offset_cal
+        self.calls = []
+
+    def tearDown(self):
+        self.logic_loop.offset_cal = self.original
+
+    def fake(self, codes, passed=True):
+        def offset_cal(thresholds, noise_rms_v, workdir, seed):
+            self.calls.append((thresholds, noise_rms_v, seed))
+            return {"passed": passed, "codes": dict(codes)}
+        self.logic_loop.offset_cal = offset_cal
+
+    def test_thresholds_go_over_in_volts_and_codes_come_back(self):
+        self.fake({"d0": 33, "e90": 2, "d180": 32, "e270": 0})
+        curves = {name: [(index - 31.5) * 1.4 for index in range(64)] for name in sampler.NAMES}
+        codes, passed = sampler.calibrate(curves, "unused", "amber")
+        self.assertTrue(passed)
+        self.assertEqual(codes, {"d0": 33, "e90": 2, "d180": 32, "e270": 0})
+        thresholds, noise, seed = self.calls[0]
+        self.assertAlmostEqual(thresholds["d0"][0], -31.5 * 1.4e-3)
+        self.assertAlmostEqual(thresholds["e270"][63], 31.5 * 1.4e-3)
+        self.assertAlmostEqual(noise, 1.8e-3)
+        self.assertEqual(seed, "amber")
+
+    def test_a_failed_stage_is_returned(self):
+        self.fake({"d0": 33, "e90": 2, "d180": 32, "e270": 0}, passed=False)
+        curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
+        self.assertFalse(sampler.calibrate(curves, "unused", "amber")[1])
+
+    def test_a_code_out_of_range_or_missing_fails(self):
+        curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
+        self.fake({"d0": 64, "e90": 2, "d180": 32, "e270": 0})
+        with self.assertRaises(ValueError):
+            sampler.calibrate(curves, "unused", "amber")
+        self.fake({"d0": 1, "e90": 2, "d180": 32})
+        with self.assertRaises(KeyError):
+            sampler.calibrate(curves, "unused", "amber")
+
+
+class RunSeed(unittest.TestCase):
+
+    HEADER = "* tt\n.temp 25\n.param vdd=0.7\n"
+
+    def setUp(self):
+        self.original = sampler.spice.run
+        self.decks = []
+
+    def tearDown(self):
+        sampler.spice.run = self.original
+
+    def run_with(self, passed):
+        nominal = bent_curve()
+        curves = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.1, 0.9), bent_curve(-0.5)]
+        found = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
+
+        def run(deck, workdir, name):
+            self.decks.append((name, deck))
+            if name == "model":
+                return model_log(curves, nominal)
+            return residual_log([0.3, -0.2, 0.1, 0.0], [2.0, -4.0, 1.0, 0.5], found)
+
+        def calibration(thresholds, workdir, seed):
+            self.assertEqual(len(thresholds["d180"]), 64)
+            return found, passed
+
+        sampler.spice.run = run
+        return sampler.run_seed(self.HEADER, Deck.NETLIST, "amber", (-40, 125), nominal, "unused", calibration)
+
+    def test_a_passed_seed_runs_both_decks(self):
+        result, draws = self.run_with(True)
+        self.assertEqual([name for name, _ in self.decks], ["model", "residual"])
+        self.assertTrue(result["passed"])
+        self.assertAlmostEqual(result["raw"]["d180"], 6.0 + bent_curve()[32], delta=0.375)
+        self.assertAlmostEqual(result["other"]["e90"], -4.2, delta=1.0)
+        self.assertIn("let chosen2 = 35", self.decks[1][1])
+
+    def test_a_failed_calibration_keeps_the_seed_without_residuals(self):
+        result, _ = self.run_with(False)
+        self.assertEqual([name for name, _ in self.decks], ["model"])
+        self.assertFalse(result["passed"])
+        self.assertEqual(result["trim"], {})
+        self.assertEqual(result["code"]["d0"], 30)
+
+
+class Figures(unittest.TestCase):
+
+    DRAWS = [("N1", 1, 0.012), ("N2", 1, -0.004), ("N3", 4, 0.003), ("N4", 4, -0.006)]
+
+    @staticmethod
+    def seed(raw, trim, other, passed=True):
+        names = sampler.NAMES
+        return {"raw": dict(zip(names, raw)), "code": dict(zip(names, [31, 32, 33, 34])), "passed": passed,
+                "trim": dict(zip(names, trim)) if passed else {},
+                "other": dict(zip(names, other)) if passed else {}}
+
+    def values(self, lines):
+        return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
+
+    def test_a_failed_calibration_is_counted_and_printed(self):
+        results = {"amber": self.seed([1, 2, 3, 4], [0.5, -1.0, 0.2, 0.1], [3.0, -2.0, 1.0, 0.0]),
+                   "basalt": self.seed([9, 8, 7, 6], [0, 0, 0, 0], [0, 0, 0, 0], passed=False),
+                   "cedar": self.seed([0, 0, 0, 0], [0.3, 0.3, -1.5, 0.3], [1.0, 1.0, 1.0, 1.0])}
+        lines, worst_key = sampler.figures(results, self.DRAWS)
+        values = self.values(lines)
+        self.assertEqual(values["seed_basalt_cal_failed"], 1)
+        self.assertEqual(values["seed_amber_cal_failed"], 0)
+        self.assertEqual(values["cal_failures"], 1)
+        self.assertEqual(values["seeds"], 2)
+        self.assertEqual(values["offset_residual_mv"], 3.0)
+        self.assertEqual(values["offset_residual_trim_temp_mv"], 1.5)
+        self.assertEqual(values["raw_offset_max_mv"], 9.0)
+        self.assertEqual(values["seed_basalt_d0_code"], 31)
+        self.assertNotIn("seed_basalt_d0_residual_trim_mv", values)
+        self.assertEqual(worst_key, "amber_d0_other")
+
+    def test_worst_of_either_temperature_in_both_orders(self):
+        for trim, other, expected in (([-6.0, 0, 0, 0], [2.0, 0, 0, 0], "amber_d0_trim"),
+                                      ([2.0, 0, 0, 0], [-6.0, 0, 0, 0], "amber_d0_other")):
+            lines, worst_key = sampler.figures({"amber": self.seed([1, 2, 3, 4], trim, other)}, self.DRAWS)
+            self.assertEqual(self.values(lines)["offset_residual_mv"], 6.0)
+            self.assertEqual(worst_key, expected)
+
+    def test_no_seed_passing_fails(self):
+        results = {"amber": self.seed([1, 2, 3, 4], [], [], passed=False)}
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.figures(results, self.DRAWS)
 
 
 class Deck(unittest.TestCase):
@@ -260,21 +493,48 @@ Nin_n int_n in_n tail vss nmos_lvt l=21n nfin=16 $ 16 fins
     HEADER = "* tt\n.temp 25\n.param vdd=0.7\n"
 
     def test_every_sampler_and_the_buffer_get_their_own_draw(self):
-        deck, draws = sampler.seed_deck(self.HEADER, self.NETLIST, "amber", (-40, 125))
+        deck, draws = sampler.model_deck(self.HEADER, self.NETLIST, "amber", -40, bent_curve())
         self.assertEqual(len(draws), 1 + 4 * 2)
         for name in sampler.NAMES:
             self.assertIn(f".subckt rx_sampler_amber_{name}", deck)
         self.assertIn(".subckt rx_buffer_amber", deck)
         self.assertIn("option temp=-40", deck)
-        self.assertIn("option temp=125", deck)
-        again, _ = sampler.seed_deck(self.HEADER, self.NETLIST, "amber", (-40, 125))
+        self.assertNotIn("option temp=125", deck)
+        again, _ = sampler.model_deck(self.HEADER, self.NETLIST, "amber", -40, bent_curve())
         self.assertEqual(deck, again)
-        other, _ = sampler.seed_deck(self.HEADER, self.NETLIST, "basalt", (-40, 125))
+        other, _ = sampler.model_deck(self.HEADER, self.NETLIST, "basalt", -40, bent_curve())
         self.assertNotEqual(deck.split("delvtrand=")[1][:12], other.split("delvtrand=")[1][:12])
+
+    def test_both_decks_of_a_seed_draw_the_same_values(self):
+        codes = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
+        expected = {name: 0.5 for name in sampler.NAMES}
+        model, model_draws = sampler.model_deck(self.HEADER, self.NETLIST, "amber", 125, bent_curve())
+        residual, residual_draws = sampler.residual_deck(self.HEADER, self.NETLIST, "amber", (125, -40),
+                                                         codes, expected, 0.61)
+        self.assertEqual(model_draws, residual_draws)
+        self.assertEqual(model.split(".control")[0].split("\n", 1)[1], residual.split(".control")[0].split("\n", 1)[1])
+        self.assertLess(residual.index("option temp=125"), residual.index("option temp=-40"))
+        self.assertLess(residual.index("let gain = 0.610000"), residual.index("* TRIM"))
+        self.assertEqual(residual.count("\nop\n"), 2)
+        for index, name in enumerate(sampler.NAMES):
+            self.assertIn(f"let chosen{index} = {codes[name]}", residual)
+        trim, other = residual.split("* OTHER")
+        self.assertIn(f"let low1 = centre1 - {sampler.TRIM_WINDOW_MV}", trim)
+        self.assertIn(f"let high1 = centre1 + {sampler.TRIM_WINDOW_MV}", trim)
+        self.assertIn(f"let low2 = residual2 - {sampler.OTHER_WINDOW_MV}", other)
+        self.assertIn(f"let high2 = residual2 + {sampler.OTHER_WINDOW_MV}", other)
+
+    def test_end_points_are_bisected_around_the_nominal_distance(self):
+        nominal = bent_curve()
+        deck, _ = sampler.model_deck(self.HEADER, self.NETLIST, "amber", -40, nominal)
+        below = nominal[0] - nominal[32]
+        above = nominal[63] - nominal[32]
+        self.assertIn(f"let centre0 = mid0 - {-below:.4f}", deck)
+        self.assertIn(f"let centre3 = mid3 + {above:.4f}", deck)
 
     def test_header_without_corner_values_fails(self):
         with self.assertRaises(sampler.MeasurementError):
-            sampler.seed_deck("* nothing\n", self.NETLIST, "amber", (-40, 125))
+            sampler.model_deck("* nothing\n", self.NETLIST, "amber", -40, bent_curve())
 
     def test_seeds_alternate_their_trim_temperature_between_extremes(self):
         self.assertEqual(sampler.trim_temperatures(0, 25), (-40, 125))

@@ -131,6 +131,9 @@ and none of the bench's.
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
 (15 mV/sqrt(2)/sqrt(nfin) a device) from 16 named seeds, trims each seed with the buffer's gates
 shorted at one temperature extreme of the corner's process and supply and measures it at both.
+The trim codes come from rx_offset_cal in Icarus, run on each seed's model: its thresholds at
+trim indices 0, 31, 32 and 63, measured in the seed's own deck, joined by the shape of the
+trim curve without mismatch at the same corner and temperature, with 1.8 mV rms of noise.
 At ss_hot every seed is trimmed at 125 C and at ss_cold at -40 C, so the two corners trim the
 same draws at opposite extremes; at tt the seeds alternate, and at ff_cold they are trimmed
 cold. Offsets are referred to the sampler input. The skew with mismatch comes from the
@@ -206,7 +209,7 @@ into Yosys with a check for latches.
 | 0x01 | status | r | [3:0] status port; [6:4] stage (0 reset, 1 trim, 2 CDR lock, 3 frame alignment, 4 running, 7 failed); [9:8] failed stage (1 trim, 2 CDR lock, 3 frame alignment); [10] far end not idle at the trim's entry; [11] trim failed its convergence check |
 | 0x02 | code | r | [5:0] interpolator code driven; [15:8] upper fraction bits of the loop |
 | 0x03 | code_target | rw | [5:0] target of a code override (0) |
-| 0x04 | loop_gain | rw | [3:0] proportional shift, 2^-p code a word (4); [7:4] integral shift (9) |
+| 0x04 | loop_gain | rw | [3:0] proportional shift, 2^-p code a word (4); [7:4] integral shift, 2^-i code a word each word (11) |
 | 0x05 to 0x08 | trim_d0, trim_e90, trim_d180, trim_e270 | rw | [5:0] read: trim driven; write: trim used under a trim override (32) |
 | 0x09 | cal_distance | rw | [5:0] convergence check distance in trim codes (5) |
 | 0x0A | cal_decisions | rw | decisions a sampler for each trial and check point, 256 at least (256) |
