@@ -627,11 +627,19 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
 
 def logic_errors(parameters, workdir):
     """The edge clock's phase error at every word with the RTL's loop on the model, at
-    both frequency offsets of the margin."""
+    both frequency offsets of the margin, and whether each run reached frame lock.
+
+    A run that never reaches frame lock (a closed eye) gives its errors from the end of
+    the trim, so the margin is still taken, and fails, rather than left without a value.
+    """
     ppm = model.margin.FREQUENCY_PPM
-    return {sign * ppm: logic_loop.track(parameters, Path(workdir) / "logic", sign * ppm,
-                                         model.margin.LOOP_WORDS)["errors"]
-            for sign in (1, -1)}
+    errors, locked = {}, {}
+    for sign in (1, -1):
+        run = logic_loop.track(parameters, Path(workdir) / "logic", sign * ppm,
+                               model.margin.LOOP_WORDS, require_lock=False)
+        errors[sign * ppm] = run["errors"]
+        locked[sign * ppm] = run["frame_lock_word"] is not None
+    return errors, locked
 
 
 def figures(parameters, loop_errors=None):
@@ -709,7 +717,10 @@ def main():
         return 1
     try:
         # The margin's CDR wander comes from the RTL's loop on the model
-        _, lines = figures(parameters, logic_errors(parameters, workdir))
+        errors, locked = logic_errors(parameters, workdir)
+        _, lines = figures(parameters, errors)
+        lines += [(f"loop_frame_lock_{'p' if ppm > 0 else 'm'}{abs(ppm)}ppm", int(flag), 0)
+                  for ppm, flag in locked.items()]
     except Exception as error:
         print(f"model figures failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -156,6 +156,13 @@ Model
   of the transistor eye centre. Fix: one timeline module for both, the model's flight from
   the same channel run.
 
+- **No margin when the loop cannot lock.** With the CDR wander taken from the RTL, the
+  model bench stopped at tt, ss_hot and ss_cold under the planted 1.5 pF pad fault, since
+  the RTL found no frame lock to start its tracking from, so the fault left the row without
+  a value instead of failing it (CI's run of a57e041). Fix: without frame lock the loop's
+  errors are taken from the end of the trim, where the loop starts, and the margin is
+  printed (-1.13 UI at tt on that run's fault parameters).
+
 Lane
 ----
 

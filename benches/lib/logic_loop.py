@@ -484,12 +484,14 @@ def offset_cal(thresholds_by_sampler, noise_rms_v, workdir, seed=DEFAULT_SEED):
     return outcomes if many else outcomes[0]
 
 
-def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED):
+def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED, require_lock=True):
     """Phase error (UI, edge clock less the median crossing, positive late) of every word
     for `words` words after frame lock, with the code of each word.
 
     The far end runs fast for a positive ppm, so at a fixed code the error grows by
-    24 * ppm * 1e-6 UI a word.
+    24 * ppm * 1e-6 UI a word. Without require_lock a run that never reaches frame lock
+    gives its errors from the end of the trim, where the loop starts, so that a closed eye
+    still yields the loop's wander.
     """
     if words < 1:
         raise HarnessError("track needs one word or more")
@@ -497,14 +499,19 @@ def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED):
                      check_words=words, phase_error=True, words=BRING_UP_WORDS + words)
     run = found["run"]
     lock = found["frame_lock_word"]
+    if lock is None and not require_lock:
+        lock = found["trim_word"]
     if lock is None:
         raise HarnessError(f"no frame lock at {ppm:+g} ppm, so no tracking")
     # Each error is taken from the nearest crossing, wrapped to half a UI. It is not
     # unwrapped, because after a cycle slip the loop samples the next bit, whose margin
     # is the wrapped error's.
     errors = np.asarray(run["columns"]["phase_error"], dtype=float)[lock:lock + words]
+    if errors.size < words:
+        raise HarnessError(f"{errors.size} words tracked at {ppm:+g} ppm, {words} asked for")
     return {"errors": errors, "codes": np.asarray(run["columns"]["unwrapped_code"])[lock:lock + words],
-            "frame_lock_word": lock, "word_errors": found["word_errors"], "word_bits": found["word_bits"]}
+            "frame_lock_word": found["frame_lock_word"], "start_word": lock,
+            "word_errors": found["word_errors"], "word_bits": found["word_bits"]}
 
 
 def latency(parameters, workdir, seed=DEFAULT_SEED):

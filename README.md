@@ -47,15 +47,12 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-21) of commit 3cab3b0, unless a row names another run.
-One later commit touches a bench: the interpolator bench's input-stage loads moved to the
-bench's load supply (the same voltage), so that its printed slice power is the measured
-slice's own; the others touch documents only. The
-tables between the generated markers are written by `make readme`
+`.ci/run` on a clean clone, 2026-12-21) of commit a57e041, unless a row names another run.
+The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
-(transistor netlists with estimated wire loads, in ngspice) or the model (model/, with
-parameters from block simulations at the same corner); nothing comes from an extracted
-layout.
+(transistor netlists with estimated wire loads, in ngspice), the model (model/, with
+parameters from block simulations at the same corner) or the RTL (rtl/, in Icarus, on the
+model); nothing comes from an extracted layout.
 
 ### Lane on transistors
 
@@ -76,19 +73,27 @@ for comparison (codes c and c + 32 sample the same points).
 |---|---|---|---|---|---|---|
 | PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | 0 | schematic |
 | Payload bits compared | 254 or more | 280 | 280 | 280 | 280 | schematic |
-| Eye height at the sampler input (mVppd) | 50 or more at ss | 261 | 215 | 286 | 307 | schematic |
-| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.725 | 0.705 | 0.710 | 0.720 | schematic |
+| Eye height at the sampler input (mVppd) | 50 or more at ss | 267 | 215 | 288 | 311 | schematic |
+| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.730 | 0.705 | 0.710 | 0.720 | schematic |
 | Model eye for the same pattern (mVppd) |  | 267 | 221 | 293 | 335 | model |
 | Model eye width for the same pattern (UI) |  | 0.725 | 0.720 | 0.700 | 0.715 | model |
-| Model against transistors, height (%) | 20 or less | 2.2 | 2.6 | 2.5 | 9.1 | model and schematic |
-| Model against transistors, width (%) | 20 or less | 0.0 | 2.1 | 1.4 | 0.7 | model and schematic |
-| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.125 | 0.101 | 0.098 | 0.152 | schematic |
-| Pad to beat launch, analog part of the latency (ns) | 7.5 with the logic | 0.810 | 0.846 | 0.830 | 0.790 | schematic |
-| Worst static retiming setup slack in rx_demux (ps) |  | 37.9 | 10.7 | 13.2 | 45.5 | schematic |
+| Model against transistors, height (%) | 20 or less | 0.0 | 2.6 | 1.8 | 7.5 | model and schematic |
+| Model against transistors, width (%) | 20 or less | 0.7 | 2.1 | 1.4 | 0.7 | model and schematic |
+| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.126 | 0.101 | 0.098 | 0.154 | schematic |
+| Pad to word latency at the worst slip, flight excluded (ns) | 7.5 or less | 4.06 | 4.10 | 4.08 | 4.04 | schematic and RTL |
+| Pad to beat launch, analog part of the latency (ns) |  | 0.811 | 0.846 | 0.831 | 0.792 | schematic |
+| Beat launch to word, logic part at the worst slip (ns) |  | 3.25 | 3.25 | 3.25 | 3.25 | RTL on the model |
+| Worst static retiming setup slack in rx_demux (ps) |  | 34.5 | 12.0 | 13.0 | 45.5 | schematic |
 | Worst static retiming hold slack in rx_demux (ps) |  | 24.4 | 23.6 | 28.3 | 19.5 | schematic |
-| D0 to D180 clock skew (ps) |  | -0.75 | -0.76 | -0.71 | -0.68 | schematic |
-| Interpolator code from the model |  | 19 | 7 | 11 | 0 | model |
-| D0 sampling point from the transistor eye centre (UI) |  | 0.011 | -0.051 | -0.026 | -0.034 | schematic |
+| D0 to D180 clock skew (ps) |  | -0.81 | -0.92 | -0.77 | -0.79 | schematic |
+| Interpolator code found by the logic |  | 52 | 7 | 12 | 1 | RTL on the model |
+| D0 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
+| E90 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
+| D180 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
+| E270 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
+| Words from reset to frame lock on the model |  | 716 | 716 | 780 | 461 | RTL on the model |
+| Interpolator code at the model's eye centre |  | 19 | 7 | 11 | 0 | model |
+| D0 sampling point from the transistor eye centre (UI) |  | -0.030 | -0.052 | -0.025 | -0.033 | schematic |
 | Channel flight to the pads (UI) |  | 23 | 23 | 23 | 23 | schematic |
 <!-- end generated -->
 
@@ -111,21 +116,22 @@ and none of the bench's.
 | Data to edge clock skew with mismatch, sigma (ps) | 1.5 (budget line) | 1.06 | 2.22 | 1.67 | 0.75 | model's block simulations, schematic, 4 seeds |
 | Data to edge clock skew with mismatch, worst seed (ps) |  | 1.79 | 5.79 | 3.40 | 1.15 | model's block simulations, schematic, 4 seeds |
 | Interpolator edges lost under skewed code changes | 0 (project row) | 0 | 0 | 0 | 0 | pi_glitch deck, schematic |
-| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 4.38 | 4.38 | 3.12 | 4.38 | sampler, schematic |
-| Residual at the trim temperature alone (mV) | 4 (design target) | 1.88 | 1.12 | 1.12 | 1.12 | sampler, schematic |
+| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.23 | 5.12 | 3.68 | 4.89 | sampler, schematic |
+| Residual at the trim temperature alone (mV) | 4 (design target) | 2.30 | 2.25 | 1.82 | 1.58 | sampler, schematic |
 | Seeds | 16 or more | 16 | 16 | 16 | 16 | sampler |
 | One-fin pair sigma from the draws (mV) | 15 or more | 14.913 | 14.913 | 14.913 | 14.913 | sampler |
-| Raw offset sigma before trim (mV) |  | 5.87 | 5.47 | 5.74 | 5.92 | sampler, schematic |
+| Raw offset sigma before trim (mV) |  | 5.67 | 5.42 | 5.52 | 5.89 | sampler, schematic |
 | Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 33.6 | 36.7 | 34.8 | 28.4 | model's block simulations, eight trim codes, schematic |
 | Sampler trim mean step (mV) |  | 1.07 | 1.17 | 1.11 | 0.91 | model's block simulations, schematic |
 | Retiming setup slack with the code moving (ps) | 10 or more (project row) | 38.6 | 15.8 | 25.1 | 45.4 | retiming, schematic |
 | Retiming hold slack with the code moving (ps) | 10 or more (project row) | 24.4 | 18.0 | 29.0 | 19.6 | retiming, schematic |
-| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.352 | 0.183 | 0.321 | 0.349 | model |
+| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.358 | 0.163 | 0.313 | 0.357 | model |
 | Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.536 | 0.477 | 0.505 | 0.533 | model |
 | Eye height at 1e-12 (mV) |  | 191 | 148 | 203 | 246 | model |
-| CDR wander, peak to peak (UI) |  | 0.124 | 0.130 | 0.105 | 0.144 | model |
+| CDR wander at +-300 ppm, peak to peak (UI) |  | 0.120 | 0.141 | 0.110 | 0.134 | RTL on the model |
+| CDR wander of the behavioural loop, for comparison (UI) |  | 0.106 | 0.119 | 0.100 | 0.133 | model |
 | Noise, buffer and sampler (mV rms) |  | 1.56 | 1.69 | 1.42 | 1.72 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) | 600 (plan) | 651 | 636 | 626 | 633 | model bench |
+| Block simulations of the model (CPU-s) | 600 (plan) | 756 | 759 | 772 | 820 | model bench |
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
@@ -186,6 +192,17 @@ register twice, and any X or Z fails it. `make lint` runs Verilator's lint and r
 into Yosys with a check for latches.
 
 <!-- generated: logic -->
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Logic bench cases failed | 0 | 0 | RTL in Icarus on the model |
+| Logic bench cases run | 8 or more | 14 | RTL in Icarus on the model |
+| Output bits unknown after reset | 0 | 0 | RTL in Icarus |
+| Output bits checked after reset | 24 or more | 88 | RTL in Icarus |
+| Logic part of the latency at the worst slip (ns) |  | 3.25 | RTL in Icarus on the model |
+| Words to frame lock at 0 ppm |  | 716 | RTL in Icarus on the model |
+| Words to frame lock at +300 ppm |  | 1805 | RTL in Icarus on the model |
+| Words to frame lock at -300 ppm |  | 1612 | RTL in Icarus on the model |
+| Largest trim residual of the 64 random offsets (mV) |  | 0.97 | RTL in Icarus on the model |
 <!-- end generated -->
 
 | Port | Direction | Width | Function |
@@ -226,30 +243,42 @@ new code one step a word, because only single steps are glitch-free in rx_pi.
 
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
+The training trace is drawn by `scripts/plot_training.py` (`make plots`) from the model
+parameters of the logic bench in CI's run of a57e041, with the RTL of that commit: trim, CDR
+lock while the integral path pulls in the frequency offset, frame lock, then 1000 words
+checked against the bits sent.
+
 ### Time
 
-CI's whole signoff run took 67 minutes on 8 cores (the run named above: spec check 3353 s,
-faults 580 s), against an aim of 30; SIGNOFF OPEN, with both planted faults caught.
-Bench minutes in that run, each corner's command from start to end (the corners and benches
-run side by side, so these overlap):
+CI's whole signoff run of a57e041 took 90 minutes on 8 cores (spec check 4460 s, faults
+925 s), against an aim of 30. Its spec check ended open with every failed row on the
+pending list, but the planted pad fault gave no timing margin at three corners, because
+the model bench then stopped where the RTL found no frame lock; the next commit takes the
+loop's errors from the end of the trim in that case, so the margin is printed (-1.13 UI at
+tt and -1.21 at ss_hot on that run's fault parameters, run by hand). Bench minutes in that
+run, each corner's command from start to end (the corners and benches run side by side, so
+these overlap):
 
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 39 | 39 | 38 | 41 |
-| model | 8 | 8 | 8 | 8 |
-| pi | 7 | 6 | 6 | 6 |
-| sampler | 33 | 34 | 33 | 35 |
-| retiming | 7 | 12 | 7 | 7 |
-| pi_glitch | 4 | 4 | 4 | 4 |
+| lane | 48 | 48 | 47 | 49 |
+| model | 12 | 12 | 12 | 12 |
+| pi | 7 | 6 | 7 | 7 |
+| sampler | 50 | 50 | 50 | 52 |
+| retiming | 10 | 13 | 9 | 9 |
+| pi_glitch | 5 | 5 | 5 | 4 |
+| logic (runs once) | 10 |  |  |  |
+| reset (runs once) | 0 |  |  |  |
 <!-- end generated -->
 
-The lane is the longest item: the model's front end and interpolator runs, then its two runs
-of 263 UI side by side, then the flop characterisation for the retiming slack. In CI's run
-the four lanes and the four sampler benches start together and share the 8 cores, and each
-lane takes 38 to 41 minutes, most of them in its two transistor runs. Before the lane
-left the margin's block simulations to the model bench, it took 62 minutes a corner in CI's
-run of commit d10800a. The lane deck uses ngspice's KLU
+The sampler bench and the lane are the longest items. The sampler bench measures each of
+its 16 seeds at four trim indices, trims it with the RTL on the seed's model and measures
+the residual at both temperatures, which took 50 to 52 minutes a corner against 33 to 35
+with the old search inside the deck. The lane runs the model's block simulations that the
+logic needs, the logic's bring-up and latency runs on the model, then its two runs of 263
+UI side by side, then the flop characterisation for the retiming slack; in CI's run the four
+lanes and the four sampler benches start together and share the 8 cores. The lane deck uses ngspice's KLU
 solver, which gave the same eye and sampling point as the default solver on the 87 UI search
 deck at tt in 335 s against 437 s (a one-off comparison run outside CI).
 
