@@ -47,7 +47,7 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-21) of commit a57e041, unless a row names another run.
+`.ci/run` on a clean clone, 2026-12-21) of commit 4668815, unless a row names another run.
 The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice), the model (model/, with
@@ -131,7 +131,7 @@ and none of the bench's.
 | CDR wander at +-300 ppm, peak to peak (UI) |  | 0.120 | 0.141 | 0.110 | 0.134 | RTL on the model |
 | CDR wander of the behavioural loop, for comparison (UI) |  | 0.106 | 0.119 | 0.100 | 0.133 | model |
 | Noise, buffer and sampler (mV rms) |  | 1.56 | 1.69 | 1.42 | 1.72 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) | 600 (plan) | 756 | 759 | 772 | 820 | model bench |
+| Block simulations of the model (CPU-s) | 600 (plan) | 829 | 832 | 830 | 845 | model bench |
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
@@ -244,31 +244,29 @@ new code one step a word, because only single steps are glitch-free in rx_pi.
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
 The training trace is drawn by `scripts/plot_training.py` (`make plots`) from the model
-parameters of the logic bench in CI's run of a57e041, with the RTL of that commit: trim, CDR
+parameters of the logic bench in CI's run of a57e041, with the RTL of that commit (unchanged in 4668815): trim, CDR
 lock while the integral path pulls in the frequency offset, frame lock, then 1000 words
 checked against the bits sent.
 
 ### Time
 
-CI's whole signoff run of a57e041 took 90 minutes on 8 cores (spec check 4460 s, faults
-925 s), against an aim of 30. Its spec check ended open with every failed row on the
-pending list, but the planted pad fault gave no timing margin at three corners, because
-the model bench then stopped where the RTL found no frame lock; the next commit takes the
-loop's errors from the end of the trim in that case, so the margin is printed (-1.13 UI at
-tt and -1.21 at ss_hot on that run's fault parameters, run by hand). Bench minutes in that
-run, each corner's command from start to end (the corners and benches run side by side, so
-these overlap):
+CI's whole signoff run of 4668815 took 93 minutes on 8 cores (spec check 4606 s, faults
+982 s), against an aim of 30; SIGNOFF OPEN, with all three planted faults caught (the pad
+fault's margin was -1.13, -1.21, -0.77 and -0.28 UI). The run of a57e041 before it gave the
+same spec figures but failed the fault check, because the model bench stopped where the RTL
+found no frame lock under the pad fault. Bench minutes in the run of 4668815, each corner's
+command from start to end (the corners and benches run side by side, so these overlap):
 
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 48 | 48 | 47 | 49 |
-| model | 12 | 12 | 12 | 12 |
-| pi | 7 | 6 | 7 | 7 |
-| sampler | 50 | 50 | 50 | 52 |
+| lane | 50 | 49 | 49 | 51 |
+| model | 13 | 13 | 13 | 12 |
+| pi | 8 | 7 | 8 | 8 |
+| sampler | 52 | 53 | 52 | 55 |
 | retiming | 10 | 13 | 9 | 9 |
-| pi_glitch | 5 | 5 | 5 | 4 |
-| logic (runs once) | 10 |  |  |  |
+| pi_glitch | 6 | 6 | 5 | 4 |
+| logic (runs once) | 9 |  |  |  |
 | reset (runs once) | 0 |  |  |  |
 <!-- end generated -->
 
