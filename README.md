@@ -272,7 +272,7 @@ command from start to end (the corners and benches run side by side, so these ov
 
 The sampler bench and the lane are the longest items. The sampler bench measures each of
 its 16 seeds at four trim indices, trims it with the RTL on the seed's model and measures
-the residual at both temperatures, which took 50 to 52 minutes a corner against 33 to 35
+the residual at both temperatures, which took 52 to 55 minutes a corner against 33 to 35
 with the old search inside the deck. The lane runs the model's block simulations that the
 logic needs, the logic's bring-up and latency runs on the model, then its two runs of 263
 UI side by side, then the flop characterisation for the retiming slack; in CI's run the four
