@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import os
+import resource
 import sys
 import traceback
 from pathlib import Path
@@ -343,6 +344,8 @@ def main():
     print(f"latency_slips = {len(latency['slips'])}")
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 1 if crashed else 0
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -113,6 +114,8 @@ def main():
         return 1
     print(f"unknown_bits = {unknown}")
     print(f"checked_bits = {checked}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

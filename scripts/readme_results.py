@@ -133,6 +133,16 @@ def table(spec, rows, head="Source"):
     return "\n".join(lines)
 
 
+def cpu_minutes(spec, bench, corner):
+    """CPU-minutes that a bench printed as cpu_s at a corner."""
+    values = figures(spec, bench, corner)
+    if values is None:
+        return "not run"
+    if "cpu_s" not in values:
+        return "no cpu_s"
+    return f"{values['cpu_s'] / 60:.1f}"
+
+
 def minutes(spec, bench, corner):
     """Minutes from a bench's command line being written to its log's last write."""
     log = bench_log(spec, bench, corner)
@@ -149,11 +159,16 @@ def one_corner_table(spec, rows, corner="tt"):
 
 
 def time_table(spec):
-    lines = [f"| Bench | {' | '.join(CORNERS)} |", "|---|" + "---|" * len(CORNERS)]
+    """CPU-minutes of each bench at each corner, then its minutes from start to end."""
+    lines = [f"| Bench | {' | '.join(CORNERS)} | Minutes from start to end |",
+             "|---|" + "---|" * len(CORNERS) + "---|"]
     for bench in TIMED:
-        lines.append(f"| {bench} | " + " | ".join(minutes(spec, bench, c) for c in CORNERS) + " |")
+        spans = " / ".join(minutes(spec, bench, corner) for corner in CORNERS)
+        lines.append(f"| {bench} | " + " | ".join(cpu_minutes(spec, bench, corner) for corner in CORNERS)
+                     + f" | {spans} |")
     for bench in ONE_CORNER:
-        lines.append(f"| {bench} (runs once) | " + " | ".join([minutes(spec, bench, "tt")] + [""] * (len(CORNERS) - 1)) + " |")
+        cells = [cpu_minutes(spec, bench, "tt")] + [""] * (len(CORNERS) - 1)
+        lines.append(f"| {bench} (runs once) | " + " | ".join(cells) + f" | {minutes(spec, bench, 'tt')} |")
     return "\n".join(lines)
 
 

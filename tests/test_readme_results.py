@@ -39,6 +39,19 @@ class Tables(unittest.TestCase):
         self.assertIn("| Logic bench cases run | 8 or more | 14 |", generated["logic"])
         self.assertIn("| Output bits unknown after reset | 0 | not run |", generated["logic"])
 
+    def test_time_table_gives_cpu_minutes_from_cpu_s(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec_tree(Path(folder))
+            (Path(folder) / "model" / "tt").mkdir(parents=True)
+            (Path(folder) / "model" / "tt" / "command.log").write_text("cpu_s = 450\n")
+            (Path(folder) / "model" / "ss_hot").mkdir(parents=True)
+            (Path(folder) / "model" / "ss_hot" / "command.log").write_text("cpu_s = 90\n")
+            generated = readme_results.tables(folder)
+        row = next(line for line in generated["time"].splitlines() if line.startswith("| model |"))
+        self.assertEqual(row.split(" | ")[1:5], ["7.5", "1.5", "not run", "not run"])
+        lane = next(line for line in generated["time"].splitlines() if line.startswith("| lane |"))
+        self.assertEqual(lane.split(" | ")[1:3], ["no cpu_s", "no cpu_s"])
+
     def test_a_run_without_the_channel_or_a_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(readme_results.ResultsError):
