@@ -28,6 +28,11 @@ class Energy(unittest.TestCase):
         with self.assertRaises(ValueError):
             energy_per_bit(time, np.full(101, -1e-3), 0.7, 1e-9, 11e-9, 16e9)
 
+    def test_zero_record_refused(self):
+        time = np.linspace(0, 10e-9, 101)
+        with self.assertRaises(ValueError):
+            energy_per_bit(time, np.zeros(101), 0.7, 1e-9, 9e-9, 16e9)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -53,6 +53,16 @@ class Frames(unittest.TestCase):
         with self.assertRaises(ValueError):
             framing.find_frame_offset([0, 1] * 100)
 
+    def test_offset_refuses_three_frames(self):
+        # mid-rail around three frames: their markers hold at one phase three times running
+        serial, _ = framing.frames(3)
+        stream = [-1] * 29 + [0] + serial + [-1] * 60
+        self.assertEqual(framing.find_frame_offset(stream, min_frames=3), 30 % 12)
+        with self.assertRaises(ValueError):
+            framing.find_frame_offset(stream)
+        with self.assertRaises(ValueError):
+            framing.find_frame_offset(stream, min_frames=4)
+
     def test_compare_counts_each_error_once(self):
         serial, payload = framing.frames(27)
         stream = list(serial)

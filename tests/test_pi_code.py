@@ -126,6 +126,27 @@ class FiguresTest(unittest.TestCase):
         reverse[50] += 1.0
         self.assertAlmostEqual(pi_code.step_max_ps(both), pi_code.step_max_ps(reverse), places=9)
 
+    def test_quadrant_sawtooth(self):
+        # Each quadrant's 16 codes span 8 ps more than their share, so every step inside a
+        # quadrant is 125/64 + 0.5 = 2.453125 ps and the step into the next quadrant gives
+        # the 15 x 0.5 = 7.5 ps back: 1.953125 - 7.5 = -5.546875 ps, the largest step.
+        delays = [10.0 + code * 125.0 / 64 + 0.5 * (code % 16) for code in range(64)]
+        steps = pi_code.steps(delays)
+        self.assertAlmostEqual(max(steps), 2.453125, places=9)
+        self.assertAlmostEqual(pi_code.step_max_ps(delays), 5.546875, places=9)
+
+    def test_backward_step_larger_than_forward_in_either_order(self):
+        # A drop of 7 ps at one code and a jump of 2 ps at another, the 5 ps between spread
+        # evenly over the turn: the other steps are 125/64 + 5/64 = 2.03125 ps, the jump
+        # 4.03125 ps and the drop 2.03125 - 7 = -4.96875 ps.
+        for drop, jump in ((12, 40), (40, 12)):
+            delays = [10.0 + code * (125.0 + 5.0) / 64 - 7.0 * (code >= drop) + 2.0 * (code >= jump)
+                      for code in range(64)]
+            steps = pi_code.steps(delays)
+            self.assertAlmostEqual(steps[drop - 1], -4.96875, places=9)
+            self.assertAlmostEqual(steps[jump - 1], 4.03125, places=9)
+            self.assertAlmostEqual(pi_code.step_max_ps(delays), 4.96875, places=9, msg=(drop, jump))
+
     def test_wrap_step(self):
         delays = ideal_delays(offset=0.5)
         delays[63] -= 2.5
