@@ -52,14 +52,20 @@ reset: setup
 	$(PYTHON) benches/reset.py
 
 # PLOTS
+# Each plot is drawn from the run folders named here; CI's are under build/signoff/rx/spec.
+LANE_RUNS ?= build/lane
+MODEL_RUNS ?= build/model
+LOGIC_RUN ?= build/logic
 plots: setup
 	$(PYTHON) scripts/plot_channel.py
 	for corner in tt ss_hot ss_cold ff_cold; do \
-	  if [ -f build/lane/$$corner/lane0/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner; \
-	  else echo "no lane run at $$corner (make lane CORNER=$$corner), so no eye plot"; fi; \
+	  if [ -f $(LANE_RUNS)/$$corner/lane1/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner $(LANE_RUNS)/$$corner || exit 1; \
+	  else echo "no lane run at $$corner in $(LANE_RUNS) (make lane CORNER=$$corner), so no eye plot"; fi; \
+	  if [ -f $(MODEL_RUNS)/$$corner/parameters.json ]; then $(PYTHON) scripts/plot_bathtub.py $$corner $(MODEL_RUNS)/$$corner || exit 1; \
+	  else echo "no model bench run at $$corner in $(MODEL_RUNS) (python3 benches/model.py --corner $$corner), so no bathtub plot"; fi; \
 	done
-	if [ -f build/logic/blocks/parameters.json ]; then $(PYTHON) scripts/plot_training.py; \
-	else echo "no logic bench run (make logic), so no training trace"; fi
+	if [ -f $(LOGIC_RUN)/blocks/parameters.json ]; then $(PYTHON) scripts/plot_training.py $(LOGIC_RUN)/blocks/parameters.json; \
+	else echo "no logic bench run in $(LOGIC_RUN) (make logic), so no training trace"; fi
 
 # README TABLES FROM THE LAST SIGNOFF RUN
 readme:

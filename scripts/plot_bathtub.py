@@ -17,14 +17,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
+import plot_source  # noqa: E402
 from model import margin  # noqa: E402
 
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "ss_hot"
-    source = ROOT / "build" / "model" / corner / "parameters.json"
+    folder = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "model" / corner
+    source = folder / "parameters.json"
+    command = f"python3 benches/model.py --corner {corner}"
     if not source.exists():
-        print(f"no model run at {corner}: python3 benches/model.py --corner {corner}",
+        print(f"no model bench run at {corner} in {folder} ({command}), so no bathtub plot",
               file=sys.stderr)
         return 1
     parameters = json.loads(source.read_text())
@@ -55,7 +58,8 @@ def main():
     target = ROOT / "doc" / "plots" / f"bathtub_{corner}.png"
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
-    print(f"wrote {target.relative_to(ROOT)}")
+    plot_source.note(target, plot_source.describe(source, "model", corner, command,
+                                                  plot_source.run_commit(source)))
     return 0
 
 

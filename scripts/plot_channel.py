@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.lib import channel_response, spice  # noqa: E402
+import plot_source  # noqa: E402
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -117,6 +118,9 @@ def main(argv):
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
+    plot_source.note(PLOT, plot_source.describe(folder / "sdd21.txt", "channel plot's own", "no corner",
+                                                "python3 scripts/plot_channel.py",
+                                                f"commit {plot_source.head_commit()}"))
     print(f"loss_db = {loss_nyquist:.4f}")
     print(f"main_mv = {found['main'] * 1e3:.2f}")
     print(f"post_mv = {found['post'] * 1e3:.2f}")

@@ -16,11 +16,18 @@ sys.path.insert(0, str(ROOT))
 
 from benches import lane  # noqa: E402
 from benches.lib import framing, timeline, waves  # noqa: E402
+import plot_source  # noqa: E402
 
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    folder = ROOT / "build" / "lane" / corner
+    folder = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "lane" / corner
+    command = f"python3 benches/lane.py --corner {corner}"
+    needed = [folder / "flight" / "flight.dat"] + [folder / f"lane{index}" / "lane.dat"
+                                                 for index in range(len(lane.LANE_PARTS))]
+    if not all(path.exists() for path in needed):
+        print(f"no lane run at {corner} in {folder} ({command}), so no eye plot", file=sys.stderr)
+        return 1
     flight = np.loadtxt(folder / "flight" / "flight.dat")
     flight_ui = timeline.flight_from_response(flight[:, 0] - timeline.FLIGHT_LAUNCH_UI * framing.UI,
                                               flight[:, 1])
@@ -56,8 +63,10 @@ def main():
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / f"eye_{corner}.png"
     figure.savefig(out)
-    print(f"wrote {out}")
+    plot_source.note(out, plot_source.describe(needed[1], "lane", corner, command,
+                                               plot_source.run_commit(folder / "parameters.json")))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

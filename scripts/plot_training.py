@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.lib import logic_loop as loop  # noqa: E402
+import plot_source  # noqa: E402
 
 PPM = 300
 FLAGS = (("trim done", loop.STATUS_TRIM), ("CDR lock", loop.STATUS_CDR),
@@ -33,8 +34,9 @@ def main():
     """Training trace at +300 ppm on the model parameters of a logic bench run:
     plot_training.py [PARAMETERS] (build/logic/blocks/parameters.json by default)."""
     path = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "logic" / "blocks" / "parameters.json"
+    command = "python3 benches/logic.py"
     if not path.exists():
-        print(f"no model parameters at {path}; run benches/logic.py first", file=sys.stderr)
+        print(f"no logic bench run at {path} ({command}), so no training trace", file=sys.stderr)
         return 1
     parameters = json.loads(path.read_text())
     workdir = Path(os.environ.get("PLOT_DIR", ROOT / "build" / "plot_training"))
@@ -69,7 +71,8 @@ def main():
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / "training_trace.png"
     figure.savefig(out)
-    print(f"wrote {out}")
+    plot_source.note(out, plot_source.describe(path, "logic", "tt", command,
+                                               plot_source.run_commit(path)))
     return 0
 
 
