@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -38,6 +39,7 @@ SETTLE_EVERY = 8               # a pair of codes in every 8 runs a period longer
 SETTLE_LIMIT = 0.3e-12         # change of a step between the measured edge and the next
 EDGE_REACH = PERIOD / 4
 PATH_FLOOR = 30e-12
+PATH_LONGEST = PERIOD + PATH_FLOOR
 TIME_STEP = 0.5e-12
 MAX_STEP = 2e-12
 
@@ -334,15 +336,23 @@ def sweep_schedule(codes, path, settle_every=SETTLE_EVERY, slot_periods=SWEEP_SL
     return schedule, expected, ends, ends[-1]
 
 
-def sweep_part(header, netlist, workdir, name, codes, path, max_step=MAX_STEP):
+def sweep_part(header, netlist, workdir, name, codes, max_step=MAX_STEP,
+               settle_every=SETTLE_EVERY):
     """One run over a list of codes, entered like every other code from the code before
-    the first, so that the step into the first code is measured on equal terms."""
+    the first, so that the step into the first code is measured on equal terms.
+
+    The code changes do not depend on the clock path, so the run stops as late as the
+    longest path needs and the path is read from its own first edge. Returns each code's
+    figures, the two supplies' power and the path.
+    """
     warm = [(codes[0] - 1) % pi_code.CODES]
-    schedule, expected, ends, stop = sweep_schedule(warm + codes, path)
-    time, table = simulate(header, netlist, workdir, name, schedule, stop, loaded=["d0"],
+    schedule, _, _, latest = sweep_schedule(warm + codes, PATH_LONGEST, settle_every)
+    time, table = simulate(header, netlist, workdir, name, schedule, latest, loaded=["d0"],
                            max_step=max_step, slices=["d0"])
     vdd = header_vdd(header)
     level = vdd / 2
+    path = run_path(time, table, level, warm[0])
+    _, expected, ends, stop = sweep_schedule(warm + codes, path, settle_every)
     clock, output = table["v(ck0)"], table["v(ck_d0)"]
     results = {}
     for index, code in enumerate(warm + codes):
@@ -354,14 +364,14 @@ def sweep_part(header, netlist, workdir, name, codes, path, max_step=MAX_STEP):
         figures = {"delay": edge - clock_reference(time, clock, level, edge),
                    "high": fall - first, "late": None}
         figures["rise"], figures["fall"] = edge_times(time, output, vdd, first)
-        if schedule_checked(code):
+        if settle_every and schedule_checked(code, settle_every):
             later = rising_near(time, output, level, edge + PERIOD, EDGE_REACH)
             figures["late"] = later - clock_reference(time, clock, level, later)
         results[code] = figures
     start = ck0_time(LEAD_PERIODS)
     power_pi = average_power(time, table["i(vpi)"], vdd, start, stop)
     power_clkbuf = average_power(time, table["i(vclkbuf)"], vdd, start, stop)
-    return results, power_pi, power_clkbuf
+    return results, power_pi, power_clkbuf, path
 
 
 def schedule_checked(code, settle_every=SETTLE_EVERY):
@@ -384,20 +394,23 @@ def settling(figures, codes, period=PERIOD):
     return (max(delay) if delay else math.nan), (max(step) if step else math.nan)
 
 
-def clock_path(header, netlist, workdir, max_step=MAX_STEP):
-    """Delay from the ck0 edge to the D0 sampler clock pin at code 0, from a short run."""
-    stop = ck0_time(LEAD_PERIODS + 1) + PERIOD / 2
-    time, table = simulate(header, netlist, workdir, "path", [(0.0, 0)], stop, loaded=["d0"],
-                           max_step=max_step, slices=["d0"])
-    level = header_vdd(header) / 2
+def path_of(delay, period=PERIOD):
+    """A clock path read modulo a period. Four gates and two routes take more than
+    PATH_FLOOR, so a shorter figure means a path a period longer."""
+    delay %= period
+    return delay + period if delay < PATH_FLOOR else delay
+
+
+def run_path(time, table, level, code):
+    """Delay from the ck0 edge to the D0 sampler clock pin at code 0, from a run that
+    holds code from its start: its first D0 edge after the lead periods, less the code's
+    share of the period."""
     rises = waves.crossings(time, table["v(ck_d0)"], level, rising=True)
     rises = rises[rises > ck0_time(LEAD_PERIODS)]
     if rises.size == 0:
-        raise BenchError("no D0 clock edge in the clock path run")
+        raise BenchError("no D0 clock edge after the lead periods")
     delay = rises[0] - clock_reference(time, table["v(ck0)"], level, rises[0])
-    # The run gives the path modulo a period, and four gates and two routes take more
-    # than PATH_FLOOR, so a shorter figure means a path longer than a period.
-    return delay + PERIOD if delay < PATH_FLOOR else delay
+    return path_of(delay - code * PERIOD / pi_code.CODES)
 
 
 def summarise(figures, codes, path, powers=()):
@@ -444,19 +457,18 @@ def sweep(header, netlist, workdir, jobs=1, codes=None):
     if jobs < 1:
         raise BenchError("jobs must be 1 or more")
     codes = list(range(pi_code.CODES)) if codes is None else list(codes)
-    path = clock_path(header, netlist, workdir)
     size = -(-len(codes) // jobs)
     parts = [codes[first:first + size] for first in range(0, len(codes), size)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(sweep_part, header, netlist, workdir, f"sweep_{index}", part, path)
+        futures = [pool.submit(sweep_part, header, netlist, workdir, f"sweep_{index}", part)
                    for index, part in enumerate(parts)]
         outcomes = [future.result() for future in futures]
     figures = {}
-    for results, _, _ in outcomes:
+    for results, _, _, _ in outcomes:
         figures.update(results)
     powers = [(len(part), power_pi, power_clkbuf)
-              for part, (_, power_pi, power_clkbuf) in zip(parts, outcomes)]
-    return summarise(figures, codes, path, powers)
+              for part, (_, power_pi, power_clkbuf, _) in zip(parts, outcomes)]
+    return summarise(figures, codes, outcomes[0][3], powers)
 
 
 def fill_curve(codes, raw_ps, path_ps, period_ps=pi_code.PERIOD_PS):
@@ -488,11 +500,10 @@ def code_curve(header, netlist, workdir, every=4):
 
     The model needs the curve's place and its shape over each quadrant, not each step,
     so a quarter of the codes are run and the rest filled in; the pi bench itself runs
-    every code.
+    every code and checks their settling.
     """
     codes = list(range(0, pi_code.CODES, every))
-    path = clock_path(header, netlist, workdir)
-    figures, _, _ = sweep_part(header, netlist, workdir, "curve", codes, path)
+    figures, _, _, path = sweep_part(header, netlist, workdir, "curve", codes, settle_every=None)
     raw = [figures[code]["delay"] * 1e12 for code in codes]
     delays = fill_curve(codes, raw, path * 1e12)
     period_ps = pi_code.PERIOD_PS
@@ -536,13 +547,20 @@ def skew_figures(time, table, level, expected, period=PERIOD):
     return e90 - d0 - period / 4, d180 - d0 - period / 2
 
 
-def skew_seed(header, netlist, workdir, seed, path):
+def skew_seed(header, netlist, workdir, seed, path=None):
+    """Skews at each skew code for one seed. Without a path, the run stops as late as the
+    longest path needs and takes the seed's own path from its first edge."""
     cells, variants = mismatch_variants(netlist, seed)
+    codes = list(SKEW_CODES)
     # a third period in each slot keeps the E90 and D180 edges after D0 on their code
-    schedule, expected, _, stop = sweep_schedule(list(SKEW_CODES), path, settle_every=None,
-                                                 slot_periods=SWEEP_SLOT_PERIODS + 1)
+    slot = SWEEP_SLOT_PERIODS + 1
+    schedule, _, _, stop = sweep_schedule(codes, PATH_LONGEST if path is None else path,
+                                          settle_every=None, slot_periods=slot)
     time, table = simulate(header, netlist, workdir, f"skew_{seed}", schedule, stop, cells, variants)
     level = header_vdd(header) / 2
+    if path is None:
+        path = run_path(time, table, level, codes[0])
+    _, expected, _, _ = sweep_schedule(codes, path, settle_every=None, slot_periods=slot)
     return [skew_figures(time, table, level, edge) for edge in expected]
 
 
@@ -559,8 +577,6 @@ def skew_spread(header, netlist, workdir, jobs=1, seeds=SKEW_SEEDS, path=None):
     """Data to edge clock skew over the named mismatch seeds, in ps."""
     if jobs < 1:
         raise BenchError("jobs must be 1 or more")
-    if path is None:
-        path = clock_path(header, netlist, workdir)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(skew_seed, header, netlist, workdir, seed, path) for seed in seeds]
         outcomes = [future.result() for future in futures]
@@ -618,6 +634,8 @@ def main():
             print(f"skew_d180_mean_ps = {skew['d180_mean_ps']:.3f}")
             print(f"skew_d180_sigma_ps = {skew['d180_sigma_ps']:.3f}")
             print(f"skew_d180_worst_ps = {skew['d180_worst_ps']:.3f}")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     except (spice.SimulationError, BenchError, mismatch.MismatchError, ValueError, KeyError,
             FileNotFoundError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)

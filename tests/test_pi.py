@@ -138,6 +138,24 @@ class EdgeTest(unittest.TestCase):
         with self.assertRaises(pi.BenchError):
             pi.clock_reference(self.time, clock, VDD / 2, 10e-12)
 
+    def test_path_read_from_a_run(self):
+        ck0 = pi.ck0_time(0)
+        clock = clock_wave(self.time, ck0)
+        for code, path in ((63, 86e-12), (8, 115e-12), (0, 140e-12), (40, 40e-12)):
+            pin = clock_wave(self.time, ck0 + path + code * PERIOD / 64)
+            table = {"v(ck0)": clock, "v(ck_d0)": pin}
+            self.assertAlmostEqual(pi.run_path(self.time, table, VDD / 2, code), path,
+                                   delta=0.01e-12, msg=(code, path))
+        table = {"v(ck0)": clock, "v(ck_d0)": np.zeros_like(self.time)}
+        with self.assertRaises(pi.BenchError):
+            pi.run_path(self.time, table, VDD / 2, 0)
+
+    def test_path_below_the_floor_is_a_period_longer(self):
+        self.assertAlmostEqual(pi.path_of(86e-12), 86e-12, delta=1e-18)
+        self.assertAlmostEqual(pi.path_of(86e-12 - 2 * PERIOD), 86e-12, delta=1e-18)
+        self.assertAlmostEqual(pi.path_of(20e-12), 20e-12 + PERIOD, delta=1e-18)
+        self.assertAlmostEqual(pi.path_of(PERIOD + 31e-12), 31e-12, delta=1e-18)
+
     def test_edge_times_tell_rise_from_fall(self):
         # 30 ps rising ramp and 15 ps falling ramp, 0-100%, so 18 ps and 9 ps at 20-80%
         rising = clock_wave(self.time, 40e-12, ramp=30e-12)
