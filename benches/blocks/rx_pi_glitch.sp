@@ -24,154 +24,155 @@ Cck180 ck180 vss {1f*cap_spread}
 Cck270 ck270 vss {1f*cap_spread}
 
 * CODE WIRES
-* One change every 257.812 ps, so successive changes land 1/16 period later on the clock.
+* One change every 132.8125 ps, a period and a sixteenth, so successive changes land 1/16 period
+* later on the clock.
 * Each boundary is crossed 16 times, back and forth, with the t wires first and then the
 * select wire first, the second group 30 ps late. Between boundaries the code walks one step at a time.
-Vsel_e sel_e_src 0 pwl(0p {0*vdd} 430p {0*vdd} 445p {1*vdd} 687.8125p {1*vdd}
-+ 702.8125p {0*vdd} 915.6250p {0*vdd} 930.6250p {1*vdd} 1173.4375p {1*vdd}
-+ 1188.4375p {0*vdd} 1461.2500p {0*vdd} 1476.2500p {1*vdd} 1719.0625p {1*vdd}
-+ 1734.0625p {0*vdd} 1946.8750p {0*vdd} 1961.8750p {1*vdd} 2204.6875p {1*vdd}
-+ 2219.6875p {0*vdd} 2492.5000p {0*vdd} 2507.5000p {1*vdd} 2750.3125p {1*vdd}
-+ 2765.3125p {0*vdd} 2978.1250p {0*vdd} 2993.1250p {1*vdd} 3235.9375p {1*vdd}
-+ 3250.9375p {0*vdd} 3523.7500p {0*vdd} 3538.7500p {1*vdd} 3781.5625p {1*vdd}
-+ 3796.5625p {0*vdd} 4009.3750p {0*vdd} 4024.3750p {1*vdd} 4267.1875p {1*vdd}
-+ 4282.1875p {0*vdd} 4812.8125p {0*vdd} 4827.8125p {1*vdd} 5070.6250p {1*vdd}
-+ 5085.6250p {0*vdd} 5298.4375p {0*vdd} 5313.4375p {1*vdd} 5556.2500p {1*vdd}
-+ 5571.2500p {0*vdd} 5844.0625p {0*vdd} 5859.0625p {1*vdd} 6101.8750p {1*vdd}
-+ 6116.8750p {0*vdd} 6329.6875p {0*vdd} 6344.6875p {1*vdd} 6587.5000p {1*vdd}
-+ 6602.5000p {0*vdd} 6875.3125p {0*vdd} 6890.3125p {1*vdd} 7133.1250p {1*vdd}
-+ 7148.1250p {0*vdd} 7360.9375p {0*vdd} 7375.9375p {1*vdd} 7618.7500p {1*vdd}
-+ 7633.7500p {0*vdd} 7906.5625p {0*vdd} 7921.5625p {1*vdd} 8164.3750p {1*vdd}
-+ 8179.3750p {0*vdd} 8392.1875p {0*vdd} 8407.1875p {1*vdd} 8650p {1*vdd} 8665p {0*vdd}
-+ 8907.8125p {0*vdd} 8922.8125p {1*vdd} 21312.8125p {1*vdd} 21327.8125p {0*vdd}
-+ 21570.6250p {0*vdd} 21585.6250p {1*vdd} 21798.4375p {1*vdd} 21813.4375p {0*vdd}
-+ 22056.2500p {0*vdd} 22071.2500p {1*vdd} 22344.0625p {1*vdd} 22359.0625p {0*vdd}
-+ 22601.8750p {0*vdd} 22616.8750p {1*vdd} 22829.6875p {1*vdd} 22844.6875p {0*vdd}
-+ 23087.5000p {0*vdd} 23102.5000p {1*vdd} 23375.3125p {1*vdd} 23390.3125p {0*vdd}
-+ 23633.1250p {0*vdd} 23648.1250p {1*vdd} 23860.9375p {1*vdd} 23875.9375p {0*vdd}
-+ 24118.7500p {0*vdd} 24133.7500p {1*vdd} 24406.5625p {1*vdd} 24421.5625p {0*vdd}
-+ 24664.3750p {0*vdd} 24679.3750p {1*vdd} 24892.1875p {1*vdd} 24907.1875p {0*vdd}
-+ 25150p {0*vdd} 25165p {1*vdd} 25407.8125p {1*vdd} 25422.8125p {0*vdd})
-Vsel_o sel_o_src 0 pwl(0p {0*vdd} 13062.8125p {0*vdd} 13077.8125p {1*vdd}
-+ 13320.6250p {1*vdd} 13335.6250p {0*vdd} 13548.4375p {0*vdd} 13563.4375p {1*vdd}
-+ 13806.2500p {1*vdd} 13821.2500p {0*vdd} 14094.0625p {0*vdd} 14109.0625p {1*vdd}
-+ 14351.8750p {1*vdd} 14366.8750p {0*vdd} 14579.6875p {0*vdd} 14594.6875p {1*vdd}
-+ 14837.5000p {1*vdd} 14852.5000p {0*vdd} 15125.3125p {0*vdd} 15140.3125p {1*vdd}
-+ 15383.1250p {1*vdd} 15398.1250p {0*vdd} 15610.9375p {0*vdd} 15625.9375p {1*vdd}
-+ 15868.7500p {1*vdd} 15883.7500p {0*vdd} 16156.5625p {0*vdd} 16171.5625p {1*vdd}
-+ 16414.3750p {1*vdd} 16429.3750p {0*vdd} 16642.1875p {0*vdd} 16657.1875p {1*vdd}
-+ 16900p {1*vdd} 16915p {0*vdd} 17157.8125p {0*vdd} 17172.8125p {1*vdd} 29562.8125p {1*vdd}
-+ 29577.8125p {0*vdd} 29820.6250p {0*vdd} 29835.6250p {1*vdd} 30048.4375p {1*vdd}
-+ 30063.4375p {0*vdd} 30306.2500p {0*vdd} 30321.2500p {1*vdd} 30594.0625p {1*vdd}
-+ 30609.0625p {0*vdd} 30851.8750p {0*vdd} 30866.8750p {1*vdd} 31079.6875p {1*vdd}
-+ 31094.6875p {0*vdd} 31337.5000p {0*vdd} 31352.5000p {1*vdd} 31625.3125p {1*vdd}
-+ 31640.3125p {0*vdd} 31883.1250p {0*vdd} 31898.1250p {1*vdd} 32110.9375p {1*vdd}
-+ 32125.9375p {0*vdd} 32368.7500p {0*vdd} 32383.7500p {1*vdd} 32656.5625p {1*vdd}
-+ 32671.5625p {0*vdd} 32914.3750p {0*vdd} 32929.3750p {1*vdd} 33142.1875p {1*vdd}
-+ 33157.1875p {0*vdd} 33400p {0*vdd} 33415p {1*vdd} 33945.6250p {1*vdd} 33960.6250p {0*vdd}
-+ 34203.4375p {0*vdd} 34218.4375p {1*vdd} 34431.2500p {1*vdd} 34446.2500p {0*vdd}
-+ 34689.0625p {0*vdd} 34704.0625p {1*vdd} 34976.8750p {1*vdd} 34991.8750p {0*vdd}
-+ 35234.6875p {0*vdd} 35249.6875p {1*vdd} 35462.5000p {1*vdd} 35477.5000p {0*vdd}
-+ 35720.3125p {0*vdd} 35735.3125p {1*vdd} 36008.1250p {1*vdd} 36023.1250p {0*vdd}
-+ 36265.9375p {0*vdd} 36280.9375p {1*vdd} 36493.7500p {1*vdd} 36508.7500p {0*vdd}
-+ 36751.5625p {0*vdd} 36766.5625p {1*vdd} 37039.3750p {1*vdd} 37054.3750p {0*vdd}
-+ 37297.1875p {0*vdd} 37312.1875p {1*vdd} 37525p {1*vdd} 37540p {0*vdd} 37782.8125p {0*vdd}
-+ 37797.8125p {1*vdd})
-Vt0 t0_src 0 pwl(0p {1*vdd} 13032.8125p {1*vdd} 13047.8125p {0*vdd} 13290.6250p {0*vdd}
-+ 13305.6250p {1*vdd} 13578.4375p {1*vdd} 13593.4375p {0*vdd} 13836.2500p {0*vdd}
-+ 13851.2500p {1*vdd} 14064.0625p {1*vdd} 14079.0625p {0*vdd} 14321.8750p {0*vdd}
-+ 14336.8750p {1*vdd} 14609.6875p {1*vdd} 14624.6875p {0*vdd} 14867.5000p {0*vdd}
-+ 14882.5000p {1*vdd} 15095.3125p {1*vdd} 15110.3125p {0*vdd} 15353.1250p {0*vdd}
-+ 15368.1250p {1*vdd} 15640.9375p {1*vdd} 15655.9375p {0*vdd} 15898.7500p {0*vdd}
-+ 15913.7500p {1*vdd} 16126.5625p {1*vdd} 16141.5625p {0*vdd} 16384.3750p {0*vdd}
-+ 16399.3750p {1*vdd} 16672.1875p {1*vdd} 16687.1875p {0*vdd} 16930p {0*vdd} 16945p {1*vdd}
-+ 17157.8125p {1*vdd} 17172.8125p {0*vdd} 17415.6250p {0*vdd} 17430.6250p {1*vdd}
-+ 29532.8125p {1*vdd} 29547.8125p {0*vdd} 29790.6250p {0*vdd} 29805.6250p {1*vdd}
-+ 30078.4375p {1*vdd} 30093.4375p {0*vdd} 30336.2500p {0*vdd} 30351.2500p {1*vdd}
-+ 30564.0625p {1*vdd} 30579.0625p {0*vdd} 30821.8750p {0*vdd} 30836.8750p {1*vdd}
-+ 31109.6875p {1*vdd} 31124.6875p {0*vdd} 31367.5000p {0*vdd} 31382.5000p {1*vdd}
-+ 31595.3125p {1*vdd} 31610.3125p {0*vdd} 31853.1250p {0*vdd} 31868.1250p {1*vdd}
-+ 32140.9375p {1*vdd} 32155.9375p {0*vdd} 32398.7500p {0*vdd} 32413.7500p {1*vdd}
-+ 32626.5625p {1*vdd} 32641.5625p {0*vdd} 32884.3750p {0*vdd} 32899.3750p {1*vdd}
-+ 33172.1875p {1*vdd} 33187.1875p {0*vdd} 33430p {0*vdd} 33445p {1*vdd} 33915.6250p {1*vdd}
-+ 33930.6250p {0*vdd} 34173.4375p {0*vdd} 34188.4375p {1*vdd} 34461.2500p {1*vdd}
-+ 34476.2500p {0*vdd} 34719.0625p {0*vdd} 34734.0625p {1*vdd} 34946.8750p {1*vdd}
-+ 34961.8750p {0*vdd} 35204.6875p {0*vdd} 35219.6875p {1*vdd} 35492.5000p {1*vdd}
-+ 35507.5000p {0*vdd} 35750.3125p {0*vdd} 35765.3125p {1*vdd} 35978.1250p {1*vdd}
-+ 35993.1250p {0*vdd} 36235.9375p {0*vdd} 36250.9375p {1*vdd} 36523.7500p {1*vdd}
-+ 36538.7500p {0*vdd} 36781.5625p {0*vdd} 36796.5625p {1*vdd} 37009.3750p {1*vdd}
-+ 37024.3750p {0*vdd} 37267.1875p {0*vdd} 37282.1875p {1*vdd} 37555p {1*vdd} 37570p {0*vdd}
-+ 37812.8125p {0*vdd} 37827.8125p {1*vdd})
-Vt1 t1_src 0 pwl(0p {1*vdd} 12775p {1*vdd} 12790p {0*vdd} 17673.4375p {0*vdd}
-+ 17688.4375p {1*vdd} 29275p {1*vdd} 29290p {0*vdd} 33657.8125p {0*vdd} 33672.8125p {1*vdd}
-+ 33915.6250p {1*vdd} 33930.6250p {0*vdd} 34173.4375p {0*vdd} 34188.4375p {1*vdd}
-+ 34461.2500p {1*vdd} 34476.2500p {0*vdd} 34719.0625p {0*vdd} 34734.0625p {1*vdd}
-+ 34946.8750p {1*vdd} 34961.8750p {0*vdd} 35204.6875p {0*vdd} 35219.6875p {1*vdd}
-+ 35492.5000p {1*vdd} 35507.5000p {0*vdd} 35750.3125p {0*vdd} 35765.3125p {1*vdd}
-+ 35978.1250p {1*vdd} 35993.1250p {0*vdd} 36235.9375p {0*vdd} 36250.9375p {1*vdd}
-+ 36523.7500p {1*vdd} 36538.7500p {0*vdd} 36781.5625p {0*vdd} 36796.5625p {1*vdd}
-+ 37009.3750p {1*vdd} 37024.3750p {0*vdd} 37267.1875p {0*vdd} 37282.1875p {1*vdd}
-+ 37555p {1*vdd} 37570p {0*vdd} 37812.8125p {0*vdd} 37827.8125p {1*vdd})
-Vt2 t2_src 0 pwl(0p {1*vdd} 12517.1875p {1*vdd} 12532.1875p {0*vdd} 17931.2500p {0*vdd}
-+ 17946.2500p {1*vdd} 29017.1875p {1*vdd} 29032.1875p {0*vdd})
-Vt3 t3_src 0 pwl(0p {1*vdd} 12259.3750p {1*vdd} 12274.3750p {0*vdd} 18189.0625p {0*vdd}
-+ 18204.0625p {1*vdd} 28759.3750p {1*vdd} 28774.3750p {0*vdd})
-Vt4 t4_src 0 pwl(0p {1*vdd} 12001.5625p {1*vdd} 12016.5625p {0*vdd} 18446.8750p {0*vdd}
-+ 18461.8750p {1*vdd} 28501.5625p {1*vdd} 28516.5625p {0*vdd})
-Vt5 t5_src 0 pwl(0p {1*vdd} 11743.7500p {1*vdd} 11758.7500p {0*vdd} 18704.6875p {0*vdd}
-+ 18719.6875p {1*vdd} 28243.7500p {1*vdd} 28258.7500p {0*vdd})
-Vt6 t6_src 0 pwl(0p {1*vdd} 11485.9375p {1*vdd} 11500.9375p {0*vdd} 18962.5000p {0*vdd}
-+ 18977.5000p {1*vdd} 27985.9375p {1*vdd} 28000.9375p {0*vdd})
-Vt7 t7_src 0 pwl(0p {1*vdd} 11228.1250p {1*vdd} 11243.1250p {0*vdd} 19220.3125p {0*vdd}
-+ 19235.3125p {1*vdd} 27728.1250p {1*vdd} 27743.1250p {0*vdd})
-Vt8 t8_src 0 pwl(0p {1*vdd} 10970.3125p {1*vdd} 10985.3125p {0*vdd} 19478.1250p {0*vdd}
-+ 19493.1250p {1*vdd} 27470.3125p {1*vdd} 27485.3125p {0*vdd})
-Vt9 t9_src 0 pwl(0p {1*vdd} 10712.5000p {1*vdd} 10727.5000p {0*vdd} 19735.9375p {0*vdd}
-+ 19750.9375p {1*vdd} 27212.5000p {1*vdd} 27227.5000p {0*vdd})
-Vt10 t10_src 0 pwl(0p {1*vdd} 10454.6875p {1*vdd} 10469.6875p {0*vdd} 19993.7500p {0*vdd}
-+ 20008.7500p {1*vdd} 26954.6875p {1*vdd} 26969.6875p {0*vdd})
-Vt11 t11_src 0 pwl(0p {1*vdd} 10196.8750p {1*vdd} 10211.8750p {0*vdd} 20251.5625p {0*vdd}
-+ 20266.5625p {1*vdd} 26696.8750p {1*vdd} 26711.8750p {0*vdd})
-Vt12 t12_src 0 pwl(0p {1*vdd} 9939.0625p {1*vdd} 9954.0625p {0*vdd} 20509.3750p {0*vdd}
-+ 20524.3750p {1*vdd} 26439.0625p {1*vdd} 26454.0625p {0*vdd})
-Vt13 t13_src 0 pwl(0p {1*vdd} 9681.2500p {1*vdd} 9696.2500p {0*vdd} 20767.1875p {0*vdd}
-+ 20782.1875p {1*vdd} 26181.2500p {1*vdd} 26196.2500p {0*vdd})
-Vt14 t14_src 0 pwl(0p {0*vdd} 400p {0*vdd} 415p {1*vdd} 657.8125p {1*vdd} 672.8125p {0*vdd}
-+ 945.6250p {0*vdd} 960.6250p {1*vdd} 1203.4375p {1*vdd} 1218.4375p {0*vdd}
-+ 1431.2500p {0*vdd} 1446.2500p {1*vdd} 1689.0625p {1*vdd} 1704.0625p {0*vdd}
-+ 1976.8750p {0*vdd} 1991.8750p {1*vdd} 2234.6875p {1*vdd} 2249.6875p {0*vdd}
-+ 2462.5000p {0*vdd} 2477.5000p {1*vdd} 2720.3125p {1*vdd} 2735.3125p {0*vdd}
-+ 3008.1250p {0*vdd} 3023.1250p {1*vdd} 3265.9375p {1*vdd} 3280.9375p {0*vdd}
-+ 3493.7500p {0*vdd} 3508.7500p {1*vdd} 3751.5625p {1*vdd} 3766.5625p {0*vdd}
-+ 4039.3750p {0*vdd} 4054.3750p {1*vdd} 4297.1875p {1*vdd} 4312.1875p {0*vdd} 4525p {0*vdd}
-+ 4540p {1*vdd} 9423.4375p {1*vdd} 9438.4375p {0*vdd} 21025p {0*vdd} 21040p {1*vdd}
-+ 25923.4375p {1*vdd} 25938.4375p {0*vdd})
-Vt15 t15_src 0 pwl(0p {0*vdd} 400p {0*vdd} 415p {1*vdd} 657.8125p {1*vdd} 672.8125p {0*vdd}
-+ 945.6250p {0*vdd} 960.6250p {1*vdd} 1203.4375p {1*vdd} 1218.4375p {0*vdd}
-+ 1431.2500p {0*vdd} 1446.2500p {1*vdd} 1689.0625p {1*vdd} 1704.0625p {0*vdd}
-+ 1976.8750p {0*vdd} 1991.8750p {1*vdd} 2234.6875p {1*vdd} 2249.6875p {0*vdd}
-+ 2462.5000p {0*vdd} 2477.5000p {1*vdd} 2720.3125p {1*vdd} 2735.3125p {0*vdd}
-+ 3008.1250p {0*vdd} 3023.1250p {1*vdd} 3265.9375p {1*vdd} 3280.9375p {0*vdd}
-+ 3493.7500p {0*vdd} 3508.7500p {1*vdd} 3751.5625p {1*vdd} 3766.5625p {0*vdd}
-+ 4039.3750p {0*vdd} 4054.3750p {1*vdd} 4297.1875p {1*vdd} 4312.1875p {0*vdd}
-+ 4782.8125p {0*vdd} 4797.8125p {1*vdd} 5040.6250p {1*vdd} 5055.6250p {0*vdd}
-+ 5328.4375p {0*vdd} 5343.4375p {1*vdd} 5586.2500p {1*vdd} 5601.2500p {0*vdd}
-+ 5814.0625p {0*vdd} 5829.0625p {1*vdd} 6071.8750p {1*vdd} 6086.8750p {0*vdd}
-+ 6359.6875p {0*vdd} 6374.6875p {1*vdd} 6617.5000p {1*vdd} 6632.5000p {0*vdd}
-+ 6845.3125p {0*vdd} 6860.3125p {1*vdd} 7103.1250p {1*vdd} 7118.1250p {0*vdd}
-+ 7390.9375p {0*vdd} 7405.9375p {1*vdd} 7648.7500p {1*vdd} 7663.7500p {0*vdd}
-+ 7876.5625p {0*vdd} 7891.5625p {1*vdd} 8134.3750p {1*vdd} 8149.3750p {0*vdd}
-+ 8422.1875p {0*vdd} 8437.1875p {1*vdd} 8680p {1*vdd} 8695p {0*vdd} 8907.8125p {0*vdd}
-+ 8922.8125p {1*vdd} 9165.6250p {1*vdd} 9180.6250p {0*vdd} 21282.8125p {0*vdd}
-+ 21297.8125p {1*vdd} 21540.6250p {1*vdd} 21555.6250p {0*vdd} 21828.4375p {0*vdd}
-+ 21843.4375p {1*vdd} 22086.2500p {1*vdd} 22101.2500p {0*vdd} 22314.0625p {0*vdd}
-+ 22329.0625p {1*vdd} 22571.8750p {1*vdd} 22586.8750p {0*vdd} 22859.6875p {0*vdd}
-+ 22874.6875p {1*vdd} 23117.5000p {1*vdd} 23132.5000p {0*vdd} 23345.3125p {0*vdd}
-+ 23360.3125p {1*vdd} 23603.1250p {1*vdd} 23618.1250p {0*vdd} 23890.9375p {0*vdd}
-+ 23905.9375p {1*vdd} 24148.7500p {1*vdd} 24163.7500p {0*vdd} 24376.5625p {0*vdd}
-+ 24391.5625p {1*vdd} 24634.3750p {1*vdd} 24649.3750p {0*vdd} 24922.1875p {0*vdd}
-+ 24937.1875p {1*vdd} 25180p {1*vdd} 25195p {0*vdd} 25407.8125p {0*vdd} 25422.8125p {1*vdd}
-+ 25665.6250p {1*vdd} 25680.6250p {0*vdd})
+Vsel_e sel_e_src 0 pwl(0p {0*vdd} 430p {0*vdd} 445p {1*vdd} 562.8125p {1*vdd}
++ 577.8125p {0*vdd} 665.625p {0*vdd} 680.625p {1*vdd} 798.4375p {1*vdd}
++ 813.4375p {0*vdd} 961.25p {0*vdd} 976.25p {1*vdd} 1094.0625p {1*vdd}
++ 1109.0625p {0*vdd} 1196.875p {0*vdd} 1211.875p {1*vdd} 1329.6875p {1*vdd}
++ 1344.6875p {0*vdd} 1492.5p {0*vdd} 1507.5p {1*vdd} 1625.3125p {1*vdd}
++ 1640.3125p {0*vdd} 1728.125p {0*vdd} 1743.125p {1*vdd} 1860.9375p {1*vdd}
++ 1875.9375p {0*vdd} 2023.75p {0*vdd} 2038.75p {1*vdd} 2156.5625p {1*vdd}
++ 2171.5625p {0*vdd} 2259.375p {0*vdd} 2274.375p {1*vdd} 2392.1875p {1*vdd}
++ 2407.1875p {0*vdd} 2687.8125p {0*vdd} 2702.8125p {1*vdd} 2820.625p {1*vdd}
++ 2835.625p {0*vdd} 2923.4375p {0*vdd} 2938.4375p {1*vdd} 3056.25p {1*vdd}
++ 3071.25p {0*vdd} 3219.0625p {0*vdd} 3234.0625p {1*vdd} 3351.875p {1*vdd}
++ 3366.875p {0*vdd} 3454.6875p {0*vdd} 3469.6875p {1*vdd} 3587.5p {1*vdd}
++ 3602.5p {0*vdd} 3750.3125p {0*vdd} 3765.3125p {1*vdd} 3883.125p {1*vdd}
++ 3898.125p {0*vdd} 3985.9375p {0*vdd} 4000.9375p {1*vdd} 4118.75p {1*vdd}
++ 4133.75p {0*vdd} 4281.5625p {0*vdd} 4296.5625p {1*vdd} 4414.375p {1*vdd}
++ 4429.375p {0*vdd} 4517.1875p {0*vdd} 4532.1875p {1*vdd} 4650p {1*vdd} 4665p {0*vdd}
++ 4782.8125p {0*vdd} 4797.8125p {1*vdd} 11187.8125p {1*vdd} 11202.8125p {0*vdd}
++ 11320.625p {0*vdd} 11335.625p {1*vdd} 11423.4375p {1*vdd} 11438.4375p {0*vdd}
++ 11556.25p {0*vdd} 11571.25p {1*vdd} 11719.0625p {1*vdd} 11734.0625p {0*vdd}
++ 11851.875p {0*vdd} 11866.875p {1*vdd} 11954.6875p {1*vdd} 11969.6875p {0*vdd}
++ 12087.5p {0*vdd} 12102.5p {1*vdd} 12250.3125p {1*vdd} 12265.3125p {0*vdd}
++ 12383.125p {0*vdd} 12398.125p {1*vdd} 12485.9375p {1*vdd} 12500.9375p {0*vdd}
++ 12618.75p {0*vdd} 12633.75p {1*vdd} 12781.5625p {1*vdd} 12796.5625p {0*vdd}
++ 12914.375p {0*vdd} 12929.375p {1*vdd} 13017.1875p {1*vdd} 13032.1875p {0*vdd}
++ 13150p {0*vdd} 13165p {1*vdd} 13282.8125p {1*vdd} 13297.8125p {0*vdd})
+Vsel_o sel_o_src 0 pwl(0p {0*vdd} 6937.8125p {0*vdd} 6952.8125p {1*vdd}
++ 7070.625p {1*vdd} 7085.625p {0*vdd} 7173.4375p {0*vdd} 7188.4375p {1*vdd}
++ 7306.25p {1*vdd} 7321.25p {0*vdd} 7469.0625p {0*vdd} 7484.0625p {1*vdd}
++ 7601.875p {1*vdd} 7616.875p {0*vdd} 7704.6875p {0*vdd} 7719.6875p {1*vdd}
++ 7837.5p {1*vdd} 7852.5p {0*vdd} 8000.3125p {0*vdd} 8015.3125p {1*vdd}
++ 8133.125p {1*vdd} 8148.125p {0*vdd} 8235.9375p {0*vdd} 8250.9375p {1*vdd}
++ 8368.75p {1*vdd} 8383.75p {0*vdd} 8531.5625p {0*vdd} 8546.5625p {1*vdd}
++ 8664.375p {1*vdd} 8679.375p {0*vdd} 8767.1875p {0*vdd} 8782.1875p {1*vdd}
++ 8900p {1*vdd} 8915p {0*vdd} 9032.8125p {0*vdd} 9047.8125p {1*vdd} 15437.8125p {1*vdd}
++ 15452.8125p {0*vdd} 15570.625p {0*vdd} 15585.625p {1*vdd} 15673.4375p {1*vdd}
++ 15688.4375p {0*vdd} 15806.25p {0*vdd} 15821.25p {1*vdd} 15969.0625p {1*vdd}
++ 15984.0625p {0*vdd} 16101.875p {0*vdd} 16116.875p {1*vdd} 16204.6875p {1*vdd}
++ 16219.6875p {0*vdd} 16337.5p {0*vdd} 16352.5p {1*vdd} 16500.3125p {1*vdd}
++ 16515.3125p {0*vdd} 16633.125p {0*vdd} 16648.125p {1*vdd} 16735.9375p {1*vdd}
++ 16750.9375p {0*vdd} 16868.75p {0*vdd} 16883.75p {1*vdd} 17031.5625p {1*vdd}
++ 17046.5625p {0*vdd} 17164.375p {0*vdd} 17179.375p {1*vdd} 17267.1875p {1*vdd}
++ 17282.1875p {0*vdd} 17400p {0*vdd} 17415p {1*vdd} 17695.625p {1*vdd} 17710.625p {0*vdd}
++ 17828.4375p {0*vdd} 17843.4375p {1*vdd} 17931.25p {1*vdd} 17946.25p {0*vdd}
++ 18064.0625p {0*vdd} 18079.0625p {1*vdd} 18226.875p {1*vdd} 18241.875p {0*vdd}
++ 18359.6875p {0*vdd} 18374.6875p {1*vdd} 18462.5p {1*vdd} 18477.5p {0*vdd}
++ 18595.3125p {0*vdd} 18610.3125p {1*vdd} 18758.125p {1*vdd} 18773.125p {0*vdd}
++ 18890.9375p {0*vdd} 18905.9375p {1*vdd} 18993.75p {1*vdd} 19008.75p {0*vdd}
++ 19126.5625p {0*vdd} 19141.5625p {1*vdd} 19289.375p {1*vdd} 19304.375p {0*vdd}
++ 19422.1875p {0*vdd} 19437.1875p {1*vdd} 19525p {1*vdd} 19540p {0*vdd} 19657.8125p {0*vdd}
++ 19672.8125p {1*vdd})
+Vt0 t0_src 0 pwl(0p {1*vdd} 6907.8125p {1*vdd} 6922.8125p {0*vdd} 7040.625p {0*vdd}
++ 7055.625p {1*vdd} 7203.4375p {1*vdd} 7218.4375p {0*vdd} 7336.25p {0*vdd}
++ 7351.25p {1*vdd} 7439.0625p {1*vdd} 7454.0625p {0*vdd} 7571.875p {0*vdd}
++ 7586.875p {1*vdd} 7734.6875p {1*vdd} 7749.6875p {0*vdd} 7867.5p {0*vdd}
++ 7882.5p {1*vdd} 7970.3125p {1*vdd} 7985.3125p {0*vdd} 8103.125p {0*vdd}
++ 8118.125p {1*vdd} 8265.9375p {1*vdd} 8280.9375p {0*vdd} 8398.75p {0*vdd}
++ 8413.75p {1*vdd} 8501.5625p {1*vdd} 8516.5625p {0*vdd} 8634.375p {0*vdd}
++ 8649.375p {1*vdd} 8797.1875p {1*vdd} 8812.1875p {0*vdd} 8930p {0*vdd} 8945p {1*vdd}
++ 9032.8125p {1*vdd} 9047.8125p {0*vdd} 9165.625p {0*vdd} 9180.625p {1*vdd}
++ 15407.8125p {1*vdd} 15422.8125p {0*vdd} 15540.625p {0*vdd} 15555.625p {1*vdd}
++ 15703.4375p {1*vdd} 15718.4375p {0*vdd} 15836.25p {0*vdd} 15851.25p {1*vdd}
++ 15939.0625p {1*vdd} 15954.0625p {0*vdd} 16071.875p {0*vdd} 16086.875p {1*vdd}
++ 16234.6875p {1*vdd} 16249.6875p {0*vdd} 16367.5p {0*vdd} 16382.5p {1*vdd}
++ 16470.3125p {1*vdd} 16485.3125p {0*vdd} 16603.125p {0*vdd} 16618.125p {1*vdd}
++ 16765.9375p {1*vdd} 16780.9375p {0*vdd} 16898.75p {0*vdd} 16913.75p {1*vdd}
++ 17001.5625p {1*vdd} 17016.5625p {0*vdd} 17134.375p {0*vdd} 17149.375p {1*vdd}
++ 17297.1875p {1*vdd} 17312.1875p {0*vdd} 17430p {0*vdd} 17445p {1*vdd} 17665.625p {1*vdd}
++ 17680.625p {0*vdd} 17798.4375p {0*vdd} 17813.4375p {1*vdd} 17961.25p {1*vdd}
++ 17976.25p {0*vdd} 18094.0625p {0*vdd} 18109.0625p {1*vdd} 18196.875p {1*vdd}
++ 18211.875p {0*vdd} 18329.6875p {0*vdd} 18344.6875p {1*vdd} 18492.5p {1*vdd}
++ 18507.5p {0*vdd} 18625.3125p {0*vdd} 18640.3125p {1*vdd} 18728.125p {1*vdd}
++ 18743.125p {0*vdd} 18860.9375p {0*vdd} 18875.9375p {1*vdd} 19023.75p {1*vdd}
++ 19038.75p {0*vdd} 19156.5625p {0*vdd} 19171.5625p {1*vdd} 19259.375p {1*vdd}
++ 19274.375p {0*vdd} 19392.1875p {0*vdd} 19407.1875p {1*vdd} 19555p {1*vdd} 19570p {0*vdd}
++ 19687.8125p {0*vdd} 19702.8125p {1*vdd})
+Vt1 t1_src 0 pwl(0p {1*vdd} 6775p {1*vdd} 6790p {0*vdd} 9298.4375p {0*vdd}
++ 9313.4375p {1*vdd} 15275p {1*vdd} 15290p {0*vdd} 17532.8125p {0*vdd} 17547.8125p {1*vdd}
++ 17665.625p {1*vdd} 17680.625p {0*vdd} 17798.4375p {0*vdd} 17813.4375p {1*vdd}
++ 17961.25p {1*vdd} 17976.25p {0*vdd} 18094.0625p {0*vdd} 18109.0625p {1*vdd}
++ 18196.875p {1*vdd} 18211.875p {0*vdd} 18329.6875p {0*vdd} 18344.6875p {1*vdd}
++ 18492.5p {1*vdd} 18507.5p {0*vdd} 18625.3125p {0*vdd} 18640.3125p {1*vdd}
++ 18728.125p {1*vdd} 18743.125p {0*vdd} 18860.9375p {0*vdd} 18875.9375p {1*vdd}
++ 19023.75p {1*vdd} 19038.75p {0*vdd} 19156.5625p {0*vdd} 19171.5625p {1*vdd}
++ 19259.375p {1*vdd} 19274.375p {0*vdd} 19392.1875p {0*vdd} 19407.1875p {1*vdd}
++ 19555p {1*vdd} 19570p {0*vdd} 19687.8125p {0*vdd} 19702.8125p {1*vdd})
+Vt2 t2_src 0 pwl(0p {1*vdd} 6642.1875p {1*vdd} 6657.1875p {0*vdd} 9431.25p {0*vdd}
++ 9446.25p {1*vdd} 15142.1875p {1*vdd} 15157.1875p {0*vdd})
+Vt3 t3_src 0 pwl(0p {1*vdd} 6509.375p {1*vdd} 6524.375p {0*vdd} 9564.0625p {0*vdd}
++ 9579.0625p {1*vdd} 15009.375p {1*vdd} 15024.375p {0*vdd})
+Vt4 t4_src 0 pwl(0p {1*vdd} 6376.5625p {1*vdd} 6391.5625p {0*vdd} 9696.875p {0*vdd}
++ 9711.875p {1*vdd} 14876.5625p {1*vdd} 14891.5625p {0*vdd})
+Vt5 t5_src 0 pwl(0p {1*vdd} 6243.75p {1*vdd} 6258.75p {0*vdd} 9829.6875p {0*vdd}
++ 9844.6875p {1*vdd} 14743.75p {1*vdd} 14758.75p {0*vdd})
+Vt6 t6_src 0 pwl(0p {1*vdd} 6110.9375p {1*vdd} 6125.9375p {0*vdd} 9962.5p {0*vdd}
++ 9977.5p {1*vdd} 14610.9375p {1*vdd} 14625.9375p {0*vdd})
+Vt7 t7_src 0 pwl(0p {1*vdd} 5978.125p {1*vdd} 5993.125p {0*vdd} 10095.3125p {0*vdd}
++ 10110.3125p {1*vdd} 14478.125p {1*vdd} 14493.125p {0*vdd})
+Vt8 t8_src 0 pwl(0p {1*vdd} 5845.3125p {1*vdd} 5860.3125p {0*vdd} 10228.125p {0*vdd}
++ 10243.125p {1*vdd} 14345.3125p {1*vdd} 14360.3125p {0*vdd})
+Vt9 t9_src 0 pwl(0p {1*vdd} 5712.5p {1*vdd} 5727.5p {0*vdd} 10360.9375p {0*vdd}
++ 10375.9375p {1*vdd} 14212.5p {1*vdd} 14227.5p {0*vdd})
+Vt10 t10_src 0 pwl(0p {1*vdd} 5579.6875p {1*vdd} 5594.6875p {0*vdd} 10493.75p {0*vdd}
++ 10508.75p {1*vdd} 14079.6875p {1*vdd} 14094.6875p {0*vdd})
+Vt11 t11_src 0 pwl(0p {1*vdd} 5446.875p {1*vdd} 5461.875p {0*vdd} 10626.5625p {0*vdd}
++ 10641.5625p {1*vdd} 13946.875p {1*vdd} 13961.875p {0*vdd})
+Vt12 t12_src 0 pwl(0p {1*vdd} 5314.0625p {1*vdd} 5329.0625p {0*vdd} 10759.375p {0*vdd}
++ 10774.375p {1*vdd} 13814.0625p {1*vdd} 13829.0625p {0*vdd})
+Vt13 t13_src 0 pwl(0p {1*vdd} 5181.25p {1*vdd} 5196.25p {0*vdd} 10892.1875p {0*vdd}
++ 10907.1875p {1*vdd} 13681.25p {1*vdd} 13696.25p {0*vdd})
+Vt14 t14_src 0 pwl(0p {0*vdd} 400p {0*vdd} 415p {1*vdd} 532.8125p {1*vdd} 547.8125p {0*vdd}
++ 695.625p {0*vdd} 710.625p {1*vdd} 828.4375p {1*vdd} 843.4375p {0*vdd}
++ 931.25p {0*vdd} 946.25p {1*vdd} 1064.0625p {1*vdd} 1079.0625p {0*vdd}
++ 1226.875p {0*vdd} 1241.875p {1*vdd} 1359.6875p {1*vdd} 1374.6875p {0*vdd}
++ 1462.5p {0*vdd} 1477.5p {1*vdd} 1595.3125p {1*vdd} 1610.3125p {0*vdd}
++ 1758.125p {0*vdd} 1773.125p {1*vdd} 1890.9375p {1*vdd} 1905.9375p {0*vdd}
++ 1993.75p {0*vdd} 2008.75p {1*vdd} 2126.5625p {1*vdd} 2141.5625p {0*vdd}
++ 2289.375p {0*vdd} 2304.375p {1*vdd} 2422.1875p {1*vdd} 2437.1875p {0*vdd} 2525p {0*vdd}
++ 2540p {1*vdd} 5048.4375p {1*vdd} 5063.4375p {0*vdd} 11025p {0*vdd} 11040p {1*vdd}
++ 13548.4375p {1*vdd} 13563.4375p {0*vdd})
+Vt15 t15_src 0 pwl(0p {0*vdd} 400p {0*vdd} 415p {1*vdd} 532.8125p {1*vdd} 547.8125p {0*vdd}
++ 695.625p {0*vdd} 710.625p {1*vdd} 828.4375p {1*vdd} 843.4375p {0*vdd}
++ 931.25p {0*vdd} 946.25p {1*vdd} 1064.0625p {1*vdd} 1079.0625p {0*vdd}
++ 1226.875p {0*vdd} 1241.875p {1*vdd} 1359.6875p {1*vdd} 1374.6875p {0*vdd}
++ 1462.5p {0*vdd} 1477.5p {1*vdd} 1595.3125p {1*vdd} 1610.3125p {0*vdd}
++ 1758.125p {0*vdd} 1773.125p {1*vdd} 1890.9375p {1*vdd} 1905.9375p {0*vdd}
++ 1993.75p {0*vdd} 2008.75p {1*vdd} 2126.5625p {1*vdd} 2141.5625p {0*vdd}
++ 2289.375p {0*vdd} 2304.375p {1*vdd} 2422.1875p {1*vdd} 2437.1875p {0*vdd}
++ 2657.8125p {0*vdd} 2672.8125p {1*vdd} 2790.625p {1*vdd} 2805.625p {0*vdd}
++ 2953.4375p {0*vdd} 2968.4375p {1*vdd} 3086.25p {1*vdd} 3101.25p {0*vdd}
++ 3189.0625p {0*vdd} 3204.0625p {1*vdd} 3321.875p {1*vdd} 3336.875p {0*vdd}
++ 3484.6875p {0*vdd} 3499.6875p {1*vdd} 3617.5p {1*vdd} 3632.5p {0*vdd}
++ 3720.3125p {0*vdd} 3735.3125p {1*vdd} 3853.125p {1*vdd} 3868.125p {0*vdd}
++ 4015.9375p {0*vdd} 4030.9375p {1*vdd} 4148.75p {1*vdd} 4163.75p {0*vdd}
++ 4251.5625p {0*vdd} 4266.5625p {1*vdd} 4384.375p {1*vdd} 4399.375p {0*vdd}
++ 4547.1875p {0*vdd} 4562.1875p {1*vdd} 4680p {1*vdd} 4695p {0*vdd} 4782.8125p {0*vdd}
++ 4797.8125p {1*vdd} 4915.625p {1*vdd} 4930.625p {0*vdd} 11157.8125p {0*vdd}
++ 11172.8125p {1*vdd} 11290.625p {1*vdd} 11305.625p {0*vdd} 11453.4375p {0*vdd}
++ 11468.4375p {1*vdd} 11586.25p {1*vdd} 11601.25p {0*vdd} 11689.0625p {0*vdd}
++ 11704.0625p {1*vdd} 11821.875p {1*vdd} 11836.875p {0*vdd} 11984.6875p {0*vdd}
++ 11999.6875p {1*vdd} 12117.5p {1*vdd} 12132.5p {0*vdd} 12220.3125p {0*vdd}
++ 12235.3125p {1*vdd} 12353.125p {1*vdd} 12368.125p {0*vdd} 12515.9375p {0*vdd}
++ 12530.9375p {1*vdd} 12648.75p {1*vdd} 12663.75p {0*vdd} 12751.5625p {0*vdd}
++ 12766.5625p {1*vdd} 12884.375p {1*vdd} 12899.375p {0*vdd} 13047.1875p {0*vdd}
++ 13062.1875p {1*vdd} 13180p {1*vdd} 13195p {0*vdd} 13282.8125p {0*vdd} 13297.8125p {1*vdd}
++ 13415.625p {1*vdd} 13430.625p {0*vdd})
 Rsel_e sel_e_src sel_e 1k
 Rsel_o sel_o_src sel_o 1k
 Rt0 t0_src t0 1k
@@ -209,7 +210,7 @@ Xrc_3 rc_d0_2 sam_d0 rx_route scale={wire_scale*wire_scale_clk/1.2}
 * Stand-in for the sampler clock pin and the retiming flop clock pins until those blocks exist
 Csam_d0 sam_d0 vss {6f*cap_spread}
 
-.tran 1p 38240.6p 0 2p
+.tran 1p 20115.6p 0 2p
 
 * EDGE CHECK
 * The code ends 48 steps later than it starts, which delays the clock by 48/64 of a period.
@@ -240,5 +241,6 @@ let shortest_high_pct = shortest_high/period*100
 let shortest_low_pct = shortest_low/period*100
 let code_changes = 146
 print rising_edges expected_edges lost_edges code_changes shortest_high_pct shortest_low_pct
+shell python3 $ROOT/benches/lib/deck_cpu.py
 .endc
 .end
