@@ -58,7 +58,7 @@ def main():
     target = ROOT / "doc" / "plots" / f"bathtub_{corner}.png"
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
-    plot_source.note(target, plot_source.describe(source, "model", corner, command,
+    plot_source.note(target, plot_source.describe(source, f"model bench at {corner}", command,
                                                   plot_source.run_commit(source)))
     return 0
 

@@ -118,8 +118,8 @@ def main(argv):
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
-    plot_source.note(PLOT, plot_source.describe(folder / "sdd21.txt", "channel plot's own", "no corner",
-                                                "python3 scripts/plot_channel.py",
+    run = "the plot's own channel run, which no corner bears on"
+    plot_source.note(PLOT, plot_source.describe(folder / "sdd21.txt", run, "python3 scripts/plot_channel.py",
                                                 f"commit {plot_source.head_commit()}"))
     print(f"loss_db = {loss_nyquist:.4f}")
     print(f"main_mv = {found['main'] * 1e3:.2f}")

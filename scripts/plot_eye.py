@@ -63,7 +63,7 @@ def main():
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / f"eye_{corner}.png"
     figure.savefig(out)
-    plot_source.note(out, plot_source.describe(needed[1], "lane", corner, command,
+    plot_source.note(out, plot_source.describe(needed[1], f"lane bench at {corner}", command,
                                                plot_source.run_commit(folder / "parameters.json")))
     return 0
 

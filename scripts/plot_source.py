@@ -24,7 +24,7 @@ def run_commit(parameters):
     return "commit not recorded"
 
 
-def describe(source, bench, corner, command, commit):
+def describe(source, run, command, commit):
     """One line naming the run a plot is drawn from."""
     source = Path(source)
     written = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc)
@@ -32,7 +32,7 @@ def describe(source, bench, corner, command, commit):
         shown = source.resolve().relative_to(ROOT)
     except ValueError:
         shown = source
-    return (f"{bench} bench at {corner}, {commit}, `{command}`, "
+    return (f"{run}, {commit}, `{command}`, "
             f"drawn from {shown} of {written:%Y-%m-%d %H:%M} UTC")
 
 

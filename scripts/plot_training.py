@@ -71,7 +71,7 @@ def main():
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / "training_trace.png"
     figure.savefig(out)
-    plot_source.note(out, plot_source.describe(path, "logic", "tt", command,
+    plot_source.note(out, plot_source.describe(path, "logic bench, model at tt", command,
                                                plot_source.run_commit(path)))
     return 0
 

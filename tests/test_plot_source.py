@@ -29,14 +29,14 @@ class PlotSource(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             source = Path(folder) / "parameters.json"
             source.write_text("{}")
-            line = plot_source.describe(source, "model", "ss_hot",
+            line = plot_source.describe(source, "model bench at ss_hot",
                                         "python3 benches/model.py --corner ss_hot", "commit not recorded")
             for part in ("model bench at ss_hot", "commit not recorded",
                          "`python3 benches/model.py --corner ss_hot`", str(source), "UTC"):
                 self.assertIn(part, line)
             self.assertNotIn("\n", line)
             with self.assertRaises(FileNotFoundError):
-                plot_source.describe(Path(folder) / "absent.json", "model", "tt", "x", "y")
+                plot_source.describe(Path(folder) / "absent.json", "model bench at tt", "x", "y")
 
 
 if __name__ == "__main__":
