@@ -401,6 +401,14 @@ def path_of(delay, period=PERIOD):
     return delay + period if delay < PATH_FLOOR else delay
 
 
+def clock_path(header, netlist, workdir, max_step=MAX_STEP):
+    """Delay from the ck0 edge to the D0 sampler clock pin at code 0, from a short run."""
+    stop = ck0_time(LEAD_PERIODS + 1) + PERIOD / 2
+    time, table = simulate(header, netlist, workdir, "path", [(0.0, 0)], stop, loaded=["d0"],
+                           max_step=max_step, slices=["d0"])
+    return run_path(time, table, header_vdd(header) / 2, 0)
+
+
 def run_path(time, table, level, code):
     """Delay from the ck0 edge to the D0 sampler clock pin at code 0, from a run that
     holds code from its start: its first D0 edge after the lead periods, less the code's
@@ -547,20 +555,13 @@ def skew_figures(time, table, level, expected, period=PERIOD):
     return e90 - d0 - period / 4, d180 - d0 - period / 2
 
 
-def skew_seed(header, netlist, workdir, seed, path=None):
-    """Skews at each skew code for one seed. Without a path, the run stops as late as the
-    longest path needs and takes the seed's own path from its first edge."""
+def skew_seed(header, netlist, workdir, seed, path):
     cells, variants = mismatch_variants(netlist, seed)
-    codes = list(SKEW_CODES)
     # a third period in each slot keeps the E90 and D180 edges after D0 on their code
-    slot = SWEEP_SLOT_PERIODS + 1
-    schedule, _, _, stop = sweep_schedule(codes, PATH_LONGEST if path is None else path,
-                                          settle_every=None, slot_periods=slot)
+    schedule, expected, _, stop = sweep_schedule(list(SKEW_CODES), path, settle_every=None,
+                                                 slot_periods=SWEEP_SLOT_PERIODS + 1)
     time, table = simulate(header, netlist, workdir, f"skew_{seed}", schedule, stop, cells, variants)
     level = header_vdd(header) / 2
-    if path is None:
-        path = run_path(time, table, level, codes[0])
-    _, expected, _, _ = sweep_schedule(codes, path, settle_every=None, slot_periods=slot)
     return [skew_figures(time, table, level, edge) for edge in expected]
 
 
@@ -577,6 +578,10 @@ def skew_spread(header, netlist, workdir, jobs=1, seeds=SKEW_SEEDS, path=None):
     """Data to edge clock skew over the named mismatch seeds, in ps."""
     if jobs < 1:
         raise BenchError("jobs must be 1 or more")
+    # A one-slice run gives the path for every seed; each four-slice seed run would cost
+    # more if it ran on long enough for any path.
+    if path is None:
+        path = clock_path(header, netlist, workdir)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(skew_seed, header, netlist, workdir, seed, path) for seed in seeds]
         outcomes = [future.result() for future in futures]
