@@ -64,10 +64,19 @@ SKEW_SEEDS = pi.SKEW_SEEDS
 # Output resistance of rx_buffer (360 ohm load) in front of the sampler route
 BUFFER_OHMS = 360
 
+# rx_demux's clock pins on each sampler clock in the lane, and its divider route (10 um a
+# section)
+DEMUX_FLOP_PINS = 10
+DIVIDER_ROUTE_SECTIONS = 3
+
 # Sampler aperture run
 APERTURE_OFFSETS_PS = np.arange(4.0, 52.0, 1.0)
 APERTURE_SPLITS = {"centre": 0.5, "early": 0.9, "late": 0.1}
 APERTURE_STEP_MV = 20.0
+# Each round tries up to this many offsets a split, and three rounds close a bracket of
+# the grid
+APERTURE_ROUND_POINTS = 3
+APERTURE_ROUNDS = 4
 
 
 class CharacterisationError(RuntimeError):
@@ -99,6 +108,26 @@ def sampler_clock_lines(phase, name):
             f"xroute_clk_{name}1 clkbuf_{name} clk_{name}_1 rx_route scale={scale}",
             f"xroute_clk_{name}2 clk_{name}_1 clk_{name}_2 rx_route scale={scale}",
             f"xroute_clk_{name}3 clk_{name}_2 ck_{name} rx_route scale={scale}"]
+
+
+def demux_clock_lines(name):
+    """rx_demux's load on a sampler clock as the lane has it: ten flop clock pins on the
+    pin itself, and the 30 um divider route to one divider clock pin. Each pin is an
+    idle rx_dff with d held low, as the lane's rx_demux dummies are."""
+    lines = ["* DEMUX CLOCK LOAD"]
+    for index in range(1, DEMUX_FLOP_PINS + 1):
+        lines += [f"xpin_{name}_{index} 0 ck_{name} pin_{name}_{index} vdd 0 rx_dff",
+                  f"Cpin_{name}_{index} pin_{name}_{index} 0 {{0.15f*cap_spread}}"]
+    node = f"ck_{name}"
+    for index in range(1, DIVIDER_ROUTE_SECTIONS + 1):
+        following = f"div_route_{name}_{index}"
+        lines += [f"xdiv_route_{name}_{index} {node} {following} rx_route "
+                  "scale={wire_scale*wire_scale_clk}",
+                  f"Cdiv_route_{name}_{index} {following} 0 {{0.15f*cap_spread}}"]
+        node = following
+    lines += [f"xdiv_pin_{name} 0 {node} div_pin_{name} vdd 0 rx_dff",
+              f"Cdiv_pin_{name} div_pin_{name} 0 {{0.15f*cap_spread}}"]
+    return lines
 
 
 def trim_lines():
@@ -340,6 +369,19 @@ def noise_figures(folder, log, window):
             "pair_density_v": pair_density}
 
 
+def front_end_noise(header, netlist, workdir):
+    """The front end's noise at the sampler input over the whole band of the .noise run,
+    with no decision window, and the input common mode."""
+    folder = Path(workdir) / "front_noise"
+    values = spice.measures(spice.run(noise_deck(header, netlist), folder, "noise"))
+    for name in ("input_cm_v", "buffer_rms_v"):
+        if name not in values:
+            raise CharacterisationError(f"the noise run printed no {name}")
+    if not values["buffer_rms_v"] > 0:
+        raise CharacterisationError("the noise run gave no noise at the sampler input")
+    return {"buffer_rms_v": values["buffer_rms_v"], "input_cm_v": values["input_cm_v"]}
+
+
 def read_pairs(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
@@ -350,10 +392,12 @@ def read_pairs(path):
 # SAMPLER DECISIONS
 
 def decision_deck(title, header, netlist, common, level_points, noise_points, stop, max_step):
-    """One rx_sampler clocked from a bench phase through rx_clkbuf and its route, its input
-    driven through the buffer's output resistance and the 30 um route."""
+    """One rx_sampler clocked from a bench phase through rx_clkbuf, its route and the
+    lane's demux load on the clock, its input driven through the buffer's output
+    resistance and the 30 um route."""
     lines = deck_head(title, header, netlist)
     lines += clock_lines(("ck0",)) + trim_lines() + sampler_clock_lines("ck0", "d0")
+    lines += demux_clock_lines("d0")
     lines += ["* INPUT, BUFFER OUTPUT RESISTANCE AND ROUTE"]
     for side, sign in (("p", 1), ("n", -1)):
         half = " ".join(f"{t:.6e} {common + sign * v / 2:.6e}" for t, v in level_points)
@@ -472,43 +516,113 @@ def scurve(header, netlist, workdir, common, density):
             "injected_density_v": density, "decisions": int(len(levels))}
 
 
-def aperture(header, netlist, workdir, common):
-    """Sampling instant and window from steps moved across the clock edge.
-
-    A step from -s A to (1 - s) A flips the decision where the sampler's weight before the
-    step reaches 1 - s, so s = 0.5 gives the instant and s = 0.9 and 0.1 the 10% and 90%
-    points of the window.
-    """
+def aperture_steps(header, netlist, folder, common, plan):
+    """Decisions on steps across the clock edge, one for each (split, offset in ps) of the
+    plan, with each step's midpoint crossing less its clock pin edge (s) and the clock at
+    the pin."""
     amplitude = APERTURE_STEP_MV * 1e-3
-    plan = [(name, split, offset) for name, split in APERTURE_SPLITS.items()
-            for offset in APERTURE_OFFSETS_PS]
     levels = [(-split * amplitude, (1 - split) * amplitude, offset * 1e-12)
-              for _, split, offset in plan]
+              for split, offset in plan]
     stop = source_edge(len(levels) + 3)
     deck, vectors = decision_deck("rx model, sampler aperture from steps across the clock edge",
                                   header, netlist, common, level_schedule(levels, hold=58e-12),
-                                  None, stop,
-                                  TIME_STEP)
-    folder = Path(workdir) / "aperture"
+                                  None, stop, TIME_STEP)
     (folder / "decisions.dat").unlink(missing_ok=True)
     spice.run(deck, folder, "aperture")
     time, table = waves.read_table(folder / "decisions.dat", vectors)
     bits, edges = decisions(time, table, header_vdd(header), len(levels))
     diff = table["v(in_p)"] - table["v(in_n)"]
-    points = {}
-    for name, split in APERTURE_SPLITS.items():
-        chosen = [k for k, entry in enumerate(plan) if entry[0] == name]
-        middle = (0.5 - split) * amplitude
-        lags = []
-        for k in chosen:
-            window = (time > edges[k] - PERIOD / 2) & (time < edges[k] + PERIOD / 2)
-            crossings = waves.crossings(time[window], diff[window], middle, rising=True)
-            if crossings.size != 1:
-                raise CharacterisationError(f"step {k} crosses its midpoint {crossings.size} times")
-            lags.append(crossings[0] - edges[k])
-        points[name] = flip_point(np.array(lags), bits[chosen])
+    lags = []
+    for k, (split, _) in enumerate(plan):
+        window = (time > edges[k] - PERIOD / 2) & (time < edges[k] + PERIOD / 2)
+        crossings = waves.crossings(time[window], diff[window], (0.5 - split) * amplitude,
+                                    rising=True)
+        if crossings.size != 1:
+            raise CharacterisationError(f"step {k} crosses its midpoint {crossings.size} times")
+        lags.append(crossings[0] - edges[k])
+    return np.array(lags), bits, (time, table["v(ck_d0)"])
+
+
+def next_offsets(tried, grid=APERTURE_OFFSETS_PS, points=APERTURE_ROUND_POINTS):
+    """Grid offsets to try next for one split, given {grid index: decision} so far.
+
+    The first round takes both ends of the grid and points evenly between them; later
+    rounds split the bracket between the latest one and the earliest zero that follows
+    it. Returns no offsets once that bracket is one grid step wide, or when the steps
+    never cross the window, which flip_point then reports.
+    """
+    if not tried:
+        return sorted({int(round(k)) for k in np.linspace(0, len(grid) - 1, points + 2)})
+    zeros = [k for k, bit in tried.items() if bit == 0]
+    high = min(zeros) if zeros else len(grid)
+    ones = [k for k, bit in tried.items() if bit == 1 and k < high]
+    low = max(ones) if ones else -1
+    if high - low <= 1 or low < 0 or high >= len(grid):
+        return []
+    inside = np.linspace(low, high, min(points, high - low - 1) + 2)[1:-1]
+    return sorted({int(round(k)) for k in inside} - set(tried))
+
+
+def aperture(header, netlist, workdir, common):
+    """Sampling instant and window from steps moved across the clock edge.
+
+    A step from -s A to (1 - s) A flips the decision where the sampler's weight before the
+    step reaches 1 - s, so s = 0.5 gives the instant and s = 0.9 and 0.1 the 10% and 90%
+    points of the window. Each split's flip is bracketed on the 1 ps grid of offsets in
+    rounds, the three splits side by side in one deck a round.
+    """
+    tried = {name: {} for name in APERTURE_SPLITS}
+    lags = {name: {} for name in APERTURE_SPLITS}
+    clock = None
+    for round_index in range(1, APERTURE_ROUNDS + 1):
+        plan = [(name, k) for name in APERTURE_SPLITS for k in next_offsets(tried[name])]
+        if not plan:
+            break
+        folder = Path(workdir) / "aperture" / f"round{round_index}"
+        measured, bits, wave = aperture_steps(
+            header, netlist, folder, common,
+            [(APERTURE_SPLITS[name], APERTURE_OFFSETS_PS[k]) for name, k in plan])
+        clock = clock or wave
+        for (name, k), lag, bit in zip(plan, measured, bits):
+            tried[name][k] = int(bit)
+            lags[name][k] = float(lag)
+    else:
+        if any(next_offsets(tried[name]) for name in APERTURE_SPLITS):
+            raise CharacterisationError("the aperture search did not close in "
+                                        f"{APERTURE_ROUNDS} rounds")
+    points = {name: flip_point(np.array([lags[name][k] for k in sorted(tried[name])]),
+                               np.array([tried[name][k] for k in sorted(tried[name])]))
+              for name in APERTURE_SPLITS}
+    vdd = header_vdd(header)
+    rise, fall = edge_times(*clock, vdd)
+    rise_wide, fall_wide = edge_times(*clock, vdd, 0.1, 0.9)
     return {"instant_s": points["centre"], "early_s": points["early"], "late_s": points["late"],
-            "width_s": points["late"] - points["early"]}
+            "width_s": points["late"] - points["early"],
+            "decisions": sum(len(bits) for bits in tried.values()),
+            "clock_rise_s": rise, "clock_fall_s": fall,
+            "clock_rise_10_90_s": rise_wide, "clock_fall_10_90_s": fall_wide}
+
+
+def edge_times(time, wave, vdd, low=0.2, high=0.8):
+    """Median rise and fall times of a clock between the given shares of vdd."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if not 0 < low < high < 1:
+        raise CharacterisationError("edge levels must lie inside the rail and in order")
+    rises, falls = [], []
+    low_up = waves.crossings(time, wave, low * vdd, rising=True)
+    low_down = waves.crossings(time, wave, low * vdd, rising=False)
+    for end in waves.crossings(time, wave, high * vdd, rising=True):
+        starts = low_up[low_up < end]
+        if starts.size:
+            rises.append(end - starts[-1])
+    for start in waves.crossings(time, wave, high * vdd, rising=False):
+        ends = low_down[low_down > start]
+        if ends.size:
+            falls.append(ends[0] - start)
+    if len(rises) < 2 or len(falls) < 2:
+        raise CharacterisationError("the clock has fewer than two whole edges each way")
+    return float(np.median(rises)), float(np.median(falls))
 
 
 def flip_point(lags, bits):
@@ -553,9 +667,14 @@ def noise_and_sampler(header, netlist, workdir):
 PATTERN_BLOCKS = ("pulse", "sweep", "transfer", "flight")
 
 
+# The model bench's block simulations; the front end's noise without a decision window
+# serves the eye bench alone
+MODEL_BLOCKS = ("sweep", "skew", "trim", "sampler", "pulse", "flight", "transfer")
+
+
 def characterise(header, netlist, workdir, jobs=2, blocks=None):
     """The model's parameters at the corner of this header, from its block simulations:
-    every one, or those named in blocks.
+    the model bench's, or those named in blocks.
 
     At most `jobs` ngspice processes run side by side. The CPU time of all of them is
     returned as block_cpu_s.
@@ -572,12 +691,13 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
         "pulse": lambda: pulse_response(header, netlist, workdir),
         "flight": lambda: timeline.channel_flight_ui(header, netlist, workdir),
         "transfer": lambda: transfer(header, netlist, workdir),
+        "front_noise": lambda: front_end_noise(header, netlist, workdir),
     }
-    if blocks is not None:
-        unknown = [name for name in blocks if name not in tasks]
-        if unknown or not blocks:
-            raise CharacterisationError(f"no block simulations named {unknown or blocks}")
-        tasks = {name: task for name, task in tasks.items() if name in blocks}
+    blocks = MODEL_BLOCKS if blocks is None else blocks
+    unknown = [name for name in blocks if name not in tasks]
+    if unknown or not blocks:
+        raise CharacterisationError(f"no block simulations named {unknown or blocks}")
+    tasks = {name: task for name, task in tasks.items() if name in blocks}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
         results, failures = {}, {}
@@ -600,6 +720,8 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
         parameters["flight_ui"] = results["flight"]
     if "transfer" in results:
         parameters["transfer"] = results["transfer"]
+    if "front_noise" in results:
+        parameters["front_noise"] = results["front_noise"]
     if "sampler" in results:
         parameters["aperture"], parameters["noise"] = results["sampler"]
     if "sweep" in results:
@@ -667,6 +789,11 @@ def figures(parameters, loop_errors=None):
         ("sampler_noise_mv", noise["sampler_rms_v"] * 1e3, 3),
         ("aperture_ui", results["aperture_ui"], 4),
         ("sampling_instant_ps", parameters["aperture"]["instant_s"] * 1e12, 2),
+        ("aperture_ps", parameters["aperture"]["width_s"] * 1e12, 2),
+        ("sampler_clock_rise_ps", parameters["aperture"]["clock_rise_s"] * 1e12, 2),
+        ("sampler_clock_fall_ps", parameters["aperture"]["clock_fall_s"] * 1e12, 2),
+        ("sampler_clock_rise_10_90_ps", parameters["aperture"]["clock_rise_10_90_s"] * 1e12, 2),
+        ("sampler_clock_fall_10_90_ps", parameters["aperture"]["clock_fall_10_90_s"] * 1e12, 2),
         ("skew_seeds", len(parameters["skew"]["seeds"]), 0),
         ("skew_mean_ps", parameters["skew"]["mean_ps"], 3),
         ("skew_sigma_ps", results["skew_sigma_ps"], 3),
@@ -724,9 +851,16 @@ def main():
     except Exception as error:
         print(f"model figures failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    lines.append(("cpu_s", children_cpu(), 1))
     for name, value, places in lines:
         print(f"{name} = {value:.{places}f}")
     return status
+
+
+def children_cpu():
+    """CPU seconds of every child process that has ended so far, ngspice and Icarus alike."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

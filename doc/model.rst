@@ -57,12 +57,23 @@ Sampler
 -------
 
 The sampler weighs its input over a short window around its sampling instant. Steps from
--sA to (1-s)A (A = 20 mV) are moved across the clock edge in 1 ps steps, and the decision
+-sA to (1-s)A (A = 20 mV) are moved across the clock edge on a grid of 1 ps, and the decision
 turns over where the sampler's weight before the step reaches 1-s. s = 0.5 gives the
-sampling instant, and s = 0.9 and 0.1 give the 10% and 90% points of the window. The model
-replaces the window by a uniform one 1.25 times as wide as its 10 to 90% span and averages
-p_lin over it before the statistical eye is taken. The sampling instant itself drops out,
-because the edge samplers carry it too and the loop centres them.
+sampling instant, and s = 0.9 and 0.1 give the 10% and 90% points of the window. The
+turnover of each split is bracketed in three rounds, the three splits side by side in one
+deck a round: both ends of the 48-point grid and three points between, then three points
+inside the bracket, then the rest of it, ten decisions a split in all. A scan of every grid
+point gives the same points, because the decisions are noise-free and turn over once.
+
+The aperture and S-curve decks clock their sampler as the lane does: the bench phase
+through 100 ohm into rx_clkbuf, the 25 um clock route to the sampler's clock pin, and on
+that pin rx_demux's load, ten flop clock pins and the 30 um divider route to one divider
+clock pin, each pin an idle rx_dff with d held low as the lane's rx_demux dummies are. The
+aperture run prints the clock's edge at the sampler pin.
+
+The model replaces the window by a uniform one 1.25 times as wide as its 10 to 90% span and
+averages p_lin over it before the statistical eye is taken. The sampling instant itself drops
+out, because the edge samplers carry it too and the loop centres them.
 
 The sampler's input-referred noise comes from its decision S-curve. .noise of one input pair
 at its integration bias (clock high, integrating nodes held at 0.75 vdd, gates at the front
@@ -178,8 +189,8 @@ Parameters
      - .noise of an input pair at its integration bias, then a transient S-curve with seeded noise
      - noise, scurve
    * - Aperture window and sampling instant
-     - Transient of steps moved across the clock edge, three splits
-     - aperture
+     - Transient of steps moved across the clock edge, three splits, in three rounds
+     - aperture/round1 to round3
    * - Interpolator code to delay curve, clock path delay
      - ``pi.code_curve()``: every fourth code through the pi bench's deck, the codes
        between on straight lines (the pi bench runs every code)

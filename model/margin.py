@@ -100,6 +100,23 @@ def best_height(volts, step, ui, noise, rate, phases, shape=None):
                for at in phases)
 
 
+def statistical_eye(volts, step, ui, noise, rate=TARGET_RATE, transfer=None,
+                    offset=THRESHOLD_OFFSET, jitter=RANDOM_JITTER):
+    """Eye of a linearised pulse response at the rate: the bathtub's walls with the
+    threshold offset, the walls with none, and the height at the best phase between the
+    offset walls."""
+    phases, rates = bathtub.bathtub(volts, step, ui, noise, offset, jitter, shape=transfer)
+    left, right = bathtub.walls(phases, rates, rate)
+    phases_clean, rates_clean = bathtub.bathtub(volts, step, ui, noise, 0.0, jitter,
+                                                shape=transfer)
+    clean_left, clean_right = bathtub.walls(phases_clean, rates_clean, rate)
+    height = best_height(volts, step, ui, noise, rate, np.linspace(left, right, 9)[1:-1],
+                         transfer)
+    return {"left_s": left, "right_s": right, "clean_left_s": clean_left,
+            "clean_right_s": clean_right, "height_v": height, "phases_s": phases,
+            "rates": rates}
+
+
 def logic_wander(errors, ppm):
     """Wander of a loop run elsewhere (the RTL on the model), from its per-word errors."""
     errors = np.asarray(errors, dtype=float)
@@ -129,15 +146,12 @@ def analyse(parameters, rate=TARGET_RATE, loop_errors=None):
     pd_height, pd_width, _ = peak.peak_distortion_eye(linear, step, ui, transfer)
 
     # statistical eye as the sampler weighs it
-    phases, rates = bathtub.bathtub(volts, step, ui, noise, THRESHOLD_OFFSET, RANDOM_JITTER,
-                                    shape=transfer)
-    left, right = bathtub.walls(phases, rates, rate)
-    phases_clean, rates_clean = bathtub.bathtub(volts, step, ui, noise, 0.0, RANDOM_JITTER,
-                                                shape=transfer)
-    clean_left, clean_right = bathtub.walls(phases_clean, rates_clean, rate)
+    eye = statistical_eye(volts, step, ui, noise, rate, transfer)
+    left, right = eye["left_s"], eye["right_s"]
+    phases, rates = eye["phases_s"], eye["rates"]
+    clean_left, clean_right = eye["clean_left_s"], eye["clean_right_s"]
     centre = (left + right) / 2
-    height = best_height(volts, step, ui, noise, rate, np.linspace(left, right, 9)[1:-1],
-                         transfer)
+    height = eye["height_v"]
 
     # recovered sampling phase
     offsets, words = crossing_offsets(volts, step, ui, framed_symbols())

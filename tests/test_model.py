@@ -191,6 +191,34 @@ class Margin(unittest.TestCase):
         self.assertAlmostEqual(filtered[50], 11 / 21, places=6)
 
 
+class StatisticalEye(unittest.TestCase):
+    def test_isolated_pulse_with_noise(self):
+        volts = rectangle_pulse(0.1)
+        for noise in (1e-3, 4e-3):
+            eye = margin.statistical_eye(volts, STEP, UI, noise, 1e-12, offset=0.0, jitter=0.0)
+            # no interference, so the one's level sits Q^-1(1e-12) sigma under the amplitude
+            expected = 2 * (0.1 - bathtub.tail_inverse(1e-12) * noise)
+            self.assertAlmostEqual(eye["height_v"], expected, delta=0.5e-3)
+            self.assertAlmostEqual(eye["clean_right_s"] - eye["clean_left_s"], UI, delta=2 * STEP)
+
+    def test_offset_and_jitter_narrow_the_eye(self):
+        volts = single_pole_pulse(0.1, 0.5 * UI)
+        plain = margin.statistical_eye(volts, STEP, UI, 2e-3, 1e-12, offset=0.0, jitter=0.0)
+        offset = margin.statistical_eye(volts, STEP, UI, 2e-3, 1e-12, offset=12e-3, jitter=0.0)
+        jitter = margin.statistical_eye(volts, STEP, UI, 2e-3, 1e-12, offset=0.0, jitter=1e-12)
+        width = {name: eye["right_s"] - eye["left_s"] for name, eye in
+                 (("plain", plain), ("offset", offset), ("jitter", jitter))}
+        self.assertLess(width["offset"], width["plain"] - 2 * STEP)
+        self.assertLess(width["jitter"], width["plain"] - 2 * STEP)
+        self.assertAlmostEqual(offset["clean_right_s"] - offset["clean_left_s"], width["plain"],
+                               delta=1e-15)
+
+    def test_closed_eye_has_a_negative_height(self):
+        eye = margin.statistical_eye(rectangle_pulse(0.01), STEP, UI, 0.01, 1e-12)
+        self.assertEqual(eye["left_s"], eye["right_s"])
+        self.assertLess(eye["height_v"], 0)
+
+
 class Loop(unittest.TestCase):
     delays = list(100 + np.arange(64) * 125 / 64)
 

@@ -7,8 +7,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from benches import model as bench  # noqa: E402
-from model.bathtub import tail  # noqa: E402
+from benches import eye as eye_bench, model as bench  # noqa: E402
+from model.bathtub import tail, tail_inverse  # noqa: E402
 
 
 class SCurve(unittest.TestCase):
@@ -50,6 +50,104 @@ class Aperture(unittest.TestCase):
             bench.flip_point(lags, np.ones(6, dtype=int))
         with self.assertRaises(bench.CharacterisationError):
             bench.flip_point(lags, np.array([1, 0, 1, 0, 0, 0]))
+
+
+class ApertureSearch(unittest.TestCase):
+    def search(self, flip, grid_size=48):
+        """Offsets tried and rounds taken when decisions turn from ones to zeros at flip."""
+        grid = np.arange(grid_size, dtype=float)
+        tried, rounds = {}, 0
+        while True:
+            offsets = bench.next_offsets(tried, grid)
+            if not offsets:
+                return tried, rounds
+            self.assertFalse(set(offsets) & set(tried))
+            rounds += 1
+            tried.update({k: int(k < flip) for k in offsets})
+
+    def test_brackets_every_flip_in_three_rounds(self):
+        for flip in range(1, 48):
+            tried, rounds = self.search(flip)
+            self.assertLessEqual(rounds, 3)
+            self.assertLessEqual(len(tried), 11)
+            self.assertEqual((tried[flip - 1], tried[flip]), (1, 0))
+
+    def test_first_round_holds_both_ends(self):
+        first = bench.next_offsets({}, np.arange(48.0))
+        self.assertEqual((first[0], first[-1]), (0, 47))
+
+    def test_no_crossing_stops_after_the_first_round(self):
+        for flip in (0, 48):
+            tried, rounds = self.search(flip)
+            self.assertEqual(rounds, 1)
+            with self.assertRaises(bench.CharacterisationError):
+                bench.flip_point(np.array(sorted(tried), dtype=float),
+                                 np.array([tried[k] for k in sorted(tried)]))
+
+    def test_search_gives_the_scan_flip_point(self):
+        lags = np.arange(48) * 1e-12 - 3.3e-12
+        for flip in (2, 17, 40):
+            tried, _ = self.search(flip)
+            keys = sorted(tried)
+            found = bench.flip_point(lags[keys], np.array([tried[k] for k in keys]))
+            scan = bench.flip_point(lags, (np.arange(48) < flip).astype(int))
+            self.assertAlmostEqual(found, scan, delta=1e-18)
+            self.assertAlmostEqual(found, lags[flip] - 0.5e-12, delta=1e-18)
+
+
+class ClockEdges(unittest.TestCase):
+    def clock(self, rise, fall, vdd=0.7, period=125e-12, count=5, step=0.05e-12):
+        """Trapezoid clock with linear 0-100% edges of the given lengths."""
+        time = np.arange(0, count * period, step)
+        phase = time % period
+        high = period / 2
+        wave = np.clip(np.minimum(phase / rise, (high + fall - phase) / fall), 0, 1) * vdd
+        return time, wave
+
+    def test_linear_edges_of_unequal_lengths(self):
+        time, wave = self.clock(30e-12, 10e-12)
+        rise, fall = bench.edge_times(time, wave, 0.7)
+        self.assertAlmostEqual(rise, 0.6 * 30e-12, delta=0.1e-12)
+        self.assertAlmostEqual(fall, 0.6 * 10e-12, delta=0.1e-12)
+        rise, fall = bench.edge_times(time, wave, 0.7, 0.1, 0.9)
+        self.assertAlmostEqual(rise, 0.8 * 30e-12, delta=0.1e-12)
+        self.assertAlmostEqual(fall, 0.8 * 10e-12, delta=0.1e-12)
+        time, wave = self.clock(10e-12, 30e-12)
+        rise, fall = bench.edge_times(time, wave, 0.7)
+        self.assertAlmostEqual(rise, 0.6 * 10e-12, delta=0.1e-12)
+        self.assertAlmostEqual(fall, 0.6 * 30e-12, delta=0.1e-12)
+
+    def test_flat_garbled_or_reversed_levels_fail(self):
+        time, wave = self.clock(20e-12, 20e-12)
+        with self.assertRaises(bench.CharacterisationError):
+            bench.edge_times(time, np.full_like(wave, 0.35), 0.7)
+        with self.assertRaises(bench.CharacterisationError):
+            bench.edge_times(time, wave, 0.7, 0.8, 0.2)
+        garbled = wave.copy()
+        garbled[10] = np.nan
+        with self.assertRaises(ValueError):
+            bench.edge_times(time, garbled, 0.7)
+
+
+class ClockNet(unittest.TestCase):
+    def test_decision_deck_carries_the_lane_clock_load(self):
+        deck, _ = bench.decision_deck("t", "* tt\n.param vdd=0.7\n", "", 0.5,
+                                      [(0.0, 0.0), (1e-9, 0.0)], None, 1e-9, 1e-12)
+        lines = deck.splitlines()
+        flops = [line for line in lines if line.lower().endswith(" rx_dff")]
+        pins = [line for line in flops if line.split()[1:3] == ["0", "ck_d0"]]
+        self.assertEqual(len(flops), 11)
+        self.assertEqual(len(pins), 10)
+        divider = [line for line in flops if line not in pins][0]
+        self.assertEqual(divider.split()[1], "0")
+        # the divider pin sits behind three route sections from the sampler clock pin
+        routes = [line.split() for line in lines if line.startswith("xdiv_route_d0")]
+        self.assertEqual(len(routes), 3)
+        self.assertEqual(routes[0][1], "ck_d0")
+        self.assertEqual(routes[-1][2], divider.split()[2])
+        self.assertTrue(all(line[-1] == "scale={wire_scale*wire_scale_clk}" for line in routes))
+        self.assertIn("xclkbuf_d0 ck0 clkbuf_d0 vdd 0 rx_clkbuf", lines)
+        self.assertTrue(any(line.startswith("xsampler_d0 in_p in_n ck_d0 ") for line in lines))
 
 
 class Schedule(unittest.TestCase):
@@ -103,12 +201,77 @@ class Blocks(unittest.TestCase):
     def test_pattern_blocks_are_block_simulations(self):
         self.assertEqual(set(bench.PATTERN_BLOCKS), {"pulse", "sweep", "transfer", "flight"})
 
+    def test_eye_bench_runs_only_what_the_eye_needs(self):
+        self.assertEqual(set(eye_bench.BLOCKS), {"pulse", "transfer", "front_noise"})
+        self.assertNotIn("front_noise", bench.MODEL_BLOCKS)
+        self.assertEqual(set(bench.MODEL_BLOCKS),
+                         {"sweep", "skew", "trim", "sampler", "pulse", "flight", "transfer"})
+
     def test_an_unknown_or_empty_choice_fails_before_any_run(self):
         with tempfile.TemporaryDirectory() as folder:
             for blocks in (("pulse", "nokit"), ()):
                 with self.assertRaises(bench.CharacterisationError):
                     bench.characterise("* nokit\n", "", folder, blocks=blocks)
             self.assertEqual(sorted(p.name for p in Path(folder).iterdir()), [])
+
+
+class ChildCpu(unittest.TestCase):
+    def test_a_finished_child_adds_its_cpu(self):
+        import subprocess
+        import sys
+        before = bench.children_cpu()
+        subprocess.run([sys.executable, "-c", "sum(range(20000000))"], check=True)
+        spent = bench.children_cpu() - before
+        self.assertGreater(spent, 0.05)
+        self.assertLess(spent, 30)
+
+
+class EyeBench(unittest.TestCase):
+    ui = 62.5e-12
+    step = 0.5e-12
+
+    def parameters(self, amplitude, noise):
+        """An isolated one-UI pulse with its peak mid-UI, a linear front end of gain 2."""
+        per_ui = int(round(self.ui / self.step))
+        index = np.arange(12 * per_ui)
+        inside = (index >= 5 * per_ui) & (index < 6 * per_ui)
+        hump = 1e-3 * (1 - np.abs(2 * (index / per_ui - 5) - 1))
+        volts = np.where(inside, amplitude * (1 + hump), 0.0)
+        line = list(np.linspace(-0.5, 0.5, 21))
+        return {"ui_s": self.ui, "block_cpu_s": 12.0,
+                "pulse": {"step_s": self.step, "volts": list(volts), "asymmetry": 0.01},
+                "transfer": {"linear_v": line, "output_v": line, "gain": 2.0},
+                "front_noise": {"buffer_rms_v": noise, "input_cm_v": 0.5}}
+
+    def test_height_of_an_isolated_pulse_and_the_stated_assumptions(self):
+        for amplitude, noise in ((0.1, 2e-3), (0.05, 1e-3)):
+            printed = {name: value for name, value, _ in
+                       eye_bench.figures(self.parameters(amplitude, noise))}
+            expected = 2 * (amplitude - tail_inverse(1e-12) * noise) * 1e3
+            self.assertAlmostEqual(printed["eye_height_mv"], expected, delta=1.0)
+            self.assertAlmostEqual(printed["noise_rms_mv"], noise * 1e3)
+            self.assertAlmostEqual(printed["random_jitter_ps"], 0.5)
+            self.assertAlmostEqual(printed["threshold_offset_mv"], 12.0)
+            self.assertAlmostEqual(printed["target_rate_log10"], -12.0)
+            # square edges, so the walls are the jitter's: half the neighbours differ
+            width = 1 - 2 * tail_inverse(2e-12) * 0.5e-12 / self.ui
+            self.assertAlmostEqual(printed["eye_width_ui"], width, delta=0.01)
+            self.assertLessEqual(printed["eye_width_ui"], printed["eye_width_zero_threshold_ui"])
+
+    def test_more_noise_gives_a_lower_eye(self):
+        low = dict((n, v) for n, v, _ in eye_bench.figures(self.parameters(0.1, 1e-3)))
+        high = dict((n, v) for n, v, _ in eye_bench.figures(self.parameters(0.1, 4e-3)))
+        self.assertGreater(low["eye_height_mv"], high["eye_height_mv"] + 30)
+
+    def test_missing_noise_or_pulse_fails(self):
+        parameters = self.parameters(0.1, 2e-3)
+        del parameters["front_noise"]
+        with self.assertRaises(KeyError):
+            eye_bench.figures(parameters)
+        parameters = self.parameters(0.1, 2e-3)
+        parameters["pulse"]["volts"][40] = float("nan")
+        with self.assertRaises(ValueError):
+            eye_bench.figures(parameters)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 rx_clkbuf into the sampler clock route
+* A 1 Gohm shunt on every node gives the flops' storage nodes a DC path.
+.option rshunt=1e9
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -22,8 +24,45 @@ Xrc_1 clk rc_1 rx_route scale={wire_scale*wire_scale_clk/1.2}
 Xrc_2 rc_1 rc_2 rx_route scale={wire_scale*wire_scale_clk/1.2}
 Xrc_3 rc_2 sam rx_route scale={wire_scale*wire_scale_clk/1.2}
 
-* Stand-in for the sampler clock pin and the retiming flop clock pins until those blocks exist
-Csam sam vss {6f*cap_spread}
+* SAMPLER, TRIM AT MID-SCALE, INPUT AT ITS COMMON MODE
+Vin_p in_p vss 0.52
+Vin_n in_n vss 0.515
+Vsign sign vss {vdd}
+Xsampler in_p in_n sam sign vss vss vss vss vss q vdd vss rx_sampler
+Nload_n load q vss vss nmos_lvt l=21n nfin=2
+Nload_p load q vdd vdd pmos_lvt l=21n nfin=2
+
+* DEMUX CLOCK LOAD, IDLE FLOPS WITH D LOW
+* Ten flop clock pins on the sampler clock and a divider clock pin behind the 30 um
+* route, as rx_demux loads each sampler clock in the lane.
+Xpin1 vss sam pin1 vdd vss rx_dff
+Xpin2 vss sam pin2 vdd vss rx_dff
+Xpin3 vss sam pin3 vdd vss rx_dff
+Xpin4 vss sam pin4 vdd vss rx_dff
+Xpin5 vss sam pin5 vdd vss rx_dff
+Xpin6 vss sam pin6 vdd vss rx_dff
+Xpin7 vss sam pin7 vdd vss rx_dff
+Xpin8 vss sam pin8 vdd vss rx_dff
+Xpin9 vss sam pin9 vdd vss rx_dff
+Xpin10 vss sam pin10 vdd vss rx_dff
+Xdiv_route1 sam div_route1 rx_route scale={wire_scale*wire_scale_clk}
+Xdiv_route2 div_route1 div_route2 rx_route scale={wire_scale*wire_scale_clk}
+Xdiv_route3 div_route2 div_route3 rx_route scale={wire_scale*wire_scale_clk}
+Xdiv_pin vss div_route3 div_pin vdd vss rx_dff
+Cpin1 pin1 vss {0.15f*cap_spread}
+Cpin2 pin2 vss {0.15f*cap_spread}
+Cpin3 pin3 vss {0.15f*cap_spread}
+Cpin4 pin4 vss {0.15f*cap_spread}
+Cpin5 pin5 vss {0.15f*cap_spread}
+Cpin6 pin6 vss {0.15f*cap_spread}
+Cpin7 pin7 vss {0.15f*cap_spread}
+Cpin8 pin8 vss {0.15f*cap_spread}
+Cpin9 pin9 vss {0.15f*cap_spread}
+Cpin10 pin10 vss {0.15f*cap_spread}
+Cdiv_route1 div_route1 vss {0.15f*cap_spread}
+Cdiv_route2 div_route2 vss {0.15f*cap_spread}
+Cdiv_route3 div_route3 vss {0.15f*cap_spread}
+Cdiv_pin div_pin vss {0.15f*cap_spread}
 
 * Start from zero with the supply already up, because the cold corners fail the operating point
 .tran 1p 400p 0 1p uic
@@ -41,12 +80,18 @@ meas tran out_rise when v(sam)=$&half rise=1 td=$&in_rise
 meas tran out_fall when v(sam)=$&half fall=1 td=$&in_fall
 meas tran rise_time trig v(sam) val=$&low rise=2 targ v(sam) val=$&high rise=2
 meas tran fall_time trig v(sam) val=$&high fall=2 targ v(sam) val=$&low fall=2
+let lowest = v(vdd)[0]*0.1
+let highest = v(vdd)[0]*0.9
+meas tran rise_wide trig v(sam) val=$&lowest rise=2 targ v(sam) val=$&highest rise=2
+meas tran fall_wide trig v(sam) val=$&highest fall=2 targ v(sam) val=$&lowest fall=2
 meas tran current avg i(vdd_cb) from=135p to=385p
 let delay_rise_ps = (out_rise - in_rise)*1e12
 let delay_fall_ps = (out_fall - in_fall)*1e12
 let edge_rise_ps = rise_time*1e12
 let edge_fall_ps = fall_time*1e12
+let edge_rise_10_90_ps = rise_wide*1e12
+let edge_fall_10_90_ps = fall_wide*1e12
 let clkbuf_uw = -current*v(vdd)[0]*1e6
-print delay_rise_ps delay_fall_ps edge_rise_ps edge_fall_ps clkbuf_uw
+print delay_rise_ps delay_fall_ps edge_rise_ps edge_fall_ps edge_rise_10_90_ps edge_fall_10_90_ps clkbuf_uw
 .endc
 .end

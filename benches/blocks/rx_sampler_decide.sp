@@ -7,14 +7,45 @@ rx_sampler decisions at +-6 mV after large inputs, clock-to-q, power
 Vdd vdd 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
-* CLOCK STAND-IN FOR RX_CLKBUF
-Vclk clk_src 0 PULSE({vdd} 0 {first-10p} 20p 20p 42.5p {period})
+* BENCH PHASE, RX_CLKBUF AND THE 25 UM SAMPLER CLOCK ROUTE
+Vclk clk_src 0 PULSE(0 {vdd} {first-10p} 20p 20p 42.5p {period})
 Rclk clk_src clk_gate {100*res_spread}
-Nclk_n clk_drive clk_gate 0 0 nmos_lvt l=21n nfin=8
-Nclk_p clk_drive clk_gate vdd vdd pmos_lvt l=21n nfin=8
+Xclkbuf clk_gate clk_drive vdd 0 rx_clkbuf
 Xclk1 clk_drive clk_1 rx_route scale={wire_scale*wire_scale_clk*25/30}
 Xclk2 clk_1 clk_2 rx_route scale={wire_scale*wire_scale_clk*25/30}
 Xclk3 clk_2 clk rx_route scale={wire_scale*wire_scale_clk*25/30}
+
+* DEMUX CLOCK LOAD, IDLE FLOPS WITH D LOW
+* Ten flop clock pins on the sampler clock and a divider clock pin behind the 30 um
+* route, as rx_demux loads each sampler clock in the lane.
+Xpin1 0 clk pin1 vdd 0 rx_dff
+Xpin2 0 clk pin2 vdd 0 rx_dff
+Xpin3 0 clk pin3 vdd 0 rx_dff
+Xpin4 0 clk pin4 vdd 0 rx_dff
+Xpin5 0 clk pin5 vdd 0 rx_dff
+Xpin6 0 clk pin6 vdd 0 rx_dff
+Xpin7 0 clk pin7 vdd 0 rx_dff
+Xpin8 0 clk pin8 vdd 0 rx_dff
+Xpin9 0 clk pin9 vdd 0 rx_dff
+Xpin10 0 clk pin10 vdd 0 rx_dff
+Xdiv_route1 clk div_route1 rx_route scale={wire_scale*wire_scale_clk}
+Xdiv_route2 div_route1 div_route2 rx_route scale={wire_scale*wire_scale_clk}
+Xdiv_route3 div_route2 div_route3 rx_route scale={wire_scale*wire_scale_clk}
+Xdiv_pin 0 div_route3 div_pin vdd 0 rx_dff
+Cpin1 pin1 0 {0.15f*cap_spread}
+Cpin2 pin2 0 {0.15f*cap_spread}
+Cpin3 pin3 0 {0.15f*cap_spread}
+Cpin4 pin4 0 {0.15f*cap_spread}
+Cpin5 pin5 0 {0.15f*cap_spread}
+Cpin6 pin6 0 {0.15f*cap_spread}
+Cpin7 pin7 0 {0.15f*cap_spread}
+Cpin8 pin8 0 {0.15f*cap_spread}
+Cpin9 pin9 0 {0.15f*cap_spread}
+Cpin10 pin10 0 {0.15f*cap_spread}
+Cdiv_route1 div_route1 0 {0.15f*cap_spread}
+Cdiv_route2 div_route2 0 {0.15f*cap_spread}
+Cdiv_route3 div_route3 0 {0.15f*cap_spread}
+Cdiv_pin div_pin 0 {0.15f*cap_spread}
 
 * INPUT STAND-IN FOR RX_BUFFER
 * Decision k sees the level set 60 ps before its clock: +6 -6 +6 -6 +300 -6 -300 +6 +6 -6 -6 +6 mV.
@@ -51,6 +82,10 @@ Cload q 0 {0.5f*cap_spread}
 .control
 run
 let half = vdd/2
+let low = 0.2*vdd
+let high = 0.8*vdd
+let lowest = 0.1*vdd
+let highest = 0.9*vdd
 compose expected values 1 0 1 0 1 0 0 1 1 0 0 1
 let wrong = 0
 let slowest = 0
@@ -73,11 +108,23 @@ while k < 12
   end
   let k = k + 1
 end
+meas tran clk_rise trig v(clk) val=$&low rise=3 targ v(clk) val=$&high rise=3
+meas tran clk_fall trig v(clk) val=$&high fall=3 targ v(clk) val=$&low fall=3
+meas tran clk_rise_wide trig v(clk) val=$&lowest rise=3 targ v(clk) val=$&highest rise=3
+meas tran clk_fall_wide trig v(clk) val=$&highest fall=3 targ v(clk) val=$&lowest fall=3
 meas tran supply avg i(Vdut) from=225p to=1475p
 let power_uw = -supply * vdd * 1e6
 let clk_q_ps = slowest * 1e12
 echo "wrong_decisions = $&wrong"
 echo "clk_q_worst_ps = $&clk_q_ps"
 echo "sampler_power_uw = $&power_uw"
+let clk_rise_ps = clk_rise * 1e12
+let clk_fall_ps = clk_fall * 1e12
+let clk_rise_10_90_ps = clk_rise_wide * 1e12
+let clk_fall_10_90_ps = clk_fall_wide * 1e12
+echo "clk_rise_ps = $&clk_rise_ps"
+echo "clk_fall_ps = $&clk_fall_ps"
+echo "clk_rise_10_90_ps = $&clk_rise_10_90_ps"
+echo "clk_fall_10_90_ps = $&clk_fall_10_90_ps"
 .endc
 .end
