@@ -403,10 +403,13 @@ def decision_deck(title, header, netlist, common, level_points, noise_points, st
         half = " ".join(f"{t:.6e} {common + sign * v / 2:.6e}" for t, v in level_points)
         lines.append(f"Vlevel_{side} src_{side} 0 PWL({half})")
     if noise_points is not None:
-        body = [f"{t:.6e} {v:.6e}" for t, v in noise_points]
-        rows = [" ".join(body[k:k + 8]) for k in range(0, len(body), 8)]
+        # A behavioural source takes the noise samples without the breakpoint that a PWL
+        # source sets at each, so the run keeps its own step through the noise windows
+        # rather than restarting it every 2 ps; the decisions are the same.
+        body = [f"{t:.6e},{v:.6e}" for t, v in noise_points]
+        rows = [",".join(body[k:k + 8]) for k in range(0, len(body), 8)]
         lines += ["* SEEDED INPUT-REFERRED NOISE OF THE SAMPLER PAIR",
-                  "Vnoise noisy_p src_p PWL(" + rows[0]] + [f"+ {row}" for row in rows[1:]]
+                  "Bnoise noisy_p src_p V=pwl(time," + rows[0]] + [f"+ ,{row}" for row in rows[1:]]
         lines[-1] += ")"
         first = "noisy_p"
     else:

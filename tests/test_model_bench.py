@@ -150,6 +150,30 @@ class ClockNet(unittest.TestCase):
         self.assertTrue(any(line.startswith("xsampler_d0 in_p in_n ck_d0 ") for line in lines))
 
 
+class NoiseSource(unittest.TestCase):
+    def test_noise_samples_reach_the_deck_in_order(self):
+        noise = [(0.0, 0.0)] + [(1e-12 + k * 2e-12, (-1) ** k * (k + 1) * 1e-4) for k in range(21)]
+        deck, _ = bench.decision_deck("t", "* tt\n.param vdd=0.7\n", "", 0.5,
+                                      [(0.0, 0.0), (1e-9, 0.0)], noise, 1e-9, 1e-12)
+        lines = deck.splitlines()
+        start = next(k for k, line in enumerate(lines) if line.startswith("Bnoise "))
+        text = lines[start]
+        for line in lines[start + 1:]:
+            if not line.startswith("+"):
+                break
+            text += line[1:]
+        self.assertTrue(text.startswith("Bnoise noisy_p src_p V=pwl(time,"))
+        self.assertTrue(text.endswith(")"))
+        values = [float(v) for v in text[len("Bnoise noisy_p src_p V=pwl(time,"):-1].split(",")]
+        pairs = list(zip(values[0::2], values[1::2]))
+        self.assertEqual(len(pairs), len(noise))
+        for (t, v), (t_in, v_in) in zip(pairs, noise):
+            self.assertAlmostEqual(t, t_in, delta=1e-18)
+            self.assertAlmostEqual(v, v_in, delta=1e-9)
+        self.assertIn("Rin_p noisy_p drive_p {360*res_spread}", lines)
+        self.assertFalse(any(line.startswith("Vnoise") for line in lines))
+
+
 class Schedule(unittest.TestCase):
     def test_levels_rise_in_time_and_hold_at_the_edge(self):
         levels = [(-1e-3, 2e-3, 30e-12), 0.5e-3, (-2e-3, 1e-3, -5e-12)]
