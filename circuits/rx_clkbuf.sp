@@ -5,8 +5,8 @@ Nin_n mid in vss vss nmos_lvt l=21n nfin=4 $ 4 fins: drives the 16-fin output st
 Nin_p mid in vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the 16-fin output stage with a sharp edge
 
 * SAMPLER DRIVER
-Nout_n out mid vss vss nmos_lvt l=21n nfin=16 $ 16 fins: edge under 15 ps through the 25 um route into the clock pins
-Nout_p out mid vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: edge under 15 ps through the 25 um route into the clock pins
+Nout_n out mid vss vss nmos_lvt l=21n nfin=16 $ 16 fins: rises 20-80% in 22 ps at tt and 33 ps at ss_hot at the sampler pin, through the 25 um route and the demux clock pins
+Nout_p out mid vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: rises 20-80% in 22 ps at tt and 33 ps at ss_hot at the sampler pin, through the 25 um route and the demux clock pins
 
 * LOCAL NETS
 Cmid mid vss {0.15f*cap_spread}
