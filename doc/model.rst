@@ -415,11 +415,44 @@ Limits of the model
 - The loop runs on the model's waveform with an integral gain of the model's choosing, until
   the logic's own loop filter replaces it.
 
+Eye bench
+---------
+
+The eye bench (benches/eye.py, bench ``eye``) runs only the block simulations that the
+model's eye at the sampler input needs: the pulse response at both signs, the front end's
+transfer and the front end's .noise at the sampler input. It prints that eye's height and
+width at 1e-12 from the same statistical eye as the model bench, with the front end's noise
+integrated over the whole band of the .noise run and no sampler noise or decision window,
+0.5 ps rms of random jitter and, for the width, the 12 mV threshold offset. Its first output
+line states these assumptions. The row model_eye_height holds its height to the
+specification's 50 mVppd at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Eye height at 1e-12 (mVppd)
+     - 195.4
+     - 156.3
+   * - Eye width at 1e-12, 12 mV threshold offset (UI)
+     - 0.536
+     - 0.478
+   * - Front end noise at the sampler input (mV rms)
+     - 2.318
+     - 2.451
+   * - CPU time of the bench (s)
+     - 74
+     - 53
+
+Each column is one run of ``python3 benches/eye.py --corner CORNER --jobs 1`` by hand at
+commit 1032fa3's eye bench.
+
 Planted fault
 -------------
 
 tests/faults/model_pad_capacitance.patch puts 1.5 pF of pad capacitance on each pin of
-rx_term instead of 150 fF. With it the model bench at ss_hot (run folder
-build/model/fault_ss_hot, tree patched in a copy) exits 0 and prints a timing margin of
--0.379 UI with a closed bathtub, so the row fails by its value. The other corners were not
-run with the fault.
+rx_term instead of 150 fF, and is judged by the eye bench's row model_eye_height. With it
+the eye bench (tree patched in a copy, ``python3 benches/eye.py --corner tt --jobs 1``)
+prints an eye height of -158.6 mV at tt, a closed eye, so the row fails by its value.

@@ -74,6 +74,8 @@ BLOCKS = [
     ("CDR wander of the behavioural loop, for comparison (UI)", "", "model", "behavioural_wander_pp_ui", "{:.3f}", "model"),
     ("Noise, buffer and sampler (mV rms)", "", "model", "noise_rms_mv", "{:.2f}", "model from .noise and S-curve"),
     ("Block simulations of the model (CPU-s)", "600 (plan)", "model", "block_cpu_s", "{:.0f}", "model bench"),
+    ("Model eye height at the sampler input at 1e-12 (mVppd)", "50 or more (project row)", "eye", "eye_height_mv", "{:.0f}", "model, eye bench"),
+    ("Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI)", "", "eye", "eye_width_ui", "{:.3f}", "model, eye bench"),
 ]
 LOGIC = [
     ("Logic bench cases failed", "0", "logic", "failures", "{:.0f}", "RTL in Icarus on the model"),
@@ -86,7 +88,7 @@ LOGIC = [
     ("Words to frame lock at -300 ppm", "", "logic", "lock_word_m300ppm", "{:.0f}", "RTL in Icarus on the model"),
     ("Largest trim residual of the 64 random offsets (mV)", "", "logic", "offset_residual_max_mv", "{:.2f}", "RTL in Icarus on the model"),
 ]
-TIMED = ["lane", "model", "pi", "sampler", "retiming", "pi_glitch"]
+TIMED = ["lane", "model", "eye", "pi", "sampler", "retiming", "pi_glitch"]
 ONE_CORNER = ["logic", "reset"]
 
 
