@@ -78,12 +78,12 @@ meas tran in_rise when v(cb_in)=$&half rise=2
 meas tran in_fall when v(cb_in)=$&half fall=2
 meas tran out_rise when v(sam)=$&half rise=1 td=$&in_rise
 meas tran out_fall when v(sam)=$&half fall=1 td=$&in_fall
-meas tran rise_time trig v(sam) val=$&low rise=2 targ v(sam) val=$&high rise=2
-meas tran fall_time trig v(sam) val=$&high fall=2 targ v(sam) val=$&low fall=2
+meas tran rise_time trig v(sam) val=$&low rise=1 td=$&in_rise targ v(sam) val=$&high rise=1 td=$&in_rise
+meas tran fall_time trig v(sam) val=$&high fall=1 td=$&in_fall targ v(sam) val=$&low fall=1 td=$&in_fall
 let lowest = v(vdd)[0]*0.1
 let highest = v(vdd)[0]*0.9
-meas tran rise_wide trig v(sam) val=$&lowest rise=2 targ v(sam) val=$&highest rise=2
-meas tran fall_wide trig v(sam) val=$&highest fall=2 targ v(sam) val=$&lowest fall=2
+meas tran rise_wide trig v(sam) val=$&lowest rise=1 td=$&in_rise targ v(sam) val=$&highest rise=1 td=$&in_rise
+meas tran fall_wide trig v(sam) val=$&highest fall=1 td=$&in_fall targ v(sam) val=$&lowest fall=1 td=$&in_fall
 meas tran current avg i(vdd_cb) from=135p to=385p
 let delay_rise_ps = (out_rise - in_rise)*1e12
 let delay_fall_ps = (out_fall - in_fall)*1e12

@@ -7,28 +7,26 @@ rx_sampler decisions at +-6 mV after large inputs, clock-to-q, power
 Vdd vdd 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
-* BENCH PHASE, RX_CLKBUF AND THE 25 UM SAMPLER CLOCK ROUTE
-Vclk clk_src 0 PULSE(0 {vdd} {first-10p} 20p 20p 42.5p {period})
-Rclk clk_src clk_gate {100*res_spread}
-Xclkbuf clk_gate clk_drive vdd 0 rx_clkbuf
-Xclk1 clk_drive clk_1 rx_route scale={wire_scale*wire_scale_clk*25/30}
+* SAMPLER CLOCK NET AS IN THE LANE
+* rx_clkbuf, the 25 um route to the sampler clock pin, and on that pin rx_demux's load:
+* ten flop clock pins and a divider clock pin behind the 30 um route, each an idle
+* rx_dff with d held low.
+.subckt decide_clock_net phase pin vdd
+Xclkbuf phase drive vdd 0 rx_clkbuf
+Xclk1 drive clk_1 rx_route scale={wire_scale*wire_scale_clk*25/30}
 Xclk2 clk_1 clk_2 rx_route scale={wire_scale*wire_scale_clk*25/30}
-Xclk3 clk_2 clk rx_route scale={wire_scale*wire_scale_clk*25/30}
-
-* DEMUX CLOCK LOAD, IDLE FLOPS WITH D LOW
-* Ten flop clock pins on the sampler clock and a divider clock pin behind the 30 um
-* route, as rx_demux loads each sampler clock in the lane.
-Xpin1 0 clk pin1 vdd 0 rx_dff
-Xpin2 0 clk pin2 vdd 0 rx_dff
-Xpin3 0 clk pin3 vdd 0 rx_dff
-Xpin4 0 clk pin4 vdd 0 rx_dff
-Xpin5 0 clk pin5 vdd 0 rx_dff
-Xpin6 0 clk pin6 vdd 0 rx_dff
-Xpin7 0 clk pin7 vdd 0 rx_dff
-Xpin8 0 clk pin8 vdd 0 rx_dff
-Xpin9 0 clk pin9 vdd 0 rx_dff
-Xpin10 0 clk pin10 vdd 0 rx_dff
-Xdiv_route1 clk div_route1 rx_route scale={wire_scale*wire_scale_clk}
+Xclk3 clk_2 pin rx_route scale={wire_scale*wire_scale_clk*25/30}
+Xpin1 0 pin pin1 vdd 0 rx_dff
+Xpin2 0 pin pin2 vdd 0 rx_dff
+Xpin3 0 pin pin3 vdd 0 rx_dff
+Xpin4 0 pin pin4 vdd 0 rx_dff
+Xpin5 0 pin pin5 vdd 0 rx_dff
+Xpin6 0 pin pin6 vdd 0 rx_dff
+Xpin7 0 pin pin7 vdd 0 rx_dff
+Xpin8 0 pin pin8 vdd 0 rx_dff
+Xpin9 0 pin pin9 vdd 0 rx_dff
+Xpin10 0 pin pin10 vdd 0 rx_dff
+Xdiv_route1 pin div_route1 rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_route2 div_route1 div_route2 rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_route3 div_route2 div_route3 rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_pin 0 div_route3 div_pin vdd 0 rx_dff
@@ -46,6 +44,23 @@ Cdiv_route1 div_route1 0 {0.15f*cap_spread}
 Cdiv_route2 div_route2 0 {0.15f*cap_spread}
 Cdiv_route3 div_route3 0 {0.15f*cap_spread}
 Cdiv_pin div_pin 0 {0.15f*cap_spread}
+.ends decide_clock_net
+
+* BENCH PHASES
+* The sampler under test on the first phase; the other three load the input on the
+* lane's other phases, each through its own clock net.
+Vclk clk_src 0 PULSE(0 {vdd} {first-10p} 20p 20p 42.5p {period})
+Vclk90 clk90_src 0 PULSE(0 {vdd} {first-10p+period/4} 20p 20p 42.5p {period})
+Vclk180 clk180_src 0 PULSE(0 {vdd} {first-10p+period/2} 20p 20p 42.5p {period})
+Vclk270 clk270_src 0 PULSE(0 {vdd} {first-10p+3*period/4} 20p 20p 42.5p {period})
+Rclk clk_src clk_gate {100*res_spread}
+Rclk90 clk90_src clk90_gate {100*res_spread}
+Rclk180 clk180_src clk180_gate {100*res_spread}
+Rclk270 clk270_src clk270_gate {100*res_spread}
+Xnet clk_gate clk vdd decide_clock_net
+Xnet90 clk90_gate clk90 vdd decide_clock_net
+Xnet180 clk180_gate clk180 vdd decide_clock_net
+Xnet270 clk270_gate clk270 vdd decide_clock_net
 
 * INPUT STAND-IN FOR RX_BUFFER
 * Decision k sees the level set 60 ps before its clock: +6 -6 +6 -6 +300 -6 -300 +6 +6 -6 -6 +6 mV.
@@ -69,9 +84,9 @@ Xin_n3 in_n2 in_n rx_route scale={wire_scale}
 * SAMPLER, TRIM AT MID-SCALE
 Vsign sign 0 {vdd}
 Xdut in_p in_n clk sign 0 0 0 0 0 q vdd_dut 0 rx_sampler
-Xother1 in_p in_n clk sign 0 0 0 0 0 q1 vdd 0 rx_sampler
-Xother2 in_p in_n clk sign 0 0 0 0 0 q2 vdd 0 rx_sampler
-Xother3 in_p in_n clk sign 0 0 0 0 0 q3 vdd 0 rx_sampler
+Xother1 in_p in_n clk90 sign 0 0 0 0 0 q1 vdd 0 rx_sampler
+Xother2 in_p in_n clk180 sign 0 0 0 0 0 q2 vdd 0 rx_sampler
+Xother3 in_p in_n clk270 sign 0 0 0 0 0 q3 vdd 0 rx_sampler
 
 * RETIMING FLOP INPUT STAND-IN
 Nload_n load q 0 0 nmos_lvt l=21n nfin=2
@@ -82,10 +97,10 @@ Cload q 0 {0.5f*cap_spread}
 .control
 run
 let half = vdd/2
-let low = 0.2*vdd
-let high = 0.8*vdd
-let lowest = 0.1*vdd
-let highest = 0.9*vdd
+let low = 0.2*v(vdd)[0]
+let high = 0.8*v(vdd)[0]
+let lowest = 0.1*v(vdd)[0]
+let highest = 0.9*v(vdd)[0]
 compose expected values 1 0 1 0 1 0 0 1 1 0 0 1
 let wrong = 0
 let slowest = 0
@@ -113,7 +128,7 @@ meas tran clk_fall trig v(clk) val=$&high fall=3 targ v(clk) val=$&low fall=3
 meas tran clk_rise_wide trig v(clk) val=$&lowest rise=3 targ v(clk) val=$&highest rise=3
 meas tran clk_fall_wide trig v(clk) val=$&highest fall=3 targ v(clk) val=$&lowest fall=3
 meas tran supply avg i(Vdut) from=225p to=1475p
-let power_uw = -supply * vdd * 1e6
+let power_uw = -supply * v(vdd)[0] * 1e6
 let clk_q_ps = slowest * 1e12
 echo "wrong_decisions = $&wrong"
 echo "clk_q_worst_ps = $&clk_q_ps"
