@@ -69,7 +69,11 @@ The aperture and S-curve decks clock their sampler as the lane does: the bench p
 through 100 ohm into rx_clkbuf, the 25 um clock route to the sampler's clock pin, and on
 that pin rx_demux's load, ten flop clock pins and the 30 um divider route to one divider
 clock pin, each pin an idle rx_dff with d held low as the lane's rx_demux dummies are. The
-aperture run prints the clock's edge at the sampler pin.
+aperture run prints the clock's edge at the sampler pin. On this net it rises 20-80% in
+22.4 ps at tt and 33.0 ps at ss_hot, against 9.1 and 13.5 ps with rx_clkbuf driving the
+sampler alone, and the window widens from 10.29 to 11.34 ps at tt and from 14.26 to
+16.27 ps at ss_hot (``python3 benches/model.py --corner CORNER`` at commit 06ac731 against
+the same block simulations at b78ad9e).
 
 The model replaces the window by a uniform one 1.25 times as wide as its 10 to 90% span and
 averages p_lin over it before the statistical eye is taken. The sampling instant itself drops
@@ -83,7 +87,10 @@ density (2 ps samples of sigma e_n / sqrt(2 * 2 ps), from the named seed scurve-
 series with the sampler's input then drives 160 decisions on a shuffled staircase of ten
 levels, and a maximum-likelihood fit of a Gaussian S-curve gives the rms. The noise runs only
 from 10 ps before to 60 ps after each clock edge at the source, which covers the clock path
-and the integration.
+and the integration. The samples enter through a behavioural source, which sets no
+breakpoint at each sample as a PWL source does, so the run keeps its 1 ps step through the
+noise windows. That took the S-curve from 123,000 to 72,000 Newton iterations at tt with
+the same 160 decisions.
 
 The buffer's noise is .noise of the whole front end at the sampler input (without KLU, which
 breaks .noise), with the samplers in precharge. Its density falls slowly above the buffer's
