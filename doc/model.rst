@@ -440,26 +440,43 @@ specification's 50 mVppd at every corner.
    * - Figure
      - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
    * - Eye height at 1e-12 (mVppd)
      - 195.4
      - 156.3
+     - 225.2
+     - 263.0
    * - Eye width at 1e-12, 12 mV threshold offset (UI)
      - 0.536
      - 0.478
+     - 0.511
+     - 0.535
    * - Front end noise at the sampler input (mV rms)
      - 2.318
      - 2.451
+     - 2.069
+     - 2.235
+   * - Eye height with the pad fault (mVppd)
+     - -158.6
+     - -219.9
+     - -243.7
+     - -101.7
    * - CPU time of the bench (s)
      - 74
      - 53
+     - 65
+     - 58
 
-Each column is one run of ``python3 benches/eye.py --corner CORNER --jobs 1`` by hand at
-commit 1032fa3's eye bench.
+Each column is one run of ``python3 benches/eye.py --corner CORNER --jobs 1`` by hand, at
+commits 1032fa3 to 3711098, which share the eye bench and its block simulations; the fault
+row is the same command in a copy of the tree at 3711098 with
+tests/faults/model_pad_capacitance.patch applied.
 
 Planted fault
 -------------
 
 tests/faults/model_pad_capacitance.patch puts 1.5 pF of pad capacitance on each pin of
 rx_term instead of 150 fF, and is judged by the eye bench's row model_eye_height. With it
-the eye bench (tree patched in a copy, ``python3 benches/eye.py --corner tt --jobs 1``)
-prints an eye height of -158.6 mV at tt, a closed eye, so the row fails by its value.
+the eye bench prints a closed eye at every corner (table above), so the row fails by its
+value.
