@@ -470,7 +470,7 @@ specification's 50 mVppd at every corner.
 
 Each column is one run of ``python3 benches/eye.py --corner CORNER --jobs 1`` by hand, at
 commits 1032fa3 to 3711098, which share the eye bench and its block simulations; the fault
-row is the same command in a copy of the tree at f488d61 with
+row is the same command in a copy of the tree at 06ac731 with
 tests/faults/model_pad_capacitance.patch applied.
 
 Planted fault
