@@ -57,12 +57,27 @@ Sampler
 -------
 
 The sampler weighs its input over a short window around its sampling instant. Steps from
--sA to (1-s)A (A = 20 mV) are moved across the clock edge in 1 ps steps, and the decision
+-sA to (1-s)A (A = 20 mV) are moved across the clock edge on a grid of 1 ps, and the decision
 turns over where the sampler's weight before the step reaches 1-s. s = 0.5 gives the
-sampling instant, and s = 0.9 and 0.1 give the 10% and 90% points of the window. The model
-replaces the window by a uniform one 1.25 times as wide as its 10 to 90% span and averages
-p_lin over it before the statistical eye is taken. The sampling instant itself drops out,
-because the edge samplers carry it too and the loop centres them.
+sampling instant, and s = 0.9 and 0.1 give the 10% and 90% points of the window. The
+turnover of each split is bracketed in three rounds, the three splits side by side in one
+deck a round: both ends of the 48-point grid and three points between, then three points
+inside the bracket, then the rest of it, ten decisions a split in all. A scan of every grid
+point gives the same points, because the decisions are noise-free and turn over once.
+
+The aperture and S-curve decks clock their sampler as the lane does: the bench phase
+through 100 ohm into rx_clkbuf, the 25 um clock route to the sampler's clock pin, and on
+that pin rx_demux's load, ten flop clock pins and the 30 um divider route to one divider
+clock pin, each pin an idle rx_dff with d held low as the lane's rx_demux dummies are. The
+aperture run prints the clock's edge at the sampler pin. On this net it rises 20-80% in
+22.4 ps at tt and 33.0 ps at ss_hot, against 9.1 and 13.5 ps with rx_clkbuf driving the
+sampler alone, and the window widens from 10.29 to 11.34 ps at tt and from 14.26 to
+16.27 ps at ss_hot (``python3 benches/model.py --corner CORNER`` at commit 06ac731 against
+the same block simulations at b78ad9e).
+
+The model replaces the window by a uniform one 1.25 times as wide as its 10 to 90% span and
+averages p_lin over it before the statistical eye is taken. The sampling instant itself drops
+out, because the edge samplers carry it too and the loop centres them.
 
 The sampler's input-referred noise comes from its decision S-curve. .noise of one input pair
 at its integration bias (clock high, integrating nodes held at 0.75 vdd, gates at the front
@@ -72,7 +87,10 @@ density (2 ps samples of sigma e_n / sqrt(2 * 2 ps), from the named seed scurve-
 series with the sampler's input then drives 160 decisions on a shuffled staircase of ten
 levels, and a maximum-likelihood fit of a Gaussian S-curve gives the rms. The noise runs only
 from 10 ps before to 60 ps after each clock edge at the source, which covers the clock path
-and the integration.
+and the integration. The samples enter through a behavioural source, which sets no
+breakpoint at each sample as a PWL source does, so the run keeps its 1 ps step through the
+noise windows. That took the S-curve from 123,000 to 72,000 Newton iterations at tt with
+the same 160 decisions.
 
 The buffer's noise is .noise of the whole front end at the sampler input (without KLU, which
 breaks .noise), with the samplers in precharge. Its density falls slowly above the buffer's
@@ -178,8 +196,8 @@ Parameters
      - .noise of an input pair at its integration bias, then a transient S-curve with seeded noise
      - noise, scurve
    * - Aperture window and sampling instant
-     - Transient of steps moved across the clock edge, three splits
-     - aperture
+     - Transient of steps moved across the clock edge, three splits, in three rounds
+     - aperture/round1 to round3
    * - Interpolator code to delay curve, clock path delay
      - ``pi.code_curve()``: every fourth code through the pi bench's deck, the codes
        between on straight lines (the pi bench runs every code)
@@ -404,11 +422,61 @@ Limits of the model
 - The loop runs on the model's waveform with an integral gain of the model's choosing, until
   the logic's own loop filter replaces it.
 
+Eye bench
+---------
+
+The eye bench (benches/eye.py, bench ``eye``) runs only the block simulations that the
+model's eye at the sampler input needs: the pulse response at both signs, the front end's
+transfer and the front end's .noise at the sampler input. It prints that eye's height and
+width at 1e-12 from the same statistical eye as the model bench, with the front end's noise
+integrated over the whole band of the .noise run and no sampler noise or decision window,
+0.5 ps rms of random jitter and, for the width, the 12 mV threshold offset. Its first output
+line states these assumptions. The row model_eye_height holds its height to the
+specification's 50 mVppd at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Eye height at 1e-12 (mVppd)
+     - 195.4
+     - 156.3
+     - 225.2
+     - 263.0
+   * - Eye width at 1e-12, 12 mV threshold offset (UI)
+     - 0.536
+     - 0.478
+     - 0.511
+     - 0.535
+   * - Front end noise at the sampler input (mV rms)
+     - 2.318
+     - 2.451
+     - 2.069
+     - 2.235
+   * - Eye height with the pad fault (mVppd)
+     - -158.6
+     - -219.9
+     - -243.7
+     - -101.7
+   * - CPU time of the bench (s)
+     - 74
+     - 53
+     - 65
+     - 58
+
+Each column is one run of ``python3 benches/eye.py --corner CORNER --jobs 1`` by hand, at
+commits 1032fa3 to 3711098, which share the eye bench and its block simulations; the fault
+row is the same command in a copy of the tree at 06ac731 with
+tests/faults/model_pad_capacitance.patch applied.
+
 Planted fault
 -------------
 
 tests/faults/model_pad_capacitance.patch puts 1.5 pF of pad capacitance on each pin of
-rx_term instead of 150 fF. With it the model bench at ss_hot (run folder
-build/model/fault_ss_hot, tree patched in a copy) exits 0 and prints a timing margin of
--0.379 UI with a closed bathtub, so the row fails by its value. The other corners were not
-run with the fault.
+rx_term instead of 150 fF, and is judged by the eye bench's row model_eye_height. With it
+the eye bench prints a closed eye at every corner (table above), so the row fails by its
+value.
