@@ -54,21 +54,27 @@ class BenchError(RuntimeError):
 # DECK
 
 def demux_load(text, clock="ck_d0"):
-    """Flop clock pins on one sampler clock in rx_demux, and the route sections to the
-    divider or dummy clock pin at its end."""
-    pins = len(re.findall(rf"^X\S+\s+\S+\s+{clock}\s+\S+\s+vdd\s+vss\s+rx_dff\s*$", text,
-                          re.MULTILINE | re.IGNORECASE))
+    """Clock pin cells on one sampler clock in rx_demux in file order, the route sections
+    to the divider or dummy pin at its end, and the cell that stands for that pin.
+
+    A divider's clock pin is the same as a flop's, so rx_clkpin stands for it.
+    """
+    pins = tuple(match.group(1) or match.group(2) for match in re.finditer(
+        rf"^X\S+\s+(?:\S+\s+{clock}\s+\S+\s+vdd\s+vss\s+(rx_dff)|{clock}\s+vdd\s+vss\s+(rx_clkpin))\s*$",
+        text, re.MULTILINE | re.IGNORECASE))
     node, sections = clock, 0
     while True:
         match = re.search(rf"^X\S+\s+{node}\s+(\S+)\s+rx_route\b", text, re.MULTILINE | re.IGNORECASE)
         if not match:
             break
         node, sections = match.group(1), sections + 1
-    end = re.search(rf"^X\S+\s+(\S+\s+{node}\s+\S+\s+vdd\s+vss\s+rx_dff|"
-                    rf"{node}\s+\S+\s+\S+\s+vdd\s+vss\s+rx_div2)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if pins == 0 or sections == 0 or not end:
+    end = re.search(rf"^X\S+\s+(?:\S+\s+{node}\s+\S+\s+vdd\s+vss\s+(rx_dff)|"
+                    rf"{node}\s+vdd\s+vss\s+(rx_clkpin)|"
+                    rf"{node}\s+\S+\s+\S+\s+vdd\s+vss\s+(rx_div2))\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not pins or sections == 0 or not end:
         raise BenchError(f"no flop pins or divider route on {clock} in rx_demux")
-    return pins, sections
+    cell = (end.group(1) or end.group(2) or "rx_clkpin").lower()
+    return tuple(pin.lower() for pin in pins), sections, cell
 
 
 def header_vdd(header):
@@ -119,7 +125,8 @@ def control_lines(schedule):
     return lines
 
 
-def slice_lines(slot, index, pi_cell, clkbuf_cell, loaded=True, demux=(10, 3)):
+def slice_lines(slot, index, pi_cell, clkbuf_cell, loaded=True,
+                demux=(("rx_dff",) * 10, 3, "rx_clkpin")):
     phases = " ".join(PHASES[index:] + PHASES[:index])
     code = " ".join(f"pi_t{unit}" for unit in range(pi_code.UNITS))
     pi_route = "{0.75*wire_scale*wire_scale_pi}"
@@ -138,17 +145,23 @@ def slice_lines(slot, index, pi_cell, clkbuf_cell, loaded=True, demux=(10, 3)):
         return lines
     lines += [f"xsampler_{slot} samp_p samp_n ck_{slot} {trims} q_{slot} vdd_load 0 rx_sampler",
              f"Cq_{slot} q_{slot} 0 {{0.15f*cap_spread}}"]
-    pins, sections = demux
-    for pin in range(1, pins + 1):
-        lines.append(f"xpin_{slot}_{pin} 0 ck_{slot} pin_q_{slot}_{pin} vdd_load 0 rx_dff")
-        lines.append(f"Cpin_q_{slot}_{pin} pin_q_{slot}_{pin} 0 {{0.15f*cap_spread}}")
+    pins, sections, end = demux
+    for pin, cell in enumerate(pins, 1):
+        if cell == "rx_clkpin":
+            lines.append(f"xpin_{slot}_{pin} ck_{slot} vdd_load 0 rx_clkpin")
+        else:
+            lines.append(f"xpin_{slot}_{pin} 0 ck_{slot} pin_q_{slot}_{pin} vdd_load 0 rx_dff")
+            lines.append(f"Cpin_q_{slot}_{pin} pin_q_{slot}_{pin} 0 {{0.15f*cap_spread}}")
     node = f"ck_{slot}"
     for section in range(1, sections + 1):
         lines.append(f"xroute_div_{slot}_{section} {node} div_{slot}_{section} rx_route scale={divider_route}")
         node = f"div_{slot}_{section}"
         lines.append(f"Cdiv_{slot}_{section} {node} 0 {{0.15f*cap_spread}}")
-    lines.append(f"xdiv_{slot} 0 {node} div_q_{slot} vdd_load 0 rx_dff")
-    lines.append(f"Cdiv_q_{slot} div_q_{slot} 0 {{0.15f*cap_spread}}")
+    if end == "rx_clkpin":
+        lines.append(f"xdiv_{slot} {node} vdd_load 0 rx_clkpin")
+    else:
+        lines.append(f"xdiv_{slot} 0 {node} div_q_{slot} vdd_load 0 rx_dff")
+        lines.append(f"Cdiv_q_{slot} div_q_{slot} 0 {{0.15f*cap_spread}}")
     return lines
 
 

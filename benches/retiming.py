@@ -5,6 +5,7 @@ import os
 import random
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -175,7 +176,8 @@ def buffer_lines():
             "Vcal_idle idle_cal 0 0"]
 
 
-def deck_text(header, netlist, title, inputs, common, start, events, stop, vectors, extra=()):
+def deck_text(header, netlist, title, inputs, common, start, events, stop, vectors, extra=(),
+              phase=0):
     lines = [title, header.rstrip(), spice.wire_params().rstrip(), netlist.rstrip(),
              spice.parent_text(["rx_demux"]).rstrip(),
              # rshunt gives the clocked-inverter flops' dynamic nodes a DC path
@@ -183,7 +185,7 @@ def deck_text(header, netlist, title, inputs, common, start, events, stop, vecto
              "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     lines += clock_lines() + code_lines(start, events) + clock_path_lines()
     lines += sampler_lines(inputs, common) + demux_lines() + logic_lines() + list(extra)
-    lines += retiming.startup_lines("xdemux")
+    lines += retiming.startup_lines("xdemux", [f"xsampler_{name}" for name in PHASES], phase)
     lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
               ".save " + " ".join(f"v({name})" for name in vectors),
               ".control", "run",
@@ -212,6 +214,29 @@ def clock_phases(time, clocks, vdd, period=PERIOD):
             raise retiming.WaveformError(f"clock {phase} has fewer than two rising edges")
         phases[phase] = edges[-1] % period
     return phases
+
+
+def clock_edges(time, wave, vdd, low=0.2, high=0.8):
+    """20-80% rise and fall times of the last rising and the last falling edge of a clock."""
+    edges = {}
+    for name, direction, first, last in (("rise", +1, low, high), ("fall", -1, high, low)):
+        ends = retiming.crossings(time, wave, last * vdd, direction)
+        if not ends:
+            raise retiming.WaveformError(f"clock has no {name} edge")
+        starts = [t for t in retiming.crossings(time, wave, first * vdd, direction) if t < ends[-1]]
+        if not starts:
+            raise retiming.WaveformError(f"clock {name} edge has no start")
+        edges[name] = ends[-1] - starts[-1]
+    return edges
+
+
+def phase_skews(phases, period=PERIOD):
+    """D180 against D0 less half a period, and E90 against D0 less a quarter."""
+    def wrapped(value):
+        return (value + period / 2) % period - period / 2
+
+    return {"d0_d180": wrapped(phases["d180"] - phases["d0"] - period / 2),
+            "e90_d0": wrapped(phases["e90"] - phases["d0"] - period / 4)}
 
 
 def period_extremes(time, clocks, vdd, after=0.0):
@@ -246,24 +271,32 @@ def decision_errors(time, clock, q, bits, clock_phase, vdd, delay=READ_DELAY, pe
 
 # RUN
 
-def run_deck(deck, folder, name):
-    """Run a deck; when no operating point is found, run it again from zero with uic.
+def moving_run(header, netlist, workdir, inputs, common, start, events, stop, phase):
+    """Moving-code run with the dividers started in one phase; its columns after SETTLE."""
+    vectors = transfer_vectors()
+    deck = deck_text(header, netlist, f"* retiming bench, code steps across the retiming window, "
+                     f"divider phase {phase}", inputs, common, start, events, stop, vectors,
+                     phase=phase)
+    folder = workdir / f"moving_{phase}"
+    spice.run(deck, folder, "moving")
+    columns = retiming.read_table(folder / "waves.txt", vectors)
+    first = next(index for index, instant in enumerate(columns["time"]) if instant >= SETTLE)
+    columns = {name: wave[first:] for name, wave in columns.items()}
+    # the logic's pins sit at the far end of the 50 um routes
+    for name in list(retiming.capture_taps()) + ["clk_beat"]:
+        columns[f"{name}_far"] = columns[name]
+    return columns
 
-    At ff, 0.665 V and 125 C gmin stepping, source stepping and the transient operating
-    point all fail inside rx_pi. The first periods are outside the figures (SETTLE), so a
-    start from zero costs nothing but those periods.
-    """
-    try:
-        spice.run(deck, folder, name)
-        return False
-    except spice.SimulationError as error:
-        if "operating point" not in str(error):
-            raise
-    lines = deck.splitlines()
-    lines = [line + " uic" if line.startswith(".tran ") else line for line in lines]
-    print(f"{name}: no operating point, run again from zero with uic", file=sys.stderr)
-    spice.run("\n".join(lines) + "\n", folder, name)
-    return True
+
+def worst_over_phases(results):
+    """Worst setup and hold slack over every transfer of every phase, with where each is."""
+    if not results or any(not rows for _, rows in results.values()):
+        raise retiming.WaveformError("a divider phase has no transfers")
+    found = {}
+    for kind in ("setup_slack", "hold_slack"):
+        found[kind] = min(((row[kind], phase, row) for phase, (_, rows) in sorted(results.items())
+                           for row in rows), key=lambda item: item[0])
+    return found
 
 
 def main():
@@ -285,80 +318,90 @@ def main():
     vectors = [f"ck_{phase}" for phase in PHASES] + ["idle_out_p", "idle_out_n"]
     deck = deck_text(header, netlist, "* retiming bench, clock phases at a static code", steady,
                      "0.515", start, [], PRE_RUN, vectors, buffer_lines())
-    from_zero = run_deck(deck, workdir / "phases", "phases")
+    spice.run(deck, workdir / "phases", "phases")
     columns = retiming.read_table(workdir / "phases" / "waves.txt", vectors)
     phases = clock_phases(columns["time"], {phase: columns[f"ck_{phase}"] for phase in PHASES}, vdd)
     common = (columns["idle_out_p"][-1] + columns["idle_out_n"][-1]) / 2
     for phase in PHASES:
         print(f"clock_phase_{phase}_ps = {phases[phase] * 1e12:.2f}")
+    for phase in PHASES:
+        edges = clock_edges(columns["time"], columns[f"ck_{phase}"], vdd)
+        print(f"clock_rise_{phase}_ps = {edges['rise'] * 1e12:.2f}")
+        print(f"clock_fall_{phase}_ps = {edges['fall'] * 1e12:.2f}")
+    for name, value in phase_skews(phases).items():
+        print(f"skew_{name}_ps = {value * 1e12:.2f}")
     print(f"input_common_v = {common:.4f}")
 
-    # MOVING CODE
+    # MOVING CODE IN EVERY DIVIDER PHASE, AND THE FLOP AT THE CORNER
     inputs = {phase: input_pwl(patterns[phase], phases[phase]) for phase in PHASES}
-    vectors = transfer_vectors()
-    deck = deck_text(header, netlist, "* retiming bench, code steps across the retiming window",
-                     inputs, f"{common:.5f}", start, events, stop, vectors)
-    from_zero = run_deck(deck, workdir / "moving", "moving") or from_zero
-    columns = retiming.read_table(workdir / "moving" / "waves.txt", vectors)
-    first = next(index for index, instant in enumerate(columns["time"]) if instant >= SETTLE)
-    columns = {name: wave[first:] for name, wave in columns.items()}
-    # the logic's pins sit at the far end of the 50 um routes
-    for name in list(retiming.capture_taps()) + ["clk_beat"]:
-        columns[f"{name}_far"] = columns[name]
-    time = columns["time"]
-    clocks = {phase: columns[f"ck_{phase}"] for phase in PHASES}
+    divider_phases = range(retiming.DIVIDER_PHASES)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        flop_job = pool.submit(retiming.characterise, header, workdir / "dff")
+        jobs = {phase: pool.submit(moving_run, header, netlist, workdir, inputs, f"{common:.5f}",
+                                   start, events, stop, phase) for phase in divider_phases}
+        flop = flop_job.result()
+        runs = {phase: job.result() for phase, job in jobs.items()}
 
-    # FLOP AT THE CORNER
-    flop = retiming.characterise(header, workdir / "dff")
-    figures, rows = retiming.analyse(columns, vdd, flop["setup"], flop["hold"])
-
+    results = {phase: retiming.analyse(columns, vdd, flop["setup"], flop["hold"])
+               for phase, columns in runs.items()}
     with open(workdir / "retiming.csv", "w") as handle:
-        handle.write("flop,launch,capture,setup_slack_ps,hold_slack_ps\n")
-        for row in rows:
-            handle.write(f"{row['name']},{row['launch']},{row['capture']},"
-                         f"{row['setup_slack'] * 1e12:.2f},{row['hold_slack'] * 1e12:.2f}\n")
-    worst_setup = min(rows, key=lambda row: row["setup_slack"])
-    worst_hold = min(rows, key=lambda row: row["hold_slack"])
-    print(f"worst setup: {worst_setup['name']} ({worst_setup['launch']} -> {worst_setup['capture']})",
-          file=sys.stderr)
-    print(f"worst hold: {worst_hold['name']} ({worst_hold['launch']} -> {worst_hold['capture']})",
-          file=sys.stderr)
+        handle.write("divider_phase,flop,launch,capture,setup_slack_ps,hold_slack_ps\n")
+        for phase, (_, rows) in sorted(results.items()):
+            for row in rows:
+                handle.write(f"{phase},{row['name']},{row['launch']},{row['capture']},"
+                             f"{row['setup_slack'] * 1e12:.2f},{row['hold_slack'] * 1e12:.2f}\n")
+    worst = worst_over_phases(results)
+    for kind, (_, phase, row) in worst.items():
+        print(f"worst {kind.replace('_', ' ')}: {row['name']} ({row['launch']} -> {row['capture']}) "
+              f"in divider phase {phase}", file=sys.stderr)
 
-    errors = reads = 0
-    for phase in PHASES:
-        wrong, read = decision_errors(time, clocks[phase], columns[f"q_{phase}"], patterns[phase],
-                                      phases[phase], vdd)
-        errors += wrong
-        reads += read
-    shortest, longest = period_extremes(time, clocks, vdd)
+    errors = reads = order_errors = beats = 0
+    for phase, columns in runs.items():
+        time = columns["time"]
+        clocks = {name: columns[f"ck_{name}"] for name in PHASES}
+        for name in PHASES:
+            wrong, read = decision_errors(time, clocks[name], columns[f"q_{name}"], patterns[name],
+                                          phases[name], vdd)
+            errors += wrong
+            reads += read
+        order_errors += results[phase][0]["bit_order_errors"]
+        beats += results[phase][0]["beats_checked"]
+    periods = [period_extremes(columns["time"], {name: columns[f"ck_{name}"] for name in PHASES}, vdd)
+               for columns in runs.values()]
+    shortest = min(low for low, _ in periods)
+    longest = max(high for _, high in periods)
+    figures = {key: [results[phase][0][key] for phase in divider_phases]
+               for key in results[0][0]}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"dff_setup_ps = {flop['setup'] * 1e12:.2f}")
     print(f"dff_hold_ps = {flop['hold'] * 1e12:.2f}")
     print(f"dff_tcq_ps = {max(flop[key] for key in flop if key.startswith('tcq_')) * 1e12:.2f}")
-    print(f"d_sa_min_ps = {figures['d_sa_min_ps']:.2f}")
-    print(f"d_sa_max_ps = {figures['d_sa_max_ps']:.2f}")
+    print(f"d_sa_min_ps = {min(figures['d_sa_min_ps']):.2f}")
+    print(f"d_sa_max_ps = {max(figures['d_sa_max_ps']):.2f}")
     print(f"clock_period_min_ps = {shortest * 1e12:.2f}")
     print(f"clock_period_max_ps = {longest * 1e12:.2f}")
     print(f"sampler_errors = {errors}")
     print(f"sampler_decisions = {reads}")
-    print(f"bit_order_errors = {figures['bit_order_errors']}")
-    print(f"beats_checked = {figures['beats_checked']}")
-    for phase in PHASES:
-        print(f"latency of {phase}: {figures[f'latency_{phase}_min_ps']:.1f} "
-              f"to {figures[f'latency_{phase}_max_ps']:.1f} ps", file=sys.stderr)
-    latency = max(figures[f"latency_{phase}_max_ps"] for phase in PHASES)
+    print(f"bit_order_errors = {order_errors}")
+    print(f"beats_checked = {beats}")
+    for name in PHASES:
+        print(f"latency of {name}: {min(figures[f'latency_{name}_min_ps']):.1f} "
+              f"to {max(figures[f'latency_{name}_max_ps']):.1f} ps", file=sys.stderr)
+    latency = max(max(figures[f"latency_{name}_max_ps"]) for name in PHASES)
     print(f"latency_max_ps = {latency:.1f}")
-    print(f"output_setup_ps = {figures['output_setup_min_ps']:.2f}")
-    print(f"output_hold_ps = {figures['output_hold_min_ps']:.2f}")
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"started_from_zero = {int(from_zero)}")
-    print(f"setup_slack_ps = {figures['setup_slack_min_ps']:.2f}")
-    print(f"hold_slack_ps = {figures['hold_slack_min_ps']:.2f}")
+    print(f"output_setup_ps = {min(figures['output_setup_min_ps']):.2f}")
+    print(f"output_hold_ps = {min(figures['output_hold_min_ps']):.2f}")
+    for phase in divider_phases:
+        print(f"setup_slack_phase{phase}_ps = {figures['setup_slack_min_ps'][phase]:.2f}")
+        print(f"hold_slack_phase{phase}_ps = {figures['hold_slack_min_ps'][phase]:.2f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"setup_slack_ps = {worst['setup_slack'][0] * 1e12:.2f}")
+    print(f"hold_slack_ps = {worst['hold_slack'][0] * 1e12:.2f}")
 
     failures = []
-    if figures["bit_order_errors"]:
-        failures.append(f"{figures['bit_order_errors']} bits leave rx_demux out of order")
+    if order_errors:
+        failures.append(f"{order_errors} bits leave rx_demux out of order")
     if errors:
         failures.append(f"{errors} sampler decisions differ from the input pattern")
     if failures:

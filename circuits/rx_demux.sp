@@ -62,38 +62,38 @@ Xcapture_edge7 e90_2 quarter edge7 vdd vss rx_dff
 
 * DUMMY CLOCK LOADS
 * Every clock input carries ten flop clock pins, a 30 um route and one divider
-* clock pin, so the four sampler clocks see equal loads. rx_div2 has the same
-* clock pin as rx_dff, so a dummy divider is an idle flop too.
-Xdummy_e90_1 vss ck_e90 dummy_e90_1 vdd vss rx_dff
-Xdummy_e90_2 vss ck_e90 dummy_e90_2 vdd vss rx_dff
-Xdummy_e90_3 vss ck_e90 dummy_e90_3 vdd vss rx_dff
-Xdummy_e90_4 vss ck_e90 dummy_e90_4 vdd vss rx_dff
-Xdummy_e90_5 vss ck_e90 dummy_e90_5 vdd vss rx_dff
-Xdummy_e90_6 vss ck_e90 dummy_e90_6 vdd vss rx_dff
-Xdummy_e90_7 vss ck_e90 dummy_e90_7 vdd vss rx_dff
-Xdummy_e90_8 vss ck_e90 dummy_e90_8 vdd vss rx_dff
-Xdummy_d180_1 vss ck_d180 dummy_d180_1 vdd vss rx_dff
-Xdummy_d180_2 vss ck_d180 dummy_d180_2 vdd vss rx_dff
-Xdummy_d180_3 vss ck_d180 dummy_d180_3 vdd vss rx_dff
-Xdummy_d180_4 vss ck_d180 dummy_d180_4 vdd vss rx_dff
-Xdummy_d180_5 vss ck_d180 dummy_d180_5 vdd vss rx_dff
-Xdummy_d180_6 vss ck_d180 dummy_d180_6 vdd vss rx_dff
-Xdummy_d180_7 vss ck_d180 dummy_d180_7 vdd vss rx_dff
-Xdummy_d180_8 vss ck_d180 dummy_d180_8 vdd vss rx_dff
-Xdummy_d180_9 vss ck_d180 dummy_d180_9 vdd vss rx_dff
-Xdummy_e270_1 vss ck_e270 dummy_e270_1 vdd vss rx_dff
+* clock pin, so the four sampler clocks see equal loads. A dummy pin is rx_clkpin,
+* the part of an idle rx_dff that its clock loads, and rx_div2 has the same pin.
+Xdummy_e90_1 ck_e90 vdd vss rx_clkpin
+Xdummy_e90_2 ck_e90 vdd vss rx_clkpin
+Xdummy_e90_3 ck_e90 vdd vss rx_clkpin
+Xdummy_e90_4 ck_e90 vdd vss rx_clkpin
+Xdummy_e90_5 ck_e90 vdd vss rx_clkpin
+Xdummy_e90_6 ck_e90 vdd vss rx_clkpin
+Xdummy_e90_7 ck_e90 vdd vss rx_clkpin
+Xdummy_e90_8 ck_e90 vdd vss rx_clkpin
+Xdummy_d180_1 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_2 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_3 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_4 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_5 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_6 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_7 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_8 ck_d180 vdd vss rx_clkpin
+Xdummy_d180_9 ck_d180 vdd vss rx_clkpin
+Xdummy_e270_1 ck_e270 vdd vss rx_clkpin
 Xroute_d0_1 ck_d0 route_d0_1 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_d0_2 route_d0_1 route_d0_2 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_d0_3 route_d0_2 route_d0_3 rx_route scale={wire_scale*wire_scale_clk}
-Xdummy_div_d0 vss route_d0_3 dummy_div_d0 vdd vss rx_dff
+Xdummy_div_d0 route_d0_3 vdd vss rx_clkpin
 Xroute_d180_1 ck_d180 route_d180_1 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_d180_2 route_d180_1 route_d180_2 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_d180_3 route_d180_2 route_d180_3 rx_route scale={wire_scale*wire_scale_clk}
-Xdummy_div_d180 vss route_d180_3 dummy_div_d180 vdd vss rx_dff
+Xdummy_div_d180 route_d180_3 vdd vss rx_clkpin
 Xroute_e270_1 ck_e270 route_e270_1 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_e270_2 route_e270_1 route_e270_2 rx_route scale={wire_scale*wire_scale_clk}
 Xroute_e270_3 route_e270_2 route_e270_3 rx_route scale={wire_scale*wire_scale_clk}
-Xdummy_div_e270 vss route_e270_3 dummy_div_e270 vdd vss rx_dff
+Xdummy_div_e270 route_e270_3 vdd vss rx_clkpin
 
 * LOCAL NETS
 Cd0_1 d0_1 vss {0.15f*cap_spread}
@@ -133,25 +133,4 @@ Croute_d180_3 route_d180_3 vss {0.15f*cap_spread}
 Croute_e270_1 route_e270_1 vss {0.15f*cap_spread}
 Croute_e270_2 route_e270_2 vss {0.15f*cap_spread}
 Croute_e270_3 route_e270_3 vss {0.15f*cap_spread}
-Cdummy_e90_1 dummy_e90_1 vss {0.15f*cap_spread}
-Cdummy_e90_2 dummy_e90_2 vss {0.15f*cap_spread}
-Cdummy_e90_3 dummy_e90_3 vss {0.15f*cap_spread}
-Cdummy_e90_4 dummy_e90_4 vss {0.15f*cap_spread}
-Cdummy_e90_5 dummy_e90_5 vss {0.15f*cap_spread}
-Cdummy_e90_6 dummy_e90_6 vss {0.15f*cap_spread}
-Cdummy_e90_7 dummy_e90_7 vss {0.15f*cap_spread}
-Cdummy_e90_8 dummy_e90_8 vss {0.15f*cap_spread}
-Cdummy_d180_1 dummy_d180_1 vss {0.15f*cap_spread}
-Cdummy_d180_2 dummy_d180_2 vss {0.15f*cap_spread}
-Cdummy_d180_3 dummy_d180_3 vss {0.15f*cap_spread}
-Cdummy_d180_4 dummy_d180_4 vss {0.15f*cap_spread}
-Cdummy_d180_5 dummy_d180_5 vss {0.15f*cap_spread}
-Cdummy_d180_6 dummy_d180_6 vss {0.15f*cap_spread}
-Cdummy_d180_7 dummy_d180_7 vss {0.15f*cap_spread}
-Cdummy_d180_8 dummy_d180_8 vss {0.15f*cap_spread}
-Cdummy_d180_9 dummy_d180_9 vss {0.15f*cap_spread}
-Cdummy_e270_1 dummy_e270_1 vss {0.15f*cap_spread}
-Cdummy_div_d0 dummy_div_d0 vss {0.15f*cap_spread}
-Cdummy_div_d180 dummy_div_d180 vss {0.15f*cap_spread}
-Cdummy_div_e270 dummy_div_e270 vss {0.15f*cap_spread}
 .ends rx_demux

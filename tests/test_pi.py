@@ -24,11 +24,12 @@ DEMUX = """.subckt rx_demux q_d0 ck_d0 ck_e90 vdd vss
 Xshift_1 q_d0 ck_e90 s1 vdd vss rx_dff
 Xshift_2 s1 ck_e90 s2 vdd vss rx_dff
 Xshift_3 s2 ck_d0 s3 vdd vss rx_dff
+Xdummy_d0 ck_d0 vdd vss rx_clkpin
 Xroute_d0_1 ck_d0 r1 rx_route scale={wire_scale}
 Xroute_d0_2 r1 r2 rx_route scale={wire_scale}
 Xdiv_half r2 half half_b vdd vss rx_div2
 Xroute_e90_1 ck_e90 e1 rx_route scale={wire_scale}
-Xdummy_e90 vss e1 dummy vdd vss rx_dff
+Xdummy_e90 e1 vdd vss rx_clkpin
 .ends rx_demux
 """
 
@@ -36,19 +37,30 @@ Xdummy_e90 vss e1 dummy vdd vss rx_dff
 class DemuxLoadTest(unittest.TestCase):
 
     def test_pins_and_route_of_each_clock(self):
-        self.assertEqual(pi.demux_load(DEMUX, "ck_d0"), (1, 2))
-        self.assertEqual(pi.demux_load(DEMUX, "ck_e90"), (2, 1))
+        self.assertEqual(pi.demux_load(DEMUX, "ck_d0"), (("rx_dff", "rx_clkpin"), 2, "rx_clkpin"))
+        self.assertEqual(pi.demux_load(DEMUX, "ck_e90"), (("rx_dff", "rx_dff"), 1, "rx_clkpin"))
+        idle = DEMUX.replace("Xdummy_e90 e1 vdd vss rx_clkpin", "Xdummy_e90 vss e1 dummy vdd vss rx_dff")
+        self.assertEqual(pi.demux_load(idle, "ck_e90"), (("rx_dff", "rx_dff"), 1, "rx_dff"))
 
     def test_the_project_demux_is_read(self):
-        pins, sections = pi.demux_load(pi.DEMUX.read_text())
-        self.assertGreaterEqual(pins, 9)
-        self.assertEqual(sections, 3)
+        self.assertEqual(pi.demux_load(pi.DEMUX.read_text()), (("rx_dff",) * 10, 3, "rx_clkpin"))
 
     def test_a_clock_with_no_load_fails(self):
         with self.assertRaises(pi.BenchError):
             pi.demux_load(DEMUX, "ck_d180")
         with self.assertRaises(pi.BenchError):
             pi.demux_load(DEMUX.replace("Xdiv_half r2 half half_b vdd vss rx_div2\n", ""), "ck_d0")
+
+    def test_slice_carries_the_cells_that_were_read(self):
+        lines = pi.slice_lines("d0", 0, "rx_pi", "rx_clkbuf", demux=pi.demux_load(DEMUX, "ck_d0"))
+        pins = [line for line in lines if line.startswith(("xpin_", "xdiv_"))]
+        self.assertEqual(pins, ["xpin_d0_1 0 ck_d0 pin_q_d0_1 vdd_load 0 rx_dff",
+                                "xpin_d0_2 ck_d0 vdd_load 0 rx_clkpin",
+                                "xdiv_d0 div_d0_2 vdd_load 0 rx_clkpin"])
+        idle = DEMUX.replace("Xdummy_e90 e1 vdd vss rx_clkpin", "Xdummy_e90 vss e1 dummy vdd vss rx_dff")
+        lines = pi.slice_lines("e90", 1, "rx_pi", "rx_clkbuf", demux=pi.demux_load(idle, "ck_e90"))
+        self.assertIn("xdiv_e90 0 div_e90_1 div_q_e90 vdd_load 0 rx_dff", lines)
+        self.assertEqual(sum(line.endswith("rx_clkpin") for line in lines), 0)
 
 
 class HeaderTest(unittest.TestCase):

@@ -114,13 +114,144 @@ class TableTest(unittest.TestCase):
                 retiming.read_table(path, ["a", "b"])
 
 
+def capture_columns(tight, stop=400e-12):
+    """Every clock rising at 100 and 225 ps, every data vector changing at 162.5 ps, and the
+    vectors in tight (name to change time) later or earlier."""
+    clock_edges = [100e-12, 162.5e-12, 225e-12, 287.5e-12]
+    time, clock = square(clock_edges, stop)
+    columns = {"time": time}
+    for flop in retiming.transfers():
+        columns[retiming.vector_name(flop["clock"])] = clock
+        name = retiming.vector_name(flop["data"])
+        columns[name] = square([tight.get(name, 162.5e-12)], stop)[1]
+    return columns
+
+
+class TransferSlackTest(unittest.TestCase):
+
+    def test_tight_transfer_in_both_orders(self):
+        # q_e90 feeds only xshift_e90_1 and q_d180 only xsync_d180_a
+        for first, second in ((215e-12, 205e-12), (205e-12, 215e-12)):
+            columns = capture_columns({"q_e90": first, "q_d180": second, "xdemux.e90_1": 108e-12})
+            figures, rows = retiming.transfer_slacks(columns, 0.7, 5e-12, 3e-12)
+            by_name = {row["name"]: row for row in rows}
+            self.assertAlmostEqual(figures["setup_slack_min_ps"], 10 - 5, delta=0.2)
+            self.assertAlmostEqual(by_name["xshift_e90_1"]["setup_slack"] * 1e12, 225 - first * 1e12 - 5,
+                                   delta=0.2)
+            self.assertAlmostEqual(by_name["xsync_d180_a"]["setup_slack"] * 1e12, 225 - second * 1e12 - 5,
+                                   delta=0.2)
+            self.assertAlmostEqual(by_name["xshift_d0_1"]["setup_slack"] * 1e12, 62.5 - 5, delta=0.2)
+            # e90_1 changes 8 ps after the edge at 100 ps
+            self.assertAlmostEqual(figures["hold_slack_min_ps"], 8 - 3, delta=0.2)
+            self.assertAlmostEqual(by_name["xshift_e90_2"]["hold_slack"] * 1e12, 8 - 3, delta=0.2)
+            self.assertEqual(len(rows), len(retiming.transfers()))
+
+    def test_missing_or_garbled_column_raises(self):
+        columns = capture_columns({})
+        missing = dict(columns)
+        del missing["xdemux.quarter"]
+        with self.assertRaises(retiming.WaveformError):
+            retiming.transfer_slacks(missing, 0.7, 5e-12, 3e-12)
+        with self.assertRaises(retiming.WaveformError):
+            retiming.analyse(missing, 0.7, 5e-12, 3e-12)
+        garbled = dict(columns)
+        garbled["q_e90"] = columns["q_e90"][:-3]
+        with self.assertRaises(retiming.WaveformError):
+            retiming.transfer_slacks(garbled, 0.7, 5e-12, 3e-12)
+        garbled["q_e90"] = [math.nan] * len(columns["time"])
+        with self.assertRaises(retiming.WaveformError):
+            retiming.transfer_slacks(garbled, 0.7, 5e-12, 3e-12)
+        flat = dict(columns)
+        flat["q_e90"] = [0.0] * len(columns["time"])
+        with self.assertRaises(retiming.WaveformError):
+            retiming.transfer_slacks(flat, 0.7, 5e-12, 3e-12)
+
+
+class FakeFlop:
+    """Flop with known setup and hold at the pins, giving the characterisation deck's columns.
+
+    The clock rises at 150 and 400 ps. Each case's d changes once, at 400 ps plus the delay
+    asked for, and q takes the new value 20 ps after the test edge when the change keeps
+    clear of the window, or keeps the old value when it does not.
+    """
+
+    CASES = {"setup_rise": 1, "setup_fall": 0, "hold_rise": 0, "hold_fall": 1}
+
+    def __init__(self, setup_rise, setup_fall, hold_rise, hold_fall, vdd=0.7):
+        self.limits = {"setup_rise": setup_rise, "setup_fall": setup_fall,
+                       "hold_rise": hold_rise, "hold_fall": hold_fall}
+        self.vdd = vdd
+        self.calls = 0
+
+    def __call__(self, setup_delays, hold_delays, step):
+        self.calls += 1
+        stop, edge, tcq = 700e-12, 400e-12, 20e-12
+        time, clock = square([150e-12, 275e-12, 400e-12, 525e-12], stop, step=0.5e-12, vdd=self.vdd)
+        columns = {"time": time, "ck": clock}
+        delays = dict(zip(("setup_rise", "setup_fall"), setup_delays))
+        delays.update(zip(("hold_rise", "hold_fall"), hold_delays))
+        for name, capture in self.CASES.items():
+            change = edge + delays[name]
+            if name.startswith("setup"):
+                start_high = capture == 0
+                captured = edge - change >= self.limits[name]
+            else:
+                start_high = capture == 1
+                captured = change - edge >= self.limits[name]
+            d_edges = ([20e-12] if start_high else []) + [change]
+            q_edges = ([20e-12] if capture == 0 else []) + ([edge + tcq] if captured else [])
+            columns[f"{name}_d"] = square(d_edges, stop, step=0.5e-12, vdd=self.vdd)[1]
+            columns[f"{name}_q"] = square(q_edges, stop, step=0.5e-12, vdd=self.vdd)[1]
+        return columns
+
+
 class CharacteriseTest(unittest.TestCase):
+
+    HEADER = "* tt\n.param vdd=0.7\n"
 
     def test_header_without_vdd_raises(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(retiming.WaveformError):
                 retiming.characterise("* tt\n.temp 25\n", folder)
         self.assertEqual(retiming.corner_vdd("* tt\n.param vdd=0.665\n"), 0.665)
+
+    def test_worst_of_rise_and_fall_in_both_orders(self):
+        for rise, fall in ((12e-12, 7e-12), (7e-12, 12e-12)):
+            for hold_rise, hold_fall in ((4e-12, 9e-12), (9e-12, 4e-12)):
+                flop = FakeFlop(rise, fall, hold_rise, hold_fall)
+                with tempfile.TemporaryDirectory() as folder:
+                    result = retiming.characterise(self.HEADER, folder, simulate=flop)
+                self.assertAlmostEqual(result["setup"] * 1e12, 12, delta=0.4)
+                self.assertAlmostEqual(result["setup_rise"] * 1e12, rise * 1e12, delta=0.4)
+                self.assertAlmostEqual(result["setup_fall"] * 1e12, fall * 1e12, delta=0.4)
+                self.assertAlmostEqual(result["hold"] * 1e12, 9, delta=0.4)
+                self.assertAlmostEqual(result["hold_rise"] * 1e12, hold_rise * 1e12, delta=0.4)
+                self.assertAlmostEqual(result["tcq_setup_rise"] * 1e12, 20, delta=0.2)
+                self.assertEqual(flop.calls, 12)
+
+    def test_missing_or_garbled_columns_raise(self):
+        flop = FakeFlop(10e-12, 10e-12, 5e-12, 5e-12)
+
+        def missing(*args):
+            columns = flop(*args)
+            del columns["hold_fall_q"]
+            return columns
+
+        def garbled(*args):
+            columns = flop(*args)
+            columns["setup_rise_d"] = columns["setup_rise_d"][:-1]
+            return columns
+
+        for fake in (missing, garbled):
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(retiming.WaveformError):
+                    retiming.characterise(self.HEADER, folder, simulate=fake)
+
+    def test_a_flop_that_never_captures_raises(self):
+        flop = FakeFlop(1.0, 1.0, 1.0, 1.0)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(retiming.WaveformError):
+                retiming.characterise(self.HEADER, folder, simulate=flop)
 
 
 class BitOrderTest(unittest.TestCase):
@@ -238,6 +369,8 @@ class TransferTest(unittest.TestCase):
             if fields and fields[0].lower().startswith("x"):
                 if fields[-1] == "rx_dff":
                     clock_pins.append(fields[2])
+                elif fields[-1] == "rx_clkpin":
+                    clock_pins.append(fields[1])
                 elif fields[-1] == "rx_div2":
                     clock_pins.append(fields[1])
                 elif fields[3] == "rx_route":
@@ -251,6 +384,28 @@ class TransferTest(unittest.TestCase):
         counts = {phase: clock_pins.count(f"ck_{phase}") for phase in retiming.PHASES}
         self.assertEqual(set(counts.values()), {10}, counts)
 
+    def test_clock_pin_replica_matches_the_flop(self):
+        circuits = Path(__file__).resolve().parents[1] / "circuits"
+
+        def devices(name):
+            found = {}
+            for line in (circuits / f"{name}.sp").read_text().splitlines():
+                fields = line.split("$")[0].split()
+                if fields and fields[0][0] in "NC":
+                    found[fields[0]] = fields
+            return found
+
+        flop, pin = devices("rx_dff"), devices("rx_clkpin")
+        self.assertEqual(sorted(name for name in pin if name.startswith("N")),
+                         ["Nclkb_n", "Nclkb_p", "Nm_nc", "Nm_pc", "Ns_nc", "Ns_pc"])
+        for name, fields in pin.items():
+            # gate, body, model and size as in the flop
+            if name.startswith("N"):
+                self.assertEqual(fields[2], flop[name][2], name)
+                self.assertEqual(fields[4:], flop[name][4:], name)
+            else:
+                self.assertEqual(fields[1:], flop[name][1:], name)
+
     def test_taps_feed_capture_flops(self):
         outputs = {flop["output"] for flop in retiming.transfers()}
         for name, tap in retiming.capture_taps().items():
@@ -258,9 +413,35 @@ class TransferTest(unittest.TestCase):
         self.assertEqual(len(retiming.capture_taps()), 16)
 
     def test_startup_lines(self):
-        lines = retiming.startup_lines("xlane.xdemux")
-        self.assertTrue(all(line.startswith(".nodeset ") for line in lines))
-        self.assertIn("v(xlane.xdemux.xdiv_half.s)", lines[0])
+        samplers = [f"xlane.xsampler_{phase}" for phase in retiming.PHASES]
+        lines = retiming.startup_lines("xlane.xdemux", samplers)
+        self.assertEqual(len(lines), 1)
+        self.assertTrue(lines[0].startswith(".ic "))
+        self.assertNotIn("uic", lines[0])
+        levels = dict(field.split("=") for field in lines[0].split()[1:])
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.s)"], "0")
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.q)"], "{vdd}")
+        self.assertEqual(levels["v(xlane.xsampler_e270.q)"], "0")
+        self.assertEqual(levels["v(xlane.xsampler_e270.qb)"], "{vdd}")
+        self.assertEqual(len(levels), 4 + 2 * 4)
+
+    def test_every_divider_phase_is_a_different_start(self):
+        starts = set()
+        for phase in range(retiming.DIVIDER_PHASES):
+            line = retiming.startup_lines("xdemux", ["xsampler_d0"], phase)[0]
+            levels = dict(field.split("=") for field in line.split()[1:])
+            for divider in retiming.DIVIDERS:
+                # slave node and output opposite, as the divider's inverter holds them
+                self.assertNotEqual(levels[f"v(xdemux.{divider}.s)"], levels[f"v(xdemux.{divider}.q)"])
+            starts.add(tuple(levels[f"v(xdemux.{divider}.s)"] for divider in retiming.DIVIDERS))
+        self.assertEqual(len(starts), 4)
+        self.assertEqual(retiming.startup_lines("xdemux", ["xsampler_d0"], 1)[0].split()[1],
+                         "v(xdemux.xdiv_half.s)={vdd}")
+        for phase in (-1, 4):
+            with self.assertRaises(ValueError):
+                retiming.startup_lines("xdemux", ["xsampler_d0"], phase)
+        with self.assertRaises(ValueError):
+            retiming.startup_lines("xdemux", [])
 
 
 class MovingBenchTest(unittest.TestCase):
@@ -319,6 +500,40 @@ class MovingBenchTest(unittest.TestCase):
             self.assertAlmostEqual(longest * 1e12, 130, delta=0.2)
         with self.assertRaises(retiming.WaveformError):
             bench.clock_phases(time, {"a": [0.0] * len(time)}, 0.7)
+
+    def test_clock_edges_and_skews(self):
+        time = [index * 0.25e-12 for index in range(1201)]
+        # rises over 20 ps from 50 ps and falls over 10 ps from 150 ps, so 20-80% takes 60%
+        wave = [0.7 * min(1.0, max(0.0, (t - 50e-12) / 20e-12)) - 0.7 * min(1.0, max(0.0, (t - 150e-12) / 10e-12))
+                for t in time]
+        edges = bench.clock_edges(time, wave, 0.7)
+        self.assertAlmostEqual(edges["rise"] * 1e12, 12, delta=0.1)
+        self.assertAlmostEqual(edges["fall"] * 1e12, 6, delta=0.1)
+        with self.assertRaises(retiming.WaveformError):
+            bench.clock_edges(time, [0.0] * len(time), 0.7)
+        skews = bench.phase_skews({"d0": 120e-12, "e90": 27e-12, "d180": 58e-12, "e270": 90e-12})
+        self.assertAlmostEqual(skews["d0_d180"] * 1e12, 58 + 125 - 120 - 62.5, delta=1e-6)
+        self.assertAlmostEqual(skews["e90_d0"] * 1e12, 27 + 125 - 120 - 31.25, delta=1e-6)
+        skews = bench.phase_skews({"d0": 10e-12, "e90": 40e-12, "d180": 73e-12, "e270": 100e-12})
+        self.assertAlmostEqual(skews["d0_d180"] * 1e12, 0.5, delta=1e-6)
+        self.assertAlmostEqual(skews["e90_d0"] * 1e12, -1.25, delta=1e-6)
+
+    def test_worst_over_phases_in_both_orders(self):
+        def rows(setup, hold):
+            return [{"name": "a", "setup_slack": 30e-12, "hold_slack": 30e-12},
+                    {"name": "b", "setup_slack": setup, "hold_slack": hold}]
+
+        for first, second in ((12e-12, 18e-12), (18e-12, 12e-12)):
+            results = {0: ({}, rows(first, 25e-12)), 1: ({}, rows(second, 9e-12))}
+            worst = bench.worst_over_phases(results)
+            self.assertAlmostEqual(worst["setup_slack"][0], 12e-12)
+            self.assertEqual(worst["setup_slack"][1], 0 if first < second else 1)
+            self.assertAlmostEqual(worst["hold_slack"][0], 9e-12)
+            self.assertEqual(worst["hold_slack"][1], 1)
+        with self.assertRaises(retiming.WaveformError):
+            bench.worst_over_phases({0: ({}, rows(1e-12, 1e-12)), 1: ({}, [])})
+        with self.assertRaises(retiming.WaveformError):
+            bench.worst_over_phases({})
 
     def test_decision_errors(self):
         # clock rises at 25 ps and every 125 ps after; q follows 40 ps later

@@ -75,6 +75,12 @@ def vector_name(node, instance="xdemux", ports=None):
 
 # WAVEFORMS
 
+def column(columns, name):
+    if name not in columns:
+        raise WaveformError(f"the run holds no {name} column")
+    return columns[name]
+
+
 def _check(time, *waves):
     if time is None or len(time) < 2:
         raise WaveformError("waveform has fewer than two points")
@@ -327,19 +333,19 @@ def _characterisation_deck(setup_delays, hold_delays):
 
 def _pass(columns, name, capture, vdd, reference):
     """Right value captured with clock to q within 10% of the relaxed case."""
-    time = columns["time"]
-    edge = crossings(time, columns["ck"], vdd / 2, +1)[1]
-    final = value_at(time, columns[f"{name}_q"], time[-1]) > vdd / 2
+    time = column(columns, "time")
+    edge = crossings(time, column(columns, "ck"), vdd / 2, +1)[1]
+    final = value_at(time, column(columns, f"{name}_q"), time[-1]) > vdd / 2
     if final != bool(capture):
         return False, None
-    moves = [t for t in crossings(time, columns[f"{name}_q"], vdd / 2) if t > edge]
+    moves = [t for t in crossings(time, column(columns, f"{name}_q"), vdd / 2) if t > edge]
     if not moves:
         return False, None
     delay = moves[-1] - edge
     return reference is None or delay <= 1.1 * reference, delay
 
 
-def characterise(header, folder, steps=10, span=(-60e-12, 100e-12)):
+def characterise(header, folder, steps=10, span=(-60e-12, 100e-12), simulate=None):
     """Setup and hold of rx_dff at the pins, by bisection with a fixed step count.
 
     A case passes when the flop captures the right value and its clock to q stays
@@ -350,12 +356,14 @@ def characterise(header, folder, steps=10, span=(-60e-12, 100e-12)):
     folder = Path(folder)
     vdd = corner_vdd(header)
 
-    def simulate(setup_delays, hold_delays, step):
+    def run_flops(setup_delays, hold_delays, step):
         deck, names = _characterisation_deck(setup_delays, hold_delays)
         title, _, body = deck.partition("\n")
         text = title + "\n" + header + spice.wire_params() + spice.netlist_text(["rx_dff"]) + body
         spice.run(text, folder / f"step{step}", "dff")
         return read_table(folder / f"step{step}" / "table.txt", names)
+
+    simulate = simulate or run_flops
 
     # relaxed case for the clock to q reference
     relaxed = simulate((-abs(span[1]), -abs(span[1])), (abs(span[1]), abs(span[1])), "ref")
@@ -383,14 +391,14 @@ def characterise(header, folder, steps=10, span=(-60e-12, 100e-12)):
     # pin-level figures at the passing bound
     columns = simulate([bounds[0] for bounds in setup_bounds],
                        [bounds[1] for bounds in hold_bounds], "final")
-    time = columns["time"]
-    edge = crossings(time, columns["ck"], vdd / 2, +1)[1]
+    time = column(columns, "time")
+    edge = crossings(time, column(columns, "ck"), vdd / 2, +1)[1]
     result = {}
     for name, capture in CAPTURES:
         ok, delay = _pass(columns, name, capture, vdd, reference[name])
         if not ok:
             raise WaveformError(f"{name} fails at its passing bound")
-        change = crossings(time, columns[f"{name}_d"], vdd / 2)[-1]
+        change = crossings(time, column(columns, f"{name}_d"), vdd / 2)[-1]
         result[name] = edge - change if name.startswith("setup") else change - edge
         result[f"tcq_{name}"] = reference[name]
     result["setup"] = max(result["setup_rise"], result["setup_fall"])
@@ -400,15 +408,34 @@ def characterise(header, folder, steps=10, span=(-60e-12, 100e-12)):
 
 # START-UP
 
-def startup_lines(prefix):
-    """Operating point guess for the two dividers of the rx_demux instance prefix.
+# Each rx_div2 holds one bit in its slave node, so the two dividers start in one of four
+# states, and each state puts the quarter-rate capture edge on a different E90 edge of four.
+DIVIDER_PHASES = 4
+DIVIDERS = ("xdiv_half", "xdiv_quarter")
 
-    A guess on each divider's slave node keeps the operating point off the
-    metastable point of its keeper loop. We use .nodeset and not .ic because an
-    .ic on these nodes stopped the transient operating point from converging at
-    ss_cold. The level is arbitrary, since the aligner takes any beat phase.
+
+def startup_lines(demux, samplers, phase=0):
+    """Initial conditions for the transient operating point of a deck with rx_demux.
+
+    With every clock low at DC a divider's slave latch is closed and its loop has only a
+    mid-rail solution, and a sampler's NAND SR latch, with both inputs high, sits at its
+    metastable point. An .ic on each divider's slave node and output and on each SR latch
+    gives the operating point one solution, and the transient lets them go at its first
+    step. demux is the rx_demux instance path, samplers the rx_sampler paths, and phase
+    picks the dividers' state, bit 0 for the half-rate divider and bit 1 for the quarter.
     """
-    return [f".nodeset v({prefix}.xdiv_half.s)=0 v({prefix}.xdiv_quarter.s)=0"]
+    if not 0 <= phase < DIVIDER_PHASES:
+        raise ValueError(f"divider phase {phase} is not one of 0 to {DIVIDER_PHASES - 1}")
+    if not samplers:
+        raise ValueError("no sampler instance given")
+    levels = []
+    for bit, divider in enumerate(DIVIDERS):
+        high = (phase >> bit) & 1
+        levels += [(f"{demux}.{divider}.s", ("0", "{vdd}")[high]),
+                   (f"{demux}.{divider}.q", ("{vdd}", "0")[high])]
+    for sampler in samplers:
+        levels += [(f"{sampler}.q", "0"), (f"{sampler}.qb", "{vdd}")]
+    return [".ic " + " ".join(f"v({node})={level}" for node, level in levels)]
 
 
 # DEMUX BENCH
@@ -444,18 +471,24 @@ def sampler_delays(columns, vdd):
     return delays
 
 
-def analyse(columns, vdd, setup, hold, instance="xdemux"):
-    """Figures of one demux run: slacks of every transfer, bit order, latency."""
-    time = columns["time"]
-    figures = {}
+def transfer_slacks(columns, vdd, setup, hold, instance="xdemux"):
+    """Worst setup and hold slack of every transfer, and the worst of all in ps."""
+    time = column(columns, "time")
     rows = []
     for flop in transfers():
-        data = columns[vector_name(flop["data"], instance)]
-        clock = columns[vector_name(flop["clock"], instance)]
+        data = column(columns, vector_name(flop["data"], instance))
+        clock = column(columns, vector_name(flop["clock"], instance))
         setup_slack, hold_slack = slacks(time, data, clock, vdd, setup, hold)
         rows.append(dict(flop, setup_slack=setup_slack, hold_slack=hold_slack))
-    figures["setup_slack_min_ps"] = min(row["setup_slack"] for row in rows) * 1e12
-    figures["hold_slack_min_ps"] = min(row["hold_slack"] for row in rows) * 1e12
+    figures = {"setup_slack_min_ps": min(row["setup_slack"] for row in rows) * 1e12,
+               "hold_slack_min_ps": min(row["hold_slack"] for row in rows) * 1e12}
+    return figures, rows
+
+
+def analyse(columns, vdd, setup, hold, instance="xdemux"):
+    """Figures of one demux run: slacks of every transfer, bit order, latency."""
+    figures, rows = transfer_slacks(columns, vdd, setup, hold, instance)
+    time = columns["time"]
 
     # logic side, at the far end of the output routes
     windows = [slacks(time, columns[f"{name}_far"], columns["clk_beat_far"], vdd, 0.0, 0.0)

@@ -15,7 +15,7 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # Leaves in the order the netlist includes them; parents come from the benches
 LEAVES = ["rx_route", "rx_term", "rx_buffer", "rx_pi", "rx_clkbuf",
-          "rx_sampler", "rx_dff", "rx_div2"]
+          "rx_sampler", "rx_dff", "rx_clkpin", "rx_div2"]
 PARENTS = ["rx_demux", "rx_lane"]
 
 
