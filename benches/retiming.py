@@ -185,7 +185,8 @@ def deck_text(header, netlist, title, inputs, common, start, events, stop, vecto
              "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     lines += clock_lines() + code_lines(start, events) + clock_path_lines()
     lines += sampler_lines(inputs, common) + demux_lines() + logic_lines() + list(extra)
-    lines += retiming.startup_lines("xdemux", [f"xsampler_{name}" for name in PHASES], phase)
+    lines += retiming.startup_lines("xdemux", [f"xsampler_{name}" for name in PHASES],
+                                    retiming.corner_vdd(header), phase)
     lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
               ".save " + " ".join(f"v({name})" for name in vectors),
               ".control", "run",

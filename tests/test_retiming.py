@@ -412,36 +412,50 @@ class TransferTest(unittest.TestCase):
             self.assertIn(tap, outputs)
         self.assertEqual(len(retiming.capture_taps()), 16)
 
+    @staticmethod
+    def levels(line):
+        return {field.split("=")[0]: float(field.split("=")[1]) for field in line.split()[1:]}
+
     def test_startup_lines(self):
         samplers = [f"xlane.xsampler_{phase}" for phase in retiming.PHASES]
-        lines = retiming.startup_lines("xlane.xdemux", samplers)
+        lines = retiming.startup_lines("xlane.xdemux", samplers, 0.665)
         self.assertEqual(len(lines), 1)
         self.assertTrue(lines[0].startswith(".ic "))
         self.assertNotIn("uic", lines[0])
-        levels = dict(field.split("=") for field in lines[0].split()[1:])
-        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.s)"], "0")
-        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.q)"], "{vdd}")
-        self.assertEqual(levels["v(xlane.xsampler_e270.q)"], "0")
-        self.assertEqual(levels["v(xlane.xsampler_e270.qb)"], "{vdd}")
+        self.assertNotIn("{", lines[0])
+        levels = self.levels(lines[0])
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.s)"], 0.0)
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.q)"], 0.665)
+        # the half-rate output is high, so the quarter-rate divider stores in its master
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_quarter.m)"], 0.0)
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_quarter.q)"], 0.0)
+        self.assertEqual(levels["v(xlane.xsampler_e270.q)"], 0.0)
+        self.assertEqual(levels["v(xlane.xsampler_e270.qb)"], 0.665)
         self.assertEqual(len(levels), 4 + 2 * 4)
+        with self.assertRaises(ValueError):
+            retiming.startup_lines("xdemux", [], 0.7)
+        with self.assertRaises(ValueError):
+            retiming.startup_lines("xdemux", ["xsampler_d0"], 0.0)
 
     def test_every_divider_phase_is_a_different_start(self):
         starts = set()
         for phase in range(retiming.DIVIDER_PHASES):
-            line = retiming.startup_lines("xdemux", ["xsampler_d0"], phase)[0]
-            levels = dict(field.split("=") for field in line.split()[1:])
-            for divider in retiming.DIVIDERS:
-                # slave node and output opposite, as the divider's inverter holds them
-                self.assertNotEqual(levels[f"v(xdemux.{divider}.s)"], levels[f"v(xdemux.{divider}.q)"])
-            starts.add(tuple(levels[f"v(xdemux.{divider}.s)"] for divider in retiming.DIVIDERS))
+            levels = self.levels(retiming.startup_lines("xdemux", ["xsampler_d0"], 0.7, phase)[0])
+            half = levels["v(xdemux.xdiv_half.s)"]
+            self.assertEqual(levels["v(xdemux.xdiv_half.q)"], 0.7 - half)
+            if half:
+                quarter = levels["v(xdemux.xdiv_quarter.s)"]
+                self.assertEqual(levels["v(xdemux.xdiv_quarter.q)"], 0.7 - quarter)
+                self.assertNotIn("v(xdemux.xdiv_quarter.m)", levels)
+            else:
+                quarter = levels["v(xdemux.xdiv_quarter.m)"]
+                self.assertEqual(levels["v(xdemux.xdiv_quarter.q)"], quarter)
+                self.assertNotIn("v(xdemux.xdiv_quarter.s)", levels)
+            starts.add((half, quarter))
         self.assertEqual(len(starts), 4)
-        self.assertEqual(retiming.startup_lines("xdemux", ["xsampler_d0"], 1)[0].split()[1],
-                         "v(xdemux.xdiv_half.s)={vdd}")
         for phase in (-1, 4):
             with self.assertRaises(ValueError):
-                retiming.startup_lines("xdemux", ["xsampler_d0"], phase)
-        with self.assertRaises(ValueError):
-            retiming.startup_lines("xdemux", [])
+                retiming.startup_lines("xdemux", ["xsampler_d0"], 0.7, phase)
 
 
 class MovingBenchTest(unittest.TestCase):

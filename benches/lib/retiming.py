@@ -408,34 +408,49 @@ def characterise(header, folder, steps=10, span=(-60e-12, 100e-12), simulate=Non
 
 # START-UP
 
-# Each rx_div2 holds one bit in its slave node, so the two dividers start in one of four
-# states, and each state puts the quarter-rate capture edge on a different E90 edge of four.
+# Each rx_div2 holds one bit, so the two dividers start in one of four states, and each
+# state puts the quarter-rate capture edge on a different E90 edge of four.
 DIVIDER_PHASES = 4
-DIVIDERS = ("xdiv_half", "xdiv_quarter")
 
 
-def startup_lines(demux, samplers, phase=0):
-    """Initial conditions for the transient operating point of a deck with rx_demux.
+def divider_levels(phase):
+    """Node and level, as a share of vdd, of each divider's store in a start phase.
 
-    With every clock low at DC a divider's slave latch is closed and its loop has only a
-    mid-rail solution, and a sampler's NAND SR latch, with both inputs high, sits at its
-    metastable point. An .ic on each divider's slave node and output and on each SR latch
-    gives the operating point one solution, and the transient lets them go at its first
-    step. demux is the rx_demux instance path, samplers the rx_sampler paths, and phase
-    picks the dividers' state, bit 0 for the half-rate divider and bit 1 for the quarter.
+    Every sampler clock is low at DC, so the half-rate divider's master is open and its
+    slave node s holds the state. The quarter-rate divider is clocked by the half-rate
+    output, so its store is s when that output is low and the master node m when it is
+    high; with m stored, its output follows m.
     """
     if not 0 <= phase < DIVIDER_PHASES:
         raise ValueError(f"divider phase {phase} is not one of 0 to {DIVIDER_PHASES - 1}")
+    half, quarter = phase & 1, (phase >> 1) & 1
+    levels = [("xdiv_half.s", half), ("xdiv_half.q", 1 - half)]
+    if half:
+        levels += [("xdiv_quarter.s", quarter), ("xdiv_quarter.q", 1 - quarter)]
+    else:
+        levels += [("xdiv_quarter.m", quarter), ("xdiv_quarter.q", quarter)]
+    return levels
+
+
+def startup_lines(demux, samplers, vdd, phase=0):
+    """Initial conditions for the transient operating point of a deck with rx_demux.
+
+    With every clock low at DC a closed divider latch has only a mid-rail solution, and a
+    sampler's NAND SR latch, with both inputs high, sits at its metastable point. An .ic
+    on each divider's store and output and on each SR latch gives the operating point one
+    solution, and the transient lets them go at its first step. demux is the rx_demux
+    instance path, samplers the rx_sampler paths, and phase picks the dividers' state.
+    The levels are numbers, because ngspice rejects a parameter in an .ic on a node
+    inside a subcircuit.
+    """
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
     if not samplers:
         raise ValueError("no sampler instance given")
-    levels = []
-    for bit, divider in enumerate(DIVIDERS):
-        high = (phase >> bit) & 1
-        levels += [(f"{demux}.{divider}.s", ("0", "{vdd}")[high]),
-                   (f"{demux}.{divider}.q", ("{vdd}", "0")[high])]
+    levels = [(f"{demux}.{node}", share * vdd) for node, share in divider_levels(phase)]
     for sampler in samplers:
-        levels += [(f"{sampler}.q", "0"), (f"{sampler}.qb", "{vdd}")]
-    return [".ic " + " ".join(f"v({node})={level}" for node, level in levels)]
+        levels += [(f"{sampler}.q", 0.0), (f"{sampler}.qb", vdd)]
+    return [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels)]
 
 
 # DEMUX BENCH
