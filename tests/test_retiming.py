@@ -424,14 +424,9 @@ class TransferTest(unittest.TestCase):
         self.assertNotIn("uic", lines[0])
         self.assertNotIn("{", lines[0])
         levels = self.levels(lines[0])
-        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.s)"], 0.0)
-        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.q)"], 0.665)
-        # the half-rate output is high, so the quarter-rate divider stores in its master
-        self.assertEqual(levels["v(xlane.xdemux.xdiv_quarter.m)"], 0.0)
-        self.assertEqual(levels["v(xlane.xdemux.xdiv_quarter.q)"], 0.0)
-        self.assertEqual(levels["v(xlane.xsampler_e270.q)"], 0.0)
-        self.assertEqual(levels["v(xlane.xsampler_e270.qb)"], 0.665)
-        self.assertEqual(len(levels), 4 + 2 * 4)
+        self.assertEqual(levels, {"v(xlane.xdemux.xdiv_half.s)": 0.0,
+                                  "v(xlane.xdemux.xdiv_quarter.m)": 0.0,
+                                  **{f"v({sampler}.qb)": 0.665 for sampler in samplers}})
         with self.assertRaises(ValueError):
             retiming.startup_lines("xdemux", [], 0.7)
         with self.assertRaises(ValueError):
@@ -442,17 +437,12 @@ class TransferTest(unittest.TestCase):
         for phase in range(retiming.DIVIDER_PHASES):
             levels = self.levels(retiming.startup_lines("xdemux", ["xsampler_d0"], 0.7, phase)[0])
             half = levels["v(xdemux.xdiv_half.s)"]
-            self.assertEqual(levels["v(xdemux.xdiv_half.q)"], 0.7 - half)
-            if half:
-                quarter = levels["v(xdemux.xdiv_quarter.s)"]
-                self.assertEqual(levels["v(xdemux.xdiv_quarter.q)"], 0.7 - quarter)
-                self.assertNotIn("v(xdemux.xdiv_quarter.m)", levels)
-            else:
-                quarter = levels["v(xdemux.xdiv_quarter.m)"]
-                self.assertEqual(levels["v(xdemux.xdiv_quarter.q)"], quarter)
-                self.assertNotIn("v(xdemux.xdiv_quarter.s)", levels)
-            starts.add((half, quarter))
-        self.assertEqual(len(starts), 4)
+            # a high half-rate slave node leaves the half-rate output low at DC, and the
+            # quarter-rate divider then stores in its slave
+            store = "s" if half else "m"
+            self.assertEqual(len(levels), 3)
+            starts.add((half, levels[f"v(xdemux.xdiv_quarter.{store})"]))
+        self.assertEqual(starts, {(0.0, 0.0), (0.7, 0.0), (0.0, 0.7), (0.7, 0.7)})
         for phase in (-1, 4):
             with self.assertRaises(ValueError):
                 retiming.startup_lines("xdemux", ["xsampler_d0"], 0.7, phase)

@@ -174,7 +174,7 @@ Nclk_beat_load_p clk_beat_load clk_beat_far vdd vdd pmos_lvt l=21n nfin=2
 Nclk_beat_load_n clk_beat_load clk_beat_far vss vss nmos_lvt l=21n nfin=2
 
 * START-UP
-.ic v(xdemux.xdiv_half.s)=0 v(xdemux.xdiv_quarter.m)=0 v(xdemux.xdiv_quarter.q)=0
+.ic v(xdemux.xdiv_half.s)=0 v(xdemux.xdiv_quarter.m)=0
 
 .option rshunt=1e9
 .tran 1p 5.2n

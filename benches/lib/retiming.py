@@ -419,17 +419,12 @@ def divider_levels(phase):
     Every sampler clock is low at DC, so the half-rate divider's master is open and its
     slave node s holds the state. The quarter-rate divider is clocked by the half-rate
     output, so its store is s when that output is low and the master node m when it is
-    high; with m stored, its output follows m.
+    high.
     """
     if not 0 <= phase < DIVIDER_PHASES:
         raise ValueError(f"divider phase {phase} is not one of 0 to {DIVIDER_PHASES - 1}")
     half, quarter = phase & 1, (phase >> 1) & 1
-    levels = [("xdiv_half.s", half), ("xdiv_half.q", 1 - half)]
-    if half:
-        levels += [("xdiv_quarter.s", quarter), ("xdiv_quarter.q", 1 - quarter)]
-    else:
-        levels += [("xdiv_quarter.m", quarter), ("xdiv_quarter.q", quarter)]
-    return levels
+    return [("xdiv_half.s", half), ("xdiv_quarter.s" if half else "xdiv_quarter.m", quarter)]
 
 
 def startup_lines(demux, samplers, vdd, phase=0):
@@ -437,10 +432,11 @@ def startup_lines(demux, samplers, vdd, phase=0):
 
     With every clock low at DC a closed divider latch has only a mid-rail solution, and a
     sampler's NAND SR latch, with both inputs high, sits at its metastable point. An .ic
-    on each divider's store and output and on each SR latch gives the operating point one
+    on each divider's store and on each SR latch's qb gives the operating point one
     solution, and the transient lets them go at its first step. demux is the rx_demux
     instance path, samplers the rx_sampler paths, and phase picks the dividers' state.
-    The levels are numbers, because ngspice rejects a parameter in an .ic on a node
+    Only nodes inside the cells are held, because a port has no name inside its instance,
+    and the levels are numbers, because ngspice rejects a parameter in an .ic on a node
     inside a subcircuit.
     """
     if not vdd > 0:
@@ -448,8 +444,7 @@ def startup_lines(demux, samplers, vdd, phase=0):
     if not samplers:
         raise ValueError("no sampler instance given")
     levels = [(f"{demux}.{node}", share * vdd) for node, share in divider_levels(phase)]
-    for sampler in samplers:
-        levels += [(f"{sampler}.q", 0.0), (f"{sampler}.qb", vdd)]
+    levels += [(f"{sampler}.qb", vdd) for sampler in samplers]
     return [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels)]
 
 
