@@ -419,28 +419,48 @@ class TransferTest(unittest.TestCase):
     def test_startup_lines(self):
         samplers = [f"xlane.xsampler_{phase}" for phase in retiming.PHASES]
         lines = retiming.startup_lines("xlane.xdemux", samplers, 0.665)
-        self.assertEqual(len(lines), 1)
-        self.assertTrue(lines[0].startswith(".ic "))
-        self.assertNotIn("uic", lines[0])
-        self.assertNotIn("{", lines[0])
-        levels = self.levels(lines[0])
-        self.assertEqual(levels, {"v(xlane.xdemux.xdiv_half.s)": 0.0,
-                                  "v(xlane.xdemux.xdiv_quarter.m)": 0.0,
-                                  **{f"v({sampler}.qb)": 0.665 for sampler in samplers}})
+        self.assertEqual(lines[0], ".option noopiter")
+        self.assertEqual(len(lines), 2)
+        self.assertTrue(lines[1].startswith(".ic "))
+        self.assertNotIn("uic", " ".join(lines))
+        self.assertNotIn("{", lines[1])
+        levels = self.levels(lines[1])
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_half.s)"], 0.0)
+        self.assertEqual(levels["v(xlane.xdemux.xdiv_quarter.m)"], 0.0)
+        self.assertEqual(levels["v(xlane.xdemux.xshift_d0_1.s)"], 0.0)
+        self.assertEqual(levels["v(xlane.xdemux.xcapture_edge7.s)"], 0.0)
+        self.assertEqual(levels["v(xlane.xdemux.xdummy_div_e270.s)"], 0.665)
+        for sampler in samplers:
+            self.assertEqual(levels[f"v({sampler}.qb)"], 0.665)
+        self.assertEqual(len(levels), 2 + 38 + 21 + 4)
         with self.assertRaises(ValueError):
             retiming.startup_lines("xdemux", [], 0.7)
         with self.assertRaises(ValueError):
             retiming.startup_lines("xdemux", ["xsampler_d0"], 0.0)
 
+    def test_every_latch_of_the_demux_is_held(self):
+        text = (Path(__file__).resolve().parents[1] / "circuits" / "rx_demux.sp").read_text()
+        cells = {}
+        for line in text.splitlines():
+            fields = line.split()
+            if fields and fields[0].lower().startswith("x"):
+                cells.setdefault(fields[-1], []).append(fields[0].lower())
+        levels = self.levels(retiming.startup_lines("xdemux", ["xsampler_d0"], 0.7)[1])
+        for name in cells["rx_dff"] + cells["rx_clkpin"]:
+            self.assertIn(f"v(xdemux.{name}.s)", levels)
+        self.assertEqual(sorted(cells["rx_clkpin"]), sorted(retiming.DUMMY_PINS))
+        self.assertEqual(sorted(cells["rx_div2"]), ["xdiv_half", "xdiv_quarter"])
+
     def test_every_divider_phase_is_a_different_start(self):
         starts = set()
         for phase in range(retiming.DIVIDER_PHASES):
-            levels = self.levels(retiming.startup_lines("xdemux", ["xsampler_d0"], 0.7, phase)[0])
+            levels = self.levels(retiming.startup_lines("xdemux", ["xsampler_d0"], 0.7, phase)[1])
+            levels = {node: level for node, level in levels.items() if ".xdiv_" in node}
             half = levels["v(xdemux.xdiv_half.s)"]
             # a high half-rate slave node leaves the half-rate output low at DC, and the
             # quarter-rate divider then stores in its slave
             store = "s" if half else "m"
-            self.assertEqual(len(levels), 3)
+            self.assertEqual(len(levels), 2)
             starts.add((half, levels[f"v(xdemux.xdiv_quarter.{store})"]))
         self.assertEqual(starts, {(0.0, 0.0), (0.7, 0.0), (0.0, 0.7), (0.7, 0.7)})
         for phase in (-1, 4):

@@ -427,25 +427,40 @@ def divider_levels(phase):
     return [("xdiv_half.s", half), ("xdiv_quarter.s" if half else "xdiv_quarter.m", quarter)]
 
 
+# Dummy clock pins of rx_demux, rx_clkpin instances that keep the four clock loads equal
+DUMMY_PINS = ([f"xdummy_e90_{index}" for index in range(1, 9)]
+              + [f"xdummy_d180_{index}" for index in range(1, 10)]
+              + ["xdummy_e270_1", "xdummy_div_d0", "xdummy_div_d180", "xdummy_div_e270"])
+
+
 def startup_lines(demux, samplers, vdd, phase=0):
     """Initial conditions for the transient operating point of a deck with rx_demux.
 
-    With every clock low at DC a closed divider latch has only a mid-rail solution, and a
+    With every clock low at DC every closed latch floats: a divider's has only a mid-rail
+    solution, each flop's and dummy pin's slave node sits where leakage puts it, and a
     sampler's NAND SR latch, with both inputs high, sits at its metastable point. An .ic
-    on each divider's store and on each SR latch's qb gives the operating point one
-    solution, and the transient lets them go at its first step. demux is the rx_demux
-    instance path, samplers the rx_sampler paths, and phase picks the dividers' state.
-    Only nodes inside the cells are held, because a port has no name inside its instance,
-    and the levels are numbers, because ngspice rejects a parameter in an .ic on a node
-    inside a subcircuit.
+    on each divider's store, each slave node and each SR latch's qb gives the operating
+    point one solution, and the transient lets them go at its first step. demux is the
+    rx_demux instance path, samplers the rx_sampler paths, and phase picks the dividers'
+    state. Only nodes inside the cells are held, because a port has no name inside its
+    instance, and the levels are numbers, because ngspice rejects a parameter in an .ic on
+    a node inside a subcircuit.
+
+    noopiter starts the operating point at gmin stepping. A first plain Newton solve
+    from zero left the deck at NaN in one divider phase at tt, and every later method
+    then failed from there.
     """
     if not vdd > 0:
         raise ValueError("vdd must be positive")
     if not samplers:
         raise ValueError("no sampler instance given")
     levels = [(f"{demux}.{node}", share * vdd) for node, share in divider_levels(phase)]
+    # flops hold a low slave node and an idle flop's pin a high one
+    levels += [(f"{demux}.{flop['name']}.s", 0.0) for flop in transfers()]
+    levels += [(f"{demux}.{pin}.s", vdd) for pin in DUMMY_PINS]
     levels += [(f"{sampler}.qb", vdd) for sampler in samplers]
-    return [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels)]
+    return [".option noopiter",
+            ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels)]
 
 
 # DEMUX BENCH
