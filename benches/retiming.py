@@ -289,6 +289,22 @@ def moving_run(header, netlist, workdir, inputs, common, start, events, stop, ph
     return columns
 
 
+def capture_alignment(time, e90, quarter, vdd):
+    """E90 rising edges before each rising edge of the capture clock, modulo four.
+
+    The same for every capture edge of a run; runs whose dividers start in different
+    phases must give different values.
+    """
+    edges = retiming.crossings(time, e90, vdd / 2, +1)
+    captures = retiming.crossings(time, quarter, vdd / 2, +1)
+    if len(captures) < 2:
+        raise retiming.WaveformError("the capture clock has fewer than two rising edges")
+    counts = {sum(edge < capture for edge in edges) % 4 for capture in captures}
+    if len(counts) != 1:
+        raise retiming.WaveformError("the capture clock slips against E90 within the run")
+    return counts.pop()
+
+
 def worst_over_phases(results):
     """Worst setup and hold slack over every transfer of every phase, with where each is."""
     if not results or any(not rows for _, rows in results.values()):
@@ -351,6 +367,11 @@ def main():
             for row in rows:
                 handle.write(f"{phase},{row['name']},{row['launch']},{row['capture']},"
                              f"{row['setup_slack'] * 1e12:.2f},{row['hold_slack'] * 1e12:.2f}\n")
+    alignments = {phase: capture_alignment(columns["time"], columns["ck_e90"],
+                                           columns[retiming.vector_name("quarter")], vdd)
+                  for phase, columns in runs.items()}
+    for phase, alignment in alignments.items():
+        print(f"capture_alignment_phase{phase} = {alignment}")
     worst = worst_over_phases(results)
     for kind, (_, phase, row) in worst.items():
         print(f"worst {kind.replace('_', ' ')}: {row['name']} ({row['launch']} -> {row['capture']}) "
@@ -401,6 +422,8 @@ def main():
     print(f"hold_slack_ps = {worst['hold_slack'][0] * 1e12:.2f}")
 
     failures = []
+    if len(set(alignments.values())) != len(alignments):
+        failures.append("the divider phases do not reach every capture alignment against E90")
     if order_errors:
         failures.append(f"{order_errors} bits leave rx_demux out of order")
     if errors:

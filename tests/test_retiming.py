@@ -542,6 +542,22 @@ class MovingBenchTest(unittest.TestCase):
         self.assertAlmostEqual(skews["d0_d180"] * 1e12, 0.5, delta=1e-6)
         self.assertAlmostEqual(skews["e90_d0"] * 1e12, -1.25, delta=1e-6)
 
+    def test_capture_alignment(self):
+        e90 = [31e-12 + 125e-12 * k for k in range(12)]
+        clock = [edge for rise in e90 for edge in (rise, rise + 62.5e-12)]
+        time, e90_wave = square(clock, 1600e-12)
+        for offset, expected in ((1, 2), (3, 0)):
+            # capture clock rises 60 ps after E90 edge offset, offset + 4 and so on
+            rises = [e90[k] + 60e-12 for k in range(offset, 12, 4)]
+            _, quarter = square([edge for rise in rises for edge in (rise, rise + 250e-12)], 1600e-12)
+            self.assertEqual(bench.capture_alignment(time, e90_wave, quarter, 0.7), expected)
+        rises = [e90[1] + 60e-12, e90[4] + 60e-12, e90[9] + 60e-12]
+        _, slipping = square([edge for rise in rises for edge in (rise, rise + 150e-12)], 1600e-12)
+        with self.assertRaises(retiming.WaveformError):
+            bench.capture_alignment(time, e90_wave, slipping, 0.7)
+        with self.assertRaises(retiming.WaveformError):
+            bench.capture_alignment(time, e90_wave, [0.0] * len(time), 0.7)
+
     def test_worst_over_phases_in_both_orders(self):
         def rows(setup, hold):
             return [{"name": "a", "setup_slack": 30e-12, "hold_slack": 30e-12},
