@@ -272,17 +272,32 @@ def decision_errors(time, clock, q, bits, clock_phase, vdd, delay=READ_DELAY, pe
 
 # RUN
 
-def moving_run(header, netlist, workdir, inputs, common, start, events, stop, phase):
-    """Moving-code run with the dividers started in one phase; its columns after SETTLE."""
+# Each divider phase as the divider state held at the start and the delay of the code and
+# data in periods. The first E90 pulse from the operating point is a runt at ss_hot (0.44 V
+# of 0.665 V), which discharges a high slave node of the half-rate divider through its
+# clk-gated device but cannot charge a low one, so a start with that node high lands in
+# the phase of another. Only the two starts with it low are held, and the code and data of
+# the other two runs come one period later, which moves the capture edges one E90 edge
+# against them.
+DIVIDER_RUNS = {0: (0, 0), 1: (2, 0), 2: (0, 1), 3: (2, 1)}
+
+
+def moving_run(header, netlist, workdir, patterns, phases, common, phase):
+    """Moving-code run in one divider phase; its columns after SETTLE on the code's time."""
+    state, periods = DIVIDER_RUNS[phase]
+    delay = periods * PERIOD
+    start, events = code_schedule(first=FIRST_CHANGE + delay)
+    inputs = {name: input_pwl(patterns[name], phases[name] + delay) for name in PHASES}
     vectors = transfer_vectors()
     deck = deck_text(header, netlist, f"* retiming bench, code steps across the retiming window, "
-                     f"divider phase {phase}", inputs, common, start, events, stop, vectors,
-                     phase=phase)
+                     f"divider phase {phase}", inputs, common, start, events,
+                     events[-1][0] + TAIL, vectors, phase=state)
     folder = workdir / f"moving_{phase}"
     spice.run(deck, folder, "moving")
     columns = retiming.read_table(folder / "waves.txt", vectors)
-    first = next(index for index, instant in enumerate(columns["time"]) if instant >= SETTLE)
+    first = next(index for index, instant in enumerate(columns["time"]) if instant >= SETTLE + delay)
     columns = {name: wave[first:] for name, wave in columns.items()}
+    columns["time"] = [instant - delay for instant in columns["time"]]
     # the logic's pins sit at the far end of the 50 um routes
     for name in list(retiming.capture_taps()) + ["clk_beat"]:
         columns[f"{name}_far"] = columns[name]
@@ -350,12 +365,11 @@ def main():
     print(f"input_common_v = {common:.4f}")
 
     # MOVING CODE IN EVERY DIVIDER PHASE, AND THE FLOP AT THE CORNER
-    inputs = {phase: input_pwl(patterns[phase], phases[phase]) for phase in PHASES}
     divider_phases = range(retiming.DIVIDER_PHASES)
     with ThreadPoolExecutor(max_workers=2) as pool:
         flop_job = pool.submit(retiming.characterise, header, workdir / "dff")
-        jobs = {phase: pool.submit(moving_run, header, netlist, workdir, inputs, f"{common:.5f}",
-                                   start, events, stop, phase) for phase in divider_phases}
+        jobs = {phase: pool.submit(moving_run, header, netlist, workdir, patterns, phases,
+                                   f"{common:.5f}", phase) for phase in divider_phases}
         flop = flop_job.result()
         runs = {phase: job.result() for phase, job in jobs.items()}
 

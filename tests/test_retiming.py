@@ -542,6 +542,17 @@ class MovingBenchTest(unittest.TestCase):
         self.assertAlmostEqual(skews["d0_d180"] * 1e12, 0.5, delta=1e-6)
         self.assertAlmostEqual(skews["e90_d0"] * 1e12, -1.25, delta=1e-6)
 
+    def test_divider_runs_hold_only_low_half_rate_starts(self):
+        runs = bench.DIVIDER_RUNS
+        self.assertEqual(sorted(runs), list(range(retiming.DIVIDER_PHASES)))
+        self.assertEqual(len(set(runs.values())), retiming.DIVIDER_PHASES)
+        for state, periods in runs.values():
+            self.assertEqual(state & 1, 0)
+            self.assertIn(periods, (0, 1))
+        # a one-period delay moves the capture edge by one E90 edge against the code
+        starts = {(state >> 1) * 2 - periods for state, periods in runs.values()}
+        self.assertEqual({start % 4 for start in starts}, {0, 1, 2, 3})
+
     def test_capture_alignment(self):
         e90 = [31e-12 + 125e-12 * k for k in range(12)]
         clock = [edge for rise in e90 for edge in (rise, rise + 62.5e-12)]
