@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -135,8 +136,13 @@ def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_st
     return "\n".join(lines) + "\n"
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retiming_nodes,
-             header, netlist, flight_ui, max_step=MAX_STEP, first_frame=0):
+             header, netlist, flight_ui, corner, max_step=MAX_STEP, first_frame=0):
     symbols, serial, payload, total_ui = symbols_for(idle_ui, frame_count, flush_ui,
                                                      flight_ui, first_frame)
     vectors = saved_vectors(retiming_nodes)
@@ -144,7 +150,6 @@ def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retimin
                       max_step=max_step)
     run_dir = Path(workdir) / name
     (run_dir / "lane.dat").unlink(missing_ok=True)
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     started = clock.monotonic()
     print(f"{name} run at {corner}: {total_ui} UI, started", file=sys.stderr, flush=True)
     spice.run(deck, run_dir, "lane")
@@ -152,18 +157,22 @@ def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retimin
           file=sys.stderr, flush=True)
     time, table = waves.read_table(run_dir / "lane.dat", vectors)
     return {"time": time, "wave": table, "symbols": symbols, "serial": serial,
-            "payload": payload, "idle_ui": idle_ui, "frames": frame_count}
+            "payload": payload, "idle_ui": idle_ui, "frames": frame_count,
+            "total_ui": total_ui}
 
 
-def simulate_parts(workdir, code, trims, retiming_nodes, header, netlist, flight_ui,
+def simulate_parts(workdir, code, trims, retiming_nodes, header, netlist, flight_ui, corner,
                    max_step=MAX_STEP, parts=LANE_PARTS):
-    """The lane's parts side by side, one ngspice process each."""
+    """The lane's parts side by side, one ngspice process each, with the CPU-seconds
+    that they took together."""
+    before = children_cpu_s()
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         futures = [pool.submit(simulate, workdir, f"lane{index}", code, trims, IDLE_UI, count,
                                FLUSH_UI, retiming_nodes, header, netlist, flight_ui,
-                               max_step, first)
+                               corner, max_step, first)
                    for index, (first, count) in enumerate(parts)]
-        return [future.result() for future in futures]
+        records = [future.result() for future in futures]
+    return records, children_cpu_s() - before
 
 
 def data_slots(record):
@@ -293,20 +302,24 @@ def retiming_vectors():
     return names
 
 
-def retiming_slack(record, setup, hold, vdd, table_path):
-    """Worst setup and hold slack over every transfer, with the table written out."""
+def retiming_windows(record, vdd, table_path):
+    """Worst time from the last data change to the capture edge, and from the capture
+    edge to the next data change, over every transfer, with the table written out.
+
+    Both are taken before any flop setup or hold, which the retiming bench owns.
+    """
     names = retiming_vectors()
     time = list(record["time"])
     rows = []
     for flop in retiming.transfers():
         data = list(record["wave"][names[(flop["name"], "data")]])
         clock = list(record["wave"][names[(flop["name"], "clock")]])
-        worst_setup, worst_hold = retiming.slacks(time, data, clock, vdd, setup, hold)
-        rows.append((flop["name"], flop["launch"], flop["capture"], worst_setup, worst_hold))
+        before, after = retiming.slacks(time, data, clock, vdd, 0.0, 0.0)
+        rows.append((flop["name"], flop["launch"], flop["capture"], before, after))
     with open(table_path, "w") as handle:
-        handle.write("flop,launch,capture,setup_slack_ps,hold_slack_ps\n")
-        for name, launch, capture, worst_setup, worst_hold in rows:
-            handle.write(f"{name},{launch},{capture},{worst_setup * 1e12:.2f},{worst_hold * 1e12:.2f}\n")
+        handle.write("flop,launch,capture,data_to_edge_ps,edge_to_data_ps\n")
+        for name, launch, capture, before, after in rows:
+            handle.write(f"{name},{launch},{capture},{before * 1e12:.2f},{after * 1e12:.2f}\n")
     return min(row[3] for row in rows), min(row[4] for row in rows)
 
 
@@ -336,6 +349,7 @@ def main():
         parser.error("the stand-ins have no model for the logic to train on: give --code")
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner))
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     if args.standin:
         netlist = "".join(f'.include "{path}"\n' for path in sorted(STANDIN.glob("rx_*.sp"))
@@ -388,7 +402,8 @@ def main():
     nodes = [] if args.standin else sorted(set(name[2:-1] for name in retiming_vectors().values()))
     # The stand-ins' XSPICE bridges switch in 10 ps and need the fine step
     max_step = TIME_STEP if args.standin else MAX_STEP
-    records = simulate_parts(workdir, code, trims, nodes, header, netlist, flight_ui, max_step)
+    records, spice_cpu = simulate_parts(workdir, code, trims, nodes, header, netlist, flight_ui, corner,
+                             max_step)
     vdd = float(os.environ["SIGNOFF_VDD"])
     errors = bits = edge_errors = 0
     worst_latency = -np.inf
@@ -431,20 +446,20 @@ def main():
 
     # RETIMING IN RX_DEMUX
     if args.standin:
-        print("retiming slack not measured: the stand-in demux has no transistor flops",
+        print("retiming windows not measured: the stand-in demux has no transistor flops",
               file=sys.stderr)
-        return
-    flop = retiming.characterise(header, workdir / "dff")
-    slacks = [retiming_slack(record, flop["setup"], flop["hold"], vdd,
-                             workdir / f"retiming{index}.csv")
-              for index, record in enumerate(records)]
-    worst_setup = min(setup for setup, _ in slacks)
-    worst_hold = min(hold for _, hold in slacks)
-    print(f"dff_setup_ps = {flop['setup'] * 1e12:.2f}")
-    print(f"dff_hold_ps = {flop['hold'] * 1e12:.2f}")
-    print(f"retiming_setup_slack_ps = {worst_setup * 1e12:.2f}")
-    print(f"retiming_hold_slack_ps = {worst_hold * 1e12:.2f}")
-    print(f"retiming_slack_ps = {min(worst_setup, worst_hold) * 1e12:.2f}")
+    else:
+        windows = [retiming_windows(record, vdd, workdir / f"retiming{index}.csv")
+                   for index, record in enumerate(records)]
+        print(f"retiming_data_to_edge_ps = {min(before for before, _ in windows) * 1e12:.2f}")
+        print(f"retiming_edge_to_data_ps = {min(after for _, after in windows) * 1e12:.2f}")
+
+    # COST
+    spice_ui = sum(record["total_ui"] for record in records)
+    print(f"lane_spice_ui = {spice_ui}")
+    print(f"lane_spice_cpu_s = {spice_cpu:.0f}")
+    print(f"lane_cpu_s_per_ui = {spice_cpu / spice_ui:.2f}")
+    print(f"cpu_s = {children_cpu_s():.0f}")
 
 
 if __name__ == "__main__":

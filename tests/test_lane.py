@@ -1,4 +1,6 @@
+import tempfile
 import unittest
+from pathlib import Path
 
 import numpy as np
 
@@ -75,9 +77,6 @@ class LaneCompare(unittest.TestCase):
         self.assertGreaterEqual(errors, 1)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class LaneLatencyAndSkew(unittest.TestCase):
     def latency_record(self, late_index):
@@ -120,16 +119,15 @@ class LaneParts(unittest.TestCase):
         self.assertEqual(payload[:140], whole_payload[:140])
         self.assertEqual(total, 40 + 14 * 12 + 32 + 23)
 
-    def test_flight_ends_where_the_response_settles(self):
+    def test_flight_ends_at_the_peak_of_the_response(self):
         ui = framing.UI
         time = np.arange(-100e-12, 4e-9, 1e-12)
-        for peak_at in (1.2e-9, 0.6e-9):
-            # a peak of 1 with a tail falling by e every 40 ps after it
+        for peak_at, expected in ((1.19e-9, 20), (0.6e-9, 10)):
+            # a peak of 1 with a tail falling by e every 400 ps after it
             response = np.where(time < peak_at, np.exp((time - peak_at) / 20e-12),
-                                np.exp(-(time - peak_at) / 40e-12))
-            expected = peak_at + 40e-12 * np.log(1 / 0.05)
-            self.assertEqual(timeline.flight_from_response(time, response),
-                             int(np.ceil(expected / ui)))
+                                np.exp(-(time - peak_at) / 400e-12))
+            self.assertEqual(timeline.flight_from_response(time, response), expected)
+            self.assertEqual(expected, int(np.ceil(peak_at / ui)))
 
     def test_flight_refuses_garbled_or_unsettled_records(self):
         time = np.arange(0, 1e-9, 1e-12)
@@ -170,3 +168,62 @@ class ModelAgreement(unittest.TestCase):
         for value in (0.0, -0.01, float("nan")):
             with self.assertRaises(ValueError):
                 lane.error_pct(0.2, value)
+
+
+class RetimingWindows(unittest.TestCase):
+    """Every demux transfer on one 2 GHz clock whose data changes 60 ps ahead of each
+    rising edge, but for one transfer changing 20 ps ahead and another 30 ps behind."""
+
+    EDGE = 100e-12
+    PERIOD = 500e-12
+
+    def record(self, early, late):
+        time = np.arange(0, 3e-9, 1e-12)
+        clock = np.where(((time - self.EDGE) % self.PERIOD) < self.PERIOD / 2, VDD, 0.0)
+
+        def data(offset):
+            return np.where(np.floor((time - self.EDGE - offset) / self.PERIOD) % 2, VDD, 0.0)
+
+        wave = {}
+        for (_, role), vector in lane.retiming_vectors().items():
+            if role == "clock":
+                wave[vector] = clock
+            elif vector not in wave:
+                wave[vector] = data(-60e-12)
+        wave[early] = data(-20e-12)
+        wave[late] = data(30e-12)
+        return {"time": time, "wave": wave}
+
+    def data_vectors(self):
+        names = lane.retiming_vectors()
+        flops = lane.retiming.transfers()
+        return names[(flops[0]["name"], "data")], names[(flops[-1]["name"], "data")]
+
+    def test_worst_windows_in_either_order(self):
+        first, last = self.data_vectors()
+        with tempfile.TemporaryDirectory() as folder:
+            for early, late in ((first, last), (last, first)):
+                table = Path(folder) / "retiming.csv"
+                before, after = lane.retiming_windows(self.record(early, late), VDD, table)
+                self.assertAlmostEqual(before, 20e-12, delta=2e-12)
+                self.assertAlmostEqual(after, 30e-12, delta=2e-12)
+                rows = table.read_text().splitlines()
+                self.assertEqual(rows[0], "flop,launch,capture,data_to_edge_ps,edge_to_data_ps")
+                self.assertEqual(len(rows) - 1, len(lane.retiming.transfers()))
+
+    def test_missing_or_garbled_wave_fails(self):
+        first, last = self.data_vectors()
+        with tempfile.TemporaryDirectory() as folder:
+            table = Path(folder) / "retiming.csv"
+            record = self.record(first, last)
+            del record["wave"][first]
+            with self.assertRaises(KeyError):
+                lane.retiming_windows(record, VDD, table)
+            record = self.record(first, last)
+            record["wave"][last] = np.full(record["time"].size, np.nan)
+            with self.assertRaises(ValueError):
+                lane.retiming_windows(record, VDD, table)
+
+
+if __name__ == "__main__":
+    unittest.main()

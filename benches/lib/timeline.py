@@ -1,7 +1,7 @@
 """The lane's timeline, shared by the transistor lane and the model of it.
 
 Both send the same symbols: electrical idle, then framed PRBS7 running on through the
-flush and the channel's flight, in the runs that the lane makes side by side.
+channel's flight and the flush, in the runs that the lane makes side by side.
 """
 
 import math
@@ -16,15 +16,19 @@ UI = framing.UI
 CHANNEL = spice.ROOT / "benches" / "parts" / "channel_rlgc.sp"
 
 # Timeline in UI
-IDLE_UI = 40
-FLUSH_UI = 32
+# The idle only keeps the driver's first edge after the operating point, so that the
+# coupling capacitors start with no differential charge. The receiver settles behind it
+# while the first frame is in flight: at tt and ss_hot its clocks had full swing by 8 UI
+# and clk_beat a steady period by 15 UI, and the first bit reaches the pads at 23 UI.
+IDLE_UI = 4
+# The last compared bit reached the logic's pins in its beat at most 37 UI after it left
+# the driver (ss_hot, the wait for the beat included). The flight of 20 UI and this flush
+# leave 3 UI of margin.
+FLUSH_UI = 20
 # The lane runs as two runs side by side, each with its own idle and flush, and the
 # second carries on the PRBS7 where the first stops: (first frame, frame count).
 LANE_PARTS = ((0, 14), (14, 14))
 LANE_FRAMES = sum(count for _, count in LANE_PARTS)
-# The flush counts from the last frame's arrival: the channel's pulse response at the
-# pads must have fallen under this share of its peak.
-FLIGHT_SETTLED = 0.05
 # The flight deck launches its pulse after this much idle
 FLIGHT_LAUNCH_UI = 20
 
@@ -53,12 +57,12 @@ def lane_parts(flight_ui, parts=LANE_PARTS, idle_ui=IDLE_UI, flush_ui=FLUSH_UI):
     return runs
 
 
-def channel_flight_ui(header, netlist, workdir, settled=FLIGHT_SETTLED):
-    """UI from a pulse launched at the driver until the pads have settled after it.
+def channel_flight_ui(header, netlist, workdir):
+    """UI from a pulse launched at the driver to its peak at the pads.
 
     A one-UI pulse after idle goes through the driver, the coupling capacitors, the
-    channel and rx_term; the flight ends where the differential at the pads last
-    exceeds settled times its peak.
+    channel and rx_term. The PRBS7 runs on behind the last compared bit, so the run
+    needs that bit's main cursor at the pads and no settled tail.
     """
     start = FLIGHT_LAUNCH_UI * UI
     rise = DRIVER_EDGE / 0.6
@@ -78,11 +82,11 @@ def channel_flight_ui(header, netlist, workdir, settled=FLIGHT_SETTLED):
     folder = Path(workdir) / "flight"
     spice.run("\n".join(lines) + "\n", folder, "flight")
     table = np.loadtxt(folder / "flight.dat")
-    return flight_from_response(table[:, 0] - start, table[:, 1], settled)
+    return flight_from_response(table[:, 0] - start, table[:, 1])
 
 
-def flight_from_response(time, response, settled=FLIGHT_SETTLED):
-    """Whole UI until a pulse response last exceeds settled times its peak."""
+def flight_from_response(time, response):
+    """Whole UI from the launch to the peak of a pulse response."""
     time = np.asarray(time, dtype=float)
     response = np.asarray(response, dtype=float)
     if time.size != response.size or time.size < 2 or not np.all(np.isfinite(response)):
@@ -91,7 +95,4 @@ def flight_from_response(time, response, settled=FLIGHT_SETTLED):
     peak = response.max()
     if peak <= 0 or np.argmax(response) == response.size - 1:
         raise ValueError("the pulse response has no peak inside the record")
-    above = np.nonzero(np.abs(response) > settled * peak)[0]
-    if above[-1] == response.size - 1:
-        raise ValueError("the pulse response has not settled inside the record")
-    return math.ceil(time[above[-1]] / UI)
+    return math.ceil(time[np.argmax(response)] / UI)
