@@ -115,7 +115,13 @@ def saved_vectors(retiming_nodes):
     return list(dict.fromkeys(vectors))
 
 
-def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_step=MAX_STEP):
+def startup_lines():
+    """Dividers and sampler latches held for the operating point, released at the first step."""
+    return retiming.startup_lines("xlane.xdemux", [f"xlane.xsampler_{name}" for name in NAMES])
+
+
+def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_step=MAX_STEP,
+               startup=()):
     parents = spice.parent_text()
     lines = ["* rx lane, framed PRBS7 through the channel", header.rstrip(),
              spice.wire_params().rstrip(), netlist.rstrip(), parents.rstrip(),
@@ -126,7 +132,7 @@ def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_st
              # search deck at tt (87 UI) in 335 s against 437 s.
              ".option num_threads=1 method=gear rshunt=1e9 klu"]
     lines += driver_lines(symbols) + clock_lines() + control_lines(code, trims)
-    lines += lane_instance() + logic_lines()
+    lines += lane_instance() + logic_lines() + list(startup)
     lines += [f".tran {TIME_STEP:.3e} {stop_time:.4e} 0 {max_step:.3e}",
               ".save " + " ".join(vectors),
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
@@ -142,12 +148,12 @@ def children_cpu_s():
 
 
 def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retiming_nodes,
-             header, netlist, flight_ui, corner, max_step=MAX_STEP, first_frame=0):
+             header, netlist, flight_ui, corner, max_step=MAX_STEP, first_frame=0, startup=()):
     symbols, serial, payload, total_ui = symbols_for(idle_ui, frame_count, flush_ui,
                                                      flight_ui, first_frame)
     vectors = saved_vectors(retiming_nodes)
     deck = build_deck(header, netlist, code, trims, symbols, total_ui * UI, vectors,
-                      max_step=max_step)
+                      max_step=max_step, startup=startup)
     run_dir = Path(workdir) / name
     (run_dir / "lane.dat").unlink(missing_ok=True)
     started = clock.monotonic()
@@ -162,14 +168,14 @@ def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retimin
 
 
 def simulate_parts(workdir, code, trims, retiming_nodes, header, netlist, flight_ui, corner,
-                   max_step=MAX_STEP, parts=LANE_PARTS):
+                   max_step=MAX_STEP, parts=LANE_PARTS, startup=()):
     """The lane's parts side by side, one ngspice process each, with the CPU-seconds
     that they took together."""
     before = children_cpu_s()
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         futures = [pool.submit(simulate, workdir, f"lane{index}", code, trims, IDLE_UI, count,
                                FLUSH_UI, retiming_nodes, header, netlist, flight_ui,
-                               corner, max_step, first)
+                               corner, max_step, first, startup)
                    for index, (first, count) in enumerate(parts)]
         records = [future.result() for future in futures]
     return records, children_cpu_s() - before
@@ -402,8 +408,10 @@ def main():
     nodes = [] if args.standin else sorted(set(name[2:-1] for name in retiming_vectors().values()))
     # The stand-ins' XSPICE bridges switch in 10 ps and need the fine step
     max_step = TIME_STEP if args.standin else MAX_STEP
-    records, spice_cpu = simulate_parts(workdir, code, trims, nodes, header, netlist, flight_ui, corner,
-                             max_step)
+    # The stand-ins' demux and samplers have no divider or latch nodes to hold
+    startup = () if args.standin else startup_lines()
+    records, spice_cpu = simulate_parts(workdir, code, trims, nodes, header, netlist, flight_ui,
+                                        corner, max_step, startup=startup)
     vdd = float(os.environ["SIGNOFF_VDD"])
     errors = bits = edge_errors = 0
     worst_latency = -np.inf

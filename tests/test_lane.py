@@ -225,5 +225,27 @@ class RetimingWindows(unittest.TestCase):
                 lane.retiming_windows(record, VDD, table)
 
 
+class LaneDeck(unittest.TestCase):
+    def test_dividers_and_latches_held_for_the_operating_point_only(self):
+        symbols = [0] * 4 + [1, -1] * 10
+        deck = lane.build_deck("* header", "* netlist", 24, {name: 32 for name in lane.NAMES},
+                               symbols, 24 * framing.UI, ["v(pad_p)"],
+                               startup=lane.startup_lines()).splitlines()
+        held = [index for index, line in enumerate(deck) if line.startswith(".ic ")]
+        run = [index for index, line in enumerate(deck) if line.startswith(".tran ")]
+        self.assertEqual(len(held), 1)
+        self.assertEqual(len(run), 1)
+        self.assertLess(held[0], run[0])
+        self.assertNotIn("uic", deck[run[0]])
+        for node in ["xlane.xdemux.xdiv_half.s", "xlane.xdemux.xdiv_quarter.s"] + \
+                [f"xlane.xsampler_{name}.q" for name in lane.NAMES]:
+            self.assertIn(f"v({node})=", deck[held[0]])
+
+    def test_no_hold_without_start_up_lines(self):
+        deck = lane.build_deck("* header", "* netlist", 24, {name: 32 for name in lane.NAMES},
+                               [0] * 4 + [1, -1] * 10, 24 * framing.UI, ["v(pad_p)"])
+        self.assertFalse(any(line.startswith(".ic ") for line in deck.splitlines()))
+
+
 if __name__ == "__main__":
     unittest.main()
