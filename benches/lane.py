@@ -115,76 +115,11 @@ def saved_vectors(retiming_nodes):
     return list(dict.fromkeys(vectors))
 
 
-def subcircuits(folder=spice.CIRCUITS):
-    """Ports and instances of every subcircuit in the folder: name to (ports, {instance:
-    (cell, nets)})."""
-    cells = {}
-    for path in sorted(Path(folder).glob("*.sp")):
-        lines = []
-        for line in path.read_text().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        current = None
-        for line in lines:
-            fields = line.split("$")[0].split()
-            if not fields:
-                continue
-            if fields[0].lower() == ".subckt":
-                current = fields[1].lower()
-                cells[current] = ([field.lower() for field in fields[2:] if "=" not in field], {})
-            elif fields[0].lower() == ".ends":
-                current = None
-            elif current and fields[0][0] in "xX":
-                nets = [field.lower() for field in fields[1:] if "=" not in field]
-                cells[current][1][fields[0].lower()] = (nets[-1], nets[:-1])
-    return cells
-
-
-def resolved_node(path, top="rx_lane", top_instance="xlane", cells=None):
-    """The name ngspice gives a hierarchical node: a subcircuit port takes the name of
-    the net it is connected to, level by level upward."""
-    cells = cells if cells is not None else subcircuits()
-    instances = path.lower().split(".")
-    if instances[0] != top_instance or len(instances) < 2:
-        raise ValueError(f"{path} is not a node under {top_instance}")
-    chain = [top]
-    for name in instances[1:-1]:
-        if name not in cells[chain[-1]][1]:
-            raise ValueError(f"{path}: {chain[-1]} has no instance {name}")
-        chain.append(cells[chain[-1]][1][name][0])
-    node = instances[-1]
-    depth = len(chain) - 1
-    while depth > 0:
-        ports = cells[chain[depth]][0]
-        if node not in ports:
-            break
-        _, nets = cells[chain[depth - 1]][1][instances[depth]]
-        if len(nets) != len(ports):
-            raise ValueError(f"{instances[depth]} connects {len(nets)} nets to {len(ports)} ports")
-        node = nets[ports.index(node)]
-        depth -= 1
-    return ".".join(instances[:depth + 1] + [node])
-
-
-def startup_lines():
-    """Dividers and sampler latches held for the operating point, released at the first step.
-
-    ngspice ignores an .ic on a subcircuit's port name, and after such a node it fails to
-    parse a parameter level, so every node is renamed to the net that it is.
-    """
-    lines = retiming.startup_lines("xlane.xdemux", [f"xlane.xsampler_{name}" for name in NAMES])
-    cells = subcircuits()
-    held = []
-    for line in lines:
-        fields = line.split()
-        if fields[0] != ".ic":
-            raise ValueError(f"unexpected start-up line {line}")
-        for field in fields[1:]:
-            node, level = field[2:].split(")=")
-            held.append(f"v({resolved_node(node, cells=cells)})={level}")
-    return [".ic " + " ".join(held)]
+def startup_lines(header):
+    """Dividers, slave latches and sampler latches held for the operating point, released
+    at the first step."""
+    return retiming.startup_lines("xlane.xdemux", [f"xlane.xsampler_{name}" for name in NAMES],
+                                  retiming.corner_vdd(header))
 
 
 def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_step=MAX_STEP,
@@ -478,7 +413,7 @@ def main():
     # The stand-ins' XSPICE bridges switch in 10 ps and need the fine step
     max_step = TIME_STEP if args.standin else MAX_STEP
     # The stand-ins' demux and samplers have no divider or latch nodes to hold
-    startup = () if args.standin else startup_lines()
+    startup = () if args.standin else startup_lines(header)
     records, spice_cpu = simulate_parts(workdir, code, trims, nodes, header, netlist, flight_ui,
                                         corner, max_step, startup=startup)
     vdd = float(os.environ["SIGNOFF_VDD"])

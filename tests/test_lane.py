@@ -230,52 +230,22 @@ class LaneDeck(unittest.TestCase):
         symbols = [0] * 4 + [1, -1] * 10
         deck = lane.build_deck("* header", "* netlist", 24, {name: 32 for name in lane.NAMES},
                                symbols, 24 * framing.UI, ["v(pad_p)"],
-                               startup=lane.startup_lines()).splitlines()
+                               startup=lane.startup_lines(".param vdd=0.665\n")).splitlines()
         held = [index for index, line in enumerate(deck) if line.startswith(".ic ")]
         run = [index for index, line in enumerate(deck) if line.startswith(".tran ")]
         self.assertEqual(len(held), 1)
         self.assertEqual(len(run), 1)
         self.assertLess(held[0], run[0])
         self.assertNotIn("uic", deck[run[0]])
-        nodes = ["xlane.xdemux.xdiv_half.s", "xlane.xdemux.half", "xlane.xdemux.xdiv_quarter.s",
-                 "xlane.xdemux.quarter"]
-        nodes += [f"xlane.q_{name}" for name in lane.NAMES]
-        nodes += [f"xlane.xsampler_{name}.qb" for name in lane.NAMES]
-        for node in nodes:
-            self.assertIn(f"v({node})=", deck[held[0]])
-        self.assertEqual(deck[held[0]].count("v("), len(nodes))
+        self.assertIn("v(xlane.xdemux.xdiv_half.s)=", deck[held[0]])
+        self.assertIn("v(xlane.xdemux.xshift_d0_1.s)=0 ", deck[held[0]])
+        for name in lane.NAMES:
+            self.assertIn(f"v(xlane.xsampler_{name}.qb)=0.665", deck[held[0]])
 
     def test_no_hold_without_start_up_lines(self):
         deck = lane.build_deck("* header", "* netlist", 24, {name: 32 for name in lane.NAMES},
                                [0] * 4 + [1, -1] * 10, 24 * framing.UI, ["v(pad_p)"])
         self.assertFalse(any(line.startswith(".ic ") for line in deck.splitlines()))
-
-
-class NodeNames(unittest.TestCase):
-    CELLS = {"top": (["a", "b"], {"xmid": ("mid", ["a", "n1", "b"])}),
-             "mid": (["p", "q", "r"], {"xleaf": ("leaf", ["q", "inner", "r"])}),
-             "leaf": (["d", "e", "f"], {})}
-
-    def test_ports_take_the_name_of_their_net(self):
-        cases = {"xtop.xmid.xleaf.d": "xtop.n1", "xtop.xmid.xleaf.e": "xtop.xmid.inner",
-                 "xtop.xmid.xleaf.f": "xtop.b", "xtop.xmid.xleaf.s": "xtop.xmid.xleaf.s",
-                 "xtop.xmid.p": "xtop.a"}
-        for path, expected in cases.items():
-            self.assertEqual(lane.resolved_node(path, "top", "xtop", self.CELLS), expected)
-
-    def test_lane_ports_from_the_circuits(self):
-        self.assertEqual(lane.resolved_node("xlane.xdemux.xdiv_half.q"), "xlane.xdemux.half")
-        self.assertEqual(lane.resolved_node("xlane.xsampler_e270.q"), "xlane.q_e270")
-        self.assertEqual(lane.resolved_node("xlane.xsampler_e270.qb"), "xlane.xsampler_e270.qb")
-
-    def test_unknown_instance_or_top_fails(self):
-        with self.assertRaises(ValueError):
-            lane.resolved_node("xtop.xnone.d", "top", "xtop", self.CELLS)
-        with self.assertRaises(ValueError):
-            lane.resolved_node("xother.xmid.p", "top", "xtop", self.CELLS)
-        broken = dict(self.CELLS, top=(["a", "b"], {"xmid": ("mid", ["a", "n1"])}))
-        with self.assertRaises(ValueError):
-            lane.resolved_node("xtop.xmid.q", "top", "xtop", broken)
 
 
 if __name__ == "__main__":
