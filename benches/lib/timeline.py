@@ -16,11 +16,12 @@ UI = framing.UI
 CHANNEL = spice.ROOT / "benches" / "parts" / "channel_rlgc.sp"
 
 # Timeline in UI
-# The idle only keeps the driver's first edge after the operating point, so that the
-# coupling capacitors start with no differential charge. The receiver settles behind it
-# while the first frame is in flight: at tt and ss_hot its clocks had full swing by 8 UI
-# and clk_beat a steady period by 15 UI, and the first bit reaches the pads at 23 UI.
-IDLE_UI = 4
+# The idle only puts the driver's first edge after the operating point, so that the
+# coupling capacitors start with no differential charge. The receiver settles while the
+# first bit is in flight: with the dividers and latches held at the start, the clocks had
+# full swing by 6 UI and clk_beat its steady period from its first edge at 9 UI (ss_hot),
+# and the first bit reaches the pads at 20 UI.
+IDLE_UI = 1
 # The last compared bit reached the logic's pins in its beat at most 37 UI after it left
 # the driver (ss_hot, the wait for the beat included). The flight of 20 UI and this flush
 # leave 3 UI of margin.
