@@ -233,12 +233,17 @@ def error_pct(model_value, transistor_value):
     return abs(model_value - transistor_value) / transistor_value * 100
 
 
+def settled_start(record):
+    """Start of the window for the clock, sampling point and energy figures, two frames past
+    the idle. The idle is shorter than the clocks' start-up, whose first edges are skewed."""
+    return (record["idle_ui"] + 2 * framing.FRAME_BITS) * UI
+
+
 def clock_edges(record, name):
     time, table = record["time"], record["wave"]
     vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
     edges = waves.crossings(time, table[f"v(xlane.ck_{name})"], vdd / 2, rising=True)
-    start = record["idle_ui"] * UI
-    return edges[edges > start]
+    return edges[edges > settled_start(record)]
 
 
 def centre_offset(record):
@@ -426,7 +431,7 @@ def main():
         bits += part_bits
         edge_errors += part_edge_errors
         worst_latency = max(worst_latency, latency(record, data, launch, first, shift))
-        start = (IDLE_UI + 2 * framing.FRAME_BITS) * UI
+        start = settled_start(record)
         stop = record["time"][-1]
         charge += energy_per_bit(record["time"], record["wave"]["i(vslice)"], vdd, start,
                                  stop, 1 / UI) * (stop - start)

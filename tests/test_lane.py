@@ -108,6 +108,17 @@ class LaneLatencyAndSkew(unittest.TestCase):
                       "wave": {"v(xlane.ck_d0)": d0, "v(xlane.ck_d180)": d180}}
             self.assertAlmostEqual(lane.skew(record), offset, delta=0.5e-12)
 
+    def test_skew_leaves_out_the_clock_start_up(self):
+        time = np.arange(0, 4e-9, 0.25e-12)
+        period = 125e-12
+        d0 = np.where((time % period) < period / 2, 0.7, 0.0)
+        # 8 ps late over the first 20 UI, then 2 ps early
+        offset = np.where(time < 20 * framing.UI, 8e-12, -2e-12)
+        d180 = np.where(((time - period / 2 - offset) % period) < period / 2, 0.7, 0.0)
+        record = {"time": time, "idle_ui": 1,
+                  "wave": {"v(xlane.ck_d0)": d0, "v(xlane.ck_d180)": d180}}
+        self.assertAlmostEqual(lane.skew(record), -2e-12, delta=0.5e-12)
+
 
 class LaneParts(unittest.TestCase):
     def test_second_part_carries_on_the_sequence(self):
