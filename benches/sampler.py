@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -16,7 +17,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib import mismatch, spice  # noqa: E402
+from benches.lib import logic_loop, mismatch, spice  # noqa: E402
+from model.trim import code_of, index_of  # noqa: E402
 
 ROOT = spice.ROOT
 NAMES = ["d0", "e90", "d180", "e270"]
@@ -34,7 +36,7 @@ TIME_STEP = 1e-12
 MAX_STEP = 2e-12
 
 # Every device of the buffer and the four samplers gets a threshold shift drawn from a
-# normal law of 15 mV/sqrt(2)/sqrt(nfin) sigma (15 mV for a one-fin pair).
+# normal law of PAIR_SIGMA_ONE_FIN/sqrt(2)/sqrt(nfin) sigma.
 DEVICE_SIGMA_MV_ONE_FIN = mismatch.PAIR_SIGMA_ONE_FIN / math.sqrt(2) * 1e3
 
 # SEARCHES
@@ -42,10 +44,7 @@ DEVICE_SIGMA_MV_ONE_FIN = mismatch.PAIR_SIGMA_ONE_FIN / math.sqrt(2) * 1e3
 # (the buffer output, where the eye is measured) in mV, as the differential there less its
 # value at zero drive, so the buffer's own offset is part of every sampler's offset.
 MID_INDEX = 32
-# Index 31 is measured too, because the step at the sign change is not the nominal one: E270
-# and D180 are read at their first decision after the operating point, where at 125 C the
-# step is 2.2 mV against 0.4 mV at the second decision.
-MODEL_INDICES = (0, 31, MID_INDEX, 63)
+MODEL_INDICES = (0, MID_INDEX, 63)
 MID_WINDOW_MV = 24.0           # about 4 sigma of the raw offset
 MID_STEPS = 6
 # The other model points are bisected around the mid-scale threshold plus the nominal
@@ -89,25 +88,6 @@ FIGURE = re.compile(r"^figure (\w+) sampler=(\d+) value=([-+0-9.eE]+)\s*$")
 
 class MeasurementError(RuntimeError):
     pass
-
-
-# CODES
-
-def code_of(index):
-    """Trim code of the index-th step of the trim, from most negative to most positive.
-
-    Codes 0 to 31 carry sign 0 (threshold lowered by the magnitude) and codes 32 to 63
-    sign 1, so the threshold rises with the index.
-    """
-    if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < 64:
-        raise ValueError(f"trim index {index!r} is outside 0..63")
-    return 31 - index if index < 32 else index
-
-
-def index_of(code):
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 64:
-        raise ValueError(f"trim code {code!r} is outside 0..63")
-    return 31 - code if code < 32 else code
 
 
 # MEASUREMENTS
@@ -263,7 +243,7 @@ def sampler_lines(name, cell, in_p, in_n, code):
     lines = []
     for bit in range(6):
         level = (code >> bit) & 1
-        lines.append(f"Vtrim_{name}_{bit} trim_src_{name}_{bit} 0 {{{level}*vdd}}")
+        lines.append(f"Vtrim_{name}_{bit} trim_src_{name}_{bit} 0 PWL(0 {{{level}*vdd}} 1n {{{level}*vdd}})")
         lines.append(f"Rtrim_{name}_{bit} trim_src_{name}_{bit} trim_{name}_{bit} {CONTROL_OHMS}")
     trims = " ".join(f"trim_{name}_{bit}" for bit in range(5, -1, -1))
     lines.append(f"Xsampler_{name} {in_p} {in_n} ck_{name} {trims} q_{name} vdd 0 {cell}")
@@ -301,30 +281,37 @@ def edge_time(sampler, cycle):
     return CLOCK_DELAY + (sampler + 1) % 4 * PHASE + cycle * PERIOD
 
 
-# Order of the samplers inside one bisection run, one edge a sampler about 94 ps apart, so
-# that the input settles between them.
-ORDER = [(3, 0), (2, 0), (1, 1), (0, 2)]
-WAVE_POINTS = 4 * len(ORDER)
+# One continuous transient a trim code holds every bisection step, paused after each read
+# and resumed with the drive's next levels, so a run has one operating point. Codes are not
+# changed inside a run, because a trim capacitor's floating plate would keep the charge of
+# the moment of the change, where an operating point sets it as in the residual deck. The samplers
+# are read in turn three phases (94 ps) apart, so that the input settles between them, and
+# each sampler is read every third period.
+SEQUENCE = (3, 2, 1, 0)
+READ_SPACING = 3 * PHASE
+# Every sampler decides once before its first read, because a StrongARM read at its first
+# decision after the operating point decides differently from every later one.
+FIRST_READ_EDGE = CLOCK_DELAY + PERIOD
+WAVE_VALUES = 14
+RAMP = 10e-12
+
+Group = namedtuple("Group", "label codes steps window_mv centres setup result")
 
 
-def schedule():
-    """Decision edge of each sampler in a bisection run, and the drive's switch times."""
-    edges = {sampler: edge_time(sampler, cycle) for sampler, cycle in ORDER}
-    switches = [edges[sampler] + SWITCH_DELAY for sampler, _ in ORDER[:-1]]
-    stop = edges[ORDER[-1][0]] + READ_DELAY + 5e-12
-    return edges, switches, stop
+def read_edges(count):
+    """Clock edge at the source of each read in a run, with the sampler read there."""
+    edges = []
+    for read in range(count):
+        sampler = SEQUENCE[read % 4]
+        edge = FIRST_READ_EDGE + read * READ_SPACING
+        cycle = round((edge - edge_time(sampler, 0)) / PERIOD)
+        if abs(edge_time(sampler, cycle) - edge) > 1e-15:
+            raise MeasurementError(f"read {read} falls off sampler {NAMES[sampler]}'s clock")
+        edges.append((sampler, edge))
+    return edges
 
 
 # CONTROL SCRIPT
-
-def alter_code(name, variable, vdd):
-    """Lines that set the trim bits of one sampler from a control variable holding a code."""
-    lines = []
-    for bit in range(6):
-        lines += [f"let bit_level = (floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})) * {vdd}",
-                  f"alter vtrim_{name}_{bit} dc = bit_level"]
-    return lines
-
 
 def drive_lines(vdd, level):
     """Both driver sides at the centre tap plus and minus half of a differential level."""
@@ -341,54 +328,72 @@ def gain_lines(vdd):
             + ["op", f"let gain = (v(samp_p) - v(samp_n) - idle) / {probe}", "destroy all"])
 
 
-def bisection_lines(phase, steps, window_mv, vdd, code_variables, centres=None):
-    """Fixed-step bisection of every sampler's threshold, all four in one run a step,
-    each in a window around zero or around its own centre variable."""
-    edges, switches, stop = schedule()
-    lines = [f"* {phase.upper()}"]
-    for index in range(4):
-        if centres is None:
-            lines += [f"let low{index} = {-window_mv}", f"let high{index} = {window_mv}"]
-        else:
-            lines += [f"let low{index} = {centres[index]} - {window_mv}",
-                      f"let high{index} = {centres[index]} + {window_mv}"]
-    lines += ["let step = 0", f"while step < {steps}"]
-    order = [sampler for sampler, _ in ORDER]
-    for index in range(4):
-        lines.append(f"let middle{index} = (low{index} + high{index}) / 2")
-        lines.append(f"let drive{index} = middle{index} / 1000 / gain")
-    # Drive levels in sampler order
-    times = [0.0]
-    values = [order[0]]
-    for position, switch in enumerate(switches):
-        times += [switch, switch + 10e-12]
-        values += [order[position], order[position + 1]]
-    times.append(stop + 50e-12)
-    values.append(order[-1])
+def code_lines(name, code, vdd):
+    """Trim bits of one sampler at a code, from the run's operating point on."""
+    levels = [((code >> bit) & 1) * vdd for bit in range(6)]
+    return [f"alter @vtrim_{name}_{bit}[pwl] = [ 0 {level:.4f} 1n {level:.4f} ]" for bit, level in enumerate(levels)]
+
+
+def wave_lines(read, edges, common, stop):
+    """The drive from the segment after a read on: the level there, then the next three
+    segments' levels, each from its switch time. Segments past the run hold the last level."""
+    def level(position, sign):
+        sampler = edges[min(position, len(edges) - 1)][0]
+        return f"{common:.6f} {sign} drive{sampler} / 2"
+
+    lines = []
+    for wave, sign in (("wave", "+"), ("wave_n", "-")):
+        values = ["0", level(read + 1, sign)]
+        for position in range(read + 2, read + 5):
+            if position < len(edges):
+                switch = edges[position - 1][1] + SWITCH_DELAY
+            else:
+                switch = stop + (position - len(edges) + 1) * 1e-9
+            values += [f"{switch:.4e}", level(position - 1, sign), f"{switch + RAMP:.4e}", level(position, sign)]
+        lines += [f"let {wave}[{index}] = {value}" for index, value in enumerate(values)]
+    return lines + ["alter @vdrive_p[pwl] = wave", "alter @vdrive_n[pwl] = wave_n"]
+
+
+def group_start(group, index):
+    lines = list(group.setup[index]) if group.setup else []
+    centre = group.centres[index] if group.centres else None
+    if centre is None:
+        lines += [f"let low{index} = {-group.window_mv}", f"let high{index} = {group.window_mv}"]
+    else:
+        lines += [f"let low{index} = {centre} - {group.window_mv}", f"let high{index} = {centre} + {group.window_mv}"]
+    return lines + [f"let middle{index} = (low{index} + high{index}) / 2",
+                    f"let drive{index} = middle{index} / 1000 / gain"]
+
+
+def run_lines(group, vdd):
+    """One transient at the group's trim codes that bisects every sampler's threshold in a
+    window around zero or around a centre variable, and may store the results."""
+    edges = read_edges(4 * group.steps)
+    stop = edges[-1][1] + READ_DELAY + 2e-12
     common = vdd * 9.8 / 11.8
-    for point, (time, sampler) in enumerate(zip(times, values)):
-        lines.append(f"let wave[{2 * point}] = {time:.4e}")
-        lines.append(f"let wave[{2 * point + 1}] = {common:.6f} + drive{sampler} / 2")
-        lines.append(f"let wave_n[{2 * point}] = {time:.4e}")
-        lines.append(f"let wave_n[{2 * point + 1}] = {common:.6f} - drive{sampler} / 2")
-    lines += ["alter @vdrive_p[pwl] = wave", "alter @vdrive_n[pwl] = wave_n"]
+    lines = []
     for index, name in enumerate(NAMES):
-        lines += alter_code(name, code_variables[index], vdd)
-    lines.append(f"tran {TIME_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}")
-    for index, name in enumerate(NAMES):
-        at = edges[index] + READ_DELAY
-        lines += [f"meas tran q{index} find v(q_{name}) at={at:.4e}",
-                  f"let code_now = {code_variables[index]}",
-                  f"echo trial phase={phase} sampler={index} code=$&code_now level_mv=$&middle{index} q=$&q{index}",
-                  f"if q{index} > {vdd / 2}",
-                  f"let high{index} = middle{index}",
-                  "else",
-                  f"let low{index} = middle{index}",
-                  "end"]
-    lines += ["destroy all", "let step = step + 1", "end"]
-    for index in range(4):
-        lines.append(f"let result{index} = (low{index} + high{index}) / 2")
-    return lines
+        lines += code_lines(name, group.codes[index], vdd)
+        lines += group_start(group, index)
+    lines += wave_lines(-1, edges, common, stop)
+    lines += [f"stop when time > {edges[0][1] + READ_DELAY:.4e}",
+              f"tran {TIME_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}"]
+    for read, (index, edge) in enumerate(edges):
+        name = NAMES[index]
+        lines += [f"meas tran q{index} find v(q_{name}) at={edge + READ_DELAY:.4e}",
+                  f"echo trial phase={group.label} sampler={index} code={group.codes[index]} "
+                  f"level_mv=$&middle{index} q=$&q{index}",
+                  f"if q{index} > {vdd / 2}", f"let high{index} = middle{index}",
+                  "else", f"let low{index} = middle{index}", "end"]
+        if read + 4 < len(edges):
+            lines += [f"let middle{index} = (low{index} + high{index}) / 2",
+                      f"let drive{index} = middle{index} / 1000 / gain"]
+        elif group.result:
+            lines.append(f"let {group.result}{index} = (low{index} + high{index}) / 2")
+        if read + 1 < len(edges):
+            lines += wave_lines(read, edges, common, stop)
+            lines += ["delete all", f"stop when time > {edges[read + 1][1] + READ_DELAY:.4e}", "resume"]
+    return lines + ["delete all", "destroy all"]
 
 
 def declared(lines):
@@ -402,8 +407,8 @@ def declared(lines):
         match = re.match(r"^let (\w+)(\[\d+\])? = ", line)
         if match and match.group(1) not in names:
             names.append(match.group(1))
-    made = [f"let {name} = vector({WAVE_POINTS})" if name in ("wave", "wave_n") else f"let {name} = 0"
-            for name in names]
+    sizes = {"wave": WAVE_VALUES, "wave_n": WAVE_VALUES, "input": 6, "held": 4}
+    made = [f"let {name} = vector({sizes[name]})" if name in sizes else f"let {name} = 0" for name in names]
     start = lines.index("set noaskquit") + 1
     return lines[:start] + made + lines[start:]
 
@@ -418,21 +423,15 @@ def model_control(vdd, trim_temp, nominal):
     lines += gain_lines(vdd)
     lines += ["echo figure gain_trim sampler=0 value=$&gain",
               "echo figure idle_trim_v sampler=0 value=$&idle"]
-    for index in range(4):
-        lines.append(f"let point{index} = {code_of(MID_INDEX)}")
-    lines += bisection_lines("model", MID_STEPS, MID_WINDOW_MV, vdd, [f"point{k}" for k in range(4)])
-    for index in range(4):
-        lines.append(f"let mid{index} = result{index}")
+    lines += run_lines(Group("model", [code_of(MID_INDEX)] * 4, MID_STEPS, MID_WINDOW_MV, None, None, "mid"), vdd)
     for position in MODEL_INDICES:
         if position == MID_INDEX:
             continue
         delta = nominal[position] - nominal[MID_INDEX]
-        for index in range(4):
-            lines += [f"let point{index} = {code_of(position)}",
-                      f"let centre{index} = {shifted(f'mid{index}', delta)}"]
-        lines += bisection_lines("model", END_STEPS, END_WINDOW_MV, vdd, [f"point{k}" for k in range(4)],
-                                 [f"centre{k}" for k in range(4)])
-    lines += ["rusage totcputime", ".endc", ".end"]
+        lines += run_lines(Group("model", [code_of(position)] * 4, END_STEPS, END_WINDOW_MV,
+                                 [f"centre{k}" for k in range(4)],
+                                 [[f"let centre{k} = {shifted(f'mid{k}', delta)}"] for k in range(4)], None), vdd)
+    lines += [".endc", ".end"]
     return declared(lines)
 
 
@@ -443,20 +442,19 @@ def residual_control(vdd, temps, codes, expected, gain):
     same circuit, which saves its two operating points.
     """
     trim_temp, other_temp = temps
+    chosen = [codes[name] for name in NAMES]
     lines = [".control", "set noaskquit", f"option temp={trim_temp}", f"let gain = {gain:.6f}"]
     for index, name in enumerate(NAMES):
-        lines += [f"let chosen{index} = {codes[name]}", f"let centre{index} = {expected[name]:.4f}"]
-    lines += bisection_lines("trim", TRIM_STEPS, TRIM_WINDOW_MV, vdd, [f"chosen{k}" for k in range(4)],
-                             [f"centre{k}" for k in range(4)])
-    for index in range(4):
-        lines.append(f"let residual{index} = result{index}")
-
+        lines.append(f"let centre{index} = {expected[name]:.4f}")
+    lines.append("* TRIM")
+    lines += run_lines(Group("trim", chosen, TRIM_STEPS, TRIM_WINDOW_MV, [f"centre{k}" for k in range(4)],
+                             None, "residual"), vdd)
     lines.append(f"option temp={other_temp}")
     lines += gain_lines(vdd)
-    lines += ["echo figure gain_other sampler=0 value=$&gain"]
-    lines += bisection_lines("other", OTHER_STEPS, OTHER_WINDOW_MV, vdd, [f"chosen{k}" for k in range(4)],
-                             [f"residual{k}" for k in range(4)])
-    lines += ["rusage totcputime", ".endc", ".end"]
+    lines += ["echo figure gain_other sampler=0 value=$&gain", "* OTHER"]
+    lines += run_lines(Group("other", chosen, OTHER_STEPS, OTHER_WINDOW_MV, [f"residual{k}" for k in range(4)],
+                             None, None), vdd)
+    lines += [".endc", ".end"]
     return declared(lines)
 
 
@@ -554,9 +552,6 @@ def residual_result(log, vdd, codes):
 
 def calibrate(thresholds_mv, workdir, seed):
     """Trim codes and pass or fail of rx_offset_cal on a seed's model, in Icarus."""
-    # Imported here because the model, which the harness runs, takes its code order from
-    # this file
-    from benches.lib import logic_loop
     volts = {name: [value * 1e-3 for value in thresholds_mv[name]] for name in NAMES}
     outcome = logic_loop.offset_cal(volts, NOISE_RMS_V, workdir, seed=seed)
     codes = {}
@@ -653,8 +648,8 @@ def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=
 # TRIM CURVE WITHOUT MISMATCH
 
 def curve_deck(header, netlist, codes, temp=None, steps=CURVE_STEPS):
-    """One sampler a code, each from its own DC input at the buffer's output common mode,
-    at the header's temperature or at temp."""
+    """One sampler a code, each from its own input at the buffer's output common mode, at
+    the header's temperature or at temp, bisected in one transient paused after each read."""
     vdd, _ = corner_values(header)
     lines = ["* rx sampler trim curve, no mismatch", header.rstrip(), spice.wire_params().rstrip(),
              netlist.rstrip(), ".option rshunt=1e9 method=gear", "* SUPPLY", "Vdd vdd 0 {vdd}"]
@@ -662,39 +657,60 @@ def curve_deck(header, netlist, codes, temp=None, steps=CURVE_STEPS):
     lines += ["* BUFFER LOAD", "Cload_p samp_p 0 {3.7f*cap_spread}", "Cload_n samp_n 0 {3.7f*cap_spread}"]
     for index, code in enumerate(codes):
         name = f"c{index}"
-        lines += [f"Vin_p_{name} src_p_{name} 0 0.5", f"Vin_n_{name} src_n_{name} 0 0.5",
+        lines += [f"Vin_p_{name} src_p_{name} 0 PWL(0 0.5 1n 0.5)", f"Vin_n_{name} src_n_{name} 0 PWL(0 0.5 1n 0.5)",
                   f"Rin_p_{name} src_p_{name} drive_p_{name} {{360*res_spread}}",
                   f"Rin_n_{name} src_n_{name} drive_n_{name} {{360*res_spread}}"]
         lines += route(f"in_route_p_{name}", f"drive_p_{name}", f"in_p_{name}", 3, "wire_scale")
         lines += route(f"in_route_n_{name}", f"drive_n_{name}", f"in_n_{name}", 3, "wire_scale")
         lines += clock_lines(name, CLOCK_DELAY)
         lines += sampler_lines(name, "rx_sampler", f"in_p_{name}", f"in_n_{name}", code)
-    # The second decision is read, so that it follows a decision at the same input and
-    # an incomplete reset of the trim capacitors shows in the curve.
-    read = CLOCK_DELAY + PERIOD + READ_DELAY
-    count = len(codes)
+    # Each level is held for two decisions and the second is read, so that it follows a
+    # decision at the same input and an incomplete reset of the trim capacitors shows in
+    # the curve. The next level arrives after the read, so a step takes three periods.
+    reads = [CLOCK_DELAY + PERIOD + 3 * PERIOD * step + READ_DELAY for step in range(steps)]
+    stop = reads[-1] + 2e-12
     lines += [".control", "set noaskquit"]
     if temp is not None:
         lines.append(f"option temp={temp}")
     lines += ["op", "let common = (v(buf_p) + v(buf_n)) / 2",
               "echo figure common_mv sampler=0 value=$&common", "destroy all"]
-    for index in range(count):
-        lines += [f"let low{index} = {-CURVE_WINDOW_MV}", f"let high{index} = {CURVE_WINDOW_MV}"]
-    lines += ["let step = 0", f"while step < {steps}"]
-    for index in range(count):
-        lines += [f"let middle{index} = (low{index} + high{index}) / 2",
-                  f"let plus = common + middle{index} / 2000",
-                  f"let minus = common - middle{index} / 2000",
-                  f"alter vin_p_c{index} dc = plus", f"alter vin_n_c{index} dc = minus"]
-    lines.append(f"tran {TIME_STEP:.1e} {read + 5e-12:.4e} 0 {MAX_STEP:.1e}")
-    for index, code in enumerate(codes):
-        lines += [f"meas tran q{index} find v(q_c{index}) at={read:.4e}",
-                  f"echo trial phase=curve sampler={index} code={code} level_mv=$&middle{index} q=$&q{index}",
-                  f"if q{index} > {vdd / 2}", f"let high{index} = middle{index}",
-                  "else", f"let low{index} = middle{index}", "end"]
-    lines += ["destroy all", "let step = step + 1", "end", ".endc", ".end"]
+    for index in range(len(codes)):
+        lines += [f"let low{index} = {-CURVE_WINDOW_MV}", f"let high{index} = {CURVE_WINDOW_MV}",
+                  f"let middle{index} = 0", f"let level{index} = 0"]
+    lines += curve_levels(len(codes), None)
+    lines += [f"stop when time > {reads[0]:.4e}", f"tran {TIME_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}"]
+    for step, read in enumerate(reads):
+        for index, code in enumerate(codes):
+            lines += [f"meas tran q{index} find v(q_c{index}) at={read:.4e}",
+                      f"echo trial phase=curve sampler={index} code={code} level_mv=$&middle{index} q=$&q{index}",
+                      f"if q{index} > {vdd / 2}", f"let high{index} = middle{index}",
+                      "else", f"let low{index} = middle{index}", "end"]
+        if step + 1 < steps:
+            lines += curve_levels(len(codes), read + 3e-12)
+            lines += ["delete all", f"stop when time > {reads[step + 1]:.4e}", "resume"]
+    lines += [".endc", ".end"]
     control = declared(lines[lines.index(".control"):])
     return "\n".join(lines[:lines.index(".control")] + control) + "\n"
+
+
+def curve_levels(count, switch):
+    """Every curve sampler's input moved from its last level to the middle of its bracket,
+    with a ramp from switch, or set from the start where switch is None."""
+    lines = []
+    for index in range(count):
+        lines += [f"let previous = level{index}", f"let middle{index} = (low{index} + high{index}) / 2",
+                  f"let level{index} = middle{index}"]
+        for side, sign in (("p", "+"), ("n", "-")):
+            if switch is None:
+                points = [("0", f"common {sign} level{index} / 2000"), ("1n", f"common {sign} level{index} / 2000")]
+            else:
+                points = [("0", f"common {sign} previous / 2000"), (f"{switch:.4e}", f"common {sign} previous / 2000"),
+                          (f"{switch + RAMP:.4e}", f"common {sign} level{index} / 2000")]
+            vector = "held" if switch is None else "input"
+            for position, (time, value) in enumerate(points):
+                lines += [f"let {vector}[{2 * position}] = {time}", f"let {vector}[{2 * position + 1}] = {value}"]
+            lines.append(f"alter @vin_{side}_c{index}[pwl] = {vector}")
+    return lines
 
 
 def curve_summary(offset_by_code):

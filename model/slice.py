@@ -6,9 +6,9 @@ import numpy as np
 
 from benches.lib import framing
 from benches.lib.pi_code import residuals
-from benches.sampler import index_of
 from model.margin import crossing_offsets, framed_symbols
 from model.pulse import ModelError, checked, compressed, linearised, main_time, transfer_of
+from model.trim import index_of
 
 SAMPLERS = ("d0", "e90", "d180", "e270")
 QUARTERS = {"d0": 0, "e90": 16, "d180": 32, "e270": 48}

@@ -22,12 +22,22 @@ class Mismatch(unittest.TestCase):
         self.assertEqual([name for name, _, _ in draws], ["Nleft", "Nright"])
         self.assertIn("$ 4 fins: matched", text)
 
-    def test_pair_sigma_is_15_mv_for_one_fin(self):
+    def test_pair_sigma_is_the_law_of_15_5_mv_for_one_fin(self):
+        self.assertEqual(mismatch.PAIR_SIGMA_ONE_FIN, 15.5e-3)
         rng = np.random.default_rng(7)
-        lines = "\n".join(f"N{k} a b c c nmos_lvt l=21n nfin={1 + k % 2 * 3}" for k in range(4000))
+        lines = "\n".join(f"N{k} a b c c nmos_lvt l=21n nfin={1 + k % 2 * 3}" for k in range(40000))
         _, draws = mismatch.apply(lines, rng)
         sigma = mismatch.pair_sigma(draws)
-        self.assertAlmostEqual(sigma, 15e-3, delta=0.6e-3)
+        self.assertAlmostEqual(sigma, 15.5e-3, delta=0.2e-3)
+        self.assertAlmostEqual(mismatch.device_sigma(1), 15.5e-3 / 2 ** 0.5)
+
+    def test_pair_sigma_of_known_draws(self):
+        draws = [("N1", 1, 0.010), ("N2", 1, -0.010), ("N3", 4, 0.005), ("N4", 4, 0.005),
+                 ("N5", 1, 0.0), ("N6", 1, 0.0)]
+        # Differences scaled to one fin: 20, 0 and 0 mV
+        self.assertAlmostEqual(mismatch.pair_sigma(draws), 0.02 / 3 ** 0.5)
+        with self.assertRaises(mismatch.MismatchError):
+            mismatch.pair_sigma(draws[:3])
 
     def test_wider_device_has_less_spread(self):
         self.assertAlmostEqual(mismatch.device_sigma(1) / mismatch.device_sigma(4), 2.0)

@@ -1,7 +1,11 @@
 import math
+import subprocess
+import sys
 import unittest
 
 from benches import sampler
+from benches.lib import mismatch, spice
+from model import trim
 
 VDD = 0.7
 HIGH, LOW = 0.7, 0.0
@@ -74,19 +78,30 @@ def residual_log(truths, drifts, codes):
 class Codes(unittest.TestCase):
 
     def test_index_order_and_round_trip(self):
-        self.assertEqual(sampler.code_of(0), 31)
-        self.assertEqual(sampler.code_of(31), 0)
-        self.assertEqual(sampler.code_of(32), 32)
-        self.assertEqual(sampler.code_of(63), 63)
+        self.assertEqual(trim.code_of(0), 31)
+        self.assertEqual(trim.code_of(31), 0)
+        self.assertEqual(trim.code_of(32), 32)
+        self.assertEqual(trim.code_of(63), 63)
         for index in range(64):
-            self.assertEqual(sampler.index_of(sampler.code_of(index)), index)
+            self.assertEqual(trim.index_of(trim.code_of(index)), index)
 
     def test_bad_codes_fail(self):
         for bad in (-1, 64, 2.0, True, None):
             with self.assertRaises(ValueError):
-                sampler.code_of(bad)
+                trim.code_of(bad)
             with self.assertRaises(ValueError):
-                sampler.index_of(bad)
+                trim.index_of(bad)
+
+    def test_the_bench_and_the_model_share_one_mapping(self):
+        from model import slice as slice_model
+        self.assertIs(sampler.code_of, trim.code_of)
+        self.assertIs(sampler.index_of, trim.index_of)
+        self.assertIs(slice_model.index_of, trim.index_of)
+
+    def test_the_model_loads_without_the_bench(self):
+        probe = "import sys, model.slice; sys.exit(int('benches.sampler' in sys.modules))"
+        result = subprocess.run([sys.executable, "-c", probe], cwd=spice.ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
 
 
 class Threshold(unittest.TestCase):
@@ -197,7 +212,6 @@ class SeedModel(unittest.TestCase):
         model = sampler.seed_thresholds(points, nominal)
         self.assertAlmostEqual(model[31] - model[32], seed[31] - seed[32])
         self.assertAlmostEqual(model[20], seed[20])
-        self.assertIn(31, sampler.MODEL_INDICES)
 
     def test_a_step_under_the_resolution_is_flat_in_both_orders(self):
         nominal = bent_curve()
@@ -350,9 +364,8 @@ class ResidualLog(unittest.TestCase):
 class Calibration(unittest.TestCase):
 
     def setUp(self):
-        from benches.lib import logic_loop
-        self.logic_loop = logic_loop
-        self.original = logic_loop.offset_cal
+        self.logic_loop = sampler.logic_loop
+        self.original = self.logic_loop.offset_cal
         self.calls = []
 
     def tearDown(self):
@@ -426,7 +439,7 @@ class RunSeed(unittest.TestCase):
         self.assertTrue(result["passed"])
         self.assertAlmostEqual(result["raw"]["d180"], 6.0 + bent_curve()[32], delta=0.375)
         self.assertAlmostEqual(result["other"]["e90"], -4.2, delta=1.0)
-        self.assertIn("let chosen2 = 35", self.decks[1][1])
+        self.assertIn("phase=trim sampler=2 code=35 ", self.decks[1][1])
 
     def test_a_failed_calibration_keeps_the_seed_without_residuals(self):
         result, _ = self.run_with(False)
@@ -434,6 +447,17 @@ class RunSeed(unittest.TestCase):
         self.assertFalse(result["passed"])
         self.assertEqual(result["trim"], {})
         self.assertEqual(result["code"]["d0"], 30)
+
+
+class Draws(unittest.TestCase):
+
+    def test_the_named_seeds_draw_at_least_the_specified_pair_sigma(self):
+        netlist = sampler.expand(spice.netlist_text())
+        draws = []
+        for seed in mismatch.SEEDS:
+            draws += sampler.seed_circuit(spice.corner_header("tt"), netlist, seed, "draws")[1]
+        self.assertGreaterEqual(mismatch.pair_sigma(draws), 15e-3)
+        self.assertAlmostEqual(sampler.DEVICE_SIGMA_MV_ONE_FIN, 15.5 / 2 ** 0.5)
 
 
 class Figures(unittest.TestCase):
@@ -516,8 +540,11 @@ Nin_n int_n in_n tail vss nmos_lvt l=21n nfin=16 $ 16 fins
         self.assertLess(residual.index("option temp=125"), residual.index("option temp=-40"))
         self.assertLess(residual.index("let gain = 0.610000"), residual.index("* TRIM"))
         self.assertEqual(residual.count("\nop\n"), 2)
+        trim, other = residual.split("* OTHER")
         for index, name in enumerate(sampler.NAMES):
-            self.assertIn(f"let chosen{index} = {codes[name]}", residual)
+            for part in (trim, other):
+                self.assertIn(f"sampler={index} code={codes[name]} ", part)
+                self.assertIn(f"alter @vtrim_{name}_5[pwl] = [ 0 {(codes[name] >> 5) * 0.7:.4f} ", part)
         trim, other = residual.split("* OTHER")
         self.assertIn(f"let low1 = centre1 - {sampler.TRIM_WINDOW_MV}", trim)
         self.assertIn(f"let high1 = centre1 + {sampler.TRIM_WINDOW_MV}", trim)
