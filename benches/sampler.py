@@ -550,35 +550,48 @@ def residual_result(log, vdd, codes):
     return result
 
 
-def calibrate(thresholds_mv, workdir, seed):
-    """Trim codes and pass or fail of rx_offset_cal on a seed's model, in Icarus."""
-    volts = {name: [value * 1e-3 for value in thresholds_mv[name]] for name in NAMES}
-    outcome = logic_loop.offset_cal(volts, NOISE_RMS_V, workdir, seed=seed)
-    codes = {}
-    for name in NAMES:
-        code = outcome["codes"][name]
-        codes[name] = code_of(index_of(int(code) if isinstance(code, np.integer) else code))
-    return codes, bool(outcome["passed"])
+def calibrate(thresholds_by_seed, workdir):
+    """Trim codes and pass or fail of rx_offset_cal on every seed's model, all seeds in one
+    Icarus run, each trimmed after its own reset with noise seeded by its name."""
+    seeds = list(thresholds_by_seed)
+    sets = [{name: [value * 1e-3 for value in thresholds_by_seed[seed][name]] for name in NAMES}
+            for seed in seeds]
+    outcomes = logic_loop.offset_cal(sets, NOISE_RMS_V, workdir, seed="sampler", names=seeds)
+    if len(outcomes) != len(seeds):
+        raise MeasurementError(f"{len(outcomes)} trim outcomes for {len(seeds)} seeds")
+    found = {}
+    for seed, outcome in zip(seeds, outcomes):
+        codes = {}
+        for name in NAMES:
+            code = outcome["codes"][name]
+            codes[name] = code_of(index_of(int(code) if isinstance(code, np.integer) else code))
+        found[seed] = (codes, bool(outcome["passed"]))
+    return found
 
 
-def run_seed(header, netlist, seed, temps, nominal, workdir, calibration=calibrate):
-    """Model deck, calibration on the model, then the residual deck of one seed.
+def model_seed(header, netlist, seed, trim_temp, nominal, workdir):
+    """A seed's thresholds at the model indices, its model at every index and the drive to
+    sampler input gain, from its model deck."""
+    vdd, _ = corner_values(header)
+    deck, draws = model_deck(header, netlist, seed, trim_temp, nominal)
+    points, gain = model_result(spice.run(deck, Path(workdir) / seed, "model"), vdd)
+    thresholds = {name: seed_thresholds(points[name], nominal, MODEL_RESOLUTION_MV) for name in NAMES}
+    return {"points": points, "gain": gain, "thresholds": thresholds}, draws
+
+
+def residual_seed(header, netlist, seed, temps, model, codes, passed, workdir):
+    """A seed's residual offsets at its calibrated codes, from its residual deck.
 
     A seed whose calibration fails keeps its raw offsets and codes and has no residuals.
     """
     vdd, _ = corner_values(header)
-    folder = Path(workdir) / seed
-    deck, draws = model_deck(header, netlist, seed, temps[0], nominal)
-    points, gain = model_result(spice.run(deck, folder, "model"), vdd)
-    thresholds = {name: seed_thresholds(points[name], nominal, MODEL_RESOLUTION_MV) for name in NAMES}
-    codes, passed = calibration(thresholds, folder / "logic", seed)
-    result = {"raw": {name: points[name][MID_INDEX] for name in NAMES}, "code": codes,
+    result = {"raw": {name: model["points"][name][MID_INDEX] for name in NAMES}, "code": codes,
               "passed": passed, "trim": {}, "other": {}}
     if passed:
-        expected = {name: thresholds[name][index_of(codes[name])] for name in NAMES}
-        deck, _ = residual_deck(header, netlist, seed, temps, codes, expected, gain)
-        result.update(residual_result(spice.run(deck, folder, "residual"), vdd, codes))
-    return result, draws
+        expected = {name: model["thresholds"][name][index_of(codes[name])] for name in NAMES}
+        deck, _ = residual_deck(header, netlist, seed, temps, codes, expected, model["gain"])
+        result.update(residual_result(spice.run(deck, Path(workdir) / seed, "residual"), vdd, codes))
+    return result
 
 
 def trim_temperatures(position, corner_temp):
@@ -621,14 +634,10 @@ def nominal_curves(header, netlist, workdir, temperatures, jobs=2):
         return dict(zip(temperatures, pool.map(one, temperatures)))
 
 
-def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=calibrate):
-    netlist = expand(netlist)
-    _, corner_temp = corner_values(header)
-    temps = {seed: trim_temperatures(position, corner_temp) for position, seed in enumerate(seeds)}
-    nominal = nominal_curves(header, netlist, workdir, [temps[seed][0] for seed in seeds], jobs)
+def each_seed(work, seeds, jobs):
+    """work(seed) for every seed, side by side, by seed."""
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
-    futures = {pool.submit(run_seed, header, netlist, seed, temps[seed], nominal[temps[seed][0]],
-                           workdir, calibration): seed for seed in seeds}
+    futures = {pool.submit(work, seed): seed for seed in seeds}
     finished = {}
     try:
         for future in concurrent.futures.as_completed(futures):
@@ -638,11 +647,25 @@ def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=
         pool.shutdown(wait=True, cancel_futures=True)
         raise
     pool.shutdown()
-    results, draws = {}, []
-    for seed in seeds:
-        results[seed], seed_draws = finished[seed]
-        draws += seed_draws
-    return results, draws
+    return finished
+
+
+def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=calibrate):
+    """Every seed's model deck, one calibration of all seeds, then every residual deck."""
+    netlist = expand(netlist)
+    _, corner_temp = corner_values(header)
+    temps = {seed: trim_temperatures(position, corner_temp) for position, seed in enumerate(seeds)}
+    nominal = nominal_curves(header, netlist, workdir, [temps[seed][0] for seed in seeds], jobs)
+    models = each_seed(lambda seed: model_seed(header, netlist, seed, temps[seed][0], nominal[temps[seed][0]],
+                                               workdir), seeds, jobs)
+    outcomes = calibration({seed: models[seed][0]["thresholds"] for seed in seeds}, Path(workdir) / "logic")
+    missing = [seed for seed in seeds if seed not in outcomes]
+    if missing:
+        raise MeasurementError(f"no calibration outcome for seeds {missing}")
+    results = each_seed(lambda seed: residual_seed(header, netlist, seed, temps[seed], models[seed][0],
+                                                   *outcomes[seed], workdir), seeds, jobs)
+    draws = [draw for seed in seeds for draw in models[seed][1]]
+    return {seed: results[seed] for seed in seeds}, draws
 
 
 # TRIM CURVE WITHOUT MISMATCH

@@ -147,6 +147,12 @@ class Specs(unittest.TestCase):
         with self.assertRaises(logic_loop.HarnessError):
             logic_loop.offset_cal_spec(thresholds, 1e-3, "seed-granite")
 
+    def test_offset_cal_needs_one_distinct_name_a_trim(self):
+        thresholds = {name: [0.0] * 64 for name in slice_model.SAMPLERS}
+        for names in (["amber"], ["amber", "amber"], ["amber", "basalt", "cedar"]):
+            with self.assertRaises(logic_loop.HarnessError):
+                logic_loop.offset_cal([thresholds, thresholds], 1e-3, "unused", names=names)
+
     def test_frame_bits(self):
         self.assertEqual(framing.FRAME_BITS * 2, logic_loop.WORD_BITS)
 

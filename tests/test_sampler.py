@@ -2,6 +2,7 @@ import math
 import subprocess
 import sys
 import unittest
+from pathlib import Path
 
 from benches import sampler
 from benches.lib import mismatch, spice
@@ -371,82 +372,94 @@ class Calibration(unittest.TestCase):
     def tearDown(self):
         self.logic_loop.offset_cal = self.original
 
-    def fake(self, codes, passed=True):
-        def offset_cal(thresholds, noise_rms_v, workdir, seed):
-            self.calls.append((thresholds, noise_rms_v, seed))
-            return {"passed": passed, "codes": dict(codes)}
+    def fake(self, outcomes):
+        def offset_cal(sets, noise_rms_v, workdir, seed, names):
+            self.calls.append((sets, noise_rms_v, names))
+            return [{"passed": passed, "codes": dict(codes)} for codes, passed in outcomes]
         self.logic_loop.offset_cal = offset_cal
 
-    def test_thresholds_go_over_in_volts_and_codes_come_back(self):
-        self.fake({"d0": 33, "e90": 2, "d180": 32, "e270": 0})
+    def test_every_seed_in_one_run_in_volts_and_codes_come_back_in_order(self):
+        first = {"d0": 33, "e90": 2, "d180": 32, "e270": 0}
+        second = {"d0": 1, "e90": 63, "d180": 31, "e270": 40}
+        self.fake([(first, True), (second, False)])
         curves = {name: [(index - 31.5) * 1.4 for index in range(64)] for name in sampler.NAMES}
-        codes, passed = sampler.calibrate(curves, "unused", "amber")
-        self.assertTrue(passed)
-        self.assertEqual(codes, {"d0": 33, "e90": 2, "d180": 32, "e270": 0})
-        thresholds, noise, seed = self.calls[0]
-        self.assertAlmostEqual(thresholds["d0"][0], -31.5 * 1.4e-3)
-        self.assertAlmostEqual(thresholds["e270"][63], 31.5 * 1.4e-3)
+        shifted = {name: [value + 2.0 for value in curve] for name, curve in curves.items()}
+        found = sampler.calibrate({"amber": curves, "basalt": shifted}, "unused")
+        self.assertEqual(found, {"amber": (first, True), "basalt": (second, False)})
+        self.assertEqual(len(self.calls), 1)
+        sets, noise, names = self.calls[0]
+        self.assertEqual(names, ["amber", "basalt"])
+        self.assertAlmostEqual(sets[0]["d0"][0], -31.5 * 1.4e-3)
+        self.assertAlmostEqual(sets[1]["e270"][63], (31.5 * 1.4 + 2.0) * 1e-3)
         self.assertAlmostEqual(noise, 1.8e-3)
-        self.assertEqual(seed, "amber")
 
-    def test_a_failed_stage_is_returned(self):
-        self.fake({"d0": 33, "e90": 2, "d180": 32, "e270": 0}, passed=False)
+    def test_a_code_out_of_range_missing_or_a_lost_seed_fails(self):
         curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
-        self.assertFalse(sampler.calibrate(curves, "unused", "amber")[1])
-
-    def test_a_code_out_of_range_or_missing_fails(self):
-        curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
-        self.fake({"d0": 64, "e90": 2, "d180": 32, "e270": 0})
+        self.fake([({"d0": 64, "e90": 2, "d180": 32, "e270": 0}, True)])
         with self.assertRaises(ValueError):
-            sampler.calibrate(curves, "unused", "amber")
-        self.fake({"d0": 1, "e90": 2, "d180": 32})
+            sampler.calibrate({"amber": curves}, "unused")
+        self.fake([({"d0": 1, "e90": 2, "d180": 32}, True)])
         with self.assertRaises(KeyError):
-            sampler.calibrate(curves, "unused", "amber")
+            sampler.calibrate({"amber": curves}, "unused")
+        self.fake([({"d0": 1, "e90": 2, "d180": 32, "e270": 0}, True)])
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.calibrate({"amber": curves, "basalt": curves}, "unused")
 
 
-class RunSeed(unittest.TestCase):
+class Offsets(unittest.TestCase):
 
     HEADER = "* tt\n.temp 25\n.param vdd=0.7\n"
+    CURVES = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.1, 0.9), bent_curve(-0.5)]
+    FOUND = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
 
     def setUp(self):
-        self.original = sampler.spice.run
+        self.original = (sampler.spice.run, sampler.nominal_curves)
         self.decks = []
-
-    def tearDown(self):
-        sampler.spice.run = self.original
-
-    def run_with(self, passed):
-        nominal = bent_curve()
-        curves = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.1, 0.9), bent_curve(-0.5)]
-        found = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
+        self.calls = []
 
         def run(deck, workdir, name):
-            self.decks.append((name, deck))
+            self.decks.append((Path(workdir).name, name, deck))
             if name == "model":
-                return model_log(curves, nominal)
-            return residual_log([0.3, -0.2, 0.1, 0.0], [2.0, -4.0, 1.0, 0.5], found)
-
-        def calibration(thresholds, workdir, seed):
-            self.assertEqual(len(thresholds["d180"]), 64)
-            return found, passed
+                return model_log(self.CURVES, bent_curve())
+            return residual_log([0.3, -0.2, 0.1, 0.0], [2.0, -4.0, 1.0, 0.5], self.FOUND)
 
         sampler.spice.run = run
-        return sampler.run_seed(self.HEADER, Deck.NETLIST, "amber", (-40, 125), nominal, "unused", calibration)
+        sampler.nominal_curves = lambda header, netlist, workdir, temperatures, jobs: {
+            temp: bent_curve() for temp in temperatures}
 
-    def test_a_passed_seed_runs_both_decks(self):
-        result, draws = self.run_with(True)
-        self.assertEqual([name for name, _ in self.decks], ["model", "residual"])
-        self.assertTrue(result["passed"])
-        self.assertAlmostEqual(result["raw"]["d180"], 6.0 + bent_curve()[32], delta=0.375)
-        self.assertAlmostEqual(result["other"]["e90"], -4.2, delta=1.0)
-        self.assertIn("phase=trim sampler=2 code=35 ", self.decks[1][1])
+    def tearDown(self):
+        sampler.spice.run, sampler.nominal_curves = self.original
 
-    def test_a_failed_calibration_keeps_the_seed_without_residuals(self):
-        result, _ = self.run_with(False)
-        self.assertEqual([name for name, _ in self.decks], ["model"])
-        self.assertFalse(result["passed"])
-        self.assertEqual(result["trim"], {})
-        self.assertEqual(result["code"]["d0"], 30)
+    def calibration(self, passed):
+        def calibrate(thresholds_by_seed, workdir):
+            self.calls.append(sorted(thresholds_by_seed))
+            for thresholds in thresholds_by_seed.values():
+                self.assertEqual(len(thresholds["d180"]), 64)
+            return {seed: (dict(self.FOUND), passed[seed]) for seed in thresholds_by_seed}
+        return calibrate
+
+    def test_models_then_one_calibration_then_residuals_of_passed_seeds(self):
+        results, draws = sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
+                                         calibration=self.calibration({"amber": True, "basalt": False}))
+        self.assertEqual(self.calls, [["amber", "basalt"]])
+        names = [(seed, name) for seed, name, _ in self.decks]
+        self.assertEqual(sorted(names[:2]), [("amber", "model"), ("basalt", "model")])
+        self.assertEqual(names[2:], [("amber", "residual")])
+        self.assertEqual(len(draws), 2 * (1 + 4 * 2))
+        self.assertTrue(results["amber"]["passed"])
+        self.assertAlmostEqual(results["amber"]["raw"]["d180"], 6.0 + bent_curve()[32], delta=0.375)
+        self.assertAlmostEqual(results["amber"]["other"]["e90"], -4.2, delta=1.0)
+        self.assertIn("phase=trim sampler=2 code=35 ", self.decks[2][2])
+        self.assertFalse(results["basalt"]["passed"])
+        self.assertEqual(results["basalt"]["trim"], {})
+        self.assertEqual(results["basalt"]["code"]["d0"], 30)
+
+    def test_a_seed_without_an_outcome_fails(self):
+        def calibrate(thresholds_by_seed, workdir):
+            return {"amber": (dict(self.FOUND), True)}
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
+                            calibration=calibrate)
 
 
 class Draws(unittest.TestCase):

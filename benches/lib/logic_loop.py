@@ -466,18 +466,23 @@ def trim_outcome(run):
             "words": done if passed else failed, **fields}
 
 
-def offset_cal(thresholds_by_sampler, noise_rms_v, workdir, seed=DEFAULT_SEED):
+def offset_cal(thresholds_by_sampler, noise_rms_v, workdir, seed=DEFAULT_SEED, names=None):
     """Trim codes that rx_offset_cal finds, with pass or fail, for the four samplers'
     thresholds against trim index (64 values each, V) on an idle line.
 
     thresholds_by_sampler may also be a list of such dicts, each trimmed after its own reset
-    in one simulation; a list of outcomes is then returned.
+    in one simulation; a list of outcomes is then returned. names, one for each dict, seed
+    each trim's noise on its own instead of by its place in the list.
     """
     many = isinstance(thresholds_by_sampler, (list, tuple))
     sets = list(thresholds_by_sampler) if many else [thresholds_by_sampler]
     if not sets:
         raise HarnessError("no thresholds to trim")
-    specs = [offset_cal_spec(thresholds, noise_rms_v, f"{seed}-{index}") for index, thresholds in enumerate(sets)]
+    if names is None:
+        names = [f"{seed}-{index}" for index in range(len(sets))]
+    if len(names) != len(sets) or len(set(names)) != len(names):
+        raise HarnessError(f"{len(names)} distinct noise names needed for {len(sets)} trims")
+    specs = [offset_cal_spec(thresholds, noise_rms_v, name) for name, thresholds in zip(names, sets)]
     parameters = stand_in_parameters(sets[0], noise_rms_v)
     runs = run_case({"parameters": parameters, "runs": specs}, workdir, f"offset_cal_{seed}")
     outcomes = [trim_outcome(run) for run in runs]
