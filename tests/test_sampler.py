@@ -305,8 +305,8 @@ class ModelLog(unittest.TestCase):
 
     def test_known_thresholds_are_read_back(self):
         nominal = bent_curve()
-        curves = [bent_curve(-12.3, 1.1, 1.0), bent_curve(4.1, 0.95, 1.05),
-                  bent_curve(0.0), bent_curve(20.0, 1.0, 0.9)]
+        curves = [bent_curve(-12.3, 1.04, 1.0), bent_curve(4.1, 0.97, 1.03),
+                  bent_curve(0.0), bent_curve(20.0, 1.0, 0.96)]
         points, gain = sampler.model_result(model_log(curves, nominal), VDD)
         self.assertEqual(gain, 0.6)
         for index, name in enumerate(sampler.NAMES):
@@ -362,6 +362,65 @@ class ResidualLog(unittest.TestCase):
             sampler.residual_result(log, VDD, dict(self.CODES, e90=3))
 
 
+class Run(unittest.TestCase):
+
+    def test_reads_take_the_samplers_in_turn_on_their_own_edges(self):
+        edges = sampler.read_edges(8)
+        self.assertEqual([index for index, _ in edges], [3, 2, 1, 0, 3, 2, 1, 0])
+        self.assertAlmostEqual(edges[0][1], sampler.edge_time(3, 1))
+        self.assertAlmostEqual(edges[1][1], sampler.edge_time(2, 1))
+        self.assertAlmostEqual(edges[3][1], sampler.edge_time(0, 3))
+        self.assertAlmostEqual(edges[4][1], sampler.edge_time(3, 4))
+
+    def test_every_read_follows_a_decision_of_the_same_sampler(self):
+        for index, edge in sampler.read_edges(8):
+            self.assertGreaterEqual(edge - sampler.PERIOD, sampler.edge_time(index, 0) - 1e-15)
+
+    def test_a_read_off_the_clock_fails(self):
+        original = sampler.READ_SPACING
+        sampler.READ_SPACING = 2.5 * sampler.PHASE
+        try:
+            with self.assertRaises(sampler.MeasurementError):
+                sampler.read_edges(4)
+        finally:
+            sampler.READ_SPACING = original
+
+    def test_the_drive_holds_now_and_switches_only_after_the_pause(self):
+        edges = sampler.read_edges(8)
+        lines = sampler.wave_lines(2, edges, 0.58, 2e-9)
+        values = dict(line[4:].split(" = ") for line in lines if line.startswith("let wave["))
+        self.assertEqual(values["wave[1]"], f"0.580000 + drive{edges[3][0]} / 2")
+        times = [float(values[f"wave[{2 * k}]"]) for k in range(7)]
+        self.assertEqual(times, sorted(times))
+        self.assertGreater(times[1], edges[2][1] + sampler.READ_DELAY + sampler.MAX_STEP)
+        self.assertEqual(values["wave[13]"], f"0.580000 + drive{edges[2][0]} / 2")
+
+    def test_one_operating_point_a_trim_code_and_each_read_paused_on(self):
+        codes = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
+        deck, _ = sampler.model_deck(Deck.HEADER, Deck.NETLIST, "amber", 125, bent_curve())
+        self.assertEqual(deck.count("\ntran "), len(sampler.MODEL_INDICES))
+        reads = sampler.MID_STEPS + (len(sampler.MODEL_INDICES) - 1) * sampler.END_STEPS
+        self.assertEqual(deck.count("\nmeas tran q"), 4 * reads)
+        self.assertEqual(deck.count("\nresume"), 4 * reads - len(sampler.MODEL_INDICES))
+        residual, _ = sampler.residual_deck(Deck.HEADER, Deck.NETLIST, "amber", (125, -40), codes,
+                                            {name: 0.0 for name in sampler.NAMES}, 0.6)
+        self.assertEqual(residual.count("\ntran "), 2)
+        self.assertEqual(residual.count("\nmeas tran q"), 4 * (sampler.TRIM_STEPS + sampler.OTHER_STEPS))
+
+    def test_the_curve_holds_each_level_for_two_decisions_and_reads_the_second(self):
+        deck = sampler.curve_deck(Deck.HEADER, "", [31, 32], steps=3)
+        reads = [float(line.split("at=")[1]) for line in deck.splitlines() if line.startswith("meas tran q0")]
+        switches = sorted({float(line.split(" = ")[1]) for line in deck.splitlines()
+                           if line.startswith("let input[2] = ")})
+        self.assertEqual(len(reads), 3)
+        self.assertEqual(len(switches), 2)
+        for switch, read in zip(switches, reads[1:]):
+            edges = [sampler.CLOCK_DELAY + cycle * sampler.PERIOD for cycle in range(40)]
+            after = [edge for edge in edges if switch < edge < read - sampler.READ_DELAY + 1e-15]
+            self.assertEqual(len(after), 2)
+            self.assertAlmostEqual(after[-1] + sampler.READ_DELAY, read)
+
+
 class Calibration(unittest.TestCase):
 
     def setUp(self):
@@ -409,7 +468,7 @@ class Calibration(unittest.TestCase):
 class Offsets(unittest.TestCase):
 
     HEADER = "* tt\n.temp 25\n.param vdd=0.7\n"
-    CURVES = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.1, 0.9), bent_curve(-0.5)]
+    CURVES = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.04, 0.96), bent_curve(-0.5)]
     FOUND = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
 
     def setUp(self):
