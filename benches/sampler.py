@@ -652,20 +652,34 @@ def each_seed(work, seeds, jobs):
     return finished
 
 
-def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=calibrate):
-    """Every seed's model deck, one calibration of all seeds, then every residual deck."""
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=calibrate, cpu=None):
+    """Every seed's model deck, one calibration of all seeds, then every residual deck.
+
+    cpu, where given, collects the CPU seconds of each stage's simulations.
+    """
+    cpu = {} if cpu is None else cpu
     netlist = expand(netlist)
     _, corner_temp = corner_values(header)
     temps = {seed: trim_temperatures(position, corner_temp) for position, seed in enumerate(seeds)}
+    start = child_cpu()
     nominal = nominal_curves(header, netlist, workdir, [temps[seed][0] for seed in seeds], jobs)
+    cpu["nominal"], start = child_cpu() - start, child_cpu()
     models = each_seed(lambda seed: model_seed(header, netlist, seed, temps[seed][0], nominal[temps[seed][0]],
                                                workdir), seeds, jobs)
+    cpu["model"], start = child_cpu() - start, child_cpu()
     outcomes = calibration({seed: models[seed][0]["thresholds"] for seed in seeds}, Path(workdir) / "logic")
+    cpu["calibration"], start = child_cpu() - start, child_cpu()
     missing = [seed for seed in seeds if seed not in outcomes]
     if missing:
         raise MeasurementError(f"no calibration outcome for seeds {missing}")
     results = each_seed(lambda seed: residual_seed(header, netlist, seed, temps[seed], models[seed][0],
                                                    *outcomes[seed], workdir), seeds, jobs)
+    cpu["residual"] = child_cpu() - start
     draws = [draw for seed in seeds for draw in models[seed][1]]
     return {seed: results[seed] for seed in seeds}, draws
 
@@ -852,7 +866,7 @@ def main():
     netlist = spice.netlist_text()
     corner_values(header)
     jobs = min(2, max(1, args.jobs))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu()
 
     if args.curve:
         curve = trim_curve(header, netlist, workdir / "curve", jobs=jobs)
@@ -861,12 +875,13 @@ def main():
         print(f"trim_step_max_mv = {curve['step_max_mv']:.3f}")
         print(f"trim_range_mv = {curve['range_mv']:.3f}")
 
-    results, draws = offsets(header, netlist, workdir, jobs=jobs)
+    stages = {}
+    results, draws = offsets(header, netlist, workdir, jobs=jobs, cpu=stages)
     lines, worst_key = figures(results, draws)
     print("\n".join(lines))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"cpu_s = {cpu:.0f}")
+    for stage, seconds in stages.items():
+        print(f"cpu_s_{stage} = {seconds:.0f}")
+    print(f"cpu_s = {child_cpu() - before:.0f}")
     print(f"worst at {worst_key}", file=sys.stderr)
 
 

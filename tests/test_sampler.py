@@ -498,8 +498,10 @@ class Offsets(unittest.TestCase):
         return calibrate
 
     def test_models_then_one_calibration_then_residuals_of_passed_seeds(self):
+        cpu = {}
         results, draws = sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
-                                         calibration=self.calibration({"amber": True, "basalt": False}))
+                                         calibration=self.calibration({"amber": True, "basalt": False}), cpu=cpu)
+        self.assertEqual(sorted(cpu), ["calibration", "model", "nominal", "residual"])
         self.assertEqual(self.calls, [["amber", "basalt"]])
         names = [(seed, name) for seed, name, _ in self.decks]
         self.assertEqual(sorted(names[:2]), [("amber", "model"), ("basalt", "model")])
