@@ -49,9 +49,9 @@ MID_WINDOW_MV = 24.0           # about 4 sigma of the raw offset
 MID_STEPS = 6
 # The other model points are bisected around the mid-scale threshold plus the nominal
 # curve's distance to them, in a window that covers the trim's own spread with mismatch
-# (1.1 mV at most over the 16 seeds at ss_hot).
-END_WINDOW_MV = 3.0
-END_STEPS = 3
+# (1.9 mV at most over the 16 seeds at tt).
+END_WINDOW_MV = 6.0
+END_STEPS = 4
 # Two measured points can lie up to a bracket width out of the order of their truths
 MODEL_RESOLUTION_MV = max(2 * MID_WINDOW_MV / 2 ** MID_STEPS, 2 * END_WINDOW_MV / 2 ** END_STEPS)
 # The residual at the calibrated code is bisected around the seed model's threshold there,

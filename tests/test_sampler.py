@@ -305,8 +305,8 @@ class ModelLog(unittest.TestCase):
 
     def test_known_thresholds_are_read_back(self):
         nominal = bent_curve()
-        curves = [bent_curve(-12.3, 1.04, 1.0), bent_curve(4.1, 0.97, 1.03),
-                  bent_curve(0.0), bent_curve(20.0, 1.0, 0.96)]
+        curves = [bent_curve(-12.3, 1.1, 1.0), bent_curve(4.1, 0.95, 1.05),
+                  bent_curve(0.0), bent_curve(20.0, 1.0, 0.9)]
         points, gain = sampler.model_result(model_log(curves, nominal), VDD)
         self.assertEqual(gain, 0.6)
         for index, name in enumerate(sampler.NAMES):
@@ -468,7 +468,7 @@ class Calibration(unittest.TestCase):
 class Offsets(unittest.TestCase):
 
     HEADER = "* tt\n.temp 25\n.param vdd=0.7\n"
-    CURVES = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.04, 0.96), bent_curve(-0.5)]
+    CURVES = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.1, 0.9), bent_curve(-0.5)]
     FOUND = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
 
     def setUp(self):
