@@ -285,10 +285,10 @@ def edge_time(sampler, cycle):
 
 # One continuous transient a trim code holds every bisection step, paused after each read
 # and resumed with the drive's next levels, so a run has one operating point. Codes are not
-# changed inside a run, because a trim capacitor's floating plate would keep the charge of
-# the moment of the change, where an operating point sets it as in the residual deck. The samplers
-# are read in turn three phases (94 ps) apart, so that the input settles between them, and
-# each sampler is read every third period.
+# changed inside a run, because a trim capacitor's floating plate keeps the charge of the
+# moment of the change, where an operating point sets it as in the residual deck. The
+# samplers are read in turn three phases (94 ps) apart, so that the input settles between
+# them, and each sampler is read every third period.
 SEQUENCE = (3, 2, 1, 0)
 READ_SPACING = 3 * PHASE
 # Every sampler decides once before its first read, because a StrongARM read at its first
