@@ -1,7 +1,12 @@
 import math
+import subprocess
+import sys
 import unittest
+from pathlib import Path
 
 from benches import sampler
+from benches.lib import mismatch, spice
+from model import trim
 
 VDD = 0.7
 HIGH, LOW = 0.7, 0.0
@@ -74,19 +79,30 @@ def residual_log(truths, drifts, codes):
 class Codes(unittest.TestCase):
 
     def test_index_order_and_round_trip(self):
-        self.assertEqual(sampler.code_of(0), 31)
-        self.assertEqual(sampler.code_of(31), 0)
-        self.assertEqual(sampler.code_of(32), 32)
-        self.assertEqual(sampler.code_of(63), 63)
+        self.assertEqual(trim.code_of(0), 31)
+        self.assertEqual(trim.code_of(31), 0)
+        self.assertEqual(trim.code_of(32), 32)
+        self.assertEqual(trim.code_of(63), 63)
         for index in range(64):
-            self.assertEqual(sampler.index_of(sampler.code_of(index)), index)
+            self.assertEqual(trim.index_of(trim.code_of(index)), index)
 
     def test_bad_codes_fail(self):
         for bad in (-1, 64, 2.0, True, None):
             with self.assertRaises(ValueError):
-                sampler.code_of(bad)
+                trim.code_of(bad)
             with self.assertRaises(ValueError):
-                sampler.index_of(bad)
+                trim.index_of(bad)
+
+    def test_the_bench_and_the_model_share_one_mapping(self):
+        from model import slice as slice_model
+        self.assertIs(sampler.code_of, trim.code_of)
+        self.assertIs(sampler.index_of, trim.index_of)
+        self.assertIs(slice_model.index_of, trim.index_of)
+
+    def test_the_model_loads_without_the_bench(self):
+        probe = "import sys, model.slice; sys.exit(int('benches.sampler' in sys.modules))"
+        result = subprocess.run([sys.executable, "-c", probe], cwd=spice.ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
 
 
 class Threshold(unittest.TestCase):
@@ -197,7 +213,6 @@ class SeedModel(unittest.TestCase):
         model = sampler.seed_thresholds(points, nominal)
         self.assertAlmostEqual(model[31] - model[32], seed[31] - seed[32])
         self.assertAlmostEqual(model[20], seed[20])
-        self.assertIn(31, sampler.MODEL_INDICES)
 
     def test_a_step_under_the_resolution_is_flat_in_both_orders(self):
         nominal = bent_curve()
@@ -347,93 +362,176 @@ class ResidualLog(unittest.TestCase):
             sampler.residual_result(log, VDD, dict(self.CODES, e90=3))
 
 
+class Run(unittest.TestCase):
+
+    def test_reads_take_the_samplers_in_turn_on_their_own_edges(self):
+        edges = sampler.read_edges(8)
+        self.assertEqual([index for index, _ in edges], [3, 2, 1, 0, 3, 2, 1, 0])
+        self.assertAlmostEqual(edges[0][1], sampler.edge_time(3, 1))
+        self.assertAlmostEqual(edges[1][1], sampler.edge_time(2, 1))
+        self.assertAlmostEqual(edges[3][1], sampler.edge_time(0, 3))
+        self.assertAlmostEqual(edges[4][1], sampler.edge_time(3, 4))
+
+    def test_every_read_follows_a_decision_of_the_same_sampler(self):
+        for index, edge in sampler.read_edges(8):
+            self.assertGreaterEqual(edge - sampler.PERIOD, sampler.edge_time(index, 0) - 1e-15)
+
+    def test_a_read_off_the_clock_fails(self):
+        original = sampler.READ_SPACING
+        sampler.READ_SPACING = 2.5 * sampler.PHASE
+        try:
+            with self.assertRaises(sampler.MeasurementError):
+                sampler.read_edges(4)
+        finally:
+            sampler.READ_SPACING = original
+
+    def test_the_drive_holds_now_and_switches_only_after_the_pause(self):
+        edges = sampler.read_edges(8)
+        lines = sampler.wave_lines(2, edges, 0.58, 2e-9)
+        values = dict(line[4:].split(" = ") for line in lines if line.startswith("let wave["))
+        self.assertEqual(values["wave[1]"], f"0.580000 + drive{edges[3][0]} / 2")
+        times = [float(values[f"wave[{2 * k}]"]) for k in range(7)]
+        self.assertEqual(times, sorted(times))
+        self.assertGreater(times[1], edges[2][1] + sampler.READ_DELAY + sampler.MAX_STEP)
+        self.assertEqual(values["wave[13]"], f"0.580000 + drive{edges[2][0]} / 2")
+
+    def test_one_operating_point_a_trim_code_and_each_read_paused_on(self):
+        codes = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
+        deck, _ = sampler.model_deck(Deck.HEADER, Deck.NETLIST, "amber", 125, bent_curve())
+        self.assertEqual(deck.count("\ntran "), len(sampler.MODEL_INDICES))
+        reads = sampler.MID_STEPS + (len(sampler.MODEL_INDICES) - 1) * sampler.END_STEPS
+        self.assertEqual(deck.count("\nmeas tran q"), 4 * reads)
+        self.assertEqual(deck.count("\nresume"), 4 * reads - len(sampler.MODEL_INDICES))
+        residual, _ = sampler.residual_deck(Deck.HEADER, Deck.NETLIST, "amber", (125, -40), codes,
+                                            {name: 0.0 for name in sampler.NAMES}, 0.6)
+        self.assertEqual(residual.count("\ntran "), 2)
+        self.assertEqual(residual.count("\nmeas tran q"), 4 * (sampler.TRIM_STEPS + sampler.OTHER_STEPS))
+
+    def test_the_curve_holds_each_level_for_two_decisions_and_reads_the_second(self):
+        deck = sampler.curve_deck(Deck.HEADER, "", [31, 32], steps=3)
+        reads = [float(line.split("at=")[1]) for line in deck.splitlines() if line.startswith("meas tran q0")]
+        switches = sorted({float(line.split(" = ")[1]) for line in deck.splitlines()
+                           if line.startswith("let input[2] = ")})
+        self.assertEqual(len(reads), 3)
+        self.assertEqual(len(switches), 2)
+        for switch, read in zip(switches, reads[1:]):
+            edges = [sampler.CLOCK_DELAY + cycle * sampler.PERIOD for cycle in range(40)]
+            after = [edge for edge in edges if switch < edge < read - sampler.READ_DELAY + 1e-15]
+            self.assertEqual(len(after), 2)
+            self.assertAlmostEqual(after[-1] + sampler.READ_DELAY, read)
+
+
 class Calibration(unittest.TestCase):
 
     def setUp(self):
-        from benches.lib import logic_loop
-        self.logic_loop = logic_loop
-        self.original = logic_loop.offset_cal
+        self.logic_loop = sampler.logic_loop
+        self.original = self.logic_loop.offset_cal
         self.calls = []
 
     def tearDown(self):
         self.logic_loop.offset_cal = self.original
 
-    def fake(self, codes, passed=True):
-        def offset_cal(thresholds, noise_rms_v, workdir, seed):
-            self.calls.append((thresholds, noise_rms_v, seed))
-            return {"passed": passed, "codes": dict(codes)}
+    def fake(self, outcomes):
+        def offset_cal(sets, noise_rms_v, workdir, seed, names):
+            self.calls.append((sets, noise_rms_v, names))
+            return [{"passed": passed, "codes": dict(codes)} for codes, passed in outcomes]
         self.logic_loop.offset_cal = offset_cal
 
-    def test_thresholds_go_over_in_volts_and_codes_come_back(self):
-        self.fake({"d0": 33, "e90": 2, "d180": 32, "e270": 0})
+    def test_every_seed_in_one_run_in_volts_and_codes_come_back_in_order(self):
+        first = {"d0": 33, "e90": 2, "d180": 32, "e270": 0}
+        second = {"d0": 1, "e90": 63, "d180": 31, "e270": 40}
+        self.fake([(first, True), (second, False)])
         curves = {name: [(index - 31.5) * 1.4 for index in range(64)] for name in sampler.NAMES}
-        codes, passed = sampler.calibrate(curves, "unused", "amber")
-        self.assertTrue(passed)
-        self.assertEqual(codes, {"d0": 33, "e90": 2, "d180": 32, "e270": 0})
-        thresholds, noise, seed = self.calls[0]
-        self.assertAlmostEqual(thresholds["d0"][0], -31.5 * 1.4e-3)
-        self.assertAlmostEqual(thresholds["e270"][63], 31.5 * 1.4e-3)
+        shifted = {name: [value + 2.0 for value in curve] for name, curve in curves.items()}
+        found = sampler.calibrate({"amber": curves, "basalt": shifted}, "unused")
+        self.assertEqual(found, {"amber": (first, True), "basalt": (second, False)})
+        self.assertEqual(len(self.calls), 1)
+        sets, noise, names = self.calls[0]
+        self.assertEqual(names, ["amber", "basalt"])
+        self.assertAlmostEqual(sets[0]["d0"][0], -31.5 * 1.4e-3)
+        self.assertAlmostEqual(sets[1]["e270"][63], (31.5 * 1.4 + 2.0) * 1e-3)
         self.assertAlmostEqual(noise, 1.8e-3)
-        self.assertEqual(seed, "amber")
 
-    def test_a_failed_stage_is_returned(self):
-        self.fake({"d0": 33, "e90": 2, "d180": 32, "e270": 0}, passed=False)
+    def test_a_code_out_of_range_missing_or_a_lost_seed_fails(self):
         curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
-        self.assertFalse(sampler.calibrate(curves, "unused", "amber")[1])
-
-    def test_a_code_out_of_range_or_missing_fails(self):
-        curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
-        self.fake({"d0": 64, "e90": 2, "d180": 32, "e270": 0})
+        self.fake([({"d0": 64, "e90": 2, "d180": 32, "e270": 0}, True)])
         with self.assertRaises(ValueError):
-            sampler.calibrate(curves, "unused", "amber")
-        self.fake({"d0": 1, "e90": 2, "d180": 32})
+            sampler.calibrate({"amber": curves}, "unused")
+        self.fake([({"d0": 1, "e90": 2, "d180": 32}, True)])
         with self.assertRaises(KeyError):
-            sampler.calibrate(curves, "unused", "amber")
+            sampler.calibrate({"amber": curves}, "unused")
+        self.fake([({"d0": 1, "e90": 2, "d180": 32, "e270": 0}, True)])
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.calibrate({"amber": curves, "basalt": curves}, "unused")
 
 
-class RunSeed(unittest.TestCase):
+class Offsets(unittest.TestCase):
 
     HEADER = "* tt\n.temp 25\n.param vdd=0.7\n"
+    CURVES = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.1, 0.9), bent_curve(-0.5)]
+    FOUND = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
 
     def setUp(self):
-        self.original = sampler.spice.run
+        self.original = (sampler.spice.run, sampler.nominal_curves)
         self.decks = []
-
-    def tearDown(self):
-        sampler.spice.run = self.original
-
-    def run_with(self, passed):
-        nominal = bent_curve()
-        curves = [bent_curve(-3.0), bent_curve(1.0), bent_curve(6.0, 1.1, 0.9), bent_curve(-0.5)]
-        found = {"d0": 30, "e90": 33, "d180": 35, "e270": 31}
+        self.calls = []
 
         def run(deck, workdir, name):
-            self.decks.append((name, deck))
+            self.decks.append((Path(workdir).name, name, deck))
             if name == "model":
-                return model_log(curves, nominal)
-            return residual_log([0.3, -0.2, 0.1, 0.0], [2.0, -4.0, 1.0, 0.5], found)
-
-        def calibration(thresholds, workdir, seed):
-            self.assertEqual(len(thresholds["d180"]), 64)
-            return found, passed
+                return model_log(self.CURVES, bent_curve())
+            return residual_log([0.3, -0.2, 0.1, 0.0], [2.0, -4.0, 1.0, 0.5], self.FOUND)
 
         sampler.spice.run = run
-        return sampler.run_seed(self.HEADER, Deck.NETLIST, "amber", (-40, 125), nominal, "unused", calibration)
+        sampler.nominal_curves = lambda header, netlist, workdir, temperatures, jobs: {
+            temp: bent_curve() for temp in temperatures}
 
-    def test_a_passed_seed_runs_both_decks(self):
-        result, draws = self.run_with(True)
-        self.assertEqual([name for name, _ in self.decks], ["model", "residual"])
-        self.assertTrue(result["passed"])
-        self.assertAlmostEqual(result["raw"]["d180"], 6.0 + bent_curve()[32], delta=0.375)
-        self.assertAlmostEqual(result["other"]["e90"], -4.2, delta=1.0)
-        self.assertIn("let chosen2 = 35", self.decks[1][1])
+    def tearDown(self):
+        sampler.spice.run, sampler.nominal_curves = self.original
 
-    def test_a_failed_calibration_keeps_the_seed_without_residuals(self):
-        result, _ = self.run_with(False)
-        self.assertEqual([name for name, _ in self.decks], ["model"])
-        self.assertFalse(result["passed"])
-        self.assertEqual(result["trim"], {})
-        self.assertEqual(result["code"]["d0"], 30)
+    def calibration(self, passed):
+        def calibrate(thresholds_by_seed, workdir):
+            self.calls.append(sorted(thresholds_by_seed))
+            for thresholds in thresholds_by_seed.values():
+                self.assertEqual(len(thresholds["d180"]), 64)
+            return {seed: (dict(self.FOUND), passed[seed]) for seed in thresholds_by_seed}
+        return calibrate
+
+    def test_models_then_one_calibration_then_residuals_of_passed_seeds(self):
+        cpu = {}
+        results, draws = sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
+                                         calibration=self.calibration({"amber": True, "basalt": False}), cpu=cpu)
+        self.assertEqual(sorted(cpu), ["calibration", "model", "nominal", "residual"])
+        self.assertEqual(self.calls, [["amber", "basalt"]])
+        names = [(seed, name) for seed, name, _ in self.decks]
+        self.assertEqual(sorted(names[:2]), [("amber", "model"), ("basalt", "model")])
+        self.assertEqual(names[2:], [("amber", "residual")])
+        self.assertEqual(len(draws), 2 * (1 + 4 * 2))
+        self.assertTrue(results["amber"]["passed"])
+        self.assertAlmostEqual(results["amber"]["raw"]["d180"], 6.0 + bent_curve()[32], delta=0.375)
+        self.assertAlmostEqual(results["amber"]["other"]["e90"], -4.2, delta=1.0)
+        self.assertIn("phase=trim sampler=2 code=35 ", self.decks[2][2])
+        self.assertFalse(results["basalt"]["passed"])
+        self.assertEqual(results["basalt"]["trim"], {})
+        self.assertEqual(results["basalt"]["code"]["d0"], 30)
+
+    def test_a_seed_without_an_outcome_fails(self):
+        def calibrate(thresholds_by_seed, workdir):
+            return {"amber": (dict(self.FOUND), True)}
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
+                            calibration=calibrate)
+
+
+class Draws(unittest.TestCase):
+
+    def test_the_named_seeds_draw_at_least_the_specified_pair_sigma(self):
+        netlist = sampler.expand(spice.netlist_text())
+        draws = []
+        for seed in mismatch.SEEDS:
+            draws += sampler.seed_circuit(spice.corner_header("tt"), netlist, seed, "draws")[1]
+        self.assertGreaterEqual(mismatch.pair_sigma(draws), 15e-3)
+        self.assertAlmostEqual(sampler.DEVICE_SIGMA_MV_ONE_FIN, 15.5 / 2 ** 0.5)
 
 
 class Figures(unittest.TestCase):
@@ -516,8 +614,11 @@ Nin_n int_n in_n tail vss nmos_lvt l=21n nfin=16 $ 16 fins
         self.assertLess(residual.index("option temp=125"), residual.index("option temp=-40"))
         self.assertLess(residual.index("let gain = 0.610000"), residual.index("* TRIM"))
         self.assertEqual(residual.count("\nop\n"), 2)
+        trim, other = residual.split("* OTHER")
         for index, name in enumerate(sampler.NAMES):
-            self.assertIn(f"let chosen{index} = {codes[name]}", residual)
+            for part in (trim, other):
+                self.assertIn(f"sampler={index} code={codes[name]} ", part)
+                self.assertIn(f"alter @vtrim_{name}_5[pwl] = [ 0 {(codes[name] >> 5) * 0.7:.4f} ", part)
         trim, other = residual.split("* OTHER")
         self.assertIn(f"let low1 = centre1 - {sampler.TRIM_WINDOW_MV}", trim)
         self.assertIn(f"let high1 = centre1 + {sampler.TRIM_WINDOW_MV}", trim)
