@@ -112,12 +112,11 @@ def sampler_clock_lines(phase, name):
 
 def demux_clock_lines(name):
     """rx_demux's load on a sampler clock as the lane has it: ten flop clock pins on the
-    pin itself, and the 30 um divider route to one divider clock pin. Each pin is an
-    idle rx_dff with d held low, as the lane's rx_demux dummies are."""
+    pin itself, and the 30 um divider route to one divider clock pin, each pin an
+    rx_clkpin as rx_demux draws its dummy loads."""
     lines = ["* DEMUX CLOCK LOAD"]
     for index in range(1, DEMUX_FLOP_PINS + 1):
-        lines += [f"xpin_{name}_{index} 0 ck_{name} pin_{name}_{index} vdd 0 rx_dff",
-                  f"Cpin_{name}_{index} pin_{name}_{index} 0 {{0.15f*cap_spread}}"]
+        lines.append(f"xpin_{name}_{index} ck_{name} vdd 0 rx_clkpin")
     node = f"ck_{name}"
     for index in range(1, DIVIDER_ROUTE_SECTIONS + 1):
         following = f"div_route_{name}_{index}"
@@ -125,8 +124,7 @@ def demux_clock_lines(name):
                   "scale={wire_scale*wire_scale_clk}",
                   f"Cdiv_route_{name}_{index} {following} 0 {{0.15f*cap_spread}}"]
         node = following
-    lines += [f"xdiv_pin_{name} 0 {node} div_pin_{name} vdd 0 rx_dff",
-              f"Cdiv_pin_{name} div_pin_{name} 0 {{0.15f*cap_spread}}"]
+    lines.append(f"xdiv_pin_{name} {node} vdd 0 rx_clkpin")
     return lines
 
 

@@ -56,19 +56,23 @@ aligner absorbs.
 Clock loads
 -----------
 
-Every clock input carries exactly the same load: ten rx_dff clock pins and a
+Every clock input carries exactly the same load: ten flop clock pins and a
 30 um route of three rx_route sections (scale wire_scale*wire_scale_clk) with
-one rx_div2 clock pin or an idle rx_dff at its far end. rx_div2 has the same
-clock pin as rx_dff.
+one rx_div2 clock pin or a dummy pin at its far end. rx_div2 has the same
+clock pin as rx_dff. Each dummy is an rx_clkpin, the part of an idle rx_dff
+(d low) that its clock input loads: the clock inverter and the four clocked
+series devices with their other terminals where the idle flop holds them. It
+has 6 devices where a dummy rx_dff had 14, so the 21 dummies take 168
+transistors out of the lane deck.
 
 =====  ====================================================  ==================
 Clock  Flop clock pins                                       End of the route
 =====  ====================================================  ==================
-D0     five E90-stream and four E270-stream shift stages,    idle rx_dff
+D0     five E90-stream and four E270-stream shift stages,    rx_clkpin
        the second D180 stage
 E90    the first D180 and second E270 stages, eight dummies  xdiv_half
-D180   the first E270 stage, nine dummies                    idle rx_dff
-E270   five D0-stream and four D180-stream stages, a dummy   idle rx_dff
+D180   the first E270 stage, nine dummies                    rx_clkpin
+E270   five D0-stream and four D180-stream stages, a dummy   rx_clkpin
 =====  ====================================================  ==================
 
 A probe of the first flop's clock pins gave 7.8 fF at tt for one clock input

@@ -68,7 +68,7 @@ point gives the same points, because the decisions are noise-free and turn over 
 The aperture and S-curve decks clock their sampler as the lane does: the bench phase
 through 100 ohm into rx_clkbuf, the 25 um clock route to the sampler's clock pin, and on
 that pin rx_demux's load, ten flop clock pins and the 30 um divider route to one divider
-clock pin, each pin an idle rx_dff with d held low as the lane's rx_demux dummies are. The
+clock pin, each pin an rx_clkpin as rx_demux draws its dummy loads. The
 aperture run prints the clock's edge at the sampler pin. On this net it rises 20-80% in
 22.4 ps at tt and 33.0 ps at ss_hot, against 9.1 and 13.5 ps with rx_clkbuf driving the
 sampler alone, and the window widens from 10.29 to 11.34 ps at tt and from 14.26 to

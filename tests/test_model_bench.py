@@ -134,17 +134,16 @@ class ClockNet(unittest.TestCase):
         deck, _ = bench.decision_deck("t", "* tt\n.param vdd=0.7\n", "", 0.5,
                                       [(0.0, 0.0), (1e-9, 0.0)], None, 1e-9, 1e-12)
         lines = deck.splitlines()
-        flops = [line for line in lines if line.lower().endswith(" rx_dff")]
-        pins = [line for line in flops if line.split()[1:3] == ["0", "ck_d0"]]
+        flops = [line for line in lines if line.lower().endswith(" rx_clkpin")]
+        pins = [line for line in flops if line.split()[1] == "ck_d0"]
         self.assertEqual(len(flops), 11)
         self.assertEqual(len(pins), 10)
         divider = [line for line in flops if line not in pins][0]
-        self.assertEqual(divider.split()[1], "0")
         # the divider pin sits behind three route sections from the sampler clock pin
         routes = [line.split() for line in lines if line.startswith("xdiv_route_d0")]
         self.assertEqual(len(routes), 3)
         self.assertEqual(routes[0][1], "ck_d0")
-        self.assertEqual(routes[-1][2], divider.split()[2])
+        self.assertEqual(routes[-1][2], divider.split()[1])
         self.assertTrue(all(line[-1] == "scale={wire_scale*wire_scale_clk}" for line in routes))
         self.assertIn("xclkbuf_d0 ck0 clkbuf_d0 vdd 0 rx_clkbuf", lines)
         self.assertTrue(any(line.startswith("xsampler_d0 in_p in_n ck_d0 ") for line in lines))

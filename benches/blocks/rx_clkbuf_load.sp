@@ -32,37 +32,26 @@ Xsampler in_p in_n sam sign vss vss vss vss vss q vdd vss rx_sampler
 Nload_n load q vss vss nmos_lvt l=21n nfin=2
 Nload_p load q vdd vdd pmos_lvt l=21n nfin=2
 
-* DEMUX CLOCK LOAD, IDLE FLOPS WITH D LOW
+* DEMUX CLOCK LOAD, RX_CLKPIN AS IN RX_DEMUX
 * Ten flop clock pins on the sampler clock and a divider clock pin behind the 30 um
 * route, as rx_demux loads each sampler clock in the lane.
-Xpin1 vss sam pin1 vdd vss rx_dff
-Xpin2 vss sam pin2 vdd vss rx_dff
-Xpin3 vss sam pin3 vdd vss rx_dff
-Xpin4 vss sam pin4 vdd vss rx_dff
-Xpin5 vss sam pin5 vdd vss rx_dff
-Xpin6 vss sam pin6 vdd vss rx_dff
-Xpin7 vss sam pin7 vdd vss rx_dff
-Xpin8 vss sam pin8 vdd vss rx_dff
-Xpin9 vss sam pin9 vdd vss rx_dff
-Xpin10 vss sam pin10 vdd vss rx_dff
+Xpin1 sam vdd vss rx_clkpin
+Xpin2 sam vdd vss rx_clkpin
+Xpin3 sam vdd vss rx_clkpin
+Xpin4 sam vdd vss rx_clkpin
+Xpin5 sam vdd vss rx_clkpin
+Xpin6 sam vdd vss rx_clkpin
+Xpin7 sam vdd vss rx_clkpin
+Xpin8 sam vdd vss rx_clkpin
+Xpin9 sam vdd vss rx_clkpin
+Xpin10 sam vdd vss rx_clkpin
 Xdiv_route1 sam div_route1 rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_route2 div_route1 div_route2 rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_route3 div_route2 div_route3 rx_route scale={wire_scale*wire_scale_clk}
-Xdiv_pin vss div_route3 div_pin vdd vss rx_dff
-Cpin1 pin1 vss {0.15f*cap_spread}
-Cpin2 pin2 vss {0.15f*cap_spread}
-Cpin3 pin3 vss {0.15f*cap_spread}
-Cpin4 pin4 vss {0.15f*cap_spread}
-Cpin5 pin5 vss {0.15f*cap_spread}
-Cpin6 pin6 vss {0.15f*cap_spread}
-Cpin7 pin7 vss {0.15f*cap_spread}
-Cpin8 pin8 vss {0.15f*cap_spread}
-Cpin9 pin9 vss {0.15f*cap_spread}
-Cpin10 pin10 vss {0.15f*cap_spread}
+Xdiv_pin div_route3 vdd vss rx_clkpin
 Cdiv_route1 div_route1 vss {0.15f*cap_spread}
 Cdiv_route2 div_route2 vss {0.15f*cap_spread}
 Cdiv_route3 div_route3 vss {0.15f*cap_spread}
-Cdiv_pin div_pin vss {0.15f*cap_spread}
 
 * Start from zero with the supply already up, because the cold corners fail the operating point
 .tran 1p 400p 0 1p uic

@@ -9,41 +9,30 @@ Vdut vdd_dut 0 {vdd}
 
 * SAMPLER CLOCK NET AS IN THE LANE
 * rx_clkbuf, the 25 um route to the sampler clock pin, and on that pin rx_demux's load:
-* ten flop clock pins and a divider clock pin behind the 30 um route, each an idle
-* rx_dff with d held low.
+* ten flop clock pins and a divider clock pin behind the 30 um route, each an rx_clkpin
+* as rx_demux draws its dummy loads.
 .subckt decide_clock_net phase pin vdd
 Xclkbuf phase drive vdd 0 rx_clkbuf
 Xclk1 drive clk_1 rx_route scale={wire_scale*wire_scale_clk*25/30}
 Xclk2 clk_1 clk_2 rx_route scale={wire_scale*wire_scale_clk*25/30}
 Xclk3 clk_2 pin rx_route scale={wire_scale*wire_scale_clk*25/30}
-Xpin1 0 pin pin1 vdd 0 rx_dff
-Xpin2 0 pin pin2 vdd 0 rx_dff
-Xpin3 0 pin pin3 vdd 0 rx_dff
-Xpin4 0 pin pin4 vdd 0 rx_dff
-Xpin5 0 pin pin5 vdd 0 rx_dff
-Xpin6 0 pin pin6 vdd 0 rx_dff
-Xpin7 0 pin pin7 vdd 0 rx_dff
-Xpin8 0 pin pin8 vdd 0 rx_dff
-Xpin9 0 pin pin9 vdd 0 rx_dff
-Xpin10 0 pin pin10 vdd 0 rx_dff
+Xpin1 pin vdd 0 rx_clkpin
+Xpin2 pin vdd 0 rx_clkpin
+Xpin3 pin vdd 0 rx_clkpin
+Xpin4 pin vdd 0 rx_clkpin
+Xpin5 pin vdd 0 rx_clkpin
+Xpin6 pin vdd 0 rx_clkpin
+Xpin7 pin vdd 0 rx_clkpin
+Xpin8 pin vdd 0 rx_clkpin
+Xpin9 pin vdd 0 rx_clkpin
+Xpin10 pin vdd 0 rx_clkpin
 Xdiv_route1 pin div_route1 rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_route2 div_route1 div_route2 rx_route scale={wire_scale*wire_scale_clk}
 Xdiv_route3 div_route2 div_route3 rx_route scale={wire_scale*wire_scale_clk}
-Xdiv_pin 0 div_route3 div_pin vdd 0 rx_dff
-Cpin1 pin1 0 {0.15f*cap_spread}
-Cpin2 pin2 0 {0.15f*cap_spread}
-Cpin3 pin3 0 {0.15f*cap_spread}
-Cpin4 pin4 0 {0.15f*cap_spread}
-Cpin5 pin5 0 {0.15f*cap_spread}
-Cpin6 pin6 0 {0.15f*cap_spread}
-Cpin7 pin7 0 {0.15f*cap_spread}
-Cpin8 pin8 0 {0.15f*cap_spread}
-Cpin9 pin9 0 {0.15f*cap_spread}
-Cpin10 pin10 0 {0.15f*cap_spread}
+Xdiv_pin div_route3 vdd 0 rx_clkpin
 Cdiv_route1 div_route1 0 {0.15f*cap_spread}
 Cdiv_route2 div_route2 0 {0.15f*cap_spread}
 Cdiv_route3 div_route3 0 {0.15f*cap_spread}
-Cdiv_pin div_pin 0 {0.15f*cap_spread}
 .ends decide_clock_net
 
 * BENCH PHASES
