@@ -75,38 +75,35 @@ Demultiplexer retiming
 ``python3 benches/retiming.py --corner NAME``, run folders build/retiming/NAME, with the code
 stepping by one across the retiming window. Every crossing holds 10 ps of setup and hold.
 The two dividers toggle from the first edges at every crossing
-(benches/blocks/rx_div2_startup.sp).
+(benches/blocks/rx_div2_startup.sp). The first three and the last crossing were run with the
+bench as it stood before its start was held and before it judged every divider phase. The two
+ff, 125 C, 0.665 V crossings were run again at commit abe122c, whose bench holds the dividers,
+the flops' slave nodes and the samplers' SR latches with .ic and judges all four divider
+phases; both found their operating point in every phase.
 
-=====================  =============  ============
-Crossing               Setup slack    Hold slack
-=====================  =============  ============
-x_ss_cold_fast_rc      30.48 ps       26.67 ps
-x_ss_hot_fast_rc       23.13 ps       20.71 ps
-x_ff_hot_low           41.47 ps       23.28 ps
-x_ff_hot_low_slow_rc   38.76 ps       24.58 ps
-x_ff_cold_slow_rc      46.39 ps       21.06 ps
-=====================  =============  ============
+=====================  =============  ============  ===============================
+Crossing               Setup slack    Hold slack    Run
+=====================  =============  ============  ===============================
+x_ss_cold_fast_rc      30.48 ps       26.67 ps      one divider phase, before .ic
+x_ss_hot_fast_rc       23.13 ps       20.71 ps      one divider phase, before .ic
+x_ff_hot_low           41.10 ps       23.21 ps      four phases, .ic start, abe122c
+x_ff_hot_low_slow_rc   37.76 ps       24.48 ps      four phases, .ic start, abe122c
+x_ff_cold_slow_rc      46.39 ps       21.06 ps      one divider phase, before .ic
+=====================  =============  ============  ===============================
 
 What failed
 -----------
 
-- At both ff, 125 C, 0.665 V crossings the retiming bench finds no operating point, and
-  ngspice's gmin and source stepping both fail inside rx_pi (node xpi_d0.mux_a_ns). The
-  bench then starts from zero (it prints started_from_zero = 1), and in the short run the
-  idle buffer's common mode has not settled (0.66 V against about 0.52 V elsewhere), so the
-  first captures there were made at a common mode near vdd. The slacks above at those two
-  crossings are therefore not those of the real input. This is listed on the pending list.
+- At both ff, 125 C, 0.665 V crossings the retiming bench once found no operating point, and
+  ngspice's gmin and source stepping both failed inside rx_pi (node xpi_d0.mux_a_ns). The
+  cause was the bench's start-up state, not rx_pi: with every bench clock low at DC, each
+  divider's closed latch has only a mid-rail solution and each sampler's SR latch sits at its
+  metastable point. The bench then started from zero, and its first captures were made before
+  the idle buffer's common mode had settled. Fix: the dividers' state nodes, the flops' slave
+  nodes and the SR latches are held by .ic (without uic), and the start from zero is gone, so
+  a deck with no operating point fails. Both crossings now converge (table above).
 - The sampler bench's transient operating point failed at ff and 125 C for one mismatch seed
   (basalt) in its measurement at the other temperature, so the sampler bench did not run at
   ff_cold. That failure was KLU's: the sampler decks now use ngspice's default solver, and
   the bench runs at every locked corner in CI.
-- The retiming bench's failure is not rx_pi's, although ngspice names a node inside it. With
-  every bench clock low at DC, each divider's closed latch has only a mid-rail solution and
-  each sampler's SR latch sits at its metastable point, so at ff, 125 C and 0.665 V neither
-  gmin nor source stepping finds a solution (the last iterates are not finite across rx_pi,
-  the samplers and rx_demux). Holding the dividers and the SR latches at logic states with
-  .ic (without uic) found the operating point at both crossings in a trial outside the bench.
-  The trial is not in the bench yet: it moved the worst hold slack at ss_hot from 18.0 to
-  24.9 ps, which showed that the bench judges only the dividers' start phase that its
-  operating point happens to give. Both stand on the pending list.
 - The model was not run at the crossings.

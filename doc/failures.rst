@@ -208,3 +208,57 @@ Logic
   is the reset value; larger gains rang and smaller ones could not follow the INL.
   Removing the register stage ahead of the vote count (one word less of latency) changed
   the wander by 0.001 UI and was not kept.
+
+Benches and their start
+-----------------------
+
+- **Sampler read at its first decision.** The sampler bench read E270 and D180 at their
+  first decision after the operating point, which never happens in use. At ss_hot their
+  thresholds read 1.5 mV off and the step at the trim's sign change read 2.25 mV against
+  0.375 mV nominal. Fix: each trim code's bisection runs in one transient, paused after each
+  read and resumed with the next levels, so every read follows a decision of the same sampler
+  one period earlier. The sign-change step of seed amber at ss_hot is now 0 and 0.75 mV for
+  D180 and E270, and the model point at index 31 that stood in for the anomaly is gone.
+- **Trim code changed inside a running transient.** Changing a sampler's trim code inside a
+  transient, even in precharge, read the all-magnitude end 0.75 to 2.25 mV lower than a run
+  that starts at that code (seeds amber and cedar, ss_hot). The trim capacitors' floating
+  plates keep the charge that the moment of the change and the switch's charge injection
+  leave them, and only the 1 Gohm shunt and junction leakage restore it. Fix in the bench:
+  one code a transient, set at its operating point. rx_offset_cal changes codes while the
+  samplers run, so the threshold at a code may depend on the path to it until the plates
+  settle. No bench measures that yet.
+- **Model end points in a narrower window.** Bisecting the seeds' trim ends in 3 mV windows
+  would have saved two steps a seed, but one end at tt lay 1.875 mV from its predicted
+  centre, too near the window's edge. Fix: the ends keep 6 mV windows in four steps; only
+  the residual at the trim temperature, which never lay more than 1.125 mV from its
+  prediction, uses the 3 mV window.
+- **.ic on a port or with a parameter level.** An .ic on a subcircuit port seen from inside
+  (xdiv_half.q, xsampler_d0.q) is dropped with "IC on non-existent node", because a port has
+  no name inside its instance, and a level written as {vdd} after such a node stopped the
+  lane with ".ic syntax error". Fix: only nodes inside the cells are held, with numeric
+  levels from the corner's vdd, and a lane log that warns of a missing node fails.
+- **Operating point lost in one divider phase.** With the dividers and SR latches held, the
+  retiming deck in divider phase 2 at tt still found no operating point: the first Newton
+  solve went to NaN, and gmin and source stepping failed from there. The flops' closed
+  slave latches floated at DC. Fix: the slave node of every retiming flop and rx_clkpin is
+  held as well, and `.option noopiter` starts at gmin stepping.
+- **Runt first edge merges divider phases.** At ss_hot the first E90 pulse from the operating
+  point is a runt (0.44 V of 0.665 V), which discharges a high divider node but cannot
+  charge a low one, so two of the four held starts landed in the phases of the other two and
+  the bench would have judged two capture alignments. Fix: the bench holds the two starts
+  that survive and runs each again with the code and data one period later, and it counts
+  the capture alignments and fails unless all four are judged.
+- **Subcircuit multiplier for clock pins.** `m=10` on one rx_dff did not load the clock as
+  ten instances (17.3 ps against 22.4 ps 20-80% rise at tt), because the multiplier does not
+  scale the OSDI devices inside the subcircuit as instances do. Fix: ten instances (now
+  rx_clkpin).
+- **Sampler decide deck on one clock.** rx_sampler_decide.sp hung its four samplers on one
+  clock, so the sampler under test saw four clock pins, and its power line used the vdd node
+  vector where a number was needed, so it never printed a power. Fix: each sampler on its
+  own lane clock net at its own phase, and v(vdd)[0] in the control block.
+- **Longer step limit on the interpolator sweep.** A 4 ps step limit cut a six-code part of
+  the pi sweep from 24.1 to 15.1 CPU-s but moved the delays by 0.43 to 0.77 ps and the steps
+  by up to 0.2 ps, and 6 ps stopped with "Timestep too small". Fix: the limit stays at 2 ps.
+- **Clock path read inside each skew seed.** Reading the clock path from each four-slice
+  skew seed run cost more than the one-slice path run it replaced (198 against 179 CPU-s at
+  tt), because each seed then ran on for the longest path. Fix: the skew keeps its path run.
