@@ -37,9 +37,10 @@ through neighbouring phases whatever the skew of its wires.
 | rx_buffer | circuits/rx_buffer.sp | one resistive-load CML stage, 96-fin pair, no peaking; cal_en shorts the gates |
 | rx_pi | circuits/rx_pi.sp | one interpolator slice, 16 units between adjacent quadrature phases, 64 codes |
 | rx_clkbuf | circuits/rx_clkbuf.sp | two inverters from a slice to its sampler and the demux |
+| rx_clkpin | circuits/rx_clkpin.sp | the part of an idle rx_dff that its clock input loads, the demux's dummy clock load |
 | rx_sampler | circuits/rx_sampler.sp | StrongARM with a 16-fin pair, buffered NAND SR latch, capacitive trim DAC of constant total capacitance on the integrating nodes |
 | rx_dff, rx_div2 | circuits/rx_dff.sp, circuits/rx_div2.sp | clocked-inverter flop and divider of the demux |
-| rx_demux | circuits/rx_demux.sp | retiming and 1:8 demultiplexing onto clk_beat, every hop between phases 270 degrees, dividers from E90 (parent) |
+| rx_demux | circuits/rx_demux.sp | retiming and 1:8 demultiplexing onto clk_beat, every hop between phases 270 degrees, dividers from E90, equal loads on the four sampler clocks (parent) |
 | rx_lane | circuits/rx_lane.sp | the slice top with its routes (parent) |
 | rx_route | circuits/rx_route.sp | 10 um of M6 route, one pi section |
 | rx_logic | rtl/rx_logic.sv and the modules beside it | gearbox, aligner, clock recovery loop, offset trim, bring-up sequencer, PRBS7 checker and registers (doc/logic.rst) |
@@ -60,13 +61,20 @@ The lane bench (`python3 benches/lane.py`) first runs the model's block simulati
 corner that the logic needs (front end, interpolator code curve, trim points, noise), brings
 the model up with the real RTL in Icarus (trim, CDR lock and frame alignment, at 0 ppm), and
 then runs the whole slice on the interpolator and trim codes that the logic found, as two
-runs side by side. Each run carries 40 UI of electrical idle, 14
-frames of framed PRBS7 (seed LANE_SEED, the second run carrying on where the first stops), the
-channel's flight (taken from the channel's own pulse response at the pads, 23 UI) and 32 UI of
-flush, and compares the payload read at the logic's pins with the bits sent. A short run proves
-no low error rate: each corner compares 280 payload bits, and ngspice's devices are silent in
-transient. The interpolator code at the model's eye centre is printed beside the logic's
-for comparison (codes c and c + 32 sample the same points).
+runs side by side. The dividers, the retiming flops' slave nodes and the samplers' SR
+latches are held by .ic for the operating point, so each run starts from one defined state.
+Each run carries 1 UI of electrical idle (the operating point is taken with no differential
+charge on the coupling capacitors, and the receiver settles while the first bit is in
+flight), 14 frames of framed PRBS7 (seed LANE_SEED, the second run carrying on where the
+first stops), the channel's flight (the whole UI to the peak of the channel's own pulse
+response at the pads, 20 UI) and 20 UI of flush, 209 UI in all, and compares the payload
+read at the logic's pins with the bits sent. A short run proves no low error rate: each
+corner compares 280 payload bits, and ngspice's devices are silent in transient. The
+interpolator code at the model's eye centre is printed beside the logic's for comparison
+(codes c and c + 32 sample the same points). The lane's own rx_demux timing is printed as
+the worst time from a data change to the capture edge and from the capture edge to the next
+change, before any flop setup or hold; the retiming bench characterises the flop and owns
+the slack rows.
 
 <!-- generated: lane -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
@@ -135,18 +143,29 @@ and none of the bench's.
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
-(15 mV/sqrt(2)/sqrt(nfin) a device) from 16 named seeds, trims each seed with the buffer's gates
-shorted at one temperature extreme of the corner's process and supply and measures it at both.
-The trim codes come from rx_offset_cal in Icarus, run on each seed's model: its thresholds at
-trim indices 0, 31, 32 and 63, measured in the seed's own deck, joined by the shape of the
+from 16 named seeds, trims each seed with the buffer's gates shorted at one temperature
+extreme of the corner's process and supply and measures it at both. Every bench draws its
+mismatch from a law of 15.5 mV for a one-fin pair (15.5 mV/sqrt(2)/sqrt(nfin) a device),
+the specified 15 mV plus a guard band of about two standard errors of the 16-seed estimate,
+so the pair sigma estimated from the draws stays at or above the specified 15 mV and every
+row is judged on no less mismatch than specified (doc/corners.rst). The trim codes come from
+rx_offset_cal in Icarus, run on every seed's model in one simulation: each seed's thresholds
+at trim indices 0, 32 and 63, measured in the seed's own deck, joined by the shape of the
 trim curve without mismatch at the same corner and temperature, with 1.8 mV rms of noise.
-At ss_hot every seed is trimmed at 125 C and at ss_cold at -40 C, so the two corners trim the
-same draws at opposite extremes; at tt the seeds alternate, and at ff_cold they are trimmed
-cold. Offsets are referred to the sampler input. The skew with mismatch comes from the
-model's block simulations, which draw threshold mismatch on every device of the four
-interpolator slices and clock buffers from four named seeds. The retiming bench runs the real interpolators, clock buffers,
-samplers and rx_demux with the code stepping by one in each direction across the retiming
-window.
+Each trim code and each temperature is bisected in one transient, paused after each read and
+resumed with the next levels, so no threshold is read at a sampler's first decision after
+the operating point. At ss_hot every seed is trimmed at 125 C and at ss_cold at -40 C, so the
+two corners trim the same draws at opposite extremes; at tt the seeds alternate, and at
+ff_cold they are trimmed cold. Offsets are referred to the sampler input. The skew with
+mismatch comes from the model's block simulations, which draw threshold mismatch on every
+device of the four interpolator slices and clock buffers from four named seeds. The retiming
+bench runs the real interpolators, clock buffers, samplers and rx_demux with the code
+stepping by one in each direction across the retiming window, once in each of the four
+phases that the two dividers can start in, and reports the worst over the phases. The eye
+bench (`python3 benches/eye.py`) runs only the pulse response, the transfer and the front
+end's noise, and prints the model's eye at the sampler input at 1e-12, with the front end's
+whole-band noise, 0.5 ps rms of random jitter on the bench phases and the 12 mV threshold
+offset taken either side.
 
 <!-- generated: channel -->
 | Figure | Limit | tt | Bench |
@@ -292,11 +311,12 @@ same mid-rail slope) 367 s. Device evaluation at each Newton iteration sets the 
 |---|---|
 | `make lane` | checks the tools, installs the Python packages, runs the transistor lane at tt and prints its figures (`make lane CORNER=ss_cold` for another corner); it prints each run's start and end |
 | `make blocks` | the pi, sampler, retiming and model benches at one corner (`make blocks CORNER=ss_hot`) |
+| `python3 benches/eye.py --corner CORNER` | the eye bench: the model's eye at the sampler input at 1e-12 from the pulse response, the transfer and the front end's noise |
 | `make test` | installs what it uses, runs the lint and the unit tests, then `signoff run signoff/rx.toml`, whole |
 | `make lint` | Verilator's lint of rtl/ and a Yosys read with a check for latches |
 | `make logic` | the logic bench: the model's block simulations at tt and the 14 cases around the RTL |
 | `make reset` | the reset test in Icarus |
-| `make plots` | the channel loss plot, the eye plots from lane runs in build/lane, and the training trace from a logic bench run in build/logic |
+| `make plots` | the channel loss plot, the eye and bathtub plots at every corner with a lane or model bench run (build/lane and build/model, or the folders given as LANE_RUNS and MODEL_RUNS), and the training trace from a logic bench run (LOGIC_RUN); each plot's run is named in the .txt file beside it |
 | `make readme` | rewrites the README's generated tables from the last signoff run in build/signoff |
 
 The commands need Python 3.11 or later, ngspice and the ASAP7 kit under `$PDK_ROOT` (default
@@ -312,7 +332,8 @@ signoff/pending, which `make test` prints. That list also holds the cells and fa
 specification that are not built yet and the design targets not met yet. Three planted
 faults are judged in every run, each a patch in tests/faults/ applied to a copy: a weight
 unit of rx_pi drawn with two fins (caught by the pi bench's step row), 1.5 pF in place of
-150 fF at the pads (caught by the model's timing margin), and a frame aligner that locks on
+150 fF at the pads (caught by the eye bench's row model_eye_height, the model's eye at the
+sampler input at 1e-12, a project row at the specification's 50 mVppd), and a frame aligner that locks on
 any offset that has held the marker for 8 words (caught by the logic bench's
 repeated-payload case).
 
@@ -323,5 +344,5 @@ repeated-payload case).
 - doc/demux.rst: the demultiplexer and its retiming table
 - doc/model.rst: the lane model, its parameters and its figures
 - doc/logic.rst: the logic, its bring-up and the model that it runs on
-- doc/corners.rst: the crossed corners
+- doc/corners.rst: the mismatch law and the crossed corners
 - doc/failures.rst: design failures met, with cause and fix
