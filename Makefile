@@ -16,7 +16,7 @@ setup:
 
 # MAIN JOB
 lane: setup
-	@echo "lane at $(CORNER): started $$(date -u +%H:%M:%S); two runs side by side take about 16 minutes at tt"
+	@echo "lane at $(CORNER): started $$(date -u +%H:%M:%S); two runs side by side take about 8 minutes at tt on a quiet machine"
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 	@echo "lane at $(CORNER): ended $$(date -u +%H:%M:%S)"
 
