@@ -16,7 +16,6 @@ setup:
 
 # MAIN JOB
 lane: setup
-
 	@echo "lane at $(CORNER): started $$(date -u +%H:%M:%S); the bench took about 8 minutes at tt on a quiet machine, its two runs side by side"
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 	@echo "lane at $(CORNER): ended $$(date -u +%H:%M:%S)"
