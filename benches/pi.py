@@ -521,10 +521,13 @@ def code_curve(header, netlist, workdir, every=4):
 
     The model needs the curve's place and its shape over each quadrant, not each step,
     so a quarter of the codes are run and the rest filled in; the pi bench itself runs
-    every code and checks their settling.
+    every code. The settling periods stay in, although only the pi bench reads them,
+    because without them a code is entered from one held two periods, and at ss_hot the
+    mix node has not settled then: the curve moved by up to 0.04 ps and the RTL loop's
+    wander on the model by 0.007 UI.
     """
     codes = list(range(0, pi_code.CODES, every))
-    figures, _, _, path = sweep_part(header, netlist, workdir, "curve", codes, settle_every=None)
+    figures, _, _, path = sweep_part(header, netlist, workdir, "curve", codes)
     raw = [figures[code]["delay"] * 1e12 for code in codes]
     delays = fill_curve(codes, raw, path * 1e12)
     period_ps = pi_code.PERIOD_PS

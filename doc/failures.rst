@@ -262,3 +262,11 @@ Benches and their start
 - **Clock path read inside each skew seed.** Reading the clock path from each four-slice
   skew seed run cost more than the one-slice path run it replaced (198 against 179 CPU-s at
   tt), because each seed then ran on for the longest path. Fix: the skew keeps its path run.
+- **Interpolator curve read before its mix node settled.** Dropping the settling periods
+  from the model's code curve (every fourth code) saved a quarter of its time points, but
+  each code was then entered from one held two periods, and at ss_hot the mix node had not
+  settled: the curve moved by up to 0.04 ps, the RTL loop's wander on the model rose from
+  0.141 to 0.148 UI and the timing margin at ss_hot fell from 0.161 to 0.147 UI, under its
+  row (CI's run of 249e9b6, and the same loop rerun on those parameters with the settled
+  curve). Fix: the code curve keeps the settling periods, and its delays agree with the
+  old curve's within 0.004 ps at ss_hot.
