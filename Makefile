@@ -61,7 +61,7 @@ plots: setup
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	  if [ -f $(LANE_RUNS)/$$corner/lane1/lane.dat ]; then $(PYTHON) scripts/plot_eye.py $$corner $(LANE_RUNS)/$$corner || exit 1; \
 	  else echo "no lane run at $$corner in $(LANE_RUNS) (make lane CORNER=$$corner), so no eye plot"; fi; \
-	  if [ -f $(MODEL_RUNS)/$$corner/parameters.json ]; then $(PYTHON) scripts/plot_bathtub.py $$corner $(MODEL_RUNS)/$$corner || exit 1; \
+	  if [ -f $(MODEL_RUNS)/$$corner/loop_errors.json ]; then $(PYTHON) scripts/plot_bathtub.py $$corner $(MODEL_RUNS)/$$corner || exit 1; \
 	  else echo "no model bench run at $$corner in $(MODEL_RUNS) (python3 benches/model.py --corner $$corner), so no bathtub plot"; fi; \
 	done
 	if [ -f $(LOGIC_RUN)/blocks/parameters.json ]; then $(PYTHON) scripts/plot_training.py $(LOGIC_RUN)/blocks/parameters.json; \

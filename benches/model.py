@@ -846,6 +846,9 @@ def main():
     try:
         # The margin's CDR wander comes from the RTL's loop on the model
         errors, locked = logic_errors(parameters, workdir)
+        # kept beside the parameters, so that the bathtub plot shows the margin printed here
+        (workdir / "loop_errors.json").write_text(json.dumps({str(ppm): [float(value) for value in values]
+                                                             for ppm, values in errors.items()}))
         _, lines = figures(parameters, errors)
         lines += [(f"loop_frame_lock_{'p' if ppm > 0 else 'm'}{abs(ppm)}ppm", int(flag), 0)
                   for ppm, flag in locked.items()]

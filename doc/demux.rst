@@ -116,65 +116,80 @@ wrong value or its clock to q grows by more than 10%. The bench also checks
 the bit order against each sampler's own decisions and fails on any bit out
 of place, and it fails when a sampler decides against its input pattern.
 Every slack must be 10 ps or more at every corner (rows retiming_moving_setup
-and retiming_moving_hold). The bench costs 7 to 14 CPU-minutes a corner on a
-loaded machine, most of it in the moving run.
+and retiming_moving_hold).
+
+Each rx_div2 stores one bit, so the two dividers start in one of four states,
+and each state puts the rising edge of the quarter-rate capture clock on a
+different E90 edge of four. The bench holds the dividers, the slave node of
+every flop and rx_clkpin and the samplers' SR latches with .ic (without uic),
+runs the moving code once in each divider phase and prints the worst over the
+phases as setup_slack_ps and hold_slack_ps, with each phase's worst beside
+them. At ss_hot the first E90 pulse from the operating point is a runt (0.44 V
+of 0.665 V) that flips a half-rate divider held high, so the bench holds only
+the two starts with that divider low and runs each a second time with the
+code and the sampler inputs one period later, which puts the capture edge one
+E90 edge later against them. It counts the E90 edges before each capture edge,
+modulo four, and fails unless the four runs give four different alignments.
+The decks solve with KLU. The bench costs about 8 CPU-minutes a corner.
 
 ==========================  ===============  ===============  ===============  ===============
 Figure                      tt               ss_hot           ss_cold          ff_cold
 ==========================  ===============  ===============  ===============  ===============
-Worst setup slack (ps)      38.6             15.8             25.1             45.4
-Worst hold slack (ps)       24.4             18.0             29.0             19.6
-Sampler d_sa at 6 mV (ps)   30.3 to 36.3     42.5 to 50.2     38.0 to 44.8     22.1 to 26.5
-Sampler clock period (ps)   122.0 to 127.1   120.7 to 129.1   121.1 to 128.5   123.2 to 126.3
+Worst setup slack (ps)      38.6             18.1             25.1             44.0
+Worst hold slack (ps)       24.4             18.1             24.3             19.6
+Sampler d_sa at 6 mV (ps)   30.3 to 36.3     42.5 to 50.2     38.0 to 44.8     22.0 to 26.5
+Sampler clock period (ps)   121.7 to 127.3   120.7 to 129.1   120.9 to 128.7   123.1 to 126.3
 ==========================  ===============  ===============  ===============  ===============
 
-The next table gives the worst slack of every transfer in ps, from the same
-runs (retiming.csv in each run folder, build/retiming/CORNER, where the tt
-folder is a copy of the run that ``signoff sim`` made). The runs used
-rx_sampler with its 24-fin tail and 16-fin input pair.
+The next table gives the worst slack of every transfer in ps over the four
+divider phases, from CI's run of 832cb2d (retiming.csv in each run folder,
+build/signoff/rx/spec/retiming/CORNER, one row a transfer and phase). The
+figures above come from the same runs. The worst hold at ss_hot and ss_cold is
+a capture flop in the phase whose quarter-rate edge lands just after an E270
+edge; the other three phases give 22.5 to 25.3 ps at ss_hot.
 
 ================  =======  ========  =======  =======  =======  =======  =======  =======  =======  =======
 Flop              Launch   Capture   Setup    Hold     Setup    Hold     Setup    Hold     Setup    Hold
                                      tt       tt       ss_hot   ss_hot   ss_cold  ss_cold  ff_cold  ff_cold
 ================  =======  ========  =======  =======  =======  =======  =======  =======  =======  =======
-xshift_d0_1       D0       E270      38.6     69.2     18.0     82.4     25.1     76.7     53.7     59.4
+xshift_d0_1       D0       E270      38.6     69.2     18.1     82.4     25.1     76.7     53.7     59.4
 xshift_d0_2       E270     E270      87.6     24.4     72.3     31.9     78.7     29.0     96.3     19.6
 xshift_d0_3       E270     E270      86.3     25.9     72.2     33.9     77.1     30.8     95.8     20.3
 xshift_d0_4       E270     E270      86.4     26.0     70.2     33.9     77.7     30.8     96.2     20.3
 xshift_d0_5       E270     E270      86.9     26.0     73.1     34.0     78.9     30.8     95.7     20.3
-xshift_e90_1      E90      D0        40.5     66.0     20.1     76.5     27.9     71.2     54.1     57.4
-xshift_e90_2      D0       D0        87.7     24.4     71.3     31.9     78.3     29.1     96.7     19.7
-xshift_e90_3      D0       D0        87.5     26.0     73.8     33.9     79.3     30.7     96.5     20.3
+xshift_e90_1      E90      D0        40.5     65.9     20.1     76.4     27.9     71.2     54.1     57.3
+xshift_e90_2      D0       D0        87.7     24.4     71.3     31.9     78.2     29.1     96.7     19.7
+xshift_e90_3      D0       D0        87.6     26.0     73.8     33.9     79.3     30.7     96.5     20.3
 xshift_e90_4      D0       D0        85.5     26.0     71.2     33.9     76.3     30.8     95.3     20.3
-xshift_e90_5      D0       D0        87.5     26.0     73.0     33.8     78.3     30.7     96.3     20.3
-xsync_d180_a      D180     E90       41.4     69.2     15.8     82.2     28.5     76.2     54.5     59.5
-xsync_d180_b      E90      D0        55.3     52.2     39.9     55.8     45.8     54.7     65.2     48.5
-xshift_d180_1     D0       E270      54.9     56.5     40.5     63.8     45.5     61.2     64.5     50.9
-xshift_d180_2     E270     E270      86.3     26.0     70.3     33.0     77.1     30.5     95.7     20.3
-xshift_d180_3     E270     E270      86.9     26.0     72.7     33.8     78.9     30.8     96.1     20.3
-xshift_d180_4     E270     E270      86.3     26.1     70.2     33.8     77.1     30.8     95.7     20.3
-xsync_e270_a      E270     D180      39.1     69.5     18.1     82.6     25.6     75.9     52.8     59.8
-xsync_e270_b      D180     E90       56.0     55.3     41.6     58.0     45.8     59.6     66.0     50.7
-xshift_e270_1     E90      D0        58.0     52.9     41.0     60.3     49.3     55.5     66.8     48.5
-xshift_e270_2     D0       D0        85.5     26.1     73.1     33.1     76.3     30.6     95.3     20.3
+xshift_e90_5      D0       D0        87.4     26.0     73.0     33.8     78.3     30.7     96.3     20.3
+xsync_d180_a      D180     E90       41.3     69.2     21.2     82.1     28.5     76.2     54.5     59.4
+xsync_d180_b      E90      D0        55.2     52.2     40.0     55.7     45.7     54.7     65.1     48.5
+xshift_d180_1     D0       E270      54.9     56.5     40.5     63.8     45.5     61.2     64.5     50.8
+xshift_d180_2     E270     E270      86.4     26.0     70.3     33.5     77.1     30.5     95.6     20.3
+xshift_d180_3     E270     E270      86.9     26.0     72.7     33.9     78.9     30.8     96.1     20.3
+xshift_d180_4     E270     E270      86.3     26.0     70.2     33.8     77.1     30.8     95.6     20.3
+xsync_e270_a      E270     D180      39.1     69.5     18.1     82.7     25.6     76.0     52.7     59.8
+xsync_e270_b      D180     E90       56.0     55.2     41.6     58.0     45.8     59.5     66.0     50.6
+xshift_e270_1     E90      D0        58.0     52.8     40.8     60.2     49.4     55.5     66.8     48.5
+xshift_e270_2     D0       D0        85.5     26.1     73.0     33.5     76.3     30.5     95.3     20.3
 xshift_e270_3     D0       D0        86.8     26.0     71.2     33.8     77.3     30.7     96.1     20.3
 xshift_e270_4     D0       D0        87.1     26.1     70.1     33.9     78.6     30.8     96.0     20.3
-xcapture_data0    E270     E90/4     80.6     34.1     78.9     22.9     80.8     30.2     77.9     39.4
-xcapture_data1    E270     E90/4     80.3     33.6     86.1     18.0     80.5     30.2     78.3     40.0
-xcapture_edge0    D0       E90/4     48.7     65.4     52.1     56.8     49.3     61.9     46.5     70.4
-xcapture_edge1    D0       E90/4     48.4     66.2     44.5     52.0     48.8     62.9     46.0     70.5
-xcapture_data2    E270     E90/4     79.5     34.5     76.4     19.1     79.7     31.1     77.1     39.9
-xcapture_data3    E270     E90/4     80.2     33.9     83.5     23.9     80.1     30.3     77.1     39.9
-xcapture_edge2    D0       E90/4     47.5     65.1     48.2     56.7     47.9     61.5     45.4     70.2
-xcapture_edge3    D0       E90/4     47.9     65.1     48.3     57.8     48.5     61.8     45.9     70.2
-xcapture_data4    E270     E90/4     79.8     33.9     77.9     23.9     80.0     30.3     77.2     38.9
-xcapture_data5    E270     E90/4     79.7     34.5     81.2     28.0     79.7     31.1     78.1     38.9
-xcapture_edge4    D0       E90/4     48.8     65.9     43.5     58.1     48.7     62.3     46.2     71.1
-xcapture_edge5    D0       E90/4     49.8     64.0     43.5     53.1     50.3     59.5     47.0     70.3
-xcapture_data6    E270     E90/4     79.5     35.0     76.5     18.9     79.8     30.9     77.1     40.0
-xcapture_data7    E270     E90/4     79.8     35.0     76.5     19.2     80.2     31.1     77.6     39.9
-xcapture_edge6    D0       E90/4     49.1     64.0     48.6     56.3     49.0     59.4     47.0     70.3
-xcapture_edge7    D0       E90/4     47.5     65.1     51.1     57.8     47.9     61.5     45.4     70.2
+xcapture_data0    E270     E90/4     79.0     32.5     78.9     23.0     78.2     26.1     77.0     38.3
+xcapture_data1    E270     E90/4     80.3     30.4     81.0     18.1     80.5     24.3     76.7     38.3
+xcapture_edge0    D0       E90/4     48.7     62.1     48.2     54.6     48.8     56.8     46.5     68.7
+xcapture_edge1    D0       E90/4     45.9     62.1     44.5     52.0     44.0     56.8     44.7     68.7
+xcapture_data2    E270     E90/4     77.7     31.3     76.6     19.2     75.9     25.2     76.1     37.9
+xcapture_data3    E270     E90/4     78.3     32.8     78.6     22.5     78.0     27.0     76.9     37.9
+xcapture_edge2    D0       E90/4     47.5     64.9     48.2     56.8     46.8     59.6     45.3     70.2
+xcapture_edge3    D0       E90/4     47.0     64.8     48.3     57.7     45.1     59.6     45.0     70.0
+xcapture_data4    E270     E90/4     78.3     33.2     77.9     23.9     77.3     27.0     76.3     38.6
+xcapture_data5    E270     E90/4     79.5     34.4     80.3     26.2     77.9     30.4     76.6     38.9
+xcapture_edge4    D0       E90/4     47.1     65.1     43.5     54.9     45.1     61.3     45.0     70.9
+xcapture_edge5    D0       E90/4     45.1     63.0     43.5     53.1     43.1     57.7     44.0     69.3
+xcapture_data6    E270     E90/4     77.7     31.3     76.6     19.0     75.9     25.1     76.1     38.0
+xcapture_data7    E270     E90/4     77.7     31.3     76.6     19.2     75.9     25.2     77.2     39.7
+xcapture_edge6    D0       E90/4     45.1     64.3     48.5     56.4     43.1     59.4     44.0     70.3
+xcapture_edge7    D0       E90/4     47.5     65.0     49.6     57.7     47.9     59.6     45.2     70.2
 ================  =======  ========  =======  =======  =======  =======  =======  =======  =======  =======
 
 The tightest setup is now the first capture of a sampler stream, which carries
@@ -198,13 +213,13 @@ x_ff_hot_low_slow_rc  38.8 ps     24.6 ps     29.9 to 36.2    16.4 ps     122.1 
 x_ff_cold_slow_rc     46.4 ps     21.1 ps     24.2 to 28.9    13.5 ps     123.2 ps
 ====================  ==========  ==========  ==============  ==========  ==========
 
-At x_ff_hot_low and x_ff_hot_low_slow_rc no operating point is found (gmin
-stepping, source stepping and the transient operating point all fail inside
-rx_pi), so the bench runs those decks again from zero with ``uic``. The idle
-buffer's common mode then has not settled by the end of the short run at a
-static code (0.66 V against about 0.52 V at the other corners), and the
-samplers decide at a common mode near vdd. The first-capture figures at those
-two crossings are therefore not those of the real input.
+These runs predate the held start and the four divider phases. At the two ff,
+125 C, 0.665 V crossings the bench then found no operating point and ran from
+zero with ``uic``, so the first captures there were made before the idle
+buffer's common mode settled. With the held start the operating point
+converges at both, and the bench with all four phases (commit abe122c, by hand)
+gave 41.10 ps of setup and 23.21 ps of hold at x_ff_hot_low and 37.76 ps and
+24.48 ps at x_ff_hot_low_slow_rc (doc/corners.rst).
 
 The flop's own figures, by the ten-step bisection in the same runs, are these.
 The setup is the worse of a rising and a falling d, and a rising d is the slower.
@@ -263,12 +278,16 @@ sit at mid-rail, on the metastable point, and they resolve at the first E90
 edge. The divider as it was before the 5-fin pull-up sat at the same point at
 ss_hot. At every corner and crossing in the table both dividers toggle from
 the first edges with the right period, so start-up only sets which decision
-begins a beat, which the aligner absorbs. The lane and the retiming bench add a
-``.nodeset`` guess on the two slave nodes (xdiv_half.s and xdiv_quarter.s)
-through ``startup_lines`` in the retiming module. An ``.ic`` on those nodes
-stopped the transient operating point from converging at ss_cold, so it is not
-used. At ss_cold the operating point of these decks also needs
-``.option rshunt=1e9``.
+begins a beat, which the aligner absorbs. The lane, the retiming bench and the
+demux decks hold the state for the operating point with ``.ic`` (without
+``uic``) through ``startup_lines`` in the retiming module: the first divider's
+slave node, the node of the second that stores its state, the slave node of
+every flop and rx_clkpin, and qb of each sampler's SR latch, with levels
+written as numbers from the corner's vdd, and ``.option noopiter``. An ``.ic``
+on the dividers alone once stopped the operating point from converging at
+ss_cold, and a port seen from inside its instance cannot be held, so only
+nodes inside the cells are. At ss_cold the operating point of these decks also
+needs ``.option rshunt=1e9``.
 
 The figures below come from
 ``python3 -m benches.lib.spice benches/blocks/rx_div2_startup.sp CORNER FOLDER``
@@ -296,9 +315,11 @@ Benches
 We run these, each from the repository root:
 
 - ``python3 benches/retiming.py --corner CORNER`` prints the worst setup and
-  hold slack with the code moving, the flop's figures, d_sa, the clock period
-  extremes, the bit order and sampler checks, and writes every transfer's slack
-  to retiming.csv in its run folder (build/retiming/CORNER).
+  hold slack with the code moving over the four divider phases and in each,
+  the flop's figures, d_sa, the clock period extremes, the clock edges and
+  skews of its static run, the bit order and sampler checks and cpu_s, and
+  writes every transfer's slack in each phase to retiming.csv in its run
+  folder (build/retiming/CORNER).
 - ``python3 -m benches.lib.retiming benches/blocks/rx_demux_slow.sp ss_cold FOLDER``
   prints bit_order_errors, the slack of every transfer, latency, d_sa, power and
   the charge of each clock input, from stand-in sampler outputs with d_sa of

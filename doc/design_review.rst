@@ -28,17 +28,17 @@ First review
      - Retiming each sampler stream half a period after its own phase left about 9 ps for the StrongARM at the slow corner.
      - serious
      - rx_demux is designed from a table of every transfer (doc/demux.rst); a sampler output is first taken 270 degrees after its own clock.
-     - retiming bench at every corner with the code moving (rows retiming_moving_setup and retiming_moving_hold); the lane bench prints the static slack of every transfer
+     - retiming bench at every corner with the code moving, in each of the four divider phases (rows retiming_moving_setup and retiming_moving_hold); the lane bench prints the static data-to-clock times of every transfer
    * - R3
      - The D180 stream changed on the D0 edge that also clocked the D0/2 capture flops, so bits landed in the wrong group by corner.
      - serious
      - Same table as R2. The beat capture runs on the divided clock taken from the other edge of D0, in the middle of the shift register's window.
-     - lane bench: no errors and the capture flops' slack of 11.4 ps or more at tt
+     - lane bench: no errors at every corner; retiming bench: the capture flops' slack in each divider phase
    * - R4
      - Only the D0 buffer drove the divider route, so D0 fired about 3.9 ps late and sat off centre by the whole skew.
      - serious
-     - The other three clock inputs of rx_demux carry a dummy route and dummy clock pins, so all four loads are equal.
-     - lane bench: D0 to D180 skew of -0.55 ps at tt and -0.42 ps at ss_cold
+     - The other three clock inputs of rx_demux carry a dummy route and dummy clock pins (rx_clkpin, the part of an idle rx_dff that its clock loads), so all four loads are equal.
+     - lane bench: D0 to D180 skew of -0.87 ps at tt and -0.70 ps at ss_cold in CI's run of 832cb2d
    * - R5
      - A 12 mV residual offset with noise narrows a 100 mVppd eye by about 0.16 UI, not the 0.05 UI allotted.
      - serious
@@ -57,8 +57,8 @@ First review
    * - R8
      - The lane run held exactly 254 payload bits and the last were still in flight when it ended.
      - serious
-     - 27 frames and 32 UI of flush.
-     - prbs_bits_tt (lane.bits, 270 at tt and at ss_hot and ss_cold)
+     - 28 frames in two runs; the flush of 20 UI after the flight to the pulse's peak leaves 3 UI beyond the last compared bit's capture at the logic's pins (ss_hot).
+     - prbs_bits_tt and prbs_bits (lane.bits, 280 at every corner in CI's run of 832cb2d)
    * - R9
      - Latency was counted at slip 0, not at the worst slip.
      - minor
@@ -67,7 +67,7 @@ First review
    * - R10
      - A driver that starts on a data level charges the AC-coupling capacitors and offsets the eye by up to 225 mV.
      - minor
-     - The driver holds electrical idle for the first 40 UI, 10 nF per side.
+     - The driver holds electrical idle for its first UI, so the operating point is taken with no differential charge on the 10 nF coupling capacitors; the receiver settles while the first bit is in flight.
      - lane bench driver (benches/lane.py)
    * - R11
      - The route resistance of 12 ohm/um is M6's, while the plan said M5 to M6.
@@ -193,7 +193,7 @@ left out only the drive of the bench phases (about 0.001 pJ/bit). Three cases fa
        at ss_hot a cross-phase transfer in rx_demux fails while the code steps.
      - serious
      - Every hop between sampler clocks in rx_demux is now 270 degrees (a second synchronising stage on the D180 and E270 streams), the dividers run from E90, and the flop's master pull-up is 5 fins (doc/demux.rst).
-     - retiming bench with the code stepping by one in each direction across the retiming window, project rows retiming_moving_setup and retiming_moving_hold (10 ps); 15.8 ps of setup and 18.0 ps of hold at ss_hot
+     - retiming bench with the code stepping by one in each direction across the retiming window in each of the four divider phases, project rows retiming_moving_setup and retiming_moving_hold (10 ps); 18.1 ps of setup and 18.1 ps of hold at ss_hot, the worst over the four divider phases, in CI's run of 832cb2d
    * - L3
      - The interpolator benches loaded the sampler clock pin with a 6 fF stand-in, while the
        real net carries about 12.6 fF, and their phase sources had 20 ps 0 to 100% edges.
@@ -226,8 +226,8 @@ Review of the plan for the logic and the model
      - The lane costs 4.6 CPU-seconds a UI with every core busy, so one 415 UI run is about
        32 CPU-minutes, and CI with block simulations in series misses its 30-minute aim.
      - serious
-     - The lane runs as two runs of 14 frames side by side, each with its own idle and flush, with the KLU solver (335 s against 437 s on the 87 UI search deck at tt, same eye and sampling point), and takes its code from the model instead of a search run.
-     - README, minutes of each bench from CI's run
+     - The lane runs as two runs of 14 frames side by side, each with its own idle and flush, with the KLU solver (335 s against 437 s on the 87 UI search deck at tt, same eye and sampling point), and takes its code from the model instead of a search run. Its runs are now 209 UI each (V1 below).
+     - README, CPU-minutes of each bench from CI's run
    * - T3
      - A StrongARM has no operating point that represents a decision, so .noise gives only
        the buffer's noise and the sampler's own noise was left out.
@@ -251,3 +251,168 @@ Review of the plan for the logic and the model
      - The model takes its margin with the threshold at the residual row's limit, 12 mV of
        either sign.
      - model bench (timing_margin at every corner)
+
+Review of the trained slice
+---------------------------
+
+After the logic landed, the slice was read again with short simulations in a copy: the
+transistor circuits and their benches, the logic and its bench, and the model's margin. The
+rows below that are not built yet stand on the pending list or belong to the margin and lock
+work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The margin took the data-to-edge error as the worst of four seeds at two codes, E90
+       against D0 only. At \|mean\| + 3 sigma of CI's own values the ss_hot margin is about
+       0.09 UI against the 0.15 row.
+     - serious
+     - 16 seeds, each data sampler against both edge samplers, \|mean\| + 3 sigma with the code-dependent part; rx_pi redesigned for 4 ps or less.
+     - not built yet (pi_skew_ss_hot on the pending list)
+   * - U2
+     - The CDR wander was read once a word over 1,500 words.
+     - moderate
+     - Wander at every period of 20,000 words or more after lock at each sign.
+     - not built yet (rows lock_drops and lock_words on the pending list)
+   * - U3
+     - The skew was measured at two codes, while without mismatch it moves with the code.
+     - moderate
+     - Code-dependent part from every fourth code.
+     - not built yet
+   * - U4
+     - The lock detector drops lock on one failing window, so a healthy link at ss_hot and
+       300 ppm dropped lock about once in 27,000 words.
+     - serious
+     - Hysteresis once locked, and long runs that count drops.
+     - not built yet (rows lock_drops and lock_words on the pending list)
+   * - U5
+     - A return from alignment to CDR lock clears the sequencer's timer, so a flickering lock
+       with no frames never fails.
+     - serious
+     - One timer across CDR lock and alignment.
+     - not built yet
+   * - U6
+     - The code walk changes a weight and a select in one word at a quadrant boundary, and an
+       asynchronous reset moves ten wires at once.
+     - latent
+     - The select flips in a word of its own; the bench requires one wire a word.
+     - not built yet
+   * - U7
+     - The trim failure cases checked only that the stage failed in trim.
+     - latent
+     - Each case requires its own flag.
+     - not built yet
+   * - U8
+     - Clearing the counters wrote the override bits to zero.
+     - moderate
+     - Self-clearing pulses in a register of their own.
+     - not built yet
+   * - U9
+     - The sampler bench read E270 and D180 at their first decision after the operating
+       point: at ss_hot their thresholds were 1.5 mV off and the step at the trim's sign
+       change read 2.25 mV.
+     - moderate
+     - Each trim code's bisection runs in one transient that is paused after each read and resumed with the next levels, so every read follows a decision of the same sampler one period earlier, as in use; the nominal curve reads the second of two decisions at the same level. The decision before a read is at the level then on the shared input, which is the previous sampler's. Holding the read's own level across that decision gave the same thresholds within one 0.75 mV bracket (seed amber, ss_hot) at 2.3 times the CPU, so the bench does not. The model point at index 31 is gone.
+     - sampler bench at every corner in CI's run of 832cb2d (worst residual 3.77, 5.12, 3.75 and 4.89 mV at tt, ss_hot, ss_cold and ff_cold, 1.76 to 2.49 mV at the trim temperature alone); seed amber at ss_hot by hand: D180 and E270 step 0 and 0.75 mV at the sign change
+   * - U10
+     - The model's decision decks and the sampler decide deck clocked the sampler without
+       the demux load, a 13.5 ps edge where the lane has about 32 ps, and rx_clkbuf's
+       comment claimed under 15 ps.
+     - latent
+     - The aperture and S-curve decks and benches/blocks/rx_sampler_decide.sp clock the sampler through rx_clkbuf, the 25 um route, ten flop clock pins, the 30 um divider route and a divider pin, each pin an rx_clkpin as in rx_demux. rx_clkbuf's comment gives the edge measured at the pin (22 ps at tt, 33 ps at ss_hot, 20 to 80%).
+     - model bench at every corner (sampler_clock_rise_ps, aperture_ps) in CI's run of 832cb2d (clock edge at the sampler pin 22.4, 33.0, 26.0 and 16.3 ps 20 to 80%, aperture 11.3, 16.3, 14.4 and 8.4 ps at tt, ss_hot, ss_cold and ff_cold)
+   * - U11
+     - The one-fin pair sigma estimated from 16 seeds scatters about 1.5% around its law, so
+       a correct 15 mV law missed the row offset_sigma about half the time (14.913 mV).
+     - serious
+     - Every bench draws its mismatch from a law of 15.5 mV for a one-fin pair, a guard band of about two standard errors (doc/corners.rst); the row is unchanged.
+     - sampler bench, row offset_sigma: 15.410 mV at every corner in CI's run of 832cb2d
+
+Review of the plan for the margin and the lock
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI's signoff run took 93 minutes on 8 cores at the start of this work, and one lane run
+       of 27 frames alone takes 27 to 32 minutes on one core.
+     - serious
+     - The lane's idle, flight and flush were cut to what settling needs (263 to 209 UI a run), the demux dummies became rx_clkpin, the lane, retiming and demux decks start from held dividers and latches, the sampler bench bisects in one transient a code with every seed's trim in one Icarus run, the model's aperture is searched in 30 decisions, and the pad fault is judged by the short eye bench.
+     - README time table from CI's run of 832cb2d (28 minutes on 8 cores for the whole .ci/run; the lane 14 to 16 CPU-minutes a corner, the sampler bench 13 to 14)
+   * - V2
+     - A shared timer checked against each stage's own limit fails a healthy bring-up at
+       +300 ppm.
+     - serious
+     - One timer with one link time-out.
+     - not built yet
+   * - V3
+     - The budget dropped the lock-bias line, and the transistor lane puts D0's clock
+       0.052 UI before its eye centre at ss_hot.
+     - serious
+     - The centring line is back; the model's lock point is compared with the transistors' eye centre.
+     - not built yet (the lane prints sampling_offset_ui)
+   * - V4
+     - \|mean\| + 3 sigma from 16 seeds reads the 3 sigma point low about 40% of the time, and
+       a single data-to-edge pair is not what the loop centres.
+     - serious
+     - D - (E90 + E270)/2, a die's worse of D0 and D180, and the margin with sigma at its 95% upper bound printed beside.
+     - not built yet
+   * - V5
+     - A 95% upper bound on the drawn sigma guards the wrong side, and a new figure name
+       would leave the locked row with nothing to read.
+     - moderate
+     - The locked row reads the same figure; the law carries the 15.5 mV guard band.
+     - sampler bench, row offset_sigma (15.410 mV)
+
+Review of the project's own tests
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Mutation that passed every test
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - model/margin.py analyse(): the skew's sign flipped, or max for min on the wander.
+     - a row could pass wrongly
+     - analyse() on synthetic parameters against hand values, both orders.
+     - not built yet
+   * - W2
+     - benches/lib/retiming.py: min for max on the setup slack, and min for max over the rise
+       and fall setup in characterise().
+     - a row could pass wrongly
+     - Square-wave columns with tight transfers in both orders, and characterise() on a faked flop with unequal rise and fall setup and hold in both orders.
+     - tests/test_retiming.py; each mutation fails it
+   * - W3
+     - step_max_ps: max(steps) for max(abs(steps)).
+     - a row could pass wrongly
+     - A per-quadrant sawtooth with an 8 ps gain error (largest step 5.547 ps backwards), and a backward step larger than every forward one at two codes in both orders.
+     - tests/test_pi_code.py; the mutation fails it
+   * - W4
+     - energy_per_bit was said to accept an all-zero supply record.
+     - a row could pass wrongly
+     - The code already refused it; a test pins the refusal.
+     - tests/test_energy.py; the mutation mean > 0 fails it
+   * - W5
+     - find_frame_offset's refusal of too few frames was never reached.
+     - weak test
+     - A stream with a marker at one phase for three frames must raise at the default minimum.
+     - tests/test_framing.py

@@ -30,8 +30,14 @@ def main():
         print(f"no model bench run at {corner} in {folder} ({command}), so no bathtub plot",
               file=sys.stderr)
         return 1
+    loop = folder / "loop_errors.json"
+    if not loop.exists():
+        print(f"no RTL loop errors in {folder} ({command} writes them), so no bathtub plot",
+              file=sys.stderr)
+        return 1
     parameters = json.loads(source.read_text())
-    results = model.analyse(parameters)
+    loop_errors = {int(ppm): values for ppm, values in json.loads(loop.read_text()).items()}
+    results = model.analyse(parameters, loop_errors=loop_errors)
     ui = parameters["ui_s"]
     tub = results["bathtub"]
     centre = tub["lock_s"]

@@ -48,7 +48,7 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-21) of commit 4668815, unless a row names another run.
+`.ci/run` on a clean clone, 2026-12-21) of commit 832cb2d, unless a row names another run.
 The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice), the model (model/, with
@@ -81,19 +81,19 @@ the slack rows.
 |---|---|---|---|---|---|---|
 | PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | 0 | schematic |
 | Payload bits compared | 254 or more | 280 | 280 | 280 | 280 | schematic |
-| Eye height at the sampler input (mVppd) | 50 or more at ss | 267 | 215 | 288 | 311 | schematic |
-| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.730 | 0.705 | 0.710 | 0.720 | schematic |
+| Eye height at the sampler input (mVppd) | 50 or more at ss | 267 | 215 | 288 | 312 | schematic |
+| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.715 | 0.720 | 0.710 | 0.725 | schematic |
 | Model eye for the same pattern (mVppd) |  | 267 | 221 | 293 | 335 | model |
 | Model eye width for the same pattern (UI) |  | 0.725 | 0.720 | 0.700 | 0.715 | model |
-| Model against transistors, height (%) | 20 or less | 0.0 | 2.6 | 1.8 | 7.5 | model and schematic |
-| Model against transistors, width (%) | 20 or less | 0.7 | 2.1 | 1.4 | 0.7 | model and schematic |
-| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.126 | 0.101 | 0.098 | 0.154 | schematic |
+| Model against transistors, height (%) | 20 or less | 0.0 | 2.5 | 1.9 | 7.4 | model and schematic |
+| Model against transistors, width (%) | 20 or less | 1.4 | 0.0 | 1.4 | 1.4 | model and schematic |
+| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.125 | 0.101 | 0.098 | 0.154 | schematic |
 | Pad to word latency at the worst slip, flight excluded (ns) | 7.5 or less | 4.06 | 4.10 | 4.08 | 4.04 | schematic and RTL |
-| Pad to beat launch, analog part of the latency (ns) |  | 0.811 | 0.846 | 0.831 | 0.792 | schematic |
+| Pad to beat launch, analog part of the latency (ns) |  | 0.812 | 0.846 | 0.831 | 0.792 | schematic |
 | Beat launch to word, logic part at the worst slip (ns) |  | 3.25 | 3.25 | 3.25 | 3.25 | RTL on the model |
-| Worst static retiming setup slack in rx_demux (ps) |  | 34.5 | 12.0 | 13.0 | 45.5 | schematic |
-| Worst static retiming hold slack in rx_demux (ps) |  | 24.4 | 23.6 | 28.3 | 19.5 | schematic |
-| D0 to D180 clock skew (ps) |  | -0.81 | -0.92 | -0.77 | -0.79 | schematic |
+| Worst time from a data change to the capture edge in rx_demux, setup not taken off (ps) |  | 49.5 | 34.5 | 35.5 | 58.6 | schematic |
+| Worst time from the capture edge to the next data change in rx_demux, hold not taken off (ps) |  | 16.7 | 14.2 | 20.8 | 13.2 | schematic |
+| D0 to D180 clock skew (ps) |  | -0.87 | -0.83 | -0.70 | -0.85 | schematic |
 | Interpolator code found by the logic |  | 52 | 7 | 12 | 1 | RTL on the model |
 | D0 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | E90 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
@@ -101,8 +101,8 @@ the slack rows.
 | E270 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | Words from reset to frame lock on the model |  | 716 | 716 | 780 | 461 | RTL on the model |
 | Interpolator code at the model's eye centre |  | 19 | 7 | 11 | 0 | model |
-| D0 sampling point from the transistor eye centre (UI) |  | -0.030 | -0.052 | -0.025 | -0.033 | schematic |
-| Channel flight to the pads (UI) |  | 23 | 23 | 23 | 23 | schematic |
+| D0 sampling point from the transistor eye centre (UI) |  | -0.031 | -0.051 | -0.024 | -0.034 | schematic |
+| Channel flight to the pads (UI) |  | 20 | 20 | 20 | 20 | schematic |
 <!-- end generated -->
 
 The latency runs from a bit's centre at the pad to the clk_word edge that presents its word,
@@ -121,25 +121,27 @@ and none of the bench's.
 | Interpolator largest step (ps) | 4 or less | 2.85 | 2.59 | 2.52 | 3.70 | pi, schematic |
 | Interpolator INL (deg) | 15 or less | 7.96 | 9.38 | 7.51 | 9.44 | pi, schematic |
 | Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.480 | 0.443 | 0.453 | 0.499 | pi, schematic |
-| Data to edge clock skew with mismatch, sigma (ps) | 1.5 (budget line) | 1.06 | 2.22 | 1.67 | 0.75 | model's block simulations, schematic, 4 seeds |
-| Data to edge clock skew with mismatch, worst seed (ps) |  | 1.79 | 5.79 | 3.40 | 1.15 | model's block simulations, schematic, 4 seeds |
+| Data to edge clock skew with mismatch, sigma (ps) | 1.5 (budget line) | 1.09 | 2.29 | 1.73 | 0.78 | model's block simulations, schematic, 4 seeds |
+| Data to edge clock skew with mismatch, worst seed (ps) |  | 1.85 | 5.98 | 3.51 | 1.19 | model's block simulations, schematic, 4 seeds |
 | Interpolator edges lost under skewed code changes | 0 (project row) | 0 | 0 | 0 | 0 | pi_glitch deck, schematic |
-| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.23 | 5.12 | 3.68 | 4.89 | sampler, schematic |
-| Residual at the trim temperature alone (mV) | 4 (design target) | 2.30 | 2.25 | 1.82 | 1.58 | sampler, schematic |
+| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.77 | 5.12 | 3.75 | 4.89 | sampler, schematic |
+| Residual at the trim temperature alone (mV) | 4 (design target) | 2.49 | 1.79 | 2.22 | 1.76 | sampler, schematic |
 | Seeds | 16 or more | 16 | 16 | 16 | 16 | sampler |
-| One-fin pair sigma from the draws (mV) | 15 or more | 14.913 | 14.913 | 14.913 | 14.913 | sampler |
-| Raw offset sigma before trim (mV) |  | 5.67 | 5.42 | 5.52 | 5.89 | sampler, schematic |
-| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 33.6 | 36.7 | 34.8 | 28.4 | model's block simulations, eight trim codes, schematic |
-| Sampler trim mean step (mV) |  | 1.07 | 1.17 | 1.11 | 0.91 | model's block simulations, schematic |
-| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 38.6 | 15.8 | 25.1 | 45.4 | retiming, schematic |
-| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 24.4 | 18.0 | 29.0 | 19.6 | retiming, schematic |
-| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.358 | 0.163 | 0.313 | 0.357 | model |
-| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.536 | 0.477 | 0.505 | 0.533 | model |
-| Eye height at 1e-12 (mV) |  | 191 | 148 | 203 | 246 | model |
-| CDR wander at +-300 ppm, peak to peak (UI) |  | 0.120 | 0.141 | 0.110 | 0.134 | RTL on the model |
-| CDR wander of the behavioural loop, for comparison (UI) |  | 0.106 | 0.119 | 0.100 | 0.133 | model |
-| Noise, buffer and sampler (mV rms) |  | 1.56 | 1.69 | 1.42 | 1.72 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) | 600 (plan) | 829 | 832 | 830 | 845 | model bench |
+| One-fin pair sigma from the draws (mV) | 15 or more | 15.410 | 15.410 | 15.410 | 15.410 | sampler |
+| Raw offset sigma before trim (mV) |  | 5.80 | 5.50 | 5.68 | 6.01 | sampler, schematic |
+| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 34.1 | 37.5 | 35.1 | 28.6 | model's block simulations, eight trim codes, schematic |
+| Sampler trim mean step (mV) |  | 1.09 | 1.20 | 1.12 | 0.91 | model's block simulations, schematic |
+| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 38.6 | 18.1 | 25.1 | 44.0 | retiming, schematic |
+| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 24.4 | 18.1 | 24.3 | 19.6 | retiming, schematic |
+| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.340 | 0.159 | 0.305 | 0.361 | model |
+| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.534 | 0.477 | 0.502 | 0.534 | model |
+| Eye height at 1e-12 (mV) |  | 188 | 146 | 199 | 247 | model |
+| CDR wander at +-300 ppm, peak to peak (UI) |  | 0.125 | 0.142 | 0.111 | 0.131 | RTL on the model |
+| CDR wander of the behavioural loop, for comparison (UI) |  | 0.107 | 0.113 | 0.101 | 0.133 | model |
+| Noise, buffer and sampler (mV rms) |  | 1.63 | 1.56 | 1.36 | 1.57 | model from .noise and S-curve |
+| Block simulations of the model (CPU-s) | 600 (plan) | 277 | 278 | 296 | 287 | model bench |
+| Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 195 | 156 | 225 | 263 | model, eye bench |
+| Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.536 | 0.478 | 0.510 | 0.535 | model, eye bench |
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
@@ -178,8 +180,8 @@ Other block figures, each with the run that made it (by hand, `python3 benches/N
 
 | Figure | Target | Value | Bench, corner |
 |---|---|---|---|
-| Sampler trim largest step | 1.5 mV (design target) | 1.69 mV at ss_hot, at the carry between codes 47 and 48 | `python3 benches/sampler.py --corner ss_hot --curve`, every code |
-| Sampler clock to q at 6 mV after 150 mV | | 55.2 ps at ss_hot (52.6 ps before the trim repair) | benches/blocks/rx_sampler_decide.sp, ss_hot |
+| Sampler trim largest step | 1.5 mV (design target) | 1.69 mV at ss_hot, at the carry between codes 47 and 48 (range +-37.45 mV) | every code through the sampler bench's curve deck (`trim_curve` in benches/sampler.py, which `python3 benches/sampler.py --corner ss_hot --curve` prints), commit 832cb2d |
+| Sampler clock to q at 6 mV after 150 mV | | 52.6 ps at ss_hot from the pin's 50% point, on the lane's clock net (rx_clkbuf, 25 um route, ten flop pins, divider route and pin), whose edge is 33.0 ps 20-80% there; 0 wrong decisions | benches/blocks/rx_sampler_decide.sp, ss_hot, commit 832cb2d |
 | Buffer gain and bandwidth with its real load | 1.5 to 2.5, 20 GHz at ss_hot | 1.75 and 24.6 GHz at ss_hot | benches/blocks/rx_buffer_ac.sp, ss_hot |
 
 The rows that are not met yet, every part not built yet and the design targets still missed
@@ -193,10 +195,12 @@ transistors), outside CI; doc/corners.rst gives the table.
 
 ![Eye at the sampler input, ss_hot](doc/plots/eye_ss_hot.png)
 
-The eye plot is from a lane run at ss_hot by hand (`python3 benches/lane.py --corner ss_hot`
-at commit 419e85b, with the circuits of the CI run above; CI's run gave the same code, eye and
-model agreement at ss_hot), drawn by `make plots`, which draws the eye of every corner with a
-lane run in build/lane.
+Every plot is drawn by `make plots` from CI's run of 832cb2d (`make plots
+LANE_RUNS=build/signoff/rx/spec/lane MODEL_RUNS=build/signoff/rx/spec/model
+LOGIC_RUN=build/signoff/rx/spec/logic/tt` in that run's clone): the channel loss from its own
+.ac run, the bathtub from the model bench's parameters at ss_hot, the eye from the lane's two
+runs at ss_hot, and the training trace below from the logic bench's parameters. The text file
+beside each plot in doc/plots names the run folder and command that it was drawn from.
 
 ### Logic
 
@@ -263,47 +267,63 @@ new code one step a word, because only single steps are glitch-free in rx_pi.
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
 The training trace is drawn by `scripts/plot_training.py` (`make plots`) from the model
-parameters of the logic bench in CI's run of a57e041, with the RTL of that commit (unchanged in 4668815): trim, CDR
+parameters of the logic bench in CI's run of 832cb2d, with the RTL of that commit: trim, CDR
 lock while the integral path pulls in the frequency offset, frame lock, then 1000 words
 checked against the bits sent.
 
 ### Time
 
-CI's whole signoff run of 4668815 took 93 minutes on 8 cores (spec check 4606 s, faults
-982 s), against an aim of 30; SIGNOFF OPEN, with all three planted faults caught (the pad
-fault's margin was -1.13, -1.21, -0.77 and -0.28 UI). The run of a57e041 before it gave the
-same spec figures but failed the fault check, because the model bench stopped where the RTL
-found no frame lock under the pad fault. Bench minutes in the run of 4668815, each corner's
-command from start to end (the corners and benches run side by side, so these overlap):
+CI's whole `.ci/run` of 832cb2d on a clean clone, with an empty HOME, took 28 minutes on
+8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1466 s, the
+three faults 203 s), against an aim of 30 and a limit of 45. The run of 4668815 took 93
+minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice and Icarus included; the
+pi_glitch deck prints its ngspice process's through benches/lib/deck_cpu.py). The table
+gives CPU-minutes by bench and corner in that run, and each bench's minutes from its start
+to its end at tt / ss_hot / ss_cold / ff_cold; signoff runs up to eight benches side by
+side, so those overlap.
 
 <!-- generated: time -->
-| Bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| lane | 50 | 49 | 49 | 51 |
-| model | 13 | 13 | 13 | 12 |
-| pi | 8 | 7 | 8 | 8 |
-| sampler | 52 | 53 | 52 | 55 |
-| retiming | 10 | 13 | 9 | 9 |
-| pi_glitch | 6 | 6 | 5 | 4 |
-| logic (runs once) | 9 |  |  |  |
-| reset (runs once) | 0 |  |  |  |
+| Bench | tt | ss_hot | ss_cold | ff_cold | Minutes from start to end |
+|---|---|---|---|---|---|
+| lane | 14.7 | 14.3 | 15.0 | 16.1 | 15 / 15 / 16 / 16 |
+| model | 4.9 | 4.9 | 5.2 | 5.1 | 4 / 4 / 4 / 5 |
+| eye | 0.8 | 0.7 | 0.8 | 0.8 | 1 / 1 / 1 / 1 |
+| pi | 1.6 | 1.6 | 1.6 | 1.6 | 2 / 2 / 2 / 3 |
+| sampler | 14.3 | 12.8 | 12.9 | 13.6 | 15 / 14 / 14 / 15 |
+| retiming | 7.6 | 7.5 | 7.6 | 8.3 | 5 / 5 / 5 / 5 |
+| pi_glitch | 0.7 | 0.7 | 0.7 | 0.7 | 1 / 1 / 1 / 1 |
+| logic (runs once) | 3.9 |  |  |  | 3 |
+| reset (runs once) | 0.0 |  |  |  | 0 |
 <!-- end generated -->
 
-The sampler bench and the lane are the longest items. The sampler bench measures each of
-its 16 seeds at four trim indices, trims it with the RTL on the seed's model and measures
-the residual at both temperatures, which took 52 to 55 minutes a corner against 33 to 35
-with the old search inside the deck. The lane runs the model's block simulations that the
-logic needs, the logic's bring-up and latency runs on the model, then its two runs of 263
-UI side by side, then the flop characterisation for the retiming slack; in CI's run the four
-lanes and the four sampler benches start together and share the 8 cores. The lane deck uses ngspice's KLU
-solver, which gave the same eye and sampling point as the default solver on the 87 UI search
-deck at tt in 335 s against 437 s (a one-off comparison run outside CI).
+The faults rerun the pi bench and the eye bench at every corner and the logic bench once.
+What each change saved, measured on one bench at one corner by hand unless a line names
+CI's run (CPU figures on the shared machine moved by up to 30% with its load, so the
+saving in UI, decisions or time points is the firmer figure):
 
-Other settings were tried on the first 100 UI of the tt lane deck (one run each, outside CI,
-alone on the machine): against 400 CPU-seconds as it stands, reltol of 2e-3 took 409 s, a 3 ps
-step limit 380 s, both 370 s, and bench clocks without breakpoints (a smoothed sine with the
-same mid-rail slope) 367 s. Device evaluation at each Newton iteration sets the cost, about
-45 time points a UI with 3.9 iterations each, so none of them was kept.
+| Change | Saving |
+|---|---|
+| Lane idle 40 to 1 UI, flight to the pulse's peak (23 to 20 UI), flush 32 to 20 UI | 54 UI of 263 a run (21%), the same 280 bits compared |
+| rx_clkpin in place of the 21 dummy rx_dff of rx_demux | 168 of 1,924 transistors of the lane deck (8.7%); 5% of the retiming deck's CPU |
+| Dividers, flop slave nodes and SR latches held by .ic | the retiming deck's operating point and first periods, 83.3 to 50.1 CPU-s on 8 periods at tt |
+| KLU in the retiming decks | 47.6 to 31.3 CPU-s on 8 periods at tt, crossings within 0.0003 ps; the whole bench with four divider phases 880 to 440 CPU-s at tt |
+| Flop characterisation out of the lane, into the retiming bench alone | about 46 CPU-s a lane corner |
+| Sampler bisection in one transient a trim code, paused after each read | a seed's model deck 74 to 46 CPU-s at ss_hot, nominal curve 134 to 64 |
+| Every seed's calibration in one Icarus run | 37 to 7 CPU-s a corner |
+| Aperture searched on its 1 ps grid in three rounds | 144 to 29 decisions, 201 to 41 CPU-s at tt, the same points within 0.004 ps |
+| S-curve noise through a behavioural source, no breakpoint at each sample | 41% fewer Newton iterations, the same 160 decisions |
+| Glitch deck with one code change every 1.0625 periods | 101.5 to 53.0 CPU-s at ss_hot, the same 146 changes |
+| Pad fault judged by the eye bench | four fault reruns of the model bench (about 13 minutes each in the run of 4668815) replaced by four of the eye bench |
+
+The lane deck uses ngspice's KLU solver, which gave the same eye and sampling point as the
+default solver on the 87 UI search deck at tt in 335 s against 437 s (a one-off comparison
+run outside CI). Other settings were tried on the first 100 UI of the tt lane deck (one run
+each, outside CI, alone on the machine): against 400 CPU-seconds as it stood, reltol of
+2e-3 took 409 s, a 3 ps step limit 380 s, both 370 s, and bench clocks without breakpoints
+(a smoothed sine with the same mid-rail slope) 367 s. Device evaluation at each Newton
+iteration sets the cost, about 45 time points a UI with 3.9 iterations each, so none of
+them was kept. The interpolator sweep keeps its 2 ps step limit, because 4 ps moved the
+delays by up to 0.77 ps.
 
 ## Commands
 
