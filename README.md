@@ -195,12 +195,15 @@ transistors), outside CI; doc/corners.rst gives the table.
 
 ![Eye at the sampler input, ss_hot](doc/plots/eye_ss_hot.png)
 
-Every plot is drawn by `make plots` from CI's run of 832cb2d (`make plots
-LANE_RUNS=build/signoff/rx/spec/lane MODEL_RUNS=build/signoff/rx/spec/model
-LOGIC_RUN=build/signoff/rx/spec/logic/tt` in that run's clone): the channel loss from its own
-.ac run, the bathtub from the model bench's parameters at ss_hot, the eye from the lane's two
-runs at ss_hot, and the training trace below from the logic bench's parameters. The text file
-beside each plot in doc/plots names the run folder and command that it was drawn from.
+Every plot is drawn by `make plots`. The eye (from the lane's two runs at ss_hot) and the
+training trace below (from the logic bench's parameters) come from CI's run of 832cb2d
+(`make plots LANE_RUNS=build/signoff/rx/spec/lane LOGIC_RUN=build/signoff/rx/spec/logic/tt`
+in that run's clone), and the channel loss from the plot's own .ac run. The bathtub comes
+from the model bench run at ss_hot by hand at a8aa2b5 (`python3 benches/model.py --corner
+ss_hot`), which keeps the RTL loop's errors beside its parameters so that the plot shows the
+margin that the bench prints; it gave the figures of CI's run (0.159 UI, wander 0.142 UI).
+The text file beside each plot in doc/plots names the run folder and command that it was
+drawn from.
 
 ### Logic
 
