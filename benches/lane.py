@@ -19,12 +19,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import model as model_bench  # noqa: E402
 from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
                                    DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
-from benches.lib import framing, logic_loop, retiming, spice, waves  # noqa: E402
+from benches.lib import logic_loop, retiming, spice, waves  # noqa: E402
+from model import framing  # noqa: E402
 from benches.lib.timeline import (FLUSH_UI, IDLE_UI, LANE_PARTS, channel_flight_ui,  # noqa: E402
                                   lane_parts, symbols_for)
-from benches.lib.eye import eye, flight_delay  # noqa: E402
+from model.eye import eye, flight_delay  # noqa: E402
 from benches.lib.energy import energy_per_bit  # noqa: E402
-from benches.lib.pi_code import wires as code_wires  # noqa: E402
+from model.pi_code import wires as code_wires  # noqa: E402
 from model import lane as model_lane  # noqa: E402
 
 ROOT = spice.ROOT

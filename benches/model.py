@@ -21,7 +21,8 @@ import model  # noqa: E402
 from benches import pi, sampler  # noqa: E402
 from benches.lib.sources import (CLOCK_EDGE, CLOCK_OHMS, COUPLING, DRIVER_EDGE,  # noqa: E402
                                    DRIVER_OHMS, DRIVER_OPEN_SWING, TRIM_MID)
-from benches.lib import framing, logic_loop, mismatch, spice, timeline, waves  # noqa: E402
+from benches.lib import logic_loop, mismatch, spice, timeline, waves  # noqa: E402
+from model import framing  # noqa: E402
 from model.bathtub import tail  # noqa: E402
 
 ROOT = spice.ROOT

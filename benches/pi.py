@@ -16,7 +16,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib import mismatch, pi_code, spice, waves  # noqa: E402
+from benches.lib import mismatch, spice, waves  # noqa: E402
+from model import pi_code  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = pi_code.PERIOD_PS * 1e-12

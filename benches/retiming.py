@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lane import clock_lines, logic_lines  # noqa: E402
 from benches.lib import retiming, spice  # noqa: E402
-from benches.lib.pi_code import wires as code_wires  # noqa: E402
+from model.pi_code import wires as code_wires  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 125e-12

@@ -1,7 +1,7 @@
 import numpy as np
 
-from benches.lib import framing
-from benches.lib.eye import eye, flight_delay
+from model import framing
+from model.eye import eye, flight_delay
 from model.pulse import ModelError, compressed, linearised, transfer_of, waveform
 
 FRAME_BITS = framing.FRAME_BITS

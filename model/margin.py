@@ -3,7 +3,7 @@ import zlib
 
 import numpy as np
 
-from benches.lib import framing
+from model import framing
 from model import bathtub, cdr, peak
 from model.pulse import ModelError, cursors, linearised, main_time, transfer_of, waveform
 

@@ -4,8 +4,8 @@ from collections import deque, namedtuple
 
 import numpy as np
 
-from benches.lib import framing
-from benches.lib.pi_code import residuals
+from model import framing
+from model.pi_code import residuals
 from model.margin import crossing_offsets, framed_symbols
 from model.pulse import ModelError, checked, compressed, linearised, main_time, transfer_of
 from model.trim import index_of

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import lane  # noqa: E402
-from benches.lib import framing, timeline, waves  # noqa: E402
+from benches.lib import timeline, waves  # noqa: E402
+from model import framing  # noqa: E402
 import plot_source  # noqa: E402
 
 

@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from benches.lib.eye import eye, flight_delay
+from model.eye import eye, flight_delay
 
 UI = 62.5e-12
 

@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from benches.lib import framing
+from model import framing
 
 
 class Prbs7(unittest.TestCase):

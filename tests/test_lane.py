@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import lane
-from benches.lib import framing, timeline
+from benches.lib import timeline
+from model import framing
 
 VDD = 0.7
 BEAT = 500e-12

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lib import framing, logic_loop
+from benches.lib import logic_loop
+from model import framing
 from model import slice as slice_model
 
 

@@ -7,7 +7,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from benches.lib import framing, timeline  # noqa: E402
+from benches.lib import timeline  # noqa: E402
+from model import framing  # noqa: E402
 from model import bathtub, cdr, lane, margin, peak  # noqa: E402
 from model.pulse import ModelError, Transfer, cursors, linearised, waveform  # noqa: E402
 

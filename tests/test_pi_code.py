@@ -3,7 +3,7 @@ import re
 import unittest
 from pathlib import Path
 
-from benches.lib import pi_code
+from model import pi_code
 
 SWEEP_DECK = Path(__file__).resolve().parents[1] / "benches" / "blocks" / "rx_pi_sweep.sp"
 

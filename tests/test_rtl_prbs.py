@@ -4,7 +4,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from benches.lib import framing
+from model import framing
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECKER = ROOT / "rtl" / "rx_prbs_check.sv"

@@ -99,8 +99,9 @@ class Codes(unittest.TestCase):
         self.assertIs(sampler.index_of, trim.index_of)
         self.assertIs(slice_model.index_of, trim.index_of)
 
-    def test_the_model_loads_without_the_bench(self):
-        probe = "import sys, model.slice; sys.exit(int('benches.sampler' in sys.modules))"
+    def test_the_model_loads_without_the_benches(self):
+        probe = ("import sys, model, model.slice, model.trim, model.eye, model.framing, model.pi_code; "
+                 "sys.exit(int(any(name.split('.')[0] == 'benches' for name in sys.modules)))")
         result = subprocess.run([sys.executable, "-c", probe], cwd=spice.ROOT, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
 

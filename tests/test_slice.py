@@ -3,7 +3,7 @@ import unittest
 
 import numpy as np
 
-from benches.lib import framing
+from model import framing
 from model import slice as slice_model
 from model.pulse import ModelError
 

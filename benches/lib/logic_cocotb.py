@@ -7,7 +7,7 @@ from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from benches.lib import logic_loop as loop
-from benches.lib.pi_code import equivalent_code
+from model.pi_code import equivalent_code
 from model import slice as slice_model
 
 HALF_BEAT_PS = loop.BEAT_PS // 2

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lib import framing
+from model import framing
 from model import slice as slice_model
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lib import framing, spice
+from benches.lib import spice
+from model import framing
 from benches.lib.sources import COUPLING, DRIVER_EDGE, DRIVER_OHMS, DRIVER_OPEN_SWING
 
 UI = framing.UI
