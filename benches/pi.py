@@ -425,12 +425,12 @@ def clock_path(header, netlist, workdir, max_step=MAX_STEP):
 
 def run_path(time, table, level, code):
     """Delay from the ck0 edge to the D0 sampler clock pin at code 0, from a run that
-    holds code from its start: its first D0 edge after the lead periods, less the code's
+    holds code from its start: its first D0 edge after the opening LEAD_PERIODS, less the code's
     share of the period."""
     rises = waves.crossings(time, table["v(ck_d0)"], level, rising=True)
     rises = rises[rises > ck0_time(LEAD_PERIODS)]
     if rises.size == 0:
-        raise BenchError("no D0 clock edge after the lead periods")
+        raise BenchError("no D0 clock edge after the opening periods")
     delay = rises[0] - clock_reference(time, table["v(ck0)"], level, rises[0])
     return path_of(delay - code * PERIOD / pi_code.CODES)
 
