@@ -164,9 +164,9 @@ Centre code for the lane
 
 ``centre_code(parameters, runs)`` gives the interpolator code (0 to 31) that puts the D0
 clock edge at the sampler pin nearest the centre of the model's eye for the lane's pattern, in
-the lane's time base. The runs are the lane's own (benches/lib/timeline.py: two runs of 40 UI
-of idle, 14 frames, 32 UI of flush and the channel's flight, which the model's block
-simulations take from the same channel run as the lane). Their eyes are joined as the lane
+the lane's time base. The runs are the lane's own (benches/lib/timeline.py: two runs of 1 UI
+of idle, 14 frames, the channel's flight to its pulse's peak and 20 UI of flush, where the
+model's block simulations take the flight from the same channel run as the lane). Their eyes are joined as the lane
 joins its transistor runs, and the eye centre is the best phase of the lane's own eye() on
 the model waveform, plus the mean flight delay that the lane finds by correlation. The D0 edge of code c is
 the ck0 source's mid-rail time (16.7 ps) plus the interpolator sweep's delay of code c,
