@@ -67,7 +67,7 @@ def main():
           "the sampler input over the whole band with no sampler noise or decision window, "
           "random_jitter_ps is assumed on the bench phases, and eye_width_ui takes the "
           "threshold offset either side")
-    lines.append(("cpu_s", model_bench.children_cpu(), 1))
+    lines.append(("cpu_s", spice.children_cpu_s(), 1))
     for name, value, places in lines:
         print(f"{name} = {value:.{places}f}")
     return 0

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -145,11 +144,6 @@ def build_deck(header, netlist, code, trims, symbols, stop_time, vectors, max_st
     return "\n".join(lines) + "\n"
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retiming_nodes,
              header, netlist, flight_ui, corner, max_step=MAX_STEP, first_frame=0, startup=()):
     symbols, serial, payload, total_ui = symbols_for(idle_ui, frame_count, flush_ui,
@@ -176,14 +170,14 @@ def simulate_parts(workdir, code, trims, retiming_nodes, header, netlist, flight
                    max_step=MAX_STEP, parts=LANE_PARTS, startup=()):
     """The lane's parts side by side, one ngspice process each, with the CPU-seconds
     that they took together."""
-    before = children_cpu_s()
+    before = spice.children_cpu_s()
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         futures = [pool.submit(simulate, workdir, f"lane{index}", code, trims, IDLE_UI, count,
                                FLUSH_UI, retiming_nodes, header, netlist, flight_ui,
                                corner, max_step, first, startup)
                    for index, (first, count) in enumerate(parts)]
         records = [future.result() for future in futures]
-    return records, children_cpu_s() - before
+    return records, spice.children_cpu_s() - before
 
 
 def data_slots(record):
@@ -477,7 +471,7 @@ def main():
     print(f"lane_spice_ui = {spice_ui}")
     print(f"lane_spice_cpu_s = {spice_cpu:.0f}")
     print(f"lane_cpu_s_per_ui = {spice_cpu / spice_ui:.2f}")
-    print(f"cpu_s = {children_cpu_s():.0f}")
+    print(f"cpu_s = {spice.children_cpu_s():.0f}")
 
 
 if __name__ == "__main__":

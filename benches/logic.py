@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import os
-import resource
 import sys
 import traceback
 from pathlib import Path
@@ -344,8 +343,7 @@ def main():
     print(f"latency_slips = {len(latency['slips'])}")
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_s = {spice.children_cpu_s():.0f}")
     return 1 if crashed else 0
 
 

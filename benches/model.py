@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 import zlib
 from pathlib import Path
@@ -683,7 +682,7 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spice.children_cpu_s()
     tasks = {
         "sweep": lambda: pi.code_curve(header, netlist, workdir / "pi_sweep"),
         "skew": lambda: pi.skew_spread(header, netlist, workdir / "pi_skew", jobs=1,
@@ -708,13 +707,13 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
                 results[name] = future.result()
             except Exception as error:  # every failed block simulation is reported below
                 failures[name] = f"{type(error).__name__}: {error}"
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    after = spice.children_cpu_s()
     parameters = {
         "corner_header": header.splitlines()[0] if header else "",
         "ui_s": UI,
         # ck0's source crosses mid-rail half its 0-100% rise after the period starts
         "clock": {"ck0_edge_s": CLOCK_EDGE / 0.6 / 2},
-        "block_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+        "block_cpu_s": after - before,
     }
     if "pulse" in results:
         parameters["pulse"] = results["pulse"]
@@ -856,16 +855,10 @@ def main():
     except Exception as error:
         print(f"model figures failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    lines.append(("cpu_s", children_cpu(), 1))
+    lines.append(("cpu_s", spice.children_cpu_s(), 1))
     for name, value, places in lines:
         print(f"{name} = {value:.{places}f}")
     return status
-
-
-def children_cpu():
-    """CPU seconds of every child process that has ended so far, ngspice and Icarus alike."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

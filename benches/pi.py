@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -656,8 +655,7 @@ def main():
             print(f"skew_d180_mean_ps = {skew['d180_mean_ps']:.3f}")
             print(f"skew_d180_sigma_ps = {skew['d180_sigma_ps']:.3f}")
             print(f"skew_d180_worst_ps = {skew['d180_worst_ps']:.3f}")
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        print(f"cpu_s = {spice.children_cpu_s():.0f}")
     except (spice.SimulationError, BenchError, mismatch.MismatchError, ValueError, KeyError,
             FileNotFoundError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)

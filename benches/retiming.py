@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import random
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -409,7 +408,7 @@ def main():
     longest = max(high for _, high in periods)
     figures = {key: [results[phase][0][key] for phase in divider_phases]
                for key in results[0][0]}
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = spice.children_cpu_s()
 
     print(f"dff_setup_ps = {flop['setup'] * 1e12:.2f}")
     print(f"dff_hold_ps = {flop['hold'] * 1e12:.2f}")
@@ -432,7 +431,7 @@ def main():
     for phase in divider_phases:
         print(f"setup_slack_phase{phase}_ps = {figures['setup_slack_min_ps'][phase]:.2f}")
         print(f"hold_slack_phase{phase}_ps = {figures['hold_slack_min_ps'][phase]:.2f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     print(f"setup_slack_ps = {worst['setup_slack'][0] * 1e12:.2f}")
     print(f"hold_slack_ps = {worst['hold_slack'][0] * 1e12:.2f}")
 

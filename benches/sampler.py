@@ -5,7 +5,6 @@ import concurrent.futures
 import math
 import os
 import re
-import resource
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -652,11 +651,6 @@ def each_seed(work, seeds, jobs):
     return finished
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=calibrate, cpu=None):
     """Every seed's model deck, one calibration of all seeds, then every residual deck.
 
@@ -666,20 +660,20 @@ def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=
     netlist = expand(netlist)
     _, corner_temp = corner_values(header)
     temps = {seed: trim_temperatures(position, corner_temp) for position, seed in enumerate(seeds)}
-    start = child_cpu()
+    start = spice.children_cpu_s()
     nominal = nominal_curves(header, netlist, workdir, [temps[seed][0] for seed in seeds], jobs)
-    cpu["nominal"], start = child_cpu() - start, child_cpu()
+    cpu["nominal"], start = spice.children_cpu_s() - start, spice.children_cpu_s()
     models = each_seed(lambda seed: model_seed(header, netlist, seed, temps[seed][0], nominal[temps[seed][0]],
                                                workdir), seeds, jobs)
-    cpu["model"], start = child_cpu() - start, child_cpu()
+    cpu["model"], start = spice.children_cpu_s() - start, spice.children_cpu_s()
     outcomes = calibration({seed: models[seed][0]["thresholds"] for seed in seeds}, Path(workdir) / "logic")
-    cpu["calibration"], start = child_cpu() - start, child_cpu()
+    cpu["calibration"], start = spice.children_cpu_s() - start, spice.children_cpu_s()
     missing = [seed for seed in seeds if seed not in outcomes]
     if missing:
         raise MeasurementError(f"no calibration outcome for seeds {missing}")
     results = each_seed(lambda seed: residual_seed(header, netlist, seed, temps[seed], models[seed][0],
                                                    *outcomes[seed], workdir), seeds, jobs)
-    cpu["residual"] = child_cpu() - start
+    cpu["residual"] = spice.children_cpu_s() - start
     draws = [draw for seed in seeds for draw in models[seed][1]]
     return {seed: results[seed] for seed in seeds}, draws
 
@@ -866,7 +860,7 @@ def main():
     netlist = spice.netlist_text()
     corner_values(header)
     jobs = min(2, max(1, args.jobs))
-    before = child_cpu()
+    before = spice.children_cpu_s()
 
     if args.curve:
         curve = trim_curve(header, netlist, workdir / "curve", jobs=jobs)
@@ -881,7 +875,7 @@ def main():
     print("\n".join(lines))
     for stage, seconds in stages.items():
         print(f"cpu_s_{stage} = {seconds:.0f}")
-    print(f"cpu_s = {child_cpu() - before:.0f}")
+    print(f"cpu_s = {spice.children_cpu_s() - before:.0f}")
     print(f"worst at {worst_key}", file=sys.stderr)
 
 

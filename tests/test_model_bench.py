@@ -242,9 +242,9 @@ class ChildCpu(unittest.TestCase):
     def test_a_finished_child_adds_its_cpu(self):
         import subprocess
         import sys
-        before = bench.children_cpu()
+        before = bench.spice.children_cpu_s()
         subprocess.run([sys.executable, "-c", "sum(range(20000000))"], check=True)
-        spent = bench.children_cpu() - before
+        spent = bench.spice.children_cpu_s() - before
         self.assertGreater(spent, 0.05)
         self.assertLess(spent, 30)
 

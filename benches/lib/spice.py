@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -88,6 +89,12 @@ def parent_text(names=PARENTS):
 def wire_params(wire_scale=1.0, wire_scale_pi=1.0, wire_scale_clk=1.0):
     return (f".param wire_scale={wire_scale} wire_scale_pi={wire_scale_pi} "
             f"wire_scale_clk={wire_scale_clk}\n")
+
+
+def children_cpu_s():
+    """CPU seconds of every child process that has ended so far, ngspice and Icarus alike."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(deck, workdir, name="deck", timeout_steps=None):
