@@ -48,7 +48,7 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-21) of commit 4ab5565, unless a row names another run.
+`.ci/run` on a clean clone, 2026-12-21) of commit bb03f6e, unless a row names another run.
 The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice), the model (model/, with
@@ -139,7 +139,7 @@ and none of the bench's.
 | CDR wander at +-300 ppm, peak to peak (UI) |  | 0.125 | 0.142 | 0.111 | 0.131 | RTL on the model |
 | CDR wander of the behavioural loop, for comparison (UI) |  | 0.107 | 0.113 | 0.101 | 0.133 | model |
 | Noise, buffer and sampler (mV rms) |  | 1.63 | 1.56 | 1.36 | 1.57 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) | 600 (plan) | 298 | 296 | 307 | 294 | model bench |
+| Block simulations of the model (CPU-s) | 600 (plan) | 273 | 274 | 287 | 280 | model bench |
 | Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 195 | 156 | 225 | 263 | model, eye bench |
 | Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.536 | 0.478 | 0.510 | 0.535 | model, eye bench |
 <!-- end generated -->
@@ -276,10 +276,10 @@ checked against the bits sent.
 
 ### Time
 
-CI's whole `.ci/run` of 4ab5565 on a clean clone, with an empty HOME, took 27 minutes on
-8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1387 s, the
-three faults 184 s), against an aim of 30 and a limit of 45. The run of 832cb2d before it,
-with the same figures, took 28 minutes. The run of 4668815 took 93
+CI's whole `.ci/run` of bb03f6e on a clean clone, with an empty HOME, took 26 minutes on
+8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1351 s, the
+three faults 181 s), against an aim of 30 and a limit of 45. The runs of 832cb2d and
+4ab5565 before it, with the same figures, took 28 and 27 minutes. The run of 4668815 took 93
 minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice and Icarus included; the
 pi_glitch deck prints its ngspice process's through benches/lib/deck_cpu.py). The table
 gives CPU-minutes by bench and corner in that run, and each bench's minutes from its start
@@ -289,14 +289,14 @@ side, so those overlap.
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold | Minutes from start to end |
 |---|---|---|---|---|---|
-| lane | 14.2 | 13.6 | 14.1 | 15.2 | 14 / 13 / 14 / 14 |
-| model | 5.2 | 5.2 | 5.4 | 5.2 | 5 / 5 / 5 / 5 |
-| eye | 0.8 | 0.7 | 0.8 | 0.8 | 1 / 1 / 1 / 1 |
-| pi | 1.8 | 1.7 | 1.8 | 1.9 | 3 / 2 / 3 / 3 |
-| sampler | 13.5 | 12.0 | 12.1 | 12.7 | 13 / 13 / 13 / 13 |
-| retiming | 7.6 | 7.5 | 7.5 | 8.2 | 5 / 5 / 5 / 5 |
+| lane | 14.1 | 13.4 | 14.1 | 14.9 | 14 / 13 / 14 / 14 |
+| model | 4.8 | 4.9 | 5.1 | 5.0 | 4 / 4 / 4 / 5 |
+| eye | 0.7 | 0.7 | 0.7 | 0.8 | 1 / 1 / 1 / 1 |
+| pi | 1.6 | 1.5 | 1.6 | 1.6 | 3 / 2 / 2 / 2 |
+| sampler | 13.4 | 12.1 | 12.3 | 12.8 | 13 / 13 / 13 / 13 |
+| retiming | 7.4 | 7.2 | 7.2 | 7.8 | 5 / 5 / 4 / 5 |
 | pi_glitch | 0.7 | 0.7 | 0.7 | 0.7 | 1 / 1 / 1 / 1 |
-| logic (runs once) | 4.0 |  |  |  | 3 |
+| logic (runs once) | 3.9 |  |  |  | 3 |
 | reset (runs once) | 0.0 |  |  |  | 0 |
 <!-- end generated -->
 
