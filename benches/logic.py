@@ -3,6 +3,7 @@ import argparse
 import concurrent.futures
 import os
 import sys
+import threading
 import traceback
 from pathlib import Path
 
@@ -15,8 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import model as model_bench  # noqa: E402
 from benches.lib import logic_loop as loop, spice  # noqa: E402
-from benches.lib.logic_loop import (ADDRESS, CONTROL_CODE_OVERRIDE, CONTROL_RESTART,  # noqa: E402
-                                    CONTROL_TRIM_OVERRIDE, STATUS_FAIL, STATUS_FRAME)
+from benches.lib.logic_loop import (ADDRESS, COMMAND_CLEAR, COMMAND_RESTART,  # noqa: E402
+                                    CONTROL_CODE_OVERRIDE, CONTROL_TRIM_OVERRIDE, STATUS_CDR,
+                                    STATUS_FAIL, STATUS_FRAME)
 from model import slice as slice_model  # noqa: E402
 
 ROOT = spice.ROOT
@@ -26,8 +28,23 @@ CASE_JOBS = 3                  # Icarus runs side by side
 CHECK_WORDS = 1000
 FREQUENCY_PPM = 300
 BEYOND_RANGE_V = 15e-3         # past the measured end of the trim
-CDR_TIMEOUT_WORDS = 4000
-ALIGN_TIMEOUT_WORDS = 1000
+LINK_TIMEOUT_WORDS = 4000      # reset value of the link_timeout register
+WINDOW_WORDS = 64              # the lock detector's window
+DROP_WINDOWS = 3               # failing windows running that drop a held lock
+
+# Stressed lock: the slow corner, a fast far end and half the default proportional gain,
+# where the detector without hysteresis dropped lock 6 times in 9,300 words
+STRESS_CORNER = "ss_hot"
+STRESS_WORDS = 20000
+STRESS_GAIN = 11 << 4 | 5
+
+LOSS_AFTER_WORDS = 200
+LOSS_IDLE_WORDS = 600
+
+# Flickering lock: idle stretches long enough to drop a held lock, at this spacing
+FLICKER_IDLE_WORDS = 300
+FLICKER_SPACING_WORDS = 800
+FLICKER_STRETCHES = 4
 
 # Random offsets: the smallest mean trim step any corner's block simulations gave, and the
 # noise budget
@@ -40,12 +57,32 @@ OFFSET_SEED = "offsets-basalt"
 FLIPS = 10
 FLIP_SPACING_WORDS = 40
 OVERRIDE_TARGET = 10
-FRAME_LOCK_BIT = 2             # events count words from the first word with this status bit
+CDR_LOCK_BIT = 1               # events count words from the first word with one of these status bits
+FRAME_LOCK_BIT = 2
+
+
+WIRES_LOCK = threading.Lock()
+WIRE_RUNS = {}
+
+
+def run(parameters, workdir, name, **case):
+    """One bring-up on the model, its most wires moved in a word kept for the summary."""
+    found = loop.bring_up(parameters, workdir, name=name, **case)
+    columns = found["run"]["columns"]
+    with WIRES_LOCK:
+        WIRE_RUNS[name] = (max(w + s for w, s in zip(columns["weight_changes"], columns["select_changes"])),
+                           len(found["step_violations"]))
+    return found
+
+
+def one_wire(found):
+    return not found["step_violations"]
 
 
 def clean_lock(found, words=CHECK_WORDS):
     """Frame lock held from the first lock to the end, over `words` words or more, with
-    every word right against the bits sent and no error counted by the RTL."""
+    every word right against the bits sent, no error counted by the RTL and one
+    interpolator wire moved a word at most."""
     lock = found["frame_lock_word"]
     if lock is None:
         return False
@@ -53,19 +90,33 @@ def clean_lock(found, words=CHECK_WORDS):
     return (held and found["word_bits"] >= words * loop.WORD_BITS and found["word_errors"] == 0
             and found["line_errors"] == 0 and found["frame_aligned"] and found["prbs_errors"] == 0
             and found["prbs_flags"] & 1 == 1 and found["prbs_flags"] & 2 == 0
-            and found["stage"] == loop.STAGES["running"] and not found["step_violations"])
+            and found["stage"] == loop.STAGES["running"] and one_wire(found))
 
 
 def failed_in(found, stage):
     return (found["stage"] == loop.STAGES["failed"] and found["failed_stage"] == stage
-            and found["final_status"] & STATUS_FAIL != 0 and found["frame_lock_word"] is None)
+            and found["final_status"] & STATUS_FAIL != 0 and found["frame_lock_word"] is None
+            and one_wire(found))
+
+
+def falls(statuses, mask):
+    """Times a status bit falls."""
+    return sum(1 for a, b in zip(statuses, statuses[1:]) if a & mask and not b & mask)
+
+
+def rises(statuses, mask):
+    return sum(1 for a, b in zip([0] + list(statuses), statuses) if b & mask and not a & mask)
+
+
+def first_without(statuses, mask, start):
+    return next((word for word in range(start, len(statuses)) if not statuses[word] & mask), None)
 
 
 # CASES
 
 def bring_up_case(parameters, workdir, ppm):
-    found = loop.bring_up(parameters, workdir, ppm=ppm, check_words=CHECK_WORDS)
     tag = f"{'p' if ppm > 0 else 'm' if ppm < 0 else ''}{abs(ppm)}ppm"
+    found = run(parameters, workdir, f"bring_up_{tag}", ppm=ppm, check_words=CHECK_WORDS)
     figures = {f"lock_word_{tag}": found["frame_lock_word"],
                f"cdr_lock_word_{tag}": found["cdr_lock_word"],
                f"trim_word_{tag}": found["trim_word"],
@@ -79,32 +130,85 @@ def bring_up_case(parameters, workdir, ppm):
     return clean_lock(found), figures
 
 
+def stressed_lock_case(parameters, workdir):
+    # The word domain leaves reset two words after the first, so the gain is written later
+    events = [{"when": {"word": 8}, "write": [(ADDRESS["loop_gain"], STRESS_GAIN)],
+               "read": [ADDRESS["loop_gain"]]}]
+    found = run(parameters, workdir, "stressed_lock", ppm=FREQUENCY_PPM, events=events,
+                check_words=STRESS_WORDS, words=loop.BRING_UP_WORDS + STRESS_WORDS)
+    gain = [value for _, address, value in found["reads"] if address == ADDRESS["loop_gain"]]
+    lock = found["frame_lock_word"]
+    after = found["statuses"][lock:] if lock is not None else []
+    held = bool(after) and all(status & STATUS_CDR and status & STATUS_FRAME for status in after)
+    return gain == [STRESS_GAIN] and held and clean_lock(found, STRESS_WORDS), {
+        "stressed_lock_word": lock, "stressed_words_after_lock": len(after),
+        "stressed_cdr_drops": falls(after, STATUS_CDR), "stressed_frame_drops": falls(after, STATUS_FRAME),
+        "stressed_word_errors": found["word_errors"]}
+
+
 def beyond_range_case(parameters, workdir):
     offset = parameters["trim"]["range_mv"] * 1e-3 + BEYOND_RANGE_V
-    found = loop.bring_up(parameters, workdir, name="beyond_range", slice={"offsets_v": {"d180": offset}},
-                          stop={"status_any": STATUS_FAIL | STATUS_FRAME}, words=2 * loop.idle_words())
-    return failed_in(found, loop.STAGES["trim"]), {"beyond_range_offset_mv": offset * 1e3,
-                                                    "beyond_range_convergence": found["convergence"]}
+    found = run(parameters, workdir, "beyond_range", slice={"offsets_v": {"d180": offset}},
+                stop={"status_any": STATUS_FAIL | STATUS_FRAME}, words=2 * loop.idle_words())
+    passed = failed_in(found, loop.STAGES["trim"]) and found["convergence"] == 1 and found["not_idle"] == 0
+    return passed, {"beyond_range_offset_mv": offset * 1e3, "beyond_range_convergence": found["convergence"],
+                    "beyond_range_not_idle": found["not_idle"]}
 
 
 def not_idle_case(parameters, workdir):
-    found = loop.bring_up(parameters, workdir, name="not_idle", far_end={"start_slot": 0},
-                          stop={"status_any": STATUS_FAIL | STATUS_FRAME}, words=2 * loop.idle_words())
-    return failed_in(found, loop.STAGES["trim"]), {"not_idle_flag": found["not_idle"]}
+    found = run(parameters, workdir, "not_idle", far_end={"start_slot": 0},
+                stop={"status_any": STATUS_FAIL | STATUS_FRAME}, words=2 * loop.idle_words())
+    passed = failed_in(found, loop.STAGES["trim"]) and found["not_idle"] == 1 and found["convergence"] == 0
+    return passed, {"not_idle_flag": found["not_idle"], "not_idle_convergence": found["convergence"]}
 
 
 def no_data_case(parameters, workdir):
-    found = loop.bring_up(parameters, workdir, name="no_data", far_end={"source": "idle"},
-                          stop={"status_any": STATUS_FAIL | STATUS_FRAME},
-                          words=loop.idle_words() + CDR_TIMEOUT_WORDS + 200)
+    found = run(parameters, workdir, "no_data", far_end={"source": "idle"},
+                stop={"status_any": STATUS_FAIL | STATUS_FRAME},
+                words=loop.idle_words() + LINK_TIMEOUT_WORDS + 200)
     passed = failed_in(found, loop.STAGES["cdr"]) and found["trim_word"] is not None
     timeout = found["fail_word"] - found["trim_word"] if found["fail_word"] is not None else -1
     return passed, {"no_data_fail_words": timeout}
 
 
+def lock_loss_case(parameters, workdir):
+    """Data stops after lock: CDR lock drops within a few windows and comes back with the data."""
+    events = [{"when": {"status": FRAME_LOCK_BIT, "after": LOSS_AFTER_WORDS}, "idle_words": LOSS_IDLE_WORDS}]
+    found = run(parameters, workdir, "lock_loss", events=events, check_words=CHECK_WORDS)
+    statuses = found["statuses"]
+    stopped = found["events"][0]["fired"]
+    dropped = first_without(statuses, STATUS_CDR, stopped) if stopped is not None else None
+    last = found["segments"][-1] if found["segments"] else None
+    back = stopped + LOSS_IDLE_WORDS if stopped is not None else None
+    recovered = (last is not None and back is not None and last["first_word"] > back and last["errors"] == 0
+                 and last["frame_aligned"] and last["bits"] >= CHECK_WORDS * loop.WORD_BITS)
+    drop_words = dropped - stopped if dropped is not None else None
+    passed = (drop_words is not None and drop_words <= (DROP_WINDOWS + 1) * WINDOW_WORDS and recovered
+              and found["stage"] == loop.STAGES["running"] and one_wire(found))
+    return passed, {"lock_loss_drop_words": drop_words,
+                    "lock_loss_relock_words": last["first_word"] - back if recovered else None}
+
+
+def flickering_lock_case(parameters, workdir):
+    """Frames that never meet the aligner's rule, with idle stretches that drop CDR lock: the
+    link time-out must still end the bring-up, however often lock comes back."""
+    events = [{"when": {"status": CDR_LOCK_BIT, "after": 300 + FLICKER_SPACING_WORDS * index},
+               "idle_words": FLICKER_IDLE_WORDS} for index in range(FLICKER_STRETCHES)]
+    found = run(parameters, workdir, "flickering_lock", far_end={"source": "repeat", "payload": "0000011111"},
+                events=events, stop={"status_any": STATUS_FAIL | STATUS_FRAME},
+                words=loop.idle_words() + LINK_TIMEOUT_WORDS + 500)
+    locks = rises(found["statuses"], STATUS_CDR)
+    link_words = (found["fail_word"] - found["trim_word"]
+                  if found["fail_word"] is not None and found["trim_word"] is not None else None)
+    passed = ((failed_in(found, loop.STAGES["cdr"]) or failed_in(found, loop.STAGES["align"]))
+              and locks >= 2 and link_words is not None and link_words <= LINK_TIMEOUT_WORDS + 2)
+    return passed, {"flicker_cdr_locks": locks, "flicker_fail_words": link_words,
+                    "flicker_failed_stage": found["failed_stage"]}
+
+
 def slip_case(parameters, workdir):
-    found = loop.bring_up(parameters, workdir, name="slip", check_words=CHECK_WORDS,
-                          events=[{"when": {"status": FRAME_LOCK_BIT, "after": 200}, "slip_periods": 1}])
+    found = run(parameters, workdir, "slip", check_words=CHECK_WORDS,
+                events=[{"when": {"status": FRAME_LOCK_BIT, "after": 200}, "slip_periods": 1}])
     slipped = found["events"][0]["fired"]
     statuses = found["statuses"]
     lost = slipped is not None and any(not status & STATUS_FRAME for status in statuses[slipped:])
@@ -112,59 +216,64 @@ def slip_case(parameters, workdir):
     regained = (last is not None and last["first_word"] > slipped and last["errors"] == 0
                 and last["frame_aligned"] and last["bits"] >= CHECK_WORDS * loop.WORD_BITS)
     relock = last["first_word"] - slipped if last is not None else -1
-    return lost and regained and found["stage"] == loop.STAGES["running"], {"slip_relock_words": relock}
+    passed = lost and regained and found["stage"] == loop.STAGES["running"] and one_wire(found)
+    return passed, {"slip_relock_words": relock}
 
 
 def payload_errors_case(parameters, workdir):
     events = [{"when": {"status": FRAME_LOCK_BIT, "after": 100 + FLIP_SPACING_WORDS * index}, "flip_after_slots": 240}
               for index in range(FLIPS)]
-    found = loop.bring_up(parameters, workdir, name="payload_errors", events=events, check_words=100,
-                          reads=[0x01, 0x10])
-    run = found["run"]
-    counts = [value for address, value in zip(run["columns"]["register_address"], run["columns"]["register_value"])
+    found = run(parameters, workdir, "payload_errors", events=events, check_words=100, reads=[0x01, 0x10])
+    run_record = found["run"]
+    counts = [value for address, value in zip(run_record["columns"]["register_address"],
+                                              run_record["columns"]["register_value"])
               if address == ADDRESS["prbs_errors"]]
     single_steps = all(0 <= b - a <= 1 for a, b in zip(counts, counts[1:]))
     lock = found["frame_lock_word"]
     held = lock is not None and all(status & STATUS_FRAME for status in found["statuses"][lock:])
     passed = (held and single_steps and found["prbs_errors"] == FLIPS and found["word_errors"] == FLIPS
-              and found["line_errors"] == 0 and len(found["flips"]) == FLIPS)
+              and found["line_errors"] == 0 and len(found["flips"]) == FLIPS and one_wire(found))
     return passed, {"payload_flips": len(found["flips"]), "payload_errors_counted": found["prbs_errors"],
                     "payload_errors_in_words": found["word_errors"]}
 
 
 def zero_payload_case(parameters, workdir):
-    found = loop.bring_up(parameters, workdir, name="zero_payload", far_end={"source": "zeros"}, check_words=200,
-                          words=loop.idle_words() + CDR_TIMEOUT_WORDS + ALIGN_TIMEOUT_WORDS)
-    return found["prbs_flags"] & 2 != 0, {"zero_payload_flags": found["prbs_flags"],
-                                          "zero_payload_lock_word": found["frame_lock_word"]
-                                          if found["frame_lock_word"] is not None else -1}
+    found = run(parameters, workdir, "zero_payload", far_end={"source": "zeros"}, check_words=200,
+                words=loop.idle_words() + LINK_TIMEOUT_WORDS)
+    return found["prbs_flags"] & 2 != 0 and one_wire(found), {
+        "zero_payload_flags": found["prbs_flags"],
+        "zero_payload_lock_word": found["frame_lock_word"] if found["frame_lock_word"] is not None else -1}
 
 
 def repeated_payload_case(parameters, workdir):
     # The false edge of 0000011111 sits six bits after the start bit, so the two far-end
     # starts put it once after and once before the true marker within the word.
-    outcomes, stages = [], []
+    outcomes, stages, wires = [], [], True
     for shift in (0, 6):
-        found = loop.bring_up(parameters, workdir, name=f"repeated_payload_{shift}",
-                              far_end={"source": "repeat", "payload": "0000011111",
-                                       "start_slot": loop.idle_words() * loop.WORD_BITS + shift},
-                              check_words=200, stop={"frame_lock_words": 200, "status_any": STATUS_FAIL},
-                              words=loop.idle_words() + CDR_TIMEOUT_WORDS + ALIGN_TIMEOUT_WORDS)
+        found = run(parameters, workdir, f"repeated_payload_{shift}",
+                    far_end={"source": "repeat", "payload": "0000011111",
+                             "start_slot": loop.idle_words() * loop.WORD_BITS + shift},
+                    check_words=200, stop={"frame_lock_words": 200, "status_any": STATUS_FAIL},
+                    words=loop.idle_words() + LINK_TIMEOUT_WORDS + 200)
         # Outcome 0: no frame lock; 1: lock on the true offset; 2: lock on a wrong offset
         if found["frame_lock_word"] is None:
             outcomes.append(0)
         else:
             outcomes.append(1 if found["frame_aligned"] and found["line_errors"] == 0 else 2)
         stages.append(found["failed_stage"])
-    return 2 not in outcomes, {"repeated_payload_outcome": max(outcomes),
-                               "repeated_payload_failed_stage": max(stages)}
+        wires &= one_wire(found)
+    return 2 not in outcomes and wires, {"repeated_payload_outcome": max(outcomes),
+                                         "repeated_payload_failed_stage": max(stages)}
 
 
 def edge_late_case(parameters, workdir):
-    found = loop.bring_up(parameters, workdir, name="edge_late", check_words=CHECK_WORDS,
-                          events=[{"when": {"word": 0}, "edge_late": True}],
-                          stop={"frame_lock_words": CHECK_WORDS, "status_any": STATUS_FAIL},
-                          words=loop.idle_words() + CDR_TIMEOUT_WORDS + ALIGN_TIMEOUT_WORDS + CHECK_WORDS)
+    """An edge byte one sample late pairs each transition with the edge before it. The vote
+    then mostly says early, the agreement of the runs falls to about three in four, no
+    window is good and the link time-out ends the bring-up in CDR lock."""
+    found = run(parameters, workdir, "edge_late", check_words=CHECK_WORDS,
+                events=[{"when": {"word": 0}, "edge_late": True}],
+                stop={"frame_lock_words": CHECK_WORDS, "status_any": STATUS_FAIL},
+                words=loop.idle_words() + LINK_TIMEOUT_WORDS + CHECK_WORDS)
     # Outcome 0: caught by a time-out or a failed check, never frame lock; 1: frame lock but
     # the errors counted by the checker; 2: frame lock with errors the logic did not see;
     # 3: frame lock and clean words
@@ -174,34 +283,47 @@ def edge_late_case(parameters, workdir):
         outcome = 3
     else:
         outcome = 1 if found["prbs_errors"] > 0 else 2
-    return outcome in (0, 1, 3), {"edge_late_outcome": outcome, "edge_late_failed_stage": found["failed_stage"]}
+    passed = (outcome == 0 and failed_in(found, loop.STAGES["cdr"]) and found["cdr_lock_word"] is None
+              and found["trim_word"] is not None)
+    return passed, {"edge_late_outcome": outcome, "edge_late_failed_stage": found["failed_stage"],
+                    "edge_late_cdr_lock_word": found["cdr_lock_word"]}
 
 
 def registers_case(parameters, workdir):
-    """Read-back of the writable registers, a code override walked one step a word, then
-    a restart with the trims taken from the registers, with wire changes counted at every
-    beat."""
+    """Read-back of the writable registers, a code override walked one step a word, a
+    restart with the trims taken from the registers, then the counters cleared under code
+    and trim overrides, which must both hold."""
     settings = [(ADDRESS["loop_gain"], 0x93), (ADDRESS["cal_distance"], 5), (ADDRESS["cal_decisions"], 100),
-                (ADDRESS["trim_timeout"], 4321), (ADDRESS["cdr_timeout"], 4001), (ADDRESS["align_timeout"], 999)]
+                (ADDRESS["trim_timeout"], 4321), (ADDRESS["link_timeout"], 4001)]
     trims = [(ADDRESS["trim_d0"], 33), (ADDRESS["trim_e90"], 34), (ADDRESS["trim_d180"], 1),
              (ADDRESS["trim_e270"], 35)]
+    both = CONTROL_CODE_OVERRIDE | CONTROL_TRIM_OVERRIDE
     expected = dict(settings)
     expected[ADDRESS["cal_decisions"]] = 256
     restored = [(ADDRESS["loop_gain"], 0x94), (ADDRESS["cal_decisions"], 256)]
+    after_lock = lambda words: {"status": FRAME_LOCK_BIT, "after": words}  # noqa: E731
     events = [
-        {"when": {"status": FRAME_LOCK_BIT, "after": 50}, "write": settings, "read": [address for address, _ in settings]},
-        {"when": {"status": FRAME_LOCK_BIT, "after": 70}, "write": restored + trims},
-        {"when": {"status": FRAME_LOCK_BIT, "after": 90},
+        {"when": after_lock(50), "write": settings, "read": [address for address, _ in settings]},
+        {"when": after_lock(70), "write": restored + trims},
+        {"when": after_lock(90),
          "write": [(ADDRESS["code_target"], OVERRIDE_TARGET), (ADDRESS["control"], CONTROL_CODE_OVERRIDE)]},
-        {"when": {"status": FRAME_LOCK_BIT, "after": 140},
+        {"when": after_lock(140),
          "read": [ADDRESS["code"], ADDRESS["control"], ADDRESS["code_target"]]},
-        {"when": {"status": FRAME_LOCK_BIT, "after": 150},
-         "write": [(ADDRESS["control"], CONTROL_TRIM_OVERRIDE),
-                   (ADDRESS["control"], CONTROL_TRIM_OVERRIDE | CONTROL_RESTART)]},
-        {"when": {"status": FRAME_LOCK_BIT, "after": 400}, "read": [address for address, _ in trims] + [ADDRESS["control"]]},
+        {"when": after_lock(150),
+         "write": [(ADDRESS["control"], CONTROL_TRIM_OVERRIDE), (ADDRESS["command"], COMMAND_RESTART)],
+         "read": [ADDRESS["control"], ADDRESS["command"]]},
+        {"when": after_lock(400), "read": [address for address, _ in trims] + [ADDRESS["control"]]},
+        # The restart brings the link up again well before these
+        {"when": after_lock(1200), "flip_after_slots": 240},
+        {"when": after_lock(1250), "hold_code": both},
+        {"when": after_lock(1290), "read": [ADDRESS["prbs_errors"]]},
+        {"when": after_lock(1300), "write": [(ADDRESS["command"], COMMAND_CLEAR)]},
+        {"when": after_lock(1310), "read": [ADDRESS["control"], ADDRESS["prbs_errors"], ADDRESS["prbs_bits_low"],
+                                            ADDRESS["prbs_bits_high"], ADDRESS["prbs_flags"]]},
     ]
-    found = loop.bring_up(parameters, workdir, name="registers", events=events, check_words=300, words=6000)
-    run = found["run"]
+    found = run(parameters, workdir, "registers", events=events, check_words=300, words=8000)
+    record = found["run"]
+    columns = record["columns"]
     reads = {}
     for word, address, value in found["reads"]:
         reads.setdefault(address, []).append(value)
@@ -215,27 +337,41 @@ def registers_case(parameters, workdir):
                      and read(ADDRESS["code"], 0) & 0x3F == OVERRIDE_TARGET
                      and read(ADDRESS["control"], 0) == CONTROL_CODE_OVERRIDE
                      and read(ADDRESS["code_target"], 0) == OVERRIDE_TARGET)
+    restart_read = read(ADDRESS["control"], 1) == CONTROL_TRIM_OVERRIDE and read(ADDRESS["command"], 0) == 0
     trims_read = (all(read(address, -1) == value for address, value in trims)
-                  and read(ADDRESS["control"], -1) == CONTROL_TRIM_OVERRIDE)
+                  and read(ADDRESS["control"], 2) == CONTROL_TRIM_OVERRIDE)
 
     # The override must walk the code to its target and hold it there until released
-    start = run["events"][2]["fired"]
-    release = run["events"][4]["fired"]
-    walk = run["columns"]["code"][start:release] if start is not None and release is not None else []
+    fired = [event["fired"] for event in record["events"]]
+    start, release = fired[2], fired[4]
+    walk = columns["code"][start:release] if start is not None and release is not None else []
     reached = OVERRIDE_TARGET in walk
     held = reached and all(code == OVERRIDE_TARGET for code in walk[walk.index(OVERRIDE_TARGET):])
-    trims_driven = run["columns"]["trims"][-1] == [value for _, value in trims]
     restarted = release is not None and any(not status & STATUS_FRAME for status in found["statuses"][release:])
+
+    # Counters cleared under both overrides: codes and trims unchanged from the clear to the end
+    clear = fired[9]
+    trims_driven = [value for _, value in trims]
+    codes_after = columns["code"][clear:] if clear is not None else []
+    trims_after = columns["trims"][clear:] if clear is not None else []
+    overrides_hold = (bool(codes_after) and len(set(codes_after)) == 1
+                      and all(value == trims_driven for value in trims_after)
+                      and read(ADDRESS["control"], -1) == both)
+    errors_before = read(ADDRESS["prbs_errors"], 0)
+    cleared = (errors_before is not None and errors_before >= 1 and read(ADDRESS["prbs_errors"], -1) == 0
+               and read(ADDRESS["prbs_bits_high"], -1) == 0 and read(ADDRESS["prbs_bits_low"], -1) is not None
+               and read(ADDRESS["prbs_bits_low"], -1) <= 20 * 20)
     last = found["segments"][-1] if found["segments"] else None
     clean = (last is not None and release is not None and last["first_word"] > release
-             and last["errors"] == 0 and last["frame_aligned"])
-    passed = (read_back and override_read and trims_read and held and trims_driven and restarted and clean
-              and not found["step_violations"] and found["stage"] == loop.STAGES["running"])
-    return passed, {"register_read_back": int(read_back and override_read and trims_read),
+             and last["errors"] == 1 and last["frame_aligned"] and len(found["flips"]) == 1)
+    passed = (read_back and override_read and restart_read and trims_read and held and restarted
+              and overrides_hold and cleared and clean and one_wire(found)
+              and found["stage"] == loop.STAGES["running"])
+    return passed, {"register_read_back": int(read_back and override_read and restart_read and trims_read),
                     "override_walk_words": walk.index(OVERRIDE_TARGET) if reached else -1,
-                    "weight_changes_max": found["weight_changes_max"],
-                    "select_changes_max": found["select_changes_max"],
-                    "step_violations": len(found["step_violations"])}
+                    "clear_overrides_held": int(overrides_hold),
+                    "clear_errors_before": errors_before, "clear_errors_after": read(ADDRESS["prbs_errors"], -1),
+                    "clear_bits_after": read(ADDRESS["prbs_bits_low"], -1)}
 
 
 def offset_range_v(step=TRIM_STEP_V, distance=CHECK_DISTANCE):
@@ -253,41 +389,51 @@ def random_offsets_case(parameters, workdir):
     rng = np.random.default_rng(slice_model.seed_number(OFFSET_SEED))
     offsets = rng.uniform(-limit, limit, OFFSET_DRAWS)
     curve = (np.arange(64) - 31.5) * TRIM_STEP_V
-    sets = [{name: list(curve + offsets[4 * run + index]) for index, name in enumerate(slice_model.SAMPLERS)}
-            for run in range(OFFSET_DRAWS // 4)]
+    sets = [{name: list(curve + offsets[4 * draw + index]) for index, name in enumerate(slice_model.SAMPLERS)}
+            for draw in range(OFFSET_DRAWS // 4)]
     outcomes = loop.offset_cal(sets, TRIM_NOISE_V, Path(workdir), seed=OFFSET_SEED)
     failures = sum(not outcome["passed"] for outcome in outcomes)
     residuals = [0.0]
-    for run, outcome in enumerate(outcomes):
+    for run_index, outcome in enumerate(outcomes):
         if not outcome["passed"]:
             continue
         for index, name in enumerate(slice_model.SAMPLERS):
-            trimmed = curve[slice_model.index_of(outcome["codes"][name])] + offsets[4 * run + index]
+            trimmed = curve[slice_model.index_of(outcome["codes"][name])] + offsets[4 * run_index + index]
             residuals.append(abs(trimmed))
     return failures == 0, {"offset_range_mv": limit * 1e3, "offset_runs_failed": failures,
                            "offset_residual_max_mv": max(residuals) * 1e3}
 
 
 def reset_case(parameters, workdir):
+    """Reset in CDR lock: the wires jump to code 0 at once, which must be every wire that
+    the code held, and the slice comes back up."""
     events = [{"when": {"stage": 2, "after": 100}, "reset": 8, "idle_words": loop.idle_words()}]
-    found = loop.bring_up(parameters, workdir, name="reset_mid_cdr", events=events, check_words=CHECK_WORDS,
-                          words=loop.BRING_UP_WORDS)
+    found = run(parameters, workdir, "reset_mid_cdr", events=events, check_words=CHECK_WORDS,
+                words=loop.BRING_UP_WORDS)
     event = found["events"][0]
     during_cdr = event["stage"] == loop.STAGES["cdr"]
     last = found["segments"][-1] if found["segments"] else None
     clean = (last is not None and last["first_word"] > event["fired"] and last["errors"] == 0
              and last["frame_aligned"] and last["bits"] >= CHECK_WORDS * loop.WORD_BITS)
-    return during_cdr and clean and found["stage"] == loop.STAGES["running"], {
-        "reset_stage": event["stage"] if event["stage"] is not None else -1}
+    resets = found["resets"]
+    moved = (len(resets) == 1 and resets[0]["after"] == 0
+             and resets[0]["wires"] == bin(resets[0]["before"]).count("1"))
+    code = found["run"]["columns"]["code"][event["fired"]] if event["fired"] is not None else None
+    passed = during_cdr and clean and moved and found["stage"] == loop.STAGES["running"] and one_wire(found)
+    return passed, {"reset_stage": event["stage"] if event["stage"] is not None else -1,
+                    "reset_code": code, "reset_wires": resets[0]["wires"] if resets else None}
 
 
 CASES = {
     "bring_up_0ppm": lambda p, w: bring_up_case(p, w, 0),
     "bring_up_p300ppm": lambda p, w: bring_up_case(p, w, FREQUENCY_PPM),
     "bring_up_m300ppm": lambda p, w: bring_up_case(p, w, -FREQUENCY_PPM),
+    "stressed_lock": stressed_lock_case,
     "offset_beyond_range": beyond_range_case,
     "far_end_not_idle": not_idle_case,
     "no_data": no_data_case,
+    "lock_loss": lock_loss_case,
+    "flickering_lock": flickering_lock_case,
     "slip_2ui": slip_case,
     "payload_errors": payload_errors_case,
     "zero_payload": zero_payload_case,
@@ -297,6 +443,7 @@ CASES = {
     "random_offsets": random_offsets_case,
     "reset_mid_cdr": reset_case,
 }
+CASE_CORNERS = {"stressed_lock": STRESS_CORNER}
 
 
 def main():
@@ -305,13 +452,19 @@ def main():
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
 
-    header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else "tt")
-    try:
-        parameters = model_bench.characterise(header, spice.netlist_text(), workdir / "blocks",
-                                              jobs=min(2, max(1, args.jobs)), blocks=BLOCKS)
-    except Exception as error:
-        print(f"logic bench: block simulations failed: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
+    headers = {"tt": spice.header_text(None if "SIGNOFF_HEADER" in os.environ else "tt"),
+               STRESS_CORNER: spice.header_text(STRESS_CORNER)}
+    folders = {"tt": workdir / "blocks", STRESS_CORNER: workdir / f"blocks_{STRESS_CORNER}"}
+    sets = {}
+    for corner, header in headers.items():
+        try:
+            sets[corner] = model_bench.characterise(header, spice.netlist_text(), folders[corner],
+                                                    jobs=min(2, max(1, args.jobs)), blocks=BLOCKS)
+        except Exception as error:
+            print(f"logic bench: block simulations at {corner} failed: {type(error).__name__}: {error}",
+                  file=sys.stderr)
+            return 1
+    parameters = sets["tt"]
     try:
         loop.build(workdir)
         latency = loop.latency(parameters, workdir)
@@ -321,7 +474,8 @@ def main():
 
     results, crashed = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=CASE_JOBS) as pool:
-        futures = {name: pool.submit(case, parameters, workdir) for name, case in CASES.items()}
+        futures = {name: pool.submit(case, sets[CASE_CORNERS.get(name, "tt")], workdir)
+                   for name, case in CASES.items()}
         for name, future in futures.items():
             try:
                 results[name] = future.result()
@@ -339,6 +493,8 @@ def main():
         for key, value in (results[name][1].items() if name in results else ()):
             number = -1 if value is None else value
             print(f"{key} = {number:.3f}" if isinstance(number, float) else f"{key} = {number}")
+    print(f"wire_changes_max = {max((most for most, _ in WIRE_RUNS.values()), default=-1)}")
+    print(f"wire_violations = {sum(count for _, count in WIRE_RUNS.values())}")
     print(f"latency_logic_ns = {latency['latency_ns']:.3f}")
     print(f"latency_slips = {len(latency['slips'])}")
     print(f"failures = {failures}")

@@ -20,6 +20,8 @@ module rx_cdr (
   localparam logic [10:0] MIN_TRANSITIONS = 11'd256;
   localparam logic [10:0] MIN_EQUAL = 11'd64;
   localparam logic [6:0] MAX_IMBALANCE = 7'd16;   // words, of the 64 in a window
+  localparam logic [6:0] WIDE_IMBALANCE = 7'd40;
+  localparam logic [1:0] DROP_WINDOWS = 2'd3;
 
   logic data_last;
   logic edge_last;
@@ -40,8 +42,10 @@ module rx_cdr (
   logic [10:0] transitions, equal_pairs, agreeing_pairs;
   logic [10:0] transitions_next, equal_next, agree_next;
   logic [6:0] up_words, down_words, up_next, down_next;
-  logic balanced;
+  logic [6:0] imbalance;
+  logic balanced, wide;
   logic window_meets, window_good;
+  logic [1:0] failed_windows;
 
   // VOTES
   // Pair 0 is the last bit of the previous word with the first of this one.
@@ -147,12 +151,16 @@ module rx_cdr (
   assign agree_next = agreeing_pairs + 11'(agree_count);
   assign up_next = up_words + 7'(up);
   assign down_next = down_words + 7'(down);
+  assign imbalance = (up_next >= down_next) ? up_next - down_next : down_next - up_next;
+  assign balanced = imbalance <= MAX_IMBALANCE;
+  assign wide = (imbalance > WIDE_IMBALANCE) && !hold;
   assign window_meets = (transitions_next >= MIN_TRANSITIONS) && (equal_next >= MIN_EQUAL)
                         && ({agree_next, 4'b0000} >= {4'b0000, equal_next} * 15'd15)
                         && (balanced || hold);
-  assign balanced = (up_next >= down_next) ? (up_next - down_next <= MAX_IMBALANCE)
-                                           : (down_next - up_next <= MAX_IMBALANCE);
 
+  // Once declared, lock drops only after DROP_WINDOWS failing windows running or on one
+  // window beyond the wide imbalance. A healthy link at ss_hot and 300 ppm fails a single
+  // window now and then on its balance, and each drop would cost frame lock for a bring-up.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_count <= '0;
@@ -162,6 +170,7 @@ module rx_cdr (
       up_words <= '0;
       down_words <= '0;
       window_good <= 1'b0;
+      failed_windows <= '0;
       lock <= 1'b0;
     end else if (!run) begin
       window_count <= '0;
@@ -171,10 +180,21 @@ module rx_cdr (
       up_words <= '0;
       down_words <= '0;
       window_good <= 1'b0;
+      failed_windows <= '0;
       lock <= 1'b0;
     end else if (window_count == 6'd63) begin
       window_good <= window_meets;
-      lock <= window_meets && window_good;
+      if (!lock) begin
+        lock <= window_meets && window_good;
+        failed_windows <= '0;
+      end else if (window_meets) begin
+        failed_windows <= '0;
+      end else if (wide || failed_windows == DROP_WINDOWS - 2'd1) begin
+        lock <= 1'b0;
+        failed_windows <= '0;
+      end else begin
+        failed_windows <= failed_windows + 2'd1;
+      end
       window_count <= '0;
       transitions <= '0;
       equal_pairs <= '0;

@@ -35,7 +35,7 @@ module rx_logic (
   logic [3:0]  proportional_shift, integral_shift;
   logic [5:0]  override_d0, override_e90, override_d180, override_e270;
   logic [5:0]  cal_distance;
-  logic [15:0] cal_decisions, trim_timeout, cdr_timeout, align_timeout;
+  logic [15:0] cal_decisions, trim_timeout, link_timeout;
 
   logic [5:0]  code, loop_target;
   logic [7:0]  fraction;
@@ -100,7 +100,7 @@ module rx_logic (
   rx_sequencer sequencer (
       .clk(clk_word), .rst_n(rst_word_n), .restart, .trim_override,
       .cal_done, .cal_fail, .cal_fail_not_idle, .cal_fail_convergence,
-      .cdr_lock, .frame_lock, .trim_timeout, .cdr_timeout, .align_timeout,
+      .cdr_lock, .frame_lock, .trim_timeout, .link_timeout,
       .stage, .failed_stage, .fail_not_idle, .fail_convergence,
       .trim_done, .cal_run, .loop_run, .align_enable, .failed
   );
@@ -118,7 +118,7 @@ module rx_logic (
       .restart, .code_override, .trim_override, .counters_clear,
       .proportional_shift, .integral_shift,
       .override_d0, .override_e90, .override_d180, .override_e270,
-      .cal_distance, .cal_decisions, .trim_timeout, .cdr_timeout, .align_timeout,
+      .cal_distance, .cal_decisions, .trim_timeout, .link_timeout,
       .loop_target, .code, .pi_t, .pi_sel_e, .pi_sel_o,
       .status, .stage, .failed_stage, .fail_not_idle, .fail_convergence, .fraction,
       .trim_d0, .trim_e90, .trim_d180, .trim_e270, .slip,

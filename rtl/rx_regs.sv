@@ -21,8 +21,7 @@ module rx_regs (
     output logic [5:0]  cal_distance,
     output logic [15:0] cal_decisions,
     output logic [15:0] trim_timeout,
-    output logic [15:0] cdr_timeout,
-    output logic [15:0] align_timeout,
+    output logic [15:0] link_timeout,
 
     input  logic [5:0]  loop_target,
     output logic [5:0]  code,
@@ -53,6 +52,10 @@ module rx_regs (
   logic [5:0] walk_target;
   logic [5:0] distance;
   logic [5:0] code_next;
+  logic [5:0] step_code;
+  logic       step_even, step_odd;
+  logic       select_first;
+  logic       sel_e_next, sel_o_next;
   logic [4:0] odd_units;
 
   // WRITES
@@ -72,18 +75,15 @@ module rx_regs (
       cal_distance <= 6'd5;                 // 4.5 mV at the smallest mean trim step, 0.9 mV
       cal_decisions <= 16'd256;
       trim_timeout <= 16'd4000;
-      cdr_timeout <= 16'd4000;
-      align_timeout <= 16'd1000;
+      link_timeout <= 16'd4000;             // over twice the slowest bring-up, 1805 words at ss_hot and -300 ppm
     end else begin
       restart <= 1'b0;
       counters_clear <= 1'b0;
       if (reg_we) begin
         case (reg_addr)
           6'h00: begin
-            restart <= reg_wdata[0];
             code_override <= reg_wdata[1];
             trim_override <= reg_wdata[2];
-            counters_clear <= reg_wdata[3];
           end
           6'h03: code_target <= reg_wdata[5:0];
           6'h04: begin
@@ -97,8 +97,11 @@ module rx_regs (
           6'h09: cal_distance <= reg_wdata[5:0];
           6'h0A: cal_decisions <= (reg_wdata < MIN_DECISIONS) ? MIN_DECISIONS : reg_wdata;
           6'h0B: trim_timeout <= reg_wdata;
-          6'h0C: cdr_timeout <= reg_wdata;
-          6'h0D: align_timeout <= reg_wdata;
+          6'h0C: link_timeout <= reg_wdata;
+          6'h0D: begin
+            restart <= reg_wdata[0];
+            counters_clear <= reg_wdata[1];
+          end
           default: ;
         endcase
       end
@@ -106,7 +109,7 @@ module rx_regs (
   end
 
   // READS
-  // Combinational from reg_addr. The self-clearing control bits read as 0.
+  // Combinational from reg_addr. The command register's pulses read as 0.
   always_comb begin
     case (reg_addr)
       6'h00: reg_rdata = {13'd0, trim_override, code_override, 1'b0};
@@ -121,8 +124,7 @@ module rx_regs (
       6'h09: reg_rdata = {10'd0, cal_distance};
       6'h0A: reg_rdata = cal_decisions;
       6'h0B: reg_rdata = trim_timeout;
-      6'h0C: reg_rdata = cdr_timeout;
-      6'h0D: reg_rdata = align_timeout;
+      6'h0C: reg_rdata = link_timeout;
       6'h0E: reg_rdata = {12'd0, slip};
       6'h10: reg_rdata = prbs_errors;
       6'h11: reg_rdata = prbs_bits[15:0];
@@ -139,13 +141,41 @@ module rx_regs (
   assign distance = walk_target - code;
 
   always_comb begin
-    if (distance == 6'd0) code_next = code;
-    else if (!distance[5]) code_next = code + 6'd1;
-    else code_next = code - 6'd1;
+    if (distance == 6'd0) step_code = code;
+    else if (!distance[5]) step_code = code + 6'd1;
+    else step_code = code - 6'd1;
+  end
+
+  // QUADRANT SELECTS
+  // At codes 0, 16, 32 and 48 one phase carries no weight: the even one at 16 and 48,
+  // where every unit is odd, the odd one at 0 and 32. A step out of such a code that needs
+  // that phase's select changed takes a word of its own for the select, with the code
+  // held, so that every word moves one wire and skewed wires never pass through a code
+  // two steps away.
+  assign step_even = step_code[5] ^ step_code[4];
+  assign step_odd = step_code[5];
+  assign select_first = (code[3:0] == 4'd0) && (step_code != code)
+                        && ({step_even, step_odd} != {pi_sel_e, pi_sel_o});
+
+  always_comb begin
+    if (select_first) begin
+      code_next = code;
+      sel_e_next = code[4] ? step_even : pi_sel_e;
+      sel_o_next = code[4] ? pi_sel_o : step_odd;
+    end else if (step_code[3:0] == 4'd0) begin
+      code_next = step_code;
+      sel_e_next = pi_sel_e;
+      sel_o_next = pi_sel_o;
+    end else begin
+      code_next = step_code;
+      sel_e_next = step_even;
+      sel_o_next = step_odd;
+    end
   end
 
   // INTERPOLATOR WIRES
   // Decoded from the next code and registered with it, so the ports come from flops.
+  // A reset drives every wire to code 0 at once, and the bring-up then starts again.
   assign odd_units = code_next[4] ? (5'd16 - {1'b0, code_next[3:0]}) : {1'b0, code_next[3:0]};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -157,8 +187,8 @@ module rx_regs (
     end else begin
       code <= code_next;
       for (int unit = 0; unit < 16; unit++) pi_t[unit] <= (5'(unit) < odd_units);
-      pi_sel_e <= code_next[5] ^ code_next[4];
-      pi_sel_o <= code_next[5];
+      pi_sel_e <= sel_e_next;
+      pi_sel_o <= sel_o_next;
     end
   end
 

@@ -1,4 +1,4 @@
-// Bring-up sequencer: offset trim, CDR lock, frame alignment, each with a time-out in words.
+// Bring-up sequencer: offset trim with its own time-out, then CDR lock and frame alignment on one.
 module rx_sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -11,8 +11,7 @@ module rx_sequencer (
     input  logic        cdr_lock,
     input  logic        frame_lock,
     input  logic [15:0] trim_timeout,
-    input  logic [15:0] cdr_timeout,
-    input  logic [15:0] align_timeout,
+    input  logic [15:0] link_timeout,
     output logic [2:0]  stage,
     output logic [1:0]  failed_stage,
     output logic        fail_not_idle,
@@ -31,16 +30,10 @@ module rx_sequencer (
   localparam logic [2:0] RUNNING = 3'd4;
   localparam logic [2:0] FAILED = 3'd7;
 
+  // One timer counts the trim, then the link from the trim's end to frame lock. A return
+  // from alignment to CDR lock keeps it running, so a lock that flickers while the frames
+  // never align still fails.
   logic [15:0] timer;
-  logic [15:0] timeout;
-
-  always_comb begin
-    case (stage)
-      TRIM: timeout = trim_timeout;
-      CDR_LOCK: timeout = cdr_timeout;
-      default: timeout = align_timeout;
-    endcase
-  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -71,7 +64,7 @@ module rx_sequencer (
             trim_done <= 1'b1;
             timer <= '0;
             stage <= CDR_LOCK;
-          end else if (cal_fail || timer >= timeout) begin
+          end else if (cal_fail || timer >= trim_timeout) begin
             fail_not_idle <= cal_fail && cal_fail_not_idle;
             fail_convergence <= cal_fail && cal_fail_convergence;
             failed_stage <= 2'd1;
@@ -81,9 +74,8 @@ module rx_sequencer (
 
         CDR_LOCK: begin
           if (cdr_lock) begin
-            timer <= '0;
             stage <= ALIGN;
-          end else if (timer >= timeout) begin
+          end else if (timer >= link_timeout) begin
             failed_stage <= 2'd2;
             stage <= FAILED;
           end
@@ -91,11 +83,10 @@ module rx_sequencer (
 
         ALIGN: begin
           if (!cdr_lock) begin
-            timer <= '0;
             stage <= CDR_LOCK;
           end else if (frame_lock) begin
             stage <= RUNNING;
-          end else if (timer >= timeout) begin
+          end else if (timer >= link_timeout) begin
             failed_stage <= 2'd3;
             stage <= FAILED;
           end
@@ -116,7 +107,7 @@ module rx_sequencer (
   end
 
   // The trim stops on the edge where the stage ends, so cal_en never outlasts the stage.
-  assign cal_run = (stage == TRIM) && !restart && !trim_override && (timer < timeout);
+  assign cal_run = (stage == TRIM) && !restart && !trim_override && (timer < trim_timeout);
   assign loop_run = (stage == CDR_LOCK) || (stage == ALIGN) || (stage == RUNNING);
   assign align_enable = (stage == ALIGN) || (stage == RUNNING);
   assign failed = (stage == FAILED);

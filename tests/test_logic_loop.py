@@ -16,7 +16,7 @@ def result_text(words=3, runs=1, final=None):
     columns["phase_error"] = []
     final = final if final is not None else [[0x12, 1], [0x11, 5], [0x12, 1], [0x01, 0x40]]
     run = {"columns": columns, "beats": {"first_slot": [], "time_ps": []}, "flips": [], "events": [],
-           "final": final, "stopped": "rule"}
+           "resets": [], "final": final, "stopped": "rule"}
     return json.dumps({"complete": True, "runs": [run] * runs})
 
 
@@ -37,6 +37,9 @@ class Parsing(unittest.TestCase):
         cases.append(json.dumps(bad))
         empty = json.loads(result_text(words=0))
         cases.append(json.dumps(empty))
+        no_resets = json.loads(result_text())
+        del no_resets["runs"][0]["resets"]
+        cases.append(json.dumps(no_resets))
         for index, text in enumerate(cases):
             expected_runs = 2 if index == 3 else 1
             with self.subTest(case=index), self.assertRaises(logic_loop.HarnessError):
@@ -81,10 +84,21 @@ class Wires(unittest.TestCase):
         with self.assertRaises(logic_loop.HarnessError):
             logic_loop.wire_changes(states, [3, 0])
 
-    def test_quadrant_step_is_one_weight_and_one_select(self):
-        columns = {"unwrapped_code": [15, 16, 16, 18, 17], "weight_changes": [0, 1, 0, 2, 1],
-                   "select_changes": [0, 1, 0, 0, 2]}
-        self.assertEqual(logic_loop.step_violations(columns), [3, 4])
+    def test_one_wire_a_word(self):
+        # a weight and a select together, two weights, a two-code step with one wire, and
+        # two selects; a select alone with the code held passes
+        columns = {"unwrapped_code": [15, 16, 16, 16, 18, 18, 17], "weight_changes": [0, 1, 0, 2, 1, 0, 0],
+                   "select_changes": [0, 1, 1, 0, 0, 2, 0]}
+        self.assertEqual(logic_loop.step_violations(columns), [1, 3, 4, 5])
+        columns["select_changes"][1] = 0
+        self.assertEqual(logic_loop.step_violations(columns), [3, 4, 5])
+
+    def test_code_step_across_a_reset_is_left_out(self):
+        columns = {"unwrapped_code": [52, 52, 0, 0, 1], "weight_changes": [0, 0, 0, 0, 1],
+                   "select_changes": [0] * 5}
+        self.assertEqual(logic_loop.step_violations(columns), [2])
+        self.assertEqual(logic_loop.step_violations(columns, [{"word": 2, "wires": 13}]), [])
+        self.assertEqual(logic_loop.step_violations(columns, [{"word": 3, "wires": 13}]), [2])
 
 
 class WordCheck(unittest.TestCase):

@@ -68,6 +68,7 @@ class Run:
         self.select_changes = 0
         self.seen_stage = {}
         self.seen_status = {}
+        self.resets = []
         self.read_index = 0
         self.address = self.schedule[0]
         self.operation = None
@@ -113,11 +114,16 @@ class Run:
 
     async def reset(self, beats):
         dut = self.dut
+        before = self.last_wires
         dut.rst_n.value = 0
         dut.reg_we.value = 0
         for _ in range(beats):
             await self.beat()
         dut.rst_n.value = 1
+        # Wires moved by a reset within a run are counted apart from the words' own
+        if before is not None:
+            self.resets.append({"word": len(self.columns["word"]), "before": before, "after": self.last_wires,
+                                "wires": bin(before ^ self.last_wires).count("1")})
         self.unwrapped = None
         self.last_wires = None
         self.weight_changes = 0
@@ -186,6 +192,9 @@ class Run:
             self.edge_late = bool(event["edge_late"])
         if "flip_after_slots" in event:
             self.flips.append(self.far_end.add_flip(self.last_sampled.slots[-1] + int(event["flip_after_slots"])))
+        if "hold_code" in event:
+            self.operations.append(("write", loop.ADDRESS["code_target"], self.columns["code"][-1]))
+            self.operations.append(("write", loop.ADDRESS["control"], int(event["hold_code"])))
         if "idle_words" in event:
             first = self.last_sampled.slots[0]
             self.far_end.add_idle(first, first + int(event["idle_words"]) * loop.WORD_BITS)
@@ -258,7 +267,7 @@ class Run:
                 "idle_windows": self.far_end.idle_windows, "reads": self.reads,
                 "events": [{"when": event["when"], "fired": event["fired"], "stage": event.get("stage")}
                            for event in self.events],
-                "final": final, "stopped": self.stopped}
+                "resets": self.resets, "final": final, "stopped": self.stopped}
 
     async def final_reads(self, clock_word):
         """Every register once, each held for two words before it is read."""

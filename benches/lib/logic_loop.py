@@ -22,12 +22,13 @@ WORD_BITS = 24
 ADDRESS = {"control": 0x00, "status": 0x01, "code": 0x02, "code_target": 0x03,
            "loop_gain": 0x04, "trim_d0": 0x05, "trim_e90": 0x06, "trim_d180": 0x07,
            "trim_e270": 0x08, "cal_distance": 0x09, "cal_decisions": 0x0A,
-           "trim_timeout": 0x0B, "cdr_timeout": 0x0C, "align_timeout": 0x0D, "slip": 0x0E,
+           "trim_timeout": 0x0B, "link_timeout": 0x0C, "command": 0x0D, "slip": 0x0E,
            "prbs_errors": 0x10, "prbs_bits_low": 0x11, "prbs_bits_high": 0x12,
            "prbs_flags": 0x13}
 STAGES = {"reset": 0, "trim": 1, "cdr": 2, "align": 3, "running": 4, "failed": 7}
 STATUS_TRIM, STATUS_CDR, STATUS_FRAME, STATUS_FAIL = 1, 2, 4, 8
-CONTROL_RESTART, CONTROL_CODE_OVERRIDE, CONTROL_TRIM_OVERRIDE, CONTROL_CLEAR = 1, 2, 4, 8
+CONTROL_CODE_OVERRIDE, CONTROL_TRIM_OVERRIDE = 2, 4
+COMMAND_RESTART, COMMAND_CLEAR = 1, 2
 
 # Stage every other word, the rest in turn
 READ_SCHEDULE = [0x01, 0x02, 0x01, 0x0E, 0x01, 0x10, 0x01, 0x13]
@@ -191,6 +192,8 @@ def parse_result(text, runs_expected):
                 raise HarnessError(f"run {index} column {name} holds values that are not integers")
         if not isinstance(run.get("final"), list):
             raise HarnessError(f"run {index} holds no final register reads")
+        if not isinstance(run.get("resets"), list):
+            raise HarnessError(f"run {index} holds no record of its resets")
     return runs
 
 
@@ -218,14 +221,16 @@ def wire_changes(wire_states, word_starts):
     return [tuple(map(sum, zip(*changes[a:b]))) if b > a else (0, 0) for a, b in zip(starts, starts[1:])]
 
 
-def step_violations(columns):
-    """Words whose wires moved by more than one code step: more than one weight wire, more
-    than one select, or a code that moved more than one step."""
+def step_violations(columns, resets=()):
+    """Words in which more than one interpolator wire moved, weight or select, or the code
+    moved more than one step. The code step into the first word after a reset is left to
+    the reset's own count."""
     codes = columns["unwrapped_code"]
+    after_reset = {int(reset["word"]) for reset in resets}
     found = []
     for word, (weights, selects) in enumerate(zip(columns["weight_changes"], columns["select_changes"])):
-        step = abs(codes[word] - codes[word - 1]) if word else 0
-        if weights > 1 or selects > 1 or step > 1:
+        step = abs(codes[word] - codes[word - 1]) if word and word not in after_reset else 0
+        if weights + selects > 1 or step > 1:
             found.append(word)
     return found
 
@@ -373,7 +378,8 @@ def summary(run, far_end):
         "slip": registers[ADDRESS["slip"]] & 0xF,
         "weight_changes_max": max(columns["weight_changes"]),
         "select_changes_max": max(columns["select_changes"]),
-        "step_violations": step_violations(columns),
+        "step_violations": step_violations(columns, run["resets"]),
+        "resets": run["resets"],
         "words": len(statuses),
         "stopped": run["stopped"],
         "flips": run["flips"],

@@ -1,0 +1,227 @@
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CDR = ROOT / "rtl" / "rx_cdr.sv"
+SEQUENCER = ROOT / "rtl" / "rx_sequencer.sv"
+WINDOW = 64
+
+CDR_TESTBENCH = """
+`timescale 1ns / 1ps
+module cdr_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic run = 1'b0;
+  logic hold = 1'b0;
+  logic [23:0] data = '0, edges = '0;
+  logic [3:0] proportional_shift = 4'd4, integral_shift = 4'd11;
+  logic [5:0] code = 6'd20;
+  logic [5:0] target;
+  logic [7:0] fraction;
+  logic lock;
+  logic [47:0] words [0:8191];
+  int count;
+
+  rx_cdr dut (.*);
+
+  initial begin
+    $readmemh("words.hex", words);
+    if (!$value$plusargs("words=%d", count)) $fatal(1, "no word count");
+    #1 rst_n = 1'b0;
+    #4 rst_n = 1'b1;
+    run = 1'b1;
+    for (int index = 0; index < count; index++) begin
+      {data, edges} = words[index];
+      #5 clk = 1'b1;
+      #5 clk = 1'b0;
+      $display("word %0d %0d", index, lock);
+    end
+    $display("done");
+    $finish(0);
+  end
+endmodule
+"""
+
+SEQUENCER_TESTBENCH = """
+`timescale 1ns / 1ps
+module sequencer_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic restart = 1'b0, trim_override = 1'b0;
+  logic cal_done = 1'b0, cal_fail = 1'b0, cal_fail_not_idle = 1'b0, cal_fail_convergence = 1'b0;
+  logic cdr_lock = 1'b0, frame_lock = 1'b0;
+  logic [15:0] trim_timeout = 16'd300, link_timeout = 16'd500;
+  logic [2:0] stage;
+  logic [1:0] failed_stage;
+  logic fail_not_idle, fail_convergence, trim_done, cal_run, loop_run, align_enable, failed;
+  logic [2:0] inputs [0:8191];
+  int count;
+
+  rx_sequencer dut (.*);
+
+  initial begin
+    $readmemh("inputs.hex", inputs);
+    if (!$value$plusargs("words=%d", count)) $fatal(1, "no word count");
+    #1 rst_n = 1'b0;
+    #4 rst_n = 1'b1;
+    for (int index = 0; index < count; index++) begin
+      {cal_done, cdr_lock, frame_lock} = inputs[index];
+      #5 clk = 1'b1;
+      #5 clk = 1'b0;
+      $display("word %0d %0d %0d", index, stage, failed_stage);
+    end
+    $display("done");
+    $finish(0);
+  end
+endmodule
+"""
+
+# 0011 repeated: twelve transitions and twelve equal pairs in every word
+PATTERN = [0, 0, 1, 1] * 6
+
+
+def word(kind):
+    """(data, edges) of one word: 'up' votes early on every transition, 'down' late,
+    'flat' half and half, and 'noagree' is flat with every edge sample across the runs."""
+    data = edges = 0
+    for bit in range(24):
+        now, following = PATTERN[bit], PATTERN[(bit + 1) % 24]
+        if now != following:
+            early = kind == "up" or (kind in ("flat", "noagree") and bit % 4 == 1)
+            sample = now if early else following
+        else:
+            sample = now if kind != "noagree" else 1 - now
+        data |= now << bit
+        edges |= sample << bit
+    return data << 24 | edges
+
+
+def window(kind, up=None):
+    """64 words: 'good' balanced up and down, 'narrow' 42 up and 22 down (past the balance
+    test's 16, inside the wide 40), 'wide' every word up, 'idle' no edge agreeing."""
+    if kind == "good":
+        return [word("up" if index % 2 else "down") for index in range(WINDOW)]
+    if kind == "narrow":
+        return [word("up")] * 42 + [word("down")] * 22
+    if kind == "wide":
+        return [word("up")] * WINDOW
+    if kind == "idle":
+        return [word("noagree")] * WINDOW
+    raise ValueError(kind)
+
+
+def run_testbench(testbench, name, sources, lines, count, fields):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("Icarus is not on PATH")
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(folder)
+        (work / f"{name}_tb.sv").write_text(testbench)
+        (work / name).write_text(lines)
+        subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", f"{name}_tb.sv"] + [str(path) for path in sources],
+                       cwd=work, check=True, capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", "tb.vvp", f"+words={count}"],
+                                cwd=work, check=True, capture_output=True, text=True)
+    rows = [tuple(int(field) for field in line.split()[2:]) for line in result.stdout.splitlines()
+            if line.startswith("word ")]
+    if len(rows) != count or any(len(row) != fields for row in rows) or "done" not in result.stdout.split():
+        raise RuntimeError(f"testbench printed {len(rows)} rows for {count} words")
+    return rows
+
+
+def lock_of(windows):
+    """Lock after every word for a list of window kinds."""
+    words = [value for kind in windows for value in window(kind)]
+    rows = run_testbench(CDR_TESTBENCH, "words.hex", [CDR], "".join(f"{value:012x}\n" for value in words),
+                         len(words), 1)
+    return [row[0] for row in rows]
+
+
+def at_windows(lock, count):
+    """Lock in the middle of each window, after its predecessor was judged."""
+    return [lock[WINDOW * index + WINDOW // 2] for index in range(count)]
+
+
+class LockDetectorTest(unittest.TestCase):
+
+    def test_two_good_windows_lock(self):
+        self.assertEqual(at_windows(lock_of(["good"] * 3), 3), [0, 0, 1])
+
+    def test_one_good_window_does_not_lock(self):
+        self.assertEqual(at_windows(lock_of(["good", "narrow", "good", "idle", "good"]), 5), [0, 0, 0, 0, 0])
+
+    def test_two_failing_windows_hold_lock(self):
+        kinds = ["good", "good", "narrow", "narrow", "good", "narrow", "narrow", "good", "good"]
+        self.assertEqual(at_windows(lock_of(kinds), 9), [0, 0, 1, 1, 1, 1, 1, 1, 1])
+
+    def test_three_failing_windows_drop_lock(self):
+        kinds = ["good", "good", "narrow", "narrow", "narrow", "good", "good", "good"]
+        self.assertEqual(at_windows(lock_of(kinds), 8), [0, 0, 1, 1, 1, 0, 0, 1])
+
+    def test_no_agreement_drops_lock_in_three_windows(self):
+        kinds = ["good", "good", "good", "idle", "idle", "idle", "idle"]
+        self.assertEqual(at_windows(lock_of(kinds), 7), [0, 0, 1, 1, 1, 1, 0])
+
+    def test_wide_imbalance_drops_lock_at_once(self):
+        kinds = ["good", "good", "good", "wide", "good", "good"]
+        self.assertEqual(at_windows(lock_of(kinds), 6), [0, 0, 1, 1, 0, 0])
+
+    def test_window_kinds(self):
+        self.assertEqual(len(window("narrow")), WINDOW)
+        with self.assertRaises(ValueError):
+            window("colour")
+
+
+def stages_of(inputs):
+    """(stage, failed stage) after every word for (cal_done, cdr_lock, frame_lock) inputs."""
+    text = "".join(f"{done << 2 | cdr << 1 | frame:x}\n" for done, cdr, frame in inputs)
+    return run_testbench(SEQUENCER_TESTBENCH, "inputs.hex", [SEQUENCER], text, len(inputs), 2)
+
+
+def first_failed(rows):
+    return next((index for index, (stage, _) in enumerate(rows) if stage == 7), None)
+
+
+class SequencerTest(unittest.TestCase):
+    TRIM_END = 20
+    LINK = 500
+
+    def inputs(self, cdr, frame, words=1200):
+        return [(int(word >= self.TRIM_END - 1), cdr(word), frame(word)) for word in range(words)]
+
+    def test_flickering_lock_fails_on_the_link_timeout(self):
+        rows = stages_of(self.inputs(lambda word: int(word >= 100 and word % 80 < 40), lambda word: 0))
+        failed = first_failed(rows)
+        self.assertIsNotNone(failed)
+        self.assertLessEqual(abs(failed - (self.TRIM_END + self.LINK)), 2)
+        self.assertIn(rows[-1][1], (2, 3))
+        entries = sum(1 for a, b in zip(rows, rows[1:]) if a[0] == 3 and b[0] == 2)
+        self.assertGreaterEqual(entries, 4)
+
+    def test_slow_frame_lock_is_not_cut_short(self):
+        rows = stages_of(self.inputs(lambda word: int(word >= 400), lambda word: int(word >= 480)))
+        self.assertIsNone(first_failed(rows))
+        self.assertEqual(rows[-1][0], 4)
+
+    def test_timer_counts_from_the_trim_not_from_cdr_lock(self):
+        rows = stages_of(self.inputs(lambda word: int(word >= 400), lambda word: int(word >= 560)))
+        self.assertEqual(rows[-1], (7, 3))
+        self.assertLessEqual(abs(first_failed(rows) - (self.TRIM_END + self.LINK)), 2)
+
+    def test_no_lock_fails_in_cdr_lock(self):
+        rows = stages_of(self.inputs(lambda word: 0, lambda word: 0))
+        self.assertEqual(rows[-1], (7, 2))
+
+    def test_loss_after_running_starts_the_timer_again(self):
+        # running from word 200; lost at 900, back at 1300, inside a new link time-out
+        cdr = lambda word: int(200 <= word < 900 or word >= 1300)  # noqa: E731
+        frame = lambda word: int(210 <= word < 900 or word >= 1320)  # noqa: E731
+        rows = stages_of(self.inputs(cdr, frame, words=1500))
+        self.assertIsNone(first_failed(rows))
+        self.assertEqual(rows[-1][0], 4)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,175 @@
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from model.pi_code import equivalent_code
+
+ROOT = Path(__file__).resolve().parents[1]
+REGS = ROOT / "rtl" / "rx_regs.sv"
+
+TESTBENCH = """
+`timescale 1ns / 1ps
+module regs_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic [5:0] reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic restart, code_override, trim_override, counters_clear;
+  logic [3:0] proportional_shift, integral_shift;
+  logic [5:0] override_d0, override_e90, override_d180, override_e270, cal_distance;
+  logic [15:0] cal_decisions, trim_timeout, link_timeout;
+  logic [5:0] loop_target = '0;
+  logic [5:0] code;
+  logic [15:0] pi_t;
+  logic pi_sel_e, pi_sel_o;
+  logic [3:0] status = '0;
+  logic [2:0] stage = '0;
+  logic [1:0] failed_stage = '0;
+  logic fail_not_idle = 1'b0, fail_convergence = 1'b0;
+  logic [7:0] fraction = '0;
+  logic [5:0] trim_d0 = '0, trim_e90 = '0, trim_d180 = '0, trim_e270 = '0;
+  logic [3:0] slip = '0;
+  logic [15:0] prbs_errors = '0;
+  logic [31:0] prbs_bits = '0;
+  logic prbs_running = 1'b0, prbs_zero_run = 1'b0;
+  logic [29:0] steps [0:4095];
+  int count;
+
+  rx_regs dut (.*);
+
+  initial begin
+    $readmemh("steps.hex", steps);
+    if (!$value$plusargs("steps=%d", count)) $fatal(1, "no step count");
+    #1 rst_n = 1'b0;
+    #4 rst_n = 1'b1;
+    for (int index = 0; index < count; index++) begin
+      {reg_we, reg_addr, reg_wdata, loop_target} = {steps[index][28], steps[index][27:22],
+                                                    steps[index][21:6], steps[index][5:0]};
+      #5 clk = 1'b1;
+      #1 reg_addr = 6'h00;
+      #1 $display("step %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", index, code, pi_t, pi_sel_e,
+                  pi_sel_o, restart, counters_clear, code_override, trim_override, reg_rdata,
+                  link_timeout);
+      #3 clk = 1'b0;
+    end
+    $display("done");
+    $finish(0);
+  end
+endmodule
+"""
+
+FIELDS = ("code", "pi_t", "sel_e", "sel_o", "restart", "clear", "code_override", "trim_override",
+          "control", "link_timeout")
+
+
+def step(target=0, write=None):
+    """One clock: the loop's target and an optional register write (address, data)."""
+    address, data = write if write is not None else (0, 0)
+    return (write is not None) << 28 | address << 22 | data << 6 | target
+
+
+def simulate(steps):
+    """The registers' outputs after every clock, rx_regs alone in Icarus."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("Icarus is not on PATH")
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(folder)
+        (work / "regs_tb.sv").write_text(TESTBENCH)
+        (work / "steps.hex").write_text("".join(f"{value:08x}\n" for value in steps))
+        subprocess.run(["iverilog", "-g2012", "-o", "regs.vvp", "regs_tb.sv", str(REGS)],
+                       cwd=work, check=True, capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", "regs.vvp", f"+steps={len(steps)}"],
+                                cwd=work, check=True, capture_output=True, text=True)
+    rows = []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "step":
+            rows.append(dict(zip(FIELDS, (int(field) for field in fields[2:]))))
+    if len(rows) != len(steps) or "done" not in result.stdout.split():
+        raise RuntimeError(f"testbench printed {len(rows)} rows for {len(steps)} steps")
+    return rows
+
+
+def state(row):
+    return row["pi_t"] | row["sel_e"] << 16 | row["sel_o"] << 17
+
+
+def wire_code(row):
+    levels = {f"t{unit}": row["pi_t"] >> unit & 1 for unit in range(16)}
+    levels.update(sel_e=row["sel_e"], sel_o=row["sel_o"])
+    return equivalent_code(levels)
+
+
+class CodeWalkTest(unittest.TestCase):
+
+    def check_walk(self, rows):
+        for index, (before, after) in enumerate(zip(rows, rows[1:])):
+            self.assertLessEqual(bin(state(before) ^ state(after)).count("1"), 1, f"clock {index + 1}")
+            self.assertEqual(wire_code(after), after["code"], f"clock {index + 1}")
+
+    def test_up_through_every_quadrant(self):
+        # 0 to 63 twice round, one wire a clock, the select alone at 15/16, 31/32, 47/48, 63/0
+        targets = [(code + 8) % 64 for code in range(0, 160)]
+        rows = simulate([step(target) for target in targets])
+        self.check_walk(rows)
+        selects_alone = [index for index, (before, after) in enumerate(zip(rows, rows[1:]), 1)
+                         if before["code"] == after["code"] and state(before) != state(after)]
+        self.assertEqual([rows[index]["code"] for index in selects_alone][:4], [16, 32, 48, 0])
+        # 160 clocks move the code about 160 * 16 / 17 steps, never more than one a clock
+        self.assertGreaterEqual(sum(1 for a, b in zip(rows, rows[1:]) if a["code"] != b["code"]), 145)
+
+    def test_down_through_every_quadrant(self):
+        # the first clock holds code 0, whose select then flips alone on the way to 63
+        targets = [0] + [(64 - 8 - code) % 64 for code in range(0, 160)]
+        rows = simulate([step(target) for target in targets])
+        self.check_walk(rows)
+        selects_alone = [rows[index]["code"] for index, (before, after) in enumerate(zip(rows, rows[1:]), 1)
+                         if before["code"] == after["code"] and state(before) != state(after)]
+        self.assertEqual(selects_alone[:4], [0, 48, 32, 16])
+
+    def test_turning_back_at_a_quadrant_edge(self):
+        # up to 16, where the select may flip, then back down to 10 and up again to 20
+        targets = [16] * 20 + [10] * 12 + [20] * 16
+        rows = simulate([step(target) for target in targets])
+        self.check_walk(rows)
+        self.assertEqual(rows[31]["code"], 10)
+        self.assertEqual(rows[-1]["code"], 20)
+
+    def test_reset_walk_starts_at_code_zero(self):
+        rows = simulate([step(0)] * 3)
+        self.assertEqual([(row["code"], state(row)) for row in rows], [(0, 0)] * 3)
+
+
+class CommandTest(unittest.TestCase):
+
+    def test_clear_keeps_the_overrides(self):
+        both = 0b110
+        steps = [step(0, (0x00, both)), step(0), step(0, (0x0D, 0b10)), step(0), step(0), step(0)]
+        rows = simulate(steps)
+        self.assertEqual([row["clear"] for row in rows], [0, 0, 1, 0, 0, 0])
+        self.assertEqual([row["restart"] for row in rows], [0] * 6)
+        for row in rows:
+            self.assertEqual((row["code_override"], row["trim_override"], row["control"]), (1, 1, both))
+
+    def test_restart_keeps_the_overrides(self):
+        rows = simulate([step(0, (0x00, 0b100)), step(0, (0x0D, 0b01)), step(0)])
+        self.assertEqual([row["restart"] for row in rows], [0, 1, 0])
+        self.assertEqual([row["clear"] for row in rows], [0, 0, 0])
+        self.assertEqual([row["trim_override"] for row in rows], [1, 1, 1])
+        self.assertEqual([row["code_override"] for row in rows], [0, 0, 0])
+
+    def test_control_holds_no_pulses(self):
+        rows = simulate([step(0, (0x00, 0b1111)), step(0)])
+        self.assertEqual([(row["restart"], row["clear"], row["control"]) for row in rows], [(0, 0, 0b110)] * 2)
+
+    def test_link_timeout(self):
+        rows = simulate([step(0), step(0, (0x0C, 1234)), step(0)])
+        self.assertEqual([row["link_timeout"] for row in rows], [4000, 1234, 1234])
+
+
+if __name__ == "__main__":
+    unittest.main()
