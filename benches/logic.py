@@ -267,9 +267,10 @@ def repeated_payload_case(parameters, workdir):
 
 
 def edge_late_case(parameters, workdir):
-    """An edge byte one sample late pairs each transition with the edge before it. The vote
-    then mostly says early, the agreement of the runs falls to about three in four, no
-    window is good and the link time-out ends the bring-up in CDR lock."""
+    """An edge byte one sample late pairs each transition with the edge of the bit before,
+    which carries no phase. The votes balance, the edge agrees with the runs in 0.62 to
+    0.81 of them against 15 of 16, no window is good, and the link time-out ends the
+    bring-up in CDR lock."""
     found = run(parameters, workdir, "edge_late", check_words=CHECK_WORDS,
                 events=[{"when": {"word": 0}, "edge_late": True}],
                 stop={"frame_lock_words": CHECK_WORDS, "status_any": STATUS_FAIL},
@@ -393,6 +394,7 @@ def random_offsets_case(parameters, workdir):
             for draw in range(OFFSET_DRAWS // 4)]
     outcomes = loop.offset_cal(sets, TRIM_NOISE_V, Path(workdir), seed=OFFSET_SEED)
     failures = sum(not outcome["passed"] for outcome in outcomes)
+    wires = sum(len(outcome["step_violations"]) for outcome in outcomes)
     residuals = [0.0]
     for run_index, outcome in enumerate(outcomes):
         if not outcome["passed"]:
@@ -400,7 +402,7 @@ def random_offsets_case(parameters, workdir):
         for index, name in enumerate(slice_model.SAMPLERS):
             trimmed = curve[slice_model.index_of(outcome["codes"][name])] + offsets[4 * run_index + index]
             residuals.append(abs(trimmed))
-    return failures == 0, {"offset_range_mv": limit * 1e3, "offset_runs_failed": failures,
+    return failures == 0 and wires == 0, {"offset_range_mv": limit * 1e3, "offset_runs_failed": failures,
                            "offset_residual_max_mv": max(residuals) * 1e3}
 
 

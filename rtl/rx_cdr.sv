@@ -20,7 +20,7 @@ module rx_cdr (
   localparam logic [10:0] MIN_TRANSITIONS = 11'd256;
   localparam logic [10:0] MIN_EQUAL = 11'd64;
   localparam logic [6:0] MAX_IMBALANCE = 7'd16;   // words, of the 64 in a window
-  localparam logic [6:0] WIDE_IMBALANCE = 7'd40;
+  localparam logic [6:0] WIDE_IMBALANCE = 7'd48;  // twice the most of healthy runs at ss_hot
   localparam logic [1:0] DROP_WINDOWS = 2'd3;
 
   logic data_last;
@@ -44,7 +44,7 @@ module rx_cdr (
   logic [6:0] up_words, down_words, up_next, down_next;
   logic [6:0] imbalance;
   logic balanced, wide;
-  logic window_meets, window_good;
+  logic window_open, window_meets, window_good;
   logic [1:0] failed_windows;
 
   // VOTES
@@ -154,13 +154,15 @@ module rx_cdr (
   assign imbalance = (up_next >= down_next) ? up_next - down_next : down_next - up_next;
   assign balanced = imbalance <= MAX_IMBALANCE;
   assign wide = (imbalance > WIDE_IMBALANCE) && !hold;
-  assign window_meets = (transitions_next >= MIN_TRANSITIONS) && (equal_next >= MIN_EQUAL)
-                        && ({agree_next, 4'b0000} >= {4'b0000, equal_next} * 15'd15)
-                        && (balanced || hold);
+  assign window_open = (transitions_next >= MIN_TRANSITIONS) && (equal_next >= MIN_EQUAL)
+                       && ({agree_next, 4'b0000} >= {4'b0000, equal_next} * 15'd15);
+  assign window_meets = window_open && (balanced || hold);
 
-  // Once declared, lock drops only after DROP_WINDOWS failing windows running or on one
-  // window beyond the wide imbalance. A healthy link at ss_hot and 300 ppm fails a single
-  // window now and then on its balance, and each drop would cost frame lock for a bring-up.
+  // HYSTERESIS
+  // A declared lock is held while the windows show an open eye, whatever their balance up
+  // to the wide imbalance, and drops after DROP_WINDOWS windows running without one or on
+  // one window beyond the wide imbalance. At ss_hot and 300 ppm a healthy loop passes the
+  // acquisition balance of 16 by up to 23 words, and each drop would cost a frame alignment.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_count <= '0;
@@ -187,9 +189,12 @@ module rx_cdr (
       if (!lock) begin
         lock <= window_meets && window_good;
         failed_windows <= '0;
-      end else if (window_meets) begin
+      end else if (wide) begin
+        lock <= 1'b0;
         failed_windows <= '0;
-      end else if (wide || failed_windows == DROP_WINDOWS - 2'd1) begin
+      end else if (window_open) begin
+        failed_windows <= '0;
+      end else if (failed_windows == DROP_WINDOWS - 2'd1) begin
         lock <= 1'b0;
         failed_windows <= '0;
       end else begin

@@ -99,15 +99,18 @@ def word(kind):
     return data << 24 | edges
 
 
-def window(kind, up=None):
+def window(kind):
     """64 words: 'good' balanced up and down, 'narrow' 42 up and 22 down (past the balance
-    test's 16, inside the wide 40), 'wide' every word up, 'idle' no edge agreeing."""
+    test's 16), 'broad' 55 up and 9 down (46, inside the wide 48), 'wide' 57 up and 7 down
+    (50), 'idle' no edge agreeing."""
     if kind == "good":
         return [word("up" if index % 2 else "down") for index in range(WINDOW)]
     if kind == "narrow":
         return [word("up")] * 42 + [word("down")] * 22
+    if kind == "broad":
+        return [word("up")] * 55 + [word("down")] * 9
     if kind == "wide":
-        return [word("up")] * WINDOW
+        return [word("up")] * 57 + [word("down")] * 7
     if kind == "idle":
         return [word("noagree")] * WINDOW
     raise ValueError(kind)
@@ -152,17 +155,17 @@ class LockDetectorTest(unittest.TestCase):
     def test_one_good_window_does_not_lock(self):
         self.assertEqual(at_windows(lock_of(["good", "narrow", "good", "idle", "good"]), 5), [0, 0, 0, 0, 0])
 
-    def test_two_failing_windows_hold_lock(self):
-        kinds = ["good", "good", "narrow", "narrow", "good", "narrow", "narrow", "good", "good"]
+    def test_imbalance_inside_the_wide_limit_holds_lock(self):
+        kinds = ["good", "good"] + ["narrow", "broad"] * 3 + ["good"]
         self.assertEqual(at_windows(lock_of(kinds), 9), [0, 0, 1, 1, 1, 1, 1, 1, 1])
 
-    def test_three_failing_windows_drop_lock(self):
-        kinds = ["good", "good", "narrow", "narrow", "narrow", "good", "good", "good"]
-        self.assertEqual(at_windows(lock_of(kinds), 8), [0, 0, 1, 1, 1, 0, 0, 1])
+    def test_two_windows_without_an_open_eye_hold_lock(self):
+        kinds = ["good", "good", "idle", "idle", "good", "idle", "idle", "narrow", "good"]
+        self.assertEqual(at_windows(lock_of(kinds), 9), [0, 0, 1, 1, 1, 1, 1, 1, 1])
 
-    def test_no_agreement_drops_lock_in_three_windows(self):
-        kinds = ["good", "good", "good", "idle", "idle", "idle", "idle"]
-        self.assertEqual(at_windows(lock_of(kinds), 7), [0, 0, 1, 1, 1, 1, 0])
+    def test_three_windows_without_an_open_eye_drop_lock(self):
+        kinds = ["good", "good", "good", "idle", "idle", "idle", "idle", "good", "good", "good"]
+        self.assertEqual(at_windows(lock_of(kinds), 10), [0, 0, 1, 1, 1, 1, 0, 0, 0, 1])
 
     def test_wide_imbalance_drops_lock_at_once(self):
         kinds = ["good", "good", "good", "wide", "good", "good"]

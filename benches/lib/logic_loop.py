@@ -469,7 +469,8 @@ def trim_outcome(run):
         raise HarnessError("the trim neither finished nor failed inside the word limit")
     return {"passed": passed,
             "codes": dict(zip(slice_model.SAMPLERS, run["columns"]["trims"][-1])),
-            "words": done if passed else failed, **fields}
+            "words": done if passed else failed,
+            "step_violations": step_violations(run["columns"], run["resets"]), **fields}
 
 
 def offset_cal(thresholds_by_sampler, noise_rms_v, workdir, seed=DEFAULT_SEED, names=None):
