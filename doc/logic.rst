@@ -4,7 +4,8 @@ Logic
 rx_logic is synthesisable SystemVerilog in rtl/, one module a file. It takes one beat of
 8 data and 8 edge bits from rx_demux at 2 GHz, makes the 24-bit word at 666.7 MHz, and
 trains the slice: it trims the four samplers, closes the clock recovery loop around the
-interpolator and aligns the frames. The README gives its ports and registers.
+interpolator and aligns the frames. The README gives its ports, and the registers are
+listed below.
 
 Clocks and reset
 ----------------
@@ -15,6 +16,18 @@ them on the rising edge, half a beat later. rst_n is asserted asynchronously and
 through a two-flop synchroniser (rx_reset_sync) in each domain. clk_word does not run
 while rst_n is low, so the word domain needs a falling edge of rst_n to clear, which every
 reset gives.
+
+The interpolator wires keep their asynchronous reset. A reset drives them to code 0 at
+once, so it moves every wire that the code held high, from 1 at code 1 up to 18 at code 48
+reached from below, in any order and at any time within a clock period. The sampler clocks
+may then show a runt pulse and the dividers of rx_demux may slip a count, which moves the
+bits within the beat. This is harmless, because a reset starts the bring-up again: the trim
+runs on an idle far end with the code at 0, the loop locks from there, and the aligner
+searches all 12 offsets of the word, so it finds whatever slip the dividers took. Wire
+flops taken out of the reset would be unknown from power-up, and they would no longer match
+the code register, which the reset clears. The logic bench's reset_mid_cdr case counts the
+wires that a reset moves and requires that count to equal the wires that the code held
+(7 at code 58 in the bench run of commit 9b49adb, `python3 benches/logic.py`).
 
 The port that carries the plan's edge bits is named ``edges``, because ``edge`` is a
 keyword of SystemVerilog.
@@ -31,11 +44,39 @@ the output word register, which is also the ``word`` port.
 Bring-up
 --------
 
-rx_sequencer runs three stages, each with a time-out in words: offset trim, CDR lock and
-frame alignment. A failed check or a time-out stops in the failed stage (stage 7), with the
-stage that failed in the status register, until a restart is written. A lost CDR lock
-sends the sequencer back to CDR lock, and a lost frame lock back to alignment. A trim
-override skips the trim.
+rx_sequencer runs three stages: offset trim, CDR lock and frame alignment. The trim has
+its own time-out (register trim_timeout). CDR lock and frame alignment share one timer with
+one limit, the link time-out (register link_timeout, 4000 words), which starts at the end
+of the trim and which a return from alignment to CDR lock does not clear. A lock that
+flickers while the frames never align therefore still ends in the failed stage, and a
+healthy slow bring-up is never cut short by a shorter limit of its own. The reset value is
+more than twice the slowest bring-up that CI's model bench gave at +-300 ppm (run of
+bb03f6e), counted in words from the end of the trim to frame lock:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25
+
+   * - Corner
+     - +300 ppm
+     - -300 ppm
+   * - tt
+     - 1550
+     - 1357
+   * - ss_hot
+     - 1357
+     - 1805
+   * - ss_cold
+     - 1357
+     - 1677
+   * - ff_cold
+     - 1293
+     - 1487
+
+A failed check or a time-out stops in the failed stage (stage 7), with the stage that was
+running in the status register, until a restart is written. A lost CDR lock sends the
+sequencer back to CDR lock, and a lost frame lock back to alignment. Once the link has run,
+such a loss starts the link timer again. A trim override skips the trim.
 
 Offset trim
 -----------
@@ -80,12 +121,78 @@ round the 64 codes. The interpolator wires are decoded from the next code and re
 with it, so pi_t, pi_sel_e and pi_sel_o come straight from flops. A code override or a
 restart walks the code the same way, one step a word.
 
+Every word moves at most one wire. At codes 0 and 32 the odd phase carries no weight, and at
+16 and 48 the even phase carries none, so each of these codes holds with either level of
+that phase's select. A step into such a code moves one weight and keeps the selects, and a
+step out of it that needs the other select level takes a word of its own for the select,
+with the code held. Going up, code 15 to 16 moves t15, then sel_e flips, then 16 to 17 moves
+t15 back. Going down the select flips first. A quadrant then costs 17 words at most, so the
+walk keeps up with the 0.23 code a word of a 300 ppm offset.
+
 CDR lock is judged over windows of 64 words. A window is good when it holds at least 256
 transitions, at least 64 pairs of equal bits, the edge sample agreeing with such a run in
 15 of 16 of them, and as many up as down decisions within 16. Lock needs two good windows
 running. The agreement test tells an open eye from an idle line or noise, which agree about
 half the time. The balance test and the second window keep lock from being declared while
-the integral path is still pulling in at 300 ppm (doc/failures.rst).
+the integral path is still pulling in at 300 ppm.
+
+Once declared, lock has hysteresis. A held lock needs only an open eye in each window (the
+transition, equal-pair and agreement tests), and it drops after three windows running
+without one, or at once on a window whose up and down decisions differ by more than 48.
+The balance test of 16 still decides when lock is first declared.
+
+The limits come from the windows of four long runs of the loop on the model with ss_hot's
+parameters (CI's model bench run of bb03f6e), about 100,000 words after frame lock each,
+every window's figures read from rx_cdr at its end:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 16 14 14 16
+
+   * - Proportional gain, offset
+     - Windows
+     - Least agreement
+     - Windows past the balance of 16
+     - Most of them running
+     - Largest imbalance
+     - Drops without hysteresis
+   * - 1/16, +300 ppm
+     - 1678
+     - 1.000
+     - 5
+     - 1
+     - 19
+     - 5 in 107,388 words
+   * - 1/16, -300 ppm
+     - 1562
+     - 1.000
+     - 0
+     - 0
+     - 16
+     - 0 in 100,000 words
+   * - 1/32, +300 ppm
+     - 1661
+     - 1.000
+     - 51
+     - 2
+     - 23
+     - 43 in 106,300 words
+   * - 1/32, -300 ppm
+     - 1647
+     - 1.000
+     - 24
+     - 2
+     - 21
+     - 24 in 105,404 words
+
+Every failing window failed on its balance alone. The eye tests never failed (at least 832
+transitions, 696 equal pairs and full agreement), so a held lock judged on them does not
+see the balance at all, and the wide limit of 48 is twice the largest healthy imbalance.
+With no data after lock (tt, 600 words of idle) the windows hold 676 to 783 transitions,
+because the samplers decide on noise, but agreement falls to 0.56 to 0.72 against 15 of 16
+and the imbalance stays between 2 and 16. So a real loss fails the eye tests in every
+window, and the lock_loss case sees lock drop 171 words after the data stops, within the
+three windows. Frame lock drops after 4 bad words in any case, whatever CDR lock shows.
 
 Frame alignment
 ---------------
@@ -145,11 +252,99 @@ benches/lib/logic_loop.py runs rx_logic in Icarus through cocotb with this model
 its inputs, and checks every word against the bits that the far end sent, independently of
 the RTL's own checker.
 
+Registers
+---------
+
+rx_regs holds the registers on clk_word. reg_rdata is combinational from reg_addr, and
+addresses that hold no register read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 8 62
+
+   * - Address
+     - Register
+     - Access
+     - Fields (reset value)
+   * - 0x00
+     - control
+     - rw
+     - [1] code override; [2] trim override (0). Bits 0 and 3 hold nothing and read 0.
+   * - 0x01
+     - status
+     - r
+     - [3:0] status port; [6:4] stage (0 reset, 1 trim, 2 CDR lock, 3 frame alignment,
+       4 running, 7 failed); [9:8] failed stage (1 trim, 2 CDR lock, 3 frame alignment);
+       [10] far end not idle at the trim's entry; [11] trim failed its convergence check
+   * - 0x02
+     - code
+     - r
+     - [5:0] interpolator code driven; [15:8] upper fraction bits of the loop
+   * - 0x03
+     - code_target
+     - rw
+     - [5:0] target of a code override (0)
+   * - 0x04
+     - loop_gain
+     - rw
+     - [3:0] proportional shift, 2^-p code a word (4); [7:4] integral shift, 2^-i code a
+       word each word (11)
+   * - 0x05 to 0x08
+     - trim_d0, trim_e90, trim_d180, trim_e270
+     - rw
+     - [5:0] read: trim driven; write: trim used under a trim override (32)
+   * - 0x09
+     - cal_distance
+     - rw
+     - [5:0] convergence check distance in trim codes (5)
+   * - 0x0A
+     - cal_decisions
+     - rw
+     - decisions a sampler for each trial and check point, 256 at least (256)
+   * - 0x0B
+     - trim_timeout
+     - rw
+     - words (4000)
+   * - 0x0C
+     - link_timeout
+     - rw
+     - words from the end of the trim to frame lock, CDR lock and alignment together (4000)
+   * - 0x0D
+     - command
+     - w
+     - [0] restart; [1] clear the counters. Each is a pulse of one word, and the register
+       reads 0.
+   * - 0x0E
+     - slip
+     - r
+     - [3:0] gearbox slip
+   * - 0x10
+     - prbs_errors
+     - r
+     - payload bit errors, saturating
+   * - 0x11, 0x12
+     - prbs_bits
+     - r
+     - payload bits checked, low and high halves
+   * - 0x13
+     - prbs_flags
+     - r
+     - [0] checker seeded and running; [1] seven zeros running or a zero state seen, until
+       the counters are cleared
+
+The pulses have a register of their own, so a restart or a clear of the counters never
+writes the override bits. A code override or a restart never loads a code at once: the
+code walks to it one step a word.
+
 Logic bench
 -----------
 
-benches/logic.py runs the model's block simulations at tt and then these cases, each from
-reset unless it says otherwise. A case that fails stays in and counts in logic.failures.
+benches/logic.py runs the model's block simulations at tt, and again at ss_hot for the
+stressed lock, and then these cases, each from reset unless it says otherwise. A case
+that fails stays in and counts in logic.failures. In every case at most one interpolator
+wire, weight or select, may move in a word, and the code may move one step at most; the
+bench prints the most wires moved in any word of any case (wire_changes_max) and the words
+that broke the rule (wire_violations).
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +355,27 @@ reset unless it says otherwise. A case that fails stays in and counts in logic.f
    * - bring_up_0ppm, bring_up_p300ppm, bring_up_m300ppm
      - Trim, CDR lock and frame lock, then 1000 words with no error against the bits sent
        and none counted by the checker, at 0, +300 and -300 ppm.
+   * - stressed_lock
+     - On ss_hot's parameters at +300 ppm with a proportional gain of 1/32, CDR lock and
+       frame lock held with no drop and no error for 20,000 words after frame lock.
    * - offset_beyond_range
      - A D180 offset 15 mV past the measured end of the trim stops in the failed stage,
-       trim named, never frame lock.
+       trim named, with the convergence flag and not the not-idle flag, never frame lock.
    * - far_end_not_idle
-     - Frames from the first word stop the trim in the failed stage with the not-idle flag.
+     - Frames from the first word stop the trim in the failed stage with the not-idle flag
+       and not the convergence flag.
    * - no_data
      - An idle far end after the trim times out in CDR lock.
+   * - lock_loss
+     - The far end idles for 600 words, 200 words after frame lock. CDR lock drops within
+       four windows of the data stopping, and frame lock comes back after the data with
+       1000 clean words.
+   * - flickering_lock
+     - Frames of the payload 0000011111, which never meet the aligner's rule, with four
+       idle stretches of 300 words 800 words apart that drop CDR lock, which comes back
+       after each. The link time-out ends the bring-up in the failed stage, CDR lock or
+       frame alignment named, within 4002 words of the end of the trim, after two CDR
+       locks or more.
    * - slip_2ui
      - Two UI dropped from the beat stream 200 words after frame lock lose frame lock, which
        then comes back with 1000 clean words.
@@ -179,14 +388,19 @@ reset unless it says otherwise. A case that fails stays in and counts in logic.f
      - A payload of 0000011111 in every frame, with the frames starting at two offsets,
        never locks on a wrong offset.
    * - edge_byte_late
-     - An edge byte one sample late never gives frame lock with errors unseen; it is
-       caught by a failed stage, or by the checker, or it locks clean.
+     - An edge byte one sample late pairs each transition with the edge of the bit before.
+       The edge agrees with the runs in 0.62 to 0.81 of them, so CDR lock is never
+       declared and the link time-out ends the bring-up in CDR lock.
    * - registers
-     - Register writes read back, a code override walks one step a word, and at every beat
-       no more than one weight wire and one select change in a word.
+     - Register writes read back, a code override walks one step a word and holds, and a
+       restart from the command register keeps the trim override and brings the link up on
+       the trims from the registers. The counters are then cleared under code and trim
+       overrides together: the control register still reads both, the code and the trims
+       driven stay as they were, and the error count reads 0.
    * - random_offsets
      - 64 sampler offsets drawn inside the usable range of a uniform trim of 0.9 mV a step,
        with 1.8 mV rms of noise, all trim and pass the convergence check.
    * - reset_mid_cdr
      - Reset asserted for 8 beats 100 words into CDR lock, with the far end idle again for
-       the trim, and the slice comes back up to 1000 clean words.
+       the trim. The reset moves every wire that the code held high and no other, and the
+       slice comes back up to 1000 clean words.
