@@ -27,7 +27,7 @@ searches all 12 offsets of the word, so it finds whatever slip the dividers took
 flops taken out of the reset would be unknown from power-up, and they would no longer match
 the code register, which the reset clears. The logic bench's reset_mid_cdr case counts the
 wires that a reset moves and requires that count to equal the wires that the code held
-(7 at code 58 in the bench run of commit 9b49adb, `python3 benches/logic.py`).
+(7 at code 58 in the run of ``python3 benches/logic.py`` at commit 9b49adb).
 
 The port that carries the plan's edge bits is named ``edges``, because ``edge`` is a
 keyword of SystemVerilog.
@@ -141,9 +141,10 @@ transition, equal-pair and agreement tests), and it drops after three windows ru
 without one, or at once on a window whose up and down decisions differ by more than 48.
 The balance test of 16 still decides when lock is first declared.
 
-The limits come from the windows of four long runs of the loop on the model with ss_hot's
-parameters (CI's model bench run of bb03f6e), about 100,000 words after frame lock each,
-every window's figures read from rx_cdr at its end:
+The limits come from the windows of four long runs of the RTL of bb03f6e, without
+hysteresis, on the model with ss_hot's parameters from CI's model bench run of that commit
+(far-end seed seed-granite, about 100,000 words after frame lock each, run by hand outside
+the bench), every window's figures read from rx_cdr at its end:
 
 .. list-table::
    :header-rows: 1
@@ -188,11 +189,12 @@ every window's figures read from rx_cdr at its end:
 Every failing window failed on its balance alone. The eye tests never failed (at least 832
 transitions, 696 equal pairs and full agreement), so a held lock judged on them does not
 see the balance at all, and the wide limit of 48 is twice the largest healthy imbalance.
-With no data after lock (tt, 600 words of idle) the windows hold 676 to 783 transitions,
+With no data after lock (tt, 600 words of idle, a run of the same kind) the windows hold
+676 to 783 transitions,
 because the samplers decide on noise, but agreement falls to 0.56 to 0.72 against 15 of 16
 and the imbalance stays between 2 and 16. So a real loss fails the eye tests in every
 window, and the lock_loss case sees lock drop 171 words after the data stops, within the
-three windows. Frame lock drops after 4 bad words in any case, whatever CDR lock shows.
+three windows (run of ``python3 benches/logic.py`` at commit 9b49adb). Frame lock drops after 4 bad words in any case, whatever CDR lock shows.
 
 Frame alignment
 ---------------
@@ -389,8 +391,9 @@ that broke the rule (wire_violations).
        never locks on a wrong offset.
    * - edge_byte_late
      - An edge byte one sample late pairs each transition with the edge of the bit before.
-       The edge agrees with the runs in 0.62 to 0.81 of them, so CDR lock is never
-       declared and the link time-out ends the bring-up in CDR lock.
+       The edge agrees with the runs in 0.62 to 0.81 of them (windows read by hand at tt
+       on the RTL of bb03f6e), so CDR lock is never declared and the link time-out ends
+       the bring-up in CDR lock.
    * - registers
      - Register writes read back, a code override walks one step a word and holds, and a
        restart from the command register keeps the trim override and brings the link up on
