@@ -161,8 +161,9 @@ module rx_cdr (
   // HYSTERESIS
   // A declared lock is held while the windows show an open eye, whatever their balance up
   // to the wide imbalance, and drops after DROP_WINDOWS windows running without one or on
-  // one window beyond the wide imbalance. At ss_hot and 300 ppm a healthy loop passes the
-  // acquisition balance of 16 by up to 23 words, and each drop would cost a frame alignment.
+  // one window beyond the wide imbalance. At ss_hot and 300 ppm the imbalance of a healthy
+  // loop reaches 23 words, past the acquisition balance of 16, and a drop costs a frame
+  // alignment.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_count <= '0;
