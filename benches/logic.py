@@ -33,7 +33,7 @@ WINDOW_WORDS = 64              # the lock detector's window
 DROP_WINDOWS = 3               # failing windows running that drop a held lock
 
 # Stressed lock: the slow corner, a fast far end and half the default proportional gain,
-# where the detector without hysteresis dropped lock 6 times in 9,300 words
+# where the detector without hysteresis dropped lock 15 times in 20,000 words
 STRESS_CORNER = "ss_hot"
 STRESS_WORDS = 20000
 STRESS_GAIN = 11 << 4 | 5

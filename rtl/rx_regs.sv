@@ -75,7 +75,7 @@ module rx_regs (
       cal_distance <= 6'd5;                 // 4.5 mV at the smallest mean trim step, 0.9 mV
       cal_decisions <= 16'd256;
       trim_timeout <= 16'd4000;
-      link_timeout <= 16'd4000;             // over twice the slowest bring-up, 1805 words at ss_hot and -300 ppm
+      link_timeout <= 16'd4000;             // over twice the slowest bring-up, 1805 words
     end else begin
       restart <= 1'b0;
       counters_clear <= 1'b0;
