@@ -154,7 +154,7 @@ the bench), every window's figures read from rx_cdr at its end:
      - Windows
      - Least agreement
      - Windows past the balance of 16
-     - Most of them running
+     - Most failing running
      - Largest imbalance
      - Drops without hysteresis
    * - 1/16, +300 ppm
@@ -189,12 +189,15 @@ the bench), every window's figures read from rx_cdr at its end:
 Every failing window failed on its balance alone. The eye tests never failed (at least 832
 transitions, 696 equal pairs and full agreement), so a held lock judged on them does not
 see the balance at all, and the wide limit of 48 is twice the largest healthy imbalance.
+The same runs at 1/32 with the hysteresis (RTL of 9b49adb) held lock with no drop for
+100,000 words after frame lock at each sign.
+
 With no data after lock (tt, 600 words of idle, a run of the same kind) the windows hold
-676 to 783 transitions,
-because the samplers decide on noise, but agreement falls to 0.56 to 0.72 against 15 of 16
-and the imbalance stays between 2 and 16. So a real loss fails the eye tests in every
-window, and the lock_loss case sees lock drop 171 words after the data stops, within the
-three windows (run of ``python3 benches/logic.py`` at commit 9b49adb). Frame lock drops after 4 bad words in any case, whatever CDR lock shows.
+676 to 783 transitions, because the samplers decide on noise, but agreement falls to 0.56
+to 0.72 against 15 of 16 and the imbalance stays between 2 and 16. So a real loss fails
+the eye tests in every window, and the lock_loss case sees lock drop 171 words after the
+data stops, within the three windows (run of ``python3 benches/logic.py`` at commit
+9b49adb). Frame lock drops after 4 bad words in any case, whatever CDR lock shows.
 
 Frame alignment
 ---------------
