@@ -2,7 +2,9 @@
 """Transistor lane: framed PRBS7 from the bench driver through the channel to the beat."""
 
 import argparse
+import json
 import os
+import re
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +24,7 @@ from benches.lib import logic_loop, retiming, spice, waves  # noqa: E402
 from model import framing  # noqa: E402
 from benches.lib.timeline import (FLUSH_UI, IDLE_UI, LANE_PARTS, channel_flight_ui,  # noqa: E402
                                   lane_parts, symbols_for)
-from model.eye import eye, flight_delay  # noqa: E402
+from model.eye import eye, flight_delay, opening_centre  # noqa: E402
 from benches.lib.energy import energy_per_bit  # noqa: E402
 from model.pi_code import wires as code_wires  # noqa: E402
 from model import lane as model_lane  # noqa: E402
@@ -241,12 +243,79 @@ def clock_edges(record, name):
     return edges[edges > settled_start(record)]
 
 
-def centre_offset(record):
-    """Sampling-point error of D0 in UI (eye centre minus clock edge, wrapped to +-0.5)."""
-    _, _, centre_phase = sampler_eye(record)
-    edges = clock_edges(record, "d0")
-    offsets = ((centre_phase - edges) / UI + 0.5) % 1.0 - 0.5
-    return float(np.median(offsets))
+def wrapped(ui):
+    return (np.asarray(ui) + 0.5) % 1.0 - 0.5
+
+
+def eye_centre(records):
+    """Centre of the eye at the sampler input over the compared frames of the runs (s from
+    the start of a run), the midpoint of its opening at zero threshold.
+
+    Every run is put on the first run's flight delay, so that their bits line up in time
+    although the delay's correlation grid can place the runs a step apart.
+    """
+    if isinstance(records, dict):
+        records = [records]
+    pieces, delay = [], None
+    for record in records:
+        time, table = record["time"], record["wave"]
+        diff = table["v(xlane.samp_p)"] - table["v(xlane.samp_n)"]
+        if delay is None:
+            delay = flight_delay(time, diff, record["symbols"], UI, longest=40 * UI)
+        index, sent = data_slots(record)
+        pieces.append((time, diff, sent, index * UI + delay))
+    if delay is None:
+        raise ValueError("no runs to take the eye centre of")
+    return delay + opening_centre(pieces, UI)
+
+
+def sampling_points(records, instant_s):
+    """D0's and D180's sampling points against the transistor eye centre in UI, wrapped to
+    +-0.5 and positive late: at the clock pin's mid-rail crossing (d0_pin, d180_pin) and at
+    the decision, instant_s later (d0, d180). Each is the median over the settled edges of
+    every run."""
+    if isinstance(records, dict):
+        records = [records]
+    if not np.isfinite(instant_s):
+        raise ValueError(f"the sampling instant is not finite: {instant_s!r}")
+    centre = eye_centre(records)
+    points = {}
+    for name in ("d0", "d180"):
+        edges = np.concatenate([clock_edges(record, name) for record in records])
+        if edges.size == 0:
+            raise ValueError(f"no settled {name} clock edges")
+        points[f"{name}_pin"] = float(np.median(wrapped((edges - centre) / UI)))
+        points[name] = float(np.median(wrapped((edges + instant_s - centre) / UI)))
+    return points
+
+
+def worse(first, second):
+    """The one of two signed figures that lies further from zero."""
+    return first if abs(first) >= abs(second) else second
+
+
+def centring(records, parameters, code):
+    """Sampling points of the transistor lane, the model's lock points at the same code
+    for the same runs, and their differences, in UI (positive late)."""
+    if isinstance(records, dict):
+        records = [records]
+    points = sampling_points(records, model_lane.sampling_instant(parameters))
+    model = model_lane.lock_points(parameters, records, code)
+    figures = {f"sampling_{name}_ui": value for name, value in points.items()}
+    for name in ("d0", "d180"):
+        figures[f"model_lock_{name}_ui"] = model[name]
+        figures[f"centring_difference_{name}_ui"] = float(wrapped(points[name] - model[name]))
+    figures["centring_difference_ui"] = worse(figures["centring_difference_d0_ui"],
+                                              figures["centring_difference_d180_ui"])
+    return figures
+
+
+def print_centring(figures):
+    for name in ("sampling_d0_pin_ui", "sampling_d180_pin_ui", "sampling_d0_ui",
+                 "sampling_d180_ui", "model_lock_d0_ui", "model_lock_d180_ui",
+                 "centring_difference_d0_ui", "centring_difference_d180_ui",
+                 "centring_difference_ui"):
+        print(f"{name} = {figures[name]:.4f}")
 
 
 def beat_bits(record):
@@ -347,6 +416,53 @@ def skew(record):
     return float(np.mean(values))
 
 
+def run_records(folder, flight_ui, parts=LANE_PARTS):
+    """The runs of a finished lane folder read back, with the vectors that the eye and
+    clock figures need."""
+    vectors = ["v(xlane.samp_p)", "v(xlane.samp_n)"] + [f"v(xlane.ck_{name})" for name in NAMES]
+    records = []
+    for index, (first, count) in enumerate(parts):
+        symbols, serial, payload, total_ui = symbols_for(IDLE_UI, count, FLUSH_UI, flight_ui,
+                                                         first)
+        time, table = waves.read_table(Path(folder) / f"lane{index}" / "lane.dat", vectors)
+        records.append({"time": time, "wave": table, "symbols": symbols, "serial": serial,
+                        "payload": payload, "idle_ui": IDLE_UI, "frames": count,
+                        "total_ui": total_ui})
+    return records
+
+
+def logged_integer(text, name):
+    """The one integer figure of that name in a bench log."""
+    found = re.findall(rf"^{re.escape(name)} = (-?\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the log holds {len(found)} lines of {name}, not one")
+    return int(found[0])
+
+
+def from_run(folder):
+    """The eye and centring figures of a finished lane run, from its folder, with no
+    simulation: the code and flight from its command.log, the model's parameters from
+    model/parameters.json and the waveforms of its runs."""
+    folder = Path(folder)
+    log = (folder / "command.log").read_text()
+    code = logged_integer(log, "pi_code")
+    flight_ui = logged_integer(log, "flight_ui")
+    parameters = json.loads((folder / "model" / "parameters.json").read_text())
+    records = run_records(folder, flight_ui)
+    height, width, _ = sampler_eye(records)
+    model_height, model_width = model_eye(parameters, records)
+    print(f"pi_code = {code}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.4f}")
+    print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
+    print(f"model_eye_width_ui = {model_width:.4f}")
+    print(f"model_height_error_pct = {error_pct(model_height, height):.2f}")
+    print(f"model_width_error_pct = {error_pct(model_width, width):.2f}")
+    print(f"model_code = {model_lane.centre_code(parameters, records)}")
+    print_centring(centring(records, parameters, code))
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -354,6 +470,9 @@ def main():
                         help="behavioural stand-ins in place of the transistor leaves")
     parser.add_argument("--code", type=int,
                         help="run this interpolator code, with the trims at mid-scale")
+    parser.add_argument("--from-run", metavar="FOLDER",
+                        help="print the eye and centring figures of a finished run folder, "
+                             "with no simulation")
     args = parser.parse_args()
     if args.standin and args.code is None:
         parser.error("the stand-ins have no model for the logic to train on: give --code")
@@ -370,6 +489,8 @@ def main():
     else:
         netlist = spice.netlist_text()
     os.environ.setdefault("SIGNOFF_VDD", str(spice.corners()[args.corner]["vdd"]))
+    if args.from_run:
+        return from_run(args.from_run)
     trims = {name: TRIM_MID for name in NAMES}
 
     # CHANNEL FLIGHT
@@ -440,7 +561,6 @@ def main():
     print(f"bits = {bits}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.4f}")
-    print(f"sampling_offset_ui = {np.mean([centre_offset(r) for r in records]):.4f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"latency_analog_ns = {worst_latency * 1e9:.4f}")
     if logic_ns is not None:
@@ -455,6 +575,13 @@ def main():
         print(f"model_eye_width_ui = {model_width:.4f}")
         print(f"model_height_error_pct = {error_pct(model_height, height):.2f}")
         print(f"model_width_error_pct = {error_pct(model_width, width):.2f}")
+        print_centring(centring(records, parameters, code))
+    else:
+        points = sampling_points(records, 0.0)
+        print(f"sampling_d0_pin_ui = {points['d0_pin']:.4f}")
+        print(f"sampling_d180_pin_ui = {points['d180_pin']:.4f}")
+        print("no sampling point at the decision: the stand-ins have no measured sampling "
+              "instant", file=sys.stderr)
 
     # RETIMING IN RX_DEMUX
     if args.standin:

@@ -163,16 +163,25 @@ Centre code for the lane
 ------------------------
 
 ``centre_code(parameters, runs)`` gives the interpolator code (0 to 31) that puts the D0
-clock edge at the sampler pin nearest the centre of the model's eye for the lane's pattern, in
-the lane's time base. The runs are the lane's own (benches/lib/timeline.py: two runs of 1 UI
-of idle, 14 frames, the channel's flight to its pulse's peak and 20 UI of flush, where the
-model's block simulations take the flight from the same channel run as the lane). Their eyes are joined as the lane
-joins its transistor runs, and the eye centre is the best phase of the lane's own eye() on
-the model waveform, plus the mean flight delay that the lane finds by correlation. The D0 edge of code c is
-the ck0 source's mid-rail time (16.7 ps) plus the interpolator sweep's delay of code c,
-which runs from the ck0 node to the D0 sampler pin; the few tenths of a picosecond of RC
-between the ck0 source and its node are left out. The distance is taken modulo one UI,
-because D0 and D180 sample alternate bits.
+decision nearest the centre of the model's eye for the lane's pattern, in the lane's time
+base. The runs are the lane's own (benches/lib/timeline.py: two runs of 1 UI of idle, 14
+frames, the channel's flight to its pulse's peak and 20 UI of flush, where the model's block
+simulations take the flight from the same channel run as the lane). Both runs are put on the
+first run's flight delay, which the lane finds by correlation, and the eye centre is the
+midpoint of the opening at zero threshold over both, the run of phases where every one is
+above zero and every zero below. That midpoint matches the centre between the bathtub's
+walls; the best phase of eye() wanders by up to 4.7 ps over a flat eye top (the model's two
+runs at tt), so it is not the centre. The D0 decision of code c is the ck0 source's mid-rail
+time (16.7 ps), plus the interpolator sweep's delay of code c, which runs from the ck0 node
+to the D0 sampler pin, plus the sampling instant of the aperture run; the few tenths of a
+picosecond of RC between the ck0 source and its node are left out. The distance is taken
+modulo one UI, because D0 and D180 sample alternate bits.
+
+``lock_points(parameters, runs, code)`` gives the model's D0 and D180 decisions at a code
+against the same centre, which the lane prints beside its transistor sampling points. The
+four slices share the code and take the bench phases rotated, so the model clocks every
+sampler from D0's delay of the same code, a whole number of quarter periods later, and D180
+lies at the same point of its bit as D0.
 
 Parameters
 ----------

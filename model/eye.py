@@ -47,6 +47,19 @@ def inner_levels(time, wave, bits, slots, phases):
     return high, low
 
 
+def checked_record(time, wave, bits, slots, ui):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    slots = np.asarray(slots, dtype=float)
+    if time.size != wave.size or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("the record is empty or garbled")
+    if len(bits) != len(slots) or len(slots) == 0:
+        raise ValueError("one slot time is needed for each bit")
+    if slots.min() - ui < time[0] or slots.max() + 2 * ui > time[-1]:
+        raise ValueError("the slots run outside the record")
+    return time, wave, slots
+
+
 def eye(time, wave, bits, slots, ui, resolution=None):
     """Eye height (inner opening at the best phase) and width (in UI, the run of
     phases around the best one where every one is above zero and every zero below)
@@ -54,15 +67,7 @@ def eye(time, wave, bits, slots, ui, resolution=None):
 
     A closed eye gives a height of zero or less and a width of zero.
     """
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    slots = np.asarray(slots, dtype=float)
-    if time.size != wave.size or time.size < 2 or not np.all(np.isfinite(wave)):
-        raise ValueError("the record is empty or garbled")
-    if len(bits) != len(slots):
-        raise ValueError("one slot time is needed for each bit")
-    if slots.min() - ui < time[0] or slots.max() + 2 * ui > time[-1]:
-        raise ValueError("the slots run outside the record")
+    time, wave, slots = checked_record(time, wave, bits, slots, ui)
     resolution = resolution or ui / 200
     phases = np.arange(-ui, 2 * ui, resolution)
     high, low = inner_levels(time, wave, bits, slots, phases)
@@ -81,3 +86,39 @@ def eye(time, wave, bits, slots, ui, resolution=None):
         right += 1
     width = (phases[right] - phases[left] + resolution) / ui
     return height, float(width), float(phases[best])
+
+
+def opening_centre(pieces, ui, resolution=None):
+    """Midpoint, after the slot starts, of the eye's opening at zero threshold over one or
+    more records laid over each other, each a tuple (time, wave, bits, slots).
+
+    The opening is the run of phases around the best one where every one is above zero and
+    every zero below, the run that eye() takes as its width. Its midpoint matches the centre
+    between the bathtub's walls. The best phase itself wanders by several picoseconds over a
+    flat eye top, so it is not used as the centre.
+    """
+    if not pieces:
+        raise ValueError("no records to take the eye centre of")
+    resolution = resolution or ui / 200
+    phases = np.arange(-ui, 2 * ui, resolution)
+    high = np.full(phases.size, np.inf)
+    low = np.full(phases.size, -np.inf)
+    for time, wave, bits, slots in pieces:
+        time, wave, slots = checked_record(time, wave, bits, slots, ui)
+        piece_high, piece_low = inner_levels(time, wave, bits, slots, phases)
+        high = np.minimum(high, piece_high)
+        low = np.maximum(low, piece_low)
+    inside = (phases >= 0) & (phases < ui)
+    best = np.nonzero(inside)[0][np.argmax((high - low)[inside])]
+    clear = (high > 0) & (low < 0)
+    if not clear[best]:
+        raise ValueError("the eye is closed, so it has no centre")
+    left = best
+    while left > 0 and clear[left - 1]:
+        left -= 1
+    right = best
+    while right < phases.size - 1 and clear[right + 1]:
+        right += 1
+    if left == 0 or right == phases.size - 1:
+        raise ValueError("the opening runs past the phases searched")
+    return float((phases[left] + phases[right]) / 2)

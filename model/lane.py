@@ -1,7 +1,7 @@
 import numpy as np
 
 from model import framing
-from model.eye import eye, flight_delay
+from model.eye import eye, flight_delay, opening_centre
 from model.pulse import ModelError, compressed, linearised, transfer_of, waveform
 
 FRAME_BITS = framing.FRAME_BITS
@@ -62,22 +62,79 @@ def joined_eye(parameters, runs):
     return height, width, float(np.mean(delays)) + phase
 
 
+def eye_centre(parameters, runs):
+    """Centre of the model's eye for the lane's runs (s from the start of a run), the
+    midpoint of its opening at zero threshold as the lane takes its transistor eye centre.
+
+    Every run is put on the first run's flight delay, so that their bits line up in time
+    although the delay's correlation grid can place the runs a step apart.
+    """
+    if not runs:
+        raise ModelError("no runs to take the eye centre of")
+    ui = parameters["ui_s"]
+    pieces, delay = [], None
+    for run in runs:
+        time, wave, bits, slots = pattern_record(parameters, run["symbols"], run["idle_ui"],
+                                                 run["frames"])
+        if delay is None:
+            delay = slots[0] - run["idle_ui"] * ui
+        pieces.append((time, wave, bits, (run["idle_ui"] + np.arange(len(bits))) * ui + delay))
+    try:
+        return delay + opening_centre(pieces, ui)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+
+
+def sampling_instant(parameters):
+    """Time from a sampler's clock pin crossing mid-rail to its decision (s)."""
+    aperture = parameters.get("aperture")
+    if not isinstance(aperture, dict) or "instant_s" not in aperture:
+        raise ModelError("the parameters hold no aperture/instant_s")
+    instant = float(aperture["instant_s"])
+    if not np.isfinite(instant):
+        raise ModelError(f"the sampling instant is not finite: {instant!r}")
+    return instant
+
+
+def decisions(parameters):
+    """Decision of the D0 sampler of the first period for each of the 64 codes (s): the ck0
+    source's mid-rail time, the interpolator sweep's delay to the D0 pin and the sampling
+    instant."""
+    delays = np.asarray(parameters["interpolator"]["delays_ps"], dtype=float) * 1e-12
+    if delays.size != 64 or not np.all(np.isfinite(delays)):
+        raise ModelError("the interpolator curve needs 64 finite delays")
+    return parameters["clock"]["ck0_edge_s"] + delays + sampling_instant(parameters)
+
+
 def code_offsets(parameters, runs):
-    """Eye centre less the D0 clock edge at the sampler pin, in UI wrapped to +-0.5, for
-    each of the 64 codes, through the measured code to delay curve.
+    """Eye centre less the D0 decision, in UI wrapped to +-0.5, for each of the 64 codes,
+    through the measured code to delay curve.
 
     D0 and D180 sample alternate bits, so the distance is taken modulo one UI.
     """
     ui = parameters["ui_s"]
-    _, _, centre = joined_eye(parameters, runs)
-    delays = np.asarray(parameters["interpolator"]["delays_ps"], dtype=float) * 1e-12
-    if delays.size != 64 or not np.all(np.isfinite(delays)):
-        raise ModelError("the interpolator curve needs 64 finite delays")
-    edges = parameters["clock"]["ck0_edge_s"] + delays
-    return ((centre - edges) / ui + 0.5) % 1.0 - 0.5
+    instants = decisions(parameters)
+    centre = eye_centre(parameters, runs)
+    return ((centre - instants) / ui + 0.5) % 1.0 - 0.5
 
 
 def centre_code(parameters, runs):
-    """Interpolator code (0 to 31) that puts the D0 clock edge nearest the eye centre of
-    the lane's runs; codes c and c + 32 are the same."""
+    """Interpolator code (0 to 31) that puts the D0 decision nearest the eye centre of the
+    lane's runs; codes c and c + 32 are the same."""
     return int(np.argmin(np.abs(code_offsets(parameters, runs)))) % 32
+
+
+def lock_points(parameters, runs, code):
+    """The model's D0 and D180 decisions at an interpolator code against the centre of its
+    eye for the lane's runs, in UI wrapped to +-0.5, positive late.
+
+    The slices share the code and take the bench phases rotated, so D180 decides half a
+    clock period, one UI, after D0 and the two lie at the same point of their bits.
+    """
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise ModelError(f"an interpolator code is an integer, not {code!r}")
+    ui = parameters["ui_s"]
+    d0 = decisions(parameters)[code % 64]
+    centre = eye_centre(parameters, runs)
+    return {name: float(((instant - centre) / ui + 0.5) % 1.0 - 0.5)
+            for name, instant in (("d0", d0), ("d180", d0 + ui))}

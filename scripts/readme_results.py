@@ -48,7 +48,11 @@ LANE = [
     ("E270 trim code found by the logic", "", "lane", "logic_trim_e270", "{:.0f}", "RTL on the model"),
     ("Words from reset to frame lock on the model", "", "lane", "logic_frame_lock_word", "{:.0f}", "RTL on the model"),
     ("Interpolator code at the model's eye centre", "", "lane", "model_code", "{:.0f}", "model"),
-    ("D0 sampling point from the transistor eye centre (UI)", "", "lane", "sampling_offset_ui", "{:.3f}", "schematic"),
+    ("D0 clock pin from the transistor eye centre, positive late (UI)", "", "lane", "sampling_d0_pin_ui", "{:.3f}", "schematic"),
+    ("D0 decision from the transistor eye centre, positive late (UI)", "", "lane", "sampling_d0_ui", "{:.3f}", "schematic"),
+    ("D180 decision from the transistor eye centre, positive late (UI)", "", "lane", "sampling_d180_ui", "{:.3f}", "schematic"),
+    ("Model's D0 decision from its eye centre, same code and runs (UI)", "", "lane", "model_lock_d0_ui", "{:.3f}", "model"),
+    ("Model against transistors, decision point, the worse of D0 and D180 (UI)", "0.02 or less (design target)", "lane", "centring_difference_ui", "{:.3f}", "model and schematic"),
     ("Channel flight to the pads (UI)", "", "lane", "flight_ui", "{:.0f}", "schematic"),
 ]
 BLOCKS = [

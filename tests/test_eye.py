@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from model.eye import eye, flight_delay
+from model.eye import eye, flight_delay, opening_centre
 
 UI = 62.5e-12
 
@@ -70,6 +70,51 @@ class Eye(unittest.TestCase):
             eye(time, wave, self.bits[:-1], slots, UI)
         with self.assertRaises(ValueError):
             eye(time[:10], wave[:10], self.bits, slots, UI)
+
+
+def shifted_rises(bits, ramp, shift, step=0.25e-12):
+    """Linear-ramp NRZ of +-0.1 whose rising edges all move by shift."""
+    time = np.arange(-2 * UI, (len(bits) + 3) * UI, step)
+    points_t, points_v = [time[0]], [0.1 if bits[0] else -0.1]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            start = k * UI + (shift if bits[k] else 0.0)
+            points_t += [start, start + ramp]
+            points_v += [points_v[-1], 0.1 if bits[k] else -0.1]
+    points_t.append(time[-1])
+    points_v.append(points_v[-1])
+    return time, np.interp(time, points_t, points_v)
+
+
+class Centre(unittest.TestCase):
+    bits = list(np.random.default_rng(11).integers(0, 2, 200))
+    slots = np.arange(200) * UI
+
+    def test_late_rising_edges_move_the_centre_by_half(self):
+        # zero crossings half a ramp into each edge, the rising ones shift later
+        for shift in (0.0, 8e-12, -6e-12):
+            time, wave = shifted_rises(self.bits, 20e-12, shift)
+            centre = opening_centre([(time, wave, self.bits, self.slots)], UI)
+            self.assertAlmostEqual(centre, 10e-12 + UI / 2 + shift / 2, delta=0.4e-12)
+
+    def test_laid_over_records_close_from_both_sides_in_either_order(self):
+        late = (*shifted_rises(self.bits, 20e-12, 8e-12), self.bits, self.slots)
+        early = (*shifted_rises(self.bits, 20e-12, -8e-12), self.bits, self.slots)
+        for pieces in ([late, early], [early, late]):
+            self.assertAlmostEqual(opening_centre(pieces, UI), 10e-12 + UI / 2, delta=0.4e-12)
+
+    def test_closed_missing_or_garbled_records_raise(self):
+        time, wave = shifted_rises(self.bits, 20e-12, 0.0)
+        with self.assertRaises(ValueError):
+            opening_centre([(time, -wave, self.bits, self.slots)], UI)
+        with self.assertRaises(ValueError):
+            opening_centre([], UI)
+        bad = wave.copy()
+        bad[500] = np.nan
+        with self.assertRaises(ValueError):
+            opening_centre([(time, bad, self.bits, self.slots)], UI)
+        with self.assertRaises(ValueError):
+            opening_centre([(time, wave, self.bits[:-1], self.slots)], UI)
 
 
 if __name__ == "__main__":

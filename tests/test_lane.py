@@ -170,6 +170,109 @@ class LaneParts(unittest.TestCase):
             self.assertAlmostEqual(height, 0.2, delta=0.02)
 
 
+class SamplingPoints(unittest.TestCase):
+    """A record whose bits cross zero at the slot edges 200 ps after the driver, so the eye
+    centre lies half a UI into each delayed slot, with D0 and D180 clocks set against it."""
+
+    PERIOD = 125e-12
+
+    def record(self, d0_ps, d180_ps, delay=200e-12):
+        ui = framing.UI
+        serial = framing.frames(12)[0]
+        symbols = [0] * 8 + [1 if b else -1 for b in serial]
+        time = np.arange(0, (len(symbols) + 4) * ui, 0.5e-12)
+        wave = 0.2 * np.interp(time - delay, np.arange(len(symbols)) * ui + ui / 2,
+                               np.asarray(symbols, dtype=float))
+        centre = delay + ui / 2
+        table = {"v(xlane.samp_p)": wave / 2, "v(xlane.samp_n)": -wave / 2}
+        for name, offset in (("d0", d0_ps), ("d180", d180_ps)):
+            first = centre + offset * 1e-12 + (self.PERIOD / 2 if name == "d180" else 0.0)
+            table[f"v(xlane.ck_{name})"] = np.where(((time - first) % self.PERIOD)
+                                                    < self.PERIOD / 2, VDD, 0.0)
+        return {"time": time, "symbols": symbols, "serial": serial, "idle_ui": 8,
+                "frames": 10, "wave": table}
+
+    def test_pin_and_decision_against_the_centre_for_either_sampler(self):
+        ui = framing.UI
+        for d0, d180 in ((3.0, -5.0), (-5.0, 3.0)):
+            points = lane.sampling_points(self.record(d0, d180), 6e-12)
+            self.assertAlmostEqual(points["d0_pin"], d0 * 1e-12 / ui, delta=0.006)
+            self.assertAlmostEqual(points["d180_pin"], d180 * 1e-12 / ui, delta=0.006)
+            self.assertAlmostEqual(points["d0"], (d0 + 6) * 1e-12 / ui, delta=0.006)
+            self.assertAlmostEqual(points["d180"], (d180 + 6) * 1e-12 / ui, delta=0.006)
+
+    def test_runs_joined_give_the_same_points(self):
+        points = lane.sampling_points([self.record(3.0, -5.0), self.record(3.0, -5.0)], 0.0)
+        self.assertAlmostEqual(points["d0"], 3e-12 / framing.UI, delta=0.006)
+
+    def test_decision_wraps_within_half_a_ui(self):
+        points = lane.sampling_points(self.record(28.0, 0.0), 6e-12)
+        self.assertAlmostEqual(points["d0"], (28 + 6 - 62.5) * 1e-12 / framing.UI, delta=0.006)
+
+    def test_worse_keeps_the_sign_in_either_order(self):
+        self.assertEqual(lane.worse(0.01, -0.03), -0.03)
+        self.assertEqual(lane.worse(-0.03, 0.01), -0.03)
+        self.assertEqual(lane.worse(0.02, -0.005), 0.02)
+
+    def test_missing_net_or_instant_fails(self):
+        record = self.record(3.0, -5.0)
+        del record["wave"]["v(xlane.ck_d180)"]
+        with self.assertRaises(KeyError):
+            lane.sampling_points(record, 6e-12)
+        record = self.record(3.0, -5.0)
+        del record["wave"]["v(xlane.samp_n)"]
+        with self.assertRaises(KeyError):
+            lane.sampling_points(record, 6e-12)
+        with self.assertRaises(ValueError):
+            lane.sampling_points(self.record(3.0, -5.0), float("nan"))
+
+    def test_model_lock_and_difference_at_one_code(self):
+        # the model's pulse is one UI wide 10 UI after its slot starts, so its eye centre
+        # is half a UI into each slot delayed by 10 UI
+        ui = framing.UI
+        volts = np.zeros(16 * 125)
+        volts[10 * 125:11 * 125] = 0.1
+        parameters = {"ui_s": ui, "pulse": {"step_s": 0.5e-12, "volts": list(volts)},
+                      "clock": {"ck0_edge_s": 0.0}, "aperture": {"instant_s": 6e-12}}
+        record = self.record(3.0, -5.0)
+        model_centre = lane.model_lane.eye_centre(parameters, [record])
+        self.assertAlmostEqual(model_centre % ui, ui / 2, delta=0.5e-12)
+        code = 9
+        # the model's D0 decision 2 ps before its eye centre at the code
+        delays = [(model_centre - 6e-12 - 2e-12 + (c - code) * 125e-12 / 64) * 1e12
+                  for c in range(64)]
+        parameters["interpolator"] = {"delays_ps": delays}
+        figures = lane.centring(record, parameters, code)
+        self.assertAlmostEqual(figures["model_lock_d0_ui"], -2e-12 / ui, delta=0.002)
+        self.assertAlmostEqual(figures["model_lock_d180_ui"], -2e-12 / ui, delta=0.002)
+        self.assertAlmostEqual(figures["centring_difference_d0_ui"], 11e-12 / ui, delta=0.006)
+        self.assertAlmostEqual(figures["centring_difference_d180_ui"], 3e-12 / ui, delta=0.006)
+        self.assertEqual(figures["centring_difference_ui"], figures["centring_difference_d0_ui"])
+        del parameters["aperture"]
+        with self.assertRaises(ValueError):
+            lane.centring(record, parameters, code)
+
+
+class RunFolder(unittest.TestCase):
+    def test_logged_integer_is_read_once_and_refused_otherwise(self):
+        log = "flight_ui = 20\npi_code = 7\nmodel_code = 3\n"
+        self.assertEqual(lane.logged_integer(log, "pi_code"), 7)
+        self.assertEqual(lane.logged_integer(log, "flight_ui"), 20)
+        with self.assertRaises(ValueError):
+            lane.logged_integer(log, "code")
+        with self.assertRaises(ValueError):
+            lane.logged_integer(log + "pi_code = 8\n", "pi_code")
+        with self.assertRaises(ValueError):
+            lane.logged_integer("pi_code = seven\n", "pi_code")
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(FileNotFoundError):
+                lane.run_records(folder, 20)
+            with self.assertRaises(FileNotFoundError):
+                lane.from_run(folder)
+
+
 class ModelAgreement(unittest.TestCase):
     def test_error_is_relative_to_the_transistors(self):
         self.assertAlmostEqual(lane.error_pct(0.24, 0.20), 20.0)

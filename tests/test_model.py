@@ -258,12 +258,12 @@ class CentreCode(unittest.TestCase):
     def test_code_lands_on_the_centre(self):
         volts = single_pole_pulse(0.2, 0.5 * UI, length_ui=40)
         parameters = {"ui_s": UI, "pulse": {"step_s": STEP, "volts": list(volts)},
-                      "clock": {"ck0_edge_s": 16.7e-12}}
+                      "clock": {"ck0_edge_s": 16.7e-12}, "aperture": {"instant_s": 6e-12}}
         runs = timeline.lane_parts(23)
-        centre = lane.joined_eye(parameters, runs)[2]
+        centre = lane.eye_centre(parameters, runs)
         step = 125e-12 / 64
         for target, turns in ((10, 0), (42, 3), (29, -2)):
-            delays = [(centre - 16.7e-12 + (code - target) * step + turns * UI) * 1e12
+            delays = [(centre - 16.7e-12 - 6e-12 + (code - target) * step + turns * UI) * 1e12
                       for code in range(64)]
             parameters["interpolator"] = {"delays_ps": delays}
             offsets = lane.code_offsets(parameters, runs)
@@ -271,10 +271,34 @@ class CentreCode(unittest.TestCase):
             self.assertAlmostEqual(abs(offsets[(target + 16) % 64]), 0.5, places=6)
             self.assertEqual(lane.centre_code(parameters, runs), target % 32)
 
+    def test_lock_points_at_one_code_and_missing_instant(self):
+        volts = single_pole_pulse(0.2, 0.5 * UI, length_ui=40)
+        parameters = {"ui_s": UI, "pulse": {"step_s": STEP, "volts": list(volts)},
+                      "clock": {"ck0_edge_s": 16.7e-12}, "aperture": {"instant_s": 6e-12}}
+        runs = timeline.lane_parts(23)
+        centre = lane.eye_centre(parameters, runs)
+        step = 125e-12 / 64
+        for late_ps in (4.0, -7.0):
+            delays = [(centre - 16.7e-12 - 6e-12 + late_ps * 1e-12 + (code - 12) * step) * 1e12
+                      for code in range(64)]
+            # another quadrant's INL must not reach D180
+            delays[44] += 3.0
+            parameters["interpolator"] = {"delays_ps": delays}
+            points = lane.lock_points(parameters, runs, 12)
+            self.assertAlmostEqual(points["d0"], late_ps * 1e-12 / UI, places=6)
+            self.assertAlmostEqual(points["d180"], late_ps * 1e-12 / UI, places=6)
+            self.assertAlmostEqual(lane.lock_points(parameters, runs, 13)["d0"],
+                                   (late_ps * 1e-12 + step) / UI, places=6)
+        with self.assertRaises(ModelError):
+            lane.lock_points(parameters, runs, 12.0)
+        del parameters["aperture"]
+        with self.assertRaises(ModelError):
+            lane.lock_points(parameters, runs, 12)
+
     def test_short_curve_fails(self):
         volts = single_pole_pulse(0.2, 0.5 * UI, length_ui=40)
         parameters = {"ui_s": UI, "pulse": {"step_s": STEP, "volts": list(volts)},
-                      "clock": {"ck0_edge_s": 16.7e-12},
+                      "clock": {"ck0_edge_s": 16.7e-12}, "aperture": {"instant_s": 6e-12},
                       "interpolator": {"delays_ps": [100.0] * 32}}
         with self.assertRaises(ModelError):
             lane.centre_code(parameters, timeline.lane_parts(23))
