@@ -244,6 +244,14 @@ class Slice:
         if not isinstance(far_end, FarEnd):
             raise ModelError("the far end must be a FarEnd")
         self.far_end = far_end
+        # A sampler decides a sampling instant after its clock pin crosses mid-rail. An idle
+        # line gives every instant the same level, so the trim's stand-in parameters for an
+        # idle line may leave the aperture out.
+        if "aperture" in parameters or far_end.source != "idle":
+            self.instant = finite(required(parameters, "aperture", "instant_s"),
+                                  "the sampling instant")
+        else:
+            self.instant = 0.0
         self.jitter = finite(jitter_s, "the jitter")
         self.rng = np.random.default_rng(seed_number(seed))
         self._median_crossing = None
@@ -255,6 +263,17 @@ class Slice:
         turn, index = divmod(int(code), CODES)
         return self.delays[index] + turn * self.clock_period
 
+    def decision(self, period, code, name):
+        """Decision time (s) of a sampler in a clock period, without jitter.
+
+        The four slices share the code and take the bench phases rotated, so each sampler's
+        clock is D0's clock of the same code a whole number of quarter periods later. D0's
+        clock of the code a quarter turn on passes through the other mux legs and carries
+        another quadrant's INL.
+        """
+        return (period * self.clock_period + self.ck0_edge + self.delay(code)
+                + QUARTERS[name] * self.clock_period / CODES + self.instant)
+
     def instants(self, first_period, code):
         """Sampling instants of a beat: data[i] and edges[i], without jitter.
 
@@ -262,17 +281,16 @@ class Slice:
         next period; edges[i] follows data[i] by a quarter period (E270 after D180, E90
         after D0).
         """
-        base = self.ck0_edge
         data, edges = np.empty(BEAT_BITS), np.empty(BEAT_BITS)
         for bit in range(BEAT_BITS):
             if bit % 2 == 0:
                 period = first_period + bit // 2
-                data[bit] = period * self.clock_period + base + self.delay(code + QUARTERS["d180"])
-                edges[bit] = period * self.clock_period + base + self.delay(code + QUARTERS["e270"])
+                data[bit] = self.decision(period, code, "d180")
+                edges[bit] = self.decision(period, code, "e270")
             else:
                 period = first_period + (bit + 1) // 2
-                data[bit] = period * self.clock_period + base + self.delay(code + QUARTERS["d0"])
-                edges[bit] = period * self.clock_period + base + self.delay(code + QUARTERS["e90"])
+                data[bit] = self.decision(period, code, "d0")
+                edges[bit] = self.decision(period, code, "e90")
         return data, edges
 
     @staticmethod
@@ -341,9 +359,9 @@ class Slice:
         return self._median_crossing
 
     def edge_error(self, period, code):
-        """Phase error (UI) of the E90 edge of a period against the median crossing of the
-        data, wrapped to -0.5 to 0.5; positive is a late edge clock."""
-        edge = period * self.clock_period + self.ck0_edge + self.delay(code + QUARTERS["e90"])
+        """Phase error (UI) of the E90 decision of a period against the median crossing of
+        the data, wrapped to -0.5 to 0.5; positive is a late edge clock."""
+        edge = self.decision(period, code, "e90")
         crossing = (edge - self.main_time - self.median_crossing()) / self.far_end.ui_far
         return float((crossing + 0.5) % 1.0 - 0.5) * self.far_end.ui_far / self.ui
 

@@ -22,6 +22,7 @@ def rectangle_parameters(amplitude=0.005):
             "transfer": {"linear_v": list(np.linspace(-1, 1, 9)), "output_v": list(np.linspace(-1, 1, 9))},
             "interpolator": {"delays_ps": [code * 125 / 64 for code in range(64)], "period_ps": 125.0},
             "clock": {"ck0_edge_s": 0.0},
+            "aperture": {"instant_s": 0.0},
             "noise": {"buffer_rms_v": 0.0, "sampler_rms_v": 0.0},
             "trim": {"codes": [31, 22, 13, 4, 36, 45, 54, 63],
                      "offset_mv": [-33.6, -24.8, -15.2, -5.1, 5.1, 15.3, 25.0, 33.9]}}
@@ -118,6 +119,36 @@ class Timing(unittest.TestCase):
             steps = np.diff(errors)
             for step in steps:
                 self.assertAlmostEqual(step, sign * 0.0072, delta=1e-5)
+
+    def test_decisions_a_sampling_instant_after_the_pins_of_one_code(self):
+        parameters = rectangle_parameters()
+        # a 3 ps bump at code 21 only: the E90 clock of code 5 must not take it
+        parameters["interpolator"]["delays_ps"][21] += 3.0
+        pin = slice_model.Slice(parameters, steady(1), jitter_s=0)
+        parameters["aperture"]["instant_s"] = 6e-12
+        late = slice_model.Slice(parameters, steady(1), jitter_s=0)
+        for name, quarter in (("d0", 0), ("e90", 1), ("d180", 2), ("e270", 3)):
+            expected = 10 * 125e-12 + 5 * 125e-12 / 64 + quarter * 125e-12 / 4
+            self.assertAlmostEqual(pin.decision(10, 5, name), expected, delta=1e-16)
+            self.assertAlmostEqual(late.decision(10, 5, name), expected + 6e-12, delta=1e-16)
+        data, edges = late.instants(10, 5)
+        self.assertAlmostEqual(data[1] - data[0], 62.5e-12, delta=1e-16)
+        self.assertAlmostEqual(edges[1] - data[1], 31.25e-12, delta=1e-16)
+        self.assertAlmostEqual(data[0], late.decision(10, 5, "d180"), delta=1e-16)
+        pin._median_crossing = late._median_crossing = -UI / 2
+        self.assertAlmostEqual(late.edge_error(1000, 5) - pin.edge_error(1000, 5), 6e-12 / UI,
+                               delta=1e-9)
+
+    def test_missing_instant_raises_unless_the_line_is_idle(self):
+        parameters = rectangle_parameters()
+        del parameters["aperture"]
+        with self.assertRaises(ModelError):
+            slice_model.Slice(parameters, steady(1))
+        idle = slice_model.Slice(parameters, slice_model.FarEnd("idle"), jitter_s=0)
+        self.assertEqual(idle.instant, 0.0)
+        parameters["aperture"] = {"instant_s": "soon"}
+        with self.assertRaises(ModelError):
+            slice_model.Slice(parameters, slice_model.FarEnd("idle"))
 
     def test_code_turn_adds_a_period(self):
         model = slice_model.Slice(rectangle_parameters(), steady(1), jitter_s=0)
