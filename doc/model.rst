@@ -170,8 +170,8 @@ simulations take the flight from the same channel run as the lane). Both runs ar
 first run's flight delay, which the lane finds by correlation, and the eye centre is the
 midpoint of the opening at zero threshold over both, the run of phases where every one is
 above zero and every zero below. That midpoint matches the centre between the bathtub's
-walls; the best phase of eye() wanders by up to 4.7 ps over a flat eye top (the model's two
-runs at tt), so it is not the centre. The D0 decision of code c is the ck0 source's mid-rail
+walls. The best phase of eye() wanders over a flat eye top: on the parameters of CI's run of
+bb03f6e at tt it lies 4.7 ps apart in the model's two runs, so it is not the centre. The D0 decision of code c is the ck0 source's mid-rail
 time (16.7 ps), plus the interpolator sweep's delay of code c, which runs from the ck0 node
 to the D0 sampler pin, plus the sampling instant of the aperture run; the few tenths of a
 picosecond of RC between the ck0 source and its node are left out. The distance is taken
