@@ -24,7 +24,7 @@ from benches.lib import logic_loop, retiming, spice, waves  # noqa: E402
 from model import framing  # noqa: E402
 from benches.lib.timeline import (FLUSH_UI, IDLE_UI, LANE_PARTS, channel_flight_ui,  # noqa: E402
                                   lane_parts, symbols_for)
-from model.eye import eye, flight_delay, opening_centre  # noqa: E402
+from model.eye import crossing_midpoint, eye, flight_delay, opening_centre  # noqa: E402
 from benches.lib.energy import energy_per_bit  # noqa: E402
 from model.pi_code import wires as code_wires  # noqa: E402
 from model import lane as model_lane  # noqa: E402
@@ -247,12 +247,12 @@ def wrapped(ui):
     return (np.asarray(ui) + 0.5) % 1.0 - 0.5
 
 
-def eye_centre(records):
-    """Centre of the eye at the sampler input over the compared frames of the runs (s from
-    the start of a run), the midpoint of its opening at zero threshold.
+def eye_pieces(records):
+    """The runs' sampler input records over their compared frames, each (time, wave, bits,
+    slots), every run on the first run's flight delay, with that delay.
 
-    Every run is put on the first run's flight delay, so that their bits line up in time
-    although the delay's correlation grid can place the runs a step apart.
+    The delay's correlation grid can place the runs a step apart, which would misalign
+    their bits in time.
     """
     if isinstance(records, dict):
         records = [records]
@@ -265,8 +265,43 @@ def eye_centre(records):
         index, sent = data_slots(record)
         pieces.append((time, diff, sent, index * UI + delay))
     if delay is None:
-        raise ValueError("no runs to take the eye centre of")
+        raise ValueError("no runs to take the eye of")
+    return pieces, delay
+
+
+def eye_centre(records):
+    """Centre of the eye at the sampler input over the compared frames of the runs (s from
+    the start of a run), the midpoint of its opening at zero threshold."""
+    pieces, delay = eye_pieces(records)
     return delay + opening_centre(pieces, UI)
+
+
+def crossing_centre(records):
+    """Median zero crossing at the sampler input over the compared frames of the runs, half
+    a UI on (s from the start of a run), where a loop with no skew puts the data decisions."""
+    pieces, delay = eye_pieces(records)
+    return delay + crossing_midpoint(pieces, UI, opening_centre(pieces, UI))
+
+
+def data_to_edge_skew(records):
+    """D0 and D180 at their clock pins less the mean of the edge clocks either side, the
+    error that the loop leaves on a data sampler when it centres both edge samplers (s),
+    the mean over the settled edges of every run."""
+    if isinstance(records, dict):
+        records = [records]
+    values = {"d0": [], "d180": []}
+    for record in records:
+        edges = {name: clock_edges(record, name) for name in NAMES}
+        for name, after, before in (("d0", "e90", "e270"), ("d180", "e270", "e90")):
+            for edge in edges[name]:
+                later = edges[after][(edges[after] > edge) & (edges[after] < edge + PERIOD / 2)]
+                earlier = edges[before][(edges[before] < edge) & (edges[before] > edge - PERIOD / 2)]
+                if later.size and earlier.size:
+                    values[name].append(edge - (later[0] + earlier[-1]) / 2)
+    for name, found in values.items():
+        if not found:
+            raise ValueError(f"no {name} edge with edge clocks either side")
+    return {name: float(np.mean(found)) for name, found in values.items()}
 
 
 def sampling_points(records, instant_s):
@@ -307,6 +342,17 @@ def centring(records, parameters, code):
         figures[f"centring_difference_{name}_ui"] = float(wrapped(points[name] - model[name]))
     figures["centring_difference_ui"] = worse(figures["centring_difference_d0_ui"],
                                               figures["centring_difference_d180_ui"])
+
+    # PARTS OF THE SAMPLING POINT
+    centre = eye_centre(records)
+    crossing = crossing_centre(records)
+    model_centre = model_lane.eye_centre(parameters, records)
+    model_crossing = model_lane.crossing_centre(parameters, records)
+    figures["crossing_lock_ui"] = float(wrapped((crossing - centre) / UI))
+    figures["model_crossing_lock_ui"] = float(wrapped((model_crossing - model_centre) / UI))
+    figures["model_crossing_error_ui"] = float(wrapped((model_crossing - crossing) / UI))
+    for name, value in data_to_edge_skew(records).items():
+        figures[f"skew_{name}_edges_ps"] = value * 1e12
     return figures
 
 
@@ -314,8 +360,11 @@ def print_centring(figures):
     for name in ("sampling_d0_pin_ui", "sampling_d180_pin_ui", "sampling_d0_ui",
                  "sampling_d180_ui", "model_lock_d0_ui", "model_lock_d180_ui",
                  "centring_difference_d0_ui", "centring_difference_d180_ui",
-                 "centring_difference_ui"):
+                 "centring_difference_ui", "crossing_lock_ui", "model_crossing_lock_ui",
+                 "model_crossing_error_ui"):
         print(f"{name} = {figures[name]:.4f}")
+    print(f"skew_d0_edges_ps = {figures['skew_d0_edges_ps']:.3f}")
+    print(f"skew_d180_edges_ps = {figures['skew_d180_edges_ps']:.3f}")
 
 
 def beat_bits(record):

@@ -122,3 +122,31 @@ def opening_centre(pieces, ui, resolution=None):
     if left == 0 or right == phases.size - 1:
         raise ValueError("the opening runs past the phases searched")
     return float((phases[left] + phases[right]) / 2)
+
+
+def crossing_midpoint(pieces, ui, centre):
+    """Median zero crossing of every transition, half a UI on, in s after the slot starts,
+    over records laid over each other, each a tuple (time, wave, bits, slots).
+
+    A loop that balances early and late edge votes puts its data decisions here. Each
+    transition's crossing is sought between the eye centres of its two bits (centre is in s
+    after the slot start), and the last crossing towards the new bit is taken.
+    """
+    offsets = []
+    for time, wave, bits, slots in pieces:
+        time, wave, slots = checked_record(time, wave, bits, slots, ui)
+        bits = np.asarray(bits)
+        for k in np.nonzero(bits[1:] != bits[:-1])[0] + 1:
+            start = slots[k] + centre - ui
+            window = (time >= start) & (time <= start + ui)
+            t = time[window]
+            v = wave[window] * (1 if bits[k] else -1)
+            rising = np.nonzero((v[:-1] <= 0) & (v[1:] > 0))[0]
+            if rising.size == 0:
+                raise ValueError(f"transition {k} does not cross zero between its bits' centres")
+            j = rising[-1]
+            crossing = t[j] - v[j] * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+            offsets.append(crossing - slots[k])
+    if not offsets:
+        raise ValueError("no transitions to take the crossings of")
+    return float(np.median(offsets)) + ui / 2

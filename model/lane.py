@@ -1,7 +1,7 @@
 import numpy as np
 
 from model import framing
-from model.eye import eye, flight_delay, opening_centre
+from model.eye import crossing_midpoint, eye, flight_delay, opening_centre
 from model.pulse import ModelError, compressed, linearised, transfer_of, waveform
 
 FRAME_BITS = framing.FRAME_BITS
@@ -62,15 +62,15 @@ def joined_eye(parameters, runs):
     return height, width, float(np.mean(delays)) + phase
 
 
-def eye_centre(parameters, runs):
-    """Centre of the model's eye for the lane's runs (s from the start of a run), the
-    midpoint of its opening at zero threshold as the lane takes its transistor eye centre.
+def pattern_pieces(parameters, runs):
+    """The model's records of the lane's runs, each (time, wave, bits, slots), every run
+    on the first run's flight delay, with that delay.
 
-    Every run is put on the first run's flight delay, so that their bits line up in time
-    although the delay's correlation grid can place the runs a step apart.
+    The delay's correlation grid can place the runs a step apart, which would misalign
+    their bits in time.
     """
     if not runs:
-        raise ModelError("no runs to take the eye centre of")
+        raise ModelError("no runs to take the eye of")
     ui = parameters["ui_s"]
     pieces, delay = [], None
     for run in runs:
@@ -79,8 +79,26 @@ def eye_centre(parameters, runs):
         if delay is None:
             delay = slots[0] - run["idle_ui"] * ui
         pieces.append((time, wave, bits, (run["idle_ui"] + np.arange(len(bits))) * ui + delay))
+    return pieces, delay
+
+
+def eye_centre(parameters, runs):
+    """Centre of the model's eye for the lane's runs (s from the start of a run), the
+    midpoint of its opening at zero threshold as the lane takes its transistor eye centre."""
+    pieces, delay = pattern_pieces(parameters, runs)
     try:
-        return delay + opening_centre(pieces, ui)
+        return delay + opening_centre(pieces, parameters["ui_s"])
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+
+
+def crossing_centre(parameters, runs):
+    """Median zero crossing of the model's waveform for the lane's runs, half a UI on (s from
+    the start of a run), where a loop with no skew puts the data decisions."""
+    pieces, delay = pattern_pieces(parameters, runs)
+    ui = parameters["ui_s"]
+    try:
+        return delay + crossing_midpoint(pieces, ui, opening_centre(pieces, ui))
     except ValueError as error:
         raise ModelError(str(error)) from None
 

@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from model.eye import eye, flight_delay, opening_centre
+from model.eye import crossing_midpoint, eye, flight_delay, opening_centre
 
 UI = 62.5e-12
 
@@ -115,6 +115,55 @@ class Centre(unittest.TestCase):
             opening_centre([(time, bad, self.bits, self.slots)], UI)
         with self.assertRaises(ValueError):
             opening_centre([(time, wave, self.bits[:-1], self.slots)], UI)
+
+
+def every_third_late(bits, ramp, late, step=0.25e-12):
+    """Linear-ramp NRZ of +-0.1 in which every third transition comes late."""
+    time = np.arange(-2 * UI, (len(bits) + 3) * UI, step)
+    points_t, points_v = [time[0]], [0.1 if bits[0] else -0.1]
+    count = 0
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            start = k * UI + (late if count % 3 == 2 else 0.0)
+            points_t += [start, start + ramp]
+            points_v += [points_v[-1], 0.1 if bits[k] else -0.1]
+            count += 1
+    points_t.append(time[-1])
+    points_v.append(points_v[-1])
+    return time, np.interp(time, points_t, points_v)
+
+
+class Crossings(unittest.TestCase):
+    bits = list(np.random.default_rng(5).integers(0, 2, 300))
+    slots = np.arange(300) * UI
+
+    def test_median_crossing_against_the_opening_centre(self):
+        # two thirds of the crossings at 10 ps, the rest late, which narrows the opening
+        # from the left only
+        for late in (9e-12, -9e-12):
+            time, wave = every_third_late(self.bits, 20e-12, late)
+            pieces = [(time, wave, self.bits, self.slots)]
+            centre = opening_centre(pieces, UI)
+            self.assertAlmostEqual(centre, 10e-12 + UI / 2 + late / 2, delta=0.4e-12)
+            self.assertAlmostEqual(crossing_midpoint(pieces, UI, centre), 10e-12 + UI / 2,
+                                   delta=0.1e-12)
+
+    def test_all_edges_moved_move_the_crossings_alike(self):
+        time, wave = shifted_rises(self.bits, 20e-12, 0.0)
+        later = np.interp(time - 7e-12, time, wave)
+        for record, expected in ((wave, 10e-12), (later, 17e-12)):
+            pieces = [(time, record, self.bits, self.slots)]
+            centre = opening_centre(pieces, UI)
+            self.assertAlmostEqual(crossing_midpoint(pieces, UI, centre), expected + UI / 2,
+                                   delta=0.1e-12)
+
+    def test_no_crossing_or_no_transition_raises(self):
+        time, wave = shifted_rises(self.bits, 20e-12, 0.0)
+        with self.assertRaises(ValueError):
+            crossing_midpoint([(time, -wave, self.bits, self.slots)], UI, 10e-12 + UI / 2)
+        flat = [1] * 300
+        with self.assertRaises(ValueError):
+            crossing_midpoint([(time, np.full(time.size, 0.1), flat, self.slots)], UI, UI / 2)
 
 
 if __name__ == "__main__":

@@ -176,7 +176,7 @@ class SamplingPoints(unittest.TestCase):
 
     PERIOD = 125e-12
 
-    def record(self, d0_ps, d180_ps, delay=200e-12):
+    def record(self, d0_ps, d180_ps, delay=200e-12, e90_ps=0.0, e270_ps=0.0):
         ui = framing.UI
         serial = framing.frames(12)[0]
         symbols = [0] * 8 + [1 if b else -1 for b in serial]
@@ -185,8 +185,9 @@ class SamplingPoints(unittest.TestCase):
                                np.asarray(symbols, dtype=float))
         centre = delay + ui / 2
         table = {"v(xlane.samp_p)": wave / 2, "v(xlane.samp_n)": -wave / 2}
-        for name, offset in (("d0", d0_ps), ("d180", d180_ps)):
-            first = centre + offset * 1e-12 + (self.PERIOD / 2 if name == "d180" else 0.0)
+        for name, offset, quarter in (("d0", d0_ps, 0), ("e90", e90_ps, 1), ("d180", d180_ps, 2),
+                                      ("e270", e270_ps, 3)):
+            first = centre + offset * 1e-12 + quarter * self.PERIOD / 4
             table[f"v(xlane.ck_{name})"] = np.where(((time - first) % self.PERIOD)
                                                     < self.PERIOD / 2, VDD, 0.0)
         return {"time": time, "symbols": symbols, "serial": serial, "idle_ui": 8,
@@ -208,6 +209,16 @@ class SamplingPoints(unittest.TestCase):
     def test_decision_wraps_within_half_a_ui(self):
         points = lane.sampling_points(self.record(28.0, 0.0), 6e-12)
         self.assertAlmostEqual(points["d0"], (28 + 6 - 62.5) * 1e-12 / framing.UI, delta=0.006)
+
+    def test_data_to_edge_skew_of_each_sampler(self):
+        for e90, e270 in ((2.0, -4.0), (-4.0, 6.0)):
+            skew = lane.data_to_edge_skew(self.record(3.0, -5.0, e90_ps=e90, e270_ps=e270))
+            self.assertAlmostEqual(skew["d0"], (3.0 - (e90 + e270) / 2) * 1e-12, delta=0.3e-12)
+            self.assertAlmostEqual(skew["d180"], (-5.0 - (e90 + e270) / 2) * 1e-12, delta=0.3e-12)
+        record = self.record(3.0, -5.0)
+        del record["wave"]["v(xlane.ck_e270)"]
+        with self.assertRaises(KeyError):
+            lane.data_to_edge_skew(record)
 
     def test_worse_keeps_the_sign_in_either_order(self):
         self.assertEqual(lane.worse(0.01, -0.03), -0.03)
@@ -248,6 +259,12 @@ class SamplingPoints(unittest.TestCase):
         self.assertAlmostEqual(figures["centring_difference_d0_ui"], 11e-12 / ui, delta=0.006)
         self.assertAlmostEqual(figures["centring_difference_d180_ui"], 3e-12 / ui, delta=0.006)
         self.assertEqual(figures["centring_difference_ui"], figures["centring_difference_d0_ui"])
+        # both eyes are symmetric; the model's crossings lie 0.2 UI before the lane's
+        self.assertAlmostEqual(figures["crossing_lock_ui"], 0.0, delta=0.006)
+        self.assertAlmostEqual(figures["model_crossing_lock_ui"], 0.0, delta=0.006)
+        self.assertAlmostEqual(figures["model_crossing_error_ui"], -0.2, delta=0.006)
+        self.assertAlmostEqual(figures["skew_d0_edges_ps"], 3.0, delta=0.3)
+        self.assertAlmostEqual(figures["skew_d180_edges_ps"], -5.0, delta=0.3)
         del parameters["aperture"]
         with self.assertRaises(ValueError):
             lane.centring(record, parameters, code)
