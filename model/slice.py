@@ -244,14 +244,8 @@ class Slice:
         if not isinstance(far_end, FarEnd):
             raise ModelError("the far end must be a FarEnd")
         self.far_end = far_end
-        # A sampler decides a sampling instant after its clock pin crosses mid-rail. An idle
-        # line gives every instant the same level, so the trim's stand-in parameters for an
-        # idle line may leave the aperture out.
-        if "aperture" in parameters or far_end.source != "idle":
-            self.instant = finite(required(parameters, "aperture", "instant_s"),
-                                  "the sampling instant")
-        else:
-            self.instant = 0.0
+        # A sampler decides a sampling instant after its clock pin crosses mid-rail
+        self.instant = finite(required(parameters, "aperture", "instant_s"), "the sampling instant")
         self.jitter = finite(jitter_s, "the jitter")
         self.rng = np.random.default_rng(seed_number(seed))
         self._median_crossing = None

@@ -139,13 +139,12 @@ class Timing(unittest.TestCase):
         self.assertAlmostEqual(late.edge_error(1000, 5) - pin.edge_error(1000, 5), 6e-12 / UI,
                                delta=1e-9)
 
-    def test_missing_instant_raises_unless_the_line_is_idle(self):
+    def test_missing_instant_raises(self):
         parameters = rectangle_parameters()
         del parameters["aperture"]
-        with self.assertRaises(ModelError):
-            slice_model.Slice(parameters, steady(1))
-        idle = slice_model.Slice(parameters, slice_model.FarEnd("idle"), jitter_s=0)
-        self.assertEqual(idle.instant, 0.0)
+        for far_end in (steady(1), slice_model.FarEnd("idle")):
+            with self.assertRaises(ModelError):
+                slice_model.Slice(parameters, far_end)
         parameters["aperture"] = {"instant_s": "soon"}
         with self.assertRaises(ModelError):
             slice_model.Slice(parameters, slice_model.FarEnd("idle"))

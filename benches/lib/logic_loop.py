@@ -440,6 +440,7 @@ def stand_in_parameters(thresholds_by_sampler, noise_rms_v):
             "transfer": {"linear_v": list(np.linspace(-1, 1, 9)), "output_v": list(np.linspace(-1, 1, 9))},
             "interpolator": {"delays_ps": [code * 125 / 64 for code in range(64)], "period_ps": 125.0},
             "clock": {"ck0_edge_s": 0.0},
+            "aperture": {"instant_s": 0.0},
             "noise": {"buffer_rms_v": float(noise_rms_v), "sampler_rms_v": 0.0}}
 
 
