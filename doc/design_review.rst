@@ -130,8 +130,10 @@ exists. The case is kept in the design review only where it held for the plan.
        that differs, and adds it to lane.errors.
      - lane bench (edge_errors within errors); tests/test_lane.py shows an edge byte one bit
        late is caught; demux benches check the bit order at ss_cold and ff_cold; logic bench
-       case edge_byte_late (an edge byte one sample late never reaches CDR lock, and the
-       stage times out)
+       case edge_byte_late (an edge byte one sample late pairs each transition with the edge
+       of the bit before, which agrees with the runs in 0.62 to 0.81 of them against 15 of 16,
+       so CDR lock is never declared and the link time-out fails the bring-up in CDR lock
+       4,001 words after the trim; the case requires that outcome)
    * - S3
      - data and edge left rx_demux on the clk_beat edge that also clocks the logic, so with
        the logic's clock tree and the 50 um routes some flops would take the old beat and
@@ -238,7 +240,7 @@ Review of the plan for the logic and the model
      - A code override or restart loads a code that differs in many wires at once.
      - minor
      - The code register walks to any new code one step a word.
-     - logic bench case registers: the code walks to an override one step a word, and at every beat no more than one weight wire and one select (at a quadrant boundary) change in a word
+     - logic bench: the code walks to an override one step a word, and in every case at most one interpolator wire moves in a word
    * - T5
      - The data to edge clock skew with mismatch had no bench behind its 1.5 ps line.
      - minor
@@ -290,30 +292,30 @@ work that follows.
      - The lock detector drops lock on one failing window, so a healthy link at ss_hot and
        300 ppm dropped lock about once in 27,000 words.
      - serious
-     - Hysteresis once locked, and long runs that count drops.
-     - not built yet (rows lock_drops and lock_words on the pending list)
+     - Once locked, a window keeps lock if it shows an open eye (transitions, equal pairs, agreement), whatever its balance; lock drops after three windows running without one, or at once on a window whose up and down words differ by more than 48, twice the largest imbalance of healthy runs (23 at ss_hot, gain 1/32, 300 ppm, about 100,000 words at each sign). Lock is still declared on two windows that pass every test, balance included.
+     - logic bench cases stressed_lock (ss_hot parameters, +300 ppm, gain 1/32: no drop in 20,000 words after lock, where the detector without hysteresis dropped 15 times in a copy) and lock_loss (lock drops 171 words after the data stops and frame lock is back 160 words after it returns); tests/test_rtl_lock.py; model bench rows lock_drops and lock_words at every corner
    * - U5
      - A return from alignment to CDR lock clears the sequencer's timer, so a flickering lock
        with no frames never fails.
      - serious
-     - One timer across CDR lock and alignment.
-     - not built yet
+     - CDR lock and frame alignment count on one timer against the link time-out register (4000 words, over twice the slowest bring-up of 1,805 words after the trim, at ss_hot and -300 ppm); a return from alignment to CDR lock does not clear it.
+     - logic bench case flickering_lock (five CDR locks with frames that never align, then the failed state naming alignment 4,001 words after the trim); tests/test_rtl_lock.py
    * - U6
      - The code walk changes a weight and a select in one word at a quadrant boundary, and an
        asynchronous reset moves ten wires at once.
      - latent
-     - The select flips in a word of its own; the bench requires one wire a word.
-     - not built yet
+     - At codes 0, 16, 32 and 48 one phase carries no weight, and a step that needs its select changed spends a word on the select alone, after the weight step going up and before it going down. A reset still drives code 0 at once; doc/logic.rst (Clocks and reset) says what that does to the clocks and why bring-up absorbs it.
+     - every logic bench case requires one interpolator wire a word (wire_changes_max 1, wire_violations 0); reset_mid_cdr counts the wires a reset moves (7 at code 58) against the wires the code held; tests/test_rtl_regs.py walks every quadrant edge both ways
    * - U7
      - The trim failure cases checked only that the stage failed in trim.
      - latent
-     - Each case requires its own flag.
-     - not built yet
+     - offset_beyond_range requires the convergence flag and no not-idle flag, far_end_not_idle the reverse; edge_byte_late requires its one outcome, a time-out in CDR lock.
+     - logic bench; with the entry check removed in a copy, far_end_not_idle fails
    * - U8
      - Clearing the counters wrote the override bits to zero.
      - moderate
-     - Self-clearing pulses in a register of their own.
-     - not built yet
+     - Restart and the counter clear are pulses in a command register of their own (0x0D); the control register holds only the two overrides.
+     - logic bench case registers (the counters cleared under code and trim overrides: both overrides, the code and the trims 33/34/1/35 hold, the error count goes from 30 to 0); tests/test_rtl_regs.py
    * - U9
      - The sampler bench read E270 and D180 at their first decision after the operating
        point: at ss_hot their thresholds were 1.5 mV off and the step at the trim's sign
@@ -358,7 +360,7 @@ Review of the plan for the margin and the lock
        +300 ppm.
      - serious
      - One timer with one link time-out.
-     - not built yet
+     - logic bench bring-up cases at +-300 ppm on the one timer (frame lock at words 1,805 and 1,612) and flickering_lock
    * - V3
      - The budget dropped the lock-bias line, and the transistor lane puts D0's clock
        0.052 UI before its eye centre at ss_hot.

@@ -163,6 +163,28 @@ Model
   errors are taken from the end of the trim, where the loop starts, and the margin is
   printed (-1.13 UI at tt on that run's fault parameters).
 
+- **Decisions at the clock pin.** The slice model decided at each sampler's clock pin,
+  while the sampler decides 3.0 to 7.4 ps after it (the aperture run's sampling instant), so
+  the logic on the model locked the edge samplers' pins on the crossings, and the lane, at
+  that code, decided 0.05 to 0.12 UI after its eye centre (CI's lane waveforms of bb03f6e).
+  Fix: every decision comes a sampling instant after its pin.
+- **Edge clocks from another quadrant.** The slice model clocked E90, D180 and E270 from
+  D0's curve 16, 32 and 48 codes on, which carries another quadrant's INL: up to 0.036 UI
+  off the lane's D180 pin at ss_hot, and an edge-to-data skew that swept -3.4 to +2.2 ps as
+  the code turned, which the loop's wander counted (0.142 UI at ss_hot against 0.112
+  without it). The four slices share the code with the bench phases rotated, so each is D0's
+  slice at the same code a quarter period on. Fix: every sampler on D0's delay of the same
+  code plus whole quarter periods; every lane pin lies within 0.012 UI of it. The INL that
+  the earlier entry "Timing margin lost with the real loop" found as the code turns was
+  largely this error.
+- **Best phase taken as the eye centre.** The best phase of a flat eye top wandered 4.7 ps
+  between the model's two runs at tt, and 0.010 UI between one transistor run and both at
+  ss_cold. Fix: the eye centre is the midpoint of the opening at zero threshold, which is
+  where the bathtub centre of the margin sits.
+- **Sampling point printed backwards.** The lane's sampling_offset_ui was the eye centre
+  less the D0 pin, so -0.051 UI at ss_hot put the pin after the centre, not before it as its
+  label read. Fix: the figure is retired; the new sampling points are positive late.
+
 Lane
 ----
 
@@ -208,6 +230,21 @@ Logic
   is the reset value; larger gains rang and smaller ones could not follow the INL.
   Removing the register stage ahead of the vote count (one word less of latency) changed
   the wander by 0.001 UI and was not kept.
+
+- **Loop gain written during reset.** The first runs at a proportional gain of 1/32 wrote
+  loop_gain at word 0, while the word domain leaves reset two clk_word edges after rst_n
+  rises, so the write was lost and both gains ran at 1/16; identical lock words and drops at
+  both gains gave it away. Fix: the stressed case writes the gain at word 8 and reads it
+  back.
+- **Hysteresis too close to a healthy link.** The first hysteresis dropped a held lock
+  after three windows running that failed the whole acquisition test, balance included. At
+  gain 1/32 and +300 ppm the balance failed two windows running 8 times in 106,300 words,
+  so three running was within reach. Fix: a held lock is judged on the open-eye tests only,
+  which never failed in healthy runs, and drops at once beyond an imbalance of 48.
+- **Code step counted across a reset.** Once every case required one wire a word, the
+  harness compared the code across a reset (58 before, 0 after in reset_mid_cdr) and would
+  have reported a many-code step in a healthy case. Fix: the reset's own record (wires
+  moved, checked against the wires the code held) covers that word.
 
 Benches and their start
 -----------------------

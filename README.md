@@ -210,8 +210,8 @@ drawn from.
 rx_logic (rtl/, doc/logic.rst) trains the slice from reset: it trims the four samplers
 with the buffer's gates shorted, closes the clock recovery loop around the interpolator,
 aligns the frames and checks the PRBS7 payload. The logic bench (`python3 benches/logic.py`)
-runs the model's block simulations at tt and then 14 cases with the RTL in Icarus through
-cocotb, the model driving its data and edge inputs each beat. Words are checked against the
+runs the model's block simulations at tt, and at ss_hot for the stressed lock, and then 17
+cases with the RTL in Icarus through cocotb, the model driving its data and edge inputs each beat. Words are checked against the
 bits that the model's far end sent, not only by the RTL's own checker. The reset test
 (`python3 benches/reset.py`) releases reset in Icarus and reads every output bit and every
 register twice, and any X or Z fails it. `make lint` runs Verilator's lint and reads the RTL
@@ -248,7 +248,7 @@ into Yosys with a check for latches.
 
 | Address | Register | Access | Fields (reset value) |
 |---|---|---|---|
-| 0x00 | control | rw | [0] restart, clears itself; [1] code override; [2] trim override; [3] clear the counters, clears itself |
+| 0x00 | control | rw | [1] code override; [2] trim override (0) |
 | 0x01 | status | r | [3:0] status port; [6:4] stage (0 reset, 1 trim, 2 CDR lock, 3 frame alignment, 4 running, 7 failed); [9:8] failed stage (1 trim, 2 CDR lock, 3 frame alignment); [10] far end not idle at the trim's entry; [11] trim failed its convergence check |
 | 0x02 | code | r | [5:0] interpolator code driven; [15:8] upper fraction bits of the loop |
 | 0x03 | code_target | rw | [5:0] target of a code override (0) |
@@ -257,15 +257,17 @@ into Yosys with a check for latches.
 | 0x09 | cal_distance | rw | [5:0] convergence check distance in trim codes (5) |
 | 0x0A | cal_decisions | rw | decisions a sampler for each trial and check point, 256 at least (256) |
 | 0x0B | trim_timeout | rw | words (4000) |
-| 0x0C | cdr_timeout | rw | words (4000) |
-| 0x0D | align_timeout | rw | words (1000) |
+| 0x0C | link_timeout | rw | words from the end of the trim to frame lock, CDR lock and frame alignment on one timer (4000) |
+| 0x0D | command | w | [0] restart; [1] clear the counters; each a pulse of one word, reads 0 |
 | 0x0E | slip | r | [3:0] gearbox slip |
 | 0x10 | prbs_errors | r | payload bit errors, saturating |
 | 0x11, 0x12 | prbs_bits | r | payload bits checked, low and high halves |
 | 0x13 | prbs_flags | r | [0] checker seeded and running; [1] seven zeros running or a zero state seen, until the counters are cleared |
 
 A code override or a restart never loads a code at once: the code register walks to the
-new code one step a word, because only single steps are glitch-free in rx_pi.
+new code one step a word, because only single steps are glitch-free in rx_pi, and a
+quadrant select flips in a word of its own while its phase carries no weight, so every word
+moves one interpolator wire.
 
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
@@ -338,7 +340,7 @@ delays by up to 0.77 ps.
 | `python3 benches/eye.py --corner CORNER` | the eye bench: the model's eye at the sampler input at 1e-12 from the pulse response, the transfer and the front end's noise |
 | `make test` | installs what it uses, runs the lint and the unit tests, then `signoff run signoff/rx.toml`, whole |
 | `make lint` | Verilator's lint of rtl/ and a Yosys read with a check for latches |
-| `make logic` | the logic bench: the model's block simulations at tt and the 14 cases around the RTL |
+| `make logic` | the logic bench: the model's block simulations at tt and ss_hot and the 17 cases around the RTL |
 | `make reset` | the reset test in Icarus |
 | `make plots` | the channel loss plot, the eye and bathtub plots at every corner with a lane or model bench run (build/lane and build/model, or the folders given as LANE_RUNS and MODEL_RUNS), and the training trace from a logic bench run (LOGIC_RUN); each plot's run is named in the .txt file beside it |
 | `make readme` | rewrites the README's generated tables from the last signoff run in build/signoff |
