@@ -58,9 +58,8 @@ NOISE_STEP = 2e-12             # interval of the seeded noise samples, 250 GHz
 NOISE_BEFORE = 10e-12
 NOISE_AFTER = 60e-12
 SCURVE_SEED = "scurve-granite"
-# The interpolators' and clock buffers' mismatch seeds. The model bench is where the skew
-# with mismatch is simulated and printed; the pi bench runs the same seeds only on request.
-SKEW_SEEDS = pi.SKEW_SEEDS
+# The interpolators' and clock buffers' mismatch seeds
+SKEW_SEEDS = mismatch.SEEDS
 # Output resistance of rx_buffer (360 ohm load) in front of the sampler route
 BUFFER_OHMS = 360
 
@@ -673,47 +672,41 @@ PATTERN_BLOCKS = ("pulse", "sweep", "transfer", "flight")
 MODEL_BLOCKS = ("sweep", "skew", "trim", "sampler", "pulse", "flight", "transfer")
 
 
-def characterise(header, netlist, workdir, jobs=2, blocks=None):
-    """The model's parameters at the corner of this header, from its block simulations:
-    the model bench's, or those named in blocks.
+def lock_codes(parameters):
+    """The model's lock code on the pattern blocks, and the code half a quadrant above it."""
+    code = model.centre_code(parameters, timeline.lane_parts(parameters["flight_ui"]))
+    return [code, (code + pi.SKEW_OTHER_CODE) % 64]
 
-    At most `jobs` ngspice processes run side by side. The CPU time of all of them is
-    returned as block_cpu_s.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    before = spice.children_cpu_s()
-    tasks = {
-        "sweep": lambda: pi.code_curve(header, netlist, workdir / "pi_sweep"),
-        "skew": lambda: pi.skew_spread(header, netlist, workdir / "pi_skew", jobs=1,
-                                       seeds=SKEW_SEEDS),
-        "trim": lambda: sampler.trim_points(header, netlist, workdir / "trim"),
-        "sampler": lambda: noise_and_sampler(header, netlist, workdir),
-        "pulse": lambda: pulse_response(header, netlist, workdir),
-        "flight": lambda: timeline.channel_flight_ui(header, netlist, workdir),
-        "transfer": lambda: transfer(header, netlist, workdir),
-        "front_noise": lambda: front_end_noise(header, netlist, workdir),
-    }
-    blocks = MODEL_BLOCKS if blocks is None else blocks
-    unknown = [name for name in blocks if name not in tasks]
-    if unknown or not blocks:
-        raise CharacterisationError(f"no block simulations named {unknown or blocks}")
-    tasks = {name: task for name, task in tasks.items() if name in blocks}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
-        results, failures = {}, {}
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except Exception as error:  # every failed block simulation is reported below
-                failures[name] = f"{type(error).__name__}: {error}"
-    after = spice.children_cpu_s()
+
+def skew_tasks(header, netlist, workdir, codes, path):
+    """The four slices without mismatch at every fourth code and the seeded codes, then
+    each seed at the seeded codes, as tasks for the pool."""
+    folder = Path(workdir) / "pi_skew"
+    tasks = {"nominal": lambda: pi.nominal_errors(header, netlist, folder,
+                                                  set(model.margin.NOMINAL_CODES) | set(codes),
+                                                  path)}
+    for seed in SKEW_SEEDS:
+        tasks[seed] = lambda seed=seed: pi.seed_errors(header, netlist, folder, seed, codes, path)
+    return tasks
+
+
+def skew_table(codes, outcomes):
+    """The data to edge errors in ps, keyed by seed and code, from each run's errors (s)."""
+    def pairs(found):
+        return {str(code): [values[0] * 1e12, values[1] * 1e12] for code, values in found.items()}
+    moves = [values[2] for found in outcomes.values() for values in found.values()]
+    return {"seeds": list(SKEW_SEEDS), "codes": list(codes),
+            "errors_ps": {seed: pairs(outcomes[seed]) for seed in SKEW_SEEDS},
+            "nominal_ps": pairs(outcomes["nominal"]),
+            "settled_fs": max(moves) * 1e15}
+
+
+def assemble(header, results):
     parameters = {
         "corner_header": header.splitlines()[0] if header else "",
         "ui_s": UI,
         # ck0's source crosses mid-rail half its 0-100% rise after the period starts
         "clock": {"ck0_edge_s": CLOCK_EDGE / 0.6 / 2},
-        "block_cpu_s": after - before,
     }
     if "pulse" in results:
         parameters["pulse"] = results["pulse"]
@@ -730,12 +723,70 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
                                       ("delays_ps", "period_ps", "step_max_ps", "inl_deg",
                                        "clock_path_ps")}
     if "skew" in results:
-        parameters["skew"] = {key: results["skew"][key] for key in
-                              ("values_ps", "mean_ps", "sigma_ps", "seeds", "d180_values_ps",
-                               "d180_mean_ps", "d180_sigma_ps", "d180_worst_ps")}
+        parameters["skew"] = results["skew"]
     if "trim" in results:
         parameters["trim"] = {key: results["trim"][key] for key in
                               ("codes", "offset_mv", "mean_step_mv", "range_mv")}
+    return parameters
+
+
+def characterise(header, netlist, workdir, jobs=2, blocks=None):
+    """The model's parameters at the corner of this header, from its block simulations:
+    the model bench's, or those named in blocks.
+
+    At most `jobs` ngspice processes run side by side. The skew runs at the lock code
+    that the pattern blocks give, so it starts when they are done. The CPU time of all of
+    them is returned as block_cpu_s.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    before = spice.children_cpu_s()
+    tasks = {
+        "sweep": lambda: pi.code_curve(header, netlist, workdir / "pi_sweep"),
+        "pulse": lambda: pulse_response(header, netlist, workdir),
+        "flight": lambda: timeline.channel_flight_ui(header, netlist, workdir),
+        "transfer": lambda: transfer(header, netlist, workdir),
+        "trim": lambda: sampler.trim_points(header, netlist, workdir / "trim"),
+        "sampler": lambda: noise_and_sampler(header, netlist, workdir),
+        "front_noise": lambda: front_end_noise(header, netlist, workdir),
+        "skew": None,
+    }
+    blocks = MODEL_BLOCKS if blocks is None else blocks
+    unknown = [name for name in blocks if name not in tasks]
+    if unknown or not blocks:
+        raise CharacterisationError(f"no block simulations named {unknown or blocks}")
+    if "skew" in blocks and any(name not in blocks for name in PATTERN_BLOCKS):
+        raise CharacterisationError("the skew runs at the lock code, so it needs the pattern blocks")
+    results, failures = {}, {}
+
+    def collect(futures, into):
+        for name, future in futures.items():
+            try:
+                into[name] = future.result()
+            except Exception as error:  # every failed block simulation is reported below
+                failures[name] = f"{type(error).__name__}: {error}"
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()
+                   if name in blocks and name != "skew"}
+        skew_futures = {}
+        if "skew" in blocks:
+            collect({name: futures.pop(name) for name in PATTERN_BLOCKS}, results)
+            if all(name in results for name in PATTERN_BLOCKS):
+                codes = lock_codes(assemble(header, results))
+                path = results["sweep"]["clock_path_ps"] * 1e-12
+                skew_futures = {name: pool.submit(task) for name, task in
+                                skew_tasks(header, netlist, workdir, codes, path).items()}
+            else:
+                failures["skew"] = "not run, because a pattern block failed"
+        collect(futures, results)
+        seeds = {}
+        collect(skew_futures, seeds)
+    if skew_futures and len(seeds) == len(skew_futures):
+        results["skew"] = skew_table(codes, seeds)
+    after = spice.children_cpu_s()
+    parameters = assemble(header, results)
+    parameters["block_cpu_s"] = after - before
     parameters["failures"] = failures
     (workdir / "parameters.json").write_text(json.dumps(parameters, indent=1))
     if failures:
@@ -749,25 +800,39 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
 # BENCH
 
 def logic_errors(parameters, workdir):
-    """The edge clock's phase error at every word with the RTL's loop on the model, at
-    both frequency offsets of the margin, and whether each run reached frame lock.
+    """The edge clock's lowest and highest phase error over the periods of every word
+    after frame lock with the RTL's loop on the model, at both frequency offsets of the
+    margin, with whether each run reached frame lock, its CDR lock drops and its words.
 
     A run that never reaches frame lock (a closed eye) gives its errors from the end of
     the trim, so the margin is still taken, and fails, rather than left without a value.
     """
     ppm = model.margin.FREQUENCY_PPM
-    errors, locked = {}, {}
+    errors, runs = {}, {}
     for sign in (1, -1):
         run = logic_loop.track(parameters, Path(workdir) / "logic", sign * ppm,
                                model.margin.LOOP_WORDS, require_lock=False)
         errors[sign * ppm] = run["errors"]
-        locked[sign * ppm] = run["frame_lock_word"] is not None
-    return errors, locked
+        runs[sign * ppm] = run
+    return errors, runs
+
+
+def lock_lines(runs):
+    """Frame lock at each sign, the CDR lock drops summed over both signs and the fewer
+    words run after frame lock."""
+    lines = [(f"loop_frame_lock_{'p' if ppm > 0 else 'm'}{abs(ppm)}ppm",
+              int(run["frame_lock_word"] is not None), 0) for ppm, run in runs.items()]
+    lines += [(f"lock_drops_{'p' if ppm > 0 else 'm'}{abs(ppm)}ppm", run["lock_drops"], 0)
+              for ppm, run in runs.items()]
+    lines += [("lock_drops", sum(run["lock_drops"] for run in runs.values()), 0),
+              ("lock_words", min(run["lock_words"] for run in runs.values()), 0)]
+    return lines
 
 
 def figures(parameters, loop_errors=None):
     """The bench's printed figures from the parameters of one corner."""
     results = model.analyse(parameters, loop_errors=loop_errors)
+    band = results["data_edge"]
     noise = parameters["noise"]
     runs = timeline.lane_parts(parameters["flight_ui"])
     height, width, _ = model.lane.joined_eye(parameters, runs)
@@ -795,13 +860,24 @@ def figures(parameters, loop_errors=None):
         ("sampler_clock_fall_ps", parameters["aperture"]["clock_fall_s"] * 1e12, 2),
         ("sampler_clock_rise_10_90_ps", parameters["aperture"]["clock_rise_10_90_s"] * 1e12, 2),
         ("sampler_clock_fall_10_90_ps", parameters["aperture"]["clock_fall_10_90_s"] * 1e12, 2),
-        ("skew_seeds", len(parameters["skew"]["seeds"]), 0),
-        ("skew_mean_ps", parameters["skew"]["mean_ps"], 3),
-        ("skew_sigma_ps", results["skew_sigma_ps"], 3),
-        ("skew_worst_ps", results["skew_worst_ps"], 3),
-        ("skew_d180_mean_ps", parameters["skew"]["d180_mean_ps"], 3),
-        ("skew_d180_sigma_ps", parameters["skew"]["d180_sigma_ps"], 3),
-        ("skew_d180_worst_ps", parameters["skew"]["d180_worst_ps"], 3),
+        ("timing_margin_sigma_bound_ui", results["timing_margin_sigma_bound_ui"], 4),
+        ("sigma_bound_factor", results["sigma_bound_factor"], 4),
+        ("data_edge_error_ps", band["error_ps"], 3),
+        ("data_edge_error_sigma_bound_ps", results["data_edge_error_sigma_bound_ps"], 3),
+        ("data_edge_late_ps", band["late_ps"], 3),
+        ("data_edge_early_ps", band["early_ps"], 3),
+        ("data_edge_late_mean_ps", band["late_mean_ps"], 3),
+        ("data_edge_late_sigma_ps", band["late_sigma_ps"], 3),
+        ("data_edge_early_mean_ps", band["early_mean_ps"], 3),
+        ("data_edge_early_sigma_ps", band["early_sigma_ps"], 3),
+        ("data_edge_code_high_ps", band["code_high_ps"], 3),
+        ("data_edge_code_low_ps", band["code_low_ps"], 3),
+        ("data_edge_late_code", band["late_code"], 0),
+        ("data_edge_early_code", band["early_code"], 0),
+        ("data_edge_seeds", band["seeds"], 0),
+        ("data_edge_settled_fs", parameters["skew"]["settled_fs"], 1),
+        ("wander_low_ui", results["wander_low_ui"], 4),
+        ("wander_high_ui", results["wander_high_ui"], 4),
         ("clock_path_ps", parameters["interpolator"]["clock_path_ps"], 2),
         ("pulse_main_mv", max(parameters["pulse"]["volts"]) * 1e3, 2),
         ("pulse_asymmetry", parameters["pulse"]["asymmetry"], 4),
@@ -845,13 +921,12 @@ def main():
         return 1
     try:
         # The margin's CDR wander comes from the RTL's loop on the model
-        errors, locked = logic_errors(parameters, workdir)
+        errors, runs = logic_errors(parameters, workdir)
         # kept beside the parameters, so that the bathtub plot shows the margin printed here
-        (workdir / "loop_errors.json").write_text(json.dumps({str(ppm): [float(value) for value in values]
+        (workdir / "loop_errors.json").write_text(json.dumps({str(ppm): np.asarray(values).tolist()
                                                              for ppm, values in errors.items()}))
         _, lines = figures(parameters, errors)
-        lines += [(f"loop_frame_lock_{'p' if ppm > 0 else 'm'}{abs(ppm)}ppm", int(flag), 0)
-                  for ppm, flag in locked.items()]
+        lines += lock_lines(runs)
     except Exception as error:
         print(f"model figures failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -45,8 +45,11 @@ MAX_STEP = 2e-12
 
 DEMUX = spice.CIRCUITS / "rx_demux.sp"
 
-SKEW_SEEDS = ["amber", "basalt", "cedar", "dune"]
-SKEW_CODES = (8, 16)           # mid-quadrant and a quadrant boundary
+# Data to edge error
+SKEW_HOLD_PERIODS = 6
+SKEW_OTHER_CODE = 8            # half a quadrant from the lock code
+NOMINAL_CODES = tuple(range(0, pi_code.CODES, 4))
+SKEW_SETTLED = 20e-15          # largest move of an edge read from the period before
 
 
 class BenchError(RuntimeError):
@@ -563,51 +566,81 @@ def mismatch_variants(netlist, seed):
     return cells, "\n".join(texts) + "\n"
 
 
-def skew_figures(time, table, level, expected, period=PERIOD):
-    """E90 against D0 less a quarter period and D180 against D0 less half a period."""
-    d0 = rising_near(time, table["v(ck_d0)"], level, expected, EDGE_REACH)
-    e90 = rising_near(time, table["v(ck_e90)"], level, d0 + period / 4, period / 8)
-    d180 = rising_near(time, table["v(ck_d180)"], level, d0 + period / 2, period / 8)
-    return e90 - d0 - period / 4, d180 - d0 - period / 2
+def die_figures(time, table, level, anchor, period=PERIOD):
+    """Each data clock's error against the mean of the edge clocks on both sides, from
+    the D0 edge nearest anchor: e_D0 = D0 - (E90 after + E270 before)/2 and e_D180 = D180 -
+    (E90 before + E270 after)/2, positive for a late data clock, with the five edges read."""
+    quarter = period / 4
+    d0 = rising_near(time, table["v(ck_d0)"], level, anchor, EDGE_REACH)
+    e270_before = rising_near(time, table["v(ck_e270)"], level, d0 - quarter, period / 8)
+    e90_after = rising_near(time, table["v(ck_e90)"], level, d0 + quarter, period / 8)
+    d180 = rising_near(time, table["v(ck_d180)"], level, d0 + 2 * quarter, period / 8)
+    e90_before = rising_near(time, table["v(ck_e90)"], level, d180 - quarter, period / 8)
+    e270_after = rising_near(time, table["v(ck_e270)"], level, d180 + quarter, period / 8)
+    edges = np.array([e270_before, d0, e90_after, d180, e270_after])
+    return d0 - (e90_after + e270_before) / 2, d180 - (e90_before + e270_after) / 2, edges
 
 
-def skew_seed(header, netlist, workdir, seed, path):
-    cells, variants = mismatch_variants(netlist, seed)
-    # a third period in each slot keeps the E90 and D180 edges after D0 on their code
-    schedule, expected, _, stop = sweep_schedule(list(SKEW_CODES), path, settle_every=None,
-                                                 slot_periods=SWEEP_SLOT_PERIODS + 1)
-    time, table = simulate(header, netlist, workdir, f"skew_{seed}", schedule, stop, cells, variants)
+def held_schedule(codes, path, hold=SKEW_HOLD_PERIODS):
+    """Code changes that hold each code for `hold` periods ahead of the period read.
+
+    A period is read from its E270 edge before D0 to its E270 edge after D180. Each
+    change comes `hold` periods, a clock path and a gap ahead of the first edge read,
+    and the next change a gap after the last edge read has reached the pin. The first
+    code is read two periods later than that, because the slices settle from the
+    operating point more slowly than from a code change (at ss_hot E270's edge still
+    moved 0.22 ps a period six periods in). Returns the (time, code) schedule, the
+    expected D0 edge of each code's period read, and the stop time.
+    """
+    if not codes or hold < 2:
+        raise BenchError("a held schedule needs a code and two periods or more")
+    schedule, anchors = [], []
+    earliest = 0.0
+    for code in codes:
+        index = LEAD_PERIODS
+        lead = hold if schedule else hold + 2
+        while True:
+            anchor = ck0_time(index) + path + code * PERIOD / pi_code.CODES
+            change = anchor - PERIOD / 4 - path - lead * PERIOD - LEAD_GAP
+            if change >= earliest:
+                break
+            index += 1
+        schedule.append((0.0 if not schedule else change, code))
+        anchors.append(anchor)
+        earliest = anchor + 0.75 * PERIOD + LEAD_GAP
+    return schedule, anchors, anchors[-1] + PERIOD
+
+
+def settled_errors(time, table, level, anchor, period=PERIOD, limit=SKEW_SETTLED):
+    """e_D0 and e_D180 of the period read, and the largest move of its edges from the
+    period before, which must stay under limit."""
+    e_d0, e_d180, edges = die_figures(time, table, level, anchor, period)
+    _, _, before = die_figures(time, table, level, anchor - period, period)
+    moved = float(np.max(np.abs(edges - before - period)))
+    if not moved < limit:
+        raise BenchError(f"an edge still moved {moved * 1e15:.1f} fs from the period before "
+                         f"the one read at {anchor:.4e}")
+    return e_d0, e_d180, moved
+
+
+def die_errors(header, netlist, workdir, name, codes, path, cells=None, variants=""):
+    """e_D0, e_D180 and the settling move (s) at each code, each held in turn in one run of
+    the four slices with their loads."""
+    if len(set(codes)) != len(codes):
+        raise BenchError("a code is held twice in one run")
+    schedule, anchors, stop = held_schedule(list(codes), path)
+    time, table = simulate(header, netlist, workdir, name, schedule, stop, cells, variants)
     level = header_vdd(header) / 2
-    return [skew_figures(time, table, level, edge) for edge in expected]
+    return {code: settled_errors(time, table, level, anchor) for code, anchor in zip(codes, anchors)}
 
 
-def spread(values):
-    if len(values) < 2:
-        raise BenchError("a spread needs two values or more")
-    array = np.asarray(values, dtype=float)
-    if not np.all(np.isfinite(array)):
-        raise BenchError("skew values that are not finite")
-    return float(np.mean(array)), float(np.std(array, ddof=1)), float(array[np.argmax(np.abs(array))])
+def seed_errors(header, netlist, workdir, seed, codes, path):
+    cells, variants = mismatch_variants(netlist, seed)
+    return die_errors(header, netlist, workdir, f"skew_{seed}", codes, path, cells, variants)
 
 
-def skew_spread(header, netlist, workdir, jobs=1, seeds=SKEW_SEEDS, path=None):
-    """Data to edge clock skew over the named mismatch seeds, in ps."""
-    if jobs < 1:
-        raise BenchError("jobs must be 1 or more")
-    # A one-slice run gives the path for every seed; each four-slice seed run would cost
-    # more if it ran on long enough for any path.
-    if path is None:
-        path = clock_path(header, netlist, workdir)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(skew_seed, header, netlist, workdir, seed, path) for seed in seeds]
-        outcomes = [future.result() for future in futures]
-    edge = [value * 1e12 for pairs in outcomes for value, _ in pairs]
-    half = [value * 1e12 for pairs in outcomes for _, value in pairs]
-    mean, sigma, worst = spread(edge)
-    half_mean, half_sigma, half_worst = spread(half)
-    return {"values_ps": edge, "mean_ps": mean, "sigma_ps": sigma, "worst_ps": worst,
-            "d180_values_ps": half, "d180_mean_ps": half_mean, "d180_sigma_ps": half_sigma,
-            "d180_worst_ps": half_worst, "seeds": list(seeds), "codes": list(SKEW_CODES)}
+def nominal_errors(header, netlist, workdir, codes, path):
+    return die_errors(header, netlist, workdir, "skew_nominal", sorted(codes), path)
 
 
 # MAIN
@@ -616,9 +649,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes side by side")
-    parser.add_argument("--skew", action="store_true",
-                        help="also the data to edge skew with mismatch, which the model bench "
-                             "simulates and prints at every corner")
     args = parser.parse_args()
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pi" / args.corner))
@@ -645,16 +675,6 @@ def main():
         print(f"slice_power_uw = {result['slice_power_uw']:.1f}")
         print(f"clkbuf_power_uw = {result['clkbuf_power_uw']:.1f}")
         sys.stdout.flush()
-        if args.skew:
-            skew = skew_spread(header, netlist, workdir, args.jobs,
-                               path=result["clock_path_ps"] * 1e-12)
-            print(f"skew_seeds = {len(skew['seeds'])}")
-            print(f"skew_mean_ps = {skew['mean_ps']:.3f}")
-            print(f"skew_sigma_ps = {skew['sigma_ps']:.3f}")
-            print(f"skew_worst_ps = {skew['worst_ps']:.3f}")
-            print(f"skew_d180_mean_ps = {skew['d180_mean_ps']:.3f}")
-            print(f"skew_d180_sigma_ps = {skew['d180_sigma_ps']:.3f}")
-            print(f"skew_d180_worst_ps = {skew['d180_worst_ps']:.3f}")
         print(f"cpu_s = {spice.children_cpu_s():.0f}")
     except (spice.SimulationError, BenchError, mismatch.MismatchError, ValueError, KeyError,
             FileNotFoundError) as error:

@@ -17,8 +17,13 @@ FREQUENCY_PPM = 300
 PROPORTIONAL = 1 / 16          # code a word
 INTEGRAL = 1 / 2048            # code a word, each word
 LATENCY_WORDS = 3
-LOOP_WORDS = 3000
-SETTLE_WORDS = 1500
+LOOP_WORDS = 20000
+SETTLE_WORDS = 1500            # behavioural loop, which starts a quarter UI off
+
+# Data to edge error
+SIGMA_SPAN = 3
+SIGMA_CONFIDENCE = 0.95
+NOMINAL_CODES = tuple(range(0, 64, 4))
 LOOP_SEED = "loop-heath"
 PATTERN_FRAMES = 254           # two turns of PRBS7 payload
 
@@ -118,18 +123,110 @@ def statistical_eye(volts, step, ui, noise, rate=TARGET_RATE, transfer=None,
 
 
 def logic_wander(errors, ppm):
-    """Wander of a loop run elsewhere (the RTL on the model), from its per-word errors."""
+    """Wander of a loop run elsewhere (the RTL on the model), from the lowest and highest
+    error (UI) over the periods of each word after frame lock."""
     errors = np.asarray(errors, dtype=float)
-    low, high = cdr.wander(errors, SETTLE_WORDS)
-    return {"low": low, "high": high, "errors": errors, "ppm": ppm}
+    if errors.ndim != 2 or errors.shape[1] != 2 or errors.shape[0] == 0:
+        raise ModelError(f"the loop's errors at {ppm:+d} ppm need a low and a high for each word")
+    if not np.all(np.isfinite(errors)) or np.any(errors[:, 0] > errors[:, 1]):
+        raise ModelError(f"the loop's errors at {ppm:+d} ppm hold a garbled word")
+    return {"low": float(errors[:, 0].min()), "high": float(errors[:, 1].max()),
+            "errors": errors, "ppm": ppm}
+
+
+# DATA TO EDGE ERROR
+
+def chi_square_cdf(x, dof):
+    """P(X <= x) for a chi-square law of dof degrees of freedom, by the series of the
+    lower incomplete gamma function."""
+    if dof < 1 or x < 0:
+        raise ModelError("a chi-square law needs one degree of freedom or more and x >= 0")
+    if x == 0:
+        return 0.0
+    shape, half = dof / 2, x / 2
+    term = total = 1 / shape
+    k = 0
+    while term > total * 1e-15:
+        k += 1
+        term *= half / (shape + k)
+        total += term
+    return total * math.exp(-half + shape * math.log(half) - math.lgamma(shape))
+
+
+def chi_square_quantile(probability, dof):
+    if not 0 < probability < 1:
+        raise ModelError("a quantile needs a probability between 0 and 1")
+    low, high = 0.0, dof + 40 * math.sqrt(dof) + 40
+    for _ in range(200):
+        middle = (low + high) / 2
+        if chi_square_cdf(middle, dof) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_bound_factor(count, confidence=SIGMA_CONFIDENCE):
+    """Upper confidence bound of a normal law's sigma over its estimate from count draws."""
+    if count < 2:
+        raise ModelError("a sigma bound needs two draws or more")
+    return math.sqrt((count - 1) / chi_square_quantile(1 - confidence, count - 1))
+
+
+def pair_of(table, key, what):
+    if key not in table:
+        raise ModelError(f"no data to edge error for {what}")
+    values = np.asarray(table[key], dtype=float)
+    if values.shape != (2,) or not np.all(np.isfinite(values)):
+        raise ModelError(f"the data to edge error for {what} needs finite D0 and D180 values")
+    return values
+
+
+def error_band(skew, sigma_factor=1.0):
+    """Late and early bounds (ps) of a die's data to edge error.
+
+    A die's late side is the later of e_D0 and e_D180 and its early side the earlier. The
+    mismatch part at each seeded code is the seeds' error less the slices' without
+    mismatch at that code, taken at mean + 3 sigma late and mean - 3 sigma early, with
+    sigma scaled by sigma_factor; the code-dependent part is the slices' own extreme
+    over the codes run. Each bound adds the two at the worst seeded code.
+    """
+    seeds, codes = list(skew.get("seeds", ())), list(skew.get("codes", ()))
+    errors, nominal = skew.get("errors_ps", {}), skew.get("nominal_ps", {})
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds) or not codes:
+        raise ModelError("the data to edge error needs two distinct seeds or more and a code")
+    nominal_codes = sorted(set(NOMINAL_CODES) | set(codes))
+    slices = {code: pair_of(nominal, str(code), f"code {code} without mismatch")
+              for code in nominal_codes}
+    late, early = {}, {}
+    for code in codes:
+        values = np.array([pair_of(errors.get(seed, {}), str(code), f"seed {seed} at code {code}")
+                           for seed in seeds])
+        high = values.max(axis=1) - slices[code].max()
+        low = values.min(axis=1) - slices[code].min()
+        late[code] = (float(high.mean()), float(high.std(ddof=1)))
+        early[code] = (float(low.mean()), float(low.std(ddof=1)))
+    spread = SIGMA_SPAN * sigma_factor
+    late_code = max(codes, key=lambda code: late[code][0] + spread * late[code][1])
+    early_code = min(codes, key=lambda code: early[code][0] - spread * early[code][1])
+    code_high = max(float(pair.max()) for pair in slices.values())
+    code_low = min(float(pair.min()) for pair in slices.values())
+    late_bound = code_high + late[late_code][0] + spread * late[late_code][1]
+    early_bound = code_low + early[early_code][0] - spread * early[early_code][1]
+    return {"late_ps": late_bound, "early_ps": early_bound,
+            "error_ps": max(late_bound, -early_bound),
+            "late_mean_ps": late[late_code][0], "late_sigma_ps": late[late_code][1],
+            "early_mean_ps": early[early_code][0], "early_sigma_ps": early[early_code][1],
+            "late_code": late_code, "early_code": early_code,
+            "code_high_ps": code_high, "code_low_ps": code_low, "seeds": len(seeds)}
 
 
 def analyse(parameters, rate=TARGET_RATE, loop_errors=None):
     """Every figure of the model at one corner; times in UI unless named otherwise.
 
-    loop_errors maps +-FREQUENCY_PPM to the edge clock's phase error (UI) at every word of
-    a loop run elsewhere, the RTL on the model; without it the behavioural loop of
-    model/cdr.py stands in.
+    loop_errors maps +-FREQUENCY_PPM to the edge clock's lowest and highest phase error
+    (UI) over the periods of every word of a loop run elsewhere, the RTL on the model;
+    without it the behavioural loop of model/cdr.py stands in.
     """
     ui = parameters["ui_s"]
     pulse = parameters["pulse"]
@@ -167,11 +264,15 @@ def analyse(parameters, rate=TARGET_RATE, loop_errors=None):
     wander_low = min(run["low"] for run in runs.values()) * ui
     wander_high = max(run["high"] for run in runs.values()) * ui
 
-    # A late edge clock puts the data clock early by the same amount
-    skew = np.asarray(parameters["skew"]["values_ps"], dtype=float) * 1e-12
-    earliest = lock + wander_low - skew.max()
-    latest = lock + wander_high - skew.min()
+    # data clock against the edge clocks' mean, at 3 sigma and at sigma's upper bound
+    band = error_band(parameters["skew"])
+    factor = sigma_bound_factor(band["seeds"])
+    bound = error_band(parameters["skew"], factor)
+    earliest = lock + wander_low + band["early_ps"] * 1e-12
+    latest = lock + wander_high + band["late_ps"] * 1e-12
     margin = timing_margin(left, right, earliest, latest) / ui
+    margin_bound = timing_margin(left, right, lock + wander_low + bound["early_ps"] * 1e-12,
+                                 lock + wander_high + bound["late_ps"] * 1e-12) / ui
 
     return {
         "timing_margin_ui": margin,
@@ -188,8 +289,10 @@ def analyse(parameters, rate=TARGET_RATE, loop_errors=None):
         "lock_from_centre_ui": (lock - centre) / ui,
         "noise_rms_mv": noise * 1e3,
         "aperture_ui": aperture / ui,
-        "skew_sigma_ps": parameters["skew"]["sigma_ps"],
-        "skew_worst_ps": float(np.max(np.abs(skew))) * 1e12,
+        "data_edge": band,
+        "timing_margin_sigma_bound_ui": margin_bound,
+        "sigma_bound_factor": factor,
+        "data_edge_error_sigma_bound_ps": bound["error_ps"],
         "left_margin_ui": (earliest - left) / ui,
         "right_margin_ui": (right - latest) / ui,
         "bathtub": {"phases_s": phases, "rates": rates, "left_s": left, "right_s": right,

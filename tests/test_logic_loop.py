@@ -158,5 +158,56 @@ class Specs(unittest.TestCase):
         self.assertEqual(framing.FRAME_BITS * 2, logic_loop.WORD_BITS)
 
 
+class Tracking(unittest.TestCase):
+    CDR, FRAME = logic_loop.STATUS_CDR, logic_loop.STATUS_FRAME
+
+    def test_lock_drops_counted_after_the_start(self):
+        c, f = self.CDR, self.FRAME
+        statuses = [0, c, c | f, c | f, f, c | f, c | f, 0, c | f]
+        self.assertEqual(logic_loop.lock_drops(statuses, 2), 2)
+        self.assertEqual(logic_loop.lock_drops(statuses, 5), 1)
+        self.assertEqual(logic_loop.lock_drops(statuses, 8), 0)
+        self.assertEqual(logic_loop.lock_drops([c | f] * 5, 0), 0)
+
+    def fake(self, frame_lock=3, words=8, errors=None):
+        c, f = self.CDR, self.FRAME
+        statuses = [0, 0, c] + [c | f] * (words - 3)
+        statuses[5] = f
+        errors = errors if errors is not None else [[-0.01 * k, 0.02 * k] for k in range(words)]
+        run = {"columns": {"phase_error": errors, "unwrapped_code": list(range(words))}}
+        return {"run": run, "frame_lock_word": frame_lock, "trim_word": 1,
+                "statuses": statuses, "word_errors": 0, "word_bits": 0}
+
+    def track(self, found, words, require_lock=True):
+        original = logic_loop.bring_up
+        logic_loop.bring_up = lambda *args, **kwargs: found
+        try:
+            return logic_loop.track({}, "unused", 300, words, require_lock=require_lock)
+        finally:
+            logic_loop.bring_up = original
+
+    def test_errors_drops_and_words_from_frame_lock(self):
+        found = self.track(self.fake(), 5)
+        self.assertEqual(found["errors"].shape, (5, 2))
+        self.assertAlmostEqual(found["errors"][0, 0], -0.03)
+        self.assertAlmostEqual(found["errors"][-1, 1], 0.14)
+        self.assertEqual(found["lock_drops"], 1)
+        self.assertEqual(found["lock_words"], 5)
+        self.assertEqual(list(found["codes"]), [3, 4, 5, 6, 7])
+
+    def test_a_short_or_garbled_record_fails(self):
+        with self.assertRaises(logic_loop.HarnessError):
+            self.track(self.fake(), 6)
+        with self.assertRaises(logic_loop.HarnessError):
+            self.track(self.fake(errors=[0.01] * 8), 5)
+        with self.assertRaises(logic_loop.HarnessError):
+            self.track(self.fake(frame_lock=None), 5)
+
+    def test_no_frame_lock_counts_no_words(self):
+        found = self.track(self.fake(frame_lock=None), 5, require_lock=False)
+        self.assertEqual(found["errors"].shape, (7, 2))
+        self.assertEqual((found["lock_drops"], found["lock_words"]), (0, 0))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -237,6 +237,46 @@ class Blocks(unittest.TestCase):
                     bench.characterise("* nokit\n", "", folder, blocks=blocks)
             self.assertEqual(sorted(p.name for p in Path(folder).iterdir()), [])
 
+    def test_skew_without_the_pattern_blocks_fails_before_any_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(bench.CharacterisationError):
+                bench.characterise("* nokit\n", "", folder, blocks=("skew", "pulse", "sweep"))
+            self.assertEqual(sorted(p.name for p in Path(folder).iterdir()), [])
+
+
+class SkewRecord(unittest.TestCase):
+    def test_table_in_ps_keyed_by_seed_and_code(self):
+        outcome = {7: (1e-12, -2e-12, 3e-15), 15: (0.5e-12, 0.25e-12, 9e-15)}
+        outcomes = {seed: outcome for seed in bench.SKEW_SEEDS}
+        outcomes["nominal"] = {0: (0.1e-12, -0.1e-12, 1e-15), 7: (0.2e-12, 0.3e-12, 12e-15)}
+        table = bench.skew_table([7, 15], outcomes)
+        self.assertEqual(table["seeds"], list(bench.SKEW_SEEDS))
+        self.assertEqual(len(table["seeds"]), 16)
+        self.assertEqual(table["codes"], [7, 15])
+        self.assertEqual(table["errors_ps"]["amber"]["15"], [0.5, 0.25])
+        self.assertEqual(table["errors_ps"]["pumice"]["7"], [1.0, -2.0])
+        self.assertEqual(table["nominal_ps"]["7"], [0.2, 0.3])
+        self.assertAlmostEqual(table["settled_fs"], 12.0)
+
+    def test_a_missing_seed_fails(self):
+        outcomes = {seed: {7: (0.0, 0.0, 0.0)} for seed in bench.SKEW_SEEDS[1:]}
+        outcomes["nominal"] = {7: (0.0, 0.0, 0.0)}
+        with self.assertRaises(KeyError):
+            bench.skew_table([7], outcomes)
+
+    def test_lock_lines(self):
+        runs = {300: {"frame_lock_word": 1805, "lock_drops": 1, "lock_words": 20140},
+                -300: {"frame_lock_word": None, "lock_drops": 0, "lock_words": 0}}
+        lines = {name: value for name, value, _ in bench.lock_lines(runs)}
+        self.assertEqual(lines["lock_drops"], 1)
+        self.assertEqual(lines["lock_words"], 0)
+        self.assertEqual(lines["loop_frame_lock_p300ppm"], 1)
+        self.assertEqual(lines["loop_frame_lock_m300ppm"], 0)
+        runs[-300] = {"frame_lock_word": 1612, "lock_drops": 2, "lock_words": 20000}
+        lines = {name: value for name, value, _ in bench.lock_lines(runs)}
+        self.assertEqual((lines["lock_drops"], lines["lock_words"]), (3, 20000))
+        self.assertEqual((lines["lock_drops_p300ppm"], lines["lock_drops_m300ppm"]), (1, 2))
+
 
 class ChildCpu(unittest.TestCase):
     def test_a_finished_child_adds_its_cpu(self):

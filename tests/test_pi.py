@@ -259,46 +259,92 @@ class SettlingTest(unittest.TestCase):
         self.assertTrue(math.isnan(delay) and math.isnan(step))
 
 
+def edge_wave(time, rises, high=PERIOD / 2, ramp=30e-12):
+    """Clock with linear ramps whose rising mid-rail crossings are the given times, each
+    high for `high`."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise + ramp / 2) / ramp, 0, 1)
+        down = np.clip((time - rise - high + ramp / 2) / ramp, 0, 1)
+        wave += up - down
+    return VDD * wave
+
+
 class SkewTest(unittest.TestCase):
 
     def setUp(self):
-        self.time = np.arange(0, 6 * PERIOD, STEP)
+        self.time = np.arange(0, 8 * PERIOD, STEP)
 
-    def table(self, e90_late, d180_late):
-        return {"v(ck_d0)": clock_wave(self.time, 50e-12),
-                "v(ck_e90)": clock_wave(self.time, 50e-12 + PERIOD / 4 + e90_late),
-                "v(ck_d180)": clock_wave(self.time, 50e-12 + PERIOD / 2 + d180_late)}
+    def table(self, e90_late, d180_late, e270_late, d0_moves=()):
+        """Four clocks from 50 ps on, each late against its quarter by the given amount;
+        d0_moves shifts D0's edges in turn."""
+        def rises(offset, late):
+            return [50e-12 + offset + late + k * PERIOD for k in range(-1, 8)]
+        d0 = rises(0.0, 0.0)
+        for index, move in enumerate(d0_moves):
+            d0[index] += move
+        return {"v(ck_d0)": edge_wave(self.time, d0),
+                "v(ck_e90)": edge_wave(self.time, rises(PERIOD / 4, e90_late)),
+                "v(ck_d180)": edge_wave(self.time, rises(PERIOD / 2, d180_late)),
+                "v(ck_e270)": edge_wave(self.time, rises(3 * PERIOD / 4, e270_late))}
 
-    def test_known_skews_and_their_signs(self):
-        table = self.table(2e-12, -1e-12)
-        edge, half = pi.skew_figures(self.time, table, VDD / 2, 3 * PERIOD + 50e-12)
-        self.assertAlmostEqual(edge, 2e-12, delta=0.01e-12)
-        self.assertAlmostEqual(half, -1e-12, delta=0.01e-12)
-        table = self.table(-3e-12, 4e-12)
-        edge, half = pi.skew_figures(self.time, table, VDD / 2, 3 * PERIOD + 50e-12)
-        self.assertAlmostEqual(edge, -3e-12, delta=0.01e-12)
-        self.assertAlmostEqual(half, 4e-12, delta=0.01e-12)
+    def test_known_errors_and_their_signs(self):
+        anchor = 4 * PERIOD + 50e-12
+        e_d0, e_d180, edges = pi.die_figures(self.time, self.table(2e-12, -1e-12, 0.4e-12),
+                                             VDD / 2, anchor)
+        self.assertAlmostEqual(e_d0 * 1e12, -1.2, delta=0.005)
+        self.assertAlmostEqual(e_d180 * 1e12, -2.2, delta=0.005)
+        self.assertAlmostEqual((edges[0] - anchor) * 1e12, -31.25 + 0.4, delta=0.005)
+        self.assertAlmostEqual((edges[4] - anchor) * 1e12, 93.75 + 0.4, delta=0.005)
+        e_d0, e_d180, _ = pi.die_figures(self.time, self.table(-0.6e-12, 3e-12, -3e-12),
+                                         VDD / 2, anchor)
+        self.assertAlmostEqual(e_d0 * 1e12, 1.8, delta=0.005)
+        self.assertAlmostEqual(e_d180 * 1e12, 4.8, delta=0.005)
+
+    def test_a_late_data_clock_is_positive(self):
+        table = self.table(0.0, 2.5e-12, 0.0)
+        e_d0, e_d180, _ = pi.die_figures(self.time, table, VDD / 2, 4 * PERIOD + 50e-12)
+        self.assertAlmostEqual(e_d0 * 1e12, 0.0, delta=0.005)
+        self.assertAlmostEqual(e_d180 * 1e12, 2.5, delta=0.005)
 
     def test_missing_partner_fails(self):
-        table = self.table(0.0, 0.0)
-        table["v(ck_e90)"] = np.zeros_like(self.time)
+        table = self.table(0.0, 0.0, 0.0)
+        table["v(ck_e270)"] = np.zeros_like(self.time)
         with self.assertRaises(pi.BenchError):
-            pi.skew_figures(self.time, table, VDD / 2, 3 * PERIOD + 50e-12)
+            pi.die_figures(self.time, table, VDD / 2, 4 * PERIOD + 50e-12)
 
-    def test_spread_worst_in_either_order(self):
-        mean, sigma, worst = pi.spread([1.0, -3.0, 0.5])
-        self.assertAlmostEqual(mean, -0.5)
-        self.assertAlmostEqual(sigma, float(np.std([1.0, -3.0, 0.5], ddof=1)))
-        self.assertEqual(worst, -3.0)
-        self.assertEqual(pi.spread([-3.0, 1.0, 0.5])[2], -3.0)
-        self.assertEqual(pi.spread([3.0, -1.0])[2], 3.0)
-        self.assertEqual(pi.spread([-1.0, 3.0])[2], 3.0)
+    def test_an_edge_still_moving_fails(self):
+        anchor = 4 * PERIOD + 50e-12
+        moves = [0.0] * 5 + [0.01e-12]
+        e_d0, e_d180, moved = pi.settled_errors(self.time, self.table(1e-12, 0.0, 1e-12, moves),
+                                                VDD / 2, anchor, limit=20e-15)
+        self.assertAlmostEqual(moved * 1e15, 10, delta=1)
+        self.assertAlmostEqual(e_d0 * 1e12, -0.99, delta=0.005)
+        moves = [0.0] * 5 + [0.05e-12]
+        with self.assertRaises(pi.BenchError):
+            pi.settled_errors(self.time, self.table(1e-12, 0.0, 1e-12, moves), VDD / 2, anchor,
+                              limit=20e-15)
+        moves = [0.0] * 4 + [0.05e-12]
+        with self.assertRaises(pi.BenchError):
+            pi.settled_errors(self.time, self.table(1e-12, 0.0, 1e-12, moves), VDD / 2, anchor,
+                              limit=20e-15)
 
-    def test_spread_of_too_few_or_garbled_values_fails(self):
+    def test_held_schedule(self):
+        path = 114e-12
+        hold = pi.SKEW_HOLD_PERIODS
+        schedule, anchors, stop = pi.held_schedule([7, 15, 3], path)
+        self.assertEqual([code for _, code in schedule], [7, 15, 3])
+        self.assertEqual(schedule[0][0], 0.0)
+        self.assertGreaterEqual(anchors[0] - PERIOD / 4 - path, (hold + 2) * PERIOD)
+        for (change, code), anchor in zip(schedule[1:], anchors[1:]):
+            ahead = anchor - PERIOD / 4 - path - change
+            self.assertGreaterEqual(ahead, hold * PERIOD)
+            self.assertLess(ahead, (hold + 1) * PERIOD + pi.LEAD_GAP)
+        for (change, _), anchor in zip(schedule[1:], anchors):
+            self.assertGreater(change, anchor + 0.75 * PERIOD)
+        self.assertGreaterEqual(stop, anchors[-1] + 7 * PERIOD / 8)
         with self.assertRaises(pi.BenchError):
-            pi.spread([1.0])
-        with self.assertRaises(pi.BenchError):
-            pi.spread([1.0, math.nan])
+            pi.held_schedule([], path)
 
 
 def fake_pi():

@@ -52,6 +52,28 @@ class Tables(unittest.TestCase):
         lane = next(line for line in generated["time"].splitlines() if line.startswith("| lane |"))
         self.assertEqual(lane.split(" | ")[1:3], ["no cpu_s", "no cpu_s"])
 
+    def test_model_rows_read_the_data_to_edge_error_and_the_lock(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec_tree(Path(folder))
+            (Path(folder) / "model" / "ss_hot").mkdir(parents=True)
+            (Path(folder) / "model" / "ss_hot" / "command.log").write_text(
+                "data_edge_error_ps = 7.512\nlock_drops = 1\nlock_words = 20000\n"
+                "skew_sigma_ps = 2.295\n")
+            generated = readme_results.tables(folder)
+        rows = {line.split(" | ")[0].lstrip("| "): line.split(" | ")[1:6]
+                for line in generated["blocks"].splitlines() if line.startswith("| ")}
+        error = next(cells for label, cells in rows.items() if label.startswith("Data to edge error with"))
+        self.assertEqual(error, ["4 (design target)", "not run", "7.51", "not run", "not run"])
+        drops = next(cells for label, cells in rows.items() if label.startswith("CDR lock drops"))
+        self.assertEqual(drops, ["0", "not run", "1", "not run", "not run"])
+        words = next(cells for label, cells in rows.items() if label.startswith("Words run after"))
+        self.assertEqual(words[2], "20000")
+        self.assertNotIn("2.29", generated["blocks"])
+
+    def test_no_row_reads_a_retired_skew_figure(self):
+        names = [row[3] for row in readme_results.BLOCKS if row[2] == "model"]
+        self.assertFalse([name for name in names if name.startswith("skew_")])
+
     def test_a_run_without_the_channel_or_a_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(readme_results.ResultsError):

@@ -56,6 +56,7 @@ class Run:
         self.limit = int(spec["words"])
         self.columns = {name: [] for name in loop.WORD_COLUMNS}
         self.beats = {"first_slot": [], "time_ps": []}
+        self.word_error = None
         self.flips = []
         self.reads = []
         self.operations = []
@@ -97,6 +98,8 @@ class Run:
 
         sampled = self.slice.sample_beat(self.period, self.unwrapped, trims, calibrating)
         self.last_sampled = sampled
+        if self.spec.get("phase_error"):
+            self.period_errors(self.period)
         self.period += 4
         delivered = self.delay.push(sampled)
         edges = delivered.edges
@@ -125,6 +128,13 @@ class Run:
         self.seen_stage.clear()
         self.seen_status.clear()
 
+    def period_errors(self, first_period):
+        """Lowest and highest E90 phase error of the word so far, with the four periods of
+        the beat that starts at first_period, whose E90 edges close periods 1 to 4."""
+        errors = [self.slice.edge_error(first_period + k, self.unwrapped) for k in range(1, 5)]
+        low, high = self.word_error or (min(errors), max(errors))
+        self.word_error = [min(low, *errors), max(high, *errors)]
+
     # WORDS
 
     def record_word(self, code, trims, calibrating):
@@ -151,7 +161,8 @@ class Run:
         columns["select_changes"].append(self.select_changes)
         columns["beats"].append(len(self.beats["time_ps"]))
         if self.spec.get("phase_error"):
-            columns["phase_error"].append(self.slice.edge_error(self.period - 4, self.unwrapped))
+            columns["phase_error"].append(self.word_error)
+            self.word_error = None
         self.weight_changes = 0
         self.select_changes = 0
 

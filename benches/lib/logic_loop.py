@@ -489,9 +489,17 @@ def offset_cal(thresholds_by_sampler, noise_rms_v, workdir, seed=DEFAULT_SEED, n
     return outcomes if many else outcomes[0]
 
 
+def lock_drops(statuses, start):
+    """Falls of the CDR lock bit in the words from start on."""
+    locked = [bool(status & STATUS_CDR) for status in statuses[start:]]
+    return sum(1 for before, now in zip(locked, locked[1:]) if before and not now)
+
+
 def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED, require_lock=True):
-    """Phase error (UI, edge clock less the median crossing, positive late) of every word
-    for `words` words after frame lock, with the code of each word.
+    """Lowest and highest phase error (UI, edge clock less the median crossing, positive
+    late) over the periods of every word from frame lock to the end of a run that holds
+    frame lock for `words` words, with the code of each word, the CDR lock drops after
+    frame lock and the words run after it.
 
     The far end runs fast for a positive ppm, so at a fixed code the error grows by
     24 * ppm * 1e-6 UI a word. Without require_lock a run that never reaches frame lock
@@ -503,7 +511,8 @@ def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED, require_lock=True)
     found = bring_up(parameters, workdir, ppm=ppm, seed=seed, name=f"track_{ppm:+g}ppm_{seed}",
                      check_words=words, phase_error=True, words=BRING_UP_WORDS + words)
     run = found["run"]
-    lock = found["frame_lock_word"]
+    frame_lock = found["frame_lock_word"]
+    lock = frame_lock
     if lock is None and not require_lock:
         lock = found["trim_word"]
     if lock is None:
@@ -511,11 +520,15 @@ def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED, require_lock=True)
     # Each error is taken from the nearest crossing, wrapped to half a UI. It is not
     # unwrapped, because after a cycle slip the loop samples the next bit, whose margin
     # is the wrapped error's.
-    errors = np.asarray(run["columns"]["phase_error"], dtype=float)[lock:lock + words]
-    if errors.size < words:
-        raise HarnessError(f"{errors.size} words tracked at {ppm:+g} ppm, {words} asked for")
-    return {"errors": errors, "codes": np.asarray(run["columns"]["unwrapped_code"])[lock:lock + words],
-            "frame_lock_word": found["frame_lock_word"], "start_word": lock,
+    errors = np.asarray(run["columns"]["phase_error"], dtype=float)[lock:]
+    if errors.ndim != 2 or errors.shape[1] != 2 or errors.shape[0] < words:
+        raise HarnessError(f"{errors.shape[0] if errors.ndim else 0} words of low and high "
+                           f"errors tracked at {ppm:+g} ppm, {words} asked for")
+    statuses = found["statuses"]
+    return {"errors": errors, "codes": np.asarray(run["columns"]["unwrapped_code"])[lock:],
+            "frame_lock_word": frame_lock, "start_word": lock,
+            "lock_drops": 0 if frame_lock is None else lock_drops(statuses, frame_lock),
+            "lock_words": 0 if frame_lock is None else len(statuses) - frame_lock,
             "word_errors": found["word_errors"], "word_bits": found["word_bits"]}
 
 
