@@ -19,13 +19,13 @@ INTEGRAL = 1 / 2048            # code a word, each word
 LATENCY_WORDS = 3
 LOOP_WORDS = 20000
 SETTLE_WORDS = 1500            # behavioural loop, which starts a quarter UI off
+LOOP_SEED = "loop-heath"
+PATTERN_FRAMES = 254           # two turns of PRBS7 payload
 
 # Data to edge error
 SIGMA_SPAN = 3
 SIGMA_CONFIDENCE = 0.95
 NOMINAL_CODES = tuple(range(0, 64, 4))
-LOOP_SEED = "loop-heath"
-PATTERN_FRAMES = 254           # two turns of PRBS7 payload
 
 
 def seed_number(name):
