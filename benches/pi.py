@@ -215,8 +215,9 @@ def build_deck(header, netlist, schedule, stop_time, table, cells=None, variants
              spice.wire_params().rstrip(), netlist.rstrip()]
     if variants:
         lines.append(variants.rstrip())
-    # rshunt gives the flops' and samplers' dynamic nodes a DC path at -40 C
-    lines += [".option num_threads=1 method=gear rshunt=1e9",
+    # rshunt gives the flops' and samplers' dynamic nodes a DC path at -40 C. KLU gave the
+    # same edges to the femtosecond on seed cedar at ss_hot for a tenth less CPU.
+    lines += [".option num_threads=1 method=gear rshunt=1e9 klu",
               "* SUPPLIES",
               "Vpi vdd_pi 0 {vdd}",
               "Vclkbuf vdd_clkbuf 0 {vdd}",

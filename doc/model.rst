@@ -124,12 +124,15 @@ Clock recovery and timing margin
 --------------------------------
 
 The wander comes from the real loop: the model bench brings the slice model up with
-rx_logic in Icarus (doc/logic.rst) at +300 ppm and again at -300 ppm, runs 3,000 words after
-frame lock, and takes the E90 clock's phase error against the median zero crossing of the
-data at every word. The smallest and largest errors over the last 1,500 words of both runs
-are the wander's extremes. The code reaches a phase through the interpolator's measured code
-to delay curve, so its steps and INL are in the wander, and at 300 ppm the code turns
-through every code in about 280 words, so the INL shows in full.
+rx_logic in Icarus (doc/logic.rst) at +300 ppm and again at -300 ppm, and runs each until
+frame lock has held for 20,000 words (29,000 words at most). At each of the 12 periods of
+every word it takes the E90 decision's phase error against the median zero crossing of the
+data, and the lowest and highest over every word after frame lock at both signs are the
+wander's extremes. The code reaches a phase through the interpolator's measured code to
+delay curve, so its steps and INL are in the wander, and at 300 ppm the code turns through
+every code in about 280 words, so the INL shows in full. The same runs count the times the
+CDR lock status falls after the first frame lock (lock_drops, both signs together) and the
+words run after frame lock (lock_words, the fewer of the two signs).
 
 A behavioural loop in model/cdr.py, one 24-bit word at a time on the framed PRBS7 pattern
 (seed MODEL_SEED, two turns of the payload) with the RTL's gains (1/16 and 1/2048 code a
@@ -140,18 +143,43 @@ carries its own 0.5 ps rms jitter (named seed loop-heath). It has no sampler noi
 takes its phase from the D0 clock's curve alone, so it reads less wander than the RTL on the
 model (the README's table gives both).
 
-The loop balances early and late votes, so the edge clock settles on the median crossing
-and the data clock sits half a UI from it. The data to edge clock error is the E90 clock
-edge less the D0 edge less a quarter period, from four mismatch seeds of the interpolators
-and clock buffers (amber, basalt, cedar, dune) at codes 8 and 16; a late edge clock puts the
-data clock early by the same amount. These runs are the only skew runs with mismatch in the
-project; the model bench prints their spread. The extremes of the recovered data phase are
+The loop sums the votes of E90 and E270, so it centres their mean on the median crossing,
+and each data clock's error is its distance from the middle of the edge clocks on either
+side of it,
 
 .. math::
 
-   t_{early} = t_{lock} + w_{min} - e_{max}, \qquad t_{late} = t_{lock} + w_{max} - e_{min}
+   e_{D0} = D0 - \frac{E90_{after} + E270_{before}}{2}, \qquad
+   e_{D180} = D180 - \frac{E90_{before} + E270_{after}}{2}
 
-with w the wander and e the worst values over the seeds, and the timing margin is
+positive for a late data clock. The 16 named seeds of the sampler bench draw threshold
+mismatch on every device of the four interpolator slices and clock buffers, each slice with
+its sampler and demux clock load, and each seed runs at the model's lock code and at the
+code half a quadrant above it. The four slices without mismatch run every fourth code and
+both seeded codes in one deck, for the part that moves with the code. Every code is held six
+periods (eight after the operating point) before the period read, and each of its five edges
+must have moved less than 20 fs from the period before, or the bench fails.
+
+A die's late side is h = max(e_D0, e_D180) and its early side l = min(e_D0, e_D180), and the
+nominal slices give n_h(c) and n_l(c) alike. The error band is
+
+.. math::
+
+   H = \max_c n_h(c) + \max_k \left[\overline{h - n_h(k)} + 3\sigma\right], \qquad
+   L = \min_c n_l(c) + \min_k \left[\overline{l - n_l(k)} - 3\sigma\right]
+
+over the seeds at each seeded code k, with sigma of 16 seeds (ddof 1). The error is fixed for
+each die, so 3 sigma is a yield claim, about 99.87% of dies on the binding side, apart from
+the 1e-12 of the bathtub. Sixteen seeds read the 3 sigma point low about 40% of the time, so
+the bench prints beside the margin timing_margin_sigma_bound_ui, with sigma at its 95% upper
+bound (the square root of 15 over the chi-square 5% point of 15 degrees of freedom, 1.437),
+as a figure with no row. The extremes of the recovered data phase are
+
+.. math::
+
+   t_{early} = t_{lock} + w_{min} + L, \qquad t_{late} = t_{lock} + w_{max} + H
+
+with w the wander, and the timing margin is
 
 .. math::
 
@@ -212,7 +240,8 @@ Parameters
        between on straight lines (the pi bench runs every code)
      - pi_sweep
    * - Data to edge clock error
-     - ``pi.skew_spread()``, four mismatch seeds, codes 8 and 16
+     - ``pi.seed_errors()``, 16 mismatch seeds at the lock code and half a quadrant above
+       it; ``pi.nominal_errors()``, the four slices without mismatch at every fourth code
      - pi_skew
    * - Trim mean step and range (printed, not used in the margin)
      - ``sampler.trim_points()``: eight codes across the range (the sampler bench runs
