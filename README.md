@@ -35,7 +35,7 @@ through neighbouring phases whatever the skew of its wires.
 |---|---|---|
 | rx_term | circuits/rx_term.sp | 150 fF pad and ESD per pin, 2 x 50 ohm to a centre tap held by a divider and 1 pF |
 | rx_buffer | circuits/rx_buffer.sp | one resistive-load CML stage, 96-fin pair, no peaking; cal_en shorts the gates |
-| rx_pi | circuits/rx_pi.sp | one interpolator slice, 16 units between adjacent quadrature phases, 64 codes |
+| rx_pi | circuits/rx_pi.sp | one interpolator slice, 16 six-fin units between adjacent quadrature phases, 64 codes, select drivers of their own |
 | rx_clkbuf | circuits/rx_clkbuf.sp | two inverters from a slice to its sampler and the demux |
 | rx_clkpin | circuits/rx_clkpin.sp | the part of an idle rx_dff that its clock input loads, the demux's dummy clock load |
 | rx_sampler | circuits/rx_sampler.sp | StrongARM with a 16-fin pair, buffered NAND SR latch, capacitive trim DAC of constant total capacitance on the integrating nodes |
@@ -158,9 +158,17 @@ Each trim code and each temperature is bisected in one transient, paused after e
 resumed with the next levels, so no threshold is read at a sampler's first decision after
 the operating point. At ss_hot every seed is trimmed at 125 C and at ss_cold at -40 C, so the
 two corners trim the same draws at opposite extremes; at tt the seeds alternate, and at
-ff_cold they are trimmed cold. Offsets are referred to the sampler input. The skew with
-mismatch comes from the model's block simulations, which draw threshold mismatch on every
-device of the four interpolator slices and clock buffers from four named seeds. The retiming
+ff_cold they are trimmed cold. Offsets are referred to the sampler input. The data-to-edge
+error comes from the model's block simulations. They draw threshold mismatch on every device
+of the four interpolator slices and clock buffers from the 16 named seeds of the sampler
+bench and run each seed at the model's lock code and half a quadrant above it, and the four
+slices without mismatch at every fourth code. Every edge is read after its code has been
+held six periods and has moved less than 20 fs from the period before. The figure is
+|mean| + 3 sigma of each die's later and earlier data clock against the mean of the edge
+clocks on both sides, with the part that moves with the code; the margin takes it on each
+side, and the bench prints beside it the margin with sigma at its 95% upper bound. The
+wander is read at every 8 GHz period of 20,000 words or more after frame lock at each sign
+of 300 ppm, and lock_drops and lock_words come from the same runs. The retiming
 bench runs the real interpolators, clock buffers, samplers and rx_demux with the code
 stepping by one in each direction across the retiming window, once in each of the four
 phases that the two dividers can start in, and reports the worst over the phases. The eye
@@ -357,7 +365,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending, which `make test` prints. That list also holds the cells and faults of the
 specification that are not built yet and the design targets not met yet. Three planted
 faults are judged in every run, each a patch in tests/faults/ applied to a copy: a weight
-unit of rx_pi drawn with two fins (caught by the pi bench's step row), 1.5 pF in place of
+unit of rx_pi drawn with twice its fins (caught by the pi bench's step row), 1.5 pF in place of
 150 fF at the pads (caught by the eye bench's row model_eye_height, the model's eye at the
 sampler input at 1e-12, a project row at the specification's 50 mVppd), and a frame aligner that locks on
 any offset that has held the marker for 8 words (caught by the logic bench's
