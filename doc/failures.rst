@@ -79,6 +79,34 @@ Clock path
   the skew with mismatch at ss_hot is 2.2 ps sigma against the plan's 1.5 ps (on the pending
   list).
 
+- **Mismatch of the one-fin slice.** The one-fin units drove a 12 fF mixing node that swung
+  only 0.17 to 0.46 V at ss_hot, so threshold mismatch of the units, muxes and restoring
+  inverter turned into timing: |mean| + 3 sigma of the data-to-edge error over 16 seeds
+  was 7.3 ps for D0 and 6.1 ps for D180 at ss_hot, against a 4 ps target, and the timing
+  margin fell to 0.084 UI with the error taken honestly. Fix: the six-fin slice below
+  (3.1 ps for D0 at ss_hot, 16 seeds, settled reads).
+- **Stronger units into the same mixing node.** Two- and three-fin units with 12 to 24 fF
+  of mixing capacitance put the steps at ff_cold 4 to 6 codes into every quadrant (5.0 to
+  5.5 ps), the shape of a mixing node that crosses the restoring threshold before the later
+  phase's units have switched. Fix: 12 fF of mixing capacitance for each fin of a unit.
+- **The first cut scaled by four.** At ff_cold its 4.30 ps step came from the mux edge into
+  the units: halving the muxes moved it to 3.64 ps, while the restoring and drive stages
+  moved it by under 0.2 ps. Fix: about two mux fins for each unit fin.
+- **Mixing node too slow at ss_hot.** More mixing capacitance or slower muxes alone made the
+  node swing so little at ss_hot that the restoring stage passed runt pulses (the sampler
+  pin reached 0.51 V), and the pi bench found no whole edge. Fix: 12 fF a unit fin and about
+  two mux fins a unit fin, which hold at both ends.
+- **Select bounce.** With 9- to 13-fin muxes, the switch gates kicked the select nets, held
+  by a one-fin inverter on one side and by the code wire through its 1 kohm on the other,
+  so the two polarities of a select moved differently and the quadrants came out of unequal
+  width (22 to 36 ps, INL 18.5 to 19.2 degrees at ss_hot). Fix: a six-fin select inverter and
+  a second six-fin inverter that drives the true select, so both polarities are held
+  locally and alike (INL 8.7 degrees at ss_hot).
+- **Slower muxes, more mismatch.** A 4-fin slice with 9-fin muxes met every row but gave
+  4.4 ps of data-to-edge error at ss_hot, because a slower mux edge turns the mux and unit
+  mismatch into more timing. Fix: every size 1.5 times larger, 6-fin units with 72 fF. At
+  8-fin units the step at ff_cold came back (4.17 ps).
+
 - **Mux could not drive the units.** A 1-fin quadrant mux never reached vdd into 32 unit
   gates within a half period, and the duty cycle was 64%. Fix: 3-fin muxes.
 - **Uneven steps with a fast mixing node.** With 4 fF on the mixing node its edge was 13 to
@@ -163,6 +191,18 @@ Model
   errors are taken from the end of the trim, where the loop starts, and the margin is
   printed (-1.13 UI at tt on that run's fault parameters).
 
+- **Skew read before it settled.** The slices settle by about a factor of 0.2 a period after
+  a code change, and E270 more slowly from the operating point: four periods after the
+  operating point its edge still moved 223 fs a period at ss_hot, and four periods after a
+  change the edges moved 65 fs. Fix: each code is held six periods (eight after the
+  operating point) before the period read, and the read fails unless every edge moved less
+  than 20 fs from the period before.
+- **Code-dependent skew from unsettled reads.** The -0.30 to -1.58 ps of data-to-edge skew
+  without mismatch that the review of the trained slice found at ss_hot came from reading
+  E90 one period after a jump of eight codes. Settled, the four slices without mismatch keep
+  their clocks a quarter period apart within 0.012 ps at every fourth code, as one circuit
+  with equal loads turned by a quadrant must. Fix: none needed in the circuit; the nominal
+  deck stays as the check.
 - **Decisions at the clock pin.** The slice model decided at each sampler's clock pin,
   while the sampler decides 3.0 to 7.4 ps after it (the aperture run's sampling instant), so
   the logic on the model locked the edge samplers' pins on the crossings, and the lane, at
