@@ -441,9 +441,25 @@ compared its transistor eye at the sampler input with the model's eye for the sa
      - 0.7%
      - 0, -0.034 UI
 
-The model's code put the D0 clock within 0.051 UI of the transistor eye's centre at every
-corner, and the lane ran error-free on it. The model bench's timing margin in the same run
-is 0.352 UI at tt, 0.200 UI at ss_hot, 0.304 UI at ss_cold and 0.346 UI at ff_cold.
+The transistor lane runs at the code that the logic found on the model, so its sampling
+point against its own eye tests the model's lock point. In CI's run of bb03f6e the lane
+printed D0's pin 0.024 to 0.051 UI after its eye's best phase (the figure was printed as
+the centre less the pin, so its sign read backwards), and its decisions came 0.05 to 0.12
+UI later still. Two errors of the model and one of the measurement made most of that, and
+none was a centring error of the design. The model decided at the clock pin, while the
+sampler decides 3.0 to 7.4 ps after it, so the logic locked the edge samplers' pins rather
+than their decisions on the crossings. It clocked E90, D180 and E270 from D0's curve a
+quarter, a half and three quarters of a turn on, which carries another quadrant's INL and
+put the edge clocks up to 2 ps off the lane's. And the best phase of a flat eye top wanders
+by several picoseconds. The rest was the code that the logic read at the end of its
+bring-up, up to 0.9 code from the loop's mean. With decisions a sampling instant after the
+pin, every sampler on D0's delay of the same code, and the eye centre taken as the midpoint
+of the opening, the model's decisions at the lane's code lay within 0.013 UI of the
+transistors' at every corner on those waveforms (``python3 benches/lane.py --corner CORNER
+--from-run FOLDER`` on CI's run folders of bb03f6e). A loop locked on the transistors would
+put D0 and D180 within 0.015 UI of the opening centre: the crossings' own asymmetry of
+-0.006 to +0.003 UI and the data clocks' systematic skew against the edge clocks either
+side, +0.3 ps for D0 and -0.5 ps for D180.
 
 Limits of the model
 -------------------
