@@ -662,9 +662,13 @@ def noise_and_sampler(header, netlist, workdir):
     return window, noise
 
 
-# The block simulations that the pattern eye and the centre code come from; the others
-# (noise, S-curve, aperture, skew, trim) feed only the margin and the printed block figures
+# The block simulations that the pattern eye comes from; the others (noise, S-curve,
+# aperture, skew, trim) feed the margin and the printed block figures
 PATTERN_BLOCKS = ("pulse", "sweep", "transfer", "flight")
+
+# The lock code is the centre code of the decisions, which come a sampling instant after
+# each clock pin, so the skew also waits for the aperture run
+LOCK_BLOCKS = PATTERN_BLOCKS + ("sampler",)
 
 
 # The model bench's block simulations; the front end's noise without a decision window
@@ -735,7 +739,7 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
     the model bench's, or those named in blocks.
 
     At most `jobs` ngspice processes run side by side. The skew runs at the lock code
-    that the pattern blocks give, so it starts when they are done. The CPU time of all of
+    that the pattern blocks and the aperture give, so it starts when they are done. The CPU time of all of
     them is returned as block_cpu_s.
     """
     workdir = Path(workdir)
@@ -746,8 +750,8 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
         "pulse": lambda: pulse_response(header, netlist, workdir),
         "flight": lambda: timeline.channel_flight_ui(header, netlist, workdir),
         "transfer": lambda: transfer(header, netlist, workdir),
-        "trim": lambda: sampler.trim_points(header, netlist, workdir / "trim"),
         "sampler": lambda: noise_and_sampler(header, netlist, workdir),
+        "trim": lambda: sampler.trim_points(header, netlist, workdir / "trim"),
         "front_noise": lambda: front_end_noise(header, netlist, workdir),
         "skew": None,
     }
@@ -755,8 +759,9 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
     unknown = [name for name in blocks if name not in tasks]
     if unknown or not blocks:
         raise CharacterisationError(f"no block simulations named {unknown or blocks}")
-    if "skew" in blocks and any(name not in blocks for name in PATTERN_BLOCKS):
-        raise CharacterisationError("the skew runs at the lock code, so it needs the pattern blocks")
+    if "skew" in blocks and any(name not in blocks for name in LOCK_BLOCKS):
+        raise CharacterisationError("the skew runs at the lock code, so it needs the pattern "
+                                    "blocks and the aperture")
     results, failures = {}, {}
 
     def collect(futures, into):
@@ -771,14 +776,14 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
                    if name in blocks and name != "skew"}
         skew_futures = {}
         if "skew" in blocks:
-            collect({name: futures.pop(name) for name in PATTERN_BLOCKS}, results)
-            if all(name in results for name in PATTERN_BLOCKS):
+            collect({name: futures.pop(name) for name in LOCK_BLOCKS}, results)
+            if all(name in results for name in LOCK_BLOCKS):
                 codes = lock_codes(assemble(header, results))
                 path = results["sweep"]["clock_path_ps"] * 1e-12
                 skew_futures = {name: pool.submit(task) for name, task in
                                 skew_tasks(header, netlist, workdir, codes, path).items()}
             else:
-                failures["skew"] = "not run, because a pattern block failed"
+                failures["skew"] = "not run, because a block of the lock code failed"
         collect(futures, results)
         seeds = {}
         collect(skew_futures, seeds)

@@ -237,10 +237,12 @@ class Blocks(unittest.TestCase):
                     bench.characterise("* nokit\n", "", folder, blocks=blocks)
             self.assertEqual(sorted(p.name for p in Path(folder).iterdir()), [])
 
-    def test_skew_without_the_pattern_blocks_fails_before_any_run(self):
+    def test_skew_without_the_lock_code_blocks_fails_before_any_run(self):
+        self.assertEqual(set(bench.LOCK_BLOCKS), set(bench.PATTERN_BLOCKS) | {"sampler"})
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(bench.CharacterisationError):
-                bench.characterise("* nokit\n", "", folder, blocks=("skew", "pulse", "sweep"))
+            for blocks in (("skew", "pulse", "sweep"), ("skew",) + bench.PATTERN_BLOCKS):
+                with self.assertRaises(bench.CharacterisationError):
+                    bench.characterise("* nokit\n", "", folder, blocks=blocks)
             self.assertEqual(sorted(p.name for p in Path(folder).iterdir()), [])
 
 
