@@ -46,7 +46,7 @@ MAX_STEP = 2e-12
 DEMUX = spice.CIRCUITS / "rx_demux.sp"
 
 # Data to edge error
-SKEW_HOLD_PERIODS = 6
+SKEW_HOLD_PERIODS = 5          # the six-fin slice moved 1.4 fs at most six periods after a change at ss_hot
 SKEW_OTHER_CODE = 8            # half a quadrant from the lock code
 NOMINAL_CODES = tuple(range(0, pi_code.CODES, 4))
 SKEW_SETTLED = 20e-15          # largest move of an edge read from the period before
@@ -589,8 +589,8 @@ def held_schedule(codes, path, hold=SKEW_HOLD_PERIODS):
     change comes `hold` periods, a clock path and a gap ahead of the first edge read,
     and the next change a gap after the last edge read has reached the pin. The first
     code is read two periods later than that, because the slices settle from the
-    operating point more slowly than from a code change (at ss_hot E270's edge still
-    moved 0.22 ps a period six periods in). Returns the (time, code) schedule, the
+    operating point more slowly than from a code change (on the one-fin slice at ss_hot
+    E270's edge still moved 223 fs a period four periods in). Returns the (time, code) schedule, the
     expected D0 edge of each code's period read, and the stop time.
     """
     if not codes or hold < 2:

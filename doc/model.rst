@@ -156,8 +156,8 @@ positive for a late data clock. The 16 named seeds of the sampler bench draw thr
 mismatch on every device of the four interpolator slices and clock buffers, each slice with
 its sampler and demux clock load, and each seed runs at the model's lock code and at the
 code half a quadrant above it. The four slices without mismatch run every fourth code and
-both seeded codes in one deck, for the part that moves with the code. Every code is held six
-periods (eight after the operating point) before the period read, and each of its five edges
+both seeded codes in one deck, for the part that moves with the code. Every code is held five
+periods (seven after the operating point) before the period read, and each of its five edges
 must have moved less than 20 fs from the period before, or the bench fails.
 
 A die's late side is h = max(e_D0, e_D180) and its early side l = min(e_D0, e_D180), and the
