@@ -258,9 +258,7 @@ Review of the trained slice
 ---------------------------
 
 After the logic landed, the slice was read again with short simulations in a copy: the
-transistor circuits and their benches, the logic and its bench, and the model's margin. The
-rows below that are not built yet stand on the pending list or belong to the margin and lock
-work that follows.
+transistor circuits and their benches, the logic and its bench, and the model's margin.
 
 .. list-table::
    :header-rows: 1
@@ -276,18 +274,18 @@ work that follows.
        against D0 only. At \|mean\| + 3 sigma of CI's own values the ss_hot margin is about
        0.09 UI against the 0.15 row.
      - serious
-     - 16 seeds, each data sampler against both edge samplers, \|mean\| + 3 sigma with the code-dependent part; rx_pi redesigned for 4 ps or less.
-     - not built yet (pi_skew_ss_hot on the pending list)
+     - 16 seeds at the lock code and half a quadrant above it, each data clock against the mean of the edge clocks on both sides, a die's late and early sides, \|mean\| + 3 sigma with the code-dependent part (doc/model.rst). With that method the one-fin rx_pi gave 7.62 ps and a margin of 0.084 UI at ss_hot (model bench by hand at b11c8e5). rx_pi was redesigned with six-fin units, a 72 fF mixing node and select drivers of its own (doc/failures.rst, Clock path).
+     - model bench at every corner, data_edge_error_ps and timing_margin (CI's run of 4669a9e: 0.98, 2.73, 1.39 and 1.10 ps and 0.334, 0.221, 0.305 and 0.310 UI at tt, ss_hot, ss_cold and ff_cold)
    * - U2
      - The CDR wander was read once a word over 1,500 words.
      - moderate
      - Wander at every period of 20,000 words or more after lock at each sign.
-     - not built yet (rows lock_drops and lock_words on the pending list)
+     - model bench at every corner, wander_pp_ui, lock_words and lock_drops (CI's run of 4669a9e: wander 0.140, 0.136, 0.124 and 0.173 UI at tt, ss_hot, ss_cold and ff_cold, 20,000 words at each sign, no drop)
    * - U3
      - The skew was measured at two codes, while without mismatch it moves with the code.
      - moderate
-     - Code-dependent part from every fourth code.
-     - not built yet
+     - Code-dependent part from every fourth code, read settled. Settled, the four slices without mismatch keep their clocks a quarter period apart within 0.012 ps at every fourth code; the review's -0.30 to -1.58 ps came from reading E90 one period after a jump of eight codes (doc/failures.rst, Model).
+     - model bench at every corner, data_edge_code_low_ps and data_edge_code_high_ps (CI's run of 4669a9e: within 0.001 ps)
    * - U4
      - The lock detector drops lock on one failing window, so a healthy link at ss_hot and
        300 ppm dropped lock about once in 27,000 words.
@@ -365,14 +363,14 @@ Review of the plan for the margin and the lock
      - The budget dropped the lock-bias line, and the transistor lane puts D0's clock
        0.052 UI before its eye centre at ss_hot.
      - serious
-     - The centring line is back; the model's lock point is compared with the transistors' eye centre.
-     - not built yet (the lane prints sampling_offset_ui)
+     - The centring line is back; the model's lock point is compared with the transistors' eye centre. The 0.052 UI was the lane running the model's code with the model deciding at the clock pin and clocking E90, D180 and E270 from another quadrant, and a sign printed backwards (doc/model.rst, Agreement with the transistors); the model now decides a sampling instant after each pin with every sampler on D0's delay of the same code.
+     - lane bench at every corner, sampling_d0_ui, sampling_d180_ui, model_lock_d0_ui and centring_difference_ui (CI's run of 4669a9e: +0.020, +0.014, +0.017 and -0.019 UI at tt, ss_hot, ss_cold and ff_cold)
    * - V4
      - \|mean\| + 3 sigma from 16 seeds reads the 3 sigma point low about 40% of the time, and
        a single data-to-edge pair is not what the loop centres.
      - serious
      - D - (E90 + E270)/2, a die's worse of D0 and D180, and the margin with sigma at its 95% upper bound printed beside.
-     - not built yet
+     - model bench at every corner, timing_margin_sigma_bound_ui (CI's run of 4669a9e: 0.323, 0.189, 0.288 and 0.297 UI at tt, ss_hot, ss_cold and ff_cold); tests/test_margin.py
    * - V5
      - A 95% upper bound on the drawn sigma guards the wrong side, and a new figure name
        would leave the locked row with nothing to read.
@@ -396,7 +394,7 @@ Review of the project's own tests
      - model/margin.py analyse(): the skew's sign flipped, or max for min on the wander.
      - a row could pass wrongly
      - analyse() on synthetic parameters against hand values, both orders.
-     - not built yet
+     - tests/test_margin.py: analyse() on a rectangular pulse by hand, the band on a known table with D0 and D180 swapped and the seeds reversed, a missing seed or code; the skew's sign flipped on either side, max for min on the wander and on a die's late side, and ddof 0 each fail it
    * - W2
      - benches/lib/retiming.py: min for max on the setup slack, and min for max over the rise
        and fall setup in characterise().

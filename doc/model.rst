@@ -251,14 +251,8 @@ Parameters
 Figures
 -------
 
-Each column comes from one run of ``python3 benches/model.py --corner CORNER`` by hand
-(run folder build/model/CORNER). The tt, ss_cold and ff_cold runs used the sampler with
-its 16-fin input pair. The ss_hot column is from an earlier run with the 12-fin pair, whose
-trim curve (``sampler.trim_curve()``) stopped with "trim not monotonic between codes 31 and
-30", so that run exited 1 after printing the figures that do not need the trim; its eye for
-the lane's pattern was computed afterwards from that run's parameters. The tt and ss_cold
-runs took the sampler pair's noise density from a 12-fin pair, the size of the first
-sampler, and later runs read the fin counts from the netlist.
+Each column comes from the model bench in CI's signoff run of commit 4669a9e (run folder
+build/signoff/rx/spec/model/CORNER of that run's clone).
 
 .. list-table::
    :header-rows: 1
@@ -269,128 +263,155 @@ sampler, and later runs read the fin counts from the netlist.
      - ss_cold
      - ff_cold
    * - Timing margin at 1e-12, 300 ppm (UI, row 0.15 or more)
-     - 0.3498
-     - 0.2423
-     - 0.3092
-     - 0.3222
+     - 0.3343
+     - 0.2213
+     - 0.3051
+     - 0.3098
+   * - Timing margin with sigma at its 95% upper bound (UI, no row)
+     - 0.3228
+     - 0.1890
+     - 0.2880
+     - 0.2973
+   * - Left and right margins (UI)
+     - 0.1671, 0.1913
+     - 0.1107, 0.1512
+     - 0.1526, 0.1850
+     - 0.1549, 0.1644
    * - Bathtub width at 1e-12, 12 mV offset (UI)
-     - 0.5357
-     - 0.5138
-     - 0.5051
-     - 0.5331
+     - 0.5274
+     - 0.4730
+     - 0.5053
+     - 0.5224
    * - Bathtub width at 1e-12, no offset (UI)
-     - 0.5703
-     - 0.5578
-     - 0.5430
-     - 0.5662
+     - 0.5644
+     - 0.5267
+     - 0.5419
+     - 0.5544
    * - Eye height at 1e-12 (mVppd)
-     - 190.79
-     - 137.35
-     - 202.96
-     - 246.30
-   * - Peak-distortion eye height (mVppd)
-     - 211.57
-     - 154.03
-     - 235.12
-     - 273.61
-   * - Peak-distortion eye width (UI)
-     - 0.6240
-     - 0.6160
-     - 0.5920
-     - 0.6240
-   * - Eye for the lane's pattern (mVppd)
-     - 266.99
-     - 215.41
-     - 294.24
-     - 334.62
-   * - Eye for the lane's pattern (UI)
-     - 0.7250
-     - 0.7200
-     - 0.7100
-     - 0.7250
-   * - Loop wander at +-300 ppm, peak to peak (UI)
-     - 0.1231
-     - 0.1132
-     - 0.1137
-     - 0.1633
-   * - Noise at the sampler input, buffer (mV rms)
-     - 1.487
-     - 1.488
-     - 1.284
-     - 1.516
-   * - Noise, sampler, input-referred (mV rms)
-     - 0.555
-     - 0.986
-     - 0.687
-     - 0.808
-   * - Noise, total (mV rms)
-     - 1.587
-     - 1.785
-     - 1.456
-     - 1.718
-   * - Aperture window, 10 to 90% (UI)
-     - 0.1646
-     - 0.1955
-     - 0.2127
-     - 0.1333
-   * - Sampling instant after the clock pin edge (ps)
-     - 4.96
-     - 3.61
-     - 6.48
-     - 2.99
-   * - Data to edge clock error, sigma over seeds (ps)
-     - 1.053
-     - 2.139
-     - 1.670
-     - 0.750
-   * - Data to edge clock error, worst seed (ps)
-     - 1.786
-     - 5.535
-     - 3.395
-     - 1.151
+     - 190.00
+     - 144.12
+     - 195.93
+     - 249.74
+   * - CDR wander at every period, lowest and highest (UI)
+     - -0.0782, 0.0617
+     - -0.0726, 0.0634
+     - -0.0694, 0.0548
+     - -0.0903, 0.0823
+   * - Data-to-edge error, \|mean\| + 3 sigma with the code part (ps)
+     - 0.983
+     - 2.727
+     - 1.389
+     - 1.098
+   * - Late and early bounds H and L (ps)
+     - 0.833, -0.983
+     - 1.973, -2.727
+     - 1.335, -1.389
+     - 0.806, -1.098
+   * - Late side mean and sigma over 16 seeds (ps)
+     - 0.133, 0.234
+     - 0.452, 0.507
+     - 0.283, 0.351
+     - 0.136, 0.223
+   * - Early side mean and sigma over 16 seeds (ps)
+     - -0.167, 0.272
+     - -0.415, 0.770
+     - -0.160, 0.409
+     - -0.204, 0.298
+   * - Code part without mismatch, lowest and highest (ps)
+     - -0.000, 0.000
+     - -0.000, 0.001
+     - -0.000, 0.000
+     - -0.000, 0.000
+   * - Largest edge move in the period before a read (fs)
+     - 0.0
+     - 7.7
+     - 0.3
+     - 0.0
+   * - Codes where the early and the late bound are reached
+     - 33, 33
+     - 17, 25
+     - 19, 27
+     - 3, 3
+   * - Locked phase from the bathtub centre (UI)
+     - -0.0026
+     - -0.0097
+     - -0.0084
+     - 0.0016
+   * - Noise at the sampler input, total (mV rms)
+     - 1.560
+     - 1.559
+     - 1.336
+     - 1.654
+   * - Aperture, 10 to 90% (ps), and sampling instant after the pin (ps)
+     - 11.34, 5.12
+     - 16.29, 6.55
+     - 15.31, 7.70
+     - 8.33, 3.71
+   * - CDR lock drops, words after frame lock (fewer sign)
+     - 0, 20000
+     - 0, 20000
+     - 0, 20000
+     - 0, 20000
    * - Clock path, ck0 to the D0 pin at code 0 (ps)
-     - 86.06
-     - 113.61
-     - 105.13
-     - 63.53
-   * - Pulse response peak (mV)
-     - 262.21
-     - 222.31
-     - 271.91
-     - 291.42
-   * - Front end small-signal gain, pads to sampler
-     - 2.231
-     - 1.731
-     - 2.318
-     - 2.717
-   * - Centre code for the lane
-     - 19
-     - 8
-     - 12
-     - 1
-   * - CPU time of the block simulations (s)
-     - 1970.3
-     - 1527.8
-     - 1960.0
-     - 1983.8
+     - 69.11
+     - 85.86
+     - 82.08
+     - 52.89
+   * - CPU of the block simulations and of the bench (s)
+     - 1160.7, 1229.9
+     - 1179.1, 1250.2
+     - 1235.1, 1306.2
+     - 1227.4, 1298.5
 
-The bathtub at ss_hot is in doc/plots/bathtub_ss_hot.png, made by
-``python3 scripts/plot_bathtub.py ss_hot`` from that run's parameters.
+The early side binds at every corner. At ss_hot the margin is taken line by line as
+follows, in UI of 62.5 ps, each fixed error counted twice because the margin is twice the
+smaller side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item at ss_hot
+     - Measured
+     - In the margin
+     - Plan's target
+   * - Bathtub width at 1e-12 (0.5 ps rms random jitter, aperture, 1.56 mV rms of noise,
+       12 mV threshold offset either sign)
+     - 0.4730
+     - 0.4730
+     - 0.48 or more
+   * - CDR wander at every period of 20,000 words after frame lock at each sign of 300 ppm,
+       early extreme (peak to peak 0.1359)
+     - -0.0726
+     - -0.1452
+     - 0.14 or less peak to peak
+   * - Data-to-edge error, early bound L, \|mean\| + 3 sigma over 16 seeds with the code
+       part (-2.727 ps)
+     - -0.0436
+     - -0.0873
+     - 0.13 or less
+   * - Centring of the locked phase in the eye, towards the early wall
+     - -0.0097
+     - -0.0194
+     - 0.02 or less
+   * - Margin left (row 0.15)
+     -
+     - 0.2213
+     - 0.19 or more
+
+With sigma at its 95% upper bound (3.74 ps of data-to-edge error) the margin at ss_hot is
+0.189 UI. The model's lock point and the transistors' agree within 0.020 UI at every
+corner in the same run (next section), which the centring line above does not carry; it
+would take 0.029 UI more at ss_hot if it were all against the early wall.
+
+The bathtub at ss_hot is in doc/plots/bathtub_ss_hot.png, drawn by
+``python3 scripts/plot_bathtub.py ss_hot FOLDER`` from that run's model folder.
 
 .. image:: plots/bathtub_ss_hot.png
 
-With the full interpolator sweep, four skew seeds and the full trim curve, the block
-simulations took 25 to 33 CPU-minutes a corner (the runs of the table above) against the
-10 that the plan allows. About 3.5 of them are the model bench's own runs (pulse about
-100 s, S-curve 75 s, aperture 60 s, noise and transfer a few seconds). The rest were the
-interpolator sweep (about 9 minutes), the skew seeds (about 6) and the trim curve (about 7).
-The model then took every fourth code of the interpolator, three seeds and eight trim codes.
-Since each interpolator sweep has built the measured slice whole and only the input stages
-of the other three, the model takes all four skew seeds, and the pi bench no longer runs
-them.
-At ss_hot the coarse curve gave an INL of 9.36 deg and a clock path of 114.66 ps against
-9.24 deg and 114.7 ps from every code (a one-off run of ``pi.code_curve()`` beside the pi
-bench's run in build/pi/ss_hot).
+The block simulations take 1,160 to 1,235 CPU-s a corner in that run, against 270 to 290
+with four seeds before. In the ngspice logs of the skew runs, the deck of the four slices
+without mismatch at 18 codes takes 38 to 40% of their analysis time and the 16 seeds the
+rest. The RTL's two runs of 20,000 words or more after frame lock take about 70 CPU-s more.
 
 Agreement with the transistors
 ------------------------------
@@ -403,9 +424,10 @@ eye(), is 278 mV and 0.725 UI. The model with the same corner's parameters gave 
 0.730 UI (+7% and +1%), and plain superposition without the compression gave 208 mV and
 0.665 UI (-25% and -8%).
 
-In CI's signoff run of the present design (lane bench, two runs of 14 frames at each
-corner on the model's centre code, the same run that the README's results name), the lane
-compared its transistor eye at the sampler input with the model's eye for the same symbols:
+In CI's signoff run of commit 4669a9e (lane bench, two runs of 14 frames at each corner
+on the codes that the logic found on the model), the lane compared its transistor eye at
+the sampler input with the model's eye for the same symbols, and its decisions with the
+model's at the same code (positive late, from the midpoint of the eye's opening):
 
 .. list-table::
    :header-rows: 1
@@ -415,31 +437,54 @@ compared its transistor eye at the sampler input with the model's eye for the sa
      - Model eye (mVppd, UI)
      - Height error
      - Width error
-     - Model code, sampling point from the transistor eye centre
+     - Code
+     - D0 and D180 decisions, transistors (UI)
+     - Model's decision (UI)
+     - Difference, the worse of D0 and D180 (UI)
    * - tt
-     - 261, 0.725
-     - 267, 0.725
-     - 2.3%
-     - 0.0%
-     - 19, +0.011 UI
-   * - ss_hot
-     - 215, 0.705
-     - 221, 0.720
-     - 2.6%
-     - 2.1%
-     - 7, -0.051 UI
-   * - ss_cold
-     - 286, 0.710
-     - 293, 0.700
-     - 2.5%
-     - 1.4%
-     - 11, -0.026 UI
-   * - ff_cold
-     - 307, 0.720
-     - 335, 0.715
-     - 9.1%
+     - 259, 0.715
+     - 281, 0.720
+     - 8.3%
      - 0.7%
-     - 0, -0.034 UI
+     - 57
+     - +0.024, +0.009
+     - +0.004
+     - +0.020
+   * - ss_hot
+     - 211, 0.725
+     - 221, 0.720
+     - 4.5%
+     - 0.7%
+     - 50
+     - +0.039, +0.025
+     - +0.025
+     - +0.014
+   * - ss_cold
+     - 278, 0.710
+     - 283, 0.720
+     - 2.1%
+     - 1.4%
+     - 51
+     - +0.020, +0.007
+     - +0.002
+     - +0.017
+   * - ff_cold
+     - 299, 0.715
+     - 341, 0.700
+     - 13.8%
+     - 2.1%
+     - 3
+     - +0.007, -0.008
+     - +0.011
+     - -0.019
+
+Every corner ran error-free on these codes, and the model's decisions lie within 0.020 UI of
+the transistors' (design target 0.02 UI). The model's eye for the lane's pattern is 2 to 14%
+larger than the transistors' (row 20%), against 2 to 9% in CI's run of bb03f6e before the
+interpolator's redesign. The front end did not change, but the pulse run's samplers are
+clocked from the bench phases through rx_clkbuf, whose input stage doubled in that
+redesign, and the pulse at tt moved by up to 13 mV 15 ps after its peak (the lane bench's
+parameters in the two runs). Why the pulse moved was not measured.
 
 The transistor lane runs at the code that the logic found on the model, so its sampling
 point against its own eye tests the model's lock point. In CI's run of bb03f6e the lane

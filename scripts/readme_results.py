@@ -82,7 +82,7 @@ BLOCKS = [
     ("Words run after frame lock, the fewer of the two signs", "20000 or more", "model", "lock_words", "{:.0f}", "RTL on the model"),
     ("CDR wander of the behavioural loop, for comparison (UI)", "", "model", "behavioural_wander_pp_ui", "{:.3f}", "model"),
     ("Noise, buffer and sampler (mV rms)", "", "model", "noise_rms_mv", "{:.2f}", "model from .noise and S-curve"),
-    ("Block simulations of the model (CPU-s)", "600 (plan)", "model", "block_cpu_s", "{:.0f}", "model bench"),
+    ("Block simulations of the model (CPU-s)", "", "model", "block_cpu_s", "{:.0f}", "model bench"),
     ("Model eye height at the sampler input at 1e-12 (mVppd)", "50 or more (project row)", "eye", "eye_height_mv", "{:.0f}", "model, eye bench"),
     ("Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI)", "", "eye", "eye_width_ui", "{:.3f}", "model, eye bench"),
 ]

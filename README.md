@@ -48,7 +48,7 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-21) of commit bb03f6e, unless a row names another run.
+`.ci/run` on a clean clone, 2026-12-22) of commit 4669a9e, unless a row names another run.
 The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice), the model (model/, with
@@ -74,34 +74,42 @@ interpolator code at the model's eye centre is printed beside the logic's for co
 (codes c and c + 32 sample the same points). The lane's own rx_demux timing is printed as
 the worst time from a data change to the capture edge and from the capture edge to the next
 change, before any flop setup or hold; the retiming bench characterises the flop and owns
-the slack rows.
+the slack rows. The lane prints D0's and D180's sampling points against the midpoint of the
+transistor eye's opening, at the clock pin and at the decision a measured sampling instant
+later, beside the model's decisions at the same code for the same runs and their
+difference; `python3 benches/lane.py --corner CORNER --from-run FOLDER` recomputes them from
+a finished run.
 
 <!-- generated: lane -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | 0 | schematic |
 | Payload bits compared | 254 or more | 280 | 280 | 280 | 280 | schematic |
-| Eye height at the sampler input (mVppd) | 50 or more at ss | 267 | 215 | 288 | 312 | schematic |
-| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.715 | 0.720 | 0.710 | 0.725 | schematic |
-| Model eye for the same pattern (mVppd) |  | 267 | 221 | 293 | 335 | model |
-| Model eye width for the same pattern (UI) |  | 0.725 | 0.720 | 0.700 | 0.715 | model |
-| Model against transistors, height (%) | 20 or less | 0.0 | 2.5 | 1.9 | 7.4 | model and schematic |
-| Model against transistors, width (%) | 20 or less | 1.4 | 0.0 | 1.4 | 1.4 | model and schematic |
-| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.125 | 0.101 | 0.098 | 0.154 | schematic |
-| Pad to word latency at the worst slip, flight excluded (ns) | 7.5 or less | 4.06 | 4.10 | 4.08 | 4.04 | schematic and RTL |
-| Pad to beat launch, analog part of the latency (ns) |  | 0.812 | 0.846 | 0.831 | 0.792 | schematic |
+| Eye height at the sampler input (mVppd) | 50 or more at ss | 259 | 211 | 278 | 299 | schematic |
+| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.715 | 0.725 | 0.710 | 0.715 | schematic |
+| Model eye for the same pattern (mVppd) |  | 281 | 221 | 283 | 341 | model |
+| Model eye width for the same pattern (UI) |  | 0.720 | 0.720 | 0.720 | 0.700 | model |
+| Model against transistors, height (%) | 20 or less | 8.3 | 4.5 | 2.1 | 13.8 | model and schematic |
+| Model against transistors, width (%) | 20 or less | 0.7 | 0.7 | 1.4 | 2.1 | model and schematic |
+| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.234 | 0.175 | 0.178 | 0.285 | schematic |
+| Pad to word latency at the worst slip, flight excluded (ns) | 7.5 or less | 4.06 | 4.09 | 4.07 | 4.04 | schematic and RTL |
+| Pad to beat launch, analog part of the latency (ns) |  | 0.808 | 0.841 | 0.824 | 0.787 | schematic |
 | Beat launch to word, logic part at the worst slip (ns) |  | 3.25 | 3.25 | 3.25 | 3.25 | RTL on the model |
-| Worst time from a data change to the capture edge in rx_demux, setup not taken off (ps) |  | 49.5 | 34.5 | 35.5 | 58.6 | schematic |
-| Worst time from the capture edge to the next data change in rx_demux, hold not taken off (ps) |  | 16.7 | 14.2 | 20.8 | 13.2 | schematic |
-| D0 to D180 clock skew (ps) |  | -0.87 | -0.83 | -0.70 | -0.85 | schematic |
-| Interpolator code found by the logic |  | 52 | 7 | 12 | 1 | RTL on the model |
+| Worst time from a data change to the capture edge in rx_demux, setup not taken off (ps) |  | 49.5 | 17.9 | 36.1 | 58.5 | schematic |
+| Worst time from the capture edge to the next data change in rx_demux, hold not taken off (ps) |  | 16.6 | 13.5 | 21.0 | 12.9 | schematic |
+| D0 to D180 clock skew (ps) |  | -0.88 | -0.86 | -0.78 | -0.85 | schematic |
+| Interpolator code found by the logic |  | 57 | 50 | 51 | 3 | RTL on the model |
 | D0 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | E90 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | D180 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | E270 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
-| Words from reset to frame lock on the model |  | 716 | 716 | 780 | 461 | RTL on the model |
-| Interpolator code at the model's eye centre |  | 19 | 7 | 11 | 0 | model |
-| D0 sampling point from the transistor eye centre (UI) |  | -0.031 | -0.051 | -0.024 | -0.034 | schematic |
+| Words from reset to frame lock on the model |  | 653 | 780 | 716 | 588 | RTL on the model |
+| Interpolator code at the model's eye centre |  | 25 | 17 | 19 | 3 | model |
+| D0 clock pin from the transistor eye centre, positive late (UI) |  | -0.058 | -0.066 | -0.104 | -0.053 | schematic |
+| D0 decision from the transistor eye centre, positive late (UI) |  | 0.024 | 0.039 | 0.019 | 0.007 | schematic |
+| D180 decision from the transistor eye centre, positive late (UI) |  | 0.009 | 0.025 | 0.007 | -0.008 | schematic |
+| Model's D0 decision from its eye centre, same code and runs (UI) |  | 0.004 | 0.025 | 0.002 | 0.011 | model |
+| Model against transistors, decision point, the worse of D0 and D180 (UI) | 0.02 or less (design target) | 0.020 | 0.014 | 0.017 | -0.019 | model and schematic |
 | Channel flight to the pads (UI) |  | 20 | 20 | 20 | 20 | schematic |
 <!-- end generated -->
 
@@ -118,30 +126,35 @@ and none of the bench's.
 <!-- generated: blocks -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Interpolator largest step (ps) | 4 or less | 2.85 | 2.59 | 2.52 | 3.70 | pi, schematic |
-| Interpolator INL (deg) | 15 or less | 7.96 | 9.38 | 7.51 | 9.44 | pi, schematic |
-| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.480 | 0.443 | 0.453 | 0.499 | pi, schematic |
-| Data to edge clock skew with mismatch, sigma (ps) | 1.5 (budget line) | 1.09 | 2.29 | 1.73 | 0.78 | model's block simulations, schematic, 4 seeds |
-| Data to edge clock skew with mismatch, worst seed (ps) |  | 1.85 | 5.98 | 3.51 | 1.19 | model's block simulations, schematic, 4 seeds |
+| Interpolator largest step (ps) | 4 or less | 2.83 | 2.64 | 2.56 | 3.90 | pi, schematic |
+| Interpolator INL (deg) | 15 or less | 9.20 | 8.69 | 7.61 | 11.03 | pi, schematic |
+| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.485 | 0.506 | 0.476 | 0.492 | pi, schematic |
+| Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps) | 4 (design target) | 0.98 | 2.73 | 1.39 | 1.10 | model's block simulations, schematic, 16 seeds |
+| Data to edge error with sigma at its 95% upper bound (ps) |  | 1.34 | 3.74 | 1.93 | 1.49 | model's block simulations, schematic, 16 seeds |
+| Mismatch sigma of the late side at its worst code (ps) |  | 0.23 | 0.51 | 0.35 | 0.22 | model's block simulations, schematic, 16 seeds |
+| Mismatch sigma of the early side at its worst code (ps) |  | 0.27 | 0.77 | 0.41 | 0.30 | model's block simulations, schematic, 16 seeds |
 | Interpolator edges lost under skewed code changes | 0 (project row) | 0 | 0 | 0 | 0 | pi_glitch deck, schematic |
-| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.77 | 5.12 | 3.75 | 4.89 | sampler, schematic |
-| Residual at the trim temperature alone (mV) | 4 (design target) | 2.49 | 1.79 | 2.22 | 1.76 | sampler, schematic |
+| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.77 | 5.12 | 3.58 | 4.88 | sampler, schematic |
+| Residual at the trim temperature alone (mV) | 4 (design target) | 2.56 | 2.08 | 2.25 | 1.62 | sampler, schematic |
 | Seeds | 16 or more | 16 | 16 | 16 | 16 | sampler |
 | One-fin pair sigma from the draws (mV) | 15 or more | 15.410 | 15.410 | 15.410 | 15.410 | sampler |
-| Raw offset sigma before trim (mV) |  | 5.80 | 5.50 | 5.68 | 6.01 | sampler, schematic |
-| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 34.1 | 37.5 | 35.1 | 28.6 | model's block simulations, eight trim codes, schematic |
-| Sampler trim mean step (mV) |  | 1.09 | 1.20 | 1.12 | 0.91 | model's block simulations, schematic |
-| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 38.6 | 18.1 | 25.1 | 44.0 | retiming, schematic |
-| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 24.4 | 18.1 | 24.3 | 19.6 | retiming, schematic |
-| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.340 | 0.159 | 0.305 | 0.361 | model |
-| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.534 | 0.477 | 0.502 | 0.534 | model |
-| Eye height at 1e-12 (mV) |  | 188 | 146 | 199 | 247 | model |
-| CDR wander at +-300 ppm, peak to peak (UI) |  | 0.125 | 0.142 | 0.111 | 0.131 | RTL on the model |
-| CDR wander of the behavioural loop, for comparison (UI) |  | 0.107 | 0.113 | 0.101 | 0.133 | model |
-| Noise, buffer and sampler (mV rms) |  | 1.63 | 1.56 | 1.36 | 1.57 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) | 600 (plan) | 273 | 274 | 287 | 280 | model bench |
-| Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 195 | 156 | 225 | 263 | model, eye bench |
-| Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.536 | 0.478 | 0.510 | 0.535 | model, eye bench |
+| Raw offset sigma before trim (mV) |  | 5.82 | 5.51 | 5.71 | 6.03 | sampler, schematic |
+| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 34.4 | 37.8 | 35.4 | 28.6 | model's block simulations, eight trim codes, schematic |
+| Sampler trim mean step (mV) |  | 1.10 | 1.21 | 1.13 | 0.91 | model's block simulations, schematic |
+| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 39.1 | 17.6 | 24.8 | 43.7 | retiming, schematic |
+| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 24.3 | 19.0 | 25.0 | 19.6 | retiming, schematic |
+| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.334 | 0.221 | 0.305 | 0.310 | model |
+| Timing margin with sigma at its 95% upper bound (UI) |  | 0.323 | 0.189 | 0.288 | 0.297 | model |
+| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.527 | 0.473 | 0.505 | 0.522 | model |
+| Eye height at 1e-12 (mV) |  | 190 | 144 | 196 | 250 | model |
+| CDR wander at +-300 ppm at every period, peak to peak (UI) |  | 0.140 | 0.136 | 0.124 | 0.173 | RTL on the model |
+| CDR lock drops after frame lock, both signs of 300 ppm | 0 | 0 | 0 | 0 | 0 | RTL on the model |
+| Words run after frame lock, the fewer of the two signs | 20000 or more | 20000 | 20000 | 20000 | 20000 | RTL on the model |
+| CDR wander of the behavioural loop, for comparison (UI) |  | 0.127 | 0.126 | 0.112 | 0.163 | model |
+| Noise, buffer and sampler (mV rms) |  | 1.56 | 1.56 | 1.34 | 1.65 | model from .noise and S-curve |
+| Block simulations of the model (CPU-s) |  | 1161 | 1179 | 1235 | 1227 | model bench |
+| Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 189 | 154 | 211 | 269 | model, eye bench |
+| Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.528 | 0.434 | 0.512 | 0.531 | model, eye bench |
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
@@ -203,13 +216,13 @@ transistors), outside CI; doc/corners.rst gives the table.
 
 ![Eye at the sampler input, ss_hot](doc/plots/eye_ss_hot.png)
 
-Every plot is drawn by `make plots`. The eye (from the lane's two runs at ss_hot) and the
-training trace below (from the logic bench's parameters) come from CI's run of 832cb2d
-(`make plots LANE_RUNS=build/signoff/rx/spec/lane LOGIC_RUN=build/signoff/rx/spec/logic/tt`
-in that run's clone), and the channel loss from the plot's own .ac run. The bathtub comes
-from the model bench run at ss_hot by hand at a8aa2b5 (`python3 benches/model.py --corner
-ss_hot`), which keeps the RTL loop's errors beside its parameters so that the plot shows the
-margin that the bench prints; it gave the figures of CI's run (0.159 UI, wander 0.142 UI).
+Every plot is drawn by `make plots`. The eye (from the lane's two runs at ss_hot), the
+bathtub (from the model bench at ss_hot, which keeps the RTL loop's errors beside its
+parameters so that the plot shows the margin that the bench prints) and the training trace
+below (from the logic bench's parameters) come from CI's run of 4669a9e (`make plots
+LANE_RUNS=build/signoff/rx/spec/lane MODEL_RUNS=build/signoff/rx/spec/model
+LOGIC_RUN=build/signoff/rx/spec/logic/tt` in that run's clone), and the channel loss from
+the plot's own .ac run.
 The text file beside each plot in doc/plots names the run folder and command that it was
 drawn from.
 
@@ -229,13 +242,13 @@ into Yosys with a check for latches.
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | Logic bench cases failed | 0 | 0 | RTL in Icarus on the model |
-| Logic bench cases run | 8 or more | 14 | RTL in Icarus on the model |
+| Logic bench cases run | 8 or more | 17 | RTL in Icarus on the model |
 | Output bits unknown after reset | 0 | 0 | RTL in Icarus |
 | Output bits checked after reset | 24 or more | 88 | RTL in Icarus |
 | Logic part of the latency at the worst slip (ns) |  | 3.25 | RTL in Icarus on the model |
-| Words to frame lock at 0 ppm |  | 716 | RTL in Icarus on the model |
-| Words to frame lock at +300 ppm |  | 1805 | RTL in Icarus on the model |
-| Words to frame lock at -300 ppm |  | 1612 | RTL in Icarus on the model |
+| Words to frame lock at 0 ppm |  | 653 | RTL in Icarus on the model |
+| Words to frame lock at +300 ppm |  | 1741 | RTL in Icarus on the model |
+| Words to frame lock at -300 ppm |  | 1485 | RTL in Icarus on the model |
 | Largest trim residual of the 64 random offsets (mV) |  | 0.97 | RTL in Icarus on the model |
 <!-- end generated -->
 
@@ -280,17 +293,19 @@ moves one interpolator wire.
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
 The training trace is drawn by `scripts/plot_training.py` (`make plots`) from the model
-parameters of the logic bench in CI's run of 832cb2d, with the RTL of that commit: trim, CDR
+parameters of the logic bench in CI's run of 4669a9e, with the RTL of that commit: trim, CDR
 lock while the integral path pulls in the frequency offset, frame lock, then 1000 words
 checked against the bits sent.
 
 ### Time
 
-CI's whole `.ci/run` of bb03f6e on a clean clone, with an empty HOME, took 26 minutes on
-8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1351 s, the
-three faults 181 s), against an aim of 30 and a limit of 45. The runs of 832cb2d and
-4ab5565 before it, with the same figures, took 28 and 27 minutes. The run of 4668815 took 93
-minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice and Icarus included; the
+CI's whole `.ci/run` of 4669a9e on a clean clone, with an empty HOME, took 36 minutes on
+8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1875 s, the
+three faults 224 s), against an aim of 30 and a limit of 45. The run of bb03f6e took 26
+minutes; the model bench's 16 mismatch seeds at two codes, the deck of the slices without
+mismatch at 18 codes and the RTL's runs of 20,000 words at each sign cost 20 to 22
+CPU-minutes a corner against 5, and the logic bench's block simulations at ss_hot 2.4 more.
+The run of 4668815 took 93 minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice and Icarus included; the
 pi_glitch deck prints its ngspice process's through benches/lib/deck_cpu.py). The table
 gives CPU-minutes by bench and corner in that run, and each bench's minutes from its start
 to its end at tt / ss_hot / ss_cold / ff_cold; signoff runs up to eight benches side by
@@ -299,14 +314,14 @@ side, so those overlap.
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold | Minutes from start to end |
 |---|---|---|---|---|---|
-| lane | 14.1 | 13.4 | 14.1 | 14.9 | 14 / 13 / 14 / 14 |
-| model | 4.8 | 4.9 | 5.1 | 5.0 | 4 / 4 / 4 / 5 |
+| lane | 13.4 | 12.8 | 13.3 | 14.3 | 13 / 13 / 13 / 14 |
+| model | 20.5 | 20.8 | 21.8 | 21.6 | 17 / 17 / 18 / 18 |
 | eye | 0.7 | 0.7 | 0.7 | 0.8 | 1 / 1 / 1 / 1 |
-| pi | 1.6 | 1.5 | 1.6 | 1.6 | 3 / 2 / 2 / 2 |
-| sampler | 13.4 | 12.1 | 12.3 | 12.8 | 13 / 13 / 13 / 13 |
-| retiming | 7.4 | 7.2 | 7.2 | 7.8 | 5 / 5 / 4 / 5 |
+| pi | 1.6 | 1.5 | 1.6 | 1.6 | 2 / 2 / 2 / 2 |
+| sampler | 12.6 | 11.5 | 11.8 | 12.4 | 12 / 12 / 12 / 13 |
+| retiming | 8.2 | 7.5 | 7.5 | 7.9 | 9 / 8 / 8 / 7 |
 | pi_glitch | 0.7 | 0.7 | 0.7 | 0.7 | 1 / 1 / 1 / 1 |
-| logic (runs once) | 3.9 |  |  |  | 3 |
+| logic (runs once) | 7.5 |  |  |  | 7 |
 | reset (runs once) | 0.0 |  |  |  | 0 |
 <!-- end generated -->
 
