@@ -203,6 +203,12 @@ Model
   their clocks a quarter period apart within 0.012 ps at every fourth code, as one circuit
   with equal loads turned by a quadrant must. Fix: none needed in the circuit; the nominal
   deck stays as the check.
+- **Lock code asked before the aperture.** Once the slice model decided a sampling instant
+  after each clock pin, the model's centre code needed the aperture run, but the model
+  bench still took the skew seeds' lock code from the pattern blocks alone, so the bench
+  stopped at every corner with "the parameters hold no aperture/instant_s" (CI's run of
+  bc6aca5). Fix: the skew waits for the aperture as well, and a test refuses skew without
+  it.
 - **Decisions at the clock pin.** The slice model decided at each sampler's clock pin,
   while the sampler decides 3.0 to 7.4 ps after it (the aperture run's sampling instant), so
   the logic on the model locked the edge samplers' pins on the crossings, and the lane, at
