@@ -245,7 +245,7 @@ Review of the plan for the logic and the model
      - The data to edge clock skew with mismatch had no bench behind its 1.5 ps line.
      - minor
      - The model's block simulations draw threshold mismatch on every device of the four slices and clock buffers from four named seeds and measure the data to edge skew at a mid-quadrant code and at a quadrant boundary.
-     - model bench (skew_sigma_ps, skew_worst_ps) at every corner in CI; the 1.5 ps line of the budget is not met at ss_hot (pending list), and the margin takes the worst seed
+     - model bench at every corner; the four seeds became 16 at the lock code and half a quadrant above it, with the slices without mismatch at every fourth code (row U1)
    * - T6
      - The model's threshold was its own calibration's, while the residual across
        temperature can reach about 10 mV, so the margin could not see that loss.
