@@ -1,8 +1,7 @@
-import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+from tests import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 CDR = ROOT / "rtl" / "rx_cdr.sv"
@@ -117,20 +116,9 @@ def window(kind):
 
 
 def run_testbench(testbench, name, sources, lines, count, fields):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise RuntimeError("Icarus is not on PATH")
-    with tempfile.TemporaryDirectory() as folder:
-        work = Path(folder)
-        (work / f"{name}_tb.sv").write_text(testbench)
-        (work / name).write_text(lines)
-        subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", f"{name}_tb.sv"] + [str(path) for path in sources],
-                       cwd=work, check=True, capture_output=True, text=True)
-        result = subprocess.run(["vvp", "-n", "tb.vvp", f"+words={count}"],
-                                cwd=work, check=True, capture_output=True, text=True)
-    rows = [tuple(int(field) for field in line.split()[2:]) for line in result.stdout.splitlines()
-            if line.startswith("word ")]
-    if len(rows) != count or any(len(row) != fields for row in rows) or "done" not in result.stdout.split():
-        raise RuntimeError(f"testbench printed {len(rows)} rows for {count} words")
+    rows = icarus.run_testbench(testbench, sources, name, lines, count)
+    if any(len(row) != fields for row in rows):
+        raise RuntimeError(f"testbench printed rows of other than {fields} fields")
     return rows
 
 

@@ -1,10 +1,8 @@
-import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
 from model import framing
+from tests import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECKER = ROOT / "rtl" / "rx_prbs_check.sv"
@@ -54,25 +52,8 @@ def words_of(serial):
 
 def simulate(words):
     """(running, zero_run, errors, bits) after every word, from the checker alone in Icarus."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise RuntimeError("Icarus is not on PATH")
-    with tempfile.TemporaryDirectory() as folder:
-        work = Path(folder)
-        (work / "prbs_tb.sv").write_text(TESTBENCH)
-        (work / "words.hex").write_text("".join(f"{value:06x}\n" for value in words))
-        subprocess.run(["iverilog", "-g2012", "-o", "prbs.vvp", "prbs_tb.sv", str(CHECKER)],
-                       cwd=work, check=True, capture_output=True, text=True)
-        result = subprocess.run(["vvp", "-n", "prbs.vvp", f"+words={len(words)}"],
-                                cwd=work, check=True, capture_output=True, text=True)
-    lines = result.stdout.split()
-    rows = []
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if fields[0] == "word":
-            rows.append(tuple(int(field) for field in fields[2:]))
-    if len(rows) != len(words) or "done" not in lines:
-        raise RuntimeError(f"testbench printed {len(rows)} rows for {len(words)} words")
-    return rows
+    return icarus.run_testbench(TESTBENCH, [CHECKER], "words.hex",
+                                "".join(f"{value:06x}\n" for value in words), len(words))
 
 
 class PrbsCheckerTest(unittest.TestCase):

@@ -1,10 +1,8 @@
-import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
 from model.pi_code import equivalent_code
+from tests import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 REGS = ROOT / "rtl" / "rx_regs.sv"
@@ -74,24 +72,10 @@ def step(target=0, write=None):
 
 def simulate(steps):
     """The registers' outputs after every clock, rx_regs alone in Icarus."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise RuntimeError("Icarus is not on PATH")
-    with tempfile.TemporaryDirectory() as folder:
-        work = Path(folder)
-        (work / "regs_tb.sv").write_text(TESTBENCH)
-        (work / "steps.hex").write_text("".join(f"{value:08x}\n" for value in steps))
-        subprocess.run(["iverilog", "-g2012", "-o", "regs.vvp", "regs_tb.sv", str(REGS)],
-                       cwd=work, check=True, capture_output=True, text=True)
-        result = subprocess.run(["vvp", "-n", "regs.vvp", f"+steps={len(steps)}"],
-                                cwd=work, check=True, capture_output=True, text=True)
-    rows = []
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "step":
-            rows.append(dict(zip(FIELDS, (int(field) for field in fields[2:]))))
-    if len(rows) != len(steps) or "done" not in result.stdout.split():
-        raise RuntimeError(f"testbench printed {len(rows)} rows for {len(steps)} steps")
-    return rows
+    rows = icarus.run_testbench(TESTBENCH, [REGS], "steps.hex",
+                                "".join(f"{value:08x}\n" for value in steps), len(steps),
+                                label="step", plusarg="steps")
+    return [dict(zip(FIELDS, row)) for row in rows]
 
 
 def state(row):
