@@ -48,7 +48,7 @@ through neighbouring phases whatever the skew of its wires.
 ## Results
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-22) of commit eeaf611, unless a row names another run.
+`.ci/run` on a clean clone, 2026-12-22) of commit eef96c8, unless a row names another run.
 The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice), the model (model/, with
@@ -152,7 +152,7 @@ and none of the bench's.
 | Words run after frame lock, the fewer of the two signs | 20000 or more | 20000 | 20000 | 20000 | 20000 | RTL on the model |
 | CDR wander of the behavioural loop, for comparison (UI) |  | 0.127 | 0.126 | 0.112 | 0.163 | model |
 | Noise, buffer and sampler (mV rms) |  | 1.56 | 1.56 | 1.34 | 1.65 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) |  | 1134 | 1155 | 1210 | 1206 | model bench |
+| Block simulations of the model (CPU-s) |  | 1150 | 1174 | 1236 | 1239 | model bench |
 | Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 189 | 154 | 211 | 269 | model, eye bench |
 | Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.528 | 0.434 | 0.512 | 0.531 | model, eye bench |
 <!-- end generated -->
@@ -299,10 +299,11 @@ checked against the bits sent.
 
 ### Time
 
-CI's whole `.ci/run` of eeaf611 on a clean clone, with an empty HOME, took 35 minutes on
-8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1850 s, the
-three faults 224 s), against an aim of 30 and a limit of 45. The run of 4669a9e before it,
-the same code but for documents, gave the same figures in 36 minutes. The run of bb03f6e took 26
+CI's whole `.ci/run` of eef96c8 on a clean clone, with an empty HOME, took 35 minutes on
+8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1846 s, the
+three faults 222 s), against an aim of 30 and a limit of 45. The runs of 4669a9e and
+eeaf611 before it, the same code but for documents and the unit tests' Icarus runner, gave
+the same figures in 36 and 35 minutes. The run of bb03f6e took 26
 minutes; the model bench's 16 mismatch seeds at two codes, the deck of the slices without
 mismatch at 18 codes and the RTL's runs of 20,000 words at each sign cost 20 to 22
 CPU-minutes a corner against 5, and the logic bench's block simulations at ss_hot 2.4 more.
@@ -315,14 +316,14 @@ side, so those overlap.
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold | Minutes from start to end |
 |---|---|---|---|---|---|
-| lane | 13.6 | 12.8 | 13.3 | 14.4 | 13 / 13 / 13 / 14 |
-| model | 20.1 | 20.5 | 21.4 | 21.3 | 17 / 17 / 17 / 17 |
+| lane | 12.9 | 12.1 | 12.7 | 13.7 | 13 / 12 / 13 / 13 |
+| model | 20.3 | 20.7 | 21.8 | 21.8 | 17 / 17 / 18 / 17 |
 | eye | 0.7 | 0.7 | 0.7 | 0.8 | 1 / 1 / 1 / 1 |
-| pi | 1.6 | 1.5 | 1.6 | 1.7 | 2 / 2 / 2 / 3 |
-| sampler | 12.7 | 11.6 | 11.8 | 12.4 | 12 / 12 / 12 / 13 |
-| retiming | 7.8 | 7.0 | 7.3 | 7.7 | 8 / 7 / 8 / 7 |
-| pi_glitch | 0.7 | 0.7 | 0.7 | 0.7 | 1 / 1 / 1 / 1 |
-| logic (runs once) | 7.2 |  |  |  | 7 |
+| pi | 1.5 | 1.4 | 1.5 | 1.5 | 2 / 2 / 2 / 2 |
+| sampler | 12.2 | 11.1 | 11.4 | 11.9 | 12 / 11 / 12 / 12 |
+| retiming | 8.1 | 7.3 | 7.6 | 7.8 | 9 / 7 / 8 / 6 |
+| pi_glitch | 0.7 | 0.6 | 0.7 | 0.7 | 1 / 1 / 1 / 1 |
+| logic (runs once) | 7.4 |  |  |  | 7 |
 | reset (runs once) | 0.0 |  |  |  | 0 |
 <!-- end generated -->
 
