@@ -1,0 +1,823 @@
+16 Gb/s NRZ receive slice on ASAP7
+==================================
+
+The slice is the receive half of a 16 Gb/s NRZ chip-to-chip port. It takes the line from
+the pads through a 50 ohm termination, a CML buffer and four StrongARM samplers clocked
+by four phase interpolators at 8 GHz, demultiplexes the decisions onto a 2 GHz beat of 8
+data and 8 edge bits, and its logic trims the samplers, recovers the clock, aligns the
+frames and delivers a 24-bit word of two 12-bit frames at 666.7 MHz. Each frame is a start
+1, ten payload bits and a stop 0, as in the embedded-clock Bus LVDS deserialiser, so the
+stop-to-start edge gives the clock recovery a transition in every frame and the aligner its
+marker.
+
+The analog blocks are transistor netlists on the ASAP7 low-threshold FinFET models with
+estimated wire loads. Nothing analog is drawn, so the layout risk is shown by the doubled
+wire loads below. The logic is SystemVerilog, run in Icarus against the model, and taken
+through the kit's stock OpenROAD flow.
+
+Every table between generated markers is written by ``scripts/datasheet_tables.py`` (the
+wire-load table by ``scripts/wires_table.py``) from the logs of the run that its first line
+names. A figure's source is the schematic (transistor netlists in ngspice), the model
+(model/, with parameters from block simulations at the same corner), the RTL, or the layout
+(the routed logic); nothing comes from an extracted layout.
+
+Operating conditions
+--------------------
+
+The slice is specified at four corners of process, supply and temperature. Resistors are
+the kit's ideal resistors with a 15% spread and capacitors and wire loads have 10%, since
+ASAP7 has no resistor or capacitor corner. Mismatch is drawn by the benches from named
+fixed seeds (doc/corners.rst gives the law).
+
+.. generated: conditions
+
+From CI's signoff run of commit eef96c8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors
+     - Capacitors and wires
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.00
+     - 1.00
+   * - ss_hot
+     - ss
+     - 0.665
+     - 125
+     - 1.15
+     - 1.10
+   * - ss_cold
+     - ss
+     - 0.665
+     - -40
+     - 1.15
+     - 1.10
+   * - ff_cold
+     - ff
+     - 0.735
+     - -40
+     - 0.85
+     - 0.90
+
+.. end generated
+
+The channel is the project's own model of 8 dB loss at 8 GHz (doc/channel.rst), driven by a
+0.45 Vppd source of 50 ohm with 15 ps edges. No compliance with a standard is claimed.
+
+Specification
+-------------
+
+Every row of the specification, with its limit, the corners at which it is judged, the
+figure at each corner and the verdict of that run's sign-off. A value in parentheses was
+printed at a corner where the row is not judged. A short run proves no low error rate: the
+transistor lane compares 280 payload bits a corner, and ngspice's devices are silent in
+transient. Rates at 1e-12 are estimates from the model, with the noise and jitter that it
+assumes (below).
+
+.. generated: rows
+
+From CI's signoff run of commit eef96c8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Judged at
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+     - Verdict
+   * - prbs_tt
+     - PRBS7 payload errors, transistor lane, typical corner
+     - at most 0 bits
+     - tt
+     - 0
+     - (0)
+     - (0)
+     - (0)
+     - schematic, transistor lane
+     - met
+   * - prbs_bits_tt
+     - PRBS7 payload bits compared, transistor lane, typical corner
+     - at least 254 bits
+     - tt
+     - 280
+     - (280)
+     - (280)
+     - (280)
+     - schematic, transistor lane
+     - met
+   * - prbs
+     - PRBS7 payload errors, transistor lane, every corner
+     - at most 0 bits
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, transistor lane
+     - met
+   * - prbs_bits
+     - PRBS7 payload bits compared, transistor lane, every corner
+     - at least 254 bits
+     - tt, ss_hot, ss_cold, ff_cold
+     - 280
+     - 280
+     - 280
+     - 280
+     - schematic, transistor lane
+     - met
+   * - eye_height
+     - Eye height at the sampler input, transistor lane
+     - at least 50 mVppd
+     - ss_hot, ss_cold
+     - (259.4)
+     - 211.1
+     - 277.5
+     - (299.4)
+     - schematic, transistor lane
+     - met
+   * - eye_width
+     - Eye width at the sampler input, transistor lane
+     - at least 0.45 UI
+     - ss_hot, ss_cold
+     - (0.715)
+     - 0.725
+     - 0.71
+     - (0.715)
+     - schematic, transistor lane
+     - met
+   * - latency
+     - Pad to word, transistor lane plus logic cycles, channel flight excluded
+     - at most 7.5 ns
+     - tt, ss_hot, ss_cold, ff_cold
+     - 4.058
+     - 4.091
+     - 4.074
+     - 4.037
+     - schematic, transistor lane
+     - met
+   * - energy
+     - Receive energy, all analog blocks and clock buffers
+     - at most 0.8 pJ/bit
+     - tt
+     - 0.234
+     - (0.1755)
+     - (0.178)
+     - (0.2851)
+     - schematic, transistor lane
+     - met
+   * - energy_stretch
+     - Receive energy, stretch goal
+     - at most 0.6 pJ/bit (stretch)
+     - tt
+     - 0.234
+     - (0.1755)
+     - (0.178)
+     - (0.2851)
+     - schematic, transistor lane
+     - met
+   * - model_height
+     - Model against transistors, eye height
+     - at most 20 %
+     - tt, ss_hot, ss_cold, ff_cold
+     - 8.3
+     - 4.54
+     - 2.14
+     - 13.77
+     - schematic, transistor lane
+     - met
+   * - model_width
+     - Model against transistors, eye width
+     - at most 20 %
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0.7
+     - 0.69
+     - 1.41
+     - 2.1
+     - schematic, transistor lane
+     - met
+   * - offset_residual
+     - Residual sampler offset after trim, worst of the four samplers over every seed
+     - at most 12 mV
+     - tt, ss_hot, ss_cold, ff_cold
+     - 3.771
+     - 5.125
+     - 3.585
+     - 4.885
+     - schematic, sampler bench
+     - met
+   * - offset_seeds
+     - Mismatch seeds in the sampler bench, four samplers each
+     - at least 16 seeds
+     - tt, ss_hot, ss_cold, ff_cold
+     - 16
+     - 16
+     - 16
+     - 16
+     - schematic, sampler bench
+     - met
+   * - offset_sigma
+     - Threshold mismatch drawn for a one-fin pair, scaled by one over the root of the fin count
+     - at least 15 mV
+     - tt, ss_hot, ss_cold, ff_cold
+     - 15.41
+     - 15.41
+     - 15.41
+     - 15.41
+     - schematic, sampler bench
+     - met
+   * - pi_step
+     - Largest interpolator step
+     - at most 4 ps
+     - tt, ss_hot, ss_cold, ff_cold
+     - 2.825
+     - 2.641
+     - 2.562
+     - 3.9
+     - schematic, pi bench
+     - met
+   * - pi_inl
+     - Interpolator INL, degrees of the 8 GHz clock
+     - at most 15 deg
+     - tt, ss_hot, ss_cold, ff_cold
+     - 9.198
+     - 8.688
+     - 7.614
+     - 11.03
+     - schematic, pi bench
+     - met
+   * - channel_loss
+     - Channel differential insertion loss at 8 GHz, pads excluded
+     - at least 7.9 dB, at most 8.1 dB
+     - tt
+     - 8.006
+     -  
+     -  
+     -  
+     - channel model
+     - met
+   * - timing_margin
+     - Timing margin at BER 1e-12 with 300 ppm frequency offset, from the model
+     - at least 0.15 UI
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0.3343
+     - 0.2213
+     - 0.3051
+     - 0.3098
+     - model
+     - met
+   * - lock_drops
+     - CDR lock drops after lock, RTL in the loop on the model at +300 and -300 ppm
+     - at most 0 drops
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+     - met
+   * - lock_words
+     - Words run after lock at each sign of the frequency offset, the fewer of the two
+     - at least 20000 words
+     - tt, ss_hot, ss_cold, ff_cold
+     - 2e+04
+     - 2e+04
+     - 2e+04
+     - 2e+04
+     - model
+     - met
+   * - logic_failures
+     - Logic bench cases that failed
+     - at most 0 cases
+     - tt
+     - 0
+     -  
+     -  
+     -  
+     - RTL on the model
+     - met
+   * - logic_cases
+     - Logic bench cases run
+     - at least 8 cases
+     - tt
+     - 17
+     -  
+     -  
+     -  
+     - RTL on the model
+     - met
+   * - reset_unknown
+     - Output bits unknown after reset
+     - at most 0 bits
+     - tt
+     - 0
+     -  
+     -  
+     -  
+     - RTL
+     - met
+   * - reset_checked
+     - Output bits checked after reset
+     - at least 24 bits
+     - tt
+     - 88
+     -  
+     -  
+     -  
+     - RTL
+     - met
+   * - flow_setup
+     - Worst setup slack of the routed logic, slow and fast corners
+     - at least 0 ns
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - layout, routed logic
+     - not met, on the pending list
+   * - flow_hold
+     - Worst hold slack of the routed logic, slow and fast corners
+     - at least 0 ns
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - layout, routed logic
+     - not met, on the pending list
+   * - flow_violations
+     - Detailed-route violations of the logic
+     - at most 0 markers
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - layout, routed logic
+     - not met, on the pending list
+   * - flow_beat_period
+     - Period of the 2 GHz beat clock in the flow's timing
+     - at most 0.5 ns
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - layout, routed logic
+     - not met, on the pending list
+   * - flow_word_period
+     - Period of the 666.7 MHz word clock in the flow's timing
+     - at most 1.5 ns
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - layout, routed logic
+     - not met, on the pending list
+   * - flow_derate
+     - On-chip variation derate in the flow's timing
+     - at least 5 %
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - layout, routed logic
+     - not met, on the pending list
+   * - pi_glitch_lost_edges
+     - Interpolator clock edges lost while the code crosses every quadrant boundary with 30 ps of wire skew in both orders
+     - at most 0 edges
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, glitch deck
+     - met
+   * - retiming_moving_setup
+     - Worst setup slack of every rx_demux transfer while the interpolator code steps by one in each direction across the retiming window
+     - at least 10 ps
+     - tt, ss_hot, ss_cold, ff_cold
+     - 39.07
+     - 17.55
+     - 24.84
+     - 43.71
+     - schematic, retiming bench
+     - met
+   * - retiming_moving_hold
+     - Worst hold slack of every rx_demux transfer while the interpolator code steps by one in each direction across the retiming window
+     - at least 10 ps
+     - tt, ss_hot, ss_cold, ff_cold
+     - 24.31
+     - 18.96
+     - 25.04
+     - 19.63
+     - schematic, retiming bench
+     - met
+   * - model_eye_height
+     - The model's eye height at the sampler input at 1e-12, from the pulse response at both signs through the front end's transfer, with the front end's noise and 0.5 ps rms random jitter
+     - at least 50 mVppd
+     - tt, ss_hot, ss_cold, ff_cold
+     - 189.4
+     - 154.3
+     - 210.5
+     - 268.9
+     - model, eye bench
+     - met
+
+.. end generated
+
+Design targets
+--------------
+
+The plan's budgets set targets on blocks that the specification does not name. They gate
+nothing, and those not met stand on the pending list with their best figures.
+
+.. generated: targets
+
+From CI's signoff run of commit eef96c8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - Model against transistors, decision point, the worse of D0 and D180 (UI)
+     - 0.02 or less
+     - 0.020
+     - 0.014
+     - 0.017
+     - -0.019
+     - model and schematic
+   * - Interpolator duty cycle, lowest (share of the period)
+     - 0.45
+     - 0.485
+     - 0.506
+     - 0.476
+     - 0.492
+     - pi, schematic
+   * - Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps)
+     - 4
+     - 0.98
+     - 2.73
+     - 1.39
+     - 1.10
+     - model's block simulations, schematic, 16 seeds
+   * - Residual at the trim temperature alone (mV)
+     - 4
+     - 2.56
+     - 2.08
+     - 2.25
+     - 1.62
+     - sampler, schematic
+   * - Sampler trim range, the smaller of the two full scales (mV)
+     - 40
+     - 34.4
+     - 37.8
+     - 35.4
+     - 28.6
+     - model's block simulations, eight trim codes, schematic
+
+.. end generated
+
+Timing margin
+-------------
+
+The timing margin is twice the smaller side of the model's bathtub at 1e-12 once the
+clock recovery's wander and the data-to-edge error are taken off each side. The bathtub
+takes 0.5 ps rms random jitter, the sampler's aperture and sampling instant from its own
+decision decks, the noise of the buffer (.noise) and the sampler (a transient S-curve) and a
+12 mV threshold offset of either sign, the residual offset row's limit. The wander is the
+lowest and highest error of the E90 edge clock at every period of 20,000 words after frame
+lock, with the RTL in the loop on the model at +300 and -300 ppm. The data-to-edge error is
+|mean| + 3 sigma over 16 mismatch seeds of the four interpolators and clock buffers, with
+the code-dependent part from every fourth code (doc/model.rst). The table takes the corner
+with the least margin.
+
+.. generated: budget
+
+From CI's signoff run of commit eef96c8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item at ss_hot (UI)
+     - Early side
+     - Late side
+   * - Half the bathtub width at 1e-12 with the 12 mV offset
+     - 0.2365
+     - 0.2365
+   * - Locked phase from the bathtub centre, as it moves that side's wall
+     - -0.0097
+     - +0.0097
+   * - CDR wander at every period, its extreme on that side
+     - -0.0726
+     - -0.0634
+   * - Data-to-edge error, \|mean\| + 3 sigma with the code part, that side's bound
+     - -0.0436
+     - -0.0316
+   * - Side's margin
+     - 0.1106
+     - 0.1512
+
+The early side binds at ss_hot, so the timing margin is 0.2213 UI, twice that side's 0.1106, against the row's 0.15 UI.
+
+.. end generated
+
+The model is compared with the transistors on the lane's own pattern at every corner. The
+agreement row allows 20%, which is far more than the margin's headroom, so it is stated
+beside the margin here.
+
+.. generated: agreement
+
+From CI's signoff run of commit eef96c8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Agreement
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Eye height of the model against transistors, lane pattern (%)
+     - 8.3
+     - 4.5
+     - 2.1
+     - 13.8
+   * - Eye width of the model against transistors, lane pattern (%)
+     - 0.7
+     - 0.7
+     - 1.4
+     - 2.1
+   * - Decision point of the model against transistors, worse of D0 and D180 (UI)
+     - +0.020
+     - +0.014
+     - +0.017
+     - -0.019
+
+.. end generated
+
+Wire loads doubled
+------------------
+
+Every route of the slice is a chain of 10 um pi sections of M6 (12 ohm/um, 0.18 fF/um). The
+study scales each section's resistance and capacitance both, which is the route drawn twice
+as long, with every route at twice its length (wire_scale), and then the interpolator nets
+alone (each rx_pi to its rx_clkbuf, wire_scale_pi) and the sampler clock nets alone (each
+rx_clkbuf to its sampler and the demux, wire_scale_clk). doc/wire_loads.rst gives the method
+and what moved.
+
+.. generated: wires
+.. end generated
+
+Power
+-----
+
+The lane's power is measured on its supply over whole frames of PRBS7. The interpolators and
+clock buffers have supplies of their own in the pi bench, which steps through every code
+with the lane's loads, so their figures are the mean over codes. The rest of the analog
+slice is the lane's figure less those two, an estimate that takes the pi bench's clock
+activity as the lane's. The logic's figure is OpenROAD's estimate on the routed netlist
+with the activity that doc/logic.rst states.
+
+.. generated: power
+
+From CI's signoff run of commit eef96c8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (mW)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - Four interpolator slices
+     - 2.08
+     - 1.55
+     - 1.64
+     - 2.63
+     - pi bench, every code in turn, the lane's loads
+   * - Four clock buffers
+     - 0.32
+     - 0.27
+     - 0.28
+     - 0.36
+     - pi bench, the sampler and demux clock loads
+   * - Termination, buffer, samplers and demux
+     - 1.35
+     - 0.99
+     - 0.93
+     - 1.57
+     - lane less the two above, an estimate
+   * - Lane
+     - 3.74
+     - 2.81
+     - 2.85
+     - 4.56
+     - lane's supply over whole frames of PRBS7
+
+.. end generated
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - pad_p, pad_n
+     - in
+     - 1 each
+     - line input at the pads, 2 x 50 ohm to a held centre tap
+   * - ck0, ck90, ck180, ck270
+     - in
+     - 1 each
+     - quadrature phases at 8 GHz
+   * - clk_beat
+     - in (logic)
+     - 1
+     - 2 GHz beat clock from rx_demux
+   * - rst_n
+     - in
+     - 1
+     - reset, asserted asynchronously, released through a synchroniser in each clock domain
+   * - data
+     - in (logic)
+     - 8
+     - one beat, data[0] the oldest bit, launched on the falling edge of clk_beat
+   * - edges
+     - in (logic)
+     - 8
+     - the edge bits, edges[i] half a UI after data[i] (edge is a keyword of SystemVerilog)
+   * - pi_t, pi_sel_e, pi_sel_o
+     - out (logic)
+     - 16, 1, 1
+     - interpolator weights and quadrant selects, each from a flop
+   * - trim_d0, trim_e90, trim_d180, trim_e270
+     - out (logic)
+     - 6 each
+     - sampler trims, bit 5 the sign
+   * - cal_en
+     - out (logic)
+     - 1
+     - shorts the buffer's gates during the trim
+   * - word
+     - out
+     - 24
+     - aligned word, word[0] the start bit of the older frame
+   * - clk_word
+     - out
+     - 1
+     - clk_beat divided by three, 666.7 MHz
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 6, 16, 1
+     - register write port on clk_word
+   * - reg_rdata
+     - out
+     - 16
+     - register read data, combinational from reg_addr
+   * - status
+     - out
+     - 4
+     - trim done, CDR lock, frame lock, fail (bits 0 to 3)
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Fields (reset value)
+   * - 0x00
+     - control
+     - rw
+     - [1] code override; [2] trim override (0)
+   * - 0x01
+     - status
+     - r
+     - [3:0] status port; [6:4] stage (0 reset, 1 trim, 2 CDR lock, 3 frame alignment, 4
+       running, 7 failed); [9:8] failed stage (1 trim, 2 CDR lock, 3 frame alignment); [10]
+       far end not idle at the trim's entry; [11] trim failed its convergence check
+   * - 0x02
+     - code
+     - r
+     - [5:0] interpolator code driven; [15:8] upper fraction bits of the loop
+   * - 0x03
+     - code_target
+     - rw
+     - [5:0] target of a code override (0)
+   * - 0x04
+     - loop_gain
+     - rw
+     - [3:0] proportional shift, 2^-p code a word (4); [7:4] integral shift, 2^-i code a
+       word each word (11)
+   * - 0x05 to 0x08
+     - trim_d0, trim_e90, trim_d180, trim_e270
+     - rw
+     - [5:0] read: trim driven; write: trim used under a trim override (32)
+   * - 0x09
+     - cal_distance
+     - rw
+     - [5:0] convergence check distance in trim codes (5)
+   * - 0x0A
+     - cal_decisions
+     - rw
+     - decisions a sampler for each trial and check point, 256 at least (256)
+   * - 0x0B
+     - trim_timeout
+     - rw
+     - words (4000)
+   * - 0x0C
+     - link_timeout
+     - rw
+     - words from the end of the trim to frame lock, CDR lock and frame alignment on one
+       timer (4000)
+   * - 0x0D
+     - command
+     - w
+     - [0] restart; [1] clear the counters; each a pulse of one word, reads 0
+   * - 0x0E
+     - slip
+     - r
+     - [3:0] gearbox slip
+   * - 0x10
+     - prbs_errors
+     - r
+     - payload bit errors, saturating
+   * - 0x11, 0x12
+     - prbs_bits
+     - r
+     - payload bits checked, low and high halves
+   * - 0x13
+     - prbs_flags
+     - r
+     - [0] checker seeded and running; [1] seven zeros running or a zero state seen, until
+       the counters are cleared
+
+A code override or a restart never loads a code at once. The code register walks to the
+new code one step a word, because only single steps are glitch-free in rx_pi, and a
+quadrant select flips in a word of its own while its phase carries no weight.
+
+Estimates and assumptions
+-------------------------
+
+- Error rates at 1e-12, the eye at 1e-12 and the timing margin are estimates from the model,
+  with 0.5 ps rms random jitter, the buffer's and sampler's noise as measured, a 12 mV
+  threshold offset of either sign and 300 ppm of frequency offset. The transistor lane
+  shows only that 280 bits a corner pass.
+- Wire loads are estimates from the flow's RC table for M6, 0.15 fF on each local net, with
+  no coupling. The doubled-load table shows how far the margins move if routes come out
+  twice as long.
+- Mismatch is drawn from one law for every device (15.5 mV for a one-fin pair, scaled by
+  one over the root of the fin count), since ASAP7 has no mismatch models, over 16 named
+  seeds. The margin's sigma at its 95% upper bound is printed beside it by the model bench.
+- The supply is ideal at each corner's voltage, so supply noise is not in any figure.
+- Power is at the lane's activity of framed PRBS7; the rest of the slice is an estimate by
+  difference (above).
+- The logic's timing and power come from OpenROAD's own views of the kit's libraries on the
+  routed design, with the input delays that the demux simulation gives.
+
+Plots
+-----
+
+.. image:: plots/channel_loss.png
+
+.. image:: plots/eye_ss_hot.png
+
+.. image:: plots/bathtub_ss_hot.png
+
+.. image:: plots/training_trace.png
+
+.. image:: plots/logic_layout.png
+
+Each plot's run is named in the .txt file beside it in doc/plots.
