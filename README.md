@@ -47,6 +47,9 @@ through neighbouring phases whatever the skew of its wires.
 
 ## Results
 
+The datasheet (doc/datasheet.rst) gathers every row of the specification with its source,
+corner and run, the timing margin's budget, the doubled wire loads and power by block.
+
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
 `.ci/run` on a clean clone, 2026-12-22) of commit eef96c8, unless a row names another run.
 The tables between the generated markers are written by `make readme`
@@ -252,43 +255,8 @@ into Yosys with a check for latches.
 | Largest trim residual of the 64 random offsets (mV) |  | 0.97 | RTL in Icarus on the model |
 <!-- end generated -->
 
-| Port | Direction | Width | Function |
-|---|---|---|---|
-| clk_beat | in | 1 | 2 GHz beat clock from rx_demux |
-| rst_n | in | 1 | reset, asserted asynchronously, released through a synchroniser in each clock domain |
-| data | in | 8 | one beat, data[0] the oldest bit, launched on the falling edge of clk_beat |
-| edges | in | 8 | the edge bits (the plan's edge; edge is a keyword of SystemVerilog), edges[i] half a UI after data[i] |
-| pi_t, pi_sel_e, pi_sel_o | out | 16, 1, 1 | interpolator weights and quadrant selects, each from a flop |
-| trim_d0, trim_e90, trim_d180, trim_e270 | out | 6 each | sampler trims, bit 5 the sign |
-| cal_en | out | 1 | shorts the buffer's gates during the trim |
-| word | out | 24 | aligned word, word[0] the start bit of the older frame |
-| clk_word | out | 1 | clk_beat divided by three, 666.7 MHz |
-| reg_addr, reg_wdata, reg_we | in | 6, 16, 1 | register write port on clk_word |
-| reg_rdata | out | 16 | register read data, combinational from reg_addr |
-| status | out | 4 | trim done, CDR lock, frame lock, fail (bits 0 to 3) |
-
-| Address | Register | Access | Fields (reset value) |
-|---|---|---|---|
-| 0x00 | control | rw | [1] code override; [2] trim override (0) |
-| 0x01 | status | r | [3:0] status port; [6:4] stage (0 reset, 1 trim, 2 CDR lock, 3 frame alignment, 4 running, 7 failed); [9:8] failed stage (1 trim, 2 CDR lock, 3 frame alignment); [10] far end not idle at the trim's entry; [11] trim failed its convergence check |
-| 0x02 | code | r | [5:0] interpolator code driven; [15:8] upper fraction bits of the loop |
-| 0x03 | code_target | rw | [5:0] target of a code override (0) |
-| 0x04 | loop_gain | rw | [3:0] proportional shift, 2^-p code a word (4); [7:4] integral shift, 2^-i code a word each word (11) |
-| 0x05 to 0x08 | trim_d0, trim_e90, trim_d180, trim_e270 | rw | [5:0] read: trim driven; write: trim used under a trim override (32) |
-| 0x09 | cal_distance | rw | [5:0] convergence check distance in trim codes (5) |
-| 0x0A | cal_decisions | rw | decisions a sampler for each trial and check point, 256 at least (256) |
-| 0x0B | trim_timeout | rw | words (4000) |
-| 0x0C | link_timeout | rw | words from the end of the trim to frame lock, CDR lock and frame alignment on one timer (4000) |
-| 0x0D | command | w | [0] restart; [1] clear the counters; each a pulse of one word, reads 0 |
-| 0x0E | slip | r | [3:0] gearbox slip |
-| 0x10 | prbs_errors | r | payload bit errors, saturating |
-| 0x11, 0x12 | prbs_bits | r | payload bits checked, low and high halves |
-| 0x13 | prbs_flags | r | [0] checker seeded and running; [1] seven zeros running or a zero state seen, until the counters are cleared |
-
-A code override or a restart never loads a code at once: the code register walks to the
-new code one step a word, because only single steps are glitch-free in rx_pi, and a
-quadrant select flips in a word of its own while its phase carries no weight, so every word
-moves one interpolator wire.
+The logic's ports and registers are tabled in the datasheet (doc/datasheet.rst, sections
+Ports and Registers).
 
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
@@ -390,6 +358,7 @@ repeated-payload case).
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with every row of the specification, the margin's budget, the doubled wire loads, power by block, ports and registers
 - doc/design_review.rst: findings of the plan's reviews, their fixes and the runs that cover them
 - doc/channel.rst: the channel model
 - doc/demux.rst: the demultiplexer and its retiming table
