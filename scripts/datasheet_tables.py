@@ -317,12 +317,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     generated = tables(args.signoff)
     generated = {name: f"From {args.run}.\n\n{body}" for name, body in generated.items()}
-    if args.write:
-        path = Path(args.write)
-        path.write_text(replaced(path.read_text(), generated))
-    else:
-        for name, body in generated.items():
-            print(f"{name}:\n{body}\n")
+    readme_results.emit(generated, args.write, replaced)
     return 0
 
 

@@ -216,14 +216,18 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default=str(ROOT / "build" / "signoff" / "rx" / "spec"))
     parser.add_argument("--write", help="README to rewrite between its markers")
     args = parser.parse_args(argv)
-    generated = tables(args.spec)
-    if args.write:
-        path = Path(args.write)
-        path.write_text(replaced(path.read_text(), generated))
+    emit(tables(args.spec), args.write, replaced)
+    return 0
+
+
+def emit(generated, target, replace):
+    """Write the tables into target between its markers, or print them."""
+    if target:
+        path = Path(target)
+        path.write_text(replace(path.read_text(), generated))
     else:
         for name, body in generated.items():
             print(f"{name}:\n{body}\n")
-    return 0
 
 
 if __name__ == "__main__":
