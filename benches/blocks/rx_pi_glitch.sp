@@ -17,12 +17,12 @@ Rck90 ck90_src ck90 100
 Rck180 ck180_src ck180 100
 Rck270 ck270_src ck270 100
 
-* The other three slices load each phase with one mux input each, 13 + 13 fins at about 0.048 fF
-* a fin (gate charge of a mux input at tt), so their gates stand in as 3.7 fF
-Cck0 ck0 vss {3.7f*cap_spread}
-Cck90 ck90 vss {3.7f*cap_spread}
-Cck180 ck180 vss {3.7f*cap_spread}
-Cck270 ck270 vss {3.7f*cap_spread}
+* The other three slices load each phase with one mux input each, 12 + 11 fins at about 0.048 fF
+* a fin (gate charge of a mux input at tt), so their gates stand in as 3.3 fF
+Cck0 ck0 vss {3.3f*cap_spread}
+Cck90 ck90 vss {3.3f*cap_spread}
+Cck180 ck180 vss {3.3f*cap_spread}
+Cck270 ck270 vss {3.3f*cap_spread}
 
 * CODE WIRES
 * One change every 132.8125 ps, a period and a sixteenth, so successive changes land 1/16 period
