@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots blocks readme clean lint logic reset
+.PHONY: lane test setup unit signoff plots blocks readme clean lint logic reset wires wires-table
 
 # SET-UP
 setup:
@@ -37,6 +37,19 @@ blocks: setup
 	  echo "$$bench at $(CORNER): started $$(date -u +%H:%M:%S)"; \
 	  $(PYTHON) benches/$$bench.py --corner $(CORNER) || exit 1; \
 	done
+
+# DOUBLED WIRE LOADS
+# Every margin bench with wire_scale=2, then wire_scale_pi=2, then wire_scale_clk=2, at tt and
+# ss_hot, about 360 CPU-minutes in all. WIRES_PROCESSES counts ngspice processes, and each
+# bench runs up to two of its own.
+WIRES_PROCESSES ?= 4
+WIRES_RUNS ?= build/wires
+WIRES_BASELINE ?= build/signoff/rx/spec
+wires: setup
+	$(PYTHON) scripts/wires_run.py --processes $(WIRES_PROCESSES) --folder $(WIRES_RUNS)
+
+wires-table:
+	$(PYTHON) scripts/wires_table.py $(WIRES_RUNS) $(WIRES_BASELINE) --write doc/wire_loads.rst
 
 # LOGIC
 lint:

@@ -522,11 +522,14 @@ def main():
     parser.add_argument("--from-run", metavar="FOLDER",
                         help="print the eye and centring figures of a finished run folder, "
                              "with no simulation")
+    spice.add_wire_options(parser)
+    parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()
+    spice.set_wire_scales(args)
     if args.standin and args.code is None:
         parser.error("the stand-ins have no model for the logic to train on: give --code")
 
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner))
+    workdir = Path(args.run_folder or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner))
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     if args.standin:

@@ -650,9 +650,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes side by side")
+    spice.add_wire_options(parser)
+    parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()
+    spice.set_wire_scales(args)
 
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pi" / args.corner))
+    workdir = Path(args.run_folder or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pi" / args.corner))
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     netlist = spice.netlist_text()
 

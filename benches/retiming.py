@@ -334,9 +334,12 @@ def worst_over_phases(results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    spice.add_wire_options(parser)
+    parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()
+    spice.set_wire_scales(args)
 
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "retiming" / args.corner))
+    workdir = Path(args.run_folder or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "retiming" / args.corner))
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     netlist = spice.netlist_text()
     vdd = retiming.corner_vdd(header)

@@ -1,5 +1,7 @@
 """Corner headers and batch ngspice runs for the project's benches."""
 
+import argparse
+import math
 import os
 import re
 import resource
@@ -86,9 +88,50 @@ def parent_text(names=PARENTS):
     return "".join(f'.include "{CIRCUITS / name}.sp"\n' for name in names)
 
 
-def wire_params(wire_scale=1.0, wire_scale_pi=1.0, wire_scale_clk=1.0):
-    return (f".param wire_scale={wire_scale} wire_scale_pi={wire_scale_pi} "
-            f"wire_scale_clk={wire_scale_clk}\n")
+# WIRE-LOAD SCALES
+
+# Every deck of a run takes the scales set here, so that a bench's block decks, its model
+# and the loop that picks its codes all see the same routes
+WIRE_SCALES = {"wire_scale": 1.0, "wire_scale_pi": 1.0, "wire_scale_clk": 1.0}
+
+
+def scale_value(text):
+    """A wire scale from the command line: a finite number above zero."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise argparse.ArgumentTypeError(f"a wire scale must be a number, not {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"a wire scale must be finite and above zero, not {text!r}")
+    return value
+
+
+def add_wire_options(parser):
+    parser.add_argument("--wire-scale", type=scale_value, default=1.0,
+                        help="scale on every route section's R and C")
+    parser.add_argument("--wire-scale-pi", type=scale_value, default=1.0,
+                        help="further scale on the interpolator nets (rx_pi to rx_clkbuf)")
+    parser.add_argument("--wire-scale-clk", type=scale_value, default=1.0,
+                        help="further scale on the sampler clock nets (rx_clkbuf to the sampler "
+                             "and on to the dividers)")
+
+
+def set_wire_scales(args):
+    """Keep the scales of parsed options for every later deck and print them as figures."""
+    chosen = {name: scale_value(getattr(args, name)) for name in WIRE_SCALES}
+    WIRE_SCALES.update(chosen)
+    for name, value in chosen.items():
+        print(f"{name} = {value:g}", flush=True)
+    return chosen
+
+
+def wire_params(wire_scale=None, wire_scale_pi=None, wire_scale_clk=None):
+    given = {"wire_scale": wire_scale, "wire_scale_pi": wire_scale_pi,
+             "wire_scale_clk": wire_scale_clk}
+    values = {name: WIRE_SCALES[name] if value is None else scale_value(value)
+              for name, value in given.items()}
+    return (f".param wire_scale={values['wire_scale']} wire_scale_pi={values['wire_scale_pi']} "
+            f"wire_scale_clk={values['wire_scale_clk']}\n")
 
 
 def children_cpu_s():
