@@ -529,7 +529,9 @@ def main():
     if args.standin and args.code is None:
         parser.error("the stand-ins have no model for the logic to train on: give --code")
 
-    workdir = Path(args.run_folder or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner))
+    # absolute, because the logic harness runs from a folder of its own
+    workdir = (Path(args.run_folder).resolve() if args.run_folder else
+               Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / args.corner)))
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     if args.standin:

@@ -858,7 +858,9 @@ def main():
     parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()
     spice.set_wire_scales(args)
-    workdir = Path(args.run_folder or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sampler" / args.corner))
+    # absolute, because the logic harness runs from a folder of its own
+    workdir = (Path(args.run_folder).resolve() if args.run_folder else
+               Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sampler" / args.corner)))
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     netlist = spice.netlist_text()
     corner_values(header)

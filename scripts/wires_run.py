@@ -36,7 +36,7 @@ def command(bench, corner, scales, folder, python=sys.executable):
     wire_scale, wire_scale_pi, wire_scale_clk = scales
     return [python, str(ROOT / "benches" / f"{bench}.py"), "--corner", corner,
             "--wire-scale", str(wire_scale), "--wire-scale-pi", str(wire_scale_pi),
-            "--wire-scale-clk", str(wire_scale_clk), "--run-folder", str(folder)]
+            "--wire-scale-clk", str(wire_scale_clk), "--run-folder", str(Path(folder).resolve())]
 
 
 def commit():
@@ -78,7 +78,7 @@ def run_one(argv, folder, record):
 def study(folder, processes, runs, python=sys.executable, poll_s=5.0):
     if processes < 2:
         raise StudyError("the benches run two ngspice processes at once, so --processes must be 2 or more")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "commit").write_text(commit() + "\n")
     pending = list(runs)
