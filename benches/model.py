@@ -595,12 +595,30 @@ def aperture(header, netlist, workdir, common):
               for name in APERTURE_SPLITS}
     vdd = header_vdd(header)
     rise, fall = edge_times(*clock, vdd)
-    rise_wide, fall_wide = edge_times(*clock, vdd, 0.1, 0.9)
-    return {"instant_s": points["centre"], "early_s": points["early"], "late_s": points["late"],
-            "width_s": points["late"] - points["early"],
-            "decisions": sum(len(bits) for bits in tried.values()),
-            "clock_rise_s": rise, "clock_fall_s": fall,
-            "clock_rise_10_90_s": rise_wide, "clock_fall_10_90_s": fall_wide}
+    low, high = clock_swing(*clock, vdd)
+    result = {"instant_s": points["centre"], "early_s": points["early"], "late_s": points["late"],
+              "width_s": points["late"] - points["early"],
+              "decisions": sum(len(bits) for bits in tried.values()),
+              "clock_rise_s": rise, "clock_fall_s": fall,
+              "clock_low_share": low, "clock_high_share": high}
+    # A clock that passes 20% and 80% but not 10% and 90% (doubled clock wires at tt)
+    # still gives the window, so its 10-90% edges are left out rather than stopping the block
+    try:
+        result["clock_rise_10_90_s"], result["clock_fall_10_90_s"] = edge_times(*clock, vdd, 0.1, 0.9)
+    except CharacterisationError:
+        print(f"the sampler clock swings {low:.3f} to {high:.3f} of vdd, so it has no 10-90% edges",
+              file=sys.stderr)
+    return result
+
+
+def clock_swing(time, wave, vdd):
+    """Lowest and highest level of a clock over the last half of its record, as shares of vdd."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    late = wave[time >= (time[0] + time[-1]) / 2]
+    if late.size < 2 or not np.all(np.isfinite(late)):
+        raise CharacterisationError("the clock record is empty or garbled")
+    return float(late.min() / vdd), float(late.max() / vdd)
 
 
 def edge_times(time, wave, vdd, low=0.2, high=0.8):
@@ -863,8 +881,8 @@ def figures(parameters, loop_errors=None):
         ("aperture_ps", parameters["aperture"]["width_s"] * 1e12, 2),
         ("sampler_clock_rise_ps", parameters["aperture"]["clock_rise_s"] * 1e12, 2),
         ("sampler_clock_fall_ps", parameters["aperture"]["clock_fall_s"] * 1e12, 2),
-        ("sampler_clock_rise_10_90_ps", parameters["aperture"]["clock_rise_10_90_s"] * 1e12, 2),
-        ("sampler_clock_fall_10_90_ps", parameters["aperture"]["clock_fall_10_90_s"] * 1e12, 2),
+        ("sampler_clock_low_share", parameters["aperture"]["clock_low_share"], 3),
+        ("sampler_clock_high_share", parameters["aperture"]["clock_high_share"], 3),
         ("timing_margin_sigma_bound_ui", results["timing_margin_sigma_bound_ui"], 4),
         ("sigma_bound_factor", results["sigma_bound_factor"], 4),
         ("data_edge_error_ps", band["error_ps"], 3),
@@ -895,6 +913,9 @@ def figures(parameters, loop_errors=None):
         ("centre_code", model.centre_code(parameters, runs), 0),
         ("block_cpu_s", parameters["block_cpu_s"], 1),
     ]
+    if "clock_rise_10_90_s" in parameters["aperture"]:
+        lines += [("sampler_clock_rise_10_90_ps", parameters["aperture"]["clock_rise_10_90_s"] * 1e12, 2),
+                  ("sampler_clock_fall_10_90_ps", parameters["aperture"]["clock_fall_10_90_s"] * 1e12, 2)]
     if "trim" in parameters:
         lines += [("trim_mean_step_mv", parameters["trim"]["mean_step_mv"], 3),
                   ("trim_range_mv", parameters["trim"]["range_mv"], 2)]

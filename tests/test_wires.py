@@ -211,3 +211,32 @@ class Table(unittest.TestCase):
             write(Path(folder) / "x" / "exit_code", "killed\n")
             with self.assertRaises(wires_table.TableError):
                 wires_table.exit_code(Path(folder) / "x" / "command.log")
+
+
+class SamplerClock(unittest.TestCase):
+
+    def clock(self, low, high, vdd=0.7):
+        import numpy as np
+        time = np.arange(0, 1e-9, 0.25e-12)
+        phase = (time % 125e-12) / 125e-12
+        shape = np.clip(np.where(phase < 0.5, phase * 8, (1 - phase) * 8), 0, 1)
+        return time, vdd * (low + (high - low) * shape)
+
+    def test_swing_and_edges_of_a_clock_short_of_the_rails(self):
+        from benches import model
+        time, wave = self.clock(0.08, 0.893)
+        low, high = model.clock_swing(time, wave, 0.7)
+        self.assertAlmostEqual(low, 0.08, places=3)
+        self.assertAlmostEqual(high, 0.893, places=3)
+        rise, fall = model.edge_times(time, wave, 0.7)
+        self.assertAlmostEqual(rise, fall, delta=0.3e-12)
+        # 20% to 80% of vdd is 0.6/0.813 of the ramp, which takes an eighth of the period
+        self.assertAlmostEqual(rise, 0.6 / 0.813 * 125e-12 / 8, delta=0.3e-12)
+        with self.assertRaises(model.CharacterisationError):
+            model.edge_times(time, wave, 0.7, 0.1, 0.9)
+
+    def test_a_garbled_clock_fails(self):
+        from benches import model
+        import numpy as np
+        with self.assertRaises(model.CharacterisationError):
+            model.clock_swing(np.array([0.0, 1e-12, 2e-12]), np.array([0.0, np.nan, 0.1]), 0.7)
