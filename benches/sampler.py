@@ -854,8 +854,13 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--curve", action="store_true", help="also print the trim curve without mismatch")
     parser.add_argument("--jobs", type=int, default=2)
+    spice.add_wire_options(parser)
+    parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sampler" / args.corner))
+    spice.set_wire_scales(args)
+    # absolute, because the logic harness runs from a folder of its own
+    workdir = (Path(args.run_folder).resolve() if args.run_folder else
+               Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sampler" / args.corner)))
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     netlist = spice.netlist_text()
     corner_values(header)
