@@ -274,7 +274,7 @@ transistor circuits and their benches, the logic and its bench, and the model's 
        against D0 only. At \|mean\| + 3 sigma of CI's own values the ss_hot margin is about
        0.09 UI against the 0.15 row.
      - serious
-     - 16 seeds at the lock code and half a quadrant above it, each data clock against the mean of the edge clocks on both sides, a die's late and early sides, \|mean\| + 3 sigma with the code-dependent part (doc/model.rst). With that method the one-fin rx_pi gave 7.62 ps and a margin of 0.084 UI at ss_hot (model bench by hand at b11c8e5). rx_pi was redesigned with six-fin units, a 72 fF mixing node and select drivers of its own (doc/failures.rst, Clock path).
+     - 16 seeds at the lock code and half a quadrant above it, each data clock against the mean of the edge clocks on both sides, a die's late and early sides, \|mean\| + 3 sigma with the code-dependent part (doc/model.rst). With that method the one-fin rx_pi gave 7.62 ps and a margin of 0.084 UI at ss_hot (model bench by hand at b11c8e5). rx_pi was redesigned with six-fin units, a 72 fF mixing node and select drivers of its own, and then with five-fin units and 60 fF for its duty cycle and power (doc/failures.rst, Clock path).
      - model bench at every corner, data_edge_error_ps and timing_margin (CI's run of 4669a9e: 0.98, 2.73, 1.39 and 1.10 ps and 0.334, 0.221, 0.305 and 0.310 UI at tt, ss_hot, ss_cold and ff_cold)
    * - U2
      - The CDR wander was read once a word over 1,500 words.

@@ -19,10 +19,38 @@ Front end
 
 - **Buffer gain too low.** A 64-fin pair with 330 ohm loads gave a gain of 1.18 at ss_hot.
   Fix: 96-fin pair, 360 ohm loads and a 2.2 kohm bias resistor (gain 1.75 at ss_hot).
+- **Eye width at ss_hot short by the offset.** The model's bathtub width at 1e-12 with the
+  12 mV threshold offset was 0.473 UI at ss_hot against the budget's 0.48, and the offset
+  cost 0.054 UI of it. The offset's cost falls as the front end's gain rises at equal
+  bandwidth. Tried and kept out: 400 and 440 ohm loads on the 96-fin pair (gain 1.90 and 2.05
+  at ss_hot, but 23.2 and 22.0 GHz, a lower output common mode and a wider aperture, width
+  0.475 and 0.476 UI), and a larger tail with 320 to 350 ohm loads (gain about 2.0 at 25 to 27
+  GHz, but 0.94 to 1.11 mW at tt against the buffer's 1.0 mW budget). Fix: a 168-fin pair at
+  the same tail current, which runs at a lower current density and a higher gm/I, gain 2.25
+  at ss_hot for 24.1 GHz and a width of 0.484 UI (model bench at ss_hot by hand at 26d7004).
+  A 192-fin pair gave 0.4835 UI, since the pair's own input capacitance starts to narrow the
+  eye.
 - **Trim capacitors with no DC path.** An off trim switch left its capacitor plate floating,
   and a MOS varactor with a floating channel gave a singular operating point at ss_cold.
   Fix: each capacitor reaches vss through two series switches (magnitude bit and sign), with
   the local-net capacitance on every plate.
+- **Trim range short at ff_cold.** The capacitive DAC spans +-28.6 mV at ff_cold and
+  +-37.8 at ss_hot against +-40 mV, with a largest step of 1.69 mV against 1.5 mV. Its
+  input-referred step is (dC/C)(I/gm): the trim capacitors follow cap_spread while most of the
+  integrating node's capacitance is the devices' own, and I/gm moves with process and
+  temperature, so its gain varies 1.32 times over the corners (1.15 from each cause), where
+  31 steps of 1.5 mV allow 1.16. Tried and kept out: an earlier larger DAC (+-40.7 mV at
+  ss_hot, but 56.9 ps clock to q), every trim capacitor and switch 1.4 times
+  larger (35.3 mV at ff_cold, about 2 mV steps at ss_hot, 55.8 ps clock to q), 2 fF fixed on
+  each integrating node (ratio 0.97 but 25 mV of range), a 32-fin sampler tail (30.6 mV at
+  ff_cold, the same spread), 0.7 fF fixed with the DAC twice as large (38.8 mV at ff_cold but
+  63.1 ps clock to q, more than the retiming setup slack can carry), and the DAC at 1.8 with
+  a 40-fin tail and 12-fin precharge (41.95 mV at ff_cold, but a 1.97 mV step and 56.4 ps clock
+  to q; the flat ratios came from an incomplete reset at ss_hot). Not fixed: a trim whose
+  step is a ratio of like devices, such as an auxiliary pair driven from a ladder, would meet
+  it; one trial of such a pair moved every trim point alike and its gain ran the other way
+  over the corners (0.82 of vdd), but it is a new block and was not built (trim points from
+  the model bench's trim deck by hand on each variant).
 - **Sampler hysteresis.** With the NAND SR latch driven straight from the StrongARM outputs,
   the side that had to flip the latch carried its Miller charge and regenerated slower. The
   sampler then followed its previous decision for inputs of 6 mV at ss_cold
@@ -107,6 +135,25 @@ Clock path
   mismatch into more timing. Fix: every size 1.5 times larger, 6-fin units with 72 fF. At
   8-fin units the step at ff_cold came back (4.17 ps).
 
+- **High time stretched by the mux at ss_hot.** The six-fin slice's high time reached 56.9%
+  at ss_hot against 45 to 55%. Stage delays at code 0 showed the quadrant mux stretching the
+  high time most (its output rises slowly through two series PMOS into the unit gates), and
+  the one-fin code complements let the mixing node kick the unit enable gates, so the
+  all-even and all-odd codes differed by 2 points. Tried and kept out: a mux balanced at
+  15-fin PMOS and 11-fin NMOS (28.8 to 35.6% at ss_hot, and the sampler pin reached only 0.54
+  to 0.58 V, because the rest of the path was sized to cancel the mux's stretch), one more
+  fin on both mux PMOS (44.8 to 49.4% at ss_hot, too coarse a step), and a higher restoring
+  threshold (15-fin PMOS, 49.2 to 54.4% at ss_hot, which moves every corner alike and so
+  cannot close their spread). Fix: four-fin code complements and one more fin on the mux's
+  input PMOS only, which moves ss_hot twice as far as ss_cold, carried into the five-fin
+  slice below.
+- **Slice power in the units.** The six-fin slice drew 520 uW at tt against 500, three
+  quarters of it in the units while the even and odd units fight between their phases.
+  Five-fin units with 60 fF, 11-fin muxes with a 12-fin input PMOS and the four-fin
+  complements drew 443 uW, but the high time sat at 45.9% at ss_cold. Fix: restoring PMOS 11
+  fins, which gives 442.6 uW at tt and 47.0 to 51.9% over the four corners, with a
+  data-to-edge error of 2.55 ps at ss_hot against 2.73 (pi and model benches by hand at
+  00240c6).
 - **Mux could not drive the units.** A 1-fin quadrant mux never reached vdd into 32 unit
   gates within a half period, and the duty cycle was 64%. Fix: 3-fin muxes.
 - **Uneven steps with a fast mixing node.** With 4 fF on the mixing node its edge was 13 to
