@@ -206,7 +206,7 @@ Other block figures, each with the run that made it (by hand, `python3 benches/N
 |---|---|---|---|
 | Sampler trim largest step | 1.5 mV (design target) | 1.69 mV at ss_hot, at the carry between codes 47 and 48 (range +-37.45 mV) | every code through the sampler bench's curve deck (`trim_curve` in benches/sampler.py, which `python3 benches/sampler.py --corner ss_hot --curve` prints), commit 832cb2d |
 | Sampler clock to q at 6 mV after 150 mV | | 52.6 ps at ss_hot from the pin's 50% point, on the lane's clock net (rx_clkbuf, 25 um route, ten flop pins, divider route and pin), whose edge is 33.0 ps 20-80% there; 0 wrong decisions | benches/blocks/rx_sampler_decide.sp, ss_hot, commit 832cb2d |
-| Buffer gain and bandwidth with its real load | 1.5 to 2.5, 20 GHz at ss_hot | 1.75 and 24.6 GHz at ss_hot | benches/blocks/rx_buffer_ac.sp, ss_hot |
+| Buffer gain and bandwidth with its real load | 1.5 to 2.5, 20 GHz at ss_hot | 2.25 and 24.1 GHz at ss_hot (2.96 and 30.2 GHz at tt, 3.66 and 39.3 GHz at ff_cold) | benches/blocks/rx_buffer_ac.sp at each corner, commit 26d7004 |
 
 The rows that are not met yet, every part not built yet and the design targets still missed
 are listed in signoff/pending with the reason. Each block's shortest bench was also run at five
