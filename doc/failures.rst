@@ -154,6 +154,16 @@ Clock path
   fins, which gives 442.6 uW at tt and 47.0 to 51.9% over the four corners, with a
   data-to-edge error of 2.55 ps at ss_hot against 2.73 (pi and model benches by hand at
   00240c6).
+- **Sampler clock short of the rails with doubled wires.** The 8 then 16 fin clock buffer
+  drove the 25 um sampler route, the demux clock pins and the divider route, and with their R
+  and C doubled the sampler pin swung only 17 to 82% of vdd at ss_hot with 59 ps edges, so the
+  pi bench found no whole edge (pi bench at ss_hot with --wire-scale-clk 2 and with
+  --wire-scale 2, commit 65d5a95). Output stages of 24 and 32 fins still gave 46 and 40 ps
+  edges, and 64 fins gained only 2.6 ps on 48 for 12 uW more, since the route's own RC sets
+  the edge there. Fix: 16 then 48 fins, equal p and n to keep the duty that the interpolator
+  was tuned to. With doubled clock wires the pin swings 8.7 to 92.5% of vdd with 34 ps edges,
+  and at scale 1 its edge is 15.6 ps at ss_hot; a buffer draws 102.6 uW at tt against 78.9
+  (pi bench by hand at 945ea8b).
 - **Mux could not drive the units.** A 1-fin quadrant mux never reached vdd into 32 unit
   gates within a half period, and the duty cycle was 64%. Fix: 3-fin muxes.
 - **Uneven steps with a fast mixing node.** With 4 fF on the mixing node its edge was 13 to

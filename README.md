@@ -36,7 +36,7 @@ through neighbouring phases whatever the skew of its wires.
 | rx_term | circuits/rx_term.sp | 150 fF pad and ESD per pin, 2 x 50 ohm to a centre tap held by a divider and 1 pF |
 | rx_buffer | circuits/rx_buffer.sp | one resistive-load CML stage, 168-fin pair at the current of a 96-fin tail, no peaking; cal_en shorts the gates |
 | rx_pi | circuits/rx_pi.sp | one interpolator slice, 16 five-fin units between adjacent quadrature phases, 64 codes, select drivers of their own |
-| rx_clkbuf | circuits/rx_clkbuf.sp | two inverters from a slice to its sampler and the demux |
+| rx_clkbuf | circuits/rx_clkbuf.sp | two inverters from a slice to its sampler and the demux, 16 then 48 fins, so that the sampler clock keeps 34 ps edges at ss_hot with doubled clock wires |
 | rx_clkpin | circuits/rx_clkpin.sp | the part of an idle rx_dff that its clock input loads, the demux's dummy clock load |
 | rx_sampler | circuits/rx_sampler.sp | StrongARM with a 16-fin pair, buffered NAND SR latch, capacitive trim DAC of constant total capacitance on the integrating nodes |
 | rx_dff, rx_div2 | circuits/rx_dff.sp, circuits/rx_div2.sp | clocked-inverter flop and divider of the demux |
