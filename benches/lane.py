@@ -552,13 +552,23 @@ def main():
     print(f"flight_ui = {flight_ui}")
 
     # MODEL FROM THE BLOCK SIMULATIONS
+    status = 0
     parameters = None
     logic_ns = None
     if not args.standin:
         # The logic trains on the model's eye, trim curve and noise; the margin's skew
         # runs only in the model bench
-        parameters = model_bench.characterise(header, netlist, workdir / "model", jobs=2,
-                                              blocks=LOGIC_BLOCKS)
+        try:
+            parameters = model_bench.characterise(header, netlist, workdir / "model", jobs=2,
+                                                  blocks=LOGIC_BLOCKS)
+        except model_bench.CharacterisationError as error:
+            # A sampler clock short of the rails fails the lane, which still runs, so that
+            # the transistor figures show what the short clock does
+            parameters = getattr(error, "parameters", None)
+            if parameters is None or set(parameters["failures"]) != {"sampler_clock"}:
+                raise
+            print(f"lane bench failed: {error}", file=sys.stderr)
+            status = 1
         print(f"model_block_cpu_s = {parameters['block_cpu_s']:.0f}")
         print(f"model_code = {model_lane.centre_code(parameters, lane_parts(flight_ui))}")
 
@@ -653,6 +663,7 @@ def main():
     print(f"lane_spice_cpu_s = {spice_cpu:.0f}")
     print(f"lane_cpu_s_per_ui = {spice_cpu / spice_ui:.2f}")
     print(f"cpu_s = {spice.children_cpu_s():.0f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -594,15 +594,21 @@ def aperture(header, netlist, workdir, common):
                                np.array([tried[name][k] for k in sorted(tried[name])]))
               for name in APERTURE_SPLITS}
     vdd = header_vdd(header)
-    rise, fall = edge_times(*clock, vdd)
     low, high = clock_swing(*clock, vdd)
     result = {"instant_s": points["centre"], "early_s": points["early"], "late_s": points["late"],
               "width_s": points["late"] - points["early"],
               "decisions": sum(len(bits) for bits in tried.values()),
-              "clock_rise_s": rise, "clock_fall_s": fall,
               "clock_low_share": low, "clock_high_share": high}
-    # A clock that passes 20% and 80% but not 10% and 90% (doubled clock wires at tt)
-    # still gives the window, so its 10-90% edges are left out rather than stopping the block
+    # A clock short of the rails (doubled clock wires) still gives the window from its
+    # decisions, so its edge times are left out rather than stopping the block. Short of
+    # 20% or 80% the bench fails on it once the other blocks have run; short of 10% or 90%
+    # alone it goes on.
+    try:
+        result["clock_rise_s"], result["clock_fall_s"] = edge_times(*clock, vdd)
+    except CharacterisationError:
+        result["clock_short"] = (f"the sampler clock swings {low:.3f} to {high:.3f} of vdd, "
+                                 "short of 20% and 80%")
+        return result
     try:
         result["clock_rise_10_90_s"], result["clock_fall_10_90_s"] = edge_times(*clock, vdd, 0.1, 0.9)
     except CharacterisationError:
@@ -807,6 +813,8 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
         collect(skew_futures, seeds)
     if skew_futures and len(seeds) == len(skew_futures):
         results["skew"] = skew_table(codes, seeds)
+    if "sampler" in results and "clock_short" in results["sampler"][0]:
+        failures["sampler_clock"] = results["sampler"][0]["clock_short"]
     after = spice.children_cpu_s()
     parameters = assemble(header, results)
     parameters["block_cpu_s"] = after - before
@@ -879,8 +887,6 @@ def figures(parameters, loop_errors=None):
         ("aperture_ui", results["aperture_ui"], 4),
         ("sampling_instant_ps", parameters["aperture"]["instant_s"] * 1e12, 2),
         ("aperture_ps", parameters["aperture"]["width_s"] * 1e12, 2),
-        ("sampler_clock_rise_ps", parameters["aperture"]["clock_rise_s"] * 1e12, 2),
-        ("sampler_clock_fall_ps", parameters["aperture"]["clock_fall_s"] * 1e12, 2),
         ("sampler_clock_low_share", parameters["aperture"]["clock_low_share"], 3),
         ("sampler_clock_high_share", parameters["aperture"]["clock_high_share"], 3),
         ("timing_margin_sigma_bound_ui", results["timing_margin_sigma_bound_ui"], 4),
@@ -913,6 +919,9 @@ def figures(parameters, loop_errors=None):
         ("centre_code", model.centre_code(parameters, runs), 0),
         ("block_cpu_s", parameters["block_cpu_s"], 1),
     ]
+    if "clock_rise_s" in parameters["aperture"]:
+        lines += [("sampler_clock_rise_ps", parameters["aperture"]["clock_rise_s"] * 1e12, 2),
+                  ("sampler_clock_fall_ps", parameters["aperture"]["clock_fall_s"] * 1e12, 2)]
     if "clock_rise_10_90_s" in parameters["aperture"]:
         lines += [("sampler_clock_rise_10_90_ps", parameters["aperture"]["clock_rise_10_90_s"] * 1e12, 2),
                   ("sampler_clock_fall_10_90_ps", parameters["aperture"]["clock_fall_10_90_s"] * 1e12, 2)]

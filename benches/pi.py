@@ -381,7 +381,14 @@ def sweep_part(header, netlist, workdir, name, codes, max_step=MAX_STEP,
         fall = falling_after(time, output, level, first, ends[index])
         figures = {"delay": edge - clock_reference(time, clock, level, edge),
                    "high": fall - first, "late": None}
-        figures["rise"], figures["fall"] = edge_times(time, output, vdd, first)
+        window = (time > first - PERIOD / 2) & (time < first + PERIOD)
+        figures["swing"] = (float(output[window].min() / vdd), float(output[window].max() / vdd))
+        try:
+            figures["rise"], figures["fall"] = edge_times(time, output, vdd, first)
+        except BenchError:
+            # A clock short of 20% or 80% of vdd still gives its mid-rail delay and high
+            # time, so the sweep goes on and the bench fails on the swing at its end
+            figures["rise"] = figures["fall"] = None
         if settle_every and schedule_checked(code, settle_every):
             later = rising_near(time, output, level, edge + PERIOD, EDGE_REACH)
             figures["late"] = later - clock_reference(time, clock, level, later)
@@ -459,9 +466,16 @@ def summarise(figures, codes, path, powers=()):
         "duty_max": max(duty),
         "settle_delay_ps": settle_delay * 1e12,
         "settle_step_ps": settle_step * 1e12,
-        "edge_rise_ps": max(figures[code]["rise"] for code in codes) * 1e12,
-        "edge_fall_ps": max(figures[code]["fall"] for code in codes) * 1e12,
     }
+    if any(figures[code]["rise"] is None for code in codes):
+        result["edge_rise_ps"] = result["edge_fall_ps"] = None
+    else:
+        result["edge_rise_ps"] = max(figures[code]["rise"] for code in codes) * 1e12
+        result["edge_fall_ps"] = max(figures[code]["fall"] for code in codes) * 1e12
+    if all("swing" in figures[code] for code in codes):
+        # the highest low level and the lowest high level of any code
+        result["clock_low_share"] = max(figures[code]["swing"][0] for code in codes)
+        result["clock_high_share"] = min(figures[code]["swing"][1] for code in codes)
     if powers:
         weights = [count for count, _, _ in powers]
         result["slice_power_uw"] = sum(w * p for w, p, _ in powers) / sum(weights) * 1e6
@@ -677,12 +691,18 @@ def main():
         print(f"clock_path_ps = {result['clock_path_ps']:.3f}")
         print(f"settle_delay_ps = {result['settle_delay_ps']:.4f}")
         print(f"settle_step_ps = {result['settle_step_ps']:.4f}")
-        print(f"edge_rise_ps = {result['edge_rise_ps']:.3f}")
-        print(f"edge_fall_ps = {result['edge_fall_ps']:.3f}")
+        print(f"clock_low_share = {result['clock_low_share']:.3f}")
+        print(f"clock_high_share = {result['clock_high_share']:.3f}")
+        if result["edge_rise_ps"] is not None:
+            print(f"edge_rise_ps = {result['edge_rise_ps']:.3f}")
+            print(f"edge_fall_ps = {result['edge_fall_ps']:.3f}")
         print(f"slice_power_uw = {result['slice_power_uw']:.1f}")
         print(f"clkbuf_power_uw = {result['clkbuf_power_uw']:.1f}")
         sys.stdout.flush()
         print(f"cpu_s = {spice.children_cpu_s():.0f}")
+        if result["edge_rise_ps"] is None:
+            raise BenchError(f"the D0 sampler clock swings {result['clock_low_share']:.3f} to "
+                             f"{result['clock_high_share']:.3f} of vdd, short of 20% and 80%")
     except (spice.SimulationError, BenchError, mismatch.MismatchError, ValueError, KeyError,
             FileNotFoundError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)

@@ -208,6 +208,18 @@ class DelayTest(unittest.TestCase):
         self.assertAlmostEqual(result["slice_power_uw"], 410.0)
         self.assertAlmostEqual(result["clkbuf_power_uw"], 155.0)
 
+    def test_summary_of_a_clock_short_of_the_rails(self):
+        figures = {code: {"delay": (100.0 + code * 125.0 / 64) % 125.0 * 1e-12, "high": 6e-11,
+                          "late": None, "rise": 2e-11, "fall": 2e-11,
+                          "swing": (0.10 + code * 1e-3, 0.85 - code * 1e-3)} for code in range(64)}
+        figures[9]["rise"] = figures[9]["fall"] = None
+        result = pi.summarise(figures, list(range(64)), 100e-12)
+        self.assertIsNone(result["edge_rise_ps"])
+        self.assertIsNone(result["edge_fall_ps"])
+        self.assertAlmostEqual(result["clock_low_share"], 0.163)
+        self.assertAlmostEqual(result["clock_high_share"], 0.787)
+        self.assertAlmostEqual(result["clock_path_ps"], 100.0)
+
     def test_summary_needs_every_code(self):
         figures = {code: {"delay": 1e-12, "high": 6e-11, "late": None, "rise": 2e-11,
                           "fall": 2e-11} for code in range(63)}
