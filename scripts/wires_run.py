@@ -32,6 +32,18 @@ def queue(settings=SETTINGS, corners=CORNERS, benches=BENCHES):
     return [run[3:] for run in runs]
 
 
+def selected(runs, names):
+    """The runs named as SETTING/CORNER/BENCH, in queue order, or every run."""
+    if not names:
+        return runs
+    known = {f"{setting}/{corner}/{bench}": run for run in runs
+             for setting, _, corner, bench, _ in [run]}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise StudyError(f"no study runs named {unknown}")
+    return [run for key, run in known.items() if key in names]
+
+
 def command(bench, corner, scales, folder, python=sys.executable):
     wire_scale, wire_scale_pi, wire_scale_clk = scales
     return [python, str(ROOT / "benches" / f"{bench}.py"), "--corner", corner,
@@ -64,6 +76,7 @@ def run_one(argv, folder, record):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "exit_code").unlink(missing_ok=True)
     (folder / "command.log.cmd").write_text(" ".join(argv) + "\n")
+    (folder / "commit").write_text(commit() + "\n")
     started = time.monotonic()
     with open(folder / "command.log", "w") as log:
         process = subprocess.Popen(argv, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
@@ -123,9 +136,11 @@ def main(argv=None):
     parser.add_argument("--processes", type=int, default=4,
                         help="ngspice processes side by side, each bench's own counted")
     parser.add_argument("--folder", default=str(ROOT / "build" / "wires"))
+    parser.add_argument("--only", action="append", metavar="SETTING/CORNER/BENCH",
+                        help="run this one of the study's runs again (repeatable)")
     args = parser.parse_args(argv)
     try:
-        _, failed = study(args.folder, args.processes, queue())
+        _, failed = study(args.folder, args.processes, selected(queue(), args.only))
     except StudyError as error:
         print(f"wire study failed: {error}", file=sys.stderr)
         return 1

@@ -204,19 +204,33 @@ def table(runs, spec, study, baseline, spec_files=SPEC_FILES, rows=ROWS):
             log = (baseline_log(spec, bench, corner) if setting is None
                    else study_log(runs, setting, bench, corner))
             lines.append(f"     - {cell(log, name, fmt, rules, corner, target)}")
-    failed = []
+    failed, commits = [], {}
     for setting, label in SETTINGS:
         for corner in CORNERS:
             for bench in sorted({bench for _, bench, _, _ in rows}):
-                code = exit_code(study_log(runs, setting, bench, corner))
+                log = study_log(runs, setting, bench, corner)
+                name = f"{bench} at {corner} with {label}"
+                code = exit_code(log)
                 if code not in (None, 0):
-                    failed.append(f"{bench} at {corner} with {label} (exit {code})")
-    lines += ["", f"Study runs at commit {study}, baseline from the signoff run of commit {baseline} "
+                    failed.append(f"{name} (exit {code})")
+                if log.exists():
+                    own = log.parent / "commit"
+                    commits.setdefault(own.read_text().strip() if own.exists() else study, []).append(name)
+    lines += ["", f"{study_text(study, commits)} Baseline from the signoff run of commit {baseline} "
               "at scale 1. A cell reads \"stopped\" where the bench ended before printing the figure "
               "and \"not run\" where the run has no log."]
     if failed:
         lines.append("Runs that exited with a failure: " + "; ".join(failed) + ".")
     return "\n".join(lines)
+
+
+def study_text(study, commits):
+    """The study's commit, and the runs made at any other."""
+    if set(commits) <= {study}:
+        return f"Study runs at commit {study}."
+    others = [f"{commit} ({', '.join(names)})" for commit, names in sorted(commits.items())
+              if commit != study]
+    return f"Study runs at commit {study}, and at " + "; ".join(others) + "."
 
 
 def replaced(text, body):

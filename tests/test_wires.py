@@ -130,6 +130,15 @@ class Runner(unittest.TestCase):
                                                 / "command.log").read_text())
             self.assertTrue((Path(folder) / "runs" / "commit").read_text().strip())
 
+    def test_only_picks_named_runs_and_refuses_others(self):
+        runs = wires_run.queue()
+        picked = wires_run.selected(runs, ["wire_scale_clk_2/ss_hot/lane", "wire_scale_2/tt/model"])
+        self.assertEqual([(run[0], run[2], run[3]) for run in picked],
+                         [("wire_scale_2", "tt", "model"), ("wire_scale_clk_2", "ss_hot", "lane")])
+        self.assertEqual(wires_run.selected(runs, None), runs)
+        with self.assertRaises(wires_run.StudyError):
+            wires_run.selected(runs, ["wire_scale_3/tt/model"])
+
     def test_fewer_than_two_processes_fail(self):
         with self.assertRaises(wires_run.StudyError):
             wires_run.study("/nonexistent", 1, [])
@@ -167,6 +176,13 @@ class Table(unittest.TestCase):
         self.assertIn("commit c36d5b0", text)
         self.assertIn("commit eef96c8", text)
         self.assertIn("pi at tt with wire_scale_pi=2 (exit 1)", text)
+
+    def test_a_run_again_at_another_commit_is_named(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec, runs = self.tree(Path(folder))
+            write(runs / "wire_scale_2" / "tt" / "pi" / "commit", "5c8b4dc\n")
+            text = wires_table.table(runs, spec, "c36d5b0", "eef96c8")
+        self.assertIn("Study runs at commit c36d5b0, and at 5c8b4dc (pi at tt with wire_scale=2).", text)
 
     def test_a_corner_limit_is_judged_at_its_corners_only(self):
         with tempfile.TemporaryDirectory() as folder:
