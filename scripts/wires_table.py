@@ -89,23 +89,27 @@ def met(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def bound_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"{row['min']:g} or more"
+    return "0" if row["max"] == 0 else f"{row['max']:g} or less"
+
+
 def limit_text(rows, target=None):
-    parts = []
+    """Each bound once, with its corners unless some row holds it at every corner."""
+    corners = {}
     for row in rows:
-        bounds = []
-        if "min" in row and "max" in row:
-            bounds.append(f"{row['min']:g} to {row['max']:g}")
-        elif "min" in row:
-            bounds.append(f"{row['min']:g} or more")
-        else:
-            bounds.append(f"{row['max']:g} or less")
-        text = bounds[0]
-        if "corners" in row:
-            text += " at " + ", ".join(row["corners"])
-        if row.get("stretch"):
-            text = f"stretch {text}"
-        if text not in parts:
-            parts.append(text)
+        key = (bound_text(row), bool(row.get("stretch")))
+        corners.setdefault(key, set())
+        corners[key] = None if "corners" not in row or corners[key] is None else \
+            corners[key] | set(row["corners"])
+    parts = []
+    for (bound, stretch), where in corners.items():
+        text = bound if where is None else f"{bound} at " + ", ".join(
+            corner for corner in ["tt", "ss_hot", "ss_cold", "ff_cold"] if corner in where)
+        parts.append(f"stretch {text}" if stretch else text)
     if target:
         bound = f"{target['min']:g} or more" if "min" in target else f"{target['max']:g} or less"
         parts.append(f"{bound} (design target)")

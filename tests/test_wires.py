@@ -207,6 +207,13 @@ class Table(unittest.TestCase):
         self.assertEqual(wires_table.judged(found[("lane", "errors")], "tt", 0), "")
         self.assertEqual(wires_table.judged(found[("pi", "step_max_ps")], "tt", float("nan")), "fails")
 
+    def test_limit_text_gives_each_bound_once(self):
+        found = wires_table.limits()
+        self.assertEqual(wires_table.limit_text(found[("lane", "errors")]), "0")
+        self.assertEqual(wires_table.limit_text(found[("lane", "bits")]), "254 or more")
+        self.assertEqual(wires_table.limit_text(found[("model", "timing_margin_ui")]), "0.15 or more")
+        self.assertEqual(wires_table.limit_text([]), "none")
+
     def test_design_target_is_marked_apart(self):
         with tempfile.TemporaryDirectory() as folder:
             spec, runs = self.tree(Path(folder))
