@@ -89,23 +89,27 @@ def met(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def bound_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"{row['min']:g} or more"
+    return "0" if row["max"] == 0 else f"{row['max']:g} or less"
+
+
 def limit_text(rows, target=None):
-    parts = []
+    """Each bound once, with its corners unless some row holds it at every corner."""
+    corners = {}
     for row in rows:
-        bounds = []
-        if "min" in row and "max" in row:
-            bounds.append(f"{row['min']:g} to {row['max']:g}")
-        elif "min" in row:
-            bounds.append(f"{row['min']:g} or more")
-        else:
-            bounds.append(f"{row['max']:g} or less")
-        text = bounds[0]
-        if "corners" in row:
-            text += " at " + ", ".join(row["corners"])
-        if row.get("stretch"):
-            text = f"stretch {text}"
-        if text not in parts:
-            parts.append(text)
+        key = (bound_text(row), bool(row.get("stretch")))
+        corners.setdefault(key, set())
+        corners[key] = None if "corners" not in row or corners[key] is None else \
+            corners[key] | set(row["corners"])
+    parts = []
+    for (bound, stretch), where in corners.items():
+        text = bound if where is None else f"{bound} at " + ", ".join(
+            corner for corner in ["tt", "ss_hot", "ss_cold", "ff_cold"] if corner in where)
+        parts.append(f"stretch {text}" if stretch else text)
     if target:
         bound = f"{target['min']:g} or more" if "min" in target else f"{target['max']:g} or less"
         parts.append(f"{bound} (design target)")
@@ -204,19 +208,33 @@ def table(runs, spec, study, baseline, spec_files=SPEC_FILES, rows=ROWS):
             log = (baseline_log(spec, bench, corner) if setting is None
                    else study_log(runs, setting, bench, corner))
             lines.append(f"     - {cell(log, name, fmt, rules, corner, target)}")
-    failed = []
+    failed, commits = [], {}
     for setting, label in SETTINGS:
         for corner in CORNERS:
             for bench in sorted({bench for _, bench, _, _ in rows}):
-                code = exit_code(study_log(runs, setting, bench, corner))
+                log = study_log(runs, setting, bench, corner)
+                name = f"{bench} at {corner} with {label}"
+                code = exit_code(log)
                 if code not in (None, 0):
-                    failed.append(f"{bench} at {corner} with {label} (exit {code})")
-    lines += ["", f"Study runs at commit {study}, baseline from the signoff run of commit {baseline} "
+                    failed.append(f"{name} (exit {code})")
+                if log.exists():
+                    own = log.parent / "commit"
+                    commits.setdefault(own.read_text().strip() if own.exists() else study, []).append(name)
+    lines += ["", f"{study_text(study, commits)} Baseline from the signoff run of commit {baseline} "
               "at scale 1. A cell reads \"stopped\" where the bench ended before printing the figure "
               "and \"not run\" where the run has no log."]
     if failed:
         lines.append("Runs that exited with a failure: " + "; ".join(failed) + ".")
     return "\n".join(lines)
+
+
+def study_text(study, commits):
+    """The study's commit, and the runs made at any other."""
+    if set(commits) <= {study}:
+        return f"Study runs at commit {study}."
+    others = [f"{commit} ({', '.join(names)})" for commit, names in sorted(commits.items())
+              if commit != study]
+    return f"Study runs at commit {study}, and at " + "; ".join(others) + "."
 
 
 def replaced(text, body):
