@@ -98,7 +98,7 @@ LOGIC = [
     ("Largest trim residual of the 64 random offsets (mV)", "", "logic", "offset_residual_max_mv", "{:.2f}", "RTL in Icarus on the model"),
 ]
 TIMED = ["lane", "model", "eye", "pi", "sampler", "retiming", "pi_glitch"]
-ONE_CORNER = ["logic", "reset"]
+ONE_CORNER = ["logic", "reset", "flow"]
 
 
 class ResultsError(RuntimeError):
