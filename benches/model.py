@@ -76,6 +76,11 @@ APERTURE_STEP_MV = 20.0
 # the grid
 APERTURE_ROUND_POINTS = 3
 APERTURE_ROUNDS = 4
+# The next step's first level starts this long after a source edge. At 58 ps the step at
+# the grid's last offset lasted 7 ps, which with doubled wires at ss_hot never reached its
+# midpoint at the sampler input; 75 ps leaves it 24 ps and the next level 84 ps to settle
+# before its decision.
+APERTURE_HOLD = 75e-12
 
 
 class CharacterisationError(RuntimeError):
@@ -525,7 +530,7 @@ def aperture_steps(header, netlist, folder, common, plan):
               for split, offset in plan]
     stop = source_edge(len(levels) + 3)
     deck, vectors = decision_deck("rx model, sampler aperture from steps across the clock edge",
-                                  header, netlist, common, level_schedule(levels, hold=58e-12),
+                                  header, netlist, common, level_schedule(levels, hold=APERTURE_HOLD),
                                   None, stop, TIME_STEP)
     (folder / "decisions.dat").unlink(missing_ok=True)
     spice.run(deck, folder, "aperture")

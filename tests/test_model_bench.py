@@ -185,6 +185,17 @@ class Schedule(unittest.TestCase):
         value = np.interp(bench.source_edge(3), times, [v for _, v in points])
         self.assertAlmostEqual(value, 0.5e-3)
 
+    def test_last_aperture_step_is_held_before_the_next_level(self):
+        last = bench.APERTURE_OFFSETS_PS[-1] * 1e-12
+        levels = [(-0.5e-3, 0.5e-3, last), (-0.5e-3, 0.5e-3, bench.APERTURE_OFFSETS_PS[0] * 1e-12)]
+        points = bench.level_schedule(levels, hold=bench.APERTURE_HOLD)
+        times = [t for t, _ in points]
+        values = [v for _, v in points]
+        edge = bench.source_edge(2)
+        # the first step's after level holds 20 ps past its step before the second starts
+        self.assertAlmostEqual(np.interp(edge + last + 22e-12, times, values), 0.5e-3)
+        self.assertAlmostEqual(np.interp(edge + bench.APERTURE_HOLD + 5e-12, times, values), -0.5e-3)
+
     def test_pulse_symbols(self):
         symbols = bench.pulse_symbols()
         self.assertEqual(symbols.count(1), 1)
