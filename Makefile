@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots blocks readme clean lint logic reset wires wires-table
+.PHONY: lane test setup unit signoff plots blocks readme datasheet clean lint logic reset wires wires-table
 
 # SET-UP
 setup:
@@ -49,7 +49,7 @@ wires: setup
 	$(PYTHON) scripts/wires_run.py --processes $(WIRES_PROCESSES) --folder $(WIRES_RUNS)
 
 wires-table:
-	$(PYTHON) scripts/wires_table.py $(WIRES_RUNS) $(WIRES_BASELINE) --write doc/wire_loads.rst
+	$(PYTHON) scripts/wires_table.py $(WIRES_RUNS) $(WIRES_BASELINE) --write doc/datasheet.rst
 
 # LOGIC
 lint:
@@ -83,6 +83,12 @@ plots: setup
 # README TABLES FROM THE LAST SIGNOFF RUN
 readme:
 	$(PYTHON) scripts/readme_results.py build/signoff/rx/spec --write README.md
+
+# DATASHEET TABLES FROM THE LAST SIGNOFF RUN
+SIGNOFF_RUN ?= build/signoff/rx
+RUN_NAME ?= the signoff run in $(SIGNOFF_RUN)
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py $(SIGNOFF_RUN) --run "$(RUN_NAME)" --write doc/datasheet.rst
 
 clean:
 	rm -rf build
