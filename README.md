@@ -337,6 +337,10 @@ delays by up to 0.77 ps.
 | `make reset` | the reset test in Icarus |
 | `make plots` | the channel loss plot, the eye and bathtub plots at every corner with a lane or model bench run (build/lane and build/model, or the folders given as LANE_RUNS and MODEL_RUNS), and the training trace from a logic bench run (LOGIC_RUN); each plot's run is named in the .txt file beside it |
 | `make readme` | rewrites the README's generated tables from the last signoff run in build/signoff |
+| `make datasheet` | rewrites the datasheet's generated tables from the last signoff run (SIGNOFF_RUN, default build/signoff/rx; RUN_NAME names it in the tables) |
+| `make wires` | the doubled wire-load study: every margin bench with wire_scale=2, wire_scale_pi=2 and wire_scale_clk=2 in turn at tt and ss_hot, into build/wires (about 360 CPU-minutes; WIRES_PROCESSES ngspice processes at a time, default 4) |
+| `make wires-table` | writes the study's table into the datasheet, against the baseline signoff run (WIRES_BASELINE) |
+| `make flow` | the logic's flow bench: the demux runs for the input delays, then rx_logic through the stock OpenROAD flow, and the figures read back from the timer and the router |
 
 The commands need Python 3.11 or later, ngspice and the ASAP7 kit under `$PDK_ROOT` (default
 /opt/pdk), Icarus Verilog (iverilog, vvp), Verilator and Yosys; `make test` also needs
