@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots blocks readme clean lint logic reset
+.PHONY: lane test setup unit signoff plots blocks readme clean lint logic reset flow
 
 # SET-UP
 setup:
@@ -51,11 +51,19 @@ logic: setup
 reset: setup
 	$(PYTHON) benches/reset.py
 
+# The routed logic through the stock OpenROAD flow, on two threads
+flow: setup
+	@command -v openroad >/dev/null || { echo "openroad is not on PATH"; exit 1; }
+	@echo "flow: started $$(date -u +%H:%M:%S)"
+	$(PYTHON) benches/flow.py
+	@echo "flow: ended $$(date -u +%H:%M:%S)"
+
 # PLOTS
 # Each plot is drawn from the run folders named here; CI's are under build/signoff/rx/spec.
 LANE_RUNS ?= build/lane
 MODEL_RUNS ?= build/model
 LOGIC_RUN ?= build/logic
+FLOW_RUN ?= build/flow
 plots: setup
 	$(PYTHON) scripts/plot_channel.py
 	for corner in tt ss_hot ss_cold ff_cold; do \
@@ -66,6 +74,8 @@ plots: setup
 	done
 	if [ -f $(LOGIC_RUN)/blocks/parameters.json ]; then $(PYTHON) scripts/plot_training.py $(LOGIC_RUN)/blocks/parameters.json; \
 	else echo "no logic bench run in $(LOGIC_RUN) (make logic), so no training trace"; fi
+	if [ -f $(FLOW_RUN)/run.json ]; then $${PYTHON_EXE:-python3} scripts/plot_layout.py $(FLOW_RUN); \
+	else echo "no flow bench run in $(FLOW_RUN) (make flow), so no layout plot"; fi
 
 # README TABLES FROM THE LAST SIGNOFF RUN
 readme:

@@ -176,7 +176,7 @@ def buffer_lines():
 
 
 def deck_text(header, netlist, title, inputs, common, start, events, stop, vectors, extra=(),
-              phase=0):
+              phase=0, pins=None):
     lines = [title, header.rstrip(), spice.wire_params().rstrip(), netlist.rstrip(),
              spice.parent_text(["rx_demux"]).rstrip(),
              # rshunt gives the clocked-inverter flops' dynamic nodes a DC path. KLU takes a
@@ -184,7 +184,8 @@ def deck_text(header, netlist, title, inputs, common, start, events, stop, vecto
              ".option num_threads=1 method=gear rshunt=1e9 klu",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     lines += clock_lines() + code_lines(start, events) + clock_path_lines()
-    lines += sampler_lines(inputs, common) + demux_lines() + logic_lines() + list(extra)
+    lines += sampler_lines(inputs, common) + demux_lines()
+    lines += (logic_lines() if pins is None else list(pins)) + list(extra)
     lines += retiming.startup_lines("xdemux", [f"xsampler_{name}" for name in PHASES],
                                     retiming.corner_vdd(header), phase)
     lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches import retiming as demux_bench  # noqa: E402
+from benches.lib import flow_reports, input_timing, retiming, spice  # noqa: E402
+
+ROOT = spice.ROOT
+FLOW_FILES = ROOT / "benches" / "flow"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+THREADS = 2
+DESIGN = "rx_logic"
+
+# Demux corners: the later arrival of the two slow ones, and the fast one
+SLOW_CORNERS = ("ss_hot", "ss_cold")
+FAST_CORNERS = ("ff_cold",)
+
+# Logic pins as the flow loads them, from the kit's NLDM Liberty, the larger of SS and FF.
+# Every data and edge input drives the port buffer that the flow puts there, BUFx2's A
+# (0.51 fF at SS, 0.58 fF at FF); clk_beat drives the root buffer of the tree, BUFx16f's A
+# (2.18 fF at SS, 2.60 fF at FF).
+DATA_PIN_FF = 0.58
+CLOCK_PIN_FF = 2.60
+
+BEAT = input_timing.BEAT
+PATTERN_SEED = "input_timing"
+# The first beat after the operating point carries the start-up state of the capture flops
+SETTLE = 2 * BEAT
+BEATS = 8
+
+BITS = [f"data{index}" for index in range(8)] + [f"edge{index}" for index in range(8)]
+CORNER_LIBS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# DEMUX TO LOGIC
+
+def pin_lines():
+    lines = ["* LOGIC INPUT PINS, THE FLOW'S LIBERTY LOADS"]
+    for name in BITS:
+        lines.append(f"Cpin_{name} {name} 0 {{{DATA_PIN_FF}e-15*cap_spread}}")
+    lines.append(f"Cpin_clk_beat clk_beat 0 {{{CLOCK_PIN_FF}e-15*cap_spread}}")
+    return lines
+
+
+def demux_timing(corner, workdir):
+    """Input delays at the logic's pins from one transistor run of rx_demux and its routes."""
+    header = spice.header_text(corner)
+    netlist = spice.netlist_text()
+    vdd = retiming.corner_vdd(header)
+    start, _ = demux_bench.code_schedule()
+
+    # clock phases and buffer common mode
+    steady = {phase: [(0.0, 1)] for phase in retiming.PHASES}
+    vectors = [f"ck_{phase}" for phase in retiming.PHASES] + ["idle_out_p", "idle_out_n"]
+    deck = demux_bench.deck_text(header, netlist, "* flow input timing, clock phases", steady,
+                                 "0.515", start, [], demux_bench.PRE_RUN, vectors,
+                                 demux_bench.buffer_lines(), pins=pin_lines())
+    spice.run(deck, workdir / "phases", "phases")
+    columns = retiming.read_table(workdir / "phases" / "waves.txt", vectors)
+    phases = demux_bench.clock_phases(columns["time"], {phase: columns[f"ck_{phase}"]
+                                                        for phase in retiming.PHASES}, vdd)
+    common = (columns["idle_out_p"][-1] + columns["idle_out_n"][-1]) / 2
+
+    # data and edges at the pins
+    stop = SETTLE + BEATS * BEAT
+    count = int(stop / demux_bench.PERIOD) + 2
+    inputs = {phase: demux_bench.input_pwl(demux_bench.stream_pattern(phase, count, PATTERN_SEED),
+                                           phases[phase]) for phase in retiming.PHASES}
+    vectors = BITS + ["clk_beat"]
+    deck = demux_bench.deck_text(header, netlist, "* flow input timing, demux to the logic's pins",
+                                 inputs, f"{common:.5f}", start, [], stop, vectors, pins=pin_lines())
+    spice.run(deck, workdir / "pins", "pins")
+    columns = retiming.read_table(workdir / "pins" / "waves.txt", vectors)
+    return input_timing.input_delays(columns["time"], columns["clk_beat"],
+                                     {name: columns[name] for name in BITS}, vdd, after=SETTLE)
+
+
+# FLOW
+
+def make_command(run, *targets):
+    return ["make", "--no-print-directory", "-C", str(FLOW_HOME),
+            f"DESIGN_CONFIG={run / 'config.mk'}", f"WORK_HOME={run / 'orfs'}",
+            f"NUM_CORES={THREADS}", *targets]
+
+
+def flow_environment(run):
+    return dict(os.environ, FLOW_RUN=str(run), PROJECT_ROOT=str(ROOT))
+
+
+def write_flow_files(run, delays):
+    shutil.copy(FLOW_FILES / "config.mk", run / "config.mk")
+    shutil.copy(FLOW_FILES / "synth.sdc", run / "synth.sdc")
+    fields = {"INPUT_MAX_PS": f"{delays['max'][0] * 1e12:.1f}",
+              "INPUT_MIN_PS": f"{delays['min'][0] * 1e12:.1f}",
+              "INPUT_SLEW_PS": f"{delays['slew'] * 1e12:.1f}",
+              "CLOCK_SLEW_PS": f"{delays['clock_slew'] * 1e12:.1f}"}
+    text = flow_reports.fill_template((FLOW_FILES / "constraint.sdc").read_text(), fields)
+    (run / "constraint.sdc").write_text(text)
+
+
+def run_flow(run):
+    with open(run / "flow.log", "w") as log:
+        result = subprocess.run(make_command(run, "finish"), env=flow_environment(run),
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FlowError(f"the flow stopped with code {result.returncode}; see {run / 'flow.log'}")
+
+
+def flow_variable(run, name):
+    result = subprocess.run(make_command(run, f"print-{name}"), env=flow_environment(run),
+                            capture_output=True, text=True)
+    match = re.search(rf"^{name}: (.*)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not match or not match.group(1).split():
+        raise FlowError(f"the flow gives no {name}")
+    return match.group(1).split()
+
+
+def report_script(results, libraries, corner, run):
+    reads = "\n".join(f"read_liberty {path}" for path in libraries)
+    return f"""{reads}
+read_db {results / '6_final.odb'}
+read_sdc {results / '6_final.sdc'}
+read_spef {results / '6_final.spef'}
+set_propagated_clock [all_clocks]
+report_units
+foreach clock {{clk_beat clk_word}} {{
+    puts "flow_period $clock [get_property [get_clocks $clock] period]"
+}}
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+set cells 0
+foreach cell [get_cells *] {{
+    if {{[llength [get_lib_cells -quiet -of_objects $cell]]}} {{ incr cells }}
+}}
+puts "flow_cells $cells"
+report_design_area
+write_sdc -no_timestamp {run / f'timed_{corner}.sdc'}
+report_checks -path_delay max -group_path_count 5 -digits 2 > {run / f'setup_{corner}.rpt'}
+report_checks -path_delay min -group_path_count 5 -digits 2 > {run / f'hold_{corner}.rpt'}
+"""
+
+
+def corner_timing(run, results, corner):
+    """Periods, slacks and derate with one corner's Liberty loaded, on the final database."""
+    libraries = flow_variable(run, CORNER_LIBS[corner])
+    script = run / f"report_{corner}.tcl"
+    script.write_text(report_script(results, libraries, corner, run))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS),
+                             "-exit", str(script)], capture_output=True, text=True, cwd=run)
+    text = result.stdout + result.stderr
+    (run / f"report_{corner}.log").write_text(text)
+    if result.returncode != 0:
+        raise FlowError(f"the timing report at the {corner} corner failed; see report_{corner}.log")
+    figures = flow_reports.timing(text)
+    figures["derate_pct"] = flow_reports.derate_pct((run / f"timed_{corner}.sdc").read_text())
+    return figures
+
+
+def head_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else None
+
+
+def read_text(path):
+    return path.read_text() if path.exists() else None
+
+
+def main():
+    argparse.ArgumentParser().parse_args()
+    run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+    run.mkdir(parents=True, exist_ok=True)
+    for stale in ("orfs", "demux"):
+        shutil.rmtree(run / stale, ignore_errors=True)
+
+    # INPUT DELAYS FROM THE DEMUX
+    corners = SLOW_CORNERS + FAST_CORNERS
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        jobs = {corner: pool.submit(demux_timing, corner, run / "demux" / corner)
+                for corner in corners}
+        measured = {corner: job.result() for corner, job in jobs.items()}
+    for corner in corners:
+        found = measured[corner]
+        print(f"input_delay_min_{corner}_ps = {found['min'][0] * 1e12:.2f}")
+        print(f"input_delay_max_{corner}_ps = {found['max'][0] * 1e12:.2f}")
+        print(f"input_changes_{corner} = {found['changes']}")
+        print(f"input {corner}: earliest {found['min'][1]} {found['min'][2]}, "
+              f"latest {found['max'][1]} {found['max'][2]}", file=sys.stderr)
+    delays = input_timing.combine({corner: measured[corner] for corner in SLOW_CORNERS},
+                                  {corner: measured[corner] for corner in FAST_CORNERS})
+    print(f"input_delay_min_ps = {delays['min'][0] * 1e12:.2f}")
+    print(f"input_delay_max_ps = {delays['max'][0] * 1e12:.2f}")
+    print(f"input_slew_ps = {delays['slew'] * 1e12:.2f}")
+    print(f"clock_slew_ps = {delays['clock_slew'] * 1e12:.2f}")
+    demux_cpu = spice.children_cpu_s()
+
+    # SYNTHESIS TO FINAL
+    write_flow_files(run, delays)
+    run_flow(run)
+    results = run / "orfs" / "results" / "asap7" / DESIGN / "base"
+    reports = run / "orfs" / "reports" / "asap7" / DESIGN / "base"
+    logs = run / "orfs" / "logs" / "asap7" / DESIGN / "base"
+
+    # READ BACK
+    timed = {corner: corner_timing(run, results, corner) for corner in CORNER_LIBS}
+    violations = flow_reports.route_violations(read_text(reports / "5_route_drc.rpt"),
+                                               read_text(logs / "5_2_route.log"))
+    for corner, figures in timed.items():
+        print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
+        print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
+    slow = timed["slow"]
+    print(f"cells = {slow['cells']}")
+    print(f"area_um2 = {slow['area_um2']:.1f}")
+    print(f"demux_cpu_s = {demux_cpu:.1f}")
+    print(f"cpu_s = {spice.children_cpu_s():.1f}")
+    print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in timed.values()):.4f}")
+    print(f"hold_slack_ns = {min(f['hold_slack_ns'] for f in timed.values()):.4f}")
+    print(f"route_violations = {violations}")
+    for clock, figure in (("clk_beat", "beat_period_ns"), ("clk_word", "word_period_ns")):
+        periods = [f["periods_ns"][clock] for f in timed.values()]
+        print(f"{figure} = {max(periods):.4f}")
+    print(f"derate_pct = {min(f['derate_pct'] for f in timed.values()):.2f}")
+    record = {"commit": head_commit(), "input_delays_ps": {
+                  "min": delays["min"][0] * 1e12, "max": delays["max"][0] * 1e12},
+              "timing": timed, "route_violations": violations}
+    (run / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+# DESIGN
+export PLATFORM = asap7
+export DESIGN_NAME = rx_logic
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+
+# CONSTRAINTS
+# Synthesis reads the beat clock alone; the whole SDC is read once the word clock's gate is in.
+export SDC_FILE = $(FLOW_RUN)/synth.sdc
+export FLOW_SDC = $(FLOW_RUN)/constraint.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 500
+export POST_SYNTH_TCL = $(PROJECT_ROOT)/benches/flow/word_gate.tcl
+
+# CORNERS
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 20
+
+# Timing repair after the tree, with the SDC read again on the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/benches/flow/post_cts.tcl
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+# Synthesis buffers are removed at the floorplan, and timing is repaired once placed
+export REMOVE_ABC_BUFFERS = 1
+
+# Hold is repaired after the tree; a second repair after global routing only churns on the
+# loop filter's setup miss
+export SKIP_INCREMENTAL_REPAIR = 1

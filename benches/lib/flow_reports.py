@@ -1,0 +1,93 @@
+"""Constraint templates and the OpenROAD reports that the flow bench reads back."""
+
+import re
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+FIELD = re.compile(r"@([A-Z_]+)@")
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def fill_template(text, fields):
+    """Template text with every @NAME@ replaced; a field left over or never used raises."""
+    named = set(FIELD.findall(text))
+    missing = named - set(fields)
+    unused = set(fields) - named
+    if missing:
+        raise ReportError(f"no value for {', '.join(sorted(missing))}")
+    if unused:
+        raise ReportError(f"the template has no field {', '.join(sorted(unused))}")
+    return FIELD.sub(lambda match: str(fields[match.group(1)]), text)
+
+
+def time_unit_ps(text):
+    """Picoseconds in the timer's time unit, from report_units."""
+    match = re.search(r"^\s*time\s+1(\.0*)?([munpf]?)s\s*$", text, re.MULTILINE)
+    if not match:
+        raise ReportError("report_units gives no time unit")
+    return {"m": 1e9, "u": 1e6, "n": 1e3, "p": 1.0, "f": 1e-3, "": 1e12}[match.group(2)]
+
+
+def timing(text, clocks=("clk_beat", "clk_word")):
+    """Periods and worst slacks in ns, cell count and area from one corner's report.
+
+    The report holds report_units, a 'flow_period NAME VALUE' line for each clock,
+    report_worst_slack for -max and -min, a 'flow_cells N' line and report_design_area.
+    """
+    scale = time_unit_ps(text) / 1e3
+    periods = {name: float(value) * scale for name, value in
+               re.findall(rf"^flow_period\s+(\S+)\s+{NUMBER}\s*$", text, re.MULTILINE)}
+    missing = [clock for clock in clocks if clock not in periods]
+    if missing:
+        raise ReportError(f"no period for {', '.join(missing)} in the report")
+    slacks = {}
+    for kind in ("max", "min"):
+        found = re.findall(rf"^worst slack {kind}\s+{NUMBER}\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ReportError(f"{len(found)} worst {kind} slack lines in the report, not one")
+        slacks[kind] = float(found[0]) * scale
+    cells = re.findall(r"^flow_cells\s+(\d+)\s*$", text, re.MULTILINE)
+    area = re.findall(rf"^Design area\s+{NUMBER}\s+um\^2", text, re.MULTILINE)
+    if len(cells) != 1 or len(area) != 1:
+        raise ReportError("the report lacks the cell count or the design area")
+    return {"periods_ns": periods, "setup_slack_ns": slacks["max"], "hold_slack_ns": slacks["min"],
+            "cells": int(cells[0]), "area_um2": float(area[0])}
+
+
+def derate_pct(sdc_text):
+    """Smallest early and late derate in percent, from the timer's own write_sdc."""
+    early, late = [], []
+    for line in sdc_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "set_timing_derate":
+            continue
+        values = [field for field in fields[1:] if not field.startswith("-")]
+        if len(values) != 1:
+            raise ReportError(f"unreadable derate line: {line.strip()}")
+        factor = float(values[0])
+        if "-early" in fields:
+            early.append((1 - factor) * 100)
+        elif "-late" in fields:
+            late.append((factor - 1) * 100)
+        else:
+            raise ReportError(f"derate line with neither -early nor -late: {line.strip()}")
+    if not early or not late:
+        raise ReportError("the timer holds no early or no late derate")
+    return min(early + late)
+
+
+def route_violations(drc_report, route_log):
+    """Violations left by the detailed router: its DRC report and its log must agree."""
+    if drc_report is None or route_log is None:
+        raise ReportError("the detailed router's report or log is missing")
+    markers = len(re.findall(r"^\s*violation type:", drc_report, re.MULTILINE))
+    counts = re.findall(r"Number of violations\s*=\s*(\d+)", route_log)
+    if not counts:
+        raise ReportError("the detailed router's log gives no violation count")
+    if int(counts[-1]) != markers:
+        raise ReportError(f"the router's log ends on {counts[-1]} violations and its report "
+                          f"lists {markers}")
+    return markers

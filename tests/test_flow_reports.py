@@ -1,0 +1,114 @@
+import unittest
+
+from benches.lib import flow_reports
+from benches.lib.flow_reports import ReportError
+
+REPORT = """\
+[INFO ODB-0227] LEF file: asap7_tech_1x_201209.lef
+ time 1ps
+ capacitance 1fF
+ resistance 1kohm
+flow_period clk_beat 500.000000
+flow_period clk_word 1500.000000
+worst slack max 12.3456
+worst slack min -3.2100
+flow_cells 9876
+Design area 1234.56 um^2 49% utilization.
+"""
+
+TIMED_SDC = """\
+create_clock -name clk_beat -period 500.0000 [get_ports {clk_beat}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+"""
+
+
+class FillTemplateTest(unittest.TestCase):
+
+    def test_fields_filled(self):
+        text = flow_reports.fill_template("a @MAX_PS@ b @MIN_PS@ {x}", {"MAX_PS": "61.5", "MIN_PS": 7})
+        self.assertEqual(text, "a 61.5 b 7 {x}")
+
+    def test_missing_or_unused_field_raises(self):
+        with self.assertRaises(ReportError):
+            flow_reports.fill_template("a @MAX_PS@ @MIN_PS@", {"MAX_PS": 1})
+        with self.assertRaises(ReportError):
+            flow_reports.fill_template("a @MAX_PS@", {"MAX_PS": 1, "SLEW_PS": 2})
+
+
+class TimingTest(unittest.TestCase):
+
+    def test_known_report(self):
+        found = flow_reports.timing(REPORT)
+        self.assertEqual(found["periods_ns"], {"clk_beat": 0.5, "clk_word": 1.5})
+        self.assertAlmostEqual(found["setup_slack_ns"], 0.0123456)
+        self.assertAlmostEqual(found["hold_slack_ns"], -0.00321)
+        self.assertEqual(found["cells"], 9876)
+        self.assertAlmostEqual(found["area_um2"], 1234.56)
+
+    def test_nanosecond_unit(self):
+        found = flow_reports.timing(REPORT.replace("time 1ps", "time 1ns")
+                                    .replace("1500.000000", "1.5").replace("500.000000", "0.5"))
+        self.assertEqual(found["periods_ns"], {"clk_beat": 0.5, "clk_word": 1.5})
+        self.assertAlmostEqual(found["setup_slack_ns"], 12.3456)
+
+    def test_missing_sections_raise(self):
+        for line in ("time 1ps", "flow_period clk_beat", "flow_period clk_word", "worst slack max",
+                     "worst slack min", "flow_cells", "Design area"):
+            lines = [text for text in REPORT.splitlines() if line not in text]
+            text = "\n".join(lines) + "\n"
+            with self.assertRaises(ReportError, msg=line):
+                flow_reports.timing(text)
+
+    def test_garbled_slack_raises(self):
+        with self.assertRaises(ReportError):
+            flow_reports.timing(REPORT.replace("worst slack max 12.3456", "worst slack max INF?"))
+        with self.assertRaises(ReportError):
+            flow_reports.timing(REPORT + "worst slack max 1.0\n")
+
+
+class DerateTest(unittest.TestCase):
+
+    def test_known_derate(self):
+        self.assertAlmostEqual(flow_reports.derate_pct(TIMED_SDC), 5.0)
+
+    def test_smaller_side_in_both_orders(self):
+        self.assertAlmostEqual(flow_reports.derate_pct(TIMED_SDC.replace("1.0500", "1.0300")), 3.0)
+        self.assertAlmostEqual(flow_reports.derate_pct(TIMED_SDC.replace("0.9500", "0.9800")), 2.0)
+        text = TIMED_SDC + "set_timing_derate -net_delay -late 1.0200\n"
+        self.assertAlmostEqual(flow_reports.derate_pct(text), 2.0)
+
+    def test_missing_or_garbled_derate_raises(self):
+        with self.assertRaises(ReportError):
+            flow_reports.derate_pct(TIMED_SDC.replace("set_timing_derate -late 1.0500\n", ""))
+        with self.assertRaises(ReportError):
+            flow_reports.derate_pct("create_clock -period 500\n")
+        with self.assertRaises(ReportError):
+            flow_reports.derate_pct(TIMED_SDC + "set_timing_derate 1.1\n")
+        with self.assertRaises(ValueError):
+            flow_reports.derate_pct(TIMED_SDC.replace("1.0500", "1,05"))
+
+
+class RouteViolationsTest(unittest.TestCase):
+
+    MARKER = ("violation type: Short\n    srcs: net1 net2\n"
+              "    bbox = ( 1.0, 2.0 ) - ( 1.1, 2.1 ) on Layer M2\n")
+
+    def test_clean_and_dirty(self):
+        self.assertEqual(flow_reports.route_violations("", "[INFO DRT-0199]   Number of violations = 0."), 0)
+        log = "Number of violations = 7.\n...\n[INFO DRT-0199]   Number of violations = 2.\n"
+        self.assertEqual(flow_reports.route_violations(self.MARKER * 2, log), 2)
+
+    def test_missing_or_disagreeing_raises(self):
+        with self.assertRaises(ReportError):
+            flow_reports.route_violations(None, "Number of violations = 0.")
+        with self.assertRaises(ReportError):
+            flow_reports.route_violations("", None)
+        with self.assertRaises(ReportError):
+            flow_reports.route_violations("", "detailed route finished\n")
+        with self.assertRaises(ReportError):
+            flow_reports.route_violations(self.MARKER, "Number of violations = 0.")
+
+
+if __name__ == "__main__":
+    unittest.main()
