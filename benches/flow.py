@@ -139,14 +139,15 @@ read_sdc {results / '6_final.sdc'}
 read_spef {results / '6_final.spef'}
 set_propagated_clock [all_clocks]
 report_units
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
 foreach clock {{clk_beat clk_word}} {{
     puts "flow_period $clock [get_property [get_clocks $clock] period]"
 }}
-report_worst_slack -max -digits 4
-report_worst_slack -min -digits 4
 set cells 0
-foreach cell [get_cells *] {{
-    if {{[llength [get_lib_cells -quiet -of_objects $cell]]}} {{ incr cells }}
+foreach inst [[ord::get_db_block] getInsts] {{
+    set master [$inst getMaster]
+    if {{[$master getType] eq "CORE" && ![$master isFiller]}} {{ incr cells }}
 }}
 puts "flow_cells $cells"
 report_design_area
@@ -183,7 +184,12 @@ def read_text(path):
 
 
 def main():
-    argparse.ArgumentParser().parse_args()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--from-run", type=Path, help="read back a finished run's figures")
+    args = parser.parse_args()
+    if args.from_run:
+        read_back(args.from_run.resolve())
+        return
     run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     run.mkdir(parents=True, exist_ok=True)
     for stale in ("orfs", "demux"):
@@ -213,11 +219,16 @@ def main():
     # SYNTHESIS TO FINAL
     write_flow_files(run, delays)
     run_flow(run)
+    print(f"demux_cpu_s = {demux_cpu:.1f}")
+
+    # READ BACK
+    read_back(run, delays)
+
+
+def read_back(run, delays=None):
     results = run / "orfs" / "results" / "asap7" / DESIGN / "base"
     reports = run / "orfs" / "reports" / "asap7" / DESIGN / "base"
     logs = run / "orfs" / "logs" / "asap7" / DESIGN / "base"
-
-    # READ BACK
     timed = {corner: corner_timing(run, results, corner) for corner in CORNER_LIBS}
     violations = flow_reports.route_violations(read_text(reports / "5_route_drc.rpt"),
                                                read_text(logs / "5_2_route.log"))
@@ -227,7 +238,6 @@ def main():
     slow = timed["slow"]
     print(f"cells = {slow['cells']}")
     print(f"area_um2 = {slow['area_um2']:.1f}")
-    print(f"demux_cpu_s = {demux_cpu:.1f}")
     print(f"cpu_s = {spice.children_cpu_s():.1f}")
     print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in timed.values()):.4f}")
     print(f"hold_slack_ns = {min(f['hold_slack_ns'] for f in timed.values()):.4f}")
@@ -236,10 +246,11 @@ def main():
         periods = [f["periods_ns"][clock] for f in timed.values()]
         print(f"{figure} = {max(periods):.4f}")
     print(f"derate_pct = {min(f['derate_pct'] for f in timed.values()):.2f}")
-    record = {"commit": head_commit(), "input_delays_ps": {
-                  "min": delays["min"][0] * 1e12, "max": delays["max"][0] * 1e12},
-              "timing": timed, "route_violations": violations}
-    (run / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    if delays:
+        record = {"commit": head_commit(), "input_delays_ps": {
+                      "min": delays["min"][0] * 1e12, "max": delays["max"][0] * 1e12},
+                  "timing": timed, "route_violations": violations}
+        (run / "run.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,9 @@ export PLATFORM = asap7
 export DESIGN_NAME = rx_logic
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+# No adder cells: the kit's half adder has a timing arc from its CON output to its SN output,
+# which the hold repair takes for a load and stops on (ODB-1200)
+export ADDER_MAP_FILE =
 
 # CONSTRAINTS
 # Synthesis reads the beat clock alone; the whole SDC is read once the word clock's gate is in.

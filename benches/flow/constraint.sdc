@@ -10,15 +10,8 @@ create_clock -name clk_beat -period 500 -waveform {0 250} [get_ports clk_beat]
 create_generated_clock -name clk_word -source [get_ports clk_beat] -edges {1 5 7} \
     [get_pins clk_word_gate/Y]
 
-# The word clock leaves beside word, status and the register port, which count from it at the
-# port. The port's own clock overlaps clk_word and stops the tree builder, so it is created
-# once the tree is built, and until then the port budgets count from clk_word.
-set port_clock clk_word
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-    create_generated_clock -name clk_word_out -source [get_pins clk_word_gate/Y] -divide_by 1 \
-        [get_ports clk_word]
     set_propagated_clock [all_clocks]
-    set port_clock clk_word_out
 }
 
 # Jitter of clk_beat from the slice's dividers, with margin
@@ -28,6 +21,12 @@ set_clock_uncertainty -hold 5 [all_clocks]
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+
+# LOADS
+set analog_outputs [get_ports {pi_t[*] pi_sel_e pi_sel_o trim_d0[*] trim_e90[*] trim_d180[*] trim_e270[*] cal_en}]
+# Routes of some tens of um to the select drivers and trim DACs of the slice
+set_load 10 $analog_outputs
+set_load 5 [get_ports {word[*] status[*] reg_rdata[*] clk_word}]
 
 # BEAT INPUTS
 # data and edges leave rx_demux on the falling edge of clk_beat. The delays are the demux
@@ -43,33 +42,36 @@ set_input_transition @CLOCK_SLEW_PS@ [get_ports clk_beat]
 set_input_delay -clock clk_beat 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
+# WORD CLOCK PORTS
+# The budgets count from the mean arrival of clk_word at this block's registers, as the
+# host's and the next block's own clock tree would be balanced to it; that is plain
+# -clock clk_word before the tree, and a reference pin after it.
+source /opt/signoff/sdc.tcl
+set word_clock [at_mean_arrival clk_word]
+
 # REGISTER PORT
-# The register host runs on the word clock that leaves this block, and launches from its
-# own flops. reg_rdata is combinational from reg_addr, so the two budgets share one word.
+# The register host runs on clk_word and launches from its own flops. reg_rdata is
+# combinational from reg_addr, so the two budgets share one word.
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set_input_delay -clock $port_clock -max 450 $register_inputs
-set_input_delay -clock $port_clock -min 0 $register_inputs
-set_output_delay -clock $port_clock -max 450 [get_ports {reg_rdata[*]}]
-set_output_delay -clock $port_clock -min 0 [get_ports {reg_rdata[*]}]
+set_input_delay {*}$word_clock -max 450 $register_inputs
+set_input_delay {*}$word_clock -min 0 $register_inputs
+set_output_delay {*}$word_clock -max 450 [get_ports {reg_rdata[*]}]
+set_output_delay {*}$word_clock -min 0 [get_ports {reg_rdata[*]}]
+# The host holds reg_addr through the whole read, so the path through to reg_rdata has no hold check.
+set_false_path -hold -from $register_inputs -to [get_ports {reg_rdata[*]}]
 
 # WORD OUTPUTS
 # The next block takes word and status on clk_word, with a receiving flop's setup and its
 # route in 450 ps and no hold time beyond the matched route.
 set word_outputs [get_ports {word[*] status[*]}]
-set_output_delay -clock $port_clock -max 450 $word_outputs
-set_output_delay -clock $port_clock -min 0 $word_outputs
+set_output_delay {*}$word_clock -max 450 $word_outputs
+set_output_delay {*}$word_clock -min 0 $word_outputs
 
 # ANALOG CONTROLS
 # The interpolator, trims and cal_en are quasi-static and move at most one wire a word, and the
 # analog blocks take their level, so each must settle within half a word and has no hold check.
-set analog_outputs [get_ports {pi_t[*] pi_sel_e pi_sel_o trim_d0[*] trim_e90[*] trim_d180[*] trim_e270[*] cal_en}]
-set_output_delay -clock clk_word -max 750 $analog_outputs
+set_output_delay {*}$word_clock -max 750 $analog_outputs
 set_false_path -hold -to $analog_outputs
-
-# LOADS
-# Routes of some tens of um to the select drivers and trim DACs of the slice
-set_load 10 $analog_outputs
-set_load 5 [get_ports {word[*] status[*] reg_rdata[*] clk_word}]
 
 # GEARBOX EXCEPTIONS
 set word_loads [get_cells {gearbox.word_data* gearbox.word_edges* gearbox.lead_odd*}]

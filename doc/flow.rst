@@ -1,0 +1,139 @@
+Layout of the logic
+===================
+
+rx_logic is placed and routed by the stock OpenROAD flow scripts of this machine on the
+ASAP7 platform. The flow bench (``python3 benches/flow.py``, ``make flow``) first takes
+the input delays of data and edges from its own transistor runs of rx_demux, writes the
+design's configuration and constraints into its run folder, and runs the flow from
+synthesis to the final database on two threads. It then reads every figure back from the
+timer and the router. The project's files are benches/flow/config.mk, the constraint
+template benches/flow/constraint.sdc, the one-clock SDC that synthesis reads
+(benches/flow/synth.sdc), and two hooks: benches/flow/word_gate.tcl after synthesis and
+benches/flow/post_cts.tcl after the clock tree.
+
+.. image:: plots/logic_layout.png
+
+Corners
+-------
+
+The flow times the kit's slow and fast NLDM libraries in one session (CORNERS = slow fast,
+the WC and BC lists of the platform, RVT), and synthesis maps to the slow one (CORNER = WC).
+Hold is repaired with a 20 ps margin. The figures are then read on the final database and
+its extracted parasitics with one corner's libraries loaded at a time, because with both
+in one session a generated clock's latency mixes the two corners.
+
+Clocks
+------
+
+=========  =======  ====================================================================
+Clock      Period   Source
+=========  =======  ====================================================================
+clk_beat   500 ps   the clk_beat port, from rx_demux
+clk_word   1500 ps  generated from clk_beat, high for two beats and low for one
+                    (edges 1, 5 and 7 of clk_beat)
+=========  =======  ====================================================================
+
+clk_word comes from the divider register in rx_gearbox. A generated clock on that
+register's own output crashes the clock tree builder, so the flow inserts a buffer
+(clk_word_gate, BUFx4f) on the clk_word net just after synthesis, marks it dont-touch, and
+the clock is created on its output. The RTL instantiates no kit cell. The clock tree
+builder then builds both trees, and the whole SDC is read again on the built tree
+(SKIP_CTS_REPAIR_TIMING with POST_CTS_TCL) before hold repair, so that the port budgets
+on clk_word count from the mean arrival of the tree at its registers. A 10 ps setup and
+5 ps hold uncertainty is set on both clocks, and a derate of 5% early and late on every
+cell and net.
+
+Input delays
+------------
+
+data and edges leave rx_demux on the falling edge of clk_beat and reach the logic through
+50 um routes beside clk_beat's own. The input delay is the change of a bit at the logic's
+pin less the fall of clk_beat at the logic's clk_beat pin, because the SDC counts it from
+the clk_beat port. The bench runs rx_demux with its samplers, interpolators and clock
+buffers on transistors (the retiming bench's deck, static code, 8 beats of a fixed-seed
+pattern after 2 beats of settling) at ss_hot, ss_cold and ff_cold. Each far end is loaded
+with the Liberty capacitance of the cell that the flow puts there: 0.58 fF on data and
+edges (BUFx2's A, the port buffer) and 2.60 fF on clk_beat (BUFx16f's A, the root of the
+tree), the larger of the SS and FF values. The measurement takes every change of every bit
+in both directions against the nearest falling clock edge, and fails on a bit that does
+not change both ways or a change more than a quarter beat from a falling edge.
+
+{INPUT_TABLE}
+
+The maximum is the later of the two slow corners and the minimum the fast corner. The
+data changes only 5 to 13 ps after the clock at the pins, because clk_beat and the capture
+flops of rx_demux come from the same divider and the routes match. The largest 10-90% edge
+at the pins is given to the flow as the input transition ({SLEWS}).
+
+Other ports
+-----------
+
+===========================  ===============================================================
+Port                         Constraint
+===========================  ===============================================================
+rst_n                        false path; asserted asynchronously and released through a
+                             synchroniser in each clock domain, whose recovery and removal
+                             are timed
+reg_addr, reg_wdata, reg_we  input delay 450 ps max, 0 min, on clk_word
+reg_rdata                    output delay 450 ps max, 0 min; no hold check from the register
+                             inputs, which the host holds through a read
+word, status                 output delay 450 ps max, 0 min, on clk_word, 5 fF
+pi_t, pi_sel_e, pi_sel_o,    output delay 750 ps max on clk_word, no hold check, 10 fF; the
+trim_*, cal_en               analog blocks take the level and the code moves one wire a word
+===========================  ===============================================================
+
+The budgets on clk_word count from the mean arrival of clk_word at the registers
+(at_mean_arrival of the sign-off tool's SDC helper), because the host and the next block
+balance their own trees to it.
+
+Exceptions
+----------
+
+Two transfers in the gearbox are timed as the RTL uses them.
+
+- word_data, word_edges and lead_odd load once in three beats, one beat before clk_word
+  rises, and the clk_word registers take them at that edge, so setup has one beat. Their
+  next change comes three beats after the launch, so the hold check is moved two beats
+  later (multicycle -hold 2 -start) than the default, which would compare them with a
+  launch at the capture edge itself.
+- slip changes just after a clk_word rising edge and is used only at the word load two
+  beats later, so that path has two beats for setup (multicycle -setup 2 -end) and its
+  hold check stays at the launch edge (-hold 1 -end).
+
+No other path is excepted.
+
+Flow settings
+-------------
+
+- The adder map of the platform is left out of synthesis. The kit's half adder has a
+  timing arc from its CON output to its SN output, and the hold repair took SN for a load
+  and stopped (ODB-1200). Synthesis then builds the adders from simple gates.
+- After the tree, only hold is repaired, with setup violations allowed. The setup repair
+  made 100 iterations on the loop filter's path without moving the worst slack, so it is
+  not run, and the repair after global routing is skipped for the same reason
+  (SKIP_INCREMENTAL_REPAIR).
+- Synthesis buffers are removed at the floorplan (REMOVE_ABC_BUFFERS), and timing is
+  repaired once placed.
+- Core utilisation 45%, placement density 0.60, 2 um core margin.
+
+Results
+-------
+
+{RESULTS_TABLE}
+
+{SETUP_TEXT}
+
+Cost
+----
+
+{COST_TEXT}
+
+Not done
+--------
+
+- No LVS. The flow's ``make lvs`` fails as installed.
+- No GDS, DEF, ODB or report is committed. The run folder holds them (build/flow, or
+  the signoff run's folder).
+- The input delays are taken at one interpolator code and one divider phase, because the
+  output flops of rx_demux are clocked by the divider's q and clk_beat is its qb in every
+  phase.
