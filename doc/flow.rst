@@ -58,12 +58,21 @@ tree), the larger of the SS and FF values. The measurement takes every change of
 in both directions against the nearest falling clock edge, and fails on a bit that does
 not change both ways or a change more than a quarter beat from a falling edge.
 
-{INPUT_TABLE}
+=========  ==========================  ==========================
+Corner     Earliest change (ps)        Latest change (ps)
+=========  ==========================  ==========================
+ss_hot     9.91 (edge3 falling)        13.21 (edge2 rising)
+ss_cold    8.02 (edge3 falling)        9.53 (data2 rising)
+ff_cold    4.64 (data4 rising)         5.87 (data0 falling)
+=========  ==========================  ==========================
+
+The SDC takes -max 13.2 ps and -min 4.6 ps, with clk_beat's falling edge
+(``python3 benches/flow.py``, commit 19f231c, every bit of 65 to 67 changes a corner).
 
 The maximum is the later of the two slow corners and the minimum the fast corner. The
 data changes only 5 to 13 ps after the clock at the pins, because clk_beat and the capture
 flops of rx_demux come from the same divider and the routes match. The largest 10-90% edge
-at the pins is given to the flow as the input transition ({SLEWS}).
+at the pins is given to the flow as the input transition (98.9 ps on data and edges, 89.0 ps on clk_beat, both at ss_hot).
 
 Other ports
 -----------
@@ -119,14 +128,47 @@ Flow settings
 Results
 -------
 
-{RESULTS_TABLE}
+The figures below come from ``python3 benches/flow.py`` at commit 19f231c (the flow bench's
+whole run: demux runs, flow and read-back), each timed with one corner's libraries loaded.
 
-{SETUP_TEXT}
+==============================================  ========  ========  ===========
+Figure                                          Slow      Fast      Row
+==============================================  ========  ========  ===========
+Worst setup slack (ns)                          -0.928    0.246     0 or more
+Worst hold slack (ns)                           0.050     0.018     0 or more
+clk_beat period as timed (ns)                   0.500     0.500     0.5 or less
+clk_word period as timed (ns)                   1.500     1.500     1.5 or less
+Derate, the smaller of early and late (%)       5.00      5.00      5 or more
+Detailed-route violations                       0                   0
+Standard cells, fillers and taps excluded       14,423
+Cell area (um^2)                                1,758
+==============================================  ========  ========  ===========
+
+Synthesis gives 11,814 cells (1,470 um^2) with the adders built from simple gates, and
+9,371 cells with the kit's adder cells. The flow adds the port buffers, the clock trees,
+42 hold buffers and its repair's buffers. The die is 54 by 54 um at 45% core utilisation,
+and the router ends with no violation after its third optimisation pass.
+
+The slow corner misses setup in the clk_word domain. The worst path in that run runs
+from the word register (word_edges) through the offset trim's counting logic to the trim
+registers of offset_cal: 2.38 ns of logic against a 1.5 ns word, with 470 ps of clock
+latency at the launch and 404 ps at the capture. The loop filter's path from the vote
+registers of rx_cdr through the filter and the code walk to pi_t was the worst before the
+adder cells were dropped (2.6 ns over after the tree). Each is a single-cycle path of the RTL
+at the slow library, so it needs a register stage in the RTL (or a narrower count per word)
+rather than a flow setting. The fast corner meets setup by 0.246 ns. The slip transfer into
+the gearbox's word load is 6 ps short of its two beats at the slow corner, within the
+repair that the flow does not run. Hold is met at both corners.
 
 Cost
 ----
 
-{COST_TEXT}
+The bench took 2,848 CPU-seconds (47 CPU-minutes) and 29 minutes from start to end on two
+threads, alone on its part of the machine: 443 CPU-seconds of demux runs (three corners,
+two at a time, about 6.5 minutes), then about 22 minutes of flow, of which the detailed
+router takes 13 to 15. That is more than the 15 minutes aimed at. The router's time follows
+the cell count, so dropping the adder cells (11,814 cells in place of 9,371) cost some of
+it.
 
 Not done
 --------

@@ -11,7 +11,9 @@ import plot_source  # noqa: E402
 ROOT = plot_source.ROOT
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 LAYER_PROPERTIES = FLOW_HOME / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
-PIXELS = 900
+PIXELS = 700
+# Routing metals and the die outline; the cells' own layers hide the routes at this scale
+SHOWN = {f"M{index} drawing" for index in range(1, 8)} | {"Die Area"}
 
 
 def main():
@@ -25,6 +27,11 @@ def main():
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        properties.visible = any(f" {shown} " in f" {properties.name} " for shown in SHOWN)
+        layer.next()
     view.max_hier()
     view.zoom_fit()
     out = ROOT / "doc" / "plots" / "logic_layout.png"
