@@ -72,7 +72,8 @@ The SDC takes -max 13.2 ps and -min 4.6 ps, with clk_beat's falling edge
 The maximum is the later of the two slow corners and the minimum the fast corner. The
 data changes only 5 to 13 ps after the clock at the pins, because clk_beat and the capture
 flops of rx_demux come from the same divider and the routes match. The largest 10-90% edge
-at the pins is given to the flow as the input transition (98.9 ps on data and edges, 89.0 ps on clk_beat, both at ss_hot).
+at the pins is given to the flow as the input transition (98.9 ps on data and edges,
+89.0 ps on clk_beat, both at ss_hot).
 
 Other ports
 -----------
@@ -117,10 +118,10 @@ Flow settings
 - The adder map of the platform is left out of synthesis. The kit's half adder has a
   timing arc from its CON output to its SN output, and the hold repair took SN for a load
   and stopped (ODB-1200). Synthesis then builds the adders from simple gates.
-- After the tree, only hold is repaired, with setup violations allowed. The setup repair
-  made 100 iterations on the loop filter's path without moving the worst slack, so it is
-  not run, and the repair after global routing is skipped for the same reason
-  (SKIP_INCREMENTAL_REPAIR).
+- After the tree, only hold is repaired, with setup violations allowed. In a run with the
+  adder cells, the setup repair made 100 iterations on the loop filter's path without
+  moving the worst slack, so it is not run, and the repair after global routing is skipped
+  for the same reason (SKIP_INCREMENTAL_REPAIR).
 - Synthesis buffers are removed at the floorplan (REMOVE_ABC_BUFFERS), and timing is
   repaired once placed.
 - Core utilisation 45%, placement density 0.60, 2 um core margin.
@@ -147,7 +148,7 @@ Cell area (um^2)                                1,758
 Synthesis gives 11,814 cells (1,470 um^2) with the adders built from simple gates, and
 9,371 cells with the kit's adder cells. The flow adds the port buffers, the clock trees,
 42 hold buffers and its repair's buffers. The die is 54 by 54 um at 45% core utilisation,
-and the router ends with no violation after its third optimisation pass.
+and the detailed router ends with no violation after five passes.
 
 The slow corner misses setup in the clk_word domain. The worst path in that run runs
 from the word register (word_edges) through the offset trim's counting logic to the trim
@@ -157,18 +158,16 @@ registers of rx_cdr through the filter and the code walk to pi_t was the worst b
 adder cells were dropped (2.6 ns over after the tree). Each is a single-cycle path of the RTL
 at the slow library, so it needs a register stage in the RTL (or a narrower count per word)
 rather than a flow setting. The fast corner meets setup by 0.246 ns. The slip transfer into
-the gearbox's word load is 6 ps short of its two beats at the slow corner, within the
-repair that the flow does not run. Hold is met at both corners.
+the gearbox's word load is 6 ps short of its two beats at the slow corner, which a setup
+repair would recover, but the flow runs none after the tree. Hold is met at both corners.
 
 Cost
 ----
 
 The bench took 2,848 CPU-seconds (47 CPU-minutes) and 29 minutes from start to end on two
-threads, alone on its part of the machine: 443 CPU-seconds of demux runs (three corners,
-two at a time, about 6.5 minutes), then about 22 minutes of flow, of which the detailed
-router takes 13 to 15. That is more than the 15 minutes aimed at. The router's time follows
-the cell count, so dropping the adder cells (11,814 cells in place of 9,371) cost some of
-it.
+threads on the shared machine: 443 CPU-seconds of demux runs (three corners, two at a
+time, about 6.5 minutes), then 22 minutes of flow, of which the detailed router took 15
+(892 s) and global routing 2. That is more than the 15 minutes aimed at.
 
 Not done
 --------
