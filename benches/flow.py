@@ -36,7 +36,7 @@ CLOCK_PIN_FF = 2.60
 
 BEAT = input_timing.BEAT
 PATTERN_SEED = "input_timing"
-# The first beat after the operating point carries the start-up state of the capture flops
+# The first two beats after the operating point carry the start-up state of the capture flops
 SETTLE = 2 * BEAT
 BEATS = 8
 
@@ -144,6 +144,11 @@ report_worst_slack -min -digits 4
 foreach clock {{clk_beat clk_word}} {{
     puts "flow_period $clock [get_property [get_clocks $clock] period]"
 }}
+foreach kind {{max min}} {{
+    set worst [find_timing_paths -from [get_ports {{data[*] edges[*]}}] -path_delay $kind \
+                   -sort_by_slack -group_path_count 1]
+    puts "flow_input_slack $kind [get_property [lindex $worst 0] slack]"
+}}
 set cells 0
 foreach inst [[ord::get_db_block] getInsts] {{
     set master [$inst getMaster]
@@ -236,6 +241,9 @@ def read_back(run, delays=None):
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
     slow = timed["slow"]
+    for corner, figures in timed.items():
+        print(f"input_setup_slack_{corner}_ns = {figures['input_setup_slack_ns']:.4f}")
+        print(f"input_hold_slack_{corner}_ns = {figures['input_hold_slack_ns']:.4f}")
     print(f"cells = {slow['cells']}")
     print(f"area_um2 = {slow['area_um2']:.1f}")
     print(f"cpu_s = {spice.children_cpu_s():.1f}")

@@ -12,6 +12,8 @@ flow_period clk_beat 500.000000
 flow_period clk_word 1500.000000
 worst slack max 12.3456
 worst slack min -3.2100
+flow_input_slack max 187.5
+flow_input_slack min 96.25
 flow_cells 9876
 Design area 1234.56 um^2 49% utilization.
 """
@@ -43,6 +45,8 @@ class TimingTest(unittest.TestCase):
         self.assertEqual(found["periods_ns"], {"clk_beat": 0.5, "clk_word": 1.5})
         self.assertAlmostEqual(found["setup_slack_ns"], 0.0123456)
         self.assertAlmostEqual(found["hold_slack_ns"], -0.00321)
+        self.assertAlmostEqual(found["input_setup_slack_ns"], 0.1875)
+        self.assertAlmostEqual(found["input_hold_slack_ns"], 0.09625)
         self.assertEqual(found["cells"], 9876)
         self.assertAlmostEqual(found["area_um2"], 1234.56)
 
@@ -54,7 +58,8 @@ class TimingTest(unittest.TestCase):
 
     def test_missing_sections_raise(self):
         for line in ("time 1ps", "flow_period clk_beat", "flow_period clk_word", "worst slack max",
-                     "worst slack min", "flow_cells", "Design area"):
+                     "worst slack min", "flow_input_slack max", "flow_input_slack min",
+                     "flow_cells", "Design area"):
             lines = [text for text in REPORT.splitlines() if line not in text]
             text = "\n".join(lines) + "\n"
             with self.assertRaises(ReportError, msg=line):

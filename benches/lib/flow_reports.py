@@ -35,7 +35,8 @@ def timing(text, clocks=("clk_beat", "clk_word")):
     """Periods and worst slacks in ns, cell count and area from one corner's report.
 
     The report holds report_units, a 'flow_period NAME VALUE' line for each clock,
-    report_worst_slack for -max and -min, a 'flow_cells N' line and report_design_area.
+    report_worst_slack for -max and -min, a 'flow_input_slack max|min VALUE' line for the
+    beat inputs, a 'flow_cells N' line and report_design_area.
     """
     scale = time_unit_ps(text) / 1e3
     periods = {name: float(value) * scale for name, value in
@@ -49,11 +50,18 @@ def timing(text, clocks=("clk_beat", "clk_word")):
         if len(found) != 1:
             raise ReportError(f"{len(found)} worst {kind} slack lines in the report, not one")
         slacks[kind] = float(found[0]) * scale
+    inputs = {}
+    for kind in ("max", "min"):
+        found = re.findall(rf"^flow_input_slack {kind}\s+{NUMBER}\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ReportError(f"{len(found)} beat input {kind} slack lines in the report, not one")
+        inputs[kind] = float(found[0]) * scale
     cells = re.findall(r"^flow_cells\s+(\d+)\s*$", text, re.MULTILINE)
     area = re.findall(rf"^Design area\s+{NUMBER}\s+um\^2", text, re.MULTILINE)
     if len(cells) != 1 or len(area) != 1:
         raise ReportError("the report lacks the cell count or the design area")
     return {"periods_ns": periods, "setup_slack_ns": slacks["max"], "hold_slack_ns": slacks["min"],
+            "input_setup_slack_ns": inputs["max"], "input_hold_slack_ns": inputs["min"],
             "cells": int(cells[0]), "area_um2": float(area[0])}
 
 
