@@ -131,6 +131,8 @@ Results
 
 The figures below come from ``python3 benches/flow.py`` at commit 19f231c (the flow bench's
 whole run: demux runs, flow and read-back), each timed with one corner's libraries loaded.
+The slack of data and edges was read from the same layout by ``python3 benches/flow.py
+--from-run build/flow`` at commit 85596a3, which adds it to the read-back.
 
 ==============================================  ========  ========  ===========
 Figure                                          Slow      Fast      Row
@@ -140,6 +142,8 @@ Worst hold slack (ns)                           0.050     0.018     0 or more
 clk_beat period as timed (ns)                   0.500     0.500     0.5 or less
 clk_word period as timed (ns)                   1.500     1.500     1.5 or less
 Derate, the smaller of early and late (%)       5.00      5.00      5 or more
+Worst setup slack of data and edges (ns)         0.248     0.246
+Worst hold slack of data and edges (ns)          0.154     0.194
 Detailed-route violations                       0                   0
 Standard cells, fillers and taps excluded       14,423
 Cell area (um^2)                                1,758
@@ -161,6 +165,10 @@ rather than a flow setting. The fast corner meets setup by 0.246 ns. The slip tr
 the gearbox's word load is 6 ps short of its two beats at the slow corner, which a setup
 repair would recover, but the flow runs none after the tree. Hold is met at both corners.
 
+The beat inputs, the subject of the review's finding S3, have 248 ps of setup slack and
+154 ps of hold slack at the slow corner with the clock tree built, so every gearbox flop
+takes the same beat.
+
 Cost
 ----
 
@@ -168,6 +176,14 @@ The bench took 2,848 CPU-seconds (47 CPU-minutes) and 29 minutes from start to e
 threads on the shared machine: 443 CPU-seconds of demux runs (three corners, two at a
 time, about 6.5 minutes), then 22 minutes of flow, of which the detailed router took 15
 (892 s) and global routing 2. That is more than the 15 minutes aimed at.
+
+Planted fault
+-------------
+
+The fault flow_beat_period (tests/faults/flow_beat_period.patch) constrains clk_beat with the
+word clock's period, 1500 ps. The patched bench, run once on a copy of commit 19f231c,
+printed a beat period of 1.5 ns and a word period of 4.5 ns, so the beat period row fails.
+It also met setup by 0.890 ns, which shows how such a slip hides the real setup miss.
 
 Not done
 --------
