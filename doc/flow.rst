@@ -142,8 +142,8 @@ Worst hold slack (ns)                           0.050     0.018     0 or more
 clk_beat period as timed (ns)                   0.500     0.500     0.5 or less
 clk_word period as timed (ns)                   1.500     1.500     1.5 or less
 Derate, the smaller of early and late (%)       5.00      5.00      5 or more
-Worst setup slack of data and edges (ns)         0.248     0.246
-Worst hold slack of data and edges (ns)          0.154     0.194
+Worst setup slack of data and edges (ns)        0.248     0.246
+Worst hold slack of data and edges (ns)         0.154     0.194
 Detailed-route violations                       0                   0
 Standard cells, fillers and taps excluded       14,423
 Cell area (um^2)                                1,758
