@@ -20,7 +20,7 @@ from benches.lib import flow_reports, input_timing, retiming, spice  # noqa: E40
 ROOT = spice.ROOT
 FLOW_FILES = ROOT / "benches" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-THREADS = 2
+THREADS = 4
 DESIGN = "rx_logic"
 
 # Demux corners: the later arrival of the two slow ones, and the fast one
@@ -42,6 +42,9 @@ BEATS = 8
 
 BITS = [f"data{index}" for index in range(8)] + [f"edge{index}" for index in range(8)]
 CORNER_LIBS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+# clk_word leaves as a clock, created on its port once the tree is built, so on the
+# synthesised netlist the port is an endpoint with no output delay
+FORWARDED_CLOCKS = ("clk_word",)
 
 
 class FlowError(RuntimeError):
@@ -114,12 +117,35 @@ def write_flow_files(run, delays):
     (run / "constraint.sdc").write_text(text)
 
 
-def run_flow(run):
-    with open(run / "flow.log", "w") as log:
-        result = subprocess.run(make_command(run, "finish"), env=flow_environment(run),
+def run_flow(run, target, log_name):
+    with open(run / log_name, "w") as log:
+        result = subprocess.run(make_command(run, target), env=flow_environment(run),
                                 stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise FlowError(f"the flow stopped with code {result.returncode}; see {run / 'flow.log'}")
+        raise FlowError(f"the flow stopped with code {result.returncode}; see {run / log_name}")
+
+
+def check_constraints(run):
+    """Every port constrained on the synthesised netlist, before the flow places anything."""
+    results = run / "orfs" / "results" / "asap7" / DESIGN / "base"
+    reads = "\n".join(f"read_liberty {path}" for path in flow_variable(run, CORNER_LIBS["slow"]))
+    script = run / "check_constraints.tcl"
+    script.write_text(f"""{reads}
+read_db {results / '1_synth.odb'}
+read_sdc {run / 'constraint.sdc'}
+check_setup -verbose -no_input_delay -no_output_delay -unconstrained_endpoints
+puts "check done"
+""")
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, cwd=run)
+    text = result.stdout + result.stderr
+    (run / "check_constraints.log").write_text(text)
+    if result.returncode != 0:
+        raise FlowError("the constraint check failed; see check_constraints.log")
+    left = flow_reports.unconstrained_ports(text, allowed=FORWARDED_CLOCKS)
+    if left:
+        raise FlowError("ports without constraints: " + "; ".join(
+            f"{kind} {', '.join(names)}" for kind, names in sorted(left.items())))
 
 
 def flow_variable(run, name):
@@ -156,6 +182,8 @@ foreach inst [[ord::get_db_block] getInsts] {{
 }}
 puts "flow_cells $cells"
 report_design_area
+# inputs toggle at OpenSTA's default activity of 0.1 a clock, registers as propagated
+report_power
 write_sdc -no_timestamp {run / f'timed_{corner}.sdc'}
 report_checks -path_delay max -group_path_count 5 -digits 2 > {run / f'setup_{corner}.rpt'}
 report_checks -path_delay min -group_path_count 5 -digits 2 > {run / f'hold_{corner}.rpt'}
@@ -174,6 +202,7 @@ def corner_timing(run, results, corner):
     if result.returncode != 0:
         raise FlowError(f"the timing report at the {corner} corner failed; see report_{corner}.log")
     figures = flow_reports.timing(text)
+    figures["power_w"] = flow_reports.total_power_w(text)
     figures["derate_pct"] = flow_reports.derate_pct((run / f"timed_{corner}.sdc").read_text())
     return figures
 
@@ -221,9 +250,11 @@ def main():
     print(f"clock_slew_ps = {delays['clock_slew'] * 1e12:.2f}")
     demux_cpu = spice.children_cpu_s()
 
-    # SYNTHESIS TO FINAL
+    # SYNTHESIS, CONSTRAINT CHECK, THEN ON TO FINAL
     write_flow_files(run, delays)
-    run_flow(run)
+    run_flow(run, "synth", "synth.log")
+    check_constraints(run)
+    run_flow(run, "finish", "flow.log")
     print(f"demux_cpu_s = {demux_cpu:.1f}")
 
     # READ BACK
@@ -246,6 +277,8 @@ def read_back(run, delays=None):
         print(f"input_hold_slack_{corner}_ns = {figures['input_hold_slack_ns']:.4f}")
     print(f"cells = {slow['cells']}")
     print(f"area_um2 = {slow['area_um2']:.1f}")
+    print(f"power_slow_uw = {slow['power_w'] * 1e6:.1f}")
+    print(f"power_fast_uw = {timed['fast']['power_w'] * 1e6:.1f}")
     print(f"cpu_s = {spice.children_cpu_s():.1f}")
     print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in timed.values()):.4f}")
     print(f"hold_slack_ns = {min(f['hold_slack_ns'] for f in timed.values()):.4f}")

@@ -172,18 +172,35 @@ takes the same beat.
 Cost
 ----
 
-The bench took 2,848 CPU-seconds (47 CPU-minutes) and 29 minutes from start to end on two
-threads on the shared machine: 443 CPU-seconds of demux runs (three corners, two at a
+The run of 19f231c took 2,848 CPU-seconds (47 CPU-minutes) and 29 minutes from start to
+end on two threads on the shared machine: 443 CPU-seconds of demux runs (three corners, two at a
 time, about 6.5 minutes), then 22 minutes of flow, of which the detailed router took 15
-(892 s) and global routing 2. That is more than the 15 minutes aimed at.
+(892 s) and global routing 2. That is more than the 15 minutes aimed at, so the bench now
+runs the flow on four threads.
+
+Constraint check
+----------------
+
+Once synthesis has run, the bench reads the synthesised netlist with the slow libraries and
+the whole SDC into OpenSTA and runs check_setup for inputs without an input delay, outputs
+without an output delay and unconstrained endpoints. Any port or endpoint that it lists
+stops the bench before placement, so no flow figure is printed and every flow row fails.
+The one port allowed is clk_word, which leaves the block as a clock and is created as one
+on its port only once the tree is built.
 
 Planted fault
 -------------
 
-The fault flow_beat_period (tests/faults/flow_beat_period.patch) constrains clk_beat with the
-word clock's period, 1500 ps. The patched bench, run once on a copy of commit 19f231c,
-printed a beat period of 1.5 ns and a word period of 4.5 ns, so the beat period row fails.
-It also met setup by 0.890 ns, which shows how such a slip hides the real setup miss.
+The fault flow_edges_without_delay (tests/faults/flow_edges_without_delay.patch) collects
+the beat inputs as data alone, so edges has no input delay and the paths from its pins to
+the gearbox go untimed, a slip that leaves every slack row passing. The constraint check
+lists the eight edges ports and the gearbox flops they reach, and the bench stops (check run
+by hand on the synthesised netlist of the run of 19f231c with the patched SDC). The fault
+stops the flow within a few minutes of the demux runs, so the fault run costs little. A
+first fault, clk_beat constrained with the word clock's 1500 ps, was caught by the beat
+period row in a run of the patched bench on a copy of 19f231c, and met setup by 0.890 ns
+there, which shows how such a slip hides a real setup miss; it reran the whole flow, so it
+was replaced.
 
 Not done
 --------

@@ -280,9 +280,10 @@ def power_table(spec):
               "lane": ("Lane", "lane's supply over whole frames of PRBS7")}
     rows = [[labels[key][0]] + body[key] + [labels[key][1]] for key in ("slices", "buffers", "rest", "lane")]
     flow = readme_results.figures(spec, "flow", "tt")
-    if flow and "power_uw" in flow:
-        rows.append(["Logic (rx_logic, routed)", f"{flow['power_uw'] / 1e3:.3f}", "", "", "",
-                     "flow, OpenROAD's estimate, one corner"])
+    if flow and "power_slow_uw" in flow and "power_fast_uw" in flow:
+        rows.append(["Logic (rx_logic, routed)", "", f"{flow['power_slow_uw'] / 1e3:.3f}", "",
+                     f"{flow['power_fast_uw'] / 1e3:.3f}",
+                     "flow, OpenROAD's estimate on the kit's slow and fast libraries"])
     return list_table(["Block (mW)"] + CORNERS + ["Source"], rows)
 
 

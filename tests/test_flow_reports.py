@@ -117,3 +117,61 @@ class RouteViolationsTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+CHECK = """\
+[WARNING STA-1212] asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz line 13156, timing group from output port.
+Warning: There is 1 output port missing set_output_delay.
+  clk_word
+Warning: There is 1 unconstrained endpoint.
+  clk_word
+check done
+"""
+
+MISSING_EDGES = """\
+Warning: There are 2 input ports missing set_input_delay.
+  edges[0]
+  edges[1]
+Warning: There is 1 output port missing set_output_delay.
+  clk_word
+check done
+"""
+
+
+class ConstraintCheckTest(unittest.TestCase):
+
+    def test_forwarded_clock_alone_is_allowed(self):
+        self.assertEqual(flow_reports.unconstrained_ports(CHECK, allowed=("clk_word",)), {})
+        self.assertEqual(flow_reports.unconstrained_ports(CHECK),
+                         {"output": ["clk_word"], "endpoint": ["clk_word"]})
+
+    def test_missing_input_delay_is_found(self):
+        self.assertEqual(flow_reports.unconstrained_ports(MISSING_EDGES, allowed=("clk_word",)),
+                         {"input": ["edges[0]", "edges[1]"]})
+
+    def test_unfinished_check_or_short_list_raises(self):
+        with self.assertRaises(ReportError):
+            flow_reports.unconstrained_ports(CHECK.replace("check done\n", ""))
+        with self.assertRaises(ReportError):
+            flow_reports.unconstrained_ports(MISSING_EDGES.replace("  edges[1]\n", ""))
+
+
+POWER = """\
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.20e-04   2.00e-05   1.00e-06   1.41e-04  60.0%
+Combinational          5.00e-05   4.00e-05   4.00e-06   9.40e-05  40.0%
+----------------------------------------------------------------
+Total                  1.70e-04   6.00e-05   5.00e-06   2.35e-04 100.0%
+"""
+
+
+class PowerTest(unittest.TestCase):
+
+    def test_total_is_the_last_column(self):
+        self.assertAlmostEqual(flow_reports.total_power_w(POWER), 2.35e-4)
+
+    def test_missing_total_raises(self):
+        with self.assertRaises(ReportError):
+            flow_reports.total_power_w(POWER.replace("Total ", "Sum "))

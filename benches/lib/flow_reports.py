@@ -99,3 +99,33 @@ def route_violations(drc_report, route_log):
         raise ReportError(f"the router's log ends on {counts[-1]} violations and its report "
                           f"lists {markers}")
     return markers
+
+
+def unconstrained_ports(text, allowed=()):
+    """Ports that OpenSTA's check_setup finds without an input or output delay, or as
+    unconstrained endpoints, less those allowed; the check must have ended ('check done')."""
+    if not re.search(r"^check done\s*$", text, re.MULTILINE):
+        raise ReportError("the constraint check did not finish")
+    found = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = re.match(r"^Warning: There (?:is|are) (\d+) (input ports? missing set_input_delay|"
+                         r"output ports? missing set_output_delay|unconstrained endpoints?)\.", line)
+        if not match:
+            continue
+        count = int(match.group(1))
+        names = [name.strip() for name in lines[index + 1:index + 1 + count]]
+        if len(names) != count or not all(names) or any(name.startswith("Warning") for name in names):
+            raise ReportError(f"the check lists fewer names than its count: {line.strip()}")
+        kind = match.group(2).split()[0] if "endpoint" not in match.group(2) else "endpoint"
+        found.setdefault(kind, []).extend(names)
+    return {kind: [name for name in names if name not in allowed]
+            for kind, names in found.items() if any(name not in allowed for name in names)}
+
+
+def total_power_w(text):
+    """Total power in watts from OpenSTA's report_power."""
+    found = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"{len(found)} total power lines in the report, not one")
+    return float(found[0][3])
