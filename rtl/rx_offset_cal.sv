@@ -45,11 +45,16 @@ module rx_offset_cal (
   logic [2:0] position, position_next;    // bit under trial
   logic [1:0] settle, settle_next;
   logic [16:0] taken, taken_next;
-  logic [3:0][16:0] ones, ones_next;
   logic [3:0][3:0] word_ones;
+  logic [3:0] odd_data, even_data, odd_edges, even_edges;
+  logic [3:0][6:0] word_tenfold;
+  logic [3:0][20:0] ones_need, ones_need_next;    // 9 taken + 108 - 10 ones
+  logic [3:0][20:0] zeros_need, zeros_need_next;  // taken + 12 - 10 ones
+  logic [3:0][17:0] half_need, half_need_next;    // taken + 12 - 2 ones
   logic not_idle_next, convergence_next;
   logic measured;
   logic [3:0] steady, majority, mostly_ones, mostly_zeros;
+  logic [3:0][15:0] ones_verdict, zeros_verdict, majority_verdict;  // by the word's count
   logic [5:0] low_check [4];
   logic [6:0] high_check [4];
   logic out_of_range;
@@ -60,38 +65,81 @@ module rx_offset_cal (
     code_of = trim_index[5] ? trim_index : {1'b0, ~trim_index[4:0]};
   endfunction
 
+  // Ones among the bits of one word that belong to one sampler, summed as a tree
+  function automatic logic [3:0] twelve_ones(input logic [11:0] bits);
+    logic [3:0][1:0] triple;
+    logic [1:0][2:0] half;
+    for (int group = 0; group < 4; group++)
+      triple[group] = 2'(bits[3 * group]) + 2'(bits[3 * group + 1]) + 2'(bits[3 * group + 2]);
+    for (int group = 0; group < 2; group++)
+      half[group] = 3'(triple[2 * group]) + 3'(triple[2 * group + 1]);
+    twelve_ones = 4'(half[0]) + 4'(half[1]);
+  endfunction
+
+  // Carry-select step of a margin: the low byte takes the word's change, and its carry
+  // picks one of three upper values formed from the register alone.
+  function automatic logic [20:0] margin_step(input logic [20:0] margin, input logic [7:0] change);
+    logic [9:0] low;
+    logic [12:0] upper;
+    low = {2'b00, margin[7:0]} + {{2{change[7]}}, change};
+    case (low[9:8])
+      2'b01: upper = margin[20:8] + 13'd1;
+      2'b11: upper = margin[20:8] - 13'd1;
+      default: upper = margin[20:8];
+    endcase
+    margin_step = {upper, low[7:0]};
+  endfunction
+
   // DECISIONS OF EACH SAMPLER IN THIS WORD
   always_comb begin
-    word_ones = '0;
-    for (int bit_index = 0; bit_index < 24; bit_index++) begin
-      if ((bit_index % 2 == 1) ^ lead_odd) begin
-        word_ones[D0] = word_ones[D0] + 4'(data[bit_index]);
-        word_ones[E90] = word_ones[E90] + 4'(edges[bit_index]);
-      end else begin
-        word_ones[D180] = word_ones[D180] + 4'(data[bit_index]);
-        word_ones[E270] = word_ones[E270] + 4'(edges[bit_index]);
-      end
+    logic [11:0] odd_data_bits, even_data_bits, odd_edge_bits, even_edge_bits;
+    for (int pair = 0; pair < 12; pair++) begin
+      odd_data_bits[pair] = data[2 * pair + 1];
+      even_data_bits[pair] = data[2 * pair];
+      odd_edge_bits[pair] = edges[2 * pair + 1];
+      even_edge_bits[pair] = edges[2 * pair];
     end
+    odd_data = twelve_ones(odd_data_bits);
+    even_data = twelve_ones(even_data_bits);
+    odd_edges = twelve_ones(odd_edge_bits);
+    even_edges = twelve_ones(even_edge_bits);
+    word_ones[D0] = lead_odd ? even_data : odd_data;
+    word_ones[E90] = lead_odd ? even_edges : odd_edges;
+    word_ones[D180] = lead_odd ? odd_data : even_data;
+    word_ones[E270] = lead_odd ? odd_edges : even_edges;
   end
 
   // COUNTS AND VERDICTS
   // Whole words are counted, so a measurement holds the next multiple of 12 at or above
-  // the decisions register.
+  // the decisions register. Each verdict compares the ones of this word with a margin
+  // kept from the words before it, so that the word's count never passes through a wide
+  // sum and a product before the state logic.
   always_comb begin
-    for (int sampler = 0; sampler < 4; sampler++)
-      ones_next[sampler] = ones[sampler] + 17'(word_ones[sampler]);
     taken_next = taken + 17'd12;
     measured = (settle == 2'd0) && (taken_next >= {1'b0, decisions});
 
     for (int sampler = 0; sampler < 4; sampler++) begin
-      logic [20:0] ones_tenfold, zeros_tenfold, total_ninefold;
-      ones_tenfold = 21'(ones_next[sampler]) * 21'd10;
-      zeros_tenfold = 21'(taken_next - ones_next[sampler]) * 21'd10;
-      total_ninefold = 21'(taken_next) * 21'd9;
-      mostly_ones[sampler] = ones_tenfold >= total_ninefold;
-      mostly_zeros[sampler] = zeros_tenfold >= total_ninefold;
+      word_tenfold[sampler] = 7'(word_ones[sampler]) * 7'd10;
+      ones_need_next[sampler] = margin_step(ones_need[sampler], 8'd108 - {1'b0, word_tenfold[sampler]});
+      zeros_need_next[sampler] = margin_step(zeros_need[sampler], 8'd12 - {1'b0, word_tenfold[sampler]});
+      half_need_next[sampler] = 18'(margin_step(21'(signed'(half_need[sampler])),
+                                                8'd12 - {3'b000, word_ones[sampler], 1'b0}));
+
+      // 10 ones >= 9 taken, 10 zeros >= 9 taken and 2 ones > taken, this word included.
+      // Each verdict is formed from the margin for every count a word can hold, and the
+      // word's count then only selects one.
+      ones_verdict[sampler] = '0;
+      zeros_verdict[sampler] = '0;
+      majority_verdict[sampler] = '0;
+      for (int count = 0; count <= 12; count++) begin
+        ones_verdict[sampler][count] = $signed(ones_need[sampler]) <= 21'sd10 * 21'(count);
+        zeros_verdict[sampler][count] = $signed(zeros_need[sampler]) >= 21'sd10 * 21'(count);
+        majority_verdict[sampler][count] = $signed(half_need[sampler]) < 18'sd2 * 18'(count);
+      end
+      mostly_ones[sampler] = ones_verdict[sampler][word_ones[sampler]];
+      mostly_zeros[sampler] = zeros_verdict[sampler][word_ones[sampler]];
+      majority[sampler] = majority_verdict[sampler][word_ones[sampler]];
       steady[sampler] = mostly_ones[sampler] || mostly_zeros[sampler];
-      majority[sampler] = {ones_next[sampler], 1'b0} > {1'b0, taken_next};
       low_check[sampler] = index[sampler] - distance;
       high_check[sampler] = {1'b0, index[sampler]} + {1'b0, distance};
     end
@@ -214,7 +262,9 @@ module rx_offset_cal (
       position <= '0;
       settle <= '0;
       taken <= '0;
-      ones <= '0;
+      ones_need <= {4{21'sd108}};
+      zeros_need <= {4{21'sd12}};
+      half_need <= {4{18'sd12}};
       fail_not_idle <= 1'b0;
       fail_convergence <= 1'b0;
       cal_en <= 1'b0;
@@ -232,12 +282,16 @@ module rx_offset_cal (
       fail_convergence <= convergence_next;
 
       // Words are counted only once the trim has settled.
-      if (!measuring || settle != 2'd0 || measured || settle_next != 2'd0) begin
+      if (!measuring || settle != 2'd0 || measured) begin
         taken <= '0;
-        ones <= '0;
+        ones_need <= {4{21'sd108}};
+        zeros_need <= {4{21'sd12}};
+        half_need <= {4{18'sd12}};
       end else begin
         taken <= taken_next;
-        ones <= ones_next;
+        ones_need <= ones_need_next;
+        zeros_need <= zeros_need_next;
+        half_need <= half_need_next;
       end
 
       cal_en <= !override && ((state_next == SEARCH) || (state_next == RANGE)
