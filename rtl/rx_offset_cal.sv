@@ -54,7 +54,6 @@ module rx_offset_cal (
   logic not_idle_next, convergence_next;
   logic measured;
   logic [3:0] steady, majority, mostly_ones, mostly_zeros;
-  logic [3:0][15:0] ones_verdict, zeros_verdict, majority_verdict;  // by the word's count
   logic [5:0] low_check [4];
   logic [6:0] high_check [4];
   logic out_of_range;
@@ -115,6 +114,7 @@ module rx_offset_cal (
   // kept from the words before it, so that the word's count never passes through a wide
   // sum and a product before the state logic.
   always_comb begin
+    logic [15:0] ones_verdict, zeros_verdict, majority_verdict;  // by the word's count
     taken_next = taken + 17'd12;
     measured = (settle == 2'd0) && (taken_next >= {1'b0, decisions});
 
@@ -128,17 +128,17 @@ module rx_offset_cal (
       // 10 ones >= 9 taken, 10 zeros >= 9 taken and 2 ones > taken, this word included.
       // Each verdict is formed from the margin for every count a word can hold, and the
       // word's count then only selects one.
-      ones_verdict[sampler] = '0;
-      zeros_verdict[sampler] = '0;
-      majority_verdict[sampler] = '0;
+      ones_verdict = '0;
+      zeros_verdict = '0;
+      majority_verdict = '0;
       for (int count = 0; count <= 12; count++) begin
-        ones_verdict[sampler][count] = $signed(ones_need[sampler]) <= 21'sd10 * 21'(count);
-        zeros_verdict[sampler][count] = $signed(zeros_need[sampler]) >= 21'sd10 * 21'(count);
-        majority_verdict[sampler][count] = $signed(half_need[sampler]) < 18'sd2 * 18'(count);
+        ones_verdict[count] = $signed(ones_need[sampler]) <= 21'sd10 * 21'(count);
+        zeros_verdict[count] = $signed(zeros_need[sampler]) >= 21'sd10 * 21'(count);
+        majority_verdict[count] = $signed(half_need[sampler]) < 18'sd2 * 18'(count);
       end
-      mostly_ones[sampler] = ones_verdict[sampler][word_ones[sampler]];
-      mostly_zeros[sampler] = zeros_verdict[sampler][word_ones[sampler]];
-      majority[sampler] = majority_verdict[sampler][word_ones[sampler]];
+      mostly_ones[sampler] = ones_verdict[word_ones[sampler]];
+      mostly_zeros[sampler] = zeros_verdict[word_ones[sampler]];
+      majority[sampler] = majority_verdict[word_ones[sampler]];
       steady[sampler] = mostly_ones[sampler] || mostly_zeros[sampler];
       low_check[sampler] = index[sampler] - distance;
       high_check[sampler] = {1'b0, index[sampler]} + {1'b0, distance};

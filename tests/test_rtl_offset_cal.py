@@ -1,0 +1,119 @@
+import unittest
+from pathlib import Path
+
+from tests import icarus
+
+ROOT = Path(__file__).resolve().parents[1]
+TRIM = ROOT / "rtl" / "rx_offset_cal.sv"
+WORDS = 400
+
+# Each sampler gives `ones` of its 12 bits a word while its trim index is below its
+# threshold, and 12 - ones above it, so a search ends one index below the threshold.
+TESTBENCH = """
+`timescale 1ns / 1ps
+module trim_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic run = 1'b0;
+  logic [23:0] data = '0;
+  logic [23:0] edges = '0;
+  logic lead_odd = 1'b0;
+  logic [5:0] distance = 6'd2;
+  logic [15:0] decisions = 16'd120;
+  logic override = 1'b0;
+  logic [5:0] override_d0 = '0, override_e90 = '0, override_d180 = '0, override_e270 = '0;
+  logic [5:0] trim_d0, trim_e90, trim_d180, trim_e270;
+  logic cal_en, done, fail, fail_not_idle, fail_convergence;
+  logic [7:0] settings [0:5];
+  int count;
+
+  rx_offset_cal dut (.*);
+
+  function automatic int index_of(input logic [5:0] code);
+    return code[5] ? int'(code) : int'({1'b0, ~code[4:0]});
+  endfunction
+
+  function automatic int ones_of(input logic [5:0] code, input int sampler);
+    return (index_of(code) < int'(settings[sampler])) ? int'(settings[5]) : 12 - int'(settings[5]);
+  endfunction
+
+  task automatic drive_word;
+    int ones [4];
+    int odd_place, even_place;
+    ones[0] = ones_of(trim_d0, 0);
+    ones[1] = ones_of(trim_e90, 1);
+    ones[2] = ones_of(trim_d180, 2);
+    ones[3] = ones_of(trim_e270, 3);
+    for (int pair = 0; pair < 12; pair++) begin
+      odd_place = 2 * pair + (lead_odd ? 0 : 1);
+      even_place = 2 * pair + (lead_odd ? 1 : 0);
+      data[odd_place] = pair < ones[0];
+      edges[odd_place] = pair < ones[1];
+      data[even_place] = pair < ones[2];
+      edges[even_place] = pair < ones[3];
+    end
+  endtask
+
+  initial begin
+    $readmemh("settings.hex", settings);
+    if (!$value$plusargs("words=%d", count)) $fatal(1, "no word count");
+    lead_odd = settings[4][0];
+    #1 rst_n = 1'b0;
+    #4 rst_n = 1'b1;
+    run = 1'b1;
+    for (int index = 0; index < count; index++) begin
+      drive_word();
+      #5 clk = 1'b1;
+      #5 clk = 1'b0;
+      $display("word %0d %0d %0d %0d %0d %0d %0d %0d %0d", index, done, fail, fail_not_idle,
+               fail_convergence, index_of(trim_d0), index_of(trim_e90), index_of(trim_d180),
+               index_of(trim_e270));
+    end
+    $display("done");
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def calibrate(thresholds, lead_odd=0, ones=12):
+    """The last row of a trim run: done, fail, not idle, convergence and the four indices."""
+    if len(thresholds) != 4 or not all(0 <= value <= 64 for value in thresholds):
+        raise ValueError("four thresholds from 0 to 64 are needed")
+    if lead_odd not in (0, 1) or not 0 <= ones <= 12:
+        raise ValueError("lead_odd is 0 or 1 and ones is 0 to 12")
+    settings = "\n".join(f"{value:02x}" for value in [*thresholds, lead_odd, ones]) + "\n"
+    rows = icarus.run_testbench(TESTBENCH, [TRIM], "settings.hex", settings, WORDS)
+    return rows[-1]
+
+
+class OffsetTrimTest(unittest.TestCase):
+    def test_search_ends_below_each_threshold(self):
+        self.assertEqual(calibrate([20, 45, 33, 7]), (1, 0, 0, 0, 19, 44, 32, 6))
+
+    def test_thresholds_in_the_other_order(self):
+        self.assertEqual(calibrate([7, 33, 45, 20]), (1, 0, 0, 0, 6, 32, 44, 19))
+
+    def test_odd_lead_keeps_each_sampler(self):
+        self.assertEqual(calibrate([20, 45, 33, 7], lead_odd=1), (1, 0, 0, 0, 19, 44, 32, 6))
+
+    def test_eleven_of_twelve_is_steady(self):
+        self.assertEqual(calibrate([20, 45, 33, 7], ones=11), (1, 0, 0, 0, 19, 44, 32, 6))
+
+    def test_ten_of_twelve_is_not_idle(self):
+        done, fail, not_idle, convergence, *_ = calibrate([20, 45, 33, 7], ones=10)
+        self.assertEqual((done, fail, not_idle, convergence), (0, 1, 1, 0))
+
+    def test_threshold_at_the_edge_fails_convergence(self):
+        done, fail, not_idle, convergence, *_ = calibrate([1, 45, 33, 7])
+        self.assertEqual((done, fail, not_idle, convergence), (0, 1, 0, 1))
+
+    def test_garbled_settings_raise(self):
+        with self.assertRaises(ValueError):
+            calibrate([20, 45, 33])
+        with self.assertRaises(ValueError):
+            calibrate([20, 45, 33, 7], ones=13)
+
+
+if __name__ == "__main__":
+    unittest.main()
