@@ -98,12 +98,12 @@ three words later.
   decisions must read 1 below and 0 above, and both check indices must lie in 0 to 63.
   Otherwise the stage fails with the convergence flag.
 
-The block keeps no count of ones. Each sampler holds three margins instead (9 taken + 108
-- 10 ones for the 90% rule on ones, taken + 12 - 10 ones for zeros, and taken + 12 - 2 ones
-for the majority), and a word of n ones moves each by a fixed step. The verdict for every n
-that a word can hold is formed from the margins alone, and the word's own count only
-selects one, so the path from the word register to the trim registers meets the 1.5 ns word
-at the slow corner. The verdicts and their cycles are those of plain counts.
+The block keeps no count of ones. Each sampler holds three margins instead, which are
+9 taken + 108 - 10 ones for the 90% rule on ones, taken + 12 - 10 ones for zeros and
+taken + 12 - 2 ones for the majority, and a word of n ones moves each by a fixed step. The
+verdict for every n that a word can hold is formed from the margins alone, and the word's
+own count only selects one, so the path from the word register to the trim registers meets
+the 1.5 ns word at the slow corner. The verdicts and their cycles are those of plain counts.
 
 The check distance defaults to 5 codes, 4.5 mV at the smallest mean trim step that the
 model's block simulations gave at any corner (0.91 mV at ff_cold). With 4 codes the random
