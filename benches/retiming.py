@@ -231,6 +231,14 @@ def clock_edges(time, wave, vdd, low=0.2, high=0.8):
     return edges
 
 
+def clock_swing(time, wave, vdd):
+    """Lowest and highest level of a clock over the last half of its record, as shares of vdd."""
+    late = [value for moment, value in zip(time, wave) if moment >= time[-1] / 2]
+    if len(late) < 2 or not all(math.isfinite(value) for value in late):
+        raise retiming.WaveformError("the clock record is empty or garbled")
+    return min(late) / vdd, max(late) / vdd
+
+
 def phase_skews(phases, period=PERIOD):
     """D180 against D0 less half a period, and E90 against D0 less a quarter."""
     def wrapped(value):
@@ -361,8 +369,18 @@ def main():
     common = (columns["idle_out_p"][-1] + columns["idle_out_n"][-1]) / 2
     for phase in PHASES:
         print(f"clock_phase_{phase}_ps = {phases[phase] * 1e12:.2f}")
+    short = []
     for phase in PHASES:
-        edges = clock_edges(columns["time"], columns[f"ck_{phase}"], vdd)
+        low, high = clock_swing(columns["time"], columns[f"ck_{phase}"], vdd)
+        print(f"clock_low_share_{phase} = {low:.3f}")
+        print(f"clock_high_share_{phase} = {high:.3f}")
+        try:
+            edges = clock_edges(columns["time"], columns[f"ck_{phase}"], vdd)
+        except retiming.WaveformError:
+            # A clock short of 20% or 80% of vdd still gives the slack from its mid-rail
+            # crossings, so the moving-code runs go on and the bench fails at its end
+            short.append(f"clock {phase} swings {low:.3f} to {high:.3f} of vdd, short of 20% and 80%")
+            continue
         print(f"clock_rise_{phase}_ps = {edges['rise'] * 1e12:.2f}")
         print(f"clock_fall_{phase}_ps = {edges['fall'] * 1e12:.2f}")
     for name, value in phase_skews(phases).items():
@@ -440,7 +458,7 @@ def main():
     print(f"setup_slack_ps = {worst['setup_slack'][0] * 1e12:.2f}")
     print(f"hold_slack_ps = {worst['hold_slack'][0] * 1e12:.2f}")
 
-    failures = []
+    failures = list(short)
     if len(set(alignments.values())) != len(alignments):
         failures.append("the divider phases do not reach every capture alignment against E90")
     if order_errors:

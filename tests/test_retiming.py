@@ -542,6 +542,17 @@ class MovingBenchTest(unittest.TestCase):
         self.assertAlmostEqual(skews["d0_d180"] * 1e12, 0.5, delta=1e-6)
         self.assertAlmostEqual(skews["e90_d0"] * 1e12, -1.25, delta=1e-6)
 
+    def test_clock_swing_of_a_clock_short_of_the_rails(self):
+        time = [index * 0.25e-12 for index in range(2001)]
+        wave = [0.7 * (0.14 + 0.64 * (0.5 + 0.5 * math.sin(2 * math.pi * t / 125e-12))) for t in time]
+        low, high = bench.clock_swing(time, wave, 0.7)
+        self.assertAlmostEqual(low, 0.14, places=3)
+        self.assertAlmostEqual(high, 0.78, places=3)
+        with self.assertRaises(retiming.WaveformError):
+            bench.clock_edges(time, wave, 0.7)
+        with self.assertRaises(retiming.WaveformError):
+            bench.clock_swing(time, [0.0] * 1000 + [math.nan] * 1001, 0.7)
+
     def test_divider_runs_hold_only_low_half_rate_starts(self):
         runs = bench.DIVIDER_RUNS
         self.assertEqual(sorted(runs), list(range(retiming.DIVIDER_PHASES)))
