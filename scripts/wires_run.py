@@ -88,12 +88,16 @@ def run_one(argv, folder, record):
     (folder / "cpu_s").write_text(f"{record['cpu_s']:.0f}\n")
 
 
-def study(folder, processes, runs, python=sys.executable, poll_s=5.0):
+def study(folder, processes, runs, python=sys.executable, poll_s=5.0, again=False):
     if processes < 2:
         raise StudyError("the benches run two ngspice processes at once, so --processes must be 2 or more")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "commit").write_text(commit() + "\n")
+    # a run made again keeps the study's commit, and its own folder names the one it ran at
+    if not again:
+        (folder / "commit").write_text(commit() + "\n")
+    elif not (folder / "commit").exists():
+        raise StudyError(f"{folder} holds no study to run again")
     pending = list(runs)
     active, finished = [], []
     print(f"wire study started {time.strftime('%H:%M:%S', time.gmtime())} UTC, "
@@ -140,7 +144,8 @@ def main(argv=None):
                         help="run this one of the study's runs again (repeatable)")
     args = parser.parse_args(argv)
     try:
-        _, failed = study(args.folder, args.processes, selected(queue(), args.only))
+        _, failed = study(args.folder, args.processes, selected(queue(), args.only),
+                          again=bool(args.only))
     except StudyError as error:
         print(f"wire study failed: {error}", file=sys.stderr)
         return 1

@@ -139,6 +139,20 @@ class Runner(unittest.TestCase):
         with self.assertRaises(wires_run.StudyError):
             wires_run.selected(runs, ["wire_scale_3/tt/model"])
 
+    def test_a_run_made_again_keeps_the_study_commit(self):
+        runs = [("wire_scale_2", [2, 1, 1], "tt", "pi", 1)]
+        with tempfile.TemporaryDirectory() as folder, redirect_stdout(io.StringIO()):
+            fake = Path(folder) / "fake"
+            fake.write_text("#!/bin/sh\nexit 0\n")
+            fake.chmod(0o755)
+            with self.assertRaises(wires_run.StudyError):
+                wires_run.study(Path(folder) / "runs", 2, runs, python=str(fake), again=True)
+            write(Path(folder) / "runs" / "commit", "0000000\n")
+            wires_run.study(Path(folder) / "runs", 2, runs, python=str(fake), poll_s=0.01, again=True)
+            self.assertEqual((Path(folder) / "runs" / "commit").read_text(), "0000000\n")
+            self.assertNotEqual((Path(folder) / "runs" / "wire_scale_2" / "tt" / "pi" / "commit")
+                                .read_text(), "0000000\n")
+
     def test_fewer_than_two_processes_fail(self):
         with self.assertRaises(wires_run.StudyError):
             wires_run.study("/nonexistent", 1, [])
