@@ -682,8 +682,6 @@ def main():
             handle.write("code,delay_ps,duty\n")
             for code, (delay, duty) in enumerate(zip(result["delays_ps"], result["duty"])):
                 handle.write(f"{code},{delay:.4f},{duty:.5f}\n")
-        if not result["settle_step_ps"] <= SETTLE_LIMIT * 1e12:
-            raise BenchError(f"steps still moving {result['settle_step_ps']:.3f} ps one edge later")
         print(f"step_max_ps = {result['step_max_ps']:.4f}")
         print(f"inl_deg = {result['inl_deg']:.4f}")
         print(f"duty_min = {result['duty_min']:.4f}")
@@ -700,6 +698,10 @@ def main():
         print(f"clkbuf_power_uw = {result['clkbuf_power_uw']:.1f}")
         sys.stdout.flush()
         print(f"cpu_s = {spice.children_cpu_s():.0f}")
+        # Both checks fail the bench once its figures are printed, so that a run with
+        # doubled wires shows how far it is off
+        if not result["settle_step_ps"] <= SETTLE_LIMIT * 1e12:
+            raise BenchError(f"steps still moving {result['settle_step_ps']:.3f} ps one edge later")
         if result["edge_rise_ps"] is None:
             raise BenchError(f"the D0 sampler clock swings {result['clock_low_share']:.3f} to "
                              f"{result['clock_high_share']:.3f} of vdd, short of 20% and 80%")

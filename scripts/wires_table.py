@@ -158,10 +158,14 @@ def cell(log, name, fmt, rows, corner, target=None):
         return "stopped"
     value = values[name]
     text = fmt.format(value)
-    mark = judged(rows, corner, value)
-    if not mark and target and not met(target, value):
-        mark = "misses target"
-    return f"{text} ({mark})" if mark else text
+    marks = [judged(rows, corner, value)]
+    if not marks[0] and target and not met(target, value):
+        marks = ["misses target"]
+    # a figure printed by a bench that then failed is kept, and so is the failure
+    if exit_code(log) not in (None, 0):
+        marks.append("run failed")
+    marks = [mark for mark in marks if mark]
+    return f"{text} ({'; '.join(marks)})" if marks else text
 
 
 def commit_of(folder):

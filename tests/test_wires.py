@@ -191,6 +191,16 @@ class Table(unittest.TestCase):
         self.assertIn("commit eef96c8", text)
         self.assertIn("pi at tt with wire_scale_pi=2 (exit 1)", text)
 
+    def test_a_figure_of_a_failed_run_is_marked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec, runs = self.tree(Path(folder))
+            write(runs / "wire_scale_2" / "ss_hot" / "pi" / "command.log",
+                  "step_max_ps = 2.8724\ninl_deg = 15.5\n")
+            write(runs / "wire_scale_2" / "ss_hot" / "pi" / "exit_code", "1\n")
+            text = wires_table.table(runs, spec, "c36d5b0", "eef96c8")
+        self.assertEqual(row(text, "pi", "step_max_ps")[7], "2.87 (run failed)")
+        self.assertEqual(row(text, "pi", "inl_deg")[7], "15.50 (fails; run failed)")
+
     def test_a_run_again_at_another_commit_is_named(self):
         with tempfile.TemporaryDirectory() as folder:
             spec, runs = self.tree(Path(folder))
