@@ -233,12 +233,13 @@ def table(runs, spec, study, baseline, spec_files=SPEC_FILES, rows=ROWS):
 
 
 def study_text(study, commits):
-    """The study's commit, and the runs made at any other."""
+    """The study's commit, and how many runs were made at each other one."""
     if set(commits) <= {study}:
         return f"Study runs at commit {study}."
-    others = [f"{commit} ({', '.join(names)})" for commit, names in sorted(commits.items())
-              if commit != study]
-    return f"Study runs at commit {study}, and at " + "; ".join(others) + "."
+    others = [f"{commit} ({len(names)} {'run' if len(names) == 1 else 'runs'})"
+              for commit, names in sorted(commits.items()) if commit != study]
+    return (f"Study started at commit {study}, with runs also at " + ", ".join(others)
+            + ", each named in its run folder.")
 
 
 def replaced(text, body):

@@ -206,7 +206,8 @@ class Table(unittest.TestCase):
             spec, runs = self.tree(Path(folder))
             write(runs / "wire_scale_2" / "tt" / "pi" / "commit", "5c8b4dc\n")
             text = wires_table.table(runs, spec, "c36d5b0", "eef96c8")
-        self.assertIn("Study runs at commit c36d5b0, and at 5c8b4dc (pi at tt with wire_scale=2).", text)
+        self.assertIn("Study started at commit c36d5b0, with runs also at 5c8b4dc (1 run), each named "
+                      "in its run folder.", text)
 
     def test_a_corner_limit_is_judged_at_its_corners_only(self):
         with tempfile.TemporaryDirectory() as folder:
