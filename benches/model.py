@@ -935,17 +935,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side, 2 at most")
-    parser.add_argument("--skew-first-extra", type=int, default=pi.SKEW_FIRST_EXTRA,
-                        help="periods more ahead of the first code read in each skew run "
-                             f"(default {pi.SKEW_FIRST_EXTRA}, no fewer)")
     spice.add_wire_options(parser)
     parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()
-    if args.skew_first_extra < pi.SKEW_FIRST_EXTRA:
-        parser.error(f"--skew-first-extra must be {pi.SKEW_FIRST_EXTRA} or more")
     spice.set_wire_scales(args)
-    pi.SKEW_FIRST_EXTRA = args.skew_first_extra
-    print(f"skew_first_extra_periods = {args.skew_first_extra}", flush=True)
 
     # absolute, because the logic harness runs from a folder of its own
     workdir = (Path(args.run_folder).resolve() if args.run_folder else

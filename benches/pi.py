@@ -47,7 +47,6 @@ DEMUX = spice.CIRCUITS / "rx_demux.sp"
 
 # Data to edge error
 SKEW_HOLD_PERIODS = 5          # the six-fin slice moved 1.4 fs at most six periods after a change at ss_hot
-SKEW_FIRST_EXTRA = 2           # periods more for the first code read, which settles from the operating point
 SKEW_OTHER_CODE = 8            # half a quadrant from the lock code
 NOMINAL_CODES = tuple(range(0, pi_code.CODES, 4))
 SKEW_SETTLED = 20e-15          # largest move of an edge read from the period before
@@ -597,13 +596,13 @@ def die_figures(time, table, level, anchor, period=PERIOD):
     return d0 - (e90_after + e270_before) / 2, d180 - (e90_before + e270_after) / 2, edges
 
 
-def held_schedule(codes, path, hold=SKEW_HOLD_PERIODS, first_extra=None):
+def held_schedule(codes, path, hold=SKEW_HOLD_PERIODS):
     """Code changes that hold each code for `hold` periods ahead of the period read.
 
     A period is read from its E270 edge before D0 to its E270 edge after D180. Each
     change comes `hold` periods, a clock path and a gap ahead of the first edge read,
     and the next change a gap after the last edge read has reached the pin. The first
-    code is read SKEW_FIRST_EXTRA periods (two by default) later than that, because the slices settle from the
+    code is read two periods later than that, because the slices settle from the
     operating point more slowly than from a code change (on the one-fin slice at ss_hot
     E270's edge still moved 223 fs a period four periods in). Returns the (time, code) schedule, the
     expected D0 edge of each code's period read, and the stop time.
@@ -614,7 +613,7 @@ def held_schedule(codes, path, hold=SKEW_HOLD_PERIODS, first_extra=None):
     earliest = 0.0
     for code in codes:
         index = LEAD_PERIODS
-        lead = hold if schedule else hold + (SKEW_FIRST_EXTRA if first_extra is None else first_extra)
+        lead = hold if schedule else hold + 2
         while True:
             anchor = ck0_time(index) + path + code * PERIOD / pi_code.CODES
             change = anchor - PERIOD / 4 - path - lead * PERIOD - LEAD_GAP

@@ -358,13 +358,6 @@ class SkewTest(unittest.TestCase):
         with self.assertRaises(pi.BenchError):
             pi.held_schedule([], path)
 
-    def test_held_schedule_reads_the_first_code_later_when_asked(self):
-        path = 114e-12
-        _, anchors, _ = pi.held_schedule([7, 15], path)
-        _, later, _ = pi.held_schedule([7, 15], path, first_extra=4)
-        self.assertAlmostEqual(later[0] - anchors[0], 2 * PERIOD, delta=1e-15)
-        self.assertAlmostEqual(later[1] - later[0], anchors[1] - anchors[0], delta=1e-15)
-
 
 def fake_pi():
     """An rx_pi of the project's shape: select inverters, 16 multiplexer devices, units."""

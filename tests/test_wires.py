@@ -81,14 +81,6 @@ class WireScales(unittest.TestCase):
                 self.assertEqual(result.returncode, 2)
                 self.assertIn("--wire-scale-clk", result.stderr)
 
-    def test_model_bench_refuses_a_shorter_first_read(self):
-        root = Path(__file__).resolve().parents[1]
-        result = subprocess.run([sys.executable, str(root / "benches" / "model.py"),
-                                 "--skew-first-extra", "1", "--run-folder", "/nonexistent"],
-                                capture_output=True, text=True, timeout=120)
-        self.assertEqual(result.returncode, 2)
-        self.assertIn("--skew-first-extra", result.stderr)
-
 
 class Runner(unittest.TestCase):
 
