@@ -421,7 +421,11 @@ What moved
   unchanged, and the step and INL move by less than 0.3 ps and 0.3 deg. At
   ss_hot the model bench stops because the seeded skew runs' first reads still
   move 20.6 to 25.0 fs a period against the 20 fs limit, while the nominal run
-  settles.
+  settles. A run that read the first code two periods later (commit 95b505e,
+  ``python3 benches/model.py --corner ss_hot --wire-scale-pi 2
+  --skew-first-extra 4``) still moved 21.4 to 24.2 fs, so the move is not
+  settling from the operating point. Its cause has not been traced, and the
+  data to edge error and the timing margin have no figure at this setting.
 * Energy and latency move by less than 5%: 0.246 pJ/bit at tt with every route
   doubled against 0.234, and 4.09 ns against 4.06 ns.
 * The residual sampler offset does not move at ss_hot (5.12 mV in every
