@@ -158,10 +158,14 @@ def cell(log, name, fmt, rows, corner, target=None):
         return "stopped"
     value = values[name]
     text = fmt.format(value)
-    mark = judged(rows, corner, value)
-    if not mark and target and not met(target, value):
-        mark = "misses target"
-    return f"{text} ({mark})" if mark else text
+    marks = [judged(rows, corner, value)]
+    if not marks[0] and target and not met(target, value):
+        marks = ["misses target"]
+    # a figure printed by a bench that then failed is kept, and so is the failure
+    if exit_code(log) not in (None, 0):
+        marks.append("run failed")
+    marks = [mark for mark in marks if mark]
+    return f"{text} ({'; '.join(marks)})" if marks else text
 
 
 def commit_of(folder):
@@ -229,12 +233,13 @@ def table(runs, spec, study, baseline, spec_files=SPEC_FILES, rows=ROWS):
 
 
 def study_text(study, commits):
-    """The study's commit, and the runs made at any other."""
+    """The study's commit, and how many runs were made at each other one."""
     if set(commits) <= {study}:
         return f"Study runs at commit {study}."
-    others = [f"{commit} ({', '.join(names)})" for commit, names in sorted(commits.items())
-              if commit != study]
-    return f"Study runs at commit {study}, and at " + "; ".join(others) + "."
+    others = [f"{commit} ({len(names)} {'run' if len(names) == 1 else 'runs'})"
+              for commit, names in sorted(commits.items()) if commit != study]
+    return (f"Study started at commit {study}, with runs also at " + ", ".join(others)
+            + ", each named in its run folder.")
 
 
 def replaced(text, body):

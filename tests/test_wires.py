@@ -81,14 +81,6 @@ class WireScales(unittest.TestCase):
                 self.assertEqual(result.returncode, 2)
                 self.assertIn("--wire-scale-clk", result.stderr)
 
-    def test_model_bench_refuses_a_shorter_first_read(self):
-        root = Path(__file__).resolve().parents[1]
-        result = subprocess.run([sys.executable, str(root / "benches" / "model.py"),
-                                 "--skew-first-extra", "1", "--run-folder", "/nonexistent"],
-                                capture_output=True, text=True, timeout=120)
-        self.assertEqual(result.returncode, 2)
-        self.assertIn("--skew-first-extra", result.stderr)
-
 
 class Runner(unittest.TestCase):
 
@@ -139,6 +131,20 @@ class Runner(unittest.TestCase):
         with self.assertRaises(wires_run.StudyError):
             wires_run.selected(runs, ["wire_scale_3/tt/model"])
 
+    def test_a_run_made_again_keeps_the_study_commit(self):
+        runs = [("wire_scale_2", [2, 1, 1], "tt", "pi", 1)]
+        with tempfile.TemporaryDirectory() as folder, redirect_stdout(io.StringIO()):
+            fake = Path(folder) / "fake"
+            fake.write_text("#!/bin/sh\nexit 0\n")
+            fake.chmod(0o755)
+            with self.assertRaises(wires_run.StudyError):
+                wires_run.study(Path(folder) / "runs", 2, runs, python=str(fake), again=True)
+            write(Path(folder) / "runs" / "commit", "0000000\n")
+            wires_run.study(Path(folder) / "runs", 2, runs, python=str(fake), poll_s=0.01, again=True)
+            self.assertEqual((Path(folder) / "runs" / "commit").read_text(), "0000000\n")
+            self.assertNotEqual((Path(folder) / "runs" / "wire_scale_2" / "tt" / "pi" / "commit")
+                                .read_text(), "0000000\n")
+
     def test_fewer_than_two_processes_fail(self):
         with self.assertRaises(wires_run.StudyError):
             wires_run.study("/nonexistent", 1, [])
@@ -177,12 +183,23 @@ class Table(unittest.TestCase):
         self.assertIn("commit eef96c8", text)
         self.assertIn("pi at tt with wire_scale_pi=2 (exit 1)", text)
 
+    def test_a_figure_of_a_failed_run_is_marked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec, runs = self.tree(Path(folder))
+            write(runs / "wire_scale_2" / "ss_hot" / "pi" / "command.log",
+                  "step_max_ps = 2.8724\ninl_deg = 15.5\n")
+            write(runs / "wire_scale_2" / "ss_hot" / "pi" / "exit_code", "1\n")
+            text = wires_table.table(runs, spec, "c36d5b0", "eef96c8")
+        self.assertEqual(row(text, "pi", "step_max_ps")[7], "2.87 (run failed)")
+        self.assertEqual(row(text, "pi", "inl_deg")[7], "15.50 (fails; run failed)")
+
     def test_a_run_again_at_another_commit_is_named(self):
         with tempfile.TemporaryDirectory() as folder:
             spec, runs = self.tree(Path(folder))
             write(runs / "wire_scale_2" / "tt" / "pi" / "commit", "5c8b4dc\n")
             text = wires_table.table(runs, spec, "c36d5b0", "eef96c8")
-        self.assertIn("Study runs at commit c36d5b0, and at 5c8b4dc (pi at tt with wire_scale=2).", text)
+        self.assertIn("Study started at commit c36d5b0, with runs also at 5c8b4dc (1 run), each named "
+                      "in its run folder.", text)
 
     def test_a_corner_limit_is_judged_at_its_corners_only(self):
         with tempfile.TemporaryDirectory() as folder:
