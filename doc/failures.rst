@@ -349,6 +349,61 @@ Logic
   have reported a many-code step in a healthy case. Fix: the reset's own record (wires
   moved, checked against the wires the code held) covers that word.
 
+Layout of the logic
+-------------------
+
+- **Port clock stopped the tree builder.** A generated clock on the clk_word output port
+  overlapped clk_word (CTS-0114), and created after the tree instead it gave hold misses of
+  up to -548 ps on word, status and the register inputs in the two-corner session. Fix: no
+  port clock; the port budgets count from the mean arrival of clk_word at the registers.
+- **Half adder stopped the hold repair.** The kit's half adder has a timing arc from its
+  CON output to its SN output, which the repair took for a load (ODB-1200). Fix: synthesis
+  builds adders from simple gates (9,371 to 11,814 cells).
+- **No tree on clk_word.** The tree builder skipped the net behind the buffer that the flow
+  inserts for the word clock, because insert_buffer marks it a timing buffer (CTS-0105); 683
+  sinks had 360 ps of skew and -230 ps hold misses. Fix: the buffer is marked a netlist cell.
+- **Setup repair without progress.** After the tree the setup repair ran over 100 iterations
+  at -2.6 ns on the loop filter's path without gain. Fix: hold repair alone after the tree;
+  the setup miss is left to the RTL.
+- **Setup missed at the slow library.** The routed logic missed setup by 0.928 ns at the slow
+  corner (flow bench at 19f231c) on single-cycle paths of the word: rx_offset_cal's ones
+  count, running sums, products and compares (-910 ps), rx_cdr's votes through the loop
+  filter and the code walk to pi_t (-928 ps), rx_prbs_check's bit and error counts (-650 ps)
+  and rx_cdr's lock detector (-450 ps), 262 endpoints in all (synthesis and OpenSTA at the
+  slow library). Fix so far: rx_offset_cal keeps three running margins a sampler and
+  forms its verdicts for every count a word can hold, so the count only selects one (+258 ps
+  synthesised alone, the same cycles and codes over 400 words in eight Icarus runs). A
+  carry-select PRBS counter did not help, since the checker's seeding and prediction chain
+  sets its path, and was dropped. Not fixed: rx_cdr, where candidates for the next word
+  formed one word early would fit but would make a loop-gain write take effect a word later,
+  rx_cdr's lock detector and rx_prbs_check (on the pending list).
+- **Packed table indexed by two loop variables.** Icarus refused the offset trim's verdict
+  table indexed by sampler and count, which Verilator and Yosys took. Fix: a vector local to
+  the verdict loop.
+- **A fault that reran the whole flow.** The first layout fault, clk_beat constrained with
+  the word clock's period, was caught by the beat period row, but the fault run repeats the
+  whole flow, over 20 minutes. Fix: the bench checks every port's constraints on the
+  synthesised netlist before placement, and the layout fault leaves the edges inputs without
+  an input delay, which that check stops.
+
+Wire loads doubled
+------------------
+
+- **Sampler clock short of the rails.** See Clock path: rx_clkbuf's output stage went from 16
+  to 48 fins.
+- **Aperture step too short with doubled wires.** At ss_hot with every route doubled the
+  aperture search's last step lasted 7 ps before the next level started and never reached
+  its midpoint at the sampler input, so the model bench and the lane stopped. Fix: the next
+  level starts 75 ps after the source edge in place of 58 ps; the aperture at scale 1 is
+  unchanged (13.26 ps at ss_hot).
+- **Relative run folder.** The CDR loop's cocotb harness runs Icarus from a folder of its own
+  and could not find its case file under a relative --run-folder. Fix: the benches resolve
+  the folder.
+- **Printed edge times stopped the margins.** With doubled clock wires the 10-90% and 20-80%
+  edge times of the sampler clock could not be read, and the model, pi and retiming benches
+  stopped before their margins. Fix: each prints the clock's swing, leaves out an edge time
+  that the clock does not reach, and fails at its end with its figures kept.
+
 Benches and their start
 -----------------------
 
