@@ -141,8 +141,10 @@ exists. The case is kept in the design review only where it held for the plan.
      - serious
      - rx_demux launches data and edge on the falling edge of clk_beat (the capture flops
        run on the divider's other output), so the logic captures half a beat later.
-     - demux bench: 207 ps of setup and 290 ps of hold at the logic pins at ss_cold; the
-       flow's input delays from the demux simulation stand on the pending list
+     - demux bench: 207 ps of setup and 290 ps of hold at the logic pins at ss_cold; flow
+       bench: input delays of 4.6 to 13.2 ps from its own demux runs at ss_hot, ss_cold and
+       ff_cold in the SDC of the routed logic, with 248 ps of setup and 155 ps of hold slack
+       on data and edges at the slow corner (flow bench by hand at d4ef82b)
    * - S4
      - With a repeated idle payload such as 0000011111, every frame shows a second 0 to 1
        edge at a fixed offset, and an aligner that takes the first offset holding the marker

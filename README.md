@@ -352,16 +352,19 @@ The project needs `signoff`, the sign-off tool installed on this machine, which 
 figure against the locked limits in signoff/rx.limits.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which `make test` prints. That list also holds the cells and faults of the
-specification that are not built yet and the design targets not met yet. Three planted
+specification that are not built yet and the design targets not met yet. Four planted
 faults are judged in every run, each a patch in tests/faults/ applied to a copy: a weight
 unit of rx_pi drawn with twice its fins (caught by the pi bench's step row), 1.5 pF in place of
 150 fF at the pads (caught by the eye bench's row model_eye_height, the model's eye at the
-sampler input at 1e-12, a project row at the specification's 50 mVppd), and a frame aligner that locks on
+sampler input at 1e-12, a project row at the specification's 50 mVppd), a frame aligner that locks on
 any offset that has held the marker for 8 words (caught by the logic bench's
-repeated-payload case).
+repeated-payload case), and the logic's beat inputs constrained without edges (caught by the
+flow bench's constraint check, which stops the flow before placement, so the flow rows fail).
 
 ## Documents
 
+- doc/flow.rst: the layout of the logic, its constraints and the flow's figures
+- doc/wire_loads.rst: the doubled wire-load study, what it scales and what moved
 - doc/datasheet.rst: the datasheet, with every row of the specification, the margin's budget, the doubled wire loads, power by block, ports and registers
 - doc/design_review.rst: findings of the plan's reviews, their fixes and the runs that cover them
 - doc/channel.rst: the channel model
