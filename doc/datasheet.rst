@@ -585,8 +585,10 @@ Every route of the slice is a chain of 10 um pi sections of M6 (12 ohm/um, 0.18 
 study scales each section's resistance and capacitance both, which is the route drawn twice
 as long, with every route at twice its length (wire_scale), and then the interpolator nets
 alone (each rx_pi to its rx_clkbuf, wire_scale_pi) and the sampler clock nets alone (each
-rx_clkbuf to its sampler and the demux, wire_scale_clk). doc/wire_loads.rst gives the method
-and what moved.
+rx_clkbuf to its sampler and the demux, wire_scale_clk). The 0.15 fF local nets inside the
+blocks stay as they are. doc/wire_loads.rst gives the method and what moved. One figure
+fails: with every route doubled the model's timing margin at ss_hot falls under its row,
+while the transistor lane runs error-free there (signoff/pending).
 
 .. generated: wires
 .. end generated
@@ -599,7 +601,7 @@ clock buffers have supplies of their own in the pi bench, which steps through ev
 with the lane's loads, so their figures are the mean over codes. The rest of the analog
 slice is the lane's figure less those two, an estimate that takes the pi bench's clock
 activity as the lane's. The logic's figure is OpenROAD's estimate on the routed netlist
-with the activity that doc/logic.rst states.
+at the kit's slow and fast libraries, with OpenSTA's default input activity of 0.1 a clock.
 
 .. generated: power
 
