@@ -31,7 +31,7 @@ fixed seeds (doc/corners.rst gives the law).
 
 .. generated: conditions
 
-From CI's signoff run of commit eef96c8.
+From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ assumes (below).
 
 .. generated: rows
 
-From CI's signoff run of commit eef96c8.
+From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -143,80 +143,80 @@ From CI's signoff run of commit eef96c8.
      - Eye height at the sampler input, transistor lane
      - at least 50 mVppd
      - ss_hot, ss_cold
-     - (259.4)
-     - 211.1
-     - 277.5
-     - (299.4)
+     - (319.6)
+     - 256.3
+     - 341.6
+     - (389)
      - schematic, transistor lane
      - met
    * - eye_width
      - Eye width at the sampler input, transistor lane
      - at least 0.45 UI
      - ss_hot, ss_cold
-     - (0.715)
-     - 0.725
-     - 0.71
-     - (0.715)
+     - (0.72)
+     - 0.715
+     - 0.72
+     - (0.72)
      - schematic, transistor lane
      - met
    * - latency
      - Pad to word, transistor lane plus logic cycles, channel flight excluded
      - at most 7.5 ns
      - tt, ss_hot, ss_cold, ff_cold
-     - 4.058
-     - 4.091
-     - 4.074
-     - 4.037
+     - 4.056
+     - 4.086
+     - 4.073
+     - 4.04
      - schematic, transistor lane
      - met
    * - energy
      - Receive energy, all analog blocks and clock buffers
      - at most 0.8 pJ/bit
      - tt
-     - 0.234
-     - (0.1755)
-     - (0.178)
-     - (0.2851)
+     - 0.2143
+     - (0.1701)
+     - (0.1719)
+     - (0.2816)
      - schematic, transistor lane
      - met
    * - energy_stretch
      - Receive energy, stretch goal
      - at most 0.6 pJ/bit (stretch)
      - tt
-     - 0.234
-     - (0.1755)
-     - (0.178)
-     - (0.2851)
+     - 0.2143
+     - (0.1701)
+     - (0.1719)
+     - (0.2816)
      - schematic, transistor lane
      - met
    * - model_height
      - Model against transistors, eye height
      - at most 20 %
      - tt, ss_hot, ss_cold, ff_cold
-     - 8.3
-     - 4.54
-     - 2.14
-     - 13.77
+     - 13.62
+     - 3.62
+     - 6.78
+     - 6.47
      - schematic, transistor lane
      - met
    * - model_width
      - Model against transistors, eye width
      - at most 20 %
      - tt, ss_hot, ss_cold, ff_cold
+     - 1.39
      - 0.7
-     - 0.69
-     - 1.41
-     - 2.1
+     - 2.08
+     - 1.39
      - schematic, transistor lane
      - met
    * - offset_residual
      - Residual sampler offset after trim, worst of the four samplers over every seed
      - at most 12 mV
      - tt, ss_hot, ss_cold, ff_cold
-     - 3.771
-     - 5.125
-     - 3.585
-     - 4.885
+     - 3.855
+     - 4.375
+     - 3.682
+     - 5.762
      - schematic, sampler bench
      - met
    * - offset_seeds
@@ -243,20 +243,20 @@ From CI's signoff run of commit eef96c8.
      - Largest interpolator step
      - at most 4 ps
      - tt, ss_hot, ss_cold, ff_cold
-     - 2.825
-     - 2.641
-     - 2.562
-     - 3.9
+     - 2.763
+     - 2.681
+     - 2.693
+     - 3.928
      - schematic, pi bench
      - met
    * - pi_inl
      - Interpolator INL, degrees of the 8 GHz clock
      - at most 15 deg
      - tt, ss_hot, ss_cold, ff_cold
-     - 9.198
-     - 8.688
-     - 7.614
-     - 11.03
+     - 7.699
+     - 6.402
+     - 6.09
+     - 9.781
      - schematic, pi bench
      - met
    * - channel_loss
@@ -273,10 +273,10 @@ From CI's signoff run of commit eef96c8.
      - Timing margin at BER 1e-12 with 300 ppm frequency offset, from the model
      - at least 0.15 UI
      - tt, ss_hot, ss_cold, ff_cold
-     - 0.3343
-     - 0.2213
-     - 0.3051
-     - 0.3098
+     - 0.3398
+     - 0.2798
+     - 0.3138
+     - 0.3187
      - model
      - met
    * - lock_drops
@@ -343,7 +343,7 @@ From CI's signoff run of commit eef96c8.
      - Worst setup slack of the routed logic, slow and fast corners
      - at least 0 ns
      - tt
-     - not run
+     - -0.8435
      -  
      -  
      -  
@@ -353,52 +353,52 @@ From CI's signoff run of commit eef96c8.
      - Worst hold slack of the routed logic, slow and fast corners
      - at least 0 ns
      - tt
-     - not run
+     - 0.0208
      -  
      -  
      -  
      - layout, routed logic
-     - not met, on the pending list
+     - met
    * - flow_violations
      - Detailed-route violations of the logic
      - at most 0 markers
      - tt
-     - not run
+     - 0
      -  
      -  
      -  
      - layout, routed logic
-     - not met, on the pending list
+     - met
    * - flow_beat_period
      - Period of the 2 GHz beat clock in the flow's timing
      - at most 0.5 ns
      - tt
-     - not run
+     - 0.5
      -  
      -  
      -  
      - layout, routed logic
-     - not met, on the pending list
+     - met
    * - flow_word_period
      - Period of the 666.7 MHz word clock in the flow's timing
      - at most 1.5 ns
      - tt
-     - not run
+     - 1.5
      -  
      -  
      -  
      - layout, routed logic
-     - not met, on the pending list
+     - met
    * - flow_derate
      - On-chip variation derate in the flow's timing
      - at least 5 %
      - tt
-     - not run
+     - 5
      -  
      -  
      -  
      - layout, routed logic
-     - not met, on the pending list
+     - met
    * - pi_glitch_lost_edges
      - Interpolator clock edges lost while the code crosses every quadrant boundary with 30 ps of wire skew in both orders
      - at most 0 edges
@@ -413,30 +413,30 @@ From CI's signoff run of commit eef96c8.
      - Worst setup slack of every rx_demux transfer while the interpolator code steps by one in each direction across the retiming window
      - at least 10 ps
      - tt, ss_hot, ss_cold, ff_cold
-     - 39.07
-     - 17.55
-     - 24.84
-     - 43.71
+     - 40.16
+     - 19.3
+     - 27.3
+     - 42.37
      - schematic, retiming bench
      - met
    * - retiming_moving_hold
      - Worst hold slack of every rx_demux transfer while the interpolator code steps by one in each direction across the retiming window
      - at least 10 ps
      - tt, ss_hot, ss_cold, ff_cold
-     - 24.31
-     - 18.96
-     - 25.04
-     - 19.63
+     - 22.06
+     - 20.53
+     - 25.14
+     - 17.95
      - schematic, retiming bench
      - met
    * - model_eye_height
      - The model's eye height at the sampler input at 1e-12, from the pulse response at both signs through the front end's transfer, with the front end's noise and 0.5 ps rms random jitter
      - at least 50 mVppd
      - tt, ss_hot, ss_cold, ff_cold
-     - 189.4
-     - 154.3
-     - 210.5
-     - 268.9
+     - 270.7
+     - 189.8
+     - 266.9
+     - 336.4
      - model, eye bench
      - met
 
@@ -450,7 +450,7 @@ nothing, and those not met stand on the pending list with their best figures.
 
 .. generated: targets
 
-From CI's signoff run of commit eef96c8.
+From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -464,38 +464,38 @@ From CI's signoff run of commit eef96c8.
      - Source
    * - Model against transistors, decision point, the worse of D0 and D180 (UI)
      - 0.02 or less
-     - 0.020
-     - 0.014
-     - 0.017
-     - -0.019
+     - 0.005
+     - 0.009
+     - 0.008
+     - 0.015
      - model and schematic
    * - Interpolator duty cycle, lowest (share of the period)
      - 0.45
+     - 0.497
+     - 0.508
      - 0.485
-     - 0.506
-     - 0.476
-     - 0.492
+     - 0.499
      - pi, schematic
    * - Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps)
      - 4
-     - 0.98
-     - 2.73
-     - 1.39
-     - 1.10
+     - 1.04
+     - 1.86
+     - 1.26
+     - 1.29
      - model's block simulations, schematic, 16 seeds
    * - Residual at the trim temperature alone (mV)
      - 4
-     - 2.56
-     - 2.08
-     - 2.25
-     - 1.62
+     - 2.51
+     - 2.71
+     - 2.54
+     - 1.50
      - sampler, schematic
    * - Sampler trim range, the smaller of the two full scales (mV)
      - 40
-     - 34.4
      - 37.8
-     - 35.4
-     - 28.6
+     - 43.0
+     - 37.9
+     - 29.2
      - model's block simulations, eight trim codes, schematic
 
 .. end generated
@@ -516,7 +516,7 @@ with the least margin.
 
 .. generated: budget
 
-From CI's signoff run of commit eef96c8.
+From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -525,22 +525,22 @@ From CI's signoff run of commit eef96c8.
      - Early side
      - Late side
    * - Half the bathtub width at 1e-12 with the 12 mV offset
-     - 0.2365
-     - 0.2365
+     - 0.2464
+     - 0.2464
    * - Locked phase from the bathtub centre, as it moves that side's wall
      - -0.0097
      - +0.0097
    * - CDR wander at every period, its extreme on that side
-     - -0.0726
-     - -0.0634
+     - -0.0670
+     - -0.0539
    * - Data-to-edge error, \|mean\| + 3 sigma with the code part, that side's bound
-     - -0.0436
-     - -0.0316
+     - -0.0298
+     - -0.0272
    * - Side's margin
-     - 0.1106
-     - 0.1512
+     - 0.1399
+     - 0.1750
 
-The early side binds at ss_hot, so the timing margin is 0.2213 UI, twice that side's 0.1106, against the row's 0.15 UI.
+The early side binds at ss_hot, so the timing margin is 0.2798 UI, twice that side's 0.1399, against the row's 0.15 UI.
 
 .. end generated
 
@@ -550,7 +550,7 @@ beside the margin here.
 
 .. generated: agreement
 
-From CI's signoff run of commit eef96c8.
+From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -561,20 +561,20 @@ From CI's signoff run of commit eef96c8.
      - ss_cold
      - ff_cold
    * - Eye height of the model against transistors, lane pattern (%)
-     - 8.3
-     - 4.5
-     - 2.1
-     - 13.8
+     - 13.6
+     - 3.6
+     - 6.8
+     - 6.5
    * - Eye width of the model against transistors, lane pattern (%)
-     - 0.7
-     - 0.7
      - 1.4
+     - 0.7
      - 2.1
+     - 1.4
    * - Decision point of the model against transistors, worse of D0 and D180 (UI)
-     - +0.020
-     - +0.014
-     - +0.017
-     - -0.019
+     - +0.005
+     - +0.009
+     - +0.008
+     - +0.015
 
 .. end generated
 
@@ -591,6 +591,273 @@ fails: with every route doubled the model's timing margin at ss_hot falls under 
 while the transistor lane runs error-free there (signoff/pending).
 
 .. generated: wires
+
+.. list-table:: Margins at scale 1 and with each wire setting doubled
+   :header-rows: 1
+
+   * - Margin
+     - Limit
+     - tt baseline
+     - tt wire_scale=2
+     - tt wire_scale_pi=2
+     - tt wire_scale_clk=2
+     - ss_hot baseline
+     - ss_hot wire_scale=2
+     - ss_hot wire_scale_pi=2
+     - ss_hot wire_scale_clk=2
+   * - Eye height at the sampler input, transistor lane (mVppd) (lane eye_height_mv)
+     - 50 or more at ss_hot, ss_cold
+     - 320
+     - 260
+     - 323
+     - 323
+     - 256
+     - 194
+     - 256
+     - 258
+   * - Eye width at the sampler input, transistor lane (UI) (lane eye_width_ui)
+     - 0.45 or more at ss_hot, ss_cold
+     - 0.720
+     - 0.685
+     - 0.720
+     - 0.720
+     - 0.715
+     - 0.670
+     - 0.715
+     - 0.720
+   * - Eye height at 1e-12, model bench (mV) (model eye_height_mv)
+     - none
+     - 258
+     - 162
+     - 258
+     - 252
+     - 186
+     - 81
+     - 186
+     - 178
+   * - Eye width at 1e-12, model bench (UI) (model eye_width_ui)
+     - none
+     - 0.521
+     - 0.414
+     - 0.521
+     - 0.526
+     - 0.493
+     - 0.322
+     - 0.493
+     - 0.483
+   * - Eye height at 1e-12, eye bench (mVppd) (eye eye_height_mv)
+     - 50 or more
+     - 271
+     - 213
+     - 271
+     - 250
+     - 190
+     - 117
+     - 190
+     - 200
+   * - PRBS7 payload and edge errors (lane errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - PRBS7 payload bits compared (lane bits)
+     - 254 or more
+     - 280
+     - 280
+     - 280
+     - 280
+     - 280
+     - 280
+     - 280
+     - 280
+   * - Retiming setup slack with the code moving (ps) (retiming setup_slack_ps)
+     - 10 or more
+     - 40.2
+     - 38.9
+     - 40.2
+     - 38.8
+     - 19.3
+     - 16.5
+     - 18.9
+     - 16.6
+   * - Retiming hold slack with the code moving (ps) (retiming hold_slack_ps)
+     - 10 or more
+     - 22.1
+     - 25.4
+     - 22.1
+     - 25.3
+     - 20.5
+     - 13.5
+     - 19.9
+     - 13.6
+   * - D0 to D180 skew, transistor lane (ps) (lane skew_d0_d180_ps)
+     - none
+     - -0.46
+     - -0.59
+     - -0.42
+     - -0.62
+     - -0.44
+     - -0.54
+     - -0.45
+     - -0.52
+   * - Data to edge error, mean and 3 sigma over 16 seeds (ps) (model data_edge_error_ps)
+     - 4 or less (design target)
+     - 1.04
+     - 1.17
+     - 1.06
+     - 1.09
+     - 1.86
+     - 2.27
+     - 2.08
+     - 2.69
+   * - Interpolator largest step (ps) (pi step_max_ps)
+     - 4 or less
+     - 2.76
+     - 2.71
+     - 2.69
+     - 2.81
+     - 2.68
+     - 2.65
+     - 2.55
+     - 2.79
+   * - Interpolator INL (deg) (pi inl_deg)
+     - 15 or less
+     - 7.70
+     - 8.07
+     - 7.76
+     - 8.00
+     - 6.40
+     - 6.78
+     - 6.25
+     - 7.10
+   * - Interpolator duty cycle, lowest (pi duty_min)
+     - 0.45 or more (design target)
+     - 0.497
+     - 0.491
+     - 0.496
+     - 0.492
+     - 0.508
+     - 0.493
+     - 0.503
+     - 0.499
+   * - Interpolator duty cycle, highest (pi duty_max)
+     - none
+     - 0.526
+     - 0.522
+     - 0.524
+     - 0.524
+     - 0.542
+     - 0.534
+     - 0.537
+     - 0.540
+   * - Clock path, ck0 to the D0 sampler clock pin (ps) (pi clock_path_ps)
+     - none
+     - 65.46
+     - 74.78
+     - 68.83
+     - 71.42
+     - 82.30
+     - 94.18
+     - 87.53
+     - 88.87
+   * - Residual sampler offset, worst of seeds, samplers and temperatures (mV) (sampler offset_residual_mv)
+     - 12 or less
+     - 3.85
+     - 4.26
+     - 4.25
+     - 4.08
+     - 4.38
+     - 4.38
+     - 4.38
+     - 5.12
+   * - Timing margin at 1e-12, 300 ppm (UI) (model timing_margin_ui)
+     - 0.15 or more
+     - 0.340
+     - 0.238
+     - 0.341
+     - 0.335
+     - 0.280
+     - 0.121 (fails)
+     - 0.272
+     - 0.238
+   * - CDR wander, peak to peak (UI) (model wander_pp_ui)
+     - none
+     - 0.137
+     - 0.138
+     - 0.135
+     - 0.137
+     - 0.121
+     - 0.129
+     - 0.119
+     - 0.123
+   * - CDR wander, lowest (UI) (model wander_low_ui)
+     - none
+     - -0.075
+     - -0.077
+     - -0.074
+     - -0.073
+     - -0.067
+     - -0.072
+     - -0.068
+     - -0.070
+   * - CDR wander, highest (UI) (model wander_high_ui)
+     - none
+     - 0.062
+     - 0.061
+     - 0.061
+     - 0.064
+     - 0.054
+     - 0.056
+     - 0.051
+     - 0.053
+   * - CDR lock drops after frame lock (model lock_drops)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Words run after frame lock, the fewer of the two signs (model lock_words)
+     - 20000 or more
+     - 20000
+     - 20000
+     - 20000
+     - 20000
+     - 20000
+     - 20000
+     - 20000
+     - 20000
+   * - Receive energy (pJ/bit) (lane energy_pj_per_bit)
+     - 0.8 or less at tt; stretch 0.6 or less at tt
+     - 0.214
+     - 0.226
+     - 0.221
+     - 0.230
+     - 0.170
+     - 0.183
+     - 0.171
+     - 0.176
+   * - Pad to word latency at the worst slip (ns) (lane latency_ns)
+     - 7.5 or less
+     - 4.06
+     - 4.09
+     - 4.06
+     - 4.07
+     - 4.09
+     - 4.12
+     - 4.09
+     - 4.10
+
+Study runs at commit df07bdc. Baseline from the signoff run of commit 358aac0 at scale 1. A cell reads "stopped" where the bench ended before printing the figure and "not run" where the run has no log.
+
 .. end generated
 
 Power
@@ -605,7 +872,7 @@ at the kit's slow and fast libraries, with OpenSTA's default input activity of 0
 
 .. generated: power
 
-From CI's signoff run of commit eef96c8.
+From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -617,29 +884,35 @@ From CI's signoff run of commit eef96c8.
      - ff_cold
      - Source
    * - Four interpolator slices
-     - 2.08
-     - 1.55
-     - 1.64
-     - 2.63
+     - 1.78
+     - 1.35
+     - 1.41
+     - 2.25
      - pi bench, every code in turn, the lane's loads
    * - Four clock buffers
-     - 0.32
-     - 0.27
-     - 0.28
-     - 0.36
+     - 0.41
+     - 0.37
+     - 0.35
+     - 0.47
      - pi bench, the sampler and demux clock loads
    * - Termination, buffer, samplers and demux
-     - 1.35
+     - 1.23
+     - 1.01
      - 0.99
-     - 0.93
-     - 1.57
+     - 1.78
      - lane less the two above, an estimate
    * - Lane
-     - 3.74
-     - 2.81
-     - 2.85
-     - 4.56
+     - 3.43
+     - 2.72
+     - 2.75
+     - 4.51
      - lane's supply over whole frames of PRBS7
+   * - Logic (rx_logic, routed)
+     -  
+     - 0.787
+     -  
+     - 1.290
+     - flow, OpenROAD's estimate on the kit's slow and fast libraries
 
 .. end generated
 

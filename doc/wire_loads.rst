@@ -122,7 +122,7 @@ RTL's offset trim changed later with the same cycles and codes), against CI's ru
   about 9 ps of it is the doubled input route's RC seen through the steps. The pulse at the
   sampler input carries that route as well, so the model likely counts it twice; this was
   not measured apart. On transistors at the same setting the lane's eye at the sampler
-  input is 194 mVppd and 0.670 UI (211 and 0.725 at scale 1 in CI's earlier run) with no
+  input is 194 mVppd and 0.670 UI (256 and 0.715 at scale 1 in CI's run of 358aac0) with no
   error in 280 bits, and the eye bench gives 117 mVppd at 1e-12.
 * The sampler clock nets set the clock's edge. rx_clkbuf's 48-fin output stage keeps the
   sampler pin at 8 to 93% of vdd with 34 ps edges at ss_hot with doubled clock nets (the

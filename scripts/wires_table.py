@@ -245,8 +245,10 @@ def study_text(study, commits):
 def replaced(text, body):
     """Text with the lines between the wires markers replaced by body."""
     begins = [index for index, line in enumerate(text.splitlines()) if line.strip() == BEGIN]
-    ends = [index for index, line in enumerate(text.splitlines()) if line.strip() == END]
-    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+    # other generated blocks in the same file end with the same line, so take the first after
+    ends = [index for index, line in enumerate(text.splitlines())
+            if line.strip() == END and begins and index > begins[0]]
+    if len(begins) != 1 or not ends:
         raise TableError(f"the file needs one '{BEGIN}' line and one '{END}' line after it")
     lines = text.splitlines()
     kept = lines[:begins[0] + 1] + [""] + body.splitlines() + [""] + lines[ends[0]:]

@@ -51,7 +51,7 @@ The datasheet (doc/datasheet.rst) gathers every row of the specification with it
 corner and run, the timing margin's budget, the doubled wire loads and power by block.
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-22) of commit eef96c8, unless a row names another run.
+`.ci/run` on a clean clone, 2026-12-22) of commit 358aac0, unless a row names another run.
 The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice), the model (model/, with
@@ -88,31 +88,31 @@ a finished run.
 |---|---|---|---|---|---|---|
 | PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | 0 | schematic |
 | Payload bits compared | 254 or more | 280 | 280 | 280 | 280 | schematic |
-| Eye height at the sampler input (mVppd) | 50 or more at ss | 259 | 211 | 278 | 299 | schematic |
-| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.715 | 0.725 | 0.710 | 0.715 | schematic |
-| Model eye for the same pattern (mVppd) |  | 281 | 221 | 283 | 341 | model |
-| Model eye width for the same pattern (UI) |  | 0.720 | 0.720 | 0.720 | 0.700 | model |
-| Model against transistors, height (%) | 20 or less | 8.3 | 4.5 | 2.1 | 13.8 | model and schematic |
-| Model against transistors, width (%) | 20 or less | 0.7 | 0.7 | 1.4 | 2.1 | model and schematic |
-| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.234 | 0.175 | 0.178 | 0.285 | schematic |
+| Eye height at the sampler input (mVppd) | 50 or more at ss | 320 | 256 | 342 | 389 | schematic |
+| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.720 | 0.715 | 0.720 | 0.720 | schematic |
+| Model eye for the same pattern (mVppd) |  | 363 | 266 | 365 | 414 | model |
+| Model eye width for the same pattern (UI) |  | 0.710 | 0.710 | 0.705 | 0.710 | model |
+| Model against transistors, height (%) | 20 or less | 13.6 | 3.6 | 6.8 | 6.5 | model and schematic |
+| Model against transistors, width (%) | 20 or less | 1.4 | 0.7 | 2.1 | 1.4 | model and schematic |
+| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.214 | 0.170 | 0.172 | 0.282 | schematic |
 | Pad to word latency at the worst slip, flight excluded (ns) | 7.5 or less | 4.06 | 4.09 | 4.07 | 4.04 | schematic and RTL |
-| Pad to beat launch, analog part of the latency (ns) |  | 0.808 | 0.841 | 0.824 | 0.787 | schematic |
+| Pad to beat launch, analog part of the latency (ns) |  | 0.806 | 0.836 | 0.823 | 0.790 | schematic |
 | Beat launch to word, logic part at the worst slip (ns) |  | 3.25 | 3.25 | 3.25 | 3.25 | RTL on the model |
-| Worst time from a data change to the capture edge in rx_demux, setup not taken off (ps) |  | 49.5 | 17.9 | 36.1 | 58.5 | schematic |
-| Worst time from the capture edge to the next data change in rx_demux, hold not taken off (ps) |  | 16.6 | 13.5 | 21.0 | 12.9 | schematic |
-| D0 to D180 clock skew (ps) |  | -0.88 | -0.86 | -0.78 | -0.85 | schematic |
-| Interpolator code found by the logic |  | 57 | 50 | 51 | 3 | RTL on the model |
+| Worst time from a data change to the capture edge in rx_demux, setup not taken off (ps) |  | 43.3 | 34.6 | 37.1 | 57.4 | schematic |
+| Worst time from the capture edge to the next data change in rx_demux, hold not taken off (ps) |  | 14.3 | 13.9 | 17.7 | 11.2 | schematic |
+| D0 to D180 clock skew (ps) |  | -0.46 | -0.44 | -0.38 | -0.49 | schematic |
+| Interpolator code found by the logic |  | 61 | 52 | 55 | 5 | RTL on the model |
 | D0 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | E90 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | D180 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | E270 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
-| Words from reset to frame lock on the model |  | 653 | 780 | 716 | 588 | RTL on the model |
-| Interpolator code at the model's eye centre |  | 25 | 17 | 19 | 3 | model |
-| D0 clock pin from the transistor eye centre, positive late (UI) |  | -0.058 | -0.066 | -0.104 | -0.053 | schematic |
-| D0 decision from the transistor eye centre, positive late (UI) |  | 0.024 | 0.039 | 0.019 | 0.007 | schematic |
-| D180 decision from the transistor eye centre, positive late (UI) |  | 0.009 | 0.025 | 0.007 | -0.008 | schematic |
-| Model's D0 decision from its eye centre, same code and runs (UI) |  | 0.004 | 0.025 | 0.002 | 0.011 | model |
-| Model against transistors, decision point, the worse of D0 and D180 (UI) | 0.02 or less (design target) | 0.020 | 0.014 | 0.017 | -0.019 | model and schematic |
+| Words from reset to frame lock on the model |  | 461 | 716 | 716 | 588 | RTL on the model |
+| Interpolator code at the model's eye centre |  | 29 | 20 | 22 | 4 | model |
+| D0 clock pin from the transistor eye centre, positive late (UI) |  | -0.063 | -0.099 | -0.075 | -0.006 | schematic |
+| D0 decision from the transistor eye centre, positive late (UI) |  | 0.014 | 0.000 | 0.032 | 0.047 | schematic |
+| D180 decision from the transistor eye centre, positive late (UI) |  | 0.006 | -0.007 | 0.025 | 0.039 | schematic |
+| Model's D0 decision from its eye centre, same code and runs (UI) |  | 0.009 | -0.009 | 0.024 | 0.032 | model |
+| Model against transistors, decision point, the worse of D0 and D180 (UI) | 0.02 or less (design target) | 0.005 | 0.009 | 0.008 | 0.015 | model and schematic |
 | Channel flight to the pads (UI) |  | 20 | 20 | 20 | 20 | schematic |
 <!-- end generated -->
 
@@ -129,35 +129,35 @@ and none of the bench's.
 <!-- generated: blocks -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Interpolator largest step (ps) | 4 or less | 2.83 | 2.64 | 2.56 | 3.90 | pi, schematic |
-| Interpolator INL (deg) | 15 or less | 9.20 | 8.69 | 7.61 | 11.03 | pi, schematic |
-| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.485 | 0.506 | 0.476 | 0.492 | pi, schematic |
-| Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps) | 4 (design target) | 0.98 | 2.73 | 1.39 | 1.10 | model's block simulations, schematic, 16 seeds |
-| Data to edge error with sigma at its 95% upper bound (ps) |  | 1.34 | 3.74 | 1.93 | 1.49 | model's block simulations, schematic, 16 seeds |
-| Mismatch sigma of the late side at its worst code (ps) |  | 0.23 | 0.51 | 0.35 | 0.22 | model's block simulations, schematic, 16 seeds |
-| Mismatch sigma of the early side at its worst code (ps) |  | 0.27 | 0.77 | 0.41 | 0.30 | model's block simulations, schematic, 16 seeds |
+| Interpolator largest step (ps) | 4 or less | 2.76 | 2.68 | 2.69 | 3.93 | pi, schematic |
+| Interpolator INL (deg) | 15 or less | 7.70 | 6.40 | 6.09 | 9.78 | pi, schematic |
+| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.497 | 0.508 | 0.485 | 0.499 | pi, schematic |
+| Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps) | 4 (design target) | 1.04 | 1.86 | 1.26 | 1.29 | model's block simulations, schematic, 16 seeds |
+| Data to edge error with sigma at its 95% upper bound (ps) |  | 1.44 | 2.56 | 1.74 | 1.75 | model's block simulations, schematic, 16 seeds |
+| Mismatch sigma of the late side at its worst code (ps) |  | 0.24 | 0.44 | 0.27 | 0.28 | model's block simulations, schematic, 16 seeds |
+| Mismatch sigma of the early side at its worst code (ps) |  | 0.30 | 0.53 | 0.37 | 0.35 | model's block simulations, schematic, 16 seeds |
 | Interpolator edges lost under skewed code changes | 0 (project row) | 0 | 0 | 0 | 0 | pi_glitch deck, schematic |
-| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.77 | 5.12 | 3.58 | 4.88 | sampler, schematic |
-| Residual at the trim temperature alone (mV) | 4 (design target) | 2.56 | 2.08 | 2.25 | 1.62 | sampler, schematic |
+| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.85 | 4.38 | 3.68 | 5.76 | sampler, schematic |
+| Residual at the trim temperature alone (mV) | 4 (design target) | 2.51 | 2.71 | 2.54 | 1.50 | sampler, schematic |
 | Seeds | 16 or more | 16 | 16 | 16 | 16 | sampler |
 | One-fin pair sigma from the draws (mV) | 15 or more | 15.410 | 15.410 | 15.410 | 15.410 | sampler |
-| Raw offset sigma before trim (mV) |  | 5.82 | 5.51 | 5.71 | 6.03 | sampler, schematic |
-| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 34.4 | 37.8 | 35.4 | 28.6 | model's block simulations, eight trim codes, schematic |
-| Sampler trim mean step (mV) |  | 1.10 | 1.21 | 1.13 | 0.91 | model's block simulations, schematic |
-| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 39.1 | 17.6 | 24.8 | 43.7 | retiming, schematic |
-| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 24.3 | 19.0 | 25.0 | 19.6 | retiming, schematic |
-| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.334 | 0.221 | 0.305 | 0.310 | model |
-| Timing margin with sigma at its 95% upper bound (UI) |  | 0.323 | 0.189 | 0.288 | 0.297 | model |
-| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.527 | 0.473 | 0.505 | 0.522 | model |
-| Eye height at 1e-12 (mV) |  | 190 | 144 | 196 | 250 | model |
-| CDR wander at +-300 ppm at every period, peak to peak (UI) |  | 0.140 | 0.136 | 0.124 | 0.173 | RTL on the model |
+| Raw offset sigma before trim (mV) |  | 6.02 | 5.79 | 5.77 | 6.17 | sampler, schematic |
+| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 37.8 | 43.0 | 37.9 | 29.2 | model's block simulations, eight trim codes, schematic |
+| Sampler trim mean step (mV) |  | 1.21 | 1.37 | 1.21 | 0.93 | model's block simulations, schematic |
+| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 40.2 | 19.3 | 27.3 | 42.4 | retiming, schematic |
+| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 22.1 | 20.5 | 25.1 | 17.9 | retiming, schematic |
+| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.340 | 0.280 | 0.314 | 0.319 | model |
+| Timing margin with sigma at its 95% upper bound (UI) |  | 0.327 | 0.258 | 0.298 | 0.304 | model |
+| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.521 | 0.493 | 0.499 | 0.526 | model |
+| Eye height at 1e-12 (mV) |  | 258 | 186 | 257 | 332 | model |
+| CDR wander at +-300 ppm at every period, peak to peak (UI) |  | 0.137 | 0.121 | 0.118 | 0.169 | RTL on the model |
 | CDR lock drops after frame lock, both signs of 300 ppm | 0 | 0 | 0 | 0 | 0 | RTL on the model |
 | Words run after frame lock, the fewer of the two signs | 20000 or more | 20000 | 20000 | 20000 | 20000 | RTL on the model |
-| CDR wander of the behavioural loop, for comparison (UI) |  | 0.127 | 0.126 | 0.112 | 0.163 | model |
-| Noise, buffer and sampler (mV rms) |  | 1.56 | 1.56 | 1.34 | 1.65 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) |  | 1150 | 1174 | 1236 | 1239 | model bench |
-| Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 189 | 154 | 211 | 269 | model, eye bench |
-| Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.528 | 0.434 | 0.512 | 0.531 | model, eye bench |
+| CDR wander of the behavioural loop, for comparison (UI) |  | 0.123 | 0.106 | 0.108 | 0.155 | model |
+| Noise, buffer and sampler (mV rms) |  | 1.71 | 1.77 | 1.56 | 1.86 | model from .noise and S-curve |
+| Block simulations of the model (CPU-s) |  | 1162 | 1131 | 1150 | 1217 | model bench |
+| Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 271 | 190 | 267 | 336 | model, eye bench |
+| Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.529 | 0.487 | 0.492 | 0.519 | model, eye bench |
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
@@ -222,7 +222,7 @@ transistors), outside CI; doc/corners.rst gives the table.
 Every plot is drawn by `make plots`. The eye (from the lane's two runs at ss_hot), the
 bathtub (from the model bench at ss_hot, which keeps the RTL loop's errors beside its
 parameters so that the plot shows the margin that the bench prints) and the training trace
-below (from the logic bench's parameters) come from CI's run of 4669a9e (`make plots
+below (from the logic bench's parameters) come from CI's run of 358aac0 (`make plots
 LANE_RUNS=build/signoff/rx/spec/lane MODEL_RUNS=build/signoff/rx/spec/model
 LOGIC_RUN=build/signoff/rx/spec/logic/tt` in that run's clone), and the channel loss from
 the plot's own .ac run.
@@ -249,9 +249,9 @@ into Yosys with a check for latches.
 | Output bits unknown after reset | 0 | 0 | RTL in Icarus |
 | Output bits checked after reset | 24 or more | 88 | RTL in Icarus |
 | Logic part of the latency at the worst slip (ns) |  | 3.25 | RTL in Icarus on the model |
-| Words to frame lock at 0 ppm |  | 653 | RTL in Icarus on the model |
+| Words to frame lock at 0 ppm |  | 461 | RTL in Icarus on the model |
 | Words to frame lock at +300 ppm |  | 1741 | RTL in Icarus on the model |
-| Words to frame lock at -300 ppm |  | 1485 | RTL in Icarus on the model |
+| Words to frame lock at -300 ppm |  | 1612 | RTL in Icarus on the model |
 | Largest trim residual of the 64 random offsets (mV) |  | 0.97 | RTL in Icarus on the model |
 <!-- end generated -->
 
@@ -261,21 +261,20 @@ Ports and Registers).
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
 The training trace is drawn by `scripts/plot_training.py` (`make plots`) from the model
-parameters of the logic bench in CI's run of 4669a9e, with the RTL of that commit: trim, CDR
+parameters of the logic bench in CI's run of 358aac0, with the RTL of that commit: trim, CDR
 lock while the integral path pulls in the frequency offset, frame lock, then 1000 words
 checked against the bits sent.
 
 ### Time
 
-CI's whole `.ci/run` of eef96c8 on a clean clone, with an empty HOME, took 35 minutes on
-8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 1846 s, the
-three faults 222 s), against an aim of 30 and a limit of 45. The runs of 4669a9e and
-eeaf611 before it, the same code but for documents and the unit tests' Icarus runner, gave
-the same figures in 36 and 35 minutes. The run of bb03f6e took 26
-minutes; the model bench's 16 mismatch seeds at two codes, the deck of the slices without
-mismatch at 18 codes and the RTL's runs of 20,000 words at each sign cost 20 to 22
-CPU-minutes a corner against 5, and the logic bench's block simulations at ss_hot 2.4 more.
-The run of 4668815 took 93 minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice and Icarus included; the
+CI's whole `.ci/run` of 358aac0 on a clean clone, with an empty HOME, took 41 minutes on
+8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 2182 s, the
+four faults 239 s), against an aim of 30 and a limit of 45. That run failed only its fault
+check, because the layout fault was judged on the setup row, which fails without it; the
+fault now names the route violation row, and nothing else changed. The run of eef96c8 took
+35 minutes; the flow bench adds about 40 CPU-minutes (the demux runs 7, the flow on four
+threads), and its fault stops at the constraint check. The run of bb03f6e took 26
+minutes. The run of 4668815 took 93 minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice and Icarus included; the
 pi_glitch deck prints its ngspice process's through benches/lib/deck_cpu.py). The table
 gives CPU-minutes by bench and corner in that run, and each bench's minutes from its start
 to its end at tt / ss_hot / ss_cold / ff_cold; signoff runs up to eight benches side by
@@ -284,15 +283,16 @@ side, so those overlap.
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold | Minutes from start to end |
 |---|---|---|---|---|---|
-| lane | 12.9 | 12.1 | 12.7 | 13.7 | 13 / 12 / 13 / 13 |
-| model | 20.3 | 20.7 | 21.8 | 21.8 | 17 / 17 / 18 / 17 |
-| eye | 0.7 | 0.7 | 0.7 | 0.8 | 1 / 1 / 1 / 1 |
-| pi | 1.5 | 1.4 | 1.5 | 1.5 | 2 / 2 / 2 / 2 |
-| sampler | 12.2 | 11.1 | 11.4 | 11.9 | 12 / 11 / 12 / 12 |
-| retiming | 8.1 | 7.3 | 7.6 | 7.8 | 9 / 7 / 8 / 6 |
+| lane | 12.9 | 12.5 | 12.9 | 14.0 | 13 / 13 / 13 / 13 |
+| model | 20.7 | 20.2 | 20.5 | 21.6 | 20 / 20 / 20 / 20 |
+| eye | 0.8 | 0.7 | 0.8 | 0.8 | 1 / 1 / 2 / 1 |
+| pi | 1.5 | 1.5 | 1.5 | 1.6 | 2 / 2 / 2 / 2 |
+| sampler | 11.9 | 11.1 | 11.4 | 12.1 | 11 / 12 / 12 / 12 |
+| retiming | 7.8 | 7.2 | 7.9 | 8.0 | 8 / 8 / 8 / 7 |
 | pi_glitch | 0.7 | 0.6 | 0.7 | 0.7 | 1 / 1 / 1 / 1 |
-| logic (runs once) | 7.4 |  |  |  | 7 |
+| logic (runs once) | 7.2 |  |  |  | 7 |
 | reset (runs once) | 0.0 |  |  |  | 0 |
+| flow (runs once) | 39.5 |  |  |  | 23 |
 <!-- end generated -->
 
 The faults rerun the pi bench and the eye bench at every corner and the logic bench once.
