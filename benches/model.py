@@ -712,12 +712,12 @@ def lock_codes(parameters):
 
 
 def skew_tasks(header, netlist, workdir, codes, path):
-    """The four slices without mismatch at every fourth code and the seeded codes, then
-    each seed at the seeded codes, as tasks for the pool."""
+    """The four slices without mismatch and each seed, all at the seeded codes, as tasks for
+    the pool. The slices without mismatch read under 0.001 ps at every fourth code at every
+    corner, as four equal slices turned by a quadrant with equal loads must, so their
+    code-dependent part is read at the seeded codes only."""
     folder = Path(workdir) / "pi_skew"
-    tasks = {"nominal": lambda: pi.nominal_errors(header, netlist, folder,
-                                                  set(model.margin.NOMINAL_CODES) | set(codes),
-                                                  path)}
+    tasks = {"nominal": lambda: pi.nominal_errors(header, netlist, folder, set(codes), path)}
     for seed in SKEW_SEEDS:
         tasks[seed] = lambda seed=seed: pi.seed_errors(header, netlist, folder, seed, codes, path)
     return tasks

@@ -511,7 +511,8 @@ decision decks, the noise of the buffer (.noise) and the sampler (a transient S-
 lowest and highest error of the E90 edge clock at every period of 20,000 words after frame
 lock, with the RTL in the loop on the model at +300 and -300 ppm. The data-to-edge error is
 \|mean\| + 3 sigma over 16 mismatch seeds of the four interpolators and clock buffers, with
-the code-dependent part from every fourth code (doc/model.rst). The table takes the corner
+the code-dependent part from the four slices without mismatch at the seeded codes
+(doc/model.rst). The table takes the corner
 with the least margin.
 
 .. generated: budget

@@ -155,8 +155,10 @@ side of it,
 positive for a late data clock. The 16 named seeds of the sampler bench draw threshold
 mismatch on every device of the four interpolator slices and clock buffers, each slice with
 its sampler and demux clock load, and each seed runs at the model's lock code and at the
-code half a quadrant above it. The four slices without mismatch run every fourth code and
-both seeded codes in one deck, for the part that moves with the code. Every code is held five
+code half a quadrant above it. The four slices without mismatch run both seeded codes in one
+deck, for the part that moves with the code; at every fourth code they read under 0.001 ps
+at every corner, as four equal slices turned by a quadrant with equal loads must, so the
+seeded codes stand for the rest until the four clock loads stop being equal. Every code is held five
 periods (seven after the operating point) before the period read, and each of its five edges
 must have moved less than 20 fs from the period before, or the bench fails.
 
@@ -241,7 +243,7 @@ Parameters
      - pi_sweep
    * - Data to edge clock error
      - ``pi.seed_errors()``, 16 mismatch seeds at the lock code and half a quadrant above
-       it; ``pi.nominal_errors()``, the four slices without mismatch at every fourth code
+       it; ``pi.nominal_errors()``, the four slices without mismatch at the same two codes
      - pi_skew
    * - Trim mean step and range (printed, not used in the margin)
      - ``sampler.trim_points()``: eight codes across the range (the sampler bench runs

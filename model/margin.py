@@ -25,7 +25,6 @@ PATTERN_FRAMES = 254           # two turns of PRBS7 payload
 # Data to edge error
 SIGMA_SPAN = 3
 SIGMA_CONFIDENCE = 0.95
-NOMINAL_CODES = tuple(range(0, 64, 4))
 
 
 def seed_number(name):
@@ -189,15 +188,14 @@ def error_band(skew, sigma_factor=1.0):
     mismatch part at each seeded code is the seeds' error less the slices' without
     mismatch at that code, taken at mean + 3 sigma late and mean - 3 sigma early, with
     sigma scaled by sigma_factor; the code-dependent part is the slices' own extreme
-    over the codes run. Each bound adds the two at the worst seeded code.
+    over the seeded codes. Each bound adds the two at the worst seeded code.
     """
     seeds, codes = list(skew.get("seeds", ())), list(skew.get("codes", ()))
     errors, nominal = skew.get("errors_ps", {}), skew.get("nominal_ps", {})
     if len(seeds) < 2 or len(set(seeds)) != len(seeds) or not codes:
         raise ModelError("the data to edge error needs two distinct seeds or more and a code")
-    nominal_codes = sorted(set(NOMINAL_CODES) | set(codes))
     slices = {code: pair_of(nominal, str(code), f"code {code} without mismatch")
-              for code in nominal_codes}
+              for code in codes}
     late, early = {}, {}
     for code in codes:
         values = np.array([pair_of(errors.get(seed, {}), str(code), f"seed {seed} at code {code}")

@@ -38,8 +38,7 @@ def skew_table(swapped=False, reversed_seeds=False):
     """Three seeds at codes 7 and 15 whose late and early parts, less the slices' own at
     the same code, are mean +- one sigma: late 2 +- 1 and 1.5 +- 1, early -1 +- 0.5 and
     -3 +- 1 (ps)."""
-    nominal = {str(code): [0.0, 0.0] for code in range(0, 64, 4)}
-    nominal.update({"7": [0.5, -0.3], "15": [0.2, 0.4], "40": [-1.5, 0.6]})
+    nominal = {"7": [0.5, -1.5], "15": [0.2, 0.6]}
     errors = {"amber": {"7": [1.5, -0.8], "15": [0.9, -1.8]},
               "basalt": {"7": [-1.3, 2.5], "15": [-2.8, 1.9]},
               "cedar": {"7": [3.5, -1.8], "15": [2.9, -3.8]}}
@@ -73,10 +72,10 @@ class Band(unittest.TestCase):
 
     def test_the_late_side_can_bind(self):
         table = skew_table()
-        table["nominal_ps"]["40"] = [-0.5, 4.0]
+        table["nominal_ps"]["15"] = [0.2, 4.0]
         band = margin.error_band(table)
         self.assertAlmostEqual(band["late_ps"], 9.0, places=9)
-        self.assertAlmostEqual(band["early_ps"], -0.5 - 6.0, places=9)
+        self.assertAlmostEqual(band["early_ps"], -1.5 - 6.0, places=9)
         self.assertAlmostEqual(band["error_ps"], 9.0, places=9)
 
     def test_sigma_scaled(self):
@@ -93,7 +92,7 @@ class Band(unittest.TestCase):
         del table["errors_ps"]["cedar"]
         cases.append(table)
         table = skew_table()
-        del table["nominal_ps"]["40"]
+        del table["nominal_ps"]["15"]
         cases.append(table)
         table = skew_table()
         del table["nominal_ps"]["7"]
@@ -170,11 +169,11 @@ class Analyse(unittest.TestCase):
 
     def test_the_right_side_binds_when_the_late_error_grows(self):
         parameters = rectangle_parameters()
-        parameters["skew"]["nominal_ps"]["40"] = [-0.5, 9.0]
+        parameters["skew"]["nominal_ps"]["15"] = [0.2, 9.0]
         results, left, right = self.margins(parameters)
         right_ps = HALF_EYE_PS - 3.125 - 14.0
         self.assertAlmostEqual(right, right_ps / 62.5, delta=5e-4)
-        self.assertAlmostEqual(left, (HALF_EYE_PS - 3.75 - 6.5) / 62.5, delta=5e-4)
+        self.assertAlmostEqual(left, (HALF_EYE_PS - 3.75 - 7.5) / 62.5, delta=5e-4)
         self.assertAlmostEqual(results["timing_margin_ui"], 2 * right_ps / 62.5, delta=1e-3)
 
     def test_wander_in_both_orders(self):

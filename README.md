@@ -178,7 +178,7 @@ ff_cold they are trimmed cold. Offsets are referred to the sampler input. The da
 error comes from the model's block simulations. They draw threshold mismatch on every device
 of the four interpolator slices and clock buffers from the 16 named seeds of the sampler
 bench and run each seed at the model's lock code and half a quadrant above it, and the four
-slices without mismatch at every fourth code. Every edge is read after its code has been
+slices without mismatch at the same two codes. Every edge is read after its code has been
 held five periods and has moved less than 20 fs from the period before. The figure is
 |mean| + 3 sigma of each die's later and earlier data clock against the mean of the edge
 clocks on both sides, with the part that moves with the code; the margin takes it on each
