@@ -520,7 +520,8 @@ def lock_drops(statuses, start):
     return sum(1 for before, now in zip(locked, locked[1:]) if before and not now)
 
 
-def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED, require_lock=True):
+def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED, require_lock=True, events=(),
+          name=None):
     """Lowest and highest phase error (UI, edge clock less the median crossing, positive
     late) over the periods of every word from frame lock to the end of a run that holds
     frame lock for `words` words, with the code of each word, the CDR lock drops after
@@ -529,11 +530,13 @@ def track(parameters, workdir, ppm, words, seed=DEFAULT_SEED, require_lock=True)
     The far end runs fast for a positive ppm, so at a fixed code the error grows by
     24 * ppm * 1e-6 UI a word. Without require_lock a run that never reaches frame lock
     gives its errors from the end of the trim, where the loop starts, so that a closed eye
-    still yields the loop's wander.
+    still yields the loop's wander. events are register writes and reads of the harness,
+    such as loop gains written before the trim ends.
     """
     if words < 1:
         raise HarnessError("track needs one word or more")
-    found = bring_up(parameters, workdir, ppm=ppm, seed=seed, name=f"track_{ppm:+g}ppm_{seed}",
+    found = bring_up(parameters, workdir, ppm=ppm, seed=seed,
+                     name=name or f"track_{ppm:+g}ppm_{seed}", events=list(events),
                      check_words=words, phase_error=True, words=BRING_UP_WORDS + words)
     run = found["run"]
     frame_lock = found["frame_lock_word"]
