@@ -246,6 +246,9 @@ def main():
     parser.add_argument("--synth-only", nargs=4, type=float, metavar=("MAX", "MIN", "SLEW", "CLOCK_SLEW"),
                         help="synthesis and a timing report at the slow library alone, with these input "
                              "delays and transitions in ps in place of the demux runs (for RTL work)")
+    parser.add_argument("--given-delays", nargs=4, type=float, metavar=("MAX", "MIN", "SLEW", "CLOCK_SLEW"),
+                        help="the whole flow with these input delays and transitions in ps in place of "
+                             "the demux runs (for trials of the flow's settings)")
     args = parser.parse_args()
     if args.from_run:
         read_back(args.from_run.resolve())
@@ -257,6 +260,11 @@ def main():
         return
     for stale in ("orfs", "demux"):
         shutil.rmtree(run / stale, ignore_errors=True)
+    if args.given_delays:
+        delay_max, delay_min, slew, clock_slew = (value * 1e-12 for value in args.given_delays)
+        place_and_route(run, {"max": (delay_max,), "min": (delay_min,), "slew": slew,
+                              "clock_slew": clock_slew})
+        return
 
     # INPUT DELAYS FROM THE DEMUX
     corners = SLOW_CORNERS + FAST_CORNERS
@@ -278,8 +286,11 @@ def main():
     print(f"input_slew_ps = {delays['slew'] * 1e12:.2f}")
     print(f"clock_slew_ps = {delays['clock_slew'] * 1e12:.2f}")
     demux_cpu = spice.children_cpu_s()
+    place_and_route(run, delays, demux_cpu)
 
-    # SYNTHESIS, CONSTRAINT CHECK, THEN ON TO FINAL
+
+def place_and_route(run, delays, demux_cpu=None):
+    """Synthesis, the constraint check, then on to the routed layout and its read-back."""
     write_flow_files(run, delays)
     run_flow(run, "synth", "synth.log")
     # A constraint slip ends the bench after its count, which fails the unconstrained row,
@@ -287,9 +298,8 @@ def main():
     if check_constraints(run):
         return
     run_flow(run, "finish", "flow.log")
-    print(f"demux_cpu_s = {demux_cpu:.1f}")
-
-    # READ BACK
+    if demux_cpu is not None:
+        print(f"demux_cpu_s = {demux_cpu:.1f}")
     read_back(run, delays)
 
 

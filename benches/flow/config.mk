@@ -28,14 +28,19 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/benches/flow/post_cts.tcl
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
+# At 45% and 0.60 the detailed router met 2,743 violations in its first pass and took 30
+# CPU-minutes in CI's run of 60b0359; at 40% and 0.50, 2,579 and 27 to 28 CPU-minutes in two
+# runs on a quieter machine, with setup slack within 6 ps, so the router's load is mostly
+# the kit's pin access on M2; the lower density is kept for its room for the hold buffers
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
 
 # Synthesis buffers are removed at the floorplan, and timing is repaired once placed
 export REMOVE_ABC_BUFFERS = 1
 
-# Hold is repaired after the tree; a second repair after global routing only churns on the
-# loop filter's setup miss
-export SKIP_INCREMENTAL_REPAIR = 1
+# Setup and hold are repaired again on the global routes' parasitics, because hold repaired
+# on placement estimates alone came back at +11 to +36 ps from the same files; with setup met
+# after the tree this repair no longer churns
+export SKIP_INCREMENTAL_REPAIR = 0
