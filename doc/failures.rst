@@ -381,6 +381,19 @@ Logic
   code. A vote moves pi_t four words after the gearbox register holds its word, against
   two. The model bench at ss_hot then gave a wander of 0.126 UI and a margin of 0.271 UI
   (commit 4fc8425), against 0.121 and 0.280 in CI's run of 358aac0.
+- **Wander past its budget with the loop's register stages.** With the sample-to-code
+  latency at four words, the RTL's loop wandered 0.143 UI at tt and 0.185 UI at ff_cold
+  against the budget's 0.14 (CI's run of 60b0359; 0.140 and 0.173 at 358aac0). The loop gain
+  study (``benches/loop_gains.py`` at b1f3ec2, on the parameters of that run) wrote the gain
+  shifts before the trim ended: proportional 1/16 and integral 2^-11, the reset value, gave
+  0.1427 and 0.1848 UI; 1/32 with 2^-12 gave 0.1319 and 0.1641, and with 2^-13 0.1328 and
+  0.1641, with margins up by 0.008 to 0.024 UI; 1/32 with 2^-14 and 1/64 with 2^-13 or 2^-14
+  slipped cycles at both corners. The phase errors of the tt run at the reset gains, read
+  word by word, swing with a period of about 64 words, near the time that 300 ppm takes to
+  turn the code through a quadrant (70 words), so the interpolator's INL as the code turns sets most of the wander,
+  as it did before the register stages. The reset gains stay at 1/16 and 2^-11, because 1/32
+  with 2^-12 lies between two settings that slip; the wander stays on the pending list, and
+  the interpolator's INL is the lever.
 - **Carry-select flattened by synthesis.** The phase sum written as a carry-save stage and a
   carry-select adder came out of synthesis as one chain, and its slack at the slow library
   moved between +43 and +205 ps with unrelated changes elsewhere in rx_cdr. Fix: the phase
