@@ -150,11 +150,20 @@ Flow settings
 - After the tree, setup and hold are repaired. The setup repair is bounded at 300 moves
   (-max_iterations), after which it makes one more move at each endpoint still failing
   (718 moves in all in the run below), because on rx_cdr's paths, 0.9 ns over, an
-  unbounded repair made 1,130 moves in ten minutes for 59 ps. The repair after global
-  routing is still skipped (SKIP_INCREMENTAL_REPAIR).
+  unbounded repair made 1,130 moves in ten minutes for 59 ps. Setup and hold are repaired
+  again after global routing, on its parasitics (SKIP_INCREMENTAL_REPAIR off), because hold
+  repaired on placement estimates alone came back at +11.2 ps in CI's run of 60b0359 and
+  +35.7 ps in the bench's run of f4e561a from the same files. With the input delays of CI's
+  run given (``--given-delays 13.16 4.70 98.91 89.01``, commit 7568b54 settings) the hold
+  slack read back at the fast library was +37.3 ps with the second repair and +30.6 ps
+  without it.
 - Synthesis buffers are removed at the floorplan (REMOVE_ABC_BUFFERS), and timing is
   repaired once placed.
-- Core utilisation 45%, placement density 0.60, 2 um core margin.
+- Core utilisation 40%, placement density 0.50, 2 um core margin. At 45% and 0.60 the
+  detailed router met 2,743 violations in its first pass and used 30 CPU-minutes in CI's run
+  of 60b0359; at 40% and 0.50 it met 2,579 and used 27 to 28 in the two runs above, so most
+  of its work is the kit's pin access on M2, and the lower density is kept for the room it
+  leaves the hold buffers.
 
 Results
 -------
