@@ -1,10 +1,12 @@
 """Corner headers and batch ngspice runs for the project's benches."""
 
 import argparse
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -140,6 +142,119 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
+# Block and lane simulations run at a lower priority than the flow bench, which sets this
+# to 0 for its own demux runs, because the routed flow is the longest chain of a whole check
+# and waits on nothing else
+NICENESS = 4
+
+# SHARED RESULTS
+# A deck whose lines, included files and simulator are all the same gives the same results,
+# so a bench takes them from a run that another bench of the same check has made (the lane's
+# block simulations for the model bench, say). Comment lines and the title stay out of the
+# key, because each bench titles its decks and netlists in its own way. A deck that includes
+# a file that can't be read is run every time.
+CACHE = ROOT / "build" / "spice_cache"
+CACHE_OFF = "RX_SPICE_CACHE_OFF"
+INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
+_SIMULATOR = []
+
+
+def simulator_identity():
+    """The simulator's version and the device model it loads, as bytes for the key."""
+    if not _SIMULATOR:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+        osdi = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+        model = hashlib.sha256(osdi.read_bytes()).hexdigest() if osdi.exists() else "none"
+        _SIMULATOR.append(f"{result.stdout.strip()}\n{model}\n".encode())
+    return _SIMULATOR[0]
+
+
+def file_key(path, seen=()):
+    """Content hash of a file with the files that it includes, or None if one can't be read."""
+    path = Path(path)
+    if path in seen or not path.is_file():
+        return None
+    digest = hashlib.sha256()
+    for line in path.read_text(errors="replace").splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            inner = file_key(path.parent / match.group(2), seen + (path,))
+            if inner is None:
+                return None
+            line = f".include {inner}"
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def deck_key(deck, workdir):
+    """Key of a deck's results: its lines less the title and comments, every included file by
+    its content, and the simulator. None when an included file can't be read."""
+    digest = hashlib.sha256(simulator_identity())
+    for line in deck.splitlines()[1:]:
+        if line.lstrip().startswith("*") or not line.strip():
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            inner = file_key(Path(workdir) / match.group(2))
+            if inner is None:
+                return None
+            line = f".include {inner}"
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def outputs_of(workdir, before, own):
+    """Files that a run wrote or changed in its folder, less its own deck, log and init."""
+    found = {}
+    for path in Path(workdir).rglob("*"):
+        if not path.is_file() or path.name in own:
+            continue
+        relative = path.relative_to(workdir)
+        stamp = path.stat().st_mtime_ns
+        if before.get(relative) != stamp:
+            found[relative] = path
+    return found
+
+
+def stamps(workdir):
+    return {path.relative_to(workdir): path.stat().st_mtime_ns
+            for path in Path(workdir).rglob("*") if path.is_file()}
+
+
+def store(key, log, outputs):
+    """Keep a finished run's log and outputs under its key; a run stored first is kept."""
+    if key is None:
+        return
+    CACHE.mkdir(parents=True, exist_ok=True)
+    folder = CACHE / f"partial-{os.getpid()}-{key[:16]}"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "files").mkdir(parents=True)
+    for relative, path in outputs.items():
+        target = folder / "files" / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(path, target)
+    (folder / "log").write_text(log)
+    try:
+        folder.rename(CACHE / key)
+    except OSError:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def stored(key, workdir):
+    """The log of a stored run with its outputs copied into workdir, or None."""
+    if key is None or os.environ.get(CACHE_OFF):
+        return None
+    folder = CACHE / key
+    if not (folder / "log").is_file():
+        return None
+    for path in (folder / "files").rglob("*"):
+        if path.is_file():
+            target = Path(workdir) / path.relative_to(folder / "files")
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(path, target)
+    return (folder / "log").read_text()
+
+
 def run(deck, workdir, name="deck", timeout_steps=None):
     """Run one deck in batch mode in its own folder and return the log text.
 
@@ -155,9 +270,17 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
+    key = None if os.environ.get(CACHE_OFF) else deck_key(deck, workdir)
+    log = stored(key, workdir)
+    if log is not None:
+        log_path.write_text(log)
+        return log
+    before = stamps(workdir)
     environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", deck_path.name], env=environment,
-                            cwd=workdir, capture_output=True, text=True)
+    command = ["ngspice", "-b", deck_path.name]
+    if NICENESS:
+        command = ["nice", "-n", str(NICENESS)] + command
+    result = subprocess.run(command, env=environment, cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     problems = [line for line in log.splitlines()
@@ -168,6 +291,7 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     if result.returncode != 0 or problems:
         raise SimulationError(f"{deck_path}: ngspice failed (code {result.returncode}): "
                               + "; ".join(problems[:5]))
+    store(key, log, outputs_of(workdir, before, {deck_path.name, log_path.name, ".spiceinit"}))
     return log
 
 
