@@ -24,7 +24,7 @@ from model import slice as slice_model  # noqa: E402
 
 ROOT = spice.ROOT
 BLOCKS = ("pulse", "sweep", "transfer", "flight", "trim", "sampler")
-CASE_JOBS = 3                  # Icarus runs side by side
+CASE_JOBS = 4                  # Icarus runs side by side
 
 CHECK_WORDS = 1000
 FREQUENCY_PPM = 300
@@ -647,7 +647,8 @@ CASE_CORNERS = {"stressed_lock": STRESS_CORNER, "ppm_step_ss_hot": STRESS_CORNER
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side, 2 at most")
+    parser.add_argument("--jobs", type=int, default=2,
+                        help="ngspice processes side by side at each of the two corners, 2 at most")
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
 
@@ -655,14 +656,19 @@ def main():
                STRESS_CORNER: spice.header_text(STRESS_CORNER)}
     folders = {"tt": workdir / "blocks", STRESS_CORNER: workdir / f"blocks_{STRESS_CORNER}"}
     sets = {}
-    for corner, header in headers.items():
-        try:
-            sets[corner] = model_bench.characterise(header, spice.netlist_text(), folders[corner],
-                                                    jobs=min(2, max(1, args.jobs)), blocks=BLOCKS)
-        except Exception as error:
-            print(f"logic bench: block simulations at {corner} failed: {type(error).__name__}: {error}",
-                  file=sys.stderr)
-            return 1
+    jobs = min(2, max(1, args.jobs))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(headers)) as pool:
+        futures = {corner: pool.submit(model_bench.characterise, header, spice.netlist_text(),
+                                       folders[corner], jobs=jobs, blocks=BLOCKS)
+                   for corner, header in headers.items()}
+        for corner, future in futures.items():
+            try:
+                sets[corner] = future.result()
+            except Exception as error:
+                print(f"logic bench: block simulations at {corner} failed: {type(error).__name__}: {error}",
+                      file=sys.stderr)
+    if len(sets) != len(headers):
+        return 1
     parameters = sets["tt"]
     try:
         loop.build(workdir)
