@@ -18,8 +18,10 @@ from benches import retiming as demux_bench  # noqa: E402
 from benches.lib import flow_reports, input_timing, retiming, spice  # noqa: E402
 
 ROOT = spice.ROOT
-# The flow's own demux runs keep the normal priority that its OpenROAD steps have
+# The flow's own demux runs keep the normal priority that its OpenROAD steps have, and take
+# no slot, because the routed flow waits on them
 spice.NICENESS = 0
+spice.USE_SLOTS = False
 FLOW_FILES = ROOT / "benches" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 THREADS = 4

@@ -90,3 +90,45 @@ class SharedResults(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Slots(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        patch = mock.patch.object(spice, "SLOTS", self.folder / "slots")
+        patch.start()
+        self.addCleanup(patch.stop)
+
+    def test_a_run_waits_for_a_free_slot(self):
+        import threading
+        events = []
+        inside = threading.Event()
+        release = threading.Event()
+
+        def first():
+            with spice.slot(1):
+                events.append("first in")
+                inside.set()
+                release.wait(5)
+                events.append("first out")
+
+        def second():
+            inside.wait(5)
+            with spice.slot(1):
+                events.append("second in")
+
+        threads = [threading.Thread(target=first), threading.Thread(target=second)]
+        for thread in threads:
+            thread.start()
+        inside.wait(5)
+        threading.Event().wait(1.2)
+        self.assertEqual(events, ["first in"])
+        release.set()
+        for thread in threads:
+            thread.join(10)
+        self.assertEqual(events, ["first in", "first out", "second in"])
+
+    def test_two_slots_run_side_by_side(self):
+        with spice.slot(2) as first:
+            with spice.slot(2) as second:
+                self.assertEqual({first, second}, {0, 1})

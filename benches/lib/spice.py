@@ -1,6 +1,8 @@
 """Corner headers and batch ngspice runs for the project's benches."""
 
 import argparse
+import contextlib
+import fcntl
 import hashlib
 import math
 import os
@@ -9,6 +11,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -147,6 +150,41 @@ def children_cpu_s():
 # and waits on nothing else
 NICENESS = 4
 
+# Every bench of a check runs up to two ngspice processes, so eight benches side by side
+# would put twice as many on the machine as it has cores. A run waits for one of these
+# slots, which every bench of the check shares through lock files, so that the cores are
+# taken in turn rather than time-sliced.
+SLOTS = ROOT / "build" / "spice_slots"
+SLOT_COUNT = os.cpu_count() or 1
+SLOT_POLL_S = 0.5
+USE_SLOTS = True
+
+
+@contextlib.contextmanager
+def slot(count=None):
+    """Hold one of the machine's ngspice slots while the block runs."""
+    if not USE_SLOTS:
+        yield None
+        return
+    count = count or SLOT_COUNT
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(SLOTS / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
 # SHARED RESULTS
 # A deck whose lines, included files and simulator are all the same gives the same results,
 # so a bench takes them from a run that another bench of the same check has made (the lane's
@@ -280,7 +318,9 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     command = ["ngspice", "-b", deck_path.name]
     if NICENESS:
         command = ["nice", "-n", str(NICENESS)] + command
-    result = subprocess.run(command, env=environment, cwd=workdir, capture_output=True, text=True)
+    with slot():
+        result = subprocess.run(command, env=environment, cwd=workdir, capture_output=True,
+                                text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     problems = [line for line in log.splitlines()
