@@ -21,8 +21,9 @@ lane: setup
 	@echo "lane at $(CORNER): ended $$(date -u +%H:%M:%S)"
 
 # CHECKS
+# One BLAS thread, as in the benches: a pool of them spins against busy cores
 unit: setup
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 $(PYTHON) -m unittest discover -s tests -t . -v
 
 signoff: setup
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
