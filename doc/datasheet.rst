@@ -1088,8 +1088,8 @@ Estimates and assumptions
   are timed at 0.63 V and 100 °C (slow) and 0.77 V and 0 °C (fast), so the logic is not
   timed at the analog corners' 125 °C and -40 °C. Setup and hold are read with one
   corner's libraries loaded at a time. Hold is repaired to 40 ps in the flow's two-corner
-  session, which read one corner at a time gave +35.7 ps in one run and +11.2 ps in CI's run
-  of 60b0359 (the intended margin of about 30 ps is on the pending list).
+  session, after the tree and again on the global routes, which read one corner at a time
+  gave +37.3 ps at the fast library in CI's run of b80956e.
 
 Plots
 -----

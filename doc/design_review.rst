@@ -500,9 +500,11 @@ yet and stand on the pending list.
    * - Y5
      - Hold stopped at the repair's own margin; read one corner at a time it was +14.4 ps.
      - moderate
-     - Hold repaired to 40 ps in the two-corner session, judged from the one-corner
-       read-back; the libraries' temperatures are stated.
-     - flow bench, row flow_hold (+35.7 ps at the fast corner at f4e561a, +11.2 ps in CI's run of 60b0359, pending: flow_hold_margin); doc/flow.rst,
+     - Hold repaired to 40 ps in the two-corner session, after the tree and again on the
+       global routes, judged from the one-corner read-back; the libraries' temperatures are
+       stated.
+     - flow bench, row flow_hold (+37.3 ps at the fast corner in CI's run of b80956e;
+       +11.2 ps in CI's run of 60b0359 with one repair on placement estimates); doc/flow.rst,
        Corners; doc/datasheet.rst
    * - Z1
      - A step from -300 to +300 ppm after frame lock kept CDR lock while frame lock fell

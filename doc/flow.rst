@@ -168,54 +168,54 @@ Flow settings
 Results
 -------
 
-The figures below come from ``python3 benches/flow.py`` at commit f4e561a (the flow bench's
-whole run: demux runs, constraint check, flow and read-back; the RTL and the flow's files
-are the same at 1155591, which the run's record names), each timed with one corner's
-libraries loaded and clk_word forwarded on its port.
+The figures below come from CI's signoff run of commit b80956e on a clean clone (the flow
+bench's whole run: demux runs, constraint check, flow and read-back), each timed with one
+corner's libraries loaded and clk_word forwarded on its port.
 
 ==============================================  ========  ========  ===========
 Figure                                          Slow      Fast      Row
 ==============================================  ========  ========  ===========
 Unconstrained ports and endpoints               0                   0
-Worst setup slack (ns)                          0.056     0.243     0 or more
-Worst hold slack (ns)                           0.088     0.036     0 or more
+Worst setup slack (ns)                          0.062     0.247     0 or more
+Worst hold slack (ns)                           0.087     0.037     0 or more
 clk_beat period as timed (ns)                   0.500     0.500     0.5 or less
 clk_word period as timed (ns)                   1.500     1.500     1.5 or less
 Derate, the smaller of early and late (%)       5.00      5.00      5 or more
-Worst setup slack of data and edges (ns)        0.240     0.243
-Worst hold slack of data and edges (ns)         0.152     0.193
+Worst setup slack of data and edges (ns)        0.246     0.247
+Worst hold slack of data and edges (ns)         0.150     0.190
 Detailed-route violations                       0                   0
-Standard cells, fillers and taps excluded       9,494
-Cell area (um^2)                                1,392
+Standard cells, fillers and taps excluded       9,857
+Cell area (um^2)                                1,436
 ==============================================  ========  ========  ===========
 
 The input delays of that run were 4.70 ps (ff_cold) and 13.16 ps (ss_hot), with 98.9 ps
-and 89.0 ps input transitions. Synthesis gives 9,181 cells (1,262 um^2). The setup repair
-after the tree found no violation, and the hold repair inserted 491 buffers.
+and 89.0 ps input transitions. The hold repair after the tree inserted 520 buffers and the
+repair on the global routes 15 more.
 
 The worst setup path at the slow corner is in the clk_beat domain, from the gearbox's beat
-counter to the load enable of its window (+56 ps). The clk_word domain has 285 ps to spare,
-its worst path being the gearbox window through the slip select into rx_cdr's vote
-registers, and the output ports have 199 ps against clk_word_out. Every group that missed in
-the run of 4732c7d now meets, because rx_cdr, rx_prbs_check, rx_offset_cal and rx_regs took
-register stages (doc/logic.rst). The worst hold is 35.7 ps at the fast corner, from the
-register port into link_timeout, against the 40 ps margin of the two-corner repair.
+counter to the load enable of its edge window (+62 ps). Every group that missed in the run
+of 4732c7d meets, because rx_cdr, rx_prbs_check, rx_offset_cal and rx_regs took register
+stages (doc/logic.rst). The worst hold is +37.3 ps at the fast corner, from the beat
+domain's reset synchroniser into the gearbox's data history, with the checker's bit count
+into the register port's snapshot at +37.8 ps, against the 40 ps margin of the repairs.
 
-The beat inputs have 240 ps of setup slack and 152 ps of hold slack at the slow corner with
+The beat inputs have 246 ps of setup slack and 150 ps of hold slack at the slow corner with
 the clock tree built, so every gearbox flop takes the same beat.
 
-CI's signoff run of commit 60b0359 ran the same RTL and flow files and gave setup slacks of
-+0.068 ns (slow) and +0.246 ns (fast), no route violation and no unconstrained item, but a
-hold slack of only +11.2 ps at the fast corner, from reg_wdata into cal_decisions, where
-this run gave +35.7 ps. The two runs placed and repaired differently; the cause is not
-found yet, and the intended margin of about 30 ps stands on the pending list.
+CI's signoff run of commit 60b0359, with one repair after the tree on placement estimates,
+45% utilisation and a density of 0.60, gave a hold slack of only +11.2 ps at the fast
+corner, from reg_wdata into cal_decisions, where the bench's own run of f4e561a on the same
+files gave +35.7 ps. The second repair on the global routes' parasitics closes that spread.
 
 Cost
 ----
 
-The run took 2,507 CPU-seconds (42 CPU-minutes) and 16 minutes from start to end on four
-threads, 447 CPU-seconds of them the demux runs (three corners side by side). In the run of
-4732c7d, whose RTL still missed setup, the bounded setup repair alone took 8 minutes.
+In CI's run of b80956e the bench took 3,168 CPU-seconds (53 CPU-minutes) and 30 minutes
+from start to end on four threads beside seven other benches, 606 CPU-seconds of them the
+demux runs (three corners side by side); the detailed router took about 28 CPU-minutes of
+the rest. Alone on the machine, with the input delays given, the flow took 2,309
+CPU-seconds and 14 minutes. In the run of 4732c7d, whose RTL still missed setup, the
+bounded setup repair alone took 8 minutes.
 
 Constraint check
 ----------------
