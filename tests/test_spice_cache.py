@@ -67,6 +67,11 @@ class SharedResults(unittest.TestCase):
         spice.run(self.deck(), self.folder / "three")
         self.assertEqual(self.runs(), 3)
 
+    def test_library_sections_are_told_apart(self):
+        first = spice.deck_key(f"* t\n.lib \"{self.cells}\" fast\n", self.folder)
+        second = spice.deck_key(f"* t\n.lib \"{self.cells}\" slow\n", self.folder)
+        self.assertNotEqual(first, second)
+
     def test_a_missing_include_is_run_every_time(self):
         missing = self.folder / "nowhere.sp"
         self.assertIsNone(spice.deck_key(self.deck(include=missing), self.folder))

@@ -11,6 +11,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -207,38 +208,38 @@ def simulator_identity():
     return _SIMULATOR[0]
 
 
+def lines_key(lines, base, seen=()):
+    """Content hash of deck or file lines, each include by the content of its file (a
+    section name after a library's path is kept), or None if an included file can't be read."""
+    digest = hashlib.sha256()
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            inner = file_key(Path(base) / match.group(2), seen)
+            if inner is None:
+                return None
+            line = f".{match.group(1).lower()} {inner}{line[match.end():]}"
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
 def file_key(path, seen=()):
     """Content hash of a file with the files that it includes, or None if one can't be read."""
     path = Path(path)
     if path in seen or not path.is_file():
         return None
-    digest = hashlib.sha256()
-    for line in path.read_text(errors="replace").splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            inner = file_key(path.parent / match.group(2), seen + (path,))
-            if inner is None:
-                return None
-            line = f".include {inner}"
-        digest.update(line.encode() + b"\n")
-    return digest.hexdigest()
+    return lines_key(path.read_text(errors="replace").splitlines(), path.parent, seen + (path,))
 
 
 def deck_key(deck, workdir):
     """Key of a deck's results: its lines less the title and comments, every included file by
     its content, and the simulator. None when an included file can't be read."""
-    digest = hashlib.sha256(simulator_identity())
-    for line in deck.splitlines()[1:]:
-        if line.lstrip().startswith("*") or not line.strip():
-            continue
-        match = INCLUDE.match(line)
-        if match:
-            inner = file_key(Path(workdir) / match.group(2))
-            if inner is None:
-                return None
-            line = f".include {inner}"
-        digest.update(line.encode() + b"\n")
-    return digest.hexdigest()
+    lines = [line for line in deck.splitlines()[1:]
+             if line.strip() and not line.lstrip().startswith("*")]
+    body = lines_key(lines, workdir)
+    if body is None:
+        return None
+    return hashlib.sha256(simulator_identity() + body.encode()).hexdigest()
 
 
 def outputs_of(workdir, before, own):
@@ -264,7 +265,7 @@ def store(key, log, outputs):
     if key is None:
         return
     CACHE.mkdir(parents=True, exist_ok=True)
-    folder = CACHE / f"partial-{os.getpid()}-{key[:16]}"
+    folder = CACHE / f"partial-{os.getpid()}-{threading.get_ident()}-{key[:16]}"
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "files").mkdir(parents=True)
     for relative, path in outputs.items():
