@@ -157,7 +157,7 @@ def simulate(workdir, name, code, trims, idle_ui, frame_count, flush_ui, retimin
     (run_dir / "lane.dat").unlink(missing_ok=True)
     started = clock.monotonic()
     print(f"{name} run at {corner}: {total_ui} UI, started", file=sys.stderr, flush=True)
-    log = spice.run(deck, run_dir, "lane")
+    log = spice.run(deck, run_dir, "lane", chain=True)
     if "IC on non-existent node" in log:
         raise spice.SimulationError(f"{run_dir}: an .ic names a node that the deck lacks")
     print(f"{name} run at {corner}: ended after {clock.monotonic() - started:.0f} s",

@@ -763,7 +763,7 @@ def assemble(header, results):
     return parameters
 
 
-def characterise(header, netlist, workdir, jobs=2, blocks=None):
+def characterise(header, netlist, workdir, jobs=spice.BENCH_JOBS, blocks=None):
     """The model's parameters at the corner of this header, from its block simulations:
     the model bench's, or those named in blocks.
 
@@ -800,7 +800,7 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
             except Exception as error:  # every failed block simulation is reported below
                 failures[name] = f"{type(error).__name__}: {error}"
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(spice.BENCH_JOBS, jobs))) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()
                    if name in blocks and name != "skew"}
         skew_futures = {}
@@ -939,7 +939,8 @@ def figures(parameters, loop_errors=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side, 2 at most")
+    parser.add_argument("--jobs", type=int, default=spice.BENCH_JOBS,
+                        help=f"ngspice processes side by side, {spice.BENCH_JOBS} at most")
     spice.add_wire_options(parser)
     parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()

@@ -390,7 +390,7 @@ def main():
 
     # MOVING CODE IN EVERY DIVIDER PHASE, AND THE FLOP AT THE CORNER
     divider_phases = range(retiming.DIVIDER_PHASES)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.BENCH_JOBS) as pool:
         flop_job = pool.submit(retiming.characterise, header, workdir / "dff")
         jobs = {phase: pool.submit(moving_run, header, netlist, workdir, patterns, phases,
                                    f"{common:.5f}", phase) for phase in divider_phases}

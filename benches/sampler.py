@@ -853,7 +853,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--curve", action="store_true", help="also print the trim curve without mismatch")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=spice.BENCH_JOBS)
     spice.add_wire_options(parser)
     parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
     args = parser.parse_args()
@@ -864,7 +864,7 @@ def main():
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     netlist = spice.netlist_text()
     corner_values(header)
-    jobs = min(2, max(1, args.jobs))
+    jobs = min(spice.BENCH_JOBS, max(1, args.jobs))
     before = spice.children_cpu_s()
 
     if args.curve:

@@ -9,6 +9,7 @@ from benches.lib import spice
 FAKE_NGSPICE = """#!/bin/sh
 if [ "$1" = "-v" ]; then echo "fake ngspice 1"; exit 0; fi
 echo run >> "$COUNTER"
+nice > niceness.txt
 if grep -q "^Vbroken" "$2"; then echo "Error: broken source"; exit 1; fi
 grep -c . "$2" > out.txt
 mkdir -p sub && echo inner > sub/more.txt
@@ -84,6 +85,18 @@ class SharedResults(unittest.TestCase):
         for folder in ("one", "two"):
             with self.assertRaises(spice.SimulationError):
                 spice.run(failing, self.folder / folder)
+        self.assertEqual(self.runs(), 2)
+
+    def test_a_chain_run_takes_no_slot_and_keeps_its_priority(self):
+        with mock.patch.object(spice, "SLOTS", self.folder / "slots"), \
+                mock.patch.object(spice, "SLOT_COUNT", 1), mock.patch.object(spice, "SLOT_POLL_S", 0.05):
+            with spice.slot():
+                spice.run(self.deck(), self.folder / "lane", chain=True)
+            own = os.nice(0)
+            self.assertEqual(int((self.folder / "lane" / "niceness.txt").read_text()), own)
+            spice.run(self.deck().replace("X1 n a", "X1 m a"), self.folder / "block")
+            self.assertEqual(int((self.folder / "block" / "niceness.txt").read_text()),
+                             min(19, own + spice.NICENESS))
         self.assertEqual(self.runs(), 2)
 
     def test_switched_off(self):

@@ -151,14 +151,17 @@ def children_cpu_s():
 # and waits on nothing else
 NICENESS = 4
 
-# Every bench of a check runs up to two ngspice processes, so eight benches side by side
-# would put twice as many on the machine as it has cores. A run waits for one of these
-# slots, which every bench of the check shares through lock files, so that the cores are
-# taken in turn rather than time-sliced.
+# Every bench of a check runs up to BENCH_JOBS ngspice processes, so eight benches side by
+# side would put four times as many on the machine as it has cores. A run waits for one of
+# these slots, which every bench of the check shares through lock files, so that the cores
+# are taken in turn rather than time-sliced, and a bench that runs late in a check, when few
+# others are left, still fills the cores. A run of the lane on transistors, the longest chain
+# of its bench, takes no slot and keeps the normal priority.
 SLOTS = ROOT / "build" / "spice_slots"
 SLOT_COUNT = os.cpu_count() or 1
 SLOT_POLL_S = 0.5
 USE_SLOTS = True
+BENCH_JOBS = 4
 
 
 @contextlib.contextmanager
@@ -294,8 +297,10 @@ def stored(key, workdir):
     return (folder / "log").read_text()
 
 
-def run(deck, workdir, name="deck", timeout_steps=None):
+def run(deck, workdir, name="deck", timeout_steps=None, chain=False):
     """Run one deck in batch mode in its own folder and return the log text.
+
+    A run that is the longest chain of its bench (chain) takes no slot and is not niced.
 
     Raises SimulationError on any ngspice error or an analysis that did not finish,
     because an aborted ASAP7 run can still exit with code 0. A singular-matrix warning
@@ -317,9 +322,9 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     before = stamps(workdir)
     environment = dict(os.environ, ROOT=str(ROOT))
     command = ["ngspice", "-b", deck_path.name]
-    if NICENESS:
+    if NICENESS and not chain:
         command = ["nice", "-n", str(NICENESS)] + command
-    with slot():
+    with (contextlib.nullcontext() if chain else slot()):
         result = subprocess.run(command, env=environment, cwd=workdir, capture_output=True,
                                 text=True)
     log = result.stdout + result.stderr
