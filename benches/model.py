@@ -76,10 +76,8 @@ APERTURE_STEP_MV = 20.0
 # the grid
 APERTURE_ROUND_POINTS = 3
 APERTURE_ROUNDS = 4
-# The next step's first level starts this long after a source edge. At 58 ps the step at
-# the grid's last offset lasted 7 ps, which with doubled wires at ss_hot never reached its
-# midpoint at the sampler input; 75 ps leaves it 24 ps and the next level 84 ps to settle
-# before its decision.
+# The next step's first level starts this long after a source edge, 24 ps after the
+# grid's last step and 84 ps ahead of its own decision
 APERTURE_HOLD = 75e-12
 
 
@@ -93,12 +91,12 @@ def seed_number(name):
 
 # SHARED DECK PIECES
 
-def clock_lines(names=("ck0", "ck90", "ck180", "ck270")):
+def clock_lines(names=("ck0", "ck90", "ck180", "ck270"), shift=0.0):
     rise = CLOCK_EDGE / 0.6
     width = UI - rise
     lines = ["* BENCH CLOCK PHASES, 8 GHZ"]
     for index, name in enumerate(names):
-        delay = index * PERIOD / 4
+        delay = shift + index * PERIOD / 4
         lines.append(f"V{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.4e} {rise:.4e} {rise:.4e} "
                      f"{width:.4e} {PERIOD:.4e})")
         lines.append(f"R{name} {name}_src {name} {CLOCK_OHMS}")
@@ -184,8 +182,9 @@ def pulse_symbols():
     return [0] * PULSE_IDLE_UI + [1] + window + [-1] + window
 
 
-def front_end_deck(header, netlist, symbols, title):
-    """Bench driver, channel, front end and four clocked samplers for a symbol sequence."""
+def front_end_deck(header, netlist, symbols, title, shift=0.0):
+    """Bench driver, channel, front end and four clocked samplers for a symbol sequence,
+    each sampler clock with the lane's demux load and the bench phases delayed by shift."""
     points = framing.driver_pwl(symbols, DRIVER_EDGE)
     half = DRIVER_OPEN_SWING / 4
     lines = deck_head(title, header, netlist)
@@ -198,22 +197,56 @@ def front_end_deck(header, netlist, symbols, title):
               f"Ccouple_n tx_n line_n {COUPLING}",
               "xchannel line_p line_n pad_p pad_n rx_channel"]
     lines += front_end_lines()
-    lines += clock_lines() + trim_lines()
+    lines += clock_lines(shift=shift) + trim_lines()
     for index, name in enumerate(NAMES):
         lines += sampler_clock_lines(["ck0", "ck90", "ck180", "ck270"][index], name)
+        lines += demux_clock_lines(name)
         lines += sampler_lines(name, "samp_p", "samp_n")
     stop = len(symbols) * UI
-    vectors = ["v(samp_p)", "v(samp_n)"]
+    vectors = ["v(samp_p)", "v(samp_n)", "v(ck_d0)"]
     lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}", ".save " + " ".join(vectors)]
     lines += write_lines(vectors, "pulse")
     return "\n".join(lines) + "\n", vectors
 
 
-def pulse_response(header, netlist, workdir):
-    """Half difference of the responses to a +1 and a -1 one-UI pulse, from the pulse start."""
+def pulse_clock(parameters, code):
+    """Bench phase delay that puts the pulse deck's D0 clock pin where the lane's lies at an
+    interpolator code: the ck0 source's edge plus the code's delay in the interpolator
+    sweep, less the path from a bench phase to the pin in the aperture deck."""
+    delays = parameters["interpolator"]["delays_ps"]
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < len(delays):
+        raise CharacterisationError(f"no interpolator code {code!r} to clock the pulse deck at")
+    delay = float(delays[code]) * 1e-12
+    path = float(parameters["aperture"]["clock_pin_s"])
+    if not (math.isfinite(delay) and math.isfinite(path)):
+        raise CharacterisationError("the code's delay or the bench phase's path is not finite")
+    return {"code": code, "shift_s": (delay - path) % PERIOD,
+            "pin_s": (parameters["clock"]["ck0_edge_s"] + delay) % PERIOD}
+
+
+def pin_error(time, wave, vdd, pin, after=0.0):
+    """Median distance (s) of a clock's rising mid-rail crossings after a time from a pin
+    time repeated every period, wrapped to half a period, positive late."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size or not np.all(np.isfinite(wave)):
+        raise CharacterisationError("the clock record is empty or garbled")
+    edges = waves.crossings(time, wave, vdd / 2, rising=True)
+    edges = edges[edges > after]
+    if edges.size < 2:
+        raise CharacterisationError(f"{edges.size} clock edges to place, two or more needed")
+    offsets = (edges - pin + PERIOD / 2) % PERIOD - PERIOD / 2
+    return float(np.median(offsets))
+
+
+def pulse_response(header, netlist, workdir, clock=None, name="pulse"):
+    """Half difference of the responses to a +1 and a -1 one-UI pulse, from the pulse start,
+    with the samplers at the bench phases or, given a pulse_clock(), at the lane's phase."""
+    shift = 0.0 if clock is None else clock["shift_s"]
     deck, vectors = front_end_deck(header, netlist, pulse_symbols(),
-                                   "rx model, isolated one-UI pulses of both signs at the sampler input")
-    folder = Path(workdir) / "pulse"
+                                   "rx model, isolated one-UI pulses of both signs at the sampler input",
+                                   shift)
+    folder = Path(workdir) / name
     (folder / "pulse.dat").unlink(missing_ok=True)
     spice.run(deck, folder, "pulse")
     time, table = waves.read_table(folder / "pulse.dat", vectors)
@@ -229,9 +262,19 @@ def pulse_response(header, netlist, workdir):
     peak = float(response.max())
     if not np.isfinite(response).all() or peak <= 0:
         raise CharacterisationError("the pulse response has no positive peak")
-    return {"step_s": TIME_STEP,
-            "volts": [float(v) for v in response],
-            "asymmetry": float(np.abs(common).max() / peak)}
+    result = {"step_s": TIME_STEP,
+              "volts": [float(v) for v in response],
+              "asymmetry": float(np.abs(common).max() / peak)}
+    if clock is not None:
+        # The clocks' first periods start from the operating point, so only those of the
+        # pulse windows are placed
+        error = pin_error(time, table["v(ck_d0)"], header_vdd(header), clock["pin_s"], first - UI)
+        if abs(error) > PERIOD / 64:
+            raise CharacterisationError(f"the pulse deck's D0 clock pin lies {error * 1e12:.2f} ps "
+                                        f"from the lane's at code {clock['code']}")
+        result.update({"clock_code": clock["code"], "clock_shift_s": clock["shift_s"],
+                       "clock_pin_error_s": error})
+    return result
 
 
 # FRONT END TRANSFER
@@ -393,35 +436,41 @@ def read_pairs(path):
 
 # SAMPLER DECISIONS
 
-def decision_deck(title, header, netlist, common, level_points, noise_points, stop, max_step):
+def decision_deck(title, header, netlist, common, level_points, stop, max_step,
+                  noise_points=None):
     """One rx_sampler clocked from a bench phase through rx_clkbuf, its route and the
-    lane's demux load on the clock, its input driven through the buffer's output
-    resistance and the 30 um route."""
+    lane's demux load on the clock.
+
+    Without noise the levels drive the sampler pins from a stiff source, as the aperture
+    needs. With noise the levels come through the buffer's output resistance and the 30 um
+    route, so kickback settles between decisions as in the lane, and the noise samples are
+    added in series at the p pin.
+    """
     lines = deck_head(title, header, netlist)
     lines += clock_lines(("ck0",)) + trim_lines() + sampler_clock_lines("ck0", "d0")
     lines += demux_clock_lines("d0")
-    lines += ["* INPUT, BUFFER OUTPUT RESISTANCE AND ROUTE"]
+    source = "in" if noise_points is None else "src"
+    lines += ["* INPUT LEVELS"]
     for side, sign in (("p", 1), ("n", -1)):
         half = " ".join(f"{t:.6e} {common + sign * v / 2:.6e}" for t, v in level_points)
-        lines.append(f"Vlevel_{side} src_{side} 0 PWL({half})")
+        lines.append(f"Vlevel_{side} {source}_{side} 0 PWL({half})")
     if noise_points is not None:
+        lines += ["* BUFFER OUTPUT RESISTANCE AND ROUTE",
+                  f"Rin_p src_p drive_p {{{BUFFER_OHMS}*res_spread}}",
+                  f"Rin_n src_n drive_n {{{BUFFER_OHMS}*res_spread}}"]
+        for side in ("p", "n"):
+            last = "route_p" if side == "p" else "in_n"
+            lines += [f"xroute_{side}1 drive_{side} in_{side}_1 rx_route scale={{wire_scale}}",
+                      f"xroute_{side}2 in_{side}_1 in_{side}_2 rx_route scale={{wire_scale}}",
+                      f"xroute_{side}3 in_{side}_2 {last} rx_route scale={{wire_scale}}"]
         # A behavioural source takes the noise samples without the breakpoint that a PWL
         # source sets at each, so the run keeps its own step through the noise windows
         # rather than restarting it every 2 ps; the decisions are the same.
         body = [f"{t:.6e},{v:.6e}" for t, v in noise_points]
         rows = [",".join(body[k:k + 8]) for k in range(0, len(body), 8)]
         lines += ["* SEEDED INPUT-REFERRED NOISE OF THE SAMPLER PAIR",
-                  "Bnoise noisy_p src_p V=pwl(time," + rows[0]] + [f"+ ,{row}" for row in rows[1:]]
+                  "Bnoise in_p route_p V=pwl(time," + rows[0]] + [f"+ ,{row}" for row in rows[1:]]
         lines[-1] += ")"
-        first = "noisy_p"
-    else:
-        first = "src_p"
-    lines += [f"Rin_p {first} drive_p {{{BUFFER_OHMS}*res_spread}}",
-              f"Rin_n src_n drive_n {{{BUFFER_OHMS}*res_spread}}"]
-    for side in ("p", "n"):
-        lines += [f"xroute_{side}1 drive_{side} in_{side}_1 rx_route scale={{wire_scale}}",
-                  f"xroute_{side}2 in_{side}_1 in_{side}_2 rx_route scale={{wire_scale}}",
-                  f"xroute_{side}3 in_{side}_2 in_{side} rx_route scale={{wire_scale}}"]
     lines += sampler_lines("d0", "in_p", "in_n")
     vectors = ["v(ck_d0)", "v(q_d0)", "v(in_p)", "v(in_n)"]
     lines += [f".tran {TIME_STEP / 2:.3e} {stop:.4e} 0 {max_step:.3e}", ".save " + " ".join(vectors)]
@@ -509,8 +558,8 @@ def scurve(header, netlist, workdir, common, density):
         noise.append((start + per_window * NOISE_STEP, 0.0))
     noise.append((stop, 0.0))
     deck, vectors = decision_deck("rx model, sampler S-curve with seeded input-referred noise",
-                                  header, netlist, common, level_schedule(list(levels)), noise,
-                                  stop, NOISE_STEP / 2)
+                                  header, netlist, common, level_schedule(list(levels)), stop,
+                                  NOISE_STEP / 2, noise)
     folder = Path(workdir) / "scurve"
     (folder / "decisions.dat").unlink(missing_ok=True)
     spice.run(deck, folder, "scurve")
@@ -521,21 +570,30 @@ def scurve(header, netlist, workdir, common, density):
             "injected_density_v": density, "decisions": int(len(levels))}
 
 
-def aperture_steps(header, netlist, folder, common, plan):
-    """Decisions on steps across the clock edge, one for each (split, offset in ps) of the
-    plan, with each step's midpoint crossing less its clock pin edge (s) and the clock at
-    the pin."""
+def aperture_levels(plan):
+    """PWL points of the aperture steps, one for each (split, offset in ps) of a plan."""
     amplitude = APERTURE_STEP_MV * 1e-3
     levels = [(-split * amplitude, (1 - split) * amplitude, offset * 1e-12)
               for split, offset in plan]
-    stop = source_edge(len(levels) + 3)
+    return level_schedule(levels, hold=APERTURE_HOLD)
+
+
+def aperture_run(header, netlist, folder, common, plan):
+    """The aperture deck's record for a plan, as (time, table)."""
+    stop = source_edge(len(plan) + 3)
     deck, vectors = decision_deck("rx model, sampler aperture from steps across the clock edge",
-                                  header, netlist, common, level_schedule(levels, hold=APERTURE_HOLD),
-                                  None, stop, TIME_STEP)
+                                  header, netlist, common, aperture_levels(plan), stop, TIME_STEP)
     (folder / "decisions.dat").unlink(missing_ok=True)
     spice.run(deck, folder, "aperture")
-    time, table = waves.read_table(folder / "decisions.dat", vectors)
-    bits, edges = decisions(time, table, header_vdd(header), len(levels))
+    return waves.read_table(folder / "decisions.dat", vectors)
+
+
+def aperture_steps(time, table, vdd, plan):
+    """Decisions on steps across the clock edge, one for each (split, offset in ps) of the
+    plan, with each step's midpoint crossing at the sampler pins less its clock pin edge
+    (s), each clock pin edge less its source edge (s), and the clock at the pin."""
+    amplitude = APERTURE_STEP_MV * 1e-3
+    bits, edges = decisions(time, table, vdd, len(plan))
     diff = table["v(in_p)"] - table["v(in_n)"]
     lags = []
     for k, (split, _) in enumerate(plan):
@@ -545,7 +603,8 @@ def aperture_steps(header, netlist, folder, common, plan):
         if crossings.size != 1:
             raise CharacterisationError(f"step {k} crosses its midpoint {crossings.size} times")
         lags.append(crossings[0] - edges[k])
-    return np.array(lags), bits, (time, table["v(ck_d0)"])
+    paths = edges - np.array([source_edge(k + 2) for k in range(len(plan))])
+    return np.array(lags), bits, paths, (time, table["v(ck_d0)"])
 
 
 def next_offsets(tried, grid=APERTURE_OFFSETS_PS, points=APERTURE_ROUND_POINTS):
@@ -568,26 +627,31 @@ def next_offsets(tried, grid=APERTURE_OFFSETS_PS, points=APERTURE_ROUND_POINTS):
     return sorted({int(round(k)) for k in inside} - set(tried))
 
 
-def aperture(header, netlist, workdir, common):
-    """Sampling instant and window from steps moved across the clock edge.
+def aperture(header, netlist, workdir, common, run=aperture_run):
+    """Sampling instant and window from steps moved across the clock edge at the sampler
+    pins, and the path from the bench phase's edge to the clock pin's.
 
     A step from -s A to (1 - s) A flips the decision where the sampler's weight before the
     step reaches 1 - s, so s = 0.5 gives the instant and s = 0.9 and 0.1 the 10% and 90%
     points of the window. Each split's flip is bracketed on the 1 ps grid of offsets in
-    rounds, the three splits side by side in one deck a round.
+    rounds, the three splits side by side in one deck a round. run(header, netlist, folder,
+    common, plan) gives each round's record.
     """
     tried = {name: {} for name in APERTURE_SPLITS}
     lags = {name: {} for name in APERTURE_SPLITS}
     clock = None
+    paths = []
+    vdd = header_vdd(header)
     for round_index in range(1, APERTURE_ROUNDS + 1):
         plan = [(name, k) for name in APERTURE_SPLITS for k in next_offsets(tried[name])]
         if not plan:
             break
         folder = Path(workdir) / "aperture" / f"round{round_index}"
-        measured, bits, wave = aperture_steps(
-            header, netlist, folder, common,
-            [(APERTURE_SPLITS[name], APERTURE_OFFSETS_PS[k]) for name, k in plan])
+        steps = [(APERTURE_SPLITS[name], APERTURE_OFFSETS_PS[k]) for name, k in plan]
+        time, table = run(header, netlist, folder, common, steps)
+        measured, bits, found, wave = aperture_steps(time, table, vdd, steps)
         clock = clock or wave
+        paths += list(found)
         for (name, k), lag, bit in zip(plan, measured, bits):
             tried[name][k] = int(bit)
             lags[name][k] = float(lag)
@@ -598,11 +662,11 @@ def aperture(header, netlist, workdir, common):
     points = {name: flip_point(np.array([lags[name][k] for k in sorted(tried[name])]),
                                np.array([tried[name][k] for k in sorted(tried[name])]))
               for name in APERTURE_SPLITS}
-    vdd = header_vdd(header)
     low, high = clock_swing(*clock, vdd)
     result = {"instant_s": points["centre"], "early_s": points["early"], "late_s": points["late"],
               "width_s": points["late"] - points["early"],
               "decisions": sum(len(bits) for bits in tried.values()),
+              "clock_pin_s": float(np.median(paths)),
               "clock_low_share": low, "clock_high_share": high}
     # A clock short of the rails (doubled clock wires) still gives the window from its
     # decisions, so its edge times are left out rather than stopping the block. Short of
@@ -696,7 +760,8 @@ def noise_and_sampler(header, netlist, workdir):
 PATTERN_BLOCKS = ("pulse", "sweep", "transfer", "flight")
 
 # The lock code is the centre code of the decisions, which come a sampling instant after
-# each clock pin, so the skew also waits for the aperture run
+# each clock pin, so the skew also waits for the aperture run. The pulse is run again at the
+# lock code wherever these blocks run; a choice without them keeps the bench phases.
 LOCK_BLOCKS = PATTERN_BLOCKS + ("sampler",)
 
 
@@ -743,6 +808,8 @@ def assemble(header, results):
     }
     if "pulse" in results:
         parameters["pulse"] = results["pulse"]
+    if "pulse_bench" in results:
+        parameters["pulse_bench"] = results["pulse_bench"]
     if "flight" in results:
         parameters["flight_ui"] = results["flight"]
     if "transfer" in results:
@@ -763,13 +830,19 @@ def assemble(header, results):
     return parameters
 
 
+def lane_phase(blocks):
+    """Whether a choice of blocks runs the pulse again at the lane's phase."""
+    return all(name in blocks for name in LOCK_BLOCKS)
+
+
 def characterise(header, netlist, workdir, jobs=2, blocks=None):
     """The model's parameters at the corner of this header, from its block simulations:
     the model bench's, or those named in blocks.
 
     At most `jobs` ngspice processes run side by side. The skew runs at the lock code
-    that the pattern blocks and the aperture give, so it starts when they are done. The CPU time of all of
-    them is returned as block_cpu_s.
+    that the pattern blocks and the aperture give, so it starts when they are done, and so
+    does the pulse at the lane's phase, which replaces the one at the bench phases (kept
+    as pulse_bench). The CPU time of all of them is returned as block_cpu_s.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -791,6 +864,9 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
     if "skew" in blocks and any(name not in blocks for name in LOCK_BLOCKS):
         raise CharacterisationError("the skew runs at the lock code, so it needs the pattern "
                                     "blocks and the aperture")
+    again = lane_phase(blocks)
+    if again:
+        tasks["pulse"] = lambda: pulse_response(header, netlist, workdir, name="pulse_bench")
     results, failures = {}, {}
 
     def collect(futures, into):
@@ -803,17 +879,26 @@ def characterise(header, netlist, workdir, jobs=2, blocks=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()
                    if name in blocks and name != "skew"}
-        skew_futures = {}
-        if "skew" in blocks:
+        skew_futures, lane_futures = {}, {}
+        if again:
             collect({name: futures.pop(name) for name in LOCK_BLOCKS}, results)
             if all(name in results for name in LOCK_BLOCKS):
-                codes = lock_codes(assemble(header, results))
-                path = results["sweep"]["clock_path_ps"] * 1e-12
-                skew_futures = {name: pool.submit(task) for name, task in
-                                skew_tasks(header, netlist, workdir, codes, path).items()}
+                locked = assemble(header, results)
+                codes = lock_codes(locked)
+                clock = pulse_clock(locked, codes[0])
+                lane_futures["pulse"] = pool.submit(pulse_response, header, netlist, workdir, clock)
+                if "skew" in blocks:
+                    path = results["sweep"]["clock_path_ps"] * 1e-12
+                    skew_futures = {name: pool.submit(task) for name, task in
+                                    skew_tasks(header, netlist, workdir, codes, path).items()}
             else:
-                failures["skew"] = "not run, because a block of the lock code failed"
+                failures["pulse_lane"] = "not run, because a block of the lock code failed"
+                if "skew" in blocks:
+                    failures["skew"] = "not run, because a block of the lock code failed"
+            if "pulse" in results:
+                results["pulse_bench"] = results.pop("pulse")
         collect(futures, results)
+        collect(lane_futures, results)
         seeds = {}
         collect(skew_futures, seeds)
     if skew_futures and len(seeds) == len(skew_futures):
@@ -930,6 +1015,16 @@ def figures(parameters, loop_errors=None):
     if "clock_rise_10_90_s" in parameters["aperture"]:
         lines += [("sampler_clock_rise_10_90_ps", parameters["aperture"]["clock_rise_10_90_s"] * 1e12, 2),
                   ("sampler_clock_fall_10_90_ps", parameters["aperture"]["clock_fall_10_90_s"] * 1e12, 2)]
+    # Parameters of runs before the pulse ran at the lane's phase lack these
+    if "clock_code" in parameters["pulse"]:
+        lines += [("pulse_clock_code", parameters["pulse"]["clock_code"], 0),
+                  ("pulse_clock_pin_error_ps", parameters["pulse"]["clock_pin_error_s"] * 1e12, 2),
+                  ("sampler_clock_pin_ps", parameters["aperture"]["clock_pin_s"] * 1e12, 2)]
+    if "pulse_bench" in parameters:
+        bench_volts = parameters["pulse_bench"]["volts"]
+        change = np.abs(np.subtract(parameters["pulse"]["volts"], bench_volts)).max()
+        lines += [("pulse_bench_main_mv", max(bench_volts) * 1e3, 2),
+                  ("pulse_phase_change_mv", change * 1e3, 2)]
     if "trim" in parameters:
         lines += [("trim_mean_step_mv", parameters["trim"]["mean_step_mv"], 3),
                   ("trim_range_mv", parameters["trim"]["range_mv"], 2)]

@@ -132,7 +132,7 @@ class ClockEdges(unittest.TestCase):
 class ClockNet(unittest.TestCase):
     def test_decision_deck_carries_the_lane_clock_load(self):
         deck, _ = bench.decision_deck("t", "* tt\n.param vdd=0.7\n", "", 0.5,
-                                      [(0.0, 0.0), (1e-9, 0.0)], None, 1e-9, 1e-12)
+                                      [(0.0, 0.0), (1e-9, 0.0)], 1e-9, 1e-12)
         lines = deck.splitlines()
         flops = [line for line in lines if line.lower().endswith(" rx_clkpin")]
         pins = [line for line in flops if line.split()[1] == "ck_d0"]
@@ -153,7 +153,7 @@ class NoiseSource(unittest.TestCase):
     def test_noise_samples_reach_the_deck_in_order(self):
         noise = [(0.0, 0.0)] + [(1e-12 + k * 2e-12, (-1) ** k * (k + 1) * 1e-4) for k in range(21)]
         deck, _ = bench.decision_deck("t", "* tt\n.param vdd=0.7\n", "", 0.5,
-                                      [(0.0, 0.0), (1e-9, 0.0)], noise, 1e-9, 1e-12)
+                                      [(0.0, 0.0), (1e-9, 0.0)], 1e-9, 1e-12, noise)
         lines = deck.splitlines()
         start = next(k for k, line in enumerate(lines) if line.startswith("Bnoise "))
         text = lines[start]
@@ -161,15 +161,15 @@ class NoiseSource(unittest.TestCase):
             if not line.startswith("+"):
                 break
             text += line[1:]
-        self.assertTrue(text.startswith("Bnoise noisy_p src_p V=pwl(time,"))
+        self.assertTrue(text.startswith("Bnoise in_p route_p V=pwl(time,"))
         self.assertTrue(text.endswith(")"))
-        values = [float(v) for v in text[len("Bnoise noisy_p src_p V=pwl(time,"):-1].split(",")]
+        values = [float(v) for v in text[len("Bnoise in_p route_p V=pwl(time,"):-1].split(",")]
         pairs = list(zip(values[0::2], values[1::2]))
         self.assertEqual(len(pairs), len(noise))
         for (t, v), (t_in, v_in) in zip(pairs, noise):
             self.assertAlmostEqual(t, t_in, delta=1e-18)
             self.assertAlmostEqual(v, v_in, delta=1e-9)
-        self.assertIn("Rin_p noisy_p drive_p {360*res_spread}", lines)
+        self.assertIn("Rin_p src_p drive_p {360*res_spread}", lines)
         self.assertFalse(any(line.startswith("Vnoise") for line in lines))
 
 
