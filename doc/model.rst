@@ -6,10 +6,11 @@ bench driver to the data sampler, with a word-by-word model of the clock recover
 lives in model/ and takes every parameter from block simulations that the model bench
 (benches/model.py, bench ``model``) runs at the corner of its header. Nothing is carried
 from one corner or one bench to another. The lane bench runs, through ``characterise()``,
-the same block simulations that the model's eye and centre code come from (pulse response,
-front end transfer, interpolator code curve and channel flight), and compares that eye with
-its transistor eye. The noise, S-curve, aperture, skew and trim runs feed only the margin
-and the model bench's printed figures, so the lane leaves them to the model bench.
+the same block simulations that the model's eye, its centre code and the logic's training
+come from (pulse response, front end transfer, interpolator code curve, channel flight, the
+noise, aperture and S-curve runs and the trim points), and compares that eye with its
+transistor eye. The skew seeds feed only the margin, so the lane leaves them to the model
+bench.
 
 Every rate that the model gives is an estimate. It assumes random data, 0.5 ps rms of
 Gaussian random jitter on the bench phases, Gaussian noise of the rms that the block
@@ -21,8 +22,9 @@ Front end
 
 The front end is the bench driver (50 ohm per side, 15 ps edges, 0.45 Vppd launched,
 AC-coupled through 10 nF), the channel, rx_term at the pads, the 20 um routes, rx_buffer and
-the 30 um routes to four rx_sampler instances clocked at the four bench phases through
-rx_clkbuf, as in the lane. Its response to a symbol sequence s_k (+1, -1, or 0 for idle) is
+the 30 um routes to four rx_sampler instances, each clocked through rx_clkbuf, the 25 um
+clock route and rx_demux's load on its clock pin, as in the lane (see Sampler clocks in the
+pulse run). Its response to a symbol sequence s_k (+1, -1, or 0 for idle) is
 modelled as a linear filter followed by the buffer's static compression f:
 
 .. math::
@@ -53,6 +55,38 @@ every other cursor at its worst sign:
 
 and its width is the run of phases around the best one where h is positive.
 
+Sampler clocks in the pulse run
+-------------------------------
+
+The half difference removes kickback only where the samplers decide the same way for both
+signs of the pulse. Where the pulse is large they follow its sign, so their kickback changes
+sign with it and stays in p(t) at the instants where the sampler clocks fire. The model
+repeats those instants every UI, so the pulse run must fire its samplers where the lane's
+fire against the data, or the model's eye carries a clock difference that the lane does not
+have.
+
+The pulse run therefore clocks its samplers at the phase that the lane trains to. The
+bench phases are delayed so that the D0 clock pin crosses mid-rail where the lane's D0 pin
+does at the model's lock code (the ck0 source's edge plus that code's delay in the
+interpolator sweep), and the other three follow a quarter period apart, as the four slices
+do at one code. Each clock passes through rx_clkbuf, the 25 um clock route and rx_demux's
+load (ten flop clock pins and the divider route), so its edge at the pin is the lane's. The
+delay is the code's delay less the path from a bench phase's edge to the clock pin, which the
+aperture run measures on the same rx_clkbuf, route and load.
+
+We chose a delayed bench phase over rx_pi at the lock code. The interpolator sweep already
+measured the code's delay to the pin, so the four interpolator slices would add devices to
+the run without moving the pin's instant, and the pin's edge comes from rx_clkbuf and its
+load, which the run carries either way. The run checks its own D0 pin against the lane's over
+the pulse windows (pulse_clock_pin_error_ps) and fails beyond one code step (1.95 ps).
+
+The lock code needs a pulse, so a choice of blocks that holds the lock code's blocks (the
+model, lane and logic benches) runs the pulse twice: at the bench phases for the lock code,
+then at that code. The first is kept as pulse_bench, and the model bench prints its main
+cursor and the largest difference between the two (pulse_bench_main_mv,
+pulse_phase_change_mv). The skew seeds run at the lock code of the first pulse, beside the
+second. The eye bench runs no interpolator sweep or aperture, so it keeps the bench phases.
+
 Sampler
 -------
 
@@ -75,6 +109,15 @@ sampler alone, and the window widens from 10.29 to 11.34 ps at tt and from 14.26
 16.27 ps at ss_hot (``python3 benches/model.py --corner CORNER`` at commit 06ac731 against
 the same block simulations at b78ad9e).
 
+The steps come from a stiff source at the sampler pins. The pulse at the pins already
+carries the buffer's output resistance and the 30 um input route, so steps driven through
+them counted that route twice. With every route doubled at ss_hot such steps read a window
+of 26.4 ps against 14.0 ps at the pins, which alone took the margin from about 0.19 to
+0.12 UI (design review X1). The decision and the pulse are now both read at the pins, and
+the sampling instant is the time from the clock pin's mid-rail crossing to the step's
+midpoint there. The aperture run also prints the path from a bench phase's edge to the
+clock pin's (sampler_clock_pin_ps), which places the pulse run's clocks.
+
 The model replaces the window by a uniform one 1.25 times as wide as its 10 to 90% span and
 averages p_lin over it before the statistical eye is taken. The sampling instant itself drops
 out, because the edge samplers carry it too and the loop centres them.
@@ -84,13 +127,21 @@ at its integration bias (clock high, integrating nodes held at 0.75 vdd, gates a
 end's output common mode) gives the drain current noise density, which over the pair's gm
 and for both devices is a differential input density e_n. A seeded PWL source of that
 density (2 ps samples of sigma e_n / sqrt(2 * 2 ps), from the named seed scurve-granite) in
-series with the sampler's input then drives 160 decisions on a shuffled staircase of ten
+series with the sampler's p pin then drives 160 decisions on a shuffled staircase of ten
 levels, and a maximum-likelihood fit of a Gaussian S-curve gives the rms. The noise runs only
 from 10 ps before to 60 ps after each clock edge at the source, which covers the clock path
 and the integration. The samples enter through a behavioural source, which sets no
 breakpoint at each sample as a PWL source does, so the run keeps its 1 ps step through the
 noise windows. That took the S-curve from 123,000 to 72,000 Newton iterations at tt with
 the same 160 decisions.
+
+Unlike the aperture steps, the S-curve's levels still come through the buffer's output
+resistance (360 ohm) and the 30 um route, so each decision's kickback settles through the
+lane's own source impedance before the next. Its noise is added at the pin, after the route,
+because it stands for the pair's own noise referred to its gates. Ahead of the route the
+samples were low-passed by the route's RC into the pin capacitance before the sampler weighed
+them, so the fit could read less noise than the pair has. The two drives were not compared
+in one run.
 
 The buffer's noise is .noise of the whole front end at the sampler input (without KLU, which
 breaks .noise), with the samplers in precharge. Its density falls slowly above the buffer's
@@ -223,8 +274,8 @@ Parameters
      - Block simulation
      - Run folder (under the bench's folder)
    * - Pulse response p(t)
-     - Transient of a +1 and a -1 one-UI pulse after idle through driver, channel and front end, four clocked samplers as load
-     - pulse
+     - Transient of a +1 and a -1 one-UI pulse after idle through driver, channel and front end, four clocked samplers as load, at the bench phases and then at the lock code's phase
+     - pulse_bench, pulse
    * - Compression f
      - DC sweep of a floating differential drive at the pads to the sampler input
      - transfer
@@ -234,8 +285,8 @@ Parameters
    * - Sampler noise
      - .noise of an input pair at its integration bias, then a transient S-curve with seeded noise
      - noise, scurve
-   * - Aperture window and sampling instant
-     - Transient of steps moved across the clock edge, three splits, in three rounds
+   * - Aperture window, sampling instant, bench phase to clock pin
+     - Transient of steps from a stiff source at the sampler pins moved across the clock edge, three splits, in three rounds
      - aperture/round1 to round3
    * - Interpolator code to delay curve, clock path delay
      - ``pi.code_curve()``: every fourth code through the pi bench's deck, the codes
@@ -516,6 +567,9 @@ Limits of the model
 - The compression is static. The buffer's output pole (28 GHz or more) comes after it in the
   circuit and before it in the model, which matters only near transitions.
 - The aperture window is applied to the linearised pulse, ahead of the compression.
+- The pulse run clocks its samplers at the model's lock code, the eye centre of the first
+  pulse, and at mid-scale trims. The lane runs the code and trims that the logic finds on
+  the model, which can lie a code or two away.
 - The threshold offset of the edge samplers, which widens the crossing distribution for
   rising and falling edges in opposite directions, is left out of the loop's votes.
 - The trim curve is printed but does not enter the margin, which is taken at the residual
