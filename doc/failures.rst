@@ -287,6 +287,24 @@ Model
 - **Sampling point printed backwards.** The lane's sampling_offset_ui was the eye centre
   less the D0 pin, so -0.051 UI at ss_hot put the pin after the centre, not before it as its
   label read. Fix: the figure is retired; the new sampling points are positive late.
+- **Aperture read through the input route.** The aperture deck drove its steps through the
+  buffer's output resistance and the 30 um route, and the pulse at the sampler pins carries
+  both already, so the model counted the route twice. With every route doubled at ss_hot
+  the window read 26.4 ps and the timing margin 0.121 UI (make wires at df07bdc; design
+  review X1). Fix: the steps come from a stiff source at the sampler pins. The same setting
+  then read 14.00 ps and 0.1656 UI (model bench at e3e7289).
+- **Sampler noise injected ahead of the route.** The S-curve's noise samples entered ahead
+  of the 360 ohm and the 30 um route, which low-pass them before the sampler weighs them,
+  while they stand for the pair's own noise at its gates. Found by reading the deck, not
+  measured apart. Fix: the noise source sits in series at the p pin, and the levels still
+  come through the buffer's resistance and the route.
+- **Pulse clocked at the bench phases.** The pulse run fired its samplers at the bench
+  phases and the lane fires them at the trained code, so the kickback left in the pulse sat
+  at other instants than in the lane, and the model's eye for the lane's pattern carried a
+  clock difference (13.6% above the transistors' at tt in CI's run of 60b0359, about half of
+  it from the clocks by the design review's estimate). Fix: the pulse runs again with the
+  bench phases delayed to the lane's pins at the model's lock code, each clock with its
+  demux load.
 
 Lane
 ----

@@ -539,6 +539,42 @@ clocked from the bench phases through rx_clkbuf, whose input stage doubled in th
 redesign, and the pulse at tt moved by up to 13 mV 15 ps after its peak (the lane bench's
 parameters in the two runs). Why the pulse moved was not measured.
 
+CI's run of 60b0359 put the model's eye 13.6% above the transistors' at tt, and the design
+review (Review of the signed slice, X2) gave half of that to the pulse run's clocks. With the
+pulse run's samplers at the lane's phase, the lane bench at tt (``python3 benches/lane.py
+--corner tt`` at commit e3e7289) gave these eyes for the same symbols:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Eye at the sampler input, tt
+     - Height (mVppd)
+     - Width (UI)
+     - Height error
+   * - Transistor lane, code 61 from the logic
+     - 319.6
+     - 0.720
+     -
+   * - Model, pulse at the lane's phase (code 28)
+     - 328.0
+     - 0.725
+     - 2.6%
+   * - Model, pulse at the bench phases (the same run's first pulse)
+     - 346.0
+     - 0.715
+     - 8.3%
+
+The last row is the model rebuilt from that run's pulse_bench on the same transistor
+waveforms, with no further simulation, so the clocks made 5.6 points of the difference at
+tt. The two pulses differ by up to 16.8 mV, 7 ps before the main cursor (296.3 against
+299.9 mV). The logic trained to code 61, the same phase as the model's lock code 29 on the
+second pulse, and the pulse run clocked at 28, the lock code of the first, so its clocks lay
+one code (1.95 ps) from the lane's. The 2.6% that remains is in the direction of the static
+compression (design review X2): the pulse's main cursor sits where the transfer gives 0.76
+of its linear level, so its linearised value is 1.32 times the cursor, and the local slope
+there is 0.36 of the small-signal one. We did not split it further. Only tt was run, so the design target of 8% is not shown at the other
+corners.
+
 The transistor lane runs at the code that the logic found on the model, so its sampling
 point against its own eye tests the model's lock point. In CI's run of bb03f6e the lane
 printed D0's pin 0.024 to 0.051 UI after its eye's best phase (the figure was printed as
