@@ -456,6 +456,69 @@ With sigma at its 95% upper bound (3.74 ps of data-to-edge error) the margin at 
 corner in the same run (next section), which the centring line above does not carry; it
 would take 0.029 UI more at ss_hot if it were all against the early wall.
 
+With the aperture stepped at the sampler pins and the pulse run's samplers at the lane's
+phase, the model bench gave these figures (``python3 benches/model.py --corner CORNER`` at
+commits e3e7289 and 78030ed, which hold the same benches and model; the doubled column adds
+``--wire-scale 2``, every route doubled):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot, every route doubled
+   * - Timing margin at 1e-12, 300 ppm (UI, row 0.15 or more)
+     - 0.3076
+     - 0.2911
+     - 0.1656
+   * - Timing margin with sigma at its 95% upper bound (UI, no row)
+     - 0.2946
+     - 0.2690
+     - 0.1374
+   * - Bathtub width at 1e-12, 12 mV offset (UI)
+     - 0.5264
+     - 0.4985
+     - 0.3781
+   * - Aperture, 10 to 90% (ps), and sampling instant after the pin (ps)
+     - 8.00, 5.36
+     - 11.00, 7.21
+     - 14.00, 7.13
+   * - Noise at the sampler input, total and sampler's own (mV rms)
+     - 1.859, 0.576
+     - 1.912, 0.948
+     - 1.827, 0.816
+   * - CDR wander, peak to peak (UI)
+     - 0.1460
+     - 0.1286
+     - 0.1348
+   * - Pulse clock code, and its D0 pin against the lane's (ps)
+     - 28, +0.03
+     - 20, +0.01
+     - 19, -0.00
+   * - Pulse main cursor at the lane's phase and at the bench phases (mV)
+     - 296.30, 299.86
+     - 246.38, 251.40
+     - 237.28, 241.31
+   * - Largest difference between the two pulses (mV)
+     - 16.82
+     - 9.83
+     - 6.72
+   * - CDR lock drops, words after frame lock (fewer sign)
+     - 0, 20000
+     - 0, 20000
+     - 0, 20000
+   * - CPU of the bench (s)
+     - 1372.5
+     - 1356.1
+     - 1353.0
+
+The aperture at the pins is 3 to 5 ps narrower than the one stepped through the route in
+the table above. Each pulse run took 86 to 115 s of analysis in these runs, so the second
+adds about 100 CPU-s a corner to the model, lane and logic benches. The margin with every route doubled is
+0.166 UI rather than the 0.190 that the design review estimated from the aperture alone, on
+a later design whose noise and pulse also moved. The difference was not split.
+
 The bathtub at ss_hot is in doc/plots/bathtub_ss_hot.png, drawn by
 ``python3 scripts/plot_bathtub.py ss_hot FOLDER`` from that run's model folder.
 

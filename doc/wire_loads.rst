@@ -114,14 +114,14 @@ RTL's offset trim changed later with the same cycles and codes), against CI's ru
   sampler clock nets doubled: the timing margin at ss_hot is 0.272 UI with doubled
   interpolator nets and 0.238 UI with doubled clock nets, the lane runs its 280 bits without
   error in every setting, and the retiming keeps 16.5 ps of setup and 13.5 ps of hold.
-* With every route doubled at ss_hot the model's timing margin is 0.121 UI, under the row's
-  0.15 (on the pending list). The model's eye width at 1e-12 falls from 0.493 to 0.322 UI
+* With every route doubled at ss_hot the model's timing margin was 0.121 UI, under the row's
+  0.15, because its aperture deck counted the input route twice (next section). The model's eye width at 1e-12 falls from 0.493 to 0.322 UI
   and its height from 186 to 81 mV. The sampler's aperture, found by steps driven through
   the buffer's output resistance and the 30 um route, grows from 13.3 to 26.4 ps, while
   doubling the clock nets alone grows it to 17.3 ps with the same clock edge (34.4 ps), so
   about 9 ps of it is the doubled input route's RC seen through the steps. The pulse at the
-  sampler input carries that route as well, so the model likely counts it twice; this was
-  not measured apart. On transistors at the same setting the lane's eye at the sampler
+  sampler input carries that route as well, so the model counted it twice (design review
+  X1). On transistors at the same setting the lane's eye at the sampler
   input is 194 mVppd and 0.670 UI (256 and 0.715 at scale 1 in CI's run of 358aac0) with no
   error in 280 bits, and the eye bench gives 117 mVppd at 1e-12.
 * The sampler clock nets set the clock's edge. rx_clkbuf's 48-fin output stage keeps the
