@@ -114,15 +114,15 @@ RTL's offset trim changed later with the same cycles and codes), against CI's ru
   sampler clock nets doubled: the timing margin at ss_hot is 0.272 UI with doubled
   interpolator nets and 0.238 UI with doubled clock nets, the lane runs its 280 bits without
   error in every setting, and the retiming keeps 16.5 ps of setup and 13.5 ps of hold.
-* With every route doubled at ss_hot the model's timing margin was 0.121 UI, under the row's
-  0.15, because its aperture deck counted the input route twice (next section). The model's eye width at 1e-12 falls from 0.493 to 0.322 UI
-  and its height from 186 to 81 mV. The sampler's aperture, found by steps driven through
-  the buffer's output resistance and the 30 um route, grows from 13.3 to 26.4 ps, while
-  doubling the clock nets alone grows it to 17.3 ps with the same clock edge (34.4 ps), so
-  about 9 ps of it is the doubled input route's RC seen through the steps. The pulse at the
-  sampler input carries that route as well, so the model counted it twice (design review
-  X1). On transistors at the same setting the lane's eye at the sampler
-  input is 194 mVppd and 0.670 UI (256 and 0.715 at scale 1 in CI's run of 358aac0) with no
+* With every route doubled at ss_hot the model's timing margin was 0.121 UI, under the
+  row's 0.15, because its aperture deck counted the input route twice (next section). The
+  model's eye width at 1e-12 fell from 0.493 to 0.322 UI and its height from 186 to 81 mV.
+  The sampler's aperture, found by steps driven through the buffer's output resistance and
+  the 30 um route, grew from 13.3 to 26.4 ps, while doubling the clock nets alone grew it to
+  17.3 ps with the same clock edge (34.4 ps), so about 9 ps of it was the doubled input
+  route's RC seen through the steps. The pulse at the sampler input carries that route as
+  well, so the model counted it twice (design review X1). On transistors at the same
+  setting the lane's eye at the sampler input is 194 mVppd and 0.670 UI (256 and 0.715 at scale 1 in CI's run of 358aac0) with no
   error in 280 bits, and the eye bench gives 117 mVppd at 1e-12.
 * The sampler clock nets set the clock's edge. rx_clkbuf's 48-fin output stage keeps the
   sampler pin at 8 to 93% of vdd with 34 ps edges at ss_hot with doubled clock nets (the
@@ -133,3 +133,41 @@ RTL's offset trim changed later with the same cycles and codes), against CI's ru
   ss_hot (82.3 to 87.5 ps), and the step and INL move by under 0.2 ps and 0.2 deg.
 * Energy and latency move by less than 5%, and the residual sampler offset by under 1 mV,
   because the trim runs on the samplers' own static inputs.
+
+Aperture at the sampler pins
+----------------------------
+
+The model's aperture steps now come from a stiff source at the sampler pins, so the input
+route enters the model once, through the pulse, and the pulse run clocks its samplers at
+the lane's phase (doc/model.rst). With every route doubled the model bench gave (``python3
+benches/model.py --corner CORNER --wire-scale 2`` at commits e3e7289 for ss_hot and
+78030ed for tt, which hold the same benches and model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, every route doubled
+     - tt
+     - ss_hot
+   * - Timing margin at 1e-12, 300 ppm (UI, row 0.15 or more)
+     - 0.2351
+     - 0.1656
+   * - Timing margin with sigma at its 95% upper bound (UI, no row)
+     - 0.2237
+     - 0.1374
+   * - Bathtub width at 1e-12, 12 mV offset (UI)
+     - 0.4302
+     - 0.3781
+   * - Eye height at 1e-12 (mVppd)
+     - 185.80
+     - 108.08
+   * - Aperture, 10 to 90% (ps), and sampling instant after the pin (ps)
+     - 10.00, 5.24
+     - 14.00, 7.13
+   * - CDR lock drops, words after frame lock (fewer sign)
+     - 0, 20000
+     - 0, 20000
+
+At ss_hot the aperture reads 14.00 ps against 26.4 ps through the doubled route, and the
+margin meets the row. make wires was not run again, so the other benches and settings
+stand as the study of df07bdc left them.
