@@ -171,3 +171,8 @@ benches/model.py --corner CORNER --wire-scale 2`` at commits e3e7289 for ss_hot 
 At ss_hot the aperture reads 14.00 ps against 26.4 ps through the doubled route, and the
 margin meets the row. make wires was not run again, so the other benches and settings
 stand as the study of df07bdc left them.
+
+The three scales multiply, so ``--wire-scale 2 --wire-scale-pi 2 --wire-scale-clk 2`` is
+not every route doubled but the interpolator nets at 3 and the sampler clock nets at 4
+times their length. At ss_hot that setting left the sampler clock at 27 to 72% of vdd,
+the skew runs short of settling and the bench without a margin (doc/failures.rst, Model).
