@@ -307,7 +307,7 @@ Model
   demux load.
 - **Clock nets doubled twice over.** With ``--wire-scale 2 --wire-scale-pi 2
   --wire-scale-clk 2`` at ss_hot, which doubles every route and then the interpolator and
-  sampler clock nets again (3 and 4 times their length), the sampler clock swung only 27 to
+  sampler clock nets again (four times their length), the sampler clock swung only 27 to
   72% of vdd, the aperture read 21.0 ps and every skew run failed its settling check (edges
   still moving 37 to 48 fs against 20 fs), so the bench printed no margin (model bench at
   a317c19). The study doubles one scale at a time, and nothing was changed for this

@@ -173,6 +173,6 @@ margin meets the row. make wires was not run again, so the other benches and set
 stand as the study of df07bdc left them.
 
 The three scales multiply, so ``--wire-scale 2 --wire-scale-pi 2 --wire-scale-clk 2`` is
-not every route doubled but the interpolator nets at 3 and the sampler clock nets at 4
-times their length. At ss_hot that setting left the sampler clock at 27 to 72% of vdd,
+not every route doubled but the interpolator and sampler clock nets at four times their
+length. At ss_hot that setting left the sampler clock at 27 to 72% of vdd,
 the skew runs short of settling and the bench without a margin (doc/failures.rst, Model).
