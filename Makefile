@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots blocks readme datasheet clean lint logic reset flow wires wires-table
+.PHONY: lane test setup unit signoff plots blocks pi-mismatch readme datasheet clean lint logic reset flow wires wires-table
 
 # SET-UP
 setup:
@@ -37,6 +37,13 @@ blocks: setup
 	  echo "$$bench at $(CORNER): started $$(date -u +%H:%M:%S)"; \
 	  $(PYTHON) benches/$$bench.py --corner $(CORNER) || exit 1; \
 	done
+
+# Every code of the D0 slice with each of the 16 mismatch seeds, about 2 CPU-minutes a seed
+PI_PROCESSES ?= 2
+pi-mismatch: setup
+	@echo "pi-mismatch at $(CORNER): started $$(date -u +%H:%M:%S)"
+	$(PYTHON) benches/pi.py --corner $(CORNER) --mismatch --jobs $(PI_PROCESSES)
+	@echo "pi-mismatch at $(CORNER): ended $$(date -u +%H:%M:%S), seeds.csv and each seed's delays in build/pi_mismatch/$(CORNER)"
 
 # DOUBLED WIRE LOADS
 # Every margin bench with wire_scale=2, then wire_scale_pi=2, then wire_scale_clk=2, at tt and

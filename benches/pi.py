@@ -354,7 +354,7 @@ def sweep_schedule(codes, path, settle_every=SETTLE_EVERY, slot_periods=SWEEP_SL
 
 
 def sweep_part(header, netlist, workdir, name, codes, max_step=MAX_STEP,
-               settle_every=SETTLE_EVERY):
+               settle_every=SETTLE_EVERY, cells=None, variants=""):
     """One run over a list of codes, entered like every other code from the code before
     the first, so that the step into the first code is measured on equal terms.
 
@@ -364,8 +364,8 @@ def sweep_part(header, netlist, workdir, name, codes, max_step=MAX_STEP,
     """
     warm = [(codes[0] - 1) % pi_code.CODES]
     schedule, _, _, latest = sweep_schedule(warm + codes, PATH_LONGEST, settle_every)
-    time, table = simulate(header, netlist, workdir, name, schedule, latest, loaded=["d0"],
-                           max_step=max_step, slices=["d0"])
+    time, table = simulate(header, netlist, workdir, name, schedule, latest, cells, variants,
+                           loaded=["d0"], max_step=max_step, slices=["d0"])
     vdd = header_vdd(header)
     level = vdd / 2
     path = run_path(time, table, level, warm[0])
@@ -658,7 +658,131 @@ def nominal_errors(header, netlist, workdir, codes, path):
     return die_errors(header, netlist, workdir, "skew_nominal", sorted(codes), path)
 
 
+# SWEEP WITH MISMATCH
+
+MISMATCH_SEEDS = tuple(mismatch.SEEDS)
+
+
+def seed_slice(netlist, seed):
+    """The D0 slice's rx_pi and rx_clkbuf with the draws of one seed.
+
+    D0's cells are drawn first from a seed, so they carry the same draws as D0 in the
+    skew decks of that seed.
+    """
+    cells, variants = mismatch_variants(netlist, seed)
+    text = "\n".join(mismatch.subckt(variants, name) for name in cells["d0"]) + "\n"
+    return {"d0": cells["d0"]}, text
+
+
+def seed_sweep(header, netlist, workdir, seed):
+    """Every code of the D0 slice with one seed's mismatch, in one run."""
+    codes = list(range(pi_code.CODES))
+    cells, variants = seed_slice(netlist, seed)
+    figures, power_pi, power_clkbuf, path = sweep_part(header, netlist, workdir, f"sweep_{seed}",
+                                                       codes, cells=cells, variants=variants)
+    return summarise(figures, codes, path, [(len(codes), power_pi, power_clkbuf)])
+
+
+def mismatch_sweeps(header, netlist, workdir, jobs=1, seeds=MISMATCH_SEEDS):
+    """The whole sweep for each seed, jobs runs at a time. Returns the summary of every
+    seed that ran and the error of every seed that did not."""
+    if jobs < 1:
+        raise BenchError("jobs must be 1 or more")
+    results, errors = {}, {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {seed: pool.submit(seed_sweep, header, netlist, workdir, seed) for seed in seeds}
+        for seed, future in futures.items():
+            try:
+                results[seed] = future.result()
+            except (spice.SimulationError, BenchError, mismatch.MismatchError, ValueError,
+                    KeyError) as error:
+                errors[seed] = error
+    return results, errors
+
+
+def worst_of_seeds(results, seeds=MISMATCH_SEEDS, keys=("step_max_ps", "inl_deg")):
+    """The largest of each figure over the seeds, with the seed that gave it. Every seed
+    must be there with a finite figure, and no other; a tie goes to the earlier seed."""
+    missing = [seed for seed in seeds if seed not in results]
+    unknown = [seed for seed in results if seed not in seeds]
+    if not seeds or missing or unknown:
+        raise BenchError(f"seeds missing {missing} or not named {unknown}")
+    worst = {}
+    for key in keys:
+        values = []
+        for seed in seeds:
+            value = results[seed].get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BenchError(f"seed {seed} has no {key}")
+            values.append((value, seed))
+        worst[key] = max(values, key=lambda pair: pair[0])
+    return worst
+
+
+def write_seed_tables(workdir, results, seeds=MISMATCH_SEEDS):
+    with open(Path(workdir) / "seeds.csv", "w") as handle:
+        handle.write("seed,step_max_ps,inl_deg,settle_step_ps\n")
+        for seed in seeds:
+            if seed in results:
+                result = results[seed]
+                handle.write(f"{seed},{result['step_max_ps']:.4f},{result['inl_deg']:.4f},"
+                             f"{result['settle_step_ps']:.4f}\n")
+    for seed, result in results.items():
+        with open(Path(workdir) / f"delays_{seed}.csv", "w") as handle:
+            handle.write("code,delay_ps,duty\n")
+            for code, (delay, duty) in enumerate(zip(result["delays_ps"], result["duty"])):
+                handle.write(f"{code},{delay:.4f},{duty:.5f}\n")
+
+
+def report_mismatch(results, errors, seeds=MISMATCH_SEEDS):
+    """Print each seed's figures and the worst of them, and return what failed: a seed
+    that did not run, did not settle or gave no whole edge."""
+    for seed in seeds:
+        if seed in results:
+            print(f"step_max_ps_{seed} = {results[seed]['step_max_ps']:.4f}")
+            print(f"inl_deg_{seed} = {results[seed]['inl_deg']:.4f}")
+    problems = [f"seed {seed}: {errors[seed]}" for seed in seeds if seed in errors]
+    if not problems:
+        worst = worst_of_seeds(results, seeds)
+        step, step_seed = worst["step_max_ps"]
+        inl, inl_seed = worst["inl_deg"]
+        print(f"pi_mismatch_step_max_ps = {step:.4f}")
+        print(f"pi_mismatch_inl_deg = {inl:.4f}")
+        settle = max(results[seed]["settle_step_ps"] for seed in seeds)
+        print(f"pi_mismatch_settle_step_ps = {settle:.4f}")
+        print(f"worst seeds: {step_seed} for the step, {inl_seed} for the INL")
+    for seed in seeds:
+        result = results.get(seed)
+        if result is None:
+            continue
+        if not result["settle_step_ps"] <= SETTLE_LIMIT * 1e12:
+            problems.append(f"seed {seed}: steps still moving {result['settle_step_ps']:.3f} ps "
+                            "one edge later")
+        if result["edge_rise_ps"] is None:
+            problems.append(f"seed {seed}: the D0 sampler clock swings "
+                            f"{result['clock_low_share']:.3f} to {result['clock_high_share']:.3f} "
+                            "of vdd, short of 20% and 80%")
+    return problems
+
+
 # MAIN
+
+def mismatch_main(header, netlist, workdir, jobs):
+    try:
+        workdir.mkdir(parents=True, exist_ok=True)
+        results, errors = mismatch_sweeps(header, netlist, workdir, jobs)
+        write_seed_tables(workdir, results)
+        problems = report_mismatch(results, errors)
+        sys.stdout.flush()
+        print(f"cpu_s = {spice.children_cpu_s():.0f}")
+        if problems:
+            raise BenchError("; ".join(problems))
+    except (spice.SimulationError, BenchError, mismatch.MismatchError, ValueError, KeyError,
+            FileNotFoundError) as error:
+        print(f"pi bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -666,15 +790,21 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes side by side")
     spice.add_wire_options(parser)
     parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
+    parser.add_argument("--mismatch", action="store_true",
+                        help="every code of the D0 slice with each named mismatch seed, one run "
+                             "a seed, in place of the sweep without mismatch")
     args = parser.parse_args()
     spice.set_wire_scales(args)
 
     # absolute, because the logic harness runs from a folder of its own
+    bench = "pi_mismatch" if args.mismatch else "pi"
     workdir = (Path(args.run_folder).resolve() if args.run_folder else
-               Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pi" / args.corner)))
+               Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / bench / args.corner)))
     header = spice.header_text(None if "SIGNOFF_HEADER" in os.environ else args.corner)
     netlist = spice.netlist_text()
 
+    if args.mismatch:
+        return mismatch_main(header, netlist, workdir, args.jobs)
     try:
         result = sweep(header, netlist, workdir, args.jobs)
         with open(workdir / "delays.csv", "w") as handle:
