@@ -191,7 +191,7 @@ Nu15o_ne mix t15 u15o_ns vss nmos_lvt l=21n nfin=5 $ 5 fins: one weight of 16, f
 Nu15o_ni u15o_ns odd_b vss vss nmos_lvt l=21n nfin=5 $ 5 fins: one weight of 16, five fins for a fifth of a fin's threshold variance, which holds the data-to-edge error at ss_hot inside the slice's 500 uW
 
 * MIXING NODE AND RESTORING STAGES
-Cmix mix vss {60f*cap_spread} $ 12 fF for each fin of the units, which keeps the mix edge slower than the quadrant spacing at ff_cold
+Cmix mix vss {66f*cap_spread} $ 13.2 fF for each fin of the units keeps the mix edge slower than the quadrant spacing at ff_cold. At 12 fF the fifth step of each quadrant was 3.93 ps there, and quadrant mux mismatch took it to 4.09 ps
 Nrestore_n mix_b mix vss vss nmos_lvt l=21n nfin=18 $ 18 fins: threshold under vdd/2, because the units pull down harder than up; large, because the slow mix edge turns its threshold mismatch into timing
 Nrestore_p mix_b mix vdd vdd pmos_lvt l=21n nfin=11 $ 11 fins: threshold under vdd/2, because the units pull down harder than up, and placed to centre the high time between ss_cold and ss_hot
 Ndrive_n clk_out mix_b vss vss nmos_lvt l=21n nfin=16 $ 16 fins: a sharp edge through the 15 um route, so that the clock buffer's input mismatch moves the edge less
