@@ -500,6 +500,118 @@ From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. end generated
 
+Interpolator
+------------
+
+Each rx_pi slice mixes two adjacent quadrature phases with 16 thermometer weights and two
+quadrant selects, so the four quadrants give 64 codes of 1.95 ps in the 8 GHz period. The
+pi bench steps the D0 slice through every code with its clock buffer, sampler and demux
+clock pins as the load, and reads each code's delay from the ck0 edge to the sampler clock
+pin a whole cycle after the code changes. The largest step and the INL without mismatch
+are rows of the specification.
+
+The steps are not equal within a quadrant. At ff_cold the mixing node is fast against the
+31.25 ps quadrant spacing, so the fourth and fifth steps of every quadrant are the largest,
+and threshold mismatch of the quadrant muxes makes the four quadrants unequal and scales
+their steps with them. We therefore also sweep every code of the D0 slice with each of the
+16 named mismatch seeds on its interpolator and clock buffer, one run a seed. The draws are
+those of the D0 slice in the model bench's skew decks. The worst seed's largest step is a
+design target of 4 ps.
+
+The generated tables above are from commit 358aac0, whose mixing node was 60 fF. With the
+66 fF node of commit ee46aa9 the pi bench gives these figures without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pi bench at ee46aa9
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Largest step (ps)
+     - 2.745
+     - 2.644
+     - 2.691
+     - 3.627
+   * - INL (deg)
+     - 6.87
+     - 6.34
+     - 5.98
+     - 9.00
+   * - Duty cycle, lowest and highest
+     - 0.495, 0.521
+     - 0.505, 0.539
+     - 0.479, 0.507
+     - 0.501, 0.525
+   * - Slice power (uW)
+     - 458.8
+     - 341.2
+     - 360.3
+     - 580.8
+
+The seeds' table is from ``make pi-mismatch CORNER=ff_cold`` at the same commit, about 2
+CPU-minutes a seed. Every read had settled to 0.0004 ps one edge later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Largest step (ps)
+     - INL (deg)
+   * - amber
+     - 3.811
+     - 9.11
+   * - basalt
+     - 3.704
+     - 9.49
+   * - cedar
+     - 3.904
+     - 10.01
+   * - dune
+     - 3.675
+     - 9.06
+   * - ember
+     - 3.696
+     - 9.27
+   * - fjord
+     - 3.634
+     - 9.23
+   * - granite
+     - 3.780
+     - 9.29
+   * - heath
+     - 3.712
+     - 9.40
+   * - iris
+     - 3.731
+     - 9.76
+   * - juniper
+     - 3.669
+     - 9.61
+   * - kestrel
+     - 3.748
+     - 9.73
+   * - lichen
+     - 3.843
+     - 9.61
+   * - marble
+     - 3.698
+     - 9.59
+   * - nettle
+     - 3.677
+     - 9.44
+   * - onyx
+     - 3.744
+     - 9.07
+   * - pumice
+     - 3.716
+     - 9.57
+
+The worst seed is cedar for both, at 3.904 ps and 10.01 degrees, so the target is met with
+0.10 ps to spare. With the 60 fF node of commit 410b752 the same sweep gave 4.091 ps on
+cedar and 8 of the 16 seeds over 4 ps (doc/failures.rst, Clock path).
+
 Timing margin
 -------------
 

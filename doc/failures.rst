@@ -154,6 +154,19 @@ Clock path
   fins, which gives 442.6 uW at tt and 47.0 to 51.9% over the four corners, with a
   data-to-edge error of 2.55 ps at ss_hot against 2.73 (pi and model benches by hand at
   00240c6).
+- **Largest step past 4 ps with mismatch at ff_cold.** With the 16 named seeds on the D0
+  slice's interpolator and clock buffer, the largest step at ff_cold reached 4.091 ps on
+  seed cedar against the 4 ps design target, and 8 seeds were over (``make pi-mismatch
+  CORNER=ff_cold`` at 410b752). The largest step is always the fifth of a quadrant, where
+  the fast mixing node already gives 3.93 ps without mismatch, twice the mean step. Unit
+  sizing was not the cause: cedar with its draws kept on the units alone gave 3.924 ps, on
+  the restoring, drive and clock buffer devices alone 3.928 ps, and on the quadrant muxes
+  and select inverters alone 4.090 ps (pi bench sweeps by hand at 410b752). Mux mismatch
+  makes the quadrants unequal (0.28 ps sigma on 31.25 ps over the seeds' 64 quadrants),
+  and each step scales with its quadrant. Fix: 66 fF on the mixing node, 13.2 fF a unit
+  fin, which slows the node at ff_cold and takes the step there to 3.627 ps without
+  mismatch and 3.904 ps on the worst seed (cedar again), with the steps, INL and duty met
+  at every corner (pi bench and ``make pi-mismatch CORNER=ff_cold`` at ee46aa9).
 - **Sampler clock short of the rails with doubled wires.** The 8 then 16 fin clock buffer
   drove the 25 um sampler route, the demux clock pins and the divider route, and with their R
   and C doubled the sampler pin swung only 17 to 82% of vdd at ss_hot with 59 ps edges, so the
