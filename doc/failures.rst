@@ -166,7 +166,11 @@ Clock path
   and each step scales with its quadrant. Fix: 66 fF on the mixing node, 13.2 fF a unit
   fin, which slows the node at ff_cold and takes the step there to 3.627 ps without
   mismatch and 3.904 ps on the worst seed (cedar again), with the steps, INL and duty met
-  at every corner (pi bench and ``make pi-mismatch CORNER=ff_cold`` at ee46aa9).
+  at every corner (pi bench and ``make pi-mismatch CORNER=ff_cold`` at ee46aa9). No edge
+  was lost in the glitch bench at any corner. The slower node costs 16 uW a slice at tt
+  and turns more mismatch into data-to-edge error: the skew deck at ss_hot, codes 0 and 8,
+  gave errors 4 to 19% larger on seeds cedar and amber (1.650 to 1.831 ps on cedar's D0 at
+  code 8), by hand at ee46aa9 against the same deck with 60 fF.
 - **Sampler clock short of the rails with doubled wires.** The 8 then 16 fin clock buffer
   drove the 25 um sampler route, the demux clock pins and the divider route, and with their R
   and C doubled the sampler pin swung only 17 to 82% of vdd at ss_hot with 59 ps edges, so the
