@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: lane test setup unit signoff plots blocks pi-mismatch readme datasheet clean lint logic reset flow wires wires-table
+.PHONY: lane test setup unit signoff plots blocks pi-mismatch readme datasheet clean lint logic reset flow wires wires-table corners
 
 # SET-UP
 setup:
@@ -45,6 +45,13 @@ pi-mismatch: setup
 	@echo "pi-mismatch at $(CORNER): started $$(date -u +%H:%M:%S)"
 	$(PYTHON) benches/pi.py --corner $(CORNER) --mismatch --jobs $(PI_PROCESSES)
 	@echo "pi-mismatch at $(CORNER): ended $$(date -u +%H:%M:%S), seeds.csv and each seed's delays in build/pi_mismatch/$(CORNER)"
+
+# CROSSED CORNERS
+# The retiming bench, the trim curve without mismatch and the interpolator sweep at each
+# crossing of doc/corners.rst, about 85 CPU-minutes; tables in build/corners/tables.rst
+CORNERS_PARALLEL ?= 3
+corners: setup
+	$(PYTHON) scripts/corners_run.py --parallel $(CORNERS_PARALLEL) --folder build/corners
 
 # DOUBLED WIRE LOADS
 # Every margin bench with wire_scale=2, then wire_scale_pi=2, then wire_scale_clk=2, at tt and

@@ -853,6 +853,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--curve", action="store_true", help="also print the trim curve without mismatch")
+    parser.add_argument("--curve-only", action="store_true", help="print the trim curve without mismatch and stop")
     parser.add_argument("--jobs", type=int, default=spice.BENCH_JOBS)
     spice.add_wire_options(parser)
     parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
@@ -867,12 +868,15 @@ def main():
     jobs = min(spice.BENCH_JOBS, max(1, args.jobs))
     before = spice.children_cpu_s()
 
-    if args.curve:
+    if args.curve or args.curve_only:
         curve = trim_curve(header, netlist, workdir / "curve", jobs=jobs)
         for code, value in zip(curve["codes"], curve["offset_mv"]):
             print(f"trim_mv_code{code} = {value:.3f}")
         print(f"trim_step_max_mv = {curve['step_max_mv']:.3f}")
         print(f"trim_range_mv = {curve['range_mv']:.3f}")
+        if args.curve_only:
+            print(f"cpu_s = {spice.children_cpu_s() - before:.0f}")
+            return
 
     stages = {}
     results, draws = offsets(header, netlist, workdir, jobs=jobs, cpu=stages)

@@ -158,7 +158,8 @@ NICENESS = 4
 # others are left, still fills the cores. A run of the lane on transistors, the longest chain
 # of its bench, takes no slot and keeps the normal priority.
 SLOTS = ROOT / "build" / "spice_slots"
-SLOT_COUNT = os.cpu_count() or 1
+# RX_SPICE_SLOTS gives a checkout fewer slots where the machine is shared with other work
+SLOT_COUNT = int(os.environ.get("RX_SPICE_SLOTS", 0)) or os.cpu_count() or 1
 SLOT_POLL_S = 0.5
 USE_SLOTS = True
 BENCH_JOBS = 4
