@@ -424,7 +424,7 @@ Review of the signed slice
 
 After the margin, the wire study and the flow landed, the slice was read again with
 simulations in copies: the front end and the layout view, the logic's flow and timing, and
-the logic at limits and mode changes. The rows on the front end (X1 to X5) are not built
+the logic at limits and mode changes. Of the rows on the front end, X3 and X4 are not built
 yet and stand on the pending list.
 
 .. list-table::
@@ -441,15 +441,20 @@ yet and stand on the pending list.
        and the doubled input route, reads 26.4 ps against 14.0 ps at the sampler pins, so the
        model counts the route twice: margin 0.121 UI, about 0.190 with the pin aperture.
      - serious
-     - Aperture steps from a stiff source at the sampler pins. Not built yet.
-     - pending: wires_timing_margin_ss_hot
+     - Aperture steps from a stiff source at the sampler pins, so the input route enters the
+       model once, through the pulse. With every route doubled the aperture reads 14.00 ps
+       and the margin 0.1656 UI at ss_hot, 0.2351 UI at tt.
+     - model bench with --wire-scale 2 at e3e7289 (ss_hot) and 78030ed (tt);
+       tests/test_model_decks.py
    * - X2
      - The model's eye for the lane's pattern is 13.6% above the transistors' at tt, half
        from the buffer's compression and half from the pulse deck's bench-phase clocks.
      - serious
-     - Buffer gain back in range, pulse deck clocked at the lane's trained phase. Not built
-       yet.
-     - pending: model_height_like_clocks
+     - The pulse deck's samplers are clocked at the lane's trained phase, by bench phases
+       delayed so that each clock pin crosses where the lane's does at the model's lock code.
+       The eye then stands 3.55% above the transistors' at tt. The buffer's half waits for X3.
+     - lane bench at tt at f668fab; the other corners in CI (lane.model_height_error_pct);
+       pending: model_height_like_clocks
    * - X3
      - rx_buffer's gain is 2.25 at ss_hot to 3.66 at ff_cold against 1.5 to 2.5.
      - serious
@@ -463,8 +468,10 @@ yet and stand on the pending list.
    * - X5
      - The interpolator's largest step at ff_cold is 3.93 ps without mismatch.
      - latent
-     - Step and INL of every code with the 16 seeds at ff_cold. Not built yet.
-     - pending: pi_step_with_mismatch
+     - Step and INL of every code with the 16 seeds at ff_cold. With a 60 fF mixing node 8
+       seeds exceeded 4 ps, so the node went to 66 fF. The worst seed (cedar) is then
+       3.904 ps and 10.01 degrees.
+     - make pi-mismatch CORNER=ff_cold at ee46aa9 (doc/datasheet.rst)
    * - Y1
      - At the slow library after the tree, rx_cdr's chain from the votes to pi_t is 2.4 ns
        against the 1.5 ns word, and rx_prbs_check's counts miss too (314 endpoints).
