@@ -112,8 +112,13 @@ readme:
 # DATASHEET TABLES FROM THE LAST SIGNOFF RUN
 SIGNOFF_RUN ?= build/signoff/rx
 RUN_NAME ?= the signoff run in $(SIGNOFF_RUN)
+# The budget's layout view: the model bench's log with --wire-scale 2 at the binding corner
+DOUBLED_CORNER ?= ss_hot
+DOUBLED_LOG ?=
+DOUBLED_RUN ?= the model bench with --wire-scale 2 in $(DOUBLED_LOG)
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py $(SIGNOFF_RUN) --run "$(RUN_NAME)" --write doc/datasheet.rst
+	$(PYTHON) scripts/datasheet_tables.py $(SIGNOFF_RUN) --run "$(RUN_NAME)" --write doc/datasheet.rst \
+	  $(if $(DOUBLED_LOG),--doubled $(DOUBLED_CORNER) $(DOUBLED_LOG) "$(DOUBLED_RUN)")
 
 clean:
 	rm -rf build

@@ -226,27 +226,63 @@ def worst_corner(spec):
     return min(margins, key=margins.get)
 
 
-def budget_table(spec):
-    names = ["eye_width_ui", "lock_from_centre_ui", "wander_low_ui", "wander_high_ui",
-             "data_edge_early_ps", "data_edge_late_ps", "left_margin_ui", "right_margin_ui",
-             "timing_margin_ui"]
-    corner = worst_corner(spec)
-    model = need(readme_results.figures(spec, "model", corner), names, f"the model bench at {corner}")
+BUDGET_NAMES = ["eye_width_ui", "lock_from_centre_ui", "wander_low_ui", "wander_high_ui",
+                "data_edge_early_ps", "data_edge_late_ps", "left_margin_ui", "right_margin_ui",
+                "timing_margin_ui"]
+
+
+def budget_cells(model):
+    """Early and late cells of each budget item, the sides and the binding side."""
     parts = budget_parts(model)
-    binding = "early" if parts["left"] <= parts["right"] else "late"
-    body = [
-        ["Half the bathtub width at 1e-12 with the 12 mV offset", f"{parts['half']:.4f}", f"{parts['half']:.4f}"],
-        ["Locked phase from the bathtub centre, as it moves that side's wall", f"{parts['centre']:+.4f}", f"{-parts['centre']:+.4f}"],
-        ["CDR wander at every period, its extreme on that side", f"{model['wander_low_ui']:+.4f}",
-         f"{-model['wander_high_ui']:+.4f}"],
-        ["Data-to-edge error, |mean| + 3 sigma with the code part, that side's bound",
-         f"{parts['early']:+.4f}", f"{-parts['late']:+.4f}"],
-        ["Side's margin", f"{parts['left']:.4f}", f"{parts['right']:.4f}"],
-    ]
-    table = list_table([f"Item at {corner} (UI)", "Early side", "Late side"], body)
-    return (f"{table}\n\nThe {binding} side binds at {corner}, so the timing margin is "
+    cells = [(f"{parts['half']:.4f}", f"{parts['half']:.4f}"),
+             (f"{parts['centre']:+.4f}", f"{-parts['centre']:+.4f}"),
+             (f"{model['wander_low_ui']:+.4f}", f"{-model['wander_high_ui']:+.4f}"),
+             (f"{parts['early']:+.4f}", f"{-parts['late']:+.4f}"),
+             (f"{parts['left']:.4f}", f"{parts['right']:.4f}")]
+    return cells, parts, "early" if parts["left"] <= parts["right"] else "late"
+
+
+def doubled_figures(log_path):
+    """The model bench's figures from a log of a run with every route doubled; a log of any
+    other wire setting fails."""
+    values = {}
+    for line in Path(log_path).read_text().splitlines():
+        match = readme_results.FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    scales = (values.get("wire_scale"), values.get("wire_scale_pi"), values.get("wire_scale_clk"))
+    if scales != (2.0, 1.0, 1.0):
+        raise DatasheetError(f"{log_path} is no run with every route doubled (wire scales {scales})")
+    return need(values, BUDGET_NAMES, f"the model bench's log {log_path}")
+
+
+def budget_table(spec, doubled=None):
+    """The budget at the corner with the least margin, and beside it, where doubled gives
+    (corner, figures, run name), the same corner's model with every route doubled."""
+    corner = worst_corner(spec)
+    model = need(readme_results.figures(spec, "model", corner), BUDGET_NAMES, f"the model bench at {corner}")
+    cells, parts, binding = budget_cells(model)
+    labels = ["Half the bathtub width at 1e-12 with the 12 mV offset",
+              "Locked phase from the bathtub centre, as it moves that side's wall",
+              "CDR wander at every period, its extreme on that side",
+              "Data-to-edge error, |mean| + 3 sigma with the code part, that side's bound",
+              "Side's margin"]
+    heads = [f"Item at {corner} (UI)", "Early side", "Late side"]
+    body = [[label, early, late] for label, (early, late) in zip(labels, cells)]
+    text = (f"The {binding} side binds at {corner}, so the timing margin is "
             f"{model['timing_margin_ui']:.4f} UI, twice that side's {min(parts['left'], parts['right']):.4f}, "
             f"against the row's 0.15 UI.")
+    if doubled is not None:
+        doubled_corner, figures, run = doubled
+        if doubled_corner != corner:
+            raise DatasheetError(f"the run with every route doubled is at {doubled_corner}, "
+                                 f"the least margin at {corner}")
+        wide_cells, wide_parts, wide_binding = budget_cells(figures)
+        heads += ["Early, every route doubled", "Late, every route doubled"]
+        body = [row + list(pair) for row, pair in zip(body, wide_cells)]
+        text += (f" With every route doubled ({run}) the {wide_binding} side binds and the margin is "
+                 f"{figures['timing_margin_ui']:.4f} UI.")
+    return f"{list_table(heads, body)}\n\n{text}"
 
 
 def agreement_table(spec):
@@ -287,12 +323,12 @@ def power_table(spec):
     return list_table(["Block (mW)"] + CORNERS + ["Source"], rows)
 
 
-def tables(signoff, root=ROOT):
+def tables(signoff, root=ROOT, doubled=None):
     signoff = Path(signoff)
     if not (signoff / "report.json").is_file() or not (signoff / "spec").is_dir():
         raise DatasheetError(f"no signoff run in {signoff}")
     return {"conditions": conditions_table(root), "rows": rows_table(signoff, root),
-            "targets": targets_table(signoff / "spec"), "budget": budget_table(signoff / "spec"),
+            "targets": targets_table(signoff / "spec"), "budget": budget_table(signoff / "spec", doubled),
             "agreement": agreement_table(signoff / "spec"), "power": power_table(signoff / "spec")}
 
 
@@ -315,8 +351,14 @@ def main(argv=None):
     parser.add_argument("signoff", help="the run's build/signoff/rx folder")
     parser.add_argument("--run", required=True, help="the run's name, for the tables' heading")
     parser.add_argument("--write", help="file to rewrite between its markers")
+    parser.add_argument("--doubled", nargs=3, metavar=("CORNER", "LOG", "RUN"),
+                        help="the model bench's log with every route doubled at CORNER, and its run's name")
     args = parser.parse_args(argv)
-    generated = tables(args.signoff)
+    doubled = None
+    if args.doubled:
+        corner, log, run = args.doubled
+        doubled = (corner, doubled_figures(log), run)
+    generated = tables(args.signoff, doubled=doubled)
     generated = {name: f"From {args.run}.\n\n{body}" for name, body in generated.items()}
     readme_results.emit(generated, args.write, replaced)
     return 0

@@ -47,6 +47,32 @@ class Budget(unittest.TestCase):
         with self.assertRaises(datasheet_tables.DatasheetError):
             datasheet_tables.budget_parts(dict(MODEL, timing_margin_ui=0.13))
 
+    def test_doubled_routes_stand_beside_scale_one(self):
+        wide = dict(MODEL, eye_width_ui=0.42, left_margin_ui=0.09, right_margin_ui=0.14, timing_margin_ui=0.18)
+        with tempfile.TemporaryDirectory() as folder:
+            for corner in datasheet_tables.CORNERS:
+                write_log(folder, "model", corner, dict(MODEL, timing_margin_ui=0.3) if corner != "ss_hot" else MODEL)
+            text = datasheet_tables.budget_table(folder, ("ss_hot", wide, "run W"))
+            with self.assertRaises(datasheet_tables.DatasheetError):
+                datasheet_tables.budget_table(folder, ("tt", wide, "run W"))
+        # scale 1: early side 0.13, late 0.18; doubled: 0.09 and 0.14, early binds, 0.18 UI
+        self.assertIn("Early, every route doubled", text)
+        self.assertIn("Side's margin\n     - 0.1300\n     - 0.1800\n     - 0.0900\n     - 0.1400", text)
+        self.assertIn("With every route doubled (run W) the early side binds and the margin is 0.1800 UI", text)
+
+    def test_a_log_of_another_wire_setting_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "model.log"
+            figures = "".join(f"{key} = {value}\n" for key, value in MODEL.items())
+            log.write_text("wire_scale = 2\nwire_scale_pi = 1\nwire_scale_clk = 1\n" + figures)
+            self.assertEqual(datasheet_tables.doubled_figures(log)["left_margin_ui"], 0.13)
+            log.write_text("wire_scale = 1\nwire_scale_pi = 2\nwire_scale_clk = 1\n" + figures)
+            with self.assertRaises(datasheet_tables.DatasheetError):
+                datasheet_tables.doubled_figures(log)
+            log.write_text("wire_scale = 2\nwire_scale_pi = 1\nwire_scale_clk = 1\n")
+            with self.assertRaises(datasheet_tables.DatasheetError):
+                datasheet_tables.doubled_figures(log)
+
     def test_missing_corner_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write_log(folder, "model", "tt", MODEL)
