@@ -60,8 +60,11 @@ corners: setup
 WIRES_PROCESSES ?= 4
 WIRES_RUNS ?= build/wires
 WIRES_BASELINE ?= build/signoff/rx/spec
+# WIRES_SETTINGS picks settings at corners, as wire_scale_2/tt, for a study of those alone
+WIRES_SETTINGS ?=
 wires: setup
-	$(PYTHON) scripts/wires_run.py --processes $(WIRES_PROCESSES) --folder $(WIRES_RUNS)
+	$(PYTHON) scripts/wires_run.py --processes $(WIRES_PROCESSES) --folder $(WIRES_RUNS) \
+	  $(foreach setting,$(WIRES_SETTINGS),--setting $(setting))
 
 wires-table:
 	$(PYTHON) scripts/wires_table.py $(WIRES_RUNS) $(WIRES_BASELINE) --write doc/datasheet.rst

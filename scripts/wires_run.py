@@ -44,6 +44,17 @@ def selected(runs, names):
     return [run for key, run in known.items() if key in names]
 
 
+def of_settings(runs, pairs):
+    """The runs of every bench at the settings and corners named as SETTING/CORNER, or every run."""
+    if not pairs:
+        return runs
+    known = {f"{setting}/{corner}" for setting, _, corner, _, _ in runs}
+    unknown = [pair for pair in pairs if pair not in known]
+    if unknown:
+        raise StudyError(f"no study settings named {unknown}")
+    return [run for run in runs if f"{run[0]}/{run[2]}" in pairs]
+
+
 def command(bench, corner, scales, folder, python=sys.executable):
     wire_scale, wire_scale_pi, wire_scale_clk = scales
     return [python, str(ROOT / "benches" / f"{bench}.py"), "--corner", corner,
@@ -142,10 +153,14 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "wires"))
     parser.add_argument("--only", action="append", metavar="SETTING/CORNER/BENCH",
                         help="run this one of the study's runs again (repeatable)")
+    parser.add_argument("--setting", action="append", metavar="SETTING/CORNER",
+                        help="a new study of every bench at this setting and corner only (repeatable)")
     args = parser.parse_args(argv)
     try:
-        _, failed = study(args.folder, args.processes, selected(queue(), args.only),
-                          again=bool(args.only))
+        if args.only and args.setting:
+            raise StudyError("--only runs a study's runs again, --setting starts a new study; give one")
+        runs = selected(of_settings(queue(), args.setting), args.only)
+        _, failed = study(args.folder, args.processes, runs, again=bool(args.only))
     except StudyError as error:
         print(f"wire study failed: {error}", file=sys.stderr)
         return 1

@@ -288,3 +288,18 @@ class SamplerClock(unittest.TestCase):
         import numpy as np
         with self.assertRaises(model.CharacterisationError):
             model.clock_swing(np.array([0.0, 1e-12, 2e-12]), np.array([0.0, np.nan, 0.1]), 0.7)
+
+
+class Settings(unittest.TestCase):
+    def test_a_setting_at_a_corner_keeps_every_bench_there(self):
+        runs = wires_run.of_settings(wires_run.queue(), ["wire_scale_2/tt", "wire_scale_pi_2/ss_hot"])
+        pairs = {(run[0], run[2]) for run in runs}
+        self.assertEqual(pairs, {("wire_scale_2", "tt"), ("wire_scale_pi_2", "ss_hot")})
+        self.assertEqual(len(runs), 2 * len(wires_run.BENCHES))
+
+    def test_an_unknown_setting_fails(self):
+        with self.assertRaises(wires_run.StudyError):
+            wires_run.of_settings(wires_run.queue(), ["wire_scale_3/tt"])
+        with self.assertRaises(wires_run.StudyError):
+            wires_run.of_settings(wires_run.queue(), ["wire_scale_2/ff_cold"])
+
