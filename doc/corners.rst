@@ -34,62 +34,57 @@ itself is unchanged.
 Interpolator
 ------------
 
-``python3 benches/pi.py --corner NAME --jobs 1 --no-skew``, run folders build/pi/NAME. These
-runs predate two changes to the bench: its sweep then built all four slices (it now builds
-the measured slice and the other three slices' input stages), and the skew with mismatch now
-runs in the model bench, so the pi bench sweeps alone unless given ``--skew``.
-Every crossing meets the step and INL rows.
+``make corners`` runs the interpolator sweep, the trim curve without mismatch and the
+retiming bench at each crossing (scripts/corners_run.py, run folders build/corners/BENCH/NAME)
+and prints the three tables below. They come from its run at commit 97bb8a0, with rx_pi's
+66 fF mixing node and the rx_buffer whose tail follows a resistor from vdd. Every crossing
+meets the step and INL rows.
 
-=====================  ==============  =========  ==============
-Crossing               Largest step    INL        Duty
-=====================  ==============  =========  ==============
-x_ss_cold_fast_rc      2.681 ps        7.46 deg   47.5 to 51.3%
-x_ss_hot_fast_rc       2.618 ps        8.63 deg   46.5 to 52.4%
-x_ff_hot_low           2.890 ps        9.17 deg   49.2 to 52.7%
-x_ff_hot_low_slow_rc   2.810 ps        8.07 deg   48.4 to 52.0%
-x_ff_cold_slow_rc      3.193 ps        9.09 deg   49.9 to 52.2%
-=====================  ==============  =========  ==============
+====================  ============  ========  =============
+Crossing              Largest step  INL       Duty
+====================  ============  ========  =============
+x_ss_cold_fast_rc     2.627 ps      6.15 deg  49.2 to 51.9%
+x_ss_hot_fast_rc      2.730 ps      6.65 deg  51.1 to 54.4%
+x_ff_hot_low          2.922 ps      8.31 deg  50.5 to 53.6%
+x_ff_hot_low_slow_rc  2.686 ps      7.14 deg  50.1 to 52.9%
+x_ff_cold_slow_rc     3.375 ps      8.47 deg  50.1 to 52.0%
+====================  ============  ========  =============
 
 Sampler trim
 ------------
 
-Trim threshold at 14 codes (23 at x_ss_cold_fast_rc) that include both carries of the
-magnitude, from short trim curves through the sampler bench's curve deck, run by a script
-that is not part of the project (run folders build/sampler/crossed_NAME). The trim stays
-monotonic over the codes run, and no crossing reaches the +-40 mV design
-target, which stands on the pending list with the locked corners' figures.
+Threshold at every trim code without mismatch, through the sampler bench's curve deck
+(``python3 benches/sampler.py --corner NAME --curve-only``). The trim stays monotonic, and no
+crossing meets both the +-40 mV range and the 1.5 mV step, which stand on the pending list
+with the locked corners' figures.
 
-=====================  ===========  =============
-Crossing               Range        Largest step
-=====================  ===========  =============
-x_ss_cold_fast_rc      +-33.0 mV    1.31 mV
-x_ss_hot_fast_rc       +-35.1 mV    1.50 mV
-x_ff_hot_low           +-28.6 mV    1.22 mV
-x_ff_hot_low_slow_rc   +-30.9 mV    1.41 mV
-x_ff_cold_slow_rc      +-30.5 mV    1.41 mV
-=====================  ===========  =============
+====================  =========  ============
+Crossing              Range      Largest step
+====================  =========  ============
+x_ss_cold_fast_rc     +-36.0 mV  1.50 mV
+x_ss_hot_fast_rc      +-41.2 mV  2.06 mV
+x_ff_hot_low          +-33.3 mV  1.69 mV
+x_ff_hot_low_slow_rc  +-35.6 mV  1.78 mV
+x_ff_cold_slow_rc     +-33.3 mV  1.69 mV
+====================  =========  ============
 
 Demultiplexer retiming
 ----------------------
 
-``python3 benches/retiming.py --corner NAME``, run folders build/retiming/NAME, with the code
-stepping by one across the retiming window. Every crossing holds 10 ps of setup and hold.
-The two dividers toggle from the first edges at every crossing
-(benches/blocks/rx_div2_startup.sp). The first three and the last crossing were run with the
-bench as it stood before its start was held and before it judged every divider phase. The two
-ff, 125 C, 0.665 V crossings were run again at commit abe122c, whose bench holds the dividers,
-the flops' slave nodes and the samplers' SR latches with .ic and judges all four divider
-phases; both found their operating point in every phase.
+``python3 benches/retiming.py --corner NAME``, with the code stepping by one across the
+retiming window in all four divider phases and the bench's start held by .ic. Every crossing
+holds 10 ps of setup and hold. The two dividers toggle from the first edges at every crossing
+(benches/blocks/rx_div2_startup.sp).
 
-=====================  =============  ============  ===============================
-Crossing               Setup slack    Hold slack    Run
-=====================  =============  ============  ===============================
-x_ss_cold_fast_rc      30.48 ps       26.67 ps      one divider phase, before .ic
-x_ss_hot_fast_rc       23.13 ps       20.71 ps      one divider phase, before .ic
-x_ff_hot_low           41.10 ps       23.21 ps      four phases, .ic start, abe122c
-x_ff_hot_low_slow_rc   37.76 ps       24.48 ps      four phases, .ic start, abe122c
-x_ff_cold_slow_rc      46.39 ps       21.06 ps      one divider phase, before .ic
-=====================  =============  ============  ===============================
+====================  ===========  ==========
+Crossing              Setup slack  Hold slack
+====================  ===========  ==========
+x_ss_cold_fast_rc     34.09 ps     22.77 ps
+x_ss_hot_fast_rc      24.67 ps     22.09 ps
+x_ff_hot_low          42.92 ps     21.57 ps
+x_ff_hot_low_slow_rc  38.95 ps     22.89 ps
+x_ff_cold_slow_rc     43.29 ps     19.45 ps
+====================  ===========  ==========
 
 What failed
 -----------
