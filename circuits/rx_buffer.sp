@@ -1,18 +1,35 @@
 .subckt rx_buffer in_p in_n out_p out_n cal_en vdd vss
 
 * LOADS AND PAIR
+* The gain is gm times Rload, and the bias below holds gm at a fixed multiple of 1/Rbias, so
+* the gain is a ratio of like resistors: 1.94 at ss_hot to 2.34 at ff_cold.
+* With the gain set by the bias, more fins buy less offset and a wider model eye, but run at
+* less tail current and so compress the pulse's peak harder. At about the same gain, 96, 120,
+* 144 and 168 fins gave offset sigmas of 1.58, 1.41, 1.29 and 1.20 mV and eye widths at ss_hot
+* of 0.453, 0.484, 0.497 and 0.513 UI, while the peak at tt kept 0.82, 0.69 and 0.48 of the
+* small-signal gain for the first three and went past the transfer's swing with 168.
 Rload_p vdd out_p {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin sampler load
 Rload_n vdd out_n {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin sampler load
-* The pair is wider than its current needs, so it runs at a low current density and a high
-* gm/I. At the same tail current and load that gave a gain of 2.25 against 1.75 at ss_hot for
-* 24.1 GHz against 24.6, and the 12 mV threshold offset costs less of the eye's width.
-Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=168 $ 168 fins: gain 2.25 at ss_hot, offset sigma 1.2 mV
-Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=168 $ 168 fins: gain 2.25 at ss_hot, offset sigma 1.2 mV
-Ntail tail bias vss vss nmos_lvt l=21n nfin=96 $ 96 fins: 8 to 1 mirror, saturated at ss_cold
+Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=120 $ 120 fins: offset sigma 1.4 mV, width 0.484 UI at ss_hot
+Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=120 $ 120 fins: offset sigma 1.4 mV, width 0.484 UI at ss_hot
+Ntail tail nbias vss vss nmos_lvt l=21n nfin=240 $ 240 fins: the pair's current density, 30 times Nref
 
-* BIAS
-Rbias vdd bias {2200*res_spread} $ 2.2 kohm: 1 mA tail at tt
-Nbias bias bias vss vss nmos_lvt l=21n nfin=12 $ 12 fins: 0.13 mA reference at tt
+* CONSTANT-GM BIAS
+* Nref and Nwide carry the same current at densities four to one, so the drop across Rbias fixes
+* gm of Nref at about 1/Rbias. Nref runs at the pair's current density, so the pair's gm is a
+* fixed multiple of it.
+Nmirror nbias pbias vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: headroom for Nwide at ss_cold
+Ndiode pbias pbias vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: headroom for Nwide at ss_cold
+Nref nbias nbias vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 22 uA at tt, 3.9 mV of mismatch against the tail
+Nwide pbias nbias degen vss nmos_lvt l=21n nfin=32 $ 32 fins: four times Nref
+Rbias degen vss {2750*res_spread} $ 2.75 kohm: gain 2.15 at tt
+
+* START-UP
+* Nkick pulls the mirror on until Nref conducts. Forced to zero current, the bias left that
+* state on leakage alone in 1 to 7 ns at the slow and fast corners, and in under 0.2 ns with it.
+Rstart vdd kick {100k*res_spread} $ 100 kohm: 7 uA at tt
+Nsense kick nbias vss vss nmos_lvt l=21n nfin=4 $ 4 fins: holds kick near vss once biased
+Nkick pbias kick nbias vss nmos_lvt l=21n nfin=1 $ 1 fin: off once biased
 
 * GATE SHORT FOR OFFSET TRIM
 Ncal_n in_p cal_en in_n vss nmos_lvt l=21n nfin=2 $ 2 fins: helps only near ff, gates sit high
@@ -21,6 +38,9 @@ Ninv_n cal_b cal_en vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static level
 Ninv_p cal_b cal_en vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static level
 
 Ctail tail vss {0.15f*cap_spread}
-Cbias bias vss {0.15f*cap_spread}
+Cnbias nbias vss {0.15f*cap_spread}
+Cpbias pbias vss {0.15f*cap_spread}
+Cdegen degen vss {0.15f*cap_spread}
+Ckick kick vss {0.15f*cap_spread}
 Ccal_b cal_b vss {0.15f*cap_spread}
 .ends rx_buffer
