@@ -2,17 +2,19 @@
 
 * LOADS AND PAIR
 * The gain is gm times Rload, and the bias below holds gm at a fixed multiple of 1/Rbias, so
-* the gain is a ratio of like resistors: 1.94 at ss_hot to 2.34 at ff_cold.
+* the gain is a ratio of like resistors: 1.84 at ss_hot to 2.35 at ff_cold.
 * With the gain set by the bias, more fins buy less offset and a wider model eye, but run at
-* less tail current and so compress the pulse's peak harder. At about the same gain, 96, 120,
-* 144 and 168 fins gave offset sigmas of 1.58, 1.41, 1.29 and 1.20 mV and eye widths at ss_hot
-* of 0.453, 0.484, 0.497 and 0.513 UI, while the peak at tt kept 0.82, 0.69 and 0.48 of the
-* small-signal gain for the first three and went past the transfer's swing with 168.
+* less tail current and so compress the pulse's peak harder, which the model's static
+* compression overrates. At about the same gain, 96, 120, 144 and 168 fins gave offset sigmas
+* of 1.58, 1.41, 1.29 and 1.20 mV and model eye widths at ss_hot of 0.444 to 0.453, 0.484,
+* 0.497 and 0.513 UI, while the peak at tt kept 0.83, 0.69 and 0.48 of the small-signal gain
+* for the first three and went past the transfer's swing with 168. With 120 fins the lane's
+* transistor eye at tt was 34% below the model's, so the pair keeps 96 fins.
 Rload_p vdd out_p {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin sampler load
 Rload_n vdd out_n {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin sampler load
-Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=120 $ 120 fins: offset sigma 1.4 mV, width 0.484 UI at ss_hot
-Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=120 $ 120 fins: offset sigma 1.4 mV, width 0.484 UI at ss_hot
-Ntail tail nbias vss vss nmos_lvt l=21n nfin=240 $ 240 fins: the pair's current density, 30 times Nref
+Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, peak at tt keeps 0.83
+Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, peak at tt keeps 0.83
+Ntail tail nbias vss vss nmos_lvt l=21n nfin=192 $ 192 fins: the pair's current density, 24 times Nref
 
 * CONSTANT-GM BIAS
 * Nref and Nwide carry the same current at densities four to one, so the drop across Rbias fixes
@@ -20,9 +22,9 @@ Ntail tail nbias vss vss nmos_lvt l=21n nfin=240 $ 240 fins: the pair's current 
 * fixed multiple of it.
 Nmirror nbias pbias vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: headroom for Nwide at ss_cold
 Ndiode pbias pbias vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: headroom for Nwide at ss_cold
-Nref nbias nbias vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 22 uA at tt, 3.9 mV of mismatch against the tail
+Nref nbias nbias vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 35 uA at tt, 3.9 mV of mismatch against the tail
 Nwide pbias nbias degen vss nmos_lvt l=21n nfin=32 $ 32 fins: four times Nref
-Rbias degen vss {2750*res_spread} $ 2.75 kohm: gain 2.15 at tt
+Rbias degen vss {1900*res_spread} $ 1.9 kohm: gain 2.14 at tt
 
 * START-UP
 * Nkick pulls the mirror on until Nref conducts. Forced to zero current, the bias left that

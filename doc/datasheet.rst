@@ -500,6 +500,87 @@ From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. end generated
 
+Input buffer
+------------
+
+rx_buffer is one resistive-load CML stage with a 120-fin pair and 360 ohm loads. Its tail is
+mirrored from a constant-gm bias whose resistor is of the loads' kind, and whose reference
+device runs at the pair's current density, so the pair's gm follows 1/Rbias and the gain is
+a ratio of resistors. What is left of the spread comes from the devices' inversion level,
+which moves with process and temperature. The tail current moves instead, and with it the
+output swing at which the stage compresses. A start-up device pulls the bias out of the zero
+current state, and the buffer reaches its full current from a 1 us supply ramp at every
+corner.
+
+The table gives the buffer_ac deck's figures (``signoff sim signoff/rx.toml buffer_ac
+--corner CORNER`` at commit e0973b1, by hand). Gain and bandwidth are taken from the buffer's
+gates to the four sampler gates, with the input routes, the termination and the 30 um output
+routes in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain at 100 MHz (V/V)
+     - 1.5 to 2.5 (design target)
+     - 2.153
+     - 1.943
+     - 2.039
+     - 2.335
+   * - Bandwidth at -3 dB (GHz)
+     - 20 or more (design target)
+     - 30.2
+     - 24.4
+     - 23.9
+     - 39.0
+   * - Buffer power, bias and start-up included (mW)
+     -
+     - 0.512
+     - 0.542
+     - 0.305
+     - 0.536
+   * - Tail current (mA)
+     -
+     - 0.680
+     - 0.758
+     - 0.424
+     - 0.677
+   * - Bias and start-up current (mA)
+     -
+     - 0.052
+     - 0.057
+     - 0.035
+     - 0.052
+   * - Output common mode (V)
+     -
+     - 0.578
+     - 0.508
+     - 0.577
+     - 0.631
+   * - Pair and tail saturation margins (V)
+     -
+     - 0.202, 0.177
+     - 0.138, 0.114
+     - 0.258, 0.155
+     - 0.244, 0.227
+   * - Supply current after the 1 us ramp, against a buffer powered from the start
+     -
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - Differential left between the gates at 1 GHz with cal_en high
+     -
+     - 0.506
+     - 0.586
+     - 0.508
+     - 0.446
+
 Timing margin
 -------------
 

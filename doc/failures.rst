@@ -30,6 +30,25 @@ Front end
   at ss_hot for 24.1 GHz and a width of 0.484 UI (model bench at ss_hot by hand at 26d7004).
   A 192-fin pair gave 0.4835 UI, since the pair's own input capacitance starts to narrow the
   eye.
+- **Buffer gain followed the corners.** The tail was mirrored from a 2.2 kohm resistor to vdd,
+  so its current and the pair's gm followed process, supply and temperature. The gain was
+  2.25 at ss_hot, 2.96 at tt and 3.66 at ff_cold against 1.5 to 2.5, and at tt the pulse's
+  peak sat where the transfer kept 0.745 of its small-signal gain (design review X3, X2).
+  Fix: a constant-gm bias on the loads' kind of resistor, whose reference runs at the pair's
+  current density, with a 120-fin pair. The gain is 2.15 at tt, 1.94 at ss_hot, 2.04 at
+  ss_cold and 2.34 at ff_cold, with 24.4 GHz at ss_hot (buffer_ac deck at each corner, commit
+  e0973b1). Tried and kept out: a degenerated pair (120 ohm between two tails), whose gain
+  fell to 1.53 at ss_hot with 0.07 V of pair saturation margin, and Nwide at twice Nref's
+  fins in place of four times, which left the gain's spread from ss_hot to ff_cold at 1.24
+  against 1.20 (buffer_ac deck on each variant by hand).
+- **Pair too large under a constant-gm bias.** With gm held by the bias, a 168-fin pair
+  needs only 0.55 mA at tt, and the pulse's peak went past the front end's swing, so the eye
+  bench stopped at tt ("a level lies beyond the front end's swing"). 144 fins kept 0.48 of
+  the small-signal gain at the peak. Fix: 120 fins, which keep 0.69 at tt and 0.83 at ss_hot
+  (eye bench by hand on each variant's netlist, bench code of 67e6262).
+- **Start-up ramp stalled at ff_cold.** The AC deck's supply ramp stopped with a time step
+  too small on the ramped buffer's pads at ff_cold for some bias variants. Fix: Gear
+  integration and a 1 ns step limit on the ramp.
 - **Trim capacitors with no DC path.** An off trim switch left its capacitor plate floating,
   and a MOS varactor with a floating channel gave a singular operating point at ss_cold.
   Fix: each capacitor reaches vss through two series switches (magnitude bit and sign), with

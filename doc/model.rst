@@ -513,8 +513,9 @@ Limits of the model
 
 - The data are random and independent bit by bit at 1e-12. The frames' fixed start and
   stop bits only add transitions, so the assumption errs on the safe side.
-- The compression is static. The buffer's output pole (28 GHz or more) comes after it in the
-  circuit and before it in the model, which matters only near transitions.
+- The compression is static. The buffer's bandwidth with its real load (23.9 GHz or more,
+  buffer_ac deck at commit e0973b1) comes after it in the circuit and before it in the
+  model, which matters only near transitions.
 - The aperture window is applied to the linearised pulse, ahead of the compression.
 - The threshold offset of the edge samplers, which widens the crossing distribution for
   rising and falling edges in opposite directions, is left out of the loop's votes.
