@@ -3,17 +3,17 @@
 * LOADS AND PAIR
 * The gain is gm times Rload, and the bias below holds gm at a fixed multiple of 1/Rbias, so
 * the gain is a ratio of like resistors: 1.84 at ss_hot to 2.35 at ff_cold.
-* With the gain set by the bias, more fins buy less offset and a wider model eye, but run at
-* less tail current and so compress the pulse's peak harder, which the model's static
-* compression overrates. At about the same gain, 96, 120, 144 and 168 fins gave offset sigmas
-* of 1.58, 1.41, 1.29 and 1.20 mV and model eye widths at ss_hot of 0.444 to 0.453, 0.484,
-* 0.497 and 0.513 UI, while the peak at tt kept 0.83, 0.69 and 0.48 of the small-signal gain
-* for the first three and went past the transfer's swing with 168. With 120 fins the lane's
-* transistor eye at tt was 34% below the model's, so the pair keeps 96 fins.
+* With the gain set by the bias, the pair's size trades offset against swing. More fins give
+* less offset and a wider model eye, but less tail current, so the stage limits sooner. At
+* gains of 1.8 to 2.0 at ss_hot, 96, 120, 144 and 168 fins gave offset sigmas of 1.58, 1.41,
+* 1.29 and 1.20 mV and model eye widths at ss_hot of 0.444, 0.484, 0.497 and 0.513 UI. With
+* 120 fins the model's eye for the lane's pattern stood 34% above the transistors' at tt
+* against a 20% row, and 168 fins limited below the pulse's peak. 64 fins took the tail out
+* of saturation at ss_hot.
 Rload_p vdd out_p {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin sampler load
 Rload_n vdd out_n {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin sampler load
-Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, peak at tt keeps 0.83
-Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, peak at tt keeps 0.83
+Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, the fewest that keep the tail saturated
+Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, the fewest that keep the tail saturated
 Ntail tail nbias vss vss nmos_lvt l=21n nfin=192 $ 192 fins: the pair's current density, 24 times Nref
 
 * CONSTANT-GM BIAS

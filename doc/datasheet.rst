@@ -503,7 +503,7 @@ From CI's signoff run of commit 358aac0 on a clean clone.
 Input buffer
 ------------
 
-rx_buffer is one resistive-load CML stage with a 120-fin pair and 360 ohm loads. Its tail is
+rx_buffer is one resistive-load CML stage with a 96-fin pair and 360 ohm loads. Its tail is
 mirrored from a constant-gm bias whose resistor is of the loads' kind, and whose reference
 device runs at the pair's current density, so the pair's gm follows 1/Rbias and the gain is
 a ratio of resistors. What is left of the spread comes from the devices' inversion level,
@@ -513,7 +513,7 @@ current state, and the buffer reaches its full current from a 1 us supply ramp a
 corner.
 
 The table gives the buffer_ac deck's figures (``signoff sim signoff/rx.toml buffer_ac
---corner CORNER`` at commit e0973b1, by hand). Gain and bandwidth are taken from the buffer's
+--corner CORNER`` at commit 4a728a7, by hand). Gain and bandwidth are taken from the buffer's
 gates to the four sampler gates, with the input routes, the termination and the 30 um output
 routes in place.
 
@@ -528,46 +528,46 @@ routes in place.
      - ff_cold
    * - Gain at 100 MHz (V/V)
      - 1.5 to 2.5 (design target)
-     - 2.153
-     - 1.943
-     - 2.039
-     - 2.335
+     - 2.139
+     - 1.837
+     - 2.086
+     - 2.347
    * - Bandwidth at -3 dB (GHz)
      - 20 or more (design target)
-     - 30.2
-     - 24.4
-     - 23.9
-     - 39.0
+     - 30.8
+     - 24.9
+     - 24.2
+     - 39.7
    * - Buffer power, bias and start-up included (mW)
      -
-     - 0.512
-     - 0.542
-     - 0.305
-     - 0.536
+     - 0.648
+     - 0.650
+     - 0.396
+     - 0.676
    * - Tail current (mA)
      -
-     - 0.680
-     - 0.758
-     - 0.424
-     - 0.677
+     - 0.846
+     - 0.891
+     - 0.542
+     - 0.841
    * - Bias and start-up current (mA)
      -
-     - 0.052
-     - 0.057
-     - 0.035
-     - 0.052
+     - 0.080
+     - 0.086
+     - 0.054
+     - 0.078
    * - Output common mode (V)
      -
-     - 0.578
-     - 0.508
-     - 0.577
-     - 0.631
+     - 0.548
+     - 0.480
+     - 0.553
+     - 0.606
    * - Pair and tail saturation margins (V)
      -
-     - 0.202, 0.177
-     - 0.138, 0.114
-     - 0.258, 0.155
-     - 0.244, 0.227
+     - 0.186, 0.137
+     - 0.127, 0.066
+     - 0.244, 0.122
+     - 0.229, 0.195
    * - Supply current after the 1 us ramp, against a buffer powered from the start
      -
      - 1.000
@@ -580,6 +580,23 @@ routes in place.
      - 0.586
      - 0.508
      - 0.446
+   * - Largest output of the front end's DC transfer, pads to sampler input (V)
+     -
+     - 0.313
+     - 0.367
+     - 0.239
+     - 0.269
+   * - Share of the small-signal gain kept at the pulse's peak
+     -
+     - 0.83
+     - 0.87
+     - 0.59
+     - 0.77
+
+The last two rows are read from the transfer and pulse of the eye bench (``python3
+benches/eye.py --corner CORNER`` at commit 4a728a7, run folder build/eye/CORNER). The tail
+current falls at ss_cold, where the bias holds gm with the devices nearer weak inversion, so
+the stage limits soonest there.
 
 Timing margin
 -------------

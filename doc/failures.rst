@@ -35,17 +35,24 @@ Front end
   2.25 at ss_hot, 2.96 at tt and 3.66 at ff_cold against 1.5 to 2.5, and at tt the pulse's
   peak sat where the transfer kept 0.745 of its small-signal gain (design review X3, X2).
   Fix: a constant-gm bias on the loads' kind of resistor, whose reference runs at the pair's
-  current density, with a 120-fin pair. The gain is 2.15 at tt, 1.94 at ss_hot, 2.04 at
-  ss_cold and 2.34 at ff_cold, with 24.4 GHz at ss_hot (buffer_ac deck at each corner, commit
-  e0973b1). Tried and kept out: a degenerated pair (120 ohm between two tails), whose gain
-  fell to 1.53 at ss_hot with 0.07 V of pair saturation margin, and Nwide at twice Nref's
-  fins in place of four times, which left the gain's spread from ss_hot to ff_cold at 1.24
-  against 1.20 (buffer_ac deck on each variant by hand).
-- **Pair too large under a constant-gm bias.** With gm held by the bias, a 168-fin pair
-  needs only 0.55 mA at tt, and the pulse's peak went past the front end's swing, so the eye
-  bench stopped at tt ("a level lies beyond the front end's swing"). 144 fins kept 0.48 of
-  the small-signal gain at the peak. Fix: 120 fins, which keep 0.69 at tt and 0.83 at ss_hot
-  (eye bench by hand on each variant's netlist, bench code of 67e6262).
+  current density, with a 96-fin pair (next entry). The gain is 2.14 at tt, 1.84 at ss_hot,
+  2.09 at ss_cold and 2.35 at ff_cold, with 24.9 GHz at ss_hot (buffer_ac deck at each
+  corner, commit 4a728a7). Tried and kept out: a degenerated pair (120 ohm between two
+  tails), whose gain fell to 1.53 at ss_hot with 0.07 V of pair saturation margin, and Nwide
+  at twice Nref's fins in place of four times, which left the gain's spread from ss_hot to
+  ff_cold at 1.24 against 1.20 (buffer_ac deck on each variant by hand).
+- **Pair too large under a constant-gm bias.** With gm held by the bias, a larger pair runs
+  at less tail current and compresses the pulse's peak harder. A 168-fin pair needed only
+  0.55 mA at tt, and the peak went past the front end's swing, so the eye bench stopped there
+  ("a level lies beyond the front end's swing"). 120 fins kept 0.69 of the small-signal gain
+  at the peak at tt, and the model's eye for the lane's pattern came out 34.2% above the
+  transistors' there (314 against 234 mVppd, lane bench at e0973b1) against the row's 20%.
+  The error grew with the compression, which points at the model's static transfer, but the
+  cause was not measured further. Fix: 96 fins at 0.85 mA, which keep 0.83 at tt (eye bench
+  by hand on each variant's netlist, bench code of 67e6262).
+  The lane then gave 17.4% at tt (283 against 241 mVppd, no errors in 280 bits, lane bench
+  at 4a728a7), against 13.6% in CI's run of 60b0359 with the 168-fin pair at a gain of 2.96,
+  so the buffer's half of design review X2 is not mended.
 - **Start-up ramp stalled at ff_cold.** The AC deck's supply ramp stopped with a time step
   too small on the ramped buffer's pads at ff_cold for some bias variants. Fix: Gear
   integration and a 1 ns step limit on the ramp.

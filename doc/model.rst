@@ -38,7 +38,9 @@ flight, the tail and the echo that returns after three flights (about 2% of the 
 
 f is the DC transfer from the pads' differential level to the sampler input, from a sweep of
 a floating differential drive at the pads, scaled to unit slope at the origin. It saturates
-near the buffer's tail current times its load, about 0.35 Vppd at tt. Plain superposition of
+near the buffer's tail current times its load, about 0.31 V at tt and 0.24 V at ss_cold (eye
+bench at commit 4a728a7), because the constant-gm bias lowers the tail current at ss_cold.
+Plain superposition of
 p, without f, put the eye of the lane's pattern 25% below a transistor transient of the same
 pattern through the same front end, because the pulse's own peak is already compressed and
 long runs cannot reach the linear sum of the cursors. With f the two agree within 7%
