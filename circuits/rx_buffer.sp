@@ -14,17 +14,20 @@ Rload_p vdd out_p {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin s
 Rload_n vdd out_n {360*res_spread} $ 360 ohm: 24 GHz at ss_hot with the 16-fin sampler load
 Npair_p out_n in_p tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, the fewest that keep the tail saturated
 Npair_n out_p in_n tail vss nmos_lvt l=21n nfin=96 $ 96 fins: offset sigma 1.6 mV, the fewest that keep the tail saturated
-Ntail tail nbias vss vss nmos_lvt l=21n nfin=192 $ 192 fins: the pair's current density, 24 times Nref
+Ntail tail nbias vss vss nmos_lvt l=21n nfin=192 $ 192 fins: the pair's current density, 6 times Nref
 
 * CONSTANT-GM BIAS
 * Nref and Nwide carry the same current at densities four to one, so the drop across Rbias fixes
 * gm of Nref at about 1/Rbias. Nref runs at the pair's current density, so the pair's gm is a
-* fixed multiple of it.
-Nmirror nbias pbias vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: headroom for Nwide at ss_cold
-Ndiode pbias pbias vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: headroom for Nwide at ss_cold
-Nref nbias nbias vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 35 uA at tt, 3.9 mV of mismatch against the tail
-Nwide pbias nbias degen vss nmos_lvt l=21n nfin=32 $ 32 fins: four times Nref
-Rbias degen vss {1900*res_spread} $ 1.9 kohm: gain 2.14 at tt
+* fixed multiple of it. The drop across Rbias is only about 60 mV, so threshold mismatch in
+* the bias moves the tail current. Over the 16 named seeds at ff_cold, 8-fin bias devices
+* gave a gain of 1.76 to 2.70 (12.8% sigma), and four times the fins 2.09 to 2.55 (6.3%) for
+* 0.21 mW more at ff_cold.
+Nmirror nbias pbias vdd vdd pmos_lvt l=21n nfin=32 $ 32 fins: mismatch, see above
+Ndiode pbias pbias vdd vdd pmos_lvt l=21n nfin=32 $ 32 fins: mismatch, see above
+Nref nbias nbias vss vss nmos_lvt l=21n nfin=32 $ 32 fins: 0.14 mA at tt, 1.9 mV of mismatch
+Nwide pbias nbias degen vss nmos_lvt l=21n nfin=128 $ 128 fins: four times Nref
+Rbias degen vss {475*res_spread} $ 475 ohm: gain 2.14 at tt
 
 * START-UP
 * Nkick pulls the mirror on until Nref conducts. Forced to zero current, the bias left that
