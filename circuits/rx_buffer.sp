@@ -19,10 +19,10 @@ Ntail tail nbias vss vss nmos_lvt l=21n nfin=192 $ 192 fins: the pair's current 
 * CONSTANT-GM BIAS
 * Nref and Nwide carry the same current at densities four to one, so the drop across Rbias fixes
 * gm of Nref at about 1/Rbias. Nref runs at the pair's current density, so the pair's gm is a
-* fixed multiple of it. The drop across Rbias is only about 60 mV, so threshold mismatch in
+* fixed multiple of it. The drop across Rbias is only 57 to 69 mV, so threshold mismatch in
 * the bias moves the tail current. Over the 16 named seeds at ff_cold, 8-fin bias devices
 * gave a gain of 1.76 to 2.70 (12.8% sigma), and four times the fins 2.09 to 2.55 (6.3%) for
-* 0.21 mW more at ff_cold.
+* 0.15 mW more.
 Nmirror nbias pbias vdd vdd pmos_lvt l=21n nfin=32 $ 32 fins: mismatch, see above
 Ndiode pbias pbias vdd vdd pmos_lvt l=21n nfin=32 $ 32 fins: mismatch, see above
 Nref nbias nbias vss vss nmos_lvt l=21n nfin=32 $ 32 fins: 0.14 mA at tt, 1.9 mV of mismatch

@@ -513,7 +513,7 @@ current state, and the buffer reaches its full current from a 1 us supply ramp a
 corner.
 
 The table gives the buffer_ac deck's figures (``signoff sim signoff/rx.toml buffer_ac
---corner CORNER`` at commit 4a728a7, by hand). Gain and bandwidth are taken from the buffer's
+--corner CORNER`` at commit eb193b7, by hand). Gain and bandwidth are taken from the buffer's
 gates to the four sampler gates, with the input routes, the termination and the 30 um output
 routes in place.
 
@@ -540,10 +540,10 @@ routes in place.
      - 39.7
    * - Buffer power, bias and start-up included (mW)
      -
-     - 0.648
-     - 0.650
-     - 0.396
-     - 0.676
+     - 0.801
+     - 0.812
+     - 0.492
+     - 0.830
    * - Tail current (mA)
      -
      - 0.846
@@ -552,10 +552,10 @@ routes in place.
      - 0.841
    * - Bias and start-up current (mA)
      -
-     - 0.080
-     - 0.086
-     - 0.054
-     - 0.078
+     - 0.298
+     - 0.329
+     - 0.198
+     - 0.289
    * - Output common mode (V)
      -
      - 0.548
@@ -594,9 +594,16 @@ routes in place.
      - 0.77
 
 The last two rows are read from the transfer and pulse of the eye bench (``python3
-benches/eye.py --corner CORNER`` at commit 4a728a7, run folder build/eye/CORNER). The tail
-current falls at ss_cold, where the bias holds gm with the devices nearer weak inversion, so
-the stage limits soonest there.
+benches/eye.py --corner CORNER`` at commit 4a728a7, run folder build/eye/CORNER), whose
+buffer differs from eb193b7 only in the size of its bias devices and has the same operating
+point to four figures. The tail current falls at ss_cold, where the bias holds gm with the
+devices nearer weak inversion, so the stage limits soonest there.
+
+The bias sets gm from a drop of 57 to 69 mV across Rbias, so threshold mismatch in the bias
+devices moves the tail current and the gain. With the mismatch law on every device of the
+buffer, the 16 named seeds give a gain of 2.09 to 2.55 at ff_cold (6.3% sigma about a
+nominal 2.35), from the buffer_ac deck run by hand on each seed's draws at eb193b7. The
+highest seed lies above the 2.5 of the design target.
 
 Timing margin
 -------------

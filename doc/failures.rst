@@ -53,6 +53,15 @@ Front end
   The lane then gave 17.4% at tt (283 against 241 mVppd, no errors in 280 bits, lane bench
   at 4a728a7), against 13.6% in CI's run of 60b0359 with the 168-fin pair at a gain of 2.96,
   so the buffer's half of design review X2 is not mended.
+- **Bias mismatch spread the gain.** The constant-gm bias sets gm from a drop of only 57 to
+  69 mV across Rbias, and with 8-fin reference and mirror devices their threshold mismatch
+  moved the tail current from 0.48 to 1.23 mA over the 16 named seeds at ff_cold, so the
+  gain ran from 1.76 to 2.70 (buffer_ac deck by hand on each seed's draws). The sampler bench
+  stopped at ff_cold on the first seeds (amber: "threshold below every level tried
+  (-33.75 mV)" at trim index 0), whose drive to sampler input gain came out 0.39 to 0.54
+  against one another (sampler bench at 4a728a7). Fix: every bias device four times larger at
+  the same current density, with Rbias a quarter (gain 2.09 to 2.55 over the seeds, 0.15 mW
+  more). Not fixed: the spread is still 6.3% sigma, and the highest seed stands above 2.5.
 - **Start-up ramp stalled at ff_cold.** The AC deck's supply ramp stopped with a time step
   too small on the ramped buffer's pads at ff_cold for some bias variants. Fix: Gear
   integration and a 1 ns step limit on the ramp.
