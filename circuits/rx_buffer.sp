@@ -30,8 +30,9 @@ Nwide pbias nbias degen vss nmos_lvt l=21n nfin=128 $ 128 fins: four times Nref
 Rbias degen vss {475*res_spread} $ 475 ohm: gain 2.14 at tt
 
 * START-UP
-* Nkick pulls the mirror on until Nref conducts. Forced to zero current, the bias left that
-* state on leakage alone in 1 to 7 ns at the slow and fast corners, and in under 0.2 ns with it.
+* Nkick pulls the mirror on until Nref conducts. Forced to zero current at full supply, the
+* bias left that state on leakage alone in 0.2 to 3.9 ns over the four corners, and in under
+* 0.13 ns with Nkick.
 Rstart vdd kick {100k*res_spread} $ 100 kohm: 7 uA at tt
 Nsense kick nbias vss vss nmos_lvt l=21n nfin=4 $ 4 fins: holds kick near vss once biased
 Nkick pbias kick nbias vss nmos_lvt l=21n nfin=1 $ 1 fin: off once biased

@@ -62,6 +62,14 @@ Front end
   against one another (sampler bench at 4a728a7). Fix: every bias device four times larger at
   the same current density, with Rbias a quarter (gain 2.09 to 2.55 over the seeds, 0.15 mW
   more). Not fixed: the spread is still 6.3% sigma, and the highest seed stands above 2.5.
+- **Sampler bench stops at ff_cold with the new buffer.** With the larger bias devices the
+  sampler bench still stopped at ff_cold, on seed amber ("threshold above every level tried
+  (44.25 mV)" at trim index 63, sampler bench at eb193b7). In every seed read before the stop
+  (amber, basalt, cedar, dune) the trim points at indices 0 and 63 lie 36.7 to 39.4 mV from
+  the mid-scale threshold where the curve without mismatch puts index 0 at 33.9 mV, so they
+  fall at or past the edges of the +-6 mV end windows. The drive to sampler input gain came
+  out 0.47 to 0.53. The cause is not found. Not fixed, so the residual offset row has no
+  figure at ff_cold with this buffer.
 - **Start-up ramp stalled at ff_cold.** The AC deck's supply ramp stopped with a time step
   too small on the ramped buffer's pads at ff_cold for some bias variants. Fix: Gear
   integration and a 1 ns step limit on the ramp.
