@@ -605,6 +605,12 @@ buffer, the 16 named seeds give a gain of 2.09 to 2.55 at ff_cold (6.3% sigma ab
 nominal 2.35), from the buffer_ac deck run by hand on each seed's draws at eb193b7. The
 highest seed lies above the 2.5 of the design target.
 
+The ratio holds only while the devices keep their inversion level. At the crossed corners,
+where the resistors spread against the devices, the resistors' spread moves the bias current
+and with it that level, and the gain runs from 1.54 (ss_hot with fast passives, tail
+saturation margin 26 mV) to 2.61 (ff_cold with slow passives), by ``python3 -m
+benches.lib.spice benches/blocks/rx_buffer_ac.sp CORNER`` at commit 31dd69e.
+
 Timing margin
 -------------
 
