@@ -68,7 +68,7 @@ Front end
   (amber, basalt, cedar, dune) the trim points at indices 0 and 63 lie 36.7 to 39.4 mV from
   the mid-scale threshold where the curve without mismatch puts index 0 at 33.9 mV, so they
   fall at or past the edges of the +-6 mV end windows. The drive to sampler input gain came
-  out 0.47 to 0.53. With the buffer of 67e6262 the same bench put those points 30 to 32 mV
+  out 0.47 to 0.53. With the buffer of 67e6262 the same bench put those points 31 to 33 mV
   from mid-scale against 29.1 mV for the curve, at a sampler input common mode of 0.532 V
   against 0.606 V now and a drive gain of 0.80 to 0.83 (five seeds, run stopped by hand after
   its seed models). The cause is not found. Not fixed, so the residual offset row has no
