@@ -65,7 +65,7 @@ Front end
 - **Sampler bench stops at ff_cold with the new buffer.** With the larger bias devices the
   sampler bench still stopped at ff_cold, on seed amber ("threshold above every level tried
   (44.25 mV)" at trim index 63, sampler bench at eb193b7). In every seed read before the stop
-  (amber, basalt, cedar, dune) the trim points at indices 0 and 63 lie 36.7 to 39.4 mV from
+  (amber, basalt, cedar, dune) the trim points at indices 0 and 63 lie 36.7 to over 39 mV from
   the mid-scale threshold where the curve without mismatch puts index 0 at 33.9 mV, so they
   fall at or past the edges of the +-6 mV end windows. The drive to sampler input gain came
   out 0.47 to 0.53. With the buffer of 67e6262 the same bench put those points 31 to 33 mV
