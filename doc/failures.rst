@@ -200,6 +200,23 @@ Clock path
   fins, which gives 442.6 uW at tt and 47.0 to 51.9% over the four corners, with a
   data-to-edge error of 2.55 ps at ss_hot against 2.73 (pi and model benches by hand at
   00240c6).
+- **Largest step past 4 ps with mismatch at ff_cold.** With the 16 named seeds on the D0
+  slice's interpolator and clock buffer, the largest step at ff_cold reached 4.091 ps on
+  seed cedar against the 4 ps design target, and 8 seeds were over (``make pi-mismatch
+  CORNER=ff_cold`` at 410b752). The largest step is always the fifth of a quadrant, where
+  the fast mixing node already gives 3.93 ps without mismatch, twice the mean step. Unit
+  sizing was not the cause: cedar with its draws kept on the units alone gave 3.924 ps, on
+  the restoring, drive and clock buffer devices alone 3.928 ps, and on the quadrant muxes
+  and select inverters alone 4.090 ps (pi bench sweeps by hand at 410b752). Mux mismatch
+  makes the quadrants unequal (0.28 ps sigma on 31.25 ps over the seeds' 64 quadrants),
+  and each step scales with its quadrant. Fix: 66 fF on the mixing node, 13.2 fF a unit
+  fin, which slows the node at ff_cold and takes the step there to 3.627 ps without
+  mismatch and 3.904 ps on the worst seed (cedar again), with the steps, INL and duty met
+  at every corner (pi bench and ``make pi-mismatch CORNER=ff_cold`` at ee46aa9). No edge
+  was lost in the glitch bench at any corner. The slower node costs 16 uW a slice at tt
+  and turns more mismatch into data-to-edge error: the skew deck at ss_hot, codes 0 and 8,
+  gave errors 4 to 19% larger on seeds cedar and amber (1.650 to 1.831 ps on cedar's D0 at
+  code 8), by hand at ee46aa9 against the same deck with 60 fF.
 - **Sampler clock short of the rails with doubled wires.** The 8 then 16 fin clock buffer
   drove the 25 um sampler route, the demux clock pins and the divider route, and with their R
   and C doubled the sampler pin swung only 17 to 82% of vdd at ss_hot with 59 ps edges, so the
@@ -333,6 +350,31 @@ Model
 - **Sampling point printed backwards.** The lane's sampling_offset_ui was the eye centre
   less the D0 pin, so -0.051 UI at ss_hot put the pin after the centre, not before it as its
   label read. Fix: the figure is retired; the new sampling points are positive late.
+- **Aperture read through the input route.** The aperture deck drove its steps through the
+  buffer's output resistance and the 30 um route, and the pulse at the sampler pins carries
+  both already, so the model counted the route twice. With every route doubled at ss_hot
+  the window read 26.4 ps and the timing margin 0.121 UI (make wires at df07bdc; design
+  review X1). Fix: the steps come from a stiff source at the sampler pins. The same setting
+  then read 14.00 ps and 0.1656 UI (model bench at e3e7289).
+- **Sampler noise injected ahead of the route.** The S-curve's noise samples entered ahead
+  of the 360 ohm and the 30 um route, which low-pass them before the sampler weighs them,
+  while they stand for the pair's own noise at its gates. Found by reading the deck, not
+  measured apart. Fix: the noise source sits in series at the p pin, and the levels still
+  come through the buffer's resistance and the route.
+- **Pulse clocked at the bench phases.** The pulse run fired its samplers at the bench
+  phases and the lane fires them at the trained code, so the kickback left in the pulse sat
+  at other instants than in the lane, and the model's eye for the lane's pattern carried a
+  clock difference (13.6% above the transistors' at tt in CI's run of 60b0359, about half of
+  it from the clocks by the design review's estimate). Fix: the pulse runs again with the
+  bench phases delayed to the lane's pins at the model's lock code, each clock with its
+  demux load.
+- **Clock nets doubled twice over.** With ``--wire-scale 2 --wire-scale-pi 2
+  --wire-scale-clk 2`` at ss_hot, which doubles every route and then the interpolator and
+  sampler clock nets again (four times their length), the sampler clock swung only 27 to
+  72% of vdd, the aperture read 21.0 ps and every skew run failed its settling check (edges
+  still moving 37 to 48 fs against 20 fs), so the bench printed no margin (model bench at
+  a317c19). The study doubles one scale at a time, and nothing was changed for this
+  setting.
 
 Lane
 ----
