@@ -62,10 +62,19 @@ OTHER_WINDOW_MV = 20.0
 OTHER_STEPS = 5
 GAIN_PROBE_MV = 20.0           # drive used to measure the drive to sampler input gain
 
-# The curve without mismatch is measured at these indices and interpolated between them.
-# Both sides of the sign change are measured, because its step is a quarter of the others.
-NOMINAL_INDICES = (0, 4, 8, 12, 16, 20, 24, 28, 31, 32, 35, 39, 43, 47, 51, 55, 59, 63)
-NOMINAL_STEPS = 8
+# The curve without mismatch is measured at these indices, one a sampler from d0 to e270 in
+# each deck, and interpolated between them. Both sides of the sign change are measured,
+# because its step is unlike the others (within 0.09 mV of flat at ff_cold). A sampler's
+# reading moves by a few tenths of a mV with the levels of the samplers read before it, so 31
+# and 32 are read by the same sampler in two decks that are alike in every other code.
+# Indices read in two decks take the mean. Ten steps give a 0.09 mV bracket, and a step
+# within it is taken as flat.
+NOMINAL_DECKS = ((0, 2, 4, 8), (12, 16, 20, 24), (28, 31, 35, 39), (28, 32, 35, 39), (43, 47, 51, 55),
+                 (57, 59, 61, 63))
+NOMINAL_INDICES = tuple(sorted({index for deck in NOMINAL_DECKS for index in deck}))
+NOMINAL_STEPS = 10
+NOMINAL_WINDOW_MV = 48.0
+NOMINAL_RESOLUTION_MV = 2 * NOMINAL_WINDOW_MV / 2 ** NOMINAL_STEPS
 
 # Buffer and sampler noise of the margin budget, which the calibration sees in its decisions
 NOISE_RMS_V = 1.8e-3
@@ -143,7 +152,7 @@ def seed_thresholds(points, nominal, resolution=0.0):
     nominal = [float(value) for value in nominal]
     if len(nominal) != 64 or not all(math.isfinite(value) for value in nominal):
         raise MeasurementError(f"nominal curve of {len(nominal)} values, 64 finite ones needed")
-    if np.any(np.diff(nominal) <= 0):
+    if np.any(np.diff(nominal) < 0):
         raise MeasurementError("nominal curve not monotonic in index order")
     indices = sorted(points)
     if not indices or indices[0] != 0 or indices[-1] != 63:
@@ -160,6 +169,8 @@ def seed_thresholds(points, nominal, resolution=0.0):
             measured[position] = measured[position + 1] = mean
     values = [0.0] * 64
     for (first, last), (low, high) in zip(zip(indices, indices[1:]), zip(measured, measured[1:])):
+        if nominal[last] <= nominal[first]:
+            raise MeasurementError(f"nominal curve flat from index {first} to {last}")
         scale = (high - low) / (nominal[last] - nominal[first])
         for index in range(first, last + 1):
             values[index] = low + (nominal[index] - nominal[first]) * scale
@@ -461,29 +472,36 @@ def residual_control(vdd, temps, codes, expected, gain):
 
 def seed_circuit(header, netlist, seed, title):
     """rx_buffer and four samplers of one seed, each with its own mismatch draw, and the
-    bench around them. Every deck of a seed draws the same values."""
+    bench around them. Every deck of a seed draws the same values. With seed None the cells
+    carry no mismatch and there are no draws."""
     corner_values(header)
-    rng = np.random.default_rng(mismatch.seed_number(seed))
-    buffer_text, draws = mismatch.variant(netlist, "rx_buffer", f"rx_buffer_{seed}", rng)
-    cells = [buffer_text]
-    for name in NAMES:
-        text, sampler_draws = mismatch.variant(netlist, "rx_sampler", f"rx_sampler_{seed}_{name}", rng)
-        cells.append(text)
-        draws += sampler_draws
-    lines = [f"* {title}, mismatch seed {seed}", header.rstrip(),
-             spice.wire_params().rstrip(), netlist.rstrip()] + cells
+    if seed is None:
+        buffer_cell, sampler_cells, cells, draws = "rx_buffer", dict.fromkeys(NAMES, "rx_sampler"), [], []
+        title = f"{title}, no mismatch"
+    else:
+        rng = np.random.default_rng(mismatch.seed_number(seed))
+        buffer_cell = f"rx_buffer_{seed}"
+        sampler_cells = {name: f"rx_sampler_{seed}_{name}" for name in NAMES}
+        buffer_text, draws = mismatch.variant(netlist, "rx_buffer", buffer_cell, rng)
+        cells = [buffer_text]
+        for name in NAMES:
+            text, sampler_draws = mismatch.variant(netlist, "rx_sampler", sampler_cells[name], rng)
+            cells.append(text)
+            draws += sampler_draws
+        title = f"{title}, mismatch seed {seed}"
+    lines = [f"* {title}", header.rstrip(), spice.wire_params().rstrip(), netlist.rstrip()] + cells
     # rshunt gives the StrongARM and latch nodes a DC path at -40 C. With KLU the
     # transient's operating point failed at ff and 125 C (seed basalt, node buf_p); the
     # default sparse solver finds it, and ran that seed in 131 s against 167 s.
     lines.append(".option rshunt=1e9 method=gear")
     lines += ["* SUPPLY", "Vdd vdd 0 {vdd}"]
-    lines += front_lines(f"rx_buffer_{seed}")
+    lines += front_lines(buffer_cell)
     lines.append("* SAMPLER CLOCKS")
     for index, name in enumerate(NAMES):
         lines += clock_lines(name, edge_time(index, 0))
     lines.append("* SAMPLERS")
     for name in NAMES:
-        lines += sampler_lines(name, f"rx_sampler_{seed}_{name}", "samp_p", "samp_n", code_of(MID_INDEX))
+        lines += sampler_lines(name, sampler_cells[name], "samp_p", "samp_n", code_of(MID_INDEX))
     return lines, draws
 
 
@@ -609,30 +627,85 @@ def trim_temperatures(position, corner_temp):
     return (COLD, HOT) if position % 2 == 0 else (HOT, COLD)
 
 
-def interpolated(by_index):
-    """Values at all 64 indices, linear between the given ones, which must hold both ends."""
+def interpolated(by_index, resolution=0.0):
+    """Values at all 64 indices, linear between the given ones, which must hold both ends.
+
+    With a resolution, two neighbouring points that are equal or fall by no more than it
+    both take their mean, and the curve is flat between them. Without one, every point must
+    lie above the one before.
+    """
     indices = sorted(by_index)
     if not indices or indices[0] != 0 or indices[-1] != 63:
         raise MeasurementError(f"curve measured at indices {indices}, both ends needed")
     values = [float(by_index[index]) for index in indices]
-    if not all(math.isfinite(value) for value in values) or np.any(np.diff(values) <= 0):
-        raise MeasurementError("curve points not finite or not monotonic in index order")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("curve points not finite")
+    for position in range(len(values) - 1):
+        fall = values[position] - values[position + 1]
+        if fall > resolution or (fall >= 0 and not resolution):
+            raise MeasurementError(f"curve points {values} not monotonic in index order")
+        if fall > 0:
+            values[position] = values[position + 1] = (values[position] + values[position + 1]) / 2
     return [float(value) for value in np.interp(range(64), indices, values)]
 
 
+# NOMINAL CURVE
+# The seeds' end points are searched around this curve, so it is measured in the seeds' own
+# circuit, the buffer driving all four samplers, with the levels referred through the drive's
+# gain. With each sampler on its own 360 ohm source, as in the curve deck, the trim's ends
+# came out 3.2 and 3.5 mV (10%) nearer mid-scale at ff_cold than in this circuit, which put
+# the seeds' end points past the end windows.
+
+def nominal_deck(header, netlist, indices, temp):
+    """Deck that bisects the thresholds without mismatch at four indices, one a sampler."""
+    vdd, _ = corner_values(header)
+    lines, _ = seed_circuit(header, netlist, None, "rx sampler trim curve")
+    control = [".control", "set noaskquit", f"option temp={temp}"]
+    control += gain_lines(vdd)
+    control += ["echo figure gain_trim sampler=0 value=$&gain"]
+    control += run_lines(Group("nominal", [code_of(index) for index in indices], NOMINAL_STEPS,
+                               NOMINAL_WINDOW_MV, None, None, None), vdd)
+    control += [".endc", ".end"]
+    return "\n".join(lines + declared(control)) + "\n"
+
+
+def nominal_result(log, vdd, indices):
+    """Thresholds in mV by index from a nominal deck's log, which must have bisected each
+    sampler at its own index."""
+    trials, figures = parse_trials(log)
+    gain = figures.get(("gain_trim", 0), math.nan)
+    if not math.isfinite(gain) or gain <= 0:
+        raise MeasurementError(f"no positive drive to sampler input gain in the nominal log ({gain})")
+    found = {}
+    for index, position in enumerate(indices):
+        rows = sampler_trials(trials, index, "nominal")
+        if len(rows) != NOMINAL_STEPS or any(int(row["code"]) != code_of(position) for row in rows):
+            raise MeasurementError(f"sampler {NAMES[index]}: {len(rows)} nominal trials at index {position}, "
+                                   f"{NOMINAL_STEPS} due")
+        found[position] = threshold([r["level"] for r in rows], [r["q"] for r in rows], vdd)[0]
+    return found
+
+
 def nominal_curves(header, netlist, workdir, temperatures, jobs=2):
-    """Threshold without mismatch at every trim index in mV, at each temperature, one deck
-    a temperature run side by side."""
-    codes = [code_of(index) for index in NOMINAL_INDICES]
+    """Threshold without mismatch at every trim index in mV, at each temperature, the decks
+    of every temperature run side by side."""
+    vdd, _ = corner_values(header)
     temperatures = sorted(set(temperatures))
+    decks = [(temp, position, indices) for temp in temperatures for position, indices in enumerate(NOMINAL_DECKS)]
 
-    def one(temp):
-        by_code = curve_points(header, netlist, Path(workdir) / f"nominal_{temp}", codes, temp=temp,
-                               steps=NOMINAL_STEPS)
-        return interpolated({index_of(code): value for code, value in by_code.items()})
+    def one(item):
+        temp, position, indices = item
+        log = spice.run(nominal_deck(header, netlist, indices, temp), Path(workdir) / f"nominal_{temp}" /
+                        f"group{position}", "nominal")
+        return temp, nominal_result(log, vdd, indices)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
-        return dict(zip(temperatures, pool.map(one, temperatures)))
+    by_temp = {temp: {} for temp in temperatures}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for temp, found in pool.map(one, decks):
+            for index, value in found.items():
+                by_temp[temp].setdefault(index, []).append(value)
+    return {temp: interpolated({index: float(np.mean(values)) for index, values in found.items()},
+                               NOMINAL_RESOLUTION_MV) for temp, found in by_temp.items()}
 
 
 def each_seed(work, seeds, jobs):

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 import unittest
@@ -55,6 +56,16 @@ def model_log(curves, nominal):
             levels, outputs = bisect(curve[position], sampler.END_WINDOW_MV, sampler.END_STEPS, centre)
             lines += [f"trial phase=model sampler={index} code={sampler.code_of(position)} "
                       f"level_mv={level} q={q}" for level, q in zip(levels, outputs)]
+    return "\n".join(lines) + "\n"
+
+
+def nominal_log(truths, indices):
+    """A log as the nominal deck writes it, for four samplers of known thresholds."""
+    lines = ["figure gain_trim sampler=0 value=0.52"]
+    for index, (truth, position) in enumerate(zip(truths, indices)):
+        levels, outputs = bisect(truth, sampler.NOMINAL_WINDOW_MV, sampler.NOMINAL_STEPS)
+        lines += [f"trial phase=nominal sampler={index} code={sampler.code_of(position)} level_mv={level} q={q}"
+                  for level, q in zip(levels, outputs)]
     return "\n".join(lines) + "\n"
 
 
@@ -242,6 +253,15 @@ class SeedModel(unittest.TestCase):
         self.assertAlmostEqual(model[16], 2.5 - 43.5 / 2)
         self.assertAlmostEqual(model[48], 2.5 + 47.5 * 16 / 31)
 
+    def test_a_flat_nominal_step_is_kept_and_a_flat_span_fails(self):
+        nominal = bent_curve()
+        nominal[31] = nominal[32]
+        values = sampler.seed_thresholds({0: -40.0, 32: 1.0, 63: 42.0}, nominal)
+        self.assertEqual(values[31], values[32])
+        self.assertEqual((values[0], values[32], values[63]), (-40.0, 1.0, 42.0))
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.seed_thresholds({0: -40.0, 31: 1.0, 32: 1.0, 63: 42.0}, nominal)
+
     def test_missing_end_or_bad_curve_fails(self):
         nominal = bent_curve()
         with self.assertRaises(sampler.MeasurementError):
@@ -275,31 +295,132 @@ class Nominal(unittest.TestCase):
         with self.assertRaises(sampler.MeasurementError):
             sampler.interpolated({})
 
+    def test_a_fall_within_the_resolution_is_flat_in_both_orders(self):
+        rising = sampler.interpolated({0: -30.0, 31: -0.05, 32: 0.03, 63: 40.0}, resolution=0.094)
+        self.assertEqual((rising[31], rising[32]), (-0.05, 0.03))
+        falling = sampler.interpolated({0: -30.0, 31: 0.03, 32: -0.05, 63: 40.0}, resolution=0.094)
+        self.assertAlmostEqual(falling[31], -0.01)
+        self.assertAlmostEqual(falling[32], -0.01)
+        self.assertAlmostEqual(falling[16], -30.0 + 29.99 * 16 / 31)
+        flat = sampler.interpolated({0: -30.0, 31: 0.2, 32: 0.2, 63: 40.0}, resolution=0.094)
+        self.assertEqual((flat[31], flat[32], flat[0], flat[63]), (0.2, 0.2, -30.0, 40.0))
+
+    def test_a_fall_past_the_resolution_or_a_flat_step_without_one_fails(self):
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.interpolated({0: -30.0, 31: 0.2, 32: 0.05, 63: 40.0}, resolution=0.094)
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.interpolated({0: -30.0, 31: 0.2, 32: 0.2, 63: 40.0})
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.interpolated({0: -30.0, 31: math.nan, 32: 0.2, 63: 40.0}, resolution=0.094)
+
     def test_model_indices_and_the_sign_change_are_measured(self):
         for index in sampler.MODEL_INDICES + (31, 32):
             self.assertIn(index, sampler.NOMINAL_INDICES)
 
+    def test_decks_of_four_in_rising_order_with_the_sign_change_on_one_sampler(self):
+        decks = sampler.NOMINAL_DECKS
+        self.assertTrue(all(len(deck) == 4 and list(deck) == sorted(deck) for deck in decks))
+        self.assertEqual(sorted({index for deck in decks for index in deck}), list(sampler.NOMINAL_INDICES))
+        below = [deck for deck in decks if 31 in deck]
+        above = [deck for deck in decks if 32 in deck]
+        self.assertEqual((len(below), len(above)), (1, 1))
+        self.assertEqual(below[0].index(31), above[0].index(32))
+        self.assertEqual([index for index in below[0] if index != 31], [index for index in above[0] if index != 32])
+
     def test_one_curve_a_trim_temperature(self):
-        original = sampler.curve_points
+        original = sampler.spice.run
         calls = []
 
-        def curve_points(header, netlist, workdir, codes, temp=None, steps=None):
-            calls.append((temp, steps, tuple(codes)))
-            scale = 1.5 if temp > 0 else 1.0
-            return {code: bent_curve(lower=scale, upper=scale)[sampler.index_of(code)] for code in codes}
+        def run(deck, workdir, name):
+            temp = 125 if "option temp=125" in deck else -40
+            found = dict(re.findall(r"^echo trial phase=nominal sampler=(\d) code=(\d+) ", deck, re.MULTILINE))
+            codes = [int(found[str(index)]) for index in range(4)]
+            calls.append((temp, Path(workdir).parent.name, tuple(codes)))
+            scale = 0.9 if temp > 0 else 1.0
+            return nominal_log([bent_curve(lower=scale, upper=scale)[sampler.index_of(code)] for code in codes],
+                               [sampler.index_of(code) for code in codes])
 
-        sampler.curve_points = curve_points
+        sampler.spice.run = run
         try:
-            curves = sampler.nominal_curves("", "", "unused", [125, -40, 125, -40])
+            curves = sampler.nominal_curves(Deck.HEADER, Deck.NETLIST, "unused", [125, -40, 125, -40])
         finally:
-            sampler.curve_points = original
-        self.assertEqual(sorted(call[0] for call in calls), [-40, 125])
-        self.assertTrue(all(call[1] == sampler.NOMINAL_STEPS for call in calls))
-        for temp, scale in ((-40, 1.0), (125, 1.5)):
+            sampler.spice.run = original
+        decks = len(sampler.NOMINAL_DECKS)
+        self.assertEqual(sorted(call[0] for call in calls), [-40] * decks + [125] * decks)
+        self.assertEqual(sorted({call[1] for call in calls}), ["nominal_-40", "nominal_125"])
+        self.assertEqual(sorted({sampler.index_of(code) for call in calls if call[0] == -40 for code in call[2]}),
+                         list(sampler.NOMINAL_INDICES))
+        bracket = 2 * sampler.NOMINAL_WINDOW_MV / 2 ** sampler.NOMINAL_STEPS
+        for temp, scale in ((-40, 1.0), (125, 0.9)):
             truth = bent_curve(lower=scale, upper=scale)
             for index in sampler.NOMINAL_INDICES:
-                self.assertEqual(curves[temp][index], truth[index])
-            self.assertAlmostEqual(curves[temp][2], (truth[0] + truth[4]) / 2)
+                self.assertAlmostEqual(curves[temp][index], truth[index], delta=bracket)
+            self.assertAlmostEqual(curves[temp][6], (curves[temp][4] + curves[temp][8]) / 2)
+
+
+    def test_an_index_read_in_two_decks_takes_the_mean(self):
+        original = sampler.spice.run
+
+        def run(deck, workdir, name):
+            found = dict(re.findall(r"^echo trial phase=nominal sampler=(\d) code=(\d+) ", deck, re.MULTILINE))
+            indices = [sampler.index_of(int(found[str(index)])) for index in range(4)]
+            shift = -0.2 if 31 in indices else 0.2 if 32 in indices else 0.0
+            truths = [bent_curve()[index] + (shift if index == 28 else 0.0) for index in indices]
+            return nominal_log(truths, indices)
+
+        sampler.spice.run = run
+        try:
+            curve = sampler.nominal_curves(Deck.HEADER, Deck.NETLIST, "unused", [-40])[-40]
+        finally:
+            sampler.spice.run = original
+        self.assertAlmostEqual(curve[28], bent_curve()[28], delta=0.05)
+
+
+class NominalDeck(unittest.TestCase):
+
+    INDICES = [0, 2, 4, 8]
+
+    def test_the_seeds_circuit_without_draws(self):
+        deck = sampler.nominal_deck(Deck.HEADER, Deck.NETLIST, self.INDICES, -40)
+        model, _ = sampler.model_deck(Deck.HEADER, Deck.NETLIST, "amber", -40, bent_curve())
+        self.assertNotIn("delvtrand", deck)
+        circuit = deck[deck.index("* SUPPLY"):deck.index(".control")]
+        seed = model[model.index("* SUPPLY"):model.index(".control")]
+        self.assertEqual(circuit, re.sub(r"(rx_buffer|rx_sampler)_amber(_\w+)?\b", r"\1", seed))
+        for name in sampler.NAMES:
+            self.assertIn(f"Xsampler_{name} samp_p samp_n ck_{name} ", circuit)
+
+    def test_one_index_a_sampler_referred_through_the_drive_gain(self):
+        deck = sampler.nominal_deck(Deck.HEADER, Deck.NETLIST, self.INDICES, 125)
+        self.assertIn("option temp=125", deck)
+        self.assertEqual(deck.count("\ntran "), 1)
+        self.assertLess(deck.index("let gain = "), deck.index("\ntran "))
+        for index, name in enumerate(sampler.NAMES):
+            code = sampler.code_of(self.INDICES[index])
+            self.assertIn(f"alter @vtrim_{name}_0[pwl] = [ 0 {(code & 1) * 0.7:.4f} ", deck)
+            self.assertEqual(deck.count(f"echo trial phase=nominal sampler={index} code={code} "),
+                             sampler.NOMINAL_STEPS)
+            self.assertIn(f"let low{index} = {-sampler.NOMINAL_WINDOW_MV}", deck)
+            self.assertIn(f"let drive{index} = middle{index} / 1000 / gain", deck)
+
+    def test_known_thresholds_are_read_back(self):
+        truths = [-37.1, -35.02, -33.3, 29.9]
+        found = sampler.nominal_result(nominal_log(truths, self.INDICES), VDD, self.INDICES)
+        bracket = 2 * sampler.NOMINAL_WINDOW_MV / 2 ** sampler.NOMINAL_STEPS
+        self.assertLess(bracket, 0.1)
+        for index, truth in zip(self.INDICES, truths):
+            self.assertAlmostEqual(found[index], truth, delta=bracket)
+
+    def test_a_missing_gain_phase_or_step_or_another_code_fails(self):
+        log = nominal_log([-37.1, -35.0, -33.3, -29.9], self.INDICES)
+        broken = [log.replace("figure gain_trim sampler=0 value=0.52\n", ""),
+                  log.replace("value=0.52", "value=-0.52"),
+                  "\n".join(line for line in log.splitlines() if "sampler=2 " not in line),
+                  "\n".join(log.splitlines()[:-1]),
+                  log.replace(f"code={sampler.code_of(4)} ", f"code={sampler.code_of(5)} ")]
+        for text in broken:
+            with self.assertRaises(sampler.MeasurementError):
+                sampler.nominal_result(text, VDD, self.INDICES)
 
 
 class ModelLog(unittest.TestCase):
