@@ -62,17 +62,35 @@ Front end
   against one another (sampler bench at 4a728a7). Fix: every bias device four times larger at
   the same current density, with Rbias a quarter (gain 2.09 to 2.55 over the seeds, 0.15 mW
   more). Not fixed: the spread is still 6.3% sigma, and the highest seed stands above 2.5.
-- **Sampler bench stops at ff_cold with the new buffer.** With the larger bias devices the
+- **Sampler bench stopped at ff_cold with the new buffer.** With the larger bias devices the
   sampler bench still stopped at ff_cold, on seed amber ("threshold above every level tried
-  (44.25 mV)" at trim index 63, sampler bench at eb193b7). In every seed read before the stop
-  (amber, basalt, cedar, dune) the trim points at indices 0 and 63 lie 36.7 to over 39 mV from
-  the mid-scale threshold where the curve without mismatch puts index 0 at 33.9 mV, so they
-  fall at or past the edges of the +-6 mV end windows. The drive to sampler input gain came
-  out 0.47 to 0.53. With the buffer of 67e6262 the same bench put those points 31 to 33 mV
-  from mid-scale against 29.1 mV for the curve, at a sampler input common mode of 0.532 V
-  against 0.606 V now and a drive gain of 0.80 to 0.83 (five seeds, run stopped by hand after
-  its seed models). The cause is not found. Not fixed, so the residual offset row has no
-  figure at ff_cold with this buffer.
+  (44.25 mV)" at trim index 63, sampler bench at eb193b7). The seeds' trim points at indices
+  0 and 63 lay 36.7 to over 39 mV from the mid-scale threshold, where the curve without
+  mismatch put them 33.9 and 34.3 mV away, so they fell at or past the edges of the +-6 mV
+  end windows. That curve came from the curve deck, in which each sampler has its own 360 ohm
+  source, while the seeds are measured with the buffer driving all four samplers. Without
+  mismatch at ff_cold the seeds' circuit puts indices 0 and 63 at -37.2 and +37.8 mV, 10%
+  further out. The drive to sampler input gain was not the cause, because the input at the
+  clock crossing was 0.99 of the level referred through it. Nor was the common mode, which
+  was 0.606 V at the operating point in both circuits and 0.600 and 0.598 V at the clock
+  crossing, nor the codes of the other samplers (index 0 read the same with them at
+  mid-scale). One sampler moved from its 360 ohm source to the buffer read index 0 at
+  -35.8 mV, and the other three samplers on the same node took it the rest of the way. The
+  former buffer's lower common mode (0.532 V) gave a shorter trim (29.1 mV to index 0 in the
+  curve deck), so the gap was smaller and stayed inside the windows. These were decks by hand
+  on the bench's circuits at 2965e50. Fix: the bench measures the curve without mismatch in
+  the seeds' circuit with the draws left out, four indices a deck. The seeds' points then lie
+  34.2 to 40.2 mV from mid-scale against 37.4 and 37.6 mV for the curve, and they rise as the
+  seed's drive gain falls (0.466 to 0.569), so the buffer's bias mismatch moves them. The
+  bench passes at ff_cold with a worst residual of 3.24 mV (sampler bench at 575bc10). The
+  curve deck still gives the model bench's trim points and the sampler bench's printed curve.
+- **Curve without mismatch fell at the sign change.** Measured four indices a deck, index 31
+  on e90 read 0.14 mV and index 32 on d180 read -0.23 mV at ff_cold, so the curve fell at the
+  sign change and the bench stopped. A sampler's reading moves by a few tenths of a mV with
+  the levels of the samplers read before it. Read by the same sampler in two decks that are
+  alike in every other code, both indices gave 0.23 mV, so the step at the sign change lies
+  within the 0.09 mV bracket. Fix: 31 and 32 are read that way, and two neighbouring points
+  within one bracket of each other are taken as flat.
 - **Start-up ramp stalled at ff_cold.** The AC deck's supply ramp stopped with a time step
   too small on the ramped buffer's pads at ff_cold for some bias variants. Fix: Gear
   integration and a 1 ns step limit on the ramp.
