@@ -83,7 +83,9 @@ Front end
   34.2 to 40.2 mV from mid-scale against 37.4 and 37.6 mV for the curve, and they rise as the
   seed's drive gain falls (0.466 to 0.569), so the buffer's bias mismatch moves them. The
   bench passes at ff_cold with a worst residual of 3.24 mV (sampler bench at 575bc10). The
-  curve deck still gives the model bench's trim points and the sampler bench's printed curve.
+  six decks of the curve take 176 CPU-s a trim temperature at ff_cold, run without the shared
+  results. The curve deck still gives the model bench's trim points and the sampler bench's
+  printed curve.
 - **Curve without mismatch fell at the sign change.** Measured four indices a deck, index 31
   on e90 read 0.14 mV and index 32 on d180 read -0.23 mV at ff_cold, so the curve fell at the
   sign change and the bench stopped. A sampler's reading moves by a few tenths of a mV with
