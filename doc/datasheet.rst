@@ -611,6 +611,13 @@ and with it that level, and the gain runs from 1.54 (ss_hot with fast passives, 
 saturation margin 26 mV) to 2.61 (ff_cold with slow passives), by ``python3 -m
 benches.lib.spice benches/blocks/rx_buffer_ac.sp CORNER`` at commit 31dd69e.
 
+The buffer's output common mode sets the sampler's input common mode, and with it the span
+of the trim. With this buffer every seed calibrates at ff_cold, and the worst residual offset
+is 3.24 mV (``python3 benches/sampler.py --corner ff_cold`` at commit 575bc10). The lane at
+tt decides every bit with a 246.8 mVppd, 0.715 UI eye at the sampler input and 0.220 pJ per
+bit (``python3 benches/lane.py --corner tt`` at commit 575bc10). Neither bench was run at
+the other corners with this buffer.
+
 Interpolator
 ------------
 

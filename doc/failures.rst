@@ -51,8 +51,10 @@ Front end
   cause was not measured further. Fix: 96 fins at 0.85 mA, which keep 0.83 at tt (eye bench
   by hand on each variant's netlist, bench code of 67e6262).
   The lane then gave 17.4% at tt (283 against 241 mVppd, no errors in 280 bits, lane bench
-  at 4a728a7), against 13.6% in CI's run of 60b0359 with the 168-fin pair at a gain of 2.96,
-  so the buffer's half of design review X2 is not mended.
+  at 4a728a7), against 13.6% in CI's run of 60b0359 with the 168-fin pair at a gain of 2.96.
+  That run still took the model's pulse at the bench phases. With the pulse at the lane's
+  phase the lane gives 0.36% at tt (247.7 against 246.8 mVppd, no errors in 280 bits, lane
+  bench at 575bc10), within the design target of 8%. Only tt was run.
 - **Bias mismatch spread the gain.** The constant-gm bias sets gm from a drop of only 57 to
   69 mV across Rbias, and with 8-fin reference and mirror devices their threshold mismatch
   moved the tail current from 0.48 to 1.23 mA over the 16 named seeds at ff_cold, so the

@@ -640,6 +640,30 @@ of its linear level, so its linearised value is 1.32 times the cursor, and the l
 there is 0.36 of the small-signal one. We did not split it further. Only tt was run, so the design target of 8% is not shown at the other
 corners.
 
+With the constant-gm buffer, whose gain at tt is 2.14 against 2.96 and whose pulse peak
+keeps 0.83 of the small-signal gain (eye bench at commit 4a728a7), the lane bench at tt
+(``python3 benches/lane.py --corner tt`` at commit 575bc10) gives these eyes. The logic
+trained to code 60 and the model's lock code is 28.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Eye at the sampler input, tt, constant-gm buffer
+     - Height (mVppd)
+     - Width (UI)
+     - Height error
+   * - Transistor lane, code 60 from the logic
+     - 246.8
+     - 0.715
+     -
+   * - Model, pulse at the lane's phase (code 28)
+     - 247.7
+     - 0.715
+     - 0.36%
+
+The same run had no errors in 280 bits and 0.220 pJ per bit. Only tt was run with this
+buffer.
+
 The transistor lane runs at the code that the logic found on the model, so its sampling
 point against its own eye tests the model's lock point. In CI's run of bb03f6e the lane
 printed D0's pin 0.024 to 0.051 UI after its eye's best phase (the figure was printed as
