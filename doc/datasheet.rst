@@ -615,8 +615,10 @@ The buffer's output common mode sets the sampler's input common mode, and with i
 of the trim. With this buffer every seed calibrates at ff_cold, and the worst residual offset
 is 3.24 mV (``python3 benches/sampler.py --corner ff_cold`` at commit 575bc10). The lane at
 tt decides every bit with a 246.8 mVppd, 0.715 UI eye at the sampler input and 0.220 pJ per
-bit (``python3 benches/lane.py --corner tt`` at commit 575bc10). Neither bench was run at
-the other corners with this buffer.
+bit (``python3 benches/lane.py --corner tt`` at commit 575bc10). The model bench at ss_hot
+gives a timing margin of 0.2815 UI and an eye width of 0.492 UI at 1e-12 with the 12 mV
+offset (``python3 benches/model.py --corner ss_hot`` at commit 7440bcc). None of these
+benches was run at the other corners with this buffer.
 
 Interpolator
 ------------
