@@ -500,6 +500,126 @@ From CI's signoff run of commit 358aac0 on a clean clone.
 
 .. end generated
 
+Input buffer
+------------
+
+rx_buffer is one resistive-load CML stage with a 96-fin pair and 360 ohm loads. Its tail is
+mirrored from a constant-gm bias whose resistor is of the loads' kind, and whose reference
+device runs at the pair's current density, so the pair's gm follows 1/Rbias and the gain is
+a ratio of resistors. What is left of the spread comes from the devices' inversion level,
+which moves with process and temperature. The tail current moves instead, and with it the
+output swing at which the stage compresses. A start-up device pulls the bias out of the zero
+current state, and the buffer reaches its full current from a 1 us supply ramp at every
+corner.
+
+The table gives the buffer_ac deck's figures (``signoff sim signoff/rx.toml buffer_ac
+--corner CORNER`` at commit eb193b7, by hand). Gain and bandwidth are taken from the buffer's
+gates to the four sampler gates, with the input routes, the termination and the 30 um output
+routes in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain at 100 MHz (V/V)
+     - 1.5 to 2.5 (design target)
+     - 2.139
+     - 1.837
+     - 2.086
+     - 2.347
+   * - Bandwidth at -3 dB (GHz)
+     - 20 or more (design target)
+     - 30.8
+     - 24.9
+     - 24.2
+     - 39.7
+   * - Buffer power, bias and start-up included (mW)
+     -
+     - 0.801
+     - 0.812
+     - 0.492
+     - 0.830
+   * - Tail current (mA)
+     -
+     - 0.846
+     - 0.891
+     - 0.542
+     - 0.841
+   * - Bias and start-up current (mA)
+     -
+     - 0.298
+     - 0.329
+     - 0.198
+     - 0.289
+   * - Output common mode (V)
+     -
+     - 0.548
+     - 0.480
+     - 0.553
+     - 0.606
+   * - Pair and tail saturation margins (V)
+     -
+     - 0.186, 0.137
+     - 0.127, 0.066
+     - 0.244, 0.122
+     - 0.229, 0.195
+   * - Supply current after the 1 us ramp, against a buffer powered from the start
+     -
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - Differential left between the gates at 1 GHz with cal_en high
+     -
+     - 0.506
+     - 0.586
+     - 0.508
+     - 0.446
+   * - Largest output of the front end's DC transfer, pads to sampler input (V)
+     -
+     - 0.313
+     - 0.367
+     - 0.239
+     - 0.269
+   * - Share of the small-signal gain kept at the pulse's peak
+     -
+     - 0.83
+     - 0.87
+     - 0.59
+     - 0.77
+
+The last two rows are read from the transfer and pulse of the eye bench (``python3
+benches/eye.py --corner CORNER`` at commit 4a728a7, run folder build/eye/CORNER), whose
+buffer differs from eb193b7 only in the size of its bias devices and has the same operating
+point to four figures. The tail current falls at ss_cold, where the bias holds gm with the
+devices nearer weak inversion, so the stage limits soonest there.
+
+The bias sets gm from a drop of 57 to 69 mV across Rbias, so threshold mismatch in the bias
+devices moves the tail current and the gain. With the mismatch law on every device of the
+buffer, the 16 named seeds give a gain of 2.09 to 2.55 at ff_cold (6.3% sigma about a
+nominal 2.35), from the buffer_ac deck run by hand on each seed's draws at eb193b7. The
+highest seed lies above the 2.5 of the design target.
+
+The ratio holds only while the devices keep their inversion level. At the crossed corners,
+where the resistors spread against the devices, the resistors' spread moves the bias current
+and with it that level, and the gain runs from 1.54 (ss_hot with fast passives, tail
+saturation margin 26 mV) to 2.61 (ff_cold with slow passives), by ``python3 -m
+benches.lib.spice benches/blocks/rx_buffer_ac.sp CORNER`` at commit 31dd69e.
+
+The buffer's output common mode sets the sampler's input common mode, and with it the span
+of the trim. With this buffer every seed calibrates at ff_cold, and the worst residual offset
+is 3.24 mV (``python3 benches/sampler.py --corner ff_cold`` at commit 575bc10). The lane at
+tt decides every bit with a 246.8 mVppd, 0.715 UI eye at the sampler input and 0.220 pJ per
+bit (``python3 benches/lane.py --corner tt`` at commit 575bc10). The model bench at ss_hot
+gives a timing margin of 0.2815 UI and an eye width of 0.492 UI at 1e-12 with the 12 mV
+offset (``python3 benches/model.py --corner ss_hot`` at commit 7440bcc). None of these
+benches was run at the other corners with this buffer.
+
 Interpolator
 ------------
 

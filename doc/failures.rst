@@ -30,6 +30,74 @@ Front end
   at ss_hot for 24.1 GHz and a width of 0.484 UI (model bench at ss_hot by hand at 26d7004).
   A 192-fin pair gave 0.4835 UI, since the pair's own input capacitance starts to narrow the
   eye.
+- **Buffer gain followed the corners.** The tail was mirrored from a 2.2 kohm resistor to vdd,
+  so its current and the pair's gm followed process, supply and temperature. The gain was
+  2.25 at ss_hot, 2.96 at tt and 3.66 at ff_cold against 1.5 to 2.5, and at tt the pulse's
+  peak sat where the transfer kept 0.745 of its small-signal gain (design review X3, X2).
+  Fix: a constant-gm bias on the loads' kind of resistor, whose reference runs at the pair's
+  current density, with a 96-fin pair (next entry). The gain is 2.14 at tt, 1.84 at ss_hot,
+  2.09 at ss_cold and 2.35 at ff_cold, with 24.9 GHz at ss_hot (buffer_ac deck at each
+  corner, commit 4a728a7). Tried and kept out: a degenerated pair (120 ohm between two
+  tails), whose gain fell to 1.53 at ss_hot with 0.07 V of pair saturation margin, and Nwide
+  at twice Nref's fins in place of four times, which left the gain's spread from ss_hot to
+  ff_cold at 1.24 against 1.20 (buffer_ac deck on each variant by hand).
+- **Pair too large under a constant-gm bias.** With gm held by the bias, a larger pair runs
+  at less tail current and compresses the pulse's peak harder. A 168-fin pair needed only
+  0.55 mA at tt, and the peak went past the front end's swing, so the eye bench stopped there
+  ("a level lies beyond the front end's swing"). 120 fins kept 0.69 of the small-signal gain
+  at the peak at tt, and the model's eye for the lane's pattern came out 34.2% above the
+  transistors' there (314 against 234 mVppd, lane bench at e0973b1) against the row's 20%.
+  The error grew with the compression, which points at the model's static transfer, but the
+  cause was not measured further. Fix: 96 fins at 0.85 mA, which keep 0.83 at tt (eye bench
+  by hand on each variant's netlist, bench code of 67e6262).
+  The lane then gave 17.4% at tt (283 against 241 mVppd, no errors in 280 bits, lane bench
+  at 4a728a7), against 13.6% in CI's run of 60b0359 with the 168-fin pair at a gain of 2.96.
+  That run still took the model's pulse at the bench phases. With the pulse at the lane's
+  phase the lane gives 0.36% at tt (247.7 against 246.8 mVppd, no errors in 280 bits, lane
+  bench at 575bc10), within the design target of 8%. Only tt was run.
+- **Bias mismatch spread the gain.** The constant-gm bias sets gm from a drop of only 57 to
+  69 mV across Rbias, and with 8-fin reference and mirror devices their threshold mismatch
+  moved the tail current from 0.48 to 1.23 mA over the 16 named seeds at ff_cold, so the
+  gain ran from 1.76 to 2.70 (buffer_ac deck by hand on each seed's draws). The sampler bench
+  stopped at ff_cold on the first seeds (amber: "threshold below every level tried
+  (-33.75 mV)" at trim index 0), whose drive to sampler input gain came out 0.39 to 0.54
+  against one another (sampler bench at 4a728a7). Fix: every bias device four times larger at
+  the same current density, with Rbias a quarter (gain 2.09 to 2.55 over the seeds, 0.15 mW
+  more). Not fixed: the spread is still 6.3% sigma, and the highest seed stands above 2.5.
+- **Sampler bench stopped at ff_cold with the new buffer.** With the larger bias devices the
+  sampler bench still stopped at ff_cold, on seed amber ("threshold above every level tried
+  (44.25 mV)" at trim index 63, sampler bench at eb193b7). The seeds' trim points at indices
+  0 and 63 lay 36.7 to over 39 mV from the mid-scale threshold, where the curve without
+  mismatch put them 33.9 and 34.3 mV away, so they fell at or past the edges of the +-6 mV
+  end windows. That curve came from the curve deck, in which each sampler has its own 360 ohm
+  source, while the seeds are measured with the buffer driving all four samplers. Without
+  mismatch at ff_cold the seeds' circuit puts indices 0 and 63 at -37.2 and +37.8 mV, 10%
+  further out. The drive to sampler input gain was not the cause, because the input at the
+  clock crossing was 0.99 of the level referred through it. Nor was the common mode, which
+  was 0.606 V at the operating point in both circuits and 0.600 and 0.598 V at the clock
+  crossing, nor the codes of the other samplers (index 0 read the same with them at
+  mid-scale). One sampler moved from its 360 ohm source to the buffer read index 0 at
+  -35.8 mV, and the other three samplers on the same node took it the rest of the way. The
+  former buffer's lower common mode (0.532 V) gave a shorter trim (29.1 mV to index 0 in the
+  curve deck), so the gap was smaller and stayed inside the windows. These were decks by hand
+  on the bench's circuits at 2965e50. Fix: the bench measures the curve without mismatch in
+  the seeds' circuit with the draws left out, four indices a deck. The seeds' points then lie
+  34.2 to 40.2 mV from mid-scale against 37.4 and 37.6 mV for the curve, and they rise as the
+  seed's drive gain falls (0.466 to 0.569), so the buffer's bias mismatch moves them. The
+  bench passes at ff_cold with a worst residual of 3.24 mV (sampler bench at 575bc10). The
+  six decks of the curve take 176 CPU-s a trim temperature at ff_cold, run without the shared
+  results. The curve deck still gives the model bench's trim points and the sampler bench's
+  printed curve.
+- **Curve without mismatch fell at the sign change.** Measured four indices a deck, index 31
+  on e90 read 0.14 mV and index 32 on d180 read -0.23 mV at ff_cold, so the curve fell at the
+  sign change and the bench stopped. A sampler's reading moves by a few tenths of a mV with
+  the levels of the samplers read before it. Read by the same sampler in two decks that are
+  alike in every other code, both indices gave 0.23 mV, so the step at the sign change lies
+  within the 0.09 mV bracket. Fix: 31 and 32 are read that way, and two neighbouring points
+  within one bracket of each other are taken as flat.
+- **Start-up ramp stalled at ff_cold.** The AC deck's supply ramp stopped with a time step
+  too small on the ramped buffer's pads at ff_cold for some bias variants. Fix: Gear
+  integration and a 1 ns step limit on the ramp.
 - **Trim capacitors with no DC path.** An off trim switch left its capacitor plate floating,
   and a MOS varactor with a floating channel gave a singular operating point at ss_cold.
   Fix: each capacitor reaches vss through two series switches (magnitude bit and sign), with

@@ -40,7 +40,9 @@ flight, the tail and the echo that returns after three flights (about 2% of the 
 
 f is the DC transfer from the pads' differential level to the sampler input, from a sweep of
 a floating differential drive at the pads, scaled to unit slope at the origin. It saturates
-near the buffer's tail current times its load, about 0.35 Vppd at tt. Plain superposition of
+near the buffer's tail current times its load, about 0.31 V at tt and 0.24 V at ss_cold (eye
+bench at commit 4a728a7), because the constant-gm bias lowers the tail current at ss_cold.
+Plain superposition of
 p, without f, put the eye of the lane's pattern 25% below a transistor transient of the same
 pattern through the same front end, because the pulse's own peak is already compressed and
 long runs cannot reach the linear sum of the cursors. With f the two agree within 7%
@@ -638,6 +640,30 @@ of its linear level, so its linearised value is 1.32 times the cursor, and the l
 there is 0.36 of the small-signal one. We did not split it further. Only tt was run, so the design target of 8% is not shown at the other
 corners.
 
+With the constant-gm buffer, whose gain at tt is 2.14 against 2.96 and whose pulse peak
+keeps 0.83 of the small-signal gain (eye bench at commit 4a728a7), the lane bench at tt
+(``python3 benches/lane.py --corner tt`` at commit 575bc10) gives these eyes. The logic
+trained to code 60 and the model's lock code is 28.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Eye at the sampler input, tt, constant-gm buffer
+     - Height (mVppd)
+     - Width (UI)
+     - Height error
+   * - Transistor lane, code 60 from the logic
+     - 246.8
+     - 0.715
+     -
+   * - Model, pulse at the lane's phase (code 28)
+     - 247.7
+     - 0.715
+     - 0.36%
+
+The same run had no errors in 280 bits and 0.220 pJ per bit. Only tt was run with this
+buffer.
+
 The transistor lane runs at the code that the logic found on the model, so its sampling
 point against its own eye tests the model's lock point. In CI's run of bb03f6e the lane
 printed D0's pin 0.024 to 0.051 UI after its eye's best phase (the figure was printed as
@@ -663,8 +689,9 @@ Limits of the model
 
 - The data are random and independent bit by bit at 1e-12. The frames' fixed start and
   stop bits only add transitions, so the assumption errs on the safe side.
-- The compression is static. The buffer's output pole (28 GHz or more) comes after it in the
-  circuit and before it in the model, which matters only near transitions.
+- The compression is static. The buffer's bandwidth with its real load (23.9 GHz or more,
+  buffer_ac deck at commit e0973b1) comes after it in the circuit and before it in the
+  model, which matters only near transitions.
 - The aperture window is applied to the linearised pulse, ahead of the compression.
 - The pulse run clocks its samplers at the model's lock code, the eye centre of the first
   pulse, and at mid-scale trims. The lane runs the code and trims that the logic finds on
