@@ -612,13 +612,40 @@ saturation margin 26 mV) to 2.61 (ff_cold with slow passives), by ``python3 -m
 benches.lib.spice benches/blocks/rx_buffer_ac.sp CORNER`` at commit 31dd69e.
 
 The buffer's output common mode sets the sampler's input common mode, and with it the span
-of the trim. With this buffer every seed calibrates at ff_cold, and the worst residual offset
-is 3.24 mV (``python3 benches/sampler.py --corner ff_cold`` at commit 575bc10). The lane at
-tt decides every bit with a 246.8 mVppd, 0.715 UI eye at the sampler input and 0.220 pJ per
-bit (``python3 benches/lane.py --corner tt`` at commit 575bc10). The model bench at ss_hot
-gives a timing margin of 0.2815 UI and an eye width of 0.492 UI at 1e-12 with the 12 mV
-offset (``python3 benches/model.py --corner ss_hot`` at commit 7440bcc). None of these
-benches was run at the other corners with this buffer.
+of the trim. With this buffer every seed calibrates at every corner, and the sampler bench
+(``python3 benches/sampler.py --corner CORNER`` at commit 575bc10) gives these figures. The
+trim range is read from the bench's curve without mismatch in its run folder
+(build/sampler/CORNER), which is measured in the seeds' circuit at the trim temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sampler bench at 575bc10
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Worst residual offset (mV)
+     - 3.70
+     - 3.06
+     - 3.11
+     - 3.24
+   * - Worst residual at the trim temperature (mV)
+     - 2.42
+     - 2.46
+     - 2.54
+     - 1.83
+   * - Trim range, the smaller end from mid-scale (mV)
+     - 43.5 (-40 C), 40.5 (125 C)
+     - 42.0
+     - 43.4
+     - 37.2
+
+The lane at tt decides every bit with a 246.8 mVppd, 0.715 UI eye at the sampler input and
+0.220 pJ per bit (``python3 benches/lane.py --corner tt`` at commit 575bc10). The model bench
+at ss_hot gives a timing margin of 0.2815 UI and an eye width of 0.492 UI at 1e-12 with the
+12 mV offset (``python3 benches/model.py --corner ss_hot`` at commit 7440bcc). Neither was
+run at the other corners with this buffer.
 
 Interpolator
 ------------
