@@ -84,7 +84,8 @@ Front end
   the seeds' circuit with the draws left out, four indices a deck. The seeds' points then lie
   34.2 to 40.2 mV from mid-scale against 37.4 and 37.6 mV for the curve, and they rise as the
   seed's drive gain falls (0.466 to 0.569), so the buffer's bias mismatch moves them. The
-  bench passes at ff_cold with a worst residual of 3.24 mV (sampler bench at 575bc10). The
+  bench passes at ff_cold with a worst residual of 3.24 mV, and at the other three corners
+  with 3.06 to 3.70 mV (sampler bench at 575bc10). The
   six decks of the curve take 176 CPU-s a trim temperature at ff_cold, run without the shared
   results. The curve deck still gives the model bench's trim points and the sampler bench's
   printed curve.
