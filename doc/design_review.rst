@@ -424,8 +424,8 @@ Review of the signed slice
 
 After the margin, the wire study and the flow landed, the slice was read again with
 simulations in copies: the front end and the layout view, the logic's flow and timing, and
-the logic at limits and mode changes. Of the rows on the front end, X3 and X4 are not built
-yet and stand on the pending list.
+the logic at limits and mode changes. Of the rows on the front end, X4 is not built yet
+and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -452,14 +452,17 @@ yet and stand on the pending list.
      - serious
      - The pulse deck's samplers are clocked at the lane's trained phase, by bench phases
        delayed so that each clock pin crosses where the lane's does at the model's lock code.
-       The eye then stands 3.55% above the transistors' at tt. The buffer's half waits for X3.
-     - lane bench at tt at f668fab; the other corners in CI (lane.model_height_error_pct);
+       With the constant-gm buffer the eye then stands 0.36% above the transistors' at tt.
+     - lane bench at tt at 575bc10; the other corners in CI (lane.model_height_error_pct);
        pending: model_height_like_clocks
    * - X3
      - rx_buffer's gain is 2.25 at ss_hot to 3.66 at ff_cold against 1.5 to 2.5.
      - serious
-     - Constant-gm bias on the load's kind of resistor. Not built yet.
-     - pending: rx_buffer_gain
+     - Constant-gm bias on the load's kind of resistor, whose reference runs at the pair's
+       current density, and a 96-fin pair. The gain is 2.14 at tt, 1.84 at ss_hot, 2.09 at
+       ss_cold and 2.35 at ff_cold, with 24.9 GHz at ss_hot.
+     - buffer_ac bench at every corner (stretch rows buffer_gain and buffer_bandwidth);
+       sampler bench at every corner and lane bench at tt at 575bc10
    * - X4
      - The trim spans +-29.2 mV at ff_cold, 4.7 sigma of the raw offset.
      - serious
