@@ -12,6 +12,13 @@ Rclk clk_src clk_gate {100*res_spread}
 Nclk_n clk clk_gate 0 0 nmos_lvt l=21n nfin=16
 Nclk_p clk clk_gate vdd vdd pmos_lvt l=21n nfin=16
 
+* CARRY CODES ON A CLOCK OF THEIR OWN
+* The four samplers at the carries of bits 3 and 4 get a driver a third the size of the
+* first, which keeps the same edge on both clock nets.
+Rcarry clk_src carry_gate {300*res_spread}
+Ncarry_n clk_carry carry_gate 0 0 nmos_lvt l=21n nfin=5
+Ncarry_p clk_carry carry_gate vdd vdd pmos_lvt l=21n nfin=5
+
 * ONE SAMPLER A CODE, EACH FROM ITS OWN DC INPUT
 Vp0 src_p0 0 {common}
 Vn0 src_n0 0 {common}
@@ -73,11 +80,31 @@ Vn11 src_n11 0 {common}
 Rp11 src_p11 in_p11 {360*res_spread}
 Rn11 src_n11 in_n11 {360*res_spread}
 X11 in_p11 in_n11 clk 0 vdd 0 vdd 0 0 q11 vdd 0 rx_sampler $ code 010100
+Vp12 src_p12 0 {common}
+Vn12 src_n12 0 {common}
+Rp12 src_p12 in_p12 {360*res_spread}
+Rn12 src_n12 in_n12 {360*res_spread}
+X12 in_p12 in_n12 clk_carry vdd 0 vdd vdd vdd vdd q12 vdd 0 rx_sampler $ code 101111
+Vp13 src_p13 0 {common}
+Vn13 src_n13 0 {common}
+Rp13 src_p13 in_p13 {360*res_spread}
+Rn13 src_n13 in_n13 {360*res_spread}
+X13 in_p13 in_n13 clk_carry vdd 0 0 vdd vdd vdd q13 vdd 0 rx_sampler $ code 100111
+Vp14 src_p14 0 {common}
+Vn14 src_n14 0 {common}
+Rp14 src_p14 in_p14 {360*res_spread}
+Rn14 src_n14 in_n14 {360*res_spread}
+X14 in_p14 in_n14 clk_carry 0 vdd 0 0 0 0 q14 vdd 0 rx_sampler $ code 010000
+Vp15 src_p15 0 {common}
+Vn15 src_n15 0 {common}
+Rp15 src_p15 in_p15 {360*res_spread}
+Rn15 src_n15 in_n15 {360*res_spread}
+X15 in_p15 in_n15 clk_carry 0 0 vdd vdd vdd vdd q15 vdd 0 rx_sampler $ code 001111
 
 .control
 set noaskquit
-compose codes values 32 33 34 36 40 48 63 0 1 31 52 20
-let count = 12
+compose codes values 32 33 34 36 40 48 63 0 1 31 52 20 47 39 16 15
+let count = 16
 let low = vector(count) * 0 - 0.08
 let high = vector(count) * 0 + 0.08
 let common = 0.515
