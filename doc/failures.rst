@@ -34,12 +34,16 @@ Front end
   and a MOS varactor with a floating channel gave a singular operating point at ss_cold.
   Fix: each capacitor reaches vss through two series switches (magnitude bit and sign), with
   the local-net capacitance on every plate.
-- **Trim range short at ff_cold.** The capacitive DAC spans +-28.6 mV at ff_cold and
-  +-37.8 at ss_hot against +-40 mV, with a largest step of 1.69 mV against 1.5 mV. Its
-  input-referred step is (dC/C)(I/gm): the trim capacitors follow cap_spread while most of the
+- **Trim range short at ff_cold.** The capacitive DAC spans +-29.2 mV at ff_cold and
+  +-43.0 at ss_hot (the model bench's trim points in CI's run of 358aac0) against +-40 mV.
+  Its largest step at ss_hot is 2.25 mV against 1.5 mV, at the carry of bit 4 on each sign
+  (every code through the sampler bench's curve deck at 17fae94). The 1.69 mV read at 832cb2d
+  came before the stronger rx_clkbuf of 945ea8b, and the range at ss_hot has grown from
+  +-37.45 to +-43.0 mV since then with the sampler unchanged. Its input-referred step is (dC/C)(I/gm): the trim capacitors follow cap_spread while most of the
   integrating node's capacitance is the devices' own, and I/gm moves with process and
-  temperature, so its gain varies 1.32 times over the corners (1.15 from each cause), where
-  31 steps of 1.5 mV allow 1.16. Tried and kept out: an earlier larger DAC (+-40.7 mV at
+  temperature, so its gain varies 1.47 times from ff_cold to ss_hot (1.30 from ff_cold to
+  ss_cold, where cap_spread alone moves 1.22, and 1.13 from -40 to 125 C), where 31 steps of
+  1.5 mV allow 1.16. Tried and kept out: an earlier larger DAC (+-40.7 mV at
   ss_hot, but 56.9 ps clock to q), every trim capacitor and switch 1.4 times
   larger (35.3 mV at ff_cold, about 2 mV steps at ss_hot, 55.8 ps clock to q), 2 fF fixed on
   each integrating node (ratio 0.97 but 25 mV of range), a 32-fin sampler tail (30.6 mV at
@@ -51,6 +55,27 @@ Front end
   it; one trial of such a pair moved every trim point alike and its gain ran the other way
   over the corners (0.82 of vdd), but it is a new block and was not built (trim points from
   the model bench's trim deck by hand on each variant).
+
+  The eighth trial, a coarse range line on each side, meets both targets on the curve deck
+  but is not built. Each integrating node carries a 1.0 fF capacitor that its own 5-fin
+  switch grounds and that floats otherwise, and the fine capacitors are 0.78 (bit 4) to 0.87
+  (bits 0 and 1) times their present values, so that the fine steps hold 1.5 mV at ss_hot.
+  The calibration would set the line of the side where the fine search ends at full scale
+  and search the whole fine DAC again. With both lines off the fine DAC spans +-23.9 mV at
+  ff_cold and +-35.2 at ss_hot, with a largest step of 1.31 mV (every code at ss_hot). A
+  line moves the threshold by 21.7 mV at ff_cold, 24.8 at tt, 22.8 at ss_cold and 25.6 at
+  ss_hot, which leaves 27 mV or more of overlap with the fine range, and the trim reaches
+  +-41.7, +-50.9, +-49.1 and +-55.2 mV (the carry of bit 4 with a line set is 1.03 mV at
+  ss_hot). Clock to q at ss_hot is 49.99 ps with both lines off and 53.09 ps with 1.0 fF
+  grounded on both nodes, a bound for one line set, against 50.75 ps now
+  (benches/blocks/rx_sampler_decide.sp).
+  A single coarse line that follows the sign bit was tried first and cannot work at ff_cold.
+  With the fine sign held, its shift must stay a check distance below the fine range, while
+  the fine steps shrink by a quarter with the coarse capacitor in (2.4 fF behind two series
+  switches gave 26.9 mV of shift against 24.1 mV of fine range, a gap, and 45.0 mV in all).
+  The coarse lines need eight trim lines to every sampler, a second search in rx_offset_cal,
+  wider trim registers, and the sampler bench's model and calibration over the coarse codes
+  (curve deck at the key codes by hand on each variant at 17fae94).
 - **Sampler hysteresis.** With the NAND SR latch driven straight from the StrongARM outputs,
   the side that had to flip the latch carried its Miller charge and regenerated slower. The
   sampler then followed its previous decision for inputs of 6 mV at ss_cold
