@@ -7,6 +7,9 @@ rx_sampler trim DAC: threshold against code by bisection of a DC input
 Vdd vdd 0 {vdd}
 
 * CLOCK STAND-IN FOR RX_CLKBUF
+* The trim reads about a quarter lower here than through rx_clkbuf and the lane's clock load
+* (+-32.4 against +-43.0 mV at ss_hot, commit 17fae94), so this deck only compares variants
+* and the sampler bench's curve deck gives the figures.
 Vclk clk_src 0 PULSE({vdd} 0 {first-10p} 20p 20p 42.5p {period})
 Rclk clk_src clk_gate {100*res_spread}
 Nclk_n clk clk_gate 0 0 nmos_lvt l=21n nfin=16
