@@ -56,26 +56,31 @@ Front end
   over the corners (0.82 of vdd), but it is a new block and was not built (trim points from
   the model bench's trim deck by hand on each variant).
 
-  The eighth trial, a coarse range line on each side, meets both targets on the curve deck
-  but is not built. Each integrating node carries a 1.0 fF capacitor that its own 5-fin
-  switch grounds and that floats otherwise, and the fine capacitors are 0.78 (bit 4) to 0.87
-  (bits 0 and 1) times their present values, so that the fine steps hold 1.5 mV at ss_hot.
-  The calibration would set the line of the side where the fine search ends at full scale
-  and search the whole fine DAC again. With both lines off the fine DAC spans +-23.9 mV at
-  ff_cold and +-35.2 at ss_hot, with a largest step of 1.31 mV (every code at ss_hot). A
-  line moves the threshold by 21.7 mV at ff_cold, 24.8 at tt, 22.8 at ss_cold and 25.6 at
-  ss_hot, which leaves 27 mV or more of overlap with the fine range, and the trim reaches
-  +-41.7, +-50.9, +-49.1 and +-55.2 mV (the carry of bit 4 with a line set is 1.03 mV at
-  ss_hot). Clock to q at ss_hot is 49.99 ps with both lines off and 53.09 ps with 1.0 fF
-  grounded on both nodes, a bound for one line set, against 50.75 ps now
-  (benches/blocks/rx_sampler_decide.sp).
+  The eighth trial, a coarse range line on each side, meets both targets on the curve deck but
+  is not built. Each integrating node carries a 1.0 fF capacitor that its own 5-fin switch
+  grounds and that floats otherwise, and the fine capacitors are 0.78 (bit 4) to 0.87 (bits 0
+  and 1) times their present values, so that the fine steps hold 1.5 mV at ss_hot. The
+  calibration would set the line of the side where the fine search ends at full scale and
+  search the whole fine DAC again. With both lines off the fine DAC spans +-23.9 mV at ff_cold
+  and +-35.2 at ss_hot, with a largest step of 1.31 mV (every code at ss_hot). A line moves
+  the threshold by 21.7 mV at ff_cold, 24.8 at tt, 22.8 at ss_cold and 25.6 at ss_hot, which
+  leaves 27 mV or more of overlap with the fine range, and the trim reaches +-41.7, +-50.9,
+  +-49.1 and +-55.2 mV. With a line set the largest step at ss_hot is 1.41 mV (every fine code
+  with the line on int_p, from -9.4 to +55.6 mV). Clock to q at ss_hot is 49.99 ps with both
+  lines off and 53.09 ps with 1.0 fF grounded on both nodes, a bound for one line set, against
+  50.75 ps now (benches/blocks/rx_sampler_decide.sp). With that bound in all four samplers the
+  retiming bench at ss_hot keeps 16.66 ps of setup and 20.53 ps of hold slack. The sampler
+  bench on the fine DAC alone, lines off, trims all 16 seeds with a residual of 6.12 mV at
+  ff_cold and 5.13 mV at ss_hot.
+
   A single coarse line that follows the sign bit was tried first and cannot work at ff_cold.
   With the fine sign held, its shift must stay a check distance below the fine range, while
   the fine steps shrink by a quarter with the coarse capacitor in (2.4 fF behind two series
   switches gave 26.9 mV of shift against 24.1 mV of fine range, a gap, and 45.0 mV in all).
   The coarse lines need eight trim lines to every sampler, a second search in rx_offset_cal,
   wider trim registers, and the sampler bench's model and calibration over the coarse codes
-  (curve deck at the key codes by hand on each variant at 17fae94).
+  (curve deck at the key codes, the decide deck and the retiming and sampler benches by hand,
+  with each variant's netlist in place of rx_sampler's, at 17fae94).
 - **Sampler hysteresis.** With the NAND SR latch driven straight from the StrongARM outputs,
   the side that had to flip the latch carried its Miller charge and regenerated slower. The
   sampler then followed its previous decision for inputs of 6 mV at ss_cold
