@@ -69,9 +69,9 @@ Front end
   with the line on int_p, from -9.4 to +55.6 mV). Clock to q at ss_hot is 49.99 ps with both
   lines off and 53.09 ps with 1.0 fF grounded on both nodes, a bound for one line set, against
   50.75 ps now (benches/blocks/rx_sampler_decide.sp). With that bound in all four samplers the
-  retiming bench at ss_hot keeps 16.66 ps of setup and 20.53 ps of hold slack. The sampler
-  bench on the fine DAC alone, lines off, trims all 16 seeds with a residual of 6.12 mV at
-  ff_cold and 5.13 mV at ss_hot.
+  retiming bench at ss_hot keeps 16.66 ps of setup and 20.53 ps of hold slack, against 19.30
+  and 20.53 ps now. The sampler bench on the fine DAC alone, lines off, trims all 16 seeds
+  with a residual of 6.12 mV at ff_cold and 5.13 mV at ss_hot.
 
   A single coarse line that follows the sign bit was tried first and cannot work at ff_cold.
   With the fine sign held, its shift must stay a check distance below the fine range, while
