@@ -1,12 +1,18 @@
 """Corner headers and batch ngspice runs for the project's benches."""
 
 import argparse
+import contextlib
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -140,8 +146,161 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(deck, workdir, name="deck", timeout_steps=None):
+# Block and lane simulations run at a lower priority than the flow bench, which sets this
+# to 0 for its own demux runs, because the routed flow is the longest chain of a whole check
+# and waits on nothing else
+NICENESS = 4
+
+# Every bench of a check runs up to BENCH_JOBS ngspice processes, so eight benches side by
+# side would put four times as many on the machine as it has cores. A run waits for one of
+# these slots, which every bench of the check shares through lock files, so that the cores
+# are taken in turn rather than time-sliced, and a bench that runs late in a check, when few
+# others are left, still fills the cores. A run of the lane on transistors, the longest chain
+# of its bench, takes no slot and keeps the normal priority.
+SLOTS = ROOT / "build" / "spice_slots"
+SLOT_COUNT = os.cpu_count() or 1
+SLOT_POLL_S = 0.5
+USE_SLOTS = True
+BENCH_JOBS = 4
+
+
+@contextlib.contextmanager
+def slot(count=None):
+    """Hold one of the machine's ngspice slots while the block runs."""
+    if not USE_SLOTS:
+        yield None
+        return
+    count = count or SLOT_COUNT
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(SLOTS / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
+# SHARED RESULTS
+# A deck whose lines, included files and simulator are all the same gives the same results,
+# so a bench takes them from a run that another bench of the same check has made (the lane's
+# block simulations for the model bench, say). Comment lines and the title stay out of the
+# key, because each bench titles its decks and netlists in its own way. A deck that includes
+# a file that can't be read is run every time.
+CACHE = ROOT / "build" / "spice_cache"
+CACHE_OFF = "RX_SPICE_CACHE_OFF"
+INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
+_SIMULATOR = []
+
+
+def simulator_identity():
+    """The simulator's version and the device model it loads, as bytes for the key."""
+    if not _SIMULATOR:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+        osdi = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+        model = hashlib.sha256(osdi.read_bytes()).hexdigest() if osdi.exists() else "none"
+        _SIMULATOR.append(f"{result.stdout.strip()}\n{model}\n".encode())
+    return _SIMULATOR[0]
+
+
+def lines_key(lines, base, seen=()):
+    """Content hash of deck or file lines, each include by the content of its file (a
+    section name after a library's path is kept), or None if an included file can't be read."""
+    digest = hashlib.sha256()
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            inner = file_key(Path(base) / match.group(2), seen)
+            if inner is None:
+                return None
+            line = f".{match.group(1).lower()} {inner}{line[match.end():]}"
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def file_key(path, seen=()):
+    """Content hash of a file with the files that it includes, or None if one can't be read."""
+    path = Path(path)
+    if path in seen or not path.is_file():
+        return None
+    return lines_key(path.read_text(errors="replace").splitlines(), path.parent, seen + (path,))
+
+
+def deck_key(deck, workdir):
+    """Key of a deck's results: its lines less the title and comments, every included file by
+    its content, and the simulator. None when an included file can't be read."""
+    lines = [line for line in deck.splitlines()[1:]
+             if line.strip() and not line.lstrip().startswith("*")]
+    body = lines_key(lines, workdir)
+    if body is None:
+        return None
+    return hashlib.sha256(simulator_identity() + body.encode()).hexdigest()
+
+
+def outputs_of(workdir, before, own):
+    """Files that a run wrote or changed in its folder, less its own deck, log and init."""
+    found = {}
+    for path in Path(workdir).rglob("*"):
+        if not path.is_file() or path.name in own:
+            continue
+        relative = path.relative_to(workdir)
+        stamp = path.stat().st_mtime_ns
+        if before.get(relative) != stamp:
+            found[relative] = path
+    return found
+
+
+def stamps(workdir):
+    return {path.relative_to(workdir): path.stat().st_mtime_ns
+            for path in Path(workdir).rglob("*") if path.is_file()}
+
+
+def store(key, log, outputs):
+    """Keep a finished run's log and outputs under its key; a run stored first is kept."""
+    if key is None:
+        return
+    CACHE.mkdir(parents=True, exist_ok=True)
+    folder = CACHE / f"partial-{os.getpid()}-{threading.get_ident()}-{key[:16]}"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "files").mkdir(parents=True)
+    for relative, path in outputs.items():
+        target = folder / "files" / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(path, target)
+    (folder / "log").write_text(log)
+    try:
+        folder.rename(CACHE / key)
+    except OSError:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def stored(key, workdir):
+    """The log of a stored run with its outputs copied into workdir, or None."""
+    if key is None or os.environ.get(CACHE_OFF):
+        return None
+    folder = CACHE / key
+    if not (folder / "log").is_file():
+        return None
+    for path in (folder / "files").rglob("*"):
+        if path.is_file():
+            target = Path(workdir) / path.relative_to(folder / "files")
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(path, target)
+    return (folder / "log").read_text()
+
+
+def run(deck, workdir, name="deck", timeout_steps=None, chain=False):
     """Run one deck in batch mode in its own folder and return the log text.
+
+    A run that is the longest chain of its bench (chain) takes no slot and is not niced.
 
     Raises SimulationError on any ngspice error or an analysis that did not finish,
     because an aborted ASAP7 run can still exit with code 0. A singular-matrix warning
@@ -155,9 +314,19 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
+    key = None if os.environ.get(CACHE_OFF) else deck_key(deck, workdir)
+    log = stored(key, workdir)
+    if log is not None:
+        log_path.write_text(log)
+        return log
+    before = stamps(workdir)
     environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", deck_path.name], env=environment,
-                            cwd=workdir, capture_output=True, text=True)
+    command = ["ngspice", "-b", deck_path.name]
+    if NICENESS and not chain:
+        command = ["nice", "-n", str(NICENESS)] + command
+    with (contextlib.nullcontext() if chain else slot()):
+        result = subprocess.run(command, env=environment, cwd=workdir, capture_output=True,
+                                text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     problems = [line for line in log.splitlines()
@@ -168,6 +337,7 @@ def run(deck, workdir, name="deck", timeout_steps=None):
     if result.returncode != 0 or problems:
         raise SimulationError(f"{deck_path}: ngspice failed (code {result.returncode}): "
                               + "; ".join(problems[:5]))
+    store(key, log, outputs_of(workdir, before, {deck_path.name, log_path.name, ".spiceinit"}))
     return log
 
 
