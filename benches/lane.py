@@ -53,7 +53,7 @@ def control_lines(code, trims, cal_en=0):
         lines.append(f"Vcode_{name} code_{name}_src 0 {{{level}*vdd}}")
         lines.append(f"Rcode_{name} code_{name}_src pi_{name} {CONTROL_OHMS}")
     for name in NAMES:
-        for bit in range(6):
+        for bit in range(8):
             level = (trims[name] >> bit) & 1
             lines.append(f"Vtrim_{name}_{bit} trim_{name}_{bit}_src 0 {{{level}*vdd}}")
             lines.append(f"Rtrim_{name}_{bit} trim_{name}_{bit}_src trim_{name}_{bit} {CONTROL_OHMS}")
@@ -89,7 +89,7 @@ def driver_lines(symbols):
 
 def lane_instance():
     code = " ".join(f"pi_t{i}" for i in range(16))
-    trims = " ".join(f"trim_{name}_{bit}" for name in NAMES for bit in range(5, -1, -1))
+    trims = " ".join(f"trim_{name}_{bit}" for name in NAMES for bit in range(7, -1, -1))
     data = " ".join(f"data{i}" for i in range(8))
     edge = " ".join(f"edge{i}" for i in range(8))
     return ["* SLICE, ON ITS OWN SUPPLY",

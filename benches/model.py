@@ -132,14 +132,14 @@ def demux_clock_lines(name):
 
 def trim_lines():
     lines = ["* TRIMS AT MID-SCALE"]
-    for bit in range(6):
+    for bit in range(8):
         level = (TRIM_MID >> bit) & 1
         lines.append(f"Vtrim_{bit} trim_{bit} 0 {{{level}*vdd}}")
     return lines
 
 
 def sampler_lines(name, input_p, input_n):
-    trims = " ".join(f"trim_{bit}" for bit in range(5, -1, -1))
+    trims = " ".join(f"trim_{bit}" for bit in range(7, -1, -1))
     # The retiming flop's input as the sampler's load, one 2-fin inverter
     return [f"xsampler_{name} {input_p} {input_n} ck_{name} {trims} q_{name} vdd 0 rx_sampler",
             f"Nload_n_{name} load_{name} q_{name} 0 0 nmos_lvt l=21n nfin=2",

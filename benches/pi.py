@@ -123,7 +123,7 @@ def control_lines(schedule):
     for wire in pi_code.wires(0):
         lines.append(f"Vcode_{wire} code_{wire}_src 0 PWL({code_pwl(schedule, wire)})")
         lines.append(f"Rcode_{wire} code_{wire}_src pi_{wire} {CONTROL_OHMS}")
-    for bit in range(6):
+    for bit in range(8):
         level = (TRIM_MID >> bit) & 1
         lines.append(f"Vtrim_{bit} trim_{bit}_src 0 {{{level}*vdd}}")
         lines.append(f"Rtrim_{bit} trim_{bit}_src trim_{bit} {CONTROL_OHMS}")
@@ -137,7 +137,7 @@ def slice_lines(slot, index, pi_cell, clkbuf_cell, loaded=True,
     pi_route = "{0.75*wire_scale*wire_scale_pi}"
     clk_route = "{wire_scale*wire_scale_clk*25/30}"
     divider_route = "{wire_scale*wire_scale_clk}"
-    trims = " ".join(f"trim_{bit}" for bit in range(5, -1, -1))
+    trims = " ".join(f"trim_{bit}" for bit in range(7, -1, -1))
     lines = [f"* {slot.upper()} SLICE AND ITS CLOCK PATH",
              f"xpi_{slot} {phases} pi_sel_e pi_sel_o {code} pi_out_{slot} vdd_pi 0 {pi_cell}",
              f"xroute_pi_{slot}_1 pi_out_{slot} pi_mid_{slot} rx_route scale={pi_route}",

@@ -146,7 +146,7 @@ def sampler_lines(inputs, common):
                       f"Xroute_in_{phase}_{side}2 in_{phase}_{side}1 in_{phase}_{side}2 rx_route scale={{wire_scale}}",
                       f"Xroute_in_{phase}_{side}3 in_{phase}_{side}2 in_{phase}_{side} rx_route scale={{wire_scale}}"]
         trims = []
-        for bit in range(5, -1, -1):
+        for bit in range(7, -1, -1):
             level = (TRIM_MID >> bit) & 1
             lines += [f"Vtrim_{phase}_{bit} trim_{phase}_{bit}_src 0 {{{level}*vdd}}",
                       f"Rtrim_{phase}_{bit} trim_{phase}_{bit}_src trim_{phase}_{bit} {{{CONTROL_OHMS}*res_spread}}"]

@@ -242,11 +242,11 @@ def clock_lines(name, delay):
 
 def sampler_lines(name, cell, in_p, in_n, code):
     lines = []
-    for bit in range(6):
+    for bit in range(8):
         level = (code >> bit) & 1
         lines.append(f"Vtrim_{name}_{bit} trim_src_{name}_{bit} 0 PWL(0 {{{level}*vdd}} 1n {{{level}*vdd}})")
         lines.append(f"Rtrim_{name}_{bit} trim_src_{name}_{bit} trim_{name}_{bit} {CONTROL_OHMS}")
-    trims = " ".join(f"trim_{name}_{bit}" for bit in range(5, -1, -1))
+    trims = " ".join(f"trim_{name}_{bit}" for bit in range(7, -1, -1))
     lines.append(f"Xsampler_{name} {in_p} {in_n} ck_{name} {trims} q_{name} vdd 0 {cell}")
     # Data pin of the retiming flop
     lines += [f"Nflop_n_{name} flop_{name} q_{name} 0 0 nmos_lvt l=21n nfin=2",
@@ -331,7 +331,7 @@ def gain_lines(vdd):
 
 def code_lines(name, code, vdd):
     """Trim bits of one sampler at a code, from the run's operating point on."""
-    levels = [((code >> bit) & 1) * vdd for bit in range(6)]
+    levels = [((code >> bit) & 1) * vdd for bit in range(8)]
     return [f"alter @vtrim_{name}_{bit}[pwl] = [ 0 {level:.4f} 1n {level:.4f} ]" for bit, level in enumerate(levels)]
 
 
@@ -853,6 +853,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--curve", action="store_true", help="also print the trim curve without mismatch")
+    parser.add_argument("--curve-only", action="store_true", help="print the trim curve without mismatch alone")
     parser.add_argument("--jobs", type=int, default=spice.BENCH_JOBS)
     spice.add_wire_options(parser)
     parser.add_argument("--run-folder", help="run folder, in place of build/BENCH/CORNER")
@@ -867,12 +868,15 @@ def main():
     jobs = min(spice.BENCH_JOBS, max(1, args.jobs))
     before = spice.children_cpu_s()
 
-    if args.curve:
+    if args.curve or args.curve_only:
         curve = trim_curve(header, netlist, workdir / "curve", jobs=jobs)
         for code, value in zip(curve["codes"], curve["offset_mv"]):
             print(f"trim_mv_code{code} = {value:.3f}")
         print(f"trim_step_max_mv = {curve['step_max_mv']:.3f}")
         print(f"trim_range_mv = {curve['range_mv']:.3f}")
+        if args.curve_only:
+            print(f"cpu_s = {spice.children_cpu_s() - before:.0f}")
+            return
 
     stages = {}
     results, draws = offsets(header, netlist, workdir, jobs=jobs, cpu=stages)

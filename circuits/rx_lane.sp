@@ -1,5 +1,5 @@
 .subckt rx_lane pad_p pad_n ck0 ck90 ck180 ck270 pi_sel_e pi_sel_o pi_t0 pi_t1 pi_t2 pi_t3 pi_t4 pi_t5 pi_t6 pi_t7 pi_t8 pi_t9 pi_t10 pi_t11 pi_t12 pi_t13 pi_t14 pi_t15
-+ trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_e90_5 trim_e90_4 trim_e90_3 trim_e90_2 trim_e90_1 trim_e90_0 trim_d180_5 trim_d180_4 trim_d180_3 trim_d180_2 trim_d180_1 trim_d180_0 trim_e270_5 trim_e270_4 trim_e270_3 trim_e270_2 trim_e270_1 trim_e270_0
++ trim_d0_7 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_e90_7 trim_e90_6 trim_e90_5 trim_e90_4 trim_e90_3 trim_e90_2 trim_e90_1 trim_e90_0 trim_d180_7 trim_d180_6 trim_d180_5 trim_d180_4 trim_d180_3 trim_d180_2 trim_d180_1 trim_d180_0 trim_e270_7 trim_e270_6 trim_e270_5 trim_e270_4 trim_e270_3 trim_e270_2 trim_e270_1 trim_e270_0
 + cal_en data0 data1 data2 data3 data4 data5 data6 data7 edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_beat vdd vss
 
 * TERMINATION AT THE PINS
@@ -59,10 +59,10 @@ xroute_clk_e2702 clk_e270_1 clk_e270_2 rx_route scale={wire_scale*wire_scale_clk
 xroute_clk_e2703 clk_e270_2 ck_e270 rx_route scale={wire_scale*wire_scale_clk*25/30}
 
 * SAMPLERS
-xsampler_d0 samp_p samp_n ck_d0 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 q_d0 vdd vss rx_sampler
-xsampler_e90 samp_p samp_n ck_e90 trim_e90_5 trim_e90_4 trim_e90_3 trim_e90_2 trim_e90_1 trim_e90_0 q_e90 vdd vss rx_sampler
-xsampler_d180 samp_p samp_n ck_d180 trim_d180_5 trim_d180_4 trim_d180_3 trim_d180_2 trim_d180_1 trim_d180_0 q_d180 vdd vss rx_sampler
-xsampler_e270 samp_p samp_n ck_e270 trim_e270_5 trim_e270_4 trim_e270_3 trim_e270_2 trim_e270_1 trim_e270_0 q_e270 vdd vss rx_sampler
+xsampler_d0 samp_p samp_n ck_d0 trim_d0_7 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 q_d0 vdd vss rx_sampler
+xsampler_e90 samp_p samp_n ck_e90 trim_e90_7 trim_e90_6 trim_e90_5 trim_e90_4 trim_e90_3 trim_e90_2 trim_e90_1 trim_e90_0 q_e90 vdd vss rx_sampler
+xsampler_d180 samp_p samp_n ck_d180 trim_d180_7 trim_d180_6 trim_d180_5 trim_d180_4 trim_d180_3 trim_d180_2 trim_d180_1 trim_d180_0 q_d180 vdd vss rx_sampler
+xsampler_e270 samp_p samp_n ck_e270 trim_e270_7 trim_e270_6 trim_e270_5 trim_e270_4 trim_e270_3 trim_e270_2 trim_e270_1 trim_e270_0 q_e270 vdd vss rx_sampler
 
 * DEMULTIPLEXER
 xdemux q_d0 q_e90 q_d180 q_e270 ck_d0 ck_e90 ck_d180 ck_e270 demux_data0 demux_data1 demux_data2 demux_data3 demux_data4 demux_data5 demux_data6 demux_data7

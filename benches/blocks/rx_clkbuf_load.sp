@@ -28,7 +28,7 @@ Xrc_3 rc_2 sam rx_route scale={wire_scale*wire_scale_clk/1.2}
 Vin_p in_p vss 0.52
 Vin_n in_n vss 0.515
 Vsign sign vss {vdd}
-Xsampler in_p in_n sam sign vss vss vss vss vss q vdd vss rx_sampler
+Xsampler in_p in_n sam vss vss sign vss vss vss vss vss q vdd vss rx_sampler
 Nload_n load q vss vss nmos_lvt l=21n nfin=2
 Nload_p load q vdd vdd pmos_lvt l=21n nfin=2
 

@@ -72,10 +72,10 @@ Xin_n3 in_n2 in_n rx_route scale={wire_scale}
 
 * SAMPLER, TRIM AT MID-SCALE
 Vsign sign 0 {vdd}
-Xdut in_p in_n clk sign 0 0 0 0 0 q vdd_dut 0 rx_sampler
-Xother1 in_p in_n clk90 sign 0 0 0 0 0 q1 vdd 0 rx_sampler
-Xother2 in_p in_n clk180 sign 0 0 0 0 0 q2 vdd 0 rx_sampler
-Xother3 in_p in_n clk270 sign 0 0 0 0 0 q3 vdd 0 rx_sampler
+Xdut in_p in_n clk 0 0 sign 0 0 0 0 0 q vdd_dut 0 rx_sampler
+Xother1 in_p in_n clk90 0 0 sign 0 0 0 0 0 q1 vdd 0 rx_sampler
+Xother2 in_p in_n clk180 0 0 sign 0 0 0 0 0 q2 vdd 0 rx_sampler
+Xother3 in_p in_n clk270 0 0 sign 0 0 0 0 0 q3 vdd 0 rx_sampler
 
 * RETIMING FLOP INPUT STAND-IN
 Nload_n load q 0 0 nmos_lvt l=21n nfin=2

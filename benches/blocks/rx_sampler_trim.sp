@@ -27,82 +27,82 @@ Vp0 src_p0 0 {common}
 Vn0 src_n0 0 {common}
 Rp0 src_p0 in_p0 {360*res_spread}
 Rn0 src_n0 in_n0 {360*res_spread}
-X0 in_p0 in_n0 clk vdd 0 0 0 0 0 q0 vdd 0 rx_sampler $ code 100000
+X0 in_p0 in_n0 clk 0 0 vdd 0 0 0 0 0 q0 vdd 0 rx_sampler $ code 00100000
 Vp1 src_p1 0 {common}
 Vn1 src_n1 0 {common}
 Rp1 src_p1 in_p1 {360*res_spread}
 Rn1 src_n1 in_n1 {360*res_spread}
-X1 in_p1 in_n1 clk vdd 0 0 0 0 vdd q1 vdd 0 rx_sampler $ code 100001
+X1 in_p1 in_n1 clk 0 0 vdd 0 0 0 0 vdd q1 vdd 0 rx_sampler $ code 00100001
 Vp2 src_p2 0 {common}
 Vn2 src_n2 0 {common}
 Rp2 src_p2 in_p2 {360*res_spread}
 Rn2 src_n2 in_n2 {360*res_spread}
-X2 in_p2 in_n2 clk vdd 0 0 0 vdd 0 q2 vdd 0 rx_sampler $ code 100010
+X2 in_p2 in_n2 clk 0 0 vdd 0 0 0 vdd 0 q2 vdd 0 rx_sampler $ code 00100010
 Vp3 src_p3 0 {common}
 Vn3 src_n3 0 {common}
 Rp3 src_p3 in_p3 {360*res_spread}
 Rn3 src_n3 in_n3 {360*res_spread}
-X3 in_p3 in_n3 clk vdd 0 0 vdd 0 0 q3 vdd 0 rx_sampler $ code 100100
+X3 in_p3 in_n3 clk 0 0 vdd 0 0 vdd 0 0 q3 vdd 0 rx_sampler $ code 00100100
 Vp4 src_p4 0 {common}
 Vn4 src_n4 0 {common}
 Rp4 src_p4 in_p4 {360*res_spread}
 Rn4 src_n4 in_n4 {360*res_spread}
-X4 in_p4 in_n4 clk vdd 0 vdd 0 0 0 q4 vdd 0 rx_sampler $ code 101000
+X4 in_p4 in_n4 clk 0 0 vdd 0 vdd 0 0 0 q4 vdd 0 rx_sampler $ code 00101000
 Vp5 src_p5 0 {common}
 Vn5 src_n5 0 {common}
 Rp5 src_p5 in_p5 {360*res_spread}
 Rn5 src_n5 in_n5 {360*res_spread}
-X5 in_p5 in_n5 clk vdd vdd 0 0 0 0 q5 vdd 0 rx_sampler $ code 110000
+X5 in_p5 in_n5 clk 0 0 vdd vdd 0 0 0 0 q5 vdd 0 rx_sampler $ code 00110000
 Vp6 src_p6 0 {common}
 Vn6 src_n6 0 {common}
 Rp6 src_p6 in_p6 {360*res_spread}
 Rn6 src_n6 in_n6 {360*res_spread}
-X6 in_p6 in_n6 clk vdd vdd vdd vdd vdd vdd q6 vdd 0 rx_sampler $ code 111111
+X6 in_p6 in_n6 clk 0 0 vdd vdd vdd vdd vdd vdd q6 vdd 0 rx_sampler $ code 00111111
 Vp7 src_p7 0 {common}
 Vn7 src_n7 0 {common}
 Rp7 src_p7 in_p7 {360*res_spread}
 Rn7 src_n7 in_n7 {360*res_spread}
-X7 in_p7 in_n7 clk 0 0 0 0 0 0 q7 vdd 0 rx_sampler $ code 000000
+X7 in_p7 in_n7 clk 0 0 0 0 0 0 0 0 q7 vdd 0 rx_sampler $ code 00000000
 Vp8 src_p8 0 {common}
 Vn8 src_n8 0 {common}
 Rp8 src_p8 in_p8 {360*res_spread}
 Rn8 src_n8 in_n8 {360*res_spread}
-X8 in_p8 in_n8 clk 0 0 0 0 0 vdd q8 vdd 0 rx_sampler $ code 000001
+X8 in_p8 in_n8 clk 0 0 0 0 0 0 0 vdd q8 vdd 0 rx_sampler $ code 00000001
 Vp9 src_p9 0 {common}
 Vn9 src_n9 0 {common}
 Rp9 src_p9 in_p9 {360*res_spread}
 Rn9 src_n9 in_n9 {360*res_spread}
-X9 in_p9 in_n9 clk 0 vdd vdd vdd vdd vdd q9 vdd 0 rx_sampler $ code 011111
+X9 in_p9 in_n9 clk 0 0 0 vdd vdd vdd vdd vdd q9 vdd 0 rx_sampler $ code 00011111
 Vp10 src_p10 0 {common}
 Vn10 src_n10 0 {common}
 Rp10 src_p10 in_p10 {360*res_spread}
 Rn10 src_n10 in_n10 {360*res_spread}
-X10 in_p10 in_n10 clk vdd vdd 0 vdd 0 0 q10 vdd 0 rx_sampler $ code 110100
+X10 in_p10 in_n10 clk 0 0 vdd vdd 0 vdd 0 0 q10 vdd 0 rx_sampler $ code 00110100
 Vp11 src_p11 0 {common}
 Vn11 src_n11 0 {common}
 Rp11 src_p11 in_p11 {360*res_spread}
 Rn11 src_n11 in_n11 {360*res_spread}
-X11 in_p11 in_n11 clk 0 vdd 0 vdd 0 0 q11 vdd 0 rx_sampler $ code 010100
+X11 in_p11 in_n11 clk 0 0 0 vdd 0 vdd 0 0 q11 vdd 0 rx_sampler $ code 00010100
 Vp12 src_p12 0 {common}
 Vn12 src_n12 0 {common}
 Rp12 src_p12 in_p12 {360*res_spread}
 Rn12 src_n12 in_n12 {360*res_spread}
-X12 in_p12 in_n12 clk_carry vdd 0 vdd vdd vdd vdd q12 vdd 0 rx_sampler $ code 101111
+X12 in_p12 in_n12 clk_carry 0 0 vdd 0 vdd vdd vdd vdd q12 vdd 0 rx_sampler $ code 00101111
 Vp13 src_p13 0 {common}
 Vn13 src_n13 0 {common}
 Rp13 src_p13 in_p13 {360*res_spread}
 Rn13 src_n13 in_n13 {360*res_spread}
-X13 in_p13 in_n13 clk_carry vdd 0 0 vdd vdd vdd q13 vdd 0 rx_sampler $ code 100111
+X13 in_p13 in_n13 clk_carry 0 0 vdd 0 0 vdd vdd vdd q13 vdd 0 rx_sampler $ code 00100111
 Vp14 src_p14 0 {common}
 Vn14 src_n14 0 {common}
 Rp14 src_p14 in_p14 {360*res_spread}
 Rn14 src_n14 in_n14 {360*res_spread}
-X14 in_p14 in_n14 clk_carry 0 vdd 0 0 0 0 q14 vdd 0 rx_sampler $ code 010000
+X14 in_p14 in_n14 clk_carry 0 0 0 vdd 0 0 0 0 q14 vdd 0 rx_sampler $ code 00010000
 Vp15 src_p15 0 {common}
 Vn15 src_n15 0 {common}
 Rp15 src_p15 in_p15 {360*res_spread}
 Rn15 src_n15 in_n15 {360*res_spread}
-X15 in_p15 in_n15 clk_carry 0 0 vdd vdd vdd vdd q15 vdd 0 rx_sampler $ code 001111
+X15 in_p15 in_n15 clk_carry 0 0 0 0 vdd vdd vdd vdd q15 vdd 0 rx_sampler $ code 00001111
 
 .control
 set noaskquit

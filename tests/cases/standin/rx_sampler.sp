@@ -1,5 +1,5 @@
 * Behavioural stand-in, used only to close the lane before the transistor blocks
-.subckt rx_sampler in_p in_n clk trim5 trim4 trim3 trim2 trim1 trim0 q vdd vss
+.subckt rx_sampler in_p in_n clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q vdd vss
 Bdiff diff vss V = 0.35 + 10*(v(in_p)-v(in_n))
 Aadc [diff clk] [ddig dclk] adc_std
 Aff ddig dclk zero zero dq dqb dff_std
