@@ -13,7 +13,7 @@ RTL = ROOT / "rtl"
 # Output ports of rx_logic and their widths
 PORTS = {
     "pi_t": 16, "pi_sel_e": 1, "pi_sel_o": 1,
-    "trim_d0": 6, "trim_e90": 6, "trim_d180": 6, "trim_e270": 6,
+    "trim_d0": 8, "trim_e90": 8, "trim_d180": 8, "trim_e270": 8,
     "cal_en": 1, "word": 24, "clk_word": 1, "reg_rdata": 16, "status": 4,
 }
 SAMPLES = ("released", "running")

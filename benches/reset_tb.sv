@@ -17,7 +17,7 @@ module reset_tb;
 
   logic [15:0] pi_t;
   logic        pi_sel_e, pi_sel_o;
-  logic [5:0]  trim_d0, trim_e90, trim_d180, trim_e270;
+  logic [7:0]  trim_d0, trim_e90, trim_d180, trim_e270;
   logic        cal_en;
   logic [23:0] word;
   logic        clk_word;

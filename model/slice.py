@@ -8,7 +8,7 @@ from model import framing
 from model.pi_code import residuals
 from model.margin import crossing_offsets, framed_symbols
 from model.pulse import ModelError, checked, compressed, linearised, main_time, transfer_of
-from model.trim import index_of
+from model.trim import LINES, index_of, position_of
 
 SAMPLERS = ("d0", "e90", "d180", "e270")
 QUARTERS = {"d0": 0, "e90": 16, "d180": 32, "e270": 48}
@@ -209,7 +209,12 @@ def finite(value, name, positive=False):
 
 
 def trim_curve(parameters):
-    """Threshold (V) at each of the 64 trim indices, linear between the measured points."""
+    """Threshold (V) at each of the 64 trim indices, linear between the measured points.
+
+    Where the trim also holds line_codes and line_offset_mv (thresholds with a coarse line
+    set, at fine indices 0 and 63 or more for each line), the curve goes on with the curve
+    of each line in LINES order, 192 values, each the fine curve mapped onto its points.
+    """
     codes = required(parameters, "trim", "codes")
     values = required(parameters, "trim", "offset_mv")
     if not isinstance(codes, list) or not isinstance(values, list) or len(codes) != len(values) or len(codes) < 2:
@@ -225,7 +230,41 @@ def trim_curve(parameters):
         raise ModelError("the trim curve must rise with the index, one point an index")
     if indices[0] != 0 or indices[-1] != TRIM_INDICES - 1:
         raise ModelError("the trim curve must reach both ends of the trim")
-    return np.interp(np.arange(TRIM_INDICES), indices, values)
+    fine = np.interp(np.arange(TRIM_INDICES), indices, values)
+    if "line_codes" not in parameters["trim"] and "line_offset_mv" not in parameters["trim"]:
+        return fine
+    codes = required(parameters, "trim", "line_codes")
+    values = required(parameters, "trim", "line_offset_mv")
+    if not isinstance(codes, list) or not isinstance(values, list) or len(codes) != len(values):
+        raise ModelError("the coarse lines need as many thresholds as codes")
+    points = [{} for _ in LINES]
+    for code, value in zip(codes, values):
+        try:
+            position = position_of(int(code))
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"the coarse lines hold a bad code: {error}") from None
+        line, index = divmod(position, TRIM_INDICES)
+        if line == 0 or index in points[line]:
+            raise ModelError(f"coarse line code {code} has no line or comes twice")
+        points[line][index] = finite(value, "a coarse line threshold") * 1e-3
+    curves = [fine] + [mapped(fine, points[line]) for line in (1, 2)]
+    return np.concatenate(curves)
+
+
+def mapped(fine, points):
+    """The fine curve shifted and scaled between each two neighbouring points, so it passes
+    through all of them (fine indices 0 and 63 among them)."""
+    indices = sorted(points)
+    if not indices or indices[0] != 0 or indices[-1] != TRIM_INDICES - 1:
+        raise ModelError(f"a coarse line measured at fine indices {indices}, both ends needed")
+    values = [points[index] for index in indices]
+    if np.any(np.diff(values) <= 0):
+        raise ModelError("a coarse line's thresholds must rise with the fine index")
+    curve = np.zeros(TRIM_INDICES)
+    for (first, last), (low, high) in zip(zip(indices, indices[1:]), zip(values, values[1:])):
+        span = np.arange(first, last + 1)
+        curve[span] = low + (fine[span] - fine[first]) * (high - low) / (fine[last] - fine[first])
+    return curve
 
 
 class Slice:
@@ -272,8 +311,9 @@ class Slice:
             if name not in thresholds_v:
                 raise ModelError(f"no thresholds for sampler {name}")
             values = np.asarray(thresholds_v[name], dtype=float)
-            if values.shape != (TRIM_INDICES,) or not np.all(np.isfinite(values)):
-                raise ModelError(f"sampler {name} needs {TRIM_INDICES} finite thresholds")
+            if values.shape not in ((TRIM_INDICES,), (len(LINES) * TRIM_INDICES,)) or not np.all(np.isfinite(values)):
+                raise ModelError(f"sampler {name} needs {TRIM_INDICES} finite thresholds, or "
+                                 f"{len(LINES) * TRIM_INDICES} with the coarse lines")
             self.thresholds[name] = values.copy()
         for name, offset in (offsets_v or {}).items():
             if name not in SAMPLERS:
@@ -355,10 +395,13 @@ class Slice:
 
     def threshold(self, name, trim_code):
         try:
-            index = index_of(int(trim_code))
+            position = position_of(int(trim_code))
         except ValueError as error:
             raise ModelError(str(error)) from None
-        return self.thresholds[name][index]
+        if position >= self.thresholds[name].size:
+            raise ModelError(f"trim code {int(trim_code)} sets a coarse line, and sampler {name} "
+                             "has no thresholds with one")
+        return self.thresholds[name][position]
 
     def decide(self, names, levels, trims):
         """Decision of each named sampler at its input level, with noise."""

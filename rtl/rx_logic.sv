@@ -7,10 +7,10 @@ module rx_logic (
     output logic [15:0] pi_t,
     output logic        pi_sel_e,
     output logic        pi_sel_o,
-    output logic [5:0]  trim_d0,
-    output logic [5:0]  trim_e90,
-    output logic [5:0]  trim_d180,
-    output logic [5:0]  trim_e270,
+    output logic [7:0]  trim_d0,
+    output logic [7:0]  trim_e90,
+    output logic [7:0]  trim_d180,
+    output logic [7:0]  trim_e270,
     output logic        cal_en,
     output logic [23:0] word,
     output logic        clk_word,
@@ -33,7 +33,7 @@ module rx_logic (
 
   logic        restart, code_override, trim_override, counters_clear;
   logic [3:0]  proportional_shift, integral_shift;
-  logic [5:0]  override_d0, override_e90, override_d180, override_e270;
+  logic [7:0]  override_d0, override_e90, override_d180, override_e270;
   logic [5:0]  cal_distance;
   logic [15:0] cal_decisions, trim_timeout, link_timeout;
 

@@ -1,4 +1,4 @@
-// Sampler offset trim: idle check, successive approximation and convergence check.
+// Sampler offset trim: idle check, successive approximation with a coarse retry, and convergence check.
 module rx_offset_cal (
     input  logic        clk,
     input  logic        rst_n,
@@ -9,14 +9,14 @@ module rx_offset_cal (
     input  logic [5:0]  distance,
     input  logic [15:0] decisions,
     input  logic        override,
-    input  logic [5:0]  override_d0,
-    input  logic [5:0]  override_e90,
-    input  logic [5:0]  override_d180,
-    input  logic [5:0]  override_e270,
-    output logic [5:0]  trim_d0,
-    output logic [5:0]  trim_e90,
-    output logic [5:0]  trim_d180,
-    output logic [5:0]  trim_e270,
+    input  logic [7:0]  override_d0,
+    input  logic [7:0]  override_e90,
+    input  logic [7:0]  override_d180,
+    input  logic [7:0]  override_e270,
+    output logic [7:0]  trim_d0,
+    output logic [7:0]  trim_e90,
+    output logic [7:0]  trim_d180,
+    output logic [7:0]  trim_e270,
     output logic        cal_en,
     output logic        done,
     output logic        fail,
@@ -34,6 +34,8 @@ module rx_offset_cal (
   localparam int D180 = 2;
   localparam int E270 = 3;
   localparam logic [5:0] MID_SCALE = 6'd32;
+  localparam logic [1:0] RAISE = 2'b01;   // trim6, the line on int_p
+  localparam logic [1:0] LOWER = 2'b10;   // trim7, the line on int_n
 
   typedef enum logic [3:0] {
     IDLE, ENTRY_LOW, ENTRY_HIGH, SEARCH, RANGE, CHECK_LOW, CHECK_HIGH, DONE, FAILED
@@ -42,6 +44,9 @@ module rx_offset_cal (
   state_t state, state_next;
   logic [3:0][5:0] index, index_next;     // trial or final index of each sampler
   logic [3:0][5:0] drive, drive_next;     // trim index now driven
+  logic [3:0][1:0] line, line_next;       // coarse lines of each sampler
+  logic [3:0] searching, searching_next;  // samplers that the search moves
+  logic       retried, retried_next;      // the coarse retry has been taken
   logic [2:0] position, position_next;    // bit under trial
   logic [2:0] settle, settle_next;
   logic [16:0] taken, taken_next;
@@ -60,6 +65,7 @@ module rx_offset_cal (
   logic [5:0] low_check [4];
   logic [6:0] high_check [4];
   logic out_of_range;
+  logic [3:0] below_range, above_range;
   logic [5:0] trial_bit, next_bit;
   logic measuring;
   logic enabled;                          // run, a word later
@@ -155,9 +161,11 @@ module rx_offset_cal (
       high_check[sampler] = {1'b0, index[sampler]} + {1'b0, distance};
     end
 
-    out_of_range = 1'b0;
-    for (int sampler = 0; sampler < 4; sampler++)
-      if (index[sampler] < distance || high_check[sampler] > 7'd63) out_of_range = 1'b1;
+    for (int sampler = 0; sampler < 4; sampler++) begin
+      below_range[sampler] = index[sampler] < distance;
+      above_range[sampler] = high_check[sampler] > 7'd63;
+    end
+    out_of_range = |(below_range | above_range);
   end
 
   assign trial_bit = 6'd1 << position;
@@ -170,6 +178,9 @@ module rx_offset_cal (
     state_next = state;
     index_next = index;
     drive_next = drive;
+    line_next = line;
+    searching_next = searching;
+    retried_next = retried;
     position_next = position;
     settle_next = (settle == 3'd0) ? 3'd0 : settle - 3'd1;
     not_idle_next = fail_not_idle;
@@ -184,6 +195,7 @@ module rx_offset_cal (
           not_idle_next = 1'b0;
           convergence_next = 1'b0;
           drive_next = '0;
+          line_next = '0;
           settle_next = SETTLE_WORDS;
         end
 
@@ -204,6 +216,8 @@ module rx_offset_cal (
             state_next = SEARCH;
             index_next = {4{MID_SCALE}};
             drive_next = {4{MID_SCALE}};
+            searching_next = 4'b1111;
+            retried_next = 1'b0;
             position_next = 3'd5;
             settle_next = SETTLE_WORDS;
           end else begin
@@ -212,10 +226,11 @@ module rx_offset_cal (
           end
         end
 
-        // Successive approximation, all four samplers together
+        // Successive approximation, all searching samplers together
         SEARCH: if (measured) begin
           for (int sampler = 0; sampler < 4; sampler++)
-            index_next[sampler] = (index[sampler] & ~(majority[sampler] ? 6'd0 : trial_bit)) | next_bit;
+            if (searching[sampler])
+              index_next[sampler] = (index[sampler] & ~(majority[sampler] ? 6'd0 : trial_bit)) | next_bit;
           if (position != 3'd0) begin
             position_next = position - 3'd1;
             drive_next = index_next;
@@ -225,9 +240,26 @@ module rx_offset_cal (
           end
         end
 
-        // Convergence check on both sides of the result
+        // A sampler whose check codes fall outside the fine DAC takes the coarse line on
+        // that side and searches the whole fine DAC again, once. The others keep their
+        // result. Out of range after the retry fails the stage.
         RANGE: begin
-          if (out_of_range) begin
+          if (out_of_range && !retried) begin
+            state_next = SEARCH;
+            retried_next = 1'b1;
+            searching_next = below_range | above_range;
+            for (int sampler = 0; sampler < 4; sampler++)
+              if (above_range[sampler]) begin
+                line_next[sampler] = RAISE;
+                index_next[sampler] = MID_SCALE;
+              end else if (below_range[sampler]) begin
+                line_next[sampler] = LOWER;
+                index_next[sampler] = MID_SCALE;
+              end
+            drive_next = index_next;
+            position_next = 3'd5;
+            settle_next = SETTLE_WORDS;
+          end else if (out_of_range) begin
             state_next = FAILED;
             convergence_next = 1'b1;
           end else begin
@@ -258,7 +290,10 @@ module rx_offset_cal (
           end
         end
 
-        FAILED: drive_next = {4{MID_SCALE}};
+        FAILED: begin
+          drive_next = {4{MID_SCALE}};
+          line_next = '0;
+        end
 
         default: ;
       endcase
@@ -282,6 +317,9 @@ module rx_offset_cal (
       state <= IDLE;
       index <= {4{MID_SCALE}};
       drive <= {4{MID_SCALE}};
+      line <= '0;
+      searching <= '0;
+      retried <= 1'b0;
       position <= '0;
       settle <= '0;
       taken <= '0;
@@ -292,14 +330,17 @@ module rx_offset_cal (
       fail_not_idle <= 1'b0;
       fail_convergence <= 1'b0;
       cal_en <= 1'b0;
-      trim_d0 <= code_of(MID_SCALE);
-      trim_e90 <= code_of(MID_SCALE);
-      trim_d180 <= code_of(MID_SCALE);
-      trim_e270 <= code_of(MID_SCALE);
+      trim_d0 <= {2'b00, code_of(MID_SCALE)};
+      trim_e90 <= {2'b00, code_of(MID_SCALE)};
+      trim_d180 <= {2'b00, code_of(MID_SCALE)};
+      trim_e270 <= {2'b00, code_of(MID_SCALE)};
     end else begin
       state <= state_next;
       index <= index_next;
       drive <= drive_next;
+      line <= line_next;
+      searching <= searching_next;
+      retried <= retried_next;
       position <= position_next;
       settle <= settle_next;
       fail_not_idle <= not_idle_next;
@@ -331,10 +372,10 @@ module rx_offset_cal (
         trim_d180 <= override_d180;
         trim_e270 <= override_e270;
       end else begin
-        trim_d0 <= code_of(drive_next[D0]);
-        trim_e90 <= code_of(drive_next[E90]);
-        trim_d180 <= code_of(drive_next[D180]);
-        trim_e270 <= code_of(drive_next[E270]);
+        trim_d0 <= {line_next[D0], code_of(drive_next[D0])};
+        trim_e90 <= {line_next[E90], code_of(drive_next[E90])};
+        trim_d180 <= {line_next[D180], code_of(drive_next[D180])};
+        trim_e270 <= {line_next[E270], code_of(drive_next[E270])};
       end
     end
   end

@@ -14,10 +14,10 @@ module rx_regs (
     output logic        counters_clear,
     output logic [3:0]  proportional_shift,
     output logic [3:0]  integral_shift,
-    output logic [5:0]  override_d0,
-    output logic [5:0]  override_e90,
-    output logic [5:0]  override_d180,
-    output logic [5:0]  override_e270,
+    output logic [7:0]  override_d0,
+    output logic [7:0]  override_e90,
+    output logic [7:0]  override_d180,
+    output logic [7:0]  override_e270,
     output logic [5:0]  cal_distance,
     output logic [15:0] cal_decisions,
     output logic [15:0] trim_timeout,
@@ -35,10 +35,10 @@ module rx_regs (
     input  logic        fail_not_idle,
     input  logic        fail_convergence,
     input  logic [7:0]  fraction,
-    input  logic [5:0]  trim_d0,
-    input  logic [5:0]  trim_e90,
-    input  logic [5:0]  trim_d180,
-    input  logic [5:0]  trim_e270,
+    input  logic [7:0]  trim_d0,
+    input  logic [7:0]  trim_e90,
+    input  logic [7:0]  trim_d180,
+    input  logic [7:0]  trim_e270,
     input  logic [3:0]  slip,
     input  logic [15:0] prbs_errors,
     input  logic [47:0] prbs_bits,
@@ -64,6 +64,12 @@ module rx_regs (
   logic [47:0] bits_snapshot;
   logic [15:0] read_data;
 
+  // Both coarse lines together only load both integrating nodes, so a written code with
+  // both keeps the raising line alone.
+  function automatic logic [7:0] trim_word(input logic [7:0] written);
+    trim_word = {written[7] & ~written[6], written[6:0]};
+  endfunction
+
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -74,10 +80,10 @@ module rx_regs (
       code_target <= 6'd0;
       proportional_shift <= 4'd4;
       integral_shift <= 4'd11;               // 1/2048: least CDR wander at ss_hot and 300 ppm
-      override_d0 <= 6'd32;
-      override_e90 <= 6'd32;
-      override_d180 <= 6'd32;
-      override_e270 <= 6'd32;
+      override_d0 <= 8'd32;
+      override_e90 <= 8'd32;
+      override_d180 <= 8'd32;
+      override_e270 <= 8'd32;
       cal_distance <= 6'd5;                 // 4.5 mV at the smallest mean trim step, 0.9 mV
       cal_decisions <= 16'd256;
       trim_timeout <= 16'd4000;
@@ -96,10 +102,10 @@ module rx_regs (
             proportional_shift <= reg_wdata[3:0];
             integral_shift <= reg_wdata[7:4];
           end
-          6'h05: override_d0 <= reg_wdata[5:0];
-          6'h06: override_e90 <= reg_wdata[5:0];
-          6'h07: override_d180 <= reg_wdata[5:0];
-          6'h08: override_e270 <= reg_wdata[5:0];
+          6'h05: override_d0 <= trim_word(reg_wdata[7:0]);
+          6'h06: override_e90 <= trim_word(reg_wdata[7:0]);
+          6'h07: override_d180 <= trim_word(reg_wdata[7:0]);
+          6'h08: override_e270 <= trim_word(reg_wdata[7:0]);
           6'h09: cal_distance <= reg_wdata[5:0];
           6'h0A: cal_decisions <= (reg_wdata < MIN_DECISIONS) ? MIN_DECISIONS : reg_wdata;
           6'h0B: trim_timeout <= reg_wdata;
@@ -138,10 +144,10 @@ module rx_regs (
       6'h02: read_data = {fraction, 2'd0, code};
       6'h03: read_data = {10'd0, code_target};
       6'h04: read_data = {8'd0, integral_shift, proportional_shift};
-      6'h05: read_data = {10'd0, trim_d0};
-      6'h06: read_data = {10'd0, trim_e90};
-      6'h07: read_data = {10'd0, trim_d180};
-      6'h08: read_data = {10'd0, trim_e270};
+      6'h05: read_data = {8'd0, trim_d0};
+      6'h06: read_data = {8'd0, trim_e90};
+      6'h07: read_data = {8'd0, trim_d180};
+      6'h08: read_data = {8'd0, trim_e270};
       6'h09: read_data = {10'd0, cal_distance};
       6'h0A: read_data = cal_decisions;
       6'h0B: read_data = trim_timeout;

@@ -27,7 +27,7 @@ def replace(lines, prefix, levels):
 class CountTest(unittest.TestCase):
 
     def test_clean_log(self):
-        self.assertEqual(reset.count_unknown("\n".join(clean_log())), (0, 88))
+        self.assertEqual(reset.count_unknown("\n".join(clean_log())), (0, 96))
 
     def test_three_unknown_bits(self):
         lines = clean_log()
@@ -35,7 +35,7 @@ class CountTest(unittest.TestCase):
         lines = replace(lines, "sample running status", "z111")
         lines = replace(lines, "sample running reg_rdata 13", "x000000000000000")
         unknown, checked = reset.count_unknown("\n".join(lines))
-        self.assertEqual((unknown, checked), (3, 88))
+        self.assertEqual((unknown, checked), (3, 96))
 
     def test_a_bit_counts_once(self):
         lines = clean_log()
@@ -48,7 +48,7 @@ class CountTest(unittest.TestCase):
     def test_every_bit_unknown(self):
         lines = [line if line == "done" else line.rsplit(" ", 1)[0] + " " + "x" * len(line.rsplit(" ", 1)[1])
                  for line in clean_log()]
-        self.assertEqual(reset.count_unknown("\n".join(lines)), (88, 88))
+        self.assertEqual(reset.count_unknown("\n".join(lines)), (96, 96))
 
     def test_empty_log_raises(self):
         with self.assertRaises(reset.ResetError):

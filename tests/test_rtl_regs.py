@@ -18,7 +18,8 @@ module regs_tb;
   logic [15:0] reg_rdata;
   logic restart, code_override, trim_override, counters_clear;
   logic [3:0] proportional_shift, integral_shift;
-  logic [5:0] override_d0, override_e90, override_d180, override_e270, cal_distance;
+  logic [7:0] override_d0, override_e90, override_d180, override_e270;
+  logic [5:0] cal_distance;
   logic [15:0] cal_decisions, trim_timeout, link_timeout;
   logic [5:0] loop_target = '0;
   logic [5:0] code;
@@ -29,7 +30,7 @@ module regs_tb;
   logic [1:0] failed_stage = '0;
   logic fail_not_idle = 1'b0, fail_convergence = 1'b0;
   logic [7:0] fraction = '0;
-  logic [5:0] trim_d0 = '0, trim_e90 = '0, trim_d180 = '0, trim_e270 = '0;
+  logic [7:0] trim_d0 = 8'h9c, trim_e90 = 8'h5a, trim_d180 = 8'h21, trim_e270 = 8'h3f;
   logic [3:0] slip = '0;
   logic [15:0] prbs_errors = '0;
   logic [47:0] prbs_bits = '0;
@@ -49,9 +50,9 @@ module regs_tb;
       {reg_we, reg_addr, reg_wdata, loop_target} = {steps[index][28], steps[index][27:22],
                                                     steps[index][21:6], steps[index][5:0]};
       #5 clk = 1'b1;
-      #2 $display("step %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", index, code, pi_t, pi_sel_e,
-                  pi_sel_o, restart, counters_clear, code_override, trim_override, reg_rdata,
-                  link_timeout);
+      #2 $display("step %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", index, code, pi_t,
+                  pi_sel_e, pi_sel_o, restart, counters_clear, code_override, trim_override, reg_rdata,
+                  link_timeout, override_d0, override_e90, override_d180, override_e270);
       #3 clk = 1'b0;
     end
     $display("done");
@@ -61,7 +62,7 @@ endmodule
 """
 
 FIELDS = ("code", "pi_t", "sel_e", "sel_o", "restart", "clear", "code_override", "trim_override",
-          "read", "link_timeout")
+          "read", "link_timeout", "override_d0", "override_e90", "override_d180", "override_e270")
 
 
 def step(target=0, write=None, read=0, errors=0, bits=0, flags=0):
@@ -157,6 +158,19 @@ class CommandTest(unittest.TestCase):
         rows = simulate([step(0, (0x00, 0b1111)), step(0)])
         self.assertEqual([(row["restart"], row["clear"]) for row in rows], [(0, 0)] * 2)
         self.assertEqual(rows[1]["read"], 0b110)
+
+    def test_trim_overrides_take_eight_bits(self):
+        # A lowering line with a fine code, a raising line, both lines (the raising line is
+        # kept) and a write with bits above the code
+        writes = [(0x05, 0x85), (0x06, 0x4A), (0x07, 0xC3), (0x08, 0x1A5)]
+        rows = simulate([step(0)] + [step(0, write) for write in writes] + [step(0)])
+        self.assertEqual([rows[0][f"override_{name}"] for name in ("d0", "e90", "d180", "e270")], [32] * 4)
+        self.assertEqual([rows[-1][f"override_{name}"] for name in ("d0", "e90", "d180", "e270")],
+                         [0x85, 0x4A, 0x43, 0xA5])
+
+    def test_trim_read_back_holds_the_coarse_lines(self):
+        rows = simulate([step(0, read=address) for address in (0x05, 0x06, 0x07, 0x08)] + [step(0)])
+        self.assertEqual([row["read"] for row in rows[:4]], [0x9C, 0x5A, 0x21, 0x3F])
 
     def test_link_timeout(self):
         rows = simulate([step(0), step(0, (0x0C, 1234)), step(0)])

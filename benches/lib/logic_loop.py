@@ -43,7 +43,8 @@ WORD_COLUMNS = ("word", "time_ps", "code", "unwrapped_code", "trims", "cal_en", 
 # Bring-up timeline
 CAL_DECISIONS = 256
 DECISIONS_A_WORD = 12          # a sampler's decisions in a word of three beats
-TRIM_TRIALS = 10               # entry check at two codes, six search steps, two check codes
+TRIM_TRIALS = 16               # entry check at two codes, six search steps and six more with a coarse
+                               # line, two check codes
 IDLE_MARGIN_WORDS = 60
 CHECK_WORDS = 1000
 BRING_UP_WORDS = 9000
@@ -373,7 +374,7 @@ def summary(run, far_end):
         "code": columns["code"][-1],
         "code_register": registers[ADDRESS["code"]] & 0x3F,
         "trims": dict(zip(slice_model.SAMPLERS, columns["trims"][-1])),
-        "trim_registers": {name: registers[ADDRESS[f"trim_{name}"]] & 0x3F for name in slice_model.SAMPLERS},
+        "trim_registers": {name: registers[ADDRESS[f"trim_{name}"]] & 0xFF for name in slice_model.SAMPLERS},
         "statuses": statuses,
         "stages": columns["stage"],
         "final_status": registers[ADDRESS["status"]],
@@ -467,8 +468,8 @@ def offset_cal_spec(thresholds, noise_rms_v, seed):
         if name not in thresholds:
             raise HarnessError(f"no thresholds for sampler {name}")
         values = np.asarray(thresholds[name], dtype=float)
-        if values.shape != (64,) or not np.all(np.isfinite(values)):
-            raise HarnessError(f"sampler {name} needs 64 finite thresholds")
+        if values.shape not in ((64,), (192,)) or not np.all(np.isfinite(values)):
+            raise HarnessError(f"sampler {name} needs 64 finite thresholds, or 192 with the coarse lines")
         checked[name] = [float(v) for v in values]
     return {"far_end": {"source": "idle"},
             "slice": {"thresholds_v": checked, "noise_rms_v": float(noise_rms_v), "seed": "trim-" + seed},
@@ -493,7 +494,8 @@ def trim_outcome(run):
 
 def offset_cal(thresholds_by_sampler, noise_rms_v, workdir, seed=DEFAULT_SEED, names=None):
     """Trim codes that rx_offset_cal finds, with pass or fail, for the four samplers'
-    thresholds against trim index (64 values each, V) on an idle line.
+    thresholds against trim index (64 values each, V, or 192 with the coarse lines as
+    model.trim.position_of places them) on an idle line.
 
     thresholds_by_sampler may also be a list of such dicts, each trimmed after its own reset
     in one simulation; a list of outcomes is then returned. names, one for each dict, seed
