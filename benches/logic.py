@@ -21,6 +21,7 @@ from benches.lib.logic_loop import (ADDRESS, COMMAND_CLEAR, COMMAND_RESTART,  # 
                                     FLAG_LOCKED, FLAG_LOST, FLAG_RUNNING, FLAG_ZERO_RUN, STATUS_CDR,
                                     STATUS_FAIL, STATUS_FRAME)
 from model import slice as slice_model  # noqa: E402
+from model.trim import line_of  # noqa: E402
 
 ROOT = spice.ROOT
 BLOCKS = ("pulse", "sweep", "transfer", "flight", "trim", "sampler")
@@ -177,6 +178,23 @@ def beyond_range_case(parameters, workdir):
     passed = failed_in(found, loop.STAGES["trim"]) and found["convergence"] == 1 and found["not_idle"] == 0
     return passed, {"beyond_range_offset_mv": offset * 1e3, "beyond_range_convergence": found["convergence"],
                     "beyond_range_not_idle": found["not_idle"]}
+
+
+def coarse_line_case(parameters, workdir):
+    """Offsets past the fine DAC's reach on two samplers, one of each sign, halfway to the
+    end of the trim with the coarse lines: each takes the line on its side, the other two
+    none, and the slice comes up clean."""
+    trim = parameters["trim"]
+    offset = (trim["fine_range_mv"] + trim["range_mv"]) / 2 * 1e-3
+    found = run(parameters, workdir, "coarse_line", slice={"offsets_v": {"d180": offset, "e90": -offset}},
+                check_words=CHECK_WORDS)
+    lines = {name: line_of(int(code)) for name, code in found["trims"].items()}
+    registers = {name: line_of(int(code)) for name, code in found["trim_registers"].items()}
+    expected = {"d0": 0, "e90": 1, "d180": 2, "e270": 0}
+    passed = lines == expected and registers == expected and clean_lock(found)
+    return passed, {"coarse_line_offset_mv": offset * 1e3,
+                    **{f"coarse_line_{name}": line for name, line in lines.items()},
+                    **{f"coarse_line_trim_{name}": int(code) for name, code in found["trims"].items()}}
 
 
 def not_idle_case(parameters, workdir):
@@ -624,6 +642,7 @@ CASES = {
     "bring_up_m300ppm": lambda p, w: bring_up_case(p, w, -FREQUENCY_PPM),
     "stressed_lock": stressed_lock_case,
     "offset_beyond_range": beyond_range_case,
+    "offset_coarse_line": coarse_line_case,
     "far_end_not_idle": not_idle_case,
     "no_data": no_data_case,
     "lock_loss": lock_loss_case,

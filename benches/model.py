@@ -826,7 +826,8 @@ def assemble(header, results):
         parameters["skew"] = results["skew"]
     if "trim" in results:
         parameters["trim"] = {key: results["trim"][key] for key in
-                              ("codes", "offset_mv", "mean_step_mv", "range_mv")}
+                              ("codes", "offset_mv", "mean_step_mv", "range_mv", "fine_range_mv",
+                               "line_codes", "line_offset_mv", "line_overlap_mv")}
     return parameters
 
 
@@ -1027,7 +1028,9 @@ def figures(parameters, loop_errors=None):
                   ("pulse_phase_change_mv", change * 1e3, 2)]
     if "trim" in parameters:
         lines += [("trim_mean_step_mv", parameters["trim"]["mean_step_mv"], 3),
-                  ("trim_range_mv", parameters["trim"]["range_mv"], 2)]
+                  ("trim_range_mv", parameters["trim"]["range_mv"], 2),
+                  ("trim_fine_range_mv", parameters["trim"]["fine_range_mv"], 2),
+                  ("trim_line_overlap_mv", parameters["trim"]["line_overlap_mv"], 2)]
     return results, lines
 
 

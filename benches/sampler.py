@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import logic_loop, mismatch, spice  # noqa: E402
-from model.trim import code_of, index_of  # noqa: E402
+from model.trim import CODES, code_of, index_of, line_of, position_of, whole_code  # noqa: E402
 
 ROOT = spice.ROOT
 NAMES = ["d0", "e90", "d180", "e270"]
@@ -81,6 +81,17 @@ SWITCH_DELAY = 75e-12
 CURVE_GROUP = 32
 CURVE_WINDOW_MV = 48.0
 CURVE_STEPS = 10
+# A code with a coarse line set is bisected in the same width of window, moved by about a
+# line's shift to its side, because the lines take the trim to 55 mV at ss_hot.
+LINE_CENTRE_MV = 24.0
+
+# COARSE LINES
+# The curve without mismatch is measured with each line at these fine indices, and mapped
+# from the fine curve between them. A seed whose calibration sets a line has each sampler
+# with a line measured there at these fine indices, in a deck of its own, and is then
+# calibrated again on its measured curve.
+NOMINAL_LINE_INDICES = (0, 63)
+LINE_INDICES = (0, MID_INDEX, 63)
 
 TRIAL = re.compile(r"^trial phase=(\w+) sampler=(\d+) code=([-+0-9.eE]+) "
                    r"level_mv=([-+0-9.eE]+) q=([-+0-9.eE]+)\s*$")
@@ -459,6 +470,22 @@ def residual_control(vdd, temps, codes, expected, gain):
     return declared(lines)
 
 
+def line_control(vdd, trim_temp, lines, expected, gain):
+    """Thresholds at the trim temperature with each sampler's coarse line set, at the fine
+    LINE_INDICES, each bisected around its estimate; lines holds each sampler's curve
+    number and expected its thresholds (mV) at every place of a whole code. A sampler with
+    no line is run at its fine codes and its trials are not read."""
+    lines_out = [".control", "set noaskquit", f"option temp={trim_temp}", f"let gain = {gain:.6f}"]
+    centres = [f"centre{k}" for k in range(4)]
+    for position in LINE_INDICES:
+        codes = [whole_code(lines[name], position) for name in NAMES]
+        setup = [[f"let centre{k} = {expected[name][position_of(code)]:.4f}"]
+                 for k, (name, code) in enumerate(zip(NAMES, codes))]
+        lines_out += run_lines(Group("line", codes, END_STEPS, END_WINDOW_MV, centres, setup, None), vdd)
+    lines_out += [".endc", ".end"]
+    return declared(lines_out)
+
+
 def seed_circuit(header, netlist, seed, title):
     """rx_buffer and four samplers of one seed, each with its own mismatch draw, and the
     bench around them. Every deck of a seed draws the same values."""
@@ -493,6 +520,13 @@ def model_deck(header, netlist, seed, trim_temp, nominal):
     vdd, _ = corner_values(header)
     lines, draws = seed_circuit(header, netlist, seed, "rx sampler trim model")
     return "\n".join(lines + model_control(vdd, trim_temp, nominal)) + "\n", draws
+
+
+def line_deck(header, netlist, seed, trim_temp, lines, expected, gain):
+    """Deck that measures one seed's samplers with their coarse lines set."""
+    vdd, _ = corner_values(header)
+    body, draws = seed_circuit(header, netlist, seed, "rx sampler coarse lines")
+    return "\n".join(body + line_control(vdd, trim_temp, lines, expected, gain)) + "\n", draws
 
 
 def residual_deck(header, netlist, seed, temps, codes, expected, gain):
@@ -535,6 +569,29 @@ def model_result(log, vdd, indices=MODEL_INDICES):
     return points, gain
 
 
+def line_result(log, vdd, lines):
+    """Threshold in mV of each sampler with a coarse line, at every fine index of
+    LINE_INDICES with that line, from the line deck's log."""
+    trials, _ = parse_trials(log)
+    points = {}
+    for index, name in enumerate(NAMES):
+        rows = sampler_trials(trials, index, "line")
+        if len(rows) != END_STEPS * len(LINE_INDICES):
+            raise MeasurementError(f"sampler {name}: {len(rows)} line trials, "
+                                   f"{END_STEPS * len(LINE_INDICES)} due")
+        if not lines[name]:
+            continue
+        found = {}
+        for position in LINE_INDICES:
+            code = whole_code(lines[name], position)
+            mine = [row for row in rows if int(row["code"]) == code]
+            if len(mine) != END_STEPS:
+                raise MeasurementError(f"sampler {name}: {len(mine)} trials at code {code}, {END_STEPS} due")
+            found[position] = threshold([r["level"] for r in mine], [r["q"] for r in mine], vdd)[0]
+        points[name] = found
+    return points
+
+
 def residual_result(log, vdd, codes):
     """Residual offsets in mV at the trim temperature and the other extreme, from the
     residual deck's log, which must have measured the calibrated codes."""
@@ -565,7 +622,12 @@ def calibrate(thresholds_by_seed, workdir):
         codes = {}
         for name in NAMES:
             code = outcome["codes"][name]
-            codes[name] = code_of(index_of(int(code) if isinstance(code, np.integer) else code))
+            code = int(code) if isinstance(code, np.integer) else code
+            try:
+                position_of(code)
+            except ValueError as error:
+                raise MeasurementError(f"seed {seed}, sampler {name}: {error}") from None
+            codes[name] = code
         found[seed] = (codes, bool(outcome["passed"]))
     return found
 
@@ -574,10 +636,39 @@ def model_seed(header, netlist, seed, trim_temp, nominal, workdir):
     """A seed's thresholds at the model indices, its model at every index and the drive to
     sampler input gain, from its model deck."""
     vdd, _ = corner_values(header)
-    deck, draws = model_deck(header, netlist, seed, trim_temp, nominal)
+    deck, draws = model_deck(header, netlist, seed, trim_temp, nominal[:CODES])
     points, gain = model_result(spice.run(deck, Path(workdir) / seed, "model"), vdd)
-    thresholds = {name: seed_thresholds(points[name], nominal, MODEL_RESOLUTION_MV) for name in NAMES}
+    thresholds = {name: with_lines(seed_thresholds(points[name], nominal[:CODES], MODEL_RESOLUTION_MV), nominal)
+                  for name in NAMES}
     return {"points": points, "gain": gain, "thresholds": thresholds}, draws
+
+
+def with_lines(fine, nominal):
+    """A seed's fine thresholds followed by an estimate with each coarse line: its own fine
+    curve moved by the nominal line's shift at each index (192 values, mV)."""
+    if len(fine) != CODES or len(nominal) != 3 * CODES:
+        raise MeasurementError(f"{len(fine)} fine and {len(nominal)} nominal thresholds, 64 and 192 due")
+    return list(fine) + [fine[index] + nominal[line * CODES + index] - nominal[index]
+                         for line in (1, 2) for index in range(CODES)]
+
+
+def lines_of(codes):
+    return {name: line_of(codes[name]) for name in NAMES}
+
+
+def line_seed(header, netlist, seed, trim_temp, model, codes, nominal, workdir):
+    """A seed's model with each coarse line that its calibration set measured in its line
+    deck, in place of the estimate. The model is returned anew."""
+    vdd, _ = corner_values(header)
+    lines = lines_of(codes)
+    deck, _ = line_deck(header, netlist, seed, trim_temp, lines, model["thresholds"], model["gain"])
+    points = line_result(spice.run(deck, Path(workdir) / seed, "line"), vdd, lines)
+    thresholds = {name: list(values) for name, values in model["thresholds"].items()}
+    for name, found in points.items():
+        line = lines[name]
+        curve = seed_thresholds(found, nominal[line * CODES:(line + 1) * CODES], MODEL_RESOLUTION_MV)
+        thresholds[name][line * CODES:(line + 1) * CODES] = curve
+    return dict(model, thresholds=thresholds, line_points=points)
 
 
 def residual_seed(header, netlist, seed, temps, model, codes, passed, workdir):
@@ -589,7 +680,7 @@ def residual_seed(header, netlist, seed, temps, model, codes, passed, workdir):
     result = {"raw": {name: model["points"][name][MID_INDEX] for name in NAMES}, "code": codes,
               "passed": passed, "trim": {}, "other": {}}
     if passed:
-        expected = {name: model["thresholds"][name][index_of(codes[name])] for name in NAMES}
+        expected = {name: model["thresholds"][name][position_of(codes[name])] for name in NAMES}
         deck, _ = residual_deck(header, netlist, seed, temps, codes, expected, model["gain"])
         result.update(residual_result(spice.run(deck, Path(workdir) / seed, "residual"), vdd, codes))
     return result
@@ -621,15 +712,23 @@ def interpolated(by_index):
 
 
 def nominal_curves(header, netlist, workdir, temperatures, jobs=2):
-    """Threshold without mismatch at every trim index in mV, at each temperature, one deck
-    a temperature run side by side."""
+    """Threshold without mismatch in mV at every place of a whole trim code (192, as
+    position_of gives them), at each temperature, one deck a temperature run side by side."""
     codes = [code_of(index) for index in NOMINAL_INDICES]
+    line_codes = {line: [whole_code(line, index) for index in NOMINAL_LINE_INDICES] for line in (1, 2)}
     temperatures = sorted(set(temperatures))
 
     def one(temp):
-        by_code = curve_points(header, netlist, Path(workdir) / f"nominal_{temp}", codes, temp=temp,
-                               steps=NOMINAL_STEPS)
-        return interpolated({index_of(code): value for code, value in by_code.items()})
+        by_code = curve_points(header, netlist, Path(workdir) / f"nominal_{temp}",
+                               codes + line_codes[1] + line_codes[2], temp=temp, steps=NOMINAL_STEPS)
+        fine = interpolated({index_of(code): by_code[code] for code in codes})
+        curves = [fine]
+        for line in (1, 2):
+            points = {index: by_code[code] for index, code in zip(NOMINAL_LINE_INDICES, line_codes[line])}
+            curves.append(seed_thresholds(points, fine))
+        if not curves[1][0] < fine[-1] or not curves[2][-1] > fine[0]:
+            raise MeasurementError(f"a coarse line at {temp} C leaves a gap with the fine DAC")
+        return [value for curve in curves for value in curve]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         return dict(zip(temperatures, pool.map(one, temperatures)))
@@ -671,7 +770,20 @@ def offsets(header, netlist, workdir, seeds=mismatch.SEEDS, jobs=2, calibration=
     missing = [seed for seed in seeds if seed not in outcomes]
     if missing:
         raise MeasurementError(f"no calibration outcome for seeds {missing}")
-    results = each_seed(lambda seed: residual_seed(header, netlist, seed, temps[seed], models[seed][0],
+    final = {seed: models[seed][0] for seed in seeds}
+    lined = [seed for seed in seeds if any(lines_of(outcomes[seed][0]).values())]
+    if lined:
+        measured = each_seed(lambda seed: line_seed(header, netlist, seed, temps[seed][0], models[seed][0],
+                                                    outcomes[seed][0], nominal[temps[seed][0]], workdir),
+                             lined, jobs)
+        final.update(measured)
+        again = calibration({seed: measured[seed]["thresholds"] for seed in lined}, Path(workdir) / "logic_lines")
+        missing = [seed for seed in lined if seed not in again]
+        if missing:
+            raise MeasurementError(f"no second calibration outcome for seeds {missing}")
+        outcomes.update(again)
+    cpu["lines"], start = spice.children_cpu_s() - start, spice.children_cpu_s()
+    results = each_seed(lambda seed: residual_seed(header, netlist, seed, temps[seed], final[seed],
                                                    *outcomes[seed], workdir), seeds, jobs)
     cpu["residual"] = spice.children_cpu_s() - start
     draws = [draw for seed in seeds for draw in models[seed][1]]
@@ -707,8 +819,9 @@ def curve_deck(header, netlist, codes, temp=None, steps=CURVE_STEPS):
         lines.append(f"option temp={temp}")
     lines += ["op", "let common = (v(buf_p) + v(buf_n)) / 2",
               "echo figure common_mv sampler=0 value=$&common", "destroy all"]
-    for index in range(len(codes)):
-        lines += [f"let low{index} = {-CURVE_WINDOW_MV}", f"let high{index} = {CURVE_WINDOW_MV}",
+    for index, code in enumerate(codes):
+        centre = (0.0, LINE_CENTRE_MV, -LINE_CENTRE_MV)[line_of(code)]
+        lines += [f"let low{index} = {centre - CURVE_WINDOW_MV}", f"let high{index} = {centre + CURVE_WINDOW_MV}",
                   f"let middle{index} = 0", f"let level{index} = 0"]
     lines += curve_levels(len(codes), None)
     lines += [f"stop when time > {reads[0]:.4e}", f"tran {TIME_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}"]
@@ -798,15 +911,28 @@ def trim_curve(header, netlist, workdir, jobs=1):
 
 def trim_points(header, netlist, workdir, indices=(0, 9, 18, 27, 36, 45, 54, 63)):
     """Threshold at the sampler input at a few trim codes across the range, for the
-    model, with the mean step between the ends; the sampler bench runs every code."""
+    model, with the mean step between the ends; the sampler bench runs every code.
+
+    Each coarse line is measured at both ends of the fine DAC in the same deck. range_mv
+    is the smaller end of the trim with the lines, fine_range_mv that of the fine DAC
+    alone, and line_overlap_mv the smaller stretch that a line's fine span shares with
+    the span with no line.
+    """
     codes = [code_of(index) for index in indices]
-    offset_by_code = curve_points(header, netlist, workdir, codes)
+    line_codes = [whole_code(line, index) for line in (1, 2) for index in (0, 63)]
+    offset_by_code = curve_points(header, netlist, workdir, codes + line_codes)
     values = [offset_by_code[code] for code in codes]
     if np.any(np.diff(values) <= 0):
         raise MeasurementError("trim points not monotonic in threshold order")
+    raise_low, raise_high, lower_low, lower_high = [offset_by_code[code] for code in line_codes]
+    if not lower_low < lower_high < values[-1] or not values[0] < raise_low < raise_high:
+        raise MeasurementError("coarse lines do not move the fine span apart, each to its own side")
     return {"codes": codes, "offset_mv": values,
             "mean_step_mv": (values[-1] - values[0]) / (indices[-1] - indices[0]),
-            "range_mv": float(min(-values[0], values[-1]))}
+            "fine_range_mv": float(min(-values[0], values[-1])),
+            "line_codes": line_codes, "line_offset_mv": [raise_low, raise_high, lower_low, lower_high],
+            "line_overlap_mv": float(min(values[-1] - raise_low, lower_high - values[0])),
+            "range_mv": float(min(-lower_low, raise_high))}
 
 
 # BENCH
@@ -833,6 +959,7 @@ def figures(results, draws):
             other[key] = result["other"][name]
             lines += [f"seed_{key}_residual_trim_mv = {trim[key]:.2f}",
                       f"seed_{key}_residual_other_mv = {other[key]:.2f}"]
+    lines.append(f"coarse_lines_set = {sum(1 for result in results.values() for name in NAMES if line_of(result['code'][name]))}")
     lines += [f"device_sigma_mv_one_fin = {DEVICE_SIGMA_MV_ONE_FIN:.3f}",
               f"pair_sigma_mv = {mismatch.pair_sigma(draws) * 1e3:.3f}",
               f"raw_offset_sigma_mv = {float(np.std(list(raw.values()), ddof=1)):.3f}",

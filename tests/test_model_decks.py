@@ -283,7 +283,8 @@ class PulsePlan(unittest.TestCase):
                    mock.patch.object(bench.pi, "code_curve", lambda *a: sweep),
                    mock.patch.object(bench.timeline, "channel_flight_ui", lambda *a: 19),
                    mock.patch.object(bench.sampler, "trim_points", lambda *a: dict.fromkeys(
-                       ("codes", "offset_mv", "mean_step_mv", "range_mv"), []))]
+                       ("codes", "offset_mv", "mean_step_mv", "range_mv", "fine_range_mv", "line_codes",
+                        "line_offset_mv", "line_overlap_mv"), []))]
         with tempfile.TemporaryDirectory() as folder:
             for patch in patches:
                 patch.start()

@@ -58,6 +58,25 @@ def model_log(curves, nominal):
     return "\n".join(lines) + "\n"
 
 
+def with_lines(curve, raised=24.0, lowered=22.0):
+    """A curve of 192 places: the fine curve, then the raising and the lowering line's."""
+    return list(curve) + [value + raised for value in curve] + [value - lowered for value in curve]
+
+
+def line_log(truths, lines):
+    """A log as the line deck writes it: each sampler with a line at its line's codes, of
+    known thresholds by fine index, and a sampler without one at its fine codes."""
+    lines_out = []
+    for position in sampler.LINE_INDICES:
+        for index, name in enumerate(sampler.NAMES):
+            code = trim.whole_code(lines[name], position)
+            truth = truths[index][position]
+            levels, outputs = bisect(truth, sampler.END_WINDOW_MV, sampler.END_STEPS, round(truth) + 0.7)
+            lines_out += [f"trial phase=line sampler={index} code={code} level_mv={level} q={q}"
+                          for level, q in zip(levels, outputs)]
+    return "\n".join(lines_out) + "\n"
+
+
 def residual_log(truths, drifts, codes):
     """A log as the residual deck writes it, for samplers of known residuals at the trim
     temperature and known drifts to the other extreme."""
@@ -286,7 +305,8 @@ class Nominal(unittest.TestCase):
         def curve_points(header, netlist, workdir, codes, temp=None, steps=None):
             calls.append((temp, steps, tuple(codes)))
             scale = 1.5 if temp > 0 else 1.0
-            return {code: bent_curve(lower=scale, upper=scale)[sampler.index_of(code)] for code in codes}
+            curve = with_lines(bent_curve(lower=scale, upper=scale), 24.0 * scale, 21.0 * scale)
+            return {code: curve[trim.position_of(code)] for code in codes}
 
         sampler.curve_points = curve_points
         try:
@@ -300,6 +320,28 @@ class Nominal(unittest.TestCase):
             for index in sampler.NOMINAL_INDICES:
                 self.assertEqual(curves[temp][index], truth[index])
             self.assertAlmostEqual(curves[temp][2], (truth[0] + truth[4]) / 2)
+            # Each line's curve is the fine curve moved by its shift, raising then lowering
+            self.assertEqual(len(curves[temp]), 192)
+            for index in (0, 17, 63):
+                self.assertAlmostEqual(curves[temp][64 + index], curves[temp][index] + 24.0 * scale)
+                self.assertAlmostEqual(curves[temp][128 + index], curves[temp][index] - 21.0 * scale)
+            line_codes = [code for call in calls if call[0] == temp for code in call[2] if code >= 64]
+            self.assertEqual(sorted(line_codes), sorted([trim.RAISE | 31, trim.RAISE | 63, trim.LOWER | 31,
+                                                         trim.LOWER | 63]))
+
+    def test_a_line_that_leaves_a_gap_fails(self):
+        original = sampler.curve_points
+
+        def curve_points(header, netlist, workdir, codes, temp=None, steps=None):
+            curve = with_lines(bent_curve(), 95.0, 21.0)
+            return {code: curve[trim.position_of(code)] for code in codes}
+
+        sampler.curve_points = curve_points
+        try:
+            with self.assertRaises(sampler.MeasurementError):
+                sampler.nominal_curves("", "", "unused", [125])
+        finally:
+            sampler.curve_points = original
 
 
 class ModelLog(unittest.TestCase):
@@ -439,7 +481,7 @@ class Calibration(unittest.TestCase):
         self.logic_loop.offset_cal = offset_cal
 
     def test_every_seed_in_one_run_in_volts_and_codes_come_back_in_order(self):
-        first = {"d0": 33, "e90": 2, "d180": 32, "e270": 0}
+        first = {"d0": 33, "e90": 2 | trim.LOWER, "d180": 32, "e270": 63 | trim.RAISE}
         second = {"d0": 1, "e90": 63, "d180": 31, "e270": 40}
         self.fake([(first, True), (second, False)])
         curves = {name: [(index - 31.5) * 1.4 for index in range(64)] for name in sampler.NAMES}
@@ -455,9 +497,11 @@ class Calibration(unittest.TestCase):
 
     def test_a_code_out_of_range_missing_or_a_lost_seed_fails(self):
         curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
-        self.fake([({"d0": 64, "e90": 2, "d180": 32, "e270": 0}, True)])
-        with self.assertRaises(ValueError):
-            sampler.calibrate({"amber": curves}, "unused")
+        for bad in (256, trim.RAISE | trim.LOWER | 5, -1):
+            with self.subTest(code=bad):
+                self.fake([({"d0": bad, "e90": 2, "d180": 32, "e270": 0}, True)])
+                with self.assertRaises(sampler.MeasurementError):
+                    sampler.calibrate({"amber": curves}, "unused")
         self.fake([({"d0": 1, "e90": 2, "d180": 32}, True)])
         with self.assertRaises(KeyError):
             sampler.calibrate({"amber": curves}, "unused")
@@ -485,7 +529,7 @@ class Offsets(unittest.TestCase):
 
         sampler.spice.run = run
         sampler.nominal_curves = lambda header, netlist, workdir, temperatures, jobs: {
-            temp: bent_curve() for temp in temperatures}
+            temp: with_lines(bent_curve()) for temp in temperatures}
 
     def tearDown(self):
         sampler.spice.run, sampler.nominal_curves = self.original
@@ -494,7 +538,7 @@ class Offsets(unittest.TestCase):
         def calibrate(thresholds_by_seed, workdir):
             self.calls.append(sorted(thresholds_by_seed))
             for thresholds in thresholds_by_seed.values():
-                self.assertEqual(len(thresholds["d180"]), 64)
+                self.assertEqual(len(thresholds["d180"]), 192)
             return {seed: (dict(self.FOUND), passed[seed]) for seed in thresholds_by_seed}
         return calibrate
 
@@ -502,7 +546,7 @@ class Offsets(unittest.TestCase):
         cpu = {}
         results, draws = sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
                                          calibration=self.calibration({"amber": True, "basalt": False}), cpu=cpu)
-        self.assertEqual(sorted(cpu), ["calibration", "model", "nominal", "residual"])
+        self.assertEqual(sorted(cpu), ["calibration", "lines", "model", "nominal", "residual"])
         self.assertEqual(self.calls, [["amber", "basalt"]])
         names = [(seed, name) for seed, name, _ in self.decks]
         self.assertEqual(sorted(names[:2]), [("amber", "model"), ("basalt", "model")])
@@ -515,6 +559,61 @@ class Offsets(unittest.TestCase):
         self.assertFalse(results["basalt"]["passed"])
         self.assertEqual(results["basalt"]["trim"], {})
         self.assertEqual(results["basalt"]["code"]["d0"], 30)
+
+    def test_a_seed_with_a_line_is_measured_with_it_and_calibrated_again(self):
+        # basalt's d180 takes the lowering line and e90 the raising one at the first
+        # calibration; the line deck measures both, 1.5 and 2 mV off the estimate, and the
+        # second calibration on basalt alone sees the measured curves
+        lined = {"d0": 30, "e90": 40 | trim.RAISE, "d180": 20 | trim.LOWER, "e270": 31}
+        estimate = [with_lines(curve) for curve in self.CURVES]
+        truths = [curve[:64] for curve in estimate]
+        truths[1] = [value + 2.0 for value in estimate[1][64:128]]
+        truths[2] = [value + 1.5 for value in estimate[2][128:]]
+        seen = []
+
+        def calibrate(thresholds_by_seed, workdir):
+            seen.append({seed: thresholds for seed, thresholds in thresholds_by_seed.items()})
+            return {seed: (dict(lined) if seed == "basalt" else dict(self.FOUND), True)
+                    for seed in thresholds_by_seed}
+
+        original = sampler.spice.run
+
+        def run(deck, workdir, name):
+            if name == "line":
+                self.decks.append((Path(workdir).name, name, deck))
+                return line_log(truths, {"d0": 0, "e90": 1, "d180": 2, "e270": 0})
+            if name == "residual" and Path(workdir).name == "basalt":
+                self.decks.append((Path(workdir).name, name, deck))
+                return residual_log([0.3, -0.2, 0.1, 0.0], [2.0, -4.0, 1.0, 0.5], lined)
+            return original(deck, workdir, name)
+
+        sampler.spice.run = run
+        cpu = {}
+        results, _ = sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
+                                     calibration=calibrate, cpu=cpu)
+        names = [(seed, name) for seed, name, _ in self.decks]
+        self.assertEqual(names[2], ("basalt", "line"))
+        self.assertEqual(sorted(names[3:]), [("amber", "residual"), ("basalt", "residual")])
+        self.assertEqual([sorted(call) for call in seen], [["amber", "basalt"], ["basalt"]])
+        again = seen[1]["basalt"]
+        for place, value in ((64 + 40, truths[1][40]), (128 + 20, truths[2][20]), (64, truths[1][0])):
+            self.assertAlmostEqual(again["e90" if place < 128 else "d180"][place], value, delta=0.4)
+        self.assertEqual(again["d0"], seen[0]["basalt"]["d0"])
+        line = [deck for seed, name, deck in self.decks if name == "line"][0]
+        self.assertIn(f"code={trim.RAISE | 63} ", line)
+        self.assertIn(f"code={trim.LOWER | 31} ", line)
+        residual = [deck for seed, name, deck in self.decks if (seed, name) == ("basalt", "residual")][0]
+        self.assertIn(f"phase=trim sampler=2 code={20 | trim.LOWER} ", residual)
+        centre = [line for line in residual.splitlines() if line.startswith("let centre2 = ")][-1]
+        self.assertAlmostEqual(float(centre.split(" = ")[1]), truths[2][trim.index_of(20)], delta=0.4)
+        self.assertEqual(results["basalt"]["code"]["e90"], 40 | trim.RAISE)
+
+    def test_no_line_no_line_deck(self):
+        self.offsets_without_lines = sampler.offsets(
+            self.HEADER, Deck.NETLIST, "unused", seeds=["amber"], jobs=1,
+            calibration=self.calibration({"amber": True}))
+        self.assertNotIn("line", [name for _, name, _ in self.decks])
+        self.assertEqual(self.calls, [["amber"]])
 
     def test_a_seed_without_an_outcome_fails(self):
         def calibrate(thresholds_by_seed, workdir):
