@@ -927,6 +927,8 @@ def trim_points(header, netlist, workdir, indices=(0, 9, 18, 27, 36, 45, 54, 63)
     raise_low, raise_high, lower_low, lower_high = [offset_by_code[code] for code in line_codes]
     if not lower_low < lower_high < values[-1] or not values[0] < raise_low < raise_high:
         raise MeasurementError("coarse lines do not move the fine span apart, each to its own side")
+    if not raise_low < values[-1] or not lower_high > values[0]:
+        raise MeasurementError("a coarse line leaves a gap with the fine span")
     return {"codes": codes, "offset_mv": values,
             "mean_step_mv": (values[-1] - values[0]) / (indices[-1] - indices[0]),
             "fine_range_mv": float(min(-values[0], values[-1])),

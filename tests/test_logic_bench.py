@@ -56,6 +56,22 @@ class Verdicts(unittest.TestCase):
             with self.subTest(case=index), mock.patch.object(logic, "run", return_value=found):
                 self.assertEqual(case(parameters, None)[0], verdict)
 
+    def test_coarse_line_case_needs_each_line_on_its_side_and_a_clean_lock(self):
+        parameters = {"trim": {"range_mv": 50.0, "fine_range_mv": 30.0}}
+        right = {"d0": 32, "e90": 0x40 | 45, "d180": 0x80 | 20, "e270": 33}
+        swapped = dict(right, e90=0x80 | 45, d180=0x40 | 20)
+        none = dict(right, e90=63, d180=0)
+        for trims, registers, clean, verdict in ((right, right, True, True), (swapped, swapped, True, False),
+                                                 (none, none, True, False), (right, none, True, False),
+                                                 (right, right, False, False)):
+            found = {"trims": trims, "trim_registers": registers}
+            with self.subTest(trims=trims, registers=registers, clean=clean), \
+                    mock.patch.object(logic, "run", return_value=found), \
+                    mock.patch.object(logic, "clean_lock", return_value=clean):
+                passed, figures = logic.coarse_line_case(parameters, None)
+                self.assertEqual(passed, verdict)
+                self.assertAlmostEqual(figures["coarse_line_offset_mv"], 40.0)
+
     def test_edge_late_must_time_out_in_cdr_lock(self):
         found = failed_found(2)
         found["trim_word"] = 255

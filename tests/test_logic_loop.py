@@ -170,9 +170,16 @@ class Specs(unittest.TestCase):
     def test_offset_cal_needs_every_sampler(self):
         with self.assertRaises(logic_loop.HarnessError):
             logic_loop.offset_cal_spec({"d0": [0.0] * 64}, 1e-3, "seed-granite")
-        thresholds = {name: [0.0] * 63 for name in slice_model.SAMPLERS}
-        with self.assertRaises(logic_loop.HarnessError):
-            logic_loop.offset_cal_spec(thresholds, 1e-3, "seed-granite")
+        for count in (63, 128, 193):
+            thresholds = {name: [0.0] * count for name in slice_model.SAMPLERS}
+            with self.subTest(count=count), self.assertRaises(logic_loop.HarnessError):
+                logic_loop.offset_cal_spec(thresholds, 1e-3, "seed-granite")
+
+    def test_offset_cal_takes_the_coarse_lines(self):
+        thresholds = {name: [0.001 * value for value in range(192)] for name in slice_model.SAMPLERS}
+        spec = logic_loop.offset_cal_spec(thresholds, 1e-3, "seed-granite")
+        self.assertEqual(len(spec["slice"]["thresholds_v"]["e270"]), 192)
+        self.assertAlmostEqual(spec["slice"]["thresholds_v"]["d0"][150], 0.15)
 
     def test_offset_cal_needs_one_distinct_name_a_trim(self):
         thresholds = {name: [0.0] * 64 for name in slice_model.SAMPLERS}

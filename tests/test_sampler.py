@@ -97,6 +97,26 @@ def residual_log(truths, drifts, codes):
 
 class Codes(unittest.TestCase):
 
+    def test_whole_codes_place_each_line_after_the_fine_curve(self):
+        self.assertEqual(trim.line_of(63), 0)
+        self.assertEqual(trim.line_of(trim.RAISE | 63), 1)
+        self.assertEqual(trim.line_of(trim.LOWER | 0), 2)
+        self.assertEqual(trim.position_of(31), 0)
+        self.assertEqual(trim.position_of(trim.RAISE | 31), 64)
+        self.assertEqual(trim.position_of(trim.LOWER | 63), 191)
+        self.assertEqual(trim.position_of(trim.RAISE | 40), 104)
+        self.assertEqual(trim.position_of(trim.LOWER | 40), 168)
+        for line in (0, 1, 2):
+            for index in (0, 31, 32, 63):
+                self.assertEqual(trim.position_of(trim.whole_code(line, index)), 64 * line + index)
+
+    def test_both_lines_or_a_code_out_of_range_fails(self):
+        for bad in (trim.RAISE | trim.LOWER, 0xFF, 256, -1, 1.0, True):
+            with self.subTest(code=bad), self.assertRaises(ValueError):
+                trim.position_of(bad)
+        with self.assertRaises(ValueError):
+            trim.whole_code(3, 0)
+
     def test_index_order_and_round_trip(self):
         self.assertEqual(trim.code_of(0), 31)
         self.assertEqual(trim.code_of(31), 0)
@@ -342,6 +362,42 @@ class Nominal(unittest.TestCase):
                 sampler.nominal_curves("", "", "unused", [125])
         finally:
             sampler.curve_points = original
+
+
+class TrimPoints(unittest.TestCase):
+
+    def points(self, raised, lowered, fine_scale=1.0):
+        original = sampler.curve_points
+        asked = []
+
+        def curve_points(header, netlist, workdir, codes, jobs=1, temp=None, steps=None):
+            asked.append(list(codes))
+            curve = with_lines(bent_curve(lower=fine_scale, upper=fine_scale), raised, lowered)
+            return {code: curve[trim.position_of(code)] for code in codes}
+
+        sampler.curve_points = curve_points
+        try:
+            return sampler.trim_points("", "", "unused"), asked
+        finally:
+            sampler.curve_points = original
+
+    def test_range_with_the_lines_is_the_smaller_end(self):
+        fine = bent_curve()
+        for raised, lowered in ((24.0, 20.0), (20.0, 24.0)):
+            with self.subTest(raised=raised, lowered=lowered):
+                found, asked = self.points(raised, lowered)
+                self.assertEqual(len(asked), 1)
+                self.assertAlmostEqual(found["range_mv"], min(fine[63] + raised, -(fine[0] - lowered)))
+                self.assertAlmostEqual(found["fine_range_mv"], min(fine[63], -fine[0]))
+                self.assertAlmostEqual(found["line_overlap_mv"],
+                                       min(fine[63] - (fine[0] + raised), (fine[63] - lowered) - fine[0]))
+                self.assertEqual(found["line_codes"], [trim.RAISE | 31, trim.RAISE | 63, trim.LOWER | 31,
+                                                       trim.LOWER | 63])
+
+    def test_a_line_on_the_wrong_side_or_past_the_fine_span_fails(self):
+        for raised, lowered in ((-24.0, 20.0), (24.0, -20.0), (95.0, 20.0)):
+            with self.subTest(raised=raised, lowered=lowered), self.assertRaises(sampler.MeasurementError):
+                self.points(raised, lowered)
 
 
 class ModelLog(unittest.TestCase):

@@ -196,6 +196,37 @@ class Garbled(unittest.TestCase):
             with self.subTest(path=path), self.assertRaises(ModelError):
                 slice_model.Slice(parameters, steady(1))
 
+    def test_coarse_lines_follow_the_fine_curve_between_their_points(self):
+        parameters = rectangle_parameters()
+        parameters["trim"].update(line_codes=[0x40 | 31, 0x40 | 63, 0x80 | 31, 0x80 | 63],
+                                  line_offset_mv=[-10.0, 60.0, -57.6, 9.9])
+        model = slice_model.Slice(parameters, steady(1), jitter_s=0)
+        self.assertAlmostEqual(model.threshold("d0", 0x40 | 31), -10.0e-3, delta=1e-9)
+        self.assertAlmostEqual(model.threshold("d0", 0x40 | 63), 60.0e-3, delta=1e-9)
+        self.assertAlmostEqual(model.threshold("d0", 0x80 | 63), 9.9e-3, delta=1e-9)
+        # Mid-scale with the lowering line: the fine curve's place there, scaled to the line
+        fraction = (MID_THRESHOLD + 33.6e-3) / (33.9e-3 + 33.6e-3)
+        self.assertAlmostEqual(model.threshold("e90", 0x80 | 32), -57.6e-3 + fraction * 67.5e-3, delta=1e-9)
+        self.assertAlmostEqual(model.threshold("e90", 32), MID_THRESHOLD, delta=1e-9)
+        with self.assertRaises(ModelError):
+            model.threshold("d0", 0xC0 | 32)
+
+    def test_coarse_lines_garbled_raise(self):
+        for codes, values in (([0x40 | 31, 0x40 | 63, 0x80 | 31], [-10.0, 60.0, -57.6]),
+                              ([0x40 | 31, 0x40 | 63, 0x80 | 31, 0x80 | 40], [-10.0, 60.0, -57.6, 9.9]),
+                              ([0x40 | 31, 0x40 | 63, 0x80 | 31, 0x80 | 63], [60.0, -10.0, -57.6, 9.9]),
+                              ([31, 0x40 | 63, 0x80 | 31, 0x80 | 63], [-10.0, 60.0, -57.6, 9.9]),
+                              ([0x40 | 31, 0x40 | 63, 0x80 | 31, 0x80 | 63], [-10.0, 60.0, -57.6, None])):
+            parameters = rectangle_parameters()
+            parameters["trim"].update(line_codes=codes, line_offset_mv=values)
+            with self.subTest(codes=codes, values=values), self.assertRaises(ModelError):
+                slice_model.Slice(parameters, steady(1))
+
+    def test_a_line_code_without_line_thresholds_raises(self):
+        model = slice_model.Slice(rectangle_parameters(), steady(1))
+        with self.assertRaises(ModelError):
+            model.threshold("d0", 0x40 | 32)
+
     def test_missing_trim_code_raises(self):
         model = slice_model.Slice(rectangle_parameters(), steady(1))
         with self.assertRaises(ModelError):
