@@ -1069,8 +1069,8 @@ Ports
      - interpolator weights and quadrant selects, each from a flop
    * - trim_d0, trim_e90, trim_d180, trim_e270
      - out (logic)
-     - 6 each
-     - sampler trims, bit 5 the sign
+     - 8 each
+     - sampler trims, bit 5 the sign, bit 6 the raising and bit 7 the lowering coarse line
    * - cal_en
      - out (logic)
      - 1
@@ -1133,7 +1133,8 @@ Registers
    * - 0x05 to 0x08
      - trim_d0, trim_e90, trim_d180, trim_e270
      - rw
-     - [5:0] read: trim driven; write: trim used under a trim override (32)
+     - [7:0] read: trim driven; write: trim used under a trim override (32); bit 6 the
+       raising and bit 7 the lowering coarse line, a write with both keeps bit 6 alone
    * - 0x09
      - cal_distance
      - rw

@@ -195,9 +195,19 @@ count register up to four words later.
   fails with the not-idle flag. An offset beyond the trim range passes this check.
 - Successive approximation with cal_en high (buffer gates shorted), from index 32 down to
   the last bit. A bit is kept when more than half of the decisions read 1.
-- Convergence check at the final index minus and plus cal_distance. At least 90% of the
-  decisions must read 1 below and 0 above, and both check indices must lie in 0 to 63.
-  Otherwise the stage fails with the convergence flag.
+- Coarse retry. A sampler whose check indices would fall outside 0 to 63 takes the coarse
+  line on that side (bit 6, which raises the threshold, above 63, and bit 7, which lowers
+  it, below 0) and searches the whole fine DAC again from index 32. The other samplers
+  hold their result through the second search. The retry is taken once.
+- Convergence check at the final index minus and plus cal_distance, with the lines held.
+  At least 90% of the decisions must read 1 below and 0 above, and both check indices must
+  lie in 0 to 63. Otherwise the stage fails with the convergence flag, so an offset beyond
+  the reach of a line still fails the stage.
+
+A trim output is the fine code in bits 5 to 0 (bit 5 the sign) with the lines above it,
+bit 6 for the line on int_p and bit 7 for the line on int_n. The block never sets both,
+and a failed stage drives mid-scale with both lines off. The retry adds six trials, so a
+trim with a line takes 16 trials in all against 10.
 
 The block keeps no count of ones. Each sampler holds three margins instead, which are
 9 taken + 108 - 10 ones for the 90% rule on ones, taken + 12 - 10 ones for zeros and
@@ -210,10 +220,11 @@ registered, because the count tree, the verdicts and the state together missed t
 verdicts and their cycles are those of plain counts.
 
 The check distance defaults to 5 codes, 4.5 mV at the smallest mean trim step that the
-model's block simulations gave at any corner (0.91 mV at ff_cold). With 4 codes the random
-offsets case failed one trim in 64 (doc/failures.rst). The check also sets the usable trim
-range: an offset must be trimmed at an index from 5 to 58, about 23 mV either side at
-0.9 mV a step and 29 mV at tt's 1.07 mV.
+model's block simulations gave at any corner (0.91 mV at ff_cold, with the DAC before the
+coarse lines). With 4 codes the random offsets case failed one trim in 64
+(doc/failures.rst). The check also sets where the retry starts: an offset trimmed at an
+index below 5 or above 58 takes a line, and with it the trim reaches the line's far end
+less the check distance.
 
 Clock recovery
 --------------
@@ -671,7 +682,9 @@ that hold no register read 0.
    * - 0x05 to 0x08
      - trim_d0, trim_e90, trim_d180, trim_e270
      - rw
-     - [5:0] read: trim driven; write: trim used under a trim override (32)
+     - [7:0] read: trim driven; write: trim used under a trim override (32). Bits 5 to 0
+       are the fine code, bit 6 the raising and bit 7 the lowering coarse line. A write
+       with both lines keeps bit 6 alone.
    * - 0x09
      - cal_distance
      - rw
@@ -739,8 +752,14 @@ that broke the rule (wire_violations).
      - On ss_hot's parameters at +300 ppm with a proportional gain of 1/32, CDR lock and
        frame lock held with no drop and no error for 20,000 words after frame lock.
    * - offset_beyond_range
-     - A D180 offset 15 mV past the measured end of the trim stops in the failed stage,
-       trim named, with the convergence flag and not the not-idle flag, never frame lock.
+     - A D180 offset 15 mV past the measured end of the trim with the coarse lines stops
+       in the failed stage, trim named, with the convergence flag and not the not-idle
+       flag, never frame lock.
+   * - offset_coarse_line
+     - Offsets halfway from the fine DAC's end to the end with the lines, positive on D180
+       and negative on E90: D180 takes the lowering line and E90 the raising line, in the
+       outputs and the read-back registers, the other two neither, and the slice comes up
+       with 1000 clean words.
    * - far_end_not_idle
      - Frames from the first word stop the trim in the failed stage with the not-idle flag
        and not the convergence flag.
