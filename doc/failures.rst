@@ -50,37 +50,34 @@ Front end
   ff_cold, the same spread), 0.7 fF fixed with the DAC twice as large (38.8 mV at ff_cold but
   63.1 ps clock to q, more than the retiming setup slack can carry), and the DAC at 1.8 with
   a 40-fin tail and 12-fin precharge (41.95 mV at ff_cold, but a 1.97 mV step and 56.4 ps clock
-  to q; the flat ratios came from an incomplete reset at ss_hot). Not fixed: a trim whose
+  to q; the flat ratios came from an incomplete reset at ss_hot). Also left out: a trim whose
   step is a ratio of like devices, such as an auxiliary pair driven from a ladder, would meet
   it; one trial of such a pair moved every trim point alike and its gain ran the other way
   over the corners (0.82 of vdd), but it is a new block and was not built (trim points from
   the model bench's trim deck by hand on each variant).
 
-  The eighth trial, a coarse range line on each side, meets both targets on the curve deck but
-  is not built. Each integrating node carries a 1.0 fF capacitor that its own 5-fin switch
-  grounds and that floats otherwise, and the fine capacitors are 0.78 (bit 4) to 0.87 (bits 0
-  and 1) times their present values, so that the fine steps hold 1.5 mV at ss_hot. The
-  calibration would set the line of the side where the fine search ends at full scale and
-  search the whole fine DAC again. With both lines off the fine DAC spans +-23.9 mV at ff_cold
-  and +-35.2 at ss_hot, with a largest step of 1.31 mV (every code at ss_hot). A line moves
-  the threshold by 21.7 mV at ff_cold, 24.8 at tt, 22.8 at ss_cold and 25.6 at ss_hot, which
-  leaves 27 mV or more of overlap with the fine range, and the trim reaches +-41.7, +-50.9,
-  +-49.1 and +-55.2 mV. With a line set the largest step at ss_hot is 1.41 mV (every fine code
-  with the line on int_p, from -9.4 to +55.6 mV). Clock to q at ss_hot is 49.99 ps with both
-  lines off and 53.09 ps with 1.0 fF grounded on both nodes, a bound for one line set, against
-  50.75 ps now (benches/blocks/rx_sampler_decide.sp). With that bound in all four samplers the
-  retiming bench at ss_hot keeps 16.66 ps of setup and 20.53 ps of hold slack, against 19.30
-  and 20.53 ps now. The sampler bench on the fine DAC alone, lines off, trims all 16 seeds
-  with a residual of 6.12 mV at ff_cold and 5.13 mV at ss_hot.
+  Fix: a coarse range line on each side (the eighth trial). Each integrating node carries a
+  1.0 fF capacitor that its own 5-fin switch grounds and that floats otherwise, and the fine
+  capacitors are 0.78 (bit 4) to 0.87 (bits 0 and 1) times their earlier values, so that
+  the fine steps hold 1.5 mV at ss_hot. rx_offset_cal sets the line of the side where the
+  first search leaves a check code outside full scale and searches the whole fine DAC
+  again. With both lines off the fine DAC spans +-23.86 mV at ff_cold and +-35.20 at
+  ss_hot, with a largest step of 0.94 and 1.41 mV (every code through the sampler bench's
+  curve deck at f7ebda4; the 1.41 mV is the 1.31 mV step of the study at the carry of bit 3
+  on the negative side read one bisection bracket wider). Clock to q at ss_hot is 49.99 ps
+  with both lines off and 52.96 ps with both lines grounded, a bound for one line set,
+  against 50.75 ps before (benches/blocks/rx_sampler_decide.sp at f7ebda4). The decide deck
+  cannot run with one line set, because its inputs of +-6 mV then all decide one way and
+  the edge it measures never comes. The sampler bench trims all 16 seeds with a residual of
+  6.12 mV at ff_cold without setting a line, since no raw offset there passes 14.6 mV
+  (sampler bench at 6fdc815).
 
   A single coarse line that follows the sign bit was tried first and cannot work at ff_cold.
   With the fine sign held, its shift must stay a check distance below the fine range, while
   the fine steps shrink by a quarter with the coarse capacitor in (2.4 fF behind two series
   switches gave 26.9 mV of shift against 24.1 mV of fine range, a gap, and 45.0 mV in all).
-  The coarse lines need eight trim lines to every sampler, a second search in rx_offset_cal,
-  wider trim registers, and the sampler bench's model and calibration over the coarse codes
-  (curve deck at the key codes, the decide deck and the retiming and sampler benches by hand,
-  with each variant's netlist in place of rx_sampler's, at 17fae94).
+  The variants were run with each netlist in place of rx_sampler's (curve deck at the key
+  codes, the decide deck and the retiming and sampler benches by hand, at 17fae94).
 - **Sampler hysteresis.** With the NAND SR latch driven straight from the StrongARM outputs,
   the side that had to flip the latch carried its Miller charge and regenerated slower. The
   sampler then followed its previous decision for inputs of 6 mV at ss_cold
