@@ -115,8 +115,8 @@ module latency_tb;
       .cal_distance(), .cal_decisions(), .trim_timeout(), .link_timeout(),
       .loop_target(target), .code, .pi_t, .pi_sel_e, .pi_sel_o,
       .status(4'd0), .stage(3'd0), .failed_stage(2'd0), .fail_not_idle(1'b0),
-      .fail_convergence(1'b0), .fraction, .trim_d0(6'd0), .trim_e90(6'd0), .trim_d180(6'd0),
-      .trim_e270(6'd0), .slip(4'd0), .prbs_errors(16'd0), .prbs_bits(48'd0),
+      .fail_convergence(1'b0), .fraction, .trim_d0(8'd0), .trim_e90(8'd0), .trim_d180(8'd0),
+      .trim_e270(8'd0), .slip(4'd0), .prbs_errors(16'd0), .prbs_bits(48'd0),
       .prbs_running(1'b0), .prbs_zero_run(1'b0), .prbs_locked(1'b0), .prbs_lost(1'b0)
   );
 
