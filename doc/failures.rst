@@ -68,9 +68,14 @@ Front end
   with both lines off and 52.96 ps with both lines grounded, a bound for one line set,
   against 50.75 ps before (benches/blocks/rx_sampler_decide.sp at f7ebda4). The decide deck
   cannot run with one line set, because its inputs of +-6 mV then all decide one way and
-  the edge it measures never comes. The sampler bench trims all 16 seeds with a residual of
-  6.12 mV at ff_cold without setting a line, since no raw offset there passes 14.6 mV
-  (sampler bench at 6fdc815).
+  the edge it measures never comes. A line moves the threshold by 20.8 to 25.9 mV at the near
+  end of the fine span and 17.8 to 20.0 mV at its far end, and the trim with the lines reaches +-41.67 mV at ff_cold, +-50.86 at tt, +-49.17 at
+  ss_cold and +-55.17 at ss_hot, each line sharing 26.9 mV or more with the fine span (the
+  model bench's trim points by hand at b63f143). The retiming bench at ss_hot with the lines
+  off keeps 19.86 ps of setup and 20.07 ps of hold slack (by hand at b63f143). The sampler
+  bench trims all 16 seeds with a residual of 6.12 mV at ff_cold and 5.13 mV at ss_hot
+  without setting a line, since no raw offset passes 14.6 mV (sampler bench at 6fdc815),
+  and the logic bench passes its 23 cases, the coarse line case among them (b63f143).
 
   A single coarse line that follows the sign bit was tried first and cannot work at ff_cold.
   With the fine sign held, its shift must stay a check distance below the fine range, while
