@@ -50,9 +50,9 @@ FLICKER_STRETCHES = 4
 
 # Random offsets: the smallest mean trim step any corner's block simulations gave, and the
 # noise budget
-TRIM_STEP_V = 0.9e-3
+TRIM_STEP_V = 0.76e-3
 TRIM_NOISE_V = 1.8e-3
-CHECK_DISTANCE = 5             # reset value of the cal_distance register
+CHECK_DISTANCE = 6             # reset value of the cal_distance register
 OFFSET_DRAWS = 64
 OFFSET_SEED = "offsets-basalt"
 

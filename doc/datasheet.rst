@@ -1138,7 +1138,7 @@ Registers
    * - 0x09
      - cal_distance
      - rw
-     - [5:0] convergence check distance in trim codes (5)
+     - [5:0] convergence check distance in trim codes (6)
    * - 0x0A
      - cal_decisions
      - rw

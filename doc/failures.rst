@@ -397,6 +397,11 @@ Logic
 - **Convergence check too close.** With a check distance of 4 codes, 3.6 mV at 0.9 mV a
   step, one of the logic bench's 64 random offsets failed its trim with 1.8 mV rms of noise.
   Fix: the distance defaults to 5 codes (4.5 mV), and all 64 pass.
+- **Check distance under 4 mV with the coarse lines.** The smaller fine capacitors that go
+  with the coarse lines took the mean step at ff_cold from 0.91 to 0.759 mV (the model
+  bench's trim points by hand at b63f143), so the default of 5 codes checked 3.8 mV against
+  the plan's 4 mV. Fix: the default is 6 codes (4.6 mV), and the random offsets case runs
+  at 0.76 mV a step with that distance.
 - **Timing margin lost with the real loop.** With the RTL's loop on the model in place of the
   behavioural loop, the margin at ss_hot fell from 0.183 to 0.132 UI against 0.15 (model
   bench at ss_hot), with a wander of 0.156 UI. Sorting the errors by code showed that the

@@ -219,12 +219,11 @@ registered, because the count tree, the verdicts and the state together missed t
 1.5 ns word at the slow library by 102 ps after the clock tree (design review Y2). The
 verdicts and their cycles are those of plain counts.
 
-The check distance defaults to 5 codes, 4.5 mV at the smallest mean trim step that the
-model's block simulations gave at any corner (0.91 mV at ff_cold, with the DAC before the
-coarse lines). With 4 codes the random offsets case failed one trim in 64
-(doc/failures.rst). The check also sets where the retry starts: an offset trimmed at an
-index below 5 or above 58 takes a line, and with it the trim reaches the line's far end
-less the check distance.
+The check distance defaults to 6 codes, 4.6 mV at the smallest mean trim step that the
+model's block simulations gave at any corner (0.759 mV at ff_cold, trim points at
+b63f143). With 4 codes the random offsets case failed one trim in 64 (doc/failures.rst).
+The check also sets where the retry starts: an offset trimmed at an index below 6 or above
+57 takes a line, and with it the trim reaches the line's far end less the check distance.
 
 Clock recovery
 --------------
@@ -688,7 +687,7 @@ that hold no register read 0.
    * - 0x09
      - cal_distance
      - rw
-     - [5:0] convergence check distance in trim codes (5)
+     - [5:0] convergence check distance in trim codes (6)
    * - 0x0A
      - cal_decisions
      - rw

@@ -84,7 +84,7 @@ module rx_regs (
       override_e90 <= 8'd32;
       override_d180 <= 8'd32;
       override_e270 <= 8'd32;
-      cal_distance <= 6'd5;                 // 4.5 mV at the smallest mean trim step, 0.9 mV
+      cal_distance <= 6'd6;                 // 4.6 mV at the smallest mean trim step, 0.76 mV
       cal_decisions <= 16'd256;
       trim_timeout <= 16'd4000;
       link_timeout <= 16'd4000;             // over twice the slowest bring-up, 1805 words
