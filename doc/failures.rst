@@ -80,10 +80,9 @@ Front end
   Not met with a line set: at ss_hot the raising line gives a largest step of 1.69 mV, from
   magnitude 1 to 0 on sign 0, and the lowering line 1.50 mV, and on each the carry of bit 4
   on the far sign gives no step, so one threshold is reached from two codes (every fine code
-  with each line through the curve deck by hand at 9de4e63). A grounded line adds 1 fF to
-  one integrating node only, so the two nodes no longer respond alike and the fine bits'
-  weights move apart on the two signs. The fine DAC was sized with the lines off, and a
-  DAC sized for both states was not tried.
+  with each line through the curve deck by hand at 9de4e63). The cause was not isolated. A
+  grounded line adds 1 fF to one integrating node only, which is the likely source, since
+  the fine DAC was sized with the lines off. A DAC sized for both states was not tried.
 
   A single coarse line that follows the sign bit was tried first and cannot work at ff_cold.
   With the fine sign held, its shift must stay a check distance below the fine range, while
