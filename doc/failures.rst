@@ -408,7 +408,8 @@ Logic
   with the coarse lines took the mean step at ff_cold from 0.91 to 0.759 mV (the model
   bench's trim points by hand at b63f143), so the default of 5 codes checked 3.8 mV against
   the plan's 4 mV. Fix: the default is 6 codes (4.6 mV), and the random offsets case runs
-  at 0.76 mV a step with that distance.
+  at 0.76 mV a step with that distance. All 64 offsets pass, and the logic bench passes its
+  23 cases (logic bench at ab503d6).
 - **Timing margin lost with the real loop.** With the RTL's loop on the model in place of the
   behavioural loop, the margin at ss_hot fell from 0.183 to 0.132 UI against 0.15 (model
   bench at ss_hot), with a wander of 0.156 UI. Sorting the errors by code showed that the

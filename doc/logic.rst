@@ -804,7 +804,7 @@ that broke the rule (wire_violations).
        driven stay as they were, and a snapshot after the clear reads no error and fewer
        bits than 20 words hold.
    * - random_offsets
-     - 64 sampler offsets drawn inside the usable range of a uniform trim of 0.9 mV a step,
+     - 64 sampler offsets drawn inside the usable range of a uniform trim of 0.76 mV a step,
        with 1.8 mV rms of noise, all trim and pass the convergence check.
    * - reset_mid_cdr
      - Reset asserted for 8 beats 100 words into CDR lock, with the far end idle again for
