@@ -58,32 +58,37 @@ Front end
 
   Fix: a coarse range line on each side (the eighth trial). Each integrating node carries a
   1.0 fF capacitor that its own 5-fin switch grounds and that floats otherwise, and the fine
-  capacitors are 0.78 (bit 4) to 0.87 (bits 0 and 1) times their earlier values, so that
-  the fine steps hold 1.5 mV at ss_hot. rx_offset_cal sets the line of the side where the
-  first search leaves a check code outside full scale and searches the whole fine DAC
-  again. With both lines off the fine DAC spans +-23.86 mV at ff_cold and +-35.20 at
-  ss_hot, with a largest step of 0.94 and 1.41 mV (every code through the sampler bench's
-  curve deck at f7ebda4; the 1.41 mV is the 1.31 mV step of the study at the carry of bit 3
-  on the negative side read one bisection bracket wider), and 1.22 mV at tt and at ss_cold
-  (the same deck at 9de4e63). Clock to q at ss_hot is 49.99 ps
-  with both lines off and 52.96 ps with both lines grounded, a bound for one line set,
-  against 50.75 ps before (benches/blocks/rx_sampler_decide.sp at f7ebda4). The decide deck
-  cannot run with one line set, because its inputs of +-6 mV then all decide one way and
-  the edge it measures never comes. A line moves the threshold by 20.8 to 25.9 mV at the near
-  end of the fine span and 17.8 to 20.0 mV at its far end, and the trim with the lines reaches +-41.67 mV at ff_cold, +-50.86 at tt, +-49.17 at
-  ss_cold and +-55.17 at ss_hot, each line sharing 26.9 mV or more with the fine span (the
-  model bench's trim points by hand at b63f143). The retiming bench at ss_hot keeps 19.86 ps
-  of setup and 20.07 ps of hold slack with the lines off (b63f143), and 16.60 and 20.07 ps
-  with both lines grounded in all four samplers (by hand at ab503d6). The sampler
-  bench trims all 16 seeds with a residual of 6.12 mV at ff_cold and 5.13 mV at ss_hot
-  without setting a line, since no raw offset passes 14.6 mV (sampler bench at 6fdc815),
-  and the logic bench passes its 23 cases, the coarse line case among them (b63f143). Seed
-  lichen at ff_cold with 15.5 mV added to E90's input device and 11 mV taken from D180's
-  (raw offsets of +21.38 and -22.12 mV) went through the bench's own decks: E90 took the
-  lowering line at fine code 34, the line deck measured it, the second calibration kept it,
-  and its residual was 0.32 mV at -40 C and 1.56 mV at 125 C, while D180 stayed in the fine
-  range at index 56 (sampler bench's offsets by hand at b9541b8, 28 CPU-s for the line deck).
-  The model deck reads a raw offset within +-24 mV only, so a seed past that fails the bench.
+  capacitors are 0.78 (bit 4) to 0.87 (bits 0 and 1) times their earlier values, so that the
+  fine steps hold 1.5 mV at ss_hot with the lines off. rx_offset_cal sets the line of the
+  side where the first search leaves a check code outside full scale and searches the whole
+  fine DAC again.
+
+  With both lines off the fine DAC spans +-23.86 mV at ff_cold and +-35.20 at ss_hot, with a
+  largest step of 0.94 and 1.41 mV (every code through the sampler bench's curve deck at
+  f7ebda4; the 1.41 mV is the 1.31 mV step of the study at the carry of bit 3 on the
+  negative side read one bisection bracket wider), and 1.22 mV at tt and at ss_cold (the
+  same deck at 9de4e63). A line moves the threshold by 20.8 to 25.9 mV at the near end of
+  the fine span and 17.8 to 20.0 mV at its far end, and the trim with the lines reaches
+  +-41.67 mV at ff_cold, +-50.86 at tt, +-49.17 at ss_cold and +-55.17 at ss_hot, each line
+  sharing 26.9 mV or more with the fine span (the model bench's trim points by hand at
+  b63f143). Clock to q at ss_hot is 49.99 ps with both lines off and 52.96 ps with both
+  lines grounded, a bound for one line set, against 50.75 ps before
+  (benches/blocks/rx_sampler_decide.sp at f7ebda4). The decide deck cannot run with one line
+  set, because its inputs of +-6 mV then all decide one way and the edge it measures never
+  comes. The retiming bench at ss_hot keeps 19.86 ps of setup and 20.07 ps of hold slack
+  with the lines off (b63f143), and 16.60 and 20.07 ps with both lines grounded in all four
+  samplers (by hand at ab503d6).
+
+  The sampler bench trims all 16 seeds with a residual of 6.12 mV at ff_cold and 5.13 mV at
+  ss_hot without setting a line, since no raw offset passes 14.6 mV (sampler bench at
+  6fdc815, and the same figures at 8391cdd with the check distance of 6). The logic bench
+  passes its 23 cases, the coarse line case among them (b63f143 and ab503d6). Seed lichen at
+  ff_cold with 15.5 mV added to E90's input device and 11 mV taken from D180's (raw offsets
+  of +21.38 and -22.12 mV) went through the bench's own decks: E90 took the lowering line at
+  fine code 34, the line deck measured it, the second calibration kept it, and its residual
+  was 0.32 mV at -40 C and 1.56 mV at 125 C, while D180 stayed in the fine range at index 56
+  (the sampler bench's offsets by hand at b9541b8, 28 CPU-s for the line deck). The model
+  deck reads a raw offset within +-24 mV only, so a seed past that fails the bench.
 
   Not met with a line set: at ss_hot the raising line gives a largest step of 1.69 mV, from
   magnitude 1 to 0 on sign 0, and the lowering line 1.50 mV, and on each the carry of bit 4
