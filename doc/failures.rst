@@ -73,7 +73,8 @@ Front end
   sharing 26.9 mV or more with the fine span (the model bench's trim points by hand at
   b63f143). Clock to q at ss_hot is 49.99 ps with both lines off and 52.96 ps with both
   lines grounded, a bound for one line set, against 50.75 ps before
-  (benches/blocks/rx_sampler_decide.sp at f7ebda4). The decide deck cannot run with one line
+  (benches/blocks/rx_sampler_decide.sp at f7ebda4, and a copy with the trim6 and trim7 pins
+  of the sampler under test at vdd at d6e9ffd). The decide deck cannot run with one line
   set, because its inputs of +-6 mV then all decide one way and the edge it measures never
   comes. The retiming bench at ss_hot keeps 19.86 ps of setup and 20.07 ps of hold slack
   with the lines off (b63f143), and 16.60 and 20.07 ps with both lines grounded in all four
