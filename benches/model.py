@@ -132,14 +132,14 @@ def demux_clock_lines(name):
 
 def trim_lines():
     lines = ["* TRIMS AT MID-SCALE"]
-    for bit in range(6):
+    for bit in range(8):
         level = (TRIM_MID >> bit) & 1
         lines.append(f"Vtrim_{bit} trim_{bit} 0 {{{level}*vdd}}")
     return lines
 
 
 def sampler_lines(name, input_p, input_n):
-    trims = " ".join(f"trim_{bit}" for bit in range(5, -1, -1))
+    trims = " ".join(f"trim_{bit}" for bit in range(7, -1, -1))
     # The retiming flop's input as the sampler's load, one 2-fin inverter
     return [f"xsampler_{name} {input_p} {input_n} ck_{name} {trims} q_{name} vdd 0 rx_sampler",
             f"Nload_n_{name} load_{name} q_{name} 0 0 nmos_lvt l=21n nfin=2",
@@ -826,7 +826,8 @@ def assemble(header, results):
         parameters["skew"] = results["skew"]
     if "trim" in results:
         parameters["trim"] = {key: results["trim"][key] for key in
-                              ("codes", "offset_mv", "mean_step_mv", "range_mv")}
+                              ("codes", "offset_mv", "mean_step_mv", "range_mv", "fine_range_mv",
+                               "line_codes", "line_offset_mv", "line_overlap_mv")}
     return parameters
 
 
@@ -1027,7 +1028,9 @@ def figures(parameters, loop_errors=None):
                   ("pulse_phase_change_mv", change * 1e3, 2)]
     if "trim" in parameters:
         lines += [("trim_mean_step_mv", parameters["trim"]["mean_step_mv"], 3),
-                  ("trim_range_mv", parameters["trim"]["range_mv"], 2)]
+                  ("trim_range_mv", parameters["trim"]["range_mv"], 2),
+                  ("trim_fine_range_mv", parameters["trim"]["fine_range_mv"], 2),
+                  ("trim_line_overlap_mv", parameters["trim"]["line_overlap_mv"], 2)]
     return results, lines
 
 

@@ -103,23 +103,76 @@ Front end
   and a MOS varactor with a floating channel gave a singular operating point at ss_cold.
   Fix: each capacitor reaches vss through two series switches (magnitude bit and sign), with
   the local-net capacitance on every plate.
-- **Trim range short at ff_cold.** The capacitive DAC spans +-28.6 mV at ff_cold and
-  +-37.8 at ss_hot against +-40 mV, with a largest step of 1.69 mV against 1.5 mV. Its
-  input-referred step is (dC/C)(I/gm): the trim capacitors follow cap_spread while most of the
+- **Trim range short at ff_cold.** The capacitive DAC spans +-29.2 mV at ff_cold and
+  +-43.0 at ss_hot (the model bench's trim points in CI's run of 358aac0) against +-40 mV.
+  Its largest step at ss_hot is 2.25 mV against 1.5 mV, at the carry of bit 4 on each sign
+  (every code through the sampler bench's curve deck at 17fae94). The 1.69 mV read at 832cb2d
+  came before the stronger rx_clkbuf of 945ea8b, and the range at ss_hot has grown from
+  +-37.45 to +-43.0 mV since then with the sampler unchanged. Its input-referred step is (dC/C)(I/gm): the trim capacitors follow cap_spread while most of the
   integrating node's capacitance is the devices' own, and I/gm moves with process and
-  temperature, so its gain varies 1.32 times over the corners (1.15 from each cause), where
-  31 steps of 1.5 mV allow 1.16. Tried and kept out: an earlier larger DAC (+-40.7 mV at
+  temperature, so its gain varies 1.47 times from ff_cold to ss_hot (1.30 from ff_cold to
+  ss_cold, where cap_spread alone moves 1.22, and 1.13 from -40 to 125 C), where 31 steps of
+  1.5 mV allow 1.16. Tried and kept out: an earlier larger DAC (+-40.7 mV at
   ss_hot, but 56.9 ps clock to q), every trim capacitor and switch 1.4 times
   larger (35.3 mV at ff_cold, about 2 mV steps at ss_hot, 55.8 ps clock to q), 2 fF fixed on
   each integrating node (ratio 0.97 but 25 mV of range), a 32-fin sampler tail (30.6 mV at
   ff_cold, the same spread), 0.7 fF fixed with the DAC twice as large (38.8 mV at ff_cold but
   63.1 ps clock to q, more than the retiming setup slack can carry), and the DAC at 1.8 with
   a 40-fin tail and 12-fin precharge (41.95 mV at ff_cold, but a 1.97 mV step and 56.4 ps clock
-  to q; the flat ratios came from an incomplete reset at ss_hot). Not fixed: a trim whose
+  to q; the flat ratios came from an incomplete reset at ss_hot). Also left out: a trim whose
   step is a ratio of like devices, such as an auxiliary pair driven from a ladder, would meet
   it; one trial of such a pair moved every trim point alike and its gain ran the other way
   over the corners (0.82 of vdd), but it is a new block and was not built (trim points from
   the model bench's trim deck by hand on each variant).
+
+  Fix: a coarse range line on each side (the eighth trial). Each integrating node carries a
+  1.0 fF capacitor that its own 5-fin switch grounds and that floats otherwise, and the fine
+  capacitors are 0.78 (bit 4) to 0.87 (bits 0 and 1) times their earlier values, so that the
+  fine steps hold 1.5 mV at ss_hot with the lines off. rx_offset_cal sets the line of the
+  side where the first search leaves a check code outside full scale and searches the whole
+  fine DAC again.
+
+  With both lines off the fine DAC spans +-23.86 mV at ff_cold and +-35.20 at ss_hot, with a
+  largest step of 0.94 and 1.41 mV (every code through the sampler bench's curve deck at
+  f7ebda4; the 1.41 mV is the 1.31 mV step of the study at the carry of bit 3 on the
+  negative side read one bisection bracket wider), and 1.22 mV at tt and at ss_cold (the
+  same deck at 9de4e63). A line moves the threshold by 20.8 to 25.9 mV at the near end of
+  the fine span and 17.8 to 20.0 mV at its far end, and the trim with the lines reaches
+  +-41.67 mV at ff_cold, +-50.86 at tt, +-49.17 at ss_cold and +-55.17 at ss_hot, each line
+  sharing 26.9 mV or more with the fine span (the model bench's trim points by hand at
+  b63f143). Clock to q at ss_hot is 49.99 ps with both lines off and 52.96 ps with both
+  lines grounded, a bound for one line set, against 50.75 ps before
+  (benches/blocks/rx_sampler_decide.sp at f7ebda4, and a copy with the trim6 and trim7 pins
+  of the sampler under test at vdd at d6e9ffd). The decide deck cannot run with one line
+  set, because its inputs of +-6 mV then all decide one way and the edge it measures never
+  comes. The retiming bench at ss_hot keeps 19.86 ps of setup and 20.07 ps of hold slack
+  with the lines off (b63f143), and 16.60 and 20.07 ps with both lines grounded in all four
+  samplers (by hand at ab503d6).
+
+  The sampler bench trims all 16 seeds with a residual of 6.12 mV at ff_cold and 5.13 mV at
+  ss_hot without setting a line, since no raw offset passes 14.6 mV (sampler bench at
+  6fdc815, and the same figures at 8391cdd with the check distance of 6). The logic bench
+  passes its 23 cases, the coarse line case among them (b63f143 and ab503d6). Seed lichen at
+  ff_cold with 15.5 mV added to E90's input device and 11 mV taken from D180's (raw offsets
+  of +21.38 and -22.12 mV) went through the bench's own decks: E90 took the lowering line at
+  fine code 34, the line deck measured it, the second calibration kept it, and its residual
+  was 0.32 mV at -40 C and 1.56 mV at 125 C, while D180 stayed in the fine range at index 56
+  (the sampler bench's offsets by hand at b9541b8, 28 CPU-s for the line deck). The model
+  deck reads a raw offset within +-24 mV only, so a seed past that fails the bench.
+
+  Not met with a line set: at ss_hot the raising line gives a largest step of 1.69 mV, from
+  magnitude 1 to 0 on sign 0, and the lowering line 1.50 mV, and on each the carry of bit 4
+  on the far sign gives no step, so one threshold is reached from two codes (every fine code
+  with each line through the curve deck by hand at 9de4e63). The cause was not isolated. A
+  grounded line adds 1 fF to one integrating node only, which is the likely source, since
+  the fine DAC was sized with the lines off. A DAC sized for both states was not tried.
+
+  A single coarse line that follows the sign bit was tried first and cannot work at ff_cold.
+  With the fine sign held, its shift must stay a check distance below the fine range, while
+  the fine steps shrink by a quarter with the coarse capacitor in (2.4 fF behind two series
+  switches gave 26.9 mV of shift against 24.1 mV of fine range, a gap, and 45.0 mV in all).
+  The variants were run with each netlist in place of rx_sampler's (curve deck at the key
+  codes, the decide deck and the retiming and sampler benches by hand, at 17fae94).
 - **Sampler hysteresis.** With the NAND SR latch driven straight from the StrongARM outputs,
   the side that had to flip the latch carried its Miller charge and regenerated slower. The
   sampler then followed its previous decision for inputs of 6 mV at ss_cold
@@ -434,6 +487,12 @@ Logic
 - **Convergence check too close.** With a check distance of 4 codes, 3.6 mV at 0.9 mV a
   step, one of the logic bench's 64 random offsets failed its trim with 1.8 mV rms of noise.
   Fix: the distance defaults to 5 codes (4.5 mV), and all 64 pass.
+- **Check distance under 4 mV with the coarse lines.** The smaller fine capacitors that go
+  with the coarse lines took the mean step at ff_cold from 0.91 to 0.759 mV (the model
+  bench's trim points by hand at b63f143), so the default of 5 codes checked 3.8 mV against
+  the plan's 4 mV. Fix: the default is 6 codes (4.6 mV), and the random offsets case runs
+  at 0.76 mV a step with that distance. All 64 offsets pass, and the logic bench passes its
+  23 cases (logic bench at ab503d6).
 - **Timing margin lost with the real loop.** With the RTL's loop on the model in place of the
   behavioural loop, the margin at ss_hot fell from 0.183 to 0.132 UI against 0.15 (model
   bench at ss_hot), with a wander of 0.156 UI. Sorting the errors by code showed that the

@@ -59,14 +59,40 @@ def model_log(curves, nominal):
     return "\n".join(lines) + "\n"
 
 
-def nominal_log(truths, indices):
-    """A log as the nominal deck writes it, for four samplers of known thresholds."""
+def nominal_code_log(truths, codes):
+    """A log as the nominal decks write it, for four samplers of known thresholds at whole codes."""
     lines = ["figure gain_trim sampler=0 value=0.52"]
-    for index, (truth, position) in enumerate(zip(truths, indices)):
-        levels, outputs = bisect(truth, sampler.NOMINAL_WINDOW_MV, sampler.NOMINAL_STEPS)
-        lines += [f"trial phase=nominal sampler={index} code={sampler.code_of(position)} level_mv={level} q={q}"
+    for index, (truth, code) in enumerate(zip(truths, codes)):
+        levels, outputs = bisect(truth, sampler.NOMINAL_WINDOW_MV, sampler.NOMINAL_STEPS,
+                                 (sampler.LINE_CENTRE_MV if code & trim.RAISE else
+                                  -sampler.LINE_CENTRE_MV if code & trim.LOWER else 0.0))
+        lines += [f"trial phase=nominal sampler={index} code={code} level_mv={level} q={q}"
                   for level, q in zip(levels, outputs)]
     return "\n".join(lines) + "\n"
+
+
+def nominal_log(truths, indices):
+    """A log as the nominal deck writes it, for four samplers of known thresholds."""
+    return nominal_code_log(truths, [sampler.code_of(position) for position in indices])
+
+
+def with_lines(curve, raised=24.0, lowered=22.0):
+    """A curve of 192 places: the fine curve, then the raising and the lowering line's."""
+    return list(curve) + [value + raised for value in curve] + [value - lowered for value in curve]
+
+
+def line_log(truths, lines):
+    """A log as the line deck writes it: each sampler with a line at its line's codes, of
+    known thresholds by fine index, and a sampler without one at its fine codes."""
+    lines_out = []
+    for position in sampler.LINE_INDICES:
+        for index, name in enumerate(sampler.NAMES):
+            code = trim.whole_code(lines[name], position)
+            truth = truths[index][position]
+            levels, outputs = bisect(truth, sampler.END_WINDOW_MV, sampler.END_STEPS, round(truth) + 0.7)
+            lines_out += [f"trial phase=line sampler={index} code={code} level_mv={level} q={q}"
+                          for level, q in zip(levels, outputs)]
+    return "\n".join(lines_out) + "\n"
 
 
 def residual_log(truths, drifts, codes):
@@ -88,6 +114,26 @@ def residual_log(truths, drifts, codes):
 
 
 class Codes(unittest.TestCase):
+
+    def test_whole_codes_place_each_line_after_the_fine_curve(self):
+        self.assertEqual(trim.line_of(63), 0)
+        self.assertEqual(trim.line_of(trim.RAISE | 63), 1)
+        self.assertEqual(trim.line_of(trim.LOWER | 0), 2)
+        self.assertEqual(trim.position_of(31), 0)
+        self.assertEqual(trim.position_of(trim.RAISE | 31), 64)
+        self.assertEqual(trim.position_of(trim.LOWER | 63), 191)
+        self.assertEqual(trim.position_of(trim.RAISE | 40), 104)
+        self.assertEqual(trim.position_of(trim.LOWER | 40), 168)
+        for line in (0, 1, 2):
+            for index in (0, 31, 32, 63):
+                self.assertEqual(trim.position_of(trim.whole_code(line, index)), 64 * line + index)
+
+    def test_both_lines_or_a_code_out_of_range_fails(self):
+        for bad in (trim.RAISE | trim.LOWER, 0xFF, 256, -1, 1.0, True):
+            with self.subTest(code=bad), self.assertRaises(ValueError):
+                trim.position_of(bad)
+        with self.assertRaises(ValueError):
+            trim.whole_code(3, 0)
 
     def test_index_order_and_round_trip(self):
         self.assertEqual(trim.code_of(0), 31)
@@ -337,25 +383,52 @@ class Nominal(unittest.TestCase):
             codes = [int(found[str(index)]) for index in range(4)]
             calls.append((temp, Path(workdir).parent.name, tuple(codes)))
             scale = 0.9 if temp > 0 else 1.0
-            return nominal_log([bent_curve(lower=scale, upper=scale)[sampler.index_of(code)] for code in codes],
-                               [sampler.index_of(code) for code in codes])
+            curve = with_lines(bent_curve(lower=scale, upper=scale), 25.0 * scale, 24.0 * scale)
+            return nominal_code_log([curve[trim.position_of(code)] for code in codes], codes)
 
         sampler.spice.run = run
         try:
             curves = sampler.nominal_curves(Deck.HEADER, Deck.NETLIST, "unused", [125, -40, 125, -40])
         finally:
             sampler.spice.run = original
-        decks = len(sampler.NOMINAL_DECKS)
+        decks = len(sampler.NOMINAL_DECKS) + 1
         self.assertEqual(sorted(call[0] for call in calls), [-40] * decks + [125] * decks)
         self.assertEqual(sorted({call[1] for call in calls}), ["nominal_-40", "nominal_125"])
-        self.assertEqual(sorted({sampler.index_of(code) for call in calls if call[0] == -40 for code in call[2]}),
-                         list(sampler.NOMINAL_INDICES))
+        self.assertEqual(sorted({sampler.index_of(code) for call in calls if call[0] == -40 for code in call[2]
+                                 if code < 64}), list(sampler.NOMINAL_INDICES))
         bracket = 2 * sampler.NOMINAL_WINDOW_MV / 2 ** sampler.NOMINAL_STEPS
         for temp, scale in ((-40, 1.0), (125, 0.9)):
             truth = bent_curve(lower=scale, upper=scale)
             for index in sampler.NOMINAL_INDICES:
                 self.assertAlmostEqual(curves[temp][index], truth[index], delta=bracket)
             self.assertAlmostEqual(curves[temp][6], (curves[temp][4] + curves[temp][8]) / 2)
+            # Each line's curve is the fine curve moved by its shift, raising then lowering
+            self.assertEqual(len(curves[temp]), 192)
+            for index in (0, 17, 63):
+                self.assertAlmostEqual(curves[temp][64 + index], curves[temp][index] + 25.0 * scale,
+                                       delta=2 * bracket)
+                self.assertAlmostEqual(curves[temp][128 + index], curves[temp][index] - 24.0 * scale,
+                                       delta=2 * bracket)
+            line_codes = [code for call in calls if call[0] == temp for code in call[2] if code >= 64]
+            self.assertEqual(sorted(line_codes), sorted([trim.RAISE | 31, trim.RAISE | 63, trim.LOWER | 31,
+                                                         trim.LOWER | 63]))
+
+    def test_a_line_that_leaves_a_gap_fails(self):
+        original = sampler.spice.run
+
+        def run(deck, workdir, name):
+            found = dict(re.findall(r"^echo trial phase=nominal sampler=(\d) code=(\d+) ", deck, re.MULTILINE))
+            codes = [int(found[str(index)]) for index in range(4)]
+            curve = with_lines(bent_curve(), 95.0, 21.0)
+            return nominal_code_log([curve[trim.position_of(code)] for code in codes], codes)
+
+        sampler.spice.run = run
+        try:
+            with self.assertRaises(sampler.MeasurementError):
+                sampler.nominal_curves(Deck.HEADER, Deck.NETLIST, "unused", [125])
+        finally:
+            sampler.spice.run = original
+
 
 
     def test_an_index_read_in_two_decks_takes_the_mean(self):
@@ -363,7 +436,11 @@ class Nominal(unittest.TestCase):
 
         def run(deck, workdir, name):
             found = dict(re.findall(r"^echo trial phase=nominal sampler=(\d) code=(\d+) ", deck, re.MULTILINE))
-            indices = [sampler.index_of(int(found[str(index)])) for index in range(4)]
+            codes = [int(found[str(index)]) for index in range(4)]
+            if any(code >= 64 for code in codes):
+                curve = with_lines(bent_curve(), 25.0, 24.0)
+                return nominal_code_log([curve[trim.position_of(code)] for code in codes], codes)
+            indices = [sampler.index_of(code) for code in codes]
             shift = -0.2 if 31 in indices else 0.2 if 32 in indices else 0.0
             truths = [bent_curve()[index] + (shift if index == 28 else 0.0) for index in indices]
             return nominal_log(truths, indices)
@@ -411,6 +488,28 @@ class NominalDeck(unittest.TestCase):
         for index, truth in zip(self.INDICES, truths):
             self.assertAlmostEqual(found[index], truth, delta=bracket)
 
+    def test_the_line_deck_moves_each_window_to_its_line_side(self):
+        deck = sampler.nominal_line_deck(Deck.HEADER, Deck.NETLIST, -40)
+        codes = [trim.RAISE | 31, trim.RAISE | 63, trim.LOWER | 31, trim.LOWER | 63]
+        for index, (name, code) in enumerate(zip(sampler.NAMES, codes)):
+            self.assertEqual(deck.count(f"echo trial phase=nominal sampler={index} code={code} "),
+                             sampler.NOMINAL_STEPS)
+            self.assertIn(f"alter @vtrim_{name}_6[pwl] = [ 0 {0.7 if code & trim.RAISE else 0.0:.4f} ", deck)
+            self.assertIn(f"alter @vtrim_{name}_7[pwl] = [ 0 {0.7 if code & trim.LOWER else 0.0:.4f} ", deck)
+        self.assertIn(f"let centre0 = {sampler.LINE_CENTRE_MV:.4f}", deck)
+        self.assertIn(f"let centre3 = {-sampler.LINE_CENTRE_MV:.4f}", deck)
+        self.assertNotIn("delvtrand", deck)
+
+    def test_known_line_thresholds_are_read_back(self):
+        codes = [trim.RAISE | 31, trim.RAISE | 63, trim.LOWER | 31, trim.LOWER | 63]
+        truths = [-9.4, 55.4, -55.1, 9.7]
+        found = sampler.nominal_line_result(nominal_code_log(truths, codes), VDD)
+        for code, truth in zip(codes, truths):
+            self.assertAlmostEqual(found[code], truth, delta=0.1)
+        swapped = nominal_code_log(truths, [codes[1], codes[0]] + codes[2:])
+        with self.assertRaises(sampler.MeasurementError):
+            sampler.nominal_line_result(swapped, VDD)
+
     def test_a_missing_gain_phase_or_step_or_another_code_fails(self):
         log = nominal_log([-37.1, -35.0, -33.3, -29.9], self.INDICES)
         broken = [log.replace("figure gain_trim sampler=0 value=0.52\n", ""),
@@ -421,6 +520,42 @@ class NominalDeck(unittest.TestCase):
         for text in broken:
             with self.assertRaises(sampler.MeasurementError):
                 sampler.nominal_result(text, VDD, self.INDICES)
+
+
+class TrimPoints(unittest.TestCase):
+
+    def points(self, raised, lowered, fine_scale=1.0):
+        original = sampler.curve_points
+        asked = []
+
+        def curve_points(header, netlist, workdir, codes, jobs=1, temp=None, steps=None):
+            asked.append(list(codes))
+            curve = with_lines(bent_curve(lower=fine_scale, upper=fine_scale), raised, lowered)
+            return {code: curve[trim.position_of(code)] for code in codes}
+
+        sampler.curve_points = curve_points
+        try:
+            return sampler.trim_points("", "", "unused"), asked
+        finally:
+            sampler.curve_points = original
+
+    def test_range_with_the_lines_is_the_smaller_end(self):
+        fine = bent_curve()
+        for raised, lowered in ((24.0, 20.0), (20.0, 24.0)):
+            with self.subTest(raised=raised, lowered=lowered):
+                found, asked = self.points(raised, lowered)
+                self.assertEqual(len(asked), 1)
+                self.assertAlmostEqual(found["range_mv"], min(fine[63] + raised, -(fine[0] - lowered)))
+                self.assertAlmostEqual(found["fine_range_mv"], min(fine[63], -fine[0]))
+                self.assertAlmostEqual(found["line_overlap_mv"],
+                                       min(fine[63] - (fine[0] + raised), (fine[63] - lowered) - fine[0]))
+                self.assertEqual(found["line_codes"], [trim.RAISE | 31, trim.RAISE | 63, trim.LOWER | 31,
+                                                       trim.LOWER | 63])
+
+    def test_a_line_on_the_wrong_side_or_past_the_fine_span_fails(self):
+        for raised, lowered in ((-24.0, 20.0), (24.0, -20.0), (95.0, 20.0)):
+            with self.subTest(raised=raised, lowered=lowered), self.assertRaises(sampler.MeasurementError):
+                self.points(raised, lowered)
 
 
 class ModelLog(unittest.TestCase):
@@ -560,7 +695,7 @@ class Calibration(unittest.TestCase):
         self.logic_loop.offset_cal = offset_cal
 
     def test_every_seed_in_one_run_in_volts_and_codes_come_back_in_order(self):
-        first = {"d0": 33, "e90": 2, "d180": 32, "e270": 0}
+        first = {"d0": 33, "e90": 2 | trim.LOWER, "d180": 32, "e270": 63 | trim.RAISE}
         second = {"d0": 1, "e90": 63, "d180": 31, "e270": 40}
         self.fake([(first, True), (second, False)])
         curves = {name: [(index - 31.5) * 1.4 for index in range(64)] for name in sampler.NAMES}
@@ -576,9 +711,11 @@ class Calibration(unittest.TestCase):
 
     def test_a_code_out_of_range_missing_or_a_lost_seed_fails(self):
         curves = {name: [float(index) for index in range(64)] for name in sampler.NAMES}
-        self.fake([({"d0": 64, "e90": 2, "d180": 32, "e270": 0}, True)])
-        with self.assertRaises(ValueError):
-            sampler.calibrate({"amber": curves}, "unused")
+        for bad in (256, trim.RAISE | trim.LOWER | 5, -1):
+            with self.subTest(code=bad):
+                self.fake([({"d0": bad, "e90": 2, "d180": 32, "e270": 0}, True)])
+                with self.assertRaises(sampler.MeasurementError):
+                    sampler.calibrate({"amber": curves}, "unused")
         self.fake([({"d0": 1, "e90": 2, "d180": 32}, True)])
         with self.assertRaises(KeyError):
             sampler.calibrate({"amber": curves}, "unused")
@@ -606,7 +743,7 @@ class Offsets(unittest.TestCase):
 
         sampler.spice.run = run
         sampler.nominal_curves = lambda header, netlist, workdir, temperatures, jobs: {
-            temp: bent_curve() for temp in temperatures}
+            temp: with_lines(bent_curve()) for temp in temperatures}
 
     def tearDown(self):
         sampler.spice.run, sampler.nominal_curves = self.original
@@ -615,7 +752,7 @@ class Offsets(unittest.TestCase):
         def calibrate(thresholds_by_seed, workdir):
             self.calls.append(sorted(thresholds_by_seed))
             for thresholds in thresholds_by_seed.values():
-                self.assertEqual(len(thresholds["d180"]), 64)
+                self.assertEqual(len(thresholds["d180"]), 192)
             return {seed: (dict(self.FOUND), passed[seed]) for seed in thresholds_by_seed}
         return calibrate
 
@@ -623,7 +760,7 @@ class Offsets(unittest.TestCase):
         cpu = {}
         results, draws = sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
                                          calibration=self.calibration({"amber": True, "basalt": False}), cpu=cpu)
-        self.assertEqual(sorted(cpu), ["calibration", "model", "nominal", "residual"])
+        self.assertEqual(sorted(cpu), ["calibration", "lines", "model", "nominal", "residual"])
         self.assertEqual(self.calls, [["amber", "basalt"]])
         names = [(seed, name) for seed, name, _ in self.decks]
         self.assertEqual(sorted(names[:2]), [("amber", "model"), ("basalt", "model")])
@@ -636,6 +773,61 @@ class Offsets(unittest.TestCase):
         self.assertFalse(results["basalt"]["passed"])
         self.assertEqual(results["basalt"]["trim"], {})
         self.assertEqual(results["basalt"]["code"]["d0"], 30)
+
+    def test_a_seed_with_a_line_is_measured_with_it_and_calibrated_again(self):
+        # basalt's d180 takes the lowering line and e90 the raising one at the first
+        # calibration; the line deck measures both, 1.5 and 2 mV off the estimate, and the
+        # second calibration on basalt alone sees the measured curves
+        lined = {"d0": 30, "e90": 40 | trim.RAISE, "d180": 20 | trim.LOWER, "e270": 31}
+        estimate = [with_lines(curve) for curve in self.CURVES]
+        truths = [curve[:64] for curve in estimate]
+        truths[1] = [value + 2.0 for value in estimate[1][64:128]]
+        truths[2] = [value + 1.5 for value in estimate[2][128:]]
+        seen = []
+
+        def calibrate(thresholds_by_seed, workdir):
+            seen.append({seed: thresholds for seed, thresholds in thresholds_by_seed.items()})
+            return {seed: (dict(lined) if seed == "basalt" else dict(self.FOUND), True)
+                    for seed in thresholds_by_seed}
+
+        original = sampler.spice.run
+
+        def run(deck, workdir, name):
+            if name == "line":
+                self.decks.append((Path(workdir).name, name, deck))
+                return line_log(truths, {"d0": 0, "e90": 1, "d180": 2, "e270": 0})
+            if name == "residual" and Path(workdir).name == "basalt":
+                self.decks.append((Path(workdir).name, name, deck))
+                return residual_log([0.3, -0.2, 0.1, 0.0], [2.0, -4.0, 1.0, 0.5], lined)
+            return original(deck, workdir, name)
+
+        sampler.spice.run = run
+        cpu = {}
+        results, _ = sampler.offsets(self.HEADER, Deck.NETLIST, "unused", seeds=["amber", "basalt"], jobs=1,
+                                     calibration=calibrate, cpu=cpu)
+        names = [(seed, name) for seed, name, _ in self.decks]
+        self.assertEqual(names[2], ("basalt", "line"))
+        self.assertEqual(sorted(names[3:]), [("amber", "residual"), ("basalt", "residual")])
+        self.assertEqual([sorted(call) for call in seen], [["amber", "basalt"], ["basalt"]])
+        again = seen[1]["basalt"]
+        for place, value in ((64 + 40, truths[1][40]), (128 + 20, truths[2][20]), (64, truths[1][0])):
+            self.assertAlmostEqual(again["e90" if place < 128 else "d180"][place], value, delta=0.4)
+        self.assertEqual(again["d0"], seen[0]["basalt"]["d0"])
+        line = [deck for seed, name, deck in self.decks if name == "line"][0]
+        self.assertIn(f"code={trim.RAISE | 63} ", line)
+        self.assertIn(f"code={trim.LOWER | 31} ", line)
+        residual = [deck for seed, name, deck in self.decks if (seed, name) == ("basalt", "residual")][0]
+        self.assertIn(f"phase=trim sampler=2 code={20 | trim.LOWER} ", residual)
+        centre = [line for line in residual.splitlines() if line.startswith("let centre2 = ")][-1]
+        self.assertAlmostEqual(float(centre.split(" = ")[1]), truths[2][trim.index_of(20)], delta=0.4)
+        self.assertEqual(results["basalt"]["code"]["e90"], 40 | trim.RAISE)
+
+    def test_no_line_no_line_deck(self):
+        self.offsets_without_lines = sampler.offsets(
+            self.HEADER, Deck.NETLIST, "unused", seeds=["amber"], jobs=1,
+            calibration=self.calibration({"amber": True}))
+        self.assertNotIn("line", [name for _, name, _ in self.decks])
+        self.assertEqual(self.calls, [["amber"]])
 
     def test_a_seed_without_an_outcome_fails(self):
         def calibrate(thresholds_by_seed, workdir):
