@@ -424,8 +424,8 @@ Review of the signed slice
 
 After the margin, the wire study and the flow landed, the slice was read again with
 simulations in copies: the front end and the layout view, the logic's flow and timing, and
-the logic at limits and mode changes. Of the rows on the front end, X4 is not built yet
-and stands on the pending list.
+the logic at limits and mode changes. On the front end, X4's step target with a coarse
+line set is not met yet and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -466,8 +466,15 @@ and stands on the pending list.
    * - X4
      - The trim spans +-29.2 mV at ff_cold, 4.7 sigma of the raw offset.
      - serious
-     - Range +-40 mV at every corner. Not built yet.
-     - pending: sampler_trim_range
+     - A coarse range line on each integrating node (1.0 fF on its own switch) with smaller
+       fine capacitors, and a coarse retry in rx_offset_cal for a sampler whose check codes
+       fall outside the fine DAC. The trim reaches +-41.67 mV at ff_cold to +-55.17 at
+       ss_hot. The fine DAC steps 1.41 mV at most, but 1.69 mV with the raising line set
+       at ss_hot. Clock to q at ss_hot is 49.99 ps with the lines off and 52.96 ps with
+       both grounded, and the retiming bench keeps 16.60 ps of setup with both grounded.
+     - model bench's trim points, curve and decide decks, retiming bench at ss_hot (doc/
+       failures.rst, Front end); logic bench case offset_coarse_line; pending:
+       sampler_trim_range for the step with a line set
    * - X5
      - The interpolator's largest step at ff_cold is 3.93 ps without mismatch.
      - latent
