@@ -169,7 +169,9 @@ so the pair sigma estimated from the draws stays at or above the specified 15 mV
 row is judged on no less mismatch than specified (doc/corners.rst). The trim codes come from
 rx_offset_cal in Icarus, run on every seed's model in one simulation: each seed's thresholds
 at trim indices 0, 32 and 63, measured in the seed's own deck, joined by the shape of the
-trim curve without mismatch at the same corner and temperature, with 1.8 mV rms of noise.
+trim curve without mismatch, which is measured in the same circuit without the draws at the
+same corner and temperature, with 1.8 mV rms of noise. A seed whose calibration sets a
+coarse line has each such sampler measured again with its line, and is calibrated again.
 Each trim code and each temperature is bisected in one transient, paused after each read and
 resumed with the next levels, so no threshold is read at a sampler's first decision after
 the operating point. At ss_hot every seed is trimmed at 125 C and at ss_cold at -40 C, so the
