@@ -36,9 +36,9 @@ Interpolator
 
 ``make corners`` runs the interpolator sweep, the trim curve without mismatch and the
 retiming bench at each crossing (scripts/corners_run.py, run folders build/corners/BENCH/NAME)
-and prints the three tables below. They come from its run at commit 97bb8a0, with rx_pi's
-66 fF mixing node and the rx_buffer whose tail follows a resistor from vdd. Every crossing
-meets the step and INL rows.
+and prints the three tables below. They come from its run at commit 6f43e2f, with rx_pi's
+66 fF mixing node, the constant-gm rx_buffer and the sampler with its coarse range lines.
+Every crossing meets the step and INL rows.
 
 ====================  ============  ========  =============
 Crossing              Largest step  INL       Duty
@@ -53,37 +53,40 @@ x_ff_cold_slow_rc     3.375 ps      8.47 deg  50.1 to 52.0%
 Sampler trim
 ------------
 
-Threshold at every trim code without mismatch, through the sampler bench's curve deck
-(``python3 benches/sampler.py --corner NAME --curve-only``). The trim stays monotonic, and no
-crossing meets both the +-40 mV range and the 1.5 mV step, which stand on the pending list
-with the locked corners' figures.
+Threshold at every fine trim code without mismatch and with both coarse lines off, through
+the sampler bench's curve deck (``python3 benches/sampler.py --corner NAME --curve-only``).
+The fine DAC stays monotonic and within the 1.5 mV step at every crossing. Its range alone
+is short of +-40 mV, and a coarse line moves the threshold by a further 22 to 26 mV at the
+locked corners, but the lines were not run at the crossings. The curve deck gives each
+sampler its own 360 ohm source, which reads the trim's ends about 10% nearer mid-scale than
+the seeds' own circuit (doc/failures.rst, Front end).
 
 ====================  =========  ============
 Crossing              Range      Largest step
 ====================  =========  ============
-x_ss_cold_fast_rc     +-36.0 mV  1.50 mV
-x_ss_hot_fast_rc      +-41.2 mV  2.06 mV
-x_ff_hot_low          +-33.3 mV  1.69 mV
-x_ff_hot_low_slow_rc  +-35.6 mV  1.78 mV
-x_ff_cold_slow_rc     +-33.3 mV  1.69 mV
+x_ss_cold_fast_rc     +-30.5 mV  1.22 mV
+x_ss_hot_fast_rc      +-31.5 mV  1.22 mV
+x_ff_hot_low          +-26.3 mV  1.12 mV
+x_ff_hot_low_slow_rc  +-29.2 mV  1.12 mV
+x_ff_cold_slow_rc     +-33.5 mV  1.22 mV
 ====================  =========  ============
 
 Demultiplexer retiming
 ----------------------
 
 ``python3 benches/retiming.py --corner NAME``, with the code stepping by one across the
-retiming window in all four divider phases and the bench's start held by .ic. Every crossing
-holds 10 ps of setup and hold. The two dividers toggle from the first edges at every crossing
-(benches/blocks/rx_div2_startup.sp).
+retiming window in all four divider phases, the samplers' coarse lines off and the bench's
+start held by .ic. Every crossing holds 10 ps of setup and hold. The two dividers toggle from
+the first edges at every crossing (benches/blocks/rx_div2_startup.sp).
 
 ====================  ===========  ==========
 Crossing              Setup slack  Hold slack
 ====================  ===========  ==========
-x_ss_cold_fast_rc     34.09 ps     22.77 ps
-x_ss_hot_fast_rc      24.67 ps     22.09 ps
-x_ff_hot_low          42.92 ps     21.57 ps
-x_ff_hot_low_slow_rc  38.95 ps     22.89 ps
-x_ff_cold_slow_rc     43.29 ps     19.45 ps
+x_ss_cold_fast_rc     35.01 ps     22.79 ps
+x_ss_hot_fast_rc      24.50 ps     22.10 ps
+x_ff_hot_low          43.04 ps     21.58 ps
+x_ff_hot_low_slow_rc  39.59 ps     22.93 ps
+x_ff_cold_slow_rc     43.33 ps     19.50 ps
 ====================  ===========  ==========
 
 What failed
