@@ -31,7 +31,7 @@ fixed seeds (doc/corners.rst gives the law).
 
 .. generated: conditions
 
-From CI's signoff run of commit 358aac0 on a clean clone.
+From CI's signoff run of commit db87b53 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ assumes (below).
 
 .. generated: rows
 
-From CI's signoff run of commit 358aac0 on a clean clone.
+From CI's signoff run of commit db87b53 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -143,18 +143,18 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Eye height at the sampler input, transistor lane
      - at least 50 mVppd
      - ss_hot, ss_cold
-     - (319.6)
-     - 256.3
-     - 341.6
-     - (389)
+     - (246.7)
+     - 220.4
+     - 240.8
+     - (274.4)
      - schematic, transistor lane
      - met
    * - eye_width
      - Eye width at the sampler input, transistor lane
      - at least 0.45 UI
      - ss_hot, ss_cold
-     - (0.72)
-     - 0.715
+     - (0.715)
+     - 0.725
      - 0.72
      - (0.72)
      - schematic, transistor lane
@@ -164,59 +164,59 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - at most 7.5 ns
      - tt, ss_hot, ss_cold, ff_cold
      - 4.056
-     - 4.086
-     - 4.073
-     - 4.04
+     - 4.085
+     - 4.07
+     - 4.033
      - schematic, transistor lane
      - met
    * - energy
      - Receive energy, all analog blocks and clock buffers
      - at most 0.8 pJ/bit
      - tt
-     - 0.2143
-     - (0.1701)
-     - (0.1719)
-     - (0.2816)
+     - 0.2197
+     - (0.1841)
+     - (0.168)
+     - (0.2574)
      - schematic, transistor lane
      - met
    * - energy_stretch
      - Receive energy, stretch goal
      - at most 0.6 pJ/bit (stretch)
      - tt
-     - 0.2143
-     - (0.1701)
-     - (0.1719)
-     - (0.2816)
+     - 0.2197
+     - (0.1841)
+     - (0.168)
+     - (0.2574)
      - schematic, transistor lane
      - met
    * - model_height
      - Model against transistors, eye height
      - at most 20 %
      - tt, ss_hot, ss_cold, ff_cold
-     - 13.62
-     - 3.62
-     - 6.78
-     - 6.47
+     - 0.27
+     - 2.3
+     - 12.66
+     - 5.4
      - schematic, transistor lane
      - met
    * - model_width
      - Model against transistors, eye width
      - at most 20 %
      - tt, ss_hot, ss_cold, ff_cold
+     - 0
+     - 0
      - 1.39
-     - 0.7
-     - 2.08
-     - 1.39
+     - 0
      - schematic, transistor lane
      - met
    * - offset_residual
      - Residual sampler offset after trim, worst of the four samplers over every seed
      - at most 12 mV
      - tt, ss_hot, ss_cold, ff_cold
-     - 3.855
-     - 4.375
-     - 3.682
-     - 5.762
+     - 3.205
+     - 3.875
+     - 2.233
+     - 4.127
      - schematic, sampler bench
      - met
    * - offset_seeds
@@ -233,30 +233,30 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Threshold mismatch drawn for a one-fin pair, scaled by one over the root of the fin count
      - at least 15 mV
      - tt, ss_hot, ss_cold, ff_cold
-     - 15.41
-     - 15.41
-     - 15.41
-     - 15.41
+     - 15.6
+     - 15.6
+     - 15.6
+     - 15.6
      - schematic, sampler bench
      - met
    * - pi_step
      - Largest interpolator step
      - at most 4 ps
      - tt, ss_hot, ss_cold, ff_cold
-     - 2.763
-     - 2.681
-     - 2.693
-     - 3.928
+     - 2.746
+     - 2.644
+     - 2.691
+     - 3.627
      - schematic, pi bench
      - met
    * - pi_inl
      - Interpolator INL, degrees of the 8 GHz clock
      - at most 15 deg
      - tt, ss_hot, ss_cold, ff_cold
-     - 7.699
-     - 6.402
-     - 6.09
-     - 9.781
+     - 6.865
+     - 6.34
+     - 5.982
+     - 9.003
      - schematic, pi bench
      - met
    * - channel_loss
@@ -273,10 +273,10 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Timing margin at BER 1e-12 with 300 ppm frequency offset, from the model
      - at least 0.15 UI
      - tt, ss_hot, ss_cold, ff_cold
-     - 0.3398
-     - 0.2798
-     - 0.3138
-     - 0.3187
+     - 0.3121
+     - 0.2814
+     - 0.3305
+     - 0.2905
      - model
      - met
    * - lock_drops
@@ -313,7 +313,7 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Logic bench cases run
      - at least 8 cases
      - tt
-     - 17
+     - 23
      -  
      -  
      -  
@@ -333,7 +333,7 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Output bits checked after reset
      - at least 24 bits
      - tt
-     - 88
+     - 96
      -  
      -  
      -  
@@ -343,17 +343,17 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Worst setup slack of the routed logic, slow and fast corners
      - at least 0 ns
      - tt
-     - -0.8435
+     - 0.0554
      -  
      -  
      -  
      - layout, routed logic
-     - not met, on the pending list
+     - met
    * - flow_hold
      - Worst hold slack of the routed logic, slow and fast corners
      - at least 0 ns
      - tt
-     - 0.0208
+     - 0.0362
      -  
      -  
      -  
@@ -362,6 +362,16 @@ From CI's signoff run of commit 358aac0 on a clean clone.
    * - flow_violations
      - Detailed-route violations of the logic
      - at most 0 markers
+     - tt
+     - 0
+     -  
+     -  
+     -  
+     - layout, routed logic
+     - met
+   * - flow_unconstrained
+     - Logic ports without an input or output delay and endpoints without a timing check, from OpenSTA's check_setup before placement
+     - at most 0 items
      - tt
      - 0
      -  
@@ -399,6 +409,86 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      -  
      - layout, routed logic
      - met
+   * - link_prbs_tt
+     - PRBS7 payload errors, transmit slice, channel and receive slice on transistors
+     - at most 0 bits
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - link
+     - not met, on the pending list
+   * - link_bits_tt
+     - PRBS7 payload bits compared through the link on transistors
+     - at least 254 bits
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - link
+     - not met, on the pending list
+   * - tx_swing
+     - Differential peak-to-peak swing of the settled levels at the transmit pads into the matched channel
+     - at least 0.4 Vppd, at most 0.5 Vppd
+     - tt, ss_hot, ss_cold, ff_cold
+     - not run
+     - not run
+     - not run
+     - not run
+     - tx
+     - not met, on the pending list
+   * - tx_edge
+     - Slower of the 20 to 80% rise and fall times at the transmit pads into the matched channel
+     - at most 20 ps
+     - tt, ss_hot, ss_cold, ff_cold
+     - not run
+     - not run
+     - not run
+     - not run
+     - tx
+     - not met, on the pending list
+   * - tx_return_loss
+     - Smallest differential output return loss from 50 MHz to 8 GHz with the driver static, pads included
+     - at least 10 dB
+     - tt, ss_hot, ss_cold, ff_cold
+     - not run
+     - not run
+     - not run
+     - not run
+     - tx
+     - not met, on the pending list
+   * - tx_eye_width
+     - Eye width at the transmit pads into 100 ohm with no channel, framed PRBS7 at 16 Gb/s
+     - at least 0.85 UI
+     - tt, ss_hot, ss_cold, ff_cold
+     - not run
+     - not run
+     - not run
+     - not run
+     - tx
+     - not met, on the pending list
+   * - tx_idle
+     - Largest magnitude of the differential at the transmit pads in electrical idle
+     - at most 5 mV
+     - tt, ss_hot, ss_cold, ff_cold
+     - not run
+     - not run
+     - not run
+     - not run
+     - tx
+     - not met, on the pending list
+   * - tx_energy
+     - Transmit energy, serialiser, clock buffers, pre-driver and driver, from every supply of the transmit slice
+     - at most 0.6 pJ/bit
+     - tt
+     - not run
+     -  
+     -  
+     -  
+     - tx
+     - not met, on the pending list
    * - pi_glitch_lost_edges
      - Interpolator clock edges lost while the code crosses every quadrant boundary with 30 ps of wire skew in both orders
      - at most 0 edges
@@ -413,31 +503,51 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Worst setup slack of every rx_demux transfer while the interpolator code steps by one in each direction across the retiming window
      - at least 10 ps
      - tt, ss_hot, ss_cold, ff_cold
-     - 40.16
-     - 19.3
-     - 27.3
-     - 42.37
+     - 41.09
+     - 19.01
+     - 28.96
+     - 42.31
      - schematic, retiming bench
      - met
    * - retiming_moving_hold
      - Worst hold slack of every rx_demux transfer while the interpolator code steps by one in each direction across the retiming window
      - at least 10 ps
      - tt, ss_hot, ss_cold, ff_cold
-     - 22.06
-     - 20.53
-     - 25.14
-     - 17.95
+     - 22.12
+     - 20.07
+     - 25.24
+     - 17.93
      - schematic, retiming bench
      - met
    * - model_eye_height
      - The model's eye height at the sampler input at 1e-12, from the pulse response at both signs through the front end's transfer, with the front end's noise and 0.5 ps rms random jitter
      - at least 50 mVppd
      - tt, ss_hot, ss_cold, ff_cold
-     - 270.7
-     - 189.8
-     - 266.9
-     - 336.4
+     - 189.3
+     - 166.9
+     - 239.7
+     - 219.1
      - model, eye bench
+     - met
+   * - buffer_gain
+     - rx_buffer gain at 100 MHz from its gates to the four sampler gates, with its input and output routes
+     - at least 1.5 V/V, at most 2.5 V/V (stretch)
+     - tt, ss_hot, ss_cold, ff_cold
+     - 2.139
+     - 1.837
+     - 2.086
+     - 2.347
+     - buffer_ac
+     - met
+   * - buffer_bandwidth
+     - rx_buffer -3 dB bandwidth from its gates to the four sampler gates, with its input and output routes
+     - at least 20 GHz (stretch)
+     - tt, ss_hot, ss_cold, ff_cold
+     - 30.78
+     - 24.9
+     - 24.19
+     - 39.72
+     - buffer_ac
      - met
 
 .. end generated
@@ -450,7 +560,7 @@ nothing, and those not met stand on the pending list with their best figures.
 
 .. generated: targets
 
-From CI's signoff run of commit 358aac0 on a clean clone.
+From CI's signoff run of commit db87b53 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -464,38 +574,38 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - Source
    * - Model against transistors, decision point, the worse of D0 and D180 (UI)
      - 0.02 or less
-     - 0.005
-     - 0.009
-     - 0.008
-     - 0.015
+     - 0.022
+     - 0.006
+     - 0.014
+     - -0.015
      - model and schematic
    * - Interpolator duty cycle, lowest (share of the period)
      - 0.45
-     - 0.497
-     - 0.508
-     - 0.485
-     - 0.499
+     - 0.495
+     - 0.505
+     - 0.479
+     - 0.501
      - pi, schematic
    * - Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps)
      - 4
-     - 1.04
-     - 1.86
-     - 1.26
-     - 1.29
+     - 1.23
+     - 2.10
+     - 1.39
+     - 1.00
      - model's block simulations, schematic, 16 seeds
    * - Residual at the trim temperature alone (mV)
      - 4
-     - 2.51
-     - 2.71
-     - 2.54
-     - 1.50
+     - 2.23
+     - 2.27
+     - 2.23
+     - 1.56
      - sampler, schematic
    * - Sampler trim range, the smaller of the two full scales (mV)
      - 40
-     - 37.8
-     - 43.0
-     - 37.9
-     - 29.2
+     - 54.3
+     - 52.6
+     - 54.6
+     - 48.7
      - model's block simulations, eight trim codes, schematic
 
 .. end generated
@@ -776,7 +886,7 @@ with the least margin.
 
 .. generated: budget
 
-From CI's signoff run of commit 358aac0 on a clean clone.
+From CI's signoff run of commit db87b53 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -784,23 +894,35 @@ From CI's signoff run of commit 358aac0 on a clean clone.
    * - Item at ss_hot (UI)
      - Early side
      - Late side
+     - Early, every route doubled
+     - Late, every route doubled
    * - Half the bathtub width at 1e-12 with the 12 mV offset
-     - 0.2464
-     - 0.2464
+     - 0.2454
+     - 0.2454
+     - 0.1984
+     - 0.1984
    * - Locked phase from the bathtub centre, as it moves that side's wall
-     - -0.0097
-     - +0.0097
+     - -0.0005
+     - +0.0005
+     - +0.0030
+     - -0.0030
    * - CDR wander at every period, its extreme on that side
-     - -0.0670
-     - -0.0539
+     - -0.0705
+     - -0.0571
+     - -0.0762
+     - -0.0587
    * - Data-to-edge error, \|mean\| + 3 sigma with the code part, that side's bound
-     - -0.0298
-     - -0.0272
+     - -0.0336
+     - -0.0288
+     - -0.0443
+     - -0.0350
    * - Side's margin
-     - 0.1399
-     - 0.1750
+     - 0.1408
+     - 0.1599
+     - 0.0810
+     - 0.1017
 
-The early side binds at ss_hot, so the timing margin is 0.2798 UI, twice that side's 0.1399, against the row's 0.15 UI.
+The early side binds at ss_hot, so the timing margin is 0.2814 UI, twice that side's 0.1408, against the row's 0.15 UI. With every route doubled (make wires at commit 6737ca7, the same benches and circuits) the early side binds and the margin is 0.1620 UI.
 
 .. end generated
 
@@ -810,7 +932,7 @@ beside the margin here.
 
 .. generated: agreement
 
-From CI's signoff run of commit 358aac0 on a clean clone.
+From CI's signoff run of commit db87b53 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -821,20 +943,20 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - ss_cold
      - ff_cold
    * - Eye height of the model against transistors, lane pattern (%)
-     - 13.6
-     - 3.6
-     - 6.8
-     - 6.5
+     - 0.3
+     - 2.3
+     - 12.7
+     - 5.4
    * - Eye width of the model against transistors, lane pattern (%)
+     - 0.0
+     - 0.0
      - 1.4
-     - 0.7
-     - 2.1
-     - 1.4
+     - 0.0
    * - Decision point of the model against transistors, worse of D0 and D180 (UI)
-     - +0.005
-     - +0.009
-     - +0.008
-     - +0.015
+     - +0.022
+     - +0.006
+     - +0.014
+     - -0.015
 
 .. end generated
 
@@ -1132,7 +1254,7 @@ at the kit's slow and fast libraries, with OpenSTA's default input activity of 0
 
 .. generated: power
 
-From CI's signoff run of commit 358aac0 on a clean clone.
+From CI's signoff run of commit db87b53 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -1144,10 +1266,10 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - ff_cold
      - Source
    * - Four interpolator slices
-     - 1.78
-     - 1.35
-     - 1.41
-     - 2.25
+     - 1.84
+     - 1.36
+     - 1.44
+     - 2.32
      - pi bench, every code in turn, the lane's loads
    * - Four clock buffers
      - 0.41
@@ -1156,22 +1278,22 @@ From CI's signoff run of commit 358aac0 on a clean clone.
      - 0.47
      - pi bench, the sampler and demux clock loads
    * - Termination, buffer, samplers and demux
-     - 1.23
-     - 1.01
-     - 0.99
-     - 1.78
+     - 1.27
+     - 1.21
+     - 0.90
+     - 1.32
      - lane less the two above, an estimate
    * - Lane
-     - 3.43
-     - 2.72
-     - 2.75
-     - 4.51
+     - 3.52
+     - 2.95
+     - 2.69
+     - 4.12
      - lane's supply over whole frames of PRBS7
    * - Logic (rx_logic, routed)
      -  
-     - 0.787
+     - 0.880
      -  
-     - 1.290
+     - 1.450
      - flow, OpenROAD's estimate on the kit's slow and fast libraries
 
 .. end generated

@@ -661,8 +661,16 @@ trained to code 60 and the model's lock code is 28.
      - 0.715
      - 0.36%
 
-The same run had no errors in 280 bits and 0.220 pJ per bit. Only tt was run with this
-buffer.
+The same run had no errors in 280 bits and 0.220 pJ per bit.
+
+In CI's run of db87b53 the model's eye for the lane's pattern stood 0.27% above the
+transistors' at tt, 2.30% at ss_hot, 5.40% at ff_cold and 12.66% at ss_cold. The design
+target of 8% is missed at ss_cold alone. There the bias holds gm with the devices nearest
+weak inversion, so the tail current is lowest (0.54 mA against 0.85 at tt) and the front end's
+transfer keeps only 0.59 of its small-signal gain at the pulse's peak (eye bench at 4a728a7).
+The model takes the pulse at the real amplitude but treats the rest of the pattern as a
+linear sum of cursors, so it overstates the eye where the stage compresses. The row's 20%
+holds at every corner.
 
 The transistor lane runs at the code that the logic found on the model, so its sampling
 point against its own eye tests the model's lock point. In CI's run of bb03f6e the lane

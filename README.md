@@ -51,7 +51,7 @@ The datasheet (doc/datasheet.rst) gathers every row of the specification with it
 corner and run, the timing margin's budget, the doubled wire loads and power by block.
 
 Every figure below comes from CI's signoff run (`signoff run signoff/rx.toml` through
-`.ci/run` on a clean clone, 2026-12-22) of commit 358aac0, unless a row names another run.
+`.ci/run` on a clean clone, 2026-12-23) of commit db87b53, unless a row names another run.
 The tables between the generated markers are written by `make readme`
 (scripts/readme_results.py) from that run's logs. The source of each figure is the schematic
 (transistor netlists with estimated wire loads, in ngspice), the model (model/, with
@@ -88,31 +88,31 @@ a finished run.
 |---|---|---|---|---|---|---|
 | PRBS7 payload and edge errors | 0 | 0 | 0 | 0 | 0 | schematic |
 | Payload bits compared | 254 or more | 280 | 280 | 280 | 280 | schematic |
-| Eye height at the sampler input (mVppd) | 50 or more at ss | 320 | 256 | 346 | 390 | schematic |
-| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.720 | 0.715 | 0.720 | 0.715 | schematic |
-| Model eye for the same pattern (mVppd) |  | 363 | 266 | 365 | 414 | model |
-| Model eye width for the same pattern (UI) |  | 0.710 | 0.710 | 0.705 | 0.710 | model |
-| Model against transistors, height (%) | 20 or less | 13.6 | 3.6 | 5.3 | 6.3 | model and schematic |
-| Model against transistors, width (%) | 20 or less | 1.4 | 0.7 | 2.1 | 0.7 | model and schematic |
-| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.214 | 0.170 | 0.172 | 0.276 | schematic |
-| Pad to word latency at the worst slip, flight excluded (ns) | 7.5 or less | 4.06 | 4.09 | 4.07 | 4.04 | schematic and RTL |
-| Pad to beat launch, analog part of the latency (ns) |  | 0.806 | 0.836 | 0.821 | 0.786 | schematic |
+| Eye height at the sampler input (mVppd) | 50 or more at ss | 247 | 220 | 241 | 274 | schematic |
+| Eye width at the sampler input (UI) | 0.45 or more at ss | 0.715 | 0.725 | 0.720 | 0.720 | schematic |
+| Model eye for the same pattern (mVppd) |  | 247 | 225 | 271 | 289 | model |
+| Model eye width for the same pattern (UI) |  | 0.715 | 0.725 | 0.730 | 0.720 | model |
+| Model against transistors, height (%) | 20 or less | 0.3 | 2.3 | 12.7 | 5.4 | model and schematic |
+| Model against transistors, width (%) | 20 or less | 0.0 | 0.0 | 1.4 | 0.0 | model and schematic |
+| Receive energy (pJ/bit) | 0.8 or less at tt (stretch 0.6) | 0.220 | 0.184 | 0.168 | 0.257 | schematic |
+| Pad to word latency at the worst slip, flight excluded (ns) | 7.5 or less | 4.06 | 4.08 | 4.07 | 4.03 | schematic and RTL |
+| Pad to beat launch, analog part of the latency (ns) |  | 0.806 | 0.835 | 0.820 | 0.783 | schematic |
 | Beat launch to word, logic part at the worst slip (ns) |  | 3.25 | 3.25 | 3.25 | 3.25 | RTL on the model |
-| Worst time from a data change to the capture edge in rx_demux, setup not taken off (ps) |  | 43.3 | 34.6 | 36.9 | 57.2 | schematic |
-| Worst time from the capture edge to the next data change in rx_demux, hold not taken off (ps) |  | 14.3 | 13.9 | 17.6 | 11.3 | schematic |
-| D0 to D180 clock skew (ps) |  | -0.46 | -0.44 | -0.38 | -0.48 | schematic |
-| Interpolator code found by the logic |  | 61 | 52 | 54 | 4 | RTL on the model |
+| Worst time from a data change to the capture edge in rx_demux, setup not taken off (ps) |  | 33.8 | 32.3 | 39.1 | 57.1 | schematic |
+| Worst time from the capture edge to the next data change in rx_demux, hold not taken off (ps) |  | 14.2 | 13.9 | 17.7 | 11.5 | schematic |
+| D0 to D180 clock skew (ps) |  | -0.47 | -0.48 | -0.41 | -0.45 | schematic |
+| Interpolator code found by the logic |  | 60 | 51 | 53 | 3 | RTL on the model |
 | D0 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | E90 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | D180 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
 | E270 trim code found by the logic |  | 0 | 0 | 0 | 0 | RTL on the model |
-| Words from reset to frame lock on the model |  | 536 | 728 | 664 | 601 | RTL on the model |
-| Interpolator code at the model's eye centre |  | 29 | 20 | 22 | 4 | model |
-| D0 clock pin from the transistor eye centre, positive late (UI) |  | -0.063 | -0.099 | -0.109 | -0.073 | schematic |
-| D0 decision from the transistor eye centre, positive late (UI) |  | 0.014 | 0.000 | -0.002 | -0.019 | schematic |
-| D180 decision from the transistor eye centre, positive late (UI) |  | 0.006 | -0.007 | -0.008 | -0.027 | schematic |
-| Model's D0 decision from its eye centre, same code and runs (UI) |  | 0.009 | -0.009 | -0.011 | -0.016 | model |
-| Model against transistors, decision point, the worse of D0 and D180 (UI) | 0.02 or less (design target) | 0.005 | 0.009 | 0.009 | -0.011 | model and schematic |
+| Words from reset to frame lock on the model |  | 600 | 793 | 793 | 857 | RTL on the model |
+| Interpolator code at the model's eye centre |  | 28 | 19 | 21 | 3 | model |
+| D0 clock pin from the transistor eye centre, positive late (UI) |  | -0.038 | -0.096 | -0.095 | -0.081 | schematic |
+| D0 decision from the transistor eye centre, positive late (UI) |  | 0.032 | 0.019 | 0.012 | -0.027 | schematic |
+| D180 decision from the transistor eye centre, positive late (UI) |  | 0.024 | 0.011 | 0.004 | -0.035 | schematic |
+| Model's D0 decision from its eye centre, same code and runs (UI) |  | 0.010 | 0.013 | -0.002 | -0.019 | model |
+| Model against transistors, decision point, the worse of D0 and D180 (UI) | 0.02 or less (design target) | 0.022 | 0.006 | 0.014 | -0.015 | model and schematic |
 | Channel flight to the pads (UI) |  | 20 | 20 | 20 | 20 | schematic |
 <!-- end generated -->
 
@@ -129,35 +129,35 @@ and none of the bench's.
 <!-- generated: blocks -->
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Interpolator largest step (ps) | 4 or less | 2.76 | 2.68 | 2.69 | 3.93 | pi, schematic |
-| Interpolator INL (deg) | 15 or less | 7.70 | 6.40 | 6.09 | 9.78 | pi, schematic |
-| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.497 | 0.508 | 0.485 | 0.499 | pi, schematic |
-| Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps) | 4 (design target) | 1.04 | 1.86 | 1.26 | 1.29 | model's block simulations, schematic, 16 seeds |
-| Data to edge error with sigma at its 95% upper bound (ps) |  | 1.44 | 2.56 | 1.74 | 1.75 | model's block simulations, schematic, 16 seeds |
-| Mismatch sigma of the late side at its worst code (ps) |  | 0.24 | 0.44 | 0.27 | 0.28 | model's block simulations, schematic, 16 seeds |
-| Mismatch sigma of the early side at its worst code (ps) |  | 0.30 | 0.53 | 0.37 | 0.35 | model's block simulations, schematic, 16 seeds |
+| Interpolator largest step (ps) | 4 or less | 2.75 | 2.64 | 2.69 | 3.63 | pi, schematic |
+| Interpolator INL (deg) | 15 or less | 6.87 | 6.34 | 5.98 | 9.00 | pi, schematic |
+| Interpolator duty cycle, lowest (share of the period) | 0.45 (design target) | 0.495 | 0.505 | 0.479 | 0.501 | pi, schematic |
+| Data to edge error with mismatch, \|mean\| + 3 sigma with the code part (ps) | 4 (design target) | 1.23 | 2.10 | 1.39 | 1.00 | model's block simulations, schematic, 16 seeds |
+| Data to edge error with sigma at its 95% upper bound (ps) |  | 1.69 | 2.89 | 1.93 | 1.35 | model's block simulations, schematic, 16 seeds |
+| Mismatch sigma of the late side at its worst code (ps) |  | 0.25 | 0.46 | 0.30 | 0.23 | model's block simulations, schematic, 16 seeds |
+| Mismatch sigma of the early side at its worst code (ps) |  | 0.35 | 0.60 | 0.41 | 0.27 | model's block simulations, schematic, 16 seeds |
 | Interpolator edges lost under skewed code changes | 0 (project row) | 0 | 0 | 0 | 0 | pi_glitch deck, schematic |
-| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.85 | 4.38 | 4.04 | 5.76 | sampler, schematic |
-| Residual at the trim temperature alone (mV) | 4 (design target) | 2.51 | 2.72 | 2.54 | 1.50 | sampler, schematic |
+| Residual sampler offset, worst of seeds, samplers and temperatures (mV) | 12 or less | 3.21 | 3.88 | 2.23 | 4.13 | sampler, schematic |
+| Residual at the trim temperature alone (mV) | 4 (design target) | 2.23 | 2.27 | 2.23 | 1.56 | sampler, schematic |
 | Seeds | 16 or more | 16 | 16 | 16 | 16 | sampler |
-| One-fin pair sigma from the draws (mV) | 15 or more | 15.410 | 15.410 | 15.410 | 15.410 | sampler |
-| Raw offset sigma before trim (mV) |  | 6.02 | 5.79 | 5.77 | 6.17 | sampler, schematic |
-| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 37.8 | 43.0 | 37.9 | 29.2 | model's block simulations, eight trim codes, schematic |
-| Sampler trim mean step (mV) |  | 1.21 | 1.37 | 1.21 | 0.93 | model's block simulations, schematic |
-| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 40.2 | 19.3 | 27.3 | 42.4 | retiming, schematic |
-| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 22.1 | 20.5 | 25.1 | 17.9 | retiming, schematic |
-| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.335 | 0.263 | 0.305 | 0.301 | model |
-| Timing margin with sigma at its 95% upper bound (UI) |  | 0.322 | 0.240 | 0.290 | 0.286 | model |
-| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.521 | 0.493 | 0.499 | 0.526 | model |
-| Eye height at 1e-12 (mV) |  | 258 | 186 | 257 | 332 | model |
-| CDR wander at +-300 ppm at every period, peak to peak (UI) |  | 0.143 | 0.131 | 0.125 | 0.185 | RTL on the model |
+| One-fin pair sigma from the draws (mV) | 15 or more | 15.599 | 15.599 | 15.599 | 15.599 | sampler |
+| Raw offset sigma before trim (mV) |  | 5.76 | 5.34 | 5.64 | 6.26 | sampler, schematic |
+| Sampler trim range, the smaller of the two full scales (mV) | 40 (design target) | 54.3 | 52.6 | 54.6 | 48.7 | model's block simulations, eight trim codes, schematic |
+| Sampler trim mean step (mV) |  | 1.05 | 1.08 | 1.09 | 0.88 | model's block simulations, schematic |
+| Retiming setup slack with the code moving (ps) | 10 or more (project row) | 41.1 | 19.0 | 29.0 | 42.3 | retiming, schematic |
+| Retiming hold slack with the code moving (ps) | 10 or more (project row) | 22.1 | 20.1 | 25.2 | 17.9 | retiming, schematic |
+| Timing margin at 1e-12, 300 ppm (UI) | 0.15 or more | 0.312 | 0.281 | 0.331 | 0.290 | model |
+| Timing margin with sigma at its 95% upper bound (UI) |  | 0.297 | 0.256 | 0.313 | 0.279 | model |
+| Eye width at 1e-12, 12 mV threshold offset (UI) |  | 0.522 | 0.491 | 0.528 | 0.536 | model |
+| Eye height at 1e-12 (mV) |  | 183 | 163 | 182 | 206 | model |
+| CDR wander at +-300 ppm at every period, peak to peak (UI) |  | 0.136 | 0.128 | 0.125 | 0.172 | RTL on the model |
 | CDR lock drops after frame lock, both signs of 300 ppm | 0 | 0 | 0 | 0 | 0 | RTL on the model |
 | Words run after frame lock, the fewer of the two signs | 20000 or more | 20000 | 20000 | 20000 | 20000 | RTL on the model |
-| CDR wander of the behavioural loop, for comparison (UI) |  | 0.123 | 0.106 | 0.108 | 0.155 | model |
-| Noise, buffer and sampler (mV rms) |  | 1.71 | 1.77 | 1.56 | 1.86 | model from .noise and S-curve |
-| Block simulations of the model (CPU-s) |  | 1534 | 1524 | 1532 | 1626 | model bench |
-| Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 271 | 190 | 267 | 336 | model, eye bench |
-| Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.529 | 0.487 | 0.492 | 0.519 | model, eye bench |
+| CDR wander of the behavioural loop, for comparison (UI) |  | 0.115 | 0.106 | 0.103 | 0.147 | model |
+| Noise, buffer and sampler (mV rms) |  | 1.72 | 1.86 | 1.56 | 1.92 | model from .noise and S-curve |
+| Block simulations of the model (CPU-s) |  | 1310 | 1360 | 1226 | 1485 | model bench |
+| Model eye height at the sampler input at 1e-12 (mVppd) | 50 or more (project row) | 189 | 167 | 240 | 219 | model, eye bench |
+| Model eye width at the sampler input at 1e-12, 12 mV threshold offset (UI) |  | 0.528 | 0.469 | 0.514 | 0.524 | model, eye bench |
 <!-- end generated -->
 
 The sampler bench draws threshold mismatch on every device of rx_buffer and the four samplers
@@ -247,14 +247,14 @@ into Yosys with a check for latches.
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | Logic bench cases failed | 0 | 0 | RTL in Icarus on the model |
-| Logic bench cases run | 8 or more | 22 | RTL in Icarus on the model |
+| Logic bench cases run | 8 or more | 23 | RTL in Icarus on the model |
 | Output bits unknown after reset | 0 | 0 | RTL in Icarus |
-| Output bits checked after reset | 24 or more | 88 | RTL in Icarus |
+| Output bits checked after reset | 24 or more | 96 | RTL in Icarus |
 | Logic part of the latency at the worst slip (ns) |  | 3.25 | RTL in Icarus on the model |
-| Words to frame lock at 0 ppm |  | 536 | RTL in Icarus on the model |
-| Words to frame lock at +300 ppm |  | 920 | RTL in Icarus on the model |
-| Words to frame lock at -300 ppm |  | 920 | RTL in Icarus on the model |
-| Largest trim residual of the 64 random offsets (mV) |  | 1.18 | RTL in Icarus on the model |
+| Words to frame lock at 0 ppm |  | 600 | RTL in Icarus on the model |
+| Words to frame lock at +300 ppm |  | 984 | RTL in Icarus on the model |
+| Words to frame lock at -300 ppm |  | 1240 | RTL in Icarus on the model |
+| Largest trim residual of the 64 random offsets (mV) |  | 0.83 | RTL in Icarus on the model |
 <!-- end generated -->
 
 The logic's ports and registers are tabled in the datasheet (doc/datasheet.rst, sections
@@ -269,35 +269,32 @@ checked against the bits sent.
 
 ### Time
 
-CI's whole `.ci/run` of 60b0359 on a clean clone, with an empty HOME, took 53 minutes on
-8 cores (lint and unit tests, then `signoff run signoff/rx.toml`: spec check 2851 s, the
-four faults 274 s), past the limit of 45 and the aim of 30, and it failed its fault check:
-the flow bench stopped the layout fault with exit code 1, so signoff took no figure from it.
-The bench now exits with code 0 after the count (commit a7033dc). The spec check used about
-350 CPU-minutes against 271 at 358aac0 (model 110 against 83, lane 66 against 52, sampler 60
-against 46, flow 52 against 40), and the flow bench, started 18 minutes in, ended last. Cutting
-that time back under 45 minutes is not done yet. CI's run of 358aac0 took 41 minutes. The run of eef96c8 took
-35 minutes; the flow bench adds about 40 CPU-minutes (the demux runs 7, the flow on four
-threads), and its fault stops at the constraint check. The run of bb03f6e took 26
-minutes. The run of 4668815 took 93 minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice and Icarus included; the
-pi_glitch deck prints its ngspice process's through benches/lib/deck_cpu.py). The table
-gives CPU-minutes by bench and corner in that run, and each bench's minutes from its start
-to its end at tt / ss_hot / ss_cold / ff_cold; signoff runs up to eight benches side by
-side, so those overlap.
+CI's whole `.ci/run` of db87b53 on a clean clone, with an empty HOME, took 58 minutes on
+8 cores (3484 s: lint and unit tests, then `signoff run signoff/rx.toml`: spec check 3168 s,
+the four faults 248 s), past the limit of 45 and the aim of 30. It ended SIGNOFF OPEN with
+every receive row met, the four faults caught and only the transmit rows open. The spec check
+used about 400 CPU-minutes (lane 96, model 97, sampler 85, flow 57, retiming 48, logic 12),
+and the sampler bench at tt, which trims at both temperature extremes, ended last, 46 minutes
+in. CI's runs of b80956e and b7bb4a7 took 59 and 57 minutes, that of 358aac0 41 minutes,
+and that of 4668815 93 minutes. Every bench prints its own CPU-seconds as cpu_s (ngspice
+and Icarus included; the pi_glitch deck prints its ngspice process's through
+benches/lib/deck_cpu.py). The table gives CPU-minutes by bench and corner in that run, and
+each bench's minutes from its start to its end at tt / ss_hot / ss_cold / ff_cold; signoff
+runs up to eight benches side by side, so those overlap.
 
 <!-- generated: time -->
 | Bench | tt | ss_hot | ss_cold | ff_cold | Minutes from start to end |
 |---|---|---|---|---|---|
-| lane | 16.4 | 15.9 | 16.3 | 17.7 | 16 / 16 / 16 / 17 |
-| model | 27.2 | 27.1 | 27.1 | 28.7 | 26 / 27 / 27 / 27 |
-| eye | 1.0 | 0.9 | 0.9 | 0.9 | 2 / 2 / 2 / 2 |
-| pi | 2.0 | 1.9 | 2.0 | 2.0 | 3 / 3 / 3 / 3 |
-| sampler | 15.4 | 14.5 | 14.6 | 15.6 | 15 / 15 / 15 / 16 |
-| retiming | 11.0 | 10.1 | 9.4 | 9.9 | 11 / 11 / 10 / 9 |
-| pi_glitch | 0.9 | 0.8 | 0.8 | 0.9 | 2 / 2 / 2 / 2 |
-| logic (runs once) | 11.5 |  |  |  | 11 |
+| lane | 22.2 | 24.5 | 23.6 | 26.0 | 13 / 25 / 22 / 16 |
+| model | 23.7 | 24.5 | 22.5 | 26.5 | 25 / 25 / 22 / 24 |
+| eye | 0.0 | 0.0 | 0.0 | 0.0 | 0 / 0 / 0 / 0 |
+| pi | 2.7 | 2.6 | 2.8 | 3.1 | 8 / 7 / 9 / 5 |
+| sampler | 24.0 | 18.3 | 19.7 | 23.1 | 45 / 14 / 22 / 24 |
+| retiming | 13.3 | 11.1 | 11.5 | 11.9 | 19 / 10 / 7 / 7 |
+| pi_glitch | 0.8 | 1.1 | 1.0 | 1.1 | 1 / 1 / 1 / 1 |
+| logic (runs once) | 12.1 |  |  |  | 24 |
 | reset (runs once) | 0.0 |  |  |  | 0 |
-| flow (runs once) | 51.7 |  |  |  | 30 |
+| flow (runs once) | 56.9 |  |  |  | 22 |
 <!-- end generated -->
 
 The faults rerun the pi bench and the eye bench at every corner and the logic bench once.
