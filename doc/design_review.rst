@@ -425,7 +425,7 @@ Review of the signed slice
 After the margin, the wire study and the flow landed, the slice was read again with
 simulations in copies: the front end and the layout view, the logic's flow and timing, and
 the logic at limits and mode changes. On the front end, X4's step target with a coarse
-line set is not met yet and stands on the pending list.
+line set and X2's design target at ss_cold are not met yet and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -452,9 +452,11 @@ line set is not met yet and stands on the pending list.
      - serious
      - The pulse deck's samplers are clocked at the lane's trained phase, by bench phases
        delayed so that each clock pin crosses where the lane's does at the model's lock code.
-       With the constant-gm buffer the eye then stands 0.36% above the transistors' at tt.
-     - lane bench at tt at 575bc10; the other corners in CI (lane.model_height_error_pct);
-       pending: model_height_like_clocks
+       With the constant-gm buffer the eye then stands 0.27% above the transistors' at tt,
+       2.30% at ss_hot, 5.40% at ff_cold and 12.66% at ss_cold, where the buffer compresses
+       most.
+     - lane bench in CI's run of db87b53 (lane.model_height_error_pct); pending:
+       model_height_like_clocks for ss_cold
    * - X3
      - rx_buffer's gain is 2.25 at ss_hot to 3.66 at ff_cold against 1.5 to 2.5.
      - serious
