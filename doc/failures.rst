@@ -349,6 +349,11 @@ Demultiplexer
 Model
 -----
 
+- **Model eye 12.7% high at ss_cold.** With the constant-gm buffer the model's eye for the
+  lane's pattern stood 12.66% above the transistors' at ss_cold against the design target of
+  8% (0.27 to 5.40% at the other corners, CI's run of db87b53). At ss_cold the buffer runs at
+  its lowest tail current and keeps 0.59 of its small-signal gain at the pulse's peak, and
+  the model follows the compression through a static transfer only. Not fixed yet.
 - **Model eye 24% low.** Linear superposition of a pulse whose peak is already compressed by
   the buffer understated the eye. Fix: a DC transfer run of the front end; the pulse is
   linearised through its inverse and the sum is compressed again.

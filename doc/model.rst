@@ -668,9 +668,11 @@ transistors' at tt, 2.30% at ss_hot, 5.40% at ff_cold and 12.66% at ss_cold. The
 target of 8% is missed at ss_cold alone. There the bias holds gm with the devices nearest
 weak inversion, so the tail current is lowest (0.54 mA against 0.85 at tt) and the front end's
 transfer keeps only 0.59 of its small-signal gain at the pulse's peak (eye bench at 4a728a7).
-The model takes the pulse at the real amplitude but treats the rest of the pattern as a
-linear sum of cursors, so it overstates the eye where the stage compresses. The row's 20%
-holds at every corner.
+The model linearises the pulse through the front end's DC transfer and compresses the sum
+again, so it follows a static compression only. The error grows with the compression, as it
+did over the pair sizes tried at tt (doc/failures.rst, Front end), which points at the
+stage's compression under the pattern's fast edges, but that cause was not measured. The
+row's 20% holds at every corner.
 
 The transistor lane runs at the code that the logic found on the model, so its sampling
 point against its own eye tests the model's lock point. In CI's run of bb03f6e the lane
