@@ -1471,7 +1471,7 @@ Estimates and assumptions
   timed at the analog corners' 125 °C and -40 °C. Setup and hold are read with one
   corner's libraries loaded at a time. Hold is repaired to 40 ps in the flow's two-corner
   session, after the tree and again on the global routes, which read one corner at a time
-  gave +37.3 ps at the fast library in CI's run of b80956e.
+  gave +36.2 ps at the fast library in CI's run of db87b53.
 
 Plots
 -----

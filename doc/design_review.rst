@@ -522,7 +522,7 @@ line set and X2's design target at ss_cold are not met yet and stand on the pend
      - Hold repaired to 40 ps in the two-corner session, after the tree and again on the
        global routes, judged from the one-corner read-back; the libraries' temperatures are
        stated.
-     - flow bench, row flow_hold (+37.3 ps at the fast corner in CI's run of b80956e;
+     - flow bench, row flow_hold (+36.2 ps at the fast corner in CI's run of db87b53;
        +11.2 ps in CI's run of 60b0359 with one repair on placement estimates); doc/flow.rst,
        Corners; doc/datasheet.rst
    * - Z1

@@ -168,38 +168,39 @@ Flow settings
 Results
 -------
 
-The figures below come from CI's signoff run of commit b80956e on a clean clone (the flow
+The figures below come from CI's signoff run of commit db87b53 on a clean clone (the flow
 bench's whole run: demux runs, constraint check, flow and read-back), each timed with one
-corner's libraries loaded and clk_word forwarded on its port.
+corner's libraries loaded and clk_word forwarded on its port. That RTL holds rx_offset_cal's
+coarse retry and the eight-bit trims.
 
 ==============================================  ========  ========  ===========
 Figure                                          Slow      Fast      Row
 ==============================================  ========  ========  ===========
 Unconstrained ports and endpoints               0                   0
-Worst setup slack (ns)                          0.062     0.247     0 or more
-Worst hold slack (ns)                           0.087     0.037     0 or more
+Worst setup slack (ns)                          0.055     0.249     0 or more
+Worst hold slack (ns)                           0.088     0.036     0 or more
 clk_beat period as timed (ns)                   0.500     0.500     0.5 or less
 clk_word period as timed (ns)                   1.500     1.500     1.5 or less
 Derate, the smaller of early and late (%)       5.00      5.00      5 or more
-Worst setup slack of data and edges (ns)        0.246     0.247
-Worst hold slack of data and edges (ns)         0.150     0.190
+Worst setup slack of data and edges (ns)        0.254     0.249
+Worst hold slack of data and edges (ns)         0.149     0.190
 Detailed-route violations                       0                   0
-Standard cells, fillers and taps excluded       9,857
-Cell area (um^2)                                1,436
+Standard cells, fillers and taps excluded       9,932
+Cell area (um^2)                                1,451
 ==============================================  ========  ========  ===========
 
-The input delays of that run were 4.70 ps (ff_cold) and 13.16 ps (ss_hot), with 98.9 ps
-and 89.0 ps input transitions. The hold repair after the tree inserted 520 buffers and the
-repair on the global routes 15 more.
+The input delays of that run were 4.68 ps (ff_cold) and 13.15 ps (ss_hot), with 98.9 ps
+and 89.0 ps input transitions. The hold repair after the tree inserted 530 buffers and the
+repair on the global routes 12 more.
 
 The worst setup path at the slow corner is in the clk_beat domain, from the gearbox's beat
-counter to the load enable of its edge window (+62 ps). Every group that missed in the run
+counter to the load enable of its edge window (+55 ps). Every group that missed in the run
 of 4732c7d meets, because rx_cdr, rx_prbs_check, rx_offset_cal and rx_regs took register
-stages (doc/logic.rst). The worst hold is +37.3 ps at the fast corner, from the beat
-domain's reset synchroniser into the gearbox's data history, with the checker's bit count
-into the register port's snapshot at +37.8 ps, against the 40 ps margin of the repairs.
+stages (doc/logic.rst). The worst hold is +36.2 ps at the fast corner, from the checker's
+word error count into its recent-error history, against the 40 ps margin of the repairs.
+CI's run of b80956e, before the coarse retry, gave +62 ps of setup and +37.3 ps of hold.
 
-The beat inputs have 246 ps of setup slack and 150 ps of hold slack at the slow corner with
+The beat inputs have 254 ps of setup slack and 149 ps of hold slack at the slow corner with
 the clock tree built, so every gearbox flop takes the same beat.
 
 CI's signoff run of commit 60b0359, with one repair after the tree on placement estimates,
@@ -210,10 +211,10 @@ files gave +35.7 ps. The second repair on the global routes' parasitics closes t
 Cost
 ----
 
-In CI's run of b80956e the bench took 3,168 CPU-seconds (53 CPU-minutes) and 30 minutes
-from start to end on four threads beside seven other benches, 606 CPU-seconds of them the
-demux runs (three corners side by side); the detailed router took about 28 CPU-minutes of
-the rest. Alone on the machine, with the input delays given, the flow took 2,309
+In CI's run of db87b53 the bench took 3,416 CPU-seconds (57 CPU-minutes) and 22 minutes
+from start to end on four threads beside seven other benches, 767 CPU-seconds of them the
+demux runs (three corners side by side). In CI's run of b80956e the detailed router took
+about 28 CPU-minutes of 53. Alone on the machine, with the input delays given, the flow took 2,309
 CPU-seconds and 14 minutes. In the run of 4732c7d, whose RTL still missed setup, the
 bounded setup repair alone took 8 minutes.
 

@@ -224,10 +224,10 @@ transistors), outside CI; doc/corners.rst gives the table.
 Every plot is drawn by `make plots`. The eye (from the lane's two runs at ss_hot), the
 bathtub (from the model bench at ss_hot, which keeps the RTL loop's errors beside its
 parameters so that the plot shows the margin that the bench prints) and the training trace
-below (from the logic bench's parameters) come from CI's run of 358aac0 (`make plots
-LANE_RUNS=build/signoff/rx/spec/lane MODEL_RUNS=build/signoff/rx/spec/model
-LOGIC_RUN=build/signoff/rx/spec/logic/tt` in that run's clone), and the channel loss from
-the plot's own .ac run.
+below (from the logic bench's parameters) and the logic's layout come from CI's run of
+db87b53 (`make plots LANE_RUNS=build/signoff/rx/spec/lane MODEL_RUNS=build/signoff/rx/spec/model
+LOGIC_RUN=build/signoff/rx/spec/logic/tt FLOW_RUN=build/signoff/rx/spec/flow/tt` in that run's
+clone), and the channel loss from the plot's own .ac run.
 The text file beside each plot in doc/plots names the run folder and command that it was
 drawn from.
 
@@ -263,7 +263,7 @@ Ports and Registers).
 ![Training trace at +300 ppm on the model](doc/plots/training_trace.png)
 
 The training trace is drawn by `scripts/plot_training.py` (`make plots`) from the model
-parameters of the logic bench in CI's run of 358aac0, with the RTL of that commit: trim, CDR
+parameters of the logic bench in CI's run of db87b53, with the RTL of that commit: trim, CDR
 lock while the integral path pulls in the frequency offset, frame lock, then 1000 words
 checked against the bits sent.
 
