@@ -968,9 +968,11 @@ study scales each section's resistance and capacitance both, which is the route 
 as long, with every route at twice its length (wire_scale), and then the interpolator nets
 alone (each rx_pi to its rx_clkbuf, wire_scale_pi) and the sampler clock nets alone (each
 rx_clkbuf to its sampler and the demux, wire_scale_clk). The 0.15 fF local nets inside the
-blocks stay as they are. doc/wire_loads.rst gives the method and what moved. One figure
-fails: with every route doubled the model's timing margin at ss_hot falls under its row,
-while the transistor lane runs error-free there (signoff/pending).
+blocks stay as they are. doc/wire_loads.rst gives the method and what moved. The table is
+the study of commit 6737ca7 (``make wires`` with every setting at ss_hot and every route
+doubled at tt, the same benches and circuits as CI's run of db87b53), against CI's run of
+db87b53 at scale 1. Every row holds with every setting. The interpolator nets and the
+sampler clock nets were not doubled alone at tt in this study.
 
 .. generated: wires
 
@@ -989,60 +991,60 @@ while the transistor lane runs error-free there (signoff/pending).
      - ss_hot wire_scale_clk=2
    * - Eye height at the sampler input, transistor lane (mVppd) (lane eye_height_mv)
      - 50 or more at ss_hot, ss_cold
-     - 320
-     - 260
-     - 323
-     - 323
-     - 256
-     - 194
-     - 256
-     - 258
+     - 247
+     - 206
+     - not run
+     - not run
+     - 220
+     - 174
+     - 220
+     - 221
    * - Eye width at the sampler input, transistor lane (UI) (lane eye_width_ui)
      - 0.45 or more at ss_hot, ss_cold
-     - 0.720
-     - 0.685
-     - 0.720
-     - 0.720
      - 0.715
-     - 0.670
-     - 0.715
-     - 0.720
+     - 0.680
+     - not run
+     - not run
+     - 0.725
+     - 0.680
+     - 0.725
+     - 0.725
    * - Eye height at 1e-12, model bench (mV) (model eye_height_mv)
      - none
-     - 258
+     - 183
+     - 145
+     - not run
+     - not run
+     - 163
+     - 101
      - 162
-     - 258
-     - 252
-     - 186
-     - 81
-     - 186
-     - 178
+     - 154
    * - Eye width at 1e-12, model bench (UI) (model eye_width_ui)
      - none
-     - 0.521
-     - 0.414
-     - 0.521
-     - 0.526
-     - 0.493
-     - 0.322
-     - 0.493
-     - 0.483
+     - 0.522
+     - 0.430
+     - not run
+     - not run
+     - 0.491
+     - 0.397
+     - 0.492
+     - 0.489
    * - Eye height at 1e-12, eye bench (mVppd) (eye eye_height_mv)
      - 50 or more
-     - 271
-     - 213
-     - 271
-     - 250
-     - 190
-     - 117
-     - 190
-     - 200
+     - 189
+     - 142
+     - not run
+     - not run
+     - 167
+     - 120
+     - 167
+     - 167
    * - PRBS7 payload and edge errors (lane errors)
      - 0
      - 0
      - 0
-     - 0
-     - 0
+     - not run
+     - not run
      - 0
      - 0
      - 0
@@ -1051,158 +1053,158 @@ while the transistor lane runs error-free there (signoff/pending).
      - 254 or more
      - 280
      - 280
-     - 280
-     - 280
+     - not run
+     - not run
      - 280
      - 280
      - 280
      - 280
    * - Retiming setup slack with the code moving (ps) (retiming setup_slack_ps)
      - 10 or more
-     - 40.2
-     - 38.9
-     - 40.2
-     - 38.8
-     - 19.3
+     - 41.1
+     - 39.8
+     - not run
+     - not run
+     - 19.0
      - 16.5
      - 18.9
-     - 16.6
+     - 16.5
    * - Retiming hold slack with the code moving (ps) (retiming hold_slack_ps)
      - 10 or more
      - 22.1
      - 25.4
-     - 22.1
-     - 25.3
-     - 20.5
-     - 13.5
-     - 19.9
-     - 13.6
+     - not run
+     - not run
+     - 20.1
+     - 13.1
+     - 19.6
+     - 13.2
    * - D0 to D180 skew, transistor lane (ps) (lane skew_d0_d180_ps)
      - none
-     - -0.46
-     - -0.59
-     - -0.42
+     - -0.47
      - -0.62
-     - -0.44
-     - -0.54
-     - -0.45
+     - not run
+     - not run
+     - -0.48
      - -0.52
+     - -0.48
+     - -0.50
    * - Data to edge error, mean and 3 sigma over 16 seeds (ps) (model data_edge_error_ps)
      - 4 or less (design target)
-     - 1.04
+     - 1.23
      - 1.17
-     - 1.06
-     - 1.09
-     - 1.86
-     - 2.27
-     - 2.08
-     - 2.69
+     - not run
+     - not run
+     - 2.10
+     - 2.77
+     - 2.45
+     - 3.14
    * - Interpolator largest step (ps) (pi step_max_ps)
      - 4 or less
-     - 2.76
+     - 2.75
      - 2.71
-     - 2.69
-     - 2.81
-     - 2.68
-     - 2.65
-     - 2.55
-     - 2.79
+     - not run
+     - not run
+     - 2.64
+     - 2.59
+     - 2.54
+     - 2.78
    * - Interpolator INL (deg) (pi inl_deg)
      - 15 or less
-     - 7.70
-     - 8.07
-     - 7.76
-     - 8.00
-     - 6.40
-     - 6.78
-     - 6.25
-     - 7.10
+     - 6.87
+     - 7.18
+     - not run
+     - not run
+     - 6.34
+     - 6.34
+     - 5.80
+     - 6.90
    * - Interpolator duty cycle, lowest (pi duty_min)
      - 0.45 or more (design target)
-     - 0.497
-     - 0.491
+     - 0.495
+     - 0.489
+     - not run
+     - not run
+     - 0.505
+     - 0.490
+     - 0.500
      - 0.496
-     - 0.492
-     - 0.508
-     - 0.493
-     - 0.503
-     - 0.499
    * - Interpolator duty cycle, highest (pi duty_max)
      - none
-     - 0.526
-     - 0.522
-     - 0.524
-     - 0.524
-     - 0.542
-     - 0.534
+     - 0.521
+     - 0.517
+     - not run
+     - not run
+     - 0.539
+     - 0.530
+     - 0.533
      - 0.537
-     - 0.540
    * - Clock path, ck0 to the D0 sampler clock pin (ps) (pi clock_path_ps)
      - none
-     - 65.46
-     - 74.78
-     - 68.83
-     - 71.42
-     - 82.30
-     - 94.18
-     - 87.53
-     - 88.87
+     - 66.93
+     - 76.28
+     - not run
+     - not run
+     - 83.34
+     - 95.40
+     - 88.70
+     - 90.00
    * - Residual sampler offset, worst of seeds, samplers and temperatures (mV) (sampler offset_residual_mv)
      - 12 or less
-     - 3.85
-     - 4.26
-     - 4.25
-     - 4.08
-     - 4.38
-     - 4.38
-     - 4.38
-     - 5.12
+     - 3.21
+     - 3.14
+     - not run
+     - not run
+     - 3.88
+     - 3.07
+     - 3.88
+     - 3.21
    * - Timing margin at 1e-12, 300 ppm (UI) (model timing_margin_ui)
      - 0.15 or more
-     - 0.340
-     - 0.238
-     - 0.341
-     - 0.335
-     - 0.280
-     - 0.121 (fails)
-     - 0.272
-     - 0.238
+     - 0.312
+     - 0.245
+     - not run
+     - not run
+     - 0.281
+     - 0.162
+     - 0.279
+     - 0.232
    * - CDR wander, peak to peak (UI) (model wander_pp_ui)
      - none
-     - 0.137
-     - 0.138
+     - 0.136
+     - 0.140
+     - not run
+     - not run
+     - 0.128
      - 0.135
-     - 0.137
-     - 0.121
-     - 0.129
-     - 0.119
-     - 0.123
+     - 0.122
+     - 0.136
    * - CDR wander, lowest (UI) (model wander_low_ui)
      - none
-     - -0.075
-     - -0.077
-     - -0.074
-     - -0.073
-     - -0.067
      - -0.072
-     - -0.068
+     - -0.074
+     - not run
+     - not run
      - -0.070
+     - -0.076
+     - -0.067
+     - -0.078
    * - CDR wander, highest (UI) (model wander_high_ui)
      - none
-     - 0.062
-     - 0.061
-     - 0.061
      - 0.064
-     - 0.054
-     - 0.056
-     - 0.051
-     - 0.053
+     - 0.066
+     - not run
+     - not run
+     - 0.057
+     - 0.059
+     - 0.055
+     - 0.058
    * - CDR lock drops after frame lock (model lock_drops)
      - 0
      - 0
      - 0
-     - 0
-     - 0
+     - not run
+     - not run
      - 0
      - 0
      - 0
@@ -1211,34 +1213,34 @@ while the transistor lane runs error-free there (signoff/pending).
      - 20000 or more
      - 20000
      - 20000
-     - 20000
-     - 20000
+     - not run
+     - not run
      - 20000
      - 20000
      - 20000
      - 20000
    * - Receive energy (pJ/bit) (lane energy_pj_per_bit)
      - 0.8 or less at tt; stretch 0.6 or less at tt
-     - 0.214
-     - 0.226
-     - 0.221
-     - 0.230
-     - 0.170
-     - 0.183
-     - 0.171
-     - 0.176
+     - 0.220
+     - 0.237
+     - not run
+     - not run
+     - 0.184
+     - 0.196
+     - 0.185
+     - 0.189
    * - Pad to word latency at the worst slip (ns) (lane latency_ns)
      - 7.5 or less
      - 4.06
      - 4.09
-     - 4.06
-     - 4.07
-     - 4.09
+     - not run
+     - not run
+     - 4.08
      - 4.12
+     - 4.08
      - 4.09
-     - 4.10
 
-Study runs at commit df07bdc. Baseline from the signoff run of commit 358aac0 at scale 1. A cell reads "stopped" where the bench ended before printing the figure and "not run" where the run has no log.
+Study started at commit 6737ca7, with runs also at 0aa5b28 (10 runs), 6f43e2f (10 runs), each named in its run folder. Baseline from the signoff run of commit db87b53 at scale 1. A cell reads "stopped" where the bench ended before printing the figure and "not run" where the run has no log.
 
 .. end generated
 
