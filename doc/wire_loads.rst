@@ -111,10 +111,10 @@ The study of commit 6737ca7 ran every setting at ss_hot and every route doubled 
 wire_scale_clk_2/ss_hot wire_scale_2/tt"``), with the model's aperture at the sampler pins,
 the pulse at the lane's phase, the constant-gm buffer and the coarse trim lines. Every row
 holds with every setting. With every route doubled the timing margin is 0.162 UI at ss_hot
-and 0.245 UI at tt, against 0.279 and 0.312 at scale 1 in CI's run of db87b53, and the lane
+and 0.245 UI at tt, against 0.281 and 0.312 at scale 1 in CI's run of db87b53, and the lane
 runs its 280 bits without error with a 174 mVppd, 0.680 UI eye at ss_hot. With the
 interpolator nets or the sampler clock nets doubled at ss_hot the margin is 0.279 or 0.232
-UI, and the retiming keeps 16.5 ps of setup and 13.1 ps of hold with the clock nets doubled.
+UI, and the retiming keeps 16.5 ps of setup and 13.2 ps of hold with the clock nets doubled.
 The datasheet's table (section Wire loads doubled) gives every cell. The points below are
 from the earlier study of commit df07bdc.
 
