@@ -443,9 +443,9 @@ line set and X2's design target at ss_cold are not met yet and stand on the pend
      - serious
      - Aperture steps from a stiff source at the sampler pins, so the input route enters the
        model once, through the pulse. With every route doubled the aperture reads 14.00 ps
-       and the margin 0.1656 UI at ss_hot, 0.2351 UI at tt.
-     - model bench with --wire-scale 2 at e3e7289 (ss_hot) and 78030ed (tt);
-       tests/test_model_decks.py
+       at ss_hot, and the margin is 0.162 UI there and 0.245 UI at tt.
+     - make wires at 6737ca7, every setting at ss_hot and every route doubled at tt
+       (doc/datasheet.rst, Wire loads doubled); tests/test_model_decks.py
    * - X2
      - The model's eye for the lane's pattern is 13.6% above the transistors' at tt, half
        from the buffer's compression and half from the pulse deck's bench-phase clocks.
