@@ -470,9 +470,9 @@ line set and X2's design target at ss_cold are not met yet and stand on the pend
      - serious
      - A coarse range line on each integrating node (1.0 fF on its own switch) with smaller
        fine capacitors, and a coarse retry in rx_offset_cal for a sampler whose check codes
-       fall outside the fine DAC. The trim reaches +-41.67 mV at ff_cold to +-55.17 at
-       ss_hot. The fine DAC steps 1.41 mV at most, but 1.69 mV with the raising line set
-       at ss_hot. Clock to q at ss_hot is 49.99 ps with the lines off and 52.96 ps with
+       fall outside the fine DAC. The trim reaches +-48.70 mV at ff_cold to +-54.61 at
+       ss_cold in CI's run of db87b53. With the earlier buffer the fine DAC stepped 1.41 mV
+       at most, but 1.69 mV with the raising line set at ss_hot. Clock to q at ss_hot is 49.99 ps with the lines off and 52.96 ps with
        both grounded, and the retiming bench keeps 16.60 ps of setup with both grounded.
      - model bench's trim points, curve and decide decks, retiming bench at ss_hot (doc/
        failures.rst, Front end); logic bench case offset_coarse_line; pending:

@@ -206,7 +206,7 @@ Other block figures, each with the run that made it (by hand, `python3 benches/N
 
 | Figure | Target | Value | Bench, corner |
 |---|---|---|---|
-| Sampler trim range and largest step | +-40 mV, 1.5 mV (design targets) | +-41.67 mV at ff_cold to +-55.17 mV at ss_hot with the coarse lines; the fine DAC steps 1.41 mV at most (ss_hot), 1.69 mV with the raising line set at ss_hot | the model bench's trim points (`trim_points` in benches/sampler.py) by hand at b63f143; every code through the sampler bench's curve deck (`python3 benches/sampler.py --corner ss_hot --curve-only`) at f7ebda4, and with a line set by hand at 9de4e63 |
+| Sampler trim range and largest step | +-40 mV, 1.5 mV (design targets) | +-48.70 mV at ff_cold to +-54.61 mV at ss_cold with the coarse lines (model bench's trim points in CI's run of db87b53); the fine DAC steps 1.41 mV at most (ss_hot) and 1.69 mV with the raising line set at ss_hot, both read with the earlier buffer, whose common mode the curve deck takes | CI's run of db87b53 for the range; every code through the sampler bench's curve deck (`python3 benches/sampler.py --corner ss_hot --curve-only`) at f7ebda4, and with a line set by hand at 9de4e63, before the constant-gm buffer was merged |
 | Sampler clock to q at 6 mV after 150 mV | | 49.99 ps at ss_hot with both coarse lines off and 52.96 ps with both grounded (the bound for one line set), from the pin's 50% point on the lane's clock net (rx_clkbuf, 25 um route, ten flop pins, divider route and pin); 0 wrong decisions | benches/blocks/rx_sampler_decide.sp, ss_hot, commit f7ebda4, and a copy with both lines grounded at d6e9ffd |
 | Buffer gain and bandwidth with its real load | 1.5 to 2.5, 20 GHz at ss_hot (design targets, stretch rows buffer_gain and buffer_bandwidth) | 1.84 and 24.9 GHz at ss_hot (2.14 and 30.8 GHz at tt, 2.09 and 24.2 GHz at ss_cold, 2.35 and 39.7 GHz at ff_cold) | the buffer_ac bench (benches/blocks/rx_buffer_ac.sp) at each corner in CI's run of db87b53 |
 
