@@ -70,7 +70,10 @@ From CI's signoff run of commit db87b53 on a clean clone.
 .. end generated
 
 The channel is the project's own model of 8 dB loss at 8 GHz (doc/channel.rst), driven by a
-0.45 Vppd source of 50 ohm with 15 ps edges. No compliance with a standard is claimed.
+0.45 Vppd source of 50 ohm with 15 ps edges. The line must be AC-coupled: rx_term sets the
+input common mode at 0.83 vdd, and every bench that drives the line couples its source
+through 10 nF per side. A source connected directly sets the common mode at the pads
+instead, and one near ground closes the eye. No compliance with a standard is claimed.
 
 Specification
 -------------
@@ -1313,7 +1316,7 @@ Ports
    * - pad_p, pad_n
      - in
      - 1 each
-     - line input at the pads, 2 x 50 ohm to a held centre tap
+     - AC-coupled line input at the pads, 2 x 50 ohm to a centre tap held at 0.83 vdd
    * - ck0, ck90, ck180, ck270
      - in
      - 1 each

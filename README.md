@@ -17,7 +17,7 @@ through neighbouring phases whatever the skew of its wires.
 
 ```
  bench driver --- channel, 8 dB at 8 GHz --- rx_term at the pads --- 20 um --- rx_buffer (CML) --- 30 um ---+
- 0.45 Vppd, 50 ohm, 15 ps                    (150 fF, 2 x 50 ohm, vcm)                                       |
+ AC-coupled, 0.45 Vppd, 50 ohm, 15 ps        (150 fF, 2 x 50 ohm, vcm)                                       |
                                                                                                              |
  ck0 ck90 ck180 ck270 --- rx_pi x4 --- 15 um --- rx_clkbuf x4 --- 25 um --- rx_sampler D0 E90 D180 E270 <----+
  8 GHz, 20 ps edges        ^                                                  |
