@@ -1127,6 +1127,8 @@ def main():
     for stage, seconds in stages.items():
         print(f"cpu_s_{stage} = {seconds:.0f}")
     print(f"cpu_s = {spice.children_cpu_s() - before:.0f}")
+    # stdout is block-buffered in a pipe; flush it so that this line cannot split a figure
+    sys.stdout.flush()
     print(f"worst at {worst_key}", file=sys.stderr)
 
 

@@ -745,3 +745,10 @@ Benches and their start
   row (CI's run of 249e9b6, and the same loop rerun on those parameters with the settled
   curve). Fix: the code curve keeps the settling periods, and its delays agree with the
   old curve's within 0.004 ps at ss_hot.
+- **Sampler figure split by its own log line.** Run with Python's stdout block-buffered, as in
+  a pipe with PYTHONUNBUFFERED unset, the sampler bench's 9.5 kB of figures, more than the
+  8 kB buffer, were flushed in one write that stopped before the newline that print adds
+  after the last figure, offset_residual_mv. The "worst at" line on stderr landed after the
+  number, so sign-off read no offset_residual at any corner (a clean
+  clone's .ci/run at 5372509 with only PATH and the kit's variables set). Fix: the bench
+  flushes stdout before it writes that line.
