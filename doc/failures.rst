@@ -749,6 +749,6 @@ Benches and their start
   a pipe with PYTHONUNBUFFERED unset, the sampler bench's 9.5 kB of figures, more than the
   8 kB buffer, were flushed in one write that stopped before the newline that print adds
   after the last figure, offset_residual_mv. The "worst at" line on stderr landed after the
-  number, so sign-off read no offset_residual at any corner (a clean
-  clone's .ci/run at 5372509 with only PATH and the kit's variables set). Fix: the bench
-  flushes stdout before it writes that line.
+  number, so sign-off read no offset_residual at any corner (a clean clone's .ci/run at
+  5372509 with only PATH and the kit's variables set). Fix: the bench flushes stdout before
+  it writes that line.
